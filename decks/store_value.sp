@@ -1,0 +1,1 @@
+              let {{NAME}}[p] = {$tplot}.{{NAME}}

@@ -1,0 +1,67 @@
+* joulescale-datasheets timing deck
+* cell {{CELL}}, process section {{PROCESS}}
+* Generated from decks/timing.sp by DeckWriter; one ngspice session runs it all.
+
+* Models and cell
+.lib "{{MODEL_LIB}}" {{PROCESS}}
+.option scale=1e-6
+{{SUBCKT}}
+
+* Parameters: changed in the control loop with alterparam, applied by reset.
+* tramp is the full 0-100 % input ramp; thalf the window between input edges.
+.param vdd={{VDD_FIRST}} tramp=100p td={{TD}} thalf=1n
+{{LEVEL_PARAMS}}
+
+* Supplies
+{{SUPPLIES}}
+
+* Stimulus: every input is a 4-level PWL with edges at td, td+thalf, td+2*thalf.
+{{STIMULUS}}
+
+* Device under test
+{{DUT}}
+
+* Load
+Cload {{OUTPUT}} 0 1f
+
+.control
+* Results live in their own plot; each transient's plot is destroyed after use.
+* The first vector of a plot is its scale, so the index vectors come first.
+setplot new
+set lkplot = $curplot
+let lk_index = vector({{NLEAK}})
+{{LEAKAGE_VECTORS}}
+setplot new
+set resplot = $curplot
+let pt_index = vector({{NPOINTS}})
+let npts = {{NPOINTS}}
+{{RESULT_VECTORS}}
+let iv = 0
+foreach vdd_v {{VDD_LIST}}
+  let it = 0
+  foreach temp_v {{TEMP_LIST}}
+    let vdd_now = $vdd_v
+    let max_delay = 0
+    let is = 0
+    foreach tramp_v {{RAMP_LIST}}
+{{TRANSIENT_BLOCKS}}
+      let is = is + 1
+    end
+{{LEAKAGE_BLOCKS}}
+    let it = it + 1
+  end
+  let iv = iv + 1
+end
+
+* Measurements out: one column per measurement vector, one row per point.
+setplot $resplot
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {{RESULT_FILE}} {{RESULT_COLUMNS}}
+setplot $lkplot
+wrdata {{LEAKAGE_FILE}} {{LEAKAGE_COLUMNS}}
+echo JOULESCALE_DECK_DONE
+quit
+.endc
+.end

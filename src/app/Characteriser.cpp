@@ -1,0 +1,105 @@
+#include "app/Characteriser.h"
+
+#include <cstdlib>
+
+#include "cell/FunctionExtractor.h"
+#include "deck/FunctionDeck.h"
+#include "liberty/KitLibrary.h"
+#include "measure/WrdataReader.h"
+#include "sim/RunCache.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+std::string FlowPaths::netlist() const {
+  return pdkRoot + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+}
+std::string FlowPaths::modelDir() const { return pdkRoot + "/sky130A/libs.tech/combined"; }
+std::string FlowPaths::modelLib() const { return modelDir() + "/sky130.lib.spice"; }
+std::string FlowPaths::kitLiberty(const std::string& kitCorner) const {
+  return kitLibertyPath(pdkRoot, kitCorner);
+}
+
+FlowPaths FlowPaths::fromEnvironment(const std::string& cacheDir) {
+  FlowPaths p;
+  const char* env = std::getenv("PDK_ROOT");
+  p.pdkRoot = (env && *env) ? env : "/opt/pdk";
+  p.cacheDir = cacheDir;
+  if (!fileExists(p.pdkRoot + "/sky130A"))
+    throw FlowError(901, "PDK_ROOT=" + p.pdkRoot, "no sky130A process kit there (set PDK_ROOT)");
+  if (!fileExists(p.modelLib())) throw FlowError(901, p.modelLib(), "model library missing");
+  return p;
+}
+
+size_t CharacterisationResult::failedRows() const {
+  size_t n = 0;
+  for (const auto& r : rows)
+    if (r.status != "ok") ++n;
+  return n;
+}
+
+Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
+  modelIdentity_ = RunCache::modelIdentity(paths_.modelDir());
+}
+
+CellModel Characteriser::cellModel(const std::string& cellName) {
+  Subckt netlist = NetlistReader::readCell(paths_.netlist(), cellName);
+  CellModel cell = makeCellModel(netlist);
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  std::string deckText = FunctionDeck::write(cell, paths_.modelLib());
+  bool hit = false;
+  double seconds = 0;
+  std::string dir = cache.runOrReuse(deckText, {FunctionDeck::resultFile}, cellName + " function deck",
+                                     hit, seconds);
+  SettledOutputs settled =
+      FunctionDeck::read(cell, WrdataTable::read(dir + "/" + FunctionDeck::resultFile));
+  FunctionExtractor::classify(cell, settled);
+  return cell;
+}
+
+void Characteriser::kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
+                            Thresholds& th) {
+  KitLibrary kit = KitLibrary::read(kitLiberty);
+  auto pct = [&](const char* name) {
+    std::string v = kit.headerValue(name);
+    if (v.empty()) throw FlowError(902, kitLiberty, std::string("header has no ") + name);
+    return std::atof(v.c_str()) / 100.0;
+  };
+  th.inputRise = pct("input_threshold_pct_rise");
+  th.inputFall = pct("input_threshold_pct_fall");
+  th.outputRise = pct("output_threshold_pct_rise");
+  th.outputFall = pct("output_threshold_pct_fall");
+  th.slewLower = pct("slew_lower_threshold_pct_rise");
+  th.slewUpper = pct("slew_upper_threshold_pct_rise");
+  th.slewDerate = std::atof(kit.headerValue("slew_derate_from_library").c_str());
+  if (th.inputRise != th.inputFall || th.outputRise != th.outputFall ||
+      th.slewLower != pct("slew_lower_threshold_pct_fall") ||
+      th.slewUpper != pct("slew_upper_threshold_pct_fall") || th.slewDerate <= 0)
+    throw FlowError(902, kitLiberty, "rise and fall thresholds differ; the decks assume one set");
+  if (!kit.hasCell(cell.name)) throw FlowError(903, kitLiberty, "kit has no cell " + cell.name);
+  if (cell.arcs.empty()) throw FlowError(904, cell.name, "no arcs");
+  IndexGrid g = kit.delayGrid(cell.name, cell.arcs.front().pin, cell.arcs.front().relatedPin);
+  grid.slews = g.inputNetTransition;
+  grid.loads = g.totalOutputNetCapacitance;
+  if (grid.slews.empty() || grid.loads.empty())
+    throw FlowError(904, kitLiberty, "no index grid for " + cell.name);
+}
+
+CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner) {
+  CharacterisationResult result;
+  result.cell = cellModel(cellName);
+  CharGrid grid;
+  Thresholds th;
+  kitGrid(paths_.kitLiberty(corner.kitCorner), result.cell, grid, th);
+  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  std::string dir = cache.runOrReuse(result.deck.text, {Deck::resultFile, Deck::leakageFile},
+                                     cellName + " at " + corner.name, result.timingCacheHit,
+                                     result.ngspiceSeconds);
+  result.rows = MeasurementSet::fromDeck(result.deck, WrdataTable::read(dir + "/" + Deck::resultFile),
+                                         WrdataTable::read(dir + "/" + Deck::leakageFile));
+  return result;
+}
+
+}  // namespace js

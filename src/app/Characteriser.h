@@ -1,0 +1,49 @@
+// The flow for one cell at one corner: netlist -> cell model -> function deck
+// -> arcs -> timing deck -> ngspice (cached) -> measurements CSV.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "cell/CellModel.h"
+#include "deck/Corner.h"
+#include "deck/DeckWriter.h"
+#include "measure/Measurement.h"
+
+namespace js {
+
+struct FlowPaths {
+  std::string pdkRoot;     // $PDK_ROOT or /opt/pdk
+  std::string cacheDir;    // run cache
+  std::string netlist() const;    // sky130_fd_sc_hd.spice
+  std::string modelLib() const;   // combined/sky130.lib.spice
+  std::string modelDir() const;   // combined/
+  std::string kitLiberty(const std::string& kitCorner) const;
+  // PDK_ROOT from the environment; FlowError 901 if sky130A is not there.
+  static FlowPaths fromEnvironment(const std::string& cacheDir);
+};
+
+struct CharacterisationResult {
+  CellModel cell;
+  Deck deck;
+  std::vector<Measurement> rows;
+  bool functionCacheHit = false, timingCacheHit = false;
+  double ngspiceSeconds = 0.0;
+  size_t failedRows() const;
+};
+
+class Characteriser {
+public:
+  explicit Characteriser(FlowPaths paths);
+  // Cell model with functions and arcs from SPICE (function deck, cached).
+  CellModel cellModel(const std::string& cellName);
+  CharacterisationResult characterise(const std::string& cellName, const Corner& corner);
+  // Reads the slew/load grid and thresholds from the kit's Liberty.
+  static void kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
+                      Thresholds& thresholds);
+
+private:
+  FlowPaths paths_;
+  std::string modelIdentity_;
+};
+
+}  // namespace js

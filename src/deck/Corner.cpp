@@ -1,0 +1,98 @@
+#include "deck/Corner.h"
+
+#include <cstdlib>
+#include <set>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+bool Corner::extrapolated() const {
+  for (double t : temps)
+    if (t < -40.0 || t > 125.0) return true;
+  return false;
+}
+
+double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
+  auto it = supplies.find(pgPin);
+  return it == supplies.end() ? vdd : it->second;
+}
+
+namespace {
+
+// "1.80", "1.8V", "25", "-40C": a number with an optional unit letter.
+double parseQuantity(const std::string& word, const std::string& unit, const std::string& where) {
+  std::string w = word;
+  if (!unit.empty() && w.size() > unit.size() &&
+      w.compare(w.size() - unit.size(), unit.size(), unit) == 0)
+    w = w.substr(0, w.size() - unit.size());
+  char* end = nullptr;
+  double v = std::strtod(w.c_str(), &end);
+  if (w.empty() || end == nullptr || *end != '\0')
+    throw FlowError(202, where, "'" + word + "' is not a number" +
+                                     (unit.empty() ? std::string() : " in " + unit));
+  return v;
+}
+
+std::vector<double> parseList(const std::string& value, const std::string& unit,
+                              const std::string& where) {
+  std::vector<double> out;
+  for (const auto& w : splitWhitespace(value)) out.push_back(parseQuantity(w, unit, where));
+  if (out.empty()) throw FlowError(202, where, "empty list");
+  return out;
+}
+
+}  // namespace
+
+Corner CornerReader::read(const std::string& path) {
+  std::string text;
+  if (!readFile(path, text)) throw FlowError(201, path, "cannot read corner file");
+  return parse(text, path);
+}
+
+Corner CornerReader::parse(const std::string& text, const std::string& path) {
+  Corner c;
+  c.sourcePath = path;
+  std::set<std::string> seen;
+  int lineNo = 0;
+  for (const auto& raw : split(text, '\n')) {
+    ++lineNo;
+    std::string line = trim(raw.substr(0, raw.find('#')));
+    if (line.empty()) continue;
+    std::string where = path + ":" + std::to_string(lineNo);
+    size_t eq = line.find('=');
+    if (eq == std::string::npos) throw FlowError(202, where, "expected 'key = value'");
+    std::string key = trim(line.substr(0, eq));
+    std::string value = trim(line.substr(eq + 1));
+    if (value.empty()) throw FlowError(202, where, "no value for '" + key + "'");
+    if (key == "name") {
+      c.name = value;
+    } else if (key == "process") {
+      static const std::set<std::string> known = {"tt", "ss", "ff", "sf", "fs"};
+      if (!known.count(value)) throw FlowError(202, where, "unknown process section '" + value + "'");
+      c.process = value;
+    } else if (key == "vdd") {
+      c.vdds = parseList(value, "V", where);
+      for (double v : c.vdds)
+        if (v <= 0.0 || v > 2.0) throw FlowError(202, where, "vdd out of 0..2 V: " + formatDouble(v));
+    } else if (key == "temperature") {
+      c.temps = parseList(value, "C", where);
+    } else if (key.rfind("supply.", 0) == 0) {
+      c.supplies[key.substr(7)] = parseQuantity(value, "V", where);
+    } else if (key == "kit_corner") {
+      c.kitCorner = value;
+    } else if (key == "description") {
+      c.description = value;
+    } else {
+      throw FlowError(202, where, "unknown key '" + key + "'");
+    }
+    seen.insert(key);
+  }
+  for (const char* required : {"name", "process", "vdd", "temperature", "kit_corner"})
+    if (!seen.count(required))
+      throw FlowError(202, path, std::string("missing field '") + required + "'");
+  return c;
+}
+
+}  // namespace js

@@ -1,0 +1,36 @@
+// One measured point: a row of the per-cell, per-corner CSV.  SI units.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "deck/DeckWriter.h"
+#include "measure/WrdataReader.h"
+
+namespace js {
+
+struct Measurement {
+  std::string cell, pin, relatedPin, timingType, timingSense, when, table;
+  double vdd = 0, temp = 0;
+  std::string process;
+  double inputNetTransition = 0;          // s (0 for leakage rows)
+  double totalOutputNetCapacitance = 0;   // F
+  double value = 0;                       // valid only when status == "ok"
+  std::string unit;                       // s | F | W
+  std::string status;                     // ok | no_switch | meas_failed | not_run
+  std::string measure;                    // the deck's vector name, e.g. cell_rise__A__X
+};
+
+class MeasurementSet {
+public:
+  // Turns the deck's result vectors into rows; unit conversion (charge to
+  // capacitance, thresholds to Liberty transition) happens here.
+  static std::vector<Measurement> fromDeck(const Deck& deck, const WrdataTable& results,
+                                           const WrdataTable& leakage);
+
+  static const std::vector<std::string>& csvColumns();
+  static std::string toCsv(const std::vector<Measurement>& rows);
+  static std::vector<Measurement> fromCsv(const std::string& text, const std::string& nameForErrors);
+  static std::string statusName(int code);   // 0 ok, 1 no_switch, 2 meas_failed, -1 not_run
+};
+
+}  // namespace js

@@ -1,0 +1,89 @@
+#include "sim/NgspiceRunner.h"
+
+#include <sys/wait.h>
+
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/TemplateText.h"
+
+namespace js {
+
+namespace {
+std::string shellQuote(const std::string& s) {
+  std::string out = "'";
+  for (char c : s) {
+    if (c == '\'') out += "'\\''";
+    else out += c;
+  }
+  return out + "'";
+}
+}  // namespace
+
+std::string NgspiceRunner::version() {
+  static std::string cached;
+  if (!cached.empty()) return cached;
+  FILE* p = ::popen("ngspice -v 2>&1", "r");
+  if (!p) throw FlowError(701, "ngspice", "cannot start ngspice (is it on PATH?)");
+  char buf[256];
+  std::string text;
+  while (std::fgets(buf, sizeof buf, p)) text += buf;
+  int rc = ::pclose(p);
+  size_t at = text.find("ngspice-");
+  if (rc != 0 || at == std::string::npos)
+    throw FlowError(701, "ngspice", "ngspice -v did not report a version (is ngspice on PATH?)");
+  size_t end = text.find_first_of(" \n", at);
+  cached = text.substr(at, end - at);
+  return cached;
+}
+
+std::string NgspiceRunner::firstFatalLine(const std::string& log) {
+  for (const auto& raw : split(log, '\n')) {
+    std::string line = trim(raw);
+    if (line.empty()) continue;
+    bool measFailure = line.find("meas ") != std::string::npos || line.rfind("Error: measure", 0) == 0;
+    if (measFailure) continue;
+    if (line.rfind("Error on line", 0) == 0 || line.rfind("Error:", 0) == 0 ||
+        line.find("Could not find include file") != std::string::npos ||
+        line.find("unknown subckt") != std::string::npos ||
+        line.find("Unknown model type") != std::string::npos ||
+        line.rfind("Fatal error", 0) == 0 || line.find("fatal error") != std::string::npos ||
+        line.rfind("ERROR", 0) == 0)
+      return line;
+  }
+  return "";
+}
+
+RunOutcome NgspiceRunner::run(const std::string& deckText, const std::string& workDir,
+                              const std::string& label) {
+  makeDirs(workDir);
+  writeFileAtomic(workDir + "/deck.sp", deckText);
+  writeFileAtomic(workDir + "/.spiceinit", TemplateText::load("spiceinit").text());
+  std::string cmd = "cd " + shellQuote(workDir) +
+                    " && ngspice -b deck.sp -o ngspice.log >ngspice.stdout 2>&1";
+  auto t0 = std::chrono::steady_clock::now();
+  int rc = std::system(cmd.c_str());
+  auto t1 = std::chrono::steady_clock::now();
+  RunOutcome out{workDir, std::chrono::duration<double>(t1 - t0).count()};
+
+  std::string log, stdoutText;
+  readFile(workDir + "/ngspice.log", log);
+  readFile(workDir + "/ngspice.stdout", stdoutText);
+  log += stdoutText;
+  if (rc == -1 || (WIFEXITED(rc) && WEXITSTATUS(rc) == 127))
+    throw FlowError(701, label, "cannot run ngspice (is it on PATH?)");
+  std::string fatal = firstFatalLine(log);
+  if (!fatal.empty())
+    throw FlowError(702, label, "ngspice rejected the deck " + workDir + "/deck.sp: " + fatal);
+  if (!WIFEXITED(rc) || WEXITSTATUS(rc) != 0)
+    throw FlowError(702, label, "ngspice exited with status " + std::to_string(WEXITSTATUS(rc)) +
+                                    " on " + workDir + "/deck.sp");
+  if (log.find("JOULESCALE_DECK_DONE") == std::string::npos)
+    throw FlowError(703, label, "deck " + workDir + "/deck.sp stopped before its end (see ngspice.log)");
+  return out;
+}
+
+}  // namespace js

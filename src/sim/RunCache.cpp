@@ -1,0 +1,125 @@
+#include "sim/RunCache.h"
+
+#include <dirent.h>
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdlib>
+
+#include "sim/NgspiceRunner.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/Sha256.h"
+#include "util/TemplateText.h"
+
+namespace js {
+
+namespace {
+
+void listFiles(const std::string& dir, const std::string& rel, std::vector<std::string>& out) {
+  DIR* d = ::opendir(dir.c_str());
+  if (!d) throw FlowError(704, dir, "cannot read model directory");
+  while (dirent* e = ::readdir(d)) {
+    std::string name = e->d_name;
+    if (name == "." || name == "..") continue;
+    std::string path = dir + "/" + name;
+    struct stat st;
+    if (::stat(path.c_str(), &st) != 0) continue;
+    if (S_ISDIR(st.st_mode)) listFiles(path, rel + name + "/", out);
+    else out.push_back(rel + name);
+  }
+  ::closedir(d);
+}
+
+void removeTree(const std::string& path) {
+  std::string cmd = "rm -rf '" + path + "'";
+  if (std::system(cmd.c_str()) != 0) throw FlowError(705, path, "cannot remove cache entry");
+}
+
+std::string manifestFor(const std::string& dir, const std::string& key,
+                        const std::vector<std::string>& files) {
+  std::string text = "key " + key + "\n";
+  for (const auto& f : files) {
+    std::string content;
+    if (!readFile(dir + "/" + f, content)) return "";
+    text += "file " + f + " " + std::to_string(content.size()) + " " + Sha256::hex(content) + "\n";
+  }
+  return text + "end\n";
+}
+
+}  // namespace
+
+std::string RunCache::modelIdentity(const std::string& modelDir) {
+  std::vector<std::string> files;
+  listFiles(modelDir, "", files);
+  std::sort(files.begin(), files.end());
+  Sha256 h;
+  for (const auto& f : files) {
+    std::string content;
+    if (!readFile(modelDir + "/" + f, content)) throw FlowError(704, modelDir + "/" + f, "cannot read model file");
+    h.update(f + "\n" + std::to_string(content.size()) + "\n");
+    h.update(content);
+  }
+  return h.hexDigest();
+}
+
+std::string RunCache::key(const std::string& deckText) const {
+  Sha256 h;
+  h.update("deck\n" + deckText + "\nspiceinit\n" + TemplateText::load("spiceinit").text() +
+           "\nmodels " + modelIdentity_ + "\nsimulator " + NgspiceRunner::version() + "\n");
+  return h.hexDigest();
+}
+
+std::string RunCache::lookup(const std::string& key) const {
+  std::string dir = dir_ + "/" + key;
+  std::string manifest;
+  if (!readFile(dir + "/" + manifestName, manifest)) {
+    if (fileExists(dir)) removeTree(dir);  // partial entry: no manifest
+    return "";
+  }
+  std::vector<std::string> files;
+  for (const auto& line : split(manifest, '\n')) {
+    auto w = splitWhitespace(line);
+    if (w.size() == 4 && w[0] == "file") files.push_back(w[1]);
+  }
+  if (manifest.rfind("key " + key + "\n", 0) != 0 || manifestFor(dir, key, files) != manifest) {
+    removeTree(dir);
+    return "";
+  }
+  return dir;
+}
+
+std::string RunCache::runOrReuse(const std::string& deckText,
+                                 const std::vector<std::string>& outputs, const std::string& label,
+                                 bool& hit, double& seconds) const {
+  makeDirs(dir_);
+  std::string k = key(deckText);
+  std::string found = lookup(k);
+  if (!found.empty()) {
+    hit = true;
+    seconds = 0.0;
+    return found;
+  }
+  hit = false;
+  std::string tmp = dir_ + "/" + k + ".tmp." + std::to_string(::getpid());
+  if (fileExists(tmp)) removeTree(tmp);
+  // A failed run stays in the .tmp folder for inspection, never under the key.
+  RunOutcome out = NgspiceRunner::run(deckText, tmp, label);
+  seconds = out.seconds;
+  std::vector<std::string> files = {"deck.sp"};
+  for (const auto& o : outputs) {
+    if (!fileExists(tmp + "/" + o))
+      throw FlowError(703, label, "ngspice wrote no " + o + " in " + tmp);
+    files.push_back(o);
+  }
+  std::string manifest = manifestFor(tmp, k, files);
+  writeFileAtomic(tmp + "/" + manifestName, manifest);
+  std::string dir = dir_ + "/" + k;
+  if (fileExists(dir)) removeTree(dir);
+  if (std::rename(tmp.c_str(), dir.c_str()) != 0)
+    throw FlowError(705, dir, "cannot move cache entry into place");
+  return dir;
+}
+
+}  // namespace js

@@ -1,0 +1,19 @@
+// Small file helpers.  Outputs are written to a temporary name and renamed,
+// so a file that exists under its final name is always complete.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace js {
+
+bool readFile(const std::string& path, std::string& out);
+// Throws FlowError 601 naming the path if it cannot be written.
+void writeFileAtomic(const std::string& path, const std::string& text);
+void makeDirs(const std::string& path);   // throws FlowError 602
+bool fileExists(const std::string& path);
+std::string formatDouble(double v, int digits = 10);   // %.{digits}g
+std::string trim(const std::string& s);
+std::vector<std::string> splitWhitespace(const std::string& s);
+std::vector<std::string> split(const std::string& s, char sep);
+
+}  // namespace js

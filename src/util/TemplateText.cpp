@@ -1,0 +1,51 @@
+#include "util/TemplateText.h"
+
+#include <cstdlib>
+#include <set>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+std::string TemplateText::templateDir() {
+  if (const char* dir = std::getenv("JS_DECK_DIR")) return dir;
+  return std::string(JS_SOURCE_DIR) + "/decks";
+}
+
+TemplateText TemplateText::load(const std::string& name) {
+  std::string path = templateDir() + "/" + name;
+  std::string text;
+  if (!readFile(path, text)) throw FlowError(501, path, "cannot read deck template");
+  return TemplateText(text, path);
+}
+
+std::string TemplateText::fill(const std::map<std::string, std::string>& values) const {
+  std::string out;
+  out.reserve(text_.size() * 2);
+  std::set<std::string> used;
+  size_t pos = 0;
+  while (true) {
+    size_t open = text_.find("{{", pos);
+    if (open == std::string::npos) {
+      out.append(text_, pos, std::string::npos);
+      break;
+    }
+    size_t close = text_.find("}}", open + 2);
+    if (close == std::string::npos)
+      throw FlowError(502, name_, "unterminated {{ slot");
+    out.append(text_, pos, open - pos);
+    std::string key = text_.substr(open + 2, close - open - 2);
+    auto it = values.find(key);
+    if (it == values.end()) throw FlowError(502, name_, "slot {{" + key + "}} left unfilled");
+    out += it->second;
+    used.insert(key);
+    pos = close + 2;
+  }
+  for (const auto& kv : values)
+    if (!used.count(kv.first))
+      throw FlowError(502, name_, "template has no slot {{" + kv.first + "}}");
+  return out;
+}
+
+}  // namespace js

@@ -1,0 +1,28 @@
+// Deck templates are files under decks/; this fills their {{NAME}} slots.
+#pragma once
+#include <map>
+#include <string>
+
+namespace js {
+
+class TemplateText {
+public:
+  // Reads decks/<name> from the template directory (JS_DECK_DIR env or the
+  // source tree's decks/).  Throws FlowError 501 if unreadable.
+  static TemplateText load(const std::string& name);
+  explicit TemplateText(std::string text, std::string name = "<text>")
+      : text_(std::move(text)), name_(std::move(name)) {}
+
+  // Replaces every {{KEY}}; throws FlowError 502 naming the template and the
+  // slot if a slot is left unfilled or a key is unknown to the template.
+  std::string fill(const std::map<std::string, std::string>& values) const;
+  const std::string& text() const { return text_; }
+
+  static std::string templateDir();
+
+private:
+  std::string text_;
+  std::string name_;
+};
+
+}  // namespace js

@@ -1,0 +1,6 @@
+library (bad) {
+  a : 1;
+  cell (x) {
+    area 5.0;
+  }
+}

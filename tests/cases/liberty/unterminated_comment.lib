@@ -1,0 +1,5 @@
+library (uc) {
+  a : 1;
+  /* never closed
+  b : 2;
+}
