@@ -6,6 +6,7 @@
     set lwin_s = "$&lwin"
     alterparam vdd=$vdd_v
     alterparam tramp={{LEAK_RAMP}}
+    alterparam td={{TD}}
     alterparam thalf=$lwin_s
 {{LEVELS}}
     reset

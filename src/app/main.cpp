@@ -4,6 +4,7 @@
 #include <string>
 
 #include "app/Characteriser.h"
+#include "app/Commands.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -32,7 +33,16 @@ int main(int argc, char** argv) {
     std::fputs(kHelp, argc < 2 ? stderr : stdout);
     return argc < 2 ? 2 : 0;
   }
-  std::string command = argv[1], cell, cornerPath, outDir, cacheDir = "build/cache";
+  std::string command = argv[1];
+  try {
+    if (command == "liberty" || command == "merge") return runLibertyCommand(argc - 1, argv + 1);
+    if (command == "device") return runDeviceCommand(argc - 1, argv + 1);
+    if (command == "trip") return runTripCommand(argc - 1, argv + 1);
+  } catch (const FlowError& e) {
+    std::fprintf(stderr, "%s\n", e.line().c_str());
+    return 1;
+  }
+  std::string cell, cornerPath, outDir, cacheDir = "cache";
   for (int i = 2; i < argc; ++i) {
     std::string a = argv[i];
     auto value = [&]() -> std::string {

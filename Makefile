@@ -1,0 +1,54 @@
+# joulescale-datasheets: thin job control.  One ngspice session per deck;
+# make -j runs the cells of a corner in parallel.
+#
+#   make setup            install what the project needs (apt), once per machine
+#   make lab              build, then characterise the lab cells at lab-nominal
+#   make test             build and run every test (what CI runs)
+#   make bench            performance figures for reports/performance.md
+#   make csv CORNER=name  characterise the cells at corners/name.corner
+
+CORNER ?= lab-nominal
+CELLS ?= lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8 \
+         lpflow_clkinvkapwr_2 lpflow_inputisolatch_1 nand2_1
+BUILD ?= build
+RESULTS ?= results
+CACHE ?= cache
+JOBS ?= $(shell nproc)
+JS := $(BUILD)/joulescale
+
+.PHONY: all setup build lab csv test bench clean
+all: lab
+
+setup:
+	bash scripts/setup.sh
+
+$(BUILD)/CMakeCache.txt:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+
+build: $(BUILD)/CMakeCache.txt
+	cmake --build $(BUILD) -j $(JOBS)
+
+# One CSV per cell and corner.  The run cache (keyed by the deck text and
+# what it loads) makes a repeated run cheap; make only decides what to ask for.
+CSVS = $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv)
+
+csv: build
+	$(MAKE) --no-print-directory -j $(JOBS) $(CSVS)
+
+$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: corners/$(CORNER).corner $(JS)
+	@mkdir -p $(dir $@)
+	@$(JS) characterise --cell $* --corner $< --out $(dir $@) --cache $(CACHE)
+
+lab: build
+	$(MAKE) --no-print-directory csv CORNER=lab-nominal
+
+test: build
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+bench: build
+	$(BUILD)/bench_timing_loop --cache $(CACHE)/bench
+
+clean:
+	rm -rf $(BUILD) $(RESULTS)
+
+-include mk/*.mk

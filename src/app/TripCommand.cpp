@@ -1,0 +1,10 @@
+#include "app/Commands.h"
+#include "util/Error.h"
+
+namespace js {
+
+int runTripCommand(int, char**) {
+  throw FlowError(2, "command line", "this command is not built yet");
+}
+
+}  // namespace js

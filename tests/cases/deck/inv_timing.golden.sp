@@ -1,0 +1,357 @@
+* joulescale-datasheets timing deck
+* cell test_inv, process section tt
+* Generated from decks/timing.sp by DeckWriter; one ngspice session runs it all.
+
+* Models and cell
+.lib "MODELS/sky130.lib.spice" tt
+.option scale=1e-6
+.subckt test_inv A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+* Parameters: changed in the control loop with alterparam, applied by reset.
+* tramp is the full 0-100 % input ramp; thalf the window between input edges.
+.param vdd=1.8 tramp=100p td=5e-11 thalf=1n
+.param l0_A=0 l1_A=0 l2_A=0 l3_A=0
+
+* Supplies
+V_VGND VGND 0 0
+V_VNB VNB 0 0
+V_VPB VPB 0 {vdd}
+V_VPWR VPWR 0 {vdd}
+
+* Stimulus: every input is a 4-level PWL with edges at td, td+thalf, td+2*thalf.
+V_A A 0 PWL(0 {l0_A*vdd} {td} {l0_A*vdd} {td+tramp} {l1_A*vdd} {td+thalf} {l1_A*vdd} {td+thalf+tramp} {l2_A*vdd} {td+2*thalf} {l2_A*vdd} {td+2*thalf+tramp} {l3_A*vdd})
+
+* Device under test
+XDUT A VGND VNB VPB VPWR Y test_inv
+
+* Load
+Cload Y 0 1f
+
+.control
+* Results live in their own plot; each transient's plot is destroyed after use.
+* The first vector of a plot is its scale, so the index vectors come first.
+setplot new
+set lkplot = $curplot
+let lk_index = vector(2)
+let leakage__s0 = vector(2)*0
+let lkstatus__leakage__s0 = vector(2)*0 - 1
+let leakage__s1 = vector(2)*0
+let lkstatus__leakage__s1 = vector(2)*0 - 1
+setplot new
+set resplot = $curplot
+let pt_index = vector(8)
+let npts = 8
+let status__A__Y = vector(npts)*0 - 1
+let cell_fall__A__Y = vector(npts)*0
+let fall_transition__A__Y = vector(npts)*0
+let cell_rise__A__Y = vector(npts)*0
+let rise_transition__A__Y = vector(npts)*0
+let rise_capacitance__A = vector(npts)*0
+let fall_capacitance__A = vector(npts)*0
+let iv = 0
+foreach vdd_v 1.8 0.9
+  let it = 0
+  foreach temp_v 25
+    let vdd_now = $vdd_v
+    let max_delay = 0
+    let is = 0
+    foreach tramp_v 1.666666667e-11 1.666666667e-10
+      * --- A__Y: combinational A -> Y
+      let win = 1e-09 + 2*$tramp_v
+      let il = 0
+      foreach load_v 1e-15 1e-14
+        let p = (((iv*1 + it)*2 + is)*2 + il)
+        let pt_index[p] = p
+        let tries = 0
+        let done = 0
+        while done = 0
+          * Round the window up to two significant digits: every edge time
+          * below is then exact in the 6 digits that $& substitution prints.
+          let dec = 10^(floor(log10(win)) - 1)
+          let win = ceil(win/dec)*dec
+          let tdv = win/10
+          set win_s = "$&win"
+          set td_s = "$&tdv"
+          alterparam vdd=$vdd_v
+          alterparam tramp=$tramp_v
+          alterparam thalf=$win_s
+          alterparam td=$td_s
+          alterparam l0_A=0
+          alterparam l1_A=1
+          alterparam l2_A=0
+          alterparam l3_A=0
+          reset
+          * reset reverts temp and options: set them again every time
+          set temp=$temp_v
+          option gmin=1e-15
+          alter cload c=$load_v
+          let tstop = tdv + 2*win
+          let tstep = win/400
+          set tstop_s = "$&tstop"
+          set tstep_s = "$&tstep"
+          let vlo = 0.2*vdd_now
+          let vhi = 0.8*vdd_now
+          let vin_th = 0.5*vdd_now
+          let vout_th = 0.5*vdd_now
+          set vlo_s = "$&vlo"
+          set vhi_s = "$&vhi"
+          set vin_s = "$&vin_th"
+          set vout_s = "$&vout_th"
+          * Input edge k starts at tdv + (k-1)*win.  Measurements open half a
+          * tdv before it (at the edge itself ngspice may hold two time
+          * points); the charge integral closes just after the ramp.
+          let m1 = 0.05*win
+          let m2 = 1.05*win
+          let m3 = 2.05*win
+          let r1 = (tdv + $tramp_v)*1.00001
+          let r2 = (tdv + win + $tramp_v)*1.00001
+          let r3 = (tdv + 2*win + $tramp_v)*1.00001
+          set e1_s = "$&m1"
+          set e2_s = "$&m2"
+          set e3_s = "$&m3"
+          set r1_s = "$&r1"
+          set r2_s = "$&r2"
+          set r3_s = "$&r3"
+          * swing checks: before the first edge, before each later edge, at the end
+          let c0 = 0.05*win
+          let c1 = 1.099*win
+          let c2 = 2.099*win
+          let c3 = 3.099*win
+          set c0_s = "$&c0"
+          set c1_s = "$&c1"
+          set c2_s = "$&c2"
+          set c3_s = "$&c3"
+          tran $tstep_s $tstop_s
+          set tplot = $curplot
+          * Measurements: pre-set so a failed meas cannot leave an old value
+          let cell_fall__A__Y = 1e30
+          meas tran cell_fall__A__Y TRIG v(A) VAL=$vin_s RISE=1 TD=$e1_s TARG v(Y) VAL=$vout_s FALL=1 TD=$e1_s
+          let fall_transition__A__Y = 1e30
+          meas tran fall_transition__A__Y TRIG v(Y) VAL=$vhi_s FALL=1 TD=$e1_s TARG v(Y) VAL=$vlo_s FALL=1 TD=$e1_s
+          let cell_rise__A__Y = 1e30
+          meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e2_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e2_s
+          let rise_transition__A__Y = 1e30
+          meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e2_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e2_s
+          let rise_capacitance__A = 1e30
+          meas tran rise_capacitance__A INTEG i(V_A) FROM=$e1_s TO=$r1_s
+          let fall_capacitance__A = 1e30
+          meas tran fall_capacitance__A INTEG i(V_A) FROM=$e2_s TO=$r2_s
+          let sw0 = 1e30
+          meas tran sw0 FIND v(Y) AT=$c0_s
+          let sw1 = 1e30
+          meas tran sw1 FIND v(Y) AT=$c1_s
+          let sw2 = 1e30
+          meas tran sw2 FIND v(Y) AT=$c2_s
+          setplot $resplot
+          let swing_ok = 1
+          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+          let swing_err = abs({$tplot}.sw0 - 1*vdd_now)
+          if swing_err > 0.05*vdd_now
+            let swing_ok = 0
+          end
+          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+          let swing_err = abs({$tplot}.sw1 - 0*vdd_now)
+          if swing_err > 0.05*vdd_now
+            let swing_ok = 0
+          end
+          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+          let swing_err = abs({$tplot}.sw2 - 1*vdd_now)
+          if swing_err > 0.05*vdd_now
+            let swing_ok = 0
+          end
+          let meas_ok = 1
+          let meas_value = {$tplot}.cell_fall__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.fall_transition__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.cell_rise__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.rise_transition__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.rise_capacitance__A
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.fall_capacitance__A
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let delay_here = 0
+          let trans_here = 0
+          if swing_ok = 1
+            if meas_ok = 1
+              let meas_value = {$tplot}.cell_fall__A__Y
+              if meas_value > delay_here
+                let delay_here = meas_value
+              end
+              let cell_fall__A__Y[p] = {$tplot}.cell_fall__A__Y
+              let meas_value = {$tplot}.fall_transition__A__Y
+              if meas_value > trans_here
+                let trans_here = meas_value
+              end
+              let fall_transition__A__Y[p] = {$tplot}.fall_transition__A__Y
+              let meas_value = {$tplot}.cell_rise__A__Y
+              if meas_value > delay_here
+                let delay_here = meas_value
+              end
+              let cell_rise__A__Y[p] = {$tplot}.cell_rise__A__Y
+              let meas_value = {$tplot}.rise_transition__A__Y
+              if meas_value > trans_here
+                let trans_here = meas_value
+              end
+              let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
+              let rise_capacitance__A[p] = {$tplot}.rise_capacitance__A
+              let fall_capacitance__A[p] = {$tplot}.fall_capacitance__A
+              let status__A__Y[p] = 0
+            else
+              let status__A__Y[p] = 2
+            end
+            let done = 1
+            * next load: a window several times the slowest response seen
+            let win = 6*(delay_here + trans_here) + 2*$tramp_v
+            if win < 2e-10
+              let win = 2e-10
+            end
+            if delay_here > max_delay
+              let max_delay = delay_here
+            end
+          else
+            let tries = tries + 1
+            let win = win*4
+            if tries >= 11
+              let status__A__Y[p] = 1
+              let done = 1
+              let win = 1e-09 + 2*$tramp_v
+            end
+          end
+          destroy $tplot
+          setplot $resplot
+        end
+        let il = il + 1
+      end
+      let is = is + 1
+    end
+    * --- leakage state leakage__s0: when !A
+    let q = iv*1 + it
+    set q_s = "$&q"
+    set vdd_s = "$&vdd_now"
+    let lwin = 40*max_delay + 5e-09
+    set lwin_s = "$&lwin"
+    alterparam vdd=$vdd_v
+    alterparam tramp=1e-10
+    alterparam td=5e-11
+    alterparam thalf=$lwin_s
+    alterparam l0_A=0
+    alterparam l1_A=0
+    alterparam l2_A=0
+    alterparam l3_A=0
+    reset
+    set temp=$temp_v
+    option gmin=1e-15
+    let tstop = 5e-11 + 3*lwin
+    let tstep = lwin/50
+    let lfrom = 5e-11 + 2.5*lwin
+    set tstop_s = "$&tstop"
+    set tstep_s = "$&tstep"
+    set lfrom_s = "$&lfrom"
+    tran $tstep_s $tstop_s
+    set tplot = $curplot
+    let i__VPB = 1e30
+    meas tran i__VPB AVG i(V_VPB) FROM=$lfrom_s TO=$tstop_s
+    let i__VPWR = 1e30
+    meas tran i__VPWR AVG i(V_VPWR) FROM=$lfrom_s TO=$tstop_s
+    setplot $lkplot
+    let lk_index[$q_s] = $q_s
+    let meas_ok = 1
+          let meas_value = {$tplot}.i__VPB
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.i__VPWR
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+    if meas_ok = 1
+      let leakage__s0[$q_s] = -($vdd_s * {$tplot}.i__VPB + $vdd_s * {$tplot}.i__VPWR)
+      let lkstatus__leakage__s0[$q_s] = 0
+    else
+      let lkstatus__leakage__s0[$q_s] = 2
+    end
+    destroy $tplot
+    setplot $resplot
+    * --- leakage state leakage__s1: when A
+    let q = iv*1 + it
+    set q_s = "$&q"
+    set vdd_s = "$&vdd_now"
+    let lwin = 40*max_delay + 5e-09
+    set lwin_s = "$&lwin"
+    alterparam vdd=$vdd_v
+    alterparam tramp=1e-10
+    alterparam td=5e-11
+    alterparam thalf=$lwin_s
+    alterparam l0_A=1
+    alterparam l1_A=1
+    alterparam l2_A=1
+    alterparam l3_A=1
+    reset
+    set temp=$temp_v
+    option gmin=1e-15
+    let tstop = 5e-11 + 3*lwin
+    let tstep = lwin/50
+    let lfrom = 5e-11 + 2.5*lwin
+    set tstop_s = "$&tstop"
+    set tstep_s = "$&tstep"
+    set lfrom_s = "$&lfrom"
+    tran $tstep_s $tstop_s
+    set tplot = $curplot
+    let i__VPB = 1e30
+    meas tran i__VPB AVG i(V_VPB) FROM=$lfrom_s TO=$tstop_s
+    let i__VPWR = 1e30
+    meas tran i__VPWR AVG i(V_VPWR) FROM=$lfrom_s TO=$tstop_s
+    setplot $lkplot
+    let lk_index[$q_s] = $q_s
+    let meas_ok = 1
+          let meas_value = {$tplot}.i__VPB
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.i__VPWR
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+    if meas_ok = 1
+      let leakage__s1[$q_s] = -($vdd_s * {$tplot}.i__VPB + $vdd_s * {$tplot}.i__VPWR)
+      let lkstatus__leakage__s1[$q_s] = 0
+    else
+      let lkstatus__leakage__s1[$q_s] = 2
+    end
+    destroy $tplot
+    setplot $resplot
+    let it = it + 1
+  end
+  let iv = iv + 1
+end
+
+* Measurements out: one column per measurement vector, one row per point.
+setplot $resplot
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y cell_rise__A__Y rise_transition__A__Y rise_capacitance__A fall_capacitance__A
+setplot $lkplot
+wrdata leakage.txt lk_index lkstatus__leakage__s0 leakage__s0 lkstatus__leakage__s1 leakage__s1
+echo JOULESCALE_DECK_DONE
+quit
+.endc
+.end

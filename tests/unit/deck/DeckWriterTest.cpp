@@ -1,0 +1,103 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+#include "TestSupport.h"
+#include "cell/CellModel.h"
+#include "cell/FunctionExtractor.h"
+#include "deck/DeckWriter.h"
+#include "deck/FunctionDeck.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+using namespace js;
+
+namespace {
+
+CellModel inverter() {
+  std::string text;
+  readFile(test::casesDir() + "/deck/inv.spice", text);
+  CellModel cell = makeCellModel(NetlistReader::parseSubckt(text, "test_inv", "inv.spice"));
+  SettledOutputs s;
+  s.inputs = {"A"};
+  s.outputs = {"Y"};
+  s.level["Y"] = {{1, 0}, {1, 0}};
+  FunctionExtractor::classify(cell, s);
+  return cell;
+}
+
+Corner twoPointCorner() {
+  return CornerReader::parse("name = golden\nprocess = tt\nvdd = 1.8 0.9\ntemperature = 25\n"
+                             "kit_corner = tt_025C_1v80\n",
+                             "golden.corner");
+}
+
+void compareGolden(const std::string& text, const std::string& goldenName) {
+  std::string path = test::casesDir() + "/deck/" + goldenName;
+  if (std::getenv("JS_UPDATE_GOLDEN")) writeFileAtomic(path, text);
+  std::string golden;
+  ASSERT_TRUE(readFile(path, golden)) << path;
+  EXPECT_EQ(text, golden) << "deck differs from " << path
+                          << " (JS_UPDATE_GOLDEN=1 rewrites it after review)";
+}
+
+}  // namespace
+
+TEST(DeckWriter, GoldenTimingDeck) {
+  CharGrid grid{{10e-12, 100e-12}, {1e-15, 10e-15}};
+  Deck deck = DeckWriter::write(inverter(), twoPointCorner(), grid, Thresholds{}, "MODELS/sky130.lib.spice");
+  EXPECT_EQ(deck.pointCount(), 8u);
+  compareGolden(deck.text, "inv_timing.golden.sp");
+}
+
+TEST(DeckWriter, GoldenFunctionDeck) {
+  compareGolden(FunctionDeck::write(inverter(), "MODELS/sky130.lib.spice"), "inv_function.golden.sp");
+}
+
+TEST(DeckWriter, InverterKindMeasuresBothEdgesAndCapacitance) {
+  auto kinds = DeckWriter::transientKinds(inverter());
+  ASSERT_EQ(kinds.size(), 1u);
+  const auto& k = kinds[0];
+  EXPECT_EQ(k.name, "A__Y");
+  EXPECT_EQ(k.outputLevels, (std::vector<int>{1, 0, 1, 1}));
+  std::vector<std::string> names;
+  for (const auto& m : k.measures) names.push_back(m.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "cell_rise__A__Y",
+                                             "rise_transition__A__Y", "rise_capacitance__A",
+                                             "fall_capacitance__A"}));
+  EXPECT_EQ(k.measures[0].timingSense, "negative_unate");
+}
+
+TEST(DeckWriter, LatchKindsPreconditionTheState) {
+  // A latch made by hand: D, SLEEP_B, Q; transparent when SLEEP_B = 1.
+  CellModel cell;
+  cell.name = "latch";
+  cell.inputs = {"D", "SLEEP_B"};
+  cell.outputs = {"Q"};
+  OutputFunction f;
+  f.pin = "Q";
+  f.function = "IQ";
+  f.latch = LatchInfo{"D", "SLEEP_B", "SLEEP_B", true};
+  cell.functions = {f};
+  cell.arcs = {{"Q", "D", "combinational", "positive_unate", "", {{"SLEEP_B", true}}},
+               {"Q", "SLEEP_B", "rising_edge", "non_unate", "", {}}};
+  auto kinds = DeckWriter::transientKinds(cell);
+  ASSERT_EQ(kinds.size(), 3u);
+  EXPECT_EQ(kinds[1].name, "SLEEP_B__Q__rise");
+  EXPECT_EQ(kinds[1].windows, 3);
+  // closes with Q = 0, data moves to 1 while closed, opens: Q rises at edge 3 only
+  EXPECT_EQ(kinds[1].outputLevels, (std::vector<int>{0, 0, 0, 1}));
+  EXPECT_EQ(kinds[2].outputLevels, (std::vector<int>{1, 1, 1, 0}));
+  auto states = DeckWriter::leakageStates(cell);
+  ASSERT_EQ(states.size(), 6u);  // as the kit: 2 transparent + 4 holding
+  std::vector<std::string> whens;
+  for (const auto& s : states) whens.push_back(s.when);
+  EXPECT_NE(std::find(whens.begin(), whens.end(), "D&!SLEEP_B&!Q"), whens.end());
+  EXPECT_NE(std::find(whens.begin(), whens.end(), "D&SLEEP_B&Q"), whens.end());
+  EXPECT_EQ(std::find(whens.begin(), whens.end(), "D&SLEEP_B&!Q"), whens.end());
+}
+
+TEST(DeckWriter, FullRampFromLibertySlew) {
+  Thresholds th;  // 20/80 %, derate 1.0
+  EXPECT_NEAR(th.fullRamp(60e-12), 100e-12, 1e-24);
+}

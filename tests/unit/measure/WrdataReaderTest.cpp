@@ -1,0 +1,85 @@
+#include <gtest/gtest.h>
+
+#include "TestSupport.h"
+#include "measure/Measurement.h"
+#include "measure/WrdataReader.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+using namespace js;
+
+TEST(WrdataReader, ParsesSingleScaleWithNames) {
+  // what ngspice 45 writes with wr_singlescale and wr_vecnames
+  WrdataTable t = WrdataTable::parse(
+      " pt_index        pt_index        cell_rise__A__Y \n"
+      " 0.00000000e+00  0.00000000e+00  1.23456789e-11 \n"
+      " 1.00000000e+00  1.00000000e+00  2.50000000e-11 \n",
+      "r.txt");
+  EXPECT_EQ(t.rows(), 2u);
+  EXPECT_DOUBLE_EQ(t.column("cell_rise__A__Y")[0], 1.23456789e-11);
+  EXPECT_DOUBLE_EQ(t.column("pt_index")[1], 1.0);
+  EXPECT_THROW(t.column("nope"), FlowError);
+}
+
+TEST(WrdataReader, RejectsShortRows) {
+  try {
+    WrdataTable::parse("a a b\n0 0 1\n1 1\n", "r.txt");
+    FAIL();
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.where(), "r.txt:3");
+  }
+}
+
+namespace {
+Deck oneKindDeck() {
+  Deck d;
+  d.cell = "inv";
+  d.corner.name = "c";
+  d.corner.process = "tt";
+  d.corner.vdds = {1.8};
+  d.corner.temps = {25};
+  d.grid.slews = {1e-11, 2e-11};
+  d.grid.loads = {1e-15};
+  TransientKind k;
+  k.name = "A__Y";
+  k.measures = {{"cell_fall__A__Y", "cell_fall", "Y", "A", "combinational", "negative_unate", ""},
+                {"rise_capacitance__A", "rise_capacitance", "A", "", "", "", ""}};
+  d.kinds = {k};
+  d.leakageStates = {{"leakage__s0", "!A", {}}};
+  return d;
+}
+}  // namespace
+
+TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
+  // the deck writes its 1e30 preset when a meas failed, and status 2
+  std::string text;
+  ASSERT_TRUE(readFile(test::casesDir() + "/measure/failed_meas.txt", text));
+  WrdataTable results = WrdataTable::parse(text, "failed_meas.txt");
+  WrdataTable leakage = WrdataTable::parse(
+      "lk_index lk_index lkstatus__leakage__s0 leakage__s0\n0 0 0 1.5e-12\n", "leak.txt");
+  auto rows = MeasurementSet::fromDeck(oneKindDeck(), results, leakage);
+  ASSERT_EQ(rows.size(), 5u);
+  EXPECT_EQ(rows[0].status, "ok");
+  EXPECT_DOUBLE_EQ(rows[0].value, 1.2e-11);
+  EXPECT_NEAR(rows[1].value, 3.6e-15 / 1.8, 1e-27);  // charge / VDD
+  EXPECT_EQ(rows[1].unit, "F");
+  EXPECT_EQ(rows[2].status, "meas_failed");
+  EXPECT_EQ(rows[2].value, 0.0);
+  EXPECT_EQ(rows[4].table, "leakage_power");
+  EXPECT_DOUBLE_EQ(rows[4].value, 1.5e-12);
+
+  std::string csv = MeasurementSet::toCsv(rows);
+  // a failed point carries no number in the CSV
+  EXPECT_NE(csv.find(",cell_fall,1.8,25,tt,2e-11,1e-15,,s,meas_failed,cell_fall__A__Y"), std::string::npos)
+      << csv;
+  auto back = MeasurementSet::fromCsv(csv, "x.csv");
+  ASSERT_EQ(back.size(), rows.size());
+  EXPECT_EQ(back[2].status, "meas_failed");
+  EXPECT_DOUBLE_EQ(back[0].value, 1.2e-11);
+}
+
+TEST(MeasurementSet, RowCountMismatchIsAnError) {
+  WrdataTable results = WrdataTable::parse("pt_index pt_index status__A__Y\n0 0 0\n", "r");
+  WrdataTable leakage = WrdataTable::parse("lk_index lk_index lkstatus__leakage__s0 leakage__s0\n0 0 0 1\n", "l");
+  EXPECT_THROW(MeasurementSet::fromDeck(oneKindDeck(), results, leakage), FlowError);
+}
