@@ -36,8 +36,8 @@ csv: build
 	$(MAKE) --no-print-directory -j $(JOBS) $(CSVS)
 
 $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: corners/$(CORNER).corner $(JS)
-	@mkdir -p $(dir $@)
-	@$(JS) characterise --cell $* --corner $< --out $(dir $@) --cache $(CACHE)
+	@mkdir -p $(@D)
+	@$(JS) characterise --cell $* --corner $< --out $(@D) --cache $(CACHE)
 
 lab: build
 	$(MAKE) --no-print-directory csv CORNER=lab-nominal

@@ -2,23 +2,20 @@
     let q = iv*{{NTEMP}} + it
     set q_s = "$&q"
     set vdd_s = "$&vdd_now"
-    let lwin = {{LEAK_WIN_FACTOR}}*max_delay + {{LEAK_WIN_MIN}}
-    set lwin_s = "$&lwin"
-    alterparam vdd=$vdd_v
-    alterparam tramp={{LEAK_RAMP}}
-    alterparam td={{TD}}
-    alterparam thalf=$lwin_s
-{{LEVELS}}
-    reset
-    set temp=$temp_v
-    option gmin=1e-15
-    let tstop = {{TD}} + 3*lwin
-    let tstep = lwin/50
-    let lfrom = {{TD}} + 2.5*lwin
+    let win = {{LEAK_WIN_FACTOR}}*max_delay + {{LEAK_WIN_MIN}}
+    let dec = 10^(floor(log10(win)) - 1)
+    let win = ceil(win/dec)*dec
+    let tdv = win/10
+    set tramp_v = {{LEAK_RAMP}}
+{{STIMULUS}}
+    let tstop = tdv + 3*win
+    let tstep = win/50
+    let lfrom = tdv + 2.5*win
     set tstop_s = "$&tstop"
     set tstep_s = "$&tstep"
     set lfrom_s = "$&lfrom"
     tran $tstep_s $tstop_s
+    rusage trantime
     set tplot = $curplot
 {{CURRENT_MEASURES}}
     setplot $lkplot

@@ -7,15 +7,11 @@
 .option scale=1e-6
 {{SUBCKT}}
 
-* Parameters: changed in the control loop with alterparam, applied by reset.
-* tramp is the full 0-100 % input ramp; thalf the window between input edges.
-.param vdd={{VDD_FIRST}} tramp=100p td={{TD}} thalf=1n
-{{LEVEL_PARAMS}}
-
 * Supplies
 {{SUPPLIES}}
 
-* Stimulus: every input is a 4-level PWL with edges at td, td+thalf, td+2*thalf.
+* Stimulus: one PULSE source per input, set with alter before every
+* transient (edges at td + k*window; the full 0-100 % ramp is tramp).
 {{STIMULUS}}
 
 * Device under test
@@ -36,10 +32,13 @@ set resplot = $curplot
 let pt_index = vector({{NPOINTS}})
 let npts = {{NPOINTS}}
 {{RESULT_VECTORS}}
+option gmin=1e-15
 let iv = 0
 foreach vdd_v {{VDD_LIST}}
+{{SUPPLY_ALTERS}}
   let it = 0
   foreach temp_v {{TEMP_LIST}}
+    set temp=$temp_v
     let vdd_now = $vdd_v
     let max_delay = 0
     let is = 0

@@ -6,24 +6,15 @@
         let pt_index[p] = p
         let tries = 0
         let done = 0
+        alter cload c=$load_v
         while done = 0
-          * Round the window up to two significant digits: every edge time
-          * below is then exact in the 6 digits that $& substitution prints.
+          * Round the window up to two significant digits: the measurement
+          * times below are then exact in the 6 digits $& prints.
           let dec = 10^(floor(log10(win)) - 1)
           let win = ceil(win/dec)*dec
           let tdv = win/10
-          set win_s = "$&win"
-          set td_s = "$&tdv"
-          alterparam vdd=$vdd_v
-          alterparam tramp=$tramp_v
-          alterparam thalf=$win_s
-          alterparam td=$td_s
-{{LEVELS}}
-          reset
-          * reset reverts temp and options: set them again every time
-          set temp=$temp_v
-          option gmin=1e-15
-          alter cload c=$load_v
+          * Stimulus: no alterparam, so no reset: temp and options persist
+{{STIMULUS}}
           let tstop = tdv + {{NWIN}}*win
           let tstep = win/{{STEPS_PER_WINDOW}}
           set tstop_s = "$&tstop"
@@ -37,8 +28,7 @@
           set vin_s = "$&vin_th"
           set vout_s = "$&vout_th"
           * Input edge k starts at tdv + (k-1)*win.  Measurements open half a
-          * tdv before it (at the edge itself ngspice may hold two time
-          * points); the charge integral closes just after the ramp.
+          * tdv before it; the charge integral closes just after the ramp.
           let m1 = 0.05*win
           let m2 = 1.05*win
           let m3 = 2.05*win
@@ -61,6 +51,7 @@
           set c2_s = "$&c2"
           set c3_s = "$&c3"
           tran $tstep_s $tstop_s
+          rusage trantime
           set tplot = $curplot
           * Measurements: pre-set so a failed meas cannot leave an old value
 {{MEASURES}}

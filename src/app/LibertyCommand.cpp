@@ -1,10 +1,139 @@
+// joulescale liberty: one cell's Liberty at a named corner from its CSV.
+// joulescale merge:   the per-cell files of a corner as one library.
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "app/Characteriser.h"
 #include "app/Commands.h"
+#include "liberty/KitLibrary.h"
+#include "liberty/LibertyWriter.h"
+#include "table/CellTables.h"
 #include "util/Error.h"
+#include "util/FileUtil.h"
 
 namespace js {
 
-int runLibertyCommand(int, char**) {
-  throw FlowError(2, "command line", "this command is not built yet");
+namespace {
+
+constexpr int kErrCommandLine = 1000;
+constexpr int kErrNoKit = 1011;
+
+const char* kUsage =
+    "usage: joulescale liberty --cell NAME --corner FILE --csv FILE --out FILE.lib [--cache DIR]\n"
+    "       joulescale merge --corner FILE --out FILE.lib IN.lib...\n";
+
+struct Args {
+  std::string cell, corner, csv, out, cache = "cache";
+  std::vector<std::string> inputs;
+};
+
+Args parseArgs(int argc, char** argv, bool merge) {
+  Args a;
+  for (int i = 1; i < argc; ++i) {
+    std::string w = argv[i];
+    auto value = [&]() -> std::string {
+      if (i + 1 >= argc) throw FlowError(kErrCommandLine, "command line", w + " needs a value\n" + kUsage);
+      return argv[++i];
+    };
+    if (w == "--corner") a.corner = value();
+    else if (w == "--out") a.out = value();
+    else if (!merge && w == "--cell") a.cell = value();
+    else if (!merge && w == "--csv") a.csv = value();
+    else if (!merge && w == "--cache") a.cache = value();
+    else if (merge && !w.empty() && w[0] != '-') a.inputs.push_back(w);
+    else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
+  }
+  if (a.corner.empty() || a.out.empty())
+    throw FlowError(kErrCommandLine, "command line", std::string("--corner and --out are required\n") + kUsage);
+  if (!merge && (a.cell.empty() || a.csv.empty()))
+    throw FlowError(kErrCommandLine, "command line", std::string("--cell and --csv are required\n") + kUsage);
+  if (merge && a.inputs.empty())
+    throw FlowError(kErrCommandLine, "command line", std::string("no input Liberty files\n") + kUsage);
+  return a;
+}
+
+std::string fullName(const std::string& name) {
+  const std::string prefix = "sky130_fd_sc_hd__";
+  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
+}
+
+KitLibrary readKit(const Corner& corner) {
+  std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
+  if (!fileExists(path))
+    throw FlowError(kErrNoKit, corner.sourcePath,
+                    "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
+  return KitLibrary::read(path);
+}
+
+void makeParentDir(const std::string& path) {
+  size_t slash = path.find_last_of('/');
+  if (slash != std::string::npos && slash > 0) makeDirs(path.substr(0, slash));
+}
+
+std::string extrapolatedText(const Corner& c) {
+  return c.extrapolated() ? ", EXTRAPOLATED beyond -40..125 C" : "";
+}
+
+int runLiberty(const Args& a) {
+  Corner corner = CornerReader::read(a.corner);
+  std::string cell = fullName(a.cell);
+  KitLibrary kit = readKit(corner);
+  LibertyWriter writer(kit, corner);
+
+  std::string csvText;
+  if (!readFile(a.csv, csvText)) throw FlowError(1002, a.csv, "cannot read measurement CSV");
+  std::vector<Measurement> rows = MeasurementSet::fromCsv(csvText, a.csv);
+
+  Characteriser flow(FlowPaths::fromEnvironment(a.cache));
+  CellEntry entry;
+  entry.model = flow.cellModel(cell);
+  entry.tables = TableAssembler::assemble(rows, entry.model, writer.vdd(), writer.temperature(),
+                                          corner.process, a.csv);
+  entry.area = kit.area(cell);
+  if (!entry.model.arcs.empty()) {
+    const TimingArc& first = entry.model.arcs.front();
+    try {
+      entry.kitGrid = kit.delayGrid(cell, first.pin, first.relatedPin);
+    } catch (const FlowError&) {
+      // No kit arc to compare with: the comment then says "measured grid".
+    }
+  }
+  std::string text = writer.writeLibrary(LibertyWriter::libraryName(corner, cell), {entry});
+  makeParentDir(a.out);
+  writeFileAtomic(a.out, text);
+  for (const auto& n : writer.notes()) std::fprintf(stderr, "JS-1020 %s: note: %s\n", corner.name.c_str(), n.c_str());
+  std::printf("[%s] %s: Liberty with %zu arcs, header from kit %s%s -> %s\n", corner.name.c_str(), cell.c_str(),
+              entry.tables.arcs.size(), corner.kitCorner.c_str(), extrapolatedText(corner).c_str(),
+              a.out.c_str());
+  return 0;
+}
+
+int runMerge(const Args& a) {
+  Corner corner = CornerReader::read(a.corner);
+  KitLibrary kit = readKit(corner);
+  LibertyWriter writer(kit, corner);
+  std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), a.inputs);
+  makeParentDir(a.out);
+  writeFileAtomic(a.out, text);
+  std::printf("[%s] merged %zu Liberty files%s -> %s\n", corner.name.c_str(), a.inputs.size(),
+              extrapolatedText(corner).c_str(), a.out.c_str());
+  return 0;
+}
+
+}  // namespace
+
+int runLibertyCommand(int argc, char** argv) {
+  bool merge = std::string(argv[0]) == "merge";
+  Args a = parseArgs(argc, argv, merge);
+  try {
+    return merge ? runMerge(a) : runLiberty(a);
+  } catch (const FlowError&) {
+    // An older output would now describe other inputs: take it away, so no
+    // file that looks complete is left behind.
+    std::remove(a.out.c_str());
+    throw;
+  }
 }
 
 }  // namespace js

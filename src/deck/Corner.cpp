@@ -19,6 +19,13 @@ double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
   return it == supplies.end() ? vdd : it->second;
 }
 
+CharGrid Corner::scaleGrid(const CharGrid& kitGrid) const {
+  CharGrid g = kitGrid;
+  for (double& s : g.slews) s *= slewScale;
+  for (double& l : g.loads) l *= loadScale;
+  return g;
+}
+
 namespace {
 
 // "1.80", "1.8V", "25", "-40C": a number with an optional unit letter.
@@ -80,6 +87,10 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       c.temps = parseList(value, "C", where);
     } else if (key.rfind("supply.", 0) == 0) {
       c.supplies[key.substr(7)] = parseQuantity(value, "V", where);
+    } else if (key == "slew_scale" || key == "load_scale") {
+      double v = parseQuantity(value, "", where);
+      if (!(v > 0.0)) throw FlowError(202, where, key + " must be a positive factor: " + value);
+      (key == "slew_scale" ? c.slewScale : c.loadScale) = v;
     } else if (key == "kit_corner") {
       c.kitCorner = value;
     } else if (key == "description") {

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "deck/CharGrid.h"
+
 namespace js {
 
 struct Corner {
@@ -14,12 +16,18 @@ struct Corner {
   std::vector<double> temps;              // degC
   std::map<std::string, double> supplies; // pg pin -> volts, overrides "follows VDD"
   std::string kitCorner;                  // tt_025C_1v80: header and grids
+  // Far from the kit (e.g. 0.60 V) the kit's slew/load axes do not span what
+  // the cell produces; the kit grid is multiplied by these (docs/liberty.md).
+  double slewScale = 1.0;                 // slew_scale
+  double loadScale = 1.0;                 // load_scale
   std::string description;
   std::string sourcePath;
 
   // The kit's models are qualified for -40..125 degC.
   bool extrapolated() const;
   double supplyVoltage(const std::string& pgPin, double vdd) const;
+  // The kit grid with slew_scale/load_scale applied.
+  CharGrid scaleGrid(const CharGrid& kitGrid) const;
 };
 
 class CornerReader {

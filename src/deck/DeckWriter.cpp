@@ -9,7 +9,6 @@
 namespace js {
 namespace {
 
-const double kTd = 50e-12;            // quiet time before the first edge
 const int kStepsPerWindow = 400;      // tran max step = window / this
 const double kWinMin = 200e-12;       // smallest window after the first point
 const double kWinStart = 1e-9;        // first window at a new slew, grown on failure
@@ -19,6 +18,7 @@ const int kMaxTries = 11;             // 1 ns * 4^10 = 1 ms: past that, no_switc
 const double kSwingTolerance = 0.05;  // settled output within 5 % of its rail
 const double kLeakWinFactor = 40.0;
 const double kLeakWinMin = 5e-9;
+const double kLeakRamp = 100e-12;
 
 std::string num(double v) { return formatDouble(v, 10); }
 
@@ -232,35 +232,48 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   TemplateText tCurrent = TemplateText::load("meas_current.sp");
 
   // Supplies, stimulus, DUT
-  std::ostringstream supplies, stimulus, levelParams, dut, powerSum;
+  TemplateText tPulse = TemplateText::load("stimulus_pulse.sp");
+  std::ostringstream supplies, supplyAlters, stimulus, dut;
   std::vector<std::string> powerPins;
   for (const auto& pin : cell.pins) {
     if (!pin.isPg()) continue;
     bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
     auto it = corner.supplies.find(pin.name);
-    std::string value = ground ? "0" : (it != corner.supplies.end() ? num(it->second) : "{vdd}");
+    bool followsVdd = !ground && it == corner.supplies.end();
+    std::string value = ground ? "0" : (followsVdd ? num(corner.vdds.at(0)) : num(it->second));
     supplies << "V_" << pin.name << " " << pin.name << " 0 " << value << "\n";
+    if (followsVdd) supplyAlters << "  alter V_" << pin.name << " dc=$vdd_v\n";
     if (!ground) powerPins.push_back(pin.name);
   }
-  for (const auto& in : cell.inputs) {
-    levelParams << ".param l0_" << in << "=0 l1_" << in << "=0 l2_" << in << "=0 l3_" << in << "=0\n";
-    stimulus << "V_" << in << " " << in << " 0 PWL(0 {l0_" << in << "*vdd} {td} {l0_" << in
-             << "*vdd} {td+tramp} {l1_" << in << "*vdd} {td+thalf} {l1_" << in
-             << "*vdd} {td+thalf+tramp} {l2_" << in << "*vdd} {td+2*thalf} {l2_" << in
-             << "*vdd} {td+2*thalf+tramp} {l3_" << in << "*vdd})\n";
-  }
+  for (const auto& in : cell.inputs) stimulus << "V_" << in << " " << in << " 0 PULSE(0 0 0 1p 1p 1n 2n)\n";
   dut << "XDUT";
   for (const auto& p : cell.netlist.pins) dut << " " << p;
   dut << " " << cell.name;
 
-  auto levelLines = [&](const std::vector<PinLevels>& phases, const std::string& indent) {
+  // Each input as one PULSE: level 0 until edge `first`, the other level for
+  // `span` windows, then back (a span past the transient end means it stays).
+  auto levelLines = [&](const std::vector<PinLevels>& phases, const std::string& where) {
     std::string out;
-    // alterparam takes one parameter per command
-    for (const auto& in : cell.inputs)
-      for (size_t k = 0; k < 4; ++k)
-        out += indent + "alterparam l" + std::to_string(k) + "_" + in + "=" +
-               (phases[k].at(in) ? "1" : "0") + "\n";
-    if (!out.empty()) out.pop_back();
+    for (const auto& in : cell.inputs) {
+      bool l0 = phases[0].at(in);
+      size_t first = 0, back = 0;
+      for (size_t k = 1; k < phases.size(); ++k) {
+        bool l = phases[k].at(in);
+        if (first == 0 && l != l0) first = k;
+        else if (first != 0 && back == 0 && l == l0) back = k;
+        else if (first != 0 && back != 0 && l != l0)
+          throw FlowError(407, cell.name, where + ": input " + in + " changes more than twice");
+      }
+      bool l1 = first ? !l0 : l0;
+      size_t offset = first ? first - 1 : 0;
+      size_t span = first ? (back ? back - first : 1000) : 1;
+      out += tPulse.fill({{"PIN", in},
+                          {"LEVEL_FROM", l0 ? "1" : "0"},
+                          {"LEVEL_TO", l1 ? "1" : "0"},
+                          {"EDGE_FIRST", std::to_string(first)},
+                          {"EDGE_OFFSET", std::to_string(offset)},
+                          {"EDGE_SPAN", std::to_string(span)}});
+    }
     return out;
   };
   auto chop = [](std::string s) {
@@ -334,7 +347,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                                {"NTEMP", nt},
                                {"NSLEW", ns},
                                {"NLOAD", nl},
-                               {"LEVELS", levelLines(kind.phases, "          ")},
+                               {"STIMULUS", chop(levelLines(kind.phases, kind.name))},
                                {"NWIN", std::to_string(kind.windows)},
                                {"STEPS_PER_WINDOW", std::to_string(kStepsPerWindow)},
                                {"SLEW_LOWER", num(th.slewLower)},
@@ -372,9 +385,8 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                               {"NTEMP", nt},
                               {"LEAK_WIN_FACTOR", num(kLeakWinFactor)},
                               {"LEAK_WIN_MIN", num(kLeakWinMin)},
-                              {"LEAK_RAMP", num(100e-12)},
-                              {"LEVELS", levelLines(state.phases, "    ")},
-                              {"TD", num(kTd)},
+                              {"LEAK_RAMP", num(kLeakRamp)},
+                              {"STIMULUS", chop(levelLines(state.phases, state.name))},
                               {"CURRENT_MEASURES", chop(currents)},
                               {"MEAS_CHECKS", chop(checks)},
                               {"POWER_SUM", sum}});
@@ -390,10 +402,8 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"PROCESS", corner.process},
                           {"MODEL_LIB", modelLib},
                           {"SUBCKT", chop(cell.netlist.text)},
-                          {"VDD_FIRST", num(corner.vdds.at(0))},
-                          {"TD", num(kTd)},
-                          {"LEVEL_PARAMS", chop(levelParams.str())},
                           {"SUPPLIES", chop(supplies.str())},
+                          {"SUPPLY_ALTERS", chop(supplyAlters.str())},
                           {"STIMULUS", chop(stimulus.str())},
                           {"DUT", dut.str()},
                           {"OUTPUT", output},

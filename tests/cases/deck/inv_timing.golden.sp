@@ -10,19 +10,15 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 
-* Parameters: changed in the control loop with alterparam, applied by reset.
-* tramp is the full 0-100 % input ramp; thalf the window between input edges.
-.param vdd=1.8 tramp=100p td=5e-11 thalf=1n
-.param l0_A=0 l1_A=0 l2_A=0 l3_A=0
-
 * Supplies
 V_VGND VGND 0 0
 V_VNB VNB 0 0
-V_VPB VPB 0 {vdd}
-V_VPWR VPWR 0 {vdd}
+V_VPB VPB 0 1.8
+V_VPWR VPWR 0 1.8
 
-* Stimulus: every input is a 4-level PWL with edges at td, td+thalf, td+2*thalf.
-V_A A 0 PWL(0 {l0_A*vdd} {td} {l0_A*vdd} {td+tramp} {l1_A*vdd} {td+thalf} {l1_A*vdd} {td+thalf+tramp} {l2_A*vdd} {td+2*thalf} {l2_A*vdd} {td+2*thalf+tramp} {l3_A*vdd})
+* Stimulus: one PULSE source per input, set with alter before every
+* transient (edges at td + k*window; the full 0-100 % ramp is tramp).
+V_A A 0 PULSE(0 0 0 1p 1p 1n 2n)
 
 * Device under test
 XDUT A VGND VNB VPB VPWR Y test_inv
@@ -51,10 +47,14 @@ let cell_rise__A__Y = vector(npts)*0
 let rise_transition__A__Y = vector(npts)*0
 let rise_capacitance__A = vector(npts)*0
 let fall_capacitance__A = vector(npts)*0
+option gmin=1e-15
 let iv = 0
 foreach vdd_v 1.8 0.9
+  alter V_VPB dc=$vdd_v
+  alter V_VPWR dc=$vdd_v
   let it = 0
   foreach temp_v 25
+    set temp=$temp_v
     let vdd_now = $vdd_v
     let max_delay = 0
     let is = 0
@@ -67,27 +67,26 @@ foreach vdd_v 1.8 0.9
         let pt_index[p] = p
         let tries = 0
         let done = 0
+        alter cload c=$load_v
         while done = 0
-          * Round the window up to two significant digits: every edge time
-          * below is then exact in the 6 digits that $& substitution prints.
+          * Round the window up to two significant digits: the measurement
+          * times below are then exact in the 6 digits $& prints.
           let dec = 10^(floor(log10(win)) - 1)
           let win = ceil(win/dec)*dec
           let tdv = win/10
-          set win_s = "$&win"
-          set td_s = "$&tdv"
-          alterparam vdd=$vdd_v
-          alterparam tramp=$tramp_v
-          alterparam thalf=$win_s
-          alterparam td=$td_s
-          alterparam l0_A=0
-          alterparam l1_A=1
-          alterparam l2_A=0
-          alterparam l3_A=0
-          reset
-          * reset reverts temp and options: set them again every time
-          set temp=$temp_v
-          option gmin=1e-15
-          alter cload c=$load_v
+          * Stimulus: no alterparam, so no reset: temp and options persist
+          * A: 0 -> 1 at edge 1, back after 1 window(s)
+          let pv1 = 0*vdd_now
+          let pv2 = 1*vdd_now
+          let pdel = tdv + 0*win
+          let pwid = 1*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
           let tstop = tdv + 2*win
           let tstep = win/400
           set tstop_s = "$&tstop"
@@ -101,8 +100,7 @@ foreach vdd_v 1.8 0.9
           set vin_s = "$&vin_th"
           set vout_s = "$&vout_th"
           * Input edge k starts at tdv + (k-1)*win.  Measurements open half a
-          * tdv before it (at the edge itself ngspice may hold two time
-          * points); the charge integral closes just after the ramp.
+          * tdv before it; the charge integral closes just after the ramp.
           let m1 = 0.05*win
           let m2 = 1.05*win
           let m3 = 2.05*win
@@ -125,6 +123,7 @@ foreach vdd_v 1.8 0.9
           set c2_s = "$&c2"
           set c3_s = "$&c3"
           tran $tstep_s $tstop_s
+          rusage trantime
           set tplot = $curplot
           * Measurements: pre-set so a failed meas cannot leave an old value
           let cell_fall__A__Y = 1e30
@@ -246,26 +245,31 @@ foreach vdd_v 1.8 0.9
     let q = iv*1 + it
     set q_s = "$&q"
     set vdd_s = "$&vdd_now"
-    let lwin = 40*max_delay + 5e-09
-    set lwin_s = "$&lwin"
-    alterparam vdd=$vdd_v
-    alterparam tramp=1e-10
-    alterparam td=5e-11
-    alterparam thalf=$lwin_s
-    alterparam l0_A=0
-    alterparam l1_A=0
-    alterparam l2_A=0
-    alterparam l3_A=0
-    reset
-    set temp=$temp_v
-    option gmin=1e-15
-    let tstop = 5e-11 + 3*lwin
-    let tstep = lwin/50
-    let lfrom = 5e-11 + 2.5*lwin
+    let win = 40*max_delay + 5e-09
+    let dec = 10^(floor(log10(win)) - 1)
+    let win = ceil(win/dec)*dec
+    let tdv = win/10
+    set tramp_v = 1e-10
+          * A: 0 -> 0 at edge 0, back after 1 window(s)
+          let pv1 = 0*vdd_now
+          let pv2 = 0*vdd_now
+          let pdel = tdv + 0*win
+          let pwid = 1*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
+    let tstop = tdv + 3*win
+    let tstep = win/50
+    let lfrom = tdv + 2.5*win
     set tstop_s = "$&tstop"
     set tstep_s = "$&tstep"
     set lfrom_s = "$&lfrom"
     tran $tstep_s $tstop_s
+    rusage trantime
     set tplot = $curplot
     let i__VPB = 1e30
     meas tran i__VPB AVG i(V_VPB) FROM=$lfrom_s TO=$tstop_s
@@ -294,26 +298,31 @@ foreach vdd_v 1.8 0.9
     let q = iv*1 + it
     set q_s = "$&q"
     set vdd_s = "$&vdd_now"
-    let lwin = 40*max_delay + 5e-09
-    set lwin_s = "$&lwin"
-    alterparam vdd=$vdd_v
-    alterparam tramp=1e-10
-    alterparam td=5e-11
-    alterparam thalf=$lwin_s
-    alterparam l0_A=1
-    alterparam l1_A=1
-    alterparam l2_A=1
-    alterparam l3_A=1
-    reset
-    set temp=$temp_v
-    option gmin=1e-15
-    let tstop = 5e-11 + 3*lwin
-    let tstep = lwin/50
-    let lfrom = 5e-11 + 2.5*lwin
+    let win = 40*max_delay + 5e-09
+    let dec = 10^(floor(log10(win)) - 1)
+    let win = ceil(win/dec)*dec
+    let tdv = win/10
+    set tramp_v = 1e-10
+          * A: 1 -> 1 at edge 0, back after 1 window(s)
+          let pv1 = 1*vdd_now
+          let pv2 = 1*vdd_now
+          let pdel = tdv + 0*win
+          let pwid = 1*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
+    let tstop = tdv + 3*win
+    let tstep = win/50
+    let lfrom = tdv + 2.5*win
     set tstop_s = "$&tstop"
     set tstep_s = "$&tstep"
     set lfrom_s = "$&lfrom"
     tran $tstep_s $tstop_s
+    rusage trantime
     set tplot = $curplot
     let i__VPB = 1e30
     meas tran i__VPB AVG i(V_VPB) FROM=$lfrom_s TO=$tstop_s

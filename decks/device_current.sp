@@ -1,0 +1,2 @@
+  let id_{{K}} = i(vd_{{K}})
+  let is_{{K}} = i(vs_{{K}})

@@ -1,0 +1,12 @@
+          * {{PIN}}: {{LEVEL_FROM}} -> {{LEVEL_TO}} at edge {{EDGE_FIRST}}, back after {{EDGE_SPAN}} window(s)
+          let pv1 = {{LEVEL_FROM}}*vdd_now
+          let pv2 = {{LEVEL_TO}}*vdd_now
+          let pdel = tdv + {{EDGE_OFFSET}}*win
+          let pwid = {{EDGE_SPAN}}*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_{{PIN}}[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]

@@ -1,0 +1,94 @@
+// Writes Liberty for cells characterised at one named corner.  The header
+// (units, thresholds, derates, nominal PVT, operating_conditions, voltage_map,
+// lu_table_template) is the kit's for the corner's kit_corner; area comes from
+// the kit; every table value, capacitance and leakage comes from our CSVs.
+// Methods follow the Liberty group hierarchy, like OpenSTA's LibertyWriter.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "cell/CellModel.h"
+#include "deck/Corner.h"
+#include "liberty/KitLibrary.h"
+#include "table/CellTables.h"
+
+namespace js {
+
+// Everything the writer needs for one cell.
+struct CellEntry {
+  CellModel model;
+  CellTables tables;
+  double area = 0;     // um^2, from the kit's Liberty
+  IndexGrid kitGrid;   // the kit's grid of the cell (for the grid comment); may be empty
+};
+
+// Which pins play which isolation role, and why (see isolationRoles()).
+struct IsolationRoles {
+  bool isolationCell = false;
+  std::string enablePin, dataPin;
+  bool alwaysOn = false;
+};
+
+class LibertyWriter {
+public:
+  // Throws FlowError 1001 if the corner is not one PVT point, 1008 if the
+  // kit header lacks an attribute we copy.
+  LibertyWriter(const KitLibrary& kit, const Corner& corner);
+
+  // Full text of a library holding `cells`.  Throws FlowError 1005 naming
+  // cell, arc, table and point when any measured point failed.
+  std::string writeLibrary(const std::string& libraryName, const std::vector<CellEntry>& cells);
+  // Merged library: the header for this corner and the cell groups of the
+  // per-cell files, which must have been written for the same corner and kit
+  // (FlowError 1009 otherwise).
+  std::string mergeLibraries(const std::string& libraryName, const std::vector<std::string>& paths);
+
+  // joulescale_<corner> (merged) or joulescale_<corner>__<cell> (one cell).
+  static std::string libraryName(const Corner& corner, const std::string& cell = "");
+  // Rules from the kit's lpflow naming plus checks against the cell model.
+  static IsolationRoles isolationRoles(const CellModel& model);
+
+  // True when the corner's process, vdd and temperature are the kit corner's own.
+  bool kitPoint() const { return kitPoint_; }
+  double vdd() const { return vdd_; }
+  double temperature() const { return temp_; }
+  // Remarks for the command's report (grid scale mismatches, axis coverage).
+  const std::vector<std::string>& notes() const { return notes_; }
+
+private:
+  void writeBanner(const std::string& libraryName);
+  void writeHeader();
+  void writeOperatingConditions();
+  void writeVoltageMap();
+  void writeCell(const CellEntry& cell);
+  void writeGridComment(const CellEntry& cell);
+  void writePgPin(const CellModel& model, const Pin& pin);
+  void writeLeakage(const CellEntry& cell);
+  void writeLatch(const OutputFunction& function);
+  void writePin(const CellEntry& cell, const Pin& pin, const IsolationRoles& roles);
+  void writeTiming(const CellEntry& cell, const ArcTables& arc);
+  void writeTable(const CellEntry& cell, const ArcTables& arc, const NldmTable& table);
+  // Verbatim copy of a kit header group or attribute (quoting by value type).
+  void writeKitGroup(const LibertyGroup& group);
+  void writeKitAttribute(const LibertyAttribute& attr);
+  const LibertyAttribute& requireKitAttribute(const std::string& name) const;
+
+  void line(const std::string& text);
+  void open(const std::string& text);   // "text {" and indent
+  void close();                         // "}" and outdent
+  std::string time(double seconds) const;
+  std::string cap(double farads) const;
+  std::string power(double watts) const;
+  std::string numberList(const std::vector<double>& v, double unit) const;
+
+  const KitLibrary& kit_;
+  const Corner& corner_;
+  double vdd_ = 0, temp_ = 0;
+  bool kitPoint_ = false;
+  double timeUnit_ = 1e-9, capUnit_ = 1e-12, powerUnit_ = 1e-9;   // SI per Liberty unit
+  std::string out_;
+  int indent_ = 0;
+  std::vector<std::string> notes_;
+};
+
+}  // namespace js

@@ -1,0 +1,236 @@
+// CSV rows -> per-arc NLDM tables, pin capacitances and leakage states.
+#include "table/CellTables.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <set>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+// Error codes of this module (1002-1006, shared with the writer's range).
+constexpr int kErrRows = 1002;
+constexpr int kErrPvt = 1003;
+constexpr int kErrGrid = 1004;
+constexpr int kErrArc = 1006;
+
+const char* const kDelayTables[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// CSV numbers are printed with 8 significant digits; two axis values closer
+// than this are the same grid point.
+bool sameValue(double a, double b) {
+  return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b));
+}
+
+void addUnique(std::vector<double>& axis, double v) {
+  for (double x : axis)
+    if (sameValue(x, v)) return;
+  axis.push_back(v);
+}
+
+size_t indexOf(const std::vector<double>& axis, double v) {
+  for (size_t i = 0; i < axis.size(); ++i)
+    if (sameValue(axis[i], v)) return i;
+  return axis.size();
+}
+
+std::string arcName(const TimingArc& a) {
+  std::string s = a.relatedPin + "->" + a.pin + " " + a.timingType;
+  if (!a.when.empty()) s += " when " + a.when;
+  return s;
+}
+
+bool isDelayTable(const std::string& t) {
+  for (const char* n : kDelayTables)
+    if (t == n) return true;
+  return false;
+}
+
+std::string expectedUnit(const std::string& table) {
+  if (isDelayTable(table)) return "s";
+  if (table == "rise_capacitance" || table == "fall_capacitance") return "F";
+  if (table == "leakage_power") return "W";
+  return "";
+}
+
+bool sameArc(const Measurement& m, const TimingArc& a) {
+  return m.pin == a.pin && m.relatedPin == a.relatedPin && m.timingType == a.timingType &&
+         m.when == a.when;
+}
+
+}  // namespace
+
+const NldmTable* ArcTables::table(const std::string& name) const {
+  for (const auto& t : tables)
+    if (t.name == name) return &t;
+  return nullptr;
+}
+
+const PinCapacitance* CellTables::pinCapacitance(const std::string& pin) const {
+  for (const auto& c : capacitance)
+    if (c.pin == pin) return &c;
+  return nullptr;
+}
+
+double CellTables::cellLeakagePower() const {
+  if (leakage.empty()) return 0.0;
+  double sum = 0;
+  for (const auto& l : leakage) sum += l.value;
+  return sum / double(leakage.size());
+}
+
+double CellTables::maxOutputTransition() const {
+  double m = 0;
+  for (const auto& a : arcs)
+    for (const auto& t : a.tables) {
+      if (t.name != "rise_transition" && t.name != "fall_transition") continue;
+      for (size_t i = 0; i < t.values.size(); ++i)
+        for (size_t j = 0; j < t.values[i].size(); ++j)
+          if (t.status[i][j] == "ok") m = std::max(m, t.values[i][j]);
+    }
+  return m;
+}
+
+CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const CellModel& cell,
+                                    double vdd, double temp, const std::string& process,
+                                    const std::string& where) {
+  CellTables out;
+  out.cell = cell.name;
+  out.vdd = vdd;
+  out.temp = temp;
+  out.process = process;
+  if (rows.empty()) throw FlowError(kErrRows, where, "no measurement rows for " + cell.name);
+
+  // Every row must belong to this cell and this PVT point, with the unit its table implies.
+  for (const auto& r : rows) {
+    std::string at = where + " (" + r.cell + " " + r.table + " " + r.measure + ")";
+    if (r.cell != cell.name)
+      throw FlowError(kErrRows, at, "row of cell " + r.cell + " in the CSV of " + cell.name);
+    std::string unit = expectedUnit(r.table);
+    if (unit.empty()) throw FlowError(kErrRows, at, "unknown table '" + r.table + "'");
+    if (r.unit != unit)
+      throw FlowError(kErrRows, at, "unit '" + r.unit + "' for " + r.table + ", expected '" + unit + "'");
+    if (!sameValue(r.vdd, vdd) || !sameValue(r.temp + 273.15, temp + 273.15) || r.process != process)
+      throw FlowError(kErrPvt, at,
+                      "row measured at " + r.process + " " + formatDouble(r.vdd, 6) + " V " +
+                          formatDouble(r.temp, 6) + " C, the corner is " + process + " " +
+                          formatDouble(vdd, 6) + " V " + formatDouble(temp, 6) + " C");
+    if (r.table != "leakage_power") {
+      addUnique(out.slews, r.inputNetTransition);
+      addUnique(out.loads, r.totalOutputNetCapacitance);
+    }
+  }
+  std::sort(out.slews.begin(), out.slews.end());
+  std::sort(out.loads.begin(), out.loads.end());
+  if (out.slews.empty() || out.loads.empty())
+    throw FlowError(kErrGrid, where, cell.name + ": no timing rows, so no index grid");
+  const size_t ns = out.slews.size(), nl = out.loads.size();
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+
+  // Delay tables, one set per arc of the cell model.
+  std::vector<bool> used(rows.size(), false);
+  for (const TimingArc& arc : cell.arcs) {
+    ArcTables arcTables;
+    arcTables.arc = arc;
+    for (const char* tableName : kDelayTables) {
+      NldmTable t;
+      t.name = tableName;
+      t.index1 = out.slews;
+      t.index2 = out.loads;
+      t.values.assign(ns, std::vector<double>(nl, nan));
+      t.status.assign(ns, std::vector<std::string>(nl));
+      size_t filled = 0;
+      for (size_t k = 0; k < rows.size(); ++k) {
+        const Measurement& r = rows[k];
+        if (r.table != tableName || !sameArc(r, arc)) continue;
+        used[k] = true;
+        std::string at = where + " (" + cell.name + " " + arcName(arc) + " " + t.name + ")";
+        if (r.timingSense != arc.timingSense)
+          throw FlowError(kErrArc, at, "timing_sense " + r.timingSense + " in the CSV, " +
+                                           arc.timingSense + " in the cell model");
+        size_t i = indexOf(out.slews, r.inputNetTransition);
+        size_t j = indexOf(out.loads, r.totalOutputNetCapacitance);
+        if (!t.status[i][j].empty())
+          throw FlowError(kErrGrid, at, "point measured twice: input_net_transition " +
+                                            formatDouble(r.inputNetTransition) +
+                                            " s, total_output_net_capacitance " +
+                                            formatDouble(r.totalOutputNetCapacitance) + " F");
+        t.values[i][j] = r.value;
+        t.status[i][j] = r.status;
+        ++filled;
+      }
+      std::string at = where + " (" + cell.name + " " + arcName(arc) + " " + t.name + ")";
+      if (filled == 0) throw FlowError(kErrArc, at, "no rows for this table in the CSV");
+      for (size_t i = 0; i < ns; ++i)
+        for (size_t j = 0; j < nl; ++j)
+          if (t.status[i][j].empty())
+            throw FlowError(kErrGrid, at,
+                            "grid point not in the CSV: input_net_transition " + formatDouble(out.slews[i]) +
+                                " s, total_output_net_capacitance " + formatDouble(out.loads[j]) + " F");
+      arcTables.tables.push_back(std::move(t));
+    }
+    out.arcs.push_back(std::move(arcTables));
+  }
+
+  // Input pin capacitance: mean over the grid (see PinCapacitance).
+  for (const std::string& pin : cell.inputs) {
+    PinCapacitance pc;
+    pc.pin = pin;
+    double sumRise = 0, sumFall = 0;
+    for (size_t k = 0; k < rows.size(); ++k) {
+      const Measurement& r = rows[k];
+      bool rise = r.table == "rise_capacitance", fall = r.table == "fall_capacitance";
+      if ((!rise && !fall) || r.pin != pin) continue;
+      used[k] = true;
+      if (r.status != "ok") {
+        (rise ? pc.riseFailed : pc.fallFailed)
+            .push_back({r.inputNetTransition, r.totalOutputNetCapacitance, r.status});
+        continue;
+      }
+      if (rise) {
+        sumRise += r.value;
+        ++pc.risePoints;
+      } else {
+        sumFall += r.value;
+        ++pc.fallPoints;
+      }
+    }
+    std::string at = where + " (" + cell.name + " pin " + pin + ")";
+    if (pc.risePoints + pc.riseFailed.size() == 0)
+      throw FlowError(kErrArc, at, "no rise_capacitance rows for input pin " + pin);
+    if (pc.fallPoints + pc.fallFailed.size() == 0)
+      throw FlowError(kErrArc, at, "no fall_capacitance rows for input pin " + pin);
+    if (pc.risePoints) pc.rise = sumRise / double(pc.risePoints);
+    if (pc.fallPoints) pc.fall = sumFall / double(pc.fallPoints);
+    out.capacitance.push_back(pc);
+  }
+
+  std::set<std::string> whens;
+  for (size_t k = 0; k < rows.size(); ++k) {
+    const Measurement& r = rows[k];
+    if (r.table != "leakage_power") continue;
+    used[k] = true;
+    if (!whens.insert(r.when).second)
+      throw FlowError(kErrGrid, where + " (" + cell.name + " leakage_power)",
+                      "leakage state '" + r.when + "' measured twice");
+    out.leakage.push_back({r.when, r.value, r.status});
+  }
+  if (out.leakage.empty())
+    throw FlowError(kErrArc, where + " (" + cell.name + ")", "no leakage_power rows");
+
+  for (size_t k = 0; k < rows.size(); ++k) {
+    if (used[k]) continue;
+    const Measurement& r = rows[k];
+    throw FlowError(kErrArc, where + " (" + cell.name + " " + r.relatedPin + "->" + r.pin + " " +
+                                 r.timingType + " " + r.table + ")",
+                    "the CSV has an arc or pin the cell model does not have");
+  }
+  return out;
+}
+
+}  // namespace js

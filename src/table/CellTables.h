@@ -1,0 +1,78 @@
+// A cell's measured Liberty content at one PVT point, assembled from the
+// measurement CSV rows: NLDM tables per arc, pin capacitances, leakage per
+// state.  SI units (s, F, W).  Failed points are kept with their status so
+// the writer can refuse them by name; nothing is filled in here.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/CellModel.h"
+#include "measure/Measurement.h"
+
+namespace js {
+
+// One NLDM table over (input_net_transition, total_output_net_capacitance).
+struct NldmTable {
+  std::string name;                                // cell_rise, rise_transition, ...
+  std::vector<double> index1;                      // input_net_transition, s
+  std::vector<double> index2;                      // total_output_net_capacitance, F
+  std::vector<std::vector<double>> values;         // [index1][index2], s
+  std::vector<std::vector<std::string>> status;    // [index1][index2], "ok" or the CSV status
+};
+
+struct ArcTables {
+  TimingArc arc;                                   // pin, relatedPin, timingType, timingSense, when
+  std::vector<NldmTable> tables;                   // in Liberty order: cell_rise, rise_transition, cell_fall, fall_transition
+  const NldmTable* table(const std::string& name) const;
+};
+
+// A grid point that did not measure, for refusal messages.
+struct FailedPoint {
+  double inputNetTransition = 0, totalOutputNetCapacitance = 0;
+  std::string status;
+};
+
+struct PinCapacitance {
+  std::string pin;
+  // Mean over all grid points of the CSV's rise_/fall_capacitance rows (the
+  // input charge depends slightly on slew and on the load the output drives;
+  // Liberty has one number per pin, so we take the mean of the grid).
+  double rise = 0, fall = 0;
+  size_t risePoints = 0, fallPoints = 0;
+  std::vector<FailedPoint> riseFailed, fallFailed;
+};
+
+struct LeakageEntry {
+  std::string when;
+  double value = 0;                                // W
+  std::string status;
+};
+
+struct CellTables {
+  std::string cell;
+  double vdd = 0, temp = 0;
+  std::string process;
+  std::vector<double> slews, loads;                // the grid every table uses, SI
+  std::vector<ArcTables> arcs;                     // cell model order
+  std::vector<PinCapacitance> capacitance;         // input pins, cell model order
+  std::vector<LeakageEntry> leakage;               // CSV order
+  const PinCapacitance* pinCapacitance(const std::string& pin) const;
+  // cell_leakage_power: the mean of the leakage states (states equally likely).
+  double cellLeakagePower() const;
+  // Largest rise/fall_transition measured at ok points (s); 0 if none.
+  double maxOutputTransition() const;
+};
+
+class TableAssembler {
+public:
+  // Rows of one cell at one (vdd, temp, process) point.  Throws FlowError
+  // 1002-1006 (rows of another cell or PVT, an incomplete or ragged grid, an
+  // arc of the cell model missing from the CSV or one the model does not have).
+  // `where` names the CSV for messages.
+  static CellTables assemble(const std::vector<Measurement>& rows, const CellModel& cell,
+                             double vdd, double temp, const std::string& process,
+                             const std::string& where);
+};
+
+}  // namespace js
