@@ -1,0 +1,140 @@
+#include "device/VtcSweep.h"
+
+#include <cmath>
+#include <sstream>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/TemplateText.h"
+
+namespace js {
+
+namespace {
+
+constexpr int kErrTable = 1131;
+constexpr int kErrNoCrossing = 1132;
+
+std::string num(double v) { return formatDouble(v, 10); }
+
+std::string chop(std::string s) {
+  if (!s.empty() && s.back() == '\n') s.pop_back();
+  return s;
+}
+
+// Supplies, side inputs and the instance, shared by both decks.  `level` is
+// the text of a high level: "{vdd}" in the looping deck, a number in the other.
+std::map<std::string, std::string> circuitSlots(const CellModel& cell, const InvertingStage& st,
+                                                const std::string& level, const std::string& modelLib,
+                                                const std::string& process) {
+  std::ostringstream supplies, side, dut;
+  for (const auto& pin : cell.pins) {
+    if (!pin.isPg()) continue;
+    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
+    supplies << "V_" << pin.name << " " << pin.name << " 0 " << (ground ? "0" : level) << "\n";
+  }
+  std::string sideText;
+  for (const auto& in : cell.inputs) {
+    if (in == st.input) continue;
+    auto it = st.sideInputs.find(in);
+    if (it == st.sideInputs.end())
+      throw FlowError(kErrTable, cell.name, "no level for side input " + in + " of stage " + st.label());
+    side << "V_" << in << " " << in << " 0 " << (it->second ? level : "0") << "\n";
+    sideText += (sideText.empty() ? "" : ", ") + in + (it->second ? "=1" : "=0");
+  }
+  dut << "XDUT";
+  for (const auto& p : cell.netlist.pins) dut << " " << p;
+  dut << " " << cell.name;
+  std::string sideInputs = chop(side.str());
+  return {{"CELL", cell.name},
+          {"INPUT", st.input},
+          {"OUTPUT", st.output},
+          {"SIDE", sideText.empty() ? "no side inputs" : "side inputs " + sideText},
+          {"MODEL_LIB", modelLib},
+          {"PROCESS", process},
+          {"SUBCKT", chop(cell.netlist.text)},
+          {"SUPPLIES", chop(supplies.str())},
+          {"SIDE_INPUTS", sideInputs.empty() ? "* (none)" : sideInputs},
+          {"DUT", dut.str()}};
+}
+
+std::string joinList(const std::vector<double>& v) {
+  std::string out;
+  for (double x : v) out += (out.empty() ? "" : " ") + num(x);
+  return out;
+}
+
+}  // namespace
+
+std::string VtcSweep::writeDeck(const CellModel& cell, const InvertingStage& st, const VtcGrid& grid,
+                                const std::string& modelLib, const std::string& process) {
+  if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(kErrTable, cell.name, "empty VTC grid");
+  auto slots = circuitSlots(cell, st, "{vdd}", modelLib, process);
+  slots["NSTEPS"] = std::to_string(grid.steps);
+  slots["VDD_FIRST"] = num(grid.vdds.front());
+  slots["NPOINTS"] = std::to_string(grid.vdds.size() * grid.temps.size());
+  slots["VDD_LIST"] = joinList(grid.vdds);
+  slots["TEMP_LIST"] = joinList(grid.temps);
+  slots["RESULT_FILE"] = resultFile;
+  return TemplateText::load("vtc.sp").fill(slots);
+}
+
+std::string VtcSweep::writePointDeck(const CellModel& cell, const InvertingStage& st, double vdd,
+                                     double temp, int steps, const std::string& modelLib,
+                                     const std::string& process) {
+  auto slots = circuitSlots(cell, st, num(vdd), modelLib, process);
+  slots["VDD"] = num(vdd);
+  slots["TEMP"] = num(temp);
+  slots["STEP"] = formatDouble(vdd / steps, 6);
+  slots["RESULT_FILE"] = pointFile;
+  return TemplateText::load("vtc_point.sp").fill(slots);
+}
+
+void VtcSweep::classify(VtcPoint& p) {
+  bool swing = p.voutLowIn >= (1.0 - kSwingTolerance) * p.vdd && p.voutHighIn <= kSwingTolerance * p.vdd;
+  if (p.vm > 1e29) p.status = "no_crossing";
+  else if (!(p.gain >= 1.0)) p.status = "gain_below_1";
+  else if (!swing) p.status = "no_full_swing";
+  else p.status = "ok";
+}
+
+std::vector<VtcPoint> VtcSweep::read(const WrdataTable& t, const VtcGrid& grid, const std::string& name) {
+  const size_t n = grid.vdds.size() * grid.temps.size();
+  if (t.rows() != n)
+    throw FlowError(kErrTable, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
+  const auto &vdd = t.column("vdd_pt"), &temp = t.column("temp_pt"), &vm = t.column("vm"),
+             &gain = t.column("gain_pk"), &lo = t.column("vout_lo_in"), &hi = t.column("vout_hi_in"),
+             &last = t.column("vin_last");
+  std::vector<VtcPoint> out;
+  for (size_t iv = 0; iv < grid.vdds.size(); ++iv)
+    for (size_t it = 0; it < grid.temps.size(); ++it) {
+      size_t r = iv * grid.temps.size() + it;
+      double v = grid.vdds[iv];
+      if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - grid.temps[it]) > 1e-9)
+        throw FlowError(kErrTable, name, "row " + std::to_string(r) + " is not at vdd=" + num(v) +
+                                             " temp=" + num(grid.temps[it]));
+      // The sweep must end at VDD, else the high-input level is not the one read.
+      if (std::fabs(last[r] - v) > 1e-3 * v)
+        throw FlowError(kErrTable, name, "sweep at vdd=" + num(v) + " ended at " + num(last[r]));
+      VtcPoint p;
+      p.vdd = v;
+      p.temp = grid.temps[it];
+      p.vm = vm[r];
+      p.gain = gain[r];
+      p.voutLowIn = lo[r];
+      p.voutHighIn = hi[r];
+      classify(p);
+      out.push_back(p);
+    }
+  return out;
+}
+
+double VtcSweep::crossing(const std::vector<double>& vin, const std::vector<double>& vout) {
+  for (size_t k = 1; k < vin.size() && k < vout.size(); ++k) {
+    double d0 = vout[k - 1] - vin[k - 1], d1 = vout[k] - vin[k];
+    if (d0 == 0) return vin[k - 1];
+    if ((d0 > 0) != (d1 > 0)) return vin[k - 1] + (vin[k] - vin[k - 1]) * d0 / (d0 - d1);
+  }
+  throw FlowError(kErrNoCrossing, "voltage-transfer curve", "Vout never crosses Vin");
+}
+
+}  // namespace js

@@ -1,0 +1,35 @@
+# The flow, stage by stage
+
+```
+netlist ──► cell model ──► function deck ──► arcs ──► timing deck ──► ngspice ──► measurements ──► tables/fits ──► writers ──► checks
+src/cell    src/cell       src/deck/          src/cell   src/deck/        src/sim     src/measure      src/table        src/liberty  tcl/, tests
+            CellModel      FunctionDeck       Function   DeckWriter       NgspiceRunner Measurement    src/fit          ...
+                                              Extractor                   RunCache
+```
+
+1. **Netlist** (`NetlistReader`): the `.subckt` of one cell from
+   `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`,
+   kept verbatim for the decks, and its transistors (W, L in metres; the kit's
+   `w=420000u` is 0.42 µm under `.option scale=1e-6`).
+2. **Cell model** (`makeCellModel`): pg pins by name (VPWR primary_power, VGND
+   primary_ground, VPB nwell, VNB pwell, KAPWR backup_power); signal pins that
+   drive a gate are inputs, the rest outputs.
+3. **Function deck** (`decks/function.sp`): one transient through every
+   ordered pair of input vectors; each output is read at the end of the second.
+   `FunctionExtractor` turns the levels into a function, a latch, and arcs.
+4. **Timing deck** (`decks/timing.sp` with `timing_transient.sp`,
+   `leakage_state.sp` and the `meas_*.sp`/`check_*.sp`/`stimulus_pulse.sp`
+   snippets): one per cell and corner. Per arc a *transient kind*: the input
+   levels before and after each edge, the output levels expected, and the
+   measurements (`cell_rise__A__X`...). Combinational arcs use two edges
+   (related pin 0→1→0 with the side inputs at their sensitising levels); the
+   latch's SLEEP_B→Q arc uses three (close the latch, move D, open it).
+5. **ngspice** (`NgspiceRunner`): `ngspice -b deck.sp -o ngspice.log` in its
+   own folder with a `.spiceinit` from `decks/spiceinit` (`set num_threads=1`:
+   parallel sessions run ~10× slower without it). A deck ngspice rejects, or
+   one that stops before its end marker, is an error.
+6. **Measurements** (`WrdataTable`, `MeasurementSet`): the wrdata columns
+   become CSV rows with a status per point.
+
+Run control is `make`: one `joulescale characterise` per cell and corner,
+`make -j` in parallel.
