@@ -8,9 +8,6 @@
 .option scale=1e-6
 {{SUBCKT}}
 
-* Parameters: changed in the control loop with alterparam, applied by reset.
-.param vdd={{VDD_FIRST}}
-
 * Supplies
 {{SUPPLIES}}
 
@@ -37,9 +34,9 @@ let vin_last = vector({{NPOINTS}})
 let p = 0
 foreach vdd_v {{VDD_LIST}}
   foreach temp_v {{TEMP_LIST}}
-    alterparam vdd=$vdd_v
-    reset
-    * reset reverts temp and options: set them again every time
+    * Supplies and high side inputs follow VDD: alter needs no reset (a
+    * reset would reload the models, ~1 s per point)
+{{ALTER_SUPPLIES}}
     set temp=$temp_v
     option gmin=1e-15
     let stp = $vdd_v/{{NSTEPS}}

@@ -1,13 +1,16 @@
 # OpenSTA zero-warning check of written Liberty files.
 #   JS_LIBERTY_FILES="a.lib b.lib" sta -no_init -exit tcl/read_liberty.tcl
-# Without JS_LIBERTY_FILES it reads samples/*.lib and results/*/*.lib.
+# Without JS_LIBERTY_FILES it reads results/*/*.lib, or samples/*.lib when
+# there are no results (a sample is a copy of a result: same library name,
+# and sta warns when a library is read twice in one session).
 # sta's exit code does not change on warnings, so the report is captured
 # with log_begin/log_end and any "Warning" or "Error" fails the check.
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists ::env(JS_LIBERTY_FILES)] && [string trim $::env(JS_LIBERTY_FILES)] ne ""} {
   set files $::env(JS_LIBERTY_FILES)
 } else {
-  set files [concat [glob -nocomplain $root/samples/*.lib] [glob -nocomplain $root/results/*/*.lib]]
+  set files [glob -nocomplain $root/results/*/*.lib]
+  if {[llength $files] == 0} { set files [glob -nocomplain $root/samples/*.lib] }
 }
 if {[llength $files] == 0} {
   puts "read_liberty.tcl: Error: no Liberty files to read"

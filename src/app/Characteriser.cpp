@@ -92,6 +92,7 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   CharGrid grid;
   Thresholds th;
   kitGrid(paths_.kitLiberty(corner.kitCorner), result.cell, grid, th);
+  grid = corner.scaleGrid(grid);  // far from the kit (e.g. 0.60 V) the axes are stretched
   result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string dir = cache.runOrReuse(result.deck.text, {Deck::resultFile, Deck::leakageFile},
@@ -100,6 +101,39 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   result.rows = MeasurementSet::fromDeck(result.deck, WrdataTable::read(dir + "/" + Deck::resultFile),
                                          WrdataTable::read(dir + "/" + Deck::leakageFile));
   return result;
+}
+
+}  // namespace js
+
+namespace js {
+
+std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
+                                                      bool& cacheHit) {
+  CellModel cell = cellModel(cellName);
+  const OutputFunction* latchOut = nullptr;
+  for (const auto& f : cell.functions)
+    if (f.latch) latchOut = &f;
+  if (!latchOut) throw FlowError(905, cellName, "not a latch: it has no setup or hold to measure");
+  std::string kitPath = paths_.kitLiberty(corner.kitCorner);
+  CharGrid delayGrid;
+  Thresholds th;
+  kitGrid(kitPath, cell, delayGrid, th);
+  KitLibrary kit = KitLibrary::read(kitPath);
+  KitTable t;
+  std::string timingType = ConstraintDeck::specs(*latchOut->latch).front().timingType;
+  if (!kit.table(cellName, latchOut->latch->dataIn, latchOut->latch->enablePin, timingType, "rise_constraint", t))
+    throw FlowError(906, kitPath, "no " + timingType + " table for " + cellName + " to take the grid from");
+  ConstraintGrid grid{t.index1, t.index2};
+  // The output load during the constraint runs: the smallest of the cell's delay grid.
+  double load = delayGrid.loads.front();
+  ConstraintDeckText deck = ConstraintDeck::write(cell, corner, grid, th, load, paths_.modelLib());
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  double seconds = 0;
+  std::string dir = cache.runOrReuse(deck.text, {ConstraintDeckText::resultFile, ConstraintDeckText::widthFile},
+                                     cellName + " constraints at " + corner.name, cacheHit, seconds);
+  return ConstraintDeck::read(cell, corner, grid, th, deck,
+                              WrdataTable::read(dir + "/" + ConstraintDeckText::resultFile),
+                              WrdataTable::read(dir + "/" + ConstraintDeckText::widthFile));
 }
 
 }  // namespace js

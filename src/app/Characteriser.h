@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
+#include "deck/ConstraintDeck.h"
 #include "deck/Corner.h"
 #include "deck/DeckWriter.h"
 #include "measure/Measurement.h"
@@ -37,6 +38,8 @@ public:
   // Cell model with functions and arcs from SPICE (function deck, cached).
   CellModel cellModel(const std::string& cellName);
   CharacterisationResult characterise(const std::string& cellName, const Corner& corner);
+  // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
+  std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit);
   // Reads the slew/load grid and thresholds from the kit's Liberty.
   static void kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
                       Thresholds& thresholds);

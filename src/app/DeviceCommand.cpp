@@ -55,8 +55,10 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
   for (size_t i = 0; i < r.vdds.size(); ++i) o << (i ? ", " : "") << formatDouble(r.vdds[i]);
   o << " V.\n"
     << "- Current: the **channel current read at the source**. The drain current also carries the "
-       "drain-body junction and GIDL leakage (for pfet_01v8_hvt W=1 um at |V_ds| = 1.8 V, about 1.5 pA "
-       "at every temperature, far above the channel's 10^-19 A at -40 C); it is reported as `I_off,drain`.\n"
+       "drain-body junction current and GIDL; it is reported as `I_off,drain`. The kit netlists (and these decks) "
+       "give no ad/as/pd/ps, and BSIM4 then takes a fixed 1e-14 A junction saturation current at every "
+       "temperature, so at -40 C the drain current of every device sits near 1e-14 A or above while the "
+       "channel's falls to 1e-17 .. 1e-19 A.\n"
     << "- **S**: the smallest swing, 1 / the steepest least-squares slope of log10(I_d) over 5 consecutive "
        "points (20 mV), at |V_ds| = " << formatDouble(r.grid.vdsStart) << " V (S_lin) and 1.8 V (S_sat).\n"
     << "- **eta** (DIBL): shift in V_gs of the subthreshold characteristic between |V_ds| = "
@@ -83,7 +85,7 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
       << " | " << (cells.empty() ? "(comparison only)" : cells) << " |\n";
   }
   o << "\n## Parameters per model, size and temperature\n\n"
-    << "S in mV/decade; eta in mV/V; V_T and V_T,ap in V; I_off in A (whole device); I_o in nA/um; "
+    << "S in mV/decade; eta in mV/V; V_T and V_T,ap in V; I_off in A (whole device); I_o in uA/um; "
        "kappa in uA/um/V^n.\n\n"
     << "| model | W | L | T (C) | S_lin | S_sat | eta | V_T | I_off | I_off,drain | I_o | n | kappa | V_T,ap | rms |\n"
     << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
@@ -91,22 +93,22 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
     o << "| " << p.size.model.substr(14) << " | " << formatDouble(p.size.w * 1e6, 6) << " | "
       << formatDouble(p.size.l * 1e6, 6) << " | " << formatDouble(p.temp) << " | " << fmt(p.sLin, 1e3, 1)
       << " | " << fmt(p.sSat, 1e3, 1) << " | " << fmt(p.eta, 1e3, 1) << " | " << fmt(p.vt, 1, 3) << " | "
-      << sci(p.ioff, 1) << " | " << sci(p.ioffDrain, 1) << " | " << sci(p.io, 1e9 * 1e-6) << " | "
+      << sci(p.ioff, 1) << " | " << sci(p.ioffDrain, 1) << " | " << sci(p.io, 1e6 * 1e-6) << " | "
       << fmt(p.n, 1, 3) << " | " << sci(p.kappa, 1e6 * 1e-6) << " | " << fmt(p.vtAp, 1, 3) << " | "
       << fmt(p.fitRms, 1, 3) << " |\n";
   }
   // The inverter's devices per VDD at 25 C: what the Eq. 4 column of the trip report uses.
   o << "\n## Per supply voltage, the devices of lpflow_clkinvkapwr_2 at 25 C\n\n"
     << "|V_ds| = VDD; eta from " << formatDouble(r.grid.vdsStart) << " V to VDD. "
-    << "S in mV/decade, eta in mV/V, I_off per um of width in pA/um.\n\n"
+    << "S in mV/decade, eta in mV/V, channel I_off per um of width in fA/um.\n\n"
     << "| VDD (V) | S_n | eta_n | I_off,n | S_p (hvt) | eta_p (hvt) | I_off,p (hvt) |\n|---|---|---|---|---|---|---|\n";
   for (double v : r.vdds) {
     try {
       const auto& n = r.find("sky130_fd_pr__nfet_01v8", 0.42e-6, 0.15e-6, 25, v);
       const auto& p = r.find("sky130_fd_pr__pfet_01v8_hvt", 1e-6, 0.15e-6, 25, v);
       o << "| " << formatDouble(v) << " | " << fmt(n.s, 1e3, 1) << " | " << fmt(n.eta, 1e3, 1) << " | "
-        << sci(n.ioff ? MaybeValue(*n.ioff / 0.42) : n.ioff, 1e12) << " | " << fmt(p.s, 1e3, 1) << " | "
-        << fmt(p.eta, 1e3, 1) << " | " << sci(p.ioff ? MaybeValue(*p.ioff / 1.0) : p.ioff, 1e12) << " |\n";
+        << sci(n.ioff ? MaybeValue(*n.ioff / 0.42) : n.ioff, 1e15) << " | " << fmt(p.s, 1e3, 1) << " | "
+        << fmt(p.eta, 1e3, 1) << " | " << sci(p.ioff, 1e15) << " |\n";
     } catch (const FlowError& e) {
       o << "| " << formatDouble(v) << " | " << e.line() << " ||||||\n";
     }

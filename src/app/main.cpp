@@ -12,10 +12,14 @@ namespace {
 
 const char* kHelp =
     "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR]\n"
+    "       joulescale constraints --cell NAME --corner FILE --out DIR [--cache DIR]\n"
     "       joulescale arcs --cell NAME [--cache DIR]\n"
     "\n"
     "characterise  runs the cell's timing deck at the corner (one ngspice session)\n"
     "              and writes DIR/NAME.csv, one row per measured point with status.\n"
+    "constraints   setup/hold/min_pulse_width of a latch: DIR/NAME.constraints.csv\n"
+    "liberty       one cell's Liberty from its CSV (joulescale liberty --help)\n"
+    "merge         one library per corner from the cells' Liberty files\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
@@ -75,6 +79,28 @@ int main(int argc, char** argv) {
                     a.timingType.c_str(), a.timingSense.c_str(), a.when.c_str());
       return 0;
     }
+    if (command == "constraints") {
+      if (cornerPath.empty() || outDir.empty())
+        throw FlowError(1, "command line", "--corner and --out are required");
+      Corner corner = CornerReader::read(cornerPath);
+      bool hit = false;
+      auto rows = flow.constraints(cell, corner, hit);
+      makeDirs(outDir);
+      std::string csv = outDir + "/" + cell + ".constraints.csv";
+      writeFileAtomic(csv, ConstraintDeck::toCsv(rows));
+      size_t failed = 0;
+      for (const auto& r : rows)
+        if (r.status != "ok") {
+          ++failed;
+          std::fprintf(stderr, "JS-951 %s: FAILED %s %s %s %s at vdd=%g temp=%g related=%g constrained=%g: %s\n",
+                       corner.name.c_str(), r.cell.c_str(), r.pin.c_str(), r.timingType.c_str(), r.table.c_str(),
+                       r.vdd, r.temp, r.relatedPinTransition, r.constrainedPinTransition, r.status.c_str());
+        }
+      std::printf("[%s%s] %s constraints: %zu rows, %zu failed, %s -> %s\n", corner.name.c_str(),
+                  corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(),
+                  rows.size(), failed, hit ? "from cache" : "simulated", csv.c_str());
+      return failed == 0 ? 0 : 3;
+    }
     if (command != "characterise") throw FlowError(1, "command line", "unknown command '" + command + "'");
     if (cornerPath.empty() || outDir.empty())
       throw FlowError(1, "command line", "--corner and --out are required");
@@ -89,8 +115,8 @@ int main(int argc, char** argv) {
                      corner.name.c_str(), row.cell.c_str(), row.relatedPin.c_str(), row.pin.c_str(),
                      row.table.c_str(), row.vdd, row.temp, row.inputNetTransition,
                      row.totalOutputNetCapacitance, row.status.c_str());
-    std::printf("[%s] %s: %zu rows, %zu failed, %s, ngspice %.1f s -> %s\n", corner.name.c_str(),
-                cell.c_str(), r.rows.size(), r.failedRows(),
+    std::printf("[%s%s] %s: %zu rows, %zu failed, %s, ngspice %.1f s -> %s\n", corner.name.c_str(),
+                corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(), r.rows.size(), r.failedRows(),
                 r.timingCacheHit ? "from cache" : "simulated", r.ngspiceSeconds, csv.c_str());
     return r.failedRows() == 0 ? 0 : 3;
   } catch (const FlowError& e) {

@@ -1,5 +1,6 @@
 #include "device/VtcSweep.h"
 
+#include <cctype>
 #include <cmath>
 #include <sstream>
 
@@ -21,8 +22,8 @@ std::string chop(std::string s) {
   return s;
 }
 
-// Supplies, side inputs and the instance, shared by both decks.  `level` is
-// the text of a high level: "{vdd}" in the looping deck, a number in the other.
+// Supplies, side inputs and the instance, shared by both decks; `level` is
+// the value of a high level (the looping deck alters it per VDD).
 std::map<std::string, std::string> circuitSlots(const CellModel& cell, const InvertingStage& st,
                                                 const std::string& level, const std::string& modelLib,
                                                 const std::string& process) {
@@ -57,6 +58,22 @@ std::map<std::string, std::string> circuitSlots(const CellModel& cell, const Inv
           {"DUT", dut.str()}};
 }
 
+bool isGroundPin(const Pin& pin) {
+  return pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
+}
+
+// The (lower-case) names of the sources whose value is VDD.
+std::vector<std::string> sourcesAtVdd(const CellModel& cell, const InvertingStage& st) {
+  std::vector<std::string> out;
+  for (const auto& pin : cell.pins)
+    if (pin.isPg() && !isGroundPin(pin)) out.push_back("v_" + pin.name);
+  for (const auto& kv : st.sideInputs)
+    if (kv.second && kv.first != st.input) out.push_back("v_" + kv.first);
+  for (auto& s : out)
+    for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return out;
+}
+
 std::string joinList(const std::vector<double>& v) {
   std::string out;
   for (double x : v) out += (out.empty() ? "" : " ") + num(x);
@@ -68,9 +85,12 @@ std::string joinList(const std::vector<double>& v) {
 std::string VtcSweep::writeDeck(const CellModel& cell, const InvertingStage& st, const VtcGrid& grid,
                                 const std::string& modelLib, const std::string& process) {
   if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(kErrTable, cell.name, "empty VTC grid");
-  auto slots = circuitSlots(cell, st, "{vdd}", modelLib, process);
+  auto slots = circuitSlots(cell, st, num(grid.vdds.front()), modelLib, process);
+  std::string alters;
+  for (const auto& source : sourcesAtVdd(cell, st))
+    alters += (alters.empty() ? "" : "\n") + std::string("    alter ") + source + " dc = $vdd_v";
+  slots["ALTER_SUPPLIES"] = alters;
   slots["NSTEPS"] = std::to_string(grid.steps);
-  slots["VDD_FIRST"] = num(grid.vdds.front());
   slots["NPOINTS"] = std::to_string(grid.vdds.size() * grid.temps.size());
   slots["VDD_LIST"] = joinList(grid.vdds);
   slots["TEMP_LIST"] = joinList(grid.temps);

@@ -198,8 +198,9 @@ const LibertyGroup* KitLibrary::findTiming(const std::string& cellName, const st
   if (!p) return nullptr;
   for (const LibertyGroup* t : p->children("timing")) {
     std::string type = t->value("timing_type");
-    if (!isDelayType(type) || !relatedMatches(*t, relatedPin)) continue;
-    if (!timingType.empty() && effectiveType(*t) != timingType) continue;
+    if (!relatedMatches(*t, relatedPin)) continue;
+    // no type asked: the delay arc; a type asked (setup_falling...): exactly it
+    if (timingType.empty() ? !isDelayType(type) : effectiveType(*t) != timingType) continue;
     return t;
   }
   return nullptr;

@@ -346,8 +346,9 @@ void LibertyWriter::writeGridComment(const CellEntry& c) {
     std::string s = "= kit " + corner_.kitCorner + " grid x " + formatDouble(r, 6);
     if (std::fabs(r - asked) > 1e-4 * asked) {
       s += " (the corner asks " + std::string(key) + " " + formatDouble(asked, 6) + ")";
-      notes_.push_back(c.model.name + ": CSV grid is the kit grid x " + formatDouble(r, 6) + ", corner " +
-                       key + " is " + formatDouble(asked, 6) + "; re-run characterise");
+      notes_.push_back(c.model.name + ": the CSV was measured on the kit grid x " + formatDouble(r, 6) +
+                       " but the corner asks " + key + " " + formatDouble(asked, 6) +
+                       " (stale CSV, or a characteriser that does not apply Corner::scaleGrid)");
     }
     return s;
   };
@@ -371,7 +372,7 @@ void LibertyWriter::writeGridComment(const CellEntry& c) {
     cover += ";\n" + std::string(size_t(indent_) * 2, ' ') +
              "   the cell drives slower edges than the axis spans: slew_scale ~ " + formatDouble(suggest, 2) +
              " would cover them (docs/liberty.md)";
-    notes_.push_back(c.model.name + ": largest output transition " + time(maxTr) +
+    notes_.push_back(c.model.name + ": largest output transition " + time(maxTr) + " " + unit +
                      " is beyond the slew axis; slew_scale ~ " + formatDouble(suggest, 2) + " would cover it");
   }
   line(commentSafe(cover) + ". */");

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Plot measured V_M against VDD with document 1's model curves.
+
+Reads only the tool's CSV (DIR/trip-voltage.csv, written by `joulescale trip`)
+and writes DIR/vm_vs_vdd.png: one panel per temperature, measured V_M where
+the gate is a working inverter, Eq. 4 (subthreshold) and Eq. 9
+(superthreshold) curves, Eq. 10 dashed, VDD/2 dotted.
+
+usage: python3 scripts/plot.py results/trip
+"""
+import csv
+import os
+import sys
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.stderr.write(__doc__)
+        return 2
+    out_dir = sys.argv[1]
+    path = os.path.join(out_dir, "trip-voltage.csv")
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        sys.stderr.write("plot.py: matplotlib is not installed "
+                         "(python3 -m pip install -r scripts/requirements.txt); plot skipped\n")
+        return 0
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        sys.stderr.write("plot.py: %s has no rows\n" % path)
+        return 1
+
+    def num(row, key):
+        return float(row[key]) if row[key] != "" else None
+
+    stages = sorted({r["stage"] for r in rows})
+    temps = sorted({float(r["temp_c"]) for r in rows})
+    fig, axes = plt.subplots(len(stages), len(temps), figsize=(4 * len(temps), 4 * len(stages)),
+                             squeeze=False, sharey=True)
+    for i, stage in enumerate(stages):
+        for j, temp in enumerate(temps):
+            ax = axes[i][j]
+            pts = sorted((r for r in rows if r["stage"] == stage and float(r["temp_c"]) == temp),
+                         key=lambda r: float(r["vdd_v"]))
+            vdd = [float(r["vdd_v"]) for r in pts]
+            for key, style, label in (("vm_eq4_v", "-", "Eq. 4 (sub-V_T)"),
+                                      ("vm_eq9_v", "-", "Eq. 9 (super-V_T)"),
+                                      ("vm_eq10_v", "--", "Eq. 10")):
+                xs = [v for v, r in zip(vdd, pts) if r[key] != ""]
+                ys = [num(r, key) for r in pts if r[key] != ""]
+                ax.plot(xs, ys, style, label=label)
+            ax.plot(vdd, [v / 2 for v in vdd], ":", color="grey", label="VDD/2")
+            ok = [(v, num(r, "vm_meas_v")) for v, r in zip(vdd, pts) if r["status"] == "ok"]
+            bad = [v for v, r in zip(vdd, pts) if r["status"] != "ok"]
+            ax.plot([p[0] for p in ok], [p[1] for p in ok], "ko", ms=4, label="measured")
+            if bad:
+                ax.plot(bad, [0] * len(bad), "rx", label="not an inverter")
+            ax.set_title("%s, %g C" % (stage, temp), fontsize=9)
+            ax.set_xlabel("VDD (V)")
+            if j == 0:
+                ax.set_ylabel("V_M (V)")
+            ax.grid(True, alpha=0.3)
+            if i == 0 and j == 0:
+                ax.legend(fontsize=7)
+    fig.tight_layout()
+    target = os.path.join(out_dir, "vm_vs_vdd.png")
+    tmp = target + ".tmp.png"
+    fig.savefig(tmp, dpi=110)
+    os.replace(tmp, target)   # written under a temporary name, then renamed
+    print("plot.py: wrote %s" % target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,345 @@
+// LibertyWriter and TableAssembler on hand-made inputs (tests/cases/liberty/writer):
+// golden text, refusal of failed points, non-kit and extrapolated corners, merge.
+// JS_UPDATE_GOLDEN=1 rewrites the golden files.
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+#include "deck/Corner.h"
+#include "liberty/KitLibrary.h"
+#include "liberty/LibertyParser.h"
+#include "liberty/LibertyWriter.h"
+#include "measure/Measurement.h"
+#include "table/CellTables.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+namespace {
+
+std::string casePath(const std::string& name) {
+  return std::string(JS_SOURCE_DIR) + "/tests/cases/liberty/writer/" + name;
+}
+
+std::string readCase(const std::string& name) {
+  std::string text;
+  EXPECT_TRUE(readFile(casePath(name), text)) << name;
+  return text;
+}
+
+// The hand-made inverter the golden table belongs to.
+CellModel miniInverter() {
+  CellModel m;
+  m.name = "sky130_fd_sc_hd__mini_inv";
+  m.pins = {{"A", PinRole::Input},      {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
+            {"VPB", PinRole::NWell},     {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
+  m.inputs = {"A"};
+  m.outputs = {"Y"};
+  OutputFunction f;
+  f.pin = "Y";
+  f.function = "(!A)";
+  f.truth = {1, 0};
+  m.functions = {f};
+  TimingArc a;
+  a.pin = "Y";
+  a.relatedPin = "A";
+  a.timingType = "combinational";
+  a.timingSense = "negative_unate";
+  m.arcs = {a};
+  return m;
+}
+
+Corner corner(const std::string& name) { return CornerReader::parse(readCase(name), name); }
+
+std::vector<Measurement> rows(const std::string& csv) { return MeasurementSet::fromCsv(readCase(csv), csv); }
+
+CellEntry entry(const KitLibrary& kit, const Corner& c, const std::vector<Measurement>& r) {
+  CellEntry e;
+  e.model = miniInverter();
+  e.tables = TableAssembler::assemble(r, e.model, c.vdds.front(), c.temps.front(), c.process, "mini_inv.csv");
+  e.area = kit.area(e.model.name);
+  e.kitGrid = kit.delayGrid(e.model.name, "Y", "A");
+  return e;
+}
+
+void checkGolden(const std::string& text, const std::string& golden) {
+  if (const char* u = std::getenv("JS_UPDATE_GOLDEN"); u && *u == '1') writeFileAtomic(casePath(golden), text);
+  EXPECT_EQ(text, readCase(golden)) << "golden " << golden << " differs; JS_UPDATE_GOLDEN=1 rewrites it";
+}
+
+class LibertyWriterMini : public ::testing::Test {
+protected:
+  void SetUp() override { kit_ = std::make_unique<KitLibrary>(KitLibrary::read(casePath("kit__tt_025C_1v80.lib"))); }
+  std::unique_ptr<KitLibrary> kit_;
+};
+
+TEST_F(LibertyWriterMini, AssemblesTheGrid) {
+  Corner c = corner("mini.corner");
+  CellEntry e = entry(*kit_, c, rows("mini_inv.csv"));
+  ASSERT_EQ(e.tables.slews.size(), 2u);
+  ASSERT_EQ(e.tables.loads.size(), 3u);
+  ASSERT_EQ(e.tables.arcs.size(), 1u);
+  const NldmTable* t = e.tables.arcs[0].table("cell_fall");
+  ASSERT_NE(t, nullptr);
+  EXPECT_DOUBLE_EQ(t->values[1][2], 1.5e-11 + 0.25e-10 + 3 * 2e-12);
+  // Pin capacitance is the mean over the 6 grid points.
+  const PinCapacitance* pc = e.tables.pinCapacitance("A");
+  ASSERT_NE(pc, nullptr);
+  EXPECT_NEAR(pc->rise, 2.0e-15 + 2.5e-17, 1e-25);
+  EXPECT_EQ(pc->risePoints, 6u);
+  EXPECT_DOUBLE_EQ(e.tables.cellLeakagePower(), 2.5e-12);
+}
+
+TEST_F(LibertyWriterMini, GoldenKitPoint) {
+  Corner c = corner("mini.corner");
+  LibertyWriter w(*kit_, c);
+  EXPECT_TRUE(w.kitPoint());
+  std::string text = w.writeLibrary(LibertyWriter::libraryName(c, "sky130_fd_sc_hd__mini_inv"),
+                                    {entry(*kit_, c, rows("mini_inv.csv"))});
+  checkGolden(text, "mini_inv.lib");
+  LibertyParser::parseText(text, "mini_inv.lib");   // it is Liberty
+}
+
+TEST_F(LibertyWriterMini, GoldenExtrapolatedNonKitCorner) {
+  Corner c = corner("mini-hot.corner");
+  ASSERT_TRUE(c.extrapolated());
+  LibertyWriter w(*kit_, c);
+  EXPECT_FALSE(w.kitPoint());
+  std::string text = w.writeLibrary(LibertyWriter::libraryName(c, "sky130_fd_sc_hd__mini_inv"),
+                                    {entry(*kit_, c, rows("mini_inv_hot.csv"))});
+  checkGolden(text, "mini_inv_hot.lib");
+  auto lib = LibertyParser::parseText(text, "mini_inv_hot.lib");
+  // The corner's own PVT, not the kit's.
+  EXPECT_EQ(lib->value("nom_voltage"), "1.5");
+  EXPECT_EQ(lib->value("nom_temperature"), "150");
+  EXPECT_EQ(lib->value("default_operating_conditions"), "mini-hot");
+  const LibertyGroup* oc = lib->child("operating_conditions", "mini-hot");
+  ASSERT_NE(oc, nullptr);
+  EXPECT_EQ(oc->value("voltage"), "1.5");
+  EXPECT_EQ(oc->value("temperature"), "150");
+  for (const auto& a : lib->attributes) {
+    if (a.name == "voltage_map" && a.values[0] == "VPWR") {
+      EXPECT_EQ(a.values[1], "1.5");
+    }
+  }
+  // Marked extrapolated in a comment and in the library's description.
+  EXPECT_NE(text.find("EXTRAPOLATED: 150 C"), std::string::npos);
+  EXPECT_NE(lib->value("comment").find("EXTRAPOLATED"), std::string::npos);
+}
+
+// Each failed point is refused with cell, arc, table and point named.
+TEST_F(LibertyWriterMini, RefusesFailedPoints) {
+  Corner c = corner("mini.corner");
+  struct Case {
+    std::string table;
+    std::string expectWhere;
+  };
+  for (const Case& k : {Case{"fall_transition", "sky130_fd_sc_hd__mini_inv A->Y combinational fall_transition"},
+                        Case{"rise_capacitance", "sky130_fd_sc_hd__mini_inv pin A rise_capacitance"},
+                        Case{"leakage_power", "sky130_fd_sc_hd__mini_inv leakage_power when \"A\""}}) {
+    SCOPED_TRACE(k.table);
+    auto r = rows("mini_inv.csv");
+    for (auto it = r.rbegin(); it != r.rend(); ++it)
+      if (it->table == k.table) {
+        it->status = "meas_failed";
+        it->value = 0;
+        break;
+      }
+    CellEntry e = entry(*kit_, c, r);
+    LibertyWriter w(*kit_, c);
+    try {
+      w.writeLibrary("x", {e});
+      FAIL() << "no FlowError";
+    } catch (const FlowError& err) {
+      EXPECT_EQ(err.code(), 1005);
+      EXPECT_EQ(err.where(), k.expectWhere);
+      EXPECT_NE(std::string(err.what()).find("meas_failed"), std::string::npos) << err.line();
+      if (k.table != "leakage_power") {
+        EXPECT_NE(std::string(err.what()).find("input_net_transition 1e-10 s, total_output_net_capacitance 1.6e-14 F"),
+                  std::string::npos)
+            << err.line();
+      }
+    }
+  }
+}
+
+TEST_F(LibertyWriterMini, RejectsIncompleteOrForeignRows) {
+  Corner c = corner("mini.corner");
+  auto r = rows("mini_inv.csv");
+  r.erase(r.begin() + 2);   // one rise_transition point missing
+  try {
+    entry(*kit_, c, r);
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1004);
+    EXPECT_NE(std::string(e.what()).find("grid point not in the CSV"), std::string::npos);
+  }
+  r = rows("mini_inv.csv");
+  r[5].vdd = 1.6;
+  EXPECT_THROW(
+      try { entry(*kit_, c, r); } catch (const FlowError& e) {
+        EXPECT_EQ(e.code(), 1003);
+        throw;
+      },
+      FlowError);
+  r = rows("mini_inv.csv");
+  r[1].relatedPin = "B";   // an arc the model does not have, and a hole in A->Y
+  EXPECT_THROW(entry(*kit_, c, r), FlowError);
+}
+
+TEST_F(LibertyWriterMini, CornerMustBeOnePvtPoint) {
+  Corner c = corner("mini.corner");
+  c.temps = {25, 85};
+  try {
+    LibertyWriter w(*kit_, c);
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1001);
+  }
+}
+
+TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
+  Corner c = corner("mini.corner");
+  LibertyWriter w(*kit_, c);
+  std::string dir = ::testing::TempDir() + "js_liberty_merge";
+  makeDirs(dir);
+  std::string one = dir + "/one.lib";
+  writeFileAtomic(one, w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))}));
+  std::string merged = w.mergeLibraries(LibertyWriter::libraryName(c), {one});
+  auto lib = LibertyParser::parseText(merged, "merged");
+  EXPECT_EQ(lib->names.front(), "joulescale_mini");
+  EXPECT_EQ(lib->children("cell").size(), 1u);
+  EXPECT_NE(lib->child("cell", "sky130_fd_sc_hd__mini_inv"), nullptr);
+  // Same cell twice.
+  try {
+    w.mergeLibraries("m", {one, one});
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1009);
+  }
+  // Written for another corner.
+  Corner hot = corner("mini-hot.corner");
+  LibertyWriter wh(*kit_, hot);
+  try {
+    wh.mergeLibraries("m", {one});
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1009);
+    EXPECT_EQ(e.where(), one);
+  }
+}
+
+TEST(LibertyWriterRoles, IsolationFromNameAndTruthTable) {
+  CellModel m;
+  m.name = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
+  m.inputs = {"A", "SLEEP"};
+  OutputFunction f;
+  f.pin = "X";
+  f.function = "(A&!SLEEP)";
+  f.truth = {0, 1, 0, 0};   // bit0 = A, bit1 = SLEEP
+  m.functions = {f};
+  IsolationRoles r = LibertyWriter::isolationRoles(m);
+  EXPECT_TRUE(r.isolationCell);
+  EXPECT_EQ(r.enablePin, "SLEEP");
+  EXPECT_EQ(r.dataPin, "A");
+  EXPECT_FALSE(r.alwaysOn);
+
+  // The same name without a clamp is refused.
+  m.functions[0].truth = {0, 1, 1, 0};
+  EXPECT_THROW(LibertyWriter::isolationRoles(m), FlowError);
+
+  // The latch isolates through its enable.
+  CellModel l;
+  l.name = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+  l.inputs = {"D", "SLEEP_B"};
+  OutputFunction q;
+  q.pin = "Q";
+  q.function = "IQ";
+  q.latch = LatchInfo{"D", "SLEEP_B", "SLEEP_B", true};
+  l.functions = {q};
+  r = LibertyWriter::isolationRoles(l);
+  EXPECT_TRUE(r.isolationCell);
+  EXPECT_EQ(r.enablePin, "SLEEP_B");
+  EXPECT_EQ(r.dataPin, "D");
+
+  // nand2 clamps too, but is not an lpflow isolation cell.
+  CellModel n;
+  n.name = "sky130_fd_sc_hd__nand2_1";
+  n.inputs = {"A", "B"};
+  OutputFunction y;
+  y.pin = "Y";
+  y.truth = {1, 1, 1, 0};
+  n.functions = {y};
+  EXPECT_FALSE(LibertyWriter::isolationRoles(n).isolationCell);
+}
+
+TEST(LibertyWriterCorner, ScaleKeysAndErrorsNameFileAndLine) {
+  Corner c = CornerReader::parse(
+      "name = x\nprocess = tt\nvdd = 0.6\ntemperature = -40\nkit_corner = ss_n40C_1v28\n"
+      "slew_scale = 50000\nload_scale = 2\n",
+      "x.corner");
+  EXPECT_DOUBLE_EQ(c.slewScale, 50000);
+  EXPECT_DOUBLE_EQ(c.loadScale, 2);
+  CharGrid g = c.scaleGrid(CharGrid{{1e-11, 1e-9}, {1e-15}});
+  EXPECT_DOUBLE_EQ(g.slews[1], 5e-5);
+  EXPECT_DOUBLE_EQ(g.loads[0], 2e-15);
+  try {
+    CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8v\n", "typo.corner");
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.where(), "typo.corner:3");
+  }
+  try {
+    CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\nkit_corner = k\nslew_scale = -1\n",
+                        "neg.corner");
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.where(), "neg.corner:6");
+  }
+  try {
+    CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\n", "short.corner");
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.where(), "short.corner");
+    EXPECT_NE(std::string(e.what()).find("kit_corner"), std::string::npos);
+  }
+}
+
+// Every corner file under corners/ parses; kit points name their own kit
+// Liberty and carry its PVT in their name.
+TEST(LibertyWriterCorner, ShippedCornerFiles) {
+  const std::string dir = std::string(JS_SOURCE_DIR) + "/corners/";
+  const char* kitPoints[] = {"ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76",
+                             "ff_n40C_1v95", "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35",
+                             "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76", "tt_025C_1v80",
+                             "tt_100C_1v80"};
+  for (const char* k : kitPoints) {
+    SCOPED_TRACE(k);
+    Corner c = CornerReader::read(dir + k + ".corner");
+    EXPECT_EQ(c.name, k);
+    EXPECT_EQ(c.kitCorner, k);
+    std::string n = k;
+    EXPECT_EQ(c.process, n.substr(0, 2));
+    int t = std::atoi(n.substr(3, 1) == "n" ? n.substr(4, 2).c_str() : n.substr(3, 3).c_str());
+    if (n.substr(3, 1) == "n") t = -t;
+    EXPECT_DOUBLE_EQ(c.temps.at(0), t);
+    EXPECT_NEAR(c.vdds.at(0), std::atof((n.substr(n.size() - 4, 1) + "." + n.substr(n.size() - 2)).c_str()), 1e-9);
+    EXPECT_FALSE(c.extrapolated());
+  }
+  Corner lab = CornerReader::read(dir + "lab-nominal.corner");
+  EXPECT_EQ(lab.process, "tt");
+  EXPECT_DOUBLE_EQ(lab.vdds.at(0), 1.8);
+  EXPECT_DOUBLE_EQ(lab.temps.at(0), 25);
+  Corner cold = CornerReader::read(dir + "cold-near-threshold.corner");
+  EXPECT_EQ(cold.process, "tt");
+  EXPECT_DOUBLE_EQ(cold.vdds.at(0), 0.6);
+  EXPECT_DOUBLE_EQ(cold.temps.at(0), -40);
+  EXPECT_GT(cold.slewScale, 1.0);
+  Corner hot = CornerReader::read(dir + "hot-sign-off.corner");
+  EXPECT_EQ(hot.process, "ss");
+  EXPECT_DOUBLE_EQ(hot.vdds.at(0), 1.6);
+  EXPECT_DOUBLE_EQ(hot.temps.at(0), 100);
+}
+
+}  // namespace
+}  // namespace js

@@ -1,0 +1,120 @@
+# Liberty output
+
+`joulescale liberty` writes one cell's Liberty at one named corner from that
+cell's measurement CSV; `joulescale merge` joins the per-cell files of a corner
+into one library.  `make lib CORNER=name` does both for every cell in `CELLS`:
+
+    results/<corner>/sky130_fd_sc_hd__<cell>.lib    one per cell
+    results/<corner>/joulescale_<corner>.lib        merged
+
+Each file depends on its CSV, the corner file, the kit Liberty named by the
+corner's `kit_corner` and the binary, so make rebuilds only what changed.
+`make lib-check CORNER=name` then runs the two tool checks below.
+
+## Where each part comes from
+
+| part | source |
+|---|---|
+| units, thresholds, `slew_derate_from_library`, `nom_process`, `lu_table_template`, `default_*` | the kit's `sky130_fd_sc_hd__<kit_corner>.lib` header, copied |
+| `nom_voltage`, `nom_temperature`, `operating_conditions`, `voltage_map` | the kit's, when the corner *is* the kit point (same process, vdd, temperature); otherwise the corner's own values (supplies follow `vdd` or `supply.<pin>`, grounds stay 0) |
+| `area` | the kit's cell (stated in a comment) |
+| every table value, pin capacitance, leakage | our own ngspice runs (the CSV) |
+| index grids | the grid the CSV was measured on (see below) |
+| functions, arcs, pin roles, latch | the cell model found from the SPICE netlist |
+
+Values are SI inside the program and converted only when written, by the
+kit's `time_unit` (1ns), `capacitive_load_unit` (1 pf) and
+`leakage_power_unit` (1nW).
+
+Choices the kit's format leaves open:
+
+* `rise_capacitance` / `fall_capacitance` of an input: the **mean over all
+  grid points** of the CSV's measurements (they vary slightly with slew and
+  with the load the output drives); `capacitance` is the mean of the two.
+* `leakage_power`: one group per measured `when` state; `cell_leakage_power`
+  is the **mean of the states** (states taken as equally likely).
+* `max_transition` of an input is the end of the slew axis; of an output, the
+  larger of that and the largest transition the cell itself produced.
+  `max_capacitance` is the end of the load axis.
+* Isolation cells: the kit's lpflow naming (`lpflow_inputiso*`,
+  `lpflow_isobufsrc*`, `lpflow_inputisolatch*`) says which cells isolate; the
+  enable is the `SLEEP`/`SLEEP_B` input, the data pin the other input.  The
+  writer checks this against the cell model: the extracted truth table must
+  clamp the output when the enable is asserted, or the latch's enable/data
+  must be those pins.  `nand2_1` clamps too but is not an isolation cell.
+* `always_on`: the output stage sits on `KAPWR` (found from the transistors),
+  which is the case for `lpflow_clkbufkapwr_*` and `lpflow_clkinvkapwr_*`;
+  their `KAPWR` pg_pin is `backup_power` and their pins are related to it.
+* A point whose CSV status is not `ok` is never filled in: the writer stops
+  with JS-1005 naming the cell, the arc, the table and the point, and no
+  output file is left (an older one is removed).
+
+## Corners
+
+`corners/*.corner` hold one PVT point each: `process`, `vdd` (and optional
+`supply.<pin>`), `temperature`, `kit_corner` (header and grid source) and
+optionally `slew_scale` / `load_scale`.  There is a file for each of the 16
+kit points (named like the kit, `tt_025C_1v80`), `lab-nominal` (tt, 1.80 V,
+25 C), `hot-sign-off` (ss, 1.60 V, 100 C, the kit's `ss_100C_1v60`) and
+`cold-near-threshold` (tt, 0.60 V, -40 C).  A corner outside -40..125 C is
+marked EXTRAPOLATED in the file's banner, in the library's `comment` and in
+the command's report line.
+
+## Index grids, and how they are scaled far from the kit
+
+At a kit corner the grid is the kit's own grid for the cell (the 7x7
+`input_net_transition` x `total_output_net_capacitance` axes of its
+`cell_rise` table), so our tables can be compared point by point with the
+kit's.
+
+Far from every kit point the kit's axes stop describing the cell.  At
+0.60 V and -40 C (tt) a `nand2_1` measured on the nearest kit grid
+(`ss_n40C_1v28`: slews 0.01..5 ns, loads 0.5..95 fF) produces output
+transitions from ~66 ns at the smallest load to ~250 us at the largest; every
+input slew on the axis is then far faster than anything the cell itself
+drives, and STA would extrapolate off the table for every real net.
+
+So the corner scales the kit grid:
+
+    index_1' = slew_scale x index_1      (input_net_transition)
+    index_2' = load_scale x index_2      (total_output_net_capacitance)
+
+A single factor keeps the kit's logarithmic spacing and the number of points
+(so the kit's `del_1_7_7` template still fits).  How the factor is chosen:
+
+1. characterise the cells once with `slew_scale = 1`;
+2. `joulescale liberty` reports, and writes in each cell's comment, the
+   largest output transition the cell produced and where the slew axis ends,
+   and when the transition exceeds twice the axis end it suggests
+   `slew_scale ~ largest transition / kit's largest slew`;
+3. put the factor, rounded, in the corner file and characterise again.
+
+For `cold-near-threshold` this gives `slew_scale = 50000` (axis 0.5 us ..
+250 us).  `load_scale` stays 1: the load is what the cell drives (fan-out and
+wire), which does not shrink with the supply.
+
+Each cell's comment states the grid actually written, as a multiple of the kit
+grid (`= kit ss_n40C_1v28 grid x 50000`), and says so when the CSV's grid
+does not match what the corner asks (a stale CSV, or a characteriser that does
+not apply the factor: `Corner::scaleGrid` must be applied to the kit grid
+before the deck is written).
+
+## Checks
+
+* `tcl/read_liberty.tcl`: OpenSTA reads every file inside
+  `log_begin`/`log_end` and fails on any `Warning` or `Error` (warnings do not
+  change sta's exit status).
+  `JS_LIBERTY_FILES="a.lib b.lib" sta -no_init -exit tcl/read_liberty.tcl`
+* `tcl/yosys_map.tcl`: Yosys `read_liberty -lib` the merged library and maps
+  `tests/cases/liberty/yosys/small.v` with `abc -liberty`, with `-dont_use`
+  for the isolation cells (power intent, not logic).  The KAPWR buffer and
+  inverter stay usable: abc refuses a library of fewer than three cell
+  classes.  `JS_LIBERTY=results/lab-nominal/joulescale_lab-nominal.lib yosys -c tcl/yosys_map.tcl`
+* `make test` runs `tests/unit/liberty/LibertyWriterTest.cpp` (golden text on
+  a hand-made 2x3 table, refusals, corners, merge) and
+  `LibertyCheckTest.cpp` (five cells at lab-nominal end to end: header
+  equality with the kit at every corner file, attributes per cell, OpenSTA,
+  Yosys, failed point and bad corner file).
+
+`samples/` holds the lab-nominal Liberty of `nand2_1` and
+`lpflow_inputisolatch_1` as examples; everything else is generated.
