@@ -28,6 +28,10 @@ set lkplot = $curplot
 let lk_index = vector({{NLEAK}})
 {{LEAKAGE_VECTORS}}
 setplot new
+set capplot = $curplot
+let cap_index = vector({{NCAP}})
+{{CAPACITANCE_VECTORS}}
+setplot new
 set resplot = $curplot
 let pt_index = vector({{NPOINTS}})
 let npts = {{NPOINTS}}
@@ -44,6 +48,7 @@ foreach vdd_v {{VDD_LIST}}
     let is = 0
     foreach tramp_v {{RAMP_LIST}}
 {{TRANSIENT_BLOCKS}}
+{{CAPACITANCE_BLOCKS}}
       let is = is + 1
     end
 {{LEAKAGE_BLOCKS}}
@@ -60,6 +65,8 @@ option numdgt=9
 wrdata {{RESULT_FILE}} {{RESULT_COLUMNS}}
 setplot $lkplot
 wrdata {{LEAKAGE_FILE}} {{LEAKAGE_COLUMNS}}
+setplot $capplot
+wrdata {{CAPACITANCE_FILE}} {{CAPACITANCE_COLUMNS}}
 echo JOULESCALE_DECK_DONE
 quit
 .endc

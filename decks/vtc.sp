@@ -34,8 +34,8 @@ let vin_last = vector({{NPOINTS}})
 let p = 0
 foreach vdd_v {{VDD_LIST}}
   foreach temp_v {{TEMP_LIST}}
-    * Supplies and high side inputs follow VDD: alter needs no reset (a
-    * reset would reload the models, ~1 s per point)
+    * Supplies and high side inputs follow VDD: alter changes the sources in
+    * place, no reset (which would also revert temp and options) is needed
 {{ALTER_SUPPLIES}}
     set temp=$temp_v
     option gmin=1e-15

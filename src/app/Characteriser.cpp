@@ -95,11 +95,10 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   grid = corner.scaleGrid(grid);  // far from the kit (e.g. 0.60 V) the axes are stretched
   result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
   RunCache cache(paths_.cacheDir, modelIdentity_);
-  std::string dir = cache.runOrReuse(result.deck.text, {Deck::resultFile, Deck::leakageFile},
+  std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
                                      cellName + " at " + corner.name, result.timingCacheHit,
                                      result.ngspiceSeconds);
-  result.rows = MeasurementSet::fromDeck(result.deck, WrdataTable::read(dir + "/" + Deck::resultFile),
-                                         WrdataTable::read(dir + "/" + Deck::leakageFile));
+  result.rows = MeasurementSet::fromRunDir(result.deck, dir);
   return result;
 }
 

@@ -266,7 +266,9 @@ int runTripCommand(int argc, char** argv) {
   }
   md << "\nWhere the channel currents fall orders of magnitude below the drain-terminal current (the cold rows), "
         "the measured low-VDD V_M is set by that junction current and not by Eq. 1's subthreshold current, so "
-        "Eq. 3/4 miss it by far.\n";
+        "Eq. 3/4 miss it by far. Those cold, low-VDD points are also the least certain numerically: with node "
+        "currents near 1e-14 A, tightening ngspice's reltol/vntol (the decks keep the defaults) moved V_M there by a "
+        "few mV during development, against well under 0.1 mV at 25 C.\n";
 
   size_t modelFailures = 0;
   for (const auto& r : runs) {

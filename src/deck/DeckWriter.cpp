@@ -64,13 +64,6 @@ std::vector<int> DeckWriter::simulateLevels(const CellModel& cell, const std::st
 
 std::vector<TransientKind> DeckWriter::transientKinds(const CellModel& cell) {
   std::vector<TransientKind> kinds;
-  std::vector<std::string> capacitanceDone;
-  auto needsCapacitance = [&](const std::string& pin) {
-    for (const auto& p : capacitanceDone)
-      if (p == pin) return false;
-    capacitanceDone.push_back(pin);
-    return true;
-  };
   auto addDelayMeasures = [&](TransientKind& kind, const TimingArc& arc, int edge,
                               const std::string& suffix) {
     bool outRises = kind.outputLevels[edge] > kind.outputLevels[edge - 1];
@@ -108,12 +101,6 @@ std::vector<TransientKind> DeckWriter::transientKinds(const CellModel& cell) {
       std::string suffix = whenTag;
       addDelayMeasures(kind, arc, 1, suffix);
       addDelayMeasures(kind, arc, 2, suffix);
-      if (needsCapacitance(arc.relatedPin)) {
-        kind.measures.push_back({"rise_capacitance__" + arc.relatedPin, "rise_capacitance",
-                                 arc.relatedPin, "", "", "", ""});
-        kind.measures.push_back({"fall_capacitance__" + arc.relatedPin, "fall_capacitance",
-                                 arc.relatedPin, "", "", "", ""});
-      }
       kinds.push_back(kind);
     } else if ((arc.timingType == "rising_edge" || arc.timingType == "falling_edge") && f.latch) {
       // Latch opening edge.  Phase 0: transparent, output = q0; edge 1 closes
@@ -140,17 +127,6 @@ std::vector<TransientKind> DeckWriter::transientKinds(const CellModel& cell) {
         }
         kind.outputLevels = simulateLevels(cell, arc.pin, kind.phases, q0);
         addDelayMeasures(kind, arc, 3, "");
-        if (outRise && needsCapacitance(arc.relatedPin)) {
-          // opening edge (edge 3) and closing edge (edge 1) of the enable
-          kind.measures.push_back({activeHigh ? "rise_capacitance__" + arc.relatedPin
-                                              : "fall_capacitance__" + arc.relatedPin,
-                                   activeHigh ? "rise_capacitance" : "fall_capacitance",
-                                   arc.relatedPin, "", "", "", "", 3});
-          kind.measures.push_back({activeHigh ? "fall_capacitance__" + arc.relatedPin
-                                              : "rise_capacitance__" + arc.relatedPin,
-                                   activeHigh ? "fall_capacitance" : "rise_capacitance",
-                                   arc.relatedPin, "", "", "", "", 1});
-        }
         kinds.push_back(kind);
       }
     } else {
@@ -160,6 +136,31 @@ std::vector<TransientKind> DeckWriter::transientKinds(const CellModel& cell) {
   }
   if (kinds.empty()) throw FlowError(404, cell.name, "cell has no timing arcs to characterise");
   return kinds;
+}
+
+std::vector<CapacitanceProbe> DeckWriter::capacitanceProbes(const CellModel& cell,
+                                                            const std::vector<TransientKind>& kinds) {
+  std::vector<CapacitanceProbe> probes;
+  for (const auto& in : cell.inputs) {
+    bool found = false;
+    for (const auto& kind : kinds) {
+      for (size_t e = 1; e < kind.phases.size() && !found; ++e)
+        if (kind.phases[e].at(in) && !kind.phases[e - 1].at(in)) {
+          CapacitanceProbe probe{in, kind.phases[e - 1]};
+          probe.sides.erase(in);
+          probes.push_back(probe);
+          found = true;
+        }
+      if (found) break;
+    }
+    if (!found) {  // an input no arc uses: others low
+      CapacitanceProbe probe{in, {}};
+      for (const auto& other : cell.inputs)
+        if (other != in) probe.sides[other] = false;
+      probes.push_back(probe);
+    }
+  }
+  return probes;
 }
 
 std::vector<LeakageState> DeckWriter::leakageStates(const CellModel& cell) {
@@ -216,13 +217,13 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   deck.thresholds = th;
   deck.kinds = transientKinds(cell);
   deck.leakageStates = leakageStates(cell);
+  deck.capacitanceProbes = capacitanceProbes(cell, deck.kinds);
 
   const std::string output = cell.outputs[0];
   TemplateText tDeck = TemplateText::load("timing.sp");
   TemplateText tTransient = TemplateText::load("timing_transient.sp");
   TemplateText tDelay = TemplateText::load("meas_delay.sp");
   TemplateText tTransition = TemplateText::load("meas_transition.sp");
-  TemplateText tCharge = TemplateText::load("meas_charge.sp");
   TemplateText tSwing = TemplateText::load("meas_swing.sp");
   TemplateText tCheckSwing = TemplateText::load("check_swing.sp");
   TemplateText tCheckMeas = TemplateText::load("check_meas.sp");
@@ -230,6 +231,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   TemplateText tTrack = TemplateText::load("track_delay.sp");
   TemplateText tLeak = TemplateText::load("leakage_state.sp");
   TemplateText tCurrent = TemplateText::load("meas_current.sp");
+  TemplateText tCapacitance = TemplateText::load("capacitance_transient.sp");
 
   // Supplies, stimulus, DUT
   TemplateText tPulse = TemplateText::load("stimulus_pulse.sp");
@@ -306,14 +308,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
     // The edge a measure belongs to: output edges are where the output level changes.
     for (const auto& m : kind.measures) {
       std::string edge;
-      if (m.table == "rise_capacitance" || m.table == "fall_capacitance") {
-        if (m.edge > 0) {
-          edge = std::to_string(m.edge);
-        } else {
-          edge = m.table == "rise_capacitance" ? "1" : "2";
-        }
-        measures += tCharge.fill({{"NAME", m.name}, {"RELATED", m.pin}, {"EDGE", edge}});
-      } else {
+      {
         bool rising = m.table == "cell_rise" || m.table == "rise_transition";
         for (int e = 1; e <= kind.windows; ++e) {
           int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
@@ -392,6 +387,31 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                               {"POWER_SUM", sum}});
   }
 
+  std::ostringstream capVectors, capBlocks;
+  const size_t ncap = corner.vdds.size() * corner.temps.size() * grid.slews.size();
+  deck.capacitanceColumns.push_back("cap_index");
+  for (const auto& probe : deck.capacitanceProbes) {
+    for (const char* t : {"rise_capacitance__", "fall_capacitance__"}) {
+      capVectors << "let " << t << probe.pin << " = vector(" << ncap << ")*0\n";
+      deck.capacitanceColumns.push_back(t + probe.pin);
+    }
+    capVectors << "let capstatus__" << probe.pin << " = vector(" << ncap << ")*0 - 1\n";
+    deck.capacitanceColumns.push_back("capstatus__" + probe.pin);
+    std::vector<PinLevels> phases(4, probe.sides);
+    phases[1][probe.pin] = true;
+    phases[0][probe.pin] = phases[2][probe.pin] = phases[3][probe.pin] = false;
+    std::string sides;
+    for (const auto& kv : probe.sides) sides += (sides.empty() ? "" : " ") + kv.first + "=" + (kv.second ? "1" : "0");
+    capBlocks << tCapacitance.fill({{"PIN", probe.pin},
+                                    {"SIDES", sides.empty() ? "none" : sides},
+                                    {"LOAD", num(Deck::capacitanceLoad)},
+                                    {"STIMULUS", chop(levelLines(phases, "capacitance of " + probe.pin))},
+                                    {"NTEMP", nt},
+                                    {"NSLEW", ns}});
+  }
+  std::string capColumns;
+  for (const auto& c : deck.capacitanceColumns) capColumns += (capColumns.empty() ? "" : " ") + c;
+
   std::vector<double> ramps;
   for (double s : grid.slews) ramps.push_back(th.fullRamp(s));
   std::string columns, leakColumns;
@@ -419,7 +439,12 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"RESULT_FILE", Deck::resultFile},
                           {"RESULT_COLUMNS", columns},
                           {"LEAKAGE_FILE", Deck::leakageFile},
-                          {"LEAKAGE_COLUMNS", leakColumns}});
+                          {"LEAKAGE_COLUMNS", leakColumns},
+                          {"NCAP", std::to_string(ncap)},
+                          {"CAPACITANCE_VECTORS", chop(capVectors.str())},
+                          {"CAPACITANCE_BLOCKS", chop(capBlocks.str())},
+                          {"CAPACITANCE_FILE", Deck::capacitanceFile},
+                          {"CAPACITANCE_COLUMNS", capColumns}});
   return deck;
 }
 

@@ -13,11 +13,10 @@ namespace js {
 // ngspice vector, the wrdata column and the CSV's table key.
 struct MeasureSpec {
   std::string name;          // cell_rise__A__X
-  std::string table;         // cell_rise | cell_fall | rise_transition | ... | rise_capacitance
+  std::string table;         // cell_rise | cell_fall | rise_transition | fall_transition
   std::string pin;           // output pin (or the input pin for capacitance)
   std::string relatedPin;
   std::string timingType, timingSense, when;
-  int edge = 0;              // input edge it is measured at; 0: found from the output levels
 };
 
 // One stimulus pattern, run at every (vdd, temp, slew, load) point.
@@ -31,6 +30,12 @@ struct TransientKind {
   std::vector<MeasureSpec> measures;
 };
 
+// Input capacitance: the pin toggles 0 -> 1 -> 0 with the others at `sides`.
+struct CapacitanceProbe {
+  std::string pin;
+  PinLevels sides;
+};
+
 struct LeakageState {
   std::string name;                      // leakage__s0
   std::string when;                      // Liberty when string
@@ -42,13 +47,18 @@ struct Deck {
   std::string text;
   std::vector<TransientKind> kinds;
   std::vector<LeakageState> leakageStates;
+  std::vector<CapacitanceProbe> capacitanceProbes;
   Corner corner;
   CharGrid grid;
   Thresholds thresholds;
   std::vector<std::string> resultColumns;
   std::vector<std::string> leakageColumns;
+  std::vector<std::string> capacitanceColumns;
   static constexpr const char* resultFile = "results.txt";
   static constexpr const char* leakageFile = "leakage.txt";
+  static constexpr const char* capacitanceFile = "capacitance.txt";
+  static constexpr double capacitanceLoad = 1e-15;   // output load while the input capacitance is measured
+  static std::vector<std::string> outputFiles() { return {resultFile, leakageFile, capacitanceFile}; }
   size_t pointCount() const {
     return corner.vdds.size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
   }
@@ -64,6 +74,9 @@ public:
   // The kinds and leakage states alone (no text), for readers of old results.
   static std::vector<TransientKind> transientKinds(const CellModel& cell);
   static std::vector<LeakageState> leakageStates(const CellModel& cell);
+  // One probe per input, side levels from the first kind in which it switches.
+  static std::vector<CapacitanceProbe> capacitanceProbes(const CellModel& cell,
+                                                         const std::vector<TransientKind>& kinds);
 
   // Output level a cell settles to after each phase (latches hold state).
   static std::vector<int> simulateLevels(const CellModel& cell, const std::string& output,

@@ -18,7 +18,7 @@ std::string MeasurementSet::statusName(int code) {
 }
 
 std::vector<Measurement> MeasurementSet::fromDeck(const Deck& deck, const WrdataTable& results,
-                                                  const WrdataTable& leakage) {
+                                                  const WrdataTable& leakage, const WrdataTable& capacitance) {
   const size_t nv = deck.corner.vdds.size(), nt = deck.corner.temps.size();
   const size_t ns = deck.grid.slews.size(), nl = deck.grid.loads.size();
   if (results.rows() != deck.pointCount())
@@ -55,11 +55,7 @@ std::vector<Measurement> MeasurementSet::fromDeck(const Deck& deck, const Wrdata
               r.measure = m.name;
               r.status = statusName(code);
               double raw = results.column(m.name)[p];
-              if (m.table == "rise_capacitance" || m.table == "fall_capacitance") {
-                r.unit = "F";
-                // supply-referred: charge drawn from the input source over its ramp
-                r.value = std::fabs(raw) / vdd;
-              } else if (m.table == "rise_transition" || m.table == "fall_transition") {
+              if (m.table == "rise_transition" || m.table == "fall_transition") {
                 r.unit = "s";
                 r.value = raw / th.slewDerate;
               } else {
@@ -71,6 +67,31 @@ std::vector<Measurement> MeasurementSet::fromDeck(const Deck& deck, const Wrdata
             }
           }
       }
+  if (capacitance.rows() != nv * nt * ns)
+    throw FlowError(803, deck.cell, "capacitance file has " + std::to_string(capacitance.rows()) +
+                                        " rows, expected " + std::to_string(nv * nt * ns));
+  for (size_t iv = 0; iv < nv; ++iv)
+    for (size_t it = 0; it < nt; ++it)
+      for (const auto& probe : deck.capacitanceProbes)
+        for (const char* table : {"rise_capacitance", "fall_capacitance"})
+          for (size_t is = 0; is < ns; ++is) {
+            size_t q = (iv * nt + it) * ns + is;
+            Measurement r;
+            r.cell = deck.cell;
+            r.pin = probe.pin;
+            r.table = table;
+            r.vdd = deck.corner.vdds[iv];
+            r.temp = deck.corner.temps[it];
+            r.process = deck.corner.process;
+            r.inputNetTransition = deck.grid.slews[is];
+            r.totalOutputNetCapacitance = Deck::capacitanceLoad;
+            r.unit = "F";
+            r.measure = std::string(table) + "__" + probe.pin;
+            r.status = statusName(int(std::lround(capacitance.column("capstatus__" + probe.pin)[q])));
+            // charge drawn from the input source over its ramp, per volt
+            r.value = r.status == "ok" ? std::fabs(capacitance.column(r.measure)[q]) / r.vdd : 0.0;
+            rows.push_back(r);
+          }
   for (size_t iv = 0; iv < nv; ++iv)
     for (size_t it = 0; it < nt; ++it) {
       size_t q = iv * nt + it;
@@ -90,6 +111,12 @@ std::vector<Measurement> MeasurementSet::fromDeck(const Deck& deck, const Wrdata
       }
     }
   return rows;
+}
+
+std::vector<Measurement> MeasurementSet::fromRunDir(const Deck& deck, const std::string& dir) {
+  return fromDeck(deck, WrdataTable::read(dir + "/" + Deck::resultFile),
+                  WrdataTable::read(dir + "/" + Deck::leakageFile),
+                  WrdataTable::read(dir + "/" + Deck::capacitanceFile));
 }
 
 const std::vector<std::string>& MeasurementSet::csvColumns() {

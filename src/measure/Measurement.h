@@ -25,7 +25,10 @@ public:
   // Turns the deck's result vectors into rows; unit conversion (charge to
   // capacitance, thresholds to Liberty transition) happens here.
   static std::vector<Measurement> fromDeck(const Deck& deck, const WrdataTable& results,
-                                           const WrdataTable& leakage);
+                                           const WrdataTable& leakage, const WrdataTable& capacitance);
+
+  // The three wrdata files of a finished run directory.
+  static std::vector<Measurement> fromRunDir(const Deck& deck, const std::string& dir);
 
   static const std::vector<std::string>& csvColumns();
   static std::string toCsv(const std::vector<Measurement>& rows);

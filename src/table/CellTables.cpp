@@ -120,7 +120,9 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
                       "row measured at " + r.process + " " + formatDouble(r.vdd, 6) + " V " +
                           formatDouble(r.temp, 6) + " C, the corner is " + process + " " +
                           formatDouble(vdd, 6) + " V " + formatDouble(temp, 6) + " C");
-    if (r.table != "leakage_power") {
+    // The index grid comes from the delay tables; capacitance rows carry
+    // the fixed load of their own short transient.
+    if (r.table != "leakage_power" && r.unit == "s") {
       addUnique(out.slews, r.inputNetTransition);
       addUnique(out.loads, r.totalOutputNetCapacitance);
     }

@@ -35,9 +35,9 @@ struct FailedPoint {
 
 struct PinCapacitance {
   std::string pin;
-  // Mean over all grid points of the CSV's rise_/fall_capacitance rows (the
-  // input charge depends slightly on slew and on the load the output drives;
-  // Liberty has one number per pin, so we take the mean of the grid).
+  // Mean over the CSV's rise_/fall_capacitance rows, one per input slew
+  // (the input charge depends slightly on slew; Liberty has one number per
+  // pin, so we take the mean).
   double rise = 0, fall = 0;
   size_t risePoints = 0, fallPoints = 0;
   std::vector<FailedPoint> riseFailed, fallFailed;

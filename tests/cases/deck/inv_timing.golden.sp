@@ -37,6 +37,12 @@ let lkstatus__leakage__s0 = vector(2)*0 - 1
 let leakage__s1 = vector(2)*0
 let lkstatus__leakage__s1 = vector(2)*0 - 1
 setplot new
+set capplot = $curplot
+let cap_index = vector(4)
+let rise_capacitance__A = vector(4)*0
+let fall_capacitance__A = vector(4)*0
+let capstatus__A = vector(4)*0 - 1
+setplot new
 set resplot = $curplot
 let pt_index = vector(8)
 let npts = 8
@@ -45,8 +51,6 @@ let cell_fall__A__Y = vector(npts)*0
 let fall_transition__A__Y = vector(npts)*0
 let cell_rise__A__Y = vector(npts)*0
 let rise_transition__A__Y = vector(npts)*0
-let rise_capacitance__A = vector(npts)*0
-let fall_capacitance__A = vector(npts)*0
 option gmin=1e-15
 let iv = 0
 foreach vdd_v 1.8 0.9
@@ -134,10 +138,6 @@ foreach vdd_v 1.8 0.9
           meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e2_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e2_s
           let rise_transition__A__Y = 1e30
           meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e2_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e2_s
-          let rise_capacitance__A = 1e30
-          meas tran rise_capacitance__A INTEG i(V_A) FROM=$e1_s TO=$r1_s
-          let fall_capacitance__A = 1e30
-          meas tran fall_capacitance__A INTEG i(V_A) FROM=$e2_s TO=$r2_s
           let sw0 = 1e30
           meas tran sw0 FIND v(Y) AT=$c0_s
           let sw1 = 1e30
@@ -178,14 +178,6 @@ foreach vdd_v 1.8 0.9
           if meas_value > 1e29
             let meas_ok = 0
           end
-          let meas_value = {$tplot}.rise_capacitance__A
-          if meas_value > 1e29
-            let meas_ok = 0
-          end
-          let meas_value = {$tplot}.fall_capacitance__A
-          if meas_value > 1e29
-            let meas_ok = 0
-          end
           let delay_here = 0
           let trans_here = 0
           if swing_ok = 1
@@ -210,8 +202,6 @@ foreach vdd_v 1.8 0.9
                 let trans_here = meas_value
               end
               let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
-              let rise_capacitance__A[p] = {$tplot}.rise_capacitance__A
-              let fall_capacitance__A[p] = {$tplot}.fall_capacitance__A
               let status__A__Y[p] = 0
             else
               let status__A__Y[p] = 2
@@ -239,6 +229,67 @@ foreach vdd_v 1.8 0.9
         end
         let il = il + 1
       end
+      * --- input capacitance of A: charge drawn from its source over each
+      * ramp, divided by VDD (side inputs: none).  A short transient of
+      * its own, so the window and the time step follow the ramp, not the delay.
+      alter cload c=1e-15
+      let win = 4*$tramp_v + 50e-12
+      let dec = 10^(floor(log10(win)) - 1)
+      let win = ceil(win/dec)*dec
+      let tdv = win/10
+          * A: 0 -> 1 at edge 1, back after 1 window(s)
+          let pv1 = 0*vdd_now
+          let pv2 = 1*vdd_now
+          let pdel = tdv + 0*win
+          let pwid = 1*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
+      let tstop = tdv + 2*win
+      let tstep = $tramp_v/20
+      let r1 = tdv + $tramp_v
+      let r2 = tdv + win + $tramp_v
+      let e1 = tdv
+      let e2 = tdv + win
+      set tstop_s = "$&tstop"
+      set tstep_s = "$&tstep"
+      set e1_s = "$&e1"
+      set e2_s = "$&e2"
+      set r1_s = "$&r1"
+      set r2_s = "$&r2"
+      let q = (iv*1 + it)*2 + is
+      set q_s = "$&q"
+      tran $tstep_s $tstop_s
+      rusage trantime
+      set tplot = $curplot
+      let rise_capacitance__A = 1e30
+      meas tran rise_capacitance__A INTEG i(V_A) FROM=$e1_s TO=$r1_s
+      let fall_capacitance__A = 1e30
+      meas tran fall_capacitance__A INTEG i(V_A) FROM=$e2_s TO=$r2_s
+      setplot $capplot
+      let cap_index[$q_s] = $q_s
+      let meas_ok = 1
+      let meas_value = {$tplot}.rise_capacitance__A
+      if meas_value > 1e29
+        let meas_ok = 0
+      end
+      let meas_value = {$tplot}.fall_capacitance__A
+      if meas_value > 1e29
+        let meas_ok = 0
+      end
+      if meas_ok = 1
+        let rise_capacitance__A[$q_s] = {$tplot}.rise_capacitance__A
+        let fall_capacitance__A[$q_s] = {$tplot}.fall_capacitance__A
+        let capstatus__A[$q_s] = 0
+      else
+        let capstatus__A[$q_s] = 2
+      end
+      destroy $tplot
+      setplot $resplot
       let is = is + 1
     end
     * --- leakage state leakage__s0: when !A
@@ -357,9 +408,11 @@ setplot $resplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y cell_rise__A__Y rise_transition__A__Y rise_capacitance__A fall_capacitance__A
+wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y cell_rise__A__Y rise_transition__A__Y
 setplot $lkplot
 wrdata leakage.txt lk_index lkstatus__leakage__s0 leakage__s0 lkstatus__leakage__s1 leakage__s1
+setplot $capplot
+wrdata capacitance.txt cap_index rise_capacitance__A fall_capacitance__A capstatus__A
 echo JOULESCALE_DECK_DONE
 quit
 .endc

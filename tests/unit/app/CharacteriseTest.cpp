@@ -71,9 +71,8 @@ TEST(Characterise, NonSwitchingPointIsNoSwitchNeverANumber) {
   RunCache cache(paths.cacheDir, RunCache::modelIdentity(paths.modelDir()));
   bool hit = false;
   double seconds = 0;
-  std::string dir = cache.runOrReuse(deck.text, {Deck::resultFile, Deck::leakageFile}, "sub", hit, seconds);
-  auto rows = MeasurementSet::fromDeck(deck, WrdataTable::read(dir + "/" + Deck::resultFile),
-                                       WrdataTable::read(dir + "/" + Deck::leakageFile));
+  std::string dir = cache.runOrReuse(deck.text, Deck::outputFiles(), "sub", hit, seconds);
+  auto rows = MeasurementSet::fromRunDir(deck, dir);
   size_t timingRows = 0;
   for (const auto& row : rows) {
     if (row.table == "leakage_power") {
@@ -81,8 +80,15 @@ TEST(Characterise, NonSwitchingPointIsNoSwitchNeverANumber) {
       EXPECT_GT(row.value, 0.0);
       continue;
     }
+    if (row.unit == "F") {
+      // the capacitance transient follows the ramp, not the delay: measured
+      EXPECT_EQ(row.status, "ok");
+      EXPECT_GT(row.value, 1e-15);
+      EXPECT_LT(row.value, 10e-15);
+      continue;
+    }
     ++timingRows;
     EXPECT_EQ(row.status, "no_switch") << row.table;
   }
-  EXPECT_EQ(timingRows, 6u);
+  EXPECT_EQ(timingRows, 4u);
 }

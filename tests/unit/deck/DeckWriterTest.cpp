@@ -54,7 +54,7 @@ TEST(DeckWriter, GoldenFunctionDeck) {
   compareGolden(FunctionDeck::write(inverter(), "MODELS/sky130.lib.spice"), "inv_function.golden.sp");
 }
 
-TEST(DeckWriter, InverterKindMeasuresBothEdgesAndCapacitance) {
+TEST(DeckWriter, InverterKindMeasuresBothEdges) {
   auto kinds = DeckWriter::transientKinds(inverter());
   ASSERT_EQ(kinds.size(), 1u);
   const auto& k = kinds[0];
@@ -63,9 +63,12 @@ TEST(DeckWriter, InverterKindMeasuresBothEdgesAndCapacitance) {
   std::vector<std::string> names;
   for (const auto& m : k.measures) names.push_back(m.name);
   EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "cell_rise__A__Y",
-                                             "rise_transition__A__Y", "rise_capacitance__A",
-                                             "fall_capacitance__A"}));
+                                             "rise_transition__A__Y"}));
   EXPECT_EQ(k.measures[0].timingSense, "negative_unate");
+  auto probes = DeckWriter::capacitanceProbes(inverter(), kinds);
+  ASSERT_EQ(probes.size(), 1u);
+  EXPECT_EQ(probes[0].pin, "A");
+  EXPECT_TRUE(probes[0].sides.empty());
 }
 
 TEST(DeckWriter, LatchKindsPreconditionTheState) {
@@ -88,6 +91,13 @@ TEST(DeckWriter, LatchKindsPreconditionTheState) {
   // closes with Q = 0, data moves to 1 while closed, opens: Q rises at edge 3 only
   EXPECT_EQ(kinds[1].outputLevels, (std::vector<int>{0, 0, 0, 1}));
   EXPECT_EQ(kinds[2].outputLevels, (std::vector<int>{1, 1, 1, 0}));
+  // SLEEP_B's capacitance is probed with D = 1 (as it opens in the rise kind)
+  auto probes = DeckWriter::capacitanceProbes(cell, kinds);
+  ASSERT_EQ(probes.size(), 2u);
+  EXPECT_EQ(probes[0].pin, "D");
+  EXPECT_TRUE(probes[0].sides.at("SLEEP_B"));
+  EXPECT_EQ(probes[1].pin, "SLEEP_B");
+  EXPECT_TRUE(probes[1].sides.at("D"));
   auto states = DeckWriter::leakageStates(cell);
   ASSERT_EQ(states.size(), 6u);  // as the kit: 2 transparent + 4 holding
   std::vector<std::string> whens;

@@ -43,9 +43,10 @@ Deck oneKindDeck() {
   TransientKind k;
   k.name = "A__Y";
   k.measures = {{"cell_fall__A__Y", "cell_fall", "Y", "A", "combinational", "negative_unate", ""},
-                {"rise_capacitance__A", "rise_capacitance", "A", "", "", "", ""}};
+                {"cell_rise__A__Y", "cell_rise", "Y", "A", "combinational", "negative_unate", ""}};
   d.kinds = {k};
   d.leakageStates = {{"leakage__s0", "!A", {}}};
+  d.capacitanceProbes = {{"A", {}}};
   return d;
 }
 }  // namespace
@@ -57,16 +58,24 @@ TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
   WrdataTable results = WrdataTable::parse(text, "failed_meas.txt");
   WrdataTable leakage = WrdataTable::parse(
       "lk_index lk_index lkstatus__leakage__s0 leakage__s0\n0 0 0 1.5e-12\n", "leak.txt");
-  auto rows = MeasurementSet::fromDeck(oneKindDeck(), results, leakage);
-  ASSERT_EQ(rows.size(), 5u);
+  WrdataTable caps = WrdataTable::parse(
+      "cap_index cap_index rise_capacitance__A fall_capacitance__A capstatus__A\n"
+      "0 0 -3.6e-15 3.5e-15 0\n1 1 1e30 1e30 2\n",
+      "cap.txt");
+  auto rows = MeasurementSet::fromDeck(oneKindDeck(), results, leakage, caps);
+  // 2 points x 2 measures, 2 slews x rise/fall capacitance, 1 leakage state
+  ASSERT_EQ(rows.size(), 9u);
   EXPECT_EQ(rows[0].status, "ok");
   EXPECT_DOUBLE_EQ(rows[0].value, 1.2e-11);
-  EXPECT_NEAR(rows[1].value, 3.6e-15 / 1.8, 1e-27);  // charge / VDD
-  EXPECT_EQ(rows[1].unit, "F");
+  EXPECT_DOUBLE_EQ(rows[1].value, 1.3e-11);
   EXPECT_EQ(rows[2].status, "meas_failed");
   EXPECT_EQ(rows[2].value, 0.0);
-  EXPECT_EQ(rows[4].table, "leakage_power");
-  EXPECT_DOUBLE_EQ(rows[4].value, 1.5e-12);
+  EXPECT_NEAR(rows[4].value, 3.6e-15 / 1.8, 1e-27);  // charge / VDD
+  EXPECT_EQ(rows[4].unit, "F");
+  EXPECT_EQ(rows[5].status, "meas_failed");
+  EXPECT_NEAR(rows[6].value, 3.5e-15 / 1.8, 1e-27);
+  EXPECT_EQ(rows[8].table, "leakage_power");
+  EXPECT_DOUBLE_EQ(rows[8].value, 1.5e-12);
 
   std::string csv = MeasurementSet::toCsv(rows);
   // a failed point carries no number in the CSV
@@ -81,5 +90,6 @@ TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
 TEST(MeasurementSet, RowCountMismatchIsAnError) {
   WrdataTable results = WrdataTable::parse("pt_index pt_index status__A__Y\n0 0 0\n", "r");
   WrdataTable leakage = WrdataTable::parse("lk_index lk_index lkstatus__leakage__s0 leakage__s0\n0 0 0 1\n", "l");
-  EXPECT_THROW(MeasurementSet::fromDeck(oneKindDeck(), results, leakage), FlowError);
+  WrdataTable caps = WrdataTable::parse("cap_index cap_index capstatus__A\n0 0 0\n1 1 0\n", "c");
+  EXPECT_THROW(MeasurementSet::fromDeck(oneKindDeck(), results, leakage, caps), FlowError);
 }

@@ -1,6 +1,6 @@
 # Trip voltage V_M beside document 1's Eq. 4, Eq. 9 and Eq. 10 (issue 6)
 
-Regenerate with `make trip` (runs `joulescale trip --out results/trip --cache /tmp/dev6/cache2 --report reports/trip-voltage.md`, then `python3 scripts/plot.py results/trip` for the plot results/trip/vm_vs_vdd.png).
+Regenerate with `make trip` (runs `joulescale trip --out results/trip --cache cache --report reports/trip-voltage.md`, then `python3 scripts/plot.py results/trip` for the plot results/trip/vm_vs_vdd.png).
 Every number comes from this project's ngspice runs (tt models); the device parameters are those of `reports/device-parameters.md` (same decks, same run cache).
 
 ## Method
@@ -21,6 +21,26 @@ Every number comes from this project's ngspice runs (tt models); the device para
 - **Eq. 4** (subthreshold): V_M = (V_dd + S log(alpha beta)/(1+eta))/2 with alpha = I_off,p/I_off,n per unit width (channel current at V_gs = 0, |V_ds| = VDD), beta = W_p/W_n from the netlist, S and eta the means of the NMOS and PMOS values extracted at |V_ds| = VDD (eta: 50 mV to VDD). **Eq. 3** is the same balance without the S_n = S_p, eta_n = eta_p simplification.
 - **Eq. 9** (superthreshold): V_T,n and V_T,p from each device's Eq. 8 fit at |V_ds| = 1.8 V; one n for both (Eq. 9 assumes n_p = n_n) refitted with those V_T kept, kappa = kappa_p/kappa_n. **Eq. 10** is Eq. 9 at kappa beta = 1 with the same V_T.
 - Error = model - measured, in mV. Region: subthreshold when VDD < min(V_T,n, V_T,p), superthreshold when VDD > V_T,n + V_T,p (V_T by max-gm extrapolation), near-threshold between. Every model is printed at every VDD; the region says where it is meant to hold.
+
+## Headline: V_M against the models at 25 C
+
+| stage | VDD (V) | measured (mV) | Eq. 4 (err) | Eq. 3 (err) | Eq. 9 (err) | Eq. 10 (err) |
+|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 A->Y | 1.8 | 838.1 | 875.0 (36.9) | 917.1 (79.0) | 858.1 (20.0) | 860.8 (22.7) |
+| lpflow_clkinvkapwr_2 A->Y | 0.4 | 186.0 | 179.7 (-6.3) | 186.9 (0.9) | 174.5 (-11.5) | 160.8 (-25.2) |
+| lpflow_clkinvkapwr_2 A->Y | 0.2 | 88.5 | 81.4 (-7.1) | 85.2 (-3.3) | 76.8 (-11.7) | 60.8 (-27.7) |
+
+The models balance channel currents only. The drain terminals also leak to the wells: the kit netlists give no ad/as/pd/ps, so BSIM4 uses a fixed 1e-14 A junction saturation current per device at every temperature (see reports/device-parameters.md, I_off,drain). Per plain inverter and temperature, the channel I_off of the PMOS and NMOS at |V_ds| = 0.3 V against that drain-terminal current:
+
+| stage | T (C) | PMOS channel I_off (A) | PMOS drain I_off (A) | NMOS channel I_off (A) | NMOS drain I_off (A) |
+|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 A->Y | -40 | 3.13e-20 | 1.03e-14 | 4.91e-18 | 1.03e-14 |
+| lpflow_clkinvkapwr_2 A->Y | 0 | 2.93e-17 | 1.03e-14 | 4.56e-16 | 1.08e-14 |
+| lpflow_clkinvkapwr_2 A->Y | 25 | 8.3e-16 | 1.11e-14 | 4.2e-15 | 1.45e-14 |
+| lpflow_clkinvkapwr_2 A->Y | 85 | 3.79e-13 | 3.89e-13 | 2.48e-13 | 2.58e-13 |
+| lpflow_clkinvkapwr_2 A->Y | 125 | 7.99e-12 | 8e-12 | 1.91e-12 | 1.92e-12 |
+
+Where the channel currents fall orders of magnitude below the drain-terminal current (the cold rows), the measured low-VDD V_M is set by that junction current and not by Eq. 1's subthreshold current, so Eq. 3/4 miss it by far.
 
 ### lpflow_clkinvkapwr_2 A->Y at -40 C
 
