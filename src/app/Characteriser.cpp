@@ -13,6 +13,7 @@
 namespace js {
 
 std::string FlowPaths::netlist() const {
+  if (!netlistFile.empty()) return netlistFile;
   return pdkRoot + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }
 std::string FlowPaths::modelDir() const { return pdkRoot + "/sky130A/libs.tech/combined"; }

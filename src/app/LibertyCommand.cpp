@@ -18,13 +18,16 @@ namespace {
 
 constexpr int kErrCommandLine = 1000;
 constexpr int kErrNoKit = 1011;
+constexpr int kErrConstraintsCsv = 1240;
 
 const char* kUsage =
     "usage: joulescale liberty --cell NAME --corner FILE --csv FILE --out FILE.lib [--cache DIR]\n"
+    "                         [--constraints FILE.constraints.csv]   (a latch's setup/hold/min_pulse_width)\n"
     "       joulescale merge --corner FILE --out FILE.lib IN.lib...\n";
 
 struct Args {
   std::string cell, corner, csv, out, cache = "cache";
+  std::string constraints;   // optional: joulescale constraints' CSV
   std::vector<std::string> inputs;
 };
 
@@ -41,6 +44,7 @@ Args parseArgs(int argc, char** argv, bool merge) {
     else if (!merge && w == "--cell") a.cell = value();
     else if (!merge && w == "--csv") a.csv = value();
     else if (!merge && w == "--cache") a.cache = value();
+    else if (!merge && w == "--constraints") a.constraints = value();
     else if (merge && !w.empty() && w[0] != '-') a.inputs.push_back(w);
     else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
   }
@@ -90,6 +94,12 @@ int runLiberty(const Args& a) {
   entry.model = flow.cellModel(cell);
   entry.tables = TableAssembler::assemble(rows, entry.model, writer.vdd(), writer.temperature(),
                                           corner.process, a.csv);
+  if (!a.constraints.empty()) {
+    std::string text;
+    if (!readFile(a.constraints, text)) throw FlowError(kErrConstraintsCsv, a.constraints, "cannot read constraints CSV");
+    TableAssembler::addConstraints(entry.tables, TableAssembler::constraintRowsFromCsv(text, a.constraints),
+                                   entry.model, a.constraints);
+  }
   entry.area = kit.area(cell);
   if (!entry.model.arcs.empty()) {
     const TimingArc& first = entry.model.arcs.front();
@@ -103,8 +113,9 @@ int runLiberty(const Args& a) {
   makeParentDir(a.out);
   writeFileAtomic(a.out, text);
   for (const auto& n : writer.notes()) std::fprintf(stderr, "JS-1020 %s: note: %s\n", corner.name.c_str(), n.c_str());
-  std::printf("[%s] %s: Liberty with %zu arcs, header from kit %s%s -> %s\n", corner.name.c_str(), cell.c_str(),
-              entry.tables.arcs.size(), corner.kitCorner.c_str(), extrapolatedText(corner).c_str(),
+  std::printf("[%s] %s: Liberty with %zu arcs, %zu constraint groups, header from kit %s%s -> %s\n",
+              corner.name.c_str(), cell.c_str(), entry.tables.arcs.size(), entry.tables.constraints.size(),
+              corner.kitCorner.c_str(), extrapolatedText(corner).c_str(),
               a.out.c_str());
   return 0;
 }

@@ -11,7 +11,7 @@
 namespace {
 
 const char* kHelp =
-    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR]\n"
+    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE]\n"
     "       joulescale constraints --cell NAME --corner FILE --out DIR [--cache DIR]\n"
     "       joulescale arcs --cell NAME [--cache DIR]\n"
     "\n"
@@ -20,6 +20,8 @@ const char* kHelp =
     "constraints   setup/hold/min_pulse_width of a latch: DIR/NAME.constraints.csv\n"
     "liberty       one cell's Liberty from its CSV (joulescale liberty --help)\n"
     "merge         one library per corner from the cells' Liberty files\n"
+    "device        device sweeps and extracted S, eta, V_T, I_off, n, kappa (doc. 1 Eq. 1, 8, 9)\n"
+    "trip          V_M from DC transfer sweeps beside doc. 1 Eq. 4, 9, 10\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
@@ -46,7 +48,7 @@ int main(int argc, char** argv) {
     std::fprintf(stderr, "%s\n", e.line().c_str());
     return 1;
   }
-  std::string cell, cornerPath, outDir, cacheDir = "cache";
+  std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
   for (int i = 2; i < argc; ++i) {
     std::string a = argv[i];
     auto value = [&]() -> std::string {
@@ -60,6 +62,7 @@ int main(int argc, char** argv) {
     else if (a == "--corner") cornerPath = value();
     else if (a == "--out") outDir = value();
     else if (a == "--cache") cacheDir = value();
+    else if (a == "--netlist") netlist = value();
     else {
       std::fprintf(stderr, "JS-1 command line: unknown argument '%s'\n%s", a.c_str(), kHelp);
       return 2;
@@ -69,6 +72,7 @@ int main(int argc, char** argv) {
     if (cell.empty()) throw FlowError(1, "command line", "--cell is required");
     cell = fullName(cell);
     FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
+    paths.netlistFile = netlist;
     Characteriser flow(paths);
     if (command == "arcs") {
       CellModel m = flow.cellModel(cell);

@@ -20,6 +20,8 @@ constexpr int kErrFailedPoint = 1005;
 constexpr int kErrKitHeader = 1008;
 constexpr int kErrMerge = 1009;
 constexpr int kErrIsolation = 1010;
+constexpr int kErrFailedConstraint = 1230;
+constexpr int kErrConstraintTemplate = 1231;
 
 const char* const kCellPrefix = "sky130_fd_sc_hd__";
 
@@ -438,6 +440,8 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
     if (roles.isolationCell && p.name == roles.dataPin) line("isolation_cell_data_pin : true;");
     line("related_power_pin : " + quoted(m.relatedPowerPin()) + ";");
     line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");
+    for (const auto& g : t.constraints)
+      if (g.pin == p.name) writeConstraint(c, g);
     close();
     return;
   }
@@ -517,6 +521,73 @@ void LibertyWriter::writeTable(const CellEntry& c, const ArcTables& a, const Nld
   std::string v = "values (";
   for (size_t r = 0; r < rows.size(); ++r) v += (r ? ", \\\n" + pad : "") + rows[r];
   line(v + ");");
+  close();
+}
+
+void LibertyWriter::writeConstraint(const CellEntry& c, const ConstraintGroup& g) {
+  open("timing ()");
+  line("related_pin : " + quoted(g.relatedPin) + ";");
+  if (!g.relatedOutputPin.empty()) line("related_output_pin : " + quoted(g.relatedOutputPin) + ";");
+  line("timing_type : " + g.timingType + ";");
+  // Our setup criterion is the kit's: capture with at most this much extra
+  // D->Q delay.  The pulse width criterion uses no delay degrade, so none is claimed there.
+  if (!g.oneDimensional())
+    line("violation_delay_degrade_pct : " + formatDouble(ConstraintDeck::degradePct, 6) + ";");
+  for (const auto& t : g.tables) writeConstraintTable(c, g, t);
+  close();
+}
+
+void LibertyWriter::writeConstraintTable(const CellEntry& c, const ConstraintGroup& g, const ConstraintTable& t) {
+  // Refuse the whole cell on the first failed point: no defaults, no fill-in.
+  for (size_t i = 0; i < t.status.size(); ++i)
+    for (size_t j = 0; j < t.status[i].size(); ++j)
+      if (t.status[i][j] != "ok") {
+        std::string point = "related_pin_transition " + formatDouble(t.index1[i]) + " s";
+        if (!g.oneDimensional()) point += ", constrained_pin_transition " + formatDouble(t.index2[j]) + " s";
+        throw FlowError(kErrFailedConstraint,
+                        c.model.name + " " + g.relatedPin + "->" + g.pin + " " + g.timingType + " " + t.name,
+                        "point " + point + ": measurement " + t.status[i][j] +
+                            "; refusing to write the cell (no defaults)");
+      }
+  // The kit's template of this shape (vio_3_3_1, constraint_3_0_1).
+  const LibertyGroup* tmpl = nullptr;
+  for (const LibertyGroup* k : kit_.library().children("lu_table_template")) {
+    auto count = [&](const char* idx) {
+      const LibertyAttribute* x = k->attribute(idx);
+      return x && !x->values.empty() ? LibertyParser::parseNumberList(x->values.front()).size() : size_t(0);
+    };
+    if (k->names.empty() || k->value("variable_1") != "related_pin_transition" || count("index_1") != t.index1.size())
+      continue;
+    bool ok = g.oneDimensional()
+                  ? k->value("variable_2").empty()
+                  : k->value("variable_2") == "constrained_pin_transition" && count("index_2") == t.index2.size() &&
+                        k->value("variable_3").empty();
+    if (ok) {
+      tmpl = k;
+      break;
+    }
+  }
+  if (!tmpl)
+    throw FlowError(kErrConstraintTemplate, kit_.path(),
+                    "no lu_table_template over related_pin_transition" +
+                        std::string(g.oneDimensional() ? "" : " x constrained_pin_transition") + " of size " +
+                        std::to_string(t.index1.size()) +
+                        (g.oneDimensional() ? std::string() : "x" + std::to_string(t.index2.size())) + " for " +
+                        c.model.name + " " + g.timingType);
+  open(t.name + " (" + quoted(tmpl->names.front()) + ")");
+  line("index_1 (" + quoted(numberList(t.index1, timeUnit_)) + ");");
+  if (g.oneDimensional()) {
+    std::vector<double> row;
+    for (const auto& r : t.values) row.push_back(r.at(0));
+    line("values (" + quoted(numberList(row, timeUnit_)) + ");");
+  } else {
+    line("index_2 (" + quoted(numberList(t.index2, timeUnit_)) + ");");
+    std::string pad(size_t(indent_) * 2 + 8, ' ');
+    std::string v = "values (";
+    for (size_t r = 0; r < t.values.size(); ++r)
+      v += (r ? ", \\\n" + pad : "") + quoted(numberList(t.values[r], timeUnit_));
+    line(v + ");");
+  }
   close();
 }
 

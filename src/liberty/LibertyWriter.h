@@ -36,7 +36,9 @@ public:
   LibertyWriter(const KitLibrary& kit, const Corner& corner);
 
   // Full text of a library holding `cells`.  Throws FlowError 1005 naming
-  // cell, arc, table and point when any measured point failed.
+  // cell, arc, table and point when any measured point failed (1230 for a
+  // failed constraint point, 1231 when the kit has no template for a
+  // constraint table's shape).
   std::string writeLibrary(const std::string& libraryName, const std::vector<CellEntry>& cells);
   // Merged library: the header for this corner and the cell groups of the
   // per-cell files, which must have been written for the same corner and kit
@@ -68,6 +70,9 @@ private:
   void writePin(const CellEntry& cell, const Pin& pin, const IsolationRoles& roles);
   void writeTiming(const CellEntry& cell, const ArcTables& arc);
   void writeTable(const CellEntry& cell, const ArcTables& arc, const NldmTable& table);
+  // setup_falling / hold_falling / min_pulse_width groups of an input pin.
+  void writeConstraint(const CellEntry& cell, const ConstraintGroup& group);
+  void writeConstraintTable(const CellEntry& cell, const ConstraintGroup& group, const ConstraintTable& table);
   // Verbatim copy of a kit header group or attribute (quoting by value type).
   void writeKitGroup(const LibertyGroup& group);
   void writeKitAttribute(const LibertyAttribute& attr);

@@ -116,9 +116,18 @@ std::string RunCache::runOrReuse(const std::string& deckText,
   std::string manifest = manifestFor(tmp, k, files);
   writeFileAtomic(tmp + "/" + manifestName, manifest);
   std::string dir = dir_ + "/" + k;
-  if (fileExists(dir)) removeTree(dir);
-  if (std::rename(tmp.c_str(), dir.c_str()) != 0)
+  if (!lookup(k).empty()) {
+    // another process (make -j, ctest -j) finished the same deck first
+    removeTree(tmp);
+    return dir;
+  }
+  if (std::rename(tmp.c_str(), dir.c_str()) != 0) {
+    if (!lookup(k).empty()) {
+      removeTree(tmp);
+      return dir;
+    }
     throw FlowError(705, dir, "cannot move cache entry into place");
+  }
   return dir;
 }
 

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <limits>
 #include <set>
 
@@ -18,6 +19,13 @@ constexpr int kErrRows = 1002;
 constexpr int kErrPvt = 1003;
 constexpr int kErrGrid = 1004;
 constexpr int kErrArc = 1006;
+// Constraint tables (issue 4): 1220-1225.
+constexpr int kErrConstraintRows = 1220;
+constexpr int kErrConstraintPvt = 1221;
+constexpr int kErrConstraintKind = 1222;
+constexpr int kErrConstraintGrid = 1223;
+constexpr int kErrNotLatch = 1224;
+constexpr int kErrConstraintCsv = 1225;
 
 const char* const kDelayTables[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
@@ -57,6 +65,8 @@ std::string expectedUnit(const std::string& table) {
   if (table == "leakage_power") return "W";
   return "";
 }
+
+bool startsWith(const std::string& s, const std::string& p) { return s.rfind(p, 0) == 0; }
 
 bool sameArc(const Measurement& m, const TimingArc& a) {
   return m.pin == a.pin && m.relatedPin == a.relatedPin && m.timingType == a.timingType &&
@@ -233,6 +243,148 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
                     "the CSV has an arc or pin the cell model does not have");
   }
   return out;
+}
+
+std::vector<ConstraintRow> TableAssembler::constraintRowsFromCsv(const std::string& text, const std::string& where) {
+  static const char* const kHeader =
+      "cell,pin,related_pin,timing_type,table,vdd,temp,process,related_pin_transition,"
+      "constrained_pin_transition,value,unit,status";
+  std::vector<ConstraintRow> rows;
+  std::vector<std::string> lines = split(text, '\n');
+  size_t lineNo = 0;
+  bool header = false;
+  auto number = [&](const std::string& f, const std::string& what) {
+    char* end = nullptr;
+    double v = std::strtod(f.c_str(), &end);
+    if (f.empty() || !end || *end != '\0')
+      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+                      "bad number '" + f + "' for " + what);
+    return v;
+  };
+  for (std::string l : lines) {
+    ++lineNo;
+    if (!l.empty() && l.back() == '\r') l.pop_back();
+    if (trim(l).empty()) continue;
+    if (!header) {
+      if (l != kHeader)
+        throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+                        "not a constraints CSV (header differs from joulescale constraints')");
+      header = true;
+      continue;
+    }
+    std::vector<std::string> f = split(l, ',');
+    if (f.size() != 13)
+      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+                      std::to_string(f.size()) + " fields, expected 13");
+    ConstraintRow r;
+    r.cell = f[0];
+    r.pin = f[1];
+    r.relatedPin = f[2];
+    r.timingType = f[3];
+    r.table = f[4];
+    r.vdd = number(f[5], "vdd");
+    r.temp = number(f[6], "temp");
+    r.process = f[7];
+    r.relatedPinTransition = number(f[8], "related_pin_transition");
+    r.constrainedPinTransition = number(f[9], "constrained_pin_transition");
+    r.status = f[12];
+    if (f[11] != "s")
+      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "unit '" + f[11] + "', expected 's'");
+    // A failed point has no value; an ok one must have one.
+    if (r.status == "ok") r.value = number(f[10], "value");
+    else if (r.status.empty())
+      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "empty status");
+    rows.push_back(r);
+  }
+  if (!header) throw FlowError(kErrConstraintCsv, where, "empty constraints CSV");
+  return rows;
+}
+
+void TableAssembler::addConstraints(CellTables& out, const std::vector<ConstraintRow>& rows, const CellModel& cell,
+                                    const std::string& where) {
+  const OutputFunction* latchOut = nullptr;
+  for (const auto& f : cell.functions)
+    if (f.latch) latchOut = &f;
+  if (!latchOut)
+    throw FlowError(kErrNotLatch, where + " (" + cell.name + ")",
+                    "constraint rows given for a cell without a latch");
+  const LatchInfo& latch = *latchOut->latch;
+  if (rows.empty()) throw FlowError(kErrConstraintRows, where, "no constraint rows for " + cell.name);
+
+  for (const auto& r : rows) {
+    std::string at = where + " (" + r.cell + " " + r.pin + " " + r.timingType + " " + r.table + ")";
+    if (r.cell != cell.name)
+      throw FlowError(kErrConstraintRows, at, "row of cell " + r.cell + " in the constraints of " + cell.name);
+    if (!sameValue(r.vdd, out.vdd) || !sameValue(r.temp + 273.15, out.temp + 273.15) || r.process != out.process)
+      throw FlowError(kErrConstraintPvt, at,
+                      "row measured at " + r.process + " " + formatDouble(r.vdd, 6) + " V " +
+                          formatDouble(r.temp, 6) + " C, the corner is " + out.process + " " +
+                          formatDouble(out.vdd, 6) + " V " + formatDouble(out.temp, 6) + " C");
+    if (r.table != "rise_constraint" && r.table != "fall_constraint")
+      throw FlowError(kErrConstraintKind, at, "unknown constraint table '" + r.table + "'");
+    bool mpw = r.timingType == "min_pulse_width";
+    bool check = startsWith(r.timingType, "setup_") || startsWith(r.timingType, "hold_");
+    if (!mpw && !check) throw FlowError(kErrConstraintKind, at, "unknown timing_type '" + r.timingType + "'");
+    // The pins must be the latch's: data to enable for setup/hold, the enable itself for its width.
+    std::string pin = mpw ? latch.enablePin : latch.dataIn;
+    if (r.pin != pin || r.relatedPin != latch.enablePin)
+      throw FlowError(kErrConstraintKind, at,
+                      "pin " + r.pin + " related " + r.relatedPin + ", the latch has " + pin + " related " +
+                          latch.enablePin);
+  }
+
+  // Groups in CSV order (setup, hold, min_pulse_width), tables rise then fall.
+  std::vector<std::string> types;
+  for (const auto& r : rows)
+    if (std::find(types.begin(), types.end(), r.timingType) == types.end()) types.push_back(r.timingType);
+  for (const auto& type : types) {
+    ConstraintGroup g;
+    g.timingType = type;
+    g.relatedPin = latch.enablePin;
+    g.pin = type == "min_pulse_width" ? latch.enablePin : latch.dataIn;
+    if (g.oneDimensional()) g.relatedOutputPin = latchOut->pin;
+    std::vector<double> i1, i2;
+    for (const auto& r : rows)
+      if (r.timingType == type) {
+        addUnique(i1, r.relatedPinTransition);
+        if (!g.oneDimensional()) addUnique(i2, r.constrainedPinTransition);
+      }
+    std::sort(i1.begin(), i1.end());
+    std::sort(i2.begin(), i2.end());
+    const size_t n2 = g.oneDimensional() ? 1 : i2.size();
+    for (const char* tableName : {"rise_constraint", "fall_constraint"}) {
+      ConstraintTable t;
+      t.name = tableName;
+      t.index1 = i1;
+      t.index2 = i2;
+      t.values.assign(i1.size(), std::vector<double>(n2, std::numeric_limits<double>::quiet_NaN()));
+      t.status.assign(i1.size(), std::vector<std::string>(n2));
+      std::string at = where + " (" + cell.name + " " + g.pin + " " + type + " " + t.name + ")";
+      size_t filled = 0;
+      for (const auto& r : rows) {
+        if (r.timingType != type || r.table != tableName) continue;
+        size_t i = indexOf(i1, r.relatedPinTransition);
+        size_t j = g.oneDimensional() ? 0 : indexOf(i2, r.constrainedPinTransition);
+        if (!t.status[i][j].empty())
+          throw FlowError(kErrConstraintGrid, at,
+                          "point measured twice: related_pin_transition " + formatDouble(r.relatedPinTransition) +
+                              " s, constrained_pin_transition " + formatDouble(r.constrainedPinTransition) + " s");
+        t.values[i][j] = r.value;
+        t.status[i][j] = r.status;
+        ++filled;
+      }
+      if (filled == 0) continue;   // e.g. min_pulse_width has no fall_constraint
+      for (size_t i = 0; i < i1.size(); ++i)
+        for (size_t j = 0; j < n2; ++j)
+          if (t.status[i][j].empty())
+            throw FlowError(kErrConstraintGrid, at,
+                            "grid point not in the CSV: related_pin_transition " + formatDouble(i1[i]) + " s" +
+                                (g.oneDimensional() ? std::string()
+                                                    : ", constrained_pin_transition " + formatDouble(i2[j]) + " s"));
+      g.tables.push_back(std::move(t));
+    }
+    out.constraints.push_back(std::move(g));
+  }
 }
 
 }  // namespace js

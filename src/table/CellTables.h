@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
+#include "deck/ConstraintDeck.h"
 #include "measure/Measurement.h"
 
 namespace js {
@@ -49,6 +50,24 @@ struct LeakageEntry {
   std::string status;
 };
 
+// One constraint table: over (related_pin_transition, constrained_pin_transition)
+// for setup/hold, over related_pin_transition only (index2 empty, one
+// column) for min_pulse_width.
+struct ConstraintTable {
+  std::string name;                                // rise_constraint | fall_constraint
+  std::vector<double> index1;                      // related_pin_transition, s
+  std::vector<double> index2;                      // constrained_pin_transition, s; empty for min_pulse_width
+  std::vector<std::vector<double>> values;         // [index1][index2 or 0], s
+  std::vector<std::vector<std::string>> status;    // "ok" or the CSV status
+};
+
+// One Liberty timing() group of an input pin: setup_falling, hold_falling or min_pulse_width.
+struct ConstraintGroup {
+  std::string pin, relatedPin, relatedOutputPin, timingType;
+  std::vector<ConstraintTable> tables;             // rise_constraint first, then fall_constraint
+  bool oneDimensional() const { return timingType == "min_pulse_width"; }
+};
+
 struct CellTables {
   std::string cell;
   double vdd = 0, temp = 0;
@@ -57,6 +76,7 @@ struct CellTables {
   std::vector<ArcTables> arcs;                     // cell model order
   std::vector<PinCapacitance> capacitance;         // input pins, cell model order
   std::vector<LeakageEntry> leakage;               // CSV order
+  std::vector<ConstraintGroup> constraints;        // optional: a latch's, from its .constraints.csv
   const PinCapacitance* pinCapacitance(const std::string& pin) const;
   // cell_leakage_power: the mean of the leakage states (states equally likely).
   double cellLeakagePower() const;
@@ -73,6 +93,14 @@ public:
   static CellTables assemble(const std::vector<Measurement>& rows, const CellModel& cell,
                              double vdd, double temp, const std::string& process,
                              const std::string& where);
+  // Adds the constraint groups of a latch from its constraints CSV rows
+  // (ConstraintDeck::toCsv).  Throws FlowError 1220-1224 (rows of another
+  // cell or PVT, unknown timing type or table, a point twice, a hole in the
+  // grid, a cell without a latch).  Failed points are kept with their status.
+  static void addConstraints(CellTables& tables, const std::vector<ConstraintRow>& rows, const CellModel& cell,
+                             const std::string& where);
+  // Parses a constraints CSV (FlowError 1225 naming file:line on a bad line).
+  static std::vector<ConstraintRow> constraintRowsFromCsv(const std::string& text, const std::string& where);
 };
 
 }  // namespace js

@@ -64,7 +64,12 @@ TEST(VtcRegression, LoopDeckMatchesDirectSweeps) {
     }
   // The plain netlist's V_M at 25 C (measured 838.1 mV at 1.8 V, 186.0 mV at 0.4 V):
   // a change of models, netlist or deck shows here first.
-  for (const auto& p : points)
-    if (p.temp == 25.0 && std::fabs(p.vdd - 1.8) < 1e-9) EXPECT_NEAR(p.vm, 0.8381, 0.0005);
-    else if (p.temp == 25.0 && std::fabs(p.vdd - 0.4) < 1e-9) EXPECT_NEAR(p.vm, 0.1860, 0.0005);
+  for (const auto& p : points) {
+    if (p.temp != 25.0) continue;
+    if (std::fabs(p.vdd - 1.8) < 1e-9) {
+      EXPECT_NEAR(p.vm, 0.8381, 0.0005);
+    } else if (std::fabs(p.vdd - 0.4) < 1e-9) {
+      EXPECT_NEAR(p.vm, 0.1860, 0.0005);
+    }
+  }
 }

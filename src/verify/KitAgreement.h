@@ -1,0 +1,104 @@
+// Our measured timing tables against the kit's shipped Liberty at the same PVT
+// point and index point.  The kit's values are the independent reference we
+// measure our error against; nothing here ever writes them anywhere but the
+// error report.  Error = (ours - kit) / kit, per point.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "liberty/KitLibrary.h"
+#include "measure/Measurement.h"
+
+namespace js {
+
+// One compared point: a row of kit-errors.csv.
+struct KitErrorPoint {
+  std::string corner, cell, pin, relatedPin, timingType, table;
+  double inputNetTransition = 0, totalOutputNetCapacitance = 0;   // s, F
+  double ours = 0, kit = 0;                                        // s
+  double error = 0;                                                // (ours - kit) / kit
+};
+
+// Statistics of the errors of one group of points (a row of kit-summary.csv).
+struct KitErrorStats {
+  std::string corner;   // a corner name, or "all" over every corner compared
+  std::string cell, pin, relatedPin, timingType, table;
+  size_t points = 0;
+  double medianAbs = 0, maxAbs = 0, signedMean = 0, signedMedian = 0;
+};
+
+// What one corner's (or several corners') rows gave.
+struct KitComparison {
+  std::vector<KitErrorPoint> points;
+  std::vector<std::string> failed;      // rows whose status is not ok, one line each
+  std::vector<std::string> unmatched;   // rows/arcs without a kit point to compare with
+  size_t comparedRows = 0;
+};
+
+// Rise/fall balance of one arc at one corner: signed median error of the rise
+// table minus that of the fall table.  Plain netlists lack the layout
+// parasitics on both edges alike, so this difference stays small; a fault on
+// one edge only (a weak pull-up) moves it.
+struct BalanceResult {
+  std::string corner, cell, pin, relatedPin, timingType;
+  std::string kind;                     // "delay" (cell_rise - cell_fall) or "transition"
+  double riseSignedMedian = 0, fallSignedMedian = 0;
+  double imbalance = 0;                 // rise - fall, fraction
+  double bound = 0;
+  bool pass = true;
+};
+
+struct DelayAgreementResult {
+  size_t points = 0;
+  double medianAbs = 0;                 // over every cell_rise and cell_fall point
+  double limit = 0;
+  bool pass = false;                    // points > 0 and medianAbs <= limit
+};
+
+class KitAgreement {
+public:
+  // Tables compared: the delay and transition tables of each arc.
+  static const std::vector<std::string>& timingTables();
+  static bool isDelayTable(const std::string& table);   // cell_rise, cell_fall
+
+  // The overall median |delay error| must not exceed this: plain netlists
+  // carry no layout parasitics, so ours are expected faster than the kit's.
+  static constexpr double kDelayMedianLimit = 0.25;
+  // Bound on |rise - fall| of the signed median errors (see the .cpp and
+  // reports/kit-agreement.md for the fault-free measurements behind it).
+  static constexpr double kBalanceBound = 0.20;
+
+  // Compares the timing rows of one corner with the kit Liberty of the same
+  // PVT point.  Throws FlowError 1401 if a row's vdd/temp is not the kit's
+  // nominal point (comparing different PVT points would measure nothing).
+  // Failed rows and rows without a kit point are listed, never compared.
+  static void compare(const std::vector<Measurement>& rows, const KitLibrary& kit,
+                      const std::string& corner, KitComparison& into);
+
+  // Per corner x cell x arc x table (and, with acrossCorners, the same over
+  // all corners with corner = "all").
+  static std::vector<KitErrorStats> summarise(const std::vector<KitErrorPoint>& points,
+                                              bool perCorner, bool acrossCorners);
+
+  // The checks, on points from compare().
+  static DelayAgreementResult checkDelayAgreement(const std::vector<KitErrorPoint>& points,
+                                                  double limit = kDelayMedianLimit);
+  static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<KitErrorPoint>& points,
+                                                         double bound = kBalanceBound);
+  // Same, straight from CSV rows of one corner.
+  static DelayAgreementResult checkDelayAgreement(const std::vector<Measurement>& rows,
+                                                  const KitLibrary& kit, double limit = kDelayMedianLimit);
+  static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<Measurement>& rows,
+                                                         const KitLibrary& kit,
+                                                         double bound = kBalanceBound);
+  static bool allPass(const std::vector<BalanceResult>& results);
+
+  static double median(std::vector<double> v);   // NaN when empty
+
+  // CSV text of the outputs.
+  static std::string errorsCsv(const std::vector<KitErrorPoint>& points);
+  static std::string summaryCsv(const std::vector<KitErrorStats>& stats);
+  static std::string balanceCsv(const std::vector<BalanceResult>& results);
+};
+
+}  // namespace js

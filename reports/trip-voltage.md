@@ -40,7 +40,7 @@ The models balance channel currents only. The drain terminals also leak to the w
 | lpflow_clkinvkapwr_2 A->Y | 85 | 3.79e-13 | 3.89e-13 | 2.48e-13 | 2.58e-13 |
 | lpflow_clkinvkapwr_2 A->Y | 125 | 7.99e-12 | 8e-12 | 1.91e-12 | 1.92e-12 |
 
-Where the channel currents fall orders of magnitude below the drain-terminal current (the cold rows), the measured low-VDD V_M is set by that junction current and not by Eq. 1's subthreshold current, so Eq. 3/4 miss it by far.
+Where the channel currents fall orders of magnitude below the drain-terminal current (the cold rows), the measured low-VDD V_M is set by that junction current and not by Eq. 1's subthreshold current, so Eq. 3/4 miss it by far. Those cold, low-VDD points are also the least certain numerically: with node currents near 1e-14 A, tightening ngspice's reltol/vntol (the decks keep the defaults) moved V_M there by a few mV during development, against well under 0.1 mV at 25 C.
 
 ### lpflow_clkinvkapwr_2 A->Y at -40 C
 
