@@ -2,7 +2,7 @@
 # make -j runs the cells of a corner in parallel.
 #
 #   make setup            install what the project needs (apt), once per machine
-#   make lab              build, then characterise the lab cells at lab-nominal
+#   make lab              build, characterise the lab cells at lab-nominal, write and check their Liberty
 #   make test             build and run every test (what CI runs)
 #   make bench            performance figures for reports/performance.md
 #   make csv CORNER=name  characterise the cells at corners/name.corner
@@ -39,8 +39,10 @@ $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: corners/$(CORNER).corner $(JS)
 	@mkdir -p $(@D)
 	@$(JS) characterise --cell $* --corner $< --out $(@D) --cache $(CACHE)
 
+# The default lab run: the 7 cells at lab-nominal, their Liberty and merged
+# library, read back by OpenSTA and Yosys.
 lab: build
-	$(MAKE) --no-print-directory csv CORNER=lab-nominal
+	$(MAKE) --no-print-directory lib-check CORNER=lab-nominal
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)

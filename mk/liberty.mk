@@ -6,6 +6,8 @@
 #
 # Each .lib depends on its CSV, the corner file, the kit Liberty named by the
 # corner's kit_corner and the binary, so make rebuilds only what changed.
+# A latch's .lib also depends on its constraints CSV (setup/hold/min_pulse_width,
+# `joulescale constraints`), passed to `joulescale liberty --constraints`.
 
 PDK_ROOT ?= /opt/pdk
 LIB_CORNER_FILE = corners/$(CORNER).corner
@@ -25,9 +27,24 @@ $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_h
 $(MERGED_LIB): $(CELL_LIBS) $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@$(JS) merge --corner $(LIB_CORNER_FILE) --out $@ $(CELL_LIBS)
 
+# The latch cells among CELLS: their constraints CSV and a .lib rule of their own
+# (a static pattern rule wins over the general pattern rule above).
+LATCH_CELLS = $(filter lpflow_inputisolatch_%,$(CELLS))
+LATCH_CONSTRAINTS = $(foreach c,$(LATCH_CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).constraints.csv)
+LATCH_LIBS = $(foreach c,$(LATCH_CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).lib)
+
+$(LATCH_CONSTRAINTS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv: $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
+	@mkdir -p $(@D)
+	@$(JS) constraints --cell $* --corner $(LIB_CORNER_FILE) --out $(@D) --cache $(CACHE)
+
+$(LATCH_LIBS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv \
+    $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
+	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) --out $@ --cache $(CACHE)
+
 lib-check: lib
 	JS_LIBERTY_FILES="$(CELL_LIBS) $(MERGED_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
 	JS_LIBERTY=$(MERGED_LIB) yosys -q -c tcl/yosys_map.tcl
+	$(foreach l,$(LATCH_LIBS),JS_LIBERTY=$(l) sta -no_init -no_splash -exit tcl/latch_checks.tcl && ) true
 
 # The CSVs are made by a pattern rule on the way to the .lib: keep them.
-.SECONDARY: $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv)
+.SECONDARY: $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv) $(LATCH_CONSTRAINTS)

@@ -33,8 +33,33 @@ kit-csvs: build
 $(addprefix kit-csv-,$(KIT_CORNERS)): kit-csv-%:
 	+@$(MAKE) --no-print-directory CORNER=$* $(foreach c,$(CELLS),$(RESULTS)/$*/sky130_fd_sc_hd__$(c).csv)
 
-kit-agreement: kit-csvs
+# The planted fault the balance check must flag: PMOS length doubled in the
+# output stage (the pfets gated by the internal node a_110_47#) of
+# lpflow_clkbufkapwr_8, characterised at tt_025C_1v80 from a copy of the
+# cell's subckt; the kit netlist itself is only read.
+PDK_ROOT ?= /opt/pdk
+KIT_NETLIST = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FAULT_DIR = $(VALIDATE_OUT)/fault
+FAULT_CELL = lpflow_clkbufkapwr_8
+FAULT_CORNER = tt_025C_1v80
+FAULT_NETLIST = $(FAULT_DIR)/$(FAULT_CELL)_output_pmos_2l.spice
+FAULT_CSV = $(FAULT_DIR)/sky130_fd_sc_hd__$(FAULT_CELL).csv
+
+$(FAULT_NETLIST): $(KIT_NETLIST)
+	@mkdir -p $(@D)
+	awk '/^\.subckt sky130_fd_sc_hd__$(FAULT_CELL) /{on=1} \
+	     on && $$3 == "a_110_47#" && $$6 ~ /pfet/ {n=sub(/ l=150000u/, " l=300000u"); if (!n) exit 1} \
+	     on {print} on && /^\.ends/ {exit}' $< > $@.tmp && mv $@.tmp $@
+
+$(FAULT_CSV): $(FAULT_NETLIST) corners/$(FAULT_CORNER).corner $(JS) | build
+	-$(JS) characterise --cell $(FAULT_CELL) --corner corners/$(FAULT_CORNER).corner \
+	    --netlist $(FAULT_NETLIST) --out $(@D) --cache $(CACHE)
+
+kit-agreement: kit-csvs $(FAULT_CSV)
 	@mkdir -p $(VALIDATE_OUT)
-	$(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
-	    --figure $(KIT_FIGURE) --corners "$(KIT_CORNERS)" --cells "$(CELLS)"
-	python3 scripts/plot.py kit-errors $(VALIDATE_OUT)/kit-errors.csv $(KIT_FIGURE)
+	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
+	    --figure $(KIT_FIGURE) --corners "$(KIT_CORNERS)" --cells "$(CELLS)" \
+	    --fault-csv $(FAULT_CSV) --fault-corner $(FAULT_CORNER) \
+	    --fault-label "PMOS length doubled in $(FAULT_CELL)'s output stage" || rc=$$?; \
+	python3 scripts/plot.py kit-errors $(VALIDATE_OUT)/kit-errors.csv $(KIT_FIGURE) || rc=1; \
+	exit $$rc

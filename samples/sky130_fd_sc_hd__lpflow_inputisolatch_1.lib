@@ -78,7 +78,7 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
        index_2 (total_output_net_capacitance) = kit tt_025C_1v80 grid x 1.
        Largest output transition measured: 1.708391 ns, slew axis ends at 1.5 ns. */
     area : 13.7632;  /* from the kit's Liberty */
-    cell_leakage_power : 0.02748663;  /* mean of the 6 leakage states */
+    cell_leakage_power : 0.027385;  /* mean of the 6 leakage states */
     is_isolation_cell : true;  /* lpflow isolation cell, SLEEP/SLEEP_B clamps */
     pg_pin ("VGND") {
       pg_type : primary_ground;
@@ -101,27 +101,27 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
       related_bias_pin : "VPB";
     }
     leakage_power () {
-      value : 0.05996472;
+      value : 0.05995278;
       when : "!D&!SLEEP_B&!Q";
     }
     leakage_power () {
-      value : 0.01947114;
+      value : 0.01941642;
       when : "!D&!SLEEP_B&Q";
     }
     leakage_power () {
-      value : 0.01072374;
+      value : 0.01021873;
       when : "D&!SLEEP_B&!Q";
     }
     leakage_power () {
-      value : 0.0591685;
+      value : 0.05913037;
       when : "D&!SLEEP_B&Q";
     }
     leakage_power () {
-      value : 0.00825569;
+      value : 0.008255732;
       when : "!D&SLEEP_B&!Q";
     }
     leakage_power () {
-      value : 0.007335988;
+      value : 0.007335991;
       when : "D&SLEEP_B&Q";
     }
     latch ("IQ", "IQ_N") {
@@ -130,24 +130,71 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.001208242;
-      rise_capacitance : 0.001244175;
-      fall_capacitance : 0.001172308;
+      capacitance : 0.001205267;
+      rise_capacitance : 0.001244996;
+      fall_capacitance : 0.001165537;
       max_transition : 1.5;
       isolation_cell_data_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : setup_falling;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.005259519, 0.1110989, 0.1650397", \
+                  "-0.1507489, -0.05813701, 0.008757737", \
+                  "-0.3199768, -0.2281906, -0.161617");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.1725377, 0.3332238, 0.5711992", \
+                  "0.08059531, 0.2328019, 0.4699522", \
+                  "0.03534495, 0.1466758, 0.3534388");
+        }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : hold_falling;
+        violation_delay_degrade_pct : 10;
+        rise_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("0.004045784, -0.09351671, -0.141366", \
+                  "0.1625046, 0.07085449, 0.0166397", \
+                  "0.3371867, 0.241107, 0.1988146");
+        }
+        fall_constraint ("vio_3_3_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          index_2 ("0.01, 0.5, 1.5");
+          values ("-0.133388, -0.2952351, -0.5177447", \
+                  "-0.0428975, -0.1994021, -0.4256534", \
+                  "0.04668201, -0.086919, -0.3178209");
+        }
+      }
     }
     pin ("SLEEP_B") {
       direction : input;
-      capacitance : 0.001151735;
-      rise_capacitance : 0.001180242;
-      fall_capacitance : 0.001123228;
+      capacitance : 0.001148321;
+      rise_capacitance : 0.001174916;
+      fall_capacitance : 0.001121726;
       max_transition : 1.5;
       clock : true;
       isolation_cell_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "SLEEP_B";
+        related_output_pin : "Q";
+        timing_type : min_pulse_width;
+        rise_constraint ("constraint_3_0_1") {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.1672607, 0.8333333, 2.5");
+        }
+      }
     }
     pin ("Q") {
       direction : output;

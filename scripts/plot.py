@@ -74,5 +74,51 @@ def main():
     return 0
 
 
+# --- kit-errors: histogram of our error against the kit's tables (issue 5) ---
+def kit_errors(csv_path, png_path):
+    """Histogram of the per-point error (ours - kit) / kit from kit-errors.csv
+    (written by `joulescale kit-compare`): delay and transition tables in two
+    panels; errors beyond +-100 % are counted in the edge bins."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        sys.stderr.write("plot.py: matplotlib is not installed "
+                         "(python3 -m pip install -r scripts/requirements.txt); plot skipped\n")
+        return 0
+    with open(csv_path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        sys.stderr.write("plot.py: %s has no rows\n" % csv_path)
+        return 1
+    groups = (("delay (cell_rise, cell_fall)", ("cell_rise", "cell_fall")),
+              ("transition (rise_, fall_transition)", ("rise_transition", "fall_transition")))
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for ax, (title, tables) in zip(axes, groups):
+        errs = [100.0 * float(r["error"]) for r in rows if r["table"] in tables]
+        if not errs:
+            continue
+        clipped = [max(-100.0, min(100.0, e)) for e in errs]
+        over = sum(1 for e in errs if abs(e) > 100.0)
+        ax.hist(clipped, bins=80, range=(-100, 100), color="tab:blue")
+        med = sorted(abs(e) for e in errs)[len(errs) // 2]
+        ax.axvline(0, color="k", lw=0.8)
+        ax.set_title("%s\n%d points, median |err| %.1f %%, %d beyond +-100 %%"
+                     % (title, len(errs), med, over), fontsize=8)
+        ax.set_xlabel("(ours - kit) / kit  (%)")
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("points")
+    fig.tight_layout()
+    tmp = png_path + ".tmp.png"
+    fig.savefig(tmp, dpi=80)
+    os.replace(tmp, png_path)   # written under a temporary name, then renamed
+    print("plot.py: wrote %s" % png_path)
+    return 0
+
+
 if __name__ == "__main__":
+    # `plot.py kit-errors CSV PNG`; any other arguments: the V_M plot above.
+    if len(sys.argv) == 4 and sys.argv[1] == "kit-errors":
+        sys.exit(kit_errors(sys.argv[2], sys.argv[3]))
     sys.exit(main())

@@ -5,6 +5,8 @@
 
 #include "app/Characteriser.h"
 #include "app/Commands.h"
+#include "app/KitCommand.h"
+#include "app/ValidateCommand.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -22,6 +24,8 @@ const char* kHelp =
     "merge         one library per corner from the cells' Liberty files\n"
     "device        device sweeps and extracted S, eta, V_T, I_off, n, kappa (doc. 1 Eq. 1, 8, 9)\n"
     "trip          V_M from DC transfer sweeps beside doc. 1 Eq. 4, 9, 10\n"
+    "kit-compare   our tables against the kit's shipped tables (reports/kit-agreement.md)\n"
+    "direct        OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
@@ -44,6 +48,8 @@ int main(int argc, char** argv) {
     if (command == "liberty" || command == "merge") return runLibertyCommand(argc - 1, argv + 1);
     if (command == "device") return runDeviceCommand(argc - 1, argv + 1);
     if (command == "trip") return runTripCommand(argc - 1, argv + 1);
+    if (command == "kit-compare") return runKitCommand(argc - 1, argv + 1);
+    if (command == "direct") return runValidateCommand(argc - 1, argv + 1);
   } catch (const FlowError& e) {
     std::fprintf(stderr, "%s\n", e.line().c_str());
     return 1;

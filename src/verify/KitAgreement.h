@@ -13,7 +13,9 @@ namespace js {
 
 // One compared point: a row of kit-errors.csv.
 struct KitErrorPoint {
-  std::string corner, cell, pin, relatedPin, timingType, table;
+  std::string corner;       // our corner's name (lab-nominal)
+  std::string kitCorner;    // the kit's PVT point it was compared at (tt_025C_1v80)
+  std::string cell, pin, relatedPin, timingType, table;
   double inputNetTransition = 0, totalOutputNetCapacitance = 0;   // s, F
   double ours = 0, kit = 0;                                        // s
   double error = 0;                                                // (ours - kit) / kit
@@ -40,12 +42,17 @@ struct KitComparison {
 // parasitics on both edges alike, so this difference stays small; a fault on
 // one edge only (a weak pull-up) moves it.
 struct BalanceResult {
-  std::string corner, cell, pin, relatedPin, timingType;
+  std::string corner, kitCorner, cell, pin, relatedPin, timingType;
   std::string kind;                     // "delay" (cell_rise - cell_fall) or "transition"
   double riseSignedMedian = 0, fallSignedMedian = 0;
   double imbalance = 0;                 // rise - fall, fraction
   double bound = 0;
   bool pass = true;
+};
+
+// Balance bounds of one kit PVT point, as fractions.
+struct BalanceBound {
+  double delay = 0, transition = 0;
 };
 
 struct DelayAgreementResult {
@@ -64,9 +71,14 @@ public:
   // The overall median |delay error| must not exceed this: plain netlists
   // carry no layout parasitics, so ours are expected faster than the kit's.
   static constexpr double kDelayMedianLimit = 0.25;
-  // Bound on |rise - fall| of the signed median errors (see the .cpp and
-  // reports/kit-agreement.md for the fault-free measurements behind it).
-  static constexpr double kBalanceBound = 0.20;
+  // The balance bound of a kit PVT point: the largest fault-free |imbalance|
+  // over all 7 cells, every arc, at that point, plus kBalanceMargin (table in
+  // the .cpp, measurements in reports/kit-agreement.md).  False for a point
+  // without a measured bound.
+  static bool balanceBound(const std::string& kitCorner, BalanceBound& out);
+  static constexpr double kBalanceMargin = 0.05;
+  // Kit PVT point named by a kit Liberty path (..._tt_025C_1v80.lib -> tt_025C_1v80).
+  static std::string kitCornerOf(const KitLibrary& kit);
 
   // Compares the timing rows of one corner with the kit Liberty of the same
   // PVT point.  Throws FlowError 1401 if a row's vdd/temp is not the kit's
@@ -83,14 +95,17 @@ public:
   // The checks, on points from compare().
   static DelayAgreementResult checkDelayAgreement(const std::vector<KitErrorPoint>& points,
                                                   double limit = kDelayMedianLimit);
+  // Bounds per kit PVT point (balanceBound); FlowError 1402 for a point
+  // without one.
+  static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<KitErrorPoint>& points);
+  // One bound for every point and both kinds (the plain form of the check).
   static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<KitErrorPoint>& points,
-                                                         double bound = kBalanceBound);
+                                                         double bound);
   // Same, straight from CSV rows of one corner.
   static DelayAgreementResult checkDelayAgreement(const std::vector<Measurement>& rows,
                                                   const KitLibrary& kit, double limit = kDelayMedianLimit);
   static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<Measurement>& rows,
-                                                         const KitLibrary& kit,
-                                                         double bound = kBalanceBound);
+                                                         const KitLibrary& kit);
   static bool allPass(const std::vector<BalanceResult>& results);
 
   static double median(std::vector<double> v);   // NaN when empty

@@ -41,6 +41,7 @@ struct LatchDirectPoint {
   ConstraintRow row;           // the measured constraint under test
   double margin = 0;           // s: 5 % of |value|
   double insideOffset = 0, outsideOffset = 0;
+  double referenceOffset = 0;  // s: the long setup that captured (setup points)
   LatchDirectWave reference, inside, outside;   // reference only for setup
   bool insidePass = false, outsidePass = false;
   std::string insideWhy, outsideWhy;   // the criterion's verdict in words
@@ -50,7 +51,7 @@ struct LatchDirectPoint {
 class LatchDirect {
 public:
   static constexpr double marginFraction = 0.05;   // 5 % of the constraint
-  static constexpr double referenceOffset = 2.5e-9;   // the bisection deck's long setup
+  static constexpr double referenceOffset = 2.5e-9;   // the bisection deck's first long setup (x4 until captured)
   static constexpr double captureFraction = 0.1;      // output within 10 % of VDD of the new level
   static constexpr const char* resultFile = "latch_direct.txt";
 

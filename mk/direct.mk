@@ -1,0 +1,31 @@
+# OpenSTA on our Liberty against direct transistor-level runs (issue 5, part 2).
+#
+#   make direct CORNER=name    Liberty of the corner (make lib), then
+#                              `joulescale direct` at DIRECT_POINTS off-grid points
+#                              per arc and input edge and DIRECT_CHAIN_POINTS chain
+#                              points -> $(RESULTS)/name/direct-agreement.md
+#   make validate-direct       the same at lab-nominal and tt_100C_1v80 (the hot
+#                              corner catches a loop that never applied .temp)
+#                              -> reports/direct-agreement.md
+#
+# Exit status 3 when an arc or the chain is out of tolerance or a point failed;
+# the report is written either way.  One ngspice process per direct point,
+# DIRECT_JOBS at a time.
+
+DIRECT_POINTS ?= 10
+DIRECT_CHAIN_POINTS ?= 4
+DIRECT_JOBS ?= 4
+DIRECT_CORNERS ?= lab-nominal tt_100C_1v80
+DIRECT_REPORT ?= reports/direct-agreement.md
+
+.PHONY: direct validate-direct
+direct: lib
+	$(JS) direct --corner corners/$(CORNER).corner --lib $(RESULTS)/$(CORNER) \
+	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
+	  --cache $(CACHE) --report $(RESULTS)/$(CORNER)/direct-agreement.md
+
+validate-direct: build
+	@for c in $(DIRECT_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c || exit 1; done
+	$(JS) direct $(foreach c,$(DIRECT_CORNERS),--corner corners/$(c).corner --lib $(RESULTS)/$(c)) \
+	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
+	  --cache $(CACHE) --report $(DIRECT_REPORT)

@@ -1,0 +1,191 @@
+// joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]
+//                   [--cells a,b] [--points N] [--chain-points N] [--seed N]
+//                   [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]
+// For each corner: every cell's arcs at N off-grid points (OpenSTA from the
+// Liberty vs one ngspice process per point) and the six-cell chain.
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <string>
+#include <vector>
+
+#include "app/Characteriser.h"
+#include "app/ValidateCommand.h"
+#include "deck/Corner.h"
+#include "liberty/LibertyWriter.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "verify/DirectAgreement.h"
+
+namespace js {
+
+namespace {
+
+constexpr int kErrCommandLine = 1301;
+
+const char* kUsage =
+    "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
+    "                         [--cells a,b,...] [--points N] [--chain-points N] [--seed N]\n"
+    "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
+    "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when an arc or the chain\n"
+    "is out of tolerance or a point failed.\n";
+
+const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
+                                 "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
+                                 "nand2_1"};
+
+struct Args {
+  std::vector<std::string> corners, libs, cells;
+  int points = 4, chainPoints = 2;
+  std::uint32_t seed = DirectPointGenerator::kSeed;
+  std::string netlist, cache = "cache", report;
+  unsigned jobs = 2;
+};
+
+std::string fullName(const std::string& name) {
+  const std::string prefix = "sky130_fd_sc_hd__";
+  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
+}
+
+int positive(const std::string& flag, const std::string& v) {
+  char* end = nullptr;
+  long n = std::strtol(v.c_str(), &end, 10);
+  if (v.empty() || *end || n < 1 || n > 100000)
+    throw FlowError(kErrCommandLine, "command line", flag + " needs a positive integer, got '" + v + "'");
+  return int(n);
+}
+
+Args parseArgs(int argc, char** argv) {
+  Args a;
+  for (int i = 1; i < argc; ++i) {
+    std::string w = argv[i];
+    auto value = [&]() -> std::string {
+      if (i + 1 >= argc) throw FlowError(kErrCommandLine, "command line", w + " needs a value\n" + kUsage);
+      return argv[++i];
+    };
+    if (w == "--corner") a.corners.push_back(value());
+    else if (w == "--lib") a.libs.push_back(value());
+    else if (w == "--cells") {
+      for (const auto& c : split(value(), ','))
+        if (!trim(c).empty()) a.cells.push_back(fullName(trim(c)));
+    } else if (w == "--points") a.points = positive(w, value());
+    else if (w == "--chain-points") a.chainPoints = positive(w, value());
+    else if (w == "--seed") a.seed = std::uint32_t(std::strtoul(value().c_str(), nullptr, 10));
+    else if (w == "--netlist") a.netlist = value();
+    else if (w == "--cache") a.cache = value();
+    else if (w == "--jobs") a.jobs = unsigned(positive(w, value()));
+    else if (w == "--report") a.report = value();
+    else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
+  }
+  if (a.corners.empty() || a.corners.size() != a.libs.size())
+    throw FlowError(kErrCommandLine, "command line", std::string("one --lib per --corner is required\n") + kUsage);
+  if (a.cells.empty())
+    for (const char* c : kLabCells) a.cells.push_back(fullName(c));
+  return a;
+}
+
+std::string libraryPath(const std::string& lib, const Corner& corner) {
+  if (lib.size() > 4 && lib.compare(lib.size() - 4, 4, ".lib") == 0) return lib;
+  return lib + "/" + LibertyWriter::libraryName(corner) + ".lib";
+}
+
+// Every failing arc and chain edge in one list, with what the grid corners say.
+std::string failingList(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains) {
+  std::string s;
+  auto pct = [](double e) { return formatDouble(e * 100, 3) + " %"; };
+  for (const auto& c : cells)
+    for (const auto& a : c.arcs) {
+      if (a.pass) continue;
+      s += "- " + c.corner + " " + c.cell + " `" + a.arc + "`: worst delay " + pct(a.worstDelayError) +
+           ", worst transition " + pct(a.worstTransitionError);
+      if (a.failed || a.mismatched)
+        s += ", " + std::to_string(a.failed) + " failed and " + std::to_string(a.mismatched) + " edge-mismatched points";
+      if (a.outOfTolerance)
+        s += "; " + std::to_string(a.outOfTolerance) + " point(s) out of tolerance, " +
+             std::to_string(a.interpolationOnly) +
+             " with all four surrounding grid points within tolerance (interpolation between table points), "
+             "worst error at those grid points " + pct(a.worstGridError);
+      s += "\n";
+    }
+  for (const auto& c : chains)
+    for (const auto& e : c.edges)
+      if (!e.pass)
+        s += "- " + c.corner + " chain, input " + (e.inputRises ? "rise" : "fall") + ": " + e.status +
+             (e.status == "ok" ? " " + pct(e.error) : "") + "\n";
+  return s.empty() ? "" : "Failing:\n\n" + s + "\n";
+}
+
+}  // namespace
+
+int runValidateCommand(int argc, char** argv) {
+  Args a = parseArgs(argc, argv);
+  DirectAgreement::Options opt;
+  opt.netlist = a.netlist;
+  opt.jobs = a.jobs;
+  DirectAgreement check(FlowPaths::fromEnvironment(a.cache), opt);
+
+  std::vector<CellAgreement> cells;
+  std::vector<ChainAgreement> chains;
+  size_t failures = 0;
+  std::string summary;
+  for (size_t k = 0; k < a.corners.size(); ++k) {
+    Corner corner = CornerReader::read(a.corners[k]);
+    std::string lib = libraryPath(a.libs[k], corner);
+    for (const auto& cell : a.cells) {
+      CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
+      for (const auto& arc : c.arcs) {
+        std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
+                    corner.name.c_str(), cell.c_str(), arc.arc.c_str(), arc.worstDelayError * 100, arc.judged,
+                    arc.small, arc.worstTransitionError * 100, arc.pass ? "" : "  FAIL",
+                    arc.failed || arc.mismatched ? "  (failed or mismatched points)" : "");
+        if (!arc.pass) ++failures;
+      }
+      for (const auto& p : c.points)
+        if (p.status != "ok")
+          std::fprintf(stderr, "JS-1320 %s: %s %s at slew=%g load=%g: %s%s\n", corner.name.c_str(), cell.c_str(),
+                       p.point.arc.label().c_str(), p.point.slew, p.point.load, p.status.c_str(),
+                       p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
+      cells.push_back(c);
+    }
+    ChainSpec chain = ChainSpec::labChain();
+    for (const auto& pt : check.chainPoints(chain, corner, a.chainPoints)) {
+      ChainAgreement c = check.compareChain(lib, chain, corner, pt.first, pt.second);
+      for (const auto& e : c.edges) {
+        std::printf("[%s] chain %s at slew=%g load=%g: OpenSTA %.2f ps, direct %s, error %s%s\n", corner.name.c_str(),
+                    e.inputRises ? "rise" : "fall", c.slew, c.load, e.sta.arrival * 1e12,
+                    e.direct.path.ok() ? (formatDouble(e.direct.path.delay * 1e12, 6) + " ps").c_str() : "failed",
+                    e.status == "ok" ? (formatDouble(e.error * 100, 4) + " %").c_str() : e.status.c_str(),
+                    e.pass ? "" : "  FAIL");
+        if (!e.pass) ++failures;
+      }
+      chains.push_back(c);
+    }
+  }
+
+  if (!a.report.empty()) {
+    std::string md = "# Direct transistor-level agreement\n\n";
+    md += "Written by `joulescale direct` (`make direct`); do not edit by hand.\n\n";
+    md += "OpenSTA computes each delay and output transition from our Liberty (`report_dcalc` on a one-cell "
+          "netlist with `set_input_transition` and `set_load`); the reference is one ngspice process per point "
+          "(`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid, "
+          "log-uniform inside the kit's range, from `std::mt19937` seeded with " +
+          std::to_string(a.seed) + " plus 7919 per arc; " + std::to_string(a.points) +
+          " per arc and input edge. An arc passes when no point failed, OpenSTA and the direct run switch the output "
+          "the same way, and the worst |error| of delay (over points whose direct delay exceeds 10 ps) and of "
+          "output transition is within 5 %. Points with a direct delay of 10 ps or less are counted and shown apart "
+          "(their absolute error in ps). The chain (" + ChainSpec::labChain().name +
+          ", side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay "
+          "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n";
+    md += std::string("Result: ") + (failures == 0 ? "**all arcs and chains pass**" : "**" + std::to_string(failures) +
+                                                                                           " arc or chain edges fail**") +
+          "\n\n" + failingList(cells, chains) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          DirectAgreement::markdownChains(chains);
+    size_t slash = a.report.find_last_of('/');
+    if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));
+    writeFileAtomic(a.report, md);
+    std::printf("report -> %s\n", a.report.c_str());
+  }
+  return failures == 0 ? 0 : 3;
+}
+
+}  // namespace js

@@ -1,0 +1,378 @@
+#include "verify/DirectAgreement.h"
+
+#include <unistd.h>
+
+#include <atomic>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+
+#include "cell/FunctionExtractor.h"
+#include "deck/FunctionDeck.h"
+#include "device/ParallelJobs.h"
+#include "measure/WrdataReader.h"
+#include "sim/RunCache.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+std::string fmt(const char* f, double v) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, f, v);
+  return buf;
+}
+std::string ps(double s) { return fmt("%.2f", s * 1e12); }
+std::string ff(double f) { return fmt("%.2f", f * 1e15); }
+std::string pct(double e) { return fmt("%+.2f %%", e * 100); }
+std::string edgeName(int e) { return e > 0 ? "rise" : e < 0 ? "fall" : "-"; }
+
+std::string kitNetlist(const FlowPaths& p) { return p.netlist(); }
+
+}  // namespace
+
+bool CellAgreement::pass() const {
+  if (arcs.empty()) return false;
+  for (const auto& a : arcs)
+    if (!a.pass) return false;
+  return true;
+}
+
+const ArcSummary* CellAgreement::arc(const std::string& label) const {
+  for (const auto& a : arcs)
+    if (a.arc == label) return &a;
+  return nullptr;
+}
+
+bool ChainAgreement::pass() const {
+  if (edges.empty()) return false;
+  for (const auto& e : edges)
+    if (!e.pass) return false;
+  return true;
+}
+
+double ChainAgreement::worstError() const {
+  double w = 0;
+  for (const auto& e : edges)
+    if (e.status == "ok" && std::fabs(e.error) > std::fabs(w)) w = e.error;
+  return w;
+}
+
+DirectAgreement::DirectAgreement(FlowPaths paths) : DirectAgreement(std::move(paths), Options{}) {}
+
+DirectAgreement::DirectAgreement(FlowPaths paths, Options options)
+    : paths_(std::move(paths)),
+      options_(std::move(options)),
+      modelIdentity_(RunCache::modelIdentity(paths_.modelDir())),
+      deck_(options_.netlist.empty() ? kitNetlist(paths_) : options_.netlist, paths_.modelLib(), paths_.cacheDir,
+            modelIdentity_) {
+  if (options_.workDir.empty()) options_.workDir = paths_.cacheDir + "/direct-sta";
+  if (options_.jobs < 1) options_.jobs = 1;
+}
+
+CellModel DirectAgreement::cellModel(const std::string& cellName) {
+  // The same function deck as the flow, but on the direct netlist: the arcs
+  // to check come from the transistors the reference simulates.
+  Subckt netlist = NetlistReader::readCell(deck_.netlist(), cellName);
+  CellModel cell = makeCellModel(netlist);
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  bool hit = false;
+  double seconds = 0;
+  std::string dir = cache.runOrReuse(FunctionDeck::write(cell, paths_.modelLib()), {FunctionDeck::resultFile},
+                                     cellName + " function deck", hit, seconds);
+  FunctionExtractor::classify(cell, FunctionDeck::read(cell, WrdataTable::read(dir + "/" + FunctionDeck::resultFile)));
+  return cell;
+}
+
+void DirectAgreement::grid(const CellModel& cell, const Corner& corner, CharGrid& g, Thresholds& th) {
+  Characteriser::kitGrid(paths_.kitLiberty(corner.kitCorner), cell, g, th);
+  g = corner.scaleGrid(g);
+}
+
+std::vector<DirectPoint> DirectAgreement::samplePoints(const std::string& cellName, const Corner& corner, int perArc,
+                                                       std::uint32_t seed) {
+  CellModel cell = cellModel(cellName);
+  CharGrid g;
+  Thresholds th;
+  grid(cell, corner, g, th);
+  return DirectPointGenerator::generate(DirectPointGenerator::arcsOf(cell), g, perArc, seed, cellName);
+}
+
+std::string DirectAgreement::staDir(const std::string& what) {
+  static std::atomic<int> counter{0};
+  return options_.workDir + "/" + what + "." + std::to_string(::getpid()) + "." + std::to_string(counter++);
+}
+
+void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& liberty, const CellModel& cell,
+                                       const Corner& corner, const CharGrid& g, const Thresholds& th) {
+  auto bracket = [](const std::vector<double>& axis, double v) {
+    size_t i = 0;
+    while (i + 2 < axis.size() && axis[i + 1] < v) ++i;
+    return i;
+  };
+  std::vector<size_t> owners;
+  std::vector<DirectPoint> corners;
+  for (size_t i = 0; i < out.points.size(); ++i) {
+    const DirectComparison& c = out.points[i];
+    if (c.status != "ok") continue;
+    bool delayOut = !c.small && std::fabs(c.delayError) > out.tolerance;
+    if (!delayOut && std::fabs(c.transitionError) <= out.tolerance) continue;
+    size_t is = bracket(g.slews, c.point.slew), il = bracket(g.loads, c.point.load);
+    for (size_t ds : {0, 1})
+      for (size_t dl : {0, 1}) {
+        owners.push_back(i);
+        corners.push_back({c.point.arc, g.slews[is + ds], g.loads[il + dl]});
+      }
+  }
+  if (corners.empty()) return;
+  std::vector<StaArcQuery> queries;
+  for (const auto& p : corners) queries.push_back({p.arc.relatedPin, p.arc.pin, p.slew, p.load});
+  auto sta = StaDelay::cellArcs(liberty, cell, queries, staDir(cell.name + "__" + corner.name + "__grid"));
+  std::vector<DirectResult> direct(corners.size());
+  std::vector<std::function<void()>> work;
+  for (size_t i = 0; i < corners.size(); ++i)
+    work.push_back([&, i]() { direct[i] = deck_.runPoint(cell, corners[i], corner, th); });
+  runParallel(work, options_.jobs);
+  for (size_t k = 0; k < corners.size(); ++k) {
+    DirectComparison& c = out.points[owners[k]];
+    c.gridChecked = true;
+    const StaEdge* e = nullptr;
+    for (const auto& s : sta[k])
+      if (s.from == c.point.arc.relatedPin && s.inputRises == c.point.arc.inputRises &&
+          (s.outputRises ? 1 : -1) == c.staOutputEdge)
+        e = &s;
+    if (!e || !direct[k].ok() || direct[k].outputEdge != c.staOutputEdge) {
+      // a corner that cannot be compared: the interpolation explanation is off
+      c.gridDelayError = c.gridTransitionError = 1e9;
+      continue;
+    }
+    if (std::fabs(direct[k].delay) > options_.smallDelay) {
+      double d = (e->delay - direct[k].delay) / direct[k].delay;
+      if (std::fabs(d) > std::fabs(c.gridDelayError)) c.gridDelayError = d;
+    }
+    double t = (e->slew - direct[k].transition) / direct[k].transition;
+    if (std::fabs(t) > std::fabs(c.gridTransitionError)) c.gridTransitionError = t;
+  }
+}
+
+CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std::string& cellName,
+                                           const Corner& corner, const std::vector<DirectPoint>& points) {
+  if (!fileExists(liberty)) throw FlowError(1304, liberty, "no Liberty file there");
+  CellModel cell = cellModel(cellName);
+  CharGrid g;
+  Thresholds th;
+  grid(cell, corner, g, th);
+  CellAgreement out;
+  out.cell = cellName;
+  out.liberty = liberty;
+  out.corner = corner.name;
+  out.tolerance = options_.tolerance;
+
+  // OpenSTA: one session for every point.
+  std::vector<StaArcQuery> queries;
+  for (const auto& p : points) queries.push_back({p.arc.relatedPin, p.arc.pin, p.slew, p.load});
+  std::vector<std::vector<StaEdge>> sta =
+      StaDelay::cellArcs(liberty, cell, queries, staDir(cellName + "__" + corner.name));
+
+  // Direct: one ngspice process per point, options_.jobs at a time.
+  std::vector<DirectResult> direct(points.size());
+  std::vector<std::function<void()>> work;
+  for (size_t i = 0; i < points.size(); ++i)
+    work.push_back([&, i]() { direct[i] = deck_.runPoint(cell, points[i], corner, th); });
+  runParallel(work, options_.jobs);
+
+  for (size_t i = 0; i < points.size(); ++i) {
+    DirectComparison c;
+    c.point = points[i];
+    c.direct = direct[i];
+    for (const auto& e : sta[i])
+      if (e.from == c.point.arc.relatedPin && e.to == c.point.arc.pin && e.inputRises == c.point.arc.inputRises)
+        c.staEdges.push_back(e);
+    // A unate arc has one edge per input edge; a non_unate one two: take the
+    // one with the direct run's output edge, else the first (a mismatch).
+    const StaEdge* pick = nullptr;
+    for (const auto& e : c.staEdges)
+      if (c.direct.ok() && (e.outputRises ? 1 : -1) == c.direct.outputEdge) pick = &e;
+    if (!pick && !c.staEdges.empty()) pick = &c.staEdges.front();
+    if (pick) {
+      c.staFound = true;
+      c.staOutputEdge = pick->outputRises ? 1 : -1;
+      c.staDelay = pick->delay;
+      c.staTransition = pick->slew;
+    }
+    if (!c.direct.ok()) c.status = "direct_failed";
+    else if (!c.staFound) c.status = "sta_no_arc";
+    else if (c.staOutputEdge != c.direct.outputEdge) c.status = "edge_mismatch";
+    else {
+      c.status = "ok";
+      c.small = std::fabs(c.direct.delay) <= options_.smallDelay;
+      c.delayError = (c.staDelay - c.direct.delay) / c.direct.delay;
+      c.transitionError = (c.staTransition - c.direct.transition) / c.direct.transition;
+    }
+    out.points.push_back(c);
+  }
+
+  checkGridCorners(out, liberty, cell, corner, g, th);
+
+  // Summary per arc label, in first-seen order.
+  std::map<std::string, size_t> index;
+  for (const auto& c : out.points) {
+    std::string label = c.point.arc.label();
+    if (!index.count(label)) {
+      index[label] = out.arcs.size();
+      out.arcs.push_back(ArcSummary{});
+      out.arcs.back().arc = label;
+    }
+    ArcSummary& a = out.arcs[index[label]];
+    ++a.points;
+    if (c.status == "edge_mismatch") ++a.mismatched;
+    else if (c.status != "ok") ++a.failed;
+    else {
+      if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;
+      if (c.small) {
+        ++a.small;
+        a.worstSmallAbsError = std::max(a.worstSmallAbsError, std::fabs(c.staDelay - c.direct.delay));
+      } else {
+        ++a.judged;
+        if (std::fabs(c.delayError) > std::fabs(a.worstDelayError)) a.worstDelayError = c.delayError;
+      }
+      if (c.gridChecked) {
+        ++a.outOfTolerance;
+        double g = std::fabs(c.gridDelayError) > std::fabs(c.gridTransitionError) ? c.gridDelayError
+                                                                                 : c.gridTransitionError;
+        if (std::fabs(g) > std::fabs(a.worstGridError)) a.worstGridError = g;
+        if (std::fabs(g) <= out.tolerance) ++a.interpolationOnly;
+      }
+    }
+  }
+  for (auto& a : out.arcs)
+    a.pass = a.failed == 0 && a.mismatched == 0 && a.judged > 0 && std::fabs(a.worstDelayError) <= out.tolerance &&
+             std::fabs(a.worstTransitionError) <= out.tolerance;
+  return out;
+}
+
+std::vector<std::pair<double, double>> DirectAgreement::chainPoints(const ChainSpec& chain, const Corner& corner,
+                                                                    int count, std::uint32_t seed) {
+  if (chain.stages.empty()) throw FlowError(1308, chain.name, "empty chain");
+  CellModel last = cellModel(chain.stages.back().cell);
+  CharGrid g;
+  Thresholds th;
+  grid(last, corner, g, th);
+  DirectArc any{"in", "out", "combinational", true, {{{"in", false}}, {{"in", true}}}};
+  std::vector<std::pair<double, double>> out;
+  for (const auto& p : DirectPointGenerator::generate({any}, g, count, seed)) out.push_back({p.slew, p.load});
+  return out;
+}
+
+ChainAgreement DirectAgreement::compareChain(const std::string& liberty, const ChainSpec& chain,
+                                             const Corner& corner, double slew, double load) {
+  if (!fileExists(liberty)) throw FlowError(1304, liberty, "no Liberty file there");
+  ChainAgreement out;
+  out.chain = chain;
+  out.liberty = liberty;
+  out.corner = corner.name;
+  out.slew = slew;
+  out.load = load;
+  out.tolerance = options_.chainTolerance;
+  CellModel last = cellModel(chain.stages.back().cell);
+  CharGrid g;
+  Thresholds th;
+  grid(last, corner, g, th);
+  std::vector<StaPath> sta = StaDelay::chainPaths(liberty, chain, deck_.chainModels(chain), slew, load,
+                                                  staDir("chain__" + corner.name));
+  std::vector<ChainDirectResult> direct(2);
+  std::vector<std::function<void()>> work;
+  for (int k = 0; k < 2; ++k)
+    work.push_back([&, k]() { direct[k] = deck_.runChain(chain, k == 0, slew, load, corner, th); });
+  runParallel(work, std::min(2u, options_.jobs));
+  for (int k = 0; k < 2; ++k) {
+    ChainEdgeAgreement e;
+    e.inputRises = k == 0;
+    e.direct = direct[k];
+    for (const auto& p : sta)
+      if (p.inputRises == e.inputRises) e.sta = p;
+    if (!e.direct.path.ok()) e.status = "direct_failed";
+    else if (!e.sta.found) e.status = "sta_no_path";
+    else if ((e.sta.outputRises ? 1 : -1) != e.direct.path.outputEdge) e.status = "edge_mismatch";
+    else {
+      e.status = "ok";
+      e.error = (e.sta.arrival - e.direct.path.delay) / e.direct.path.delay;
+    }
+    e.pass = e.status == "ok" && std::fabs(e.error) <= out.tolerance;
+    out.edges.push_back(e);
+  }
+  return out;
+}
+
+std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cells) {
+  std::string s;
+  for (const auto& c : cells) {
+    s += "### " + c.cell + " at " + c.corner + (c.pass() ? " — pass" : " — FAIL") + "\n\n";
+    s += "Liberty: `" + c.liberty + "`\n\n";
+    s += "| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | "
+         "worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | "
+         "worst error at their grid corners | result |\n";
+    s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n";
+    for (const auto& a : c.arcs)
+      s += "| " + a.arc + " | " + std::to_string(a.points) + " | " + std::to_string(a.judged) + " | " +
+           (a.judged ? pct(a.worstDelayError) : "-") + " | " + pct(a.worstTransitionError) + " | " +
+           std::to_string(a.small) + " | " + (a.small ? ps(a.worstSmallAbsError) : "-") + " | " +
+           std::to_string(a.failed) + " | " + std::to_string(a.mismatched) + " | " +
+           (a.outOfTolerance ? std::to_string(a.outOfTolerance) + " (" + std::to_string(a.interpolationOnly) + ")"
+                             : std::string("0")) +
+           " | " + (a.outOfTolerance ? pct(a.worstGridError) : "-") + " | " + (a.pass ? "pass" : "FAIL") + " |\n";
+    s += "\n<details><summary>points</summary>\n\n";
+    s += "| arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | "
+         "direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |\n";
+    s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|\n";
+    for (const auto& p : c.points) {
+      bool ok = p.status == "ok";
+      s += "| " + p.point.arc.label() + " | " + ps(p.point.slew) + " | " + ff(p.point.load) + " | " +
+           (p.staFound ? ps(p.staDelay) : "-") + " | " + (p.direct.ok() ? ps(p.direct.delay) : "-") + " | " +
+           (ok ? pct(p.delayError) + (p.small ? " (small)" : "") : "-") + " | " +
+           (p.staFound ? ps(p.staTransition) : "-") + " | " + (p.direct.ok() ? ps(p.direct.transition) : "-") +
+           " | " + (ok ? pct(p.transitionError) : "-") + " | " + edgeName(p.staOutputEdge) + "/" +
+           edgeName(p.direct.outputEdge) + " | " +
+           (p.gridChecked ? pct(p.gridDelayError) + " / " + pct(p.gridTransitionError) : "") + " | " + p.status +
+           (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") + " |\n";
+    }
+    s += "\n</details>\n\n";
+  }
+  return s;
+}
+
+std::string DirectAgreement::markdownChains(const std::vector<ChainAgreement>& chains) {
+  std::string s;
+  for (const auto& c : chains) {
+    s += "### chain at " + c.corner + ", slew " + ps(c.slew) + " ps, load " + ff(c.load) + " fF" +
+         (c.pass() ? " — pass" : " — FAIL") + "\n\n";
+    s += "Cells: " + c.chain.name + ". Liberty: `" + c.liberty + "`\n\n";
+    s += "| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status "
+         "|\n|---|---|---:|---:|---:|---|\n";
+    for (const auto& e : c.edges)
+      s += std::string("| ") + (e.inputRises ? "rise" : "fall") + " | " +
+           edgeName(e.sta.found ? (e.sta.outputRises ? 1 : -1) : 0) + "/" + edgeName(e.direct.path.outputEdge) +
+           " | " + (e.sta.found ? ps(e.sta.arrival) : "-") + " | " +
+           (e.direct.path.ok() ? ps(e.direct.path.delay) : "-") + " | " + (e.status == "ok" ? pct(e.error) : "-") +
+           " | " + e.status + (e.direct.path.ok() ? "" : " (" + e.direct.path.detail + ")") + " |\n";
+    // Per stage arrivals: where along the path the two sides part.
+    s += "\n| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |\n"
+         "|---|---:|---:|\n";
+    for (size_t k = 0; k < c.chain.stages.size(); ++k) {
+      std::string row = "| u" + std::to_string(k + 1) + "/" + c.chain.stages[k].outPin + " |";
+      std::string sta, dir;
+      for (const auto& e : c.edges) {
+        sta += (sta.empty() ? " " : " / ") + (k < e.sta.stages.size() ? ps(e.sta.stages[k].arrival) : "-");
+        dir += (dir.empty() ? " " : " / ") + (k < e.direct.stageArrival.size() ? ps(e.direct.stageArrival[k]) : "-");
+      }
+      s += row + sta + " |" + dir + " |\n";
+    }
+    s += "\n";
+  }
+  return s;
+}
+
+}  // namespace js

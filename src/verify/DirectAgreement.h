@@ -1,0 +1,135 @@
+// Issue 5, part 2: does OpenSTA, reading our Liberty, agree with direct
+// transistor-level runs?  Per cell: off-grid (slew, load) points per arc and
+// input edge, OpenSTA's delay and output transition (report_dcalc) against a
+// one-point ngspice run each (DirectDeck).  Per chain: OpenSTA's path delay
+// through six different cells against the whole chain at transistor level.
+//
+// Usable from tests: pass any Liberty path (a deliberately corrupted copy
+// too); the direct side never reads it.
+#pragma once
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "app/Characteriser.h"
+#include "verify/DirectDeck.h"
+#include "verify/DirectPoints.h"
+#include "verify/StaDelay.h"
+
+namespace js {
+
+// One point: both sides, the error and a status.
+struct DirectComparison {
+  DirectPoint point;
+  // OpenSTA from the Liberty: the edge it has for this input edge (for a
+  // non_unate arc the one matching the direct run's output edge, if any).
+  bool staFound = false;
+  int staOutputEdge = 0;            // +1 rise, -1 fall, 0 none
+  double staDelay = 0, staTransition = 0;   // s
+  std::vector<StaEdge> staEdges;    // every edge the Liberty offers for this input edge
+  DirectResult direct;              // the reference; direct.outputEdge is its output edge
+  double delayError = 0;            // (sta - direct) / direct, valid when status == "ok"
+  double transitionError = 0;
+  bool small = false;               // |direct delay| <= smallDelay: reported apart, not judged in %
+  // Only for an ok point out of tolerance: both sides again at the four
+  // index-grid points around it (OpenSTA there reads table values).  Worst
+  // signed error over those corners (delay: corners with direct delay >
+  // smallDelay).  Corners within tolerance while the point is not means the
+  // error comes from interpolating between them, not from the table values.
+  bool gridChecked = false;
+  double gridDelayError = 0, gridTransitionError = 0;
+  // ok | edge_mismatch (output edges differ: a wrong timing_sense) |
+  // direct_failed (the direct run's own status in direct.status) | sta_no_arc
+  std::string status;
+};
+
+// Per arc (related_pin, pin, input edge; latch enable also per data level).
+struct ArcSummary {
+  std::string arc;                  // DirectArc::label()
+  size_t points = 0, judged = 0, small = 0, failed = 0, mismatched = 0;
+  double worstDelayError = 0;       // signed, largest |error| over judged points
+  double worstTransitionError = 0;  // over all ok points (transitions are all > 10 ps)
+  double worstSmallAbsError = 0;    // s, largest |sta - direct| over the small points
+  // Over the grid corners of the out-of-tolerance points (DirectComparison::gridChecked).
+  size_t outOfTolerance = 0, interpolationOnly = 0;   // ...and of those, corners all within tolerance
+  double worstGridError = 0;        // signed, delay or transition
+  bool pass = false;                // no failed or mismatched point, both worsts within tolerance
+};
+
+struct CellAgreement {
+  std::string cell, liberty, corner;
+  std::vector<DirectComparison> points;
+  std::vector<ArcSummary> arcs;
+  double tolerance = 0.05;
+  bool pass() const;
+  const ArcSummary* arc(const std::string& label) const;
+};
+
+struct ChainEdgeAgreement {
+  bool inputRises = true;
+  StaPath sta;
+  ChainDirectResult direct;
+  double error = 0;                 // (sta - direct) / direct path delay
+  std::string status;               // ok | edge_mismatch | direct_failed | sta_no_path
+  bool pass = false;
+};
+
+struct ChainAgreement {
+  ChainSpec chain;
+  std::string liberty, corner;
+  double slew = 0, load = 0;
+  std::vector<ChainEdgeAgreement> edges;   // input rise, input fall
+  double tolerance = 0.10;
+  bool pass() const;
+  double worstError() const;               // signed, largest |error|
+};
+
+class DirectAgreement {
+public:
+  struct Options {
+    std::string netlist;        // SPICE netlist of the direct runs; "" = the kit's sky130_fd_sc_hd.spice
+    std::string workDir;        // sta sessions; "" = <cacheDir>/direct-sta
+    unsigned jobs = 2;          // parallel ngspice processes (one per direct point)
+    double tolerance = 0.05;    // per arc, over points with direct delay > smallDelay
+    double chainTolerance = 0.10;
+    double smallDelay = 10e-12;
+  };
+  // Fixed seed of the chain points (the cell points use DirectPointGenerator::kSeed).
+  static constexpr std::uint32_t kChainSeed = 20250506u;
+
+  explicit DirectAgreement(FlowPaths paths);
+  DirectAgreement(FlowPaths paths, Options options);
+
+  // Functions and arcs from the direct netlist's transistors (function deck, cached).
+  CellModel cellModel(const std::string& cell);
+  // The cell's kit index grid at the corner (slew_scale/load_scale applied) and thresholds.
+  void grid(const CellModel& cell, const Corner& corner, CharGrid& grid, Thresholds& th);
+  // perArc off-grid points for every arc and input edge of the cell.
+  std::vector<DirectPoint> samplePoints(const std::string& cell, const Corner& corner, int perArc,
+                                        std::uint32_t seed = DirectPointGenerator::kSeed);
+  // Both sides at every point; summary per arc.
+  CellAgreement compareCell(const std::string& liberty, const std::string& cell, const Corner& corner,
+                            const std::vector<DirectPoint>& points);
+  // Off-grid (slew, load) points for the chain, drawn on its last cell's grid.
+  std::vector<std::pair<double, double>> chainPoints(const ChainSpec& chain, const Corner& corner, int count,
+                                                     std::uint32_t seed = kChainSeed);
+  ChainAgreement compareChain(const std::string& liberty, const ChainSpec& chain, const Corner& corner,
+                              double slew, double load);
+
+  const Options& options() const { return options_; }
+
+  // Markdown sections for reports/direct-agreement.md.
+  static std::string markdownCells(const std::vector<CellAgreement>& cells);
+  static std::string markdownChains(const std::vector<ChainAgreement>& chains);
+
+private:
+  std::string staDir(const std::string& what);
+  void checkGridCorners(CellAgreement& out, const std::string& liberty, const CellModel& cell, const Corner& corner,
+                        const CharGrid& g, const Thresholds& th);
+  FlowPaths paths_;
+  Options options_;
+  std::string modelIdentity_;
+  DirectDeck deck_;
+};
+
+}  // namespace js

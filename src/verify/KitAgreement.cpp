@@ -1,0 +1,341 @@
+// Error of our tables against the kit's at the same PVT and index point, and
+// the two checks built on it (overall delay median, rise/fall balance).
+#include "verify/KitAgreement.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <tuple>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+// Error codes of this module (1400-1429).
+constexpr int kErrWrongPvt = 1401;
+constexpr int kErrNoBound = 1402;
+
+// Rise/fall balance bounds per kit PVT point {delay, transition}: the largest
+// fault-free |imbalance| over all 7 lab cells and all their arcs at that
+// point, measured once (make kit-agreement, ngspice 45, the kit's combined
+// models), plus kBalanceMargin, rounded up to 0.01.  Per point, not one global
+// bound: the plain-netlist-vs-kit asymmetry grows away from tt (41 % delay at
+// ss_n40C_1v28 against 19 % at tt_025C_1v80), and one bound sized for the
+// worst point would let a 45-point rise-only shift through at tt.  Fixed
+// before any faulty netlist was run.
+const std::map<std::string, BalanceBound>& balanceBounds() {
+  static const std::map<std::string, BalanceBound> b = {
+      {"ff_100C_1v65", {0.28, 0.46}},   // measured 0.224, 0.401
+      {"ff_100C_1v95", {0.36, 0.50}},   // measured 0.301, 0.447
+      {"ff_n40C_1v56", {0.24, 0.47}},   // measured 0.180, 0.413
+      {"ff_n40C_1v65", {0.25, 0.47}},   // measured 0.191, 0.418
+      {"ff_n40C_1v76", {0.29, 0.49}},   // measured 0.233, 0.432
+      {"ff_n40C_1v95", {0.28, 0.51}},   // measured 0.220, 0.455
+      {"ss_100C_1v40", {0.41, 0.42}},   // measured 0.352, 0.361
+      {"ss_100C_1v60", {0.36, 0.32}},   // measured 0.301, 0.266
+      {"ss_n40C_1v28", {0.47, 0.71}},   // measured 0.415, 0.652
+      {"ss_n40C_1v35", {0.44, 0.56}},   // measured 0.384, 0.506
+      {"ss_n40C_1v40", {0.40, 0.50}},   // measured 0.340, 0.445
+      {"ss_n40C_1v44", {0.37, 0.43}},   // measured 0.314, 0.372
+      {"ss_n40C_1v60", {0.33, 0.34}},   // measured 0.276, 0.284
+      {"ss_n40C_1v76", {0.26, 0.29}},   // measured 0.210, 0.236
+      {"tt_025C_1v80", {0.24, 0.32}},   // measured 0.188, 0.268
+      {"tt_100C_1v80", {0.24, 0.28}},   // measured 0.183, 0.225
+  };
+  return b;
+}
+
+bool near(double a, double b) {
+  return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b));
+}
+
+// Index of v on an axis; -1 if it is not a grid point.
+int axisIndex(const std::vector<double>& axis, double v) {
+  for (size_t i = 0; i < axis.size(); ++i)
+    if (near(axis[i], v)) return static_cast<int>(i);
+  return -1;
+}
+
+std::string arcText(const std::string& cell, const std::string& related, const std::string& pin,
+                    const std::string& type) {
+  return cell + " " + related + "->" + pin + " " + type;
+}
+
+std::string pointText(const Measurement& r) {
+  return r.table + " slew=" + formatDouble(r.inputNetTransition, 6) +
+         " load=" + formatDouble(r.totalOutputNetCapacitance, 6);
+}
+
+using ArcTableKey = std::tuple<std::string, std::string, std::string, std::string, std::string>;
+
+}  // namespace
+
+const std::vector<std::string>& KitAgreement::timingTables() {
+  static const std::vector<std::string> t = {"cell_rise", "cell_fall", "rise_transition",
+                                             "fall_transition"};
+  return t;
+}
+
+bool KitAgreement::balanceBound(const std::string& kitCorner, BalanceBound& out) {
+  auto it = balanceBounds().find(kitCorner);
+  if (it == balanceBounds().end()) return false;
+  out = it->second;
+  return true;
+}
+
+std::string KitAgreement::kitCornerOf(const KitLibrary& kit) {
+  std::string base = kit.path();
+  size_t slash = base.find_last_of('/');
+  if (slash != std::string::npos) base = base.substr(slash + 1);
+  size_t dunder = base.rfind("__");
+  if (dunder != std::string::npos) base = base.substr(dunder + 2);
+  if (base.size() > 4 && base.compare(base.size() - 4, 4, ".lib") == 0) base.resize(base.size() - 4);
+  return base;
+}
+
+bool KitAgreement::isDelayTable(const std::string& table) {
+  return table == "cell_rise" || table == "cell_fall";
+}
+
+double KitAgreement::median(std::vector<double> v) {
+  if (v.empty()) return std::numeric_limits<double>::quiet_NaN();
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+}
+
+void KitAgreement::compare(const std::vector<Measurement>& rows, const KitLibrary& kit,
+                           const std::string& corner, KitComparison& into) {
+  const auto& tables = timingTables();
+  // Kit table per arc and table, read once; absent ones are remembered too.
+  std::map<ArcTableKey, std::pair<bool, KitTable>> kitTables;
+  double nomV = kit.nomVoltage(), nomT = kit.nomTemperature();
+  std::string kitCorner = kitCornerOf(kit);
+  for (const auto& r : rows) {
+    if (std::find(tables.begin(), tables.end(), r.table) == tables.end()) continue;
+    std::string arc = arcText(r.cell, r.relatedPin, r.pin, r.timingType);
+    if (!near(r.vdd, nomV) || !(std::fabs(r.temp - nomT) < 1e-9))
+      throw FlowError(kErrWrongPvt, corner + " " + arc,
+                      "row at vdd=" + formatDouble(r.vdd, 6) + " temp=" + formatDouble(r.temp, 6) +
+                          " but the kit Liberty " + kit.path() + " is at vdd=" + formatDouble(nomV, 6) +
+                          " temp=" + formatDouble(nomT, 6));
+    if (r.status != "ok") {
+      // Reported, never compared and never filled in.
+      into.failed.push_back(corner + " " + arc + " " + pointText(r) + ": " + r.status);
+      continue;
+    }
+    ArcTableKey key{r.cell, r.pin, r.relatedPin, r.timingType, r.table};
+    auto it = kitTables.find(key);
+    if (it == kitTables.end()) {
+      KitTable t;
+      bool ok = kit.hasCell(r.cell) && kit.table(r.cell, r.pin, r.relatedPin, r.timingType, r.table, t);
+      it = kitTables.emplace(key, std::make_pair(ok, t)).first;
+      if (!ok) into.unmatched.push_back(corner + " " + arc + " " + r.table + ": no kit table");
+    }
+    if (!it->second.first) continue;
+    const KitTable& t = it->second.second;
+    // The template may list load first; the units (s vs F) tell the axes apart.
+    int i = axisIndex(t.index1, r.inputNetTransition), j = axisIndex(t.index2, r.totalOutputNetCapacitance);
+    double kitValue = 0;
+    if (i >= 0 && j >= 0) kitValue = t.values[i][j];
+    else {
+      i = axisIndex(t.index2, r.inputNetTransition);
+      j = axisIndex(t.index1, r.totalOutputNetCapacitance);
+      if (i < 0 || j < 0) {
+        into.unmatched.push_back(corner + " " + arc + " " + pointText(r) + ": not a kit index point");
+        continue;
+      }
+      kitValue = t.values[j][i];
+    }
+    if (!(kitValue > 0)) {
+      into.unmatched.push_back(corner + " " + arc + " " + pointText(r) + ": kit value <= 0, relative error undefined");
+      continue;
+    }
+    KitErrorPoint p;
+    p.corner = corner;
+    p.kitCorner = kitCorner;
+    p.cell = r.cell; p.pin = r.pin; p.relatedPin = r.relatedPin; p.timingType = r.timingType;
+    p.table = r.table;
+    p.inputNetTransition = r.inputNetTransition;
+    p.totalOutputNetCapacitance = r.totalOutputNetCapacitance;
+    p.ours = r.value;
+    p.kit = kitValue;
+    p.error = (r.value - kitValue) / kitValue;
+    into.points.push_back(p);
+    ++into.comparedRows;
+  }
+}
+
+std::vector<KitErrorStats> KitAgreement::summarise(const std::vector<KitErrorPoint>& points,
+                                                   bool perCorner, bool acrossCorners) {
+  using Key = std::tuple<std::string, std::string, std::string, std::string, std::string, std::string>;
+  std::map<Key, std::vector<double>> groups;
+  std::vector<Key> order;   // first-seen order keeps cells and tables as measured
+  auto add = [&](const Key& k, double e) {
+    auto it = groups.find(k);
+    if (it == groups.end()) {
+      order.push_back(k);
+      it = groups.emplace(k, std::vector<double>{}).first;
+    }
+    it->second.push_back(e);
+  };
+  for (const auto& p : points) {
+    if (perCorner) add(Key{p.corner, p.cell, p.pin, p.relatedPin, p.timingType, p.table}, p.error);
+    if (acrossCorners) add(Key{"all", p.cell, p.pin, p.relatedPin, p.timingType, p.table}, p.error);
+  }
+  std::vector<KitErrorStats> out;
+  for (const auto& k : order) {
+    const auto& e = groups[k];
+    KitErrorStats s;
+    std::tie(s.corner, s.cell, s.pin, s.relatedPin, s.timingType, s.table) = k;
+    s.points = e.size();
+    std::vector<double> absErr;
+    double sum = 0;
+    for (double x : e) {
+      absErr.push_back(std::fabs(x));
+      sum += x;
+      s.maxAbs = std::max(s.maxAbs, std::fabs(x));
+    }
+    s.medianAbs = median(absErr);
+    s.signedMedian = median(e);
+    s.signedMean = sum / static_cast<double>(e.size());
+    out.push_back(s);
+  }
+  // "all" rows after the per-corner ones, each part in first-seen order.
+  std::stable_partition(out.begin(), out.end(), [](const KitErrorStats& s) { return s.corner != "all"; });
+  return out;
+}
+
+DelayAgreementResult KitAgreement::checkDelayAgreement(const std::vector<KitErrorPoint>& points,
+                                                       double limit) {
+  std::vector<double> absErr;
+  for (const auto& p : points)
+    if (isDelayTable(p.table)) absErr.push_back(std::fabs(p.error));
+  DelayAgreementResult r;
+  r.points = absErr.size();
+  r.limit = limit;
+  r.medianAbs = median(absErr);
+  r.pass = r.points > 0 && r.medianAbs <= limit;
+  return r;
+}
+
+namespace {
+
+// Rise minus fall signed median per corner x arc; bound(kitCorner, kind).
+template <class BoundFn>
+std::vector<BalanceResult> balance(const std::vector<KitErrorPoint>& points, BoundFn bound) {
+  auto stats = KitAgreement::summarise(points, true, false);
+  std::map<std::string, std::string> kitCornerOf;   // corner -> kit PVT point
+  for (const auto& p : points) kitCornerOf[p.corner] = p.kitCorner;
+  using ArcKey = std::tuple<std::string, std::string, std::string, std::string, std::string>;
+  std::map<ArcKey, std::map<std::string, double>> byArc;
+  std::vector<ArcKey> order;
+  for (const auto& s : stats) {
+    ArcKey k{s.corner, s.cell, s.pin, s.relatedPin, s.timingType};
+    if (!byArc.count(k)) order.push_back(k);
+    byArc[k][s.table] = s.signedMedian;
+  }
+  std::vector<BalanceResult> out;
+  const std::pair<const char*, std::pair<const char*, const char*>> kinds[] = {
+      {"delay", {"cell_rise", "cell_fall"}}, {"transition", {"rise_transition", "fall_transition"}}};
+  for (const auto& k : order) {
+    const auto& m = byArc[k];
+    for (const auto& kind : kinds) {
+      auto rise = m.find(kind.second.first), fall = m.find(kind.second.second);
+      // An arc with only one edge (every point of the other failed) has no
+      // balance to check; its failed points are reported by compare().
+      if (rise == m.end() || fall == m.end()) continue;
+      BalanceResult b;
+      std::tie(b.corner, b.cell, b.pin, b.relatedPin, b.timingType) = k;
+      b.kitCorner = kitCornerOf[b.corner];
+      b.kind = kind.first;
+      b.riseSignedMedian = rise->second;
+      b.fallSignedMedian = fall->second;
+      b.imbalance = b.riseSignedMedian - b.fallSignedMedian;
+      b.bound = bound(b.kitCorner, b.kind);
+      b.pass = std::fabs(b.imbalance) <= b.bound;
+      out.push_back(b);
+    }
+  }
+  return out;
+}
+
+}  // namespace
+
+std::vector<BalanceResult> KitAgreement::checkRiseFallBalance(const std::vector<KitErrorPoint>& points,
+                                                              double bound) {
+  return balance(points, [bound](const std::string&, const std::string&) { return bound; });
+}
+
+std::vector<BalanceResult> KitAgreement::checkRiseFallBalance(const std::vector<KitErrorPoint>& points) {
+  return balance(points, [](const std::string& kitCorner, const std::string& kind) {
+    BalanceBound b;
+    if (!balanceBound(kitCorner, b))
+      throw FlowError(kErrNoBound, kitCorner.empty() ? "<no kit corner>" : kitCorner,
+                      "no measured rise/fall balance bound for this kit PVT point");
+    return kind == "delay" ? b.delay : b.transition;
+  });
+}
+
+DelayAgreementResult KitAgreement::checkDelayAgreement(const std::vector<Measurement>& rows,
+                                                       const KitLibrary& kit, double limit) {
+  KitComparison c;
+  compare(rows, kit, "rows", c);
+  return checkDelayAgreement(c.points, limit);
+}
+
+std::vector<BalanceResult> KitAgreement::checkRiseFallBalance(const std::vector<Measurement>& rows,
+                                                              const KitLibrary& kit) {
+  KitComparison c;
+  compare(rows, kit, "rows", c);
+  return checkRiseFallBalance(c.points);
+}
+
+bool KitAgreement::allPass(const std::vector<BalanceResult>& results) {
+  for (const auto& r : results)
+    if (!r.pass) return false;
+  return true;
+}
+
+std::string KitAgreement::errorsCsv(const std::vector<KitErrorPoint>& points) {
+  std::ostringstream os;
+  os << "corner,kit_corner,cell,pin,related_pin,timing_type,table,input_net_transition,"
+        "total_output_net_capacitance,ours,kit,error\n";
+  for (const auto& p : points)
+    os << p.corner << ',' << p.kitCorner << ',' << p.cell << ',' << p.pin << ',' << p.relatedPin << ',' << p.timingType << ','
+       << p.table << ',' << formatDouble(p.inputNetTransition, 7) << ','
+       << formatDouble(p.totalOutputNetCapacitance, 7) << ',' << formatDouble(p.ours, 7) << ','
+       << formatDouble(p.kit, 7) << ',' << formatDouble(p.error, 6) << '\n';
+  return os.str();
+}
+
+std::string KitAgreement::summaryCsv(const std::vector<KitErrorStats>& stats) {
+  std::ostringstream os;
+  os << "corner,cell,pin,related_pin,timing_type,table,points,median_abs_error,max_abs_error,"
+        "signed_mean_error,signed_median_error\n";
+  for (const auto& s : stats)
+    os << s.corner << ',' << s.cell << ',' << s.pin << ',' << s.relatedPin << ',' << s.timingType << ','
+       << s.table << ',' << s.points << ',' << formatDouble(s.medianAbs, 6) << ','
+       << formatDouble(s.maxAbs, 6) << ',' << formatDouble(s.signedMean, 6) << ','
+       << formatDouble(s.signedMedian, 6) << '\n';
+  return os.str();
+}
+
+std::string KitAgreement::balanceCsv(const std::vector<BalanceResult>& results) {
+  std::ostringstream os;
+  os << "corner,kit_corner,cell,pin,related_pin,timing_type,kind,rise_signed_median,fall_signed_median,"
+        "imbalance,bound,status\n";
+  for (const auto& b : results)
+    os << b.corner << ',' << b.kitCorner << ',' << b.cell << ',' << b.pin << ',' << b.relatedPin << ',' << b.timingType << ','
+       << b.kind << ',' << formatDouble(b.riseSignedMedian, 6) << ',' << formatDouble(b.fallSignedMedian, 6)
+       << ',' << formatDouble(b.imbalance, 6) << ',' << formatDouble(b.bound, 6) << ','
+       << (b.pass ? "pass" : "FAIL") << '\n';
+  return os.str();
+}
+
+}  // namespace js

@@ -1,0 +1,165 @@
+// OpenSTA on our Liberty against direct transistor-level runs, CI size:
+// the six chain cells characterised at lab-nominal (run cache under the build
+// dir, or JS_TEST_CACHE), their Liberty written and merged, then
+//  - clkinvkapwr_2 and nand2_1 at 4 off-grid points per arc and input edge:
+//    every point simulated, same output edge on both sides, worst delay and
+//    transition error within 5 %;
+//  - the six-cell chain at one off-grid point: path delay within 10 %;
+//  - a point where bilinear interpolation of the 7x7 table is off by more
+//    than 5 % (found by the first sample, before the per-cell seed salt):
+//    reported out of tolerance, with its grid corners in agreement.
+// One TEST does the ngspice work (2 ngspice processes at a time), so
+// parallel ctest runs simulate each deck once.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <thread>
+
+#include "TestSupport.h"
+#include "app/Characteriser.h"
+#include "app/Commands.h"
+#include "liberty/LibertyWriter.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "verify/DirectAgreement.h"
+
+using namespace js;
+
+namespace {
+
+bool haveTools() {
+  return std::system("command -v sta >/dev/null 2>&1 && command -v ngspice >/dev/null 2>&1") == 0 &&
+         fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice");
+}
+
+int libertyCommand(std::vector<std::string> args) {
+  std::vector<char*> argv;
+  for (auto& a : args) argv.push_back(a.data());
+  return runLibertyCommand(int(argv.size()), argv.data());
+}
+
+// Characterises the chain's cells (two at a time) and writes the merged Liberty.
+std::string writeLiberty(const std::string& dir, const std::string& cornerFile) {
+  Corner corner = CornerReader::read(cornerFile);
+  std::vector<std::string> cells;
+  for (const auto& st : ChainSpec::labChain().stages) cells.push_back(st.cell);
+  std::vector<std::string> errors(cells.size());
+  auto worker = [&](size_t first) {
+    Characteriser flow(FlowPaths::fromEnvironment(test::testCache()));
+    for (size_t i = first; i < cells.size(); i += 2) {
+      try {
+        CharacterisationResult r = flow.characterise(cells[i], corner);
+        if (r.failedRows()) errors[i] = std::to_string(r.failedRows()) + " failed rows";
+        writeFileAtomic(dir + "/" + cells[i] + ".csv", MeasurementSet::toCsv(r.rows));
+      } catch (const FlowError& e) {
+        errors[i] = e.line();
+      }
+    }
+  };
+  std::thread t0(worker, 0), t1(worker, 1);
+  t0.join();
+  t1.join();
+  for (size_t i = 0; i < cells.size(); ++i)
+    if (!errors[i].empty()) throw FlowError(1399, cells[i], errors[i]);
+  std::vector<std::string> merge = {"merge", "--corner", cornerFile, "--out",
+                                    dir + "/" + LibertyWriter::libraryName(corner) + ".lib"};
+  for (const auto& c : cells) {
+    std::string lib = dir + "/" + c + ".lib";
+    if (libertyCommand({"liberty", "--cell", c, "--corner", cornerFile, "--csv", dir + "/" + c + ".csv", "--out", lib,
+                        "--cache", test::testCache()}) != 0)
+      throw FlowError(1399, c, "joulescale liberty failed");
+    merge.push_back(lib);
+  }
+  if (libertyCommand(merge) != 0) throw FlowError(1399, dir, "joulescale merge failed");
+  return merge[4];
+}
+
+void expectArcsPass(const CellAgreement& r) {
+  SCOPED_TRACE(r.cell + " at " + r.corner);
+  ASSERT_FALSE(r.arcs.empty());
+  for (const auto& p : r.points) {
+    EXPECT_EQ(p.status, "ok") << p.point.arc.label() << " slew " << p.point.slew << " load " << p.point.load << ": "
+                              << p.direct.status << " " << p.direct.detail;
+    EXPECT_EQ(p.staOutputEdge, p.direct.outputEdge) << p.point.arc.label();
+  }
+  for (const auto& a : r.arcs) {
+    EXPECT_EQ(a.points, 4u) << a.arc;
+    EXPECT_GT(a.judged, 0u) << a.arc;
+    EXPECT_LE(std::fabs(a.worstDelayError), 0.05) << a.arc;
+    EXPECT_LE(std::fabs(a.worstTransitionError), 0.05) << a.arc;
+    EXPECT_TRUE(a.pass) << a.arc;
+  }
+  EXPECT_TRUE(r.pass());
+}
+
+}  // namespace
+
+TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
+  if (!haveTools()) GTEST_SKIP() << "needs ngspice, sta and the sky130A kit";
+  const std::string cornerFile = test::sourceDir() + "/corners/lab-nominal.corner";
+  const std::string dir = std::string(JS_BINARY_DIR) + "/direct-agreement-test";
+  makeDirs(dir);
+  std::string lib = writeLiberty(dir, cornerFile);
+  Corner corner = CornerReader::read(cornerFile);
+
+  DirectAgreement::Options opt;
+  opt.jobs = 2;
+  opt.workDir = dir + "/sta";
+  DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()), opt);
+
+  for (const char* cell : {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__nand2_1"}) {
+    auto points = check.samplePoints(cell, corner, 4);
+    ASSERT_EQ(points.size(), std::string(cell).find("nand2") != std::string::npos ? 16u : 8u);
+    expectArcsPass(check.compareCell(lib, cell, corner, points));
+  }
+
+  ChainSpec chain = ChainSpec::labChain();
+  auto chainPoints = check.chainPoints(chain, corner, 1);
+  ASSERT_EQ(chainPoints.size(), 1u);
+  ChainAgreement c = check.compareChain(lib, chain, corner, chainPoints[0].first, chainPoints[0].second);
+  ASSERT_EQ(c.edges.size(), 2u);
+  for (const auto& e : c.edges) {
+    SCOPED_TRACE(e.inputRises ? "input rise" : "input fall");
+    EXPECT_EQ(e.status, "ok") << e.direct.path.detail;
+    EXPECT_LE(std::fabs(e.error), 0.10);
+    EXPECT_GT(e.direct.path.delay, 200e-12);   // six stages: a few hundred ps
+    EXPECT_EQ(e.direct.stageArrival.size(), 6u);
+    EXPECT_EQ(e.sta.stages.size(), 6u);
+  }
+  EXPECT_TRUE(c.pass());
+
+  // Slow input (1.056 ns), light load (0.69 fF), clkinvkapwr_2 output fall:
+  // cell_fall drops from 24.7 ps to -10.2 ps between the 0.65 and 1.5 ns
+  // rows, and the bilinear interpolation misses the direct 15.0 ps by
+  // -15 % (measured) while the table agrees at the grid points around it
+  // (within 0.25 %, measured).  It must show up as out of tolerance, with
+  // the grid corners telling why, never be filtered out.
+  CellModel inv = check.cellModel("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+  DirectPoint hard{DirectPointGenerator::arcsOf(inv)[0], 1.0559e-9, 0.69e-15};
+  ASSERT_EQ(hard.arc.label(), "A ^ -> Y");
+  CellAgreement h = check.compareCell(lib, inv.name, corner, {hard});
+  ASSERT_EQ(h.points.size(), 1u);
+  const DirectComparison& p = h.points[0];
+  ASSERT_EQ(p.status, "ok");
+  EXPECT_FALSE(p.small);
+  EXPECT_NEAR(p.direct.delay, 15.0e-12, 0.5e-12);
+  EXPECT_LT(p.delayError, -0.10);
+  EXPECT_FALSE(h.pass());
+  EXPECT_TRUE(p.gridChecked);
+  EXPECT_LE(std::fabs(p.gridDelayError), 0.01);
+  ASSERT_EQ(h.arcs.size(), 1u);
+  EXPECT_EQ(h.arcs[0].outOfTolerance, 1u);
+  EXPECT_EQ(h.arcs[0].interpolationOnly, 1u);
+}
+
+TEST(DirectAgreement, MissingLibertyIsAnError) {
+  if (!haveTools()) GTEST_SKIP() << "needs ngspice, sta and the sky130A kit";
+  DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()));
+  Corner corner = CornerReader::read(test::sourceDir() + "/corners/lab-nominal.corner");
+  try {
+    check.compareCell("/nonexistent.lib", "sky130_fd_sc_hd__nand2_1", corner, {});
+    FAIL() << "no error";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1304);
+  }
+}
