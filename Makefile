@@ -53,4 +53,6 @@ bench: build
 clean:
 	rm -rf $(BUILD) $(RESULTS)
 
+# make validate (mk/validate.mk): kit agreement at the 16 kit corners and
+# direct one-point runs (mk/direct.mk).
 -include mk/*.mk

@@ -33,7 +33,27 @@
           let tclk50 = tclk + 0.5*$trc_v
           let tdata = tclk50 - sgn*x - 0.5*$trd_v
           let tstop = tclk + $trc_v + 2*bound
-          let tstep = bound/200
+          * The step must resolve a short glitch on the output near the edge:
+          * a fiftieth of the fastest thing in the run (the ramps, the D->Q
+          * delay once known), within bound/1000 .. bound/200.
+          let tfast = $trc_v
+          let trd_now = $trd_v
+          if trd_now < tfast
+            let tfast = trd_now
+          end
+          let dref_v = dref
+          if dref_v > 0
+            if dref_v < tfast
+              let tfast = dref_v
+            end
+          end
+          let tstep = tfast/50
+          if tstep < bound/1000
+            let tstep = bound/1000
+          end
+          if tstep > bound/200
+            let tstep = bound/200
+          end
           let dv1 = {{D_FROM}}*vdd_now
           let dv2 = {{D_TO}}*vdd_now
           let ev1 = {{EN_OPEN}}*vdd_now
@@ -83,7 +103,7 @@
             if captured = 1
               if qdelay_v < 1e29
                 let dref = qdelay_v
-                let bound = 4*(dref + $trd_v + $trc_v) + 20e-12
+                let bound = 2*(dref + $trd_v + $trc_v) + 20e-12
                 let phase = 1
               end
             else

@@ -5,6 +5,7 @@
         let p = (((iv*{{NTEMP}} + it)*{{NSLEW}} + is)*{{NLOAD}} + il)
         let pt_index[p] = p
         let tries = 0
+        let fine_step = 0
         let done = 0
         alter cload c=$load_v
         while done = 0
@@ -17,6 +18,11 @@
 {{STIMULUS}}
           let tstop = tdv + {{NWIN}}*win
           let tstep = win/{{STEPS_PER_WINDOW}}
+          if fine_step > 0
+            if fine_step < tstep
+              let tstep = fine_step
+            end
+          end
           set tstop_s = "$&tstop"
           set tstep_s = "$&tstep"
           let vlo = {{SLEW_LOWER}}*vdd_now
@@ -62,21 +68,39 @@
 {{MEAS_CHECKS}}
           let delay_here = 0
           let trans_here = 0
+          let trans_min = 1e30
+          let accept = 1
           if swing_ok = 1
             if meas_ok = 1
+              * The step must resolve the output edge: at most 1/{{STEPS_PER_EDGE}} of the
+              * fastest transition measured, else once more with a finer step.
+{{TRACK_MIN}}
+              let edge_step = trans_min/{{STEPS_PER_EDGE}}
+              if tstep > edge_step
+                if fine_step = 0
+                  let fine_step = 0.5*edge_step
+                  let accept = 0
+                end
+              end
+            end
+          end
+          if swing_ok = 1
+            if accept = 1
+              if meas_ok = 1
 {{STORE}}
-              let status__{{KIND}}[p] = 0
-            else
-              let status__{{KIND}}[p] = 2
-            end
-            let done = 1
-            * next load: a window several times the slowest response seen
-            let win = {{WIN_FACTOR}}*(delay_here + trans_here) + 2*$tramp_v
-            if win < {{WIN_MIN}}
-              let win = {{WIN_MIN}}
-            end
-            if delay_here > max_delay
-              let max_delay = delay_here
+                let status__{{KIND}}[p] = 0
+              else
+                let status__{{KIND}}[p] = 2
+              end
+              let done = 1
+              * next load: a window several times the slowest response seen
+              let win = {{WIN_FACTOR}}*(delay_here + trans_here) + 2*$tramp_v
+              if win < {{WIN_MIN}}
+                let win = {{WIN_MIN}}
+              end
+              if delay_here > max_delay
+                let max_delay = delay_here
+              end
             end
           else
             let tries = tries + 1

@@ -4,7 +4,7 @@
 #                        every cell/arc/table point with the kit's shipped table,
 #                        write $(VALIDATE_OUT)/kit-errors.csv, kit-summary.csv,
 #                        reports/kit-errors.png and reports/kit-agreement.md
-#   make validate        kit-agreement and direct (mk/direct.mk)
+#   make validate        kit-agreement and validate-direct (mk/direct.mk)
 #
 # The kit's tables are read only as the reference we measure our error
 # against; every value compared is ours, from ngspice.  Example:
@@ -20,7 +20,7 @@ KIT_FIGURE ?= reports/kit-errors.png
 
 .PHONY: validate kit-agreement kit-csvs $(addprefix kit-csv-,$(KIT_CORNERS))
 
-validate: kit-agreement direct
+validate: kit-agreement validate-direct
 
 # One sub-make per corner (the csv pattern rule is bound to CORNER when the
 # Makefile is read); they share the jobserver, so JOBS bounds ngspice overall.

@@ -9,7 +9,8 @@
 namespace js {
 namespace {
 
-const int kStepsPerWindow = 400;      // tran max step = window / this
+const int kStepsPerWindow = 400;      // tran max step = window / this...
+const int kStepsPerEdge = 20;         // ...and at most the fastest output transition / this
 const double kWinMin = 200e-12;       // smallest window after the first point
 const double kWinStart = 1e-9;        // first window at a new slew, grown on failure
 const double kWinFactor = 6.0;        // next window = factor * (delay + transition)
@@ -229,6 +230,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   TemplateText tCheckMeas = TemplateText::load("check_meas.sp");
   TemplateText tStore = TemplateText::load("store_value.sp");
   TemplateText tTrack = TemplateText::load("track_delay.sp");
+  TemplateText tTrackMin = TemplateText::load("track_min.sp");
   TemplateText tLeak = TemplateText::load("leakage_state.sp");
   TemplateText tCurrent = TemplateText::load("meas_current.sp");
   TemplateText tCapacitance = TemplateText::load("capacitance_transient.sp");
@@ -294,7 +296,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   deck.leakageColumns.push_back("lk_index");
 
   for (const auto& kind : deck.kinds) {
-    std::string measures, swings, swingChecks, measChecks, store;
+    std::string measures, swings, swingChecks, measChecks, store, trackMin;
     for (int phase = 0; phase <= kind.windows; ++phase) {
       std::string name = "sw" + std::to_string(phase);
       swings += tSwing.fill({{"NAME", name}, {"PHASE", std::to_string(phase)},
@@ -328,6 +330,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                                         {"TO", rising ? "vhi" : "vlo"},
                                         {"OUT_EDGE", edgeWord(rising)}, {"EDGE", edge}});
           store += tTrack.fill({{"NAME", m.name}, {"TRACKER", "trans_here"}});
+          trackMin += tTrackMin.fill({{"NAME", m.name}, {"TRACKER", "trans_min"}});
         }
       }
       measChecks += tCheckMeas.fill({{"NAME", m.name}});
@@ -353,6 +356,8 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                                {"SWING_CHECKS", chop(swingChecks)},
                                {"MEAS_CHECKS", chop(measChecks)},
                                {"STORE", chop(store)},
+                               {"TRACK_MIN", chop(trackMin)},
+                               {"STEPS_PER_EDGE", std::to_string(kStepsPerEdge)},
                                {"WIN_FACTOR", num(kWinFactor)},
                                {"WIN_MIN", num(kWinMin)},
                                {"WIN_GROWTH", num(kWinGrowth)},

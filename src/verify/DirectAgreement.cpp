@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <functional>
 #include <map>
+#include <tuple>
 
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
@@ -101,6 +102,32 @@ std::vector<DirectPoint> DirectAgreement::samplePoints(const std::string& cellNa
   return DirectPointGenerator::generate(DirectPointGenerator::arcsOf(cell), g, perArc, seed, cellName);
 }
 
+std::vector<DirectResult> DirectAgreement::runPoints(const CellModel& cell, const std::vector<DirectPoint>& points,
+                                                    const Corner& corner, const Thresholds& th) {
+  // Equal points share one run: two threads must not run the same deck
+  // (same cache key) at once.
+  std::map<std::tuple<std::string, double, double>, size_t> unique;
+  std::vector<size_t> slot(points.size());
+  std::vector<const DirectPoint*> todo;
+  for (size_t i = 0; i < points.size(); ++i) {
+    auto key = std::make_tuple(points[i].arc.label(), points[i].slew, points[i].load);
+    auto it = unique.find(key);
+    if (it == unique.end()) {
+      it = unique.emplace(key, todo.size()).first;
+      todo.push_back(&points[i]);
+    }
+    slot[i] = it->second;
+  }
+  std::vector<DirectResult> done(todo.size());
+  std::vector<std::function<void()>> work;
+  for (size_t i = 0; i < todo.size(); ++i)
+    work.push_back([&, i]() { done[i] = deck_.runPoint(cell, *todo[i], corner, th); });
+  runParallel(work, options_.jobs);
+  std::vector<DirectResult> out;
+  for (size_t i = 0; i < points.size(); ++i) out.push_back(done[slot[i]]);
+  return out;
+}
+
 std::string DirectAgreement::staDir(const std::string& what) {
   static std::atomic<int> counter{0};
   return options_.workDir + "/" + what + "." + std::to_string(::getpid()) + "." + std::to_string(counter++);
@@ -131,11 +158,7 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
   std::vector<StaArcQuery> queries;
   for (const auto& p : corners) queries.push_back({p.arc.relatedPin, p.arc.pin, p.slew, p.load});
   auto sta = StaDelay::cellArcs(liberty, cell, queries, staDir(cell.name + "__" + corner.name + "__grid"));
-  std::vector<DirectResult> direct(corners.size());
-  std::vector<std::function<void()>> work;
-  for (size_t i = 0; i < corners.size(); ++i)
-    work.push_back([&, i]() { direct[i] = deck_.runPoint(cell, corners[i], corner, th); });
-  runParallel(work, options_.jobs);
+  std::vector<DirectResult> direct = runPoints(cell, corners, corner, th);
   for (size_t k = 0; k < corners.size(); ++k) {
     DirectComparison& c = out.points[owners[k]];
     c.gridChecked = true;
@@ -145,8 +168,7 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
           (s.outputRises ? 1 : -1) == c.staOutputEdge)
         e = &s;
     if (!e || !direct[k].ok() || direct[k].outputEdge != c.staOutputEdge) {
-      // a corner that cannot be compared: the interpolation explanation is off
-      c.gridDelayError = c.gridTransitionError = 1e9;
+      ++c.gridUncompared;   // then the interpolation explanation does not hold
       continue;
     }
     if (std::fabs(direct[k].delay) > options_.smallDelay) {
@@ -178,11 +200,7 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
       StaDelay::cellArcs(liberty, cell, queries, staDir(cellName + "__" + corner.name));
 
   // Direct: one ngspice process per point, options_.jobs at a time.
-  std::vector<DirectResult> direct(points.size());
-  std::vector<std::function<void()>> work;
-  for (size_t i = 0; i < points.size(); ++i)
-    work.push_back([&, i]() { direct[i] = deck_.runPoint(cell, points[i], corner, th); });
-  runParallel(work, options_.jobs);
+  std::vector<DirectResult> direct = runPoints(cell, points, corner, th);
 
   for (size_t i = 0; i < points.size(); ++i) {
     DirectComparison c;
@@ -244,7 +262,7 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
         double g = std::fabs(c.gridDelayError) > std::fabs(c.gridTransitionError) ? c.gridDelayError
                                                                                  : c.gridTransitionError;
         if (std::fabs(g) > std::fabs(a.worstGridError)) a.worstGridError = g;
-        if (std::fabs(g) <= out.tolerance) ++a.interpolationOnly;
+        if (std::fabs(g) <= out.tolerance && c.gridUncompared == 0) ++a.interpolationOnly;
       }
     }
   }
@@ -336,7 +354,9 @@ std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cel
            (p.staFound ? ps(p.staTransition) : "-") + " | " + (p.direct.ok() ? ps(p.direct.transition) : "-") +
            " | " + (ok ? pct(p.transitionError) : "-") + " | " + edgeName(p.staOutputEdge) + "/" +
            edgeName(p.direct.outputEdge) + " | " +
-           (p.gridChecked ? pct(p.gridDelayError) + " / " + pct(p.gridTransitionError) : "") + " | " + p.status +
+           (p.gridChecked ? pct(p.gridDelayError) + " / " + pct(p.gridTransitionError) +
+                                 (p.gridUncompared ? " (" + std::to_string(p.gridUncompared) + " not comparable)" : "")
+                           : "") + " | " + p.status +
            (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") + " |\n";
     }
     s += "\n</details>\n\n";

@@ -38,6 +38,7 @@ struct DirectComparison {
   // error comes from interpolating between them, not from the table values.
   bool gridChecked = false;
   double gridDelayError = 0, gridTransitionError = 0;
+  int gridUncompared = 0;           // corners where a side failed or the edges differ
   // ok | edge_mismatch (output edges differ: a wrong timing_sense) |
   // direct_failed (the direct run's own status in direct.status) | sta_no_arc
   std::string status;
@@ -124,6 +125,8 @@ public:
 
 private:
   std::string staDir(const std::string& what);
+  std::vector<DirectResult> runPoints(const CellModel& cell, const std::vector<DirectPoint>& points,
+                                      const Corner& corner, const Thresholds& th);
   void checkGridCorners(CellAgreement& out, const std::string& liberty, const CellModel& cell, const Corner& corner,
                         const CharGrid& g, const Thresholds& th);
   FlowPaths paths_;
