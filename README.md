@@ -14,7 +14,8 @@ per point with its status) for the Liberty, Verilog and SDF writers.
 
 - Debian packages (installed by `make setup`, i.e. `scripts/setup.sh`): `cmake`,
   `g++`, `libeigen3-dev`, `libgtest-dev`, `tcl`; matplotlib from PyPI
-  (`scripts/requirements.txt`) for the plot script.
+  (`scripts/requirements.txt`) for the one plot script, `scripts/plot.py`,
+  which reads only the tool's CSVs.
 - On the machine already (checked by `make setup`): ngspice 45, OpenSTA (`sta`),
   Yosys, Icarus Verilog, and the sky130A kit under `$PDK_ROOT` (default
   `/opt/pdk`). Kit files are read where they lie; none is copied here.
@@ -59,11 +60,27 @@ kit SPICE netlist ─► cell model ─► function deck ─► arcs ─► timi
 ## Commands
 
 ```sh
-build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
-build/joulescale arcs --cell lpflow_inputisolatch_1
-make csv CORNER=lab-nominal          # all cells of a corner, one ngspice per cell, in parallel
+make lab                             # lab-nominal: CSVs, Liberty per cell, merged library, OpenSTA + Yosys read-back
+make csv CORNER=hot-sign-off         # the CSVs of any corner in corners/ (one ngspice per cell, make -j)
+make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets setup/hold/min_pulse_width)
+make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
+make validate                        # kit agreement at the 16 kit corners + direct one-point runs
 make bench                           # reports/performance.md figures
+
+build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
+build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
+build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --csv results/lab-nominal/sky130_fd_sc_hd__nand2_1.csv --out nand2_1.lib
+build/joulescale arcs --cell lpflow_inputisolatch_1
+build/joulescale --help              # every command: merge, device, trip, kit-compare, direct
 ```
+
+Named corners live in `corners/` (`lab-nominal`, `cold-near-threshold`,
+`hot-sign-off` and the kit's 16 PVT points such as `tt_025C_1v80`); a corner
+outside −40…125 °C is marked EXTRAPOLATED in every output that uses it.
+
+Reports (each says the command that regenerates it): `reports/performance.md`,
+`reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
+`reports/device-parameters.md`, `reports/trip-voltage.md`.
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,
@@ -81,7 +98,9 @@ output is written to a temporary name and renamed.
 
 `decks/` templates · `src/cell` netlist, cell model, function/arcs ·
 `src/deck` corners, deck writers · `src/sim` ngspice runner, run cache ·
-`src/measure` wrdata reader, CSV · `src/liberty` Liberty reader/writer ·
-`src/app` commands · `corners/` named corners · `tests/unit/<stage>/`,
+`src/measure` wrdata reader, CSV · `src/table` NLDM tables · `src/fit` Eigen
+fits of document 1 · `src/device` device and VTC sweeps · `src/liberty` Liberty
+reader/writer · `src/verify` kit and direct agreement · `src/app` commands ·
+`tcl/` OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files · `corners/` named corners · `tests/unit/<stage>/`,
 `tests/cases/` (inputs we wrote), `tests/fixtures/` (inputs from elsewhere) ·
 `bench/` · `reports/`.

@@ -118,3 +118,12 @@ before the deck is written).
 
 `samples/` holds the lab-nominal Liberty of `nand2_1` and
 `lpflow_inputisolatch_1` as examples; everything else is generated.
+
+## Latch constraints
+
+The isolation latch's `setup_falling`, `hold_falling` (pin D, related
+SLEEP_B) and `min_pulse_width` (pin SLEEP_B) groups come from
+`joulescale constraints` (decks/constraint.sp: bisection inside one ngspice
+session; criterion in `reports/latch.md`), passed to the writer with
+`joulescale liberty ... --constraints CELL.constraints.csv`. `make lib` does
+this for the latch; the isolatch sample in `samples/` carries them.
