@@ -8,5 +8,6 @@ namespace js {
 int runLibertyCommand(int argc, char** argv);   // liberty, merge (LibertyCommand.cpp)
 int runDeviceCommand(int argc, char** argv);    // device sweeps and fits (DeviceCommand.cpp)
 int runTripCommand(int argc, char** argv);      // V_M and the Eq. 4/9/10 models (TripCommand.cpp)
+int runLatchReportCommand(int argc, char** argv);  // reports/latch.md tables (LatchReportCommand.cpp)
 
 }  // namespace js

@@ -24,6 +24,7 @@ const char* kHelp =
     "merge         one library per corner from the cells' Liberty files\n"
     "device        device sweeps and extracted S, eta, V_T, I_off, n, kappa (doc. 1 Eq. 1, 8, 9)\n"
     "trip          V_M from DC transfer sweeps beside doc. 1 Eq. 4, 9, 10\n"
+    "latch-report  the latch's constraint tables beside the kit's (reports/latch.md)\n"
     "kit-compare   our tables against the kit's shipped tables (reports/kit-agreement.md)\n"
     "direct        OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
@@ -48,6 +49,7 @@ int main(int argc, char** argv) {
     if (command == "liberty" || command == "merge") return runLibertyCommand(argc - 1, argv + 1);
     if (command == "device") return runDeviceCommand(argc - 1, argv + 1);
     if (command == "trip") return runTripCommand(argc - 1, argv + 1);
+    if (command == "latch-report") return runLatchReportCommand(argc - 1, argv + 1);
     if (command == "kit-compare") return runKitCommand(argc - 1, argv + 1);
     if (command == "direct") return runValidateCommand(argc - 1, argv + 1);
   } catch (const FlowError& e) {
