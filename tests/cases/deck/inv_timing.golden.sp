@@ -70,6 +70,7 @@ foreach vdd_v 1.8 0.9
         let p = (((iv*1 + it)*2 + is)*2 + il)
         let pt_index[p] = p
         let tries = 0
+        let fine_step = 0
         let done = 0
         alter cload c=$load_v
         while done = 0
@@ -93,6 +94,11 @@ foreach vdd_v 1.8 0.9
           alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
           let tstop = tdv + 2*win
           let tstep = win/400
+          if fine_step > 0
+            if fine_step < tstep
+              let tstep = fine_step
+            end
+          end
           set tstop_s = "$&tstop"
           set tstep_s = "$&tstep"
           let vlo = 0.2*vdd_now
@@ -180,8 +186,32 @@ foreach vdd_v 1.8 0.9
           end
           let delay_here = 0
           let trans_here = 0
+          let trans_min = 1e30
+          let accept = 1
           if swing_ok = 1
             if meas_ok = 1
+              * The step must resolve the output edge: at most 1/20 of the
+              * fastest transition measured, else once more with a finer step.
+              let meas_value = {$tplot}.fall_transition__A__Y
+              if meas_value < trans_min
+                let trans_min = meas_value
+              end
+              let meas_value = {$tplot}.rise_transition__A__Y
+              if meas_value < trans_min
+                let trans_min = meas_value
+              end
+              let edge_step = trans_min/20
+              if tstep > edge_step
+                if fine_step = 0
+                  let fine_step = 0.5*edge_step
+                  let accept = 0
+                end
+              end
+            end
+          end
+          if swing_ok = 1
+            if accept = 1
+              if meas_ok = 1
               let meas_value = {$tplot}.cell_fall__A__Y
               if meas_value > delay_here
                 let delay_here = meas_value
@@ -202,18 +232,19 @@ foreach vdd_v 1.8 0.9
                 let trans_here = meas_value
               end
               let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
-              let status__A__Y[p] = 0
-            else
-              let status__A__Y[p] = 2
-            end
-            let done = 1
-            * next load: a window several times the slowest response seen
-            let win = 6*(delay_here + trans_here) + 2*$tramp_v
-            if win < 2e-10
-              let win = 2e-10
-            end
-            if delay_here > max_delay
-              let max_delay = delay_here
+                let status__A__Y[p] = 0
+              else
+                let status__A__Y[p] = 2
+              end
+              let done = 1
+              * next load: a window several times the slowest response seen
+              let win = 6*(delay_here + trans_here) + 2*$tramp_v
+              if win < 2e-10
+                let win = 2e-10
+              end
+              if delay_here > max_delay
+                let max_delay = delay_here
+              end
             end
           else
             let tries = tries + 1
