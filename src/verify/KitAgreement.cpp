@@ -27,25 +27,27 @@ constexpr int kErrNoBound = 1402;
 // bound: the plain-netlist-vs-kit asymmetry grows away from tt (41 % delay at
 // ss_n40C_1v28 against 19 % at tt_025C_1v80), and one bound sized for the
 // worst point would let a 45-point rise-only shift through at tt.  Fixed
-// before any faulty netlist was run.
+// before any faulty netlist was run; re-measured by the same rule when the
+// timing deck's step was refined to the output edge (transitions moved by up
+// to 6 points at the ss corners).
 const std::map<std::string, BalanceBound>& balanceBounds() {
   static const std::map<std::string, BalanceBound> b = {
-      {"ff_100C_1v65", {0.28, 0.46}},   // measured 0.224, 0.401
-      {"ff_100C_1v95", {0.36, 0.50}},   // measured 0.301, 0.447
-      {"ff_n40C_1v56", {0.24, 0.47}},   // measured 0.180, 0.413
-      {"ff_n40C_1v65", {0.25, 0.47}},   // measured 0.191, 0.418
-      {"ff_n40C_1v76", {0.29, 0.49}},   // measured 0.233, 0.432
-      {"ff_n40C_1v95", {0.28, 0.51}},   // measured 0.220, 0.455
-      {"ss_100C_1v40", {0.41, 0.42}},   // measured 0.352, 0.361
-      {"ss_100C_1v60", {0.36, 0.32}},   // measured 0.301, 0.266
-      {"ss_n40C_1v28", {0.47, 0.71}},   // measured 0.415, 0.652
-      {"ss_n40C_1v35", {0.44, 0.56}},   // measured 0.384, 0.506
-      {"ss_n40C_1v40", {0.40, 0.50}},   // measured 0.340, 0.445
-      {"ss_n40C_1v44", {0.37, 0.43}},   // measured 0.314, 0.372
-      {"ss_n40C_1v60", {0.33, 0.34}},   // measured 0.276, 0.284
-      {"ss_n40C_1v76", {0.26, 0.29}},   // measured 0.210, 0.236
-      {"tt_025C_1v80", {0.24, 0.32}},   // measured 0.188, 0.268
-      {"tt_100C_1v80", {0.24, 0.28}},   // measured 0.183, 0.225
+      {"ff_100C_1v65", {0.28, 0.46}},   // measured 0.224, 0.407
+      {"ff_100C_1v95", {0.36, 0.51}},   // measured 0.301, 0.452
+      {"ff_n40C_1v56", {0.24, 0.47}},   // measured 0.180, 0.420
+      {"ff_n40C_1v65", {0.25, 0.48}},   // measured 0.191, 0.423
+      {"ff_n40C_1v76", {0.29, 0.49}},   // measured 0.233, 0.435
+      {"ff_n40C_1v95", {0.28, 0.52}},   // measured 0.220, 0.467
+      {"ss_100C_1v40", {0.41, 0.42}},   // measured 0.352, 0.369
+      {"ss_100C_1v60", {0.36, 0.35}},   // measured 0.301, 0.293
+      {"ss_n40C_1v28", {0.47, 0.73}},   // measured 0.414, 0.680
+      {"ss_n40C_1v35", {0.44, 0.62}},   // measured 0.384, 0.568
+      {"ss_n40C_1v40", {0.40, 0.54}},   // measured 0.340, 0.488
+      {"ss_n40C_1v44", {0.37, 0.49}},   // measured 0.313, 0.436
+      {"ss_n40C_1v60", {0.33, 0.37}},   // measured 0.273, 0.310
+      {"ss_n40C_1v76", {0.27, 0.30}},   // measured 0.210, 0.247
+      {"tt_025C_1v80", {0.24, 0.33}},   // measured 0.189, 0.272
+      {"tt_100C_1v80", {0.24, 0.29}},   // measured 0.183, 0.233
   };
   return b;
 }

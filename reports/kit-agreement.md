@@ -18,89 +18,89 @@ The plain netlists carry no layout parasitics, so our delays are expected to be 
 
 - Corners: 16; cells: 7; points compared: 37568 (delay 18752, transition 18816).
 - **Overall median |delay error|: 16.7 %** (limit 25 %: pass); signed median -12.2 %.
-- Overall median |transition error|: 16.4 %.
+- Overall median |transition error|: 17.3 %.
 - Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64.
-- Worst cell x arc x table by median |error| (all corners): lpflow_inputiso0p_1 SLEEP->X cell_fall, median 34.5 %, signed mean -34.0 %.
-- Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3762.8 % (see the per-point CSV).
-- Rise/fall balance check (bound per kit PVT point, below): pass on 384 corner x arc x kind; largest |imbalance| 41.5 % (delay), 65.2 % (transition).
+- Worst cell x arc x table by median |error| (all corners): lpflow_inputiso0p_1 SLEEP->X cell_fall, median 34.6 %, signed mean -34.1 %.
+- Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3765.0 % (see the per-point CSV).
+- Rise/fall balance check (bound per kit PVT point, below): pass on 384 corner x arc x kind; largest |imbalance| 41.4 % (delay), 68.0 % (transition).
 
 ![Histogram of the per-point errors](kit-errors.png)
 
-Outputs: `results/validate/kit-errors.csv` (one row per point), `results/validate/kit-summary.csv` (per corner x cell x arc x table, and `all` over the corners), `results/validate/kit-balance.csv`.
+Outputs: `/tmp/jsval/validate/kit-errors.csv` (one row per point), `/tmp/jsval/validate/kit-summary.csv` (per corner x cell x arc x table, and `all` over the corners), `/tmp/jsval/validate/kit-balance.csv`.
 
 ## Per corner
 
 | corner | points | median abs delay err | signed median delay err | median abs transition err | failed | missing CSVs |
 |---|---:|---:|---:|---:|---:|---:|
-| ff_100C_1v65 | 2349 | 11.0 % | -1.1 % | 10.9 % | 0 | 0 |
-| ff_100C_1v95 | 2339 | 12.5 % | -2.3 % | 11.9 % | 0 | 0 |
-| ff_n40C_1v56 | 2349 | 9.2 % | -1.1 % | 12.3 % | 0 | 0 |
-| ff_n40C_1v65 | 2346 | 9.5 % | -1.7 % | 12.7 % | 0 | 0 |
-| ff_n40C_1v76 | 2338 | 10.0 % | -2.2 % | 12.9 % | 0 | 0 |
-| ff_n40C_1v95 | 2327 | 10.9 % | -3.4 % | 12.5 % | 0 | 0 |
-| ss_100C_1v40 | 2352 | 24.7 % | -24.6 % | 21.6 % | 0 | 0 |
-| ss_100C_1v60 | 2352 | 24.8 % | -24.6 % | 22.5 % | 0 | 0 |
-| ss_n40C_1v28 | 2352 | 24.4 % | -22.6 % | 28.5 % | 0 | 0 |
-| ss_n40C_1v35 | 2352 | 21.9 % | -21.6 % | 23.5 % | 0 | 0 |
-| ss_n40C_1v40 | 2352 | 21.3 % | -21.3 % | 20.2 % | 0 | 0 |
-| ss_n40C_1v44 | 2352 | 22.3 % | -22.3 % | 21.4 % | 0 | 0 |
-| ss_n40C_1v60 | 2352 | 21.7 % | -21.7 % | 19.0 % | 0 | 0 |
-| ss_n40C_1v76 | 2352 | 23.3 % | -23.3 % | 19.2 % | 0 | 0 |
-| tt_025C_1v80 | 2352 | 13.9 % | -12.3 % | 13.4 % | 0 | 0 |
-| tt_100C_1v80 | 2352 | 14.4 % | -13.6 % | 13.3 % | 0 | 0 |
+| ff_100C_1v65 | 2349 | 11.0 % | -1.1 % | 11.8 % | 0 | 0 |
+| ff_100C_1v95 | 2339 | 12.6 % | -2.3 % | 12.8 % | 0 | 0 |
+| ff_n40C_1v56 | 2349 | 9.2 % | -1.0 % | 13.4 % | 0 | 0 |
+| ff_n40C_1v65 | 2346 | 9.5 % | -1.6 % | 13.5 % | 0 | 0 |
+| ff_n40C_1v76 | 2338 | 10.0 % | -2.2 % | 13.6 % | 0 | 0 |
+| ff_n40C_1v95 | 2327 | 10.9 % | -3.4 % | 13.5 % | 0 | 0 |
+| ss_100C_1v40 | 2352 | 24.7 % | -24.6 % | 23.9 % | 0 | 0 |
+| ss_100C_1v60 | 2352 | 24.8 % | -24.6 % | 23.0 % | 0 | 0 |
+| ss_n40C_1v28 | 2352 | 24.3 % | -22.5 % | 28.8 % | 0 | 0 |
+| ss_n40C_1v35 | 2352 | 21.9 % | -21.4 % | 24.5 % | 0 | 0 |
+| ss_n40C_1v40 | 2352 | 21.3 % | -21.3 % | 21.5 % | 0 | 0 |
+| ss_n40C_1v44 | 2352 | 22.3 % | -22.3 % | 22.5 % | 0 | 0 |
+| ss_n40C_1v60 | 2352 | 21.6 % | -21.6 % | 19.8 % | 0 | 0 |
+| ss_n40C_1v76 | 2352 | 23.3 % | -23.3 % | 19.6 % | 0 | 0 |
+| tt_025C_1v80 | 2352 | 13.9 % | -12.3 % | 13.8 % | 0 | 0 |
+| tt_100C_1v80 | 2352 | 14.4 % | -13.5 % | 13.6 % | 0 | 0 |
 
 ## Per cell x arc x table, over all corners
 
 | cell | arc | table | points | median abs err | max abs err | signed mean |
 |---|---|---|---:|---:|---:|---:|
-| lpflow_inputiso0p_1 | A->X | cell_rise | 784 | 17.3 % | 107.6 % | -4.1 % |
-| lpflow_inputiso0p_1 | A->X | rise_transition | 784 | 16.4 % | 46.0 % | +7.8 % |
+| lpflow_inputiso0p_1 | A->X | cell_rise | 784 | 17.3 % | 107.2 % | -4.1 % |
+| lpflow_inputiso0p_1 | A->X | rise_transition | 784 | 17.0 % | 46.0 % | +6.9 % |
 | lpflow_inputiso0p_1 | A->X | cell_fall | 784 | 15.8 % | 51.7 % | -19.7 % |
-| lpflow_inputiso0p_1 | A->X | fall_transition | 784 | 22.5 % | 51.9 % | -22.2 % |
-| lpflow_inputiso0p_1 | SLEEP->X | cell_fall | 784 | 34.5 % | 135.1 % | -34.0 % |
-| lpflow_inputiso0p_1 | SLEEP->X | fall_transition | 784 | 24.9 % | 127.2 % | -22.7 % |
-| lpflow_inputiso0p_1 | SLEEP->X | cell_rise | 784 | 16.1 % | 48.5 % | -9.0 % |
-| lpflow_inputiso0p_1 | SLEEP->X | rise_transition | 784 | 17.5 % | 89.3 % | +8.1 % |
-| lpflow_inputiso1n_1 | A->X | cell_rise | 780 | 15.9 % | 206.6 % | +0.6 % |
-| lpflow_inputiso1n_1 | A->X | rise_transition | 784 | 16.1 % | 45.7 % | +9.0 % |
+| lpflow_inputiso0p_1 | A->X | fall_transition | 784 | 24.0 % | 52.1 % | -23.4 % |
+| lpflow_inputiso0p_1 | SLEEP->X | cell_fall | 784 | 34.6 % | 134.2 % | -34.1 % |
+| lpflow_inputiso0p_1 | SLEEP->X | fall_transition | 784 | 27.3 % | 53.3 % | -25.8 % |
+| lpflow_inputiso0p_1 | SLEEP->X | cell_rise | 784 | 16.2 % | 48.5 % | -9.0 % |
+| lpflow_inputiso0p_1 | SLEEP->X | rise_transition | 784 | 18.8 % | 46.0 % | +6.3 % |
+| lpflow_inputiso1n_1 | A->X | cell_rise | 780 | 15.9 % | 204.4 % | +0.6 % |
+| lpflow_inputiso1n_1 | A->X | rise_transition | 784 | 17.0 % | 45.7 % | +8.1 % |
 | lpflow_inputiso1n_1 | A->X | cell_fall | 784 | 13.7 % | 41.8 % | -16.1 % |
-| lpflow_inputiso1n_1 | A->X | fall_transition | 784 | 17.7 % | 44.2 % | -18.2 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | cell_fall | 784 | 27.6 % | 88.4 % | -22.7 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | fall_transition | 784 | 18.2 % | 44.4 % | -18.7 % |
+| lpflow_inputiso1n_1 | A->X | fall_transition | 784 | 18.3 % | 44.2 % | -19.0 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | cell_fall | 784 | 27.8 % | 88.4 % | -22.8 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | fall_transition | 784 | 20.8 % | 44.4 % | -20.1 % |
 | lpflow_inputiso1n_1 | SLEEP_B->X | cell_rise | 784 | 11.2 % | 49.9 % | -0.4 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | rise_transition | 784 | 17.4 % | 106.9 % | +10.3 % |
-| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 21.2 % | 57.6 % | -19.6 % |
-| lpflow_isobufsrc_4 | A->X | rise_transition | 784 | 20.3 % | 46.7 % | -19.7 % |
-| lpflow_isobufsrc_4 | A->X | cell_fall | 784 | 11.8 % | 27.9 % | +2.8 % |
-| lpflow_isobufsrc_4 | A->X | fall_transition | 784 | 9.5 % | 29.4 % | -9.5 % |
-| lpflow_isobufsrc_4 | SLEEP->X | cell_fall | 754 | 19.5 % | 3762.8 % | +2.2 % |
-| lpflow_isobufsrc_4 | SLEEP->X | fall_transition | 784 | 13.9 % | 51.7 % | -16.1 % |
-| lpflow_isobufsrc_4 | SLEEP->X | cell_rise | 784 | 17.3 % | 47.3 % | -17.3 % |
-| lpflow_isobufsrc_4 | SLEEP->X | rise_transition | 784 | 16.9 % | 46.8 % | -16.2 % |
-| lpflow_clkbufkapwr_8 | A->X | cell_rise | 784 | 20.7 % | 40.9 % | -19.2 % |
-| lpflow_clkbufkapwr_8 | A->X | rise_transition | 784 | 25.0 % | 50.1 % | -22.7 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | rise_transition | 784 | 17.7 % | 46.0 % | +8.2 % |
+| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 21.3 % | 57.6 % | -19.6 % |
+| lpflow_isobufsrc_4 | A->X | rise_transition | 784 | 21.1 % | 46.8 % | -20.3 % |
+| lpflow_isobufsrc_4 | A->X | cell_fall | 784 | 11.7 % | 28.0 % | +2.8 % |
+| lpflow_isobufsrc_4 | A->X | fall_transition | 784 | 10.5 % | 29.5 % | -10.7 % |
+| lpflow_isobufsrc_4 | SLEEP->X | cell_fall | 754 | 19.4 % | 3765.0 % | +2.4 % |
+| lpflow_isobufsrc_4 | SLEEP->X | fall_transition | 784 | 14.5 % | 52.4 % | -16.6 % |
+| lpflow_isobufsrc_4 | SLEEP->X | cell_rise | 784 | 17.3 % | 47.1 % | -17.3 % |
+| lpflow_isobufsrc_4 | SLEEP->X | rise_transition | 784 | 17.2 % | 46.9 % | -16.3 % |
+| lpflow_clkbufkapwr_8 | A->X | cell_rise | 784 | 20.6 % | 40.8 % | -19.2 % |
+| lpflow_clkbufkapwr_8 | A->X | rise_transition | 784 | 25.5 % | 50.1 % | -23.7 % |
 | lpflow_clkbufkapwr_8 | A->X | cell_fall | 784 | 10.0 % | 35.0 % | -12.1 % |
-| lpflow_clkbufkapwr_8 | A->X | fall_transition | 784 | 16.8 % | 40.3 % | -19.6 % |
-| lpflow_clkinvkapwr_2 | A->Y | cell_fall | 778 | 17.6 % | 1399.1 % | -21.4 % |
-| lpflow_clkinvkapwr_2 | A->Y | fall_transition | 784 | 13.2 % | 56.7 % | -16.0 % |
-| lpflow_clkinvkapwr_2 | A->Y | cell_rise | 784 | 7.5 % | 83.3 % | -0.3 % |
-| lpflow_clkinvkapwr_2 | A->Y | rise_transition | 784 | 10.2 % | 47.4 % | -5.2 % |
-| lpflow_inputisolatch_1 | D->Q | cell_rise | 784 | 16.6 % | 42.6 % | -8.8 % |
-| lpflow_inputisolatch_1 | D->Q | rise_transition | 784 | 15.4 % | 43.2 % | -0.1 % |
-| lpflow_inputisolatch_1 | D->Q | cell_fall | 784 | 12.4 % | 41.4 % | -14.7 % |
-| lpflow_inputisolatch_1 | D->Q | fall_transition | 784 | 20.1 % | 45.4 % | -21.1 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_rise | 784 | 27.8 % | 66.8 % | -21.1 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rise_transition | 784 | 16.4 % | 42.9 % | -0.5 % |
+| lpflow_clkbufkapwr_8 | A->X | fall_transition | 784 | 18.1 % | 40.4 % | -20.6 % |
+| lpflow_clkinvkapwr_2 | A->Y | cell_fall | 778 | 17.5 % | 1398.0 % | -21.3 % |
+| lpflow_clkinvkapwr_2 | A->Y | fall_transition | 784 | 13.2 % | 57.0 % | -16.2 % |
+| lpflow_clkinvkapwr_2 | A->Y | cell_rise | 784 | 7.5 % | 83.2 % | -0.3 % |
+| lpflow_clkinvkapwr_2 | A->Y | rise_transition | 784 | 10.3 % | 47.8 % | -5.3 % |
+| lpflow_inputisolatch_1 | D->Q | cell_rise | 784 | 16.7 % | 42.6 % | -8.8 % |
+| lpflow_inputisolatch_1 | D->Q | rise_transition | 784 | 16.4 % | 43.3 % | -0.9 % |
+| lpflow_inputisolatch_1 | D->Q | cell_fall | 784 | 12.4 % | 41.4 % | -14.6 % |
+| lpflow_inputisolatch_1 | D->Q | fall_transition | 784 | 21.2 % | 45.5 % | -21.7 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_rise | 784 | 27.8 % | 67.2 % | -21.1 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rise_transition | 784 | 17.3 % | 43.2 % | -1.5 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_fall | 784 | 29.3 % | 51.0 % | -24.5 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | fall_transition | 784 | 20.8 % | 45.4 % | -21.4 % |
-| nand2_1 | A->Y | cell_fall | 770 | 20.8 % | 225.6 % | -9.2 % |
-| nand2_1 | A->Y | fall_transition | 784 | 14.0 % | 56.0 % | -9.6 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | fall_transition | 784 | 21.8 % | 45.4 % | -22.0 % |
+| nand2_1 | A->Y | cell_fall | 770 | 20.8 % | 225.9 % | -9.1 % |
+| nand2_1 | A->Y | fall_transition | 784 | 14.3 % | 56.1 % | -9.7 % |
 | nand2_1 | A->Y | cell_rise | 784 | 9.9 % | 55.8 % | +9.8 % |
-| nand2_1 | A->Y | rise_transition | 784 | 11.7 % | 48.6 % | +7.3 % |
-| nand2_1 | B->Y | cell_fall | 774 | 20.6 % | 500.2 % | -8.7 % |
-| nand2_1 | B->Y | fall_transition | 784 | 14.6 % | 55.7 % | -10.5 % |
-| nand2_1 | B->Y | cell_rise | 784 | 9.5 % | 57.1 % | +11.0 % |
-| nand2_1 | B->Y | rise_transition | 784 | 11.8 % | 49.5 % | +8.4 % |
+| nand2_1 | A->Y | rise_transition | 784 | 11.8 % | 48.6 % | +7.2 % |
+| nand2_1 | B->Y | cell_fall | 774 | 20.6 % | 500.6 % | -8.7 % |
+| nand2_1 | B->Y | fall_transition | 784 | 14.8 % | 55.9 % | -10.7 % |
+| nand2_1 | B->Y | cell_rise | 784 | 9.5 % | 57.1 % | +11.1 % |
+| nand2_1 | B->Y | rise_transition | 784 | 11.9 % | 49.5 % | +8.3 % |
 
 The same per corner is in `kit-summary.csv`. Large maxima sit at the slowest input slews
 with the lightest loads, where the plain netlist's output moves before the input reaches
@@ -118,7 +118,7 @@ away from tt, which is what the bound below has to absorb. The reference is the 
 Liberty, which is not derived from any netlist we characterise, and the bound was fixed
 from the fault-free measurements below before the planted fault was run.
 
-Measured here on the fault-free data over all 16 kit corners and all cells: largest |imbalance| 41.5 % (delay, ss_n40C_1v28 nand2_1 B->Y), 65.2 % (transition, ss_n40C_1v28 lpflow_inputiso0p_1 SLEEP->X).
+Measured here on the fault-free data over all 16 kit corners and all cells: largest |imbalance| 41.4 % (delay, ss_n40C_1v28 nand2_1 B->Y), 68.0 % (transition, ss_n40C_1v28 lpflow_inputiso0p_1 SLEEP->X).
 
 **Bound.** One global bound sized by the worst point would have to exceed 41 % (delay;
 nand2_1 at ss_n40C_1v28), which lets a rise-only shift of 45 points through at tt
@@ -133,66 +133,66 @@ fault-free maximum on every regeneration; `now` above `bound` is a check failure
 
 | kit point | delay: now | delay: bound | transition: now | transition: bound |
 |---|---:|---:|---:|---:|
-| ff_100C_1v65 | 22.4 % | 28 % | 40.1 % | 46 % |
-| ff_100C_1v95 | 30.1 % | 36 % | 44.7 % | 50 % |
-| ff_n40C_1v56 | 18.0 % | 24 % | 41.3 % | 47 % |
-| ff_n40C_1v65 | 19.1 % | 25 % | 41.8 % | 47 % |
-| ff_n40C_1v76 | 23.3 % | 29 % | 43.2 % | 49 % |
-| ff_n40C_1v95 | 22.0 % | 28 % | 45.5 % | 51 % |
-| ss_100C_1v40 | 35.2 % | 41 % | 36.1 % | 42 % |
-| ss_100C_1v60 | 30.1 % | 36 % | 26.6 % | 32 % |
-| ss_n40C_1v28 | 41.5 % | 47 % | 65.2 % | 71 % |
-| ss_n40C_1v35 | 38.4 % | 44 % | 50.6 % | 56 % |
-| ss_n40C_1v40 | 34.0 % | 40 % | 44.5 % | 50 % |
-| ss_n40C_1v44 | 31.4 % | 37 % | 37.2 % | 43 % |
-| ss_n40C_1v60 | 27.6 % | 33 % | 28.4 % | 34 % |
-| ss_n40C_1v76 | 21.0 % | 26 % | 23.6 % | 29 % |
-| tt_025C_1v80 | 18.8 % | 24 % | 26.8 % | 32 % |
-| tt_100C_1v80 | 18.3 % | 24 % | 22.5 % | 28 % |
+| ff_100C_1v65 | 22.4 % | 28 % | 40.7 % | 46 % |
+| ff_100C_1v95 | 30.1 % | 36 % | 45.2 % | 51 % |
+| ff_n40C_1v56 | 18.0 % | 24 % | 42.0 % | 47 % |
+| ff_n40C_1v65 | 19.1 % | 25 % | 42.3 % | 48 % |
+| ff_n40C_1v76 | 23.3 % | 29 % | 43.5 % | 49 % |
+| ff_n40C_1v95 | 22.0 % | 28 % | 46.7 % | 52 % |
+| ss_100C_1v40 | 35.2 % | 41 % | 36.9 % | 42 % |
+| ss_100C_1v60 | 30.1 % | 36 % | 29.3 % | 35 % |
+| ss_n40C_1v28 | 41.4 % | 47 % | 68.0 % | 73 % |
+| ss_n40C_1v35 | 38.4 % | 44 % | 56.8 % | 62 % |
+| ss_n40C_1v40 | 34.0 % | 40 % | 48.8 % | 54 % |
+| ss_n40C_1v44 | 31.3 % | 37 % | 43.6 % | 49 % |
+| ss_n40C_1v60 | 27.3 % | 33 % | 31.0 % | 37 % |
+| ss_n40C_1v76 | 21.0 % | 27 % | 24.7 % | 30 % |
+| tt_025C_1v80 | 18.9 % | 24 % | 27.2 % | 33 % |
+| tt_100C_1v80 | 18.3 % | 24 % | 23.3 % | 29 % |
 
 Fault-free imbalances closest to their bound:
 
 | corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
 |---|---|---|---|---:|---:|---:|---:|---|
-| ss_n40C_1v28 | lpflow_inputiso0p_1 | SLEEP->X | transition | +25.1 % | -40.1 % | +65.2 % | 71 % | pass |
-| ss_n40C_1v28 | lpflow_inputiso0p_1 | A->X | transition | +25.4 % | -39.7 % | +65.1 % | 71 % | pass |
-| ss_n40C_1v35 | lpflow_inputiso0p_1 | SLEEP->X | transition | +18.1 % | -32.5 % | +50.6 % | 56 % | pass |
-| ss_n40C_1v35 | lpflow_inputiso0p_1 | A->X | transition | +18.1 % | -32.3 % | +50.4 % | 56 % | pass |
-| ff_100C_1v95 | lpflow_inputiso0p_1 | SLEEP->X | transition | +33.6 % | -11.1 % | +44.7 % | 50 % | pass |
-| ff_n40C_1v95 | lpflow_inputiso0p_1 | A->X | transition | +31.5 % | -14.0 % | +45.5 % | 51 % | pass |
-| ss_n40C_1v40 | lpflow_inputiso0p_1 | SLEEP->X | transition | +15.1 % | -29.4 % | +44.5 % | 50 % | pass |
-| ff_n40C_1v65 | lpflow_inputiso0p_1 | A->X | transition | +29.3 % | -12.5 % | +41.8 % | 47 % | pass |
+| ss_n40C_1v28 | lpflow_inputiso0p_1 | SLEEP->X | transition | +25.1 % | -42.9 % | +68.0 % | 73 % | pass |
+| ss_n40C_1v35 | lpflow_inputiso0p_1 | SLEEP->X | transition | +18.0 % | -38.8 % | +56.8 % | 62 % | pass |
+| ss_n40C_1v40 | lpflow_inputiso0p_1 | SLEEP->X | transition | +12.4 % | -36.4 % | +48.8 % | 54 % | pass |
+| ff_n40C_1v95 | lpflow_inputiso0p_1 | SLEEP->X | transition | +32.0 % | -14.7 % | +46.7 % | 52 % | pass |
+| ff_n40C_1v56 | lpflow_inputiso0p_1 | SLEEP->X | transition | +29.7 % | -12.3 % | +42.0 % | 47 % | pass |
+| ss_n40C_1v28 | lpflow_inputiso0p_1 | A->X | transition | +25.4 % | -39.8 % | +65.2 % | 73 % | pass |
+| ss_n40C_1v44 | lpflow_inputiso0p_1 | SLEEP->X | transition | +6.5 % | -37.1 % | +43.6 % | 49 % | pass |
+| ff_n40C_1v56 | lpflow_inputiso0p_1 | A->X | transition | +29.6 % | -12.2 % | +41.7 % | 47 % | pass |
 
 ## Planted fault: PMOS length doubled in lpflow_clkbufkapwr_8's output stage
 
-Characterised at tt_025C_1v80 from `results/validate/fault/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.csv` and compared with the same kit table.
+Characterised at tt_025C_1v80 from `/tmp/jsval/validate/fault/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.csv` and compared with the same kit table.
 
 - Median |delay error| check: 9.2 % over 98 points, passes (the median alone does not see the fault).
 - Rise/fall balance check: **flags the fault**.
 
 | corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
 |---|---|---|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | +17.7 % | +6.3 % | +11.4 % | 24 % | pass |
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | +29.5 % | -19.1 % | +48.6 % | 32 % | **FAIL** |
+| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | +17.7 % | +6.3 % | +11.3 % | 24 % | pass |
+| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | +29.4 % | -19.3 % | +48.6 % | 33 % | **FAIL** |
 
 | table | fault-free: median abs err | signed mean | with the fault: median abs err | signed mean | signed median moved by |
 |---|---:|---:|---:|---:|---:|
 | cell_rise | 18.2 % | -19.4 % | 17.7 % | +25.5 % | +35.9 points |
-| rise_transition | 19.8 % | -22.3 % | 29.5 % | +23.0 % | +49.3 points |
+| rise_transition | 19.9 % | -23.0 % | 29.4 % | +22.1 % | +49.2 points |
 | cell_fall | 10.8 % | -11.3 % | 6.3 % | +4.9 % | +17.1 points |
-| fall_transition | 16.8 % | -18.7 % | 19.1 % | -19.1 % | -2.3 points |
+| fall_transition | 17.9 % | -19.4 % | 19.3 % | -19.9 % | -1.3 points |
 
 The doubled length also doubles the gate area of those PMOS, which loads the first stage,
 so the fall delay slows too and the delay imbalance stays inside its bound; the output
 transition isolates the pull-up and carries the detection.
-With one global bound per kind instead (the largest per-point bound: delay 47 %, transition 71 %) the fault would **not** be flagged.
+With one global bound per kind instead (the largest per-point bound: delay 47 %, transition 73 %) the fault would **not** be flagged.
 
 Fault-free, same corner and cell:
 
 | corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
 |---|---|---|---|---:|---:|---:|---:|---|
 | tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | -18.2 % | -10.8 % | -7.5 % | 24 % | pass |
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | -19.8 % | -16.8 % | -3.0 % | 32 % | pass |
+| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | -19.9 % | -17.9 % | -2.0 % | 33 % | pass |
 
 ## Failed and unmatched points
 
