@@ -16,6 +16,7 @@ struct Pin {
   std::string name;
   PinRole role = PinRole::Input;
   bool isPg() const { return role != PinRole::Input && role != PinRole::Output; }
+  bool isGround() const { return role == PinRole::PrimaryGround || role == PinRole::PWell; }
 };
 
 // An input vector assignment: pin name -> logic level.

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -69,19 +70,8 @@ ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& co
   TemplateText tWidth = TemplateText::load("constraint_width.sp");
   TemplateText tWidthStore = TemplateText::load("constraint_width_store.sp");
 
-  std::ostringstream supplies, supplyAlters, dut, vectors, bisections, widths;
-  for (const auto& pin : cell.pins) {
-    if (!pin.isPg()) continue;
-    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-    auto it = corner.supplies.find(pin.name);
-    bool followsVdd = !ground && it == corner.supplies.end();
-    supplies << "V_" << pin.name << " " << pin.name << " 0 "
-             << (ground ? "0" : followsVdd ? num(corner.vdds.at(0)) : num(it->second)) << "\n";
-    if (followsVdd) supplyAlters << "  alter V_" << pin.name << " dc=$vdd_v\n";
-  }
-  dut << "XDUT";
-  for (const auto& p : cell.netlist.pins) dut << " " << p;
-  dut << " " << cell.name;
+  SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
+  std::ostringstream vectors, bisections, widths;
   for (const auto& in : cell.inputs)
     if (in != latch.dataIn && in != latch.enablePin)
       throw FlowError(421, cell.name, "latch with an extra input " + in + " is not supported");
@@ -156,9 +146,9 @@ ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& co
                           {"OUTPUT", out.pin},
                           {"MODEL_LIB", modelLib},
                           {"SUBCKT", chop(cell.netlist.text)},
-                          {"SUPPLIES", chop(supplies.str())},
-                          {"SUPPLY_ALTERS", chop(supplyAlters.str())},
-                          {"DUT", dut.str()},
+                          {"SUPPLIES", chop(supplies.sources)},
+                          {"SUPPLY_ALTERS", chop(supplies.alters)},
+                          {"DUT", dutCard(cell)},
                           {"LOAD", num(load)},
                           {"NWIDTH", std::to_string(nv * nt * nr)},
                           {"NPOINTS", std::to_string(nv * nt * nr * nc)},

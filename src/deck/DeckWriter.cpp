@@ -2,6 +2,7 @@
 
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -237,22 +238,9 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
 
   // Supplies, stimulus, DUT
   TemplateText tPulse = TemplateText::load("stimulus_pulse.sp");
-  std::ostringstream supplies, supplyAlters, stimulus, dut;
-  std::vector<std::string> powerPins;
-  for (const auto& pin : cell.pins) {
-    if (!pin.isPg()) continue;
-    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-    auto it = corner.supplies.find(pin.name);
-    bool followsVdd = !ground && it == corner.supplies.end();
-    std::string value = ground ? "0" : (followsVdd ? num(corner.vdds.at(0)) : num(it->second));
-    supplies << "V_" << pin.name << " " << pin.name << " 0 " << value << "\n";
-    if (followsVdd) supplyAlters << "  alter V_" << pin.name << " dc=$vdd_v\n";
-    if (!ground) powerPins.push_back(pin.name);
-  }
+  SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
+  std::ostringstream stimulus;
   for (const auto& in : cell.inputs) stimulus << "V_" << in << " " << in << " 0 PULSE(0 0 0 1p 1p 1n 2n)\n";
-  dut << "XDUT";
-  for (const auto& p : cell.netlist.pins) dut << " " << p;
-  dut << " " << cell.name;
 
   // Each input as one PULSE: level 0 until edge `first`, the other level for
   // `span` windows, then back (a span past the transient end means it stays).
@@ -366,7 +354,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
 
   for (const auto& state : deck.leakageStates) {
     std::string currents, checks, sum;
-    for (const auto& pg : powerPins) {
+    for (const auto& pg : supplies.powerPins) {
       std::string m = "i__" + pg;
       currents += tCurrent.fill({{"NAME", m}, {"SUPPLY", pg}});
       checks += tCheckMeas.fill({{"NAME", m}});
@@ -427,10 +415,10 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"PROCESS", corner.process},
                           {"MODEL_LIB", modelLib},
                           {"SUBCKT", chop(cell.netlist.text)},
-                          {"SUPPLIES", chop(supplies.str())},
-                          {"SUPPLY_ALTERS", chop(supplyAlters.str())},
+                          {"SUPPLIES", chop(supplies.sources)},
+                          {"SUPPLY_ALTERS", chop(supplies.alters)},
                           {"STIMULUS", chop(stimulus.str())},
-                          {"DUT", dut.str()},
+                          {"DUT", dutCard(cell)},
                           {"OUTPUT", output},
                           {"NPOINTS", std::to_string(deck.pointCount())},
                           {"NLEAK", std::to_string(corner.vdds.size() * corner.temps.size())},

@@ -2,6 +2,7 @@
 
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -22,12 +23,9 @@ std::string FunctionDeck::write(const CellModel& cell, const std::string& modelL
   TemplateText tDeck = TemplateText::load("function.sp");
   TemplateText tSample = TemplateText::load("function_sample.sp");
 
-  std::ostringstream supplies, stimulus, dut, loads, measures, collect;
-  for (const auto& pin : cell.pins) {
-    if (!pin.isPg()) continue;
-    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-    supplies << "V_" << pin.name << " " << pin.name << " 0 " << (ground ? "0" : num(vdd)) << "\n";
-  }
+  // every power pin at vdd: no corner overrides for the function deck
+  SupplyCards supplies = supplyCards(cell, Corner{}, vdd);
+  std::ostringstream stimulus, loads, measures, collect;
   // Phase 2k applies u = k / vectors, phase 2k+1 applies v = k % vectors.
   for (size_t i = 0; i < n; ++i) {
     stimulus << "V_" << cell.inputs[i] << " " << cell.inputs[i] << " 0 PWL(";
@@ -43,9 +41,6 @@ std::string FunctionDeck::write(const CellModel& cell, const std::string& modelL
     }
     stimulus << ")\n";
   }
-  dut << "XDUT";
-  for (const auto& p : cell.netlist.pins) dut << " " << p;
-  dut << " " << cell.name;
   std::string columns = "pair_index";
   for (const auto& out : cell.outputs) {
     loads << "C_" << out << " " << out << " 0 " << num(load) << "\n";
@@ -66,9 +61,9 @@ std::string FunctionDeck::write(const CellModel& cell, const std::string& modelL
                      {"HOLD", num(hold)},
                      {"MODEL_LIB", modelLib},
                      {"SUBCKT", chop(subckt)},
-                     {"SUPPLIES", chop(supplies.str())},
+                     {"SUPPLIES", chop(supplies.sources)},
                      {"STIMULUS", chop(stimulus.str())},
-                     {"DUT", dut.str()},
+                     {"DUT", dutCard(cell)},
                      {"LOADS", chop(loads.str())},
                      {"TSTEP", num(hold / 200)},
                      {"TSTOP", num(2 * pairs * hold)},

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -27,11 +28,10 @@ std::string chop(std::string s) {
 std::map<std::string, std::string> circuitSlots(const CellModel& cell, const InvertingStage& st,
                                                 const std::string& level, const std::string& modelLib,
                                                 const std::string& process) {
-  std::ostringstream supplies, side, dut;
+  std::ostringstream supplies, side;
   for (const auto& pin : cell.pins) {
     if (!pin.isPg()) continue;
-    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-    supplies << "V_" << pin.name << " " << pin.name << " 0 " << (ground ? "0" : level) << "\n";
+    supplies << "V_" << pin.name << " " << pin.name << " 0 " << (pin.isGround() ? "0" : level) << "\n";
   }
   std::string sideText;
   for (const auto& in : cell.inputs) {
@@ -42,9 +42,6 @@ std::map<std::string, std::string> circuitSlots(const CellModel& cell, const Inv
     side << "V_" << in << " " << in << " 0 " << (it->second ? level : "0") << "\n";
     sideText += (sideText.empty() ? "" : ", ") + in + (it->second ? "=1" : "=0");
   }
-  dut << "XDUT";
-  for (const auto& p : cell.netlist.pins) dut << " " << p;
-  dut << " " << cell.name;
   std::string sideInputs = chop(side.str());
   return {{"CELL", cell.name},
           {"INPUT", st.input},
@@ -55,18 +52,15 @@ std::map<std::string, std::string> circuitSlots(const CellModel& cell, const Inv
           {"SUBCKT", chop(cell.netlist.text)},
           {"SUPPLIES", chop(supplies.str())},
           {"SIDE_INPUTS", sideInputs.empty() ? "* (none)" : sideInputs},
-          {"DUT", dut.str()}};
+          {"DUT", dutCard(cell)}};
 }
 
-bool isGroundPin(const Pin& pin) {
-  return pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-}
 
 // The (lower-case) names of the sources whose value is VDD.
 std::vector<std::string> sourcesAtVdd(const CellModel& cell, const InvertingStage& st) {
   std::vector<std::string> out;
   for (const auto& pin : cell.pins)
-    if (pin.isPg() && !isGroundPin(pin)) out.push_back("v_" + pin.name);
+    if (pin.isPg() && !pin.isGround()) out.push_back("v_" + pin.name);
   for (const auto& kv : st.sideInputs)
     if (kv.second && kv.first != st.input) out.push_back("v_" + kv.first);
   for (auto& s : out)

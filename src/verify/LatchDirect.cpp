@@ -9,6 +9,7 @@
 
 #include "device/ParallelJobs.h"
 #include "sim/RunCache.h"
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -58,17 +59,7 @@ std::string LatchDirect::deck(const CellModel& cell, const Corner& corner, const
   const OutputFunction& out = latchOutput(cell);
   const LatchInfo& latch = *out.latch;
   bool inverted = out.function == "IQ_N";
-  std::ostringstream supplies, dut;
-  for (const auto& pin : cell.pins) {
-    if (!pin.isPg()) continue;
-    bool ground = pin.role == PinRole::PrimaryGround || pin.role == PinRole::PWell;
-    auto it = corner.supplies.find(pin.name);
-    supplies << "V_" << pin.name << " " << pin.name << " 0 "
-             << (ground ? "0" : it == corner.supplies.end() ? num(c.vdd) : num(it->second)) << "\n";
-  }
-  dut << "XDUT";
-  for (const auto& p : cell.netlist.pins) dut << " " << p;
-  dut << " " << cell.name;
+  SupplyCards supplies = supplyCards(cell, corner, c.vdd);
 
   // Layout: the enable closes with its 50 % point at tClk50, the data's 50 %
   // point sits `offset` before it (setup) or after it (hold).
@@ -98,7 +89,7 @@ std::string LatchDirect::deck(const CellModel& cell, const Corner& corner, const
                  {"WHERE", c.setup ? "before" : "after"},
                  {"MODEL_LIB", modelLib},
                  {"SUBCKT", chop(cell.netlist.text)},
-                 {"SUPPLIES", chop(supplies.str())},
+                 {"SUPPLIES", chop(supplies.sources)},
                  {"D_V1", num(c.dataFrom * c.vdd)},
                  {"D_V2", num(c.dataTo * c.vdd)},
                  {"T_DATA", num(tData)},
@@ -107,7 +98,7 @@ std::string LatchDirect::deck(const CellModel& cell, const Corner& corner, const
                  {"EN_V2", num((1 - enOpen) * c.vdd)},
                  {"T_CLK", num(tClk)},
                  {"T_CLK_END", num(tClk + trc)},
-                 {"DUT", dut.str()},
+                 {"DUT", dutCard(cell)},
                  {"LOAD", num(load)},
                  {"TSTEP", num(kStep)},
                  {"TSTOP", num(tStop)},
