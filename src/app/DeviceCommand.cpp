@@ -9,6 +9,7 @@
 
 #include "app/Characteriser.h"
 #include "app/Commands.h"
+#include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -17,7 +18,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrArgs = 1140;
 
 std::string fmt(const MaybeValue& v, double scale, int decimals) {
   if (!v) return "failed";
@@ -135,22 +135,11 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
 }  // namespace
 
 int runDeviceCommand(int argc, char** argv) {
-  std::string outDir, cacheDir = "cache", reportPath;
-  unsigned jobs = 2;
-  for (int i = 1; i < argc; ++i) {
-    std::string a = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw FlowError(kErrArgs, "command line", a + " needs a value");
-      return argv[++i];
-    };
-    if (a == "--out") outDir = value();
-    else if (a == "--cache") cacheDir = value();
-    else if (a == "--report") reportPath = value();
-    else if (a == "--jobs") jobs = unsigned(std::max(1, std::atoi(value().c_str())));
-    else throw FlowError(kErrArgs, "command line",
-                         "unknown argument '" + a + "' (device --out DIR [--cache DIR] [--report FILE] [--jobs N])");
-  }
-  if (outDir.empty()) throw FlowError(kErrArgs, "command line", "device needs --out DIR");
+  StudyArgs args = StudyArgs::parse(argc, argv, "device");
+  const std::string& outDir = args.outDir;
+  const std::string& cacheDir = args.cacheDir;
+  const std::string& reportPath = args.reportPath;
+  const unsigned jobs = args.jobs;
   FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
   DeviceStudyResult r = DeviceStudy::run(paths, DeviceGrid{}, DeviceStudy::defaultVdds(), jobs);
   makeDirs(outDir);

@@ -14,6 +14,7 @@
 
 #include "app/Characteriser.h"
 #include "app/Commands.h"
+#include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
 #include "device/ParallelJobs.h"
@@ -29,7 +30,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrArgs = 1140;
 
 struct StageRun {
   CellModel cell;
@@ -125,22 +125,11 @@ std::string sideText(const InvertingStage& st) {
 }  // namespace
 
 int runTripCommand(int argc, char** argv) {
-  std::string outDir, cacheDir = "cache", reportPath;
-  unsigned jobs = 2;
-  for (int i = 1; i < argc; ++i) {
-    std::string a = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw FlowError(kErrArgs, "command line", a + " needs a value");
-      return argv[++i];
-    };
-    if (a == "--out") outDir = value();
-    else if (a == "--cache") cacheDir = value();
-    else if (a == "--report") reportPath = value();
-    else if (a == "--jobs") jobs = unsigned(std::max(1, std::atoi(value().c_str())));
-    else throw FlowError(kErrArgs, "command line",
-                         "unknown argument '" + a + "' (trip --out DIR [--cache DIR] [--report FILE] [--jobs N])");
-  }
-  if (outDir.empty()) throw FlowError(kErrArgs, "command line", "trip needs --out DIR");
+  StudyArgs args = StudyArgs::parse(argc, argv, "trip");
+  const std::string& outDir = args.outDir;
+  const std::string& cacheDir = args.cacheDir;
+  const std::string& reportPath = args.reportPath;
+  const unsigned jobs = args.jobs;
   FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
   std::vector<double> vdds = DeviceStudy::defaultVdds();
   DeviceStudyResult dev = DeviceStudy::run(paths, DeviceGrid{}, vdds, jobs);
