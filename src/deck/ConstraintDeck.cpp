@@ -21,10 +21,6 @@ const OutputFunction& latchOutput(const CellModel& cell) {
     if (f.latch) return f;
   throw FlowError(420, cell.name, "no latch output: no setup, hold or pulse width to measure");
 }
-std::string chop(std::string s) {
-  if (!s.empty() && s.back() == '\n') s.pop_back();
-  return s;
-}
 }  // namespace
 
 std::string ConstraintDeck::statusName(int code) {
@@ -134,11 +130,6 @@ ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& co
     for (double v : slews) s += (s.empty() ? "" : " ") + num(th.fullRamp(v));
     return s;
   };
-  auto list = [](const std::vector<double>& v) {
-    std::string s;
-    for (double x : v) s += (s.empty() ? "" : " ") + num(x);
-    return s;
-  };
   deck.text = tDeck.fill({{"CELL", cell.name},
                           {"PROCESS", corner.process},
                           {"DATA", latch.dataIn},
@@ -154,8 +145,8 @@ ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& co
                           {"NPOINTS", std::to_string(nv * nt * nr * nc)},
                           {"RESULT_VECTORS", "let npts = " + std::to_string(nv * nt * nr * nc) + "\n" +
                                                  chop(vectors.str())},
-                          {"VDD_LIST", list(corner.vdds)},
-                          {"TEMP_LIST", list(corner.temps)},
+                          {"VDD_LIST", joinNumbers(corner.vdds)},
+                          {"TEMP_LIST", joinNumbers(corner.temps)},
                           {"RELATED_RAMPS", ramps(grid.relatedPinTransition)},
                           {"CONSTRAINED_RAMPS", ramps(grid.constrainedPinTransition)},
                           {"NTEMP", std::to_string(nt)},

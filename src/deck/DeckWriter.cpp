@@ -32,11 +32,6 @@ const OutputFunction& functionOf(const CellModel& cell, const std::string& outpu
 
 std::string edgeWord(bool rising) { return rising ? "RISE" : "FALL"; }
 
-std::string joinList(const std::vector<double>& values, double scale = 1.0) {
-  std::string out;
-  for (double v : values) out += (out.empty() ? "" : " ") + num(v * scale);
-  return out;
-}
 
 }  // namespace
 
@@ -268,16 +263,12 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
     }
     return out;
   };
-  auto chop = [](std::string s) {
-    if (!s.empty() && s.back() == '\n') s.pop_back();
-    return s;
-  };
 
   const std::string nv = std::to_string(corner.vdds.size());
   const std::string nt = std::to_string(corner.temps.size());
   const std::string ns = std::to_string(grid.slews.size());
   const std::string nl = std::to_string(grid.loads.size());
-  std::string loadList = joinList(grid.loads);
+  std::string loadList = joinNumbers(grid.loads);
 
   std::ostringstream resultVectors, leakageVectors, blocks, leakBlocks;
   deck.resultColumns.push_back("pt_index");
@@ -424,9 +415,9 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"NLEAK", std::to_string(corner.vdds.size() * corner.temps.size())},
                           {"LEAKAGE_VECTORS", chop(leakageVectors.str())},
                           {"RESULT_VECTORS", chop(resultVectors.str())},
-                          {"VDD_LIST", joinList(corner.vdds)},
-                          {"TEMP_LIST", joinList(corner.temps)},
-                          {"RAMP_LIST", joinList(ramps)},
+                          {"VDD_LIST", joinNumbers(corner.vdds)},
+                          {"TEMP_LIST", joinNumbers(corner.temps)},
+                          {"RAMP_LIST", joinNumbers(ramps)},
                           {"TRANSIENT_BLOCKS", chop(blocks.str())},
                           {"LEAKAGE_BLOCKS", chop(leakBlocks.str())},
                           {"RESULT_FILE", Deck::resultFile},

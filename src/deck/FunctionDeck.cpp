@@ -52,10 +52,6 @@ std::string FunctionDeck::write(const CellModel& cell, const std::string& modelL
       collect << "let lv_" << out << "[" << pr << "] = {$tplot}." << sampleName(out, pr) << "\n";
     }
   }
-  auto chop = [](std::string s) {
-    if (!s.empty() && s.back() == '\n') s.pop_back();
-    return s;
-  };
   std::string subckt = cell.netlist.text;
   return tDeck.fill({{"CELL", cell.name},
                      {"HOLD", num(hold)},

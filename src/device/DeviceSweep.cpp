@@ -27,10 +27,6 @@ bool sameSize(const DeviceSize& d, const std::string& model, double w, double l)
   return d.model == model && std::fabs(d.w - w) < 1e-12 && std::fabs(d.l - l) < 1e-12;
 }
 
-std::string chop(std::string s) {
-  if (!s.empty() && s.back() == '\n') s.pop_back();
-  return s;
-}
 
 }  // namespace
 

@@ -18,10 +18,6 @@ constexpr int kErrNoCrossing = 1132;
 
 std::string num(double v) { return formatDouble(v, 10); }
 
-std::string chop(std::string s) {
-  if (!s.empty() && s.back() == '\n') s.pop_back();
-  return s;
-}
 
 // Supplies, side inputs and the instance, shared by both decks; `level` is
 // the value of a high level (the looping deck alters it per VDD).
@@ -68,11 +64,6 @@ std::vector<std::string> sourcesAtVdd(const CellModel& cell, const InvertingStag
   return out;
 }
 
-std::string joinList(const std::vector<double>& v) {
-  std::string out;
-  for (double x : v) out += (out.empty() ? "" : " ") + num(x);
-  return out;
-}
 
 }  // namespace
 
@@ -86,8 +77,8 @@ std::string VtcSweep::writeDeck(const CellModel& cell, const InvertingStage& st,
   slots["ALTER_SUPPLIES"] = alters;
   slots["NSTEPS"] = std::to_string(grid.steps);
   slots["NPOINTS"] = std::to_string(grid.vdds.size() * grid.temps.size());
-  slots["VDD_LIST"] = joinList(grid.vdds);
-  slots["TEMP_LIST"] = joinList(grid.temps);
+  slots["VDD_LIST"] = joinNumbers(grid.vdds);
+  slots["TEMP_LIST"] = joinNumbers(grid.temps);
   slots["RESULT_FILE"] = resultFile;
   return TemplateText::load("vtc.sp").fill(slots);
 }

@@ -73,6 +73,17 @@ std::string trim(const std::string& s) {
   return s.substr(b, e - b + 1);
 }
 
+std::string chop(std::string s) {
+  if (!s.empty() && s.back() == '\n') s.pop_back();
+  return s;
+}
+
+std::string joinNumbers(const std::vector<double>& values) {
+  std::string out;
+  for (double v : values) out += (out.empty() ? "" : " ") + formatDouble(v, 10);
+  return out;
+}
+
 std::vector<std::string> splitWhitespace(const std::string& s) {
   std::vector<std::string> out;
   std::istringstream in(s);

@@ -13,6 +13,10 @@ void makeDirs(const std::string& path);   // throws FlowError 602
 bool fileExists(const std::string& path);
 std::string formatDouble(double v, int digits = 10);   // %.{digits}g
 std::string trim(const std::string& s);
+// A filled template slot without its last newline (the template has its own).
+std::string chop(std::string s);
+// "1e-11 2e-11": numbers as a deck's foreach list (formatDouble, 10 digits).
+std::string joinNumbers(const std::vector<double>& values);
 std::vector<std::string> splitWhitespace(const std::string& s);
 std::vector<std::string> split(const std::string& s, char sep);
 

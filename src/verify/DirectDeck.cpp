@@ -20,10 +20,6 @@ const double kUnset = 1e29;   // meas presets are 1e30: anything above is "faile
 
 std::string num(double v) { return formatDouble(v, 10); }
 
-std::string chop(std::string s) {
-  if (!s.empty() && s.back() == '\n') s.pop_back();
-  return s;
-}
 
 // Subckts read once per netlist file and cell (the kit file is large).
 Subckt subcktOf(const std::string& netlist, const std::string& cell) {

@@ -30,10 +30,6 @@ const double kStep = 1e-12;
 const int kReferenceTries = 10;   // as the bisection deck's MAX_TRIES     // finer than the bisection's, so its step cannot hide in our result
 
 std::string num(double v) { return formatDouble(v, 10); }
-std::string chop(std::string s) {
-  if (!s.empty() && s.back() == '\n') s.pop_back();
-  return s;
-}
 
 const OutputFunction& latchOutput(const CellModel& cell) {
   for (const auto& f : cell.functions)
