@@ -22,10 +22,11 @@ all: lab
 setup:
 	bash scripts/setup.sh
 
-$(BUILD)/CMakeCache.txt:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
-
-build: $(BUILD)/CMakeCache.txt
+# Configure every time (a no-op when configured): a configure that failed
+# (e.g. before `make setup` installed GoogleTest) leaves a CMakeCache.txt
+# without a build system, which a file target would take as done.
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD) -j $(JOBS)
 
 # One CSV per cell and corner.  The run cache (keyed by the deck text and

@@ -12,7 +12,7 @@ command -v tclsh >/dev/null || need_apt+=(tcl)
 if [ ${#need_apt[@]} -gt 0 ]; then
   SUDO=""; [ "$(id -u)" -ne 0 ] && SUDO=sudo
   $SUDO apt-get update -qq
-  $SUDO DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
+  $SUDO env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 if ! python3 -c 'import matplotlib' 2>/dev/null; then
   python3 -m pip install -q -r scripts/requirements.txt || echo "setup: matplotlib not installed; plots will be skipped" >&2

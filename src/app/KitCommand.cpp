@@ -153,8 +153,9 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
                    const DelayAgreementResult& delay, const std::vector<BalanceResult>& balance,
                    const FaultOutcome& fault) {
   std::ostringstream os;
-  size_t failed = 0, missing = 0, unmatched = 0;
+  size_t failed = 0, missing = 0, unmatched = 0, between = 0;
   for (const auto& c : corners) {
+    between += c.comparison.betweenKitPoints;
     failed += c.comparison.failed.size();
     missing += c.missing.size();
     unmatched += c.comparison.unmatched.size();
@@ -182,7 +183,8 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
      << pct(KitAgreement::median(delaySigned)) << ".\n"
      << "- Overall median |transition error|: " << pctAbs(KitAgreement::median(transAbs)) << ".\n"
      << "- Failed points (not compared, never filled in): " << failed << "; missing CSVs: " << missing
-     << "; rows not compared (kit value <= 0 or no kit point; listed at the end): " << unmatched << ".\n";
+     << "; rows not compared (kit value <= 0 or no kit point; listed at the end): " << unmatched
+     << "; rows between kit index points (refined grid, no kit value there): " << between << ".\n";
   const KitErrorStats* worstMedian = nullptr;
   const KitErrorStats* worstMax = nullptr;
   for (const auto& s : stats) {

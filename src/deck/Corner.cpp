@@ -1,5 +1,6 @@
 #include "deck/Corner.h"
 
+#include <cmath>
 #include <cstdlib>
 #include <set>
 
@@ -19,10 +20,34 @@ double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
   return it == supplies.end() ? vdd : it->second;
 }
 
+namespace {
+
+// Kit points kept exactly; n-1 points between each pair, evenly spaced in log
+// (the kit's axes are close to geometric), rounded to 4 significant digits so
+// the deck, the CSV and the Liberty index carry the same number.
+std::vector<double> refineAxis(const std::vector<double>& axis, int n) {
+  if (n <= 1 || axis.size() < 2) return axis;
+  std::vector<double> out;
+  for (size_t i = 0; i + 1 < axis.size(); ++i) {
+    out.push_back(axis[i]);
+    for (int k = 1; k < n; ++k) {
+      double v = axis[i] * std::pow(axis[i + 1] / axis[i], double(k) / n);
+      double scale = std::pow(10.0, std::floor(std::log10(v)) - 3);
+      out.push_back(std::round(v / scale) * scale);
+    }
+  }
+  out.push_back(axis.back());
+  return out;
+}
+
+}  // namespace
+
 CharGrid Corner::scaleGrid(const CharGrid& kitGrid) const {
   CharGrid g = kitGrid;
   for (double& s : g.slews) s *= slewScale;
   for (double& l : g.loads) l *= loadScale;
+  g.slews = refineAxis(g.slews, slewRefine);
+  g.loads = refineAxis(g.loads, loadRefine);
   return g;
 }
 
@@ -91,6 +116,11 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       double v = parseQuantity(value, "", where);
       if (!(v > 0.0)) throw FlowError(202, where, key + " must be a positive factor: " + value);
       (key == "slew_scale" ? c.slewScale : c.loadScale) = v;
+    } else if (key == "slew_refine" || key == "load_refine") {
+      double v = parseQuantity(value, "", where);
+      if (v != std::floor(v) || v < 1 || v > 8)
+        throw FlowError(202, where, key + " must be a whole number of steps per kit interval, 1..8: " + value);
+      (key == "slew_refine" ? c.slewRefine : c.loadRefine) = int(v);
     } else if (key == "kit_corner") {
       c.kitCorner = value;
     } else if (key == "description") {

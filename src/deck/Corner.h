@@ -20,13 +20,18 @@ struct Corner {
   // the cell produces; the kit grid is multiplied by these (docs/liberty.md).
   double slewScale = 1.0;                 // slew_scale
   double loadScale = 1.0;                 // load_scale
+  // Each kit interval split into this many (geometric midpoints, 4 significant
+  // digits): OpenSTA interpolates bilinearly, and between the kit's slow-slew
+  // rows a light-load delay bends by more than 5 % (reports/direct-agreement.md).
+  int slewRefine = 1;                     // slew_refine
+  int loadRefine = 1;                     // load_refine
   std::string description;
   std::string sourcePath;
 
   // The kit's models are qualified for -40..125 degC.
   bool extrapolated() const;
   double supplyVoltage(const std::string& pgPin, double vdd) const;
-  // The kit grid with slew_scale/load_scale applied.
+  // The kit grid with slew_scale/load_scale and slew_refine/load_refine applied.
   CharGrid scaleGrid(const CharGrid& kitGrid) const;
 };
 

@@ -95,6 +95,13 @@ double commonRatio(const std::vector<double>& kit, const std::vector<double>& ou
   return r;
 }
 
+bool sameAxis(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (size_t i = 0; i < a.size(); ++i)
+    if (std::fabs(a[i] - b[i]) > 1e-4 * std::fabs(a[i])) return false;
+  return true;
+}
+
 }  // namespace
 
 LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_(kit), corner_(corner) {
@@ -221,6 +228,7 @@ void LibertyWriter::writeHeader() {
     if (const LibertyAttribute* a = lib.attribute(name)) writeKitAttribute(*a);
   writeOperatingConditions();
   for (const LibertyGroup* t : lib.children("lu_table_template")) writeKitGroup(*t);
+  writeRefinedTemplates();
   writeVoltageMap();
   for (const char* name : kThresholdAttrs) writeKitAttribute(requireKitAttribute(name));
   writeKitAttribute(requireKitAttribute("nom_process"));
@@ -230,6 +238,42 @@ void LibertyWriter::writeHeader() {
   } else {
     line("nom_temperature : " + formatDouble(temp_, 6) + ";");
     line("nom_voltage : " + formatDouble(vdd_, 6) + ";");
+  }
+}
+
+void LibertyWriter::writeRefinedTemplates() {
+  refinedTemplates_.clear();
+  if (corner_.slewRefine == 1 && corner_.loadRefine == 1) return;
+  const LibertyGroup& lib = kit_.library();
+  auto placeholders = [](size_t n) {
+    std::string s;
+    for (size_t i = 1; i <= n; ++i) s += (i > 1 ? ", " : "") + std::to_string(i);
+    return s;
+  };
+  for (const LibertyGroup* g : lib.children("lu_table_template")) {
+    std::string v1 = g->value("variable_1"), v2 = g->value("variable_2");
+    bool slewFirst = v1 == "input_net_transition" && v2 == "total_output_net_capacitance";
+    bool loadFirst = v2 == "input_net_transition" && v1 == "total_output_net_capacitance";
+    const LibertyAttribute* i1 = g->attribute("index_1");
+    const LibertyAttribute* i2 = g->attribute("index_2");
+    if ((!slewFirst && !loadFirst) || !i1 || !i2 || i1->values.empty() || i2->values.empty()) continue;
+    size_t n1 = LibertyParser::parseNumberList(i1->values.front()).size();
+    size_t n2 = LibertyParser::parseNumberList(i2->values.front()).size();
+    if (n1 < 2 || n2 < 2) continue;
+    TableTemplate t{"", v1, v2, (n1 - 1) * size_t(slewFirst ? corner_.slewRefine : corner_.loadRefine) + 1,
+                    (n2 - 1) * size_t(slewFirst ? corner_.loadRefine : corner_.slewRefine) + 1};
+    t.name = "del_1_" + std::to_string(t.size1) + "_" + std::to_string(t.size2);
+    bool taken = false;
+    for (const LibertyGroup* k : lib.children("lu_table_template")) taken |= !k->names.empty() && k->names[0] == t.name;
+    for (const auto& r : refinedTemplates_) taken |= r.name == t.name;
+    if (taken) continue;
+    open("lu_table_template (" + quoted(t.name) + ")");
+    line("variable_1 : " + quoted(v1) + ";");
+    line("variable_2 : " + quoted(v2) + ";");
+    line("index_1(" + quoted(placeholders(t.size1)) + ");");
+    line("index_2(" + quoted(placeholders(t.size2)) + ");");
+    close();
+    refinedTemplates_.push_back(t);
   }
 }
 
@@ -341,25 +385,34 @@ void LibertyWriter::writeGridComment(const CellEntry& c) {
   const CellTables& t = c.tables;
   double slewEnd = t.slews.empty() ? 0 : t.slews.back();
   std::string text = "/* index_1 (input_net_transition) ";
-  double rs = commonRatio(c.kitGrid.inputNetTransition, t.slews);
-  double rl = commonRatio(c.kitGrid.totalOutputNetCapacitance, t.loads);
-  auto describe = [&](double r, double asked, const char* key) {
-    if (r == 0) return std::string("is not a multiple of the kit's ") + corner_.kitCorner + " grid";
-    std::string s = "= kit " + corner_.kitCorner + " grid x " + formatDouble(r, 6);
-    if (std::fabs(r - asked) > 1e-4 * asked) {
-      s += " (the corner asks " + std::string(key) + " " + formatDouble(asked, 6) + ")";
-      notes_.push_back(c.model.name + ": the CSV was measured on the kit grid x " + formatDouble(r, 6) +
-                       " but the corner asks " + key + " " + formatDouble(asked, 6) +
-                       " (stale CSV, or a characteriser that does not apply Corner::scaleGrid)");
-    }
-    return s;
+  // What the corner asks: the kit grid scaled and refined (Corner::scaleGrid).
+  CharGrid asked = corner_.scaleGrid(CharGrid{c.kitGrid.inputNetTransition, c.kitGrid.totalOutputNetCapacitance});
+  auto describe = [&](const std::vector<double>& kitAxis, const std::vector<double>& askedAxis,
+                      const std::vector<double>& ours, double scale, int refine, const char* scaleKey,
+                      const char* refineKey) {
+    std::string s = "= kit " + corner_.kitCorner + " grid x " + formatDouble(scale, 6);
+    if (refine > 1) s += ", each interval split in " + std::to_string(refine) + " (" + refineKey + ")";
+    if (sameAxis(askedAxis, ours)) return s;
+    double r = commonRatio(kitAxis, ours);
+    std::string measured = r == 0 ? "a grid that is not the kit grid x a factor (" + std::to_string(ours.size()) +
+                                        " points)"
+                                  : "the kit grid x " + formatDouble(r, 6);
+    notes_.push_back(c.model.name + ": the CSV was measured on " + measured + " but the corner asks " + scaleKey +
+                     " " + formatDouble(scale, 6) + ", " + refineKey + " " + std::to_string(refine) +
+                     " (stale CSV, or a characteriser that does not apply Corner::scaleGrid)");
+    return "is " + measured + " (the corner asks " + std::string(scaleKey) + " " + formatDouble(scale, 6) + ", " +
+           refineKey + " " + std::to_string(refine) + ")";
   };
   if (c.kitGrid.inputNetTransition.empty()) {
     text += "and index_2 are the measured grid";
   } else {
-    text += describe(rs, corner_.slewScale, "slew_scale") + ";";
+    text += describe(c.kitGrid.inputNetTransition, asked.slews, t.slews, corner_.slewScale, corner_.slewRefine,
+                     "slew_scale", "slew_refine") +
+            ";";
     line(text);
-    text = "   index_2 (total_output_net_capacitance) " + describe(rl, corner_.loadScale, "load_scale");
+    text = "   index_2 (total_output_net_capacitance) " +
+           describe(c.kitGrid.totalOutputNetCapacitance, asked.loads, t.loads, corner_.loadScale,
+                    corner_.loadRefine, "load_scale", "load_refine");
   }
   line(text + ".");
   double maxTr = t.maxOutputTransition();
@@ -479,33 +532,40 @@ void LibertyWriter::writeTable(const CellEntry& c, const ArcTables& a, const Nld
                             " s, total_output_net_capacitance " + formatDouble(t.index2[j]) +
                             " F: measurement " + t.status[i][j] +
                             "; refusing to write the cell (no defaults)");
-  // A kit template with our axis sizes; the kit may list load first.
-  const LibertyGroup* tmpl = nullptr;
-  bool swapped = false;
+  // A template with our axis sizes (the kit's, or a refined one of
+  // writeRefinedTemplates); the kit may list load first.
+  std::vector<TableTemplate> candidates;
   for (const LibertyGroup* g : kit_.library().children("lu_table_template")) {
-    std::string v1 = g->value("variable_1"), v2 = g->value("variable_2");
     auto count = [&](const char* idx) {
       const LibertyAttribute* x = g->attribute(idx);
       return x && !x->values.empty() ? LibertyParser::parseNumberList(x->values.front()).size() : size_t(0);
     };
-    size_t n1 = count("index_1"), n2 = count("index_2");
-    if (v1 == "input_net_transition" && v2 == "total_output_net_capacitance" && n1 == t.index1.size() &&
-        n2 == t.index2.size()) {
-      tmpl = g;
+    if (!g->names.empty())
+      candidates.push_back({g->names.front(), g->value("variable_1"), g->value("variable_2"), count("index_1"),
+                            count("index_2")});
+  }
+  candidates.insert(candidates.end(), refinedTemplates_.begin(), refinedTemplates_.end());
+  const TableTemplate* tmpl = nullptr;
+  bool swapped = false;
+  for (const auto& g : candidates) {
+    if (g.variable1 == "input_net_transition" && g.variable2 == "total_output_net_capacitance" &&
+        g.size1 == t.index1.size() && g.size2 == t.index2.size()) {
+      tmpl = &g;
       break;
     }
-    if (v2 == "input_net_transition" && v1 == "total_output_net_capacitance" && n2 == t.index1.size() &&
-        n1 == t.index2.size()) {
-      tmpl = g;
+    if (g.variable2 == "input_net_transition" && g.variable1 == "total_output_net_capacitance" &&
+        g.size2 == t.index1.size() && g.size1 == t.index2.size()) {
+      tmpl = &g;
       swapped = true;
       break;
     }
   }
-  if (!tmpl || tmpl->names.empty())
+  if (!tmpl)
     throw FlowError(kErrKitHeader, kit_.path(),
                     "no lu_table_template over input_net_transition x total_output_net_capacitance of size " +
-                        std::to_string(t.index1.size()) + "x" + std::to_string(t.index2.size()));
-  open(t.name + " (" + quoted(tmpl->names.front()) + ")");
+                        std::to_string(t.index1.size()) + "x" + std::to_string(t.index2.size()) +
+                        " (kit templates, and slew_refine/load_refine of the corner)");
+  open(t.name + " (" + quoted(tmpl->name) + ")");
   const std::vector<double>& i1 = swapped ? t.index2 : t.index1;
   const std::vector<double>& i2 = swapped ? t.index1 : t.index2;
   double u1 = swapped ? capUnit_ : timeUnit_, u2 = swapped ? timeUnit_ : capUnit_;

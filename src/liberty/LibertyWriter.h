@@ -75,6 +75,9 @@ private:
   void writeConstraintTable(const CellEntry& cell, const ConstraintGroup& group, const ConstraintTable& table);
   // Verbatim copy of a kit header group or attribute (quoting by value type).
   void writeKitGroup(const LibertyGroup& group);
+  // del_1_13_7 for a corner with slew_refine/load_refine: the kit's delay
+  // template with the refined axis lengths (placeholder index as the kit's).
+  void writeRefinedTemplates();
   void writeKitAttribute(const LibertyAttribute& attr);
   const LibertyAttribute& requireKitAttribute(const std::string& name) const;
 
@@ -88,6 +91,11 @@ private:
 
   const KitLibrary& kit_;
   const Corner& corner_;
+  struct TableTemplate {
+    std::string name, variable1, variable2;
+    size_t size1 = 0, size2 = 0;
+  };
+  std::vector<TableTemplate> refinedTemplates_;   // written by writeRefinedTemplates
   double vdd_ = 0, temp_ = 0;
   bool kitPoint_ = false;
   double timeUnit_ = 1e-9, capUnit_ = 1e-12, powerUnit_ = 1e-9;   // SI per Liberty unit

@@ -63,6 +63,20 @@ int axisIndex(const std::vector<double>& axis, double v) {
   return -1;
 }
 
+bool insideAxis(const std::vector<double>& axis, double v) {
+  return !axis.empty() && v > axis.front() && v < axis.back();
+}
+
+// Between the kit's index points of a table, in either axis order.
+bool insideAxes(const KitTable& t, const Measurement& r) {
+  auto within = [](const std::vector<double>& axis, double v) {
+    return insideAxis(axis, v) || axisIndex(axis, v) >= 0;
+  };
+  bool slewFirst = within(t.index1, r.inputNetTransition) && within(t.index2, r.totalOutputNetCapacitance);
+  bool loadFirst = within(t.index2, r.inputNetTransition) && within(t.index1, r.totalOutputNetCapacitance);
+  return slewFirst || loadFirst;
+}
+
 std::string arcText(const std::string& cell, const std::string& related, const std::string& pin,
                     const std::string& type) {
   return cell + " " + related + "->" + pin + " " + type;
@@ -149,6 +163,10 @@ void KitAgreement::compare(const std::vector<Measurement>& rows, const KitLibrar
       i = axisIndex(t.index2, r.inputNetTransition);
       j = axisIndex(t.index1, r.totalOutputNetCapacitance);
       if (i < 0 || j < 0) {
+        if (insideAxes(t, r)) {
+          ++into.betweenKitPoints;
+          continue;
+        }
         into.unmatched.push_back(corner + " " + arc + " " + pointText(r) + ": not a kit index point");
         continue;
       }

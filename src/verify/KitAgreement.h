@@ -34,6 +34,9 @@ struct KitComparison {
   std::vector<KitErrorPoint> points;
   std::vector<std::string> failed;      // rows whose status is not ok, one line each
   std::vector<std::string> unmatched;   // rows/arcs without a kit point to compare with
+  // Rows on a refined grid (slew_refine/load_refine) between kit index points,
+  // inside the kit's axes: no kit value there, so counted and not compared.
+  size_t betweenKitPoints = 0;
   size_t comparedRows = 0;
 };
 

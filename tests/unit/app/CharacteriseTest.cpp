@@ -30,7 +30,7 @@ TEST(Characterise, ClkinvkapwrAtLabNominal) {
     if (row.table != "leakage_power")
       tables[row.table][{row.inputNetTransition, row.totalOutputNetCapacitance}] = row.value;
   for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
-    EXPECT_EQ(tables[t].size(), 49u) << t;
+    EXPECT_EQ(tables[t].size(), 169u) << t;   // 13x13: lab-nominal splits each kit interval in two
 
   // Plain netlist (no parasitics) against the kit's table: same order of
   // magnitude at every point, and slower with more load at every slew.

@@ -52,3 +52,26 @@ TEST(Corner, ErrorsNameFileAndLine) {
   expectError("name x\n", "bad.corner:1", "key = value");
   EXPECT_THROW(CornerReader::read("/no/such.corner"), FlowError);
 }
+
+TEST(Corner, RefineSplitsEachKitIntervalKeepingKitPoints) {
+  Corner c = CornerReader::parse(
+      "name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\nkit_corner = tt_025C_1v80\n"
+      "slew_refine = 2\nload_refine = 3\n",
+      "refine.corner");
+  EXPECT_EQ(c.slewRefine, 2);
+  EXPECT_EQ(c.loadRefine, 3);
+  // The kit's first slew interval (0.01 .. 0.0230506 ns) and load interval.
+  CharGrid g = c.scaleGrid(CharGrid{{0.01e-9, 0.0230506e-9, 0.0531329e-9}, {0.0005e-12, 0.0013e-12}});
+  ASSERT_EQ(g.slews.size(), 5u);
+  EXPECT_DOUBLE_EQ(g.slews[0], 0.01e-9);       // kit points kept exactly
+  EXPECT_DOUBLE_EQ(g.slews[2], 0.0230506e-9);
+  EXPECT_DOUBLE_EQ(g.slews[4], 0.0531329e-9);
+  EXPECT_NEAR(g.slews[1], 0.01518e-9, 1e-16);  // sqrt(0.01 x 0.0230506) = 0.015183 -> 4 digits
+  EXPECT_NEAR(g.slews[3], 0.0350e-9, 1e-16);   // sqrt(0.0230506 x 0.0531329) = 0.034996
+  ASSERT_EQ(g.loads.size(), 4u);
+  EXPECT_NEAR(g.loads[1], 0.0006875e-12, 1e-19);  // 0.0005 x 2.6^(1/3) = 0.00068752
+  EXPECT_NEAR(g.loads[2], 0.0009454e-12, 1e-19);  // 0.0005 x 2.6^(2/3) = 0.00094536
+  EXPECT_DOUBLE_EQ(g.loads[3], 0.0013e-12);
+  expectError("name = x\nslew_refine = 1.5\n", "bad.corner:2", "whole number");
+  expectError("name = x\nload_refine = 0\n", "bad.corner:2", "whole number");
+}

@@ -105,7 +105,17 @@ void checkHeader(const LibertyGroup& ours, const KitLibrary& kit, const Corner& 
         "nom_process", "delay_model"})
     expectSameAttribute(ours, k, name, where);
   auto kitTemplates = k.children("lu_table_template");
-  ASSERT_EQ(ours.children("lu_table_template").size(), kitTemplates.size()) << where;
+  // A refined corner adds the delay template of its shape (del_1_13_13).
+  size_t refined = corner.slewRefine > 1 || corner.loadRefine > 1 ? 1 : 0;
+  ASSERT_EQ(ours.children("lu_table_template").size(), kitTemplates.size() + refined) << where;
+  if (refined) {
+    std::string name = "del_1_" + std::to_string(6 * corner.slewRefine + 1) + "_" +
+                       std::to_string(6 * corner.loadRefine + 1);
+    const LibertyGroup* o = ours.child("lu_table_template", name);
+    ASSERT_NE(o, nullptr) << where << " lu_table_template " << name;
+    EXPECT_EQ(o->value("variable_1"), "input_net_transition");
+    EXPECT_EQ(o->value("variable_2"), "total_output_net_capacitance");
+  }
   for (const LibertyGroup* t : kitTemplates) {
     const LibertyGroup* o = ours.child("lu_table_template", t->names.front());
     ASSERT_NE(o, nullptr) << where << " lu_table_template " << t->names.front();
@@ -204,7 +214,8 @@ void characterise(Work& w) {
 
 const LibertyGroup* pinOf(const LibertyGroup& cell, const std::string& pin) { return cell.child("pin", pin); }
 
-void checkCell(const LibertyGroup& cell, const KitLibrary& kit, const std::vector<Measurement>& rows) {
+void checkCell(const LibertyGroup& cell, const KitLibrary& kit, const Corner& corner,
+               const std::vector<Measurement>& rows) {
   const std::string name = cell.names.at(0);
   SCOPED_TRACE(name);
   const LibertyGroup* kc = kit.cell(name);
@@ -262,14 +273,17 @@ void checkCell(const LibertyGroup& cell, const KitLibrary& kit, const std::vecto
     EXPECT_EQ(ol[0]->value("enable"), kl[0]->value("enable"));
   }
 
-  // Arcs: the kit's delay arcs, with four 7x7 tables on the kit's grid.
+  // Arcs: the kit's delay arcs, with four tables on the kit's grid as the
+  // corner refines it (13x13 at lab-nominal).
   std::set<std::string> kitArcs, ourArcs;
   for (const auto& a : kit.arcs(name)) kitArcs.insert(a.pin + " " + a.relatedPin + " " + a.timingType + " " + a.timingSense);
   for (const LibertyGroup* p : cell.children("pin"))
     for (const LibertyGroup* t : p->children("timing")) {
       ourArcs.insert(p->names.at(0) + " " + t->value("related_pin") + " " + t->value("timing_type") + " " +
                      t->value("timing_sense"));
-      IndexGrid g = kit.delayGrid(name, p->names.at(0), t->value("related_pin"));
+      IndexGrid kg = kit.delayGrid(name, p->names.at(0), t->value("related_pin"));
+      CharGrid cg = corner.scaleGrid(CharGrid{kg.inputNetTransition, kg.totalOutputNetCapacitance});
+      IndexGrid g{cg.slews, cg.loads};
       for (const char* tn : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
         auto tabs = t->children(tn);
         ASSERT_EQ(tabs.size(), 1u) << tn;
@@ -280,7 +294,7 @@ void checkCell(const LibertyGroup& cell, const KitLibrary& kit, const std::vecto
         for (size_t i = 0; i < i1.size(); ++i) EXPECT_NEAR(i1[i] * 1e-9, g.inputNetTransition[i], 1e-6 * i1[i] * 1e-9);
         for (size_t i = 0; i < i2.size(); ++i)
           EXPECT_NEAR(i2[i] * 1e-12, g.totalOutputNetCapacitance[i], 1e-6 * i2[i] * 1e-12);
-        EXPECT_EQ(tabs[0]->attribute("values")->values.size(), 7u);
+        EXPECT_EQ(tabs[0]->attribute("values")->values.size(), g.inputNetTransition.size());
       }
     }
   EXPECT_EQ(ourArcs, kitArcs);
@@ -330,7 +344,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     SCOPED_TRACE(path);
     auto lib = LibertyParser::parseFile(path);
     checkHeader(*lib, kit, corner, true);
-    for (const LibertyGroup* cell : lib->children("cell")) checkCell(*cell, kit, w.rows.at(cell->names.at(0)));
+    for (const LibertyGroup* cell : lib->children("cell")) checkCell(*cell, kit, CornerReader::read(w.corner), w.rows.at(cell->names.at(0)));
   }
   auto merged = LibertyParser::parseFile(w.merged);
   EXPECT_EQ(merged->children("cell").size(), std::size(kCells));

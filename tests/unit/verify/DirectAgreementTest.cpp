@@ -5,9 +5,11 @@
 //    every point simulated, same output edge on both sides, worst delay and
 //    transition error within 5 %;
 //  - the six-cell chain at one off-grid point: path delay within 10 %;
-//  - a point where bilinear interpolation of the 7x7 table is off by more
-//    than 5 % (found by the first sample, before the per-cell seed salt):
-//    reported out of tolerance, with its grid corners in agreement.
+//  - a point where bilinear interpolation of the kit's 7x7 grid is off by
+//    more than 5 % (clkinvkapwr_2 characterised at tt_025C_1v80, the same PVT
+//    on the kit grid): reported out of tolerance, with its grid corners in
+//    agreement; on lab-nominal's 13x13 grid (slew_refine, load_refine) the
+//    same point is within 5 %.
 // One TEST does the ngspice work (2 ngspice processes at a time), so
 // parallel ctest runs simulate each deck once.
 #include <gtest/gtest.h>
@@ -38,11 +40,16 @@ int libertyCommand(std::vector<std::string> args) {
   return runLibertyCommand(int(argv.size()), argv.data());
 }
 
-// Characterises the chain's cells (two at a time) and writes the merged Liberty.
-std::string writeLiberty(const std::string& dir, const std::string& cornerFile) {
-  Corner corner = CornerReader::read(cornerFile);
+std::vector<std::string> chainCells() {
   std::vector<std::string> cells;
   for (const auto& st : ChainSpec::labChain().stages) cells.push_back(st.cell);
+  return cells;
+}
+
+// Characterises the cells (two at a time) and writes the merged Liberty.
+std::string writeLiberty(const std::string& dir, const std::string& cornerFile, const std::vector<std::string>& cells) {
+  Corner corner = CornerReader::read(cornerFile);
+  makeDirs(dir);
   std::vector<std::string> errors(cells.size());
   auto worker = [&](size_t first) {
     Characteriser flow(FlowPaths::fromEnvironment(test::testCache()));
@@ -99,7 +106,7 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   const std::string cornerFile = test::sourceDir() + "/corners/lab-nominal.corner";
   const std::string dir = std::string(JS_BINARY_DIR) + "/direct-agreement-test";
   makeDirs(dir);
-  std::string lib = writeLiberty(dir, cornerFile);
+  std::string lib = writeLiberty(dir, cornerFile, chainCells());
   Corner corner = CornerReader::read(cornerFile);
 
   DirectAgreement::Options opt;
@@ -129,15 +136,18 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   EXPECT_TRUE(c.pass());
 
   // Slow input (1.056 ns), light load (0.69 fF), clkinvkapwr_2 output fall:
-  // cell_fall drops from 24.7 ps to -10.2 ps between the 0.65 and 1.5 ns
-  // rows, and the bilinear interpolation misses the direct 15.0 ps by
-  // -15 % (measured) while the table agrees at the grid points around it
-  // (within 0.25 %, measured).  It must show up as out of tolerance, with
-  // the grid corners telling why, never be filtered out.
+  // on the kit's 7x7 grid cell_fall drops from 24.7 ps to -10.2 ps between
+  // the 0.65 and 1.5 ns rows, and the bilinear interpolation misses the
+  // direct 15.0 ps by -15 % (measured) while the table agrees at the grid
+  // points around it (within 0.25 %, measured).  It must show up as out of
+  // tolerance, with the grid corners telling why, never be filtered out.
+  // lab-nominal's 13x13 grid has a row at 0.9877 ns: there it is within 5 %.
   CellModel inv = check.cellModel("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
   DirectPoint hard{DirectPointGenerator::arcsOf(inv)[0], 1.0559e-9, 0.69e-15};
   ASSERT_EQ(hard.arc.label(), "A ^ -> Y");
-  CellAgreement h = check.compareCell(lib, inv.name, corner, {hard});
+  const std::string kitGridCorner = test::sourceDir() + "/corners/tt_025C_1v80.corner";
+  std::string kitGridLib = writeLiberty(dir + "/kit-grid", kitGridCorner, {inv.name});
+  CellAgreement h = check.compareCell(kitGridLib, inv.name, CornerReader::read(kitGridCorner), {hard});
   ASSERT_EQ(h.points.size(), 1u);
   const DirectComparison& p = h.points[0];
   ASSERT_EQ(p.status, "ok");
@@ -150,6 +160,14 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   ASSERT_EQ(h.arcs.size(), 1u);
   EXPECT_EQ(h.arcs[0].outOfTolerance, 1u);
   EXPECT_EQ(h.arcs[0].interpolationOnly, 1u);
+
+  CellAgreement refined = check.compareCell(lib, inv.name, corner, {hard});
+  ASSERT_EQ(refined.points.size(), 1u);
+  const DirectComparison& q = refined.points[0];
+  ASSERT_EQ(q.status, "ok");
+  EXPECT_NEAR(q.direct.delay, 15.0e-12, 0.5e-12);   // the same direct run
+  EXPECT_LE(std::fabs(q.delayError), 0.05);
+  EXPECT_TRUE(refined.pass());
 }
 
 TEST(DirectAgreement, MissingLibertyIsAnError) {

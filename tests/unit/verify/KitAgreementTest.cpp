@@ -219,7 +219,10 @@ TEST(KitAgreement, LabNominalInverterAndClockBufferAgreeWithTheKit) {
   KitComparison c;
   KitAgreement::compare(rows, kit, corner.name, c);
   EXPECT_TRUE(c.failed.empty());
+  // The kit's 7x7 points are compared; lab-nominal's refined points between
+  // them (13x13 - 7x7 per table) are counted, not compared.
   EXPECT_EQ(c.points.size() + c.unmatched.size(), 2u * 4u * 49u);
+  EXPECT_EQ(c.betweenKitPoints, 2u * 4u * (169u - 49u));
   DelayAgreementResult d = KitAgreement::checkDelayAgreement(c.points);
   EXPECT_TRUE(d.pass) << "median |delay error| " << d.medianAbs;
   auto balance = KitAgreement::checkRiseFallBalance(c.points);

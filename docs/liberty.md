@@ -99,6 +99,38 @@ does not match what the corner asks (a stale CSV, or a characteriser that does
 not apply the factor: `Corner::scaleGrid` must be applied to the kit grid
 before the deck is written).
 
+## Refined grids (`slew_refine`, `load_refine`)
+
+OpenSTA interpolates a table bilinearly between index points.  On the kit's
+7x7 axes that is not close enough everywhere: between the two slowest slew
+rows (0.65 and 1.5 ns) at light load a cell's delay bends (it can fall by
+half, even cross zero, as the output starts switching before the input
+midpoint), and `make validate-direct` measured OpenSTA up to 7.6 % away from
+a direct run there while every table point around it agreed with SPICE
+within 0.13 % (reports/direct-agreement.md, before refinement).
+
+A corner can split each kit interval into n:
+
+    slew_refine = 2      # 13 input_net_transition points instead of 7
+    load_refine = 1      # default: the kit's axis
+
+The kit's points are kept exactly (after `slew_scale`/`load_scale`); the new
+points are evenly spaced in log between them, rounded to 4 significant
+digits, so the deck, the CSV and the Liberty index carry the same numbers.
+The writer adds a template of the refined shape named like the kit's
+(`del_1_13_7`, placeholder index as the kit's `del_1_7_7`), and each cell's
+comment states the refinement.  Kit comparison (`make kit-agreement`)
+compares the rows at kit index points and counts the others ("rows between
+kit index points") without comparing them: the kit has no value there.
+
+The corners whose Liberty is checked against direct runs, `lab-nominal` and
+`tt_100C_1v80`, use `slew_refine = 2` and `load_refine = 2` (13x13, 3.4x the
+ngspice time).  Measured at lab-nominal, 10 points per arc: 7x7 left 4 arc
+edges out of 5 % (worst -7.57 %), 13x7 one (nand2_1 `B ^ -> Y`, -5.85 %, at
+1.36 ns and 2.24 fF: the load interval bends too), 13x13 none (worst 3.61 %,
+a point whose own grid corners are 3.5 % off).  Other corners stay on the kit
+grid unless their file says otherwise.
+
 ## Checks
 
 * `tcl/read_liberty.tcl`: OpenSTA reads every file inside
