@@ -13,12 +13,8 @@ import os
 import sys
 
 
-def main():
-    if len(sys.argv) != 2:
-        sys.stderr.write(__doc__)
-        return 2
-    out_dir = sys.argv[1]
-    path = os.path.join(out_dir, "trip-voltage.csv")
+def load_pyplot():
+    """matplotlib.pyplot on the Agg backend, or None (message on stderr)."""
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -26,11 +22,37 @@ def main():
     except ImportError:
         sys.stderr.write("plot.py: matplotlib is not installed "
                          "(python3 -m pip install -r scripts/requirements.txt); plot skipped\n")
-        return 0
+        return None
+    return plt
+
+
+def read_rows(path):
+    """Rows of one of the tool's CSVs; says so on stderr when there are none."""
     with open(path, newline="") as f:
         rows = list(csv.DictReader(f))
     if not rows:
         sys.stderr.write("plot.py: %s has no rows\n" % path)
+    return rows
+
+
+def save(fig, target, dpi):
+    tmp = target + ".tmp.png"
+    fig.savefig(tmp, dpi=dpi)
+    os.replace(tmp, target)   # written under a temporary name, then renamed
+    print("plot.py: wrote %s" % target)
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.stderr.write(__doc__)
+        return 2
+    out_dir = sys.argv[1]
+    path = os.path.join(out_dir, "trip-voltage.csv")
+    plt = load_pyplot()
+    if plt is None:
+        return 0
+    rows = read_rows(path)
+    if not rows:
         return 1
 
     def num(row, key):
@@ -66,11 +88,7 @@ def main():
             if i == 0 and j == 0:
                 ax.legend(fontsize=7)
     fig.tight_layout()
-    target = os.path.join(out_dir, "vm_vs_vdd.png")
-    tmp = target + ".tmp.png"
-    fig.savefig(tmp, dpi=110)
-    os.replace(tmp, target)   # written under a temporary name, then renamed
-    print("plot.py: wrote %s" % target)
+    save(fig, os.path.join(out_dir, "vm_vs_vdd.png"), 110)
     return 0
 
 
@@ -79,18 +97,11 @@ def kit_errors(csv_path, png_path):
     """Histogram of the per-point error (ours - kit) / kit from kit-errors.csv
     (written by `joulescale kit-compare`): delay and transition tables in two
     panels; errors beyond +-100 % are counted in the edge bins."""
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        sys.stderr.write("plot.py: matplotlib is not installed "
-                         "(python3 -m pip install -r scripts/requirements.txt); plot skipped\n")
+    plt = load_pyplot()
+    if plt is None:
         return 0
-    with open(csv_path, newline="") as f:
-        rows = list(csv.DictReader(f))
+    rows = read_rows(csv_path)
     if not rows:
-        sys.stderr.write("plot.py: %s has no rows\n" % csv_path)
         return 1
     groups = (("delay (cell_rise, cell_fall)", ("cell_rise", "cell_fall")),
               ("transition (rise_, fall_transition)", ("rise_transition", "fall_transition")))
@@ -110,10 +121,7 @@ def kit_errors(csv_path, png_path):
         ax.grid(True, alpha=0.3)
     axes[0].set_ylabel("points")
     fig.tight_layout()
-    tmp = png_path + ".tmp.png"
-    fig.savefig(tmp, dpi=80)
-    os.replace(tmp, png_path)   # written under a temporary name, then renamed
-    print("plot.py: wrote %s" % png_path)
+    save(fig, png_path, 80)
     return 0
 
 

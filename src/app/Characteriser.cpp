@@ -61,7 +61,11 @@ CellModel Characteriser::cellModel(const std::string& cellName) {
 
 void Characteriser::kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
                             Thresholds& th) {
-  KitLibrary kit = KitLibrary::read(kitLiberty);
+  kitGrid(KitLibrary::read(kitLiberty), cell, grid, th);
+}
+
+void Characteriser::kitGrid(const KitLibrary& kit, const CellModel& cell, CharGrid& grid, Thresholds& th) {
+  const std::string& kitLiberty = kit.path();
   auto pct = [&](const char* name) {
     std::string v = kit.headerValue(name);
     if (v.empty()) throw FlowError(902, kitLiberty, std::string("header has no ") + name);
@@ -117,8 +121,8 @@ std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellNam
   std::string kitPath = paths_.kitLiberty(corner.kitCorner);
   CharGrid delayGrid;
   Thresholds th;
-  kitGrid(kitPath, cell, delayGrid, th);
   KitLibrary kit = KitLibrary::read(kitPath);
+  kitGrid(kit, cell, delayGrid, th);
   KitTable t;
   std::string timingType = ConstraintDeck::specs(*latchOut->latch).front().timingType;
   if (!kit.table(cellName, latchOut->latch->dataIn, latchOut->latch->enablePin, timingType, "rise_constraint", t))

@@ -8,6 +8,7 @@
 #include "deck/ConstraintDeck.h"
 #include "deck/Corner.h"
 #include "deck/DeckWriter.h"
+#include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
 
 namespace js {
@@ -44,6 +45,8 @@ public:
   // Reads the slew/load grid and thresholds from the kit's Liberty.
   static void kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
                       Thresholds& thresholds);
+  // The same from a kit Liberty already read.
+  static void kitGrid(const KitLibrary& kit, const CellModel& cell, CharGrid& grid, Thresholds& thresholds);
 
 private:
   FlowPaths paths_;

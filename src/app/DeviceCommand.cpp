@@ -7,6 +7,7 @@
 #include <sstream>
 #include <string>
 
+#include "cell/CellName.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "app/StudyArgs.h"
@@ -30,10 +31,6 @@ std::string sci(const MaybeValue& v, double scale) {
   char buf[64];
   std::snprintf(buf, sizeof buf, "%.3g", *v * scale);
   return buf;
-}
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
 }
 
 std::string report(const DeviceStudyResult& r, const std::string& command) {
@@ -80,7 +77,7 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
     << "| model | W (um) | L (um) | used by |\n|---|---|---|---|\n";
   for (const auto& s : r.sizes) {
     std::string cells;
-    for (const auto& c : s.usedBy) cells += (cells.empty() ? "" : ", ") + shortName(c);
+    for (const auto& c : s.usedBy) cells += (cells.empty() ? "" : ", ") + shortCellName(c);
     o << "| " << s.model << " | " << formatDouble(s.w * 1e6, 6) << " | " << formatDouble(s.l * 1e6, 6)
       << " | " << (cells.empty() ? "(comparison only)" : cells) << " |\n";
   }

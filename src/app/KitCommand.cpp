@@ -5,6 +5,8 @@
 // balance check) and the markdown report.  Exit 0 when every point compared
 // and both checks pass, 3 when points failed or CSVs are missing (named on
 // stderr and in the report), 5 when a check fails.
+#include "util/CommandLine.h"
+#include "cell/CellName.h"
 #include "app/KitCommand.h"
 
 #include <algorithm>
@@ -49,40 +51,26 @@ struct Args {
 
 Args parseArgs(int argc, char** argv) {
   Args a;
-  for (int i = 1; i < argc; ++i) {
-    std::string w = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw FlowError(kErrCommandLine, "command line", w + " needs a value\n" + kUsage);
-      return argv[++i];
-    };
-    if (w == "--corners") a.corners = splitWhitespace(value());
-    else if (w == "--cells") a.cells = splitWhitespace(value());
-    else if (w == "--results") a.results = value();
-    else if (w == "--corner-dir") a.cornerDir = value();
-    else if (w == "--out") a.out = value();
-    else if (w == "--report") a.report = value();
-    else if (w == "--figure") a.figure = value();
-    else if (w == "--fault-csv") a.faultCsv = value();
-    else if (w == "--fault-corner") a.faultCorner = value();
-    else if (w == "--fault-label") a.faultLabel = value();
-    else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
+  CommandLine cl(argc, argv, kErrCommandLine, kUsage);
+  while (cl.next()) {
+    if (cl.is("--corners")) a.corners = splitWhitespace(cl.value());
+    else if (cl.is("--cells")) a.cells = splitWhitespace(cl.value());
+    else if (cl.is("--results")) a.results = cl.value();
+    else if (cl.is("--corner-dir")) a.cornerDir = cl.value();
+    else if (cl.is("--out")) a.out = cl.value();
+    else if (cl.is("--report")) a.report = cl.value();
+    else if (cl.is("--figure")) a.figure = cl.value();
+    else if (cl.is("--fault-csv")) a.faultCsv = cl.value();
+    else if (cl.is("--fault-corner")) a.faultCorner = cl.value();
+    else if (cl.is("--fault-label")) a.faultLabel = cl.value();
+    else cl.unknown();
   }
-  if (a.corners.empty() || a.cells.empty())
-    throw FlowError(kErrCommandLine, "command line", std::string("--corners and --cells are required\n") + kUsage);
-  if (!a.faultCsv.empty() && a.faultCorner.empty())
-    throw FlowError(kErrCommandLine, "command line", "--fault-csv needs --fault-corner");
+  if (a.corners.empty() || a.cells.empty()) cl.fail("--corners and --cells are required");
+  if (!a.faultCsv.empty() && a.faultCorner.empty()) cl.fail("--fault-csv needs --fault-corner");
   return a;
 }
 
-std::string fullName(const std::string& name) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
-}
 
-std::string shortName(const std::string& cell) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
-}
 
 KitLibrary kitFor(const Args& a, const std::string& cornerName, std::map<std::string, KitLibrary>& kits) {
   Corner corner = CornerReader::read(a.cornerDir + "/" + cornerName + ".corner");
@@ -135,7 +123,7 @@ const BalanceResult* worstBalance(const std::vector<BalanceResult>& all, const s
 }
 
 std::string balanceLine(const BalanceResult& b) {
-  return "| " + b.corner + " | " + shortName(b.cell) + " | " + arcName(b) + " | " + b.kind + " | " +
+  return "| " + b.corner + " | " + shortCellName(b.cell) + " | " + arcName(b) + " | " + b.kind + " | " +
          pct(b.riseSignedMedian) + " | " + pct(b.fallSignedMedian) + " | " + pct(b.imbalance) + " | " + pctAbs(b.bound, 0) + " | " +
          (b.pass ? "pass" : "**FAIL**") + " |\n";
 }
@@ -193,11 +181,11 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
     if (!worstMax || s.maxAbs > worstMax->maxAbs) worstMax = &s;
   }
   if (worstMedian)
-    os << "- Worst cell x arc x table by median |error| (all corners): " << shortName(worstMedian->cell) << " "
+    os << "- Worst cell x arc x table by median |error| (all corners): " << shortCellName(worstMedian->cell) << " "
        << arcName(*worstMedian) << " " << worstMedian->table << ", median " << pctAbs(worstMedian->medianAbs)
        << ", signed mean " << pct(worstMedian->signedMean) << ".\n";
   if (worstMax)
-    os << "- Largest single |error|: " << shortName(worstMax->cell) << " " << arcName(*worstMax) << " "
+    os << "- Largest single |error|: " << shortCellName(worstMax->cell) << " " << arcName(*worstMax) << " "
        << worstMax->table << ", " << pctAbs(worstMax->maxAbs) << " (see the per-point CSV).\n";
   bool balancePass = KitAgreement::allPass(balance);
   const BalanceResult* wd = worstBalance(balance, "delay");
@@ -235,7 +223,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "|---|---|---|---:|---:|---:|---:|\n";
   for (const auto& s : stats)
     if (s.corner == "all")
-      os << "| " << shortName(s.cell) << " | " << arcName(s) << " | " << s.table << " | " << s.points << " | "
+      os << "| " << shortCellName(s.cell) << " | " << arcName(s) << " | " << s.table << " | " << s.points << " | "
          << pctAbs(s.medianAbs) << " | " << pctAbs(s.maxAbs) << " | " << pct(s.signedMean) << " |\n";
   os << "\nThe same per corner is in `kit-summary.csv`. Large maxima sit at the slowest input slews\n"
         "with the lightest loads, where the plain netlist's output moves before the input reaches\n"
@@ -252,9 +240,9 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "Liberty, which is not derived from any netlist we characterise, and the bound was fixed\n"
         "from the fault-free measurements below before the planted fault was run.\n\n";
   os      << "Measured here on the fault-free data over all " << corners.size() << " kit corners and all cells: largest |imbalance| "
-     << (wd ? pctAbs(std::fabs(wd->imbalance)) + " (delay, " + wd->corner + " " + shortName(wd->cell) + " " + arcName(*wd) + ")"
+     << (wd ? pctAbs(std::fabs(wd->imbalance)) + " (delay, " + wd->corner + " " + shortCellName(wd->cell) + " " + arcName(*wd) + ")"
             : "n/a")
-     << ", " << (wt ? pctAbs(std::fabs(wt->imbalance)) + " (transition, " + wt->corner + " " + shortName(wt->cell) + " " + arcName(*wt) + ")"
+     << ", " << (wt ? pctAbs(std::fabs(wt->imbalance)) + " (transition, " + wt->corner + " " + shortCellName(wt->cell) + " " + arcName(*wt) + ")"
                     : "n/a")
      << ".\n\n"
         "**Bound.** One global bound sized by the worst point would have to exceed 41 % (delay;\n"
@@ -364,7 +352,7 @@ int runKitCommand(int argc, char** argv) {
     c.name = name;
     KitLibrary kit = kitFor(a, name, kits);
     for (const auto& cell : a.cells) {
-      std::string path = a.results + "/" + name + "/" + fullName(cell) + ".csv";
+      std::string path = a.results + "/" + name + "/" + fullCellName(cell) + ".csv";
       if (!fileExists(path)) {
         c.missing.push_back(path);
         continue;

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <sstream>
 
+#include "util/CommandLine.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "liberty/KitLibrary.h"
@@ -43,16 +44,14 @@ std::string cellText(const ConstraintRow* r, double kit) {
 
 int runLatchReportCommand(int argc, char** argv) {
   std::string csvPath, kitCorner = "tt_025C_1v80", out, cell = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
-  for (int i = 1; i < argc; ++i) {
-    std::string a = argv[i];
-    if (i + 1 >= argc) throw FlowError(1, "command line", a + " needs a value");
-    std::string v = argv[++i];
-    if (a == "--constraints") csvPath = v;
-    else if (a == "--kit-corner") kitCorner = v;
-    else if (a == "--out") out = v;
-    else throw FlowError(1, "command line", "unknown argument '" + a + "' (latch-report --constraints CSV --out FILE.md [--kit-corner NAME])");
+  CommandLine cl(argc, argv, 1, "usage: joulescale latch-report --constraints CSV --out FILE.md [--kit-corner NAME]");
+  while (cl.next()) {
+    if (cl.is("--constraints")) csvPath = cl.value();
+    else if (cl.is("--kit-corner")) kitCorner = cl.value();
+    else if (cl.is("--out")) out = cl.value();
+    else cl.unknown();
   }
-  if (csvPath.empty() || out.empty()) throw FlowError(1, "command line", "latch-report needs --constraints and --out");
+  if (csvPath.empty() || out.empty()) cl.fail("latch-report needs --constraints and --out");
   std::string text;
   if (!readFile(csvPath, text)) throw FlowError(1250, csvPath, "cannot read constraints CSV");
   std::vector<ConstraintRow> rows = TableAssembler::constraintRowsFromCsv(text, csvPath);

@@ -4,6 +4,8 @@
 #include <string>
 #include <vector>
 
+#include "util/CommandLine.h"
+#include "cell/CellName.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "liberty/KitLibrary.h"
@@ -33,34 +35,23 @@ struct Args {
 
 Args parseArgs(int argc, char** argv, bool merge) {
   Args a;
-  for (int i = 1; i < argc; ++i) {
-    std::string w = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw FlowError(kErrCommandLine, "command line", w + " needs a value\n" + kUsage);
-      return argv[++i];
-    };
-    if (w == "--corner") a.corner = value();
-    else if (w == "--out") a.out = value();
-    else if (!merge && w == "--cell") a.cell = value();
-    else if (!merge && w == "--csv") a.csv = value();
-    else if (!merge && w == "--cache") a.cache = value();
-    else if (!merge && w == "--constraints") a.constraints = value();
-    else if (merge && !w.empty() && w[0] != '-') a.inputs.push_back(w);
-    else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
+  CommandLine cl(argc, argv, kErrCommandLine, kUsage);
+  while (cl.next()) {
+    if (cl.is("--corner")) a.corner = cl.value();
+    else if (cl.is("--out")) a.out = cl.value();
+    else if (!merge && cl.is("--cell")) a.cell = cl.value();
+    else if (!merge && cl.is("--csv")) a.csv = cl.value();
+    else if (!merge && cl.is("--cache")) a.cache = cl.value();
+    else if (!merge && cl.is("--constraints")) a.constraints = cl.value();
+    else if (merge && !cl.arg().empty() && cl.arg()[0] != '-') a.inputs.push_back(cl.arg());
+    else cl.unknown();
   }
-  if (a.corner.empty() || a.out.empty())
-    throw FlowError(kErrCommandLine, "command line", std::string("--corner and --out are required\n") + kUsage);
-  if (!merge && (a.cell.empty() || a.csv.empty()))
-    throw FlowError(kErrCommandLine, "command line", std::string("--cell and --csv are required\n") + kUsage);
-  if (merge && a.inputs.empty())
-    throw FlowError(kErrCommandLine, "command line", std::string("no input Liberty files\n") + kUsage);
+  if (a.corner.empty() || a.out.empty()) cl.fail("--corner and --out are required");
+  if (!merge && (a.cell.empty() || a.csv.empty())) cl.fail("--cell and --csv are required");
+  if (merge && a.inputs.empty()) cl.fail("no input Liberty files");
   return a;
 }
 
-std::string fullName(const std::string& name) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
-}
 
 KitLibrary readKit(const Corner& corner) {
   std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
@@ -81,7 +72,7 @@ std::string extrapolatedText(const Corner& c) {
 
 int runLiberty(const Args& a) {
   Corner corner = CornerReader::read(a.corner);
-  std::string cell = fullName(a.cell);
+  std::string cell = fullCellName(a.cell);
   KitLibrary kit = readKit(corner);
   LibertyWriter writer(kit, corner);
 

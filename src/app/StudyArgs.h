@@ -5,7 +5,7 @@
 #include <cstdlib>
 #include <string>
 
-#include "util/Error.h"
+#include "util/CommandLine.h"
 
 namespace js {
 
@@ -14,21 +14,16 @@ struct StudyArgs {
   unsigned jobs = 2;
 
   static StudyArgs parse(int argc, char** argv, const std::string& command) {
-    const std::string usage = command + " --out DIR [--cache DIR] [--report FILE] [--jobs N]";
     StudyArgs a;
-    for (int i = 1; i < argc; ++i) {
-      std::string arg = argv[i];
-      auto value = [&]() -> std::string {
-        if (i + 1 >= argc) throw FlowError(1140, "command line", arg + " needs a value");
-        return argv[++i];
-      };
-      if (arg == "--out") a.outDir = value();
-      else if (arg == "--cache") a.cacheDir = value();
-      else if (arg == "--report") a.reportPath = value();
-      else if (arg == "--jobs") a.jobs = unsigned(std::max(1, std::atoi(value().c_str())));
-      else throw FlowError(1140, "command line", "unknown argument '" + arg + "' (" + usage + ")");
+    CommandLine cl(argc, argv, 1140, "usage: joulescale " + command + " --out DIR [--cache DIR] [--report FILE] [--jobs N]");
+    while (cl.next()) {
+      if (cl.is("--out")) a.outDir = cl.value();
+      else if (cl.is("--cache")) a.cacheDir = cl.value();
+      else if (cl.is("--report")) a.reportPath = cl.value();
+      else if (cl.is("--jobs")) a.jobs = unsigned(std::max(1, std::atoi(cl.value().c_str())));
+      else cl.unknown();
     }
-    if (a.outDir.empty()) throw FlowError(1140, "command line", command + " needs --out DIR");
+    if (a.outDir.empty()) cl.fail(command + " needs --out DIR");
     return a;
   }
 };

@@ -12,6 +12,7 @@
 #include <sstream>
 #include <string>
 
+#include "cell/CellName.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "app/StudyArgs.h"
@@ -111,10 +112,6 @@ ModelRow models(const DeviceStudyResult& dev, const InvertingStage& st, double t
   return m;
 }
 
-std::string shortCell(const std::string& c) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return c.rfind(p, 0) == 0 ? c.substr(p.size()) : c;
-}
 
 std::string sideText(const InvertingStage& st) {
   std::string s;
@@ -141,7 +138,7 @@ int runTripCommand(int argc, char** argv) {
   for (const auto& name : DeviceStudy::labCells()) {
     CellModel cell = flow.cellModel(name);
     auto stages = StageFinder::find(cell);
-    if (stages.empty()) cellNotes.push_back(shortCell(name));
+    if (stages.empty()) cellNotes.push_back(shortCellName(name));
     for (const auto& st : stages) runs.push_back({cell, st, {}, false, 0});
   }
   VtcGrid grid;

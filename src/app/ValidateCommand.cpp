@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include "util/CommandLine.h"
+#include "cell/CellName.h"
 #include "app/Characteriser.h"
 #include "app/ValidateCommand.h"
 #include "deck/Corner.h"
@@ -42,10 +44,6 @@ struct Args {
   unsigned jobs = 2;
 };
 
-std::string fullName(const std::string& name) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
-}
 
 int positive(const std::string& flag, const std::string& v) {
   char* end = nullptr;
@@ -57,30 +55,26 @@ int positive(const std::string& flag, const std::string& v) {
 
 Args parseArgs(int argc, char** argv) {
   Args a;
-  for (int i = 1; i < argc; ++i) {
-    std::string w = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw FlowError(kErrCommandLine, "command line", w + " needs a value\n" + kUsage);
-      return argv[++i];
-    };
-    if (w == "--corner") a.corners.push_back(value());
-    else if (w == "--lib") a.libs.push_back(value());
-    else if (w == "--cells") {
-      for (const auto& c : split(value(), ','))
-        if (!trim(c).empty()) a.cells.push_back(fullName(trim(c)));
-    } else if (w == "--points") a.points = positive(w, value());
-    else if (w == "--chain-points") a.chainPoints = positive(w, value());
-    else if (w == "--seed") a.seed = std::uint32_t(std::strtoul(value().c_str(), nullptr, 10));
-    else if (w == "--netlist") a.netlist = value();
-    else if (w == "--cache") a.cache = value();
-    else if (w == "--jobs") a.jobs = unsigned(positive(w, value()));
-    else if (w == "--report") a.report = value();
-    else throw FlowError(kErrCommandLine, "command line", "unknown argument '" + w + "'\n" + kUsage);
+  CommandLine cl(argc, argv, kErrCommandLine, kUsage);
+  while (cl.next()) {
+    const std::string& w = cl.arg();
+    if (cl.is("--corner")) a.corners.push_back(cl.value());
+    else if (cl.is("--lib")) a.libs.push_back(cl.value());
+    else if (cl.is("--cells")) {
+      for (const auto& c : split(cl.value(), ','))
+        if (!trim(c).empty()) a.cells.push_back(fullCellName(trim(c)));
+    } else if (cl.is("--points")) a.points = positive(w, cl.value());
+    else if (cl.is("--chain-points")) a.chainPoints = positive(w, cl.value());
+    else if (cl.is("--seed")) a.seed = std::uint32_t(std::strtoul(cl.value().c_str(), nullptr, 10));
+    else if (cl.is("--netlist")) a.netlist = cl.value();
+    else if (cl.is("--cache")) a.cache = cl.value();
+    else if (cl.is("--jobs")) a.jobs = unsigned(positive(w, cl.value()));
+    else if (cl.is("--report")) a.report = cl.value();
+    else cl.unknown();
   }
-  if (a.corners.empty() || a.corners.size() != a.libs.size())
-    throw FlowError(kErrCommandLine, "command line", std::string("one --lib per --corner is required\n") + kUsage);
+  if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail("one --lib per --corner is required");
   if (a.cells.empty())
-    for (const char* c : kLabCells) a.cells.push_back(fullName(c));
+    for (const char* c : kLabCells) a.cells.push_back(fullCellName(c));
   return a;
 }
 

@@ -3,6 +3,7 @@
 #include <cstring>
 #include <string>
 
+#include "cell/CellName.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "app/KitCommand.h"
@@ -31,10 +32,6 @@ const char* kHelp =
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
 
-std::string fullName(const std::string& name) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return name.rfind(prefix, 0) == 0 ? name : prefix + name;
-}
 
 }  // namespace
 
@@ -78,7 +75,7 @@ int main(int argc, char** argv) {
   }
   try {
     if (cell.empty()) throw FlowError(1, "command line", "--cell is required");
-    cell = fullName(cell);
+    cell = fullCellName(cell);
     FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
     paths.netlistFile = netlist;
     Characteriser flow(paths);

@@ -112,6 +112,28 @@ double column(const WrdataTable& t, const std::string& name) {
   return c[0];
 }
 
+// One attempt of a direct deck: runs it (or reuses the cache), records the
+// window and run time in `r`, and reads the result table with its levels.
+// False, with r.status run_failed, when ngspice did not finish.
+bool runAttempt(RunCache& cache, const std::string& deck, const std::string& what, int attempt, double window,
+                DirectResult& r, WrdataTable& t, Levels& lv) {
+  r.window = window;
+  r.tries = attempt;
+  double seconds = 0;
+  try {
+    r.runDir = cache.runOrReuse(deck, {DirectDeck::resultFile}, what, r.cacheHit, seconds);
+  } catch (const FlowError& e) {
+    r.status = "run_failed";
+    r.detail = e.line();
+    return false;
+  }
+  r.seconds += seconds;
+  t = WrdataTable::read(r.runDir + "/" + DirectDeck::resultFile);
+  lv = Levels{column(t, "v_before"), column(t, "v_end"), column(t, "t_end"), column(t, "trans_rise"),
+              column(t, "trans_fall")};
+  return true;
+}
+
 }  // namespace
 
 ChainSpec ChainSpec::labChain() {
@@ -221,22 +243,9 @@ DirectResult DirectDeck::runPoint(const CellModel& cell, const DirectPoint& poin
   for (int attempt = 1; attempt <= kMaxTries; ++attempt, window *= 4) {
     std::string deck = pointDeck(cell, point, corner, th, window);
     double tEdge = kTEdge + double(point.arc.phases.size() - 2) * (kPrePhase + th.fullRamp(point.slew));
-    r.window = window;
-    r.tries = attempt;
-    std::string dir;
-    double seconds = 0;
-    try {
-      dir = cache.runOrReuse(deck, {resultFile}, cell.name + " direct " + point.arc.label(), r.cacheHit, seconds);
-    } catch (const FlowError& e) {
-      r.status = "run_failed";
-      r.detail = e.line();
-      return r;
-    }
-    r.seconds += seconds;
-    r.runDir = dir;
-    WrdataTable t = WrdataTable::read(dir + "/" + resultFile);
-    Levels lv{column(t, "v_before"), column(t, "v_end"), column(t, "t_end"), column(t, "trans_rise"),
-              column(t, "trans_fall")};
+    WrdataTable t;
+    Levels lv;
+    if (!runAttempt(cache, deck, cell.name + " direct " + point.arc.label(), attempt, window, r, t, lv)) return r;
     if (classify(r, lv, column(t, "delay"), tEdge + window, rail, th.slewDerate, attempt == kMaxTries)) return r;
   }
   return r;
@@ -323,23 +332,10 @@ ChainDirectResult DirectDeck::runChain(const ChainSpec& chain, bool inputRises, 
   double window = firstWindow(th.fullRamp(slew), load) + double(chain.stages.size()) * 0.5e-9;
   for (int attempt = 1; attempt <= kMaxTries; ++attempt, window *= 4) {
     std::string deck = chainDeck(chain, inputRises, slew, load, corner, th, window);
-    r.window = window;
-    r.tries = attempt;
-    std::string dir;
-    double seconds = 0;
-    try {
-      dir = cache.runOrReuse(deck, {resultFile}, "chain " + chain.name, r.cacheHit, seconds);
-    } catch (const FlowError& e) {
-      r.status = "run_failed";
-      r.detail = e.line();
-      return out;
-    }
-    r.seconds += seconds;
-    r.runDir = dir;
-    WrdataTable t = WrdataTable::read(dir + "/" + resultFile);
+    WrdataTable t;
+    Levels lv;
+    if (!runAttempt(cache, deck, "chain " + chain.name, attempt, window, r, t, lv)) return out;
     size_t n = chain.stages.size();
-    Levels lv{column(t, "v_before"), column(t, "v_end"), column(t, "t_end"), column(t, "trans_rise"),
-              column(t, "trans_fall")};
     if (!classify(r, lv, column(t, "arr" + std::to_string(n)), kTEdge + window, vdd, th.slewDerate,
                   attempt == kMaxTries))
       continue;

@@ -1,7 +1,11 @@
 // Shared helpers for the unit tests.
 #pragma once
+#include <sys/wait.h>
+
+#include <cstdio>
 #include <cstdlib>
 #include <string>
+#include <vector>
 
 namespace js::test {
 
@@ -15,6 +19,26 @@ inline std::string testCache() {
 inline std::string pdkRoot() {
   const char* p = std::getenv("PDK_ROOT");
   return (p && *p) ? p : "/opt/pdk";
+}
+
+// Runs a shell command; its exit status, with stdout and stderr in `output`.
+inline int runShell(const std::string& cmd, std::string& output) {
+  output.clear();
+  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
+  if (!p) return -1;
+  char buf[4096];
+  size_t n;
+  while ((n = std::fread(buf, 1, sizeof buf, p)) > 0) output.append(buf, n);
+  int st = ::pclose(p);
+  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+// Calls a command's entry point (runLibertyCommand...) with these arguments.
+template <typename Command>
+int callCommand(Command command, std::vector<std::string> args) {
+  std::vector<char*> argv;
+  for (auto& a : args) argv.push_back(a.data());
+  return command(int(argv.size()), argv.data());
 }
 
 }  // namespace js::test

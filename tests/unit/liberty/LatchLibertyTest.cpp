@@ -35,22 +35,9 @@ const std::string kLatch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
 bool haveKit() { return fileExists(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80")); }
 
-int run(const std::string& cmd, std::string& output) {
-  output.clear();
-  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
-  if (!p) return -1;
-  char buf[4096];
-  size_t n;
-  while ((n = std::fread(buf, 1, sizeof buf, p)) > 0) output.append(buf, n);
-  int st = ::pclose(p);
-  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-}
+int run(const std::string& cmd, std::string& output) { return test::runShell(cmd, output); }
 
-int runCommand(std::vector<std::string> args) {
-  std::vector<char*> argv;
-  for (auto& a : args) argv.push_back(a.data());
-  return runLibertyCommand(int(argv.size()), argv.data());
-}
+int runCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
 
 // The isolation latch as the function deck finds it, without running it.
 CellModel handLatch() {

@@ -18,6 +18,7 @@
 #include <set>
 #include <thread>
 
+#include "TestSupport.h"
 #include "app/Characteriser.h"
 #include "app/Commands.h"
 #include "deck/Corner.h"
@@ -43,23 +44,9 @@ bool onPath(const std::string& tool) {
   return std::system(("command -v " + tool + " >/dev/null 2>&1").c_str()) == 0;
 }
 
-// Runs a shell command, returns its exit status and combined output.
-int run(const std::string& cmd, std::string& output) {
-  output.clear();
-  FILE* p = ::popen((cmd + " 2>&1").c_str(), "r");
-  if (!p) return -1;
-  char buf[4096];
-  size_t n;
-  while ((n = std::fread(buf, 1, sizeof buf, p)) > 0) output.append(buf, n);
-  int st = ::pclose(p);
-  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
-}
+int run(const std::string& cmd, std::string& output) { return test::runShell(cmd, output); }
 
-int runCommand(std::vector<std::string> args) {
-  std::vector<char*> argv;
-  for (auto& a : args) argv.push_back(a.data());
-  return runLibertyCommand(int(argv.size()), argv.data());
-}
+int runCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
 
 bool isNum(const std::string& s, double& v) {
   char* end = nullptr;

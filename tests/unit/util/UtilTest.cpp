@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "cell/CellName.h"
+#include "util/CommandLine.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/Sha256.h"
@@ -57,4 +59,35 @@ TEST(FileUtil, AtomicWriteLeavesNoTemporary) {
     EXPECT_EQ(e.code(), 601);
     EXPECT_NE(e.line().find("/proc/no/such/dir/out.txt"), std::string::npos);
   }
+}
+
+TEST(CommandLine, FlagsValuesAndErrorsNameTheFlag) {
+  std::vector<std::string> words = {"cmd", "--out", "dir", "file.lib", "--jobs"};
+  std::vector<char*> argv;
+  for (auto& w : words) argv.push_back(w.data());
+  CommandLine cl(int(argv.size()), argv.data(), 77, "usage: cmd --out DIR");
+  ASSERT_TRUE(cl.next());
+  EXPECT_TRUE(cl.is("--out"));
+  EXPECT_EQ(cl.value(), "dir");
+  ASSERT_TRUE(cl.next());
+  EXPECT_EQ(cl.arg(), "file.lib");   // a positional argument
+  ASSERT_TRUE(cl.next());
+  try {
+    cl.value();
+    FAIL() << "no FlowError for a flag without its value";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 77);
+    EXPECT_EQ(e.where(), "command line");
+    EXPECT_EQ(std::string(e.what()), "--jobs needs a value\nusage: cmd --out DIR");
+  }
+  EXPECT_FALSE(cl.next());
+  try {
+    cl.unknown();
+    FAIL() << "no FlowError";
+  } catch (const FlowError& e) {
+    EXPECT_NE(std::string(e.what()).find("unknown argument '--jobs'"), std::string::npos);
+  }
+  EXPECT_EQ(fullCellName("nand2_1"), "sky130_fd_sc_hd__nand2_1");
+  EXPECT_EQ(fullCellName("sky130_fd_sc_hd__nand2_1"), "sky130_fd_sc_hd__nand2_1");
+  EXPECT_EQ(shortCellName("sky130_fd_sc_hd__nand2_1"), "nand2_1");
 }

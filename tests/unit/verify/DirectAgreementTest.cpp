@@ -34,11 +34,7 @@ bool haveTools() {
          fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice");
 }
 
-int libertyCommand(std::vector<std::string> args) {
-  std::vector<char*> argv;
-  for (auto& a : args) argv.push_back(a.data());
-  return runLibertyCommand(int(argv.size()), argv.data());
-}
+int libertyCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
 
 std::vector<std::string> chainCells() {
   std::vector<std::string> cells;
