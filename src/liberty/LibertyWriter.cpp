@@ -180,6 +180,10 @@ void LibertyWriter::writeBanner(const std::string& name) {
        corner_.process + ", " + formatDouble(vdd_, 6) + " V, " + formatDouble(temp_, 6) + " C.");
   line(" * Header (units, thresholds, slew derate, lu_table_template) and cell areas are the");
   line(" * kit's " + kitFile + ".");
+  if (corner_.slewRefine > 1 || corner_.loadRefine > 1)
+    line(" * The corner refines the kit's index grid (slew_refine " + std::to_string(corner_.slewRefine) +
+         ", load_refine " + std::to_string(corner_.loadRefine) +
+         "):\n * its delay template is the kit's with the refined axis lengths.");
   if (kitPoint_)
     line(" * The corner is that kit point: nominal PVT, operating_conditions and voltage_map as the kit.");
   else

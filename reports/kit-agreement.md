@@ -19,7 +19,7 @@ The plain netlists carry no layout parasitics, so our delays are expected to be 
 - Corners: 16; cells: 7; points compared: 37568 (delay 18752, transition 18816).
 - **Overall median |delay error|: 16.7 %** (limit 25 %: pass); signed median -12.2 %.
 - Overall median |transition error|: 17.3 %.
-- Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64.
+- Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64; rows between kit index points (refined grid, no kit value there): 5760.
 - Worst cell x arc x table by median |error| (all corners): lpflow_inputiso0p_1 SLEEP->X cell_fall, median 34.6 %, signed mean -34.1 %.
 - Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3765.0 % (see the per-point CSV).
 - Rise/fall balance check (bound per kit PVT point, below): pass on 384 corner x arc x kind; largest |imbalance| 41.4 % (delay), 68.0 % (transition).
@@ -81,7 +81,7 @@ Outputs: `/tmp/jsval/validate/kit-errors.csv` (one row per point), `/tmp/jsval/v
 | lpflow_clkbufkapwr_8 | A->X | rise_transition | 784 | 25.5 % | 50.1 % | -23.7 % |
 | lpflow_clkbufkapwr_8 | A->X | cell_fall | 784 | 10.0 % | 35.0 % | -12.1 % |
 | lpflow_clkbufkapwr_8 | A->X | fall_transition | 784 | 18.1 % | 40.4 % | -20.6 % |
-| lpflow_clkinvkapwr_2 | A->Y | cell_fall | 778 | 17.5 % | 1398.0 % | -21.3 % |
+| lpflow_clkinvkapwr_2 | A->Y | cell_fall | 778 | 17.5 % | 1398.0 % | -21.4 % |
 | lpflow_clkinvkapwr_2 | A->Y | fall_transition | 784 | 13.2 % | 57.0 % | -16.2 % |
 | lpflow_clkinvkapwr_2 | A->Y | cell_rise | 784 | 7.5 % | 83.2 % | -0.3 % |
 | lpflow_clkinvkapwr_2 | A->Y | rise_transition | 784 | 10.3 % | 47.8 % | -5.3 % |
