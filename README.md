@@ -77,6 +77,10 @@ build/joulescale --help              # every command: merge, device, trip, kit-c
 Named corners live in `corners/` (`lab-nominal`, `cold-near-threshold`,
 `hot-sign-off` and the kit's 16 PVT points such as `tt_025C_1v80`); a corner
 outside −40…125 °C is marked EXTRAPOLATED in every output that uses it.
+`lab-nominal` and `tt_100C_1v80` split each interval of the kit's 7×7 index
+grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables): on 7×7,
+OpenSTA's interpolation was up to 7.6 % off direct SPICE runs at slow input,
+light load (docs/liberty.md).
 
 Reports (each says the command that regenerates it): `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
