@@ -119,6 +119,7 @@ LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_
   timeUnit_ = kit.timeUnit();
   capUnit_ = kit.capacitanceUnit();
   powerUnit_ = powerUnitOf(kit.headerValue("leakage_power_unit"), kit.path());
+  collectTemplates();
 }
 
 const LibertyAttribute& LibertyWriter::requireKitAttribute(const std::string& name) const {
@@ -245,39 +246,48 @@ void LibertyWriter::writeHeader() {
   }
 }
 
-void LibertyWriter::writeRefinedTemplates() {
-  refinedTemplates_.clear();
-  if (corner_.slewRefine == 1 && corner_.loadRefine == 1) return;
+void LibertyWriter::collectTemplates() {
   const LibertyGroup& lib = kit_.library();
+  for (const LibertyGroup* g : lib.children("lu_table_template")) {
+    auto count = [&](const char* idx) {
+      const LibertyAttribute* x = g->attribute(idx);
+      return x && !x->values.empty() ? LibertyParser::parseNumberList(x->values.front()).size() : size_t(0);
+    };
+    if (!g->names.empty())
+      templates_.push_back({g->names.front(), g->value("variable_1"), g->value("variable_2"), count("index_1"),
+                            count("index_2")});
+  }
+  if (corner_.slewRefine == 1 && corner_.loadRefine == 1) return;
+  const size_t kitCount = templates_.size();
+  for (size_t k = 0; k < kitCount; ++k) {
+    const TableTemplate g = templates_[k];   // a copy: push_back below may move the element
+    bool slewFirst = g.variable1 == "input_net_transition" && g.variable2 == "total_output_net_capacitance";
+    bool loadFirst = g.variable2 == "input_net_transition" && g.variable1 == "total_output_net_capacitance";
+    if ((!slewFirst && !loadFirst) || g.size1 < 2 || g.size2 < 2) continue;
+    TableTemplate t{"", g.variable1, g.variable2,
+                    (g.size1 - 1) * size_t(slewFirst ? corner_.slewRefine : corner_.loadRefine) + 1,
+                    (g.size2 - 1) * size_t(slewFirst ? corner_.loadRefine : corner_.slewRefine) + 1, true};
+    t.name = "del_1_" + std::to_string(t.size1) + "_" + std::to_string(t.size2);
+    bool taken = false;
+    for (const auto& other : templates_) taken |= other.name == t.name;
+    if (!taken) templates_.push_back(t);
+  }
+}
+
+void LibertyWriter::writeRefinedTemplates() {
   auto placeholders = [](size_t n) {
     std::string s;
     for (size_t i = 1; i <= n; ++i) s += (i > 1 ? ", " : "") + std::to_string(i);
     return s;
   };
-  for (const LibertyGroup* g : lib.children("lu_table_template")) {
-    std::string v1 = g->value("variable_1"), v2 = g->value("variable_2");
-    bool slewFirst = v1 == "input_net_transition" && v2 == "total_output_net_capacitance";
-    bool loadFirst = v2 == "input_net_transition" && v1 == "total_output_net_capacitance";
-    const LibertyAttribute* i1 = g->attribute("index_1");
-    const LibertyAttribute* i2 = g->attribute("index_2");
-    if ((!slewFirst && !loadFirst) || !i1 || !i2 || i1->values.empty() || i2->values.empty()) continue;
-    size_t n1 = LibertyParser::parseNumberList(i1->values.front()).size();
-    size_t n2 = LibertyParser::parseNumberList(i2->values.front()).size();
-    if (n1 < 2 || n2 < 2) continue;
-    TableTemplate t{"", v1, v2, (n1 - 1) * size_t(slewFirst ? corner_.slewRefine : corner_.loadRefine) + 1,
-                    (n2 - 1) * size_t(slewFirst ? corner_.loadRefine : corner_.slewRefine) + 1};
-    t.name = "del_1_" + std::to_string(t.size1) + "_" + std::to_string(t.size2);
-    bool taken = false;
-    for (const LibertyGroup* k : lib.children("lu_table_template")) taken |= !k->names.empty() && k->names[0] == t.name;
-    for (const auto& r : refinedTemplates_) taken |= r.name == t.name;
-    if (taken) continue;
+  for (const auto& t : templates_) {
+    if (!t.refined) continue;
     open("lu_table_template (" + quoted(t.name) + ")");
-    line("variable_1 : " + quoted(v1) + ";");
-    line("variable_2 : " + quoted(v2) + ";");
+    line("variable_1 : " + quoted(t.variable1) + ";");
+    line("variable_2 : " + quoted(t.variable2) + ";");
     line("index_1(" + quoted(placeholders(t.size1)) + ");");
     line("index_2(" + quoted(placeholders(t.size2)) + ");");
     close();
-    refinedTemplates_.push_back(t);
   }
 }
 
@@ -538,20 +548,9 @@ void LibertyWriter::writeTable(const CellEntry& c, const ArcTables& a, const Nld
                             "; refusing to write the cell (no defaults)");
   // A template with our axis sizes (the kit's, or a refined one of
   // writeRefinedTemplates); the kit may list load first.
-  std::vector<TableTemplate> candidates;
-  for (const LibertyGroup* g : kit_.library().children("lu_table_template")) {
-    auto count = [&](const char* idx) {
-      const LibertyAttribute* x = g->attribute(idx);
-      return x && !x->values.empty() ? LibertyParser::parseNumberList(x->values.front()).size() : size_t(0);
-    };
-    if (!g->names.empty())
-      candidates.push_back({g->names.front(), g->value("variable_1"), g->value("variable_2"), count("index_1"),
-                            count("index_2")});
-  }
-  candidates.insert(candidates.end(), refinedTemplates_.begin(), refinedTemplates_.end());
   const TableTemplate* tmpl = nullptr;
   bool swapped = false;
-  for (const auto& g : candidates) {
+  for (const auto& g : templates_) {
     if (g.variable1 == "input_net_transition" && g.variable2 == "total_output_net_capacitance" &&
         g.size1 == t.index1.size() && g.size2 == t.index2.size()) {
       tmpl = &g;

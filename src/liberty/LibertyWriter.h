@@ -78,6 +78,9 @@ private:
   // del_1_13_7 for a corner with slew_refine/load_refine: the kit's delay
   // template with the refined axis lengths (placeholder index as the kit's).
   void writeRefinedTemplates();
+  // The kit's lu_table_templates and, for a refined corner, the refined delay
+  // templates: computed once, from the kit and the corner.
+  void collectTemplates();
   void writeKitAttribute(const LibertyAttribute& attr);
   const LibertyAttribute& requireKitAttribute(const std::string& name) const;
 
@@ -94,8 +97,9 @@ private:
   struct TableTemplate {
     std::string name, variable1, variable2;
     size_t size1 = 0, size2 = 0;
+    bool refined = false;   // ours (writeRefinedTemplates), not the kit's
   };
-  std::vector<TableTemplate> refinedTemplates_;   // written by writeRefinedTemplates
+  std::vector<TableTemplate> templates_;   // collectTemplates
   double vdd_ = 0, temp_ = 0;
   bool kitPoint_ = false;
   double timeUnit_ = 1e-9, capUnit_ = 1e-12, powerUnit_ = 1e-9;   // SI per Liberty unit
