@@ -30,3 +30,8 @@ Latch constraints at the three ss corners that gave `out_of_bracket` before
 the bisection step was refined (ss_100C_1v40, ss_n40C_1v40, ss_n40C_1v44),
 re-run with `joulescale constraints --cell lpflow_inputisolatch_1 --corner
 corners/<c>.corner --out DIR`: 39 rows each, 0 failed.
+
+After the LibertyWriter template clean-up (output byte-identical on the
+samples), a fresh clone on all 8 cores: `make setup lab && make test`, 10 min
+43 s in all; OpenSTA 8 files 0 warnings 0 errors, latch checks clean,
+159/159 tests pass.
