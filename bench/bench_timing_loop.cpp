@@ -6,7 +6,7 @@
 #include <cstdlib>
 #include <string>
 
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "deck/DeckWriter.h"
 #include "sim/NgspiceRunner.h"
 #include "util/Error.h"
@@ -49,9 +49,9 @@ int main(int argc, char** argv) {
     Characteriser flow(paths);
     CellModel cell = flow.cellModel(cellName);
     Corner corner = CornerReader::read(std::string(JS_SOURCE_DIR) + "/corners/lab-nominal.corner");
-    CharGrid grid;
-    Thresholds th;
-    Characteriser::kitGrid(paths.kitLiberty(corner.kitCorner), cell, grid, th);
+    KitLibrary kit = KitLibrary::read(paths.kitLiberty(corner.kitCorner));
+    Thresholds th = kit.thresholds();
+    CharGrid grid = kit.cellGrid(cell);
 
     // 1. One session over the whole grid (never served from a cache).
     Deck deck = DeckWriter::write(cell, corner, grid, th, paths.modelLib());

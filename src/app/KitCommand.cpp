@@ -17,7 +17,7 @@
 #include <string>
 #include <vector>
 
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
 #include "util/Error.h"

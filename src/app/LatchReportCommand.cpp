@@ -5,7 +5,7 @@
 #include <sstream>
 
 #include "util/CommandLine.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"
@@ -54,7 +54,7 @@ int runLatchReportCommand(int argc, char** argv) {
   if (csvPath.empty() || out.empty()) cl.fail("latch-report needs --constraints and --out");
   std::string text;
   if (!readFile(csvPath, text)) throw FlowError(1250, csvPath, "cannot read constraints CSV");
-  std::vector<ConstraintRow> rows = TableAssembler::constraintRowsFromCsv(text, csvPath);
+  std::vector<ConstraintRow> rows = ConstraintRowSet::fromCsv(text, csvPath);
   KitLibrary kit = KitLibrary::read(kitLibertyPath(pdkRootFromEnv(), kitCorner));
 
   std::ostringstream tables;

@@ -6,7 +6,7 @@
 
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyWriter.h"
@@ -88,7 +88,7 @@ int runLiberty(const Args& a) {
   if (!a.constraints.empty()) {
     std::string text;
     if (!readFile(a.constraints, text)) throw FlowError(kErrConstraintsCsv, a.constraints, "cannot read constraints CSV");
-    TableAssembler::addConstraints(entry.tables, TableAssembler::constraintRowsFromCsv(text, a.constraints),
+    TableAssembler::addConstraints(entry.tables, ConstraintRowSet::fromCsv(text, a.constraints),
                                    entry.model, a.constraints);
   }
   entry.area = kit.area(cell);

@@ -13,7 +13,7 @@
 #include <string>
 
 #include "cell/CellName.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"

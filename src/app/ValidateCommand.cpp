@@ -11,9 +11,9 @@
 
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/ValidateCommand.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"

@@ -4,7 +4,7 @@
 #include <string>
 
 #include "cell/CellName.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
 #include "app/KitCommand.h"
 #include "app/ValidateCommand.h"
@@ -96,7 +96,7 @@ int main(int argc, char** argv) {
       auto rows = flow.constraints(cell, corner, hit);
       makeDirs(outDir);
       std::string csv = outDir + "/" + cell + ".constraints.csv";
-      writeFileAtomic(csv, ConstraintDeck::toCsv(rows));
+      writeFileAtomic(csv, ConstraintRowSet::toCsv(rows));
       size_t failed = 0;
       for (const auto& r : rows)
         if (r.status != "ok") {

@@ -5,7 +5,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 
 namespace js {
 

@@ -5,7 +5,7 @@
 
 #include "cell/CellModel.h"
 #include "cell/FunctionExtractor.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 
 namespace js {
 

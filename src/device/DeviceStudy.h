@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "app/Characteriser.h"
+#include "flow/FlowPaths.h"
 #include "device/DeviceSweep.h"
 #include "fit/AlphaPowerFit.h"
 

@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "device/DeviceExtractor.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 
 namespace js {
 

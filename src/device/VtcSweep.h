@@ -7,7 +7,7 @@
 
 #include "cell/CellModel.h"
 #include "device/InvertingStage.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 
 namespace js {
 

@@ -311,4 +311,34 @@ std::string pdkRootFromEnv() {
   return (env && *env) ? std::string(env) : std::string("/opt/pdk");
 }
 
+Thresholds KitLibrary::thresholds() const {
+  auto pct = [&](const char* name) {
+    std::string v = headerValue(name);
+    if (v.empty()) throw FlowError(902, path_, std::string("header has no ") + name);
+    return std::atof(v.c_str()) / 100.0;
+  };
+  Thresholds th;
+  th.inputRise = pct("input_threshold_pct_rise");
+  th.inputFall = pct("input_threshold_pct_fall");
+  th.outputRise = pct("output_threshold_pct_rise");
+  th.outputFall = pct("output_threshold_pct_fall");
+  th.slewLower = pct("slew_lower_threshold_pct_rise");
+  th.slewUpper = pct("slew_upper_threshold_pct_rise");
+  th.slewDerate = std::atof(headerValue("slew_derate_from_library").c_str());
+  if (th.inputRise != th.inputFall || th.outputRise != th.outputFall ||
+      th.slewLower != pct("slew_lower_threshold_pct_fall") ||
+      th.slewUpper != pct("slew_upper_threshold_pct_fall") || th.slewDerate <= 0)
+    throw FlowError(907, path_, "rise and fall thresholds differ; the decks assume one set");
+  return th;
+}
+
+CharGrid KitLibrary::cellGrid(const CellModel& cell) const {
+  if (!hasCell(cell.name)) throw FlowError(903, path_, "kit has no cell " + cell.name);
+  if (cell.arcs.empty()) throw FlowError(904, cell.name, "no arcs");
+  IndexGrid g = delayGrid(cell.name, cell.arcs.front().pin, cell.arcs.front().relatedPin);
+  CharGrid grid{g.inputNetTransition, g.totalOutputNetCapacitance};
+  if (grid.slews.empty() || grid.loads.empty()) throw FlowError(908, path_, "no index grid for " + cell.name);
+  return grid;
+}
+
 }  // namespace js

@@ -8,6 +8,9 @@
 #include <string>
 #include <vector>
 
+#include "cell/CellModel.h"
+#include "corner/CharGrid.h"
+#include "corner/Thresholds.h"
 #include "liberty/LibertyParser.h"
 
 namespace js {
@@ -45,6 +48,13 @@ public:
   double nomTemperature() const;
   std::string nomProcessCornerName() const;   // from file name: tt/ss/ff
   std::map<std::string, double> voltageMap() const;
+
+  // Measurement thresholds and slew derate of the header (FlowError when one
+  // is missing, or rise and fall differ: the decks assume one set).
+  Thresholds thresholds() const;
+  // The slew/load index axes of the cell's first arc (FlowError when the kit
+  // lacks the cell, the model has no arcs or the kit table no grid).
+  CharGrid cellGrid(const CellModel& cell) const;
 
   bool hasCell(const std::string& cell) const;
   const LibertyGroup* cell(const std::string& cell) const;

@@ -595,7 +595,7 @@ void LibertyWriter::writeConstraint(const CellEntry& c, const ConstraintGroup& g
   // Our setup criterion is the kit's: capture with at most this much extra
   // D->Q delay.  The pulse width criterion uses no delay degrade, so none is claimed there.
   if (!g.oneDimensional())
-    line("violation_delay_degrade_pct : " + formatDouble(ConstraintDeck::degradePct, 6) + ";");
+    line("violation_delay_degrade_pct : " + formatDouble(kViolationDelayDegradePct, 6) + ";");
   for (const auto& t : g.tables) writeConstraintTable(c, g, t);
   close();
 }

@@ -8,7 +8,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"
 

@@ -3,8 +3,6 @@
 #include <string>
 #include <vector>
 
-#include "deck/DeckWriter.h"
-#include "measure/WrdataReader.h"
 
 namespace js {
 
@@ -22,14 +20,6 @@ struct Measurement {
 
 class MeasurementSet {
 public:
-  // Turns the deck's result vectors into rows; unit conversion (charge to
-  // capacitance, thresholds to Liberty transition) happens here.
-  static std::vector<Measurement> fromDeck(const Deck& deck, const WrdataTable& results,
-                                           const WrdataTable& leakage, const WrdataTable& capacitance);
-
-  // The three wrdata files of a finished run directory.
-  static std::vector<Measurement> fromRunDir(const Deck& deck, const std::string& dir);
-
   static const std::vector<std::string>& csvColumns();
   static std::string toCsv(const std::vector<Measurement>& rows);
   static std::vector<Measurement> fromCsv(const std::string& text, const std::string& nameForErrors);

@@ -25,7 +25,6 @@ constexpr int kErrConstraintPvt = 1221;
 constexpr int kErrConstraintKind = 1222;
 constexpr int kErrConstraintGrid = 1223;
 constexpr int kErrNotLatch = 1224;
-constexpr int kErrConstraintCsv = 1225;
 
 const char* const kDelayTables[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
@@ -245,60 +244,6 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
   return out;
 }
 
-std::vector<ConstraintRow> TableAssembler::constraintRowsFromCsv(const std::string& text, const std::string& where) {
-  static const char* const kHeader =
-      "cell,pin,related_pin,timing_type,table,vdd,temp,process,related_pin_transition,"
-      "constrained_pin_transition,value,unit,status";
-  std::vector<ConstraintRow> rows;
-  std::vector<std::string> lines = split(text, '\n');
-  size_t lineNo = 0;
-  bool header = false;
-  auto number = [&](const std::string& f, const std::string& what) {
-    char* end = nullptr;
-    double v = std::strtod(f.c_str(), &end);
-    if (f.empty() || !end || *end != '\0')
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
-                      "bad number '" + f + "' for " + what);
-    return v;
-  };
-  for (std::string l : lines) {
-    ++lineNo;
-    if (!l.empty() && l.back() == '\r') l.pop_back();
-    if (trim(l).empty()) continue;
-    if (!header) {
-      if (l != kHeader)
-        throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
-                        "not a constraints CSV (header differs from joulescale constraints')");
-      header = true;
-      continue;
-    }
-    std::vector<std::string> f = split(l, ',');
-    if (f.size() != 13)
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
-                      std::to_string(f.size()) + " fields, expected 13");
-    ConstraintRow r;
-    r.cell = f[0];
-    r.pin = f[1];
-    r.relatedPin = f[2];
-    r.timingType = f[3];
-    r.table = f[4];
-    r.vdd = number(f[5], "vdd");
-    r.temp = number(f[6], "temp");
-    r.process = f[7];
-    r.relatedPinTransition = number(f[8], "related_pin_transition");
-    r.constrainedPinTransition = number(f[9], "constrained_pin_transition");
-    r.status = f[12];
-    if (f[11] != "s")
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "unit '" + f[11] + "', expected 's'");
-    // A failed point has no value; an ok one must have one.
-    if (r.status == "ok") r.value = number(f[10], "value");
-    else if (r.status.empty())
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "empty status");
-    rows.push_back(r);
-  }
-  if (!header) throw FlowError(kErrConstraintCsv, where, "empty constraints CSV");
-  return rows;
-}
 
 void TableAssembler::addConstraints(CellTables& out, const std::vector<ConstraintRow>& rows, const CellModel& cell,
                                     const std::string& where) {

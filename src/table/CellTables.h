@@ -8,7 +8,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/ConstraintDeck.h"
+#include "measure/ConstraintRow.h"
 #include "measure/Measurement.h"
 
 namespace js {
@@ -94,13 +94,11 @@ public:
                              double vdd, double temp, const std::string& process,
                              const std::string& where);
   // Adds the constraint groups of a latch from its constraints CSV rows
-  // (ConstraintDeck::toCsv).  Throws FlowError 1220-1224 (rows of another
+  // (ConstraintRowSet::toCsv).  Throws FlowError 1220-1224 (rows of another
   // cell or PVT, unknown timing type or table, a point twice, a hole in the
   // grid, a cell without a latch).  Failed points are kept with their status.
   static void addConstraints(CellTables& tables, const std::vector<ConstraintRow>& rows, const CellModel& cell,
                              const std::string& where);
-  // Parses a constraints CSV (FlowError 1225 naming file:line on a bad line).
-  static std::vector<ConstraintRow> constraintRowsFromCsv(const std::string& text, const std::string& where);
 };
 
 }  // namespace js

@@ -12,7 +12,7 @@
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
 #include "device/ParallelJobs.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -89,8 +89,9 @@ CellModel DirectAgreement::cellModel(const std::string& cellName) {
 }
 
 void DirectAgreement::grid(const CellModel& cell, const Corner& corner, CharGrid& g, Thresholds& th) {
-  Characteriser::kitGrid(paths_.kitLiberty(corner.kitCorner), cell, g, th);
-  g = corner.scaleGrid(g);
+  KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
+  th = kit.thresholds();
+  g = corner.scaleGrid(kit.cellGrid(cell));
 }
 
 std::vector<DirectPoint> DirectAgreement::samplePoints(const std::string& cellName, const Corner& corner, int perArc,

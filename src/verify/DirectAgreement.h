@@ -11,7 +11,7 @@
 #include <string>
 #include <vector>
 
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "verify/DirectDeck.h"
 #include "verify/DirectPoints.h"
 #include "verify/StaDelay.h"

@@ -6,7 +6,7 @@
 #include <set>
 #include <sstream>
 
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"

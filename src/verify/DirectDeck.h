@@ -7,8 +7,9 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/CharGrid.h"
-#include "deck/Corner.h"
+#include "corner/CharGrid.h"
+#include "corner/Thresholds.h"
+#include "corner/Corner.h"
 #include "verify/DirectPoints.h"
 
 namespace js {

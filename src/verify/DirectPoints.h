@@ -7,7 +7,7 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/CharGrid.h"
+#include "corner/CharGrid.h"
 
 namespace js {
 

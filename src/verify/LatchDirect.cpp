@@ -157,9 +157,9 @@ std::vector<LatchDirectPoint> LatchDirect::validate(const FlowPaths& paths, cons
   CellModel cell = flow.cellModel(cellName);
   const OutputFunction& out = latchOutput(cell);
   const bool inverted = out.function == "IQ_N";
-  CharGrid delayGrid;
-  Thresholds th;
-  Characteriser::kitGrid(paths.kitLiberty(corner.kitCorner), cell, delayGrid, th);
+  KitLibrary kit = KitLibrary::read(paths.kitLiberty(corner.kitCorner));
+  Thresholds th = kit.thresholds();
+  CharGrid delayGrid = kit.cellGrid(cell);
   // The load of the constraint runs (Characteriser::constraints): the smallest of the delay grid.
   const double load = delayGrid.loads.front();
   RunCache cache(paths.cacheDir, RunCache::modelIdentity(paths.modelDir()));
@@ -245,9 +245,9 @@ std::vector<LatchDirectPoint> LatchDirect::validate(const FlowPaths& paths, cons
           why = "not captured: Q ends at " + formatDouble(w.qEnd, 4) + " V";
           return false;
         }
-        double limit = (1.0 + ConstraintDeck::degradePct / 100.0) * p.reference.qDelay;
+        double limit = (1.0 + ConstraintProcedure::degradePct / 100.0) * p.reference.qDelay;
         if (!(w.qDelay < limit)) {
-          why = "captured, but D->Q " + ps(w.qDelay) + " exceeds " + formatDouble(100 + ConstraintDeck::degradePct, 4) +
+          why = "captured, but D->Q " + ps(w.qDelay) + " exceeds " + formatDouble(100 + ConstraintProcedure::degradePct, 4) +
                 " % of the reference " + ps(p.reference.qDelay);
           return false;
         }

@@ -7,12 +7,13 @@
 #include <string>
 #include <vector>
 
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "cell/CellModel.h"
-#include "deck/CharGrid.h"
-#include "deck/ConstraintDeck.h"
-#include "deck/Corner.h"
-#include "measure/WrdataReader.h"
+#include "corner/CharGrid.h"
+#include "corner/Thresholds.h"
+#include "deck/ConstraintProcedure.h"
+#include "corner/Corner.h"
+#include "sim/WrdataReader.h"
 
 namespace js {
 
@@ -68,7 +69,7 @@ public:
                                                double minMargin);
 
   // Runs the cases of every point (run cache under paths.cacheDir, up to
-  // `jobs` ngspice processes) and applies the criterion of ConstraintDeck.
+  // `jobs` ngspice processes) and applies the criterion of ConstraintProcedure.
   static std::vector<LatchDirectPoint> validate(const FlowPaths& paths, const std::string& cellName,
                                                 const Corner& corner, const std::vector<ConstraintRow>& points,
                                                 unsigned jobs);

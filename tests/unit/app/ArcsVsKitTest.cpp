@@ -5,7 +5,7 @@
 #include <algorithm>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "liberty/KitLibrary.h"
 
 using namespace js;

@@ -6,9 +6,9 @@
 #include <map>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "liberty/KitLibrary.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
 
 using namespace js;
@@ -72,7 +72,7 @@ TEST(Characterise, NonSwitchingPointIsNoSwitchNeverANumber) {
   bool hit = false;
   double seconds = 0;
   std::string dir = cache.runOrReuse(deck.text, Deck::outputFiles(), "sub", hit, seconds);
-  auto rows = MeasurementSet::fromRunDir(deck, dir);
+  auto rows = DeckWriter::read(deck, dir);
   size_t timingRows = 0;
   for (const auto& row : rows) {
     if (row.table == "leakage_power") {

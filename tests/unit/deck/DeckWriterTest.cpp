@@ -55,7 +55,7 @@ TEST(DeckWriter, GoldenFunctionDeck) {
 }
 
 TEST(DeckWriter, InverterKindMeasuresBothEdges) {
-  auto kinds = DeckWriter::transientKinds(inverter());
+  auto kinds = TimingProcedure::plan(inverter());
   ASSERT_EQ(kinds.size(), 1u);
   const auto& k = kinds[0];
   EXPECT_EQ(k.name, "A__Y");
@@ -65,7 +65,7 @@ TEST(DeckWriter, InverterKindMeasuresBothEdges) {
   EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "cell_rise__A__Y",
                                              "rise_transition__A__Y"}));
   EXPECT_EQ(k.measures[0].timingSense, "negative_unate");
-  auto probes = DeckWriter::capacitanceProbes(inverter(), kinds);
+  auto probes = CapacitanceProcedure::plan(inverter(), kinds);
   ASSERT_EQ(probes.size(), 1u);
   EXPECT_EQ(probes[0].pin, "A");
   EXPECT_TRUE(probes[0].sides.empty());
@@ -84,7 +84,7 @@ TEST(DeckWriter, LatchKindsPreconditionTheState) {
   cell.functions = {f};
   cell.arcs = {{"Q", "D", "combinational", "positive_unate", "", {{"SLEEP_B", true}}},
                {"Q", "SLEEP_B", "rising_edge", "non_unate", "", {}}};
-  auto kinds = DeckWriter::transientKinds(cell);
+  auto kinds = TimingProcedure::plan(cell);
   ASSERT_EQ(kinds.size(), 3u);
   EXPECT_EQ(kinds[1].name, "SLEEP_B__Q__rise");
   EXPECT_EQ(kinds[1].windows, 3);
@@ -92,13 +92,13 @@ TEST(DeckWriter, LatchKindsPreconditionTheState) {
   EXPECT_EQ(kinds[1].outputLevels, (std::vector<int>{0, 0, 0, 1}));
   EXPECT_EQ(kinds[2].outputLevels, (std::vector<int>{1, 1, 1, 0}));
   // SLEEP_B's capacitance is probed with D = 1 (as it opens in the rise kind)
-  auto probes = DeckWriter::capacitanceProbes(cell, kinds);
+  auto probes = CapacitanceProcedure::plan(cell, kinds);
   ASSERT_EQ(probes.size(), 2u);
   EXPECT_EQ(probes[0].pin, "D");
   EXPECT_TRUE(probes[0].sides.at("SLEEP_B"));
   EXPECT_EQ(probes[1].pin, "SLEEP_B");
   EXPECT_TRUE(probes[1].sides.at("D"));
-  auto states = DeckWriter::leakageStates(cell);
+  auto states = LeakageProcedure::plan(cell);
   ASSERT_EQ(states.size(), 6u);  // as the kit: 2 transparent + 4 holding
   std::vector<std::string> whens;
   for (const auto& s : states) whens.push_back(s.when);

@@ -8,7 +8,7 @@
 #include <cmath>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
 #include "device/VtcSweep.h"

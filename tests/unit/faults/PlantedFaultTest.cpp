@@ -10,7 +10,7 @@
 #include <map>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "cell/Netlist.h"
 #include "deck/DeckWriter.h"
 #include "liberty/KitLibrary.h"
@@ -77,17 +77,16 @@ std::string characteriseToLiberty(const std::string& cell, const std::string& co
   Characteriser flow(p);
   CellModel model = flow.cellModel(cell);
   Corner c = corner(cornerName);
-  CharGrid grid;
-  Thresholds th;
-  Characteriser::kitGrid(p.kitLiberty(c.kitCorner), model, grid, th);
-  grid = c.scaleGrid(grid);
+  KitLibrary kit = KitLibrary::read(p.kitLiberty(c.kitCorner));
+  Thresholds th = kit.thresholds();
+  CharGrid grid = c.scaleGrid(kit.cellGrid(model));
   Deck deck = DeckWriter::write(model, c, grid, th, p.modelLib());
   if (editDeck) deck.text = editDeck(deck.text);
   RunCache cache(p.cacheDir, RunCache::modelIdentity(p.modelDir()));
   bool hit = false;
   double seconds = 0;
   std::string dir = cache.runOrReuse(deck.text, Deck::outputFiles(), tag, hit, seconds);
-  std::vector<Measurement> rows = MeasurementSet::fromRunDir(deck, dir);
+  std::vector<Measurement> rows = DeckWriter::read(deck, dir);
   if (rowsOut) *rowsOut = rows;
   std::string outDir = workDir() + "/" + tag;
   makeDirs(outDir);

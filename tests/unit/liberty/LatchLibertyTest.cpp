@@ -16,10 +16,10 @@
 #include <sys/wait.h>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
-#include "deck/ConstraintDeck.h"
-#include "deck/Corner.h"
+#include "deck/ConstraintProcedure.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
 #include "liberty/LibertyWriter.h"
@@ -58,7 +58,7 @@ CellModel handLatch() {
 
 const double kSlews[] = {0.01e-9, 0.5e-9, 1.5e-9};
 
-// A full constraints CSV in ConstraintDeck's order; value = a recognisable number per point.
+// A full constraints CSV in ConstraintProcedure's order; value = a recognisable number per point.
 std::vector<ConstraintRow> handRows() {
   std::vector<ConstraintRow> rows;
   for (size_t i = 0; i < 3; ++i) {
@@ -114,7 +114,7 @@ protected:
 TEST(LatchTables, CsvRoundTrip) {
   std::vector<ConstraintRow> rows = handRows();
   rows[4].status = "out_of_bracket";
-  auto back = TableAssembler::constraintRowsFromCsv(ConstraintDeck::toCsv(rows), "x.csv");
+  auto back = ConstraintRowSet::fromCsv(ConstraintRowSet::toCsv(rows), "x.csv");
   ASSERT_EQ(back.size(), rows.size());
   for (size_t i = 0; i < rows.size(); ++i) {
     EXPECT_EQ(back[i].timingType, rows[i].timingType);
@@ -126,7 +126,7 @@ TEST(LatchTables, CsvRoundTrip) {
     }
   }
   try {
-    TableAssembler::constraintRowsFromCsv("cell,pin\n", "bad.csv");
+    ConstraintRowSet::fromCsv("cell,pin\n", "bad.csv");
     ADD_FAILURE() << "no FlowError";
   } catch (const FlowError& e) {
     EXPECT_EQ(e.code(), 1225);
@@ -261,7 +261,7 @@ TEST(LatchLiberty, LabNominalWithOpenSta) {
   std::vector<ConstraintRow> rows = flow.constraints(kLatch, corner, hit);
   const std::string csv = dir + "/" + kLatch + ".csv", ccsv = dir + "/" + kLatch + ".constraints.csv";
   writeFileAtomic(csv, MeasurementSet::toCsv(r.rows));
-  writeFileAtomic(ccsv, ConstraintDeck::toCsv(rows));
+  writeFileAtomic(ccsv, ConstraintRowSet::toCsv(rows));
   const std::string lib = dir + "/" + kLatch + ".lib";
   ASSERT_EQ(runCommand({"liberty", "--cell", kLatch, "--corner", cornerPath, "--csv", csv, "--constraints", ccsv,
                         "--out", lib, "--cache", test::testCache()}),

@@ -19,9 +19,9 @@
 #include <thread>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
 #include "liberty/LibertyWriter.h"

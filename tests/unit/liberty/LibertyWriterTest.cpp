@@ -5,7 +5,7 @@
 
 #include <cstdlib>
 
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
 #include "liberty/LibertyWriter.h"

@@ -18,7 +18,7 @@
 #include <thread>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "app/Commands.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"

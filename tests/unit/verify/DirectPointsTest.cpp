@@ -7,7 +7,7 @@
 #include <set>
 
 #include "TestSupport.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "verify/DirectDeck.h"

@@ -6,7 +6,7 @@
 #include <cmath>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
+#include "flow/Characteriser.h"
 #include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
 #include "util/Error.h"

@@ -13,8 +13,8 @@
 #include <tuple>
 
 #include "TestSupport.h"
-#include "app/Characteriser.h"
-#include "deck/Corner.h"
+#include "flow/Characteriser.h"
+#include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"

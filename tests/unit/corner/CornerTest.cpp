@@ -1,7 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "TestSupport.h"
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 #include "util/Error.h"
 
 using namespace js;

@@ -1,4 +1,4 @@
-#include "deck/Corner.h"
+#include "corner/Corner.h"
 
 #include <cmath>
 #include <cstdlib>

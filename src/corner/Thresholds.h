@@ -1,6 +1,5 @@
-// What one timing deck sweeps, and the measurement thresholds it uses.
+// The measurement thresholds every deck uses, from the kit's Liberty header.
 #pragma once
-#include <vector>
 
 namespace js {
 
@@ -12,12 +11,6 @@ struct Thresholds {
   double slewDerate = 1.0;                     // slew_derate_from_library
   // Full 0-100 % ramp of a source that gives Liberty transition `slew`.
   double fullRamp(double slew) const { return slew * slewDerate / (slewUpper - slewLower); }
-};
-
-// SI units: seconds, farads.
-struct CharGrid {
-  std::vector<double> slews;   // input_net_transition
-  std::vector<double> loads;   // total_output_net_capacitance
 };
 
 }  // namespace js

@@ -1,34 +1,13 @@
 #include <gtest/gtest.h>
 
 #include "TestSupport.h"
+#include "deck/DeckWriter.h"
 #include "measure/Measurement.h"
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
 using namespace js;
-
-TEST(WrdataReader, ParsesSingleScaleWithNames) {
-  // what ngspice 45 writes with wr_singlescale and wr_vecnames
-  WrdataTable t = WrdataTable::parse(
-      " pt_index        pt_index        cell_rise__A__Y \n"
-      " 0.00000000e+00  0.00000000e+00  1.23456789e-11 \n"
-      " 1.00000000e+00  1.00000000e+00  2.50000000e-11 \n",
-      "r.txt");
-  EXPECT_EQ(t.rows(), 2u);
-  EXPECT_DOUBLE_EQ(t.column("cell_rise__A__Y")[0], 1.23456789e-11);
-  EXPECT_DOUBLE_EQ(t.column("pt_index")[1], 1.0);
-  EXPECT_THROW(t.column("nope"), FlowError);
-}
-
-TEST(WrdataReader, RejectsShortRows) {
-  try {
-    WrdataTable::parse("a a b\n0 0 1\n1 1\n", "r.txt");
-    FAIL();
-  } catch (const FlowError& e) {
-    EXPECT_EQ(e.where(), "r.txt:3");
-  }
-}
 
 namespace {
 Deck oneKindDeck() {
@@ -51,7 +30,7 @@ Deck oneKindDeck() {
 }
 }  // namespace
 
-TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
+TEST(DeckRead, FailedMeasBecomesStatusNotValue) {
   // the deck writes its 1e30 preset when a meas failed, and status 2
   std::string text;
   ASSERT_TRUE(readFile(test::casesDir() + "/measure/failed_meas.txt", text));
@@ -62,7 +41,7 @@ TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
       "cap_index cap_index rise_capacitance__A fall_capacitance__A capstatus__A\n"
       "0 0 -3.6e-15 3.5e-15 0\n1 1 1e30 1e30 2\n",
       "cap.txt");
-  auto rows = MeasurementSet::fromDeck(oneKindDeck(), results, leakage, caps);
+  auto rows = DeckWriter::read(oneKindDeck(), results, leakage, caps);
   // 2 points x 2 measures, 2 slews x rise/fall capacitance, 1 leakage state
   ASSERT_EQ(rows.size(), 9u);
   EXPECT_EQ(rows[0].status, "ok");
@@ -87,9 +66,9 @@ TEST(MeasurementSet, FailedMeasBecomesStatusNotValue) {
   EXPECT_DOUBLE_EQ(back[0].value, 1.2e-11);
 }
 
-TEST(MeasurementSet, RowCountMismatchIsAnError) {
+TEST(DeckRead, RowCountMismatchIsAnError) {
   WrdataTable results = WrdataTable::parse("pt_index pt_index status__A__Y\n0 0 0\n", "r");
   WrdataTable leakage = WrdataTable::parse("lk_index lk_index lkstatus__leakage__s0 leakage__s0\n0 0 0 1\n", "l");
   WrdataTable caps = WrdataTable::parse("cap_index cap_index capstatus__A\n0 0 0\n1 1 0\n", "c");
-  EXPECT_THROW(MeasurementSet::fromDeck(oneKindDeck(), results, leakage, caps), FlowError);
+  EXPECT_THROW(DeckWriter::read(oneKindDeck(), results, leakage, caps), FlowError);
 }

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-#include "deck/CharGrid.h"
+#include "corner/CharGrid.h"
 
 namespace js {
 

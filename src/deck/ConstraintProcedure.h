@@ -5,9 +5,11 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/CharGrid.h"
-#include "deck/Corner.h"
-#include "measure/WrdataReader.h"
+#include "corner/CharGrid.h"
+#include "corner/Thresholds.h"
+#include "corner/Corner.h"
+#include "measure/ConstraintRow.h"
+#include "sim/WrdataReader.h"
 
 namespace js {
 
@@ -26,14 +28,6 @@ struct ConstraintSpec {
   int dataFrom = 0, dataTo = 1;
 };
 
-struct ConstraintRow {
-  std::string cell, pin, relatedPin, timingType, table;
-  double vdd = 0, temp = 0;
-  std::string process;
-  double relatedPinTransition = 0, constrainedPinTransition = 0;   // s
-  double value = 0;                                                // s, when status == ok
-  std::string status;   // ok | no_settle | out_of_bracket | not_run
-};
 
 struct ConstraintDeckText {
   std::string text;
@@ -42,9 +36,9 @@ struct ConstraintDeckText {
   static constexpr const char* widthFile = "pulse_width.txt";
 };
 
-class ConstraintDeck {
+class ConstraintProcedure {
 public:
-  static constexpr double degradePct = 10.0;   // the kit's violation_delay_degrade_pct
+  static constexpr double degradePct = kViolationDelayDegradePct;
   static constexpr double resolution = 1e-4;   // bisection stops at this fraction of the bracket
 
   // Throws FlowError 420 if the cell has no latch output.
@@ -56,7 +50,6 @@ public:
                                          const WrdataTable& results,
                                          const WrdataTable& widths);
   static std::string statusName(int code);
-  static std::string toCsv(const std::vector<ConstraintRow>& rows);
 };
 
 }  // namespace js

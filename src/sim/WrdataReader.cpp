@@ -1,4 +1,4 @@
-#include "measure/WrdataReader.h"
+#include "sim/WrdataReader.h"
 
 #include <cstdlib>
 

@@ -5,25 +5,14 @@
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "deck/ConstraintDeck.h"
-#include "deck/Corner.h"
+#include "deck/ConstraintProcedure.h"
+#include "corner/Corner.h"
 #include "deck/DeckWriter.h"
 #include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
+#include "flow/FlowPaths.h"
 
 namespace js {
-
-struct FlowPaths {
-  std::string pdkRoot;     // $PDK_ROOT or /opt/pdk
-  std::string cacheDir;    // run cache
-  std::string netlistFile; // "" = the kit's; else another netlist (a study copy, a planted fault)
-  std::string netlist() const;    // sky130_fd_sc_hd.spice
-  std::string modelLib() const;   // combined/sky130.lib.spice
-  std::string modelDir() const;   // combined/
-  std::string kitLiberty(const std::string& kitCorner) const;
-  // PDK_ROOT from the environment; FlowError 901 if sky130A is not there.
-  static FlowPaths fromEnvironment(const std::string& cacheDir);
-};
 
 struct CharacterisationResult {
   CellModel cell;
@@ -42,11 +31,6 @@ public:
   CharacterisationResult characterise(const std::string& cellName, const Corner& corner);
   // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
   std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit);
-  // Reads the slew/load grid and thresholds from the kit's Liberty.
-  static void kitGrid(const std::string& kitLiberty, const CellModel& cell, CharGrid& grid,
-                      Thresholds& thresholds);
-  // The same from a kit Liberty already read.
-  static void kitGrid(const KitLibrary& kit, const CellModel& cell, CharGrid& grid, Thresholds& thresholds);
 
 private:
   FlowPaths paths_;

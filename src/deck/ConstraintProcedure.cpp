@@ -1,4 +1,4 @@
-#include "deck/ConstraintDeck.h"
+#include "deck/ConstraintProcedure.h"
 
 #include <algorithm>
 #include <cmath>
@@ -23,7 +23,7 @@ const OutputFunction& latchOutput(const CellModel& cell) {
 }
 }  // namespace
 
-std::string ConstraintDeck::statusName(int code) {
+std::string ConstraintProcedure::statusName(int code) {
   switch (code) {
     case 0: return "ok";
     case 1: return "no_settle";
@@ -32,7 +32,7 @@ std::string ConstraintDeck::statusName(int code) {
   }
 }
 
-std::vector<ConstraintSpec> ConstraintDeck::specs(const LatchInfo& latch) {
+std::vector<ConstraintSpec> ConstraintProcedure::specs(const LatchInfo& latch) {
   // The latch closes on the enable's inactive edge: falling for an
   // active-high enable, so the kit's setup_falling / hold_falling.
   std::string edge = latch.enableActiveHigh ? "falling" : "rising";
@@ -51,7 +51,7 @@ std::vector<ConstraintSpec> ConstraintDeck::specs(const LatchInfo& latch) {
   return out;
 }
 
-ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& corner, const ConstraintGrid& grid,
+ConstraintDeckText ConstraintProcedure::write(const CellModel& cell, const Corner& corner, const ConstraintGrid& grid,
                                          const Thresholds& th, double load, const std::string& modelLib) {
   const OutputFunction& out = latchOutput(cell);
   const LatchInfo& latch = *out.latch;
@@ -160,7 +160,7 @@ ConstraintDeckText ConstraintDeck::write(const CellModel& cell, const Corner& co
   return deck;
 }
 
-std::vector<ConstraintRow> ConstraintDeck::read(const CellModel& cell, const Corner& corner,
+std::vector<ConstraintRow> ConstraintProcedure::read(const CellModel& cell, const Corner& corner,
                                                 const ConstraintGrid& grid, const Thresholds& thresholds,
                                                 const ConstraintDeckText& deck, const WrdataTable& results,
                                                 const WrdataTable& widths) {
@@ -198,16 +198,5 @@ std::vector<ConstraintRow> ConstraintDeck::read(const CellModel& cell, const Cor
   return rows;
 }
 
-std::string ConstraintDeck::toCsv(const std::vector<ConstraintRow>& rows) {
-  std::string out =
-      "cell,pin,related_pin,timing_type,table,vdd,temp,process,related_pin_transition,"
-      "constrained_pin_transition,value,unit,status\n";
-  for (const auto& r : rows)
-    out += r.cell + "," + r.pin + "," + r.relatedPin + "," + r.timingType + "," + r.table + "," +
-           formatDouble(r.vdd, 6) + "," + formatDouble(r.temp, 6) + "," + r.process + "," +
-           formatDouble(r.relatedPinTransition, 8) + "," + formatDouble(r.constrainedPinTransition, 8) + "," +
-           (r.status == "ok" ? formatDouble(r.value, 9) : std::string()) + ",s," + r.status + "\n";
-  return out;
-}
 
 }  // namespace js

@@ -1,0 +1,278 @@
+#include "deck/TimingProcedure.h"
+
+#include <cmath>
+#include <sstream>
+
+#include "deck/PulseStimulus.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/TemplateText.h"
+
+namespace js {
+namespace {
+
+const int kStepsPerWindow = 400;      // tran max step = window / this...
+const int kStepsPerEdge = 20;         // ...and at most the fastest output transition / this
+const double kWinMin = 200e-12;       // smallest window after the first point
+const double kWinStart = 1e-9;        // first window at a new slew, grown on failure
+const double kWinFactor = 6.0;        // next window = factor * (delay + transition)
+const double kWinGrowth = 4.0;
+const int kMaxTries = 11;             // 1 ns * 4^10 = 1 ms: past that, no_switch
+const double kSwingTolerance = 0.05;  // settled output within 5 % of its rail
+
+std::string num(double v) { return formatDouble(v, 10); }
+
+const OutputFunction& functionOf(const CellModel& cell, const std::string& output) {
+  for (const auto& f : cell.functions)
+    if (f.pin == output) return f;
+  throw FlowError(401, cell.name, "no function for output " + output);
+}
+
+std::string edgeWord(bool rising) { return rising ? "RISE" : "FALL"; }
+
+}  // namespace
+
+std::vector<int> TimingProcedure::simulateLevels(const CellModel& cell, const std::string& output,
+                                            const std::vector<PinLevels>& phases,
+                                            int initialState) {
+  const OutputFunction& f = functionOf(cell, output);
+  std::vector<int> levels;
+  int state = initialState;
+  for (const auto& phase : phases) {
+    if (f.latch) {
+      bool enabled = phase.at(f.latch->enablePin) == f.latch->enableActiveHigh;
+      if (enabled) {
+        int d = phase.at(f.latch->dataIn) ? 1 : 0;
+        state = (f.function == "IQ_N") ? 1 - d : d;
+      }
+      levels.push_back(state);
+    } else {
+      size_t index = 0;
+      for (size_t i = 0; i < cell.inputs.size(); ++i)
+        if (phase.at(cell.inputs[i])) index |= size_t(1) << i;
+      levels.push_back(f.truth.at(index));
+    }
+  }
+  return levels;
+}
+
+std::vector<TransientKind> TimingProcedure::plan(const CellModel& cell) {
+  std::vector<TransientKind> kinds;
+  auto addDelayMeasures = [&](TransientKind& kind, const TimingArc& arc, int edge,
+                              const std::string& suffix) {
+    bool outRises = kind.outputLevels[edge] > kind.outputLevels[edge - 1];
+    std::string dir = outRises ? "rise" : "fall";
+    std::string base = "__" + arc.relatedPin + "__" + arc.pin + suffix;
+    kind.measures.push_back({"cell_" + dir + base, "cell_" + dir, arc.pin, arc.relatedPin,
+                             arc.timingType, arc.timingSense, arc.when});
+    kind.measures.push_back({dir + "_transition" + base, dir + "_transition", arc.pin,
+                             arc.relatedPin, arc.timingType, arc.timingSense, arc.when});
+  };
+
+  for (const auto& arc : cell.arcs) {
+    const OutputFunction& f = functionOf(cell, arc.pin);
+    std::string whenTag;
+    for (const auto& kv : arc.sideInputs)
+      if (!arc.when.empty()) whenTag += "__" + kv.first + (kv.second ? "1" : "0");
+
+    if (arc.timingType == "combinational") {
+      // related pin 0 -> 1 -> 0; side inputs held at their sensitising levels.
+      TransientKind kind;
+      kind.name = arc.relatedPin + "__" + arc.pin + whenTag;
+      kind.description = "combinational " + arc.relatedPin + " -> " + arc.pin +
+                         (arc.when.empty() ? "" : " when " + arc.when);
+      kind.output = arc.pin;
+      kind.windows = 2;
+      for (int level : {0, 1, 0, 0}) {
+        PinLevels phase = arc.sideInputs;
+        phase[arc.relatedPin] = level != 0;
+        kind.phases.push_back(phase);
+      }
+      kind.outputLevels = simulateLevels(cell, arc.pin, kind.phases, 0);
+      if (kind.outputLevels[1] == kind.outputLevels[0])
+        throw FlowError(402, cell.name, "arc " + arc.relatedPin + "->" + arc.pin +
+                                            " is not sensitised by its side inputs");
+      std::string suffix = whenTag;
+      addDelayMeasures(kind, arc, 1, suffix);
+      addDelayMeasures(kind, arc, 2, suffix);
+      kinds.push_back(kind);
+    } else if ((arc.timingType == "rising_edge" || arc.timingType == "falling_edge") && f.latch) {
+      // Latch opening edge.  Phase 0: transparent, output = q0; edge 1 closes
+      // the latch; edge 2 moves the data; edge 3 opens it and the output
+      // changes to the new data.  One kind per output direction.
+      const LatchInfo& latch = *f.latch;
+      bool activeHigh = latch.enableActiveHigh;
+      for (int outRise : {1, 0}) {
+        int q0 = outRise ? 0 : 1;
+        int d0 = (f.function == "IQ_N") ? 1 - q0 : q0;
+        TransientKind kind;
+        kind.name = arc.relatedPin + "__" + arc.pin + (outRise ? "__rise" : "__fall");
+        kind.description = arc.timingType + " " + arc.relatedPin + " -> " + arc.pin +
+                           (outRise ? " (output rises)" : " (output falls)");
+        kind.output = arc.pin;
+        kind.windows = 3;
+        const int enable[4] = {1, 0, 0, 1};
+        const int data[4] = {d0, d0, 1 - d0, 1 - d0};
+        for (int k = 0; k < 4; ++k) {
+          PinLevels phase = arc.sideInputs;
+          phase[latch.enablePin] = activeHigh ? enable[k] != 0 : enable[k] == 0;
+          phase[latch.dataIn] = data[k] != 0;
+          kind.phases.push_back(phase);
+        }
+        kind.outputLevels = simulateLevels(cell, arc.pin, kind.phases, q0);
+        addDelayMeasures(kind, arc, 3, "");
+        kinds.push_back(kind);
+      }
+    } else {
+      throw FlowError(403, cell.name, "no stimulus for timing_type " + arc.timingType +
+                                          " on " + arc.relatedPin + "->" + arc.pin);
+    }
+  }
+  if (kinds.empty()) throw FlowError(404, cell.name, "cell has no timing arcs to characterise");
+  return kinds;
+}
+
+DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<TransientKind>& kinds,
+                                    const Corner& corner, const CharGrid& grid, const Thresholds& th) {
+  TemplateText tTransient = TemplateText::load("timing_transient.sp");
+  TemplateText tDelay = TemplateText::load("meas_delay.sp");
+  TemplateText tTransition = TemplateText::load("meas_transition.sp");
+  TemplateText tSwing = TemplateText::load("meas_swing.sp");
+  TemplateText tCheckSwing = TemplateText::load("check_swing.sp");
+  TemplateText tCheckMeas = TemplateText::load("check_meas.sp");
+  TemplateText tStore = TemplateText::load("store_value.sp");
+  TemplateText tTrack = TemplateText::load("track_delay.sp");
+  TemplateText tTrackMin = TemplateText::load("track_min.sp");
+  const std::string nt = std::to_string(corner.temps.size());
+  const std::string ns = std::to_string(grid.slews.size());
+  const std::string nl = std::to_string(grid.loads.size());
+  std::string loadList = joinNumbers(grid.loads);
+  DeckFragment f;
+  std::ostringstream vectors, blocks;
+  f.columns.push_back("pt_index");
+  for (const auto& kind : kinds) {
+    std::string measures, swings, swingChecks, measChecks, store, trackMin;
+    for (int phase = 0; phase <= kind.windows; ++phase) {
+      std::string name = "sw" + std::to_string(phase);
+      swings += tSwing.fill({{"NAME", name}, {"PHASE", std::to_string(phase)},
+                             {"PIN", kind.output}});
+      swingChecks += tCheckSwing.fill({{"NAME", name},
+                                       {"LEVEL", std::to_string(kind.outputLevels[phase])},
+                                       {"SWING_TOLERANCE", num(kSwingTolerance)}});
+    }
+    vectors << "let status__" << kind.name << " = vector(npts)*0 - 1\n";
+    f.columns.push_back("status__" + kind.name);
+    // The edge a measure belongs to: output edges are where the output level changes.
+    for (const auto& m : kind.measures) {
+      std::string edge;
+      {
+        bool rising = m.table == "cell_rise" || m.table == "rise_transition";
+        for (int e = 1; e <= kind.windows; ++e) {
+          int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
+          if (before != after && (after > before) == rising) edge = std::to_string(e);
+        }
+        if (edge.empty()) throw FlowError(406, cell.name, "no output edge for " + m.name);
+        int e = std::stoi(edge);
+        bool inRising = kind.phases[e].at(m.relatedPin) && !kind.phases[e - 1].at(m.relatedPin);
+        if (m.table.rfind("cell_", 0) == 0) {
+          measures += tDelay.fill({{"NAME", m.name}, {"RELATED", m.relatedPin}, {"PIN", m.pin},
+                                   {"IN_EDGE", edgeWord(inRising)}, {"OUT_EDGE", edgeWord(rising)},
+                                   {"EDGE", edge}});
+          store += tTrack.fill({{"NAME", m.name}, {"TRACKER", "delay_here"}});
+        } else {
+          measures += tTransition.fill({{"NAME", m.name}, {"PIN", m.pin},
+                                        {"FROM", rising ? "vlo" : "vhi"},
+                                        {"TO", rising ? "vhi" : "vlo"},
+                                        {"OUT_EDGE", edgeWord(rising)}, {"EDGE", edge}});
+          store += tTrack.fill({{"NAME", m.name}, {"TRACKER", "trans_here"}});
+          trackMin += tTrackMin.fill({{"NAME", m.name}, {"TRACKER", "trans_min"}});
+        }
+      }
+      measChecks += tCheckMeas.fill({{"NAME", m.name}});
+      store += tStore.fill({{"NAME", m.name}});
+      vectors << "let " << m.name << " = vector(npts)*0\n";
+      f.columns.push_back(m.name);
+    }
+    blocks << tTransient.fill({{"KIND", kind.name},
+                               {"DESCRIPTION", kind.description},
+                               {"WIN_START", num(kWinStart)},
+                               {"LOAD_LIST", loadList},
+                               {"NTEMP", nt},
+                               {"NSLEW", ns},
+                               {"NLOAD", nl},
+                               {"STIMULUS", chop(PulseStimulus::alterLines(cell, kind.phases, kind.name))},
+                               {"NWIN", std::to_string(kind.windows)},
+                               {"STEPS_PER_WINDOW", std::to_string(kStepsPerWindow)},
+                               {"SLEW_LOWER", num(th.slewLower)},
+                               {"SLEW_UPPER", num(th.slewUpper)},
+                               {"INPUT_THRESHOLD", num(th.inputRise)},
+                               {"OUTPUT_THRESHOLD", num(th.outputRise)},
+                               {"MEASURES", chop(measures + swings)},
+                               {"SWING_CHECKS", chop(swingChecks)},
+                               {"MEAS_CHECKS", chop(measChecks)},
+                               {"STORE", chop(store)},
+                               {"TRACK_MIN", chop(trackMin)},
+                               {"STEPS_PER_EDGE", std::to_string(kStepsPerEdge)},
+                               {"WIN_FACTOR", num(kWinFactor)},
+                               {"WIN_MIN", num(kWinMin)},
+                               {"WIN_GROWTH", num(kWinGrowth)},
+                               {"MAX_TRIES", std::to_string(kMaxTries)}});
+  }
+
+  f.vectors = vectors.str();
+  f.blocks = blocks.str();
+  return f;
+}
+
+std::vector<Measurement> TimingProcedure::read(const std::string& cell, const std::vector<TransientKind>& kinds,
+                                               const Corner& corner, const CharGrid& grid, const Thresholds& th,
+                                               const WrdataTable& results) {
+  const size_t npoints = corner.vdds.size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
+  const size_t nv = corner.vdds.size(), nt = corner.temps.size();
+  const size_t ns = grid.slews.size(), nl = grid.loads.size();
+  if (results.rows() != npoints)
+    throw FlowError(803, cell, "result file has " + std::to_string(results.rows()) +
+                                        " rows, deck has " + std::to_string(npoints) + " points");
+  std::vector<Measurement> rows;
+    for (size_t iv = 0; iv < nv; ++iv)
+    for (size_t it = 0; it < nt; ++it)
+      for (const auto& kind : kinds) {
+        const auto& status = results.column("status__" + kind.name);
+        for (size_t is = 0; is < ns; ++is)
+          for (size_t il = 0; il < nl; ++il) {
+            size_t p = ((iv * nt + it) * ns + is) * nl + il;
+            int code = int(std::lround(status[p]));
+            double vdd = corner.vdds[iv];
+            for (const auto& m : kind.measures) {
+              Measurement r;
+              r.cell = cell;
+              r.pin = m.pin;
+              r.relatedPin = m.relatedPin;
+              r.timingType = m.timingType;
+              r.timingSense = m.timingSense;
+              r.when = m.when;
+              r.table = m.table;
+              r.vdd = vdd;
+              r.temp = corner.temps[it];
+              r.process = corner.process;
+              r.inputNetTransition = grid.slews[is];
+              r.totalOutputNetCapacitance = grid.loads[il];
+              r.measure = m.name;
+              r.status = MeasurementSet::statusName(code);
+              double raw = results.column(m.name)[p];
+              if (m.table == "rise_transition" || m.table == "fall_transition") {
+                r.unit = "s";
+                r.value = raw / th.slewDerate;
+              } else {
+                r.unit = "s";
+                r.value = raw;
+              }
+              if (r.status != "ok") r.value = 0.0;
+              rows.push_back(r);
+            }
+          }
+      }
+  return rows;
+}
+
+}  // namespace js

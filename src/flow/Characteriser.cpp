@@ -1,0 +1,88 @@
+#include "flow/Characteriser.h"
+
+#include <cstdlib>
+
+#include "cell/FunctionExtractor.h"
+#include "deck/FunctionDeck.h"
+#include "liberty/KitLibrary.h"
+#include "sim/WrdataReader.h"
+#include "sim/RunCache.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+size_t CharacterisationResult::failedRows() const {
+  size_t n = 0;
+  for (const auto& r : rows)
+    if (r.status != "ok") ++n;
+  return n;
+}
+
+Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
+  modelIdentity_ = RunCache::modelIdentity(paths_.modelDir());
+}
+
+CellModel Characteriser::cellModel(const std::string& cellName) {
+  Subckt netlist = NetlistReader::readCell(paths_.netlist(), cellName);
+  CellModel cell = makeCellModel(netlist);
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  std::string deckText = FunctionDeck::write(cell, paths_.modelLib());
+  bool hit = false;
+  double seconds = 0;
+  std::string dir = cache.runOrReuse(deckText, {FunctionDeck::resultFile}, cellName + " function deck",
+                                     hit, seconds);
+  SettledOutputs settled =
+      FunctionDeck::read(cell, WrdataTable::read(dir + "/" + FunctionDeck::resultFile));
+  FunctionExtractor::classify(cell, settled);
+  return cell;
+}
+
+CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner) {
+  CharacterisationResult result;
+  result.cell = cellModel(cellName);
+  KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
+  Thresholds th = kit.thresholds();
+  CharGrid grid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
+  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
+                                     cellName + " at " + corner.name, result.timingCacheHit,
+                                     result.ngspiceSeconds);
+  result.rows = DeckWriter::read(result.deck, dir);
+  return result;
+}
+
+}  // namespace js
+
+namespace js {
+
+std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
+                                                      bool& cacheHit) {
+  CellModel cell = cellModel(cellName);
+  const OutputFunction* latchOut = nullptr;
+  for (const auto& f : cell.functions)
+    if (f.latch) latchOut = &f;
+  if (!latchOut) throw FlowError(905, cellName, "not a latch: it has no setup or hold to measure");
+  std::string kitPath = paths_.kitLiberty(corner.kitCorner);
+  KitLibrary kit = KitLibrary::read(kitPath);
+  Thresholds th = kit.thresholds();
+  CharGrid delayGrid = kit.cellGrid(cell);
+  KitTable t;
+  std::string timingType = ConstraintProcedure::specs(*latchOut->latch).front().timingType;
+  if (!kit.table(cellName, latchOut->latch->dataIn, latchOut->latch->enablePin, timingType, "rise_constraint", t))
+    throw FlowError(906, kitPath, "no " + timingType + " table for " + cellName + " to take the grid from");
+  ConstraintGrid grid{t.index1, t.index2};
+  // The output load during the constraint runs: the smallest of the cell's delay grid.
+  double load = delayGrid.loads.front();
+  ConstraintDeckText deck = ConstraintProcedure::write(cell, corner, grid, th, load, paths_.modelLib());
+  RunCache cache(paths_.cacheDir, modelIdentity_);
+  double seconds = 0;
+  std::string dir = cache.runOrReuse(deck.text, {ConstraintDeckText::resultFile, ConstraintDeckText::widthFile},
+                                     cellName + " constraints at " + corner.name, cacheHit, seconds);
+  return ConstraintProcedure::read(cell, corner, grid, th, deck,
+                              WrdataTable::read(dir + "/" + ConstraintDeckText::resultFile),
+                              WrdataTable::read(dir + "/" + ConstraintDeckText::widthFile));
+}
+
+}  // namespace js
