@@ -58,6 +58,8 @@ foreach vdd_v {{VDD_LIST}}
       end
 {{PULSE_WIDTH}}
       let ir = ir + 1
+      * Progress: one line per finished related-pin slew row
+      echo JS_PROGRESS constraint_row $&iv $&it $&ir
     end
     let it = it + 1
   end

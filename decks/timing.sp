@@ -50,6 +50,8 @@ foreach vdd_v {{VDD_LIST}}
 {{TRANSIENT_BLOCKS}}
 {{CAPACITANCE_BLOCKS}}
       let is = is + 1
+      * Progress: one line per finished slew row, read by the runner as ngspice runs
+      echo JS_PROGRESS slew_row $&iv $&it $&is
     end
 {{LEAKAGE_BLOCKS}}
     let it = it + 1

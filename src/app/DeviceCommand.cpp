@@ -9,7 +9,7 @@
 
 #include "cell/CellName.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
+#include "app/Command.h"
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "util/Error.h"
@@ -131,6 +131,13 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
 
 }  // namespace
 
+const char* kDeviceHelp =
+    "usage: joulescale device --out DIR [--cache DIR] [--report FILE] [--jobs N]\n"
+    "\n"
+    "Device sweeps of the lab cells' transistor sizes at each temperature, and the\n"
+    "extracted S, eta, V_T, I_off, n and kappa (document 1's Eq. 1, 8, 9):\n"
+    "DIR/device-parameters.csv, DIR/device-vdd.csv and the report.\n";
+
 int runDeviceCommand(int argc, char** argv) {
   StudyArgs args = StudyArgs::parse(argc, argv, "device");
   const std::string& outDir = args.outDir;
@@ -154,5 +161,10 @@ int runDeviceCommand(int argc, char** argv) {
               outDir.c_str());
   return failed == 0 ? 0 : 3;
 }
+
+namespace {
+const CommandRegistration registration{
+    {"device", "device sweeps and extracted S, eta, V_T, I_off, n, kappa (doc. 1 Eq. 1, 8, 9)", kDeviceHelp, runDeviceCommand}};
+}  // namespace
 
 }  // namespace js

@@ -6,7 +6,7 @@
 
 #include "util/CommandLine.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
+#include "app/Command.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"
 #include "util/Error.h"
@@ -42,16 +42,22 @@ std::string cellText(const ConstraintRow* r, double kit) {
 
 }  // namespace
 
+const char* kLatchReportHelp =
+    "usage: joulescale latch-report --constraints CSV --out FILE.md [--kit-corner NAME]\n"
+    "\n"
+    "The latch's setup, hold and min_pulse_width tables from its constraints CSV\n"
+    "beside the kit's at the same index points (reports/templates/latch.md.in).\n";
+
 int runLatchReportCommand(int argc, char** argv) {
   std::string csvPath, kitCorner = "tt_025C_1v80", out, cell = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
-  CommandLine cl(argc, argv, 1, "usage: joulescale latch-report --constraints CSV --out FILE.md [--kit-corner NAME]");
+  CommandLine cl(argc, argv);
   while (cl.next()) {
     if (cl.is("--constraints")) csvPath = cl.value();
     else if (cl.is("--kit-corner")) kitCorner = cl.value();
     else if (cl.is("--out")) out = cl.value();
     else cl.unknown();
   }
-  if (csvPath.empty() || out.empty()) cl.fail("latch-report needs --constraints and --out");
+  if (csvPath.empty() || out.empty()) cl.fail(20, "latch-report needs --constraints and --out");
   std::string text;
   if (!readFile(csvPath, text)) throw FlowError(1250, csvPath, "cannot read constraints CSV");
   std::vector<ConstraintRow> rows = ConstraintRowSet::fromCsv(text, csvPath);
@@ -101,5 +107,10 @@ int runLatchReportCommand(int argc, char** argv) {
   std::printf("latch-report: %s\n", out.c_str());
   return 0;
 }
+
+namespace {
+const CommandRegistration registration{
+    {"latch-report", "the latch's constraint tables beside the kit's (reports/latch.md)", kLatchReportHelp, runLatchReportCommand}};
+}  // namespace
 
 }  // namespace js

@@ -1,11 +1,12 @@
 // Command line of the study commands (device, trip): --out DIR [--cache DIR]
-// [--report FILE] [--jobs N].  FlowError 1140 on anything else.
+// [--report FILE] [--jobs N].
 #pragma once
 #include <algorithm>
 #include <cstdlib>
 #include <string>
 
 #include "util/CommandLine.h"
+#include "util/FileUtil.h"
 
 namespace js {
 
@@ -15,7 +16,7 @@ struct StudyArgs {
 
   static StudyArgs parse(int argc, char** argv, const std::string& command) {
     StudyArgs a;
-    CommandLine cl(argc, argv, 1140, "usage: joulescale " + command + " --out DIR [--cache DIR] [--report FILE] [--jobs N]");
+    CommandLine cl(argc, argv);
     while (cl.next()) {
       if (cl.is("--out")) a.outDir = cl.value();
       else if (cl.is("--cache")) a.cacheDir = cl.value();
@@ -23,7 +24,8 @@ struct StudyArgs {
       else if (cl.is("--jobs")) a.jobs = unsigned(std::max(1, std::atoi(cl.value().c_str())));
       else cl.unknown();
     }
-    if (a.outDir.empty()) cl.fail(command + " needs --out DIR");
+    if (a.outDir.empty()) cl.fail(19, command + " needs --out DIR");
+    requireWritableDir(a.outDir);
     return a;
   }
 };

@@ -14,7 +14,7 @@
 
 #include "cell/CellName.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
+#include "app/Command.h"
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
@@ -120,6 +120,12 @@ std::string sideText(const InvertingStage& st) {
 }
 
 }  // namespace
+
+const char* kTripHelp =
+    "usage: joulescale trip --out DIR [--cache DIR] [--report FILE] [--jobs N]\n"
+    "\n"
+    "V_M of every plain inverting stage of the lab cells from DC transfer sweeps,\n"
+    "beside document 1's Eq. 4, 9 and 10 with the device parameters.\n";
 
 int runTripCommand(int argc, char** argv) {
   StudyArgs args = StudyArgs::parse(argc, argv, "trip");
@@ -346,5 +352,10 @@ int runTripCommand(int argc, char** argv) {
               runs.size(), runs.size(), hits, seconds, flagged, modelFailures, outDir.c_str());
   return modelFailures == 0 ? 0 : 3;
 }
+
+namespace {
+const CommandRegistration registration{
+    {"trip", "V_M from DC transfer sweeps beside doc. 1 Eq. 4, 9, 10", kTripHelp, runTripCommand}};
+}  // namespace
 
 }  // namespace js

@@ -20,6 +20,23 @@ double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
   return it == supplies.end() ? vdd : it->second;
 }
 
+std::vector<Corner> Corner::points() const {
+  if (vdds.size() == 1 && temps.size() == 1) return {*this};
+  std::vector<Corner> out;
+  for (double v : vdds)
+    for (double t : temps) {
+      Corner c = *this;
+      c.vdds = {v};
+      c.temps = {t};
+      c.name = name + "__" + c.pvt().tag();
+      c.description = name + " at " + c.pvt().tag();
+      out.push_back(c);
+    }
+  return out;
+}
+
+PvtPoint Corner::pvt() const { return {process, vdds.at(0), temps.at(0)}; }
+
 namespace {
 
 // Kit points kept exactly; n-1 points between each pair, evenly spaced in log

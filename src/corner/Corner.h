@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "corner/CharGrid.h"
+#include "corner/PvtPoint.h"
 
 namespace js {
 
@@ -31,6 +32,10 @@ struct Corner {
   // The kit's models are qualified for -40..125 degC.
   bool extrapolated() const;
   double supplyVoltage(const std::string& pgPin, double vdd) const;
+  // Every (vdd, temp) of the corner as a corner of its own, named
+  // <name>__<tag> (tt_0p60V_n40C); a single-point corner returns itself.
+  std::vector<Corner> points() const;
+  PvtPoint pvt() const;   // the first point
   // The kit grid with slew_scale/load_scale and slew_refine/load_refine applied.
   CharGrid scaleGrid(const CharGrid& kitGrid) const;
 };

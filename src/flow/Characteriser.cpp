@@ -1,7 +1,9 @@
 #include "flow/Characteriser.h"
 
 #include <cstdlib>
+#include <memory>
 
+#include "cell/CellModelFile.h"
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
 #include "liberty/KitLibrary.h"
@@ -19,11 +21,41 @@ size_t CharacterisationResult::failedRows() const {
   return n;
 }
 
+std::string CharacterisationResult::write(const std::string& dir) const {
+  makeDirs(dir);
+  std::string csv = dir + "/" + cell.name + ".csv";
+  // The sidecar first: a CSV is only ever seen beside the model it was measured from.
+  writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(cell));
+  writeFileAtomic(csv, MeasurementSet::toCsv(rows));
+  return csv;
+}
+
+namespace {
+
+// Turns the deck's "JS_PROGRESS <kind> iv it i" lines into "what k/n" counts.
+ProgressSink rowCounter(const ProgressSink& say, const std::string& what, size_t total, size_t pointsPerRow) {
+  if (!say) return {};
+  auto done = std::make_shared<size_t>(0);
+  return [=](const std::string& line) {
+    if (line.rfind("JS_PROGRESS", 0) != 0) {
+      say(line);
+      return;
+    }
+    ++*done;
+    say(what + " " + std::to_string(*done) + "/" + std::to_string(total) +
+        (pointsPerRow ? ", " + std::to_string(*done * pointsPerRow) + "/" + std::to_string(total * pointsPerRow) +
+                            " points"
+                      : ""));
+  };
+}
+
+}  // namespace
+
 Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
   modelIdentity_ = RunCache::modelIdentity(paths_.modelDir());
 }
 
-CellModel Characteriser::cellModel(const std::string& cellName) {
+CellModel Characteriser::cellModel(const std::string& cellName, const ProgressSink& say) {
   Subckt netlist = NetlistReader::readCell(paths_.netlist(), cellName);
   CellModel cell = makeCellModel(netlist);
   RunCache cache(paths_.cacheDir, modelIdentity_);
@@ -31,16 +63,18 @@ CellModel Characteriser::cellModel(const std::string& cellName) {
   bool hit = false;
   double seconds = 0;
   std::string dir = cache.runOrReuse(deckText, {FunctionDeck::resultFile}, cellName + " function deck",
-                                     hit, seconds);
+                                     hit, seconds, say);
+  if (say) say(cellName + ": function and arcs " + (hit ? "from cache" : "simulated"));
   SettledOutputs settled =
       FunctionDeck::read(cell, WrdataTable::read(dir + "/" + FunctionDeck::resultFile));
   FunctionExtractor::classify(cell, settled);
   return cell;
 }
 
-CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner) {
+CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
+                                                  const ProgressSink& say) {
   CharacterisationResult result;
-  result.cell = cellModel(cellName);
+  result.cell = cellModel(cellName, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
   CharGrid grid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
@@ -48,7 +82,10 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
                                      cellName + " at " + corner.name, result.timingCacheHit,
-                                     result.ngspiceSeconds);
+                                     result.ngspiceSeconds,
+                                     rowCounter(say, cellName + ": slew row",
+                                                corner.vdds.size() * corner.temps.size() * grid.slews.size(),
+                                                result.deck.kinds.size() * grid.loads.size()));
   result.rows = DeckWriter::read(result.deck, dir);
   return result;
 }
@@ -58,8 +95,8 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
 namespace js {
 
 std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
-                                                      bool& cacheHit) {
-  CellModel cell = cellModel(cellName);
+                                                      bool& cacheHit, const ProgressSink& say) {
+  CellModel cell = cellModel(cellName, say);
   const OutputFunction* latchOut = nullptr;
   for (const auto& f : cell.functions)
     if (f.latch) latchOut = &f;
@@ -79,7 +116,10 @@ std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellNam
   RunCache cache(paths_.cacheDir, modelIdentity_);
   double seconds = 0;
   std::string dir = cache.runOrReuse(deck.text, {ConstraintDeckText::resultFile, ConstraintDeckText::widthFile},
-                                     cellName + " constraints at " + corner.name, cacheHit, seconds);
+                                     cellName + " constraints at " + corner.name, cacheHit, seconds,
+                                     rowCounter(say, cellName + ": constraint row",
+                                                corner.vdds.size() * corner.temps.size() * grid.relatedPinTransition.size(),
+                                                0));
   return ConstraintProcedure::read(cell, corner, grid, th, deck,
                               WrdataTable::read(dir + "/" + ConstraintDeckText::resultFile),
                               WrdataTable::read(dir + "/" + ConstraintDeckText::widthFile));

@@ -1,6 +1,7 @@
 // The flow for one cell at one corner: netlist -> cell model -> function deck
 // -> arcs -> timing deck -> ngspice (cached) -> measurements CSV.
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -21,16 +22,23 @@ struct CharacterisationResult {
   bool functionCacheHit = false, timingCacheHit = false;
   double ngspiceSeconds = 0.0;
   size_t failedRows() const;
+  // <dir>/<cell>.csv and the cell-model sidecar <dir>/<cell>.cell; returns the CSV path.
+  std::string write(const std::string& dir) const;
 };
+
+// Progress lines of a run ("slew row 3/13, 120/507 points"); empty = silent.
+using ProgressSink = std::function<void(const std::string&)>;
 
 class Characteriser {
 public:
   explicit Characteriser(FlowPaths paths);
   // Cell model with functions and arcs from SPICE (function deck, cached).
-  CellModel cellModel(const std::string& cellName);
-  CharacterisationResult characterise(const std::string& cellName, const Corner& corner);
+  CellModel cellModel(const std::string& cellName, const ProgressSink& say = {});
+  CharacterisationResult characterise(const std::string& cellName, const Corner& corner,
+                                      const ProgressSink& say = {});
   // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
-  std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit);
+  std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit,
+                                         const ProgressSink& say = {});
 
 private:
   FlowPaths paths_;

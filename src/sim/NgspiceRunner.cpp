@@ -1,10 +1,14 @@
 #include "sim/NgspiceRunner.h"
 
 #include <sys/wait.h>
+#include <unistd.h>
 
+#include <cerrno>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <iterator>
 
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -57,15 +61,60 @@ std::string NgspiceRunner::firstFatalLine(const std::string& log) {
   return "";
 }
 
+namespace {
+
+// Runs `cmd` under /bin/sh; while it runs, hands every new JS_PROGRESS line
+// of `log` to onProgress.  Returns the wait status (-1 if it cannot start).
+int runWatching(const std::string& cmd, const std::string& log,
+                const std::function<void(const std::string&)>& onProgress) {
+  pid_t pid = ::fork();
+  if (pid < 0) return -1;
+  if (pid == 0) {
+    ::execl("/bin/sh", "sh", "-c", cmd.c_str(), static_cast<char*>(nullptr));
+    ::_exit(127);
+  }
+  size_t seen = 0;
+  std::string partial;
+  auto scan = [&]() {
+    if (!onProgress) return;
+    std::ifstream in(log, std::ios::binary);
+    if (!in) return;
+    in.seekg(std::streamoff(seen));
+    std::string fresh((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    if (fresh.empty()) return;
+    partial += fresh;
+    seen += fresh.size();
+    size_t nl;
+    while ((nl = partial.find('\n')) != std::string::npos) {
+      std::string line = trim(partial.substr(0, nl));
+      partial.erase(0, nl + 1);
+      if (line.rfind("JS_PROGRESS", 0) == 0) onProgress(line);
+    }
+  };
+  int status = 0;
+  while (true) {
+    pid_t r = ::waitpid(pid, &status, WNOHANG);
+    if (r == pid) break;
+    if (r < 0 && errno != EINTR) return -1;
+    scan();
+    ::usleep(200000);
+  }
+  scan();
+  return status;
+}
+
+}  // namespace
+
 RunOutcome NgspiceRunner::run(const std::string& deckText, const std::string& workDir,
-                              const std::string& label) {
+                              const std::string& label,
+                              const std::function<void(const std::string&)>& onProgress) {
   makeDirs(workDir);
   writeFileAtomic(workDir + "/deck.sp", deckText);
   writeFileAtomic(workDir + "/.spiceinit", TemplateText::load("spiceinit").text());
   std::string cmd = "cd " + shellQuote(workDir) +
                     " && ngspice -b deck.sp -o ngspice.log >ngspice.stdout 2>&1";
   auto t0 = std::chrono::steady_clock::now();
-  int rc = std::system(cmd.c_str());
+  int rc = runWatching(cmd, workDir + "/ngspice.log", onProgress);
   auto t1 = std::chrono::steady_clock::now();
   RunOutcome out{workDir, std::chrono::duration<double>(t1 - t0).count()};
 

@@ -2,8 +2,10 @@
 
 #include <dirent.h>
 #include <sys/stat.h>
+#include <signal.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <algorithm>
 #include <cstdlib>
 
@@ -72,10 +74,19 @@ std::string RunCache::key(const std::string& deckText) const {
 }
 
 std::string RunCache::lookup(const std::string& key) const {
+  bool corrupt = false;
+  return lookup(key, corrupt);
+}
+
+std::string RunCache::lookup(const std::string& key, bool& corrupt) const {
+  corrupt = false;
   std::string dir = dir_ + "/" + key;
   std::string manifest;
   if (!readFile(dir + "/" + manifestName, manifest)) {
-    if (fileExists(dir)) removeTree(dir);  // partial entry: no manifest
+    if (fileExists(dir)) {  // partial entry: no manifest
+      removeTree(dir);
+      corrupt = true;
+    }
     return "";
   }
   std::vector<std::string> files;
@@ -85,6 +96,7 @@ std::string RunCache::lookup(const std::string& key) const {
   }
   if (manifest.rfind("key " + key + "\n", 0) != 0 || manifestFor(dir, key, files) != manifest) {
     removeTree(dir);
+    corrupt = true;
     return "";
   }
   return dir;
@@ -92,10 +104,14 @@ std::string RunCache::lookup(const std::string& key) const {
 
 std::string RunCache::runOrReuse(const std::string& deckText,
                                  const std::vector<std::string>& outputs, const std::string& label,
-                                 bool& hit, double& seconds) const {
+                                 bool& hit, double& seconds,
+                                 const std::function<void(const std::string&)>& say) const {
   makeDirs(dir_);
+  removeStaleTemporaries();
   std::string k = key(deckText);
-  std::string found = lookup(k);
+  bool corrupt = false;
+  std::string found = lookup(k, corrupt);
+  if (corrupt && say) say("cache entry " + dir_ + "/" + k + " corrupt, re-running");
   if (!found.empty()) {
     hit = true;
     seconds = 0.0;
@@ -105,7 +121,7 @@ std::string RunCache::runOrReuse(const std::string& deckText,
   std::string tmp = dir_ + "/" + k + ".tmp." + std::to_string(::getpid());
   if (fileExists(tmp)) removeTree(tmp);
   // A failed run stays in the .tmp folder for inspection, never under the key.
-  RunOutcome out = NgspiceRunner::run(deckText, tmp, label);
+  RunOutcome out = NgspiceRunner::run(deckText, tmp, label, say);
   seconds = out.seconds;
   std::vector<std::string> files = {"deck.sp"};
   for (const auto& o : outputs) {
@@ -129,6 +145,29 @@ std::string RunCache::runOrReuse(const std::string& deckText,
     throw FlowError(705, dir, "cannot move cache entry into place");
   }
   return dir;
+}
+
+size_t RunCache::removeStaleTemporaries() const {
+  size_t removed = 0;
+  DIR* d = ::opendir(dir_.c_str());
+  if (!d) return 0;
+  std::vector<std::string> stale;
+  while (dirent* e = ::readdir(d)) {
+    std::string name = e->d_name;
+    size_t at = name.rfind(".tmp.");
+    if (at == std::string::npos) continue;
+    char* end = nullptr;
+    long pid = std::strtol(name.c_str() + at + 5, &end, 10);
+    if (pid <= 0 || *end != '\0') continue;
+    // Gone, or not ours to signal: either way no run of ours writes there.
+    if (::kill(pid_t(pid), 0) != 0 && errno == ESRCH) stale.push_back(dir_ + "/" + name);
+  }
+  ::closedir(d);
+  for (const auto& path : stale) {
+    removeTree(path);
+    ++removed;
+  }
+  return removed;
 }
 
 }  // namespace js

@@ -1,6 +1,6 @@
 // The argument loop every joulescale command shares: flags with one value
-// each, unknown flags and missing values as FlowError naming the flag and the
-// command's usage.
+// each; a missing value or an unknown flag is a FlowError naming the flag and
+// pointing at the command's help.
 #pragma once
 #include <string>
 
@@ -10,9 +10,9 @@ namespace js {
 
 class CommandLine {
 public:
-  // argv[first..argc) are the arguments; errorCode is the command's own.
-  CommandLine(int argc, char** argv, int errorCode, std::string usage, int first = 1)
-      : argc_(argc), argv_(argv), next_(first), errorCode_(errorCode), usage_(std::move(usage)) {}
+  // argv[0] is the command word; argv[first..argc) are its arguments.
+  CommandLine(int argc, char** argv, int first = 1)
+      : argc_(argc), argv_(argv), next_(first), command_(argc > 0 ? argv[0] : "joulescale") {}
 
   // Moves to the next argument; false when there is none.
   bool next() {
@@ -24,22 +24,23 @@ public:
   bool is(const char* flag) const { return arg_ == flag; }
   // The value after the current flag.
   std::string value() {
-    if (next_ >= argc_) throw FlowError(errorCode_, "command line", arg_ + " needs a value\n" + usage_);
+    if (next_ >= argc_) throw FlowError(1, "command line", arg_ + " needs a value" + hint());
     return argv_[next_++];
   }
   [[noreturn]] void unknown() const {
-    throw FlowError(errorCode_, "command line", "unknown argument '" + arg_ + "'\n" + usage_);
+    throw FlowError(2, "command line", "unknown argument '" + arg_ + "'" + hint());
   }
-  [[noreturn]] void fail(const std::string& what) const {
-    throw FlowError(errorCode_, "command line", what + "\n" + usage_);
+  // A command's own complaint about its arguments, with its own number.
+  [[noreturn]] void fail(int code, const std::string& what) const {
+    throw FlowError(code, "command line", what + hint());
   }
+  std::string hint() const { return " (joulescale " + command_ + " --help)"; }
 
 private:
   int argc_;
   char** argv_;
   int next_;
-  int errorCode_;
-  std::string usage_;
+  std::string command_;
   std::string arg_;
 };
 

@@ -55,6 +55,17 @@ void makeDirs(const std::string& path) {
     throw FlowError(602, path, "not a directory");
 }
 
+void requireWritableDir(const std::string& path) {
+  makeDirs(path);
+  if (::access(path.c_str(), W_OK) != 0)
+    throw FlowError(603, path, std::string("output directory is not writable: ") + std::strerror(errno));
+}
+
+void makeParentDirs(const std::string& path) {
+  size_t slash = path.find_last_of('/');
+  if (slash != std::string::npos && slash > 0) makeDirs(path.substr(0, slash));
+}
+
 bool fileExists(const std::string& path) {
   struct stat st;
   return ::stat(path.c_str(), &st) == 0;

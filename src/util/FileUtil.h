@@ -10,6 +10,11 @@ bool readFile(const std::string& path, std::string& out);
 // Throws FlowError 601 naming the path if it cannot be written.
 void writeFileAtomic(const std::string& path, const std::string& text);
 void makeDirs(const std::string& path);   // throws FlowError 602
+// makeDirs, then FlowError 603 unless a file can be created there: checked
+// before a long run, so a bad --out fails in a second, not after ngspice.
+void requireWritableDir(const std::string& path);
+// The directory part of a path ("" for a bare name); makeDirs of it.
+void makeParentDirs(const std::string& path);
 bool fileExists(const std::string& path);
 std::string formatDouble(double v, int digits = 10);   // %.{digits}g
 std::string trim(const std::string& s);

@@ -4,8 +4,11 @@
 
 #include <cstdio>
 #include <cstdlib>
+#include <stdexcept>
 #include <string>
 #include <vector>
+
+#include "app/Command.h"
 
 namespace js::test {
 
@@ -33,12 +36,14 @@ inline int runShell(const std::string& cmd, std::string& output) {
   return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
 }
 
-// Calls a command's entry point (runLibertyCommand...) with these arguments.
-template <typename Command>
-int callCommand(Command command, std::vector<std::string> args) {
+// Calls a registered command's entry point with these arguments (args[0] is
+// the command word); its FlowError reaches the test.
+inline int callCommand(std::vector<std::string> args) {
+  const Command* command = CommandRegistry::find(args.at(0));
+  if (!command) throw std::runtime_error("no command " + args.at(0));
   std::vector<char*> argv;
   for (auto& a : args) argv.push_back(a.data());
-  return command(int(argv.size()), argv.data());
+  return command->run(int(argv.size()), argv.data());
 }
 
 }  // namespace js::test

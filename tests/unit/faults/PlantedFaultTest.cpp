@@ -11,6 +11,7 @@
 
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
+#include "cell/CellModelFile.h"
 #include "cell/Netlist.h"
 #include "deck/DeckWriter.h"
 #include "liberty/KitLibrary.h"
@@ -92,8 +93,9 @@ std::string characteriseToLiberty(const std::string& cell, const std::string& co
   makeDirs(outDir);
   std::string csv = outDir + "/" + cell + ".csv", lib = outDir + "/" + cell + ".lib";
   writeFileAtomic(csv, MeasurementSet::toCsv(rows));
+  writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(model));
   std::string cmd = std::string(JS_BINARY_DIR) + "/joulescale liberty --cell " + cell + " --corner " +
-                    c.sourcePath + " --csv " + csv + " --out " + lib + " --cache " + test::testCache() +
+                    c.sourcePath + " --csv " + csv + " --out " + lib +
                     " > " + outDir + "/liberty.log 2>&1";
   EXPECT_EQ(std::system(cmd.c_str()), 0) << cmd;
   return lib;

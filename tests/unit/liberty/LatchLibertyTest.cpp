@@ -17,7 +17,6 @@
 
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
 #include "deck/ConstraintProcedure.h"
 #include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
@@ -37,7 +36,7 @@ bool haveKit() { return fileExists(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80
 
 int run(const std::string& cmd, std::string& output) { return test::runShell(cmd, output); }
 
-int runCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
+int runCommand(std::vector<std::string> args) { return test::callCommand(std::move(args)); }
 
 // The isolation latch as the function deck finds it, without running it.
 CellModel handLatch() {
@@ -260,11 +259,11 @@ TEST(LatchLiberty, LabNominalWithOpenSta) {
   bool hit = false;
   std::vector<ConstraintRow> rows = flow.constraints(kLatch, corner, hit);
   const std::string csv = dir + "/" + kLatch + ".csv", ccsv = dir + "/" + kLatch + ".constraints.csv";
-  writeFileAtomic(csv, MeasurementSet::toCsv(r.rows));
+  r.write(dir);
   writeFileAtomic(ccsv, ConstraintRowSet::toCsv(rows));
   const std::string lib = dir + "/" + kLatch + ".lib";
   ASSERT_EQ(runCommand({"liberty", "--cell", kLatch, "--corner", cornerPath, "--csv", csv, "--constraints", ccsv,
-                        "--out", lib, "--cache", test::testCache()}),
+                        "--out", lib}),
             0);
 
   // Groups as the kit has them, on the kit's grids, with our CSV's values.

@@ -20,7 +20,6 @@
 
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
 #include "corner/Corner.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
@@ -46,7 +45,7 @@ bool onPath(const std::string& tool) {
 
 int run(const std::string& cmd, std::string& output) { return test::runShell(cmd, output); }
 
-int runCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
+int runCommand(std::vector<std::string> args) { return test::callCommand(std::move(args)); }
 
 bool isNum(const std::string& s, double& v) {
   char* end = nullptr;
@@ -182,7 +181,7 @@ void characterise(Work& w) {
     for (size_t i = first; i < cells.size(); i += 2) {
       try {
         CharacterisationResult r = flow.characterise(cells[i], corner);
-        writeFileAtomic(w.dir + "/" + cells[i] + ".csv", MeasurementSet::toCsv(r.rows));
+        r.write(w.dir);
       } catch (const FlowError& e) {
         errors[i] = e.line();
       }
@@ -313,7 +312,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
   for (const char* cell : kCells) {
     std::string lib = w.dir + "/" + cell + ".lib";
     ASSERT_EQ(runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", w.dir + "/" + cell + ".csv",
-                          "--out", lib, "--cache", w.cache}),
+                          "--out", lib}),
               0);
     w.libs.push_back(lib);
   }
@@ -379,9 +378,12 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     for (size_t i = 0; i < lines.size(); ++i) bad += lines[i] + (i + 1 < lines.size() ? "\n" : "");
     std::string badCsv = w.dir + "/failed.csv", badLib = w.dir + "/failed.lib";
     writeFileAtomic(badCsv, bad);
+    std::string model;
+    ASSERT_TRUE(readFile(w.dir + "/" + cell + ".cell", model));
+    writeFileAtomic(w.dir + "/failed.cell", model);
     writeFileAtomic(badLib, "stale");
     try {
-      runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", badCsv, "--out", badLib, "--cache", w.cache});
+      runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", badCsv, "--out", badLib});
       ADD_FAILURE() << "no FlowError";
     } catch (const FlowError& e) {
       EXPECT_EQ(e.code(), 1005);
@@ -402,7 +404,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     writeFileAtomic(out2, "stale");
     try {
       runCommand({"liberty", "--cell", "nand2_1", "--corner", badCorner, "--csv",
-                  w.dir + "/sky130_fd_sc_hd__nand2_1.csv", "--out", out2, "--cache", w.cache});
+                  w.dir + "/sky130_fd_sc_hd__nand2_1.csv", "--out", out2});
       ADD_FAILURE() << "no FlowError";
     } catch (const FlowError& e) {
       EXPECT_EQ(e.code(), 202);

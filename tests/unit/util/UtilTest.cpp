@@ -65,7 +65,7 @@ TEST(CommandLine, FlagsValuesAndErrorsNameTheFlag) {
   std::vector<std::string> words = {"cmd", "--out", "dir", "file.lib", "--jobs"};
   std::vector<char*> argv;
   for (auto& w : words) argv.push_back(w.data());
-  CommandLine cl(int(argv.size()), argv.data(), 77, "usage: cmd --out DIR");
+  CommandLine cl(int(argv.size()), argv.data());
   ASSERT_TRUE(cl.next());
   EXPECT_TRUE(cl.is("--out"));
   EXPECT_EQ(cl.value(), "dir");
@@ -76,9 +76,10 @@ TEST(CommandLine, FlagsValuesAndErrorsNameTheFlag) {
     cl.value();
     FAIL() << "no FlowError for a flag without its value";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 77);
+    EXPECT_EQ(e.code(), 1);
     EXPECT_EQ(e.where(), "command line");
-    EXPECT_EQ(std::string(e.what()), "--jobs needs a value\nusage: cmd --out DIR");
+    // One line: the flag, then where the help is.
+    EXPECT_EQ(std::string(e.what()), "--jobs needs a value (joulescale cmd --help)");
   }
   EXPECT_FALSE(cl.next());
   try {

@@ -19,7 +19,6 @@
 
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
-#include "app/Commands.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -34,7 +33,7 @@ bool haveTools() {
          fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice");
 }
 
-int libertyCommand(std::vector<std::string> args) { return test::callCommand(runLibertyCommand, std::move(args)); }
+int libertyCommand(std::vector<std::string> args) { return test::callCommand(std::move(args)); }
 
 std::vector<std::string> chainCells() {
   std::vector<std::string> cells;
@@ -53,7 +52,7 @@ std::string writeLiberty(const std::string& dir, const std::string& cornerFile, 
       try {
         CharacterisationResult r = flow.characterise(cells[i], corner);
         if (r.failedRows()) errors[i] = std::to_string(r.failedRows()) + " failed rows";
-        writeFileAtomic(dir + "/" + cells[i] + ".csv", MeasurementSet::toCsv(r.rows));
+        r.write(dir);
       } catch (const FlowError& e) {
         errors[i] = e.line();
       }
@@ -68,8 +67,7 @@ std::string writeLiberty(const std::string& dir, const std::string& cornerFile, 
                                     dir + "/" + LibertyWriter::libraryName(corner) + ".lib"};
   for (const auto& c : cells) {
     std::string lib = dir + "/" + c + ".lib";
-    if (libertyCommand({"liberty", "--cell", c, "--corner", cornerFile, "--csv", dir + "/" + c + ".csv", "--out", lib,
-                        "--cache", test::testCache()}) != 0)
+    if (libertyCommand({"liberty", "--cell", c, "--corner", cornerFile, "--csv", dir + "/" + c + ".csv", "--out", lib}) != 0)
       throw FlowError(1399, c, "joulescale liberty failed");
     merge.push_back(lib);
   }

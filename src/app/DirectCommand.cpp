@@ -12,7 +12,7 @@
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
 #include "flow/Characteriser.h"
-#include "app/ValidateCommand.h"
+#include "app/Command.h"
 #include "corner/Corner.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
@@ -25,7 +25,8 @@ namespace {
 
 constexpr int kErrCommandLine = 1301;
 
-const char* kUsage =
+const char* kHelp =
+    "joulescale direct: OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
     "                         [--cells a,b,...] [--points N] [--chain-points N] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
@@ -55,7 +56,7 @@ int positive(const std::string& flag, const std::string& v) {
 
 Args parseArgs(int argc, char** argv) {
   Args a;
-  CommandLine cl(argc, argv, kErrCommandLine, kUsage);
+  CommandLine cl(argc, argv);
   while (cl.next()) {
     const std::string& w = cl.arg();
     if (cl.is("--corner")) a.corners.push_back(cl.value());
@@ -72,7 +73,7 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--report")) a.report = cl.value();
     else cl.unknown();
   }
-  if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail("one --lib per --corner is required");
+  if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail(1302, "one --lib per --corner is required");
   if (a.cells.empty())
     for (const char* c : kLabCells) a.cells.push_back(fullCellName(c));
   return a;
@@ -111,7 +112,7 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
 
 }  // namespace
 
-int runValidateCommand(int argc, char** argv) {
+int runDirectCommand(int argc, char** argv) {
   Args a = parseArgs(argc, argv);
   DirectAgreement::Options opt;
   opt.netlist = a.netlist;
@@ -181,5 +182,10 @@ int runValidateCommand(int argc, char** argv) {
   }
   return failures == 0 ? 0 : 3;
 }
+
+namespace {
+const CommandRegistration registration{
+    {"direct", "OpenSTA on our Liberty against direct one-point ngspice runs", kHelp, runDirectCommand}};
+}  // namespace
 
 }  // namespace js

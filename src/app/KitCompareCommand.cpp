@@ -7,7 +7,7 @@
 // stderr and in the report), 5 when a check fails.
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
-#include "app/KitCommand.h"
+#include "app/Command.h"
 
 #include <algorithm>
 #include <cmath>
@@ -29,11 +29,11 @@ namespace js {
 namespace {
 
 // Error codes of this command (1430-1449).
-constexpr int kErrCommandLine = 1430;
 constexpr int kErrNoKit = 1431;
 constexpr int kErrCsv = 1432;
 
-const char* kUsage =
+const char* kHelp =
+    "joulescale kit-compare: our tables against the kit's shipped tables at the kit's PVT points\n"
     "usage: joulescale kit-compare --corners \"C1 C2 ...\" --cells \"CELL ...\"\n"
     "           [--results DIR] [--corner-dir DIR] [--out DIR] [--report FILE.md] [--figure FILE.png]\n"
     "           [--fault-csv FILE --fault-corner NAME --fault-label TEXT]\n"
@@ -51,7 +51,7 @@ struct Args {
 
 Args parseArgs(int argc, char** argv) {
   Args a;
-  CommandLine cl(argc, argv, kErrCommandLine, kUsage);
+  CommandLine cl(argc, argv);
   while (cl.next()) {
     if (cl.is("--corners")) a.corners = splitWhitespace(cl.value());
     else if (cl.is("--cells")) a.cells = splitWhitespace(cl.value());
@@ -65,8 +65,8 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--fault-label")) a.faultLabel = cl.value();
     else cl.unknown();
   }
-  if (a.corners.empty() || a.cells.empty()) cl.fail("--corners and --cells are required");
-  if (!a.faultCsv.empty() && a.faultCorner.empty()) cl.fail("--fault-csv needs --fault-corner");
+  if (a.corners.empty() || a.cells.empty()) cl.fail(1433, "--corners and --cells are required");
+  if (!a.faultCsv.empty() && a.faultCorner.empty()) cl.fail(1434, "--fault-csv needs --fault-corner");
   return a;
 }
 
@@ -415,5 +415,10 @@ int runKitCommand(int argc, char** argv) {
   if (!delay.pass || !balancePass || (fault.run && !fault.caught)) return 5;
   return bad == 0 ? 0 : 3;
 }
+
+namespace {
+const CommandRegistration registration{
+    {"kit-compare", "our tables against the kit's shipped tables (reports/kit-agreement.md)", kHelp, runKitCommand}};
+}  // namespace
 
 }  // namespace js

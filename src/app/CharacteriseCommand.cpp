@@ -1,0 +1,77 @@
+// joulescale characterise: one cell's timing, capacitance and leakage at a
+// corner in one ngspice session; writes the CSV and the cell-model sidecar.
+#include <cstdio>
+#include <string>
+
+#include "app/Command.h"
+#include "cell/CellName.h"
+#include "corner/Corner.h"
+#include "flow/Characteriser.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/Progress.h"
+
+namespace js {
+
+namespace {
+
+const char* kHelp =
+    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE] [-q]\n"
+    "\n"
+    "Runs the cell's session deck (decks/timing.sp: timing, input capacitance,\n"
+    "leakage) at every VDD and temperature of the corner in one ngspice session,\n"
+    "and writes DIR/NAME.csv (one row per measured point, with its status) and\n"
+    "DIR/NAME.cell (the cell model it was measured from).  A point that failed is\n"
+    "named on stderr and the exit status is 3.\n"
+    "  --cell NAME     kit cell, with or without the sky130_fd_sc_hd__ prefix\n"
+    "  --corner FILE   a corner file (corners/*.corner)\n"
+    "  --out DIR       output directory, checked for writing before simulating\n"
+    "  --cache DIR     run cache (default: cache)\n"
+    "  --netlist FILE  another netlist holding the subckt (a study copy)\n"
+    "  -q              no progress lines on stderr\n"
+    "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
+
+int runCharacterise(int argc, char** argv) {
+  std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
+  bool quiet = false;
+  CommandLine cl(argc, argv);
+  while (cl.next()) {
+    if (cl.is("--cell")) cell = cl.value();
+    else if (cl.is("--corner")) cornerPath = cl.value();
+    else if (cl.is("--out")) outDir = cl.value();
+    else if (cl.is("--cache")) cacheDir = cl.value();
+    else if (cl.is("--netlist")) netlist = cl.value();
+    else if (cl.is("-q")) quiet = true;
+    else cl.unknown();
+  }
+  if (cell.empty()) cl.fail(10, "--cell is required");
+  if (cornerPath.empty() || outDir.empty()) cl.fail(11, "--corner and --out are required");
+  cell = fullCellName(cell);
+  Corner corner = CornerReader::read(cornerPath);
+  requireWritableDir(outDir);
+  FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
+  paths.netlistFile = netlist;
+  Characteriser flow(paths);
+  Progress progress(corner.name, quiet);
+  CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); });
+  std::string csv = r.write(outDir);
+  for (const auto& row : r.rows)
+    if (row.status != "ok")
+      std::fprintf(stderr, "JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n",
+                   corner.name.c_str(), row.cell.c_str(), row.relatedPin.c_str(), row.pin.c_str(),
+                   row.table.c_str(), row.vdd, row.temp, row.inputNetTransition, row.totalOutputNetCapacitance,
+                   row.status.c_str());
+  std::printf("[%s%s] %s: %zu rows, %zu failed, %s, ngspice %.1f s -> %s\n", corner.name.c_str(),
+              corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(), r.rows.size(), r.failedRows(),
+              r.timingCacheHit ? "from cache" : "simulated", r.ngspiceSeconds, csv.c_str());
+  return r.failedRows() == 0 ? 0 : 3;
+}
+
+const CommandRegistration registration{
+    {"characterise", "one cell at a corner in one ngspice session: DIR/NAME.csv and its cell model", kHelp,
+     runCharacterise}};
+
+}  // namespace
+
+}  // namespace js

@@ -1,0 +1,71 @@
+// joulescale constraints: setup, hold and min_pulse_width of a latch by
+// bisection in one ngspice session.
+#include <cstdio>
+#include <string>
+
+#include "app/Command.h"
+#include "cell/CellName.h"
+#include "corner/Corner.h"
+#include "flow/Characteriser.h"
+#include "measure/ConstraintRow.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/Progress.h"
+
+namespace js {
+
+namespace {
+
+const char* kHelp =
+    "usage: joulescale constraints --cell NAME --corner FILE --out DIR [--cache DIR] [-q]\n"
+    "\n"
+    "Setup and hold of the latch's data to its closing enable edge and the\n"
+    "minimum enable pulse width, over the kit's constraint grid, by bisection in\n"
+    "one ngspice session (decks/constraint.sp).  Writes DIR/NAME.constraints.csv;\n"
+    "a failed point is named on stderr and the exit status is 3.\n"
+    "  -q   no progress lines on stderr\n";
+
+int runConstraints(int argc, char** argv) {
+  std::string cell, cornerPath, outDir, cacheDir = "cache";
+  bool quiet = false;
+  CommandLine cl(argc, argv);
+  while (cl.next()) {
+    if (cl.is("--cell")) cell = cl.value();
+    else if (cl.is("--corner")) cornerPath = cl.value();
+    else if (cl.is("--out")) outDir = cl.value();
+    else if (cl.is("--cache")) cacheDir = cl.value();
+    else if (cl.is("-q")) quiet = true;
+    else cl.unknown();
+  }
+  if (cell.empty()) cl.fail(12, "--cell is required");
+  if (cornerPath.empty() || outDir.empty()) cl.fail(13, "--corner and --out are required");
+  cell = fullCellName(cell);
+  Corner corner = CornerReader::read(cornerPath);
+  requireWritableDir(outDir);
+  Characteriser flow(FlowPaths::fromEnvironment(cacheDir));
+  Progress progress(corner.name, quiet);
+  bool hit = false;
+  auto rows = flow.constraints(cell, corner, hit, [&](const std::string& s) { progress.say(s); });
+  std::string csv = outDir + "/" + cell + ".constraints.csv";
+  writeFileAtomic(csv, ConstraintRowSet::toCsv(rows));
+  size_t failed = 0;
+  for (const auto& r : rows)
+    if (r.status != "ok") {
+      ++failed;
+      std::fprintf(stderr, "JS-951 %s: FAILED %s %s %s %s at vdd=%g temp=%g related=%g constrained=%g: %s\n",
+                   corner.name.c_str(), r.cell.c_str(), r.pin.c_str(), r.timingType.c_str(), r.table.c_str(), r.vdd,
+                   r.temp, r.relatedPinTransition, r.constrainedPinTransition, r.status.c_str());
+    }
+  std::printf("[%s%s] %s constraints: %zu rows, %zu failed, %s -> %s\n", corner.name.c_str(),
+              corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(), rows.size(), failed,
+              hit ? "from cache" : "simulated", csv.c_str());
+  return failed == 0 ? 0 : 3;
+}
+
+const CommandRegistration registration{
+    {"constraints", "setup/hold/min_pulse_width of a latch: DIR/NAME.constraints.csv", kHelp, runConstraints}};
+
+}  // namespace
+
+}  // namespace js

@@ -1,0 +1,61 @@
+// joulescale merge: the per-cell Liberty files of a corner as one library.
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "app/Command.h"
+#include "corner/Corner.h"
+#include "liberty/KitLibrary.h"
+#include "liberty/LibertyWriter.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+const char* kHelp =
+    "usage: joulescale merge --corner FILE --out FILE.lib IN.lib...\n"
+    "\n"
+    "Merges the per-cell libraries of one corner into one library with one\n"
+    "header.  Every input must have been written for this corner; the cell list\n"
+    "is stated in the library's comment.\n";
+
+int runMerge(int argc, char** argv) {
+  std::string cornerPath, out;
+  std::vector<std::string> inputs;
+  CommandLine cl(argc, argv);
+  while (cl.next()) {
+    if (cl.is("--corner")) cornerPath = cl.value();
+    else if (cl.is("--out")) out = cl.value();
+    else if (!cl.arg().empty() && cl.arg()[0] != '-') inputs.push_back(cl.arg());
+    else cl.unknown();
+  }
+  if (cornerPath.empty() || out.empty()) cl.fail(17, "--corner and --out are required");
+  if (inputs.empty()) cl.fail(18, "no input Liberty files");
+  try {
+    Corner corner = CornerReader::read(cornerPath);
+    std::string kitPath = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
+    if (!fileExists(kitPath))
+      throw FlowError(1014, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + kitPath);
+    KitLibrary kit = KitLibrary::read(kitPath);
+    LibertyWriter writer(kit, corner);
+    std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs);
+    makeParentDirs(out);
+    writeFileAtomic(out, text);
+    std::printf("[%s] merged %zu Liberty files%s -> %s\n", corner.name.c_str(), inputs.size(),
+                corner.extrapolated() ? ", EXTRAPOLATED beyond -40..125 C" : "", out.c_str());
+  } catch (const FlowError&) {
+    std::remove(out.c_str());
+    throw;
+  }
+  return 0;
+}
+
+const CommandRegistration registration{
+    {"merge", "one library per corner from the cells' Liberty files", kHelp, runMerge}};
+
+}  // namespace
+
+}  // namespace js
