@@ -4,6 +4,7 @@
 #   make setup            install what the project needs (apt), once per machine
 #   make lab              build, characterise the lab cells at lab-nominal, write and check their Liberty
 #   make test             build and run every test (what CI runs)
+#   make test-fast        the unit tests that run no simulator
 #   make bench            performance figures for reports/performance.md
 #   make csv CORNER=name  characterise the cells at corners/name.corner
 
@@ -48,6 +49,10 @@ lab: build
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 
+# The unit tests that start no ngspice, OpenSTA or Yosys (seconds).
+test-fast: build
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS) -L fast
+
 bench: build
 	$(BUILD)/bench_timing_loop --cache $(CACHE)/bench
 
@@ -57,3 +62,16 @@ clean:
 # make validate (mk/validate.mk): kit agreement at the 16 kit corners and
 # direct one-point runs (mk/direct.mk).
 -include mk/*.mk
+
+# Golden files: the tests leave what they produced in $(BUILD)/golden-actual;
+# after reviewing the diff, `make golden` copies it over tests/cases.  A test
+# run never rewrites a golden file itself.
+.PHONY: golden messages test-fast
+golden: build
+	-cd $(BUILD) && ctest -R 'Golden' >/dev/null
+	cp -r $(BUILD)/golden-actual/. tests/cases/
+	git --no-pager diff --stat -- tests/cases
+
+# docs/messages.md: every numbered message, from the source (a test checks it is current).
+messages:
+	tclsh scripts/find_messages.tcl > docs/messages.md

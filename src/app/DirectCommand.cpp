@@ -23,7 +23,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrCommandLine = 1301;
 
 const char* kHelp =
     "joulescale direct: OpenSTA on our Liberty against direct one-point ngspice runs\n"
@@ -50,7 +49,7 @@ int positive(const std::string& flag, const std::string& v) {
   char* end = nullptr;
   long n = std::strtol(v.c_str(), &end, 10);
   if (v.empty() || *end || n < 1 || n > 100000)
-    throw FlowError(kErrCommandLine, "command line", flag + " needs a positive integer, got '" + v + "'");
+    throw FlowError(1301, "command line", flag + " needs a positive integer, got '" + v + "'");
   return int(n);
 }
 

@@ -28,9 +28,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this command (1430-1449).
-constexpr int kErrNoKit = 1431;
-constexpr int kErrCsv = 1432;
 
 const char* kHelp =
     "joulescale kit-compare: our tables against the kit's shipped tables at the kit's PVT points\n"
@@ -78,13 +75,13 @@ KitLibrary kitFor(const Args& a, const std::string& cornerName, std::map<std::st
   if (it != kits.end()) return it->second;
   std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
   if (!fileExists(path))
-    throw FlowError(kErrNoKit, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
+    throw FlowError(1431, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
   return kits.emplace(corner.kitCorner, KitLibrary::read(path)).first->second;
 }
 
 std::vector<Measurement> readCsv(const std::string& path) {
   std::string text;
-  if (!readFile(path, text)) throw FlowError(kErrCsv, path, "cannot read");
+  if (!readFile(path, text)) throw FlowError(1432, path, "cannot read");
   return MeasurementSet::fromCsv(text, path);
 }
 
@@ -394,7 +391,7 @@ int runKitCommand(int argc, char** argv) {
   if (notCompared)
     std::fprintf(stderr, "JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n",
                  notCompared, a.report.empty() ? "no report (--report)" : a.report.c_str());
-  for (const auto& f : fault.comparison.failed) std::fprintf(stderr, "JS-1441 fault run: %s\n", f.c_str()), ++bad;
+  for (const auto& f : fault.comparison.failed) std::fprintf(stderr, "JS-1446 fault run: %s\n", f.c_str()), ++bad;
   bool balancePass = KitAgreement::allPass(balance);
   for (const auto& b : balance)
     if (!b.pass)

@@ -12,9 +12,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (110-119).
-constexpr int kErrDuplicatePin = 110;
-constexpr int kErrNoPins = 111;
 
 std::string upper(std::string s) {
   for (char& c : s) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
@@ -79,7 +76,7 @@ CellModel makeCellModel(const Subckt& netlist) {
   cell.name = netlist.name;
   cell.netlist = netlist;
   if (netlist.pins.empty())
-    throw FlowError(kErrNoPins, netlist.name, "subckt " + netlist.name + " has no pins");
+    throw FlowError(111, netlist.name, "subckt " + netlist.name + " has no pins");
 
   std::set<std::string> gates;
   for (const Transistor& t : netlist.transistors) gates.insert(upper(t.gate));
@@ -87,7 +84,7 @@ CellModel makeCellModel(const Subckt& netlist) {
   std::set<std::string> seen;
   for (const std::string& name : netlist.pins) {
     if (!seen.insert(upper(name)).second)
-      throw FlowError(kErrDuplicatePin, netlist.name,
+      throw FlowError(110, netlist.name,
                       "pin " + name + " appears twice in subckt " + netlist.name);
     Pin pin;
     pin.name = name;

@@ -91,7 +91,7 @@ CellModel CellModelFile::parse(const std::string& text, const std::string& where
                                     std::to_string(cell.pins.size()));
   for (size_t i = 0; i < pins.size(); ++i)
     if (pins[i][1] != cell.pins[i].name || pins[i][2] != roleName(cell.pins[i].role))
-      throw FlowError(125, where, "pin " + pins[i][1] + " (" + pins[i][2] + ") recorded, the subckt gives " +
+      throw FlowError(129, where, "pin " + pins[i][1] + " (" + pins[i][2] + ") recorded, the subckt gives " +
                                       cell.pins[i].name + " (" + roleName(cell.pins[i].role) + ")");
   if (!relatedPower.empty() && relatedPower != cell.relatedPowerPin())
     throw FlowError(126, where, "related power pin " + relatedPower + " recorded, the subckt gives " +

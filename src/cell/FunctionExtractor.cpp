@@ -11,12 +11,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (120-139).
-constexpr int kErrPins = 120;
-constexpr int kErrTableSize = 121;
-constexpr int kErrNotLogic = 122;
-constexpr int kErrNotLatch = 123;
-constexpr int kErrTooWide = 124;
 
 // Widest table functionString and classify accept (2^16 vectors).
 constexpr size_t kMaxInputs = 16;
@@ -207,7 +201,7 @@ void classifyLatch(CellModel& cell, const std::string& out, const LevelView& lv,
   const std::vector<std::string>& in = cell.inputs;
   const size_t n = in.size();
   auto fail = [&](const std::string& why) {
-    throw FlowError(kErrNotLatch, cell.name,
+    throw FlowError(130, cell.name,
                     "output " + out + " holds state but is not a transparent latch: " + why);
   };
   // transparent[v]: the output after v does not depend on the vector before.
@@ -283,9 +277,9 @@ std::string FunctionExtractor::functionString(const std::vector<std::string>& in
                                               const std::vector<int>& truth) {
   const size_t n = inputs.size();
   if (n > kMaxInputs)
-    throw FlowError(kErrTooWide, "functionString", "too many inputs: " + std::to_string(n));
+    throw FlowError(131, "functionString", "too many inputs: " + std::to_string(n));
   if (truth.size() != (size_t{1} << n))
-    throw FlowError(kErrTableSize, "functionString",
+    throw FlowError(132, "functionString",
                     "truth table has " + std::to_string(truth.size()) + " entries for " +
                         std::to_string(n) + " inputs");
   std::vector<size_t> onSet;
@@ -314,23 +308,23 @@ void FunctionExtractor::classify(CellModel& cell, const SettledOutputs& settled)
   const std::vector<std::string>& in = cell.inputs;
   const size_t n = in.size();
   if (n > kMaxInputs)
-    throw FlowError(kErrTooWide, cell.name, "too many inputs: " + std::to_string(n));
+    throw FlowError(133, cell.name, "too many inputs: " + std::to_string(n));
 
   // Map the cell's input order onto the deck's vector bits.
   if (settled.inputs.size() != n)
-    throw FlowError(kErrPins, cell.name,
+    throw FlowError(134, cell.name,
                     "settled levels have " + std::to_string(settled.inputs.size()) +
                         " inputs, cell has " + std::to_string(n));
   std::vector<size_t> toSettled(n);
   for (size_t i = 0; i < n; ++i) {
     auto it = std::find(settled.inputs.begin(), settled.inputs.end(), in[i]);
     if (it == settled.inputs.end())
-      throw FlowError(kErrPins, cell.name, "input " + in[i] + " missing from settled levels");
+      throw FlowError(135, cell.name, "input " + in[i] + " missing from settled levels");
     toSettled[i] = static_cast<size_t>(it - settled.inputs.begin());
   }
   for (const std::string& o : settled.outputs)
     if (std::find(cell.outputs.begin(), cell.outputs.end(), o) == cell.outputs.end())
-      throw FlowError(kErrPins, cell.name, "settled output " + o + " is not an output of the cell");
+      throw FlowError(136, cell.name, "settled output " + o + " is not an output of the cell");
 
   const size_t count = size_t{1} << n;
   cell.functions.clear();
@@ -338,12 +332,12 @@ void FunctionExtractor::classify(CellModel& cell, const SettledOutputs& settled)
   for (const std::string& out : cell.outputs) {
     auto it = settled.level.find(out);
     if (it == settled.level.end())
-      throw FlowError(kErrPins, cell.name, "no settled levels for output " + out);
+      throw FlowError(137, cell.name, "no settled levels for output " + out);
     const auto& table = it->second;
     bool sizeOk = table.size() == count;
     for (const auto& row : table) sizeOk = sizeOk && row.size() == count;
     if (!sizeOk)
-      throw FlowError(kErrTableSize, cell.name,
+      throw FlowError(138, cell.name,
                       "levels of " + out + " are not " + std::to_string(count) + "x" +
                           std::to_string(count));
     LevelView lv(table, toSettled);
@@ -351,7 +345,7 @@ void FunctionExtractor::classify(CellModel& cell, const SettledOutputs& settled)
       for (size_t v = 0; v < count; ++v) {
         int x = lv.at(u, v);
         if (x != 0 && x != 1)
-          throw FlowError(kErrNotLogic, cell.name,
+          throw FlowError(139, cell.name,
                           "output " + out + " is not a logic level (" + std::to_string(x) +
                               ") after " + vectorText(in, u) + " then " + vectorText(in, v));
       }

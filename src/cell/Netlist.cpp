@@ -17,11 +17,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (100-109).
-constexpr int kErrOpen = 100;
-constexpr int kErrUnknownCell = 101;
-constexpr int kErrMalformed = 102;
-constexpr int kErrNoEnds = 103;
 
 std::string lower(std::string s) {
   for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -76,7 +71,7 @@ std::vector<Card> splitCards(const std::string& text, const std::string& path) {
     }
     if (line[nb] == '+') {
       if (cards.empty())
-        throw FlowError(kErrMalformed, path + ":" + std::to_string(lineNo),
+        throw FlowError(102, path + ":" + std::to_string(lineNo),
                         "continuation line '+' with no card before it");
       cards.back().text += " " + stripInlineComment(line.substr(nb + 1));
       cards.back().end = next;
@@ -149,12 +144,12 @@ Transistor parseTransistor(const std::vector<std::string>& toks, const std::vect
     if (key != "w" && key != "l") continue;
     double v = 0;
     if (!NetlistReader::parseNumber(tok.substr(eq + 1), v))
-      throw FlowError(kErrMalformed, where, "bad number in '" + tok + "' on " + t.name);
+      throw FlowError(104, where, "bad number in '" + tok + "' on " + t.name);
     (key == "w" ? t.w : t.l) = v * scale;
     (key == "w" ? haveW : haveL) = true;
   }
   if (!haveW || !haveL)
-    throw FlowError(kErrMalformed, where, "transistor " + t.name + " lacks w= or l=");
+    throw FlowError(105, where, "transistor " + t.name + " lacks w= or l=");
   return t;
 }
 
@@ -178,7 +173,7 @@ Subckt parseImpl(const std::string& text, const std::string& cellName, const std
     if (isDotCard(toks, ".subckt") && toks.size() >= 2 && iequals(toks[1], cellName)) break;
   }
   if (i == cards.size())
-    throw FlowError(kErrUnknownCell, cellName,
+    throw FlowError(101, cellName,
                     "cell '" + cellName + "' not found in " + path);
 
   Subckt sc;
@@ -205,7 +200,7 @@ Subckt parseImpl(const std::string& text, const std::string& cellName, const std
       return sc;
     }
     if (isDotCard(toks, ".subckt"))
-      throw FlowError(kErrMalformed, where,
+      throw FlowError(106, where,
                       "nested .subckt inside " + sc.name + " is not supported");
     char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(toks[0][0])));
     if (kind != 'X' && kind != 'M') continue;
@@ -214,7 +209,7 @@ Subckt parseImpl(const std::string& text, const std::string& cellName, const std
       if (toks[t].find('=') == std::string::npos) pos.push_back(toks[t]);
     if (kind == 'M') {
       if (pos.size() != 5)
-        throw FlowError(kErrMalformed, where,
+        throw FlowError(107, where,
                         "MOSFET " + toks[0] + " needs d g s b model, got " +
                             std::to_string(pos.size()) + " fields");
       sc.transistors.push_back(parseTransistor(toks, pos, scale, where));
@@ -223,7 +218,7 @@ Subckt parseImpl(const std::string& text, const std::string& cellName, const std
       sc.transistors.push_back(parseTransistor(toks, pos, scale, where));
     }
   }
-  throw FlowError(kErrNoEnds, path + ":" + std::to_string(sc.sourceLine),
+  throw FlowError(103, path + ":" + std::to_string(sc.sourceLine),
                   "subckt " + sc.name + " has no .ends");
 }
 
@@ -279,12 +274,12 @@ Subckt NetlistReader::readCell(const std::string& path, const std::string& cellN
   std::error_code ec;
   // ifstream happily "opens" a directory and then reads nothing.
   if (std::filesystem::is_directory(path, ec))
-    throw FlowError(kErrOpen, path, "netlist path " + path + " is a directory");
+    throw FlowError(100, path, "netlist path " + path + " is a directory");
   std::ifstream in(path, std::ios::binary);
-  if (!in) throw FlowError(kErrOpen, path, "cannot open netlist " + path);
+  if (!in) throw FlowError(108, path, "cannot open netlist " + path);
   std::ostringstream buf;
   buf << in.rdbuf();
-  if (in.bad()) throw FlowError(kErrOpen, path, "cannot read netlist " + path);
+  if (in.bad()) throw FlowError(109, path, "cannot read netlist " + path);
   return parseSubckt(buf.str(), cellName, path);
 }
 

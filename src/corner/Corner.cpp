@@ -88,7 +88,7 @@ std::vector<double> parseList(const std::string& value, const std::string& unit,
                               const std::string& where) {
   std::vector<double> out;
   for (const auto& w : splitWhitespace(value)) out.push_back(parseQuantity(w, unit, where));
-  if (out.empty()) throw FlowError(202, where, "empty list");
+  if (out.empty()) throw FlowError(203, where, "empty list");
   return out;
 }
 
@@ -111,45 +111,45 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     if (line.empty()) continue;
     std::string where = path + ":" + std::to_string(lineNo);
     size_t eq = line.find('=');
-    if (eq == std::string::npos) throw FlowError(202, where, "expected 'key = value'");
+    if (eq == std::string::npos) throw FlowError(204, where, "expected 'key = value'");
     std::string key = trim(line.substr(0, eq));
     std::string value = trim(line.substr(eq + 1));
-    if (value.empty()) throw FlowError(202, where, "no value for '" + key + "'");
+    if (value.empty()) throw FlowError(205, where, "no value for '" + key + "'");
     if (key == "name") {
       c.name = value;
     } else if (key == "process") {
       static const std::set<std::string> known = {"tt", "ss", "ff", "sf", "fs"};
-      if (!known.count(value)) throw FlowError(202, where, "unknown process section '" + value + "'");
+      if (!known.count(value)) throw FlowError(206, where, "unknown process section '" + value + "'");
       c.process = value;
     } else if (key == "vdd") {
       c.vdds = parseList(value, "V", where);
       for (double v : c.vdds)
-        if (v <= 0.0 || v > 2.0) throw FlowError(202, where, "vdd out of 0..2 V: " + formatDouble(v));
+        if (v <= 0.0 || v > 2.0) throw FlowError(207, where, "vdd out of 0..2 V: " + formatDouble(v));
     } else if (key == "temperature") {
       c.temps = parseList(value, "C", where);
     } else if (key.rfind("supply.", 0) == 0) {
       c.supplies[key.substr(7)] = parseQuantity(value, "V", where);
     } else if (key == "slew_scale" || key == "load_scale") {
       double v = parseQuantity(value, "", where);
-      if (!(v > 0.0)) throw FlowError(202, where, key + " must be a positive factor: " + value);
+      if (!(v > 0.0)) throw FlowError(208, where, key + " must be a positive factor: " + value);
       (key == "slew_scale" ? c.slewScale : c.loadScale) = v;
     } else if (key == "slew_refine" || key == "load_refine") {
       double v = parseQuantity(value, "", where);
       if (v != std::floor(v) || v < 1 || v > 8)
-        throw FlowError(202, where, key + " must be a whole number of steps per kit interval, 1..8: " + value);
+        throw FlowError(209, where, key + " must be a whole number of steps per kit interval, 1..8: " + value);
       (key == "slew_refine" ? c.slewRefine : c.loadRefine) = int(v);
     } else if (key == "kit_corner") {
       c.kitCorner = value;
     } else if (key == "description") {
       c.description = value;
     } else {
-      throw FlowError(202, where, "unknown key '" + key + "'");
+      throw FlowError(210, where, "unknown key '" + key + "'");
     }
     seen.insert(key);
   }
   for (const char* required : {"name", "process", "vdd", "temperature", "kit_corner"})
     if (!seen.count(required))
-      throw FlowError(202, path, std::string("missing field '") + required + "'");
+      throw FlowError(211, path, std::string("missing field '") + required + "'");
   return c;
 }
 

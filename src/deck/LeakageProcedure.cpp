@@ -106,7 +106,7 @@ std::vector<Measurement> LeakageProcedure::read(const std::string& cell, const s
                                                 const Corner& corner, const WrdataTable& results) {
   const size_t nv = corner.vdds.size(), nt = corner.temps.size();
   if (results.rows() != nv * nt)
-    throw FlowError(803, cell, "leakage file has " + std::to_string(results.rows()) + " rows, expected " +
+    throw FlowError(807, cell, "leakage file has " + std::to_string(results.rows()) + " rows, expected " +
                                    std::to_string(nv * nt));
   std::vector<Measurement> rows;
   for (size_t iv = 0; iv < nv; ++iv)

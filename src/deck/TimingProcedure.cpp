@@ -231,7 +231,7 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
   const size_t nv = corner.vdds.size(), nt = corner.temps.size();
   const size_t ns = grid.slews.size(), nl = grid.loads.size();
   if (results.rows() != npoints)
-    throw FlowError(803, cell, "result file has " + std::to_string(results.rows()) +
+    throw FlowError(808, cell, "result file has " + std::to_string(results.rows()) +
                                         " rows, deck has " + std::to_string(npoints) + " points");
   std::vector<Measurement> rows;
     for (size_t iv = 0; iv < nv; ++iv)

@@ -10,10 +10,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrNoSubthreshold = 1110;
-constexpr int kErrDiblLevel = 1111;
-constexpr int kErrNoThreshold = 1112;
-constexpr int kErrOutside = 1113;
 
 constexpr double kBoltzmannOverQ = 8.617333262e-5;   // V/K
 
@@ -58,7 +54,7 @@ SwingPoint DeviceExtractor::minimumSwing(const IvCurve& c, double idFloor, int w
       best.id = c.id[mid];
     }
   }
-  if (bestSlope <= 0) throw FlowError(kErrNoSubthreshold, where(c), "no rising log(I_d) window above the current floor");
+  if (bestSlope <= 0) throw FlowError(1110, where(c), "no rising log(I_d) window above the current floor");
   best.s = 1.0 / bestSlope;
   return best;
 }
@@ -70,7 +66,7 @@ double DeviceExtractor::currentAt(const IvCurve& c, double vgs) {
     double t = (vgs - c.vgs[k - 1]) / (c.vgs[k] - c.vgs[k - 1]);
     return std::exp(std::log(c.id[k - 1]) + t * (std::log(c.id[k]) - std::log(c.id[k - 1])));
   }
-  throw FlowError(kErrOutside, where(c), "no positive current at vgs=" + formatDouble(vgs, 6));
+  throw FlowError(1113, where(c), "no positive current at vgs=" + formatDouble(vgs, 6));
 }
 
 double DeviceExtractor::vgsAt(const IvCurve& c, double id) {
@@ -82,19 +78,19 @@ double DeviceExtractor::vgsAt(const IvCurve& c, double id) {
       return c.vgs[k - 1] + t * (c.vgs[k] - c.vgs[k - 1]);
     }
   }
-  throw FlowError(kErrOutside, where(c), "current " + formatDouble(id, 4) + " A never reached");
+  throw FlowError(1114, where(c), "current " + formatDouble(id, 4) + " A never reached");
 }
 
 double DeviceExtractor::dibl(const IvCurve& lowRaw, const IvCurve& highRaw, double tempC,
                              double idFloor, double* levelOut) {
   if (!(highRaw.vds > lowRaw.vds))
-    throw FlowError(kErrDiblLevel, where(highRaw), "DIBL needs a higher |Vds| than the low curve");
+    throw FlowError(1111, where(highRaw), "DIBL needs a higher |Vds| than the low curve");
   IvCurve low = withoutDiffusionFactor(lowRaw, tempC);
   IvCurve high = withoutDiffusionFactor(highRaw, tempC);
   SwingPoint steep = minimumSwing(low, idFloor);
   double level = steep.id;
   if (high.id.empty() || !(high.id.front() > 0))
-    throw FlowError(kErrDiblLevel, where(highRaw), "no current at the first gate voltage");
+    throw FlowError(1115, where(highRaw), "no current at the first gate voltage");
   level = std::max(level, high.id.front() * std::sqrt(10.0));
   double shift = vgsAt(low, level) - vgsAt(high, level);
   if (levelOut) *levelOut = level;
@@ -103,7 +99,7 @@ double DeviceExtractor::dibl(const IvCurve& lowRaw, const IvCurve& highRaw, doub
 
 double DeviceExtractor::thresholdElr(const IvCurve& c) {
   const size_t n = c.vgs.size();
-  if (n < 3) throw FlowError(kErrNoThreshold, where(c), "too few points");
+  if (n < 3) throw FlowError(1112, where(c), "too few points");
   double gmMax = 0;
   size_t at = 0;
   for (size_t k = 1; k + 1 < n; ++k) {
@@ -111,7 +107,7 @@ double DeviceExtractor::thresholdElr(const IvCurve& c) {
     if (gm > gmMax) gmMax = gm, at = k;
   }
   if (at == 0 || at + 2 >= n)
-    throw FlowError(kErrNoThreshold, where(c), "transconductance has no interior maximum");
+    throw FlowError(1116, where(c), "transconductance has no interior maximum");
   return c.vgs[at] - c.id[at] / gmMax - c.vds / 2.0;
 }
 

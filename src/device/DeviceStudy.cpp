@@ -14,7 +14,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrLookup = 1121;
 
 // Runs f; a FlowError becomes a failure line and leaves the value empty.
 template <typename F>
@@ -182,7 +181,7 @@ const DeviceParameters& DeviceStudyResult::find(const std::string& model, double
                                                 double temp) const {
   for (const auto& p : parameters)
     if (p.size.model == model && near(p.size.w, w) && near(p.size.l, l) && near(p.temp, temp)) return p;
-  throw FlowError(kErrLookup, model, "no device parameters at this size and temperature");
+  throw FlowError(1121, model, "no device parameters at this size and temperature");
 }
 
 const DeviceVddParameters& DeviceStudyResult::find(const std::string& model, double w, double l,
@@ -191,7 +190,7 @@ const DeviceVddParameters& DeviceStudyResult::find(const std::string& model, dou
     if (p.size.model == model && near(p.size.w, w) && near(p.size.l, l) && near(p.temp, temp) &&
         near(p.vdd, vdd))
       return p;
-  throw FlowError(kErrLookup, model, "no device parameters at this size, temperature and VDD");
+  throw FlowError(1122, model, "no device parameters at this size, temperature and VDD");
 }
 
 const DeviceCurves& DeviceStudyResult::curvesOf(const std::string& model, double w, double l,
@@ -200,7 +199,7 @@ const DeviceCurves& DeviceStudyResult::curvesOf(const std::string& model, double
     if (sizes[i].model == model && near(sizes[i].w, w) && near(sizes[i].l, l))
       for (size_t t = 0; t < grid.temps.size(); ++t)
         if (near(grid.temps[t], temp)) return curves[i][t];
-  throw FlowError(kErrLookup, model, "no curves at this size and temperature");
+  throw FlowError(1123, model, "no curves at this size and temperature");
 }
 
 std::string DeviceStudy::parametersCsv(const std::vector<DeviceParameters>& rows) {

@@ -24,7 +24,7 @@ struct DeviceParameters {
   MaybeValue ioffDrain;       // A, drain current there
   MaybeValue io;              // A/m, Eq. 1: I_d(Vgs = V_T, |Vds| = 1.8 V) / W
   MaybeValue kappa, n, vtAp, fitRms;   // Eq. 8/9 fit at |Vds| = 1.8 V
-  std::vector<std::string> failures;   // "JS-11xx ...: ..." lines
+  std::vector<std::string> failures;   // JS-11xx lines lines
 };
 
 struct DeviceVddParameters {

@@ -12,7 +12,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrGrid = 1120;
 
 std::string num(double v) { return formatDouble(v, 10); }
 // Instance geometry in um, as the kit netlists write it under scale=1e-6.
@@ -44,7 +43,7 @@ size_t DeviceGrid::vdsIndex(double v) const {
   double k = (v - vdsStart) / vdsStep;
   long r = std::lround(k);
   if (r < 0 || size_t(r) >= vdsPoints() || std::fabs(k - double(r)) > 1e-6)
-    throw FlowError(kErrGrid, "device grid", "|Vds|=" + num(v) + " V is not a swept drain bias");
+    throw FlowError(1120, "device grid", "|Vds|=" + num(v) + " V is not a swept drain bias");
   return size_t(r);
 }
 
@@ -93,7 +92,7 @@ std::string DeviceSweep::writeDeck(const std::string& model, const std::vector<D
   std::string columns, temps;
   for (size_t k = 0; k < sizes.size(); ++k) {
     const DeviceSize& d = sizes[k];
-    if (d.model != model) throw FlowError(kErrGrid, model, "size of another model in the deck: " + d.label());
+    if (d.model != model) throw FlowError(1124, model, "size of another model in the deck: " + d.label());
     std::map<std::string, std::string> slots = {
         {"K", std::to_string(k)}, {"MODEL", d.model}, {"W", microns(d.w)}, {"L", microns(d.l)}};
     devices << (d.isPmos() ? tP : tN).fill(slots);
@@ -124,7 +123,7 @@ std::vector<DeviceCurves> DeviceSweep::read(const WrdataTable& table,
                                             const DeviceGrid& grid, const std::string& name) {
   const size_t nVgs = grid.vgsPoints(), nVds = grid.vdsPoints();
   if (table.rows() != nVgs * nVds)
-    throw FlowError(kErrGrid, name, "expected " + std::to_string(nVgs * nVds) + " rows, found " +
+    throw FlowError(1125, name, "expected " + std::to_string(nVgs * nVds) + " rows, found " +
                                         std::to_string(table.rows()));
   const auto& vgs = table.column("vgs");
   const auto& vds = table.column("vds");
@@ -133,7 +132,7 @@ std::vector<DeviceCurves> DeviceSweep::read(const WrdataTable& table,
     for (size_t i = 0; i < nVgs; ++i) {
       size_t r = j * nVgs + i;
       if (std::fabs(vgs[r] - grid.vgsStep * double(i)) > 1e-6 || std::fabs(vds[r] - grid.vds(j)) > 1e-6)
-        throw FlowError(kErrGrid, name, "row " + std::to_string(r) + " is not at vgs=" +
+        throw FlowError(1126, name, "row " + std::to_string(r) + " is not at vgs=" +
                                             num(grid.vgsStep * double(i)) + " vds=" + num(grid.vds(j)));
     }
   std::vector<DeviceCurves> out(sizes.size());

@@ -10,7 +10,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrMixedSizes = 1130;
 
 std::string upper(std::string s) {
   for (char& c : s) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
@@ -87,7 +86,7 @@ std::vector<InvertingStage> StageFinder::find(const CellModel& cell) {
         double& unitW = t->isPmos() ? st.unitWp : st.unitWn;
         double& len = t->isPmos() ? st.lp : st.ln;
         if (!model.empty() && (model != t->model || std::fabs(unitW - t->w) > 1e-12 || std::fabs(len - t->l) > 1e-12))
-          throw FlowError(kErrMixedSizes, cell.name, "inverter " + arc.relatedPin + "->" + arc.pin +
+          throw FlowError(1130, cell.name, "inverter " + arc.relatedPin + "->" + arc.pin +
                                                          " mixes transistor sizes or models");
         model = t->model;
         unitW = t->w;

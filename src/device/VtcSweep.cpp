@@ -13,8 +13,6 @@ namespace js {
 
 namespace {
 
-constexpr int kErrTable = 1131;
-constexpr int kErrNoCrossing = 1132;
 
 std::string num(double v) { return formatDouble(v, 10); }
 
@@ -34,7 +32,7 @@ std::map<std::string, std::string> circuitSlots(const CellModel& cell, const Inv
     if (in == st.input) continue;
     auto it = st.sideInputs.find(in);
     if (it == st.sideInputs.end())
-      throw FlowError(kErrTable, cell.name, "no level for side input " + in + " of stage " + st.label());
+      throw FlowError(1131, cell.name, "no level for side input " + in + " of stage " + st.label());
     side << "V_" << in << " " << in << " 0 " << (it->second ? level : "0") << "\n";
     sideText += (sideText.empty() ? "" : ", ") + in + (it->second ? "=1" : "=0");
   }
@@ -69,7 +67,7 @@ std::vector<std::string> sourcesAtVdd(const CellModel& cell, const InvertingStag
 
 std::string VtcSweep::writeDeck(const CellModel& cell, const InvertingStage& st, const VtcGrid& grid,
                                 const std::string& modelLib, const std::string& process) {
-  if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(kErrTable, cell.name, "empty VTC grid");
+  if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(1133, cell.name, "empty VTC grid");
   auto slots = circuitSlots(cell, st, num(grid.vdds.front()), modelLib, process);
   std::string alters;
   for (const auto& source : sourcesAtVdd(cell, st))
@@ -105,7 +103,7 @@ void VtcSweep::classify(VtcPoint& p) {
 std::vector<VtcPoint> VtcSweep::read(const WrdataTable& t, const VtcGrid& grid, const std::string& name) {
   const size_t n = grid.vdds.size() * grid.temps.size();
   if (t.rows() != n)
-    throw FlowError(kErrTable, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
+    throw FlowError(1134, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
   const auto &vdd = t.column("vdd_pt"), &temp = t.column("temp_pt"), &vm = t.column("vm"),
              &gain = t.column("gain_pk"), &lo = t.column("vout_lo_in"), &hi = t.column("vout_hi_in"),
              &last = t.column("vin_last");
@@ -115,11 +113,11 @@ std::vector<VtcPoint> VtcSweep::read(const WrdataTable& t, const VtcGrid& grid, 
       size_t r = iv * grid.temps.size() + it;
       double v = grid.vdds[iv];
       if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - grid.temps[it]) > 1e-9)
-        throw FlowError(kErrTable, name, "row " + std::to_string(r) + " is not at vdd=" + num(v) +
+        throw FlowError(1135, name, "row " + std::to_string(r) + " is not at vdd=" + num(v) +
                                              " temp=" + num(grid.temps[it]));
       // The sweep must end at VDD, else the high-input level is not the one read.
       if (std::fabs(last[r] - v) > 1e-3 * v)
-        throw FlowError(kErrTable, name, "sweep at vdd=" + num(v) + " ended at " + num(last[r]));
+        throw FlowError(1136, name, "sweep at vdd=" + num(v) + " ended at " + num(last[r]));
       VtcPoint p;
       p.vdd = v;
       p.temp = grid.temps[it];
@@ -139,7 +137,7 @@ double VtcSweep::crossing(const std::vector<double>& vin, const std::vector<doub
     if (d0 == 0) return vin[k - 1];
     if ((d0 > 0) != (d1 > 0)) return vin[k - 1] + (vin[k] - vin[k - 1]) * d0 / (d0 - d1);
   }
-  throw FlowError(kErrNoCrossing, "voltage-transfer curve", "Vout never crosses Vin");
+  throw FlowError(1132, "voltage-transfer curve", "Vout never crosses Vin");
 }
 
 }  // namespace js

@@ -10,21 +10,19 @@ namespace js {
 
 namespace {
 
-constexpr int kErrTooFewPoints = 1101;
-constexpr int kErrSingular = 1102;
 
 void checkData(const PowerLawData& d, double vt) {
   if (d.vgs.size() != d.id.size() || d.width <= 0)
-    throw FlowError(kErrTooFewPoints, "alpha-power fit", "malformed data");
+    throw FlowError(1103, "alpha-power fit", "malformed data");
   size_t usable = 0;
   for (size_t i = 0; i < d.vgs.size(); ++i) {
     if (d.id[i] <= 0 || d.vgs[i] <= vt)
-      throw FlowError(kErrTooFewPoints, "alpha-power fit",
+      throw FlowError(1104, "alpha-power fit",
                       "point at vgs=" + std::to_string(d.vgs[i]) + " is not above V_T=" +
                           std::to_string(vt) + " or has no current");
     ++usable;
   }
-  if (usable < 3) throw FlowError(kErrTooFewPoints, "alpha-power fit", "fewer than 3 points");
+  if (usable < 3) throw FlowError(1105, "alpha-power fit", "fewer than 3 points");
 }
 
 }  // namespace
@@ -40,7 +38,7 @@ AlphaPowerResult AlphaPowerFit::fitFixedVt(const PowerLawData& d, double vt) {
     y(i) = std::log(d.id[i] / d.width);
   }
   Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(a);
-  if (qr.rank() < 2) throw FlowError(kErrSingular, "alpha-power fit", "singular system");
+  if (qr.rank() < 2) throw FlowError(1102, "alpha-power fit", "singular system");
   Eigen::VectorXd x = qr.solve(y);
   AlphaPowerResult r;
   r.kappa = std::exp(x(0));
@@ -52,7 +50,7 @@ AlphaPowerResult AlphaPowerFit::fitFixedVt(const PowerLawData& d, double vt) {
 }
 
 AlphaPowerResult AlphaPowerFit::fit(const PowerLawData& d, double vtLow, double vtHigh) {
-  if (!(vtHigh > vtLow)) throw FlowError(kErrTooFewPoints, "alpha-power fit", "empty V_T range");
+  if (!(vtHigh > vtLow)) throw FlowError(1106, "alpha-power fit", "empty V_T range");
   // Scan first: the residual is not guaranteed unimodal over a wide range.
   const int steps = 80;
   double best = vtLow, bestRms = 1e300;
@@ -100,7 +98,7 @@ SharedExponentResult AlphaPowerFit::fitSharedExponent(const PowerLawData& a, dou
     y(ma + i) = std::log(b.id[i] / b.width);
   }
   Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(m);
-  if (qr.rank() < 3) throw FlowError(kErrSingular, "shared-exponent fit", "singular system");
+  if (qr.rank() < 3) throw FlowError(1107, "shared-exponent fit", "singular system");
   Eigen::VectorXd x = qr.solve(y);
   SharedExponentResult r;
   r.kappaA = std::exp(x(0));

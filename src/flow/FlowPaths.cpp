@@ -25,7 +25,7 @@ FlowPaths FlowPaths::fromEnvironment(const std::string& cacheDir) {
   p.cacheDir = cacheDir;
   if (!fileExists(p.pdkRoot + "/sky130A"))
     throw FlowError(901, "PDK_ROOT=" + p.pdkRoot, "no sky130A process kit there (set PDK_ROOT)");
-  if (!fileExists(p.modelLib())) throw FlowError(901, p.modelLib(), "model library missing");
+  if (!fileExists(p.modelLib())) throw FlowError(909, p.modelLib(), "model library missing");
   return p;
 }
 

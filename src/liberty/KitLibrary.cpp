@@ -12,13 +12,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (310-329).
-constexpr int kErrNotLibrary = 310;
-constexpr int kErrNoCell = 311;
-constexpr int kErrNoArc = 312;
-constexpr int kErrUnit = 313;
-constexpr int kErrAttr = 314;
-constexpr int kErrTable = 315;
 
 std::string lower(std::string s) {
   for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -69,7 +62,7 @@ std::string lineOf(const std::string& path, int line) { return path + ":" + std:
 KitLibrary KitLibrary::read(const std::string& path) {
   std::unique_ptr<LibertyGroup> root = LibertyParser::parseFile(path);
   if (root->type != "library")
-    throw FlowError(kErrNotLibrary, lineOf(path, root->line),
+    throw FlowError(310, lineOf(path, root->line),
                     "top-level group is '" + root->type + "', expected 'library'");
   KitLibrary lib;
   lib.path_ = path;
@@ -84,7 +77,7 @@ std::string KitLibrary::headerValue(const std::string& name) const { return root
 double KitLibrary::timeUnit() const {
   const LibertyAttribute* a = root_->attribute("time_unit");
   if (!a || a->values.empty())
-    throw FlowError(kErrUnit, lineOf(path_, root_->line), "library has no time_unit");
+    throw FlowError(313, lineOf(path_, root_->line), "library has no time_unit");
   const std::string& text = a->values.front();
   char* end = nullptr;
   double n = std::strtod(text.c_str(), &end);
@@ -93,14 +86,14 @@ double KitLibrary::timeUnit() const {
   double scale = 0;
   if (end == text.c_str() || suffix.empty() || suffix.back() != 's' ||
       !prefixScale(suffix.substr(0, suffix.size() - 1), scale))
-    throw FlowError(kErrUnit, lineOf(path_, a->line), "cannot read time_unit \"" + text + "\"");
+    throw FlowError(316, lineOf(path_, a->line), "cannot read time_unit \"" + text + "\"");
   return n * scale;
 }
 
 double KitLibrary::capacitanceUnit() const {
   const LibertyAttribute* a = root_->attribute("capacitive_load_unit");
   if (!a || a->values.size() != 2)
-    throw FlowError(kErrUnit, lineOf(path_, a ? a->line : root_->line),
+    throw FlowError(317, lineOf(path_, a ? a->line : root_->line),
                     "library has no capacitive_load_unit(value, unit)");
   char* end = nullptr;
   double n = std::strtod(a->values[0].c_str(), &end);
@@ -108,7 +101,7 @@ double KitLibrary::capacitanceUnit() const {
   double scale = 0;
   if (end == a->values[0].c_str() || u.empty() || u.back() != 'f' ||
       !prefixScale(u.substr(0, u.size() - 1), scale))
-    throw FlowError(kErrUnit, lineOf(path_, a->line),
+    throw FlowError(318, lineOf(path_, a->line),
                     "cannot read capacitive_load_unit(" + a->values[0] + ", " + a->values[1] + ")");
   return n * scale;
 }
@@ -116,11 +109,11 @@ double KitLibrary::capacitanceUnit() const {
 static double numberAttr(const LibertyGroup& g, const std::string& name, const std::string& path) {
   const LibertyAttribute* a = g.attribute(name);
   if (!a || a->values.empty())
-    throw FlowError(kErrAttr, lineOf(path, g.line), "missing attribute " + name);
+    throw FlowError(314, lineOf(path, g.line), "missing attribute " + name);
   char* end = nullptr;
   double v = std::strtod(a->values.front().c_str(), &end);
   if (end == a->values.front().c_str() || *end)
-    throw FlowError(kErrAttr, lineOf(path, a->line),
+    throw FlowError(319, lineOf(path, a->line),
                     name + " is not a number: \"" + a->values.front() + "\"");
   return v;
 }
@@ -144,7 +137,7 @@ std::map<std::string, double> KitLibrary::voltageMap() const {
   for (const auto& a : root_->attributes) {
     if (a.name != "voltage_map") continue;
     if (a.values.size() != 2)
-      throw FlowError(kErrAttr, lineOf(path_, a.line), "voltage_map needs (name, value)");
+      throw FlowError(320, lineOf(path_, a.line), "voltage_map needs (name, value)");
     out[a.values[0]] = std::strtod(a.values[1].c_str(), nullptr);
   }
   return out;
@@ -159,7 +152,7 @@ const LibertyGroup* KitLibrary::cell(const std::string& cell) const {
 
 const LibertyGroup& KitLibrary::requireCell(const std::string& name) const {
   const LibertyGroup* c = cell(name);
-  if (!c) throw FlowError(kErrNoCell, lineOf(path_, root_->line), "no cell " + name + " in kit");
+  if (!c) throw FlowError(311, lineOf(path_, root_->line), "no cell " + name + " in kit");
   return *c;
 }
 
@@ -212,7 +205,7 @@ double KitLibrary::axisScale(const std::string& variable, const std::string& whe
       variable == "constrained_pin_transition" || variable == "input_transition_time")
     return timeUnit();
   if (variable == "total_output_net_capacitance") return capacitanceUnit();
-  throw FlowError(kErrTable, where, "unsupported table variable " + variable);
+  throw FlowError(315, where, "unsupported table variable " + variable);
 }
 
 void KitLibrary::readTable(const LibertyGroup& g, KitTable& out) const {
@@ -243,7 +236,7 @@ void KitLibrary::readTable(const LibertyGroup& g, KitTable& out) const {
     for (double& v : out.index2) v *= s;
   }
   const LibertyAttribute* vals = g.attribute("values");
-  if (!vals) throw FlowError(kErrTable, where, g.type + " has no values");
+  if (!vals) throw FlowError(321, where, g.type + " has no values");
   double tu = timeUnit();
   out.values.clear();
   for (const auto& row : vals->values) {
@@ -254,14 +247,14 @@ void KitLibrary::readTable(const LibertyGroup& g, KitTable& out) const {
   size_t rows = out.index2.empty() ? 1 : out.index1.size();
   bool ok = out.values.size() == rows;
   for (const auto& r : out.values) ok = ok && r.size() == cols;
-  if (!ok) throw FlowError(kErrTable, lineOf(path_, vals->line), g.type + " values do not match its indices");
+  if (!ok) throw FlowError(322, lineOf(path_, vals->line), g.type + " values do not match its indices");
 }
 
 IndexGrid KitLibrary::delayGrid(const std::string& cellName, const std::string& pin,
                                 const std::string& relatedPin) const {
   const LibertyGroup* t = findTiming(cellName, pin, relatedPin, "");
   if (!t)
-    throw FlowError(kErrNoArc, lineOf(path_, requireCell(cellName).line),
+    throw FlowError(312, lineOf(path_, requireCell(cellName).line),
                     "no delay arc " + relatedPin + "->" + pin + " in " + cellName);
   const LibertyGroup* g = nullptr;
   for (const char* name : {"cell_rise", "cell_fall"}) {
@@ -272,7 +265,7 @@ IndexGrid KitLibrary::delayGrid(const std::string& cellName, const std::string& 
     }
   }
   if (!g)
-    throw FlowError(kErrNoArc, lineOf(path_, t->line),
+    throw FlowError(323, lineOf(path_, t->line),
                     "arc " + relatedPin + "->" + pin + " has no cell_rise/cell_fall");
   KitTable tab;
   readTable(*g, tab);

@@ -14,12 +14,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (300-309 parser).
-constexpr int kErrOpen = 301;
-constexpr int kErrSyntax = 302;
-constexpr int kErrUnterminated = 303;
-constexpr int kErrEof = 304;
-constexpr int kErrNumber = 305;
 
 enum class Tok { Word, String, LParen, RParen, LBrace, RBrace, Colon, Semi, Comma, End };
 
@@ -107,7 +101,7 @@ private:
         int startLine = line_;
         size_t end = s_.find("*/", pos_ + 2);
         if (end == std::string_view::npos)
-          throw FlowError(kErrUnterminated, where(startLine), "unterminated /* comment");
+          throw FlowError(303, where(startLine), "unterminated /* comment");
         for (size_t i = pos_; i < end; ++i)
           if (s_[i] == '\n') ++line_;
         pos_ = end + 2;
@@ -138,7 +132,7 @@ private:
           ++pos_;
         }
         if (pos_ >= s_.size())
-          throw FlowError(kErrUnterminated, where(t.line), "unterminated string");
+          throw FlowError(306, where(t.line), "unterminated string");
         t.kind = Tok::String;
         t.text = s_.substr(start, pos_ - start);
         ++pos_;
@@ -198,7 +192,7 @@ public:
   std::unique_ptr<LibertyGroup> parseTop() {
     Token name = lex_.next();
     if (name.kind == Tok::End)
-      throw FlowError(kErrEof, lex_.where(name.line), "no Liberty group found");
+      throw FlowError(304, lex_.where(name.line), "no Liberty group found");
     if (name.kind != Tok::Word) fail(name, "expected a group name");
     auto g = std::make_unique<LibertyGroup>();
     g->type = std::string(name.text);
@@ -219,7 +213,7 @@ private:
   [[noreturn]] void fail(const Token& t, const std::string& msg) {
     std::string got = tokName(t.kind);
     if (t.kind == Tok::Word || t.kind == Tok::String) got += " '" + std::string(t.text) + "'";
-    throw FlowError(kErrSyntax, lex_.where(t.line), msg + ", got " + got);
+    throw FlowError(302, lex_.where(t.line), msg + ", got " + got);
   }
 
   // After '(' : comma- (or blank-) separated values up to ')'.
@@ -234,7 +228,7 @@ private:
         continue;
       }
       if (t.kind == Tok::End)
-        throw FlowError(kErrEof, lex_.where(t.line), "end of file inside '(...)'");
+        throw FlowError(307, lex_.where(t.line), "end of file inside '(...)'");
       fail(t, "expected a value or ')' in argument list");
     }
   }
@@ -246,7 +240,7 @@ private:
       if (name.kind == Tok::RBrace) return;
       if (name.kind == Tok::Semi) continue;   // stray ';' is harmless
       if (name.kind == Tok::End)
-        throw FlowError(kErrEof, lex_.where(g.line),
+        throw FlowError(308, lex_.where(g.line),
                         "group '" + g.type + "' is not closed before end of file");
       if (name.kind != Tok::Word) fail(name, "expected an attribute or group name");
       Token op = lex_.next();
@@ -338,7 +332,7 @@ const LibertyGroup* LibertyGroup::child(const std::string& type, const std::stri
 
 std::unique_ptr<LibertyGroup> LibertyParser::parseFile(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
-  if (!in) throw FlowError(kErrOpen, path + ":0", "cannot open Liberty file");
+  if (!in) throw FlowError(301, path + ":0", "cannot open Liberty file");
   std::string text;
   in.seekg(0, std::ios::end);
   std::streamoff size = in.tellg();
@@ -346,7 +340,7 @@ std::unique_ptr<LibertyGroup> LibertyParser::parseFile(const std::string& path) 
     text.resize(static_cast<size_t>(size));
     in.seekg(0, std::ios::beg);
     in.read(&text[0], size);
-    if (!in) throw FlowError(kErrOpen, path + ":0", "cannot read Liberty file");
+    if (!in) throw FlowError(309, path + ":0", "cannot read Liberty file");
   }
   return parseText(text, path);
 }
@@ -372,11 +366,11 @@ std::vector<double> LibertyParser::parseNumberList(const std::string& text,
     errno = 0;
     double v = std::strtod(p, &end);
     if (end == p || errno == ERANGE)
-      throw FlowError(kErrNumber, where, "bad number in list \"" + text + "\"");
+      throw FlowError(305, where, "bad number in list \"" + text + "\"");
     out.push_back(v);
     p = end;
     if (*p && *p != ' ' && *p != '\t' && *p != ',' && *p != '\n' && *p != '\r' && *p != '\\')
-      throw FlowError(kErrNumber, where, "bad number in list \"" + text + "\"");
+      throw FlowError(324, where, "bad number in list \"" + text + "\"");
   }
 }
 

@@ -14,14 +14,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (1001-1099; 1002-1006 are shared with table/).
-constexpr int kErrCorner = 1001;
-constexpr int kErrFailedPoint = 1005;
-constexpr int kErrKitHeader = 1008;
-constexpr int kErrMerge = 1009;
-constexpr int kErrIsolation = 1010;
-constexpr int kErrFailedConstraint = 1230;
-constexpr int kErrConstraintTemplate = 1231;
 
 const char* const kCellPrefix = "sky130_fd_sc_hd__";
 
@@ -76,7 +68,7 @@ double powerUnitOf(const std::string& text, const std::string& where) {
   else if (u == "pW") scale = 1e-12;
   else if (u == "fW") scale = 1e-15;
   if (end == text.c_str() || scale == 0 || n <= 0)
-    throw FlowError(kErrKitHeader, where, "cannot read leakage_power_unit \"" + text + "\"");
+    throw FlowError(1008, where, "cannot read leakage_power_unit \"" + text + "\"");
   return n * scale;
 }
 
@@ -106,7 +98,7 @@ bool sameAxis(const std::vector<double>& a, const std::vector<double>& b) {
 
 LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_(kit), corner_(corner) {
   if (corner.vdds.size() != 1 || corner.temps.size() != 1)
-    throw FlowError(kErrCorner, corner.sourcePath,
+    throw FlowError(1001, corner.sourcePath,
                     "corner " + corner.name + " sweeps several vdd or temperature values; a Liberty "
                     "library is one PVT point");
   vdd_ = corner.vdds.front();
@@ -125,7 +117,7 @@ LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_
 const LibertyAttribute& LibertyWriter::requireKitAttribute(const std::string& name) const {
   const LibertyAttribute* a = kit_.library().attribute(name);
   if (!a || a->values.empty())
-    throw FlowError(kErrKitHeader, kit_.path(), "kit Liberty header has no " + name);
+    throw FlowError(1015, kit_.path(), "kit Liberty header has no " + name);
   return *a;
 }
 
@@ -294,7 +286,7 @@ void LibertyWriter::writeRefinedTemplates() {
 void LibertyWriter::writeOperatingConditions() {
   const LibertyGroup& lib = kit_.library();
   auto ocs = lib.children("operating_conditions");
-  if (ocs.empty()) throw FlowError(kErrKitHeader, kit_.path(), "kit Liberty has no operating_conditions");
+  if (ocs.empty()) throw FlowError(1016, kit_.path(), "kit Liberty has no operating_conditions");
   if (kitPoint_) {
     if (const LibertyAttribute* d = lib.attribute("default_operating_conditions")) writeKitAttribute(*d);
     for (const LibertyGroup* oc : ocs) writeKitGroup(*oc);
@@ -339,7 +331,7 @@ IsolationRoles LibertyWriter::isolationRoles(const CellModel& m) {
   std::vector<std::string> enables, data;
   for (const auto& in : m.inputs) (in == "SLEEP" || in == "SLEEP_B" ? enables : data).push_back(in);
   if (enables.size() != 1 || data.size() != 1 || m.functions.size() != 1)
-    throw FlowError(kErrIsolation, m.name,
+    throw FlowError(1010, m.name,
                     "isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output");
   r.isolationCell = true;
   r.enablePin = enables.front();
@@ -348,7 +340,7 @@ IsolationRoles LibertyWriter::isolationRoles(const CellModel& m) {
   if (f.latch) {
     // The latch isolates by holding: its enable must be the sleep pin, its data the data pin.
     if (f.latch->enablePin != r.enablePin || f.latch->dataIn != r.dataPin)
-      throw FlowError(kErrIsolation, m.name, "latch enable/data are " + f.latch->enablePin + "/" +
+      throw FlowError(1017, m.name, "latch enable/data are " + f.latch->enablePin + "/" +
                                                  f.latch->dataIn + ", expected " + r.enablePin + "/" +
                                                  r.dataPin);
     return r;
@@ -365,7 +357,7 @@ IsolationRoles LibertyWriter::isolationRoles(const CellModel& m) {
   for (size_t v = 0; clamps && v < f.truth.size(); ++v)
     if (int((v >> ei) & 1) == asserted && f.truth[v] != f.truth[v ^ (size_t(1) << di)]) clamps = false;
   if (!clamps)
-    throw FlowError(kErrIsolation, m.name,
+    throw FlowError(1018, m.name,
                     "output " + f.pin + " = " + f.function + " does not clamp when " + r.enablePin +
                         " is asserted; not an isolation cell");
   return r;
@@ -379,7 +371,7 @@ void LibertyWriter::writeCell(const CellEntry& c) {
   line("area : " + formatDouble(c.area, 10) + ";  /* from the kit's Liberty */");
   for (const auto& l : c.tables.leakage)
     if (l.status != "ok")
-      throw FlowError(kErrFailedPoint, m.name + " leakage_power when \"" + l.when + "\"",
+      throw FlowError(1005, m.name + " leakage_power when \"" + l.when + "\"",
                       "measurement " + l.status + "; refusing to write the cell (no defaults)");
   line("cell_leakage_power : " + power(c.tables.cellLeakagePower()) + ";  /* mean of the " +
        std::to_string(c.tables.leakage.size()) + " leakage states */");
@@ -490,7 +482,7 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
     for (const auto* failed : {&pc->riseFailed, &pc->fallFailed})
       if (!failed->empty()) {
         const FailedPoint& f = failed->front();
-        throw FlowError(kErrFailedPoint,
+        throw FlowError(1007,
                         m.name + " pin " + p.name + " " +
                             (failed == &pc->riseFailed ? "rise_capacitance" : "fall_capacitance"),
                         "point input_net_transition " + formatDouble(f.inputNetTransition) +
@@ -541,7 +533,7 @@ void LibertyWriter::writeTable(const CellEntry& c, const ArcTables& a, const Nld
   for (size_t i = 0; i < t.status.size(); ++i)
     for (size_t j = 0; j < t.status[i].size(); ++j)
       if (t.status[i][j] != "ok")
-        throw FlowError(kErrFailedPoint, c.model.name + " " + arcText(a.arc) + " " + t.name,
+        throw FlowError(1019, c.model.name + " " + arcText(a.arc) + " " + t.name,
                         "point input_net_transition " + formatDouble(t.index1[i]) +
                             " s, total_output_net_capacitance " + formatDouble(t.index2[j]) +
                             " F: measurement " + t.status[i][j] +
@@ -564,7 +556,7 @@ void LibertyWriter::writeTable(const CellEntry& c, const ArcTables& a, const Nld
     }
   }
   if (!tmpl)
-    throw FlowError(kErrKitHeader, kit_.path(),
+    throw FlowError(1021, kit_.path(),
                     "no lu_table_template over input_net_transition x total_output_net_capacitance of size " +
                         std::to_string(t.index1.size()) + "x" + std::to_string(t.index2.size()) +
                         " (kit templates, and slew_refine/load_refine of the corner)");
@@ -607,7 +599,7 @@ void LibertyWriter::writeConstraintTable(const CellEntry& c, const ConstraintGro
       if (t.status[i][j] != "ok") {
         std::string point = "related_pin_transition " + formatDouble(t.index1[i]) + " s";
         if (!g.oneDimensional()) point += ", constrained_pin_transition " + formatDouble(t.index2[j]) + " s";
-        throw FlowError(kErrFailedConstraint,
+        throw FlowError(1230,
                         c.model.name + " " + g.relatedPin + "->" + g.pin + " " + g.timingType + " " + t.name,
                         "point " + point + ": measurement " + t.status[i][j] +
                             "; refusing to write the cell (no defaults)");
@@ -631,7 +623,7 @@ void LibertyWriter::writeConstraintTable(const CellEntry& c, const ConstraintGro
     }
   }
   if (!tmpl)
-    throw FlowError(kErrConstraintTemplate, kit_.path(),
+    throw FlowError(1231, kit_.path(),
                     "no lu_table_template over related_pin_transition" +
                         std::string(g.oneDimensional() ? "" : " x constrained_pin_transition") + " of size " +
                         std::to_string(t.index1.size()) +
@@ -666,29 +658,29 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
   std::set<std::string> cellNames;
   for (const auto& path : paths) {
     std::string text;
-    if (!readFile(path, text)) throw FlowError(kErrMerge, path, "cannot read Liberty file");
+    if (!readFile(path, text)) throw FlowError(1009, path, "cannot read Liberty file");
     LibertyParser::parseText(text, path);   // syntax check, FlowError 30x with file:line
     size_t lib = text.find("\nlibrary (");
     size_t body = lib == std::string::npos ? lib : text.find('\n', lib + 1);
     size_t firstCell = text.find("\n  cell (");
     if (body == std::string::npos || firstCell == std::string::npos || firstCell < body)
-      throw FlowError(kErrMerge, path, "not a per-cell Liberty written by joulescale liberty");
+      throw FlowError(1022, path, "not a per-cell Liberty written by joulescale liberty");
     if (text.substr(body + 1, firstCell + 1 - (body + 1)) != header)
-      throw FlowError(kErrMerge, path,
+      throw FlowError(1023, path,
                       "header differs from corner " + corner_.name + " with kit " + corner_.kitCorner +
                           " (written for another corner or by another version)");
     // Cell groups: from "  cell (" to the next line that is exactly "  }".
     size_t pos = firstCell + 1;
     while (startsWith(text.substr(pos, 9), "  cell (")) {
       size_t end = text.find("\n  }\n", pos);
-      if (end == std::string::npos) throw FlowError(kErrMerge, path, "unterminated cell group");
+      if (end == std::string::npos) throw FlowError(1024, path, "unterminated cell group");
       size_t q1 = text.find('"', pos), q2 = text.find('"', q1 + 1);
       std::string cell = text.substr(q1 + 1, q2 - q1 - 1);
-      if (!cellNames.insert(cell).second) throw FlowError(kErrMerge, path, "cell " + cell + " given twice");
+      if (!cellNames.insert(cell).second) throw FlowError(1025, path, "cell " + cell + " given twice");
       cellsText += text.substr(pos, end + 5 - pos);
       pos = end + 5;
     }
-    if (text.substr(pos) != "}\n") throw FlowError(kErrMerge, path, "unexpected text after the cell groups");
+    if (text.substr(pos) != "}\n") throw FlowError(1026, path, "unexpected text after the cell groups");
   }
   out_.clear();
   indent_ = 0;

@@ -8,7 +8,6 @@
 namespace js {
 
 namespace {
-constexpr int kErrConstraintCsv = 1225;
 }  // namespace
 
 std::string ConstraintRowSet::toCsv(const std::vector<ConstraintRow>& rows) {
@@ -35,7 +34,7 @@ std::vector<ConstraintRow> ConstraintRowSet::fromCsv(const std::string& text, co
     char* end = nullptr;
     double v = std::strtod(f.c_str(), &end);
     if (f.empty() || !end || *end != '\0')
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+      throw FlowError(1225, where + ":" + std::to_string(lineNo),
                       "bad number '" + f + "' for " + what);
     return v;
   };
@@ -45,14 +44,14 @@ std::vector<ConstraintRow> ConstraintRowSet::fromCsv(const std::string& text, co
     if (trim(l).empty()) continue;
     if (!header) {
       if (l != kHeader)
-        throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+        throw FlowError(1226, where + ":" + std::to_string(lineNo),
                         "not a constraints CSV (header differs from joulescale constraints')");
       header = true;
       continue;
     }
     std::vector<std::string> f = split(l, ',');
     if (f.size() != 13)
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo),
+      throw FlowError(1227, where + ":" + std::to_string(lineNo),
                       std::to_string(f.size()) + " fields, expected 13");
     ConstraintRow r;
     r.cell = f[0];
@@ -67,14 +66,14 @@ std::vector<ConstraintRow> ConstraintRowSet::fromCsv(const std::string& text, co
     r.constrainedPinTransition = number(f[9], "constrained_pin_transition");
     r.status = f[12];
     if (f[11] != "s")
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "unit '" + f[11] + "', expected 's'");
+      throw FlowError(1228, where + ":" + std::to_string(lineNo), "unit '" + f[11] + "', expected 's'");
     // A failed point has no value; an ok one must have one.
     if (r.status == "ok") r.value = number(f[10], "value");
     else if (r.status.empty())
-      throw FlowError(kErrConstraintCsv, where + ":" + std::to_string(lineNo), "empty status");
+      throw FlowError(1229, where + ":" + std::to_string(lineNo), "empty status");
     rows.push_back(r);
   }
-  if (!header) throw FlowError(kErrConstraintCsv, where, "empty constraints CSV");
+  if (!header) throw FlowError(1232, where, "empty constraints CSV");
   return rows;
 }
 

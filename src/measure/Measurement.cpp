@@ -57,9 +57,9 @@ std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const 
     auto f = split(line, ',');
     std::string where = nameForErrors + ":" + std::to_string(lineNo);
     if (f.size() != csvColumns().size())
-      throw FlowError(804, where, "expected " + std::to_string(csvColumns().size()) + " fields");
+      throw FlowError(809, where, "expected " + std::to_string(csvColumns().size()) + " fields");
     if (lineNo == 1) {
-      if (f != csvColumns()) throw FlowError(804, where, "not a joulescale measurement CSV header");
+      if (f != csvColumns()) throw FlowError(810, where, "not a joulescale measurement CSV header");
       continue;
     }
     Measurement r;

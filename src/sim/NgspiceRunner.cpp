@@ -38,7 +38,7 @@ std::string NgspiceRunner::version() {
   int rc = ::pclose(p);
   size_t at = text.find("ngspice-");
   if (rc != 0 || at == std::string::npos)
-    throw FlowError(701, "ngspice", "ngspice -v did not report a version (is ngspice on PATH?)");
+    throw FlowError(706, "ngspice", "ngspice -v did not report a version (is ngspice on PATH?)");
   size_t end = text.find_first_of(" \n", at);
   cached = text.substr(at, end - at);
   return cached;
@@ -123,12 +123,12 @@ RunOutcome NgspiceRunner::run(const std::string& deckText, const std::string& wo
   readFile(workDir + "/ngspice.stdout", stdoutText);
   log += stdoutText;
   if (rc == -1 || (WIFEXITED(rc) && WEXITSTATUS(rc) == 127))
-    throw FlowError(701, label, "cannot run ngspice (is it on PATH?)");
+    throw FlowError(707, label, "cannot run ngspice (is it on PATH?)");
   std::string fatal = firstFatalLine(log);
   if (!fatal.empty())
     throw FlowError(702, label, "ngspice rejected the deck " + workDir + "/deck.sp: " + fatal);
   if (!WIFEXITED(rc) || WEXITSTATUS(rc) != 0)
-    throw FlowError(702, label, "ngspice exited with status " + std::to_string(WEXITSTATUS(rc)) +
+    throw FlowError(708, label, "ngspice exited with status " + std::to_string(WEXITSTATUS(rc)) +
                                     " on " + workDir + "/deck.sp");
   if (log.find("JOULESCALE_DECK_DONE") == std::string::npos)
     throw FlowError(703, label, "deck " + workDir + "/deck.sp stopped before its end (see ngspice.log)");

@@ -59,7 +59,7 @@ std::string RunCache::modelIdentity(const std::string& modelDir) {
   Sha256 h;
   for (const auto& f : files) {
     std::string content;
-    if (!readFile(modelDir + "/" + f, content)) throw FlowError(704, modelDir + "/" + f, "cannot read model file");
+    if (!readFile(modelDir + "/" + f, content)) throw FlowError(709, modelDir + "/" + f, "cannot read model file");
     h.update(f + "\n" + std::to_string(content.size()) + "\n");
     h.update(content);
   }
@@ -126,7 +126,7 @@ std::string RunCache::runOrReuse(const std::string& deckText,
   std::vector<std::string> files = {"deck.sp"};
   for (const auto& o : outputs) {
     if (!fileExists(tmp + "/" + o))
-      throw FlowError(703, label, "ngspice wrote no " + o + " in " + tmp);
+      throw FlowError(710, label, "ngspice wrote no " + o + " in " + tmp);
     files.push_back(o);
   }
   std::string manifest = manifestFor(tmp, k, files);
@@ -142,7 +142,7 @@ std::string RunCache::runOrReuse(const std::string& deckText,
       removeTree(tmp);
       return dir;
     }
-    throw FlowError(705, dir, "cannot move cache entry into place");
+    throw FlowError(711, dir, "cannot move cache entry into place");
   }
   return dir;
 }

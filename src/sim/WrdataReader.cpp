@@ -30,24 +30,24 @@ WrdataTable WrdataTable::parse(const std::string& text, const std::string& nameF
       if (names.size() >= 2 && names[0] == names[1]) names.erase(names.begin());
       else if (!names.empty()) names.erase(names.begin());
       for (const auto& n : names) {
-        if (t.columns_.count(n)) throw FlowError(801, where, "duplicate column " + n);
+        if (t.columns_.count(n)) throw FlowError(811, where, "duplicate column " + n);
         t.columns_[n] = {};
       }
       continue;
     }
     if (words.size() != names.size() + 1)
-      throw FlowError(801, where, "expected " + std::to_string(names.size() + 1) + " numbers, found " +
+      throw FlowError(812, where, "expected " + std::to_string(names.size() + 1) + " numbers, found " +
                                       std::to_string(words.size()));
     for (size_t i = 0; i < names.size(); ++i) {
       const std::string& w = words[i + 1];
       char* end = nullptr;
       double v = std::strtod(w.c_str(), &end);
-      if (end == w.c_str() || *end != '\0') throw FlowError(801, where, "not a number: " + w);
+      if (end == w.c_str() || *end != '\0') throw FlowError(813, where, "not a number: " + w);
       t.columns_[names[i]].push_back(v);
     }
     ++t.rows_;
   }
-  if (names.empty()) throw FlowError(801, nameForErrors, "empty result file");
+  if (names.empty()) throw FlowError(814, nameForErrors, "empty result file");
   return t;
 }
 

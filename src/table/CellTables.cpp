@@ -14,17 +14,7 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (1002-1006, shared with the writer's range).
-constexpr int kErrRows = 1002;
-constexpr int kErrPvt = 1003;
-constexpr int kErrGrid = 1004;
-constexpr int kErrArc = 1006;
 // Constraint tables (issue 4): 1220-1225.
-constexpr int kErrConstraintRows = 1220;
-constexpr int kErrConstraintPvt = 1221;
-constexpr int kErrConstraintKind = 1222;
-constexpr int kErrConstraintGrid = 1223;
-constexpr int kErrNotLatch = 1224;
 
 const char* const kDelayTables[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
@@ -113,19 +103,19 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
   out.vdd = vdd;
   out.temp = temp;
   out.process = process;
-  if (rows.empty()) throw FlowError(kErrRows, where, "no measurement rows for " + cell.name);
+  if (rows.empty()) throw FlowError(1002, where, "no measurement rows for " + cell.name);
 
   // Every row must belong to this cell and this PVT point, with the unit its table implies.
   for (const auto& r : rows) {
     std::string at = where + " (" + r.cell + " " + r.table + " " + r.measure + ")";
     if (r.cell != cell.name)
-      throw FlowError(kErrRows, at, "row of cell " + r.cell + " in the CSV of " + cell.name);
+      throw FlowError(1027, at, "row of cell " + r.cell + " in the CSV of " + cell.name);
     std::string unit = expectedUnit(r.table);
-    if (unit.empty()) throw FlowError(kErrRows, at, "unknown table '" + r.table + "'");
+    if (unit.empty()) throw FlowError(1028, at, "unknown table '" + r.table + "'");
     if (r.unit != unit)
-      throw FlowError(kErrRows, at, "unit '" + r.unit + "' for " + r.table + ", expected '" + unit + "'");
+      throw FlowError(1029, at, "unit '" + r.unit + "' for " + r.table + ", expected '" + unit + "'");
     if (!sameValue(r.vdd, vdd) || !sameValue(r.temp + 273.15, temp + 273.15) || r.process != process)
-      throw FlowError(kErrPvt, at,
+      throw FlowError(1003, at,
                       "row measured at " + r.process + " " + formatDouble(r.vdd, 6) + " V " +
                           formatDouble(r.temp, 6) + " C, the corner is " + process + " " +
                           formatDouble(vdd, 6) + " V " + formatDouble(temp, 6) + " C");
@@ -139,7 +129,7 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
   std::sort(out.slews.begin(), out.slews.end());
   std::sort(out.loads.begin(), out.loads.end());
   if (out.slews.empty() || out.loads.empty())
-    throw FlowError(kErrGrid, where, cell.name + ": no timing rows, so no index grid");
+    throw FlowError(1004, where, cell.name + ": no timing rows, so no index grid");
   const size_t ns = out.slews.size(), nl = out.loads.size();
   const double nan = std::numeric_limits<double>::quiet_NaN();
 
@@ -162,12 +152,12 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
         used[k] = true;
         std::string at = where + " (" + cell.name + " " + arcName(arc) + " " + t.name + ")";
         if (r.timingSense != arc.timingSense)
-          throw FlowError(kErrArc, at, "timing_sense " + r.timingSense + " in the CSV, " +
+          throw FlowError(1030, at, "timing_sense " + r.timingSense + " in the CSV, " +
                                            arc.timingSense + " in the cell model");
         size_t i = indexOf(out.slews, r.inputNetTransition);
         size_t j = indexOf(out.loads, r.totalOutputNetCapacitance);
         if (!t.status[i][j].empty())
-          throw FlowError(kErrGrid, at, "point measured twice: input_net_transition " +
+          throw FlowError(1031, at, "point measured twice: input_net_transition " +
                                             formatDouble(r.inputNetTransition) +
                                             " s, total_output_net_capacitance " +
                                             formatDouble(r.totalOutputNetCapacitance) + " F");
@@ -176,11 +166,11 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
         ++filled;
       }
       std::string at = where + " (" + cell.name + " " + arcName(arc) + " " + t.name + ")";
-      if (filled == 0) throw FlowError(kErrArc, at, "no rows for this table in the CSV");
+      if (filled == 0) throw FlowError(1032, at, "no rows for this table in the CSV");
       for (size_t i = 0; i < ns; ++i)
         for (size_t j = 0; j < nl; ++j)
           if (t.status[i][j].empty())
-            throw FlowError(kErrGrid, at,
+            throw FlowError(1033, at,
                             "grid point not in the CSV: input_net_transition " + formatDouble(out.slews[i]) +
                                 " s, total_output_net_capacitance " + formatDouble(out.loads[j]) + " F");
       arcTables.tables.push_back(std::move(t));
@@ -213,9 +203,9 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
     }
     std::string at = where + " (" + cell.name + " pin " + pin + ")";
     if (pc.risePoints + pc.riseFailed.size() == 0)
-      throw FlowError(kErrArc, at, "no rise_capacitance rows for input pin " + pin);
+      throw FlowError(1034, at, "no rise_capacitance rows for input pin " + pin);
     if (pc.fallPoints + pc.fallFailed.size() == 0)
-      throw FlowError(kErrArc, at, "no fall_capacitance rows for input pin " + pin);
+      throw FlowError(1035, at, "no fall_capacitance rows for input pin " + pin);
     if (pc.risePoints) pc.rise = sumRise / double(pc.risePoints);
     if (pc.fallPoints) pc.fall = sumFall / double(pc.fallPoints);
     out.capacitance.push_back(pc);
@@ -227,17 +217,17 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
     if (r.table != "leakage_power") continue;
     used[k] = true;
     if (!whens.insert(r.when).second)
-      throw FlowError(kErrGrid, where + " (" + cell.name + " leakage_power)",
+      throw FlowError(1036, where + " (" + cell.name + " leakage_power)",
                       "leakage state '" + r.when + "' measured twice");
     out.leakage.push_back({r.when, r.value, r.status});
   }
   if (out.leakage.empty())
-    throw FlowError(kErrArc, where + " (" + cell.name + ")", "no leakage_power rows");
+    throw FlowError(1037, where + " (" + cell.name + ")", "no leakage_power rows");
 
   for (size_t k = 0; k < rows.size(); ++k) {
     if (used[k]) continue;
     const Measurement& r = rows[k];
-    throw FlowError(kErrArc, where + " (" + cell.name + " " + r.relatedPin + "->" + r.pin + " " +
+    throw FlowError(1038, where + " (" + cell.name + " " + r.relatedPin + "->" + r.pin + " " +
                                  r.timingType + " " + r.table + ")",
                     "the CSV has an arc or pin the cell model does not have");
   }
@@ -251,29 +241,29 @@ void TableAssembler::addConstraints(CellTables& out, const std::vector<Constrain
   for (const auto& f : cell.functions)
     if (f.latch) latchOut = &f;
   if (!latchOut)
-    throw FlowError(kErrNotLatch, where + " (" + cell.name + ")",
+    throw FlowError(1224, where + " (" + cell.name + ")",
                     "constraint rows given for a cell without a latch");
   const LatchInfo& latch = *latchOut->latch;
-  if (rows.empty()) throw FlowError(kErrConstraintRows, where, "no constraint rows for " + cell.name);
+  if (rows.empty()) throw FlowError(1220, where, "no constraint rows for " + cell.name);
 
   for (const auto& r : rows) {
     std::string at = where + " (" + r.cell + " " + r.pin + " " + r.timingType + " " + r.table + ")";
     if (r.cell != cell.name)
-      throw FlowError(kErrConstraintRows, at, "row of cell " + r.cell + " in the constraints of " + cell.name);
+      throw FlowError(1233, at, "row of cell " + r.cell + " in the constraints of " + cell.name);
     if (!sameValue(r.vdd, out.vdd) || !sameValue(r.temp + 273.15, out.temp + 273.15) || r.process != out.process)
-      throw FlowError(kErrConstraintPvt, at,
+      throw FlowError(1221, at,
                       "row measured at " + r.process + " " + formatDouble(r.vdd, 6) + " V " +
                           formatDouble(r.temp, 6) + " C, the corner is " + out.process + " " +
                           formatDouble(out.vdd, 6) + " V " + formatDouble(out.temp, 6) + " C");
     if (r.table != "rise_constraint" && r.table != "fall_constraint")
-      throw FlowError(kErrConstraintKind, at, "unknown constraint table '" + r.table + "'");
+      throw FlowError(1222, at, "unknown constraint table '" + r.table + "'");
     bool mpw = r.timingType == "min_pulse_width";
     bool check = startsWith(r.timingType, "setup_") || startsWith(r.timingType, "hold_");
-    if (!mpw && !check) throw FlowError(kErrConstraintKind, at, "unknown timing_type '" + r.timingType + "'");
+    if (!mpw && !check) throw FlowError(1234, at, "unknown timing_type '" + r.timingType + "'");
     // The pins must be the latch's: data to enable for setup/hold, the enable itself for its width.
     std::string pin = mpw ? latch.enablePin : latch.dataIn;
     if (r.pin != pin || r.relatedPin != latch.enablePin)
-      throw FlowError(kErrConstraintKind, at,
+      throw FlowError(1235, at,
                       "pin " + r.pin + " related " + r.relatedPin + ", the latch has " + pin + " related " +
                           latch.enablePin);
   }
@@ -311,7 +301,7 @@ void TableAssembler::addConstraints(CellTables& out, const std::vector<Constrain
         size_t i = indexOf(i1, r.relatedPinTransition);
         size_t j = g.oneDimensional() ? 0 : indexOf(i2, r.constrainedPinTransition);
         if (!t.status[i][j].empty())
-          throw FlowError(kErrConstraintGrid, at,
+          throw FlowError(1223, at,
                           "point measured twice: related_pin_transition " + formatDouble(r.relatedPinTransition) +
                               " s, constrained_pin_transition " + formatDouble(r.constrainedPinTransition) + " s");
         t.values[i][j] = r.value;
@@ -322,7 +312,7 @@ void TableAssembler::addConstraints(CellTables& out, const std::vector<Constrain
       for (size_t i = 0; i < i1.size(); ++i)
         for (size_t j = 0; j < n2; ++j)
           if (t.status[i][j].empty())
-            throw FlowError(kErrConstraintGrid, at,
+            throw FlowError(1236, at,
                             "grid point not in the CSV: related_pin_transition " + formatDouble(i1[i]) + " s" +
                                 (g.oneDimensional() ? std::string()
                                                     : ", constrained_pin_transition " + formatDouble(i2[j]) + " s"));

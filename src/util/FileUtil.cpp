@@ -31,12 +31,12 @@ void writeFileAtomic(const std::string& path, const std::string& text) {
     out.flush();
     if (!out) {
       std::remove(tmp.c_str());
-      throw FlowError(601, path, "write failed");
+      throw FlowError(604, path, "write failed");
     }
   }
   if (std::rename(tmp.c_str(), path.c_str()) != 0) {
     std::remove(tmp.c_str());
-    throw FlowError(601, path, std::string("cannot rename into place: ") + std::strerror(errno));
+    throw FlowError(605, path, std::string("cannot rename into place: ") + std::strerror(errno));
   }
 }
 
@@ -52,7 +52,7 @@ void makeDirs(const std::string& path) {
   }
   struct stat st;
   if (::stat(path.c_str(), &st) != 0 || !S_ISDIR(st.st_mode))
-    throw FlowError(602, path, "not a directory");
+    throw FlowError(606, path, "not a directory");
 }
 
 void requireWritableDir(const std::string& path) {

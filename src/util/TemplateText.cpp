@@ -16,7 +16,7 @@ std::string TemplateText::templateDir() {
 TemplateText TemplateText::load(const std::string& name) {
   std::string path = templateDir() + "/" + name;
   std::string text;
-  if (!readFile(path, text)) throw FlowError(501, path, "cannot read deck template");
+  if (!readFile(path, text)) throw FlowError(503, path, "cannot read deck template");
   return TemplateText(text, path);
 }
 
@@ -37,14 +37,14 @@ std::string TemplateText::fill(const std::map<std::string, std::string>& values)
     out.append(text_, pos, open - pos);
     std::string key = text_.substr(open + 2, close - open - 2);
     auto it = values.find(key);
-    if (it == values.end()) throw FlowError(502, name_, "slot {{" + key + "}} left unfilled");
+    if (it == values.end()) throw FlowError(504, name_, "slot {{" + key + "}} left unfilled");
     out += it->second;
     used.insert(key);
     pos = close + 2;
   }
   for (const auto& kv : values)
     if (!used.count(kv.first))
-      throw FlowError(502, name_, "template has no slot {{" + kv.first + "}}");
+      throw FlowError(505, name_, "template has no slot {{" + kv.first + "}}");
   return out;
 }
 

@@ -288,7 +288,7 @@ std::vector<std::pair<double, double>> DirectAgreement::chainPoints(const ChainS
 
 ChainAgreement DirectAgreement::compareChain(const std::string& liberty, const ChainSpec& chain,
                                              const Corner& corner, double slew, double load) {
-  if (!fileExists(liberty)) throw FlowError(1304, liberty, "no Liberty file there");
+  if (!fileExists(liberty)) throw FlowError(1305, liberty, "no Liberty file there");
   ChainAgreement out;
   out.chain = chain;
   out.liberty = liberty;

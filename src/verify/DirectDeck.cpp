@@ -169,7 +169,7 @@ double DirectDeck::firstWindow(double ramp, double load) { return 1e-9 + 2 * ram
 
 void DirectDeck::pvt(const Corner& corner, double& vdd, double& temp) {
   if (corner.vdds.size() != 1 || corner.temps.size() != 1)
-    throw FlowError(1302, corner.sourcePath.empty() ? corner.name : corner.sourcePath,
+    throw FlowError(1306, corner.sourcePath.empty() ? corner.name : corner.sourcePath,
                     "direct validation needs one vdd and one temperature");
   vdd = corner.vdds[0];
   temp = corner.temps[0];
@@ -194,7 +194,7 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
     std::vector<bool> levels;
     for (const auto& ph : arc.phases) {
       auto it = ph.find(in);
-      if (it == ph.end()) throw FlowError(1303, cell.name, "arc " + arc.label() + " leaves input " + in + " open");
+      if (it == ph.end()) throw FlowError(1314, cell.name, "arc " + arc.label() + " leaves input " + in + " open");
       levels.push_back(it->second);
     }
     stimulus += sourceLine(in, levels, vdd, ramp, edges);
@@ -255,7 +255,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
                                   const Corner& corner, const Thresholds& th, double window) const {
   double vdd, temp;
   pvt(corner, vdd, temp);
-  if (chain.stages.size() < 2) throw FlowError(1308, chain.name, "a chain needs at least two stages");
+  if (chain.stages.size() < 2) throw FlowError(1315, chain.name, "a chain needs at least two stages");
   std::vector<CellModel> models;
   std::set<std::string> seen;
   std::string subckts, instances, measures, collect, columns;
@@ -274,7 +274,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
       else if (p == st.inPin) node = k == 0 ? "in" : ChainSpec::netAfter(chain, k - 1);
       else if (p == st.outPin) node = ChainSpec::netAfter(chain, k);
       else if (st.ties.count(p)) node = st.ties.at(p) ? "js_tie1" : "js_tie0";
-      else throw FlowError(1308, chain.name, "pin " + p + " of " + st.cell + " is neither on the path nor tied");
+      else throw FlowError(1316, chain.name, "pin " + p + " of " + st.cell + " is neither on the path nor tied");
       line += " " + node;
     }
     instances += line + " " + st.cell + "\n";

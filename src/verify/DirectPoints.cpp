@@ -29,7 +29,7 @@ std::vector<DirectArc> DirectPointGenerator::arcsOf(const CellModel& cell) {
     const OutputFunction* f = nullptr;
     for (const auto& fn : cell.functions)
       if (fn.pin == arc.pin) f = &fn;
-    if (!f) throw FlowError(1303, cell.name, "no function for output " + arc.pin);
+    if (!f) throw FlowError(1317, cell.name, "no function for output " + arc.pin);
     if (arc.timingType == "combinational") {
       for (bool rise : {true, false}) {
         DirectArc d{arc.relatedPin, arc.pin, arc.timingType, rise, {}};
@@ -57,7 +57,7 @@ std::vector<DirectArc> DirectPointGenerator::arcsOf(const CellModel& cell) {
         out.push_back(d);
       }
     } else {
-      throw FlowError(1303, cell.name, "no direct stimulus for " + arc.timingType + " arc " + arc.relatedPin +
+      throw FlowError(1318, cell.name, "no direct stimulus for " + arc.timingType + " arc " + arc.relatedPin +
                                            " -> " + arc.pin);
     }
   }
@@ -91,7 +91,7 @@ std::vector<DirectPoint> DirectPointGenerator::generate(const std::vector<Direct
         double v = std::exp(lo + (hi - lo) * uniform());
         if (v > axis.front() && v < axis.back() && !nearGrid(v, axis)) return v;
       }
-      throw FlowError(1309, "direct points", "no off-grid value found in 1000 draws");
+      throw FlowError(1319, "direct points", "no off-grid value found in 1000 draws");
     };
     for (int i = 0; i < perArc; ++i) {
       DirectPoint p;

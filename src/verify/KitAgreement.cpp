@@ -16,9 +16,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (1400-1429).
-constexpr int kErrWrongPvt = 1401;
-constexpr int kErrNoBound = 1402;
 
 // Rise/fall balance bounds per kit PVT point {delay, transition}: the largest
 // fault-free |imbalance| over all 7 lab cells and all their arcs at that
@@ -136,7 +133,7 @@ void KitAgreement::compare(const std::vector<Measurement>& rows, const KitLibrar
     if (std::find(tables.begin(), tables.end(), r.table) == tables.end()) continue;
     std::string arc = arcText(r.cell, r.relatedPin, r.pin, r.timingType);
     if (!near(r.vdd, nomV) || !(std::fabs(r.temp - nomT) < 1e-9))
-      throw FlowError(kErrWrongPvt, corner + " " + arc,
+      throw FlowError(1401, corner + " " + arc,
                       "row at vdd=" + formatDouble(r.vdd, 6) + " temp=" + formatDouble(r.temp, 6) +
                           " but the kit Liberty " + kit.path() + " is at vdd=" + formatDouble(nomV, 6) +
                           " temp=" + formatDouble(nomT, 6));
@@ -296,7 +293,7 @@ std::vector<BalanceResult> KitAgreement::checkRiseFallBalance(const std::vector<
   return balance(points, [](const std::string& kitCorner, const std::string& kind) {
     BalanceBound b;
     if (!balanceBound(kitCorner, b))
-      throw FlowError(kErrNoBound, kitCorner.empty() ? "<no kit corner>" : kitCorner,
+      throw FlowError(1402, kitCorner.empty() ? "<no kit corner>" : kitCorner,
                       "no measured rise/fall balance bound for this kit PVT point");
     return kind == "delay" ? b.delay : b.transition;
   });

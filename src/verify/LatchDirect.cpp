@@ -18,11 +18,6 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (1200-1219).
-constexpr int kErrNoLatch = 1201;
-constexpr int kErrTooFewPoints = 1202;
-constexpr int kErrResults = 1203;
-constexpr int kErrRow = 1204;
 
 const double kLead = 1e-9;      // quiet time before the first edge
 const double kSettle = 2e-9;    // plus 8 full ramps after the last edge, as long as the bisection's runs
@@ -34,7 +29,7 @@ std::string num(double v) { return formatDouble(v, 10); }
 const OutputFunction& latchOutput(const CellModel& cell) {
   for (const auto& f : cell.functions)
     if (f.latch) return f;
-  throw FlowError(kErrNoLatch, cell.name, "no latch output: nothing to check directly");
+  throw FlowError(1201, cell.name, "no latch output: nothing to check directly");
 }
 
 bool isSetup(const ConstraintRow& r) { return r.timingType.rfind("setup_", 0) == 0; }
@@ -106,7 +101,7 @@ std::string LatchDirect::deck(const CellModel& cell, const Corner& corner, const
 }
 
 LatchDirectWave LatchDirect::read(const WrdataTable& table, const std::string& where) {
-  if (table.rows() != 1) throw FlowError(kErrResults, where, "direct check result must have one row");
+  if (table.rows() != 1) throw FlowError(1203, where, "direct check result must have one row");
   LatchDirectWave w;
   w.qEnd = table.column("qend").front();
   w.qDelay = table.column("qdelay").front();
@@ -114,7 +109,7 @@ LatchDirectWave LatchDirect::read(const WrdataTable& table, const std::string& w
   w.qMin = table.column("qmin").front();
   // The level measurements cannot fail on a finished transient; if they did, the run is not a result.
   if (w.qEnd > 1e29 || w.qMax > 1e29 || w.qMin > 1e29)
-    throw FlowError(kErrResults, where, "output level not measured");
+    throw FlowError(1205, where, "output level not measured");
   return w;
 }
 
@@ -138,7 +133,7 @@ std::vector<ConstraintRow> LatchDirect::pickPoints(const std::vector<ConstraintR
       for (auto it = cand.begin(); it != cand.end(); ++it)
         if (best == cand.end() || score(*it) > score(*best)) best = it;
       if (best == cand.end())
-        throw FlowError(kErrTooFewPoints, rows.empty() ? std::string("constraints") : rows.front().cell,
+        throw FlowError(1202, rows.empty() ? std::string("constraints") : rows.front().cell,
                         std::string("fewer than ") + std::to_string(perType) + " ok " + (setup ? "setup" : "hold") +
                             " points with 5 % of the value >= " + ps(minMargin));
       relatedUsed.insert(best->relatedPinTransition);
@@ -170,7 +165,7 @@ std::vector<LatchDirectPoint> LatchDirect::validate(const FlowPaths& paths, cons
     const ConstraintRow& r = points[i];
     if (r.status != "ok" || (!isSetup(r) && !isHold(r)) || r.cell != cell.name ||
         (r.table != "rise_constraint" && r.table != "fall_constraint"))
-      throw FlowError(kErrRow, pointText(r), "not a measured setup or hold point of " + cell.name);
+      throw FlowError(1204, pointText(r), "not a measured setup or hold point of " + cell.name);
     LatchDirectPoint& p = result[i];
     p.row = r;
     p.margin = marginFraction * std::fabs(r.value);
@@ -261,7 +256,7 @@ std::vector<LatchDirectPoint> LatchDirect::validate(const FlowPaths& paths, cons
     };
     if (isSetup(r) && (p.reference.qDelay > 1e29 ||
                        std::fabs(p.reference.qEnd - qNew * vdd) >= captureFraction * vdd))
-      throw FlowError(kErrResults, pointText(r), "the long-setup reference run did not capture the data");
+      throw FlowError(1206, pointText(r), "the long-setup reference run did not capture the data");
     p.insidePass = judge(p.inside, p.insideWhy);
     p.outsidePass = judge(p.outside, p.outsideWhy);
   }

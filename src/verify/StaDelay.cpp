@@ -51,7 +51,7 @@ std::string StaDelay::chainVerilog(const ChainSpec& chain, const std::vector<Cel
       if (p.name == st.inPin) net = k == 0 ? "in" : ChainSpec::netAfter(chain, k - 1);
       else if (p.name == st.outPin) net = ChainSpec::netAfter(chain, k);
       else if (st.ties.count(p.name)) net = st.ties.at(p.name) ? "1'b1" : "1'b0";
-      else throw FlowError(1308, chain.name, "pin " + p.name + " of " + st.cell + " is neither on the path nor tied");
+      else throw FlowError(1321, chain.name, "pin " + p.name + " of " + st.cell + " is neither on the path nor tied");
       conns += (conns.empty() ? "" : ", ") + std::string(".") + p.name + "(" + net + ")";
     }
     v << "  " << st.cell << " u" << k + 1 << " (" << conns << ");\n";
@@ -72,7 +72,7 @@ std::vector<std::vector<StaEdge>> StaDelay::parseDcalc(const std::string& output
     std::smatch m;
     if (line.rfind("JS_POINT ", 0) == 0) {
       current = std::atol(line.c_str() + 9);
-      if (current < 0 || size_t(current) >= points) throw FlowError(1313, "report_dcalc", "bad point index " + line);
+      if (current < 0 || size_t(current) >= points) throw FlowError(1322, "report_dcalc", "bad point index " + line);
       edge = nullptr;
     } else if (current >= 0 && std::regex_match(line, m, edgeRe)) {
       out[current].push_back({m[1], m[3], m[2] == "^", m[4] == "^", 0, 0});
@@ -143,7 +143,7 @@ std::vector<StaPath> StaDelay::chainPaths(const std::string& liberty, const Chai
                                     {{"chain.v", chainVerilog(chain, models, "js_chain")}}, workDir,
                                     "chain in " + liberty);
   std::vector<StaPath> paths = parsePaths(out);
-  if (paths.size() != 2) throw FlowError(1313, workDir + "/sta.log", "expected a rise and a fall path report");
+  if (paths.size() != 2) throw FlowError(1323, workDir + "/sta.log", "expected a rise and a fall path report");
   return paths;
 }
 

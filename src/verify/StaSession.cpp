@@ -47,7 +47,7 @@ std::string StaSession::run(const std::string& templateName, const std::map<std:
   std::string output;
   readFile(workDir + "/sta.log", output);
   if (rc == -1 || (WIFEXITED(rc) && WEXITSTATUS(rc) == 127))
-    throw FlowError(1310, label, "cannot run sta (is OpenSTA on PATH?)");
+    throw FlowError(1324, label, "cannot run sta (is OpenSTA on PATH?)");
   std::string problem = firstProblemLine(output);
   if (!problem.empty()) throw FlowError(1311, label, "OpenSTA: " + problem + " (" + workDir + "/sta.log)");
   if (output.find("JS_STA_DONE") == std::string::npos)

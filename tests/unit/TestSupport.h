@@ -1,5 +1,6 @@
 // Shared helpers for the unit tests.
 #pragma once
+#include <gtest/gtest.h>
 #include <sys/wait.h>
 
 #include <cstdio>
@@ -35,6 +36,32 @@ inline int runShell(const std::string& cmd, std::string& output) {
   int st = ::pclose(p);
   return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
 }
+
+// Compares `text` with the golden file tests/cases/<rel>.  The text produced
+// is always left in build/golden-actual/<rel>; only `make golden` (after a
+// review) copies those over the goldens -- a test run never rewrites one.
+inline ::testing::AssertionResult matchesGolden(const std::string& text, const std::string& rel) {
+  std::string actual = std::string(JS_BINARY_DIR) + "/golden-actual/" + rel;
+  std::string out;
+  runShell("mkdir -p \"$(dirname '" + actual + "')\"", out);
+  if (FILE* f = std::fopen(actual.c_str(), "w")) {
+    std::fwrite(text.data(), 1, text.size(), f);
+    std::fclose(f);
+  }
+  std::string golden;
+  if (FILE* f = std::fopen((casesDir() + "/" + rel).c_str(), "r")) {
+    char buf[65536];
+    size_t n;
+    while ((n = std::fread(buf, 1, sizeof buf, f)) > 0) golden.append(buf, n);
+    std::fclose(f);
+  } else {
+    return ::testing::AssertionFailure() << "no golden tests/cases/" << rel;
+  }
+  if (text == golden) return ::testing::AssertionSuccess();
+  return ::testing::AssertionFailure() << "differs from tests/cases/" << rel << "; the new text is in " << actual
+                                       << " (`make golden` copies it over after review)";
+}
+
 
 // Calls a registered command's entry point with these arguments (args[0] is
 // the command word); its FlowError reaches the test.

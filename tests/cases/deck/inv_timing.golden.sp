@@ -322,6 +322,8 @@ foreach vdd_v 1.8 0.9
       destroy $tplot
       setplot $resplot
       let is = is + 1
+      * Progress: one line per finished slew row, read by the runner as ngspice runs
+      echo JS_PROGRESS slew_row $&iv $&it $&is
     end
     * --- leakage state leakage__s0: when !A
     let q = iv*1 + it

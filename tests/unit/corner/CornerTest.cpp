@@ -30,12 +30,12 @@ TEST(Corner, ListsUnitsAndSupplyOverride) {
 }
 
 namespace {
-void expectError(const std::string& text, const std::string& where, const std::string& what) {
+void expectError(const std::string& text, int code, const std::string& where, const std::string& what) {
   try {
     CornerReader::parse(text, "bad.corner");
     FAIL() << "no error for: " << text;
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 202);
+    EXPECT_EQ(e.code(), code);
     EXPECT_EQ(e.where(), where);
     EXPECT_NE(std::string(e.what()).find(what), std::string::npos) << e.line();
   }
@@ -44,12 +44,12 @@ void expectError(const std::string& text, const std::string& where, const std::s
 
 TEST(Corner, ErrorsNameFileAndLine) {
   const std::string ok = "name = x\nprocess = tt\n";
-  expectError(ok + "vdd = 1.8mV\ntemperature = 25\nkit_corner = tt_025C_1v80\n", "bad.corner:3",
+  expectError(ok + "vdd = 1.8mV\ntemperature = 25\nkit_corner = tt_025C_1v80\n", 202, "bad.corner:3",
               "not a number");
-  expectError(ok + "vdd = 1.8\ntemperature = 25\n", "bad.corner", "kit_corner");
-  expectError(ok + "vdd = 1.8\ntemprature = 25\n", "bad.corner:4", "unknown key");
-  expectError("name = x\nprocess = xx\n", "bad.corner:2", "unknown process");
-  expectError("name x\n", "bad.corner:1", "key = value");
+  expectError(ok + "vdd = 1.8\ntemperature = 25\n", 211, "bad.corner", "kit_corner");
+  expectError(ok + "vdd = 1.8\ntemprature = 25\n", 210, "bad.corner:4", "unknown key");
+  expectError("name = x\nprocess = xx\n", 206, "bad.corner:2", "unknown process");
+  expectError("name x\n", 204, "bad.corner:1", "key = value");
   EXPECT_THROW(CornerReader::read("/no/such.corner"), FlowError);
 }
 
@@ -72,6 +72,6 @@ TEST(Corner, RefineSplitsEachKitIntervalKeepingKitPoints) {
   EXPECT_NEAR(g.loads[1], 0.0006875e-12, 1e-19);  // 0.0005 x 2.6^(1/3) = 0.00068752
   EXPECT_NEAR(g.loads[2], 0.0009454e-12, 1e-19);  // 0.0005 x 2.6^(2/3) = 0.00094536
   EXPECT_DOUBLE_EQ(g.loads[3], 0.0013e-12);
-  expectError("name = x\nslew_refine = 1.5\n", "bad.corner:2", "whole number");
-  expectError("name = x\nload_refine = 0\n", "bad.corner:2", "whole number");
+  expectError("name = x\nslew_refine = 1.5\n", 209, "bad.corner:2", "whole number");
+  expectError("name = x\nload_refine = 0\n", 209, "bad.corner:2", "whole number");
 }

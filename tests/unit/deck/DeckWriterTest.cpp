@@ -33,12 +33,7 @@ Corner twoPointCorner() {
 }
 
 void compareGolden(const std::string& text, const std::string& goldenName) {
-  std::string path = test::casesDir() + "/deck/" + goldenName;
-  if (std::getenv("JS_UPDATE_GOLDEN")) writeFileAtomic(path, text);
-  std::string golden;
-  ASSERT_TRUE(readFile(path, golden)) << path;
-  EXPECT_EQ(text, golden) << "deck differs from " << path
-                          << " (JS_UPDATE_GOLDEN=1 rewrites it after review)";
+  EXPECT_TRUE(test::matchesGolden(text, "deck/" + goldenName));
 }
 
 }  // namespace

@@ -63,7 +63,7 @@ TEST(DeviceExtractor, InterpolationAndErrors) {
     DeviceExtractor::vgsAt(c, 1.0);
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1113);
+    EXPECT_EQ(e.code(), 1114);
   }
   IvCurve flat = c;
   for (double& x : flat.id) x = 0;

@@ -63,7 +63,7 @@ TEST(DeviceSweep, DeckText) {
     DeviceSweep::writeDeck("sky130_fd_pr__nfet_01v8", sizes, g, "/x");
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1120);
+    EXPECT_EQ(e.code(), 1124);
   }
 }
 
@@ -92,6 +92,6 @@ TEST(DeviceSweep, ReadsTheNestedSweep) {
     DeviceSweep::read(WrdataTable::parse(swapped, "s"), sizes, g, "s");
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1120);
+    EXPECT_EQ(e.code(), 1126);
   }
 }

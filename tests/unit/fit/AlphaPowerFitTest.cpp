@@ -46,6 +46,6 @@ TEST(AlphaPowerFit, PointBelowVtIsAnError) {
     AlphaPowerFit::fitFixedVt(curve(300.0, 0.7, 1.25, 0.42e-6, 0.8), 0.9);
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1101);
+    EXPECT_EQ(e.code(), 1104);
   }
 }

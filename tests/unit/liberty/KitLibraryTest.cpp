@@ -78,7 +78,7 @@ protected:
     kit_ = nullptr;
   }
   void SetUp() override {
-    if (!kit_) GTEST_SKIP() << "kit Liberty not found: " << path_;
+    ASSERT_TRUE(kit_) << "kit Liberty not found: " << path_;
   }
   static std::string path_;
   static KitLibrary* kit_;

@@ -98,7 +98,7 @@ CellEntry handEntry(const std::vector<ConstraintRow>& rows) {
 class LatchLibertyHand : public ::testing::Test {
 protected:
   void SetUp() override {
-    if (!haveKit()) GTEST_SKIP() << "no sky130A kit under PDK_ROOT";
+    ASSERT_TRUE(haveKit()) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
     kit_ = std::make_unique<KitLibrary>(KitLibrary::read(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80")));
     corner_ = CornerReader::read(test::sourceDir() + "/corners/lab-nominal.corner");
   }
@@ -128,7 +128,7 @@ TEST(LatchTables, CsvRoundTrip) {
     ConstraintRowSet::fromCsv("cell,pin\n", "bad.csv");
     ADD_FAILURE() << "no FlowError";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1225);
+    EXPECT_EQ(e.code(), 1226);
     EXPECT_EQ(e.where(), "bad.csv:1");
   }
 }
@@ -159,7 +159,7 @@ TEST(LatchTables, GroupsAndGrid) {
     handEntry(rows);
     ADD_FAILURE() << "no FlowError";
   } catch (const FlowError& e2) {
-    EXPECT_EQ(e2.code(), 1223);
+    EXPECT_EQ(e2.code(), 1236);
     EXPECT_NE(e2.where().find("setup_falling fall_constraint"), std::string::npos) << e2.line();
     EXPECT_NE(std::string(e2.what()).find("constrained_pin_transition 1.5e-09"), std::string::npos) << e2.line();
   }
@@ -247,7 +247,7 @@ TEST_F(LatchLibertyHand, FailedPointRefusedByName) {
 // ---- end to end at lab-nominal ---------------------------------------------
 
 TEST(LatchLiberty, LabNominalWithOpenSta) {
-  if (!haveKit()) GTEST_SKIP() << "no sky130A kit under PDK_ROOT";
+  ASSERT_TRUE(haveKit()) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
   ASSERT_EQ(std::system("command -v sta >/dev/null 2>&1"), 0) << "sta is not on PATH";
   const std::string dir = "js_latch_liberty";   // under the build dir
   makeDirs(dir);

@@ -138,7 +138,7 @@ void checkHeader(const LibertyGroup& ours, const KitLibrary& kit, const Corner& 
 
 // The header for every shipped corner file against its kit Liberty.
 TEST(LibertyCheck, HeaderMatchesKitAtEveryCorner) {
-  if (!haveKit()) GTEST_SKIP() << "no sky130A kit under PDK_ROOT";
+  ASSERT_TRUE(haveKit()) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
   const std::string dir = kSource + "/corners/";
   std::map<std::string, std::unique_ptr<KitLibrary>> kits;
   std::string names;
@@ -297,12 +297,11 @@ void checkCell(const LibertyGroup& cell, const KitLibrary& kit, const Corner& co
 }
 
 TEST(LibertyCheck, LabNominalEndToEnd) {
-  if (!haveKit()) GTEST_SKIP() << "no sky130A kit under PDK_ROOT";
+  ASSERT_TRUE(haveKit()) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
   for (const char* tool : {"ngspice", "sta", "yosys"}) ASSERT_TRUE(onPath(tool)) << tool << " is not on PATH";
   Work w;
   w.dir = "js_liberty_check";   // under the build dir (ctest's working directory)
-  const char* cacheEnv = std::getenv("JS_TEST_CACHE");
-  w.cache = cacheEnv && *cacheEnv ? cacheEnv : "js_test_cache";
+  w.cache = test::testCache();
   w.corner = kSource + "/corners/lab-nominal.corner";
   makeDirs(w.dir);
   makeDirs(w.cache);

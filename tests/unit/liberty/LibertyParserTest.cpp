@@ -117,7 +117,7 @@ TEST(LibertyParser, SyntaxErrorHasLine) {
 TEST(LibertyParser, UnclosedGroupPointsAtItsStart) {
   std::string path = casePath("unclosed.lib");
   FlowError e = expectFlowError([&] { LibertyParser::parseFile(path); });
-  EXPECT_EQ(e.code(), 304);
+  EXPECT_EQ(e.code(), 308);
   EXPECT_EQ(e.where(), path + ":3");
 }
 
@@ -135,7 +135,7 @@ TEST(LibertyParser, ErrorsFromText) {
   e = expectFlowError([] { LibertyParser::parseText("lib (x) {\n}\n}\n", "t.lib"); });
   EXPECT_EQ(e.where(), "t.lib:3");
   e = expectFlowError([] { LibertyParser::parseText("lib (x) {\n s : \"abc;\n}\n", "t.lib"); });
-  EXPECT_EQ(e.code(), 303);
+  EXPECT_EQ(e.code(), 306);
   EXPECT_EQ(e.where(), "t.lib:2");
   e = expectFlowError([] { LibertyParser::parseFile("/nonexistent/x.lib"); });
   EXPECT_EQ(e.code(), 301);

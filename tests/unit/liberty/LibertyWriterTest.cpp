@@ -1,11 +1,12 @@
 // LibertyWriter and TableAssembler on hand-made inputs (tests/cases/liberty/writer):
 // golden text, refusal of failed points, non-kit and extrapolated corners, merge.
-// JS_UPDATE_GOLDEN=1 rewrites the golden files.
+// `make golden` copies build/golden-actual over the golden files after review.
 #include <gtest/gtest.h>
 
 #include <cstdlib>
 
 #include "corner/Corner.h"
+#include "TestSupport.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
 #include "liberty/LibertyWriter.h"
@@ -63,8 +64,7 @@ CellEntry entry(const KitLibrary& kit, const Corner& c, const std::vector<Measur
 }
 
 void checkGolden(const std::string& text, const std::string& golden) {
-  if (const char* u = std::getenv("JS_UPDATE_GOLDEN"); u && *u == '1') writeFileAtomic(casePath(golden), text);
-  EXPECT_EQ(text, readCase(golden)) << "golden " << golden << " differs; JS_UPDATE_GOLDEN=1 rewrites it";
+  EXPECT_TRUE(test::matchesGolden(text, "liberty/writer/" + golden));
 }
 
 class LibertyWriterMini : public ::testing::Test {
@@ -132,11 +132,12 @@ TEST_F(LibertyWriterMini, RefusesFailedPoints) {
   Corner c = corner("mini.corner");
   struct Case {
     std::string table;
+    int code;
     std::string expectWhere;
   };
-  for (const Case& k : {Case{"fall_transition", "sky130_fd_sc_hd__mini_inv A->Y combinational fall_transition"},
-                        Case{"rise_capacitance", "sky130_fd_sc_hd__mini_inv pin A rise_capacitance"},
-                        Case{"leakage_power", "sky130_fd_sc_hd__mini_inv leakage_power when \"A\""}}) {
+  for (const Case& k : {Case{"fall_transition", 1019, "sky130_fd_sc_hd__mini_inv A->Y combinational fall_transition"},
+                        Case{"rise_capacitance", 1007, "sky130_fd_sc_hd__mini_inv pin A rise_capacitance"},
+                        Case{"leakage_power", 1005, "sky130_fd_sc_hd__mini_inv leakage_power when \"A\""}}) {
     SCOPED_TRACE(k.table);
     auto r = rows("mini_inv.csv");
     for (auto it = r.rbegin(); it != r.rend(); ++it)
@@ -151,7 +152,7 @@ TEST_F(LibertyWriterMini, RefusesFailedPoints) {
       w.writeLibrary("x", {e});
       FAIL() << "no FlowError";
     } catch (const FlowError& err) {
-      EXPECT_EQ(err.code(), 1005);
+      EXPECT_EQ(err.code(), k.code);
       EXPECT_EQ(err.where(), k.expectWhere);
       EXPECT_NE(std::string(err.what()).find("meas_failed"), std::string::npos) << err.line();
       if (k.table != "leakage_power") {
@@ -171,7 +172,7 @@ TEST_F(LibertyWriterMini, RejectsIncompleteOrForeignRows) {
     entry(*kit_, c, r);
     FAIL() << "no FlowError";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1004);
+    EXPECT_EQ(e.code(), 1033);
     EXPECT_NE(std::string(e.what()).find("grid point not in the CSV"), std::string::npos);
   }
   r = rows("mini_inv.csv");
@@ -215,7 +216,7 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
     w.mergeLibraries("m", {one, one});
     FAIL() << "no FlowError";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1009);
+    EXPECT_EQ(e.code(), 1025);
   }
   // Written for another corner.
   Corner hot = corner("mini-hot.corner");
@@ -224,7 +225,7 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
     wh.mergeLibraries("m", {one});
     FAIL() << "no FlowError";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1009);
+    EXPECT_EQ(e.code(), 1023);
     EXPECT_EQ(e.where(), one);
   }
 }

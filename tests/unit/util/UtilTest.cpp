@@ -32,7 +32,7 @@ TEST(TemplateText, UnfilledOrUnknownSlotIsAnError) {
     t.fill({{"NODE", "a"}});
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 502);
+    EXPECT_EQ(e.code(), 504);
     EXPECT_NE(std::string(e.what()).find("VALUE"), std::string::npos);
   }
   EXPECT_THROW(t.fill({{"NODE", "a"}, {"VALUE", "1"}, {"EXTRA", "x"}}), FlowError);

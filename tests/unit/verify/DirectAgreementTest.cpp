@@ -96,7 +96,7 @@ void expectArcsPass(const CellAgreement& r) {
 }  // namespace
 
 TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
-  if (!haveTools()) GTEST_SKIP() << "needs ngspice, sta and the sky130A kit";
+  ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
   const std::string cornerFile = test::sourceDir() + "/corners/lab-nominal.corner";
   const std::string dir = std::string(JS_BINARY_DIR) + "/direct-agreement-test";
   makeDirs(dir);
@@ -165,7 +165,7 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
 }
 
 TEST(DirectAgreement, MissingLibertyIsAnError) {
-  if (!haveTools()) GTEST_SKIP() << "needs ngspice, sta and the sky130A kit";
+  ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
   DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()));
   Corner corner = CornerReader::read(test::sourceDir() + "/corners/lab-nominal.corner");
   try {

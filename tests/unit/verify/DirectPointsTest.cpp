@@ -122,7 +122,7 @@ TEST(DirectPoints, NearGrid) {
 }
 
 TEST(DirectDeck, OnePointDeckHasTempFixedSuppliesAndNoLoop) {
-  if (!haveKit()) GTEST_SKIP() << "no sky130A kit under PDK_ROOT";
+  ASSERT_TRUE(haveKit()) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
   std::string kitNetlist = test::pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
   // A copy of nand2_1 with a changed width: the deck must take it from there.
   Subckt kit = NetlistReader::readCell(kitNetlist, "sky130_fd_sc_hd__nand2_1");
@@ -164,7 +164,7 @@ TEST(DirectDeck, OnePointDeckHasTempFixedSuppliesAndNoLoop) {
     deck.pointDeck(cell, p, two, th, 2e-9);
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 1302);
+    EXPECT_EQ(e.code(), 1306);
   }
 }
 

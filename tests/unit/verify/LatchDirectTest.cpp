@@ -137,7 +137,7 @@ TEST(LatchDirect, PicksSpreadPoints) {
 }
 
 TEST(LatchDirect, InsideCapturesOutsideFailsAtLabNominal) {
-  if (!fileExists(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80"))) GTEST_SKIP() << "no sky130A kit";
+  ASSERT_TRUE(fileExists(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80"))) << "no sky130A kit under PDK_ROOT=" << test::pdkRoot();
   FlowPaths paths = FlowPaths::fromEnvironment(test::testCache());
   Corner corner = CornerReader::read(test::sourceDir() + "/corners/lab-nominal.corner");
   Characteriser flow(paths);
