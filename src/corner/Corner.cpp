@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <map>
 #include <set>
 
 #include "util/Error.h"
@@ -33,6 +34,12 @@ std::vector<Corner> Corner::points() const {
       out.push_back(c);
     }
   return out;
+}
+
+std::string Corner::summary() const {
+  std::string s = process + ", VDD " + joinNumbers(vdds) + " V, " + joinNumbers(temps) + " C";
+  for (const auto& kv : supplies) s += ", " + kv.first + " " + formatDouble(kv.second, 6) + " V";
+  return s;
 }
 
 PvtPoint Corner::pvt() const { return {process, vdds.at(0), temps.at(0)}; }
@@ -80,14 +87,25 @@ double parseQuantity(const std::string& word, const std::string& unit, const std
   double v = std::strtod(w.c_str(), &end);
   if (w.empty() || end == nullptr || *end != '\0')
     throw FlowError(202, where, "'" + word + "' is not a number" +
-                                     (unit.empty() ? std::string() : " in " + unit));
+                                     (unit.empty() ? std::string()
+                                                   : " in " + unit + " (write 1.8, 1.8" + unit + " or 1.8 " + unit + ")"));
   return v;
+}
+
+// Words of a value with a unit standing alone ("1.8 V") joined to its number.
+std::vector<std::string> quantityWords(const std::string& value, const std::string& unit) {
+  std::vector<std::string> out;
+  for (const auto& w : splitWhitespace(value)) {
+    if (!unit.empty() && w == unit && !out.empty() && out.back().find(unit) == std::string::npos) out.back() += w;
+    else out.push_back(w);
+  }
+  return out;
 }
 
 std::vector<double> parseList(const std::string& value, const std::string& unit,
                               const std::string& where) {
   std::vector<double> out;
-  for (const auto& w : splitWhitespace(value)) out.push_back(parseQuantity(w, unit, where));
+  for (const auto& w : quantityWords(value, unit)) out.push_back(parseQuantity(w, unit, where));
   if (out.empty()) throw FlowError(203, where, "empty list");
   return out;
 }
@@ -103,7 +121,7 @@ Corner CornerReader::read(const std::string& path) {
 Corner CornerReader::parse(const std::string& text, const std::string& path) {
   Corner c;
   c.sourcePath = path;
-  std::set<std::string> seen;
+  std::map<std::string, int> seen;   // key -> line it was given on
   int lineNo = 0;
   for (const auto& raw : split(text, '\n')) {
     ++lineNo;
@@ -115,6 +133,9 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     std::string key = trim(line.substr(0, eq));
     std::string value = trim(line.substr(eq + 1));
     if (value.empty()) throw FlowError(205, where, "no value for '" + key + "'");
+    // Last-one-wins would leave the description saying one thing and the deck another.
+    if (seen.count(key))
+      throw FlowError(212, where, "'" + key + "' given twice (first on line " + std::to_string(seen[key]) + ")");
     if (key == "name") {
       c.name = value;
     } else if (key == "process") {
@@ -128,7 +149,9 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     } else if (key == "temperature") {
       c.temps = parseList(value, "C", where);
     } else if (key.rfind("supply.", 0) == 0) {
-      c.supplies[key.substr(7)] = parseQuantity(value, "V", where);
+      std::vector<std::string> words = quantityWords(value, "V");
+      if (words.size() != 1) throw FlowError(213, where, key + " takes one voltage, got '" + value + "'");
+      c.supplies[key.substr(7)] = parseQuantity(words[0], "V", where);
     } else if (key == "slew_scale" || key == "load_scale") {
       double v = parseQuantity(value, "", where);
       if (!(v > 0.0)) throw FlowError(208, where, key + " must be a positive factor: " + value);
@@ -145,7 +168,7 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     } else {
       throw FlowError(210, where, "unknown key '" + key + "'");
     }
-    seen.insert(key);
+    seen[key] = lineNo;
   }
   for (const char* required : {"name", "process", "vdd", "temperature", "kit_corner"})
     if (!seen.count(required))

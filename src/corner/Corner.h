@@ -36,6 +36,9 @@ struct Corner {
   // <name>__<tag> (tt_0p60V_n40C); a single-point corner returns itself.
   std::vector<Corner> points() const;
   PvtPoint pvt() const;   // the first point
+  // "tt, VDD 1.8 V, 25 C[, KAPWR 1.2 V]": what the corner is, from its values
+  // (the free-text description may say otherwise; the values are what ran).
+  std::string summary() const;
   // The kit grid with slew_scale/load_scale and slew_refine/load_refine applied.
   CharGrid scaleGrid(const CharGrid& kitGrid) const;
 };

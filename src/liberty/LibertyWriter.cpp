@@ -211,9 +211,7 @@ void LibertyWriter::writeKitGroup(const LibertyGroup& g) {
 
 void LibertyWriter::writeHeader() {
   const LibertyGroup& lib = kit_.library();
-  std::string what = corner_.description.empty() ? corner_.process + ", " + formatDouble(vdd_, 6) +
-                                                       " V, " + formatDouble(temp_, 6) + " C"
-                                                 : corner_.description;
+  std::string what = corner_.summary() + (corner_.description.empty() ? "" : " (" + corner_.description + ")");
   std::string comment = "joulescale-datasheets, corner " + corner_.name + ": " + what +
                         "; header from the kit's " + corner_.kitCorner;
   if (corner_.extrapolated()) comment += "; EXTRAPOLATED beyond the -40..125 C model range";
