@@ -16,6 +16,10 @@ RESULTS ?= results
 CACHE ?= cache
 JOBS ?= $(shell nproc)
 JS := $(BUILD)/joulescale
+# The tools read PDK_ROOT from the environment: `make PDK_ROOT=...` must reach them,
+# so that a missing kit is the tool's own JS-901 line, not a make rule error.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all setup build lab csv test bench clean
 all: lab

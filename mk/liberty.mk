@@ -9,22 +9,29 @@
 # A latch's .lib also depends on its constraints CSV (setup/hold/min_pulse_width,
 # `joulescale constraints`), passed to `joulescale liberty --constraints`.
 
-PDK_ROOT ?= /opt/pdk
 LIB_CORNER_FILE = corners/$(CORNER).corner
 # kit_corner of the corner file; empty (no kit prerequisite) if the file is missing.
 LIB_KIT_CORNER := $(if $(wildcard $(LIB_CORNER_FILE)),$(strip $(shell sed -n 's/^[[:space:]]*kit_corner[[:space:]]*=[[:space:]]*\([^[:space:]#]*\).*/\1/p' $(LIB_CORNER_FILE))))
-LIB_KIT = $(if $(LIB_KIT_CORNER),$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(LIB_KIT_CORNER).lib)
+# A prerequisite only where it exists: without the kit the first recipe that
+# runs (characterise) says JS-901 itself.
+LIB_KIT = $(if $(LIB_KIT_CORNER),$(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(LIB_KIT_CORNER).lib))
 CELL_LIBS = $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).lib)
 MERGED_LIB = $(RESULTS)/$(CORNER)/joulescale_$(CORNER).lib
+# The cell set the merged library was made from.  Rewritten only when CELLS
+# changes, so the merged library is rebuilt then (never "up to date" with
+# another set of cells).
+CELLS_STAMP = $(RESULTS)/$(CORNER)/cells.stamp
+CELLS_STAMP_TEXT = $(sort $(CELLS))
+$(shell mkdir -p $(RESULTS)/$(CORNER) && { [ "$$(cat $(CELLS_STAMP) 2>/dev/null)" = "$(CELLS_STAMP_TEXT)" ] || echo "$(CELLS_STAMP_TEXT)" > $(CELLS_STAMP); })
 
 .PHONY: lib lib-check
 lib: build
 	$(MAKE) --no-print-directory -j $(JOBS) $(MERGED_LIB)
 
 $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
-	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --out $@ --cache $(CACHE)
+	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --out $@
 
-$(MERGED_LIB): $(CELL_LIBS) $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
+$(MERGED_LIB): $(CELL_LIBS) $(CELLS_STAMP) $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@$(JS) merge --corner $(LIB_CORNER_FILE) --out $@ $(CELL_LIBS)
 
 # The latch cells among CELLS: their constraints CSV and a .lib rule of their own
@@ -39,7 +46,7 @@ $(LATCH_CONSTRAINTS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv: $
 
 $(LATCH_LIBS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv \
     $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
-	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) --out $@ --cache $(CACHE)
+	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) --out $@
 
 lib-check: lib
 	JS_LIBERTY_FILES="$(CELL_LIBS) $(MERGED_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl

@@ -42,6 +42,22 @@ int runMerge(int argc, char** argv) {
     KitLibrary kit = KitLibrary::read(kitPath);
     LibertyWriter writer(kit, corner);
     std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs);
+    // Say which cells a previous library of this name had and this one lacks:
+    // a merged library never loses cells silently.
+    std::string old;
+    if (readFile(out, old)) {
+      std::string lost;
+      size_t at = 0;
+      while ((at = old.find("\n  cell (\"", at)) != std::string::npos) {
+        size_t from = at + 10, to = old.find('"', from);
+        std::string name = old.substr(from, to - from);
+        if (text.find("\n  cell (\"" + name + "\")") == std::string::npos) lost += (lost.empty() ? "" : " ") + name;
+        at = to;
+      }
+      if (!lost.empty())
+        std::fprintf(stderr, "JS-1040 %s: note: replaced; the previous library also had %s\n", out.c_str(),
+                     lost.c_str());
+    }
     makeParentDirs(out);
     writeFileAtomic(out, text);
     std::printf("[%s] merged %zu Liberty files%s -> %s\n", corner.name.c_str(), inputs.size(),

@@ -506,8 +506,9 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
   for (const auto& f : m.functions)
     if (f.pin == p.name) line("function : " + quoted(f.function) + ";");
   line("max_capacitance : " + cap(t.loads.empty() ? 0 : t.loads.back()) + ";");
-  // Our own largest transition if the cell exceeds the slew axis at full load.
-  line("max_transition : " + time(std::max(slewEnd, t.maxOutputTransition())) + ";");
+  // Within the characterised range: a larger output transition would drive
+  // the next cell past its slew axis (the cell comment states the largest measured).
+  line("max_transition : " + time(slewEnd) + ";");
   line("power_down_function : " + quoted("(!" + m.relatedPowerPin() + "+" + m.relatedGroundPin() + ")") + ";");
   line("related_power_pin : " + quoted(m.relatedPowerPin()) + ";");
   line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");

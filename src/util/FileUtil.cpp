@@ -66,6 +66,27 @@ void makeParentDirs(const std::string& path) {
   if (slash != std::string::npos && slash > 0) makeDirs(path.substr(0, slash));
 }
 
+std::string absolutePath(const std::string& path) {
+  if (path.empty() || path[0] == '/') return path;
+  char buf[4096];
+  if (!::getcwd(buf, sizeof buf)) throw FlowError(604, path, "cannot read the working directory");
+  std::string p = path;
+  while (p.rfind("./", 0) == 0) p = p.substr(2);
+  return std::string(buf) + "/" + p;
+}
+
+std::string reportPath(const std::string& path, const std::string& root, const std::string& shownRoot) {
+  std::string abs = absolutePath(path), cwd = absolutePath(".");
+  if (cwd.size() > 2 && cwd.compare(cwd.size() - 2, 2, "/.") == 0) cwd.resize(cwd.size() - 2);
+  if (abs.rfind(cwd + "/", 0) == 0) return abs.substr(cwd.size() + 1);
+  if (!root.empty()) {
+    std::string r = absolutePath(root);
+    while (r.size() > 1 && r.back() == '/') r.pop_back();
+    if (abs.rfind(r + "/", 0) == 0) return shownRoot + abs.substr(r.size());
+  }
+  return abs;
+}
+
 bool fileExists(const std::string& path) {
   struct stat st;
   return ::stat(path.c_str(), &st) == 0;

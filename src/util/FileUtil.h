@@ -16,6 +16,13 @@ void requireWritableDir(const std::string& path);
 // The directory part of a path ("" for a bare name); makeDirs of it.
 void makeParentDirs(const std::string& path);
 bool fileExists(const std::string& path);
+// The path made absolute against the working directory (no symlinks resolved):
+// what a tool that runs in another directory (OpenSTA in its work folder) needs.
+std::string absolutePath(const std::string& path);
+// How a report names a file: relative to the working directory (the
+// repository, when run by make) when it lies under it; a file under
+// `root` otherwise as `shownRoot` + the rest (results/validate/x.csv).
+std::string reportPath(const std::string& path, const std::string& root = "", const std::string& shownRoot = "");
 std::string formatDouble(double v, int digits = 10);   // %.{digits}g
 std::string trim(const std::string& s);
 // A filled template slot without its last newline (the template has its own).

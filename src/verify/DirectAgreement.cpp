@@ -330,7 +330,7 @@ std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cel
   std::string s;
   for (const auto& c : cells) {
     s += "### " + c.cell + " at " + c.corner + (c.pass() ? " — pass" : " — FAIL") + "\n\n";
-    s += "Liberty: `" + c.liberty + "`\n\n";
+    s += "Liberty: `" + reportPath(c.liberty) + "`\n\n";
     s += "| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | "
          "worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | "
          "worst error at their grid corners | result |\n";
@@ -370,7 +370,7 @@ std::string DirectAgreement::markdownChains(const std::vector<ChainAgreement>& c
   for (const auto& c : chains) {
     s += "### chain at " + c.corner + ", slew " + ps(c.slew) + " ps, load " + ff(c.load) + " fF" +
          (c.pass() ? " — pass" : " — FAIL") + "\n\n";
-    s += "Cells: " + c.chain.name + ". Liberty: `" + c.liberty + "`\n\n";
+    s += "Cells: " + c.chain.name + ". Liberty: `" + reportPath(c.liberty) + "`\n\n";
     s += "| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status "
          "|\n|---|---|---:|---:|---:|---|\n";
     for (const auto& e : c.edges)

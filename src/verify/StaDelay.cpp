@@ -127,7 +127,7 @@ std::vector<std::vector<StaEdge>> StaDelay::cellArcs(const std::string& liberty,
     calls += "js_point " + std::to_string(i) + " " + queries[i].relatedPin + " " + queries[i].pin + " " +
              num(queries[i].slew / kNs) + " " + num(queries[i].load / kPf) + "\n";
   std::string out = StaSession::run("dcalc_cell.tcl",
-                                    {{"LIBERTY", liberty}, {"VERILOG", "cell.v"}, {"TOP", "js_cell"},
+                                    {{"LIBERTY", absolutePath(liberty)}, {"VERILOG", "cell.v"}, {"TOP", "js_cell"},
                                      {"POINT_CALLS", calls}},
                                     {{"cell.v", cellVerilog(cell, "js_cell")}}, workDir, cell.name + " in " + liberty);
   return parseDcalc(out, queries.size());
@@ -137,7 +137,7 @@ std::vector<StaPath> StaDelay::chainPaths(const std::string& liberty, const Chai
                                           const std::vector<CellModel>& models, double slew, double load,
                                           const std::string& workDir) {
   std::string out = StaSession::run("chain_path.tcl",
-                                    {{"LIBERTY", liberty}, {"VERILOG", "chain.v"}, {"TOP", "js_chain"},
+                                    {{"LIBERTY", absolutePath(liberty)}, {"VERILOG", "chain.v"}, {"TOP", "js_chain"},
                                      {"SLEW", num(slew / kNs)}, {"LOAD", num(load / kPf)}, {"INPUT", "in"},
                                      {"OUTPUT", "out"}},
                                     {{"chain.v", chainVerilog(chain, models, "js_chain")}}, workDir,

@@ -75,3 +75,40 @@ TEST(Corner, RefineSplitsEachKitIntervalKeepingKitPoints) {
   expectError("name = x\nslew_refine = 1.5\n", 209, "bad.corner:2", "whole number");
   expectError("name = x\nload_refine = 0\n", 209, "bad.corner:2", "whole number");
 }
+
+TEST(Corner, RepeatedKeyIsAnErrorNamingBothLines) {
+  // A second vdd used to win silently while the description still said 1.80 V.
+  expectError("name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\nkit_corner = tt_025C_1v80\nvdd = 1.2\n", 212,
+              "bad.corner:6", "given twice (first on line 3)");
+}
+
+TEST(Corner, UnitMayStandApart) {
+  Corner c = CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8 V 1.2 V\ntemperature = -40 C 25\n"
+                                 "kit_corner = tt_025C_1v80\nsupply.KAPWR = 1.2 V\n",
+                                 "spaced.corner");
+  EXPECT_EQ(c.vdds, (std::vector<double>{1.8, 1.2}));
+  EXPECT_EQ(c.temps, (std::vector<double>{-40, 25}));
+  EXPECT_DOUBLE_EQ(c.supplyVoltage("KAPWR", 1.8), 1.2);
+  // A stray word still fails, and says which forms are accepted.
+  expectError("name = x\nprocess = tt\nvdd = 1.8 volts\n", 202, "bad.corner:3", "1.8V or 1.8 V");
+}
+
+TEST(Corner, SummaryComesFromTheValuesNotTheDescription) {
+  Corner c = CornerReader::parse("name = x\ndescription = typical, 1.80 V\nprocess = tt\nvdd = 1.2\n"
+                                 "temperature = 85\nkit_corner = tt_025C_1v80\nsupply.KAPWR = 1.0\n",
+                                 "s.corner");
+  EXPECT_EQ(c.summary(), "tt, VDD 1.2 V, 85 C, KAPWR 1 V");
+}
+
+TEST(Corner, PointsSplitAMultiPvtCorner) {
+  Corner c = CornerReader::parse("name = g\nprocess = tt\nvdd = 0.6 1.8\ntemperature = -40 25\n"
+                                 "kit_corner = tt_025C_1v80\n",
+                                 "g.corner");
+  std::vector<Corner> p = c.points();
+  ASSERT_EQ(p.size(), 4u);
+  EXPECT_EQ(p[0].name, "g__tt_0p60V_n40C");
+  EXPECT_EQ(p[3].name, "g__tt_1p80V_25C");
+  EXPECT_EQ(p[1].vdds, (std::vector<double>{0.6}));
+  EXPECT_EQ(p[1].temps, (std::vector<double>{25}));
+  EXPECT_EQ((PvtPoint{"ss", 0.325, 12.5}).tag(), "ss_0p325V_12p5C");
+}

@@ -342,5 +342,24 @@ TEST(LibertyWriterCorner, ShippedCornerFiles) {
   EXPECT_DOUBLE_EQ(hot.temps.at(0), 100);
 }
 
+TEST_F(LibertyWriterMini, MaxTransitionStaysWithinTheSlewAxis) {
+  // nand2 Y once said 1.7676 ns against a 1.5 ns axis: every max_transition
+  // must lie within the characterised input_net_transition range.
+  Corner c = corner("mini.corner");
+  CellEntry e = entry(*kit_, c, rows("mini_inv.csv"));
+  LibertyWriter w(*kit_, c);
+  std::string text = w.writeLibrary("x", {e});
+  double axisEnd = e.tables.slews.back() / 1e-9;   // ns, the kit's time_unit
+  ASSERT_GT(e.tables.maxOutputTransition() / 1e-9, 0.0);
+  size_t at = 0, seen = 0;
+  while ((at = text.find("max_transition : ", at)) != std::string::npos) {
+    double v = std::atof(text.c_str() + at + 17);
+    EXPECT_LE(v, axisEnd * (1 + 1e-9)) << text.substr(at, 40);
+    ++seen;
+    ++at;
+  }
+  EXPECT_GE(seen, 2u);   // the input pin and the output pin
+}
+
 }  // namespace
 }  // namespace js

@@ -1,6 +1,9 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <fstream>
+#include <vector>
 
 #include "TestSupport.h"
 #include "sim/NgspiceRunner.h"
@@ -58,10 +61,14 @@ TEST(RunCache, CorruptOrPartialEntryIsRerunNeverServed) {
   std::string again;
   readFile(dir + "/out.txt", again);
   EXPECT_EQ(again, good);
-  // partial: no manifest (a run that died before finishing)
+  // partial: no manifest (a run that died before finishing); the re-run is said
   std::remove((dir + "/" + RunCache::manifestName).c_str());
-  cache.runOrReuse(dividerDeck("1"), {"out.txt"}, "divider", hit, s);
+  std::vector<std::string> said;
+  cache.runOrReuse(dividerDeck("1"), {"out.txt"}, "divider", hit, s,
+                   [&](const std::string& line) { said.push_back(line); });
   EXPECT_FALSE(hit);
+  ASSERT_FALSE(said.empty());
+  EXPECT_NE(said[0].find("corrupt, re-running"), std::string::npos) << said[0];
   cache.runOrReuse(dividerDeck("1"), {"out.txt"}, "divider", hit, s);
   EXPECT_TRUE(hit);
 }
@@ -86,4 +93,29 @@ TEST(NgspiceRunner, FatalLineIgnoresFailedMeasurements) {
   EXPECT_EQ(NgspiceRunner::firstFatalLine("ok\nError on line 3 : m1 a a 0 0 no_such_model\n"),
             "Error on line 3 : m1 a a 0 0 no_such_model");
   EXPECT_EQ(NgspiceRunner::version().rfind("ngspice-", 0), 0u);
+}
+
+TEST(RunCache, KilledRunTemporariesAreRemovedAtStart) {
+  std::string dir = freshDir("cache-test-3");
+  RunCache cache(dir, "models-v1");
+  // A run killed with its process gone (pid 2^22 - 1 is above pid_max's
+  // default, so no process has it) and one of a live process (ours).
+  std::string out;
+  test::runShell("mkdir -p " + dir + "/abc.tmp.4194303 " + dir + "/def.tmp." + std::to_string(::getpid()), out);
+  bool hit = false;
+  double s = 0;
+  cache.runOrReuse(dividerDeck("1"), {"out.txt"}, "divider", hit, s);
+  EXPECT_FALSE(fileExists(dir + "/abc.tmp.4194303")) << "a dead run's temporary stays forever";
+  EXPECT_TRUE(fileExists(dir + "/def.tmp." + std::to_string(::getpid()))) << "a live run's folder was removed";
+}
+
+TEST(NgspiceRunner, ProgressLinesArriveWhileTheDeckRuns) {
+  std::string deck = "progress\nR1 a 0 1k\nV1 a 0 1\n.control\necho JS_PROGRESS one\nshell sleep 1\n"
+                     "echo JS_PROGRESS two\necho JOULESCALE_DECK_DONE\nquit\n.endc\n.end\n";
+  std::vector<std::string> lines;
+  NgspiceRunner::run(deck, freshDir("runner-progress"), "progress",
+                     [&](const std::string& l) { lines.push_back(l); });
+  ASSERT_EQ(lines.size(), 2u);
+  EXPECT_EQ(lines[0], "JS_PROGRESS one");
+  EXPECT_EQ(lines[1], "JS_PROGRESS two");
 }

@@ -8,7 +8,7 @@
  * ngspice runs (measurement CSVs); index grids are the measured grid.
  */
 library ("joulescale_mini__mini_inv") {
-  comment : "joulescale-datasheets, corner mini: typical process, 1.80 V, 25 C; header from the kit's tt_025C_1v80";
+  comment : "joulescale-datasheets, corner mini: tt, VDD 1.8 V, 25 C (typical process, 1.80 V, 25 C); header from the kit's tt_025C_1v80";
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";

@@ -10,7 +10,7 @@
  * EXTRAPOLATED: 150 C lies outside the -40..125 C range the device models are qualified for.
  */
 library ("joulescale_mini-hot__mini_inv") {
-  comment : "joulescale-datasheets, corner mini-hot: typical process, 1.50 V, 150 C; header from the kit's tt_025C_1v80; EXTRAPOLATED beyond the -40..125 C model range";
+  comment : "joulescale-datasheets, corner mini-hot: tt, VDD 1.5 V, 150 C (typical process, 1.50 V, 150 C); header from the kit's tt_025C_1v80; EXTRAPOLATED beyond the -40..125 C model range";
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
