@@ -125,6 +125,10 @@ int runDirectCommand(int argc, char** argv) {
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
+    // The report names it under "results/" whatever RESULTS was.
+    std::string libRoot = lib.substr(0, lib.find_last_of('/'));
+    libRoot = libRoot.substr(0, std::max<size_t>(libRoot.find_last_of('/'), 0));
+    const std::string shownLiberty = reportPath(lib, libRoot, "results");
     for (const auto& cell : a.cells) {
       CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
       for (const auto& arc : c.arcs) {
@@ -139,6 +143,7 @@ int runDirectCommand(int argc, char** argv) {
           std::fprintf(stderr, "JS-1320 %s: %s %s at slew=%g load=%g: %s%s\n", corner.name.c_str(), cell.c_str(),
                        p.point.arc.label().c_str(), p.point.slew, p.point.load, p.status.c_str(),
                        p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
+      c.liberty = shownLiberty;
       cells.push_back(c);
     }
     ChainSpec chain = ChainSpec::labChain();
@@ -152,6 +157,7 @@ int runDirectCommand(int argc, char** argv) {
                     e.pass ? "" : "  FAIL");
         if (!e.pass) ++failures;
       }
+      c.liberty = shownLiberty;
       chains.push_back(c);
     }
   }

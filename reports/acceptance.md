@@ -19,7 +19,7 @@ the validation run sharing the machine).  Limit 60 min, aim 30.
 Before the 13x13 lab grids (7x7, previous session): `make setup lab` 3 min 56 s
 on 8 cores, CI 1003 s on 2 cores.
 
-Validation (`make validate JOBS=5 DIRECT_JOBS=5 CACHE=/tmp/jscache RESULTS=/tmp/jsval`,
+Validation (`make validate JOBS=5 DIRECT_JOBS=5 CACHE=cache RESULTS=results`,
 cores 0-5, 28 min 30 s): kit agreement over 16 kit points and 7 cells, median
 |delay error| 16.7 % (limit 25 %), balance check passes at all 384 corner x arc x
 kind; direct agreement at lab-nominal and tt_100C_1v80, 10 points per arc and

@@ -10,7 +10,7 @@ Result: **all arcs and chains pass**
 
 ### sky130_fd_sc_hd__lpflow_inputiso0p_1 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -68,7 +68,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_inputiso1n_1 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -126,7 +126,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_isobufsrc_4 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -184,7 +184,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_clkbufkapwr_8 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -220,7 +220,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -256,7 +256,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_inputisolatch_1 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -314,7 +314,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__nand2_1 at lab-nominal — pass
 
-Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -372,7 +372,7 @@ Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
 
 ### sky130_fd_sc_hd__lpflow_inputiso0p_1 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -430,7 +430,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__lpflow_inputiso1n_1 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -488,7 +488,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__lpflow_isobufsrc_4 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -546,7 +546,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__lpflow_clkbufkapwr_8 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -582,7 +582,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -618,7 +618,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__lpflow_inputisolatch_1 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -676,7 +676,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### sky130_fd_sc_hd__nand2_1 at tt_100C_1v80 — pass
 
-Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
@@ -736,7 +736,7 @@ Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 ### chain at lab-nominal, slew 708.67 ps, load 1.58 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -754,7 +754,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at lab-nominal, slew 1064.14 ps, load 8.34 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -772,7 +772,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at lab-nominal, slew 334.03 ps, load 0.59 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -790,7 +790,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at lab-nominal, slew 85.95 ps, load 0.56 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/lab-nominal/joulescale_lab-nominal.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -808,7 +808,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at tt_100C_1v80, slew 708.67 ps, load 1.59 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -826,7 +826,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at tt_100C_1v80, slew 1064.14 ps, load 8.50 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -844,7 +844,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at tt_100C_1v80, slew 334.03 ps, load 0.59 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
@@ -862,7 +862,7 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 
 ### chain at tt_100C_1v80, slew 85.95 ps, load 0.56 fF — pass
 
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `/tmp/jsval/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
 
 | input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
 |---|---|---:|---:|---:|---|
