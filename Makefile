@@ -79,3 +79,10 @@ golden: build
 # docs/messages.md: every numbered message, from the source (a test checks it is current).
 messages:
 	tclsh scripts/find_messages.tcl > docs/messages.md
+
+# A release is a dated tag, refused while reports/unmet.md lists a figure.
+.PHONY: release
+release: test
+	@rows=$$(grep -c '^| `' reports/unmet.md || true); \
+	if [ "$$rows" -ne 0 ]; then echo "release: refused, reports/unmet.md lists $$rows figure(s) not yet met" >&2; exit 1; fi
+	git tag -a "release-$$(date +%Y-%m-%d)" -m "joulescale-datasheets release $$(date +%Y-%m-%d)"

@@ -3,6 +3,8 @@
 //                   [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]
 // For each corner: every cell's arcs at N off-grid points (OpenSTA from the
 // Liberty vs one ngspice process per point) and the six-cell chain.
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
@@ -17,6 +19,7 @@
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/ReportFigure.h"
 #include "verify/DirectAgreement.h"
 
 namespace js {
@@ -109,6 +112,22 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
   return s.empty() ? "" : "Failing:\n\n" + s + "\n";
 }
 
+// The report's headline figures (reports/unmet.md holds the ones that miss).
+std::string figures(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains) {
+  double delay = 0, transition = 0, chain = 0;
+  for (const auto& c : cells)
+    for (const auto& a : c.arcs) {
+      delay = std::max(delay, std::fabs(a.worstDelayError));
+      transition = std::max(transition, std::fabs(a.worstTransitionError));
+    }
+  for (const auto& c : chains)
+    for (const auto& e : c.edges)
+      if (e.status == "ok") chain = std::max(chain, std::fabs(e.error));
+  return ReportFigure{"direct-worst-delay-error", 100 * delay, "%", "<=", 5}.line() +
+         ReportFigure{"direct-worst-transition-error", 100 * transition, "%", "<=", 5}.line() +
+         ReportFigure{"direct-worst-chain-error", 100 * chain, "%", "<=", 10}.line();
+}
+
 }  // namespace
 
 int runDirectCommand(int argc, char** argv) {
@@ -178,7 +197,7 @@ int runDirectCommand(int argc, char** argv) {
           "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n";
     md += std::string("Result: ") + (failures == 0 ? "**all arcs and chains pass**" : "**" + std::to_string(failures) +
                                                                                            " arc or chain edges fail**") +
-          "\n\n" + failingList(cells, chains) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
           DirectAgreement::markdownChains(chains);
     size_t slash = a.report.find_last_of('/');
     if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));

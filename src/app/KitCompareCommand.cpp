@@ -22,6 +22,7 @@
 #include "measure/Measurement.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/ReportFigure.h"
 #include "verify/KitAgreement.h"
 
 namespace js {
@@ -170,6 +171,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
      << "- Failed points (not compared, never filled in): " << failed << "; missing CSVs: " << missing
      << "; rows not compared (kit value <= 0 or no kit point; listed at the end): " << unmatched
      << "; rows between kit index points (refined grid, no kit value there): " << between << ".\n";
+  os << ReportFigure{"kit-median-delay-error", 100 * delay.medianAbs, "%", "<=", 100 * delay.limit}.line();
   const KitErrorStats* worstMedian = nullptr;
   const KitErrorStats* worstMax = nullptr;
   for (const auto& s : stats) {

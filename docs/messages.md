@@ -51,17 +51,19 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-137 | src/cell/FunctionExtractor.cpp:335 | no settled levels for output  |
 | JS-138 | src/cell/FunctionExtractor.cpp:340 | levels of  …  are not  … x |
 | JS-139 | src/cell/FunctionExtractor.cpp:348 | output  …  is not a logic level ( … ) after  …  then  |
-| JS-201 | src/corner/Corner.cpp:99 | cannot read corner file |
-| JS-202 | src/corner/Corner.cpp:82 | ' … ' is not a number …  in  |
-| JS-203 | src/corner/Corner.cpp:91 | empty list |
-| JS-204 | src/corner/Corner.cpp:114 | expected 'key = value' |
-| JS-205 | src/corner/Corner.cpp:117 | no value for ' … ' |
-| JS-206 | src/corner/Corner.cpp:122 | unknown process section ' … ' |
-| JS-207 | src/corner/Corner.cpp:127 | vdd out of 0..2 V:  |
-| JS-208 | src/corner/Corner.cpp:134 |  must be a positive factor:  |
-| JS-209 | src/corner/Corner.cpp:139 |  must be a whole number of steps per kit interval, 1..8:  |
-| JS-210 | src/corner/Corner.cpp:146 | unknown key ' … ' |
-| JS-211 | src/corner/Corner.cpp:152 | missing field ' … ' |
+| JS-201 | src/corner/Corner.cpp:117 | cannot read corner file |
+| JS-202 | src/corner/Corner.cpp:89 | ' … ' is not a number …  in  …  (write 1.8, 1.8 …  or 1.8  … ) |
+| JS-203 | src/corner/Corner.cpp:109 | empty list |
+| JS-204 | src/corner/Corner.cpp:132 | expected 'key = value' |
+| JS-205 | src/corner/Corner.cpp:135 | no value for ' … ' |
+| JS-206 | src/corner/Corner.cpp:143 | unknown process section ' … ' |
+| JS-207 | src/corner/Corner.cpp:148 | vdd out of 0..2 V:  |
+| JS-208 | src/corner/Corner.cpp:157 |  must be a positive factor:  |
+| JS-209 | src/corner/Corner.cpp:162 |  must be a whole number of steps per kit interval, 1..8:  |
+| JS-210 | src/corner/Corner.cpp:169 | unknown key ' … ' |
+| JS-211 | src/corner/Corner.cpp:175 | missing field ' … ' |
+| JS-212 | src/corner/Corner.cpp:138 | ' … ' given twice (first on line  … ) |
+| JS-213 | src/corner/Corner.cpp:153 |  takes one voltage, got ' … ' |
 | JS-301 | src/liberty/LibertyParser.cpp:335 | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp:216 | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp:104 | unterminated /* comment |
@@ -104,6 +106,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-602 | src/util/FileUtil.cpp:49 | cannot create directory:  |
 | JS-603 | src/util/FileUtil.cpp:61 | output directory is not writable:  |
 | JS-604 | src/util/FileUtil.cpp:34 | write failed |
+| JS-604 | src/util/FileUtil.cpp:72 | cannot read the working directory |
 | JS-605 | src/util/FileUtil.cpp:39 | cannot rename into place:  |
 | JS-606 | src/util/FileUtil.cpp:55 | not a directory |
 | JS-701 | src/sim/NgspiceRunner.cpp:34 | ngspice … cannot start ngspice (is it on PATH?) |
@@ -146,28 +149,28 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1002 | src/table/CellTables.cpp:106 | no measurement rows for  |
 | JS-1003 | src/table/CellTables.cpp:118 | row measured at  …   …  V  …  C, the corner is  …   …  V  …  C |
 | JS-1004 | src/table/CellTables.cpp:132 | : no timing rows, so no index grid |
-| JS-1005 | src/liberty/LibertyWriter.cpp:374 |  leakage_power when \" … \" … measurement  |
-| JS-1006 | src/liberty/LibertyWriter.cpp:481 |  pin  … no capacitance measured for input pin |
-| JS-1007 | src/liberty/LibertyWriter.cpp:485 |  pin  …   … rise_capacitance … fall_capacitance … point input_net_transition  …  s, total_output_net_capacitance  |
+| JS-1005 | src/liberty/LibertyWriter.cpp:372 |  leakage_power when \" … \" … measurement  |
+| JS-1006 | src/liberty/LibertyWriter.cpp:479 |  pin  … no capacitance measured for input pin |
+| JS-1007 | src/liberty/LibertyWriter.cpp:483 |  pin  …   … rise_capacitance … fall_capacitance … point input_net_transition  …  s, total_output_net_capacitance  |
 | JS-1008 | src/liberty/LibertyWriter.cpp:71 | cannot read leakage_power_unit \" … \" |
-| JS-1009 | src/liberty/LibertyWriter.cpp:661 | cannot read Liberty file |
-| JS-1010 | src/liberty/LibertyWriter.cpp:334 | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
+| JS-1009 | src/liberty/LibertyWriter.cpp:660 | cannot read Liberty file |
+| JS-1010 | src/liberty/LibertyWriter.cpp:332 | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
 | JS-1011 | src/app/LibertyCommand.cpp:44 | kit_corner  … : no kit Liberty at  |
 | JS-1012 | src/app/LibertyCommand.cpp:104 | cell model of  … , asked for  |
 | JS-1013 | src/app/LibertyCommand.cpp:106 | cannot read measurement CSV |
 | JS-1014 | src/app/MergeCommand.cpp:41 | kit_corner  … : no kit Liberty at  |
 | JS-1015 | src/liberty/LibertyWriter.cpp:120 | kit Liberty header has no  |
-| JS-1016 | src/liberty/LibertyWriter.cpp:289 | kit Liberty has no operating_conditions |
-| JS-1017 | src/liberty/LibertyWriter.cpp:343 | latch enable/data are  … / … , expected  … / |
-| JS-1018 | src/liberty/LibertyWriter.cpp:360 | output  …  =  …  does not clamp when  |
-| JS-1019 | src/liberty/LibertyWriter.cpp:536 |   …   … point input_net_transition  …  s, total_output_net_capacitance  …  F: measurement  |
+| JS-1016 | src/liberty/LibertyWriter.cpp:287 | kit Liberty has no operating_conditions |
+| JS-1017 | src/liberty/LibertyWriter.cpp:341 | latch enable/data are  … / … , expected  … / |
+| JS-1018 | src/liberty/LibertyWriter.cpp:358 | output  …  =  …  does not clamp when  |
+| JS-1019 | src/liberty/LibertyWriter.cpp:535 |   …   … point input_net_transition  …  s, total_output_net_capacitance  …  F: measurement  |
 | JS-1020 | src/app/LibertyCommand.cpp:76 | JS-1020 %s: note: %s\n |
-| JS-1021 | src/liberty/LibertyWriter.cpp:559 | no lu_table_template over input_net_transition x total_output_net_capacitance of size  … x …  (kit templates, and slew_refine/load_refine of the corner) |
-| JS-1022 | src/liberty/LibertyWriter.cpp:667 | not a per-cell Liberty written by joulescale liberty |
-| JS-1023 | src/liberty/LibertyWriter.cpp:669 | header differs from corner  …  with kit  …  (written for another corner or by another version) |
-| JS-1024 | src/liberty/LibertyWriter.cpp:676 | unterminated cell group |
-| JS-1025 | src/liberty/LibertyWriter.cpp:679 | cell  …  given twice |
-| JS-1026 | src/liberty/LibertyWriter.cpp:683 | unexpected text after the cell groups |
+| JS-1021 | src/liberty/LibertyWriter.cpp:558 | no lu_table_template over input_net_transition x total_output_net_capacitance of size  … x …  (kit templates, and slew_refine/load_refine of the corner) |
+| JS-1022 | src/liberty/LibertyWriter.cpp:666 | not a per-cell Liberty written by joulescale liberty |
+| JS-1023 | src/liberty/LibertyWriter.cpp:668 | header differs from corner  …  with kit  …  (written for another corner or by another version) |
+| JS-1024 | src/liberty/LibertyWriter.cpp:675 | unterminated cell group |
+| JS-1025 | src/liberty/LibertyWriter.cpp:678 | cell  …  given twice |
+| JS-1026 | src/liberty/LibertyWriter.cpp:682 | unexpected text after the cell groups |
 | JS-1027 | src/table/CellTables.cpp:112 | row of cell  …  in the CSV of  |
 | JS-1028 | src/table/CellTables.cpp:114 | unknown table ' … ' |
 | JS-1029 | src/table/CellTables.cpp:116 | unit ' … ' for  … , expected ' … ' |
@@ -180,6 +183,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1036 | src/table/CellTables.cpp:220 |  ( …  leakage_power) … leakage state ' … ' measured twice |
 | JS-1037 | src/table/CellTables.cpp:225 |  ( … ) … no leakage_power rows |
 | JS-1038 | src/table/CellTables.cpp:230 |  ( …   … -> …   …   … ) … the CSV has an arc or pin the cell model does not have |
+| JS-1040 | src/app/MergeCommand.cpp:58 |  |
 | JS-1101 | src/device/DeviceStudy.cpp:92 | no points above V_T |
 | JS-1102 | src/fit/AlphaPowerFit.cpp:41 | alpha-power fit … singular system |
 | JS-1103 | src/fit/AlphaPowerFit.cpp:16 | alpha-power fit … malformed data |
@@ -224,8 +228,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1227 | src/measure/ConstraintRow.cpp:54 | : …  fields, expected 13 |
 | JS-1228 | src/measure/ConstraintRow.cpp:69 | : … unit ' … ', expected 's' |
 | JS-1229 | src/measure/ConstraintRow.cpp:73 | : … empty status |
-| JS-1230 | src/liberty/LibertyWriter.cpp:602 |   … -> …   …   … point  … : measurement  |
-| JS-1231 | src/liberty/LibertyWriter.cpp:626 | no lu_table_template over related_pin_transition …  …  x constrained_pin_transition …  of size  … x …  for  |
+| JS-1230 | src/liberty/LibertyWriter.cpp:601 |   … -> …   …   … point  … : measurement  |
+| JS-1231 | src/liberty/LibertyWriter.cpp:625 | no lu_table_template over related_pin_transition …  …  x constrained_pin_transition …  of size  … x …  for  |
 | JS-1232 | src/measure/ConstraintRow.cpp:76 | empty constraints CSV |
 | JS-1233 | src/table/CellTables.cpp:252 | row of cell  …  in the constraints of  |
 | JS-1234 | src/table/CellTables.cpp:262 | unknown timing_type ' … ' |
@@ -234,8 +238,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1240 | src/app/LibertyCommand.cpp:111 | cannot read constraints CSV |
 | JS-1250 | src/app/LatchReportCommand.cpp:62 | cannot read constraints CSV |
 | JS-1251 | src/app/LatchReportCommand.cpp:74 | kit has no  …   |
-| JS-1301 | src/app/DirectCommand.cpp:52 |  needs a positive integer, got ' … ' |
-| JS-1302 | src/app/DirectCommand.cpp:75 | one --lib per --corner is required |
+| JS-1301 | src/app/DirectCommand.cpp:55 |  needs a positive integer, got ' … ' |
+| JS-1302 | src/app/DirectCommand.cpp:78 | one --lib per --corner is required |
 | JS-1303 | src/verify/DirectDeck.cpp:183 | arc  …  has no edge |
 | JS-1304 | src/verify/DirectAgreement.cpp:186 | no Liberty file there |
 | JS-1305 | src/verify/DirectAgreement.cpp:291 | no Liberty file there |
@@ -253,21 +257,21 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1317 | src/verify/DirectPoints.cpp:32 | no function for output  |
 | JS-1318 | src/verify/DirectPoints.cpp:60 | no direct stimulus for  …  arc  …  ->  |
 | JS-1319 | src/verify/DirectPoints.cpp:94 | direct points … no off-grid value found in 1000 draws |
-| JS-1320 | src/app/DirectCommand.cpp:139 | JS-1320 %s: %s %s at slew=%g load=%g: %s%s\n …  …  ( … :  … ) |
+| JS-1320 | src/app/DirectCommand.cpp:162 | JS-1320 %s: %s %s at slew=%g load=%g: %s%s\n …  …  ( … :  … ) |
 | JS-1321 | src/verify/StaDelay.cpp:54 | pin  …  of  …  is neither on the path nor tied |
 | JS-1322 | src/verify/StaDelay.cpp:75 | report_dcalc … bad point index  |
 | JS-1323 | src/verify/StaDelay.cpp:146 | /sta.log … expected a rise and a fall path report |
 | JS-1324 | src/verify/StaSession.cpp:50 | cannot run sta (is OpenSTA on PATH?) |
 | JS-1401 | src/verify/KitAgreement.cpp:136 |   … row at vdd= …  temp= …  but the kit Liberty  …  is at vdd= …  temp= |
 | JS-1402 | src/verify/KitAgreement.cpp:296 | <no kit corner> … no measured rise/fall balance bound for this kit PVT point |
-| JS-1431 | src/app/KitCompareCommand.cpp:78 | kit_corner  … : no kit Liberty at  |
-| JS-1432 | src/app/KitCompareCommand.cpp:84 | cannot read |
-| JS-1433 | src/app/KitCompareCommand.cpp:65 | --corners and --cells are required |
-| JS-1434 | src/app/KitCompareCommand.cpp:66 | --fault-csv needs --fault-corner |
-| JS-1440 | src/app/KitCompareCommand.cpp:384 | JS-1440 %s: missing CSV\n |
-| JS-1441 | src/app/KitCompareCommand.cpp:385 | JS-1441 %s\n |
-| JS-1442 | src/app/KitCompareCommand.cpp:392 | JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n … no report (--report) |
-| JS-1443 | src/app/KitCompareCommand.cpp:398 | JS-1443 %s %s %s->%s: %s imbalance %s exceeds %s\n |
-| JS-1444 | src/app/KitCompareCommand.cpp:402 | JS-1444 overall median \|delay error\| %s exceeds %s\n |
-| JS-1445 | src/app/KitCompareCommand.cpp:405 | JS-1445 %s: the balance check does not flag the planted fault\n |
-| JS-1446 | src/app/KitCompareCommand.cpp:394 | JS-1446 fault run: %s\n |
+| JS-1431 | src/app/KitCompareCommand.cpp:79 | kit_corner  … : no kit Liberty at  |
+| JS-1432 | src/app/KitCompareCommand.cpp:85 | cannot read |
+| JS-1433 | src/app/KitCompareCommand.cpp:66 | --corners and --cells are required |
+| JS-1434 | src/app/KitCompareCommand.cpp:67 | --fault-csv needs --fault-corner |
+| JS-1440 | src/app/KitCompareCommand.cpp:387 | JS-1440 %s: missing CSV\n |
+| JS-1441 | src/app/KitCompareCommand.cpp:388 | JS-1441 %s\n |
+| JS-1442 | src/app/KitCompareCommand.cpp:395 | JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n … no report (--report) |
+| JS-1443 | src/app/KitCompareCommand.cpp:401 | JS-1443 %s %s %s->%s: %s imbalance %s exceeds %s\n |
+| JS-1444 | src/app/KitCompareCommand.cpp:405 | JS-1444 overall median \|delay error\| %s exceeds %s\n |
+| JS-1445 | src/app/KitCompareCommand.cpp:408 | JS-1445 %s: the balance check does not flag the planted fault\n |
+| JS-1446 | src/app/KitCompareCommand.cpp:397 | JS-1446 fault run: %s\n |

@@ -6,6 +6,10 @@ OpenSTA computes each delay and output transition from our Liberty (`report_dcal
 
 Result: **all arcs and chains pass**
 
+- Figure `direct-worst-delay-error`: 3.8 % (target <= 5 %)
+- Figure `direct-worst-transition-error`: 2.98 % (target <= 5 %)
+- Figure `direct-worst-chain-error`: 4.21 % (target <= 10 %)
+
 ## Cells
 
 ### sky130_fd_sc_hd__lpflow_inputiso0p_1 at lab-nominal — pass

@@ -20,6 +20,7 @@ The plain netlists carry no layout parasitics, so our delays are expected to be 
 - **Overall median |delay error|: 16.7 %** (limit 25 %: pass); signed median -12.2 %.
 - Overall median |transition error|: 17.3 %.
 - Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64; rows between kit index points (refined grid, no kit value there): 5760.
+- Figure `kit-median-delay-error`: 16.7 % (target <= 25 %)
 - Worst cell x arc x table by median |error| (all corners): lpflow_inputiso0p_1 SLEEP->X cell_fall, median 34.6 %, signed mean -34.1 %.
 - Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3765.0 % (see the per-point CSV).
 - Rise/fall balance check (bound per kit PVT point, below): pass on 384 corner x arc x kind; largest |imbalance| 41.4 % (delay), 68.0 % (transition).

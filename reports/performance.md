@@ -15,6 +15,9 @@ cores): lpflow_clkinvkapwr_2, the kit's 7×7 grid, lab-nominal (tt, 1.80 V, 25 �
 | one ngspice process per point (same deck with a 1×1 grid, mean of 3) | 4.05 s per point |
 | ratio, one process per point ÷ loop | **26.9×** (target ≥ 20×: met) |
 
+- Figure `bench-loop-speedup`: 26.9 x (target >= 20 x)
+- Figure `outside-transient-share`: 49.6 % (target <= 5 %)
+
 The overhead target (≤ 5 % of wall time outside the transients) is met by the
 loop itself but not by the whole session: loading
 `combined/sky130.lib.spice` once costs 3–4 s, as much as all transients of one

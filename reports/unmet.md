@@ -1,0 +1,11 @@
+# Figures not yet met
+
+The one list of measured figures below their target. Each row names a
+`Figure` line of a report in `reports/`; a test (`UnmetList`) fails when a
+report's figure misses its target without a row here, or when a row's figure
+now meets it. `.ci/run` prints this list; `make release` refuses while it holds
+a row.
+
+| figure | target | measured | command | reason |
+|---|---|---|---|---|
+| `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
