@@ -57,7 +57,7 @@ foreach vdd_v {{VDD_LIST}}
     let it = it + 1
   end
   let iv = iv + 1
-end
+{{RAIL_LOOP_ENDS}}end
 
 * Measurements out: one column per measurement vector, one row per point.
 setplot $resplot

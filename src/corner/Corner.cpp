@@ -18,17 +18,54 @@ bool Corner::extrapolated() const {
 
 double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
   auto it = supplies.find(pgPin);
-  return it == supplies.end() ? vdd : it->second;
+  return it == supplies.end() || it->second.empty() ? vdd : it->second.front();
+}
+
+std::vector<std::string> Corner::sweptRails() const {
+  std::vector<std::string> out;
+  for (const auto& kv : supplies)
+    if (kv.second.size() > 1) out.push_back(kv.first);
+  return out;
+}
+
+std::string Corner::SupplyPoint::railsText() const {
+  std::string s;
+  for (const auto& kv : rails) s += (s.empty() ? "" : " ") + kv.first + "=" + formatDouble(kv.second, 6);
+  return s;
+}
+
+std::vector<Corner::SupplyPoint> Corner::supplyPoints() const {
+  std::vector<SupplyPoint> out;
+  for (double v : vdds) {
+    SupplyPoint base;
+    base.vdd = v;
+    for (const auto& kv : supplies) base.rails[kv.first] = kv.second.front();
+    std::vector<SupplyPoint> points = {base};
+    for (const auto& kv : supplies) {   // map order: name order, as sweptRails()
+      if (kv.second.size() < 2) continue;
+      std::vector<SupplyPoint> next;
+      for (const auto& p : points)
+        for (double r : kv.second) {
+          SupplyPoint q = p;
+          q.rails[kv.first] = r;
+          next.push_back(q);
+        }
+      points = next;
+    }
+    out.insert(out.end(), points.begin(), points.end());
+  }
+  return out;
 }
 
 std::vector<Corner> Corner::points() const {
-  if (vdds.size() == 1 && temps.size() == 1) return {*this};
+  if (vdds.size() == 1 && temps.size() == 1 && sweptRails().empty()) return {*this};
   std::vector<Corner> out;
-  for (double v : vdds)
+  for (const SupplyPoint& sp : supplyPoints())
     for (double t : temps) {
       Corner c = *this;
-      c.vdds = {v};
+      c.vdds = {sp.vdd};
       c.temps = {t};
+      for (const auto& kv : sp.rails) c.supplies[kv.first] = {kv.second};
       c.name = name + "__" + c.pvt().tag();
       c.description = name + " at " + c.pvt().tag();
       out.push_back(c);
@@ -38,11 +75,15 @@ std::vector<Corner> Corner::points() const {
 
 std::string Corner::summary() const {
   std::string s = process + ", VDD " + joinNumbers(vdds) + " V, " + joinNumbers(temps) + " C";
-  for (const auto& kv : supplies) s += ", " + kv.first + " " + formatDouble(kv.second, 6) + " V";
+  for (const auto& kv : supplies) s += ", " + kv.first + " " + joinNumbers(kv.second) + " V";
   return s;
 }
 
-PvtPoint Corner::pvt() const { return {process, vdds.at(0), temps.at(0)}; }
+PvtPoint Corner::pvt() const {
+  PvtPoint p{process, vdds.at(0), temps.at(0), {}};
+  for (const auto& kv : supplies) p.rails[kv.first] = kv.second.at(0);
+  return p;
+}
 
 namespace {
 
@@ -149,9 +190,9 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     } else if (key == "temperature") {
       c.temps = parseList(value, "C", where);
     } else if (key.rfind("supply.", 0) == 0) {
-      std::vector<std::string> words = quantityWords(value, "V");
-      if (words.size() != 1) throw FlowError(213, where, key + " takes one voltage, got '" + value + "'");
-      c.supplies[key.substr(7)] = parseQuantity(words[0], "V", where);
+      c.supplies[key.substr(7)] = parseList(value, "V", where);
+      for (double v : c.supplies[key.substr(7)])
+        if (v < 0.0 || v > 2.0) throw FlowError(213, where, key + " out of 0..2 V: " + formatDouble(v));
     } else if (key == "slew_scale" || key == "load_scale") {
       double v = parseQuantity(value, "", where);
       if (!(v > 0.0)) throw FlowError(208, where, key + " must be a positive factor: " + value);

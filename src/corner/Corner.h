@@ -15,7 +15,10 @@ struct Corner {
   std::string process = "tt";             // section of combined/sky130.lib.spice
   std::vector<double> vdds;               // volts; the loop runs over all
   std::vector<double> temps;              // degC
-  std::map<std::string, double> supplies; // pg pin -> volts, overrides "follows VDD"
+  // Rails of their own: pg pin -> its voltages (supply.X = ...).  Every other
+  // power pin is on the primary rail and follows `vdds`.  A rail with several
+  // voltages is swept inside the vdd loop (a level shifter's input supply).
+  std::map<std::string, std::vector<double>> supplies;
   std::string kitCorner;                  // tt_025C_1v80: header and grids
   // Far from the kit (e.g. 0.60 V) the kit's slew/load axes do not span what
   // the cell produces; the kit grid is multiplied by these (docs/liberty.md).
@@ -31,7 +34,18 @@ struct Corner {
 
   // The kit's models are qualified for -40..125 degC.
   bool extrapolated() const;
+  // A pg pin's voltage: its own rail's first voltage, else `vdd`.
   double supplyVoltage(const std::string& pgPin, double vdd) const;
+  // The rails with more than one voltage, in name order.
+  std::vector<std::string> sweptRails() const;
+  // Every combination of vdd and swept-rail voltages, in loop order (vdd
+  // outermost, then the swept rails in name order).
+  struct SupplyPoint {
+    double vdd = 0;
+    std::map<std::string, double> rails;   // every rail of its own at this point
+    std::string railsText() const;         // "LOWLVPWR=1.2 VPWRIN=1.65"; "" for none
+  };
+  std::vector<SupplyPoint> supplyPoints() const;
   // Every (vdd, temp) of the corner as a corner of its own, named
   // <name>__<tag> (tt_0p60V_n40C); a single-point corner returns itself.
   std::vector<Corner> points() const;

@@ -39,7 +39,7 @@ std::vector<CapacitanceProbe> CapacitanceProcedure::plan(const CellModel& cell,
 }
 
 size_t CapacitanceProcedure::rowCount(const Corner& corner, const CharGrid& grid) {
-  return corner.vdds.size() * corner.temps.size() * grid.slews.size();
+  return corner.supplyPoints().size() * corner.temps.size() * grid.slews.size();
 }
 
 DeckFragment CapacitanceProcedure::write(const CellModel& cell, const std::vector<CapacitanceProbe>& probes,
@@ -79,7 +79,8 @@ std::vector<Measurement> CapacitanceProcedure::read(const std::string& cell,
                                                     const std::vector<CapacitanceProbe>& probes,
                                                     const Corner& corner, const CharGrid& grid,
                                                     const WrdataTable& results) {
-  const size_t nv = corner.vdds.size(), nt = corner.temps.size(), ns = grid.slews.size();
+  const auto supplyPoints = corner.supplyPoints();
+  const size_t nv = supplyPoints.size(), nt = corner.temps.size(), ns = grid.slews.size();
   std::vector<Measurement> rows;
   if (results.rows() != nv * nt * ns)
     throw FlowError(803, cell, "capacitance file has " + std::to_string(results.rows()) +
@@ -94,7 +95,8 @@ std::vector<Measurement> CapacitanceProcedure::read(const std::string& cell,
             r.cell = cell;
             r.pin = probe.pin;
             r.table = table;
-            r.vdd = corner.vdds[iv];
+            r.vdd = supplyPoints[iv].vdd;
+            r.rails = supplyPoints[iv].railsText();
             r.temp = corner.temps[it];
             r.process = corner.process;
             r.inputNetTransition = grid.slews[is];

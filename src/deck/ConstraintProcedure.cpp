@@ -66,6 +66,9 @@ ConstraintDeckText ConstraintProcedure::write(const CellModel& cell, const Corne
   TemplateText tWidth = TemplateText::load("constraint_width.sp");
   TemplateText tWidthStore = TemplateText::load("constraint_width_store.sp");
 
+  if (!corner.sweptRails().empty())
+    throw FlowError(422, corner.sourcePath, "the constraint deck sweeps vdd only; rail " + corner.sweptRails().front() +
+                                                " has several voltages (one corner per rail voltage)");
   SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
   std::ostringstream vectors, bisections, widths;
   for (const auto& in : cell.inputs)

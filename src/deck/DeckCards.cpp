@@ -10,13 +10,22 @@ SupplyCards supplyCards(const CellModel& cell, const Corner& corner, double vdd)
     if (!pin.isPg()) continue;
     auto it = corner.supplies.find(pin.name);
     bool followsVdd = !pin.isGround() && it == corner.supplies.end();
-    std::string value = pin.isGround() ? "0" : formatDouble(followsVdd ? vdd : it->second, 10);
+    std::string value = pin.isGround() ? "0" : formatDouble(corner.supplyVoltage(pin.name, vdd), 10);
     out.sources += "V_" + pin.name + " " + pin.name + " 0 " + value + "\n";
     if (followsVdd) out.alters += "  alter V_" + pin.name + " dc=$vdd_v\n";
     if (!pin.isGround()) out.powerPins.push_back(pin.name);
   }
+  // Swept rails nest inside the vdd loop in name order (Corner::supplyPoints).
+  for (const std::string& rail : corner.sweptRails()) {
+    // The loop runs even for a cell without the pin: the point index counts it.
+    out.alters += "  foreach " + railVariable(rail) + " " + joinNumbers(corner.supplies.at(rail)) + "\n";
+    if (cell.hasPin(rail)) out.alters += "  alter V_" + rail + " dc=$" + railVariable(rail) + "\n";
+    out.loopEnds += "  end\n";
+  }
   return out;
 }
+
+std::string railVariable(const std::string& rail) { return "rail_" + rail + "_v"; }
 
 std::string dutCard(const CellModel& cell) {
   std::string dut = "XDUT";

@@ -34,7 +34,7 @@ struct Deck {
     return {TimingProcedure::resultFile, LeakageProcedure::resultFile, CapacitanceProcedure::resultFile};
   }
   size_t pointCount() const {
-    return corner.vdds.size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
+    return corner.supplyPoints().size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
   }
 };
 

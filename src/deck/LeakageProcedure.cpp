@@ -3,6 +3,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -76,13 +77,15 @@ DeckFragment LeakageProcedure::write(const CellModel& cell, const std::vector<Le
       currents += tCurrent.fill({{"NAME", m}, {"SUPPLY", pg}});
       checks += tCheckMeas.fill({{"NAME", m}});
       auto it = corner.supplies.find(pg);
-      std::string v = it != corner.supplies.end() ? num(it->second) : "$vdd_s";
+      std::string v = it == corner.supplies.end() ? "$vdd_s"
+                      : it->second.size() > 1    ? "$" + railVariable(pg)
+                                                 : num(it->second.front());
       sum += (sum.empty() ? "" : " + ") + v + " * {$tplot}." + m;
     }
-    vectors << "let " << state.name << " = vector(" << corner.vdds.size() * corner.temps.size()
+    vectors << "let " << state.name << " = vector(" << corner.supplyPoints().size() * corner.temps.size()
                   << ")*0\n";
     vectors << "let lkstatus__" << state.name << " = vector("
-                  << corner.vdds.size() * corner.temps.size() << ")*0 - 1\n";
+                  << corner.supplyPoints().size() * corner.temps.size() << ")*0 - 1\n";
     f.columns.push_back("lkstatus__" + state.name);
     f.columns.push_back(state.name);
     blocks << tLeak.fill({{"STATE", state.name},
@@ -104,7 +107,8 @@ DeckFragment LeakageProcedure::write(const CellModel& cell, const std::vector<Le
 
 std::vector<Measurement> LeakageProcedure::read(const std::string& cell, const std::vector<LeakageState>& states,
                                                 const Corner& corner, const WrdataTable& results) {
-  const size_t nv = corner.vdds.size(), nt = corner.temps.size();
+  const auto supplyPoints = corner.supplyPoints();
+  const size_t nv = supplyPoints.size(), nt = corner.temps.size();
   if (results.rows() != nv * nt)
     throw FlowError(807, cell, "leakage file has " + std::to_string(results.rows()) + " rows, expected " +
                                    std::to_string(nv * nt));
@@ -117,7 +121,8 @@ std::vector<Measurement> LeakageProcedure::read(const std::string& cell, const s
         r.cell = cell;
         r.when = state.when;
         r.table = "leakage_power";
-        r.vdd = corner.vdds[iv];
+        r.vdd = supplyPoints[iv].vdd;
+        r.rails = supplyPoints[iv].railsText();
         r.temp = corner.temps[it];
         r.process = corner.process;
         r.unit = "W";

@@ -227,8 +227,9 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
 std::vector<Measurement> TimingProcedure::read(const std::string& cell, const std::vector<TransientKind>& kinds,
                                                const Corner& corner, const CharGrid& grid, const Thresholds& th,
                                                const WrdataTable& results) {
-  const size_t npoints = corner.vdds.size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
-  const size_t nv = corner.vdds.size(), nt = corner.temps.size();
+  const auto supplyPoints = corner.supplyPoints();
+  const size_t npoints = supplyPoints.size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
+  const size_t nv = supplyPoints.size(), nt = corner.temps.size();
   const size_t ns = grid.slews.size(), nl = grid.loads.size();
   if (results.rows() != npoints)
     throw FlowError(808, cell, "result file has " + std::to_string(results.rows()) +
@@ -242,7 +243,8 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
           for (size_t il = 0; il < nl; ++il) {
             size_t p = ((iv * nt + it) * ns + is) * nl + il;
             int code = int(std::lround(status[p]));
-            double vdd = corner.vdds[iv];
+            double vdd = supplyPoints[iv].vdd;
+            const std::string rails = supplyPoints[iv].railsText();
             for (const auto& m : kind.measures) {
               Measurement r;
               r.cell = cell;
@@ -258,6 +260,7 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
               r.inputNetTransition = grid.slews[is];
               r.totalOutputNetCapacitance = grid.loads[il];
               r.measure = m.name;
+              r.rails = rails;
               r.status = MeasurementSet::statusName(code);
               double raw = results.column(m.name)[p];
               if (m.table == "rise_transition" || m.table == "fall_transition") {

@@ -22,7 +22,7 @@ const std::vector<std::string>& MeasurementSet::csvColumns() {
   static const std::vector<std::string> cols = {
       "cell", "pin", "related_pin", "timing_type", "timing_sense", "when", "table", "vdd", "temp",
       "process", "input_net_transition", "total_output_net_capacitance", "value", "unit", "status",
-      "measure"};
+      "measure", "rails"};
   return cols;
 }
 
@@ -37,7 +37,7 @@ std::string MeasurementSet::toCsv(const std::vector<Measurement>& rows) {
            r.process + "," + formatDouble(r.inputNetTransition, 8) + "," +
            formatDouble(r.totalOutputNetCapacitance, 8) + "," +
            (r.status == "ok" ? formatDouble(r.value, 9) : std::string()) + "," + r.unit + "," + r.status +
-           "," + r.measure + "\n";
+           "," + r.measure + "," + r.rails + "\n";
   }
   return out;
 }
@@ -45,6 +45,7 @@ std::string MeasurementSet::toCsv(const std::vector<Measurement>& rows) {
 std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const std::string& nameForErrors) {
   std::vector<Measurement> rows;
   int lineNo = 0;
+  size_t columns = csvColumns().size();
   auto number = [&](const std::string& s, const std::string& where) {
     char* end = nullptr;
     double v = std::strtod(s.c_str(), &end);
@@ -56,12 +57,15 @@ std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const 
     if (line.empty()) continue;
     auto f = split(line, ',');
     std::string where = nameForErrors + ":" + std::to_string(lineNo);
-    if (f.size() != csvColumns().size())
-      throw FlowError(809, where, "expected " + std::to_string(csvColumns().size()) + " fields");
+    // A CSV written before the rails column has 16 fields and no rails.
     if (lineNo == 1) {
-      if (f != csvColumns()) throw FlowError(810, where, "not a joulescale measurement CSV header");
+      std::vector<std::string> legacy(csvColumns().begin(), csvColumns().end() - 1);
+      if (f != csvColumns() && f != legacy) throw FlowError(810, where, "not a joulescale measurement CSV header");
+      columns = f.size();
       continue;
     }
+    if (f.size() != columns)
+      throw FlowError(809, where, "expected " + std::to_string(columns) + " fields");
     Measurement r;
     r.cell = f[0]; r.pin = f[1]; r.relatedPin = f[2]; r.timingType = f[3]; r.timingSense = f[4];
     r.when = f[5]; r.table = f[6];
@@ -74,6 +78,7 @@ std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const 
     r.value = r.status == "ok" ? number(f[12], where) : 0.0;
     r.unit = f[13];
     r.measure = f[15];
+    if (f.size() > 16) r.rails = f[16];
     rows.push_back(r);
   }
   return rows;

@@ -16,6 +16,9 @@ struct Measurement {
   std::string unit;                       // s | F | W
   std::string status;                     // ok | no_switch | meas_failed | not_run
   std::string measure;                    // the deck's vector name, e.g. cell_rise__A__X
+  // Rails with voltages of their own (supply.X of the corner), "LOWLVPWR=1.2";
+  // empty when every supply follows vdd.
+  std::string rails;
 };
 
 class MeasurementSet {

@@ -12,7 +12,7 @@ namespace {
 bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
 
 bool at(const Measurement& r, const PvtPoint& p) {
-  return r.process == p.process && same(r.vdd, p.vdd) && same(r.temp, p.temp);
+  return r.process == p.process && same(r.vdd, p.vdd) && same(r.temp, p.temp) && r.rails == p.railsText();
 }
 
 }  // namespace
@@ -23,7 +23,7 @@ std::vector<PvtPoint> PvtTables::points(const std::vector<Measurement>& rows) {
   for (const auto& r : rows) {
     bool known = false;
     for (const auto& p : out) known = known || at(r, p);
-    if (!known) out.push_back({r.process, r.vdd, r.temp});
+    if (!known) out.push_back({r.process, r.vdd, r.temp, PvtPoint::parseRails(r.rails)});
   }
   return out;
 }
@@ -51,7 +51,7 @@ std::vector<ArcRecord> PvtTables::arcRecords(const std::vector<CellTables>& perP
     ArcRecord rec;
     rec.arc = perPoint.front().arcs[a].arc;
     for (const auto& t : perPoint) {
-      rec.pvt.push_back({t.process, t.vdd, t.temp});
+      rec.pvt.push_back({t.process, t.vdd, t.temp, {}});
       rec.tables.push_back(t.arcs.at(a));
     }
     out.push_back(std::move(rec));

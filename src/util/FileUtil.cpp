@@ -69,7 +69,7 @@ void makeParentDirs(const std::string& path) {
 std::string absolutePath(const std::string& path) {
   if (path.empty() || path[0] == '/') return path;
   char buf[4096];
-  if (!::getcwd(buf, sizeof buf)) throw FlowError(604, path, "cannot read the working directory");
+  if (!::getcwd(buf, sizeof buf)) throw FlowError(607, path, "cannot read the working directory");
   std::string p = path;
   while (p.rfind("./", 0) == 0) p = p.substr(2);
   return std::string(buf) + "/" + p;

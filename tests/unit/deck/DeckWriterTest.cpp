@@ -106,3 +106,21 @@ TEST(DeckWriter, FullRampFromLibertySlew) {
   Thresholds th;  // 20/80 %, derate 1.0
   EXPECT_NEAR(th.fullRamp(60e-12), 100e-12, 1e-24);
 }
+
+TEST(DeckWriter, SweptRailNestsInsideTheVddLoop) {
+  // A pg pin on a rail of its own with two voltages (as a level shifter's
+  // input supply): one foreach more, and twice the points, no special case.
+  Corner c = CornerReader::parse("name = rails\nprocess = tt\nvdd = 1.8\ntemperature = 25\n"
+                                 "kit_corner = tt_025C_1v80\nsupply.VPWR = 1.2 1.5 V\n",
+                                 "rails.corner");
+  ASSERT_EQ(c.supplyPoints().size(), 2u);
+  EXPECT_EQ(c.supplyPoints()[1].railsText(), "VPWR=1.5");
+  CharGrid grid{{10e-12, 100e-12}, {1e-15, 10e-15}};
+  Deck deck = DeckWriter::write(inverter(), c, grid, Thresholds{}, "MODELS/sky130.lib.spice");
+  EXPECT_EQ(deck.pointCount(), 8u);
+  EXPECT_NE(deck.text.find("  foreach rail_VPWR_v 1.2 1.5\n  alter V_VPWR dc=$rail_VPWR_v\n"), std::string::npos);
+  EXPECT_NE(deck.text.find("  let iv = iv + 1\n  end\nend\n"), std::string::npos);
+  EXPECT_EQ(deck.text.find("alter V_VPWR dc=$vdd_v"), std::string::npos) << "VPWR is on its own rail";
+  // Leakage power of the swept rail uses the loop's value.
+  EXPECT_NE(deck.text.find("$rail_VPWR_v * {$tplot}.i__VPWR"), std::string::npos);
+}

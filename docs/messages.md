@@ -51,19 +51,19 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-137 | src/cell/FunctionExtractor.cpp:335 | no settled levels for output  |
 | JS-138 | src/cell/FunctionExtractor.cpp:340 | levels of  …  are not  … x |
 | JS-139 | src/cell/FunctionExtractor.cpp:348 | output  …  is not a logic level ( … ) after  …  then  |
-| JS-201 | src/corner/Corner.cpp:117 | cannot read corner file |
-| JS-202 | src/corner/Corner.cpp:89 | ' … ' is not a number …  in  …  (write 1.8, 1.8 …  or 1.8  … ) |
-| JS-203 | src/corner/Corner.cpp:109 | empty list |
-| JS-204 | src/corner/Corner.cpp:132 | expected 'key = value' |
-| JS-205 | src/corner/Corner.cpp:135 | no value for ' … ' |
-| JS-206 | src/corner/Corner.cpp:143 | unknown process section ' … ' |
-| JS-207 | src/corner/Corner.cpp:148 | vdd out of 0..2 V:  |
-| JS-208 | src/corner/Corner.cpp:157 |  must be a positive factor:  |
-| JS-209 | src/corner/Corner.cpp:162 |  must be a whole number of steps per kit interval, 1..8:  |
-| JS-210 | src/corner/Corner.cpp:169 | unknown key ' … ' |
-| JS-211 | src/corner/Corner.cpp:175 | missing field ' … ' |
-| JS-212 | src/corner/Corner.cpp:138 | ' … ' given twice (first on line  … ) |
-| JS-213 | src/corner/Corner.cpp:153 |  takes one voltage, got ' … ' |
+| JS-201 | src/corner/Corner.cpp:158 | cannot read corner file |
+| JS-202 | src/corner/Corner.cpp:130 | ' … ' is not a number …  in  …  (write 1.8, 1.8 …  or 1.8  … ) |
+| JS-203 | src/corner/Corner.cpp:150 | empty list |
+| JS-204 | src/corner/Corner.cpp:173 | expected 'key = value' |
+| JS-205 | src/corner/Corner.cpp:176 | no value for ' … ' |
+| JS-206 | src/corner/Corner.cpp:184 | unknown process section ' … ' |
+| JS-207 | src/corner/Corner.cpp:189 | vdd out of 0..2 V:  |
+| JS-208 | src/corner/Corner.cpp:198 |  must be a positive factor:  |
+| JS-209 | src/corner/Corner.cpp:203 |  must be a whole number of steps per kit interval, 1..8:  |
+| JS-210 | src/corner/Corner.cpp:210 | unknown key ' … ' |
+| JS-211 | src/corner/Corner.cpp:216 | missing field ' … ' |
+| JS-212 | src/corner/Corner.cpp:179 | ' … ' given twice (first on line  … ) |
+| JS-213 | src/corner/Corner.cpp:195 |  out of 0..2 V:  |
 | JS-301 | src/liberty/LibertyParser.cpp:335 | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp:216 | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp:104 | unterminated /* comment |
@@ -96,7 +96,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-406 | src/deck/TimingProcedure.cpp:174 | no output edge for  |
 | JS-407 | src/deck/PulseStimulus.cpp:22 | : input  …  changes more than twice |
 | JS-420 | src/deck/ConstraintProcedure.cpp:22 | no latch output: no setup, hold or pulse width to measure |
-| JS-421 | src/deck/ConstraintProcedure.cpp:73 | latch with an extra input  …  is not supported |
+| JS-421 | src/deck/ConstraintProcedure.cpp:76 | latch with an extra input  …  is not supported |
+| JS-422 | src/deck/ConstraintProcedure.cpp:70 |  |
 | JS-501 | src/app/LatchReportCommand.cpp:105 | cannot read report template |
 | JS-502 | src/util/TemplateText.cpp:36 | unterminated {{ slot |
 | JS-503 | src/util/TemplateText.cpp:19 | cannot read deck template |
@@ -106,9 +107,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-602 | src/util/FileUtil.cpp:49 | cannot create directory:  |
 | JS-603 | src/util/FileUtil.cpp:61 | output directory is not writable:  |
 | JS-604 | src/util/FileUtil.cpp:34 | write failed |
-| JS-604 | src/util/FileUtil.cpp:72 | cannot read the working directory |
 | JS-605 | src/util/FileUtil.cpp:39 | cannot rename into place:  |
 | JS-606 | src/util/FileUtil.cpp:55 | not a directory |
+| JS-607 | src/util/FileUtil.cpp:72 | cannot read the working directory |
 | JS-701 | src/sim/NgspiceRunner.cpp:34 | ngspice … cannot start ngspice (is it on PATH?) |
 | JS-702 | src/sim/NgspiceRunner.cpp:129 | ngspice rejected the deck  … /deck.sp:  |
 | JS-703 | src/sim/NgspiceRunner.cpp:134 | deck  … /deck.sp stopped before its end (see ngspice.log) |
@@ -122,14 +123,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-711 | src/sim/RunCache.cpp:145 | cannot move cache entry into place |
 | JS-801 | src/sim/WrdataReader.cpp:12 | cannot read ngspice result file |
 | JS-802 | src/sim/WrdataReader.cpp:56 | no column  |
-| JS-803 | src/deck/CapacitanceProcedure.cpp:85 | capacitance file has  …  rows, expected  |
-| JS-804 | src/measure/Measurement.cpp:51 | not a number: ' … ' |
+| JS-803 | src/deck/CapacitanceProcedure.cpp:86 | capacitance file has  …  rows, expected  |
+| JS-804 | src/measure/Measurement.cpp:52 | not a number: ' … ' |
 | JS-805 | src/deck/FunctionDeck.cpp:81 | function result has  …  samples |
-| JS-806 | src/deck/ConstraintProcedure.cpp:171 | constraint results have the wrong number of rows |
-| JS-807 | src/deck/LeakageProcedure.cpp:109 | leakage file has  …  rows, expected  |
-| JS-808 | src/deck/TimingProcedure.cpp:234 | result file has  …  rows, deck has  …  points |
-| JS-809 | src/measure/Measurement.cpp:60 | expected  …  fields |
-| JS-810 | src/measure/Measurement.cpp:62 | not a joulescale measurement CSV header |
+| JS-806 | src/deck/ConstraintProcedure.cpp:174 | constraint results have the wrong number of rows |
+| JS-807 | src/deck/LeakageProcedure.cpp:113 | leakage file has  …  rows, expected  |
+| JS-808 | src/deck/TimingProcedure.cpp:235 | result file has  …  rows, deck has  …  points |
+| JS-809 | src/measure/Measurement.cpp:68 | expected  …  fields |
+| JS-810 | src/measure/Measurement.cpp:63 | not a joulescale measurement CSV header |
 | JS-811 | src/sim/WrdataReader.cpp:33 | duplicate column  |
 | JS-812 | src/sim/WrdataReader.cpp:39 | expected  …  numbers, found  |
 | JS-813 | src/sim/WrdataReader.cpp:45 | not a number:  |
