@@ -9,5 +9,11 @@ int runLibertyCommand(int argc, char** argv);   // liberty, merge (LibertyComman
 int runDeviceCommand(int argc, char** argv);    // device sweeps and fits (DeviceCommand.cpp)
 int runTripCommand(int argc, char** argv);      // V_M and the Eq. 4/9/10 models (TripCommand.cpp)
 int runLatchReportCommand(int argc, char** argv);  // reports/latch.md tables (LatchReportCommand.cpp)
+int runVerilogCommand(int argc, char** argv);   // Verilog models with specify blocks (VerilogCommand.cpp)
+int runSdfCommand(int argc, char** argv);       // SDF of a gate-level netlist (SdfCommand.cpp)
+int runRingCommand(int argc, char** argv);      // ring oscillator: ngspice vs OpenSTA (RingCommand.cpp)
+extern const char* kVerilogHelp;
+extern const char* kSdfHelp;
+extern const char* kRingHelp;
 
 }  // namespace js
