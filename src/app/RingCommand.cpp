@@ -1,6 +1,90 @@
-// joulescale ring: placeholder until RingOscillator lands.
+// joulescale ring: the ring-oscillator proof, ngspice against OpenSTA on our Liberty.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <vector>
+
+#include "app/Characteriser.h"
 #include "app/Commands.h"
+#include "deck/Corner.h"
+#include "sim/RunCache.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "verify/RingOscillator.h"
+
 namespace js {
-const char* kRingHelp = "usage: joulescale ring\n";
-int runRingCommand(int, char**) { return 2; }
+
+constexpr int kErrRingCommandLine = 2082;
+
+const char* kRingHelp =
+    "usage: joulescale ring (--corner FILE (--lib FILE.lib)... [--label TEXT])... [--inverters N]\n"
+    "                       [--cache DIR] [--work DIR] [--report FILE.md] [--note TEXT]...\n"
+    "A ring of N lpflow_clkinvkapwr_2 (N even, >= 4, default 4) closed through nand2_1:\n"
+    "its frequency from one transistor-level ngspice run against OpenSTA's loop delay on\n"
+    "the Liberty file(s) given after each corner (f = 1/(2(N+1)d), document 2 Eq. 6).  --label\n"
+    "names the corner's row (e.g. a stand-in); --note adds a line to the report.\n"
+    "Exit 3 when a corner's frequencies differ by more than 10 %.\n";
+
+int runRingCommand(int argc, char** argv) {
+  struct Point {
+    std::string corner, label;
+    std::vector<std::string> libs;
+  };
+  std::vector<Point> points;
+  std::vector<std::string> notes;
+  std::string cache = "cache", work = "results/ring", report;
+  int inverters = 4;
+  CommandLine cl(argc, argv, kErrRingCommandLine, kRingHelp);
+  while (cl.next()) {
+    if (cl.is("--corner")) points.push_back({cl.value(), "", {}});
+    else if (cl.is("--lib")) {
+      if (points.empty()) cl.fail("--lib follows its --corner");
+      points.back().libs.push_back(cl.value());
+    } else if (cl.is("--label")) {
+      if (points.empty()) cl.fail("--label follows its --corner");
+      points.back().label = cl.value();
+    } else if (cl.is("--inverters")) {
+      std::string v = cl.value();
+      char* end = nullptr;
+      long n = std::strtol(v.c_str(), &end, 10);
+      if (v.empty() || *end) cl.fail("--inverters needs an integer");
+      inverters = int(n);
+    } else if (cl.is("--cache")) cache = cl.value();
+    else if (cl.is("--work")) work = cl.value();
+    else if (cl.is("--report")) report = cl.value();
+    else if (cl.is("--note")) notes.push_back(cl.value());
+    else if (cl.is("-h") || cl.is("--help")) {
+      std::fputs(kRingHelp, stdout);
+      return 0;
+    } else cl.unknown();
+  }
+  if (points.empty()) cl.fail("at least one --corner with its --lib");
+  for (const auto& p : points)
+    if (p.libs.empty()) cl.fail("corner " + p.corner + " has no --lib");
+  FlowPaths paths = FlowPaths::fromEnvironment(cache);
+  RingOscillator ring(paths.netlist(), paths.modelLib(), cache, RunCache::modelIdentity(paths.modelDir()), inverters);
+  std::vector<RingResult> results;
+  std::string command = "build/joulescale ring";
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    bool quote = a.find(' ') != std::string::npos;
+    command += " " + (quote ? "\"" + a + "\"" : a);
+  }
+  bool failed = false;
+  for (const auto& p : points) {
+    Corner corner = CornerReader::read(p.corner);
+    RingResult r = ring.run(corner, p.libs, work + "/" + corner.name);
+    if (!p.label.empty()) r.corner = p.label;
+    failed = failed || std::fabs(r.error) > 0.10;
+    std::printf("ring %s: ngspice %.4f GHz (%s), OpenSTA %.4f GHz, error %+.2f %%, d %.2f ps vs %.2f ps\n",
+                r.corner.c_str(), r.spice.frequency * 1e-9, r.spice.cacheHit ? "from cache" : "simulated",
+                r.sta.frequency * 1e-9, r.error * 100, r.spice.stageDelay * 1e12, r.sta.stageDelay * 1e12);
+    results.push_back(r);
+  }
+  if (!report.empty()) writeFileAtomic(report, ringReport(results, notes, command));
+  return failed ? 3 : 0;
+}
+
 }  // namespace js
