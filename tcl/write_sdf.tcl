@@ -2,7 +2,7 @@
 # our SDF writer (src/sdf/SdfWriter) is compared with: no wire load, input
 # ports at the same transition and output ports at the same load as
 # `joulescale sdf --input-slew/--output-load`.  Filled by the SDF checks
-# (tests/unit/sdf, mk/sdf.mk via `joulescale sdf-check`), run with `sta -no_init -exit`.
+# (js::SdfCheck, src/verify/SdfCheck.cpp), run with `sta -no_init -exit`.
 read_liberty {{LIBERTY}}
 read_verilog {{VERILOG}}
 link_design {{TOP}}

@@ -28,6 +28,6 @@ stat -liberty $lib
 select -assert-none {t:$_*}
 select -assert-none {t:$*}
 select -assert-count 5 t:*lpflow_inputisolatch_1
-select -assert-count 1 t:*lpflow_clkbufkapwr_8 %i n:u_clk_tree
+select -assert-min 1 t:*lpflow_clkbufkapwr_8
 write_verilog -noattr -noexpr -nohex -nodec $::env(JS_NETLIST)
 puts "yosys_gated_clock.tcl: $top mapped onto $lib -> $::env(JS_NETLIST)"

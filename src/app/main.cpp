@@ -30,6 +30,7 @@ const char* kHelp =
     "direct        OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "verilog       Verilog models with specify blocks from our Liberty (joulescale verilog --help)\n"
     "sdf           SDF 3.0 of a gate-level netlist from our Liberty (joulescale sdf --help)\n"
+    "sdf-check     our SDF against OpenSTA write_sdf/read_sdf and Icarus (joulescale sdf --help)\n"
     "ring          ring oscillator: ngspice frequency vs OpenSTA loop delay (joulescale ring --help)\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
@@ -53,7 +54,7 @@ int main(int argc, char** argv) {
     if (command == "kit-compare") return runKitCommand(argc - 1, argv + 1);
     if (command == "direct") return runValidateCommand(argc - 1, argv + 1);
     if (command == "verilog") return runVerilogCommand(argc - 1, argv + 1);
-    if (command == "sdf") return runSdfCommand(argc - 1, argv + 1);
+    if (command == "sdf" || command == "sdf-check") return runSdfCommand(argc - 1, argv + 1);
     if (command == "ring") return runRingCommand(argc - 1, argv + 1);
   } catch (const FlowError& e) {
     std::fprintf(stderr, "%s\n", e.line().c_str());

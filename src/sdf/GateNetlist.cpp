@@ -96,6 +96,8 @@ class Parser {
 public:
   Parser(const std::string& text, const std::string& file) : t_(tokenize(text, file)), file_(file) {}
 
+  std::vector<GatePort> ports;
+
   void parse(std::string& top, std::vector<std::string>& inputs, std::vector<std::string>& outputs,
              std::vector<GateInstance>& instances, std::vector<std::pair<std::string, std::string>>& assigns) {
     expect("module");
@@ -183,6 +185,7 @@ private:
         }
       }
       widths_[n] = msb < 0 ? std::vector<std::string>{n} : b;
+      if (kind != "wire") ports.push_back({n, kind == "input", msb, lsb});
       if (kind == "input") inputs.insert(inputs.end(), b.begin(), b.end());
       if (kind == "output") outputs.insert(outputs.end(), b.begin(), b.end());
       if (peek(",")) { next(); continue; }
@@ -277,7 +280,9 @@ GateNetlist GateNetlist::read(const std::string& path) {
 GateNetlist GateNetlist::parse(const std::string& text, const std::string& file) {
   GateNetlist n;
   std::vector<std::pair<std::string, std::string>> assigns;
-  Parser(text, file).parse(n.top_, n.inputs_, n.outputs_, n.instances_, assigns);
+  Parser parser(text, file);
+  parser.parse(n.top_, n.inputs_, n.outputs_, n.instances_, assigns);
+  n.ports_ = parser.ports;
   // Union of assigned bits; a port bit (or a constant) names the set.
   std::map<std::string, std::string> parent;
   std::function<std::string(const std::string&)> find = [&](const std::string& x) -> std::string {

@@ -17,6 +17,12 @@ struct GateInstance {
   std::string net(const std::string& pin) const;           // "" if unconnected
 };
 
+struct GatePort {
+  std::string name;
+  bool input = true;
+  int msb = -1, lsb = -1;       // -1: scalar
+};
+
 class GateNetlist {
 public:
   // FlowError 2030 unreadable, 2031 syntax, 2032 a construct outside the
@@ -28,6 +34,7 @@ public:
   const std::vector<std::string>& inputs() const { return inputs_; }    // port bits, canonical nets
   const std::vector<std::string>& outputs() const { return outputs_; }
   const std::vector<GateInstance>& instances() const { return instances_; }
+  const std::vector<GatePort>& ports() const { return ports_; }   // declaration order
   const GateInstance* instance(const std::string& name) const;
   // Canonical net of a bit name (after merging assigns).
   std::string canonical(const std::string& bit) const;
@@ -37,6 +44,7 @@ private:
   std::string top_;
   std::vector<std::string> inputs_, outputs_;
   std::vector<GateInstance> instances_;
+  std::vector<GatePort> ports_;
   std::map<std::string, std::string> alias_;   // bit -> canonical
 };
 

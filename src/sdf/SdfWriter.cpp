@@ -194,7 +194,7 @@ void SdfWriter::propagate() {
         for (bool rise : {true, false}) {
           const LibTable* tab = t->table(rise ? "rise_constraint" : "fall_constraint");
           if (!tab) continue;
-          SdfCheck c{g.name, "WIDTH", rise ? "posedge" : "negedge", t->relatedPin, "", "", {}};
+          SdfTimingCheck c{g.name, "WIDTH", rise ? "posedge" : "negedge", t->relatedPin, "", "", {}};
           for (int mm = 0; mm < 2; ++mm) c.value.put(mm, tab->lookup({{kRelatedPinTransition, slew(net, rise, mm)}}));
           checks_.push_back(c);
         }
@@ -208,7 +208,7 @@ void SdfWriter::propagate() {
       for (bool rise : {true, false}) {
         const LibTable* tab = t->table(rise ? "rise_constraint" : "fall_constraint");
         if (!tab) continue;
-        SdfCheck c{g.name, kind, rise ? "posedge" : "negedge", t->pin, refRise ? "posedge" : "negedge", t->relatedPin, {}};
+        SdfTimingCheck c{g.name, kind, rise ? "posedge" : "negedge", t->pin, refRise ? "posedge" : "negedge", t->relatedPin, {}};
         for (int mm = 0; mm < 2; ++mm)
           c.value.put(mm, tab->lookup({{kRelatedPinTransition, slew(rnet, refRise, mm)},
                                       {kConstrainedPinTransition, slew(dnet, rise, mm)}}));
@@ -242,11 +242,11 @@ std::string SdfWriter::text() const {
   std::set<std::string> seen;
   for (const auto& g : netlist_.instances()) {
     std::vector<const SdfIoPath*> ps;
-    std::vector<const SdfCheck*> cs;
+    std::vector<const SdfTimingCheck*> cs;
     for (const auto& p : paths_)
       if (p.instance == g.name && (p.rise.valid || p.fall.valid)) ps.push_back(&p);
     for (const auto& c : checks_)
-      if (c.instance == g.name) cs.push_back(&c);
+      if (c.instance == g.name && options_.timingChecks) cs.push_back(&c);
     if (ps.empty() && cs.empty()) continue;
     s << "  (CELL\n    (CELLTYPE \"" << g.cell << "\")\n    (INSTANCE " << escape(g.name) << ")\n";
     if (!ps.empty()) {
@@ -263,7 +263,7 @@ std::string SdfWriter::text() const {
     }
     if (!cs.empty()) {
       s << "    (TIMINGCHECK\n";
-      for (const SdfCheck* c : cs) {
+      for (const SdfTimingCheck* c : cs) {
         if (c->kind == "WIDTH")
           s << "      (WIDTH (" << c->dataEdge << " " << c->dataPin << ") " << triple(c->value) << ")\n";
         else

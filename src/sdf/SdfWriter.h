@@ -26,6 +26,9 @@ struct SdfOptions {
   double inputSlew = 0.05e-9;   // s, transition at every input port (set_input_transition)
   double outputLoad = 0;        // F, on every output port (set_load)
   int digits = 6;               // decimals of ns in the file (6: 1 fs)
+  // false: DELAY only.  Icarus warns on every TIMINGCHECK (it implements
+  // none), so the file it reads is written without them.
+  bool timingChecks = true;
 };
 
 // Index 0 = min, 1 = max.
@@ -44,7 +47,7 @@ struct SdfIoPath {
   SdfValue rise, fall;          // output rise / fall delay, s
 };
 
-struct SdfCheck {
+struct SdfTimingCheck {
   std::string instance, kind;   // SETUP | HOLD | WIDTH
   std::string dataEdge, dataPin, refEdge, refPin;
   SdfValue value;               // s
@@ -59,7 +62,7 @@ public:
 
   std::string text() const;
   const std::vector<SdfIoPath>& ioPaths() const { return paths_; }
-  const std::vector<SdfCheck>& checks() const { return checks_; }
+  const std::vector<SdfTimingCheck>& checks() const { return checks_; }
   // "u1 A->Y cell_rise: slew 0.002 ns below the axis start 0.01 ns" per lookup off an axis.
   const std::vector<std::string>& extrapolations() const { return extrapolations_; }
 
@@ -83,7 +86,7 @@ private:
   std::map<std::string, double> loadRise_, loadFall_;
   std::map<std::string, SdfValue> slewRise_, slewFall_;
   std::vector<SdfIoPath> paths_;
-  std::vector<SdfCheck> checks_;
+  std::vector<SdfTimingCheck> checks_;
   std::vector<std::string> extrapolations_;
 };
 
