@@ -264,7 +264,7 @@ std::string ringReport(const std::vector<RingResult>& results, const std::vector
   std::ostringstream s;
   char buf[512];
   s << "# Ring oscillator: transistor-level frequency against OpenSTA on our Liberty\n\n";
-  s << "Regenerate: `" << command << "`\n\n";
+  s << "Regenerate: `make ring` (its last step: `" << command << "`)\n\n";
   if (!results.empty()) {
     int n = results.front().inverters;
     s << "Ring: " << n << " `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on B): N + 1 = "

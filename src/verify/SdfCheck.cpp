@@ -237,9 +237,10 @@ std::vector<ClockArrival> SdfCheck::clockArrivals(const LibertyLibrary& lib, con
 
 IcarusResult SdfCheck::icarus(const LibertyLibrary& lib, const std::string& netlist, const GateNetlist& gates,
                               const std::string& sdf, const SdfWriter& ours, const std::string& clock,
-                              const std::string& workDir) {
+                              const std::string& work) {
   IcarusResult r;
-  makeDirs(workDir);
+  makeDirs(work);
+  const std::string workDir = absolute(work);   // the logs are written after a cd
   // our models for the cells the netlist uses
   VerilogModelWriter writer(lib);
   std::set<std::string> cells;
@@ -313,7 +314,7 @@ std::string SdfCheck::report(const SdfComparison& cmp, const AnnotationResult& a
   std::ostringstream s;
   char buf[512];
   s << "# SDF for the gated-clock design: ours against OpenSTA and Icarus\n\n";
-  s << "Regenerate: `" << command << "`\n\n";
+  s << "Regenerate: `make sdf` (its last step: `" << command << "`)\n\n";
   s << "Design: `tests/cases/sdf/gated_clock.sv` synthesised by Yosys (`tcl/yosys_gated_clock.tcl`) onto our "
        "lab-nominal Liberty; SDF from our tables by `joulescale sdf` (src/sdf/SdfWriter).\n\n";
   s << "## 1. Against OpenSTA write_sdf (same netlist, Liberty, input slew, output load)\n\n";

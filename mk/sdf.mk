@@ -1,0 +1,62 @@
+# Issue 14: Verilog models, SDF for the gated-clock design, ring oscillator.
+# Included by the Makefile.
+#
+#   make verilog   $(SDF_OUT)/verilog/<cell>.v from the lab-nominal Liberty, compiled by
+#                  Icarus -gspecify with and without USE_POWER_PINS (zero warnings)
+#   make sdf       verilog, then tests/cases/sdf/gated_clock.sv synthesised by Yosys onto
+#                  that Liberty, our SDF (full and --delays-only) and the checks against
+#                  OpenSTA write_sdf/read_sdf and Icarus -> reports/sdf.md
+#   make ring      the ring oscillator (ngspice vs OpenSTA) at lab-nominal and at the
+#                  stand-in corners RING_STANDINS -> reports/ring-oscillator.md
+#
+# Exit status 3 from sdf-check or ring when a bound is not met; the report is
+# written either way.
+
+SDF_CORNER ?= lab-nominal
+SDF_OUT ?= $(RESULTS)/sdf
+SDF_LIB = $(RESULTS)/$(SDF_CORNER)/joulescale_$(SDF_CORNER).lib
+SDF_INPUT_SLEW ?= 0.05
+SDF_OUTPUT_LOAD ?= 0.005
+SDF_OPTIONS = --input-slew $(SDF_INPUT_SLEW) --output-load $(SDF_OUTPUT_LOAD)
+SDF_REPORT ?= reports/sdf.md
+
+.PHONY: verilog sdf ring
+
+verilog: build
+	$(MAKE) --no-print-directory lib CORNER=$(SDF_CORNER)
+	$(JS) verilog --lib $(SDF_LIB) --out $(SDF_OUT)/verilog
+	@for d in "" "-DUSE_POWER_PINS"; do \
+	  iverilog -gspecify $$d -o $(SDF_OUT)/verilog/models.vvp $(SDF_OUT)/verilog/*.v > $(SDF_OUT)/verilog/iverilog.log 2>&1 \
+	    || { cat $(SDF_OUT)/verilog/iverilog.log; exit 1; }; \
+	  if [ -s $(SDF_OUT)/verilog/iverilog.log ]; then cat $(SDF_OUT)/verilog/iverilog.log; exit 1; fi; \
+	done; echo "verilog: Icarus compiled every model with no message, with and without USE_POWER_PINS"
+
+sdf: verilog
+	JS_LIBERTY=$(SDF_LIB) JS_NETLIST=$(SDF_OUT)/gated_clock.v yosys -q -c tcl/yosys_gated_clock.tcl
+	$(JS) sdf --netlist $(SDF_OUT)/gated_clock.v --lib $(SDF_LIB) $(SDF_OPTIONS) --out $(SDF_OUT)/gated_clock.sdf
+	$(JS) sdf --netlist $(SDF_OUT)/gated_clock.v --lib $(SDF_LIB) $(SDF_OPTIONS) --delays-only \
+	  --out $(SDF_OUT)/gated_clock.delays.sdf
+	$(JS) sdf-check --netlist $(SDF_OUT)/gated_clock.v --lib $(SDF_LIB) $(SDF_OPTIONS) \
+	  --sdf $(SDF_OUT)/gated_clock.sdf --sdf-delays $(SDF_OUT)/gated_clock.delays.sdf \
+	  --clock clk --to 'q_out[0]' --work $(SDF_OUT)/check --report $(SDF_REPORT)
+
+# The ring needs only its two cells' Liberty at each corner.  The V/T grid
+# does not exist yet: RING_STANDINS are existing kit corners run in the place
+# of its points, and labelled so in the report.
+RING_CELLS = nand2_1 lpflow_clkinvkapwr_2
+RING_STANDINS ?= ss_n40C_1v28 ss_100C_1v40 ff_n40C_1v76
+RING_INVERTERS ?= 4
+RING_REPORT ?= reports/ring-oscillator.md
+RING_LIBS = $(foreach cell,$(RING_CELLS),--lib $(RESULTS)/$(1)/sky130_fd_sc_hd__$(cell).lib)
+
+ring: build
+	@for c in $(SDF_CORNER) $(RING_STANDINS); do \
+	  $(MAKE) --no-print-directory -j $(JOBS) CORNER=$$c \
+	    $(foreach cell,$(RING_CELLS),$(RESULTS)/$$c/sky130_fd_sc_hd__$(cell).lib) || exit 1; \
+	done
+	$(JS) ring --inverters $(RING_INVERTERS) --cache $(CACHE) --work $(RESULTS)/ring \
+	  --corner corners/$(SDF_CORNER).corner $(call RING_LIBS,$(SDF_CORNER)) \
+	  $(foreach s,$(RING_STANDINS),--corner corners/$(s).corner $(call RING_LIBS,$(s)) --label "$(s) (stand-in)") \
+	  --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." \
+	  --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." \
+	  --report $(RING_REPORT)
