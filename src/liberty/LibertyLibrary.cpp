@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 
 #include "liberty/LibertyParser.h"
@@ -57,8 +58,11 @@ size_t intervalOf(const std::vector<double>& axis, double x) {
   return i - 1;
 }
 
+// Off the axis by more than the rounding of a unit conversion (1e-9 relative).
 bool offAxis(const std::vector<double>& axis, double x) {
-  return axis.size() > 1 && (x < axis.front() || x > axis.back());
+  const double eps = 1e-9;
+  return axis.size() > 1 && (x < axis.front() - eps * std::fabs(axis.front()) ||
+                             x > axis.back() + eps * std::fabs(axis.back()));
 }
 
 struct Templates {
