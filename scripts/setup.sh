@@ -18,7 +18,7 @@ if ! python3 -c 'import matplotlib' 2>/dev/null; then
   python3 -m pip install -q -r scripts/requirements.txt || echo "setup: matplotlib not installed; plots will be skipped" >&2
 fi
 missing=0
-for tool in ngspice sta yosys iverilog; do
+for tool in ngspice sta yosys iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; missing=1; }
 done
 pdk="${PDK_ROOT:-/opt/pdk}"
