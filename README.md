@@ -66,11 +66,14 @@ make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets s
 make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs
 make bench                           # reports/performance.md figures
+make sdf ring                        # Verilog models, SDF of the gated-clock design, ring oscillator (docs/sdf.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --csv results/lab-nominal/sky130_fd_sc_hd__nand2_1.csv --out nand2_1.lib
 build/joulescale arcs --cell lpflow_inputisolatch_1
+build/joulescale verilog --lib results/lab-nominal/joulescale_lab-nominal.lib --out results/sdf/verilog
+build/joulescale sdf --netlist results/sdf/gated_clock.v --lib results/lab-nominal/joulescale_lab-nominal.lib --out gated_clock.sdf
 build/joulescale --help              # every command: merge, device, trip, kit-compare, direct
 ```
 
@@ -84,7 +87,8 @@ light load (docs/liberty.md).
 
 Reports (each says the command that regenerates it): `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
-`reports/device-parameters.md`, `reports/trip-voltage.md`.
+`reports/device-parameters.md`, `reports/trip-voltage.md`, `reports/sdf.md`,
+`reports/ring-oscillator.md`.
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,
@@ -104,7 +108,7 @@ output is written to a temporary name and renamed.
 `src/deck` corners, deck writers · `src/sim` ngspice runner, run cache ·
 `src/measure` wrdata reader, CSV · `src/table` NLDM tables · `src/fit` Eigen
 fits of document 1 · `src/device` device and VTC sweeps · `src/liberty` Liberty
-reader/writer · `src/verify` kit and direct agreement · `src/app` commands ·
+reader/writer · `src/verilog`, `src/sdf` Verilog models, SDF (docs/sdf.md) · `src/verify` kit and direct agreement · `src/app` commands ·
 `tcl/` OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files · `corners/` named corners · `tests/unit/<stage>/`,
 `tests/cases/` (inputs we wrote), `tests/fixtures/` (inputs from elsewhere) ·
 `bench/` · `reports/`.
