@@ -9,8 +9,8 @@
 #   make ring      the ring oscillator (ngspice vs OpenSTA) at lab-nominal and at the
 #                  stand-in corners RING_STANDINS -> reports/ring-oscillator.md
 #
-# Exit status 3 from sdf-check or ring when a bound is not met; the report is
-# written either way.
+# Exit status 3 from sdf-check or ring when a bound is not met (for ring, at a
+# corner that is not a stand-in); the report is written either way.
 
 SDF_CORNER ?= lab-nominal
 SDF_OUT ?= $(RESULTS)/sdf
@@ -56,7 +56,7 @@ ring: build
 	done
 	$(JS) ring --inverters $(RING_INVERTERS) --cache $(CACHE) --work $(RESULTS)/ring \
 	  --corner corners/$(SDF_CORNER).corner $(call RING_LIBS,$(SDF_CORNER)) \
-	  $(foreach s,$(RING_STANDINS),--corner corners/$(s).corner $(call RING_LIBS,$(s)) --label "$(s) (stand-in)") \
+	  $(foreach s,$(RING_STANDINS),--corner corners/$(s).corner $(call RING_LIBS,$(s)) --stand-in) \
 	  --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." \
 	  --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." \
 	  --report $(RING_REPORT)

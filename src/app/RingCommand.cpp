@@ -19,18 +19,20 @@ namespace js {
 constexpr int kErrRingCommandLine = 2082;
 
 const char* kRingHelp =
-    "usage: joulescale ring (--corner FILE (--lib FILE.lib)... [--label TEXT])... [--inverters N]\n"
+    "usage: joulescale ring (--corner FILE (--lib FILE.lib)... [--label TEXT] [--stand-in])... [--inverters N]\n"
     "                       [--cache DIR] [--work DIR] [--report FILE.md] [--note TEXT]...\n"
     "A ring of N lpflow_clkinvkapwr_2 (N even, >= 4, default 4) closed through nand2_1:\n"
     "its frequency from one transistor-level ngspice run against OpenSTA's loop delay on\n"
     "the Liberty file(s) given after each corner (f = 1/(2(N+1)d), document 2 Eq. 6).  --label\n"
-    "names the corner's row (e.g. a stand-in); --note adds a line to the report.\n"
-    "Exit 3 when a corner's frequencies differ by more than 10 %.\n";
+    "names the corner's row; --stand-in marks it as standing in for a point that does not\n"
+    "exist yet (reported, not counted in the exit status); --note adds a line to the report.\n"
+    "Exit 3 when a corner that is not a stand-in is off by more than 10 %.\n";
 
 int runRingCommand(int argc, char** argv) {
   struct Point {
     std::string corner, label;
     std::vector<std::string> libs;
+    bool standIn = false;
   };
   std::vector<Point> points;
   std::vector<std::string> notes;
@@ -38,13 +40,16 @@ int runRingCommand(int argc, char** argv) {
   int inverters = 4;
   CommandLine cl(argc, argv, kErrRingCommandLine, kRingHelp);
   while (cl.next()) {
-    if (cl.is("--corner")) points.push_back({cl.value(), "", {}});
+    if (cl.is("--corner")) points.push_back({cl.value(), "", {}, false});
     else if (cl.is("--lib")) {
       if (points.empty()) cl.fail("--lib follows its --corner");
       points.back().libs.push_back(cl.value());
     } else if (cl.is("--label")) {
       if (points.empty()) cl.fail("--label follows its --corner");
       points.back().label = cl.value();
+    } else if (cl.is("--stand-in")) {
+      if (points.empty()) cl.fail("--stand-in follows its --corner");
+      points.back().standIn = true;
     } else if (cl.is("--inverters")) {
       std::string v = cl.value();
       char* end = nullptr;
@@ -77,7 +82,9 @@ int runRingCommand(int argc, char** argv) {
     Corner corner = CornerReader::read(p.corner);
     RingResult r = ring.run(corner, p.libs, work + "/" + corner.name);
     if (!p.label.empty()) r.corner = p.label;
-    failed = failed || std::fabs(r.error) > 0.10;
+    if (p.standIn) r.corner += " (stand-in)";
+    // a stand-in row is reported, its bound shown, but does not decide the exit status
+    failed = failed || (!p.standIn && std::fabs(r.error) > 0.10);
     std::printf("ring %s: ngspice %.4f GHz (%s), OpenSTA %.4f GHz, error %+.2f %%, d %.2f ps vs %.2f ps\n",
                 r.corner.c_str(), r.spice.frequency * 1e-9, r.spice.cacheHit ? "from cache" : "simulated",
                 r.sta.frequency * 1e-9, r.error * 100, r.spice.stageDelay * 1e12, r.sta.stageDelay * 1e12);

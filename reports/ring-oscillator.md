@@ -1,6 +1,6 @@
 # Ring oscillator: transistor-level frequency against OpenSTA on our Liberty
 
-Regenerate: `make ring` (its last step: `build/joulescale ring --inverters 4 --cache /work/wt14/cache --work results/ring --corner corners/lab-nominal.corner --lib results/lab-nominal/sky130_fd_sc_hd__nand2_1.lib --lib results/lab-nominal/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --corner corners/ss_n40C_1v28.corner --lib results/ss_n40C_1v28/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --label "ss_n40C_1v28 (stand-in)" --corner corners/ss_100C_1v40.corner --lib results/ss_100C_1v40/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_100C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --label "ss_100C_1v40 (stand-in)" --corner corners/ff_n40C_1v76.corner --lib results/ff_n40C_1v76/sky130_fd_sc_hd__nand2_1.lib --lib results/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --label "ff_n40C_1v76 (stand-in)" --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." --report reports/ring-oscillator.md`)
+Regenerate: `make ring` (its last step: `build/joulescale ring --inverters 4 --cache cache --work results/ring --corner corners/lab-nominal.corner --lib results/lab-nominal/sky130_fd_sc_hd__nand2_1.lib --lib results/lab-nominal/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --corner corners/ss_n40C_1v28.corner --lib results/ss_n40C_1v28/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ss_100C_1v40.corner --lib results/ss_100C_1v40/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_100C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ff_n40C_1v76.corner --lib results/ff_n40C_1v76/sky130_fd_sc_hd__nand2_1.lib --lib results/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." --report reports/ring-oscillator.md`)
 
 Ring: 4 `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on B): N + 1 = 5 inverting stages.  Document 2, Eq. 6 gives f = 1/(2 N d) with N the stage count, here 5.
 

@@ -1,6 +1,6 @@
 # SDF for the gated-clock design: ours against OpenSTA and Icarus
 
-Regenerate: `build/joulescale sdf-check --netlist results/sdf/gated_clock.v --lib results/lab-nominal/joulescale_lab-nominal.lib --input-slew 0.05 --output-load 0.005 --sdf results/sdf/gated_clock.sdf --sdf-delays results/sdf/gated_clock.delays.sdf --clock clk --to q_out[0] --work results/sdf/check --report reports/sdf.md`
+Regenerate: `make sdf` (its last step: `build/joulescale sdf-check --netlist results/sdf/gated_clock.v --lib results/lab-nominal/joulescale_lab-nominal.lib --input-slew 0.05 --output-load 0.005 --sdf results/sdf/gated_clock.sdf --sdf-delays results/sdf/gated_clock.delays.sdf --clock clk --to q_out[0] --work results/sdf/check --report reports/sdf.md`)
 
 Design: `tests/cases/sdf/gated_clock.sv` synthesised by Yosys (`tcl/yosys_gated_clock.tcl`) onto our lab-nominal Liberty; SDF from our tables by `joulescale sdf` (src/sdf/SdfWriter).
 
