@@ -179,7 +179,7 @@ LibertyFunction LibertyFunction::parse(const std::string& text, const std::strin
 }
 
 bool LibertyFunction::eval(const std::map<std::string, bool>& levels) const {
-  if (!root_) throw FlowError(kErrLevel, "function", "empty function");
+  if (!root_) throw FlowError(2012, "function", "empty function");
   return evalNode(*root_, levels, text_);
 }
 

@@ -16,7 +16,7 @@ public:
   static LibertyFunction parse(const std::string& text, const std::string& where);
   LibertyFunction() = default;
 
-  // FlowError 2011 when a variable has no level in `levels`.
+  // FlowError 2011 when a variable has no level in `levels`, 2012 when empty.
   bool eval(const std::map<std::string, bool>& levels) const;
   // Verilog expression with ~ & | ^ and 1'b0/1'b1; names are kept as written.
   std::string verilog() const;

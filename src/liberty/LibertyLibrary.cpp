@@ -38,11 +38,11 @@ double timeUnitOf(const std::string& text, const std::string& where) {
 
 double capUnitOf(const LibertyAttribute* a, const std::string& where) {
   if (!a) return 1e-12;
-  if (a->values.size() != 2) throw FlowError(kErrUnit, where, "capacitive_load_unit needs a number and a unit");
+  if (a->values.size() != 2) throw FlowError(2004, where, "capacitive_load_unit needs a number and a unit");
   static const std::map<std::string, double> units = {{"f", 1}, {"mf", 1e-3}, {"uf", 1e-6}, {"nf", 1e-9},
                                                       {"pf", 1e-12}, {"ff", 1e-15}};
   auto it = units.find(lower(trim(a->values[1])));
-  if (it == units.end()) throw FlowError(kErrUnit, where, "capacitive_load_unit '" + a->values[1] + "' not understood");
+  if (it == units.end()) throw FlowError(2005, where, "capacitive_load_unit '" + a->values[1] + "' not understood");
   return std::atof(a->values[0].c_str()) * it->second;
 }
 
@@ -89,14 +89,14 @@ LibTable readTable(const LibertyGroup& g, const Templates& tpl, double timeUnit,
   for (size_t k = 0; k < t.variables.size(); ++k) {
     const LibertyAttribute* a = g.attribute("index_" + std::to_string(k + 1));
     if (!a || a->values.empty())
-      throw FlowError(kErrTable, where, g.type + " has no index_" + std::to_string(k + 1));
+      throw FlowError(2007, where, g.type + " has no index_" + std::to_string(k + 1));
     auto axis = LibertyParser::parseNumberList(a->values[0], file + ":" + std::to_string(a->line));
     double u = unitOfVariable(t.variables[k], timeUnit, capUnit);
     for (auto& x : axis) x *= u;
     t.axes.push_back(axis);
   }
   const LibertyAttribute* v = g.attribute("values");
-  if (!v) throw FlowError(kErrTable, where, g.type + " has no values");
+  if (!v) throw FlowError(2008, where, g.type + " has no values");
   for (const auto& row : v->values) {
     auto nums = LibertyParser::parseNumberList(row, file + ":" + std::to_string(v->line));
     for (double x : nums) t.values.push_back(x * timeUnit);
@@ -120,7 +120,7 @@ double LibTable::value(size_t i1, size_t i2) const {
 double LibTable::lookup(const std::map<std::string, double>& at, bool* extrapolated) const {
   auto coord = [&](size_t k) {
     auto it = at.find(variables[k]);
-    if (it == at.end()) throw FlowError(kErrTemplate, "table lookup", "no value given for " + variables[k]);
+    if (it == at.end()) throw FlowError(2006, "table lookup", "no value given for " + variables[k]);
     return it->second;
   };
   if (axes.empty()) return values.at(0);
@@ -210,7 +210,7 @@ LibertyLibrary LibertyLibrary::read(const std::string& path) {
 
 LibertyLibrary LibertyLibrary::fromText(const std::string& text, const std::string& file) {
   std::unique_ptr<LibertyGroup> root = LibertyParser::parseText(text, file);
-  if (!root || root->type != "library") throw FlowError(kErrRead, file, "not a Liberty library");
+  if (!root || root->type != "library") throw FlowError(2009, file, "not a Liberty library");
   LibertyLibrary lib;
   lib.path_ = file;
   lib.name_ = root->names.empty() ? "" : root->names.front();

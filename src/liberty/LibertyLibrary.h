@@ -67,9 +67,10 @@ struct LibCell {
 
 class LibertyLibrary {
 public:
-  // FlowError 2000 (unreadable / not a library), 2001 (a table whose values
-  // do not fill its axes), 2002 (a table without a known template), 2003
-  // (units we cannot convert).
+  // FlowError 2000 unreadable, 2009 not a library, 2001 a table whose values
+  // do not fill its axes, 2007/2008 a table without index / values, 2002 a
+  // table without a known template, 2003-2005 units we cannot convert.
+  // LibTable::lookup: 2006 when a variable has no value.
   static LibertyLibrary read(const std::string& path);
   static LibertyLibrary fromText(const std::string& text, const std::string& nameForErrors);
 

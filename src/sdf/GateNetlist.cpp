@@ -34,7 +34,7 @@ std::vector<Tok> tokenize(const std::string& s, const std::string& file) {
     if (s.compare(i, 2, "/*") == 0 || s.compare(i, 2, "(*") == 0) {
       std::string end = s[i] == '/' ? "*/" : "*)";
       size_t e = s.find(end, i + 2);
-      if (e == std::string::npos) throw FlowError(kErrSyntax, file + ":" + std::to_string(line), "unterminated comment");
+      if (e == std::string::npos) throw FlowError(2033, file + ":" + std::to_string(line), "unterminated comment");
       for (size_t k = i; k < e; ++k) line += s[k] == '\n';
       i = e + 2;
       continue;
@@ -74,17 +74,17 @@ std::vector<Tok> tokenize(const std::string& s, const std::string& file) {
 // "4'b01x1" / "1'h0" -> bits msb first as nets "1'b0"/"1'b1".
 std::vector<std::string> constantBits(const std::string& t, const std::string& where) {
   size_t q = t.find('\'');
-  if (q == std::string::npos) throw FlowError(kErrSubset, where, "bare number '" + t + "' as a net");
+  if (q == std::string::npos) throw FlowError(2034, where, "bare number '" + t + "' as a net");
   int width = std::atoi(t.substr(0, q).c_str());
   char base = char(std::tolower(static_cast<unsigned char>(t[q + 1])));
   std::string digits = t.substr(q + 2);
   unsigned long long v = 0;
   int radix = base == 'b' ? 2 : base == 'h' ? 16 : base == 'd' ? 10 : base == 'o' ? 8 : 0;
-  if (!radix || width <= 0 || width > 64) throw FlowError(kErrSubset, where, "constant '" + t + "' not supported");
+  if (!radix || width <= 0 || width > 64) throw FlowError(2035, where, "constant '" + t + "' not supported");
   for (char d : digits) {
     if (d == '_') continue;
     int x = std::isdigit(static_cast<unsigned char>(d)) ? d - '0' : std::tolower(static_cast<unsigned char>(d)) - 'a' + 10;
-    if (x < 0 || x >= radix) throw FlowError(kErrSubset, where, "constant '" + t + "' has x/z or a bad digit");
+    if (x < 0 || x >= radix) throw FlowError(2036, where, "constant '" + t + "' has x/z or a bad digit");
     v = v * unsigned(radix) + unsigned(x);
   }
   std::vector<std::string> bits;
@@ -298,7 +298,7 @@ GateNetlist GateNetlist::parse(const std::string& text, const std::string& file)
   for (const auto& [a, b] : assigns) {
     std::string ra = find(a), rb = find(b);
     if (ra == rb) continue;
-    if (isConstant(ra) && isConstant(rb)) throw FlowError(kErrSubset, file, "assign ties 1'b0 to 1'b1");
+    if (isConstant(ra) && isConstant(rb)) throw FlowError(2037, file, "assign ties 1'b0 to 1'b1");
     if (rank(ra) >= rank(rb)) parent[rb] = ra;
     else parent[ra] = rb;
   }

@@ -25,8 +25,10 @@ struct GatePort {
 
 class GateNetlist {
 public:
-  // FlowError 2030 unreadable, 2031 syntax, 2032 a construct outside the
-  // gate-level subset (behavioural code, a vector cell pin, several modules).
+  // FlowError 2030 unreadable, 2031 syntax, 2033 an unterminated comment,
+  // 2032 a construct outside the gate-level subset (behavioural code, a
+  // vector cell pin, several modules), 2034-2036 a number or constant that
+  // is not a 0/1 net, 2037 an assign tying 1'b0 to 1'b1.
   static GateNetlist read(const std::string& path);
   static GateNetlist parse(const std::string& text, const std::string& nameForErrors);
 

@@ -104,7 +104,7 @@ std::string unescape(const std::string& s) {
 // "(0.1::0.2)", "(0.1:0.15:0.2)", "(0.1)" or "()".
 SdfTriple triple(const Node& n, const std::string& where) {
   SdfTriple t;
-  if (!n.list) throw FlowError(kErrSyntax, where, "expected a value in parentheses");
+  if (!n.list) throw FlowError(2047, where, "expected a value in parentheses");
   if (n.items.empty()) return t;
   std::string text;
   for (const auto& i : n.items) text += i.atom;
@@ -113,7 +113,7 @@ SdfTriple triple(const Node& n, const std::string& where) {
     if (p.empty()) return false;
     char* end = nullptr;
     v = std::strtod(p.c_str(), &end);
-    if (*end) throw FlowError(kErrSyntax, where, "not a number: " + p);
+    if (*end) throw FlowError(2048, where, "not a number: " + p);
     return true;
   };
   t.present = true;
@@ -126,7 +126,7 @@ SdfTriple triple(const Node& n, const std::string& where) {
     if (!c) t.max = b ? t.typ : t.min;
     if (!b) t.typ = t.max;
   } else {
-    throw FlowError(kErrSyntax, where, "bad triple " + text);
+    throw FlowError(2049, where, "bad triple " + text);
   }
   return t;
 }
@@ -216,7 +216,7 @@ SdfFile SdfReader::read(const std::string& path) {
 
 SdfFile SdfReader::parse(const std::string& text, const std::string& file) {
   Node root = Parser(text, file).parse();
-  if (head(root) != "DELAYFILE") throw FlowError(kErrSyntax, file, "not an SDF DELAYFILE");
+  if (head(root) != "DELAYFILE") throw FlowError(2050, file, "not an SDF DELAYFILE");
   SdfFile out;
   for (const auto& n : root.items) {
     std::string h = head(n);

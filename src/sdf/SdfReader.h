@@ -31,7 +31,8 @@ struct SdfFile {
 
 class SdfReader {
 public:
-  // FlowError 2045 unreadable, 2046 syntax.
+  // FlowError 2045 unreadable, 2046 syntax, 2047-2049 a malformed value
+  // triple, 2050 not a DELAYFILE.
   static SdfFile read(const std::string& path);
   static SdfFile parse(const std::string& text, const std::string& nameForErrors);
 };

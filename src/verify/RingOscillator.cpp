@@ -94,7 +94,7 @@ RingSta RingOscillator::sta(const std::vector<std::string>& liberty, const std::
   // sta runs in workDir: absolute paths
   for (const auto& l : liberty) {
     char* real = ::realpath(l.c_str(), nullptr);
-    if (!real) throw FlowError(kErrRing, l, "cannot find Liberty file");
+    if (!real) throw FlowError(2063, l, "cannot find Liberty file");
     reads += "read_liberty " + std::string(real) + "\n";
     std::free(real);
   }
@@ -108,7 +108,7 @@ RingSta RingOscillator::sta(const std::vector<std::string>& liberty, const std::
                                       {{"ring.v", openVerilog("js_ring")}}, workDir, "ring loop");
     paths = StaDelay::parsePaths(out);
     if (paths.size() != 2 || !paths[0].found || !paths[1].found)
-      throw FlowError(kErrRing, workDir + "/sta.log", "expected a rise and a fall loop path");
+      throw FlowError(2064, workDir + "/sta.log", "expected a rise and a fall loop path");
     // odd inversions: a rising input gives a falling output
     double nextRise = paths[1].outputSlew, nextFall = paths[0].outputSlew;
     bool same = std::fabs(nextRise - slewRise) < 1e-16 && std::fabs(nextFall - slewFall) < 1e-16;
@@ -126,7 +126,7 @@ RingSta RingOscillator::sta(const std::vector<std::string>& liberty, const std::
   r.stageFall.assign(stages, 0);
   for (const StaPath& p : paths) {
     if (int(p.stages.size()) != stages)
-      throw FlowError(kErrRing, workDir + "/sta.log",
+      throw FlowError(2065, workDir + "/sta.log",
                       "loop path has " + std::to_string(p.stages.size()) + " stages, expected " + std::to_string(stages));
     double prev = 0;
     for (int k = 0; k < stages; ++k) {
@@ -159,7 +159,7 @@ std::string RingOscillator::deck(const Corner& corner, double tstep, double tsto
       const Pin* p = m.findPin(pin);
       if (p && p->isPg()) line += " " + pin;
       else if (nets.count(pin)) line += " " + nets.at(pin);
-      else throw FlowError(kErrRing, s.name, "pin " + pin + " is not on the ring");
+      else throw FlowError(2066, s.name, "pin " + pin + " is not on the ring");
     }
     return line + " " + s.name + "\n";
   };

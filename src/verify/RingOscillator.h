@@ -59,7 +59,9 @@ public:
                  int inverters = 4);
 
   // OpenSTA on the given Liberty files (they must hold both cells).
-  // FlowError 2060 for an odd or too short ring; StaSession errors pass through.
+  // FlowError 2060 for an odd or too short ring (constructor), 2063 a
+  // Liberty file that is not there, 2064/2065 a loop report without both
+  // paths / with the wrong stage count; StaSession errors pass through.
   RingSta sta(const std::vector<std::string>& liberty, const std::string& workDir) const;
   // ngspice; `estimate` (s) is a stage delay guess that sizes the window and
   // step (the STA stage delay).  FlowError 2061 when the ring does not
@@ -68,6 +70,7 @@ public:
   RingSpice spice(const Corner& corner, double estimate) const;
   RingResult run(const Corner& corner, const std::vector<std::string>& liberty, const std::string& workDir) const;
 
+  // FlowError 2066 when a cell has a signal pin the ring does not use.
   std::string deck(const Corner& corner, double tstep, double tstop, double tEnable) const;
   std::string openVerilog(const std::string& top) const;
   int inverters() const { return inverters_; }

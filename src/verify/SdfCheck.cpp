@@ -114,7 +114,7 @@ SdfComparison SdfCheck::compare(const SdfFile& ours, const SdfFile& ref) {
 std::string SdfCheck::openStaSdf(const std::string& liberty, const std::string& netlist, const std::string& top,
                                  const SdfOptions& options, const std::string& workDir) {
   std::string text;
-  if (!readFile(netlist, text)) throw FlowError(kErrPath, netlist, "cannot read netlist");
+  if (!readFile(netlist, text)) throw FlowError(2073, netlist, "cannot read netlist");
   StaSession::run("write_sdf.tcl",
                   {{"LIBERTY", absolute(liberty)}, {"VERILOG", "netlist.v"}, {"TOP", top},
                    {"INPUT_SLEW", num(options.inputSlew * 1e9)}, {"OUTPUT_LOAD", num(options.outputLoad * 1e12)},
@@ -127,7 +127,7 @@ AnnotationResult SdfCheck::annotate(const std::string& liberty, const std::strin
                                     const std::string& sdf, const SdfWriter& ours, const std::string& clock,
                                     const std::string& to, const std::string& workDir) {
   std::string text;
-  if (!readFile(netlist, text)) throw FlowError(kErrPath, netlist, "cannot read netlist");
+  if (!readFile(netlist, text)) throw FlowError(2073, netlist, "cannot read netlist");
   AnnotationResult r;
   r.staLog = StaSession::run("read_sdf.tcl",
                              {{"LIBERTY", absolute(liberty)}, {"VERILOG", "netlist.v"}, {"TOP", gates.top()},
@@ -142,7 +142,7 @@ AnnotationResult SdfCheck::annotate(const std::string& liberty, const std::strin
   }
   std::vector<StaPath> paths = StaDelay::parsePaths(r.staLog);
   if (paths.size() != 2 || !paths[0].found || !paths[1].found)
-    throw FlowError(kErrPath, workDir + "/sta.log", "expected a rising and a falling path to " + to);
+    throw FlowError(2074, workDir + "/sta.log", "expected a rising and a falling path to " + to);
   for (const StaPath& p : paths) {
     AnnotatedPath a;
     a.inputRises = p.inputRises;
@@ -152,7 +152,7 @@ AnnotationResult SdfCheck::annotate(const std::string& liberty, const std::strin
       size_t slash = st.pin.rfind('/');
       std::string inst = st.pin.substr(0, slash), outPin = st.pin.substr(slash + 1);
       const GateInstance* g = gates.instance(inst);
-      if (!g) throw FlowError(kErrPath, workDir + "/sta.log", "unknown instance " + inst);
+      if (!g) throw FlowError(2075, workDir + "/sta.log", "unknown instance " + inst);
       const SdfIoPath* io = nullptr;
       std::string related;
       for (const auto& [pin, net] : g->pins)
@@ -160,7 +160,7 @@ AnnotationResult SdfCheck::annotate(const std::string& liberty, const std::strin
           related = pin;
           break;
         }
-      if (!io) throw FlowError(kErrPath, workDir + "/sta.log", "no IOPATH of ours into " + st.pin + " from net " + prevNet);
+      if (!io) throw FlowError(2076, workDir + "/sta.log", "no IOPATH of ours into " + st.pin + " from net " + prevNet);
       const SdfValue& v = st.rises ? io->rise : io->fall;
       a.ourSum += ours.written(v.v[1]);
       a.stages.push_back(inst + "/" + related + "->" + outPin + (st.rises ? " ^" : " v"));
@@ -178,7 +178,7 @@ std::vector<ClockArrival> SdfCheck::clockArrivals(const LibertyLibrary& lib, con
   std::map<std::string, std::string> driverPin;
   for (const auto& g : gates.instances()) {
     const LibCell* c = lib.cell(g.cell);
-    if (!c) throw FlowError(kErrClock, gates.top() + "/" + g.name, "cell " + g.cell + " is not in " + lib.path());
+    if (!c) throw FlowError(2077, gates.top() + "/" + g.name, "cell " + g.cell + " is not in " + lib.path());
     for (const LibPin* o : c->outputs()) {
       std::string n = g.net(o->name);
       if (!n.empty()) driver[n] = &g, driverPin[n] = o->name;
@@ -225,7 +225,7 @@ std::vector<ClockArrival> SdfCheck::clockArrivals(const LibertyLibrary& lib, con
       else if (arc->timingSense != "positive_unate")
         throw FlowError(kErrClock, gates.top() + "/" + it->g->name, "non-unate arc on the clock path");
       const SdfIoPath* io = ours.ioPath(it->g->name, it->in, it->out);
-      if (!io) throw FlowError(kErrClock, gates.top() + "/" + it->g->name, "no IOPATH " + it->in + "->" + it->out);
+      if (!io) throw FlowError(2078, gates.top() + "/" + it->g->name, "no IOPATH " + it->in + "->" + it->out);
       a.expected += ours.written((level ? io->rise : io->fall).v[1]);
       a.path.push_back(it->g->name + "/" + it->in + "->" + it->out + (level ? " ^" : " v"));
     }
@@ -250,7 +250,7 @@ IcarusResult SdfCheck::icarus(const LibertyLibrary& lib, const std::string& netl
   writeFileAtomic(workDir + "/models.v", models);
   std::vector<ClockArrival> rise = clockArrivals(lib, gates, ours, clock, true);
   std::vector<ClockArrival> fall = clockArrivals(lib, gates, ours, clock, false);
-  if (rise.empty()) throw FlowError(kErrClock, netlist, "no latch enable is clocked from port " + clock);
+  if (rise.empty()) throw FlowError(2079, netlist, "no latch enable is clocked from port " + clock);
   // The testbench: every input but the clock held at 1 (the clock enable is
   // on), four clock edges 10 ns apart; every clock pin's change is printed.
   const double kHalf = 10.0;   // ns
@@ -276,7 +276,7 @@ IcarusResult SdfCheck::icarus(const LibertyLibrary& lib, const std::string& netl
   tb << "endmodule\n";
   writeFileAtomic(workDir + "/tb.v", tb.str());
   std::string text;
-  if (!readFile(netlist, text)) throw FlowError(kErrIcarus, netlist, "cannot read netlist");
+  if (!readFile(netlist, text)) throw FlowError(2073, netlist, "cannot read netlist");
   writeFileAtomic(workDir + "/netlist.v", text);
   std::string q = shellQuote(workDir);
   // -Tmax: the (min::max) triples' max, the corner OpenSTA reports
@@ -284,7 +284,7 @@ IcarusResult SdfCheck::icarus(const LibertyLibrary& lib, const std::string& netl
                     workDir + "/iverilog.log", r.compileLog);
   if (rc != 0) throw FlowError(kErrIcarus, workDir + "/iverilog.log", "iverilog failed (is it on PATH?): " + trim(r.compileLog));
   rc = runShell("cd " + q + " && vvp -n sim.vvp", workDir + "/vvp.log", r.runLog);
-  if (rc != 0) throw FlowError(kErrIcarus, workDir + "/vvp.log", "vvp failed: " + trim(r.runLog));
+  if (rc != 0) throw FlowError(2084, workDir + "/vvp.log", "vvp failed: " + trim(r.runLog));
   r.arrivals = rise;
   r.arrivals.insert(r.arrivals.end(), fall.begin(), fall.end());
   // Each edge after the first clock edge belongs to the latest clock edge before it.

@@ -69,13 +69,17 @@ public:
   static std::string openStaSdf(const std::string& liberty, const std::string& netlist, const std::string& top,
                                 const SdfOptions& options, const std::string& workDir);
   // OpenSTA read_sdf of `sdf`, report_checks from `from` to `to` (ports).
-  // FlowError 2070 when the report does not give both paths.
+  // FlowError 2070 a file that is not there, 2073 an unreadable netlist,
+  // 2074 a report without both paths, 2075/2076 a reported stage we cannot
+  // match to an instance / to one of our IOPATHs.
   static AnnotationResult annotate(const std::string& liberty, const std::string& netlist, const GateNetlist& gates,
                                    const std::string& sdf, const SdfWriter& ours, const std::string& from,
                                    const std::string& to, const std::string& workDir);
   // Icarus: our models for every cell of the netlist, the netlist, a
   // testbench that annotates `sdf` (delay-only) and toggles `clock`.
-  // FlowError 2071 when iverilog or vvp cannot run or fails.
+  // FlowError 2071 / 2084 when iverilog / vvp cannot run or fails; the
+  // clock walk: 2077 unknown cell, 2072 a non-unate arc on the clock path,
+  // 2078 a clock arc without IOPATH, 2079 no latch clocked from the port.
   static IcarusResult icarus(const LibertyLibrary& lib, const std::string& netlist, const GateNetlist& gates,
                              const std::string& sdf, const SdfWriter& ours, const std::string& clock,
                              const std::string& workDir);

@@ -132,7 +132,7 @@ std::string VerilogModelWriter::module(const std::string& cellName) const {
   }
   for (const LibPin* o : cell.outputs()) {
     std::string where = lib_.path() + " " + cell.name + " pin " + o->name;
-    if (o->function.empty()) throw FlowError(kErrFunction, where, "output without a function");
+    if (o->function.empty()) throw FlowError(2024, where, "output without a function");
     LibertyFunction f = LibertyFunction::parse(o->function, where);
     std::string expr = f.verilog();
     if (!pgPorts.empty()) {

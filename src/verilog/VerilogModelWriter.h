@@ -40,8 +40,8 @@ class VerilogModelWriter {
 public:
   VerilogModelWriter(const LibertyLibrary& lib, VerilogModelOptions options = {});
 
-  // One module.  FlowError 2020 for an unknown cell, 2021 for a cell with a
-  // function we cannot write, 2022 for a timing group without the table its
+  // One module.  FlowError 2020 for an unknown cell, 2021 for a latch group
+  // without IQ/data_in/enable, 2024 for an output without a function, 2022 for a timing group without the table its
   // path needs, 2023 for a negative setup or hold without its pair.
   std::string module(const std::string& cell) const;
   // The paths and checks the module's specify block holds (for tests).
