@@ -1,6 +1,8 @@
 #include "sim/RunCache.h"
 
 #include <dirent.h>
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/stat.h>
 #include <unistd.h>
 
@@ -47,6 +49,24 @@ std::string manifestFor(const std::string& dir, const std::string& key,
   }
   return text + "end\n";
 }
+
+// Held while one process (or thread) runs a deck: another asking for the
+// same key waits and then finds the entry, instead of simulating it again
+// (parallel tests and make -j often ask for the same decks).
+class KeyLock {
+public:
+  explicit KeyLock(const std::string& path) : fd_(::open(path.c_str(), O_CREAT | O_RDWR, 0644)) {
+    if (fd_ >= 0) ::flock(fd_, LOCK_EX);
+  }
+  ~KeyLock() {
+    if (fd_ >= 0) ::close(fd_);   // releases the lock
+  }
+  KeyLock(const KeyLock&) = delete;
+  KeyLock& operator=(const KeyLock&) = delete;
+
+private:
+  int fd_;
+};
 
 }  // namespace
 
@@ -96,6 +116,13 @@ std::string RunCache::runOrReuse(const std::string& deckText,
   makeDirs(dir_);
   std::string k = key(deckText);
   std::string found = lookup(k);
+  if (!found.empty()) {
+    hit = true;
+    seconds = 0.0;
+    return found;
+  }
+  KeyLock lock(dir_ + "/" + k + ".lock");
+  found = lookup(k);
   if (!found.empty()) {
     hit = true;
     seconds = 0.0;
