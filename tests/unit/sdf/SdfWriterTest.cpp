@@ -177,3 +177,32 @@ TEST(SdfCheck, GatedClockAgainstOpenStaAndIcarus) {
     EXPECT_NEAR(a.simulated, a.expected, 0.5e-15) << a.pin << (a.clockRises ? " clock rise" : " clock fall");
   }
 }
+
+TEST(SdfCommand, WritesAtomicallyAndRefusesStaleFiles) {
+  const std::string dir = "js_sdf_command";
+  makeDirs(dir);
+  const std::string sdf = dir + "/mux.sdf", delays = dir + "/mux.delays.sdf";
+  ASSERT_EQ(test::callCommand(runSdfCommand, {"sdf", "--netlist", kMuxPair, "--lib", kMuxLib, "--out", sdf}), 0);
+  ASSERT_EQ(test::callCommand(runSdfCommand,
+                              {"sdf", "--netlist", kMuxPair, "--lib", kMuxLib, "--out", delays, "--delays-only"}),
+            0);
+  std::string text;
+  ASSERT_TRUE(readFile(sdf, text));
+  EXPECT_NE(text.find("(DESIGN \"mux_pair\")"), std::string::npos);
+  try {
+    test::callCommand(runSdfCommand, {"sdf", "--netlist", kMuxPair, "--out", sdf});
+    FAIL() << "no error";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 2081);
+  }
+  // sdf-check only checks the files these inputs and options write
+  try {
+    test::callCommand(runSdfCommand, {"sdf-check", "--netlist", kMuxPair, "--lib", kMuxLib, "--sdf", sdf,
+                                      "--sdf-delays", delays, "--clock", "s", "--to", "y", "--work", dir,
+                                      "--input-slew", "0.07"});
+    FAIL() << "no error";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 2083);
+    EXPECT_EQ(e.where(), sdf);
+  }
+}

@@ -9,6 +9,7 @@
 #include "LabLibrary.h"
 #include "TestSupport.h"
 #include "app/Characteriser.h"
+#include "app/Commands.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
 #include "verify/RingOscillator.h"
@@ -87,4 +88,14 @@ TEST(RingOscillator, LabNominalFrequencyWithinTenPercent) {
   std::string report = ringReport({r}, {"a note"}, "make ring");
   EXPECT_NE(report.find("| lab-nominal | 1.80 | 25 |"), std::string::npos) << report;
   EXPECT_NE(report.find("- a note"), std::string::npos);
+}
+
+TEST(RingOscillator, CommandNeedsACornerBeforeItsLiberty) {
+  try {
+    test::callCommand(runRingCommand, {"ring", "--lib", "x.lib"});
+    FAIL() << "no error";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 2082);
+    EXPECT_NE(e.line().find("--lib follows its --corner"), std::string::npos);
+  }
 }
