@@ -81,7 +81,7 @@ TEST(IncludeGraph, CheckCatchesAnUpwardInclude) {
   std::string root = std::string(JS_BINARY_DIR) + "/layering-case";
   std::string out;
   js::test::runShell("rm -rf " + root + " && mkdir -p " + root + "/cell " + root + "/app", out);
-  std::ofstream(root + "/cell/Bad.h") << "#include \"app/Characteriser.h\"\n";
+  std::ofstream(root + "/cell/Bad.h") << "#include \"app/Command.h\"\n";
   std::ofstream(root + "/app/Good.cpp") << "  #include \"cell/CellModel.h\"\n#include <vector>\n";
   std::vector<std::string> unknown;
   std::vector<std::string> bad = upwardIncludes(root, unknown);

@@ -19,6 +19,20 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-18 | src/app/MergeCommand.cpp:36 | no input Liberty files |
 | JS-19 | src/app/StudyArgs.h:27 |  needs --out DIR |
 | JS-20 | src/app/LatchReportCommand.cpp:60 | latch-report needs --constraints and --out |
+| JS-21 | src/app/RingCommand.cpp:44 | --lib follows its --corner |
+| JS-22 | src/app/RingCommand.cpp:47 | --label follows its --corner |
+| JS-23 | src/app/RingCommand.cpp:50 | --stand-in follows its --corner |
+| JS-24 | src/app/RingCommand.cpp:56 | --inverters needs an integer |
+| JS-25 | src/app/RingCommand.cpp:67 | at least one --corner with its --lib |
+| JS-26 | src/app/RingCommand.cpp:69 | corner  …  has no --lib |
+| JS-27 | src/app/SdfCheckCommand.cpp:38 |  needs a non-negative number, not ' … ' |
+| JS-28 | src/app/SdfCheckCommand.cpp:56 | --netlist, --lib, --sdf, --sdf-delays, --clock, --to and --work are required |
+| JS-29 | src/app/SdfCommand.cpp:38 |  needs a non-negative number, not ' … ' |
+| JS-30 | src/app/SdfCommand.cpp:50 | --digits needs an integer 1..9 |
+| JS-31 | src/app/SdfCommand.cpp:57 | --netlist, --lib and --out are required |
+| JS-32 | src/app/VerilogCommand.cpp:34 |  needs a non-negative number, not ' … ' |
+| JS-33 | src/app/VerilogCommand.cpp:50 | give one of --lib and --corner |
+| JS-34 | src/app/VerilogCommand.cpp:51 | --out is required |
 | JS-100 | src/cell/Netlist.cpp:277 | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp:176 | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp:74 | : … continuation line '+' with no card before it |
@@ -113,14 +127,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-701 | src/sim/NgspiceRunner.cpp:34 | ngspice … cannot start ngspice (is it on PATH?) |
 | JS-702 | src/sim/NgspiceRunner.cpp:129 | ngspice rejected the deck  … /deck.sp:  |
 | JS-703 | src/sim/NgspiceRunner.cpp:134 | deck  … /deck.sp stopped before its end (see ngspice.log) |
-| JS-704 | src/sim/RunCache.cpp:24 | cannot read model directory |
-| JS-705 | src/sim/RunCache.cpp:39 | cannot remove cache entry |
+| JS-704 | src/sim/RunCache.cpp:26 | cannot read model directory |
+| JS-705 | src/sim/RunCache.cpp:41 | cannot remove cache entry |
 | JS-706 | src/sim/NgspiceRunner.cpp:41 | ngspice … ngspice -v did not report a version (is ngspice on PATH?) |
 | JS-707 | src/sim/NgspiceRunner.cpp:126 | cannot run ngspice (is it on PATH?) |
 | JS-708 | src/sim/NgspiceRunner.cpp:131 | ngspice exited with status  …  on  … /deck.sp |
-| JS-709 | src/sim/RunCache.cpp:62 | / … cannot read model file |
-| JS-710 | src/sim/RunCache.cpp:129 | ngspice wrote no  …  in  |
-| JS-711 | src/sim/RunCache.cpp:145 | cannot move cache entry into place |
+| JS-709 | src/sim/RunCache.cpp:82 | / … cannot read model file |
+| JS-710 | src/sim/RunCache.cpp:156 | ngspice wrote no  …  in  |
+| JS-711 | src/sim/RunCache.cpp:172 | cannot move cache entry into place |
 | JS-801 | src/sim/WrdataReader.cpp:12 | cannot read ngspice result file |
 | JS-802 | src/sim/WrdataReader.cpp:56 | no column  |
 | JS-803 | src/deck/CapacitanceProcedure.cpp:86 | capacitance file has  …  rows, expected  |
@@ -276,3 +290,62 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1444 | src/app/KitCompareCommand.cpp:405 | JS-1444 overall median \|delay error\| %s exceeds %s\n |
 | JS-1445 | src/app/KitCompareCommand.cpp:408 | JS-1445 %s: the balance check does not flag the planted fault\n |
 | JS-1446 | src/app/KitCompareCommand.cpp:397 | JS-1446 fault run: %s\n |
+| JS-2000 | src/liberty/LibertyLibrary.cpp:203 | cannot read Liberty file |
+| JS-2001 | src/liberty/LibertyLibrary.cpp:103 |  has  …  values for  …  grid points |
+| JS-2002 | src/liberty/LibertyLibrary.cpp:82 |  uses unknown template ' … ' |
+| JS-2003 | src/liberty/LibertyLibrary.cpp:31 | time_unit ' … ' not understood |
+| JS-2004 | src/liberty/LibertyLibrary.cpp:37 | capacitive_load_unit needs a number and a unit |
+| JS-2005 | src/liberty/LibertyLibrary.cpp:41 | capacitive_load_unit ' … ' not understood |
+| JS-2006 | src/liberty/LibertyLibrary.cpp:119 | table lookup … no value given for  |
+| JS-2007 | src/liberty/LibertyLibrary.cpp:88 |  has no index_ |
+| JS-2008 | src/liberty/LibertyLibrary.cpp:95 |  has no values |
+| JS-2009 | src/liberty/LibertyLibrary.cpp:209 | not a Liberty library |
+| JS-2010 | src/liberty/LibertyFunction.cpp:37 | function \" … \":  …  at character  |
+| JS-2011 | src/liberty/LibertyFunction.cpp:143 | function \" … \" … no level for  |
+| JS-2012 | src/liberty/LibertyFunction.cpp:180 | function … empty function |
+| JS-2020 | src/verilog/VerilogModelWriter.cpp:31 | no cell  …  in the library |
+| JS-2021 | src/verilog/VerilogModelWriter.cpp:115 | latch group needs IQ, data_in and enable |
+| JS-2022 | src/verilog/VerilogModelWriter.cpp:45 |  lacks cell_rise or cell_fall |
+| JS-2023 | src/verilog/VerilogModelWriter.cpp:202 |   …   …  to  …  is negative without its pair |
+| JS-2024 | src/verilog/VerilogModelWriter.cpp:131 | output without a function |
+| JS-2030 | src/sdf/GateNetlist.cpp:273 | cannot read netlist |
+| JS-2031 | src/sdf/GateNetlist.cpp:154 |  |
+| JS-2032 | src/sdf/GateNetlist.cpp:156 |  |
+| JS-2033 | src/sdf/GateNetlist.cpp:34 | : … unterminated comment |
+| JS-2034 | src/sdf/GateNetlist.cpp:74 | bare number ' … ' as a net |
+| JS-2035 | src/sdf/GateNetlist.cpp:80 | constant ' … ' not supported |
+| JS-2036 | src/sdf/GateNetlist.cpp:84 | constant ' … ' has x/z or a bad digit |
+| JS-2037 | src/sdf/GateNetlist.cpp:298 | assign ties 1'b0 to 1'b1 |
+| JS-2040 | src/sdf/SdfWriter.cpp:93 | / … cell  …  is not in  |
+| JS-2041 | src/sdf/SdfWriter.cpp:178 | combinational loop (or an undriven cycle) through  |
+| JS-2042 | src/sdf/SdfWriter.cpp:101 | / …  has no pin  |
+| JS-2043 | src/sdf/SdfWriter.cpp:105 | / … net  …  has more than one driver |
+| JS-2044 | src/sdf/SdfWriter.cpp:145 | no cell/transition table for this edge |
+| JS-2045 | src/sdf/SdfReader.cpp:211 | cannot read SDF file |
+| JS-2046 | src/sdf/SdfReader.cpp:38 | : |
+| JS-2047 | src/sdf/SdfReader.cpp:105 | expected a value in parentheses |
+| JS-2048 | src/sdf/SdfReader.cpp:114 | not a number:  |
+| JS-2049 | src/sdf/SdfReader.cpp:127 | bad triple  |
+| JS-2050 | src/sdf/SdfReader.cpp:217 | not an SDF DELAYFILE |
+| JS-2060 | src/verify/RingOscillator.cpp:58 | ring … the ring needs an even number of inverters, at least 4 (got  … ) |
+| JS-2061 | src/verify/RingOscillator.cpp:244 | the ring did not give  …  periods:  …  ( … ) |
+| JS-2062 | src/verify/RingOscillator.cpp:36 | the ring runs at one vdd and one temperature |
+| JS-2063 | src/verify/RingOscillator.cpp:96 | cannot find Liberty file |
+| JS-2064 | src/verify/RingOscillator.cpp:110 | /sta.log … expected a rise and a fall loop path |
+| JS-2065 | src/verify/RingOscillator.cpp:128 | /sta.log … loop path has  …  stages, expected  |
+| JS-2066 | src/verify/RingOscillator.cpp:161 | pin  …  is not on the ring |
+| JS-2070 | src/verify/SdfCheck.cpp:28 | no such file |
+| JS-2071 | src/verify/SdfCheck.cpp:282 | /iverilog.log … iverilog failed (is it on PATH?):  |
+| JS-2072 | src/verify/SdfCheck.cpp:223 | / … non-unate arc on the clock path |
+| JS-2073 | src/verify/SdfCheck.cpp:114 | cannot read netlist |
+| JS-2074 | src/verify/SdfCheck.cpp:142 | /sta.log … expected a rising and a falling path to  |
+| JS-2075 | src/verify/SdfCheck.cpp:152 | /sta.log … unknown instance  |
+| JS-2076 | src/verify/SdfCheck.cpp:160 | /sta.log … no IOPATH of ours into  …  from net  |
+| JS-2077 | src/verify/SdfCheck.cpp:178 | / … cell  …  is not in  |
+| JS-2078 | src/verify/SdfCheck.cpp:225 | / … no IOPATH  … -> |
+| JS-2079 | src/verify/SdfCheck.cpp:250 | no latch enable is clocked from port  |
+| JS-2080 | src/verify/SdfCheck.cpp:127 | cannot read netlist |
+| JS-2081 | src/verify/SdfCheck.cpp:276 | cannot read netlist |
+| JS-2083 | src/app/SdfCheckCommand.cpp:65 | not what joulescale sdf writes for this netlist, Liberty and options |
+| JS-2084 | src/verify/SdfCheck.cpp:284 | /vvp.log … vvp failed:  |
+| JS-2085 | src/app/SdfCheckCommand.cpp:67 | not what joulescale sdf --delays-only writes for these inputs |
