@@ -8,7 +8,9 @@ make test          # build and run every test (what CI runs: bash .ci/run)
 A C++17 standard-cell characteriser for sky130: from the transistor netlists of
 the `sky130_fd_sc_hd` lpflow cells it runs ngspice over supply voltage,
 temperature, input slew and load, and writes measured NLDM data (CSV, one row
-per point with its status) for the Liberty, Verilog and SDF writers.
+per point with its status, and the cell model it was measured from), NLDM
+Liberty per cell and corner, Verilog models with specify blocks and SDF, each
+checked against SPICE, OpenSTA, Yosys and Icarus.
 
 ## What it needs
 
@@ -23,9 +25,12 @@ per point with its status) for the Liberty, Verilog and SDF writers.
 ## The flow
 
 ```
-kit SPICE netlist ─► cell model ─► function deck ─► arcs ─► timing deck ─► ngspice ─► CSV ─► tables/fits ─► Liberty, specify, SDF ─► checks
- (sky130_fd_sc_hd    pins, FETs,   every ordered    related_pin,  one per cell   one session,   one row       (writers)               OpenSTA, Yosys,
-  .spice)            pg roles      pair of vectors  sense, when,  and corner     cached by hash  per point                            Icarus, ngspice
+kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell model ─► tables ─► writers ─────────► checks
+ (kit .spice)   pins, rails,   timing,       one session  one row per point  NLDM per   Liberty, Verilog   OpenSTA, Yosys,
+                function,      capacitance,  per cell and with its status    PVT point  specify, SDF       Icarus, direct
+                arcs (SPICE)   leakage,      corner, cached (.csv, .cell)               (from the files,   ngspice runs
+                               constraints   by hash                                      no ngspice)
+ planned: V/T grid, fitted V/T models, inversion voltages, Monte Carlo, the level shifters, datasheets
 ```
 
 `docs/flow.md` tells each stage; the deck templates are in `decks/`.
@@ -67,6 +72,10 @@ make device trip                     # device parameters and V_M beside document
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs
 make bench                           # reports/performance.md figures
 make sdf ring                        # Verilog models, SDF of the gated-clock design, ring oscillator (docs/sdf.md)
+make test-fast                       # the unit tests that start no simulator (seconds)
+make golden                          # after reviewing a golden diff: copy build/golden-actual over tests/cases
+make messages                        # docs/messages.md, every numbered message, from the source
+make release                         # a dated tag; refused while reports/unmet.md lists a figure
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
@@ -74,7 +83,8 @@ build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --cs
 build/joulescale arcs --cell lpflow_inputisolatch_1
 build/joulescale verilog --lib results/lab-nominal/joulescale_lab-nominal.lib --out results/sdf/verilog
 build/joulescale sdf --netlist results/sdf/gated_clock.v --lib results/lab-nominal/joulescale_lab-nominal.lib --out gated_clock.sdf
-build/joulescale --help              # every command: merge, device, trip, kit-compare, direct
+build/joulescale --help              # every command with its one-line summary
+build/joulescale liberty --help      # any command's own help
 ```
 
 Named corners live in `corners/` (`lab-nominal`, `cold-near-threshold`,
@@ -92,23 +102,45 @@ Reports (each says the command that regenerates it): `reports/performance.md`,
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,
-unit, status, measure`. SI units (s, F, W). `table` is `cell_rise`,
+unit, status, measure, rails` (`rails`: the voltages of rails of their own,
+`supply.X = ...` in the corner, e.g. `LOWLVPWR=1.2`; a rail with several
+voltages is swept inside the vdd loop). Beside each CSV, `NAME.cell` records
+the cell model it was measured from (pins, pg roles and rails, functions,
+arcs, `when` states and the subckt); `joulescale liberty` reads both and runs
+no simulation. A corner with several (VDD, T) points gives one Liberty per
+point (`FILE__tt_0p60V_n40C.lib`). SI units (s, F, W). `table` is `cell_rise`,
 `cell_fall`, `rise_transition`, `fall_transition`, `rise_capacitance`,
 `fall_capacitance` (charge drawn from the input source over its ramp, divided
 by VDD) or `leakage_power` (per `when` state, from the supply currents after the
 state has settled). `measure` is the deck's vector name (`cell_rise__A__X`),
 the same in the deck, the wrdata file and the CSV.
 
-Errors are one line, `JS-<number> <where>: <what>`, with a non-zero exit; every
-output is written to a temporary name and renamed.
+Errors are one line, `JS-<number> <where>: <what>`, with a non-zero exit (2
+for the command line, JS-1…99); one number per message, listed in
+`docs/messages.md`. Every output is written to a temporary name and renamed;
+the output directory is checked before any simulation. Long runs print one
+progress line per finished slew row (points done / total, elapsed time) on
+stderr; `-q` silences them. A killed run's temporary cache folders are removed
+at the next start; a corrupt cache entry is re-run and said so.
 
 ## Layout
 
-`decks/` templates · `src/cell` netlist, cell model, function/arcs ·
-`src/deck` corners, deck writers · `src/sim` ngspice runner, run cache ·
-`src/measure` wrdata reader, CSV · `src/table` NLDM tables · `src/fit` Eigen
-fits of document 1 · `src/device` device and VTC sweeps · `src/liberty` Liberty
-reader/writer · `src/verilog`, `src/sdf` Verilog models, SDF (docs/sdf.md) · `src/verify` kit and direct agreement · `src/app` commands ·
-`tcl/` OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files · `corners/` named corners · `tests/unit/<stage>/`,
-`tests/cases/` (inputs we wrote), `tests/fixtures/` (inputs from elsewhere) ·
-`bench/` · `reports/`.
+One direction, lowest first; a test (`IncludeGraph`) fails on an include from
+a higher stage: `src/util` · `src/cell` netlist, cell model, function/arcs,
+cell-model file · `src/corner` corners, rails, grids, thresholds · `src/sim`
+ngspice runner, run cache, wrdata reader · `src/measure` measured records and
+their CSVs · `src/deck` one file per measurement procedure (timing,
+capacitance, leakage, constraints) and the session deck that runs them ·
+`src/table` NLDM tables, per-arc records over PVT · `src/fit` Eigen fits of
+document 1 · `src/liberty` Liberty reader/writer · `src/verilog`, `src/sdf`
+Verilog models, SDF (docs/sdf.md) · `src/flow` characterisation flow, kit paths
+· `src/device` device and VTC sweeps · `src/verify` kit, direct, ring and SDF
+agreement · `src/app` one file per command, help beside the code · `tcl/`
+OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files ·
+`corners/` named corners · `tests/unit/<stage>/`, `tests/cases/` (inputs we
+wrote), `tests/fixtures/` (inputs from elsewhere) · `bench/` · `reports/`
+(`reports/unmet.md`: the one list of figures not yet met).
+
+Tests: `make test` runs all (`ctest -L slow` start ngspice, OpenSTA, Yosys or
+Icarus and share one run cache, `build/test-cache`); `make test-fast` the rest.
+A missing tool or kit is a failure that names it; nothing is skipped.

@@ -1,10 +1,14 @@
 # The flow, stage by stage
 
 ```
-netlist ──► cell model ──► function deck ──► arcs ──► timing deck ──► ngspice ──► measurements ──► tables/fits ──► writers ──► checks
-src/cell    src/cell       src/deck/          src/cell   src/deck/        src/sim     src/measure      src/table        src/liberty  tcl/, tests
-            CellModel      FunctionDeck       Function   DeckWriter       NgspiceRunner Measurement    src/fit          ...
-                                              Extractor                   RunCache
+netlist ──► cell model ──► function deck ──► arcs ──► procedures ──► session deck ──► ngspice ──► CSV + .cell ──► tables ──► writers ──► checks
+src/cell    src/cell       src/deck/          src/cell   src/deck/       src/deck/        src/sim     src/measure      src/table   src/liberty  src/verify
+            CellModel      FunctionDeck       Function   Timing-,        DeckWriter       Ngspice-    Measurement,     CellTables, src/verilog  tcl/
+                                              Extractor  Capacitance-,                    Runner,     CellModelFile    PvtTables   src/sdf
+                                                         Leakage-,                        RunCache
+                                                         Constraint-
+                                                         Procedure
+corners, rails, grids, thresholds: src/corner (Corner, CharGrid, Thresholds, PvtPoint); orchestration: src/flow (Characteriser, FlowPaths)
 ```
 
 1. **Netlist** (`NetlistReader`): the `.subckt` of one cell from
@@ -17,9 +21,16 @@ src/cell    src/cell       src/deck/          src/cell   src/deck/        src/si
 3. **Function deck** (`decks/function.sp`): one transient through every
    ordered pair of input vectors; each output is read at the end of the second.
    `FunctionExtractor` turns the levels into a function, a latch, and arcs.
-4. **Timing deck** (`decks/timing.sp` with `timing_transient.sp`,
-   `leakage_state.sp` and the `meas_*.sp`/`check_*.sp`/`stimulus_pulse.sp`
-   snippets): one per cell and corner. Per arc a *transient kind*: the input
+4. **Measurement procedures** (`src/deck/*Procedure`, one file each, as
+   CharLib's `procedures/`): each owns its plan, its deck templates and its
+   result columns, and reads its wrdata file back into rows. `TimingProcedure`
+   (`timing_transient.sp` and the `meas_*`/`check_*`/`track_*` pieces),
+   `CapacitanceProcedure` (`capacitance_transient.sp`), `LeakageProcedure`
+   (`leakage_state.sp`, `meas_current.sp`) and `ConstraintProcedure` (the
+   latch's bisections, `constraint*.sp`). `DeckWriter` stitches the first
+   three into one session deck (`decks/timing.sp`) per cell and corner that
+   loops over VDD (and every swept rail of its own, `supply.X = a b`),
+   temperature and slew inside ngspice. Per arc a *transient kind*: the input
    levels before and after each edge, the output levels expected, and the
    measurements (`cell_rise__A__X`...). Combinational arcs use two edges
    (related pin 0→1→0 with the side inputs at their sensitising levels); the
@@ -28,8 +39,12 @@ src/cell    src/cell       src/deck/          src/cell   src/deck/        src/si
    own folder with a `.spiceinit` from `decks/spiceinit` (`set num_threads=1`:
    parallel sessions run ~10× slower without it). A deck ngspice rejects, or
    one that stops before its end marker, is an error.
-6. **Measurements** (`WrdataTable`, `MeasurementSet`): the wrdata columns
-   become CSV rows with a status per point.
+6. **Measurements** (`WrdataTable`, `MeasurementSet`, `CellModelFile`): the
+   wrdata columns become CSV rows with a status per point, written beside the
+   cell model they were measured from (`NAME.cell`); every writer works from
+   these two files alone.
+7. **Tables** (`TableAssembler`, `PvtTables`): NLDM tables per PVT point, and
+   per arc a record across the points (for the V/T fits and the inversion search).
 
 Run control is `make`: one `joulescale characterise` per cell and corner,
 `make -j` in parallel.
