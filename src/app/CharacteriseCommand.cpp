@@ -63,7 +63,7 @@ int runCharacterise(int argc, char** argv) {
                    row.table.c_str(), row.vdd, row.temp, row.inputNetTransition, row.totalOutputNetCapacitance,
                    row.status.c_str());
   std::printf("[%s%s] %s: %zu rows, %zu failed, %s, ngspice %.1f s -> %s\n", corner.name.c_str(),
-              corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(), r.rows.size(), r.failedRows(),
+              corner.rangeNote().c_str(), cell.c_str(), r.rows.size(), r.failedRows(),
               r.timingCacheHit ? "from cache" : "simulated", r.ngspiceSeconds, csv.c_str());
   return r.failedRows() == 0 ? 0 : 3;
 }

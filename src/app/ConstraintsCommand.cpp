@@ -58,7 +58,7 @@ int runConstraints(int argc, char** argv) {
                    r.temp, r.relatedPinTransition, r.constrainedPinTransition, r.status.c_str());
     }
   std::printf("[%s%s] %s constraints: %zu rows, %zu failed, %s -> %s\n", corner.name.c_str(),
-              corner.extrapolated() ? " EXTRAPOLATED" : "", cell.c_str(), rows.size(), failed,
+              corner.rangeNote().c_str(), cell.c_str(), rows.size(), failed,
               hit ? "from cache" : "simulated", csv.c_str());
   return failed == 0 ? 0 : 3;
 }

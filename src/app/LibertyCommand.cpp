@@ -76,7 +76,7 @@ std::string writeOne(const Args& a, const Corner& corner, const KitLibrary& kit,
   for (const auto& n : writer.notes()) std::fprintf(stderr, "JS-1020 %s: note: %s\n", corner.name.c_str(), n.c_str());
   std::printf("[%s] %s: Liberty with %zu arcs, %zu constraint groups, header from kit %s%s -> %s\n",
               corner.name.c_str(), model.name.c_str(), entry.tables.arcs.size(), entry.tables.constraints.size(),
-              corner.kitCorner.c_str(), corner.extrapolated() ? ", EXTRAPOLATED beyond -40..125 C" : "",
+              corner.kitCorner.c_str(), corner.rangeNote().c_str(),
               out.c_str());
   return out;
 }

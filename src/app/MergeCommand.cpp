@@ -61,7 +61,7 @@ int runMerge(int argc, char** argv) {
     makeParentDirs(out);
     writeFileAtomic(out, text);
     std::printf("[%s] merged %zu Liberty files%s -> %s\n", corner.name.c_str(), inputs.size(),
-                corner.extrapolated() ? ", EXTRAPOLATED beyond -40..125 C" : "", out.c_str());
+                corner.rangeNote().c_str(), out.c_str());
   } catch (const FlowError&) {
     std::remove(out.c_str());
     throw;

@@ -16,6 +16,23 @@ bool Corner::extrapolated() const {
   return false;
 }
 
+bool Corner::outsideKitVoltages() const {
+  auto outside = [](double v) { return v < kKitVddMin - 1e-9 || v > kKitVddMax + 1e-9; };
+  for (double v : vdds)
+    if (outside(v)) return true;
+  for (const auto& kv : supplies)
+    for (double v : kv.second)
+      if (outside(v)) return true;
+  return false;
+}
+
+std::string Corner::rangeNote() const {
+  std::string s;
+  if (extrapolated()) s += ", EXTRAPOLATED beyond -40..125 C";
+  if (outsideKitVoltages()) s += ", VDD outside the kit's 1.28..1.95 V";
+  return s;
+}
+
 double Corner::supplyVoltage(const std::string& pgPin, double vdd) const {
   auto it = supplies.find(pgPin);
   return it == supplies.end() || it->second.empty() ? vdd : it->second.front();

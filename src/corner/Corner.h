@@ -34,6 +34,13 @@ struct Corner {
 
   // The kit's models are qualified for -40..125 degC.
   bool extrapolated() const;
+  // The kit characterised sky130_fd_sc_hd from 1.28 V to 1.95 V (its 16
+  // Liberty files; KitLibraryTest checks the numbers against them).  A corner
+  // with a supply outside that is beyond any kit table: said in every output.
+  static constexpr double kKitVddMin = 1.28, kKitVddMax = 1.95;
+  bool outsideKitVoltages() const;
+  // ", EXTRAPOLATED beyond -40..125 C", ", VDD outside the kit's 1.28..1.95 V", or both; "" for neither.
+  std::string rangeNote() const;
   // A pg pin's voltage: its own rail's first voltage, else `vdd`.
   double supplyVoltage(const std::string& pgPin, double vdd) const;
   // The rails with more than one voltage, in name order.

@@ -187,6 +187,9 @@ void LibertyWriter::writeBanner(const std::string& name) {
   if (corner_.extrapolated())
     line(" * EXTRAPOLATED: " + formatDouble(temp_, 6) +
          " C lies outside the -40..125 C range the device models are qualified for.");
+  if (corner_.outsideKitVoltages())
+    line(" * OUTSIDE THE KIT'S RANGE: a supply of " + corner_.summary() +
+         " lies outside the 1.28..1.95 V\n * the kit characterised; no kit table exists to compare with here.");
   line(" */");
 }
 
@@ -215,6 +218,7 @@ void LibertyWriter::writeHeader() {
   std::string comment = "joulescale-datasheets, corner " + corner_.name + ": " + what +
                         "; header from the kit's " + corner_.kitCorner;
   if (corner_.extrapolated()) comment += "; EXTRAPOLATED beyond the -40..125 C model range";
+  if (corner_.outsideKitVoltages()) comment += "; VDD outside the kit's characterised 1.28..1.95 V";
   line("comment : " + quoted(stringSafe(comment)) + ";");
   if (const LibertyAttribute* t = lib.attribute("technology")) writeKitAttribute(*t);
   for (const char* name : kUnitAttrs) writeKitAttribute(requireKitAttribute(name));

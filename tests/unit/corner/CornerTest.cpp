@@ -1,8 +1,12 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cstdlib>
+
 #include "TestSupport.h"
 #include "corner/Corner.h"
 #include "util/Error.h"
+#include "util/FileUtil.h"
 
 using namespace js;
 
@@ -110,5 +114,32 @@ TEST(Corner, PointsSplitAMultiPvtCorner) {
   EXPECT_EQ(p[3].name, "g__tt_1p80V_25C");
   EXPECT_EQ(p[1].vdds, (std::vector<double>{0.6}));
   EXPECT_EQ(p[1].temps, (std::vector<double>{25}));
-  EXPECT_EQ((PvtPoint{"ss", 0.325, 12.5}).tag(), "ss_0p325V_12p5C");
+  EXPECT_EQ((PvtPoint{"ss", 0.325, 12.5, {}}).tag(), "ss_0p325V_12p5C");
+}
+
+TEST(Corner, KitVoltageRangeIsTheKitsOwnAndOutsideIsSaid) {
+  // The range the constants claim is the span of the kit's Liberty files.
+  std::string out;
+  ASSERT_EQ(test::runShell("for f in " + test::pdkRoot() +
+                               "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__*.lib; do "
+                               "head -c 20000 $f | grep -m1 'nom_voltage'; done",
+                           out),
+            0);
+  double lo = 1e9, hi = -1e9;
+  size_t files = 0;
+  for (const auto& l : split(out, '\n')) {
+    size_t colon = l.find(':');
+    if (colon == std::string::npos) continue;
+    double v = std::atof(l.c_str() + colon + 1);
+    lo = std::min(lo, v);
+    hi = std::max(hi, v);
+    ++files;
+  }
+  ASSERT_GE(files, 16u) << out;
+  EXPECT_DOUBLE_EQ(lo, Corner::kKitVddMin);
+  EXPECT_DOUBLE_EQ(hi, Corner::kKitVddMax);
+  Corner cold = CornerReader::read(test::sourceDir() + "/corners/cold-near-threshold.corner");
+  EXPECT_TRUE(cold.outsideKitVoltages());
+  EXPECT_EQ(cold.rangeNote(), ", VDD outside the kit's 1.28..1.95 V");
+  EXPECT_FALSE(CornerReader::read(test::sourceDir() + "/corners/ss_n40C_1v28.corner").outsideKitVoltages());
 }
