@@ -65,19 +65,19 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-137 | src/cell/FunctionExtractor.cpp:335 | no settled levels for output  |
 | JS-138 | src/cell/FunctionExtractor.cpp:340 | levels of  …  are not  … x |
 | JS-139 | src/cell/FunctionExtractor.cpp:348 | output  …  is not a logic level ( … ) after  …  then  |
-| JS-201 | src/corner/Corner.cpp:158 | cannot read corner file |
-| JS-202 | src/corner/Corner.cpp:130 | ' … ' is not a number …  in  …  (write 1.8, 1.8 …  or 1.8  … ) |
-| JS-203 | src/corner/Corner.cpp:150 | empty list |
-| JS-204 | src/corner/Corner.cpp:173 | expected 'key = value' |
-| JS-205 | src/corner/Corner.cpp:176 | no value for ' … ' |
-| JS-206 | src/corner/Corner.cpp:184 | unknown process section ' … ' |
-| JS-207 | src/corner/Corner.cpp:189 | vdd out of 0..2 V:  |
-| JS-208 | src/corner/Corner.cpp:198 |  must be a positive factor:  |
-| JS-209 | src/corner/Corner.cpp:203 |  must be a whole number of steps per kit interval, 1..8:  |
-| JS-210 | src/corner/Corner.cpp:210 | unknown key ' … ' |
-| JS-211 | src/corner/Corner.cpp:216 | missing field ' … ' |
-| JS-212 | src/corner/Corner.cpp:179 | ' … ' given twice (first on line  … ) |
-| JS-213 | src/corner/Corner.cpp:195 |  out of 0..2 V:  |
+| JS-201 | src/corner/Corner.cpp:175 | cannot read corner file |
+| JS-202 | src/corner/Corner.cpp:147 | ' … ' is not a number …  in  …  (write 1.8, 1.8 …  or 1.8  … ) |
+| JS-203 | src/corner/Corner.cpp:167 | empty list |
+| JS-204 | src/corner/Corner.cpp:190 | expected 'key = value' |
+| JS-205 | src/corner/Corner.cpp:193 | no value for ' … ' |
+| JS-206 | src/corner/Corner.cpp:201 | unknown process section ' … ' |
+| JS-207 | src/corner/Corner.cpp:206 | vdd out of 0..2 V:  |
+| JS-208 | src/corner/Corner.cpp:215 |  must be a positive factor:  |
+| JS-209 | src/corner/Corner.cpp:220 |  must be a whole number of steps per kit interval, 1..8:  |
+| JS-210 | src/corner/Corner.cpp:227 | unknown key ' … ' |
+| JS-211 | src/corner/Corner.cpp:233 | missing field ' … ' |
+| JS-212 | src/corner/Corner.cpp:196 | ' … ' given twice (first on line  … ) |
+| JS-213 | src/corner/Corner.cpp:212 |  out of 0..2 V:  |
 | JS-301 | src/liberty/LibertyParser.cpp:335 | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp:216 | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp:104 | unterminated /* comment |
@@ -164,28 +164,28 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1002 | src/table/CellTables.cpp:106 | no measurement rows for  |
 | JS-1003 | src/table/CellTables.cpp:118 | row measured at  …   …  V  …  C, the corner is  …   …  V  …  C |
 | JS-1004 | src/table/CellTables.cpp:132 | : no timing rows, so no index grid |
-| JS-1005 | src/liberty/LibertyWriter.cpp:372 |  leakage_power when \" … \" … measurement  |
-| JS-1006 | src/liberty/LibertyWriter.cpp:479 |  pin  … no capacitance measured for input pin |
-| JS-1007 | src/liberty/LibertyWriter.cpp:483 |  pin  …   … rise_capacitance … fall_capacitance … point input_net_transition  …  s, total_output_net_capacitance  |
+| JS-1005 | src/liberty/LibertyWriter.cpp:376 |  leakage_power when \" … \" … measurement  |
+| JS-1006 | src/liberty/LibertyWriter.cpp:483 |  pin  … no capacitance measured for input pin |
+| JS-1007 | src/liberty/LibertyWriter.cpp:487 |  pin  …   … rise_capacitance … fall_capacitance … point input_net_transition  …  s, total_output_net_capacitance  |
 | JS-1008 | src/liberty/LibertyWriter.cpp:71 | cannot read leakage_power_unit \" … \" |
-| JS-1009 | src/liberty/LibertyWriter.cpp:660 | cannot read Liberty file |
-| JS-1010 | src/liberty/LibertyWriter.cpp:332 | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
+| JS-1009 | src/liberty/LibertyWriter.cpp:664 | cannot read Liberty file |
+| JS-1010 | src/liberty/LibertyWriter.cpp:336 | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
 | JS-1011 | src/app/LibertyCommand.cpp:44 | kit_corner  … : no kit Liberty at  |
 | JS-1012 | src/app/LibertyCommand.cpp:104 | cell model of  … , asked for  |
 | JS-1013 | src/app/LibertyCommand.cpp:106 | cannot read measurement CSV |
 | JS-1014 | src/app/MergeCommand.cpp:41 | kit_corner  … : no kit Liberty at  |
 | JS-1015 | src/liberty/LibertyWriter.cpp:120 | kit Liberty header has no  |
-| JS-1016 | src/liberty/LibertyWriter.cpp:287 | kit Liberty has no operating_conditions |
-| JS-1017 | src/liberty/LibertyWriter.cpp:341 | latch enable/data are  … / … , expected  … / |
-| JS-1018 | src/liberty/LibertyWriter.cpp:358 | output  …  =  …  does not clamp when  |
-| JS-1019 | src/liberty/LibertyWriter.cpp:535 |   …   … point input_net_transition  …  s, total_output_net_capacitance  …  F: measurement  |
+| JS-1016 | src/liberty/LibertyWriter.cpp:291 | kit Liberty has no operating_conditions |
+| JS-1017 | src/liberty/LibertyWriter.cpp:345 | latch enable/data are  … / … , expected  … / |
+| JS-1018 | src/liberty/LibertyWriter.cpp:362 | output  …  =  …  does not clamp when  |
+| JS-1019 | src/liberty/LibertyWriter.cpp:539 |   …   … point input_net_transition  …  s, total_output_net_capacitance  …  F: measurement  |
 | JS-1020 | src/app/LibertyCommand.cpp:76 | JS-1020 %s: note: %s\n |
-| JS-1021 | src/liberty/LibertyWriter.cpp:558 | no lu_table_template over input_net_transition x total_output_net_capacitance of size  … x …  (kit templates, and slew_refine/load_refine of the corner) |
-| JS-1022 | src/liberty/LibertyWriter.cpp:666 | not a per-cell Liberty written by joulescale liberty |
-| JS-1023 | src/liberty/LibertyWriter.cpp:668 | header differs from corner  …  with kit  …  (written for another corner or by another version) |
-| JS-1024 | src/liberty/LibertyWriter.cpp:675 | unterminated cell group |
-| JS-1025 | src/liberty/LibertyWriter.cpp:678 | cell  …  given twice |
-| JS-1026 | src/liberty/LibertyWriter.cpp:682 | unexpected text after the cell groups |
+| JS-1021 | src/liberty/LibertyWriter.cpp:562 | no lu_table_template over input_net_transition x total_output_net_capacitance of size  … x …  (kit templates, and slew_refine/load_refine of the corner) |
+| JS-1022 | src/liberty/LibertyWriter.cpp:670 | not a per-cell Liberty written by joulescale liberty |
+| JS-1023 | src/liberty/LibertyWriter.cpp:672 | header differs from corner  …  with kit  …  (written for another corner or by another version) |
+| JS-1024 | src/liberty/LibertyWriter.cpp:679 | unterminated cell group |
+| JS-1025 | src/liberty/LibertyWriter.cpp:682 | cell  …  given twice |
+| JS-1026 | src/liberty/LibertyWriter.cpp:686 | unexpected text after the cell groups |
 | JS-1027 | src/table/CellTables.cpp:112 | row of cell  …  in the CSV of  |
 | JS-1028 | src/table/CellTables.cpp:114 | unknown table ' … ' |
 | JS-1029 | src/table/CellTables.cpp:116 | unit ' … ' for  … , expected ' … ' |
@@ -243,8 +243,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1227 | src/measure/ConstraintRow.cpp:54 | : …  fields, expected 13 |
 | JS-1228 | src/measure/ConstraintRow.cpp:69 | : … unit ' … ', expected 's' |
 | JS-1229 | src/measure/ConstraintRow.cpp:73 | : … empty status |
-| JS-1230 | src/liberty/LibertyWriter.cpp:601 |   … -> …   …   … point  … : measurement  |
-| JS-1231 | src/liberty/LibertyWriter.cpp:625 | no lu_table_template over related_pin_transition …  …  x constrained_pin_transition …  of size  … x …  for  |
+| JS-1230 | src/liberty/LibertyWriter.cpp:605 |   … -> …   …   … point  … : measurement  |
+| JS-1231 | src/liberty/LibertyWriter.cpp:629 | no lu_table_template over related_pin_transition …  …  x constrained_pin_transition …  of size  … x …  for  |
 | JS-1232 | src/measure/ConstraintRow.cpp:76 | empty constraints CSV |
 | JS-1233 | src/table/CellTables.cpp:252 | row of cell  …  in the constraints of  |
 | JS-1234 | src/table/CellTables.cpp:262 | unknown timing_type ' … ' |
