@@ -72,6 +72,7 @@ puts "|---|---|---|"
 foreach code [lsort -integer [array names byCode]] {
   foreach s $byCode($code) {
     set msg [string map {| \\|} [lindex $s 3]]
-    puts "| JS-$code | [lindex $s 1]:[lindex $s 2] | $msg |"
+    # The file, not the line: the catalogue changes when a message does, not when code moves.
+    puts "| JS-$code | [lindex $s 1] | $msg |"
   }
 }
