@@ -192,7 +192,7 @@ TEST(SdfCommand, WritesAtomicallyAndRefusesStaleFiles) {
     test::callCommand({"sdf", "--netlist", kMuxPair, "--out", sdf});
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 2081);
+    EXPECT_EQ(e.code(), 31);
   }
   // sdf-check only checks the files these inputs and options write
   try {
