@@ -159,7 +159,7 @@ TEST(VerilogModel, CommandWritesModelsIcarusReadsThem) {
     test::callCommand({"verilog", "--lib", kMux});
     FAIL() << "no error";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 2080);
+    EXPECT_EQ(e.code(), 34);
     EXPECT_NE(e.line().find("--out is required"), std::string::npos);
   }
 }
