@@ -148,6 +148,10 @@ TEST(UserHit, SetupSaysWhichNgspiceItFound) {
   int rc = test::runShell("cd " + src() + " && PATH=" + dir + ":$PATH bash scripts/setup.sh", out);
   EXPECT_EQ(rc, 1);
   EXPECT_NE(out.find("ngspice 45 required, found 'ngspice-44'"), std::string::npos) << out;
+  // With everything present, setup says so in one line (no apt or pip noise).
+  ASSERT_EQ(test::runShell("cd " + src() + " && bash scripts/setup.sh", out), 0) << out;
+  EXPECT_EQ(count(out, "\n"), 1u) << out;
+  EXPECT_EQ(out.rfind("setup: tools and sky130A present (ngspice-45", 0), 0u) << out;
 }
 
 TEST(UserHit, ReportsNamePathsInsideTheRepository) {
