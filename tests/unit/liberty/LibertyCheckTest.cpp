@@ -365,7 +365,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     std::vector<std::string> lines = split(csv, '\n');
     for (auto& l : lines) {
       auto f = split(l, ',');
-      if (f.size() == 16 && f[6] == "cell_fall" && f[2] == "B") {
+      if (f.size() == 17 && f[6] == "cell_fall" && f[2] == "B") {
         f[12] = "";
         f[14] = "no_switch";
         l.clear();
@@ -385,7 +385,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
       runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", badCsv, "--out", badLib});
       ADD_FAILURE() << "no FlowError";
     } catch (const FlowError& e) {
-      EXPECT_EQ(e.code(), 1005);
+      EXPECT_EQ(e.code(), 1019);
       EXPECT_EQ(e.where(), cell + " B->Y combinational cell_fall") << e.line();
       EXPECT_NE(std::string(e.what()).find("input_net_transition 1e-11 s"), std::string::npos) << e.line();
       EXPECT_NE(std::string(e.what()).find("no_switch"), std::string::npos) << e.line();
@@ -394,10 +394,13 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
   }
 
   // A corner file with a unit typo, then one with a missing field.
-  for (const auto& [text, where] :
-       {std::pair<std::string, std::string>{"name = t\nprocess = tt\nvdd = 1.80\ntemperature = 25 K\nkit_corner = tt_025C_1v80\n",
-                                            ":4"},
-        {"name = t\nprocess = tt\nvdd = 1.80\nkit_corner = tt_025C_1v80\n", ""}}) {
+  struct BadCorner {
+    std::string text, where;
+    int code;
+  };
+  for (const auto& [text, where, code] :
+       {BadCorner{"name = t\nprocess = tt\nvdd = 1.80\ntemperature = 25 K\nkit_corner = tt_025C_1v80\n", ":4", 202},
+        BadCorner{"name = t\nprocess = tt\nvdd = 1.80\nkit_corner = tt_025C_1v80\n", "", 211}}) {
     std::string badCorner = w.dir + "/bad.corner", out2 = w.dir + "/bad.lib";
     writeFileAtomic(badCorner, text);
     writeFileAtomic(out2, "stale");
@@ -406,7 +409,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
                   w.dir + "/sky130_fd_sc_hd__nand2_1.csv", "--out", out2});
       ADD_FAILURE() << "no FlowError";
     } catch (const FlowError& e) {
-      EXPECT_EQ(e.code(), 202);
+      EXPECT_EQ(e.code(), code);
       EXPECT_EQ(e.where(), badCorner + where) << e.line();
     }
     EXPECT_FALSE(fileExists(out2));
