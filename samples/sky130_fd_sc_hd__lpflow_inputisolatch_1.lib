@@ -10,7 +10,7 @@
  * ngspice runs (measurement CSVs); index grids are the measured grid.
  */
 library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
-  comment : "joulescale-datasheets, corner lab-nominal: typical process, 1.80 V, 25 C; header from the kit's tt_025C_1v80";
+  comment : "joulescale-datasheets, corner lab-nominal: tt, VDD 1.8 V, 25 C (typical process, 1.80 V, 25 C); header from the kit's tt_025C_1v80";
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -208,7 +208,7 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
       direction : output;
       function : "IQ";
       max_capacitance : 0.162058;
-      max_transition : 1.708239;
+      max_transition : 1.5;
       power_down_function : "(!VPWR+VGND)";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
