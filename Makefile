@@ -15,6 +15,15 @@ RESULTS ?= results
 CACHE ?= cache
 JOBS ?= $(shell nproc)
 JS := $(BUILD)/joulescale
+# NETLIST=extracted: the same flow on Magic-extracted, LVS-checked netlists
+# (corners get `netlist = extracted`, results go to $(RESULTS)/extracted; mk/extracted.mk).
+NETLIST ?= kit
+ifeq ($(NETLIST),extracted)
+override RESULTS := $(RESULTS)/extracted
+CORNER_FILE = $(RESULTS)/corners/$(CORNER).corner
+else
+CORNER_FILE = corners/$(CORNER).corner
+endif
 
 .PHONY: all setup build lab csv test bench clean
 all: lab
@@ -36,7 +45,7 @@ CSVS = $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv)
 csv: build
 	$(MAKE) --no-print-directory -j $(JOBS) $(CSVS)
 
-$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: corners/$(CORNER).corner $(JS)
+$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: $(CORNER_FILE) $(JS)
 	@mkdir -p $(@D)
 	@$(JS) characterise --cell $* --corner $< --out $(@D) --cache $(CACHE)
 

@@ -55,6 +55,8 @@ $(FAULT_CSV): $(FAULT_NETLIST) corners/$(FAULT_CORNER).corner $(JS) | build
 	-$(JS) characterise --cell $(FAULT_CELL) --corner corners/$(FAULT_CORNER).corner \
 	    --netlist $(FAULT_NETLIST) --out $(@D) --cache $(CACHE)
 
+# NETLIST=extracted has its own kit-agreement (mk/extracted.mk).
+ifneq ($(NETLIST),extracted)
 kit-agreement: kit-csvs $(FAULT_CSV)
 	@mkdir -p $(VALIDATE_OUT)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
@@ -63,3 +65,4 @@ kit-agreement: kit-csvs $(FAULT_CSV)
 	    --fault-label "PMOS length doubled in $(FAULT_CELL)'s output stage" || rc=$$?; \
 	python3 scripts/plot.py kit-errors $(VALIDATE_OUT)/kit-errors.csv $(KIT_FIGURE) || rc=1; \
 	exit $$rc
+endif

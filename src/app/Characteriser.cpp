@@ -1,9 +1,12 @@
 #include "app/Characteriser.h"
 
 #include <cstdlib>
+#include <filesystem>
+#include <unistd.h>
 
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
+#include "extract/LayoutExtractor.h"
 #include "liberty/KitLibrary.h"
 #include "measure/WrdataReader.h"
 #include "sim/RunCache.h"
@@ -46,6 +49,7 @@ Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
 
 CellModel Characteriser::cellModel(const std::string& cellName) {
   Subckt netlist = NetlistReader::readCell(paths_.netlist(), cellName);
+  LayoutExtractor::collapseSubnodes(netlist);  // a --netlist extracted with extresist
   CellModel cell = makeCellModel(netlist);
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string deckText = FunctionDeck::write(cell, paths_.modelLib());
@@ -56,6 +60,26 @@ CellModel Characteriser::cellModel(const std::string& cellName) {
   SettledOutputs settled =
       FunctionDeck::read(cell, WrdataTable::read(dir + "/" + FunctionDeck::resultFile));
   FunctionExtractor::classify(cell, settled);
+  return cell;
+}
+
+CellModel Characteriser::modelFor(const std::string& cellName, const Corner& corner) {
+  if (corner.netlist != "extracted") return cellModel(cellName);
+  if (!paths_.netlistFile.empty())
+    throw FlowError(2110, corner.sourcePath, "netlist = extracted and --netlist " + paths_.netlistFile + " both given");
+  // Functions and arcs from the kit's netlist: LVS has shown the layout is
+  // that circuit, and in the function deck's simultaneous input edges the
+  // extracted latch's slower enable loses the race to D (a hold violation,
+  // not its logic).
+  CellModel cell = cellModel(cellName);
+  // One folder per run: make -j extracts the same cell for several corners at once.
+  makeDirs(paths_.cacheDir + "/extracted");
+  std::string dir = paths_.cacheDir + "/extracted/" + cellName + ".XXXXXX";
+  if (!::mkdtemp(dir.data())) throw FlowError(2111, dir, "cannot create the extraction folder");
+  Extraction ex = LayoutExtractor(paths_.pdkRoot).extract(cellName, dir);
+  cell.netlist = NetlistReader::readCell(ex.netlistPath, cellName);
+  LayoutExtractor::collapseSubnodes(cell.netlist);
+  std::filesystem::remove_all(dir);
   return cell;
 }
 
@@ -93,7 +117,7 @@ void Characteriser::kitGrid(const KitLibrary& kit, const CellModel& cell, CharGr
 
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner) {
   CharacterisationResult result;
-  result.cell = cellModel(cellName);
+  result.cell = modelFor(cellName, corner);
   CharGrid grid;
   Thresholds th;
   kitGrid(paths_.kitLiberty(corner.kitCorner), result.cell, grid, th);
@@ -113,7 +137,7 @@ namespace js {
 
 std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
                                                       bool& cacheHit) {
-  CellModel cell = cellModel(cellName);
+  CellModel cell = modelFor(cellName, corner);
   const OutputFunction* latchOut = nullptr;
   for (const auto& f : cell.functions)
     if (f.latch) latchOut = &f;

@@ -49,6 +49,9 @@ public:
   static void kitGrid(const KitLibrary& kit, const CellModel& cell, CharGrid& grid, Thresholds& thresholds);
 
 private:
+  // cellModel(cellName), or with the corner's `netlist = extracted` the same
+  // functions and arcs on the cell's layout-extracted, LVS-checked subckt.
+  CellModel modelFor(const std::string& cellName, const Corner& corner);
   FlowPaths paths_;
   std::string modelIdentity_;
 };

@@ -10,4 +10,7 @@ int runDeviceCommand(int argc, char** argv);    // device sweeps and fits (Devic
 int runTripCommand(int argc, char** argv);      // V_M and the Eq. 4/9/10 models (TripCommand.cpp)
 int runLatchReportCommand(int argc, char** argv);  // reports/latch.md tables (LatchReportCommand.cpp)
 
+int runExtractCommand(int argc, char** argv);   // layout extraction + LVS (ExtractCommand.cpp)
+extern const char* kExtractHelp;
+
 }  // namespace js

@@ -123,6 +123,10 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       (key == "slew_refine" ? c.slewRefine : c.loadRefine) = int(v);
     } else if (key == "kit_corner") {
       c.kitCorner = value;
+    } else if (key == "netlist") {
+      if (value != "kit" && value != "extracted")
+        throw FlowError(2109, where, "netlist must be kit or extracted, not '" + value + "'");
+      c.netlist = value;
     } else if (key == "description") {
       c.description = value;
     } else {

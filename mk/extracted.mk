@@ -1,0 +1,42 @@
+# Issue 17: the flow on layout-extracted netlists.  Included by the Makefile.
+#
+#   make kit-agreement NETLIST=extracted JOBS=4 CACHE=/tmp/js-kit-cache
+#       characterises CELLS at the 16 kit corners from netlists that Magic
+#       extracts from the kit's layouts (checked by Netgen LVS against the kit
+#       netlist, src/extract/LayoutExtractor), compares them with the kit's
+#       tables and writes the "Extracted netlists" section of
+#       reports/kit-agreement.md and reports/kit-errors-extracted.png (beside
+#       the plain histogram, from $(PLAIN_ERRORS)).
+#   make extract NETLIST=extracted   only the netlists, into $(RESULTS)/netlists
+#
+# With NETLIST=extracted the Makefile sends results to $(RESULTS)/extracted and
+# reads each corner from $(RESULTS)/corners/<corner>.corner: the named corner
+# plus `netlist = extracted`, written here.  Nothing extracted is committed.
+
+ifeq ($(NETLIST),extracted)
+
+EXTRACTED_FIGURE ?= reports/kit-errors-extracted.png
+# The plain run's per-point errors, for the histogram beside them.
+PLAIN_ERRORS ?= $(patsubst %/extracted,%,$(RESULTS))/validate/kit-errors.csv
+# Issue 17's bar for extracted netlists: median |delay error| <= 10 % per corner and overall.
+EXTRACTED_LIMIT ?= 0.10
+
+.PHONY: extract
+
+$(RESULTS)/corners/%.corner: corners/%.corner
+	@mkdir -p $(@D)
+	@{ cat $<; echo; echo "netlist = extracted"; } > $@.tmp && mv $@.tmp $@
+
+extract: build
+	@for c in $(CELLS); do $(JS) extract --cell $$c --out $(RESULTS)/netlists/$$c || exit 1; done
+
+kit-agreement: kit-csvs
+	@mkdir -p $(VALIDATE_OUT)
+	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
+	    --section extracted --limit $(EXTRACTED_LIMIT) --figure $(EXTRACTED_FIGURE) \
+	    --corners "$(KIT_CORNERS)" --cells "$(CELLS)" || rc=$$?; \
+	python3 scripts/plot.py kit-errors-pair $(PLAIN_ERRORS) $(VALIDATE_OUT)/kit-errors.csv \
+	    $(EXTRACTED_FIGURE) || rc=1; \
+	exit $$rc
+
+endif
