@@ -125,8 +125,50 @@ def kit_errors(csv_path, png_path):
     return 0
 
 
+# --- kit-errors-pair: the extracted netlists' errors beside the plain ones (issue 17) ---
+def kit_errors_pair(plain_csv, extracted_csv, png_path):
+    """Delay and transition panels as in kit_errors, each with the plain and
+    the extracted netlists' per-point errors as two outlined histograms."""
+    plt = load_pyplot()
+    if plt is None:
+        return 0
+    runs = []
+    for label, path, color in (("plain", plain_csv, "tab:gray"), ("extracted", extracted_csv, "tab:blue")):
+        if not os.path.exists(path):
+            sys.stderr.write("plot.py: %s missing (run make kit-agreement for the %s netlists)\n" % (path, label))
+            return 1
+        rows = read_rows(path)
+        if not rows:
+            return 1
+        runs.append((label, rows, color))
+    groups = (("delay (cell_rise, cell_fall)", ("cell_rise", "cell_fall")),
+              ("transition (rise_, fall_transition)", ("rise_transition", "fall_transition")))
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for ax, (title, tables) in zip(axes, groups):
+        for label, rows, color in runs:
+            errs = [100.0 * float(r["error"]) for r in rows if r["table"] in tables]
+            if not errs:
+                continue
+            clipped = [max(-100.0, min(100.0, e)) for e in errs]
+            med = sorted(abs(e) for e in errs)[len(errs) // 2]
+            ax.hist(clipped, bins=80, range=(-100, 100), histtype="step", lw=1.2, color=color,
+                    label="%s: %d points, median |err| %.1f %%" % (label, len(errs), med))
+        ax.axvline(0, color="k", lw=0.8)
+        ax.set_title(title, fontsize=8)
+        ax.set_xlabel("(ours - kit) / kit  (%)")
+        ax.legend(fontsize=7)
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("points")
+    fig.tight_layout()
+    save(fig, png_path, 80)
+    return 0
+
+
 if __name__ == "__main__":
-    # `plot.py kit-errors CSV PNG`; any other arguments: the V_M plot above.
+    # `plot.py kit-errors CSV PNG`, `plot.py kit-errors-pair PLAIN_CSV EXTRACTED_CSV PNG`;
+    # any other arguments: the V_M plot above.
     if len(sys.argv) == 4 and sys.argv[1] == "kit-errors":
         sys.exit(kit_errors(sys.argv[2], sys.argv[3]))
+    if len(sys.argv) == 5 and sys.argv[1] == "kit-errors-pair":
+        sys.exit(kit_errors_pair(sys.argv[2], sys.argv[3], sys.argv[4]))
     sys.exit(main())

@@ -8,9 +8,11 @@
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
 #include "app/KitCommand.h"
+#include "app/KitSection.h"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -37,16 +39,21 @@ const char* kUsage =
     "usage: joulescale kit-compare --corners \"C1 C2 ...\" --cells \"CELL ...\"\n"
     "           [--results DIR] [--corner-dir DIR] [--out DIR] [--report FILE.md] [--figure FILE.png]\n"
     "           [--fault-csv FILE --fault-corner NAME --fault-label TEXT]\n"
+    "           [--section extracted --limit FRACTION]\n"
     "Reads DIR/<corner>/sky130_fd_sc_hd__<cell>.csv and the kit Liberty named by\n"
     "corners/<corner>.corner; writes OUT/kit-errors.csv, kit-summary.csv, kit-balance.csv\n"
     "and the report.  --fault-csv: a CSV from a netlist with a planted fault, which the\n"
-    "rise/fall balance check must flag (exit 5 if it does not).\n";
+    "rise/fall balance check must flag (exit 5 if it does not).\n"
+    "--section extracted: write only that section of the report (extracted netlists, bar\n"
+    "--limit per corner and overall; exit 5 above it); other sections are kept.\n";
 
 struct Args {
   std::vector<std::string> corners, cells;
   std::string results = "results", cornerDir = "corners", out = "results/validate";
   std::string report, figure;
   std::string faultCsv, faultCorner, faultLabel = "planted fault";
+  std::string section;
+  double limit = KitAgreement::kDelayMedianLimit;
 };
 
 Args parseArgs(int argc, char** argv) {
@@ -63,10 +70,14 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--fault-csv")) a.faultCsv = cl.value();
     else if (cl.is("--fault-corner")) a.faultCorner = cl.value();
     else if (cl.is("--fault-label")) a.faultLabel = cl.value();
+    else if (cl.is("--section")) a.section = cl.value();
+    else if (cl.is("--limit")) a.limit = std::atof(cl.value().c_str());
     else cl.unknown();
   }
   if (a.corners.empty() || a.cells.empty()) cl.fail("--corners and --cells are required");
   if (!a.faultCsv.empty() && a.faultCorner.empty()) cl.fail("--fault-csv needs --fault-corner");
+  if (!a.section.empty() && a.section != "extracted") cl.fail("--section takes extracted");
+  if (!(a.limit > 0 && a.limit < 1)) cl.fail("--limit takes a fraction between 0 and 1");
   return a;
 }
 
@@ -340,6 +351,36 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
   return os.str();
 }
 
+// --section extracted: the extracted-netlist rows only, spliced into the report.
+// The balance bounds were fixed on the plain netlists, so only the delay bar
+// is checked here.
+int writeSection(const Args& a, const std::vector<CornerOutcome>& corners, const std::vector<KitErrorPoint>& points,
+                 const std::vector<KitErrorStats>& stats) {
+  std::vector<SectionCorner> sc;
+  size_t bad = 0;
+  for (const auto& c : corners) {
+    sc.push_back({c.name, c.comparison.points, c.comparison.failed.size(), c.missing.size(),
+                  c.comparison.unmatched.size()});
+    for (const auto& m : c.missing) std::fprintf(stderr, "JS-1440 %s: missing CSV\n", m.c_str()), ++bad;
+    for (const auto& f : c.comparison.failed) std::fprintf(stderr, "JS-1441 %s\n", f.c_str()), ++bad;
+  }
+  SectionOutcome out = KitSection::extracted(sc, stats, a.cells.size(), a.limit, a.figure, a.out);
+  makeDirs(a.out);
+  writeFileAtomic(a.out + "/kit-errors.csv", KitAgreement::errorsCsv(points));
+  writeFileAtomic(a.out + "/kit-summary.csv", KitAgreement::summaryCsv(stats));
+  if (!a.report.empty()) {
+    std::string old;
+    readFile(a.report, old);
+    writeFileAtomic(a.report, KitSection::splice(old, a.section, out.markdown));
+  }
+  for (const auto& f : out.failures) std::fprintf(stderr, "JS-2112 %s: %s\n", a.section.c_str(), f.c_str());
+  std::printf("kit-compare --section %s: %zu points over %zu corners; median |delay error| bar %.0f %% %s -> %s\n",
+              a.section.c_str(), points.size(), corners.size(), 100 * a.limit, out.pass ? "met" : "NOT met",
+              a.out.c_str());
+  if (!out.pass && out.failures.size()) return 5;
+  return bad == 0 ? 0 : 3;
+}
+
 }  // namespace
 
 int runKitCommand(int argc, char** argv) {
@@ -363,6 +404,7 @@ int runKitCommand(int argc, char** argv) {
     corners.push_back(std::move(c));
   }
   auto stats = KitAgreement::summarise(points, true, true);
+  if (!a.section.empty()) return writeSection(a, corners, points, stats);
   DelayAgreementResult delay = KitAgreement::checkDelayAgreement(points);
   std::vector<BalanceResult> balance = KitAgreement::checkRiseFallBalance(points);
 
@@ -380,7 +422,11 @@ int runKitCommand(int argc, char** argv) {
   writeFileAtomic(a.out + "/kit-errors.csv", KitAgreement::errorsCsv(points));
   writeFileAtomic(a.out + "/kit-summary.csv", KitAgreement::summaryCsv(stats));
   writeFileAtomic(a.out + "/kit-balance.csv", KitAgreement::balanceCsv(balance));
-  if (!a.report.empty()) writeFileAtomic(a.report, report(a, corners, points, stats, delay, balance, fault));
+  if (!a.report.empty()) {
+    std::string old;
+    readFile(a.report, old);  // sections other runs wrote (--section) are kept
+    writeFileAtomic(a.report, KitSection::keepSections(old, report(a, corners, points, stats, delay, balance, fault)));
+  }
 
   size_t bad = 0;
   for (const auto& c : corners) {

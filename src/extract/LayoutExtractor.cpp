@@ -129,12 +129,41 @@ void LayoutExtractor::collapseSubnodes(Subckt& s) {
     for (std::string* n : {&t.drain, &t.gate, &t.source, &t.bulk}) *n = netOfSubnode(*n);
 }
 
+std::string LayoutExtractor::canonicalElements(const std::string& text) {
+  std::vector<std::string> lines = split(text, '\n');
+  std::vector<std::vector<std::string>> caps, res;
+  std::vector<std::string> head, tail;
+  bool inElements = false, done = false;
+  for (const auto& line : lines) {
+    std::vector<std::string> toks = splitWhitespace(line);
+    char kind = toks.empty() ? 0 : static_cast<char>(std::toupper(static_cast<unsigned char>(toks[0][0])));
+    if (!done && (kind == 'C' || kind == 'R') && toks.size() == 4) {
+      inElements = true;
+      if (kind == 'C' && toks[2] < toks[1]) std::swap(toks[1], toks[2]);
+      (kind == 'C' ? caps : res).push_back({toks[1], toks[2], toks[3]});
+      continue;
+    }
+    if (inElements || (!toks.empty() && upper(toks[0]) == ".ENDS")) done = true;
+    (done ? tail : head).push_back(line);
+  }
+  std::sort(caps.begin(), caps.end());
+  std::sort(res.begin(), res.end());
+  std::string out;
+  for (const auto& l : head) out += l + "\n";
+  for (size_t i = 0; i < res.size(); ++i)
+    out += "R" + std::to_string(i) + " " + res[i][0] + " " + res[i][1] + " " + res[i][2] + "\n";
+  for (size_t i = 0; i < caps.size(); ++i)
+    out += "C" + std::to_string(i) + " " + caps[i][0] + " " + caps[i][1] + " " + caps[i][2] + "\n";
+  for (size_t i = 0; i < tail.size(); ++i) out += tail[i] + (i + 1 < tail.size() ? "\n" : "");
+  return out;
+}
+
 Extraction LayoutExtractor::extract(const std::string& cell, const std::string& dir, bool resistance) const {
   Extraction ex;
   ex.cell = cell;
   std::string mag = magPath(cell);
   if (!fileExists(mag)) throw FlowError(kErrNoLayout, cell, "no layout " + mag + " in the kit");
-  Subckt kit = NetlistReader::readCell(kitNetlist(), cell);
+  Subckt kit = NetlistReader::readCell(reference(), cell);
 
   makeDirs(dir);
   std::string tmpl = readOrThrow(scriptTemplatePath(), kErrScript, "cannot read the Magic script template");
@@ -158,7 +187,7 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
   ex.lvsReport = dir + "/lvs.out";
   std::remove(ex.lvsReport.c_str());
   rc = runTimed("cd " + shellQuote(dir) + " && netgen -batch lvs " + shellQuote(lvsFile + " " + cell) + " " +
-                    shellQuote(kitNetlist() + " " + cell) + " " + shellQuote(lvsSetup()) + " " +
+                    shellQuote(reference() + " " + cell) + " " + shellQuote(lvsSetup()) + " " +
                     shellQuote(ex.lvsReport) + " >netgen.log 2>&1",
                 ex.netgenSeconds);
   if (notFound(rc)) throw FlowError(kErrNetgenRun, cell, "cannot run netgen (is Netgen on PATH?)");
@@ -168,13 +197,14 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
   std::string verdict = lvsVerdict(report);
   if (!verdict.empty())
     throw FlowError(kErrLvsMismatch, cell,
-                    "extracted layout does not match the kit netlist: " + verdict + " (" + ex.lvsReport + ")");
+                    "extracted layout does not match " + reference() + ": " + verdict + " (" + ex.lvsReport + ")");
 
   // The simulated netlist comes from the same extraction; its devices must be
   // the LVS netlist's, terminal for terminal (the parasitics only add R and C).
   std::string simText = readOrThrow(simFile, kErrMagicOutput, "cannot read the extracted netlist");
   if (!reorderPins(simText, cell, kit.pins))
     throw FlowError(kErrPins, simFile, "the extracted pins differ from the kit subckt's pins");
+  simText = canonicalElements(simText);
   Subckt sim = NetlistReader::parseSubckt(simText, cell, simFile);
   Subckt lvs = NetlistReader::readCell(lvsFile, cell);
   collapseSubnodes(sim);
@@ -183,7 +213,8 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
     for (auto& t : s->transistors)
       for (std::string* n : {&t.drain, &t.gate, &t.source, &t.bulk})
         if (!n->empty() && n->back() == '#') n->pop_back();
-  auto key = [](const Transistor& t) { return std::tie(t.name, t.drain, t.gate, t.source, t.bulk, t.model, t.w, t.l); };
+  // Not by name: the two ext2spice runs need not number the devices alike.
+  auto key = [](const Transistor& t) { return std::tie(t.drain, t.gate, t.source, t.bulk, t.model, t.w, t.l); };
   auto byName = [&](const Transistor& a, const Transistor& b) { return key(a) < key(b); };
   std::sort(sim.transistors.begin(), sim.transistors.end(), byName);
   std::sort(lvs.transistors.begin(), lvs.transistors.end(), byName);
@@ -197,7 +228,7 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
   std::ostringstream out;
   out << "* " << cell << " extracted by Magic from " << mag << "\n"
       << "* devices with ad/as/pd/ps, " << ex.capacitors << " capacitances, " << ex.resistors
-      << " resistances (extresist " << (resistance ? "on" : "off") << "); LVS against " << kitNetlist()
+      << " resistances (extresist " << (resistance ? "on" : "off") << "); LVS against " << reference()
       << ": match\n* w, l, pd, ps in um and ad, as in um^2: read under .option scale=1e-6\n"
       << sim.text;
   ex.netlistPath = dir + "/" + cell + ".spice";

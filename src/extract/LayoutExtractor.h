@@ -31,6 +31,10 @@ public:
 
   std::string magPath(const std::string& cell) const;   // libs.ref/.../mag/<cell>.mag
   std::string kitNetlist() const;                       // the kit's plain SPICE
+  // The netlist LVS compares with and the pin order is taken from: the kit's
+  // unless set (a test plants a fault in a copy of the kit's subckt).
+  void setReference(const std::string& netlistPath) { reference_ = netlistPath; }
+  std::string reference() const { return reference_.empty() ? kitNetlist() : reference_; }
   std::string lvsSetup() const;                         // libs.tech/netgen/sky130A_setup.tcl
   std::string magicRc() const;                          // libs.tech/magic/sky130A.magicrc
 
@@ -45,6 +49,11 @@ public:
   // net so the cell model sees which pins drive gates; the subckt text (what
   // ngspice simulates) keeps the subnodes.  No-op on the kit's netlists.
   static void collapseSubnodes(Subckt& subckt);
+  // Magic writes the parasitic elements in hash-table order, which changes
+  // from run to run; the run cache keys on the deck text.  Transistors keep
+  // their order; C and R cards are sorted (a capacitor's two nodes in name
+  // order) and renumbered.  Text outside the element cards is kept.
+  static std::string canonicalElements(const std::string& subcktText);
   static std::string netOfSubnode(const std::string& node);
 
   // The Tcl script for Magic, from tcl/extract_cell.tcl (JS_TCL_DIR or the
@@ -53,6 +62,7 @@ public:
 
 private:
   std::string pdkRoot_;
+  std::string reference_;
 };
 
 }  // namespace js
