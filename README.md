@@ -66,11 +66,13 @@ make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets s
 make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs
 make bench                           # reports/performance.md figures
+make kit-agreement NETLIST=extracted # the same on layout-extracted, LVS-checked netlists (reports/extraction.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --csv results/lab-nominal/sky130_fd_sc_hd__nand2_1.csv --out nand2_1.lib
 build/joulescale arcs --cell lpflow_inputisolatch_1
+build/joulescale extract --cell lpflow_clkinvkapwr_2 --out results/netlists   # Magic + Netgen LVS
 build/joulescale --help              # every command: merge, device, trip, kit-compare, direct
 ```
 
@@ -101,7 +103,7 @@ output is written to a temporary name and renamed.
 ## Layout
 
 `decks/` templates · `src/cell` netlist, cell model, function/arcs ·
-`src/deck` corners, deck writers · `src/sim` ngspice runner, run cache ·
+`src/deck` corners, deck writers · `src/extract` Magic extraction + Netgen LVS · `src/sim` ngspice runner, run cache ·
 `src/measure` wrdata reader, CSV · `src/table` NLDM tables · `src/fit` Eigen
 fits of document 1 · `src/device` device and VTC sweeps · `src/liberty` Liberty
 reader/writer · `src/verify` kit and direct agreement · `src/app` commands ·

@@ -33,3 +33,19 @@ src/cell    src/cell       src/deck/          src/cell   src/deck/        src/si
 
 Run control is `make`: one `joulescale characterise` per cell and corner,
 `make -j` in parallel.
+
+## Extracted netlists (`netlist = extracted`, `NETLIST=extracted`)
+
+A corner with `netlist = extracted` (or `make ... NETLIST=extracted`, which
+writes such corners under `results/extracted/corners/`) runs the same flow on
+the cell's layout: `LayoutExtractor` (src/extract) runs Magic in batch mode on
+the kit's `.mag` where it lies (`tcl/extract_cell.tcl`, `ext2spice cthresh 0`,
+`scale off`: devices with ad/as/pd/ps and every parasitic capacitance, no
+resistances; reports/extraction.md says why), Netgen LVS with the kit's
+`sky130A_setup.tcl` against the kit's SPICE subckt, and writes the subckt with
+the kit's pin order and its parasitics in a canonical order (Magic's own order
+changes from run to run, and the cache keys on the deck text). A mismatch is
+`JS-2105` and nothing is simulated. Functions and arcs come from the plain
+netlist (LVS has shown it is the same circuit); the timing decks simulate the
+extracted subckt. `joulescale extract --cell C --out DIR` does the extraction
+alone.
