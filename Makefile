@@ -15,11 +15,11 @@ RESULTS ?= results
 CACHE ?= cache
 JOBS ?= $(shell nproc)
 JS := $(BUILD)/joulescale
-# NETLIST=extracted: the same flow on Magic-extracted, LVS-checked netlists
-# (corners get `netlist = extracted`, results go to $(RESULTS)/extracted; mk/extracted.mk).
+# NETLIST=extracted (or extracted-rc): the same flow on Magic-extracted, LVS-checked
+# netlists (corners get `netlist = $(NETLIST)`, results go to $(RESULTS)/$(NETLIST); mk/extracted.mk).
 NETLIST ?= kit
-ifeq ($(NETLIST),extracted)
-override RESULTS := $(RESULTS)/extracted
+ifneq ($(filter extracted extracted-rc,$(NETLIST)),)
+override RESULTS := $(RESULTS)/$(NETLIST)
 CORNER_FILE = $(RESULTS)/corners/$(CORNER).corner
 else
 CORNER_FILE = corners/$(CORNER).corner

@@ -12,8 +12,10 @@
 # With NETLIST=extracted the Makefile sends results to $(RESULTS)/extracted and
 # reads each corner from $(RESULTS)/corners/<corner>.corner: the named corner
 # plus `netlist = extracted`, written here.  Nothing extracted is committed.
+# NETLIST=extracted-rc: the same with Magic's extresist resistances (results in
+# $(RESULTS)/extracted-rc; reports/extraction.md compares the two at tt).
 
-ifeq ($(NETLIST),extracted)
+ifneq ($(filter extracted extracted-rc,$(NETLIST)),)
 
 EXTRACTED_FIGURE ?= reports/kit-errors-extracted.png
 # The plain run's per-point errors, for the histogram beside them.
@@ -25,18 +27,25 @@ EXTRACTED_LIMIT ?= 0.10
 
 $(RESULTS)/corners/%.corner: corners/%.corner
 	@mkdir -p $(@D)
-	@{ cat $<; echo; echo "netlist = extracted"; } > $@.tmp && mv $@.tmp $@
+	@{ cat $<; echo; echo "netlist = $(NETLIST)"; } > $@.tmp && mv $@.tmp $@
 
 extract: build
-	@for c in $(CELLS); do $(JS) extract --cell $$c --out $(RESULTS)/netlists/$$c || exit 1; done
+	@for c in $(CELLS); do $(JS) extract --cell $$c --out $(RESULTS)/netlists/$$c \
+	    --resistance $(if $(filter extracted-rc,$(NETLIST)),on,off) || exit 1; done
 
+# extracted-rc: the comparison's CSVs and summary line only (no report section).
 kit-agreement: kit-csvs
 	@mkdir -p $(VALIDATE_OUT)
+ifeq ($(NETLIST),extracted)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
 	    --section extracted --limit $(EXTRACTED_LIMIT) --figure $(EXTRACTED_FIGURE) \
 	    --corners "$(KIT_CORNERS)" --cells "$(CELLS)" || rc=$$?; \
 	python3 scripts/plot.py kit-errors-pair $(PLAIN_ERRORS) $(VALIDATE_OUT)/kit-errors.csv \
 	    $(EXTRACTED_FIGURE) || rc=1; \
 	exit $$rc
+else
+	$(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --section extracted --limit $(EXTRACTED_LIMIT) \
+	    --corners "$(KIT_CORNERS)" --cells "$(CELLS)"
+endif
 
 endif

@@ -56,7 +56,7 @@ $(FAULT_CSV): $(FAULT_NETLIST) corners/$(FAULT_CORNER).corner $(JS) | build
 	    --netlist $(FAULT_NETLIST) --out $(@D) --cache $(CACHE)
 
 # NETLIST=extracted has its own kit-agreement (mk/extracted.mk).
-ifneq ($(NETLIST),extracted)
+ifeq ($(filter extracted extracted-rc,$(NETLIST)),)
 kit-agreement: kit-csvs $(FAULT_CSV)
 	@mkdir -p $(VALIDATE_OUT)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \

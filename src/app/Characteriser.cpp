@@ -64,9 +64,9 @@ CellModel Characteriser::cellModel(const std::string& cellName) {
 }
 
 CellModel Characteriser::modelFor(const std::string& cellName, const Corner& corner) {
-  if (corner.netlist != "extracted") return cellModel(cellName);
+  if (corner.netlist != "extracted" && corner.netlist != "extracted-rc") return cellModel(cellName);
   if (!paths_.netlistFile.empty())
-    throw FlowError(2110, corner.sourcePath, "netlist = extracted and --netlist " + paths_.netlistFile + " both given");
+    throw FlowError(2110, corner.sourcePath, "netlist = " + corner.netlist + " and --netlist " + paths_.netlistFile + " both given");
   // Functions and arcs from the kit's netlist: LVS has shown the layout is
   // that circuit, and in the function deck's simultaneous input edges the
   // extracted latch's slower enable loses the race to D (a hold violation,
@@ -76,7 +76,7 @@ CellModel Characteriser::modelFor(const std::string& cellName, const Corner& cor
   makeDirs(paths_.cacheDir + "/extracted");
   std::string dir = paths_.cacheDir + "/extracted/" + cellName + ".XXXXXX";
   if (!::mkdtemp(dir.data())) throw FlowError(2111, dir, "cannot create the extraction folder");
-  Extraction ex = LayoutExtractor(paths_.pdkRoot).extract(cellName, dir);
+  Extraction ex = LayoutExtractor(paths_.pdkRoot).extract(cellName, dir, corner.netlist == "extracted-rc");
   cell.netlist = NetlistReader::readCell(ex.netlistPath, cellName);
   LayoutExtractor::collapseSubnodes(cell.netlist);
   std::filesystem::remove_all(dir);

@@ -124,8 +124,8 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     } else if (key == "kit_corner") {
       c.kitCorner = value;
     } else if (key == "netlist") {
-      if (value != "kit" && value != "extracted")
-        throw FlowError(2109, where, "netlist must be kit or extracted, not '" + value + "'");
+      if (value != "kit" && value != "extracted" && value != "extracted-rc")
+        throw FlowError(2109, where, "netlist must be kit, extracted or extracted-rc, not '" + value + "'");
       c.netlist = value;
     } else if (key == "description") {
       c.description = value;

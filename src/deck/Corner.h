@@ -25,8 +25,9 @@ struct Corner {
   // rows a light-load delay bends by more than 5 % (reports/direct-agreement.md).
   int slewRefine = 1;                     // slew_refine
   int loadRefine = 1;                     // load_refine
-  // netlist: "kit" (the plain SPICE) or "extracted" (Magic on the kit's layout,
-  // LVS-checked; src/extract/LayoutExtractor).
+  // netlist: "kit" (the plain SPICE), "extracted" (Magic on the kit's layout,
+  // LVS-checked, parasitic C; src/extract/LayoutExtractor) or "extracted-rc"
+  // (the same with Magic's extresist resistances).
   std::string netlist = "kit";
   std::string description;
   std::string sourcePath;

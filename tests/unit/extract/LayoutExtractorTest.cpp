@@ -148,7 +148,7 @@ TEST(LayoutExtractor, CornerKey) {
                         "netlist = layout\n", "t.corner");
     FAIL();
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.line(), "JS-2109 t.corner:6: netlist must be kit or extracted, not 'layout'");
+    EXPECT_EQ(e.line(), "JS-2109 t.corner:6: netlist must be kit, extracted or extracted-rc, not 'layout'");
   }
 }
 
