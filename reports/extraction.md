@@ -1,0 +1,126 @@
+# Layout-extracted netlists (issue 17)
+
+How `netlist = extracted` gets its netlists, what LVS checks, why there are no
+resistances in them, and where the 10 % bar is met. The kit-agreement rows
+themselves are the "Extracted netlists" section of
+[kit-agreement.md](kit-agreement.md) (`make kit-agreement NETLIST=extracted`).
+
+## What runs
+
+Per cell and run (`src/extract/LayoutExtractor.cpp`, `tcl/extract_cell.tcl`):
+
+1. Magic 8.3.629, `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`,
+   loads `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` where it lies (`extract path` keeps the
+   `.ext` files in the run folder), `extract all`, then two `ext2spice` runs
+   (`lvs`, `format ngspice`, `scale off`): devices only for LVS, and with `cthresh 0` every
+   coupling and ground capacitance for simulation. Devices carry ad/as/pd/ps (um, um^2; the
+   decks' `.option scale=1e-6` makes them SI), which the plain netlist lacks.
+2. Netgen 1.5.321, `netgen -batch lvs "<cell>.lvs.spice <cell>" "<kit spice> <cell>"
+   $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out`. Anything but
+   `Final result: Circuits match uniquely.` without `Property errors` (w, l) is `JS-2105` and
+   nothing is simulated. All 7 lab cells match. A planted mismatch (one pull-down's source
+   moved to VPWR in the reference) is refused (tests/unit/extract).
+3. The simulation netlist's transistors must equal the LVS netlist's (`JS-2107`); its pins
+   are put in the kit subckt's order (`JS-2106` if the sets differ) and its C (and R) cards
+   sorted: Magic writes them in hash-table order, which changed between two runs of the same
+   cell and would have defeated the run cache, which keys on the deck text.
+
+Magic and Netgen take about 0.6 s each per cell, so each `characterise` run extracts
+afresh into its own folder under the cache (`make -j` runs one cell at several corners at
+once) and removes it once read. `joulescale extract --cell C --out DIR` keeps everything.
+
+**Functions and arcs come from the plain netlist.** The function deck changes inputs
+simultaneously; on the extracted latch the slower enable path lets D win the race when
+SLEEP_B falls as D rises (pair D=0,SLEEP_B=1 -> D=1,SLEEP_B=0, read as 1.8 V), and the
+power-up state before the latch first opens came out 1 instead of 0, so the latch was not
+recognised (`JS-123`). LVS has shown the layout is the plain netlist's circuit, so the
+cell model is taken from it and only the timing decks simulate the extracted subckt.
+
+## Resistance: extresist works, and is not used
+
+`ext2sim` + `extresist tolerance 10` + `extresist all` + `ext2spice extresist on` runs on
+all 7 cells and the result passes LVS (resistor subnodes `net.tN`/`net.nN`; Magic also
+drops the `#` of generated net names there, which the device check allows for). Counts:
+
+| cell | transistors | C only: capacitances | with R: capacitances | resistances |
+|---|---:|---:|---:|---:|
+| lpflow_inputiso0p_1 | 8 | 37 | 71 | 61 |
+| lpflow_inputiso1n_1 | 8 | 41 | 67 | 52 |
+| lpflow_isobufsrc_4 | 18 | 33 | 150 | 153 |
+| lpflow_clkbufkapwr_8 | 20 | 28 | 172 | 190 |
+| lpflow_clkinvkapwr_2 | 5 | 21 | 58 | 48 |
+| lpflow_inputisolatch_1 | 16 | 66 | 124 | 120 |
+| nand2_1 | 4 | 24 | 40 | 22 |
+
+Measured at tt_025C_1v80 on the 7 cells (median |error| over all points of the cell's
+delay or transition tables; the kit's tables are the reference):
+
+| cell | delay: C only | delay: C + R | transition: C only | transition: C + R |
+|---|---:|---:|---:|---:|
+| lpflow_clkbufkapwr_8 | 4.5 % | 2.9 % | 8.6 % | 7.6 % |
+| lpflow_clkinvkapwr_2 | 5.7 % | 10.6 % | 3.5 % | 12.4 % |
+| lpflow_inputiso0p_1 | 4.9 % | 6.0 % | 5.6 % | 13.1 % |
+| lpflow_inputiso1n_1 | 10.2 % | 9.8 % | 15.7 % | 20.1 % |
+| lpflow_isobufsrc_4 | 7.6 % | 6.5 % | 6.3 % | 12.5 % |
+| nand2_1 | 10.7 % | 19.9 % | 8.7 % | 20.7 % |
+| **all 6** | **6.8 %** | **9.4 %** | 7.5 % | 15.3 % |
+
+This comparison was run on the 6 combinational cells (the latch joined once its cell model
+came from the plain netlist; with it, C only gives 6.1 % at this corner, the section in
+kit-agreement.md).
+
+With the resistances our delays and transitions move above the kit's on the small cells, most
+on the rising edges (gate poly
+and the contact/diffusion resistances at the device terminals come out at 150-250 ohm
+per terminal), and ngspice takes about 1.9 times as long (sum over the 6 cells: 696 s against 375 s of ngspice time, the same
+loaded machine). The kit's tables agree
+better with capacitance-only extraction, so `netlist = extracted` uses that;
+`netlist = extracted-rc` (and `joulescale extract --resistance on`) keeps the
+resistances for anyone who wants them. Regenerate the comparison with
+
+```sh
+C6="lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8 lpflow_clkinvkapwr_2 nand2_1"
+for n in extracted extracted-rc; do
+  make csv CORNER=tt_025C_1v80 NETLIST=$n CELLS="$C6" JOBS=4 CACHE=/tmp/js-kit-cache
+  build/joulescale kit-compare --results results/$n --out results/$n/tt --section extracted \
+      --corners tt_025C_1v80 --cells "$C6"
+done
+```
+
+(per point in `results/<n>/tt/kit-errors.csv`; the medians above are over each cell's
+`cell_rise`+`cell_fall` and `rise_transition`+`fall_transition` points).
+
+## Where the 10 % bar is met
+
+Measured over the 16 kit corners and 7 cells (`make kit-agreement NETLIST=extracted`; the
+plain columns are the plain section of kit-agreement.md):
+
+| corner | plain: median abs delay err | plain: signed median | extracted: median abs | extracted: signed median | shift (points) |
+|---|---:|---:|---:|---:|---:|
+| ff_100C_1v65 | 11.0 % | -1.1 % | 18.1 % | +18.1 % | +19.2 |
+| ff_100C_1v95 | 12.6 % | -2.3 % | 15.7 % | +15.3 % | +17.6 |
+| ff_n40C_1v56 | 9.2 % | -1.0 % | 18.5 % | +18.5 % | +19.5 |
+| ff_n40C_1v65 | 9.5 % | -1.6 % | 17.9 % | +17.9 % | +19.5 |
+| ff_n40C_1v76 | 10.0 % | -2.2 % | 17.1 % | +17.1 % | +19.3 |
+| ff_n40C_1v95 | 10.9 % | -3.4 % | 14.9 % | +14.9 % | +18.3 |
+| ss_100C_1v40 | 24.7 % | -24.6 % | 15.1 % | -13.9 % | +10.7 |
+| ss_100C_1v60 | 24.8 % | -24.6 % | 14.3 % | -13.4 % | +11.2 |
+| ss_n40C_1v28 | 24.3 % | -22.5 % | 15.2 % | -7.6 % | +14.9 |
+| ss_n40C_1v35 | 21.9 % | -21.4 % | 14.3 % | -9.6 % | +11.8 |
+| ss_n40C_1v40 | 21.3 % | -21.3 % | 13.6 % | -10.2 % | +11.1 |
+| ss_n40C_1v44 | 22.3 % | -22.3 % | 12.2 % | -10.4 % | +11.9 |
+| ss_n40C_1v60 | 21.6 % | -21.6 % | 11.0 % | -10.2 % | +11.4 |
+| ss_n40C_1v76 | 23.3 % | -23.3 % | 8.9 % | -8.7 % | +14.6 |
+| tt_025C_1v80 | 13.9 % | -12.3 % | 6.1 % | +3.8 % | +16.1 |
+| tt_100C_1v80 | 14.4 % | -13.5 % | 5.7 % | +2.5 % | +16.0 |
+
+The bar is met at tt_025C_1v80 (6.1 %), tt_100C_1v80 (5.7 %) and ss_n40C_1v76 (8.9 %), not
+at the other 13 corners nor overall (13.0 %; the rows are in unmet.md). The extraction
+shifts every corner the same way, +11 to +20 points of signed error (the layout's
+capacitances slow every cell), and at tt that lands within 4 % of the kit. What remains
+is where the plain netlist already sat: relative to its own tt offset (-12 %), the plain
+netlist is about 10 points slower than the kit at the ff points (-1 to -3 %) and about
+10 points faster at the ss points (-21 to -25 %). The extracted netlist keeps that spread
+(+15 to +18 % at ff, -8 to -14 % at ss), so it comes from the process sections of
+`combined/sky130.lib.spice` against whatever the kit's ff/ss tables were made with, not
+from the netlist; no netlist change moves ff and ss in opposite directions.
