@@ -124,3 +124,34 @@ netlist is about 10 points slower than the kit at the ff points (-1 to -3 %) and
 (+15 to +18 % at ff, -8 to -14 % at ss), so it comes from the process sections of
 `combined/sky130.lib.spice` against whatever the kit's ff/ss tables were made with, not
 from the netlist; no netlist change moves ff and ss in opposite directions.
+
+## What the extracted junction areas change: leakage
+
+The plain netlist has no ad/as/pd/ps, so BSIM4 gives every drain and source the same fixed
+junction saturation current (1e-14 A; reports/device-parameters.md, reports/trip-voltage.md).
+The extracted devices carry their real areas and perimeters. Measured on the
+`leakage_power` rows of the same CSVs (plain: `make kit-agreement`, extracted: `make
+kit-agreement NETLIST=extracted`; per cell the median over its `when` states of plain and
+extracted, and the median over states of extracted / plain):
+
+| corner | cell | plain (W) | extracted (W) | extracted / plain |
+|---|---|---:|---:|---:|
+| ss_n40C_1v28 | lpflow_clkbufkapwr_8 | 2.09e-13 | 8.08e-14 | 0.37 |
+| ss_n40C_1v28 | lpflow_clkinvkapwr_2 | 5.56e-14 | 2.36e-14 | 0.33 |
+| ss_n40C_1v28 | lpflow_inputiso0p_1 | 8.75e-14 | 4.90e-14 | 0.56 |
+| ss_n40C_1v28 | lpflow_inputiso1n_1 | 8.82e-14 | 3.71e-14 | 0.49 |
+| ss_n40C_1v28 | lpflow_inputisolatch_1 | 2.02e-12 | 1.12e-11 | 0.91 |
+| ss_n40C_1v28 | lpflow_isobufsrc_4 | 1.34e-13 | 4.51e-14 | 0.34 |
+| ss_n40C_1v28 | nand2_1 | 2.85e-14 | 2.93e-15 | 0.12 |
+| ss_100C_1v40 | lpflow_clkinvkapwr_2 | 1.05e-12 | 3.15e-12 | 3.8 |
+| ss_100C_1v40 | nand2_1 | 1.89e-12 | 3.98e-12 | 1.9 |
+
+At the cold, low-VDD point the plain netlist's fixed junction current is most of the cell's
+leakage; with the real (smaller) junctions the extracted cells leak 0.12 to 0.56 times as
+much (the latch, whose leakage is dominated by its internal states, 0.91). Hot, the
+area-scaled junction current exceeds the fixed one (ss_100C_1v40: 1.8 to 6.5 times over the
+7 cells). At tt_025C_1v80 and ff_100C_1v95, where the channels dominate, the two agree
+within 16 % (latch at tt: 1.44). The V_M and device tables of trip-voltage.md and
+device-parameters.md were not re-measured on extracted netlists (`joulescale trip` and
+`device` take no netlist option); the leakage rows above are the extracted junctions'
+measured effect.
