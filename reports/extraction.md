@@ -36,6 +36,12 @@ power-up state before the latch first opens came out 1 instead of 0, so the latc
 recognised (`JS-123`). LVS has shown the layout is the plain netlist's circuit, so the
 cell model is taken from it and only the timing decks simulate the extracted subckt.
 
+Cost: `make kit-csvs NETLIST=extracted JOBS=4` over the 16 kit corners and 7 cells took
+40.5 min of wall time from a cold cache on the shared 8-core machine (112 ngspice sessions,
+100 min CPU); with the cache warm, `make kit-agreement NETLIST=extracted` takes 1.2 min
+(112 extractions + LVS, every deck served by the cache). The histogram beside the plain one
+reads the plain run's `results/validate/kit-errors.csv` (`make kit-agreement` first).
+
 ## Resistance: extresist works, and is not used
 
 `ext2sim` + `extresist tolerance 10` + `extresist all` + `ext2spice extresist on` runs on
