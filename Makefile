@@ -20,6 +20,15 @@ JS := $(BUILD)/joulescale
 # so that a missing kit is the tool's own JS-901 line, not a make rule error.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# NETLIST=extracted (or extracted-rc): the same flow on Magic-extracted, LVS-checked
+# netlists (corners get `netlist = $(NETLIST)`, results go to $(RESULTS)/$(NETLIST); mk/extracted.mk).
+NETLIST ?= kit
+ifneq ($(filter extracted extracted-rc,$(NETLIST)),)
+override RESULTS := $(RESULTS)/$(NETLIST)
+CORNER_FILE = $(RESULTS)/corners/$(CORNER).corner
+else
+CORNER_FILE = corners/$(CORNER).corner
+endif
 
 .PHONY: all setup build lab csv test bench clean
 all: lab
@@ -41,7 +50,7 @@ CSVS = $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv)
 csv: build
 	$(MAKE) --no-print-directory -j $(JOBS) $(CSVS)
 
-$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: corners/$(CORNER).corner $(JS)
+$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv: $(CORNER_FILE) $(JS)
 	@mkdir -p $(@D)
 	@$(JS) characterise --cell $* --corner $< --out $(@D) --cache $(CACHE)
 

@@ -221,6 +221,10 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       (key == "slew_refine" ? c.slewRefine : c.loadRefine) = int(v);
     } else if (key == "kit_corner") {
       c.kitCorner = value;
+    } else if (key == "netlist") {
+      if (value != "kit" && value != "extracted" && value != "extracted-rc")
+        throw FlowError(214, where, "netlist must be kit, extracted or extracted-rc, not '" + value + "'");
+      c.netlist = value;
     } else if (key == "description") {
       c.description = value;
     } else {

@@ -1,11 +1,14 @@
 #include "flow/Characteriser.h"
 
 #include <cstdlib>
+#include <filesystem>
+#include <unistd.h>
 #include <memory>
 
 #include "cell/CellModelFile.h"
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
+#include "extract/LayoutExtractor.h"
 #include "liberty/KitLibrary.h"
 #include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
@@ -57,6 +60,7 @@ Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
 
 CellModel Characteriser::cellModel(const std::string& cellName, const ProgressSink& say) {
   Subckt netlist = NetlistReader::readCell(paths_.netlist(), cellName);
+  LayoutExtractor::collapseSubnodes(netlist);  // a --netlist extracted with extresist
   CellModel cell = makeCellModel(netlist);
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string deckText = FunctionDeck::write(cell, paths_.modelLib());
@@ -71,10 +75,32 @@ CellModel Characteriser::cellModel(const std::string& cellName, const ProgressSi
   return cell;
 }
 
+CellModel Characteriser::modelFor(const std::string& cellName, const Corner& corner, const ProgressSink& say) {
+  if (corner.netlist != "extracted" && corner.netlist != "extracted-rc") return cellModel(cellName, say);
+  if (!paths_.netlistFile.empty())
+    throw FlowError(910, corner.sourcePath,
+                    "netlist = " + corner.netlist + " and --netlist " + paths_.netlistFile + " both given");
+  // Functions and arcs from the kit's netlist: LVS has shown the layout is
+  // that circuit, and in the function deck's simultaneous input edges the
+  // extracted latch's slower enable loses the race to D (a hold violation,
+  // not its logic).
+  CellModel cell = cellModel(cellName, say);
+  // One folder per run: make -j extracts the same cell for several corners at once.
+  makeDirs(paths_.cacheDir + "/extracted");
+  std::string dir = paths_.cacheDir + "/extracted/" + cellName + ".XXXXXX";
+  if (!::mkdtemp(dir.data())) throw FlowError(911, dir, "cannot create the extraction folder");
+  if (say) say(cellName + ": extracting the layout (Magic, Netgen LVS)");
+  Extraction ex = LayoutExtractor(paths_.pdkRoot).extract(cellName, dir, corner.netlist == "extracted-rc");
+  cell.netlist = NetlistReader::readCell(ex.netlistPath, cellName);
+  LayoutExtractor::collapseSubnodes(cell.netlist);
+  std::filesystem::remove_all(dir);
+  return cell;
+}
+
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
                                                   const ProgressSink& say) {
   CharacterisationResult result;
-  result.cell = cellModel(cellName, say);
+  result.cell = modelFor(cellName, corner, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
   CharGrid grid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
@@ -96,7 +122,7 @@ namespace js {
 
 std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
                                                       bool& cacheHit, const ProgressSink& say) {
-  CellModel cell = cellModel(cellName, say);
+  CellModel cell = modelFor(cellName, corner, say);
   const OutputFunction* latchOut = nullptr;
   for (const auto& f : cell.functions)
     if (f.latch) latchOut = &f;

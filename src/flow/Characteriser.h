@@ -41,6 +41,9 @@ public:
                                          const ProgressSink& say = {});
 
 private:
+  // cellModel(cellName), or with the corner's `netlist = extracted` the same
+  // functions and arcs on the cell's layout-extracted, LVS-checked subckt.
+  CellModel modelFor(const std::string& cellName, const Corner& corner, const ProgressSink& say);
   FlowPaths paths_;
   std::string modelIdentity_;
 };

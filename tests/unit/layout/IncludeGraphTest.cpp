@@ -16,7 +16,7 @@
 namespace {
 
 // Lowest first.  A new folder under src/ must be placed here.
-const std::vector<std::string> kStages = {"util",    "cell",   "corner", "sim",  "measure",
+const std::vector<std::string> kStages = {"util",    "cell",   "corner", "sim",  "extract", "measure",
                                           "deck",    "table",  "fit",    "liberty", "verilog",
                                           "sdf",     "flow",   "device", "verify", "app"};
 

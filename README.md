@@ -76,6 +76,7 @@ make test-fast                       # the unit tests that start no simulator (s
 make golden                          # after reviewing a golden diff: copy build/golden-actual over tests/cases
 make messages                        # docs/messages.md, every numbered message, from the source
 make release                         # a dated tag; refused while reports/unmet.md lists a figure
+make kit-agreement NETLIST=extracted # the same on layout-extracted, LVS-checked netlists (reports/extraction.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
@@ -83,6 +84,7 @@ build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --cs
 build/joulescale arcs --cell lpflow_inputisolatch_1
 build/joulescale verilog --lib results/lab-nominal/joulescale_lab-nominal.lib --out results/sdf/verilog
 build/joulescale sdf --netlist results/sdf/gated_clock.v --lib results/lab-nominal/joulescale_lab-nominal.lib --out gated_clock.sdf
+build/joulescale extract --cell lpflow_clkinvkapwr_2 --out results/netlists   # Magic + Netgen LVS
 build/joulescale --help              # every command with its one-line summary
 build/joulescale liberty --help      # any command's own help
 ```
@@ -128,7 +130,8 @@ at the next start; a corrupt cache entry is re-run and said so.
 One direction, lowest first; a test (`IncludeGraph`) fails on an include from
 a higher stage: `src/util` · `src/cell` netlist, cell model, function/arcs,
 cell-model file · `src/corner` corners, rails, grids, thresholds · `src/sim`
-ngspice runner, run cache, wrdata reader · `src/measure` measured records and
+ngspice runner, run cache, wrdata reader · `src/extract` Magic extraction +
+Netgen LVS · `src/measure` measured records and
 their CSVs · `src/deck` one file per measurement procedure (timing,
 capacitance, leakage, constraints) and the session deck that runs them ·
 `src/table` NLDM tables, per-arc records over PVT · `src/fit` Eigen fits of

@@ -33,6 +33,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-32 | src/app/VerilogCommand.cpp |  needs a non-negative number, not ' … ' |
 | JS-33 | src/app/VerilogCommand.cpp | give one of --lib and --corner |
 | JS-34 | src/app/VerilogCommand.cpp | --out is required |
+| JS-35 | src/app/ExtractCommand.cpp | --resistance takes on or off, not ' … ' |
+| JS-36 | src/app/ExtractCommand.cpp | --cell and --out are required |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -78,6 +80,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-211 | src/corner/Corner.cpp | missing field ' … ' |
 | JS-212 | src/corner/Corner.cpp | ' … ' given twice (first on line  … ) |
 | JS-213 | src/corner/Corner.cpp |  out of 0..2 V:  |
+| JS-214 | src/corner/Corner.cpp | netlist must be kit, extracted or extracted-rc, not ' … ' |
 | JS-301 | src/liberty/LibertyParser.cpp | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp | unterminated /* comment |
@@ -158,6 +161,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-907 | src/liberty/KitLibrary.cpp |  |
 | JS-908 | src/liberty/KitLibrary.cpp | no index grid for  |
 | JS-909 | src/flow/FlowPaths.cpp | model library missing |
+| JS-910 | src/flow/Characteriser.cpp | netlist =  …  and --netlist  …  both given |
+| JS-911 | src/flow/Characteriser.cpp | cannot create the extraction folder |
 | JS-950 | src/app/CharacteriseCommand.cpp | JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n |
 | JS-951 | src/app/ConstraintsCommand.cpp | JS-951 %s: FAILED %s %s %s %s at vdd=%g temp=%g related=%g constrained=%g: %s\n |
 | JS-1001 | src/liberty/LibertyWriter.cpp | corner  |
@@ -283,6 +288,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1432 | src/app/KitCompareCommand.cpp | cannot read |
 | JS-1433 | src/app/KitCompareCommand.cpp | --corners and --cells are required |
 | JS-1434 | src/app/KitCompareCommand.cpp | --fault-csv needs --fault-corner |
+| JS-1435 | src/app/KitCompareCommand.cpp | --section takes extracted |
+| JS-1436 | src/app/KitCompareCommand.cpp | --limit takes a fraction between 0 and 1 |
 | JS-1440 | src/app/KitCompareCommand.cpp | JS-1440 %s: missing CSV\n |
 | JS-1441 | src/app/KitCompareCommand.cpp | JS-1441 %s\n |
 | JS-1442 | src/app/KitCompareCommand.cpp | JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n … no report (--report) |
@@ -290,6 +297,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1444 | src/app/KitCompareCommand.cpp | JS-1444 overall median \|delay error\| %s exceeds %s\n |
 | JS-1445 | src/app/KitCompareCommand.cpp | JS-1445 %s: the balance check does not flag the planted fault\n |
 | JS-1446 | src/app/KitCompareCommand.cpp | JS-1446 fault run: %s\n |
+| JS-1447 | src/app/KitCompareCommand.cpp | JS-1447 %s: missing CSV\n |
+| JS-1448 | src/app/KitCompareCommand.cpp | JS-1448 %s\n |
 | JS-2000 | src/liberty/LibertyLibrary.cpp | cannot read Liberty file |
 | JS-2001 | src/liberty/LibertyLibrary.cpp |  has  …  values for  …  grid points |
 | JS-2002 | src/liberty/LibertyLibrary.cpp |  uses unknown template ' … ' |
@@ -349,3 +358,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2083 | src/app/SdfCheckCommand.cpp | not what joulescale sdf writes for this netlist, Liberty and options |
 | JS-2084 | src/verify/SdfCheck.cpp | /vvp.log … vvp failed:  |
 | JS-2085 | src/app/SdfCheckCommand.cpp | not what joulescale sdf --delays-only writes for these inputs |
+| JS-2101 | src/extract/LayoutExtractor.cpp | no layout  …  in the kit |
+| JS-2102 | src/extract/LayoutExtractor.cpp | cannot run magic (is Magic on PATH?) |
+| JS-2103 | src/extract/LayoutExtractor.cpp | Magic stopped before writing the netlists (see  … /magic.log) |
+| JS-2104 | src/extract/LayoutExtractor.cpp | cannot run netgen (is Netgen on PATH?) |
+| JS-2105 | src/extract/LayoutExtractor.cpp | extracted layout does not match  … :  …  ( … ) |
+| JS-2106 | src/extract/LayoutExtractor.cpp | the extracted pins differ from the kit subckt's pins |
+| JS-2107 | src/extract/LayoutExtractor.cpp | its transistors differ from the LVS-checked netlist's |
+| JS-2108 | src/extract/LayoutExtractor.cpp | Netgen wrote no report (see  … /netgen.log) |
+| JS-2109 | src/extract/LayoutExtractor.cpp | cannot read the extracted netlist |
+| JS-2110 | src/extract/LayoutExtractor.cpp | cannot read the Magic script template |
+| JS-2112 | src/app/KitCompareCommand.cpp | JS-2112 %s: %s\n |
