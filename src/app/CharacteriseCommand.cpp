@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <string>
 
+#include "app/CellRunArgs.h"
 #include "app/Command.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
@@ -33,29 +34,15 @@ const char* kHelp =
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
 
 int runCharacterise(int argc, char** argv) {
-  std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
-  bool quiet = false;
-  CommandLine cl(argc, argv);
-  while (cl.next()) {
-    if (cl.is("--cell")) cell = cl.value();
-    else if (cl.is("--corner")) cornerPath = cl.value();
-    else if (cl.is("--out")) outDir = cl.value();
-    else if (cl.is("--cache")) cacheDir = cl.value();
-    else if (cl.is("--netlist")) netlist = cl.value();
-    else if (cl.is("-q")) quiet = true;
-    else cl.unknown();
-  }
-  if (cell.empty()) cl.fail(10, "--cell is required");
-  if (cornerPath.empty() || outDir.empty()) cl.fail(11, "--corner and --out are required");
-  cell = fullCellName(cell);
-  Corner corner = CornerReader::read(cornerPath);
-  requireWritableDir(outDir);
-  FlowPaths paths = FlowPaths::fromEnvironment(cacheDir);
-  paths.netlistFile = netlist;
+  const CellRunArgs a = CellRunArgs::parse(argc, argv, true);
+  const Corner& corner = a.corner;
+  const std::string& cell = a.cell;
+  FlowPaths paths = FlowPaths::fromEnvironment(a.cacheDir);
+  paths.netlistFile = a.netlist;
   Characteriser flow(paths);
-  Progress progress(corner.name, quiet);
+  Progress progress(corner.name, a.quiet);
   CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); });
-  std::string csv = r.write(outDir);
+  std::string csv = r.write(a.outDir);
   for (const auto& row : r.rows)
     if (row.status != "ok")
       std::fprintf(stderr, "JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n",

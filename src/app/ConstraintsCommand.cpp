@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <string>
 
+#include "app/CellRunArgs.h"
 #include "app/Command.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
@@ -27,27 +28,14 @@ const char* kHelp =
     "  -q   no progress lines on stderr\n";
 
 int runConstraints(int argc, char** argv) {
-  std::string cell, cornerPath, outDir, cacheDir = "cache";
-  bool quiet = false;
-  CommandLine cl(argc, argv);
-  while (cl.next()) {
-    if (cl.is("--cell")) cell = cl.value();
-    else if (cl.is("--corner")) cornerPath = cl.value();
-    else if (cl.is("--out")) outDir = cl.value();
-    else if (cl.is("--cache")) cacheDir = cl.value();
-    else if (cl.is("-q")) quiet = true;
-    else cl.unknown();
-  }
-  if (cell.empty()) cl.fail(12, "--cell is required");
-  if (cornerPath.empty() || outDir.empty()) cl.fail(13, "--corner and --out are required");
-  cell = fullCellName(cell);
-  Corner corner = CornerReader::read(cornerPath);
-  requireWritableDir(outDir);
-  Characteriser flow(FlowPaths::fromEnvironment(cacheDir));
-  Progress progress(corner.name, quiet);
+  const CellRunArgs a = CellRunArgs::parse(argc, argv, false);
+  const Corner& corner = a.corner;
+  const std::string& cell = a.cell;
+  Characteriser flow(FlowPaths::fromEnvironment(a.cacheDir));
+  Progress progress(corner.name, a.quiet);
   bool hit = false;
   auto rows = flow.constraints(cell, corner, hit, [&](const std::string& s) { progress.say(s); });
-  std::string csv = outDir + "/" + cell + ".constraints.csv";
+  std::string csv = a.outDir + "/" + cell + ".constraints.csv";
   writeFileAtomic(csv, ConstraintRowSet::toCsv(rows));
   size_t failed = 0;
   for (const auto& r : rows)

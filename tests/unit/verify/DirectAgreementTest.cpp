@@ -17,6 +17,7 @@
 #include <cmath>
 #include <thread>
 
+#include "LabLibrary.h"
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
 #include "liberty/LibertyWriter.h"
@@ -41,38 +42,11 @@ std::vector<std::string> chainCells() {
   return cells;
 }
 
-// Characterises the cells (two at a time) and writes the merged Liberty.
+// Characterises the cells and writes the merged Liberty (test::labLibrary)
+// of a corner in corners/.
 std::string writeLiberty(const std::string& dir, const std::string& cornerFile, const std::vector<std::string>& cells) {
-  Corner corner = CornerReader::read(cornerFile);
-  makeDirs(dir);
-  std::vector<std::string> errors(cells.size());
-  auto worker = [&](size_t first) {
-    Characteriser flow(FlowPaths::fromEnvironment(test::testCache()));
-    for (size_t i = first; i < cells.size(); i += 2) {
-      try {
-        CharacterisationResult r = flow.characterise(cells[i], corner);
-        if (r.failedRows()) errors[i] = std::to_string(r.failedRows()) + " failed rows";
-        r.write(dir);
-      } catch (const FlowError& e) {
-        errors[i] = e.line();
-      }
-    }
-  };
-  std::thread t0(worker, 0), t1(worker, 1);
-  t0.join();
-  t1.join();
-  for (size_t i = 0; i < cells.size(); ++i)
-    if (!errors[i].empty()) throw FlowError(1399, cells[i], errors[i]);
-  std::vector<std::string> merge = {"merge", "--corner", cornerFile, "--out",
-                                    dir + "/" + LibertyWriter::libraryName(corner) + ".lib"};
-  for (const auto& c : cells) {
-    std::string lib = dir + "/" + c + ".lib";
-    if (libertyCommand({"liberty", "--cell", c, "--corner", cornerFile, "--csv", dir + "/" + c + ".csv", "--out", lib}) != 0)
-      throw FlowError(1399, c, "joulescale liberty failed");
-    merge.push_back(lib);
-  }
-  if (libertyCommand(merge) != 0) throw FlowError(1399, dir, "joulescale merge failed");
-  return merge[4];
+  std::string name = cornerFile.substr(cornerFile.find_last_of('/') + 1);
+  return test::labLibrary(dir, name.substr(0, name.size() - 7), cells);
 }
 
 void expectArcsPass(const CellAgreement& r) {

@@ -1,0 +1,40 @@
+// The command line of the commands that simulate one cell at one corner
+// (characterise, constraints): --cell --corner --out [--cache] [--netlist] [-q],
+// checked before anything runs (corner read, output directory writable).
+#pragma once
+#include <string>
+
+#include "cell/CellName.h"
+#include "corner/Corner.h"
+#include "util/CommandLine.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+struct CellRunArgs {
+  std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
+  bool quiet = false;
+  Corner corner;
+
+  static CellRunArgs parse(int argc, char** argv, bool takesNetlist) {
+    CellRunArgs a;
+    CommandLine cl(argc, argv);
+    while (cl.next()) {
+      if (cl.is("--cell")) a.cell = cl.value();
+      else if (cl.is("--corner")) a.cornerPath = cl.value();
+      else if (cl.is("--out")) a.outDir = cl.value();
+      else if (cl.is("--cache")) a.cacheDir = cl.value();
+      else if (takesNetlist && cl.is("--netlist")) a.netlist = cl.value();
+      else if (cl.is("-q")) a.quiet = true;
+      else cl.unknown();
+    }
+    if (a.cell.empty()) cl.fail(10, "--cell is required");
+    if (a.cornerPath.empty() || a.outDir.empty()) cl.fail(11, "--corner and --out are required");
+    a.cell = fullCellName(a.cell);
+    a.corner = CornerReader::read(a.cornerPath);
+    requireWritableDir(a.outDir);
+    return a;
+  }
+};
+
+}  // namespace js

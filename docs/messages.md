@@ -8,10 +8,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | number | where | message |
 |---|---|---|
 | JS-3 | src/app/Command.cpp | JS-3 command line: unknown command '%s' (joulescale --help lists them)\n |
-| JS-10 | src/app/CharacteriseCommand.cpp | --cell is required |
-| JS-11 | src/app/CharacteriseCommand.cpp | --corner and --out are required |
-| JS-12 | src/app/ConstraintsCommand.cpp | --cell is required |
-| JS-13 | src/app/ConstraintsCommand.cpp | --corner and --out are required |
+| JS-10 | src/app/CellRunArgs.h | --cell is required |
+| JS-11 | src/app/CellRunArgs.h | --corner and --out are required |
 | JS-14 | src/app/ArcsCommand.cpp | --cell is required |
 | JS-15 | src/app/LibertyCommand.cpp | --corner and --out are required |
 | JS-16 | src/app/LibertyCommand.cpp | --cell and --csv are required |
