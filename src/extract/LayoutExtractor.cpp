@@ -18,7 +18,8 @@ namespace js {
 
 namespace {
 
-// Error codes of this module (2101-2119).
+// Error codes of this module (2101-2108, 2113-2114; 2109-2112 are the corner key,
+// Characteriser and kit-compare --section).
 constexpr int kErrNoLayout = 2101;
 constexpr int kErrMagicRun = 2102;
 constexpr int kErrMagicOutput = 2103;
@@ -27,6 +28,8 @@ constexpr int kErrLvsMismatch = 2105;
 constexpr int kErrPins = 2106;
 constexpr int kErrSimDevices = 2107;
 constexpr int kErrScript = 2108;
+constexpr int kErrSimRead = 2113;
+constexpr int kErrNoLvsReport = 2114;
 
 std::string shellQuote(const std::string& s) {
   std::string out = "'";
@@ -193,7 +196,7 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
   if (notFound(rc)) throw FlowError(kErrNetgenRun, cell, "cannot run netgen (is Netgen on PATH?)");
   std::string report;
   if (!readFile(ex.lvsReport, report))
-    throw FlowError(kErrNetgenRun, cell, "Netgen wrote no report (see " + dir + "/netgen.log)");
+    throw FlowError(kErrNoLvsReport, cell, "Netgen wrote no report (see " + dir + "/netgen.log)");
   std::string verdict = lvsVerdict(report);
   if (!verdict.empty())
     throw FlowError(kErrLvsMismatch, cell,
@@ -201,7 +204,7 @@ Extraction LayoutExtractor::extract(const std::string& cell, const std::string& 
 
   // The simulated netlist comes from the same extraction; its devices must be
   // the LVS netlist's, terminal for terminal (the parasitics only add R and C).
-  std::string simText = readOrThrow(simFile, kErrMagicOutput, "cannot read the extracted netlist");
+  std::string simText = readOrThrow(simFile, kErrSimRead, "cannot read the extracted netlist");
   if (!reorderPins(simText, cell, kit.pins))
     throw FlowError(kErrPins, simFile, "the extracted pins differ from the kit subckt's pins");
   simText = canonicalElements(simText);
