@@ -17,7 +17,8 @@ namespace js {
 namespace {
 
 const char* kHelp =
-    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE] [-q]\n"
+    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE]\n"
+    "                               [--part K/N] [-q]\n"
     "\n"
     "Runs the cell's session deck (decks/timing.sp: timing, input capacitance,\n"
     "leakage) at every VDD and temperature of the corner in one ngspice session,\n"
@@ -29,12 +30,15 @@ const char* kHelp =
     "  --out DIR       output directory, checked for writing before simulating\n"
     "  --cache DIR     run cache (default: cache)\n"
     "  --netlist FILE  another netlist holding the subckt (a study copy)\n"
+    "  --part K/N      only slew rows K, K+N, K+2N... (1-based) in a session of their own:\n"
+    "                  DIR/NAME.part-K-of-N.csv; `joulescale join` makes NAME.csv of all N\n"
     "  -q              no progress lines on stderr\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
 
 int runCharacterise(int argc, char** argv) {
   std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
   bool quiet = false;
+  SlewPart part;
   CommandLine cl(argc, argv);
   while (cl.next()) {
     if (cl.is("--cell")) cell = cl.value();
@@ -42,6 +46,7 @@ int runCharacterise(int argc, char** argv) {
     else if (cl.is("--out")) outDir = cl.value();
     else if (cl.is("--cache")) cacheDir = cl.value();
     else if (cl.is("--netlist")) netlist = cl.value();
+    else if (cl.is("--part")) part = SlewPart::parse(cl.value());
     else if (cl.is("-q")) quiet = true;
     else cl.unknown();
   }
@@ -54,8 +59,8 @@ int runCharacterise(int argc, char** argv) {
   paths.netlistFile = netlist;
   Characteriser flow(paths);
   Progress progress(corner.name, quiet);
-  CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); });
-  std::string csv = r.write(outDir);
+  CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); }, part);
+  std::string csv = r.write(outDir, part);
   for (const auto& row : r.rows)
     if (row.status != "ok")
       std::fprintf(stderr, "JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n",

@@ -9,7 +9,7 @@
 namespace js {
 
 Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGrid& grid,
-                       const Thresholds& th, const std::string& modelLib) {
+                       const Thresholds& th, const std::string& modelLib, bool withLeakage) {
   if (cell.outputs.size() != 1)
     throw FlowError(405, cell.name, "timing deck supports one output, cell has " +
                                         std::to_string(cell.outputs.size()));
@@ -19,7 +19,7 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   deck.grid = grid;
   deck.thresholds = th;
   deck.kinds = TimingProcedure::plan(cell);
-  deck.leakageStates = LeakageProcedure::plan(cell);
+  if (withLeakage) deck.leakageStates = LeakageProcedure::plan(cell);
   deck.capacitanceProbes = CapacitanceProcedure::plan(cell, deck.kinds);
 
   SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));

@@ -41,9 +41,10 @@ struct Deck {
 class DeckWriter {
 public:
   // modelLib: path of combined/sky130.lib.spice.  Throws FlowError 4xx when
-  // the cell has no arcs or an arc cannot be sensitised.
+  // the cell has no arcs or an arc cannot be sensitised.  withLeakage false:
+  // no leakage states (a slew part of a session whose leakage another part measures).
   static Deck write(const CellModel& cell, const Corner& corner, const CharGrid& grid,
-                    const Thresholds& thresholds, const std::string& modelLib);
+                    const Thresholds& thresholds, const std::string& modelLib, bool withLeakage = true);
   // Every procedure's rows from the wrdata files of a finished run directory.
   static std::vector<Measurement> read(const Deck& deck, const std::string& runDir);
   static std::vector<Measurement> read(const Deck& deck, const WrdataTable& results, const WrdataTable& leakage,

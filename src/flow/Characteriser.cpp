@@ -21,9 +21,9 @@ size_t CharacterisationResult::failedRows() const {
   return n;
 }
 
-std::string CharacterisationResult::write(const std::string& dir) const {
+std::string CharacterisationResult::write(const std::string& dir, const SlewPart& part) const {
   makeDirs(dir);
-  std::string csv = dir + "/" + cell.name + ".csv";
+  std::string csv = dir + "/" + cell.name + (part.whole() ? "" : "." + part.tag()) + ".csv";
   // The sidecar first: a CSV is only ever seen beside the model it was measured from.
   writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(cell));
   writeFileAtomic(csv, MeasurementSet::toCsv(rows));
@@ -72,13 +72,15 @@ CellModel Characteriser::cellModel(const std::string& cellName, const ProgressSi
 }
 
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
-                                                  const ProgressSink& say) {
+                                                  const ProgressSink& say, const SlewPart& part) {
   CharacterisationResult result;
   result.cell = cellModel(cellName, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid grid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
-  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
+  CharGrid fullGrid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
+  CharGrid grid = part.subGrid(fullGrid);
+  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib(),
+                                  part.holdsLeakage(fullGrid.slews.size()));
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
                                      cellName + " at " + corner.name, result.timingCacheHit,

@@ -12,6 +12,7 @@
 #include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
 #include "flow/FlowPaths.h"
+#include "flow/SlewPart.h"
 
 namespace js {
 
@@ -23,7 +24,8 @@ struct CharacterisationResult {
   double ngspiceSeconds = 0.0;
   size_t failedRows() const;
   // <dir>/<cell>.csv and the cell-model sidecar <dir>/<cell>.cell; returns the CSV path.
-  std::string write(const std::string& dir) const;
+  // A part of a split session: <dir>/<cell>.part-K-of-N.csv (and .cell).
+  std::string write(const std::string& dir, const SlewPart& part = {}) const;
 };
 
 // Progress lines of a run ("slew row 3/13, 120/507 points"); empty = silent.
@@ -34,8 +36,9 @@ public:
   explicit Characteriser(FlowPaths paths);
   // Cell model with functions and arcs from SPICE (function deck, cached).
   CellModel cellModel(const std::string& cellName, const ProgressSink& say = {});
+  // part: only its slew rows (and leakage if it holds the slowest row).
   CharacterisationResult characterise(const std::string& cellName, const Corner& corner,
-                                      const ProgressSink& say = {});
+                                      const ProgressSink& say = {}, const SlewPart& part = {});
   // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
   std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit,
                                          const ProgressSink& say = {});
