@@ -59,6 +59,7 @@ test-fast: build
 
 bench: build
 	$(BUILD)/bench_timing_loop --cache $(CACHE)/bench
+	$(BUILD)/bench_cells --cache $(CACHE)
 
 clean:
 	rm -rf $(BUILD) $(RESULTS)
