@@ -26,7 +26,7 @@ $(shell mkdir -p $(RESULTS)/$(CORNER) && { [ "$$(cat $(CELLS_STAMP) 2>/dev/null)
 
 .PHONY: lib lib-check
 lib: build
-	$(MAKE) --no-print-directory -j $(JOBS) $(MERGED_LIB)
+	$(MAKE) --no-print-directory -j $(JOBS) $(PARTS_FIRST) $(MERGED_LIB)
 
 $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --out $@

@@ -32,3 +32,10 @@ $(PART_PREFIX)$(1).part-%-of-$(2).csv: corners/$(CORNER).corner $(JS)
 endef
 
 $(foreach c,$(CELLS),$(if $(filter-out 1,$(call parts_of,$(c))),$(eval $(call PART_RULES,$(c),$(call parts_of,$(c))))))
+
+# make -j starts goals in order: the heaviest sessions first (the latch's
+# constraint bisections beside its timing parts), so no long job starts last.
+PARTS_ORDER ?= lpflow_inputisolatch_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8 lpflow_inputiso0p_1 lpflow_inputiso1n_1
+PARTS_FIRST = $(foreach c,$(filter $(CELLS),$(PARTS_ORDER)),\
+  $(filter $(PART_PREFIX)$(c).constraints.csv,$(LATCH_CONSTRAINTS)) \
+  $(if $(filter-out 1,$(call parts_of,$(c))),$(foreach k,$(shell seq 1 $(call parts_of,$(c))),$(PART_PREFIX)$(c).part-$(k)-of-$(call parts_of,$(c)).csv)))
