@@ -78,6 +78,8 @@ make messages                        # docs/messages.md, every numbered message,
 make release                         # a dated tag; refused while reports/unmet.md lists a figure
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
+build/joulescale characterise --cell nand2_1 --corner corners/lab-nominal.corner --out DIR --part 2/3   # slew rows 2, 5, 8, 11
+build/joulescale join --out DIR/sky130_fd_sc_hd__nand2_1.csv DIR/sky130_fd_sc_hd__nand2_1.part-*-of-3.csv
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale liberty --cell nand2_1 --corner corners/lab-nominal.corner --csv results/lab-nominal/sky130_fd_sc_hd__nand2_1.csv --out nand2_1.lib
 build/joulescale arcs --cell lpflow_inputisolatch_1

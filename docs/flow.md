@@ -47,4 +47,9 @@ corners, rails, grids, thresholds: src/corner (Corner, CharGrid, Thresholds, Pvt
    per arc a record across the points (for the V/T fits and the inversion search).
 
 Run control is `make`: one `joulescale characterise` per cell and corner,
-`make -j` in parallel.
+`make -j` in parallel.  A heavy cell's session is split by slew rows
+(`mk/parts.mk`, `PARTS_<cell>`): `characterise --part K/N` runs rows K, K+N, ...
+in a session of its own (each row starts its window afresh, so the numbers are
+the whole session's; leakage only in the part holding the slowest row), and
+`joulescale join` makes the cell's CSV of the N parts.  All share make's
+jobserver; `make lib` starts the heaviest first.
