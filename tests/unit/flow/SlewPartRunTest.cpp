@@ -44,9 +44,11 @@ TEST(SlewPartRun, JoinedPartsEqualTheWholeSession) {
   };
   std::map<Key, Measurement> byKey;
   for (const auto& r : joined) EXPECT_TRUE(byKey.emplace(key(r), r).second) << "duplicate " << r.measure;
-  ASSERT_EQ(joined.size(), whole.rows.size());
+  // Both through the CSV, so the grid values compare as written.
+  std::vector<Measurement> wholeRows = MeasurementSet::fromCsv(MeasurementSet::toCsv(whole.rows), "whole");
+  ASSERT_EQ(joined.size(), wholeRows.size());
   size_t leakage = 0;
-  for (const auto& r : whole.rows) {
+  for (const auto& r : wholeRows) {
     auto it = byKey.find(key(r));
     ASSERT_NE(it, byKey.end()) << r.measure << " slew " << r.inputNetTransition << " load "
                                << r.totalOutputNetCapacitance;
