@@ -2,7 +2,8 @@
 // session folders of a run cache (deck.sp, ngspice.log, results.txt) and
 // prints per cell: sessions, timing points, transients (timing, re-runs,
 // capacitance, leakage), time points per timing transient and ngspice's own
-// transient CPU time (rusage trantime), per table value.  Runs no simulator:
+// transient time (rusage trantime: elapsed, so it grows with the machine's
+// load), per table value.  Runs no simulator:
 // point it at the cache of a `make lab` run.
 #include <dirent.h>
 
@@ -105,7 +106,7 @@ int main(int argc, char** argv) {
 
   std::printf("bench_cells: %s\n", cache.c_str());
   std::printf("| cell | sessions | timing points | transients per point | re-runs per point | time points per "
-              "timing transient | transient CPU s | CPU ms per table value |\n|---|---|---|---|---|---|---|---|\n");
+              "timing transient | transient s (trantime, elapsed) | transient ms per table value |\n|---|---|---|---|---|---|---|---|\n");
   for (const auto& [cell, f] : cells) {
     double perPoint = f.points ? double(f.timingTransients) / f.points : 0.0;
     std::printf("| %s | %d | %ld | %.2f | %.2f | %.0f | %.1f | %.1f |\n", cell.c_str(), f.sessions, f.points,

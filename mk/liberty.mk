@@ -40,7 +40,8 @@ LATCH_CELLS = $(filter lpflow_inputisolatch_%,$(CELLS))
 LATCH_CONSTRAINTS = $(foreach c,$(LATCH_CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).constraints.csv)
 LATCH_LIBS = $(foreach c,$(LATCH_CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).lib)
 
-$(LATCH_CONSTRAINTS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv: $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
+# (A latch split into parts, mk/cell-parts.mk, is made by mk/parts.mk.)
+$(filter-out $(SPLIT_CONSTRAINTS),$(LATCH_CONSTRAINTS)): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv: $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@mkdir -p $(@D)
 	@$(JS) constraints --cell $* --corner $(LIB_CORNER_FILE) --out $(@D) --cache $(CACHE)
 

@@ -7,18 +7,9 @@
 # session), joined by `joulescale join` into NAME.csv.  They share make's
 # jobserver with every other cell, so JOBS bounds ngspice overall.  Leakage
 # is measured once per (VDD, T), by the part holding the slowest slew row.
-# The counts follow each cell's measured CPU cost at 13x13 (reports/performance.md);
-# PARTS_ALL=1 turns the split off (one session per cell, as before).
-
-PARTS_lpflow_inputisolatch_1 ?= 7
-PARTS_lpflow_isobufsrc_4 ?= 6
-PARTS_lpflow_clkbufkapwr_8 ?= 3
-PARTS_lpflow_inputiso0p_1 ?= 3
-PARTS_lpflow_inputiso1n_1 ?= 3
-PARTS_ALL ?=
-
-parts_of = $(or $(PARTS_ALL),$(PARTS_$(1)),1)
-PART_PREFIX = $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__
+# The counts are in mk/cell-parts.mk.  A latch's constraints split the same way
+# (`constraints --part K/N`, rows of the enable's transition axis; each point's
+# bisection starts afresh).
 
 define PART_RULES
 $(PART_PREFIX)$(1).csv: $(foreach k,$(shell seq 1 $(2)),$(PART_PREFIX)$(1).part-$(k)-of-$(2).csv) $(JS)
@@ -33,9 +24,24 @@ endef
 
 $(foreach c,$(CELLS),$(if $(filter-out 1,$(call parts_of,$(c))),$(eval $(call PART_RULES,$(c),$(call parts_of,$(c))))))
 
+define CONSTRAINT_PART_RULES
+$(PART_PREFIX)$(1).constraints.csv: $(foreach k,$(shell seq 1 $(2)),$(PART_PREFIX)$(1).constraints.part-$(k)-of-$(2).csv) $(JS)
+	@$(JS) join --out $$@ $$(filter %.csv,$$^)
+
+$(PART_PREFIX)$(1).constraints.part-%-of-$(2).csv: $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
+	@mkdir -p $$(@D)
+	@$(JS) constraints --cell $(1) --corner $(LIB_CORNER_FILE) --out $$(@D) --cache $(CACHE) --part $$*/$(2)
+
+.SECONDARY: $(foreach k,$(shell seq 1 $(2)),$(PART_PREFIX)$(1).constraints.part-$(k)-of-$(2).csv)
+endef
+
+$(foreach c,$(SPLIT_CONSTRAINT_CELLS),$(eval $(call CONSTRAINT_PART_RULES,$(c),$(call constraint_parts_of,$(c)))))
+
 # make -j starts goals in order: the heaviest sessions first (the latch's
 # constraint bisections beside its timing parts), so no long job starts last.
 PARTS_ORDER ?= lpflow_inputisolatch_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8 lpflow_inputiso0p_1 lpflow_inputiso1n_1
 PARTS_FIRST = $(foreach c,$(filter $(CELLS),$(PARTS_ORDER)),\
-  $(filter $(PART_PREFIX)$(c).constraints.csv,$(LATCH_CONSTRAINTS)) \
+  $(if $(filter $(c),$(SPLIT_CONSTRAINT_CELLS)),\
+    $(foreach k,$(shell seq 1 $(call constraint_parts_of,$(c))),$(PART_PREFIX)$(c).constraints.part-$(k)-of-$(call constraint_parts_of,$(c)).csv),\
+    $(filter $(PART_PREFIX)$(c).constraints.csv,$(LATCH_CONSTRAINTS))) \
   $(if $(filter-out 1,$(call parts_of,$(c))),$(foreach k,$(shell seq 1 $(call parts_of,$(c))),$(PART_PREFIX)$(c).part-$(k)-of-$(call parts_of,$(c)).csv)))

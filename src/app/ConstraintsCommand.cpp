@@ -18,23 +18,27 @@ namespace js {
 namespace {
 
 const char* kHelp =
-    "usage: joulescale constraints --cell NAME --corner FILE --out DIR [--cache DIR] [-q]\n"
+    "usage: joulescale constraints --cell NAME --corner FILE --out DIR [--cache DIR] [--part K/N] [-q]\n"
     "\n"
     "Setup and hold of the latch's data to its closing enable edge and the\n"
     "minimum enable pulse width, over the kit's constraint grid, by bisection in\n"
     "one ngspice session (decks/constraint.sp).  Writes DIR/NAME.constraints.csv;\n"
     "a failed point is named on stderr and the exit status is 3.\n"
+    "  --part K/N  only rows K, K+N, ... of the enable's transition axis (1-based), in a\n"
+    "              session of their own: DIR/NAME.constraints.part-K-of-N.csv (`joulescale join`)\n"
     "  -q   no progress lines on stderr\n";
 
 int runConstraints(int argc, char** argv) {
   std::string cell, cornerPath, outDir, cacheDir = "cache";
   bool quiet = false;
+  SlewPart part;
   CommandLine cl(argc, argv);
   while (cl.next()) {
     if (cl.is("--cell")) cell = cl.value();
     else if (cl.is("--corner")) cornerPath = cl.value();
     else if (cl.is("--out")) outDir = cl.value();
     else if (cl.is("--cache")) cacheDir = cl.value();
+    else if (cl.is("--part")) part = SlewPart::parse(cl.value());
     else if (cl.is("-q")) quiet = true;
     else cl.unknown();
   }
@@ -46,8 +50,8 @@ int runConstraints(int argc, char** argv) {
   Characteriser flow(FlowPaths::fromEnvironment(cacheDir));
   Progress progress(corner.name, quiet);
   bool hit = false;
-  auto rows = flow.constraints(cell, corner, hit, [&](const std::string& s) { progress.say(s); });
-  std::string csv = outDir + "/" + cell + ".constraints.csv";
+  auto rows = flow.constraints(cell, corner, hit, [&](const std::string& s) { progress.say(s); }, part);
+  std::string csv = outDir + "/" + cell + ".constraints" + (part.whole() ? "" : "." + part.tag()) + ".csv";
   writeFileAtomic(csv, ConstraintRowSet::toCsv(rows));
   size_t failed = 0;
   for (const auto& r : rows)

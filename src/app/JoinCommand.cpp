@@ -9,6 +9,7 @@
 #include "app/Command.h"
 #include "cell/CellModelFile.h"
 #include "flow/SlewPart.h"
+#include "measure/ConstraintRow.h"
 #include "measure/Measurement.h"
 #include "util/CommandLine.h"
 #include "util/Error.h"
@@ -20,12 +21,15 @@ namespace {
 
 const char* kHelp =
     "usage: joulescale join --out DIR/NAME.csv PART.csv...\n"
+    "       joulescale join --out DIR/NAME.constraints.csv PART.csv...\n"
     "\n"
     "Joins DIR/NAME.part-K-of-N.csv, K = 1..N (written by `joulescale characterise\n"
     "--part K/N`), into DIR/NAME.csv and its cell model DIR/NAME.cell.  Every part\n"
     "must be given once, all measured from the same cell model, and leakage must\n"
     "come from exactly one of them.  No value is changed or filled in: a row that\n"
-    "failed in its part stays failed, and the exit status is then 3.\n";
+    "failed in its part stays failed, and the exit status is then 3.\n"
+    "A latch's constraints (`joulescale constraints --part K/N`,\n"
+    "NAME.constraints.part-K-of-N.csv, no cell model beside them) join the same way.\n";
 
 int runJoin(int argc, char** argv) {
   std::string out;
@@ -45,6 +49,10 @@ int runJoin(int argc, char** argv) {
   std::set<int> seen;
   std::string cellText;
   std::vector<std::vector<Measurement>> parts;
+  std::vector<std::vector<ConstraintRow>> constraintParts;
+  const std::string constraintTag = ".constraints";
+  const bool constraints = outStem.size() > constraintTag.size() &&
+                           outStem.compare(outStem.size() - constraintTag.size(), constraintTag.size(), constraintTag) == 0;
   size_t partsWithLeakage = 0;
   for (const auto& path : inputs) {
     std::smatch m;
@@ -59,6 +67,10 @@ int runJoin(int argc, char** argv) {
     if (!seen.insert(k).second) throw FlowError(2309, path, "part " + std::to_string(k) + " given twice");
     std::string csvText, modelText;
     if (!readFile(path, csvText)) throw FlowError(2310, path, "cannot read part CSV");
+    if (constraints) {
+      constraintParts.push_back(ConstraintRowSet::fromCsv(csvText, path));
+      continue;
+    }
     const std::string modelPath = CellModelFile::pathBeside(path);
     if (!readFile(modelPath, modelText)) throw FlowError(2311, modelPath, "cannot read the part's cell model");
     if (cellText.empty()) cellText = modelText;
@@ -73,6 +85,20 @@ int runJoin(int argc, char** argv) {
   }
   if (int(seen.size()) != count)
     throw FlowError(2313, out, std::to_string(seen.size()) + " of " + std::to_string(count) + " parts given");
+  if (constraints) {
+    std::vector<ConstraintRow> rows = SlewPart::join(constraintParts);
+    writeFileAtomic(out, ConstraintRowSet::toCsv(rows));
+    size_t failed = 0;
+    for (const auto& r : rows)
+      if (r.status != "ok") ++failed;
+    std::printf("join: %s from %d parts, %zu rows, %zu failed\n", out.c_str(), count, rows.size(), failed);
+    if (failed) {
+      std::fprintf(stderr, "JS-2316 %s: %zu constraint rows failed in their parts (named by constraints)\n",
+                   out.c_str(), failed);
+      return 3;
+    }
+    return 0;
+  }
   if (partsWithLeakage != 1)
     throw FlowError(2314, out, "leakage rows in " + std::to_string(partsWithLeakage) +
                                    " parts; exactly one part measures them");

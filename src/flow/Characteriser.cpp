@@ -97,7 +97,8 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
 namespace js {
 
 std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
-                                                      bool& cacheHit, const ProgressSink& say) {
+                                                      bool& cacheHit, const ProgressSink& say,
+                                                      const SlewPart& part) {
   CellModel cell = cellModel(cellName, say);
   const OutputFunction* latchOut = nullptr;
   for (const auto& f : cell.functions)
@@ -111,7 +112,8 @@ std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellNam
   std::string timingType = ConstraintProcedure::specs(*latchOut->latch).front().timingType;
   if (!kit.table(cellName, latchOut->latch->dataIn, latchOut->latch->enablePin, timingType, "rise_constraint", t))
     throw FlowError(906, kitPath, "no " + timingType + " table for " + cellName + " to take the grid from");
-  ConstraintGrid grid{t.index1, t.index2};
+  ConstraintGrid grid{{}, t.index2};
+  for (size_t ir : part.rows(t.index1.size())) grid.relatedPinTransition.push_back(t.index1[ir]);
   // The output load during the constraint runs: the smallest of the cell's delay grid.
   double load = delayGrid.loads.front();
   ConstraintDeckText deck = ConstraintProcedure::write(cell, corner, grid, th, load, paths_.modelLib());

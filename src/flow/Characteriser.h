@@ -40,8 +40,10 @@ public:
   CharacterisationResult characterise(const std::string& cellName, const Corner& corner,
                                       const ProgressSink& say = {}, const SlewPart& part = {});
   // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
+  // part: only its rows of the related-pin (enable) transition axis; each
+  // point's bisection starts afresh, so a part measures what the whole does.
   std::vector<ConstraintRow> constraints(const std::string& cellName, const Corner& corner, bool& cacheHit,
-                                         const ProgressSink& say = {});
+                                         const ProgressSink& say = {}, const SlewPart& part = {});
 
 private:
   FlowPaths paths_;

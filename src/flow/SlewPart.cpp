@@ -78,4 +78,20 @@ std::vector<Measurement> SlewPart::join(const std::vector<std::vector<Measuremen
   return rows;
 }
 
+std::vector<ConstraintRow> SlewPart::join(const std::vector<std::vector<ConstraintRow>>& parts) {
+  std::map<std::pair<double, double>, size_t> pointRank;
+  std::vector<ConstraintRow> rows;
+  for (const auto& p : parts)
+    for (const auto& r : p) {
+      pointRank.emplace(std::make_pair(r.vdd, r.temp), pointRank.size());
+      rows.push_back(r);
+    }
+  auto key = [&](const ConstraintRow& r) {
+    return std::make_pair(pointRank.at({r.vdd, r.temp}), r.relatedPinTransition);
+  };
+  std::stable_sort(rows.begin(), rows.end(),
+                   [&](const ConstraintRow& a, const ConstraintRow& b) { return key(a) < key(b); });
+  return rows;
+}
+
 }  // namespace js

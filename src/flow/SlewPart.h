@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "corner/CharGrid.h"
+#include "measure/ConstraintRow.h"
 #include "measure/Measurement.h"
 
 namespace js {
@@ -32,6 +33,9 @@ struct SlewPart {
   // order: timing, capacitance, leakage; within each by vdd, rails, temp,
   // arc (first appearance), slew, load, measure (first appearance).
   static std::vector<Measurement> join(const std::vector<std::vector<Measurement>>& parts);
+  // Constraint rows of every part, in the whole session's order: (vdd, temp)
+  // as first seen, then related-pin transition; within a row as measured.
+  static std::vector<ConstraintRow> join(const std::vector<std::vector<ConstraintRow>>& parts);
 };
 
 }  // namespace js

@@ -8,6 +8,7 @@
 
 #include "TestSupport.h"
 #include "flow/SlewPart.h"
+#include "measure/ConstraintRow.h"
 #include "measure/Measurement.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -137,4 +138,39 @@ TEST(JoinCommand, RefusesWhatIsNotOneCompleteSplit) {
   ASSERT_TRUE(readFile(stem + ".cell", model));
   EXPECT_EQ(model, "model\n");
   EXPECT_EQ(MeasurementSet::fromCsv(text, out).size(), 2u);
+}
+
+TEST(JoinCommand, ConstraintPartsInTheWholeSessionsOrder) {
+  const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/join-constraints";
+  makeDirs(dir);
+  const std::string stem = dir + "/sky130_fd_sc_hd__lpflow_inputisolatch_1.constraints";
+  auto crow = [](double related, double constrained, const std::string& type, double value) {
+    ConstraintRow r;
+    r.cell = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+    r.pin = "D";
+    r.relatedPin = "SLEEP_B";
+    r.timingType = type;
+    r.table = type == "min_pulse_width" ? "rise_constraint" : "fall_constraint";
+    r.vdd = 1.8;
+    r.temp = 25;
+    r.process = "tt";
+    r.relatedPinTransition = related;
+    r.constrainedPinTransition = constrained;
+    r.value = value;
+    r.status = "ok";
+    return r;
+  };
+  // Part 1 holds enable rows 1 and 3, part 2 row 2 (strided), as --part writes them.
+  std::vector<ConstraintRow> p1 = {crow(1e-11, 1e-11, "setup_falling", 1), crow(1e-11, 0, "min_pulse_width", 2),
+                                   crow(3e-11, 1e-11, "setup_falling", 5), crow(3e-11, 0, "min_pulse_width", 6)};
+  std::vector<ConstraintRow> p2 = {crow(2e-11, 1e-11, "setup_falling", 3), crow(2e-11, 0, "min_pulse_width", 4)};
+  writeFileAtomic(stem + ".part-1-of-2.csv", ConstraintRowSet::toCsv(p1));
+  writeFileAtomic(stem + ".part-2-of-2.csv", ConstraintRowSet::toCsv(p2));
+  EXPECT_EQ(test::callCommand({"join", "--out", stem + ".csv", stem + ".part-2-of-2.csv", stem + ".part-1-of-2.csv"}),
+            0);
+  std::string text;
+  ASSERT_TRUE(readFile(stem + ".csv", text));
+  std::vector<double> values;
+  for (const auto& r : ConstraintRowSet::fromCsv(text, "joined")) values.push_back(r.value);
+  EXPECT_EQ(values, (std::vector<double>{1, 2, 3, 4, 5, 6}));
 }

@@ -10,8 +10,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3 | src/app/Command.cpp:34 | JS-3 command line: unknown command '%s' (joulescale --help lists them)\n |
 | JS-10 | src/app/CharacteriseCommand.cpp:53 | --cell is required |
 | JS-11 | src/app/CharacteriseCommand.cpp:54 | --corner and --out are required |
-| JS-12 | src/app/ConstraintsCommand.cpp:41 | --cell is required |
-| JS-13 | src/app/ConstraintsCommand.cpp:42 | --corner and --out are required |
+| JS-12 | src/app/ConstraintsCommand.cpp:45 | --cell is required |
+| JS-13 | src/app/ConstraintsCommand.cpp:46 | --corner and --out are required |
 | JS-14 | src/app/ArcsCommand.cpp:34 | --cell is required |
 | JS-15 | src/app/LibertyCommand.cpp:95 | --corner and --out are required |
 | JS-16 | src/app/LibertyCommand.cpp:96 | --cell and --csv are required |
@@ -153,13 +153,13 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-902 | src/liberty/KitLibrary.cpp:310 | header has no  |
 | JS-903 | src/liberty/KitLibrary.cpp:329 | kit has no cell  |
 | JS-904 | src/liberty/KitLibrary.cpp:330 | no arcs |
-| JS-905 | src/flow/Characteriser.cpp:105 | not a latch: it has no setup or hold to measure |
-| JS-906 | src/flow/Characteriser.cpp:113 | no  …  table for  …  to take the grid from |
+| JS-905 | src/flow/Characteriser.cpp:106 | not a latch: it has no setup or hold to measure |
+| JS-906 | src/flow/Characteriser.cpp:114 | no  …  table for  …  to take the grid from |
 | JS-907 | src/liberty/KitLibrary.cpp:324 |  |
 | JS-908 | src/liberty/KitLibrary.cpp:333 | no index grid for  |
 | JS-909 | src/flow/FlowPaths.cpp:28 | model library missing |
 | JS-950 | src/app/CharacteriseCommand.cpp:66 | JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n |
-| JS-951 | src/app/ConstraintsCommand.cpp:56 | JS-951 %s: FAILED %s %s %s %s at vdd=%g temp=%g related=%g constrained=%g: %s\n |
+| JS-951 | src/app/ConstraintsCommand.cpp:60 | JS-951 %s: FAILED %s %s %s %s at vdd=%g temp=%g related=%g constrained=%g: %s\n |
 | JS-1001 | src/liberty/LibertyWriter.cpp:101 | corner  |
 | JS-1002 | src/table/CellTables.cpp:106 | no measurement rows for  |
 | JS-1003 | src/table/CellTables.cpp:118 | row measured at  …   …  V  …  C, the corner is  …   …  V  …  C |
@@ -352,15 +352,16 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2301 | src/flow/SlewPart.cpp:25 | --part  … expected K/N with whole numbers 1 <= K <= N |
 | JS-2302 | src/flow/SlewPart.cpp:26 | --part  … part K is past the number of parts N |
 | JS-2303 | src/flow/SlewPart.cpp:38 | the grid has only  …  slew rows: this part would hold none (use fewer parts) |
-| JS-2304 | src/app/JoinCommand.cpp:39 | --out is required |
-| JS-2305 | src/app/JoinCommand.cpp:40 | no part CSV files |
-| JS-2306 | src/app/JoinCommand.cpp:52 | not a part file (NAME.part-K-of-N.csv) |
-| JS-2307 | src/app/JoinCommand.cpp:53 | is not a part of  |
-| JS-2308 | src/app/JoinCommand.cpp:57 | part  …  of  …  does not belong to a split in  |
-| JS-2309 | src/app/JoinCommand.cpp:59 | part  …  given twice |
-| JS-2310 | src/app/JoinCommand.cpp:61 | cannot read part CSV |
-| JS-2311 | src/app/JoinCommand.cpp:63 | cannot read the part's cell model |
-| JS-2312 | src/app/JoinCommand.cpp:66 | cell model differs from  |
-| JS-2313 | src/app/JoinCommand.cpp:75 |  of  …  parts given |
-| JS-2314 | src/app/JoinCommand.cpp:77 | leakage rows in  |
-| JS-2315 | src/app/JoinCommand.cpp:89 | JS-2315 %s: %zu rows failed in their parts (named by characterise)\n |
+| JS-2304 | src/app/JoinCommand.cpp:43 | --out is required |
+| JS-2305 | src/app/JoinCommand.cpp:44 | no part CSV files |
+| JS-2306 | src/app/JoinCommand.cpp:60 | not a part file (NAME.part-K-of-N.csv) |
+| JS-2307 | src/app/JoinCommand.cpp:61 | is not a part of  |
+| JS-2308 | src/app/JoinCommand.cpp:65 | part  …  of  …  does not belong to a split in  |
+| JS-2309 | src/app/JoinCommand.cpp:67 | part  …  given twice |
+| JS-2310 | src/app/JoinCommand.cpp:69 | cannot read part CSV |
+| JS-2311 | src/app/JoinCommand.cpp:75 | cannot read the part's cell model |
+| JS-2312 | src/app/JoinCommand.cpp:78 | cell model differs from  |
+| JS-2313 | src/app/JoinCommand.cpp:87 |  of  …  parts given |
+| JS-2314 | src/app/JoinCommand.cpp:103 | leakage rows in  |
+| JS-2315 | src/app/JoinCommand.cpp:115 | JS-2315 %s: %zu rows failed in their parts (named by characterise)\n |
+| JS-2316 | src/app/JoinCommand.cpp:96 | JS-2316 %s: %zu constraint rows failed in their parts (named by constraints)\n |
