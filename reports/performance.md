@@ -34,3 +34,100 @@ An earlier measurement (before the step refinement and the separate
 capacitance transients) gave 51 transients, 5.2 s and 30×.
 
 Reproduce: `make bench` (or `build/bench_timing_loop --cache DIR --samples 7`).
+
+# Throughput of `make lab` (issue 18)
+
+Measured 2026-12-16 on the development machine (8 cores) **shared with other
+sessions**: the 1-minute load average was 15–41 during the "before" run and
+12–22 (mean 19.5 over 33 samples) during the "after" run, so our 8 jobs got
+roughly a third of the machine.  Wall times and utilisation below are those of
+a loaded machine; CPU seconds per value are the load-robust figures.  Cold
+cache, lab-nominal (13×13), the 7 lab cells, Liberty, merge, OpenSTA and Yosys
+read-back.
+
+- before: main at 77041b6 — one ngspice session per cell and one for the
+  latch's constraints: `make lib-check CORNER=lab-nominal` under `/usr/bin/time`.
+- after: this branch — the heavy cells split by slew rows
+  (`characterise --part K/N`, counts in `mk/cell-parts.mk`), the latch's
+  constraints by rows of the enable's transition axis (`constraints --part`),
+  joined by `joulescale join`; `make lib` starts the heaviest sessions first.
+  Each call timed by a wrapper passed as `JS=` (`/usr/bin/time -f "%e %U %S"`).
+
+Every CSV row (as a set) and every Liberty file of the after run is
+byte-identical to the before run: the parts run the very transients of the
+whole session (each slew row starts its window afresh; each constraint point's
+bisection starts afresh; leakage is measured once per (VDD, T), by the part
+holding the slowest slew row, with the same window).  The 0.5 % requirement and
+the direct-run agreement therefore hold unchanged (same Liberty).
+
+| cell | before: ngspice wall s | after: sessions | after: longest session wall s | after: CPU s (all sessions) | CSV rows | after: CPU ms per value |
+|---|---|---|---|---|---|---|
+| nand2_1 | 298.0 | 1 | 98.0 | 41.0 | 1408 | 29.1 |
+| lpflow_clkinvkapwr_2 | 206.2 | 1 | 86.0 | 30.4 | 704 | 43.2 |
+| lpflow_inputiso1n_1 | 711.1 | 3 | 182.3 | 127.7 | 1408 | 90.7 |
+| lpflow_inputiso0p_1 | 737.7 | 3 | 228.8 | 136.1 | 1408 | 96.7 |
+| lpflow_clkbufkapwr_8 | 786.6 | 3 | 243.7 | 150.6 | 704 | 213.9 |
+| lpflow_isobufsrc_4 | 1115.8 | 6 | 312.9 | 293.7 | 1408 | 208.6 |
+| lpflow_inputisolatch_1 | 1217.5 | 7 | 321.4 | 392.9 | 1410 | 278.7 |
+| – its constraints | ≈ 1270 | 3 | 572.1 | 392.4 | 39 | – |
+| **make lab** | **1317.3 s wall, 1492.9 s CPU** | 27 | | **816.8 s wall, 1567.1 s CPU** | | |
+
+- Figure `lab-wall-time`: 816.8 s (target <= 120 s)
+- Figure `lab-speedup`: 1.61 x (target >= 2.9 x)
+- Figure `lab-core-utilisation`: 24.0 % (target >= 80 %)
+- Figure `slowest-cell-cpu-per-value-ratio`: 9.6 x (target <= 3 x)
+
+Utilisation is CPU / (wall × 8): 14.2 % before, 24.0 % after.  An earlier
+after run with the constraints still in one session (load mean 12.6) took
+713.7 s wall, 26.3 % — its end was the constraints session alone.  The
+split costs one model load per extra session (7.4 s CPU measured here for a
+load-only deck; 3.7 s idle): 20 extra sessions, ≈ 5 % more CPU.  On an idle
+machine the sum of CPU (≈ 1250–1570 s) over 8 cores bounds the wall time
+from below at ≈ 160–200 s, with the longest session (a constraint part,
+137 s CPU) under that: the 2-minute target needs less CPU, not only more cores.
+
+## Where the time goes, per cell (`bench_cells`)
+
+`build/bench_cells --cache DIR` (also run by `make bench`) reads a run cache's
+sessions; at lab-nominal 13×13 (identical before and after, the same
+transients):
+
+| cell | transistors | timing points | transients per point | re-runs per point | time points per timing transient |
+|---|---|---|---|---|---|
+| nand2_1 | 4 | 338 | 1.51 | 0.51 | 1662 |
+| lpflow_clkinvkapwr_2 | 5 | 169 | 1.50 | 0.50 | 1745 |
+| lpflow_inputiso1n_1 | 8 | 338 | 1.80 | 0.80 | 2995 |
+| lpflow_inputiso0p_1 | 8 | 338 | 1.82 | 0.82 | 3142 |
+| lpflow_clkbufkapwr_8 | 20 | 169 | 1.73 | 0.73 | 3099 |
+| lpflow_isobufsrc_4 | 18 | 338 | 2.00 | 1.00 | 2728 |
+| lpflow_inputisolatch_1 | 16 | 507 | 1.70 | 0.70 | 3183 |
+
+The latch against nand2_1, per CSV value (9.6× CPU): 1.50× more transient
+points for the same number of values (its SLEEP_B kinds measure one output edge
+in three windows), 1.13× more transients per point (re-runs), 1.92× more time
+points per transient (three windows; slower internal settling widens them) —
+3.2× together — and ≈ 3× more CPU per time point (16 transistors against 4).
+isobufsrc_4 (7.2×): 1.32× transients, 1.64× time points, ≈ 3.3× per time point
+(18 transistors).  The transistor count is intrinsic; the rest is the deck.
+
+What the deck could drop, measured on the 7×7 kit grid at tt_025C_1v80
+(`characterise` of nand2_1, isobufsrc_4 and the latch, time points summed over
+timing transients, values compared with the present deck):
+
+| change | nand2_1 | isobufsrc_4 | latch | largest value change |
+|---|---|---|---|---|
+| first step of each load = previous load's edge step (trans_min/20) | −18.6 % | −32.6 % | −21.0 % | 0.20 %, except 5.2 % |
+| … and window 2·tramp → tramp (+ 6·(delay+transition)) | −28.8 % | −42.4 % | −36.0 % | 0.47 %, except 5.3 % |
+
+The exception is a near-zero delay, isobufsrc_4 cell_fall SLEEP→X at 1.5 ns
+input, 1.41 fF: 1.30 ps becomes 1.23 ps.  Any change of the time step moves a
+1 ps difference of two 0.7 ns crossings by more than 0.5 % of itself, so
+neither change meets "every value within 0.5 %" and neither is in the deck;
+they are the measured lead for the CPU-per-value target (reports/unmet.md).
+Carrying a *finer* guess (the previous load's trans_min/40) made every
+transient finer and cost more (+22 % time points on nand2_1).  Skipping grid
+points by interpolation error (issue item 3) is not done.
+
+Reproduce: `make lab` on a cold cache (`CACHE=` a new folder) under
+`/usr/bin/time`; `PARTS_ALL=1` gives the before run's one session per cell;
+`build/bench_cells --cache CACHE`.

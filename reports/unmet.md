@@ -10,3 +10,7 @@ a row.
 |---|---|---|---|---|
 | `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
+| `lab-wall-time` (reports/performance.md) | ≤ 120 s | 816.8 s (load average ≈ 19 from other sessions on the 8 cores) | `make lab` on a cold cache under `/usr/bin/time` | the parts keep 8 jobs running, but the machine was shared; on an idle machine the CPU sum (≈ 1250–1570 s) bounds it at ≈ 160–200 s: the deck must spend less CPU per value |
+| `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, both on a loaded machine) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removes the serial tail, not CPU |
+| `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % (before 14.2 %) | CPU / (wall × 8) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
+| `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 9.6 x (latch 278.7 ms, nand2_1 29.1 ms per value) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | ≈ 3× is transistor count (16 vs 4); the remaining 3.2× is deck (windows, time step, re-runs); the step and window changes that cut 21–42 % of time points move a near-zero delay by 5 % and so fail the 0.5 % requirement |
