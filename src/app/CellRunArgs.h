@@ -1,11 +1,13 @@
 // The command line of the commands that simulate one cell at one corner
-// (characterise, constraints): --cell --corner --out [--cache] [--netlist] [-q],
+// (characterise, constraints): --cell --corner --out [--cache] [--netlist]
+// [--part K/N] [-q],
 // checked before anything runs (corner read, output directory writable).
 #pragma once
 #include <string>
 
 #include "cell/CellName.h"
 #include "corner/Corner.h"
+#include "flow/SlewPart.h"
 #include "util/CommandLine.h"
 #include "util/FileUtil.h"
 
@@ -14,6 +16,7 @@ namespace js {
 struct CellRunArgs {
   std::string cell, cornerPath, outDir, netlist, cacheDir = "cache";
   bool quiet = false;
+  SlewPart part;   // --part K/N: slew rows K, K+N, ... (the whole grid when absent)
   Corner corner;
 
   static CellRunArgs parse(int argc, char** argv, bool takesNetlist) {
@@ -25,6 +28,7 @@ struct CellRunArgs {
       else if (cl.is("--out")) a.outDir = cl.value();
       else if (cl.is("--cache")) a.cacheDir = cl.value();
       else if (takesNetlist && cl.is("--netlist")) a.netlist = cl.value();
+      else if (cl.is("--part")) a.part = SlewPart::parse(cl.value());
       else if (cl.is("-q")) a.quiet = true;
       else cl.unknown();
     }

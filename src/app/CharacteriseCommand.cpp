@@ -18,7 +18,8 @@ namespace js {
 namespace {
 
 const char* kHelp =
-    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE] [-q]\n"
+    "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE]\n"
+    "                               [--part K/N] [-q]\n"
     "\n"
     "Runs the cell's session deck (decks/timing.sp: timing, input capacitance,\n"
     "leakage) at every VDD and temperature of the corner in one ngspice session,\n"
@@ -30,6 +31,8 @@ const char* kHelp =
     "  --out DIR       output directory, checked for writing before simulating\n"
     "  --cache DIR     run cache (default: cache)\n"
     "  --netlist FILE  another netlist holding the subckt (a study copy)\n"
+    "  --part K/N      only slew rows K, K+N, K+2N... (1-based) in a session of their own:\n"
+    "                  DIR/NAME.part-K-of-N.csv; `joulescale join` makes NAME.csv of all N\n"
     "  -q              no progress lines on stderr\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
 
@@ -41,8 +44,8 @@ int runCharacterise(int argc, char** argv) {
   paths.netlistFile = a.netlist;
   Characteriser flow(paths);
   Progress progress(corner.name, a.quiet);
-  CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); });
-  std::string csv = r.write(a.outDir);
+  CharacterisationResult r = flow.characterise(cell, corner, [&](const std::string& s) { progress.say(s); }, a.part);
+  std::string csv = r.write(a.outDir, a.part);
   for (const auto& row : r.rows)
     if (row.status != "ok")
       std::fprintf(stderr, "JS-950 %s: FAILED %s %s->%s %s at vdd=%g temp=%g slew=%g load=%g: %s\n",

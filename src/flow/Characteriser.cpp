@@ -24,9 +24,9 @@ size_t CharacterisationResult::failedRows() const {
   return n;
 }
 
-std::string CharacterisationResult::write(const std::string& dir) const {
+std::string CharacterisationResult::write(const std::string& dir, const SlewPart& part) const {
   makeDirs(dir);
-  std::string csv = dir + "/" + cell.name + ".csv";
+  std::string csv = dir + "/" + cell.name + (part.whole() ? "" : "." + part.tag()) + ".csv";
   // The sidecar first: a CSV is only ever seen beside the model it was measured from.
   writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(cell));
   writeFileAtomic(csv, MeasurementSet::toCsv(rows));
@@ -98,13 +98,15 @@ CellModel Characteriser::modelFor(const std::string& cellName, const Corner& cor
 }
 
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
-                                                  const ProgressSink& say) {
+                                                  const ProgressSink& say, const SlewPart& part) {
   CharacterisationResult result;
   result.cell = modelFor(cellName, corner, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid grid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
-  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib());
+  CharGrid fullGrid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
+  CharGrid grid = part.subGrid(fullGrid);
+  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib(),
+                                  part.holdsLeakage(fullGrid.slews.size()));
   RunCache cache(paths_.cacheDir, modelIdentity_);
   std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
                                      cellName + " at " + corner.name, result.timingCacheHit,
@@ -121,7 +123,8 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
 namespace js {
 
 std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellName, const Corner& corner,
-                                                      bool& cacheHit, const ProgressSink& say) {
+                                                      bool& cacheHit, const ProgressSink& say,
+                                                      const SlewPart& part) {
   CellModel cell = modelFor(cellName, corner, say);
   const OutputFunction* latchOut = nullptr;
   for (const auto& f : cell.functions)
@@ -135,7 +138,8 @@ std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellNam
   std::string timingType = ConstraintProcedure::specs(*latchOut->latch).front().timingType;
   if (!kit.table(cellName, latchOut->latch->dataIn, latchOut->latch->enablePin, timingType, "rise_constraint", t))
     throw FlowError(906, kitPath, "no " + timingType + " table for " + cellName + " to take the grid from");
-  ConstraintGrid grid{t.index1, t.index2};
+  ConstraintGrid grid{{}, t.index2};
+  for (size_t ir : part.rows(t.index1.size())) grid.relatedPinTransition.push_back(t.index1[ir]);
   // The output load during the constraint runs: the smallest of the cell's delay grid.
   double load = delayGrid.loads.front();
   ConstraintDeckText deck = ConstraintProcedure::write(cell, corner, grid, th, load, paths_.modelLib());

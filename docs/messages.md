@@ -367,3 +367,19 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2109 | src/extract/LayoutExtractor.cpp | cannot read the extracted netlist |
 | JS-2110 | src/extract/LayoutExtractor.cpp | cannot read the Magic script template |
 | JS-2112 | src/app/KitCompareCommand.cpp | JS-2112 %s: %s\n |
+| JS-2301 | src/flow/SlewPart.cpp | --part  … expected K/N with whole numbers 1 <= K <= N |
+| JS-2302 | src/flow/SlewPart.cpp | --part  … part K is past the number of parts N |
+| JS-2303 | src/flow/SlewPart.cpp | the grid has only  …  slew rows: this part would hold none (use fewer parts) |
+| JS-2304 | src/app/JoinCommand.cpp | --out is required |
+| JS-2305 | src/app/JoinCommand.cpp | no part CSV files |
+| JS-2306 | src/app/JoinCommand.cpp | not a part file (NAME.part-K-of-N.csv) |
+| JS-2307 | src/app/JoinCommand.cpp | is not a part of  |
+| JS-2308 | src/app/JoinCommand.cpp | part  …  of  …  does not belong to a split in  |
+| JS-2309 | src/app/JoinCommand.cpp | part  …  given twice |
+| JS-2310 | src/app/JoinCommand.cpp | cannot read part CSV |
+| JS-2311 | src/app/JoinCommand.cpp | cannot read the part's cell model |
+| JS-2312 | src/app/JoinCommand.cpp | cell model differs from  |
+| JS-2313 | src/app/JoinCommand.cpp |  of  …  parts given |
+| JS-2314 | src/app/JoinCommand.cpp | leakage rows in  |
+| JS-2315 | src/app/JoinCommand.cpp | JS-2315 %s: %zu rows failed in their parts (named by characterise)\n |
+| JS-2316 | src/app/JoinCommand.cpp | JS-2316 %s: %zu constraint rows failed in their parts (named by constraints)\n |

@@ -12,3 +12,7 @@ a row.
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
 | `kit-extracted-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % | 13.0 % | `make kit-agreement NETLIST=extracted JOBS=4` | met at tt (6.1 %, 5.7 %) and ss_n40C_1v76; at the ff and ss kit points our extracted delays keep the plain netlist's process-corner offset (about ±10 points, ours slower at ff and faster at ss), a model-section difference, not the netlist (reports/extraction.md) |
 | `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 18.5 % (ff_n40C_1v56; ff 14.9–18.5 %, ss except ss_n40C_1v76 11.0–15.2 %) | same | as above |
+| `lab-wall-time` (reports/performance.md) | ≤ 120 s | 816.8 s (load average ≈ 19 from other sessions on the 8 cores) | `make lab` on a cold cache under `/usr/bin/time` | the parts keep 8 jobs running, but the machine was shared; on an idle machine the CPU sum (≈ 1250–1570 s) bounds it at ≈ 160–200 s: the deck must spend less CPU per value |
+| `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, both on a loaded machine) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removes the serial tail, not CPU |
+| `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % (before 14.2 %) | CPU / (wall × 8) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
+| `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 9.6 x (latch 278.7 ms, nand2_1 29.1 ms per value) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | ≈ 3× is transistor count (16 vs 4); the remaining 3.2× is deck (windows, time step, re-runs); the step and window changes that cut 21–42 % of time points move a near-zero delay by 5 % and so fail the 0.5 % requirement |
