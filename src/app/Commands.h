@@ -9,5 +9,7 @@ int runLibertyCommand(int argc, char** argv);   // liberty, merge (LibertyComman
 int runDeviceCommand(int argc, char** argv);    // device sweeps and fits (DeviceCommand.cpp)
 int runTripCommand(int argc, char** argv);      // V_M and the Eq. 4/9/10 models (TripCommand.cpp)
 int runLatchReportCommand(int argc, char** argv);  // reports/latch.md tables (LatchReportCommand.cpp)
+int runMonteCarloCommand(int argc, char** argv);   // issue 15: sigma(V_M), spread, POCV (MonteCarloCommand.cpp)
+extern const char* kMonteCarloHelp;
 
 }  // namespace js

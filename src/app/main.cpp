@@ -28,6 +28,7 @@ const char* kHelp =
     "latch-report  the latch's constraint tables beside the kit's (reports/latch.md)\n"
     "kit-compare   our tables against the kit's shipped tables (reports/kit-agreement.md)\n"
     "direct        OpenSTA on our Liberty against direct one-point ngspice runs\n"
+    "monte-carlo   kit mismatch/global samples: sigma(V_M), spread table, POCV Liberty\n"
     "arcs          prints the functions and timing arcs found from the transistors.\n"
     "NAME is the kit cell name with or without the sky130_fd_sc_hd__ prefix.\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
@@ -49,6 +50,7 @@ int main(int argc, char** argv) {
     if (command == "latch-report") return runLatchReportCommand(argc - 1, argv + 1);
     if (command == "kit-compare") return runKitCommand(argc - 1, argv + 1);
     if (command == "direct") return runValidateCommand(argc - 1, argv + 1);
+    if (command == "monte-carlo") return runMonteCarloCommand(argc - 1, argv + 1);
   } catch (const FlowError& e) {
     std::fprintf(stderr, "%s\n", e.line().c_str());
     return 1;

@@ -165,6 +165,13 @@ DirectDeck::DirectDeck(std::string netlist, std::string modelLib, std::string ca
       cacheDir_(std::move(cacheDir)),
       modelIdentity_(std::move(modelIdentity)) {}
 
+std::string DirectDeck::seeded(std::string deck) const {
+  if (seed_ == 0) return deck;
+  size_t at = deck.find("\n.lib ");
+  if (at == std::string::npos) throw FlowError(2240, "direct deck", "no .lib line to seed");
+  return deck.insert(at + 1, ".option seed=" + std::to_string(seed_) + "\n");
+}
+
 double DirectDeck::firstWindow(double ramp, double load) { return 1e-9 + 2 * ramp + 3e4 * load; }
 
 void DirectDeck::pvt(const Corner& corner, double& vdd, double& temp) {
@@ -204,7 +211,7 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
   dut += " " + cell.name;
 
   TemplateText t = TemplateText::load("direct_point.sp");
-  return t.fill({{"CELL", cell.name},
+  return seeded(t.fill({{"CELL", cell.name},
                  {"ARC", arc.label()},
                  {"SLEW", num(point.slew)},
                  {"LOAD", num(point.load)},
@@ -229,7 +236,7 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
                  {"IN_EDGE", arc.inputRises ? "RISE" : "FALL"},
                  {"T_OPEN", num(tEdge)},
                  {"T_LAST", num(tstop - tstep)},
-                 {"RESULT_FILE", resultFile}});
+                 {"RESULT_FILE", resultFile}}));
 }
 
 DirectResult DirectDeck::runPoint(const CellModel& cell, const DirectPoint& point, const Corner& corner,
@@ -294,7 +301,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
   double tstep = window / kStepsPerWindow, tstop = kTEdge + window;
   std::string output = "out";
   TemplateText t = TemplateText::load("direct_chain.sp");
-  return t.fill({{"CHAIN", chain.name},
+  return seeded(t.fill({{"CHAIN", chain.name},
                  {"SLEW", num(slew)},
                  {"INPUT", "in"},
                  {"LOAD", num(load)},
@@ -318,7 +325,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
                  {"T_LAST", num(tstop - tstep)},
                  {"COLLECT", chop(collect)},
                  {"RESULT_FILE", resultFile},
-                 {"COLUMNS", columns}});
+                 {"COLUMNS", columns}}));
 }
 
 ChainDirectResult DirectDeck::runChain(const ChainSpec& chain, bool inputRises, double slew, double load,

@@ -87,9 +87,14 @@ public:
   // Pin roles of each stage's cell, from the netlist.
   std::vector<CellModel> chainModels(const ChainSpec& chain) const;
   const std::string& netlist() const { return netlist_; }
+  // Monte Carlo (issue 15): a non-zero seed puts `.option seed=<seed>` ahead
+  // of the .lib line of every deck, so the kit's agauss draws repeat.
+  void setSeed(unsigned seed) { seed_ = seed; }
 
 private:
   std::string netlist_, modelLib_, cacheDir_, modelIdentity_;
+  unsigned seed_ = 0;
+  std::string seeded(std::string deck) const;
 };
 
 }  // namespace js
