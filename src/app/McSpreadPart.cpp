@@ -1,6 +1,6 @@
 // monte-carlo, part spread: sigma/mu of delay, transition and leakage of every
 // arc edge and leakage state of the lab cells, under global process variation
-// (the kit's `mc` switches), local mismatch, and both, at each spread VDD and
+// (the kit's MC_PR_SWITCH), local mismatch (MC_MM_SWITCH), and both, at each spread VDD and
 // 25 C -- a table in the style of document 2's Table 2.  One deck per sample
 // (McSpreadDeck); the kit switches change inside it by alterparam + reset.
 #include <algorithm>
@@ -69,7 +69,7 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
   std::vector<double> vdds = o.spreadVdds;
   // POCV needs the mismatch spread at the lab corner's 1.8 V.
   if (o.partPocv && std::find(vdds.begin(), vdds.end(), 1.8) == vdds.end()) vdds.insert(vdds.begin(), 1.8);
-  std::vector<SpreadConfig> configs = McSpreadDeck::configs({"global", "both", "mismatch"}, vdds);
+  std::vector<SpreadConfig> configs = McSpreadDeck::configs({"mismatch", "both", "global"}, vdds);
   std::vector<SpreadItem> items = McSpreadDeck::items(cells);
 
   if (o.writeSample >= 0) {
@@ -169,7 +169,10 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
         "(`MC_PR_SWITCH=1`, the kit's process Monte Carlo, the chip-to-chip analogue) and **both**, and the ratio "
         "global/mismatch as the paper's two rows give it. Reported, not passed or failed.\n\n"
      << "- One deck per sample (`decks/mc_spread.sp`, " << o.samples << " samples, seeds " << o.seed << " .. "
-     << o.seed + unsigned(o.samples) - 1 << "): section `mc` loaded once; the switches and VDD change by "
+     << o.seed + unsigned(o.samples) - 1 << "): section `tt_mm` loaded once (not `mc`: it lacks the latch's legacy "
+        "`sky130_fd_pr__special_nfet_01v8`; for the other devices MC_PR_SWITCH drives the same "
+        "`parameters_fet_tt.spice` draws, and the latch's special NMOS gets mismatch but no global variation); "
+        "the switches and VDD change by "
         "`alterparam` + `reset` (the seed option is re-read at the reset, so the three modes of one sample "
         "share their underlying draws); `set temp` and `option gmin` are set again after every reset. "
         "Configurations per deck: ";
@@ -183,9 +186,9 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
         "over the last 20 % of the last phase.\n"
      << "- Caveat found while building this: ngspice evaluates the kit's process parameters of the form "
         "`.param sw_polycd = {...} + process_mc_factor*MC_PR_SWITCH*AGAUSS(...)` afresh at every use, so under "
-        "`mc` two identical instances in one sample still differ (a resistor test showed it: two resistors "
-        "written with the same `sw_polycd` got different values). Our `global` column is therefore the kit's "
-        "`mc` section as ngspice evaluates it, not a pure die-to-die shift. `GAUSS(0, rel, 1)` terms in the "
+        "MC_PR_SWITCH=1 two identical instances in one sample still differ (a resistor test showed it: two "
+        "resistors written with the same `sw_polycd` got different values). Our `global` column is therefore "
+        "the kit's process switch as ngspice evaluates it, not a pure die-to-die shift. `GAUSS(0, rel, 1)` terms in the "
         "same file add nothing (relative variation of a zero nominal).\n\n"
      << "| cell | reference slew (ps) | reference load (fF) |\n|---|---|---|\n";
   for (const auto& c : cells)

@@ -47,13 +47,14 @@ std::string lowerName(std::string s) {
 std::string McSpreadDeck::resultFile(size_t config) { return "mc_spread_c" + std::to_string(config) + ".txt"; }
 
 double McSpreadDeck::phaseLength(double vdd) {
-  // Generous windows: 10 ns at 1.8 V, growing tenfold per 0.3 V below 1.2 V
-  // (subthreshold delays grow about that fast); a point that has not
-  // settled is reported, never measured.
-  double t = 10e-9;
-  if (vdd < 1.2) t *= std::pow(10.0, (1.2 - vdd) / 0.3);
-  double dec = std::pow(10.0, std::floor(std::log10(t)));
-  return std::ceil(t / dec) * dec;
+  // 4 ns at 1.2 V and above (the slowest lab arc at 1.8 V, the latch's
+  // enable at its reference load, takes about 0.5 ns), growing 250-fold
+  // down to 0.6 V, where that arc takes about 0.5 us; a point that has not
+  // settled is reported, never measured.  Two significant digits.
+  double t = 4e-9;
+  if (vdd < 1.2) t *= std::pow(250.0, (1.2 - vdd) / 0.6);
+  double dec = std::pow(10.0, std::floor(std::log10(t)) - 1);
+  return std::round(t / dec) * dec;
 }
 
 std::vector<SpreadConfig> McSpreadDeck::configs(const std::vector<std::string>& modes,
@@ -145,9 +146,9 @@ std::string McSpreadDeck::write(const std::vector<SpreadCell>& cells, const std:
   for (size_t k = 0; k < configs.size(); ++k) {
     const SpreadConfig& cf = configs[k];
     std::string sw;
-    if (k == 0) {
-      if (cf.prSwitch() != 1) sw += "alterparam MC_PR_SWITCH=" + std::to_string(cf.prSwitch()) + "\n";
-      if (cf.mmSwitch() != 0) sw += "alterparam MC_MM_SWITCH=" + std::to_string(cf.mmSwitch()) + "\n";
+    if (k == 0) {   // the section as loaded: tt_mm, MC_PR_SWITCH=0, MC_MM_SWITCH=1
+      if (cf.prSwitch() != 0) sw += "alterparam MC_PR_SWITCH=" + std::to_string(cf.prSwitch()) + "\n";
+      if (cf.mmSwitch() != 1) sw += "alterparam MC_MM_SWITCH=" + std::to_string(cf.mmSwitch()) + "\n";
     } else {
       const SpreadConfig& pv = configs[k - 1];
       if (cf.prSwitch() != pv.prSwitch()) sw += "alterparam MC_PR_SWITCH=" + std::to_string(cf.prSwitch()) + "\n";

@@ -1,7 +1,7 @@
 // One Monte Carlo sample of every arc edge and leakage state of a set of
 // cells (decks/mc_spread.sp): each on its own instance at its cell's
-// reference slew and load, loaded from the kit's `mc` section with
-// `.option seed`.  The kit switches (MC_PR_SWITCH: global process,
+// reference slew and load, loaded from the kit's `tt_mm` section with
+// `.option seed` (`mc` lacks the latch's special_nfet_01v8).  The kit switches (MC_PR_SWITCH: global process,
 // MC_MM_SWITCH: local mismatch) and VDD change inside the session by
 // alterparam + reset, with temp and options set again after each reset.
 #pragma once
@@ -48,7 +48,7 @@ struct SpreadValue {
 class McSpreadDeck {
 public:
   static constexpr double kSettle = 0.05;   // output within 5 % of a rail before the edge and at the end
-  static constexpr int kStepsPerPhase = 2000;
+  static constexpr int kStepsPerPhase = 200;   // max step: 20 ps at 1.8 V, 5 ns at 0.6 V (edges get LTE-controlled steps)
   static std::string resultFile(size_t config);
 
   // Configurations: each mode in `modes` at every VDD, VDD order reversed

@@ -13,10 +13,14 @@
 
 * Supply and phase length of the first configuration; alterparam changes them
 .param js_vdd=1.8
-.param js_tph=1e-08
+.param js_tph=4e-09
 
-* Models (section mc: MC_PR_SWITCH=1, MC_MM_SWITCH=0) and cells
-.lib "MODELS/sky130.lib.spice" mc
+* Models (section tt_mm: MC_PR_SWITCH=0, MC_MM_SWITCH=1) and cells.  Not the
+* section mc: it leaves out the legacy models, among them
+* sky130_fd_pr__special_nfet_01v8 of the isolation latch; its global switch
+* MC_PR_SWITCH drives the same parameters_fet_tt.spice draws for the cells'
+* nfet_01v8 and pfet_01v8_hvt.
+.lib "MODELS/sky130.lib.spice" tt_mm
 .option scale=1e-6
 .subckt test_inv A VGND VNB VPB VPWR Y
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
@@ -49,41 +53,41 @@ Ca0 a0_Y 0 5e-15
 Ca1 a1_Y 0 5e-15
 
 .control
-* --- configuration 0: global, VDD 1.8 V (MC_PR_SWITCH=1, MC_MM_SWITCH=0)
+* --- configuration 0: mismatch, VDD 1.8 V (MC_PR_SWITCH=0, MC_MM_SWITCH=1)
 * (the switches as loaded)
 set temp=25
 option gmin=1e-15
-tran 5e-12 4e-08
+tran 2e-11 1.6e-08
 set tplot = $curplot
 * Measurements: pre-set so a failed meas leaves 1e30, never a number
 let da0 = 1e30
-meas tran da0 TRIG v(a0_A) VAL=0.9 RISE=1 TD=2.5e-08 TARG v(a0_Y) VAL=0.9 CROSS=1 TD=2.5e-08
+meas tran da0 TRIG v(a0_A) VAL=0.9 RISE=1 TD=1e-08 TARG v(a0_Y) VAL=0.9 CROSS=1 TD=1e-08
 let tra0 = 1e30
-meas tran tra0 TRIG v(a0_Y) VAL=0.36 RISE=1 TD=2.5e-08 TARG v(a0_Y) VAL=1.44 RISE=1 TD=2.5e-08
+meas tran tra0 TRIG v(a0_Y) VAL=0.36 RISE=1 TD=1e-08 TARG v(a0_Y) VAL=1.44 RISE=1 TD=1e-08
 let tfa0 = 1e30
-meas tran tfa0 TRIG v(a0_Y) VAL=1.44 FALL=1 TD=2.5e-08 TARG v(a0_Y) VAL=0.36 FALL=1 TD=2.5e-08
+meas tran tfa0 TRIG v(a0_Y) VAL=1.44 FALL=1 TD=1e-08 TARG v(a0_Y) VAL=0.36 FALL=1 TD=1e-08
 let vba0 = 1e30
-meas tran vba0 FIND v(a0_Y) AT=3e-08
+meas tran vba0 FIND v(a0_Y) AT=1.2e-08
 let vea0 = 1e30
-meas tran vea0 FIND v(a0_Y) AT=3.9995e-08
+meas tran vea0 FIND v(a0_Y) AT=1.598e-08
 let da1 = 1e30
-meas tran da1 TRIG v(a1_A) VAL=0.9 FALL=1 TD=2.5e-08 TARG v(a1_Y) VAL=0.9 CROSS=1 TD=2.5e-08
+meas tran da1 TRIG v(a1_A) VAL=0.9 FALL=1 TD=1e-08 TARG v(a1_Y) VAL=0.9 CROSS=1 TD=1e-08
 let tra1 = 1e30
-meas tran tra1 TRIG v(a1_Y) VAL=0.36 RISE=1 TD=2.5e-08 TARG v(a1_Y) VAL=1.44 RISE=1 TD=2.5e-08
+meas tran tra1 TRIG v(a1_Y) VAL=0.36 RISE=1 TD=1e-08 TARG v(a1_Y) VAL=1.44 RISE=1 TD=1e-08
 let tfa1 = 1e30
-meas tran tfa1 TRIG v(a1_Y) VAL=1.44 FALL=1 TD=2.5e-08 TARG v(a1_Y) VAL=0.36 FALL=1 TD=2.5e-08
+meas tran tfa1 TRIG v(a1_Y) VAL=1.44 FALL=1 TD=1e-08 TARG v(a1_Y) VAL=0.36 FALL=1 TD=1e-08
 let vba1 = 1e30
-meas tran vba1 FIND v(a1_Y) AT=3e-08
+meas tran vba1 FIND v(a1_Y) AT=1.2e-08
 let vea1 = 1e30
-meas tran vea1 FIND v(a1_Y) AT=3.9995e-08
+meas tran vea1 FIND v(a1_Y) AT=1.598e-08
 let il0_vpb = 1e30
-meas tran il0_vpb AVG i(v_l0_vpb) FROM=3.8e-08 TO=4e-08
+meas tran il0_vpb AVG i(v_l0_vpb) FROM=1.52e-08 TO=1.6e-08
 let il0_vpwr = 1e30
-meas tran il0_vpwr AVG i(v_l0_vpwr) FROM=3.8e-08 TO=4e-08
+meas tran il0_vpwr AVG i(v_l0_vpwr) FROM=1.52e-08 TO=1.6e-08
 let il1_vpb = 1e30
-meas tran il1_vpb AVG i(v_l1_vpb) FROM=3.8e-08 TO=4e-08
+meas tran il1_vpb AVG i(v_l1_vpb) FROM=1.52e-08 TO=1.6e-08
 let il1_vpwr = 1e30
-meas tran il1_vpwr AVG i(v_l1_vpwr) FROM=3.8e-08 TO=4e-08
+meas tran il1_vpwr AVG i(v_l1_vpwr) FROM=1.52e-08 TO=1.6e-08
 let t_end = time[length(time)-1]
 setplot new
 set cplot = $curplot
@@ -110,14 +114,14 @@ wrdata mc_spread_c0.txt pt da0 tra0 tfa0 vba0 vea0 da1 tra1 tfa1 vba1 vea1 il0_v
 setplot $tplot
 destroy $cplot
 destroy $tplot
-* --- configuration 1: global, VDD 0.6 V (MC_PR_SWITCH=1, MC_MM_SWITCH=0)
+* --- configuration 1: mismatch, VDD 0.6 V (MC_PR_SWITCH=0, MC_MM_SWITCH=1)
 alterparam js_vdd=0.6
 alterparam js_tph=1e-06
 * reset re-reads the circuit (same seed, same draws) and reverts temp and options: set again below
 reset
 set temp=25
 option gmin=1e-15
-tran 5e-10 4e-06
+tran 5e-09 4e-06
 set tplot = $curplot
 * Measurements: pre-set so a failed meas leaves 1e30, never a number
 let da0 = 1e30
@@ -129,7 +133,7 @@ meas tran tfa0 TRIG v(a0_Y) VAL=0.48 FALL=1 TD=2.5e-06 TARG v(a0_Y) VAL=0.12 FAL
 let vba0 = 1e30
 meas tran vba0 FIND v(a0_Y) AT=3e-06
 let vea0 = 1e30
-meas tran vea0 FIND v(a0_Y) AT=3.9995e-06
+meas tran vea0 FIND v(a0_Y) AT=3.995e-06
 let da1 = 1e30
 meas tran da1 TRIG v(a1_A) VAL=0.3 FALL=1 TD=2.5e-06 TARG v(a1_Y) VAL=0.3 CROSS=1 TD=2.5e-06
 let tra1 = 1e30
@@ -139,7 +143,7 @@ meas tran tfa1 TRIG v(a1_Y) VAL=0.48 FALL=1 TD=2.5e-06 TARG v(a1_Y) VAL=0.12 FAL
 let vba1 = 1e30
 meas tran vba1 FIND v(a1_Y) AT=3e-06
 let vea1 = 1e30
-meas tran vea1 FIND v(a1_Y) AT=3.9995e-06
+meas tran vea1 FIND v(a1_Y) AT=3.995e-06
 let il0_vpb = 1e30
 meas tran il0_vpb AVG i(v_l0_vpb) FROM=3.8e-06 TO=4e-06
 let il0_vpwr = 1e30
@@ -174,14 +178,14 @@ wrdata mc_spread_c1.txt pt da0 tra0 tfa0 vba0 vea0 da1 tra1 tfa1 vba1 vea1 il0_v
 setplot $tplot
 destroy $cplot
 destroy $tplot
-* --- configuration 2: mismatch, VDD 0.6 V (MC_PR_SWITCH=0, MC_MM_SWITCH=1)
-alterparam MC_PR_SWITCH=0
-alterparam MC_MM_SWITCH=1
+* --- configuration 2: global, VDD 0.6 V (MC_PR_SWITCH=1, MC_MM_SWITCH=0)
+alterparam MC_PR_SWITCH=1
+alterparam MC_MM_SWITCH=0
 * reset re-reads the circuit (same seed, same draws) and reverts temp and options: set again below
 reset
 set temp=25
 option gmin=1e-15
-tran 5e-10 4e-06
+tran 5e-09 4e-06
 set tplot = $curplot
 * Measurements: pre-set so a failed meas leaves 1e30, never a number
 let da0 = 1e30
@@ -193,7 +197,7 @@ meas tran tfa0 TRIG v(a0_Y) VAL=0.48 FALL=1 TD=2.5e-06 TARG v(a0_Y) VAL=0.12 FAL
 let vba0 = 1e30
 meas tran vba0 FIND v(a0_Y) AT=3e-06
 let vea0 = 1e30
-meas tran vea0 FIND v(a0_Y) AT=3.9995e-06
+meas tran vea0 FIND v(a0_Y) AT=3.995e-06
 let da1 = 1e30
 meas tran da1 TRIG v(a1_A) VAL=0.3 FALL=1 TD=2.5e-06 TARG v(a1_Y) VAL=0.3 CROSS=1 TD=2.5e-06
 let tra1 = 1e30
@@ -203,7 +207,7 @@ meas tran tfa1 TRIG v(a1_Y) VAL=0.48 FALL=1 TD=2.5e-06 TARG v(a1_Y) VAL=0.12 FAL
 let vba1 = 1e30
 meas tran vba1 FIND v(a1_Y) AT=3e-06
 let vea1 = 1e30
-meas tran vea1 FIND v(a1_Y) AT=3.9995e-06
+meas tran vea1 FIND v(a1_Y) AT=3.995e-06
 let il0_vpb = 1e30
 meas tran il0_vpb AVG i(v_l0_vpb) FROM=3.8e-06 TO=4e-06
 let il0_vpwr = 1e30
@@ -238,44 +242,44 @@ wrdata mc_spread_c2.txt pt da0 tra0 tfa0 vba0 vea0 da1 tra1 tfa1 vba1 vea1 il0_v
 setplot $tplot
 destroy $cplot
 destroy $tplot
-* --- configuration 3: mismatch, VDD 1.8 V (MC_PR_SWITCH=0, MC_MM_SWITCH=1)
+* --- configuration 3: global, VDD 1.8 V (MC_PR_SWITCH=1, MC_MM_SWITCH=0)
 alterparam js_vdd=1.8
-alterparam js_tph=1e-08
+alterparam js_tph=4e-09
 * reset re-reads the circuit (same seed, same draws) and reverts temp and options: set again below
 reset
 set temp=25
 option gmin=1e-15
-tran 5e-12 4e-08
+tran 2e-11 1.6e-08
 set tplot = $curplot
 * Measurements: pre-set so a failed meas leaves 1e30, never a number
 let da0 = 1e30
-meas tran da0 TRIG v(a0_A) VAL=0.9 RISE=1 TD=2.5e-08 TARG v(a0_Y) VAL=0.9 CROSS=1 TD=2.5e-08
+meas tran da0 TRIG v(a0_A) VAL=0.9 RISE=1 TD=1e-08 TARG v(a0_Y) VAL=0.9 CROSS=1 TD=1e-08
 let tra0 = 1e30
-meas tran tra0 TRIG v(a0_Y) VAL=0.36 RISE=1 TD=2.5e-08 TARG v(a0_Y) VAL=1.44 RISE=1 TD=2.5e-08
+meas tran tra0 TRIG v(a0_Y) VAL=0.36 RISE=1 TD=1e-08 TARG v(a0_Y) VAL=1.44 RISE=1 TD=1e-08
 let tfa0 = 1e30
-meas tran tfa0 TRIG v(a0_Y) VAL=1.44 FALL=1 TD=2.5e-08 TARG v(a0_Y) VAL=0.36 FALL=1 TD=2.5e-08
+meas tran tfa0 TRIG v(a0_Y) VAL=1.44 FALL=1 TD=1e-08 TARG v(a0_Y) VAL=0.36 FALL=1 TD=1e-08
 let vba0 = 1e30
-meas tran vba0 FIND v(a0_Y) AT=3e-08
+meas tran vba0 FIND v(a0_Y) AT=1.2e-08
 let vea0 = 1e30
-meas tran vea0 FIND v(a0_Y) AT=3.9995e-08
+meas tran vea0 FIND v(a0_Y) AT=1.598e-08
 let da1 = 1e30
-meas tran da1 TRIG v(a1_A) VAL=0.9 FALL=1 TD=2.5e-08 TARG v(a1_Y) VAL=0.9 CROSS=1 TD=2.5e-08
+meas tran da1 TRIG v(a1_A) VAL=0.9 FALL=1 TD=1e-08 TARG v(a1_Y) VAL=0.9 CROSS=1 TD=1e-08
 let tra1 = 1e30
-meas tran tra1 TRIG v(a1_Y) VAL=0.36 RISE=1 TD=2.5e-08 TARG v(a1_Y) VAL=1.44 RISE=1 TD=2.5e-08
+meas tran tra1 TRIG v(a1_Y) VAL=0.36 RISE=1 TD=1e-08 TARG v(a1_Y) VAL=1.44 RISE=1 TD=1e-08
 let tfa1 = 1e30
-meas tran tfa1 TRIG v(a1_Y) VAL=1.44 FALL=1 TD=2.5e-08 TARG v(a1_Y) VAL=0.36 FALL=1 TD=2.5e-08
+meas tran tfa1 TRIG v(a1_Y) VAL=1.44 FALL=1 TD=1e-08 TARG v(a1_Y) VAL=0.36 FALL=1 TD=1e-08
 let vba1 = 1e30
-meas tran vba1 FIND v(a1_Y) AT=3e-08
+meas tran vba1 FIND v(a1_Y) AT=1.2e-08
 let vea1 = 1e30
-meas tran vea1 FIND v(a1_Y) AT=3.9995e-08
+meas tran vea1 FIND v(a1_Y) AT=1.598e-08
 let il0_vpb = 1e30
-meas tran il0_vpb AVG i(v_l0_vpb) FROM=3.8e-08 TO=4e-08
+meas tran il0_vpb AVG i(v_l0_vpb) FROM=1.52e-08 TO=1.6e-08
 let il0_vpwr = 1e30
-meas tran il0_vpwr AVG i(v_l0_vpwr) FROM=3.8e-08 TO=4e-08
+meas tran il0_vpwr AVG i(v_l0_vpwr) FROM=1.52e-08 TO=1.6e-08
 let il1_vpb = 1e30
-meas tran il1_vpb AVG i(v_l1_vpb) FROM=3.8e-08 TO=4e-08
+meas tran il1_vpb AVG i(v_l1_vpb) FROM=1.52e-08 TO=1.6e-08
 let il1_vpwr = 1e30
-meas tran il1_vpwr AVG i(v_l1_vpwr) FROM=3.8e-08 TO=4e-08
+meas tran il1_vpwr AVG i(v_l1_vpwr) FROM=1.52e-08 TO=1.6e-08
 let t_end = time[length(time)-1]
 setplot new
 set cplot = $curplot

@@ -46,12 +46,12 @@ TEST(McSpreadDeck, ConfigurationsChangeOneThingAtATime) {
   EXPECT_EQ(c[0].mmSwitch(), 0);
   EXPECT_EQ(c[4].prSwitch(), 0);
   EXPECT_EQ(c[4].mmSwitch(), 1);
-  EXPECT_DOUBLE_EQ(McSpreadDeck::phaseLength(1.8), 10e-9);
+  EXPECT_DOUBLE_EQ(McSpreadDeck::phaseLength(1.8), 4e-9);
   EXPECT_DOUBLE_EQ(McSpreadDeck::phaseLength(0.6), 1e-6);
 }
 
 TEST(McSpreadDeck, GoldenDeck) {
-  auto configs = McSpreadDeck::configs({"global", "mismatch"}, {1.8, 0.6});
+  auto configs = McSpreadDeck::configs({"mismatch", "global"}, {1.8, 0.6});
   std::string deck = McSpreadDeck::write({inverterCell()}, configs, "MODELS/sky130.lib.spice", 25, 1500, 0);
   std::string path = test::casesDir() + "/mc/inv_spread.golden.sp", golden;
   ASSERT_TRUE(readFile(path, golden)) << path;
@@ -69,7 +69,7 @@ TEST(McSpreadDeck, AlterparamSwitchesTheKitInsideOneSession) {
   FlowPaths paths = FlowPaths::fromEnvironment(test::testCache());
   RunCache cache(paths.cacheDir, RunCache::modelIdentity(paths.modelDir()));
   std::vector<SpreadCell> cells{inverterCell()};
-  auto configs = McSpreadDeck::configs({"global", "mismatch", "both"}, {1.8});
+  auto configs = McSpreadDeck::configs({"mismatch", "both", "global"}, {1.8});
   std::vector<SpreadItem> items;
   std::string deck = McSpreadDeck::write(cells, configs, paths.modelLib(), 25, 1500, 0, &items);
   std::vector<std::string> outputs;

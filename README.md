@@ -66,6 +66,7 @@ make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets s
 make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs
 make bench                           # reports/performance.md figures
+make monte-carlo                     # kit mismatch/global samples: sigma(V_M) vs Eq. 7b, spread table, POCV Liberty (docs/monte-carlo.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale constraints  --cell lpflow_inputisolatch_1 --corner corners/lab-nominal.corner --out results/lab-nominal
@@ -84,7 +85,7 @@ light load (docs/liberty.md).
 
 Reports (each says the command that regenerates it): `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
-`reports/device-parameters.md`, `reports/trip-voltage.md`.
+`reports/device-parameters.md`, `reports/trip-voltage.md`, `reports/monte-carlo.md`.
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,
