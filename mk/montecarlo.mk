@@ -7,7 +7,9 @@
 #
 # One ngspice deck per sample, at most 4 at once (MC_JOBS); sample i uses
 # `.option seed=$(MC_SEED)+i`.  The POCV part needs the lab Liberty: `make lab`
-# first (the rule below asks for it).  Example, 10 samples in a scratch cache:
+# first (the rule below asks for it).  Exit status 3 when a value failed or the
+# POCV check misses its target (the report is written either way).
+# Example, 10 samples in a scratch cache:
 #   make monte-carlo MC_SAMPLES=10 CACHE=/tmp/js-mc-cache
 
 MC_OUT ?= $(RESULTS)/monte-carlo

@@ -8,6 +8,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <map>
 #include <sstream>
 
@@ -69,7 +70,8 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   size_t tables = 0;
   std::string pocvName = "joulescale_" + cornerName + "_pocv";
   std::string pocv = OcvSigmaWriter::write(text, ratios, pocvName, &tables);
-  std::string pocvPath = o.libDir + "/" + pocvName + ".lib";
+  // Absolute: OpenSTA runs in its own work folder.
+  std::string pocvPath = std::filesystem::absolute(o.libDir + "/" + pocvName + ".lib").lexically_normal().string();
   writeFileAtomic(pocvPath, pocv);
 
   // OpenSTA: the chain through six lab cells, scalar and POCV.
@@ -79,8 +81,10 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   KitLibrary kit = KitLibrary::read(paths.kitLiberty(corner.kitCorner));
   CharGrid gFirst, gLast;
   Thresholds th, thLast;
-  Characteriser::kitGrid(kit, models.front(), gFirst, th);
-  Characteriser::kitGrid(kit, models.back(), gLast, thLast);
+  // The kit grid needs the cells' arcs (function deck, cached), which the chain models lack.
+  Characteriser flow(paths);
+  Characteriser::kitGrid(kit, flow.cellModel(chain.stages.front().cell), gFirst, th);
+  Characteriser::kitGrid(kit, flow.cellModel(chain.stages.back().cell), gLast, thLast);
   double slew = gFirst.slews[gFirst.slews.size() / 2], load = gLast.loads[gLast.loads.size() / 2];
   std::string workDir = o.outDir + "/pocv";
   makeDirs(workDir);
@@ -116,10 +120,10 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   runParallel(work, o.jobs);
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wallStart).count();
 
-  std::ostringstream md, csv, failures;
+  std::ostringstream md, csv, failures, figures;
   csv << "sample,seed,input_edge,status,path_delay_s\n";
   md << "## 3. Variation in Liberty: POCV tables read by OpenSTA\n\n"
-     << "- `" << pocvPath << "`: the lab-nominal library with an `ocv_sigma_cell_rise/_fall` and "
+     << "- `" << o.libDir << "/" << pocvName << ".lib`: the lab-nominal library with an `ocv_sigma_cell_rise/_fall` and "
         "`ocv_sigma_rise/fall_transition` group (sigma_type early_and_late) after each of its " << tables
      << " delay and transition tables. Values: sigma/mu of that arc and table under **mismatch** at "
      << formatDouble(vdd) << " V, " << formatDouble(temp) << " C, at the cell's reference point (part 2), times "
@@ -162,15 +166,18 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
        << fixed(sg * 1e12, 3) << " | " << fixed(ci.low * 1e12, 3) << " .. " << fixed(ci.high * 1e12, 3) << " | "
        << d.size() << " / " << failed << " | " << (std::isfinite(ratio) ? fixed(ratio, 3) : "-") << " | "
        << (ok ? "yes" : "**no**") << " |\n";
+    std::string edge = e == 0 ? "rise" : "fall";
+    figures << "- Figure `pocv-chain-sigma-error-" << edge << "`: "
+            << (std::isfinite(ratio) ? fixed(std::fabs(ratio - 1) * 100, 1) : std::string("100.0"))
+            << " % (target <= " << fixed(kPocvTolerance * 100, 0) << " %)\n";
     if (!ok) {
       rc = 3;
-      report.unmet.push_back("| sigma of the chain's path delay, OpenSTA POCV vs transistor-level Monte Carlo (input " +
-                             std::string(e == 0 ? "rise" : "fall") + ") | within 20 % | " +
+      report.unmet.push_back("| `pocv-chain-sigma-error-" + edge + "` (reports/monte-carlo.md) | <= 20 % | " +
                              (std::isfinite(ratio) ? fixed((ratio - 1) * 100, 1) + " %" : "not computed") +
                              " | make monte-carlo | see reports/monte-carlo.md, part 3 |");
     }
   }
-  md << "\nOpenSTA sigma = (arrival at quantile 3 - scalar arrival) / 3; the quantile-1 column shows the same "
+  md << "\n" << figures.str() << "\nOpenSTA sigma = (arrival at quantile 3 - scalar arrival) / 3; the quantile-1 column shows the same "
         "sigma once. Per-sample chain delays: `" << workDir << "/chain-samples.csv`.\n";
   std::string f = failures.str();
   if (!f.empty()) md << "\nChain samples that failed (no delay):\n\n" << f;

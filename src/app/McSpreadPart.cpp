@@ -131,8 +131,8 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
           if (v.status == "ok") row.values[configs[k].mode].push_back(v.value);
           else {
             ++row.failed[configs[k].mode];
-            ++failed;
-            failures << "- " << shortCellName(cell.name) << " " << when << " " << v.table << " at "
+            if (++failed <= 40)
+              failures << "- " << shortCellName(cell.name) << " " << when << " " << v.table << " at "
                      << formatDouble(configs[k].vdd) << " V, " << configs[k].mode << ", sample " << i << ": "
                      << v.status << "\n";
           }
@@ -189,7 +189,12 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
         "MC_PR_SWITCH=1 two identical instances in one sample still differ (a resistor test showed it: two "
         "resistors written with the same `sw_polycd` got different values). Our `global` column is therefore "
         "the kit's process switch as ngspice evaluates it, not a pure die-to-die shift. `GAUSS(0, rel, 1)` terms in the "
-        "same file add nothing (relative variation of a zero nominal).\n\n"
+        "same file add nothing (relative variation of a zero nominal).\n"
+     << "- Why global is the smaller spread here, unlike document 2's silicon (chip-to-chip several times "
+        "within-chip): the kit's process draws for nfet_01v8 and pfet_01v8_hvt act on geometry and junctions "
+        "(`sw_polycd`, `sw_activecd`, `sw_nw_rs_mult`, ...); the per-device threshold terms "
+        "`sw_vth0_..._mc` are fixed at 0 in `models_global.spice` (their `vary` lines are comments), while "
+        "mismatch draws V_T of every transistor.\n\n"
      << "| cell | reference slew (ps) | reference load (fF) |\n|---|---|---|\n";
   for (const auto& c : cells)
     md << "| " << shortCellName(c.cell.name) << " | " << fixed(c.slew * 1e12, 1) << " | " << fixed(c.load * 1e15, 2)
@@ -238,7 +243,8 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
   std::string f = failures.str();
   md << "\nTransitions and means: `" << o.outDir << "/mc-spread.csv`; every sample: `" << o.outDir
      << "/mc-spread-samples.csv`. " << failed << " (sample, configuration, item) values failed"
-     << (f.empty() ? ".\n" : " and carry no number:\n\n" + f);
+     << (f.empty() ? ".\n" : " and carry no number" + std::string(failed > 40 ? " (the first 40; all in mc-spread-samples.csv)" : "") +
+                                 ":\n\n" + f);
 
   writeFileAtomic(o.outDir + "/mc-spread-samples.csv", samplesCsv.str());
   writeFileAtomic(o.outDir + "/mc-spread.csv", csv.str());

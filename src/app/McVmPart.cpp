@@ -186,12 +186,7 @@ int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
           for (const auto& p : r.samples[i].points)
             if (p.temp == temp && p.vdd == vdd) {
               if (p.ok()) vm.push_back(p.vm);
-              else {
-                ++failed;
-                failures << "- " << label << " sample " << i << " (seed " << r.samples[i].seed << ") at "
-                         << formatDouble(vdd) << " V, " << formatDouble(temp) << " C: not an inverter (" << p.status
-                         << ", gain " << fixed(p.gain, 2) << ")\n";
-              }
+              else ++failed;   // counted in the table; status per sample in mc-vm-samples.csv
             }
         double mu = SampleStats::mean(vm), sg = SampleStats::sigma(vm);
         Interval ci = SampleStats::bootstrapSigma(vm);
@@ -229,7 +224,8 @@ int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   md << "\nPer-sample values: `" << o.outDir << "/mc-vm-samples.csv` (V_M), `" << o.outDir
      << "/mc-vt-samples.csv` (V_T); the table above: `" << o.outDir << "/mc-vm.csv`.\n";
   std::string f = failures.str();
-  md << "\n" << flagged << " (sample, VDD, temperature) points are not working inverters and " << vtFailed
+  md << "\n" << flagged << " (sample, VDD, temperature) points are not working inverters (the ok / failed column; "
+        "the status of each is in mc-vm-samples.csv, and none has a V_M) and " << vtFailed
      << " V_T extractions failed" << (f.empty() ? ".\n" : ":\n\n" + f);
 
   writeFileAtomic(o.outDir + "/mc-vm-samples.csv", samplesCsv.str());

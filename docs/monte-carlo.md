@@ -13,7 +13,14 @@ and writes `reports/monte-carlo.md`; `results/monte-carlo/` holds every sample.
 | `tt_mm` (and `ss_mm` ...) | 1 | 0 | local mismatch: inside each transistor subckt, e.g. `sky130_fd_pr__nfet_01v8`, `swx_vth` adds `sw_mm_vth0_... * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1,1) / sqrt(l*w*mult)` |
 | `mc` | 0 | 1 | global process: `parameters_fet_tt.spice` adds `process_mc_factor * MC_PR_SWITCH * AGAUSS(...)` to `sw_polycd`, `sw_activecd` ..., and `parameters/critical.spice` draws the legacy process parameters |
 
-Both together: load `mc` and `alterparam MC_MM_SWITCH=1` followed by `reset`.
+The `mc` section leaves out the legacy models (`corners/tt.spice`), among them
+`sky130_fd_pr__special_nfet_01v8` of the isolation latch: a deck with the latch
+stops with `unknown subckt` under `mc`. The spread decks therefore load
+`tt_mm` and set the switches by `alterparam` + `reset`: global =
+MC_PR_SWITCH=1, MC_MM_SWITCH=0; both = 1, 1. For nfet_01v8 and pfet_01v8_hvt
+(every other transistor of the lab cells) MC_PR_SWITCH drives the same
+`parameters_fet_tt.spice` draws as under `mc`; the latch's special NMOS gets
+mismatch but no global variation.
 
 What we found by running it (ngspice 45, `/tmp` test decks during development):
 
@@ -22,9 +29,10 @@ What we found by running it (ngspice 45, `/tmp` test decks during development):
   (tested: `McVtcDeck.ReproducibleIndependentAndMismatchOn`).
 - ngspice also re-draws the kit's *global* parameters of the form
   `.param sw_polycd = {...} + process_mc_factor*MC_PR_SWITCH*AGAUSS(...)` at
-  every use, so under `mc` two identical instances differ as well (two
-  resistors written with `sw_polycd` got different values). The `global`
-  column of the spread table is the `mc` section as ngspice evaluates it.
+  every use, so with MC_PR_SWITCH=1 two identical instances differ as well
+  (two resistors written with `sw_polycd` got different values). The
+  `global` column of the spread table is the kit's process switch as ngspice
+  evaluates it, not a pure die-to-die shift.
 - `GAUSS(0, rel, 1)` terms (relative variation of a zero nominal) add nothing.
 
 ## Seeds: one deck per sample
@@ -84,3 +92,11 @@ A chain sample of the POCV check is `decks/direct_chain.sp` with
   (`tcl/pocv_chain.tcl`, one session per `sta_pocv_mode`: OpenSTA 3.1 has no
   `sta_pocv_enabled`, and crashes when the mode changes after a report) against
   the lab chain simulated per sample.
+
+## Exit status
+
+`joulescale monte-carlo` writes the report in every case and exits 3 when a
+value failed (a spread point that did not settle, a chain sample that did not
+switch: each is named in the report with cell, arc, VDD, mode and sample, and
+none gets a number) or when the POCV check misses its 20 % (the row is then in
+`reports/unmet.md`).

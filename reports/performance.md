@@ -31,3 +31,27 @@ An earlier measurement (before the step refinement and the separate
 capacitance transients) gave 51 transients, 5.2 s and 30×.
 
 Reproduce: `make bench` (or `build/bench_timing_loop --cache DIR --samples 7`).
+
+## Monte Carlo (issue 15)
+
+Measured 2026-12-16 on the shared development machine (8 cores, load
+average 11–16 from other sessions, so every ngspice ran slower than alone),
+4 parallel ngspice processes, each with `set num_threads=1` (decks/spiceinit),
+one deck per sample, cold run cache:
+
+| figure | value |
+|---|---|
+| vm: 100 sample decks of lpflow_clkinvkapwr_2 (VTC at 19 VDDs × 3 temperatures, Id-Vgs of 5 device groups at 3 temperatures) | VM_WALL |
+| spread: 100 sample decks (7 cells, 54 arc-edge and leakage instances, 6 configurations, 5 `alterparam` + `reset` each) | 3418 s wall (57 min), 137 s per deck and process |
+| pocv: 200 chain decks (100 samples × 2 input edges, one transistor-level path each) | 546 s wall, 11 s per deck and process |
+| one `alterparam` + `reset` (+ `set temp`, option, `op`) with the kit library loaded | 18.6 ms CPU (`bench/alterparam_cost.sh`: 200 uses 9.54 s, none 5.82 s, median of 3) |
+
+`reset` re-reads the circuit from memory, not the library files: it costs
+about 1/300 of the library load, so the spread decks change the kit switches
+and VDD in-session at no measurable cost; their time is in the transients
+(the 0.6 V windows reach 4 µs because the latch's enable arc takes 0.5 µs
+there).
+
+Reproduce: `make monte-carlo CACHE=/tmp/fresh-cache` (the command prints the
+wall time of each part; reports/monte-carlo.md lists them under Run time) and
+`bench/alterparam_cost.sh`.
