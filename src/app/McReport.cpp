@@ -38,7 +38,10 @@ std::string McReport::markdown(const McOptions& o) const {
         "sample: sample i carries `.option seed=" << o.seed << "+i` ahead of the `.lib` line, so it draws the "
         "same agauss values on every machine and run, and the run cache keys on it (the seed is in the deck "
         "text). How to rerun one sample alone: docs/monte-carlo.md.\n\n";
-  md << vmSection << "\n" << spreadSection << "\n" << pocvSection << "\n## Run time\n\n" << runtimeSection;
+  md << vmSection << "\n" << spreadSection << "\n" << pocvSection << "\n## Run time\n\n"
+     << "This run (decks served from the run cache count as 0 s; the cold-cache times of 100 samples are in "
+        "reports/performance.md):\n\n"
+     << runtimeSection;
   return md.str();
 }
 

@@ -42,7 +42,7 @@ one deck per sample, cold run cache:
 | figure | value |
 |---|---|
 | vm: 100 sample decks of lpflow_clkinvkapwr_2 (VTC at 19 VDDs × 3 temperatures, Id-Vgs of 5 device groups at 3 temperatures) | 1390 s wall (23 min), 56 s per deck and process; every per-sample V_M and V_T identical to the first run's (run in another cache) |
-| spread: 100 sample decks (7 cells, 54 arc-edge and leakage instances, 6 configurations, 5 `alterparam` + `reset` each) | 3418 s wall (57 min), 137 s per deck and process |
+| spread: 100 sample decks (7 cells, 50 arc-edge and leakage instances, 6 configurations, 5 `alterparam` + `reset` each) | 3418 s wall (57 min), 137 s per deck and process |
 | pocv: 200 chain decks (100 samples × 2 input edges, one transistor-level path each) | 546 s wall, 11 s per deck and process |
 | one `alterparam` + `reset` (+ `set temp`, option, `op`) with the kit library loaded | 18.6 ms CPU (`bench/alterparam_cost.sh`: 200 uses 9.54 s, none 5.82 s, median of 3) |
 
