@@ -15,8 +15,12 @@
 .param js_vdd={{VDD0}}
 .param js_tph={{TPH0}}
 
-* Models (section mc: MC_PR_SWITCH=1, MC_MM_SWITCH=0) and cells
-.lib "{{MODEL_LIB}}" mc
+* Models (section tt_mm: MC_PR_SWITCH=0, MC_MM_SWITCH=1) and cells.  Not the
+* section mc: it leaves out the legacy models, among them
+* sky130_fd_pr__special_nfet_01v8 of the isolation latch; its global switch
+* MC_PR_SWITCH drives the same parameters_fet_tt.spice draws for the cells'
+* nfet_01v8 and pfet_01v8_hvt.
+.lib "{{MODEL_LIB}}" tt_mm
 .option scale=1e-6
 {{SUBCKTS}}
 
