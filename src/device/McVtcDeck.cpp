@@ -16,6 +16,10 @@ namespace {
 
 constexpr int kErrStage = 2200;
 constexpr int kErrTable = 2201;
+constexpr int kErrEmptyGrid = 2203;
+constexpr int kErrSideInput = 2204;
+constexpr int kErrSweep = 2205;
+constexpr int kErrIvRows = 2206;
 
 std::string num(double v) { return formatDouble(v, 10); }
 std::string microns(double metres) { return formatDouble(metres * 1e6, 8); }
@@ -51,7 +55,7 @@ std::string McVtcDeck::write(const CellModel& cell, const InvertingStage& st, co
                              const std::string& modelLib, const std::string& process, unsigned seed,
                              int sampleIndex) {
   if (!st.plainInverter) throw FlowError(kErrStage, st.label(), "Monte Carlo V_M needs a plain inverter");
-  if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(kErrStage, st.label(), "empty Monte Carlo grid");
+  if (grid.vdds.empty() || grid.temps.empty()) throw FlowError(kErrEmptyGrid, st.label(), "empty Monte Carlo grid");
   double vdd0 = grid.vdds.front();
   std::ostringstream supplies, side, alters;
   for (const auto& pin : cell.pins) {
@@ -63,7 +67,7 @@ std::string McVtcDeck::write(const CellModel& cell, const InvertingStage& st, co
   for (const auto& in : cell.inputs) {
     if (in == st.input) continue;
     auto it = st.sideInputs.find(in);
-    if (it == st.sideInputs.end()) throw FlowError(kErrStage, st.label(), "no level for side input " + in);
+    if (it == st.sideInputs.end()) throw FlowError(kErrSideInput, st.label(), "no level for side input " + in);
     side << "V_" << in << " " << in << " 0 " << (it->second ? num(vdd0) : "0") << "\n";
     if (it->second) alters << "    alter v_" << lower(in) << " dc = $vdd_v\n";
     sideText += (sideText.empty() ? "" : ", ") + in + (it->second ? "=1" : "=0");
@@ -126,7 +130,7 @@ std::vector<VtcPoint> McVtcDeck::readVtc(const WrdataTable& t, const McVtcGrid& 
       double v = grid.vdds[iv];
       if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - grid.temps[it]) > 1e-9 ||
           std::fabs(last[r] - v) > 1e-3 * v)
-        throw FlowError(kErrTable, name, "row " + std::to_string(r) + " is not a full sweep at vdd=" + num(v) +
+        throw FlowError(kErrSweep, name, "row " + std::to_string(r) + " is not a full sweep at vdd=" + num(v) +
                                              " temp=" + num(grid.temps[it]));
       VtcPoint p;
       p.vdd = v;
@@ -145,7 +149,7 @@ McThresholds McVtcDeck::readThresholds(const WrdataTable& t, const McVtcGrid& gr
                                        const std::string& name) {
   size_t n = size_t(std::llround(grid.vgsStop / grid.vgsStep)) + 1;
   if (t.rows() != n)
-    throw FlowError(kErrTable, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
+    throw FlowError(kErrIvRows, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
   McThresholds out;
   out.temp = temp;
   auto vt = [&](const std::string& column) {

@@ -46,11 +46,11 @@ public:
   static std::vector<std::string> outputFiles(const McVtcGrid& grid);
 
   // process: a section of combined/sky130.lib.spice (tt_mm for mismatch).
-  // FlowError 2200 when the stage is not a plain inverter or the grid is empty.
+  // FlowError 2200 when the stage is not a plain inverter, 2203 on an empty grid, 2204 when a side input has no level.
   static std::string write(const CellModel& cell, const InvertingStage& stage, const McVtcGrid& grid,
                            const std::string& modelLib, const std::string& process, unsigned seed,
                            int sampleIndex);
-  // FlowError 2201 when a table does not hold the grid the deck asked for.
+  // FlowError 2201 (row count), 2205 (a row off the grid), 2206 (Id-Vgs row count) when a table is not the deck's grid.
   static std::vector<VtcPoint> readVtc(const WrdataTable& table, const McVtcGrid& grid, const std::string& name);
   static McThresholds readThresholds(const WrdataTable& table, const McVtcGrid& grid, double temp,
                                      const std::string& name);

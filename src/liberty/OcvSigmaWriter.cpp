@@ -14,6 +14,8 @@ namespace {
 
 constexpr int kErrMissing = 2230;
 constexpr int kErrText = 2231;
+constexpr int kErrIndex = 2232;
+constexpr int kErrNoLibrary = 2233;
 
 std::string g7(double v) {
   char b[32];
@@ -119,7 +121,7 @@ std::string OcvSigmaWriter::write(const std::string& text, const std::map<OcvKey
       if (std::regex_search(lines[k], im, indexRe)) (im[1] == "index_1" ? index1 : index2) = im[2];
     }
     if (index1.empty() || index2.empty() || !templateVars.count(tmpl))
-      throw FlowError(kErrText, cell + " " + pin, table + " without index_1, index_2 or a known template");
+      throw FlowError(kErrIndex, cell + " " + pin, table + " without index_1, index_2 or a known template");
     std::string key = tmpl + "|" + index1 + "|" + index2;
     auto g = gridTemplate.find(key);
     if (g == gridTemplate.end()) {
@@ -143,7 +145,7 @@ std::string OcvSigmaWriter::write(const std::string& text, const std::map<OcvKey
     ++tables;
     i = end;
   }
-  if (!renamed) throw FlowError(kErrText, "liberty", "no library group");
+  if (!renamed) throw FlowError(kErrNoLibrary, "liberty", "no library group");
   for (const auto& l : header) out << l << "\n";
   out << "  /* Templates of the ocv_sigma_* tables: one per index grid (written by OcvSigmaWriter) */\n"
       << templates.str();

@@ -21,7 +21,7 @@ struct OcvKey {
 class OcvSigmaWriter {
 public:
   // libraryName: the new library's name.  FlowError 2230 when a delay table
-  // has no sigma/mu (never a default), 2231 on text it cannot follow.
+  // has no sigma/mu (never a default), 2231 on a group that never closes, 2232 on a table without index or template, 2233 without a library group.
   static std::string write(const std::string& nominalText, const std::map<OcvKey, double>& sigmaOverMu,
                            const std::string& libraryName, size_t* tablesOut = nullptr);
 };

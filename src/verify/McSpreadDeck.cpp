@@ -14,6 +14,8 @@ namespace {
 
 constexpr int kErrDeck = 2220;
 constexpr int kErrTable = 2221;
+constexpr int kErrOpenInput = 2223;
+constexpr int kErrColumn = 2224;
 const double kUnset = 1e29;
 
 std::string num(double v) { return formatDouble(v, 10); }
@@ -132,7 +134,7 @@ std::string McSpreadDeck::write(const std::vector<SpreadCell>& cells, const std:
       for (const auto& ph : phases) {
         auto f = ph.find(in);
         if (f == ph.end())
-          throw FlowError(kErrDeck, cell.name, (it.leakage ? "leakage state " + it.state.when : "arc " + it.arc.label()) +
+          throw FlowError(kErrOpenInput, cell.name, (it.leakage ? "leakage state " + it.state.when : "arc " + it.arc.label()) +
                                                    " leaves input " + in + " open");
         levels.push_back(f->second);
       }
@@ -227,7 +229,7 @@ std::vector<std::vector<SpreadValue>> McSpreadDeck::read(const WrdataTable& t, c
   if (t.rows() != 1) throw FlowError(kErrTable, name, "expected 1 row, found " + std::to_string(t.rows()));
   auto col = [&](const std::string& c) {
     const auto& v = t.column(c);
-    if (v.empty()) throw FlowError(kErrTable, name, "empty column " + c);
+    if (v.empty()) throw FlowError(kErrColumn, name, "empty column " + c);
     return v[0];
   };
   double tstop = 4 * cf.tph;

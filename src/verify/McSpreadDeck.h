@@ -57,12 +57,12 @@ public:
   static std::vector<SpreadConfig> configs(const std::vector<std::string>& modes, const std::vector<double>& vdds);
   static double phaseLength(double vdd);
 
-  // FlowError 2220 when there is no cell or configuration, or an arc leaves an input open.
+  // FlowError 2220 when there is no cell or configuration, 2223 when an arc or state leaves an input open.
   static std::string write(const std::vector<SpreadCell>& cells, const std::vector<SpreadConfig>& configs,
                            const std::string& modelLib, double temp, unsigned seed, int sampleIndex,
                            std::vector<SpreadItem>* itemsOut = nullptr);
   static std::vector<SpreadItem> items(const std::vector<SpreadCell>& cells);
-  // Values of every item from one configuration's result table (FlowError 2221 on a short table).
+  // Values of every item from one configuration's result table (FlowError 2221: not one row, 2224: an empty column).
   static std::vector<std::vector<SpreadValue>> read(const WrdataTable& table, const std::vector<SpreadItem>& items,
                                                     const std::vector<SpreadCell>& cells, const SpreadConfig& config,
                                                     const std::string& name);
