@@ -77,6 +77,7 @@ make golden                          # after reviewing a golden diff: copy build
 make messages                        # docs/messages.md, every numbered message, from the source
 make release                         # a dated tag; refused while reports/unmet.md lists a figure
 make kit-agreement NETLIST=extracted # the same on layout-extracted, LVS-checked netlists (reports/extraction.md)
+make monte-carlo                     # kit mismatch/global samples: sigma(V_M) vs Eq. 7b, spread table, POCV Liberty (docs/monte-carlo.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
 build/joulescale characterise --cell nand2_1 --corner corners/lab-nominal.corner --out DIR --part 2/3   # slew rows 2, 5, 8, 11
@@ -102,7 +103,7 @@ light load (docs/liberty.md).
 Reports (each says the command that regenerates it): `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
 `reports/device-parameters.md`, `reports/trip-voltage.md`, `reports/sdf.md`,
-`reports/ring-oscillator.md`.
+`reports/ring-oscillator.md`, `reports/monte-carlo.md`, `reports/extraction.md`.
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,

@@ -33,6 +33,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-34 | src/app/VerilogCommand.cpp | --out is required |
 | JS-35 | src/app/ExtractCommand.cpp | --resistance takes on or off, not ' … ' |
 | JS-36 | src/app/ExtractCommand.cpp | --cell and --out are required |
+| JS-37 | src/app/MonteCarloCommand.cpp |  takes numbers, not ' … ' |
+| JS-38 | src/app/MonteCarloCommand.cpp |  needs at least one number |
+| JS-39 | src/app/MonteCarloCommand.cpp | monte-carlo needs --out DIR |
+| JS-40 | src/app/MonteCarloCommand.cpp | --samples must be at least 2 (sigma needs two values) |
+| JS-41 | src/app/MonteCarloCommand.cpp | --seed must be a positive integer (ngspice's seed option) |
+| JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
+| JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
+| JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -367,6 +375,26 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2109 | src/extract/LayoutExtractor.cpp | cannot read the extracted netlist |
 | JS-2110 | src/extract/LayoutExtractor.cpp | cannot read the Magic script template |
 | JS-2112 | src/app/KitCompareCommand.cpp | JS-2112 %s: %s\n |
+| JS-2200 | src/device/McVtcDeck.cpp | Monte Carlo V_M needs a plain inverter |
+| JS-2201 | src/device/McVtcDeck.cpp | expected  …  rows, found  |
+| JS-2202 | src/app/McVmPart.cpp | monte-carlo vm … no plain inverting stage among the lab cells |
+| JS-2203 | src/device/McVtcDeck.cpp | empty Monte Carlo grid |
+| JS-2204 | src/device/McVtcDeck.cpp | no level for side input  |
+| JS-2205 | src/device/McVtcDeck.cpp | row  …  is not a full sweep at vdd= …  temp= |
+| JS-2206 | src/device/McVtcDeck.cpp | expected  …  rows, found  |
+| JS-2220 | src/verify/McSpreadDeck.cpp | spread deck … no cell or no configuration |
+| JS-2221 | src/verify/McSpreadDeck.cpp | expected 1 row, found  |
+| JS-2222 | src/app/McSpreadPart.cpp | kit grid without slews or loads |
+| JS-2223 | src/verify/McSpreadDeck.cpp | leakage state  … arc  …  leaves input  …  open |
+| JS-2224 | src/verify/McSpreadDeck.cpp | empty column  |
+| JS-2230 | src/liberty/OcvSigmaWriter.cpp | no sigma/mu for  …  of  …  ->  |
+| JS-2231 | src/liberty/OcvSigmaWriter.cpp |   …  group never closes |
+| JS-2232 | src/liberty/OcvSigmaWriter.cpp |   …  without index_1, index_2 or a known template |
+| JS-2233 | src/liberty/OcvSigmaWriter.cpp | liberty … no library group |
+| JS-2240 | src/verify/DirectDeck.cpp | direct deck … no .lib line to seed |
+| JS-2241 | src/app/McPocvPart.cpp | a rise or fall path is missing |
+| JS-2242 | src/app/McPocvPart.cpp | no lab Liberty there (run make lab first) |
+| JS-2243 | src/app/McPocvPart.cpp | the POCV part is for the lab-nominal corner |
 | JS-2301 | src/flow/SlewPart.cpp | --part  … expected K/N with whole numbers 1 <= K <= N |
 | JS-2302 | src/flow/SlewPart.cpp | --part  … part K is past the number of parts N |
 | JS-2303 | src/flow/SlewPart.cpp | the grid has only  …  slew rows: this part would hold none (use fewer parts) |
