@@ -2,6 +2,7 @@
 #
 #   make lib CORNER=name        results/name/sky130_fd_sc_hd__<cell>.lib for
 #                               each of CELLS, and results/name/joulescale_name.lib
+#   make lib GRID=g POINT=tag   one point of a V/T grid (mk/grid.mk)
 #   make lib-check CORNER=name  OpenSTA (zero warnings) and Yosys read them
 #
 # Each .lib depends on its CSV, the corner file, the kit Liberty named by the
@@ -26,7 +27,7 @@ $(shell mkdir -p $(RESULTS)/$(CORNER) && { [ "$$(cat $(CELLS_STAMP) 2>/dev/null)
 
 .PHONY: lib lib-check
 lib: build
-	$(MAKE) --no-print-directory -j $(JOBS) $(MERGED_LIB)
+	$(MAKE) --no-print-directory $(if $(GRID),grid-lib-point,-j $(JOBS) $(MERGED_LIB))
 
 $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --out $@

@@ -25,17 +25,19 @@ namespace {
 
 const char* kHelp =
     "usage: joulescale liberty --cell NAME --corner FILE --csv FILE --out FILE.lib\n"
-    "                          [--constraints FILE.constraints.csv]\n"
+    "                          [--constraints FILE.constraints.csv] [--point TAG]\n"
     "\n"
     "Writes the cell's Liberty from its measurement CSV and the cell model beside\n"
     "it (FILE.cell, written by characterise); runs no simulation.  The header,\n"
     "units, thresholds and index templates follow the corner's kit_corner.\n"
     "--constraints adds a latch's setup/hold/min_pulse_width groups.  A corner\n"
     "with several vdd or temperature values gives one library per point,\n"
-    "FILE__<tag>.lib (tag e.g. tt_0p60V_n40C).  A failed point refuses the cell.\n";
+    "FILE__<tag>.lib (tag e.g. tt_0p60V_n40C).  A failed point refuses the cell.\n"
+    "--point TAG writes only that point of the corner, to FILE itself (a V/T\n"
+    "grid's point whose neighbours did not switch still gets its library).\n";
 
 struct Args {
-  std::string cell, corner, csv, out, constraints;
+  std::string cell, corner, csv, out, constraints, point;
 };
 
 KitLibrary readKit(const Corner& corner) {
@@ -90,6 +92,7 @@ int runLiberty(int argc, char** argv) {
     else if (cl.is("--cell")) a.cell = cl.value();
     else if (cl.is("--csv")) a.csv = cl.value();
     else if (cl.is("--constraints")) a.constraints = cl.value();
+    else if (cl.is("--point")) a.point = cl.value();
     else cl.unknown();
   }
   if (a.corner.empty() || a.out.empty()) cl.fail(15, "--corner and --out are required");
@@ -112,6 +115,14 @@ int runLiberty(int argc, char** argv) {
       constraintRows = ConstraintRowSet::fromCsv(text, a.constraints);
     }
     std::vector<Corner> points = corner.points();
+    if (!a.point.empty()) {   // one point, written to --out itself
+      std::vector<Corner> one;
+      for (const Corner& p : points)
+        if (p.pvt().tag() == a.point) one.push_back(p);
+      if (one.empty()) throw FlowError(2413, a.corner, "corner " + corner.name + " has no point " + a.point);
+      points = one;
+      corner = one.front();
+    }
     if (points.size() == 1) {
       written.push_back(a.out);
       writeOne(a, corner, kit, model, rows, constraintRows, a.out);
