@@ -40,7 +40,7 @@ int runGrid(int argc, char** argv) {
   if (planDir.empty() == list.empty()) cl.fail(2411, "give one of --plan DIR and --list bands|points");
   if (!list.empty() && list != "bands" && list != "points") cl.fail(2412, "--list takes bands or points, not '" + list + "'");
   VtGrid grid = VtGridReader::read(gridPath);
-  auto bandShort = [&](const Corner& b) { return b.name.substr(grid.name.size() + 1); };
+  auto bandShort = [&](const Corner& b) { return grid.bandNames.at(size_t(&b - &grid.bands.front())); };
   if (list == "bands") {
     for (const auto& b : grid.bands) std::printf("%s\n", bandShort(b).c_str());
     return 0;
@@ -64,7 +64,7 @@ int runGrid(int argc, char** argv) {
     std::string tag = p.pvt().tag();
     writeFileAtomic(planDir + "/points/" + tag + ".corner", cornerFileText(p));
     mk += " " + tag;
-    rules += "$(eval $(call GRID_POINT_RULES," + tag + "," + bandShort(grid.bandOf(p.vdds[0])) + "))\n";
+    rules += "$(eval $(call GRID_POINT_RULES," + tag + "," + grid.bandNameOf(p.vdds[0]) + "))\n";
   }
   mk += "\nGRID_EXTRAPOLATED := " + std::string(grid.extrapolated() ? "yes" : "") + "\n";
   for (const auto& b : grid.bands) mk += "$(eval $(call GRID_BAND_RULES," + bandShort(b) + "))\n";

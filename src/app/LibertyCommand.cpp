@@ -122,6 +122,7 @@ int runLiberty(int argc, char** argv) {
       if (one.empty()) throw FlowError(2413, a.corner, "corner " + corner.name + " has no point " + a.point);
       points = one;
       corner = one.front();
+      rows = PvtTables::rowsAt(rows, corner.pvt());
     }
     if (points.size() == 1) {
       written.push_back(a.out);

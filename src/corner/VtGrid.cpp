@@ -42,7 +42,7 @@ std::vector<Corner> VtGrid::points() const {
       c.vdds = {v};
       c.temps = {t};
       c.name = name + "__" + c.pvt().tag();
-      c.description = name + " at " + c.pvt().tag() + " (band " + bandOf(v).name + ")";
+      c.description = name + " at " + c.pvt().tag() + " (band " + bandNameOf(v) + ")";
       out.push_back(c);
     }
   return out;
@@ -53,6 +53,11 @@ const Corner& VtGrid::bandOf(double vdd) const {
     for (double v : b.vdds)
       if (same(v, vdd)) return b;
   throw FlowError(2406, sourcePath, "no band of grid " + name + " holds VDD " + formatDouble(vdd) + " V");
+}
+
+std::string VtGrid::bandNameOf(double vdd) const {
+  const Corner& b = bandOf(vdd);
+  return bandNames.at(size_t(&b - &bands.front()));
 }
 
 Corner VtGrid::point(const std::string& tag) const {
@@ -132,7 +137,9 @@ VtGrid VtGridReader::parse(const std::string& text, const std::string& path) {
     std::vector<std::string> own = shared;
     for (size_t i = 0; i < own.size(); ++i)
       if (!s.text[i].empty()) own[i] = s.text[i];
-    own[nameLine] = "name = " + g.name + "-" + s.name;
+    // Every band carries the grid's name: its points are then named as the
+    // grid's (<grid>__<tag>), in the per-cell and the merged libraries alike.
+    own[nameLine] = "name = " + g.name;
     std::string joined;
     for (const auto& l : own) joined += l + "\n";
     Corner c = CornerReader::parse(joined, path);
@@ -145,6 +152,7 @@ VtGrid VtGridReader::parse(const std::string& text, const std::string& path) {
     if (c.sweptRails().size())
       throw FlowError(2409, path + ":" + std::to_string(s.line), "a grid band sweeps VDD only: no rail with several voltages");
     g.bands.push_back(c);
+    g.bandNames.push_back(s.name);
   }
   return g;
 }

@@ -16,7 +16,8 @@ namespace js {
 struct VtGrid {
   std::string name;             // lab-vt
   std::string sourcePath;
-  std::vector<Corner> bands;    // each named <grid>-<band>
+  std::vector<Corner> bands;    // each named as the grid (its points are the grid's)
+  std::vector<std::string> bandNames;   // the [band NAME] of each
   // Every VDD of the grid, ascending, and every temperature.
   std::vector<double> vdds() const;
   std::vector<double> temps() const;
@@ -24,6 +25,7 @@ struct VtGrid {
   std::vector<Corner> points() const;
   // The band holding vdd (FlowError 2406 when none does).
   const Corner& bandOf(double vdd) const;
+  std::string bandNameOf(double vdd) const;
   // A point by its tag (tt_1p30V_n40C); FlowError 2407 when the grid has none.
   Corner point(const std::string& tag) const;
   // The grid step around vdd: the smaller distance to a neighbouring grid VDD.
