@@ -44,7 +44,7 @@ $(GRID_DIR)/lib/$(1).lib: $(foreach c,$(GRID_CELLS),$(GRID_DIR)/$(2)/sky130_fd_s
 endef
 
 -include $(GRID_PLAN)
-$(GRID_PLAN): $(GRID_FILE)
+$(GRID_PLAN): $(GRID_FILE) $(wildcard $(JS))
 	@$(MAKE) --no-print-directory build GRID= >/dev/null
 	@$(JS) grid --grid $< --plan $(GRID_DIR)
 

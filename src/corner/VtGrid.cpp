@@ -35,16 +35,13 @@ std::vector<double> VtGrid::temps() const {
 }
 
 std::vector<Corner> VtGrid::points() const {
+  // The band's own points (Corner::points): the same corner, so the per-cell
+  // and the merged libraries of a point carry the same header.
   std::vector<Corner> out;
   for (double v : vdds())
-    for (double t : temps()) {
-      Corner c = bandOf(v);
-      c.vdds = {v};
-      c.temps = {t};
-      c.name = name + "__" + c.pvt().tag();
-      c.description = name + " at " + c.pvt().tag() + " (band " + bandNameOf(v) + ")";
-      out.push_back(c);
-    }
+    for (double t : temps())
+      for (const Corner& c : bandOf(v).points())
+        if (same(c.vdds[0], v) && same(c.temps[0], t)) out.push_back(c);
   return out;
 }
 

@@ -1,0 +1,367 @@
+// joulescale datasheet: one cell's lab handout over a V/T grid -- function,
+// pins with pg roles, arcs, delay against VDD per temperature with the
+// inversion voltages marked, delay against temperature, leakage against
+// temperature, input capacitance against VDD, key numbers.  Every number comes
+// from the CSVs the tool wrote (the grid's measurement CSVs and the inversion
+// CSV); this command writes the plot data as CSVs beside the Markdown and
+// scripts/plot.py draws them (it reads nothing else).
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "app/Command.h"
+#include "cell/CellModelFile.h"
+#include "cell/CellName.h"
+#include "corner/VtGrid.h"
+#include "flow/FlowPaths.h"
+#include "liberty/KitLibrary.h"
+#include "measure/Measurement.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+const char* kHelp =
+    "usage: joulescale datasheet --cell NAME --grid FILE.grid --results DIR --inversion DIR --out DIR\n"
+    "                            [--corners a,b,c] [--no-plots]\n"
+    "\n"
+    "Writes OUT/<cell>.md and its plot data (OUT/*.csv) from the grid's CSVs\n"
+    "(DIR/<band>/<cell>.csv and .cell, `make grid`) and the inversion CSV\n"
+    "(INVERSION/<cell>.inversion.csv, `joulescale inversion`), then runs\n"
+    "scripts/plot.py --datasheet OUT for the PNGs.  Values are at the reference\n"
+    "point (the middle of the kit's index grid), bilinear in the measured table;\n"
+    "a point outside the table or not measured is shown as such, never filled.\n"
+    "--corners: the lab corners of the key-number table (default lab-nominal,\n"
+    "cold-near-threshold, hot-sign-off from corners/).\n";
+
+const double kNaN = std::nan("");
+
+std::string num(double v, int d = 7) { return std::isnan(v) ? std::string() : formatDouble(v, d); }
+std::string fix(const char* f, double v) {
+  char b[64];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+
+struct Value {
+  double v = kNaN;
+  std::string status;   // ok | no_switch | meas_failed | outside_table | not_measured
+};
+
+bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+
+// Bilinear on a table (as Liberty readers interpolate), only inside it.
+Value bilinear(const std::vector<const Measurement*>& rows, double slew, double load) {
+  std::vector<double> s, l;
+  for (const auto* r : rows) {
+    s.push_back(r->inputNetTransition);
+    l.push_back(r->totalOutputNetCapacitance);
+  }
+  std::sort(s.begin(), s.end());
+  s.erase(std::unique(s.begin(), s.end(), same), s.end());
+  std::sort(l.begin(), l.end());
+  l.erase(std::unique(l.begin(), l.end(), same), l.end());
+  if (s.empty()) return {kNaN, "not_measured"};
+  auto bracket = [](const std::vector<double>& ax, double x, size_t& i) {
+    if (x < ax.front() * (1 - 1e-9) || x > ax.back() * (1 + 1e-9)) return false;
+    i = 0;
+    while (i + 2 < ax.size() && x > ax[i + 1]) ++i;
+    return true;
+  };
+  size_t i = 0, j = 0;
+  bool oneS = s.size() == 1, oneL = l.size() == 1;
+  if ((!oneS && !bracket(s, slew, i)) || (!oneL && !bracket(l, load, j)) || (oneS && !same(s[0], slew)) ||
+      (oneL && !same(l[0], load)))
+    return {kNaN, "outside_table"};
+  auto at = [&](double x, double y, Value& out) {
+    for (const auto* r : rows)
+      if (same(r->inputNetTransition, x) && same(r->totalOutputNetCapacitance, y)) {
+        if (r->status != "ok") out.status = r->status;
+        return r->status == "ok" ? r->value : kNaN;
+      }
+    out.status = "not_measured";
+    return kNaN;
+  };
+  Value out{kNaN, "ok"};
+  double s0 = s[i], s1 = oneS ? s[i] : s[i + 1], l0 = l[j], l1 = oneL ? l[j] : l[j + 1];
+  double v00 = at(s0, l0, out), v01 = at(s0, l1, out), v10 = at(s1, l0, out), v11 = at(s1, l1, out);
+  if (out.status != "ok") return out;
+  double u = oneS ? 0 : (slew - s0) / (s1 - s0), w = oneL ? 0 : (load - l0) / (l1 - l0);
+  out.v = (1 - u) * (1 - w) * v00 + (1 - u) * w * v01 + u * (1 - w) * v10 + u * w * v11;
+  return out;
+}
+
+std::string tempText(double t) { return formatDouble(t, 6) + " C" + ((t < -40 || t > 125) ? " (EXTRAPOLATED)" : ""); }
+
+int runDatasheet(int argc, char** argv) {
+  std::string cellArg, gridPath, results, inversionDir, out, cornersArg;
+  bool plots = true;
+  CommandLine cl(argc, argv);
+  while (cl.next()) {
+    if (cl.is("--cell")) cellArg = cl.value();
+    else if (cl.is("--grid")) gridPath = cl.value();
+    else if (cl.is("--results")) results = cl.value();
+    else if (cl.is("--inversion")) inversionDir = cl.value();
+    else if (cl.is("--out")) out = cl.value();
+    else if (cl.is("--corners")) cornersArg = cl.value();
+    else if (cl.is("--no-plots")) plots = false;
+    else cl.unknown();
+  }
+  if (cellArg.empty() || gridPath.empty() || results.empty() || inversionDir.empty() || out.empty())
+    cl.fail(2440, "--cell, --grid, --results, --inversion and --out are required");
+  std::string cell = fullCellName(cellArg);
+  VtGrid grid = VtGridReader::read(gridPath);
+  requireWritableDir(out);
+
+  // Rows of every band, and the cell model they were measured from.
+  std::vector<Measurement> rows;
+  CellModel model;
+  for (size_t b = 0; b < grid.bands.size(); ++b) {
+    std::string csv = results + "/" + grid.bandNames[b] + "/" + cell + ".csv";
+    std::string text;
+    if (!readFile(csv, text)) throw FlowError(2441, csv, "no measurement CSV for band " + grid.bandNames[b] + " (make grid)");
+    auto part = MeasurementSet::fromCsv(text, csv);
+    rows.insert(rows.end(), part.begin(), part.end());
+    if (b == 0) model = CellModelFile::read(CellModelFile::pathBeside(csv));
+  }
+  FlowPaths paths = FlowPaths::fromEnvironment("cache");
+  KitLibrary kit = KitLibrary::read(paths.kitLiberty(grid.bands.front().kitCorner));
+  CharGrid kitGrid = kit.cellGrid(model);
+  if (kitGrid.slews.empty() || kitGrid.loads.empty()) throw FlowError(2442, cell, "no kit index grid for the reference point");
+  double slew = kitGrid.slews[kitGrid.slews.size() / 2], load = kitGrid.loads[kitGrid.loads.size() / 2];
+
+  // Group rows: (measure, vdd, temp) -> rows.
+  std::map<std::tuple<std::string, long, long>, std::vector<const Measurement*>> byPoint;
+  std::set<std::string> measures;
+  for (const auto& r : rows) {
+    byPoint[{r.measure, std::lround(r.vdd * 1e6), std::lround(r.temp * 1e3)}].push_back(&r);
+    measures.insert(r.measure);
+  }
+  auto lookup = [&](const std::string& measure, double v, double t) -> const std::vector<const Measurement*>* {
+    auto it = byPoint.find({measure, std::lround(v * 1e6), std::lround(t * 1e3)});
+    return it == byPoint.end() ? nullptr : &it->second;
+  };
+  std::vector<double> vdds = grid.vdds(), temps = grid.temps();
+
+  // Timing tables at the reference point, every grid point.
+  struct Series {
+    std::string arc, table, measure;
+  };
+  std::vector<Series> timing;
+  for (const auto& m : measures) {
+    const Measurement* r = byPoint.begin()->second.front();
+    for (const auto& kv : byPoint)
+      if (std::get<0>(kv.first) == m) r = kv.second.front();
+    if (r->unit != "s") continue;
+    std::string arc = r->relatedPin + " -> " + r->pin + (r->when.empty() ? "" : " when " + r->when) +
+                      (r->timingType != "combinational" ? " (" + r->timingType + ")" : "");
+    timing.push_back({arc, r->table, m});
+  }
+  std::string delayCsv = "arc,table,temp,vdd,value,status,extrapolated\n";
+  std::map<std::tuple<std::string, long, long>, Value> refValue;
+  size_t noSwitch = 0, outside = 0;
+  for (const auto& s : timing)
+    for (double t : temps)
+      for (double v : vdds) {
+        const auto* pts = lookup(s.measure, v, t);
+        Value val = pts ? bilinear(*pts, slew, load) : Value{kNaN, "not_measured"};
+        if (val.status == "no_switch") ++noSwitch;
+        if (val.status == "outside_table") ++outside;
+        refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}] = val;
+        delayCsv += s.arc + "," + s.table + "," + num(t, 6) + "," + num(v, 6) + "," + num(val.v) + "," + val.status +
+                    "," + ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+      }
+  // Non-switching points of the whole table (not only the reference point).
+  size_t tableNoSwitch = 0, tablePoints = 0;
+  for (const auto& r : rows)
+    if (r.unit == "s") {
+      ++tablePoints;
+      if (r.status == "no_switch") ++tableNoSwitch;
+    }
+
+  // A few VDDs for delay against temperature: the grid's nearest to 0.6, 1.2, 1.8 V.
+  std::vector<double> fewV;
+  for (double want : {0.6, 1.2, 1.8}) {
+    double best = vdds.front();
+    for (double v : vdds)
+      if (std::fabs(v - want) < std::fabs(best - want)) best = v;
+    if (std::find(fewV.begin(), fewV.end(), best) == fewV.end()) fewV.push_back(best);
+  }
+  std::string tempCsv = "arc,table,vdd,temp,value,status,extrapolated\n";
+  for (const auto& s : timing)
+    for (double v : fewV)
+      for (double t : temps) {
+        const Value& val = refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}];
+        tempCsv += s.arc + "," + s.table + "," + num(v, 6) + "," + num(t, 6) + "," + num(val.v) + "," + val.status +
+                   "," + ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+      }
+
+  // Leakage per state against temperature (at each of the few VDDs); input capacitance against VDD.
+  std::string leakCsv = "when,vdd,temp,value,status,extrapolated\n", capCsv = "pin,table,temp,vdd,value,status\n";
+  std::map<std::string, std::map<std::pair<long, long>, Value>> leakage;
+  for (const auto& r : rows) {
+    if (r.table == "leakage_power") {
+      Value val{r.status == "ok" ? r.value : kNaN, r.status};
+      leakage[r.when.empty() ? "(any)" : r.when][{std::lround(r.vdd * 1e6), std::lround(r.temp * 1e3)}] = val;
+    }
+  }
+  for (const auto& kv : leakage)
+    for (double v : fewV)
+      for (double t : temps) {
+        auto it = kv.second.find({std::lround(v * 1e6), std::lround(t * 1e3)});
+        Value val = it == kv.second.end() ? Value{kNaN, "not_measured"} : it->second;
+        leakCsv += "\"" + kv.first + "\"," + num(v, 6) + "," + num(t, 6) + "," + num(val.v) + "," + val.status + "," +
+                   ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+      }
+  for (const auto& m : measures) {
+    const auto* any = byPoint.begin()->second.front();
+    for (const auto& kv : byPoint)
+      if (std::get<0>(kv.first) == m) any = kv.second.front();
+    if (any->unit != "F") continue;
+    for (double t : temps)
+      for (double v : vdds) {
+        const auto* pts = lookup(m, v, t);
+        Value val = pts ? bilinear(*pts, slew, pts->front()->totalOutputNetCapacitance) : Value{kNaN, "not_measured"};
+        capCsv += any->pin + "," + any->table + "," + num(t, 6) + "," + num(v, 6) + "," + num(val.v) + "," +
+                  val.status + "\n";
+      }
+  }
+
+  // Inversion voltages, as `joulescale inversion` wrote them.
+  std::string invPath = inversionDir + "/" + cell + ".inversion.csv", invText;
+  if (!readFile(invPath, invText)) throw FlowError(2443, invPath, "no inversion CSV (make inversion)");
+  std::vector<std::string> lines = split(invText, '\n');
+  if (lines.empty() || lines[0].rfind("cell,arc,table,temp_cold,temp_hot", 0) != 0)
+    throw FlowError(2444, invPath, "not an inversion CSV (expected the header of `joulescale inversion`)");
+  std::string invCsv = "arc,table,temp_cold,temp_hot,method,vdd,status,vdd_min,vdd_max\n";
+  std::string invTable;
+  std::map<std::string, std::string> invByKey[2];
+  for (size_t i = 1; i < lines.size(); ++i) {
+    std::vector<std::string> f = split(lines[i], ',');
+    if (f.size() < 15) continue;
+    // cell,arc,table,cold,hot,slew,load,method,index,vdd,status,vmin,vmax,pass,extrapolated
+    invCsv += f[1] + "," + f[2] + "," + f[3] + "," + f[4] + "," + f[7] + "," + f[9] + "," + f[10] + "," + f[11] + "," +
+              f[12] + "\n";
+    std::string key = "`" + f[1] + "` " + f[2] + " | " + f[3] + "/" + f[4] + " C";
+    std::string text = f[10] == "crossing" ? fix("%.3f V", std::atof(f[9].c_str())) : "none in range (up to " + f[12] + " V)";
+    std::string& slot = invByKey[f[7] == "liberty" ? 0 : 1][key];
+    slot += (slot.empty() ? "" : ", ") + text;
+  }
+  for (const auto& kv : invByKey[0])
+    invTable += "| " + kv.first + " | " + kv.second + " | " + invByKey[1][kv.first] + " |\n";
+
+  writeFileAtomic(out + "/delay_vs_vdd.csv", delayCsv);
+  writeFileAtomic(out + "/delay_vs_temp.csv", tempCsv);
+  writeFileAtomic(out + "/leakage_vs_temp.csv", leakCsv);
+  writeFileAtomic(out + "/capacitance_vs_vdd.csv", capCsv);
+  writeFileAtomic(out + "/inversion.csv", invCsv);
+
+  // The Markdown.
+  std::string shortName = shortCellName(cell);
+  std::string md = "# " + cell + "\n\n";
+  md += "Datasheet written by `joulescale datasheet --cell " + shortName + " --grid " + gridPath +
+        "` (`make datasheets`); plots by `python3 scripts/plot.py --datasheet <this folder>` from the CSVs beside "
+        "this file. Grid `" + grid.name + "`: process " + grid.bands.front().process + ", VDD " +
+        fix("%.2f", vdds.front()) + "-" + fix("%.2f", vdds.back()) + " V (" + std::to_string(vdds.size()) +
+        " values), temperatures " + joinNumbers(temps) + " C" +
+        (grid.extrapolated() ? " -- points outside -40..125 C are EXTRAPOLATED" : "") + ".\n\n";
+  md += "## Function and pins\n\n";
+  for (const auto& f : model.functions) md += "- `" + f.pin + " = " + f.function + "`" + (f.latch ? " (latch)" : "") + "\n";
+  md += "\n| pin | role |\n|---|---|\n";
+  for (const auto& p : model.pins)
+    md += "| " + p.name + " | " +
+          (p.role == PinRole::Input ? std::string("input") : p.role == PinRole::Output ? std::string("output")
+                                                                                        : std::string(pgTypeName(p.role))) +
+          " |\n";
+  md += "\n## Arcs\n\n| related_pin | pin | timing_type | timing_sense | when |\n|---|---|---|---|---|\n";
+  for (const auto& a : model.arcs)
+    md += "| " + a.relatedPin + " | " + a.pin + " | " + a.timingType + " | " + a.timingSense + " | " +
+          (a.when.empty() ? "-" : "`" + a.when + "`") + " |\n";
+  md += "\n## Delay against VDD\n\nAt the reference point: input_net_transition " + fix("%.1f ps", slew * 1e12) +
+        ", total_output_net_capacitance " + fix("%.2f fF", load * 1e15) +
+        " (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion "
+        "voltages from the Liberty files (`reports/inversion.md`); \"none in range\" is written where an arc has none. " +
+        std::to_string(noSwitch) + " reference values did not switch (`no_switch`) and " + std::to_string(outside) +
+        " lie outside their band's table; neither is plotted or filled. Over the whole tables " +
+        std::to_string(tableNoSwitch) + " of " + std::to_string(tablePoints) + " timing points are `no_switch`.\n\n";
+  md += "![delay against VDD](delay_vs_vdd.png)\n\n";
+  md += "## Delay against temperature\n\n![delay against temperature](delay_vs_temp.png)\n\n";
+  md += "## Leakage against temperature\n\n![leakage against temperature](leakage_vs_temp.png)\n\n";
+  md += "## Input capacitance against VDD\n\n![input capacitance against VDD](capacitance_vs_vdd.png)\n\n";
+
+  md += "## Key numbers\n\n";
+  std::vector<std::string> cornerNames = {"lab-nominal", "cold-near-threshold", "hot-sign-off"};
+  if (!cornersArg.empty()) cornerNames = split(cornersArg, ',');
+  md += "Delay and transition at the reference point at the lab corners (grid points with the corner's process, "
+        "VDD and temperature):\n\n| corner | point |";
+  for (const auto& s : timing) md += " " + s.table + " `" + s.arc + "` (ps) |";
+  md += "\n|---|---|";
+  for (size_t k = 0; k < timing.size(); ++k) md += "---|";
+  md += "\n";
+  for (const auto& name : cornerNames) {
+    std::string path = name.find('/') == std::string::npos ? "corners/" + name + ".corner" : name;
+    Corner c;
+    try {
+      c = CornerReader::read(path);
+    } catch (const FlowError&) {
+      md += "| " + name + " | no corner file " + path + " |\n";
+      continue;
+    }
+    bool onGrid = c.process == grid.bands.front().process;
+    bool vOn = false, tOn = false;
+    for (double v : vdds) vOn |= same(v, c.vdds[0]);
+    for (double t : temps) tOn |= same(t, c.temps[0]);
+    if (!(onGrid && vOn && tOn)) {
+      md += "| " + name + " | not on this grid (" + c.summary() + ") |";
+      for (size_t k = 0; k < timing.size(); ++k) md += " - |";
+      md += "\n";
+      continue;
+    }
+    md += "| " + name + " | " + c.pvt().tag() + " |";
+    for (const auto& s : timing) {
+      const Value& val = refValue[{s.measure, std::lround(c.vdds[0] * 1e6), std::lround(c.temps[0] * 1e3)}];
+      md += " " + (val.status == "ok" ? fix("%.2f", val.v * 1e12) : val.status) + " |";
+    }
+    md += "\n";
+  }
+  md += "\nInversion voltages (`joulescale inversion`, both methods):\n\n| arc and table | T pair | Liberty | direct |\n"
+        "|---|---|---|---|\n" + invTable;
+  md += "\nLeakage per state (W):\n\n| when | VDD (V) |";
+  for (double t : temps) md += " " + tempText(t) + " |";
+  md += "\n|---|---|";
+  for (size_t k = 0; k < temps.size(); ++k) md += "---|";
+  md += "\n";
+  for (const auto& kv : leakage)
+    for (double v : fewV) {
+      md += "| `" + kv.first + "` | " + fix("%.2f", v) + " |";
+      for (double t : temps) {
+        auto it = kv.second.find({std::lround(v * 1e6), std::lround(t * 1e3)});
+        md += " " + (it == kv.second.end() ? std::string("-") : it->second.status == "ok" ? fix("%.3g", it->second.v) : it->second.status) + " |";
+      }
+      md += "\n";
+    }
+  writeFileAtomic(out + "/" + cell + ".md", md);
+  if (plots) {
+    std::string script = std::string(JS_SOURCE_DIR) + "/scripts/plot.py";
+    std::string cmd = "python3 '" + script + "' --datasheet '" + out + "'";
+    int rc = std::system(cmd.c_str());
+    if (rc != 0) throw FlowError(2445, out, "scripts/plot.py --datasheet failed (exit " + std::to_string(rc) + ")");
+  }
+  std::printf("[%s] %s: datasheet -> %s/%s.md\n", grid.name.c_str(), cell.c_str(), out.c_str(), cell.c_str());
+  return 0;
+}
+
+const CommandRegistration registration{
+    {"datasheet", "one cell's datasheet over a V/T grid (Markdown, plot CSVs, PNGs)", kHelp, runDatasheet}};
+
+}  // namespace
+
+}  // namespace js
