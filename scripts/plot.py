@@ -7,6 +7,8 @@ the gate is a working inverter, Eq. 4 (subthreshold) and Eq. 9
 (superthreshold) curves, Eq. 10 dashed, VDD/2 dotted.
 
 usage: python3 scripts/plot.py results/trip
+       python3 scripts/plot.py kit-errors CSV PNG
+       python3 scripts/plot.py --datasheet DIR   (joulescale datasheet's CSVs -> PNGs)
 """
 import csv
 import os
@@ -125,8 +127,133 @@ def kit_errors(csv_path, png_path):
     return 0
 
 
+# --- datasheet: the plots of `joulescale datasheet` (issue 12) ---
+def datasheet(out_dir):
+    """PNGs of one cell's datasheet from the CSVs `joulescale datasheet`
+    wrote in out_dir.  Delay against VDD (log axis) per arc and table, one
+    line per temperature, the Liberty method's inversion voltages as vertical
+    lines and "none in range" written where a pair has none; the markers
+    drawn are listed in inversion_markers.csv (read back from the axes) so a
+    test can hold them against reports/inversion.md."""
+    plt = load_pyplot()
+    if plt is None:
+        return 0
+
+    def path(name):
+        return os.path.join(out_dir, name)
+
+    def val(r):
+        return float(r["value"]) if r["status"] == "ok" and r["value"] != "" else None
+
+    delay = read_rows(path("delay_vs_vdd.csv"))
+    inversion = read_rows(path("inversion.csv"))
+    series = []
+    for r in delay:
+        key = (r["arc"], r["table"])
+        if r["table"].startswith("cell_") and key not in series:
+            series.append(key)
+    temps = sorted({float(r["temp"]) for r in delay})
+    colours = dict(zip(temps, plt.cm.coolwarm([i / max(1, len(temps) - 1) for i in range(len(temps))])))
+    fig, axes = plt.subplots(1, len(series), figsize=(4.6 * len(series), 3.6), squeeze=False)
+    markers = ["arc,table,temp_cold,temp_hot,vdd"]
+    for ax, (arc, table) in zip(axes[0], series):
+        for t in temps:
+            pts = sorted(((float(r["vdd"]), val(r)) for r in delay
+                          if r["arc"] == arc and r["table"] == table and float(r["temp"]) == t
+                          and val(r) is not None), key=lambda p: p[0])
+            ext = " (extrapolated)" if t < -40 or t > 125 else ""
+            ax.plot([p[0] for p in pts], [p[1] * 1e12 for p in pts], "o-", ms=2.5, lw=1,
+                    color=colours[t], label="%g C%s" % (t, ext))
+        ax.set_yscale("log")
+        arc_label = arc.replace(" -> ", " ^ -> ") if table == "cell_fall" else arc.replace(" -> ", " v -> ")
+        mine = [r for r in inversion if r["table"] == table and r["method"] == "liberty"
+                and r["arc"].split(" ")[0] == arc.split(" ")[0]]
+        none = []
+        for r in mine:
+            pair = "%s/%s C" % (r["temp_cold"], r["temp_hot"])
+            if r["status"] == "crossing":
+                line = ax.axvline(float(r["vdd"]), color="k", lw=0.8, ls="--")
+                ax.annotate("%s\n%.3f V" % (pair, float(r["vdd"])), (float(r["vdd"]), 0.98),
+                            xycoords=("data", "axes fraction"), fontsize=6, va="top", ha="right", rotation=90)
+                markers.append("%s,%s,%s,%s,%.6f" % (r["arc"], table, r["temp_cold"], r["temp_hot"],
+                                                     line.get_xdata()[0]))
+            else:
+                none.append(pair)
+                markers.append("%s,%s,%s,%s," % (r["arc"], table, r["temp_cold"], r["temp_hot"]))
+        if none:
+            ax.text(0.02, 0.02, "no inversion in range (up to %s V):\n%s"
+                    % (mine[0]["vdd_max"] if mine else "?", ", ".join(none)),
+                    transform=ax.transAxes, fontsize=6.5, va="bottom")
+        ax.set_title("%s  %s" % (table, arc_label), fontsize=8)
+        ax.set_xlabel("VDD (V)")
+        ax.set_ylabel("delay (ps)")
+        ax.grid(True, which="both", alpha=0.25)
+        ax.legend(fontsize=6, loc="upper right")
+    fig.tight_layout()
+    save(fig, path("delay_vs_vdd.png"), 70)
+    tmp = path("inversion_markers.csv.tmp")
+    with open(tmp, "w") as f:
+        f.write("\n".join(markers) + "\n")
+    os.replace(tmp, path("inversion_markers.csv"))
+
+    rows = read_rows(path("delay_vs_temp.csv"))
+    keys = []
+    for r in rows:
+        if r["table"].startswith("cell_") and (r["arc"], r["table"]) not in keys:
+            keys.append((r["arc"], r["table"]))
+    vdds = sorted({float(r["vdd"]) for r in rows})
+    fig, axes = plt.subplots(1, len(keys), figsize=(4.0 * len(keys), 3.2), squeeze=False)
+    for ax, (arc, table) in zip(axes[0], keys):
+        for v in vdds:
+            pts = sorted(((float(r["temp"]), val(r)) for r in rows if r["arc"] == arc and r["table"] == table
+                          and float(r["vdd"]) == v and val(r) is not None))
+            ax.plot([p[0] for p in pts], [p[1] * 1e12 for p in pts], "o-", ms=3, label="%.2f V" % v)
+        ax.set_yscale("log")
+        ax.set_title("%s  %s" % (table, arc), fontsize=8)
+        ax.set_xlabel("temperature (C)")
+        ax.set_ylabel("delay (ps)")
+        ax.grid(True, which="both", alpha=0.25)
+        ax.legend(fontsize=6)
+    fig.tight_layout()
+    save(fig, path("delay_vs_temp.png"), 70)
+
+    rows = read_rows(path("leakage_vs_temp.csv"))
+    fig, ax = plt.subplots(figsize=(4.6, 3.2))
+    for state in sorted({r["when"] for r in rows}):
+        for v in sorted({float(r["vdd"]) for r in rows}):
+            pts = sorted(((float(r["temp"]), val(r)) for r in rows if r["when"] == state and float(r["vdd"]) == v
+                          and val(r) is not None))
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label="%s, %.2f V" % (state, v))
+    ax.set_yscale("log")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("leakage (W)")
+    ax.grid(True, which="both", alpha=0.25)
+    ax.legend(fontsize=5.5)
+    fig.tight_layout()
+    save(fig, path("leakage_vs_temp.png"), 70)
+
+    rows = read_rows(path("capacitance_vs_vdd.csv"))
+    fig, ax = plt.subplots(figsize=(4.6, 3.2))
+    for key in sorted({(r["pin"], r["table"]) for r in rows}):
+        for t in temps:
+            pts = sorted(((float(r["vdd"]), val(r)) for r in rows if (r["pin"], r["table"]) == key
+                          and float(r["temp"]) == t and val(r) is not None))
+            ax.plot([p[0] for p in pts], [p[1] * 1e15 for p in pts], "-", lw=1,
+                    label="%s %s, %g C" % (key[0], key[1], t))
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("input capacitance (fF)")
+    ax.grid(True, alpha=0.25)
+    ax.legend(fontsize=5)
+    fig.tight_layout()
+    save(fig, path("capacitance_vs_vdd.png"), 70)
+    return 0
+
+
 if __name__ == "__main__":
     # `plot.py kit-errors CSV PNG`; any other arguments: the V_M plot above.
     if len(sys.argv) == 4 and sys.argv[1] == "kit-errors":
         sys.exit(kit_errors(sys.argv[2], sys.argv[3]))
+    # `plot.py --datasheet DIR`: the datasheet's PNGs from its CSVs.
+    if len(sys.argv) == 3 and sys.argv[1] == "--datasheet":
+        sys.exit(datasheet(sys.argv[2]))
     sys.exit(main())
