@@ -72,16 +72,20 @@ grid-lib-point:
 	JS_LIBERTY_FILES="$(GRID_DIR)/lib/$(POINT).lib" sta -no_init -no_splash -exit tcl/read_liberty.tcl
 
 INVERSION_REPORT ?= reports/inversion.md
-inversion: grid
-	$(JS) inversion --grid $(GRID_FILE) --libs $(GRID_DIR)/lib --cells $(subst $(space),$(comma),$(strip $(GRID_CELLS))) \
+INVERSION_RUN = $(JS) inversion --grid $(GRID_FILE) --libs $(GRID_DIR)/lib --cells $(subst $(space),$(comma),$(strip $(GRID_CELLS))) \
 	  --cache $(CACHE) --jobs $(GRID_JOBS) --out $(GRID_DIR)/inversion --report $(INVERSION_REPORT)
+inversion: grid
+	$(INVERSION_RUN)
 
 GRID_DIRECT_POINTS ?= 4
 grid-direct: grid
 	$(JS) grid-direct --grid $(GRID_FILE) --libs $(GRID_DIR)/lib --cells $(subst $(space),$(comma),$(strip $(GRID_CELLS))) \
 	  --points $(GRID_DIRECT_POINTS) --cache $(CACHE) --jobs $(GRID_JOBS) --report $(GRID_DIR)/grid-direct.md
 
-datasheets: inversion
+# The datasheets also when a row of the inversion check disagrees (exit 3):
+# they show what was measured, and reports/inversion.md says which rows.
+datasheets: grid
+	$(INVERSION_RUN) || [ $$? -eq 3 ]
 	$(foreach c,$(GRID_CELLS),$(JS) datasheet --cell $(c) --grid $(GRID_FILE) --results $(GRID_DIR) \
 	  --inversion $(GRID_DIR)/inversion --out $(GRID_DIR)/datasheets/$(c) && ) true
 comma := ,

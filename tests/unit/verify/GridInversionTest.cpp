@@ -110,4 +110,28 @@ TEST(GridInversion, ClkinvFallCrossesRiseNoneInRange) {
   std::string md;
   ASSERT_TRUE(readFile(dir + "/inversion.md", md));
   EXPECT_NE(md.find("none in range (1.15-1.40 V)"), std::string::npos);
+
+  // The datasheet of the same run: its plot marks the inversion voltages the
+  // inversion CSV holds (Liberty method) and writes "none" where there is none.
+  const std::string ds = dir + "/datasheet";
+  ASSERT_EQ(test::callCommand({"datasheet", "--cell", kCell, "--grid", grid, "--results", dir, "--inversion",
+                               dir + "/inversion", "--out", ds, "--corners",
+                               test::sourceDir() + "/corners/lab-nominal.corner"}),
+            0);
+  for (const char* png : {"delay_vs_vdd.png", "delay_vs_temp.png", "leakage_vs_temp.png", "capacitance_vs_vdd.png"})
+    EXPECT_TRUE(fileExists(ds + "/" + png)) << png;
+  std::string markers;
+  ASSERT_TRUE(readFile(ds + "/inversion_markers.csv", markers));
+  size_t drawn = 0;
+  for (const auto& line : split(markers, '\n')) {
+    auto f = split(line, ',');
+    if (f.size() < 5 || f[0] == "arc") continue;
+    ++drawn;
+    for (const auto& r : rows)
+      if (r.method == "liberty" && r.arc == f[0] && r.table == f[1]) {
+        if (r.status == "crossing") EXPECT_NEAR(std::atof(f[4].c_str()), std::atof(r.vdd.c_str()), 1e-5) << line;
+        else EXPECT_EQ(f[4], "") << line;
+      }
+  }
+  EXPECT_EQ(drawn, 2u);   // cell_fall and cell_rise, one pair
 }

@@ -1,0 +1,79 @@
+# sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+
+Datasheet written by `joulescale datasheet --cell lpflow_clkinvkapwr_2 --grid corners/lab-vt.grid` (`make datasheets`); plots by `python3 scripts/plot.py --datasheet <this folder>` from the CSVs beside this file. Grid `lab-vt`: process tt, VDD 0.30-1.95 V (26 values), temperatures -40 0 25 85 125 C.
+
+## Function and pins
+
+- `Y = (!A)`
+
+| pin | role |
+|---|---|
+| A | input |
+| KAPWR | backup_power |
+| VGND | primary_ground |
+| VNB | pwell |
+| VPB | nwell |
+| VPWR | primary_power |
+| Y | output |
+
+## Arcs
+
+| related_pin | pin | timing_type | timing_sense | when |
+|---|---|---|---|---|
+| A | Y | combinational | negative_unate | - |
+
+## Delay against VDD
+
+At the reference point: input_net_transition 122.5 ps, total_output_net_capacitance 14.06 fF (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`); "none in range" is written where an arc has none. 0 reference values did not switch (`no_switch`) and 240 lie outside their band's table; neither is plotted or filled. Over the whole tables 196 of 25480 timing points are `no_switch`.
+
+![delay against VDD](delay_vs_vdd.png)
+
+## Delay against temperature
+
+![delay against temperature](delay_vs_temp.png)
+
+## Leakage against temperature
+
+![leakage against temperature](leakage_vs_temp.png)
+
+## Input capacitance against VDD
+
+![input capacitance against VDD](capacitance_vs_vdd.png)
+
+## Key numbers
+
+Delay and transition at the reference point at the lab corners (grid points with the corner's process, VDD and temperature):
+
+| corner | point | cell_fall `A -> Y` (ps) | cell_rise `A -> Y` (ps) | fall_transition `A -> Y` (ps) | rise_transition `A -> Y` (ps) |
+|---|---|---|---|---|---|
+| lab-nominal | tt_1p80V_25C | 13.79 | 18.86 | 9.81 | 10.96 |
+| cold-near-threshold | tt_0p60V_n40C | outside_table | outside_table | outside_table | outside_table |
+| hot-sign-off | not on this grid (ss, VDD 1.6 V, 100 C) | - | - | - | - |
+
+Inversion voltages (`joulescale inversion`, both methods):
+
+| arc and table | T pair | Liberty | direct |
+|---|---|---|---|
+| `A ^ -> Y` cell_fall | -40/125 C | 1.248 V | 1.251 V |
+| `A ^ -> Y` cell_fall | -40/25 C | 1.211 V | 1.210 V |
+| `A ^ -> Y` cell_fall | 25/125 C | 1.284 V | 1.284 V |
+| `A ^ -> Y` fall_transition | -40/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
+| `A ^ -> Y` fall_transition | -40/25 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
+| `A ^ -> Y` fall_transition | 25/125 C | none in range (up to 1.95 V) | 1.154 V |
+| `A v -> Y` cell_rise | -40/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
+| `A v -> Y` cell_rise | -40/25 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
+| `A v -> Y` cell_rise | 25/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
+| `A v -> Y` rise_transition | -40/125 C | 1.781 V | 1.775 V |
+| `A v -> Y` rise_transition | -40/25 C | 1.881 V | 1.875 V |
+| `A v -> Y` rise_transition | 25/125 C | 1.691 V | 1.688 V |
+
+Leakage per state (W):
+
+| when | VDD (V) | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|---|
+| `!A` | 0.60 | 1.27e-14 | 1.37e-14 | 2.15e-14 | 5.01e-13 | 3.65e-12 |
+| `!A` | 1.20 | 2.69e-14 | 3.15e-14 | 6.62e-14 | 2.01e-12 | 1.41e-11 |
+| `!A` | 1.80 | 4.3e-14 | 5.6e-14 | 1.51e-13 | 5.15e-12 | 3.5e-11 |
+| `A` | 0.60 | 1.91e-14 | 1.92e-14 | 2.15e-14 | 1.04e-12 | 2.09e-11 |
+| `A` | 1.20 | 5.82e-14 | 5.87e-14 | 6.78e-14 | 3.85e-12 | 7.49e-11 |
+| `A` | 1.80 | 8.16e-12 | 8.16e-12 | 8.18e-12 | 1.75e-11 | 1.87e-10 |
