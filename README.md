@@ -30,7 +30,8 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
                 function,      capacitance,  per cell and with its status    PVT point  specify, SDF       Icarus, direct
                 arcs (SPICE)   leakage,      corner, cached (.csv, .cell)               (from the files,   ngspice runs
                                constraints   by hash                                      no ngspice)
- planned: V/T grid, fitted V/T models, inversion voltages, Monte Carlo, the level shifters, datasheets
+ V/T grid (corners/*.grid), inversion voltages, datasheets: see "The V/T grid" below
+ planned: fitted V/T models, Monte Carlo, the level shifters
 ```
 
 `docs/flow.md` tells each stage; the deck templates are in `decks/`.
@@ -95,7 +96,36 @@ grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables): on 7×7,
 OpenSTA's interpolation was up to 7.6 % off direct SPICE runs at slow input,
 light load (docs/liberty.md).
 
-Reports (each says the command that regenerates it): `reports/performance.md`,
+## The V/T grid, inversion voltages and datasheets
+
+```sh
+make grid GRID=lab-vt                          # every cell over corners/lab-vt.grid: CSVs per band, one Liberty per point
+make grid-points GRID=lab-vt                   # the point tags (tt_1p30V_n40C ...)
+make lib GRID=lab-vt POINT=tt_1p30V_n40C       # the merged Liberty of one point: results/lab-vt/lib/tt_1p30V_n40C.lib
+make inversion GRID=lab-vt                     # reports/inversion.md: inversion VDD per arc, Liberty vs direct runs
+make grid-direct GRID=lab-vt                   # direct one-point runs at seeded (VDD, T) pairs of the whole grid
+make datasheets GRID=lab-vt                    # results/lab-vt/datasheets/<cell>/: Markdown + PNGs (scripts/plot.py)
+make grid GRID=lab-vt GRID_CELLS=lpflow_clkinvkapwr_2   # any of these for some cells only
+```
+
+A grid file (`corners/lab-vt.grid`) holds corner keys shared by all points
+(process, temperatures, kit_corner) and `[band NAME]` sections, each a VDD list
+with its own `slew_scale`/`load_scale`: one ngspice session per cell and band
+(`foreach` over the band's VDDs and every temperature), so each band's axes can
+span what the cells produce there. `joulescale grid --plan` writes the bands
+and points as corner files and `results/GRID/plan.mk` for make. A point where a
+cell did not switch (`no_switch`, counted in the CSV and on stderr, never
+filled) gets no Liberty; `make grid` names those points and reads all others
+with OpenSTA (zero warnings). `joulescale inversion` finds, per arc, table and
+temperature pair (−40/25, 25/125, −40/125), the VDD where both temperatures give
+the same value at the middle of the kit's index grid: from the grid's Liberty
+files (OpenSTA, linear between grid VDDs, bisection) and from direct one-point
+runs (bisection until the bracket is below a quarter of the grid step); "none
+in range" when the grid brackets no crossing. `joulescale datasheet --cell C`
+writes a cell's datasheet from the grid's CSVs and the inversion CSV; a sample
+is in `samples/datasheet/`.
+
+Reports (each says the command that regenerates it): `reports/inversion.md`, `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
 `reports/device-parameters.md`, `reports/trip-voltage.md`, `reports/sdf.md`,
 `reports/ring-oscillator.md`.
@@ -136,8 +166,8 @@ document 1 · `src/liberty` Liberty reader/writer · `src/verilog`, `src/sdf`
 Verilog models, SDF (docs/sdf.md) · `src/flow` characterisation flow, kit paths
 · `src/device` device and VTC sweeps · `src/verify` kit, direct, ring and SDF
 agreement · `src/app` one file per command, help beside the code · `tcl/`
-OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files ·
-`corners/` named corners · `tests/unit/<stage>/`, `tests/cases/` (inputs we
+OpenSTA and Yosys scripts · `samples/` two lab-nominal Liberty files and a sample datasheet ·
+`corners/` named corners and V/T grids (`*.grid`) · `tests/unit/<stage>/`, `tests/cases/` (inputs we
 wrote), `tests/fixtures/` (inputs from elsewhere) · `bench/` · `reports/`
 (`reports/unmet.md`: the one list of figures not yet met).
 

@@ -48,3 +48,21 @@ corners, rails, grids, thresholds: src/corner (Corner, CharGrid, Thresholds, Pvt
 
 Run control is `make`: one `joulescale characterise` per cell and corner,
 `make -j` in parallel.
+
+## The V/T grid (issue 12)
+
+`corners/*.grid` (`VtGrid`, src/corner): shared corner keys and `[band NAME]`
+sections; each band is parsed as a corner (the grid file's line numbers kept in
+messages) and carries the grid's name, so its points (`Corner::points()`) are
+the grid's points, `<grid>__<tag>`. `joulescale grid --plan DIR` writes
+`DIR/corners/<band>.corner`, `DIR/points/<tag>.corner` and `DIR/plan.mk`;
+`mk/grid.mk` runs one `characterise` per cell and band (exit 3, failed points,
+keeps the CSV), `liberty --point TAG` per cell and point, and `merge` per point
+into `DIR/lib/<tag>.lib`. `verify/InversionSearch` finds inversion voltages from
+those libraries (`StaDelay`, report_dcalc) and from `DirectDeck` one-point runs
+(each bisection step is a corner of one VDD and one temperature: the direct
+reference never sees a loop); `joulescale grid-direct` runs `DirectAgreement`
+at seeded (VDD, T) pairs of the whole grid, one split point at a time.
+`joulescale datasheet` turns the grid's CSVs into plot CSVs and Markdown;
+`scripts/plot.py --datasheet DIR` draws them and lists the inversion markers it
+drew (`inversion_markers.csv`).

@@ -13,8 +13,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-12 | src/app/ConstraintsCommand.cpp:41 | --cell is required |
 | JS-13 | src/app/ConstraintsCommand.cpp:42 | --corner and --out are required |
 | JS-14 | src/app/ArcsCommand.cpp:34 | --cell is required |
-| JS-15 | src/app/LibertyCommand.cpp:95 | --corner and --out are required |
-| JS-16 | src/app/LibertyCommand.cpp:96 | --cell and --csv are required |
+| JS-15 | src/app/LibertyCommand.cpp:98 | --corner and --out are required |
+| JS-16 | src/app/LibertyCommand.cpp:99 | --cell and --csv are required |
 | JS-17 | src/app/MergeCommand.cpp:35 | --corner and --out are required |
 | JS-18 | src/app/MergeCommand.cpp:36 | no input Liberty files |
 | JS-19 | src/app/StudyArgs.h:27 |  needs --out DIR |
@@ -170,16 +170,16 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1008 | src/liberty/LibertyWriter.cpp:71 | cannot read leakage_power_unit \" … \" |
 | JS-1009 | src/liberty/LibertyWriter.cpp:660 | cannot read Liberty file |
 | JS-1010 | src/liberty/LibertyWriter.cpp:332 | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
-| JS-1011 | src/app/LibertyCommand.cpp:44 | kit_corner  … : no kit Liberty at  |
-| JS-1012 | src/app/LibertyCommand.cpp:104 | cell model of  … , asked for  |
-| JS-1013 | src/app/LibertyCommand.cpp:106 | cannot read measurement CSV |
+| JS-1011 | src/app/LibertyCommand.cpp:46 | kit_corner  … : no kit Liberty at  |
+| JS-1012 | src/app/LibertyCommand.cpp:107 | cell model of  … , asked for  |
+| JS-1013 | src/app/LibertyCommand.cpp:109 | cannot read measurement CSV |
 | JS-1014 | src/app/MergeCommand.cpp:41 | kit_corner  … : no kit Liberty at  |
 | JS-1015 | src/liberty/LibertyWriter.cpp:120 | kit Liberty header has no  |
 | JS-1016 | src/liberty/LibertyWriter.cpp:287 | kit Liberty has no operating_conditions |
 | JS-1017 | src/liberty/LibertyWriter.cpp:341 | latch enable/data are  … / … , expected  … / |
 | JS-1018 | src/liberty/LibertyWriter.cpp:358 | output  …  =  …  does not clamp when  |
 | JS-1019 | src/liberty/LibertyWriter.cpp:535 |   …   … point input_net_transition  …  s, total_output_net_capacitance  …  F: measurement  |
-| JS-1020 | src/app/LibertyCommand.cpp:76 | JS-1020 %s: note: %s\n |
+| JS-1020 | src/app/LibertyCommand.cpp:78 | JS-1020 %s: note: %s\n |
 | JS-1021 | src/liberty/LibertyWriter.cpp:558 | no lu_table_template over input_net_transition x total_output_net_capacitance of size  … x …  (kit templates, and slew_refine/load_refine of the corner) |
 | JS-1022 | src/liberty/LibertyWriter.cpp:666 | not a per-cell Liberty written by joulescale liberty |
 | JS-1023 | src/liberty/LibertyWriter.cpp:668 | header differs from corner  …  with kit  …  (written for another corner or by another version) |
@@ -250,7 +250,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1234 | src/table/CellTables.cpp:262 | unknown timing_type ' … ' |
 | JS-1235 | src/table/CellTables.cpp:266 | pin  …  related  … , the latch has  …  related  |
 | JS-1236 | src/table/CellTables.cpp:315 | grid point not in the CSV: related_pin_transition  …  s … , constrained_pin_transition  …  s |
-| JS-1240 | src/app/LibertyCommand.cpp:111 | cannot read constraints CSV |
+| JS-1240 | src/app/LibertyCommand.cpp:114 | cannot read constraints CSV |
 | JS-1250 | src/app/LatchReportCommand.cpp:62 | cannot read constraints CSV |
 | JS-1251 | src/app/LatchReportCommand.cpp:74 | kit has no  …   |
 | JS-1301 | src/app/DirectCommand.cpp:55 |  needs a positive integer, got ' … ' |
@@ -349,3 +349,33 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2083 | src/app/SdfCheckCommand.cpp:65 | not what joulescale sdf writes for this netlist, Liberty and options |
 | JS-2084 | src/verify/SdfCheck.cpp:284 | /vvp.log … vvp failed:  |
 | JS-2085 | src/app/SdfCheckCommand.cpp:67 | not what joulescale sdf --delays-only writes for these inputs |
+| JS-2400 | src/corner/VtGrid.cpp:85 | cannot read grid file |
+| JS-2401 | src/corner/VtGrid.cpp:109 | expected a section '[band NAME]' |
+| JS-2402 | src/corner/VtGrid.cpp:112 | band ' … ' given twice |
+| JS-2403 | src/corner/VtGrid.cpp:126 | a band takes its name from its section header, not 'name =' |
+| JS-2404 | src/corner/VtGrid.cpp:130 | missing field 'name' |
+| JS-2405 | src/corner/VtGrid.cpp:131 | no '[band NAME]' section: a grid needs at least one band |
+| JS-2406 | src/corner/VtGrid.cpp:52 | no band of grid  …  holds VDD  …  V |
+| JS-2407 | src/corner/VtGrid.cpp:66 | grid  …  has no point  |
+| JS-2408 | src/corner/VtGrid.cpp:147 | : … VDD  …  V is in more than one band (or twice in band ' … ') |
+| JS-2409 | src/corner/VtGrid.cpp:150 | : … a grid band sweeps VDD only: no rail with several voltages |
+| JS-2410 | src/app/GridCommand.cpp:39 | --grid is required |
+| JS-2411 | src/app/GridCommand.cpp:40 | give one of --plan DIR and --list bands\|points |
+| JS-2412 | src/app/GridCommand.cpp:41 | --list takes bands or points, not ' … ' |
+| JS-2413 | src/app/LibertyCommand.cpp:122 | corner  …  has no point  |
+| JS-2420 | src/verify/InversionSearch.cpp:113 | no kit index grid to take the reference point from |
+| JS-2421 | src/verify/InversionSearch.cpp:124 | fewer than two grid VDDs have  … 's reference point ( …  s,  …  F) inside their table |
+| JS-2422 | src/verify/InversionSearch.cpp:141 | the grid has no temperature pair to compare |
+| JS-2430 | src/app/InversionCommand.cpp:47 | --jobs takes 1..64 |
+| JS-2431 | src/app/InversionCommand.cpp:60 |  |
+| JS-2432 | src/app/InversionCommand.cpp:65 | --grid, --libs and --out are required |
+| JS-2433 | src/app/InversionCommand.cpp:66 | --cells is required |
+| JS-2440 | src/app/DatasheetCommand.cpp:119 | --cell, --grid, --results, --inversion and --out are required |
+| JS-2441 | src/app/DatasheetCommand.cpp:130 | no measurement CSV for band  …  (make grid) |
+| JS-2442 | src/app/DatasheetCommand.cpp:138 | no kit index grid for the reference point |
+| JS-2443 | src/app/DatasheetCommand.cpp:240 | no inversion CSV (make inversion) |
+| JS-2444 | src/app/DatasheetCommand.cpp:243 | not an inversion CSV (expected the header of `joulescale inversion`) |
+| JS-2445 | src/app/DatasheetCommand.cpp:356 | scripts/plot.py --datasheet failed (exit  … ) |
+| JS-2450 | src/app/GridDirectCommand.cpp:60 | --grid, --libs and --cells are required |
+| JS-2451 | src/app/GridDirectCommand.cpp:61 | --points takes 1..1000 and --jobs 1..64 |
+| JS-2452 | src/app/GridDirectCommand.cpp:90 | JS-2452 %s: drawn point %s has no Liberty\n |
