@@ -8,7 +8,7 @@
 #                                     the merged Liberty of one point (its band only)
 #   make grid-points GRID=lab-vt      the point tags
 #   make inversion GRID=lab-vt        reports/inversion.md (both methods, every arc)
-#   make grid-direct GRID=lab-vt      direct one-point runs at seeded (VDD, T) pairs
+#   make grid-direct GRID=lab-vt      direct one-point runs at seeded (VDD, T) pairs -> reports/grid-direct.md
 #   make datasheets GRID=lab-vt       one datasheet per cell ($(RESULTS)/lab-vt/datasheets)
 #
 # GRID defaults to lab-vt for these targets.  The plan ($(RESULTS)/GRID/plan.mk:
@@ -77,10 +77,11 @@ INVERSION_RUN = $(JS) inversion --grid $(GRID_FILE) --libs $(GRID_DIR)/lib --cel
 inversion: grid
 	$(INVERSION_RUN)
 
-GRID_DIRECT_POINTS ?= 4
+GRID_DIRECT_POINTS ?= 2
+GRID_DIRECT_REPORT ?= reports/grid-direct.md
 grid-direct: grid
 	$(JS) grid-direct --grid $(GRID_FILE) --libs $(GRID_DIR)/lib --cells $(subst $(space),$(comma),$(strip $(GRID_CELLS))) \
-	  --points $(GRID_DIRECT_POINTS) --cache $(CACHE) --jobs $(GRID_JOBS) --report $(GRID_DIR)/grid-direct.md
+	  --points $(GRID_DIRECT_POINTS) --cache $(CACHE) --jobs $(GRID_JOBS) --report $(GRID_DIRECT_REPORT)
 
 # The datasheets also when a row of the inversion check disagrees (exit 3):
 # they show what was measured, and reports/inversion.md says which rows.
