@@ -56,7 +56,8 @@ struct Value {
   std::string status;   // ok | no_switch | meas_failed | outside_table | not_measured
 };
 
-bool same(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+// Relative: slews and loads are 1e-12..1e-9, volts and degrees order 1.
+bool same(double a, double b) { return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b)) + 1e-30; }
 
 // Bilinear on a table (as Liberty readers interpolate), only inside it.
 Value bilinear(const std::vector<const Measurement*>& rows, double slew, double load) {

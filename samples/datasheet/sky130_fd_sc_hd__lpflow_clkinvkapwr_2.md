@@ -24,7 +24,7 @@ Datasheet written by `joulescale datasheet --cell lpflow_clkinvkapwr_2 --grid co
 
 ## Delay against VDD
 
-At the reference point: input_net_transition 122.5 ps, total_output_net_capacitance 14.06 fF (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`); "none in range" is written where an arc has none. 0 reference values did not switch (`no_switch`) and 240 lie outside their band's table; neither is plotted or filled. Over the whole tables 196 of 25480 timing points are `no_switch`.
+At the reference point: input_net_transition 122.5 ps, total_output_net_capacitance 14.06 fF (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`); "none in range" is written where an arc has none. 0 reference values did not switch (`no_switch`) and 240 lie outside their band's table; neither is plotted or filled. Over the whole tables 676 of 87880 timing points are `no_switch`.
 
 ![delay against VDD](delay_vs_vdd.png)
 
@@ -46,7 +46,7 @@ Delay and transition at the reference point at the lab corners (grid points with
 
 | corner | point | cell_fall `A -> Y` (ps) | cell_rise `A -> Y` (ps) | fall_transition `A -> Y` (ps) | rise_transition `A -> Y` (ps) |
 |---|---|---|---|---|---|
-| lab-nominal | tt_1p80V_25C | 13.79 | 18.86 | 9.81 | 10.96 |
+| lab-nominal | tt_1p80V_25C | 90.32 | 98.83 | 62.18 | 62.35 |
 | cold-near-threshold | tt_0p60V_n40C | outside_table | outside_table | outside_table | outside_table |
 | hot-sign-off | not on this grid (ss, VDD 1.6 V, 100 C) | - | - | - | - |
 
@@ -54,18 +54,18 @@ Inversion voltages (`joulescale inversion`, both methods):
 
 | arc and table | T pair | Liberty | direct |
 |---|---|---|---|
-| `A ^ -> Y` cell_fall | -40/125 C | 1.248 V | 1.251 V |
-| `A ^ -> Y` cell_fall | -40/25 C | 1.211 V | 1.210 V |
-| `A ^ -> Y` cell_fall | 25/125 C | 1.284 V | 1.284 V |
+| `A ^ -> Y` cell_fall | -40/125 C | 1.250 V | 1.251 V |
+| `A ^ -> Y` cell_fall | -40/25 C | 1.212 V | 1.210 V |
+| `A ^ -> Y` cell_fall | 25/125 C | 1.285 V | 1.284 V |
 | `A ^ -> Y` fall_transition | -40/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
 | `A ^ -> Y` fall_transition | -40/25 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
-| `A ^ -> Y` fall_transition | 25/125 C | none in range (up to 1.95 V) | 1.154 V |
+| `A ^ -> Y` fall_transition | 25/125 C | 1.154 V | 1.154 V |
 | `A v -> Y` cell_rise | -40/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
 | `A v -> Y` cell_rise | -40/25 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
 | `A v -> Y` cell_rise | 25/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
-| `A v -> Y` rise_transition | -40/125 C | 1.781 V | 1.775 V |
-| `A v -> Y` rise_transition | -40/25 C | 1.881 V | 1.875 V |
-| `A v -> Y` rise_transition | 25/125 C | 1.691 V | 1.688 V |
+| `A v -> Y` rise_transition | -40/125 C | 1.780 V | 1.775 V |
+| `A v -> Y` rise_transition | -40/25 C | 1.878 V | 1.875 V |
+| `A v -> Y` rise_transition | 25/125 C | 1.690 V | 1.688 V |
 
 Leakage per state (W):
 
