@@ -34,3 +34,26 @@ An earlier measurement (before the step refinement and the separate
 capacitance transients) gave 51 transients, 5.2 s and 30×.
 
 Reproduce: `make bench` (or `build/bench_timing_loop --cache DIR --samples 7`).
+
+## The V/T grid (issue 12)
+
+Measured 2026-12-16 on the shared development machine (other helpers' runs
+beside it, load average 5–25), `CACHE` cold, at most 4 ngspice sessions at once.
+
+| what | value |
+|---|---|
+| lpflow_clkinvkapwr_2 over the whole lab grid (`corners/lab-vt.grid`: 26 VDDs × 5 temperatures = 130 points), 13×13 tables, 14 bands | 31.7 min wall with 4 jobs; 7033 s of ngspice sessions, 54 s per point |
+| the same on the kit's 7×7 (the first version of the grid, 7 bands) | 13.5 min wall with 4 jobs; 2508 s of ngspice sessions, 19 s per point |
+| one point (1.30 V, 25 °C), 7×7, each of the 7 lab cells in its own session | 409 s together: isobufsrc_4 120 s, inputisolatch_1 105 s, clkbufkapwr_8 75 s, inputiso0p_1 36 s, inputiso1n_1 35 s, clkinvkapwr_2 22 s, nand2_1 16 s |
+| the 7 cells over the lab grid at 13×13 on 8 cores, projected from the two rows above (409 s × 2.80 for 13×13 × 130 points ÷ 8) | ≈ 310 min |
+
+- Figure `lab-grid-wall-time`: 310 min (target <= 15 min)
+
+The whole lab grid for the 7 cells was **not run here**: the figure is a
+projection from the measured per-point session costs, not a measured run.
+Commands: `make grid GRID=lab-vt GRID_CELLS=lpflow_clkinvkapwr_2 JOBS=4`
+(the first two rows; `time` around it), `joulescale characterise --cell C
+--corner <1.30 V, 25 C corner>` per cell (the third). `make bench-grid` (points
+per second per core, share outside the transients, ratio against one process
+per point on the grid) is not written yet; the loop's own figures at one
+point are in the table at the top.
