@@ -370,12 +370,12 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2431 | src/app/InversionCommand.cpp:60 |  |
 | JS-2432 | src/app/InversionCommand.cpp:65 | --grid, --libs and --out are required |
 | JS-2433 | src/app/InversionCommand.cpp:66 | --cells is required |
-| JS-2440 | src/app/DatasheetCommand.cpp:119 | --cell, --grid, --results, --inversion and --out are required |
-| JS-2441 | src/app/DatasheetCommand.cpp:130 | no measurement CSV for band  …  (make grid) |
-| JS-2442 | src/app/DatasheetCommand.cpp:138 | no kit index grid for the reference point |
-| JS-2443 | src/app/DatasheetCommand.cpp:240 | no inversion CSV (make inversion) |
-| JS-2444 | src/app/DatasheetCommand.cpp:243 | not an inversion CSV (expected the header of `joulescale inversion`) |
-| JS-2445 | src/app/DatasheetCommand.cpp:356 | scripts/plot.py --datasheet failed (exit  … ) |
+| JS-2440 | src/app/DatasheetCommand.cpp:120 | --cell, --grid, --results, --inversion and --out are required |
+| JS-2441 | src/app/DatasheetCommand.cpp:131 | no measurement CSV for band  …  (make grid) |
+| JS-2442 | src/app/DatasheetCommand.cpp:139 | no kit index grid for the reference point |
+| JS-2443 | src/app/DatasheetCommand.cpp:241 | no inversion CSV (make inversion) |
+| JS-2444 | src/app/DatasheetCommand.cpp:244 | not an inversion CSV (expected the header of `joulescale inversion`) |
+| JS-2445 | src/app/DatasheetCommand.cpp:357 | scripts/plot.py --datasheet failed (exit  … ) |
 | JS-2450 | src/app/GridDirectCommand.cpp:60 | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp:61 | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp:90 | JS-2452 %s: drawn point %s has no Liberty\n |
