@@ -411,3 +411,33 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2314 | src/app/JoinCommand.cpp | leakage rows in  |
 | JS-2315 | src/app/JoinCommand.cpp | JS-2315 %s: %zu rows failed in their parts (named by characterise)\n |
 | JS-2316 | src/app/JoinCommand.cpp | JS-2316 %s: %zu constraint rows failed in their parts (named by constraints)\n |
+| JS-2400 | src/corner/VtGrid.cpp | cannot read grid file |
+| JS-2401 | src/corner/VtGrid.cpp | expected a section '[band NAME]' |
+| JS-2402 | src/corner/VtGrid.cpp | band ' … ' given twice |
+| JS-2403 | src/corner/VtGrid.cpp | a band takes its name from its section header, not 'name =' |
+| JS-2404 | src/corner/VtGrid.cpp | missing field 'name' |
+| JS-2405 | src/corner/VtGrid.cpp | no '[band NAME]' section: a grid needs at least one band |
+| JS-2406 | src/corner/VtGrid.cpp | no band of grid  …  holds VDD  …  V |
+| JS-2407 | src/corner/VtGrid.cpp | grid  …  has no point  |
+| JS-2408 | src/corner/VtGrid.cpp | : … VDD  …  V is in more than one band (or twice in band ' … ') |
+| JS-2409 | src/corner/VtGrid.cpp | : … a grid band sweeps VDD only: no rail with several voltages |
+| JS-2410 | src/app/GridCommand.cpp | --grid is required |
+| JS-2411 | src/app/GridCommand.cpp | give one of --plan DIR and --list bands\|points |
+| JS-2412 | src/app/GridCommand.cpp | --list takes bands or points, not ' … ' |
+| JS-2413 | src/app/LibertyCommand.cpp | corner  …  has no point  |
+| JS-2420 | src/verify/InversionSearch.cpp | no kit index grid to take the reference point from |
+| JS-2421 | src/verify/InversionSearch.cpp | fewer than two grid VDDs have  … 's reference point ( …  s,  …  F) inside their table |
+| JS-2422 | src/verify/InversionSearch.cpp | the grid has no temperature pair to compare |
+| JS-2430 | src/app/InversionCommand.cpp | --jobs takes 1..64 |
+| JS-2431 | src/app/InversionCommand.cpp |  |
+| JS-2432 | src/app/InversionCommand.cpp | --grid, --libs and --out are required |
+| JS-2433 | src/app/InversionCommand.cpp | --cells is required |
+| JS-2440 | src/app/DatasheetCommand.cpp | --cell, --grid, --results, --inversion and --out are required |
+| JS-2441 | src/app/DatasheetCommand.cpp | no measurement CSV for band  …  (make grid) |
+| JS-2442 | src/app/DatasheetCommand.cpp | no kit index grid for the reference point |
+| JS-2443 | src/app/DatasheetCommand.cpp | no inversion CSV (make inversion) |
+| JS-2444 | src/app/DatasheetCommand.cpp | not an inversion CSV (expected the header of `joulescale inversion`) |
+| JS-2445 | src/app/DatasheetCommand.cpp | scripts/plot.py --datasheet failed (exit  … ) |
+| JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
+| JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
+| JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
