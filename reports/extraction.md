@@ -87,7 +87,7 @@ resistances for anyone who wants them. Regenerate the comparison with
 ```sh
 C6="lpflow_inputiso0p_1 lpflow_inputiso1n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8 lpflow_clkinvkapwr_2 nand2_1"
 for n in extracted extracted-rc; do
-  make csv CORNER=tt_025C_1v80 NETLIST=$n CELLS="$C6" JOBS=4 CACHE=/tmp/js-kit-cache
+  make csv CORNER=tt_025C_1v80 NETLIST=$n CELLS="$C6" JOBS=4 CACHE=cache
   build/joulescale kit-compare --results results/$n --out results/$n/tt --section extracted \
       --corners tt_025C_1v80 --cells "$C6"
 done

@@ -152,7 +152,7 @@ and VDD in-session at no measurable cost; their time is in the transients
 (the 0.6 V windows reach 4 µs because the latch's enable arc takes 0.5 µs
 there).
 
-Reproduce: `make monte-carlo CACHE=/tmp/fresh-cache` (the command prints the
+Reproduce: `make monte-carlo CACHE=fresh-cache` (the command prints the
 wall time of each part; reports/monte-carlo.md lists them under Run time) and
 `bench/alterparam_cost.sh`.
 
