@@ -1,5 +1,26 @@
 # Acceptance run on a fresh clone
 
+## 2026-12-16, after the restructuring (issue 10) and the merges of issues 12, 14, 15, 17, 18
+
+Fresh clones of main (commit of this report's parent), `../shared` beside them,
+on the development machine (8 cores), the two runs side by side:
+
+    git clone . ../fresh && cd ../fresh
+    make setup lab JOBS=3      # 23 min 47 s wall, 40 min 10 s CPU (3 jobs, sharing the
+                               # machine with the CI run below): the 7 cells at lab-nominal
+                               # (13x13) in slew-row parts joined by `joulescale join`,
+                               # Liberty per cell and merged; OpenSTA read_liberty.tcl
+                               # 8 files 0 warnings 0 errors, Yosys mapping, latch_checks.tcl
+                               # 0 warnings 0 errors; exit 0
+    CI=true bash .ci/run       # 240/240 tests pass; "ci: elapsed 1395 s on 8 cores"
+                               # (ctest 1245 s); ends by printing reports/unmet.md (10 rows)
+
+The CI run on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone, cold
+cache) was started at the end of the session; its figure is in the closing
+note if it finished in time.
+
+## Earlier (session of issue 5)
+
 Measured 2026-12-16 on the development machine (8 cores), in a fresh clone
 beside `../shared`, with the README's two commands:
 
