@@ -30,7 +30,7 @@ if ! python3 -c 'import matplotlib' 2>/dev/null; then
   fi
 fi
 missing=0
-for tool in ngspice sta yosys iverilog vvp tclsh; do
+for tool in ngspice sta yosys iverilog vvp magic netgen tclsh; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; missing=1; }
 done
 # The decks and the run cache are written for ngspice 45.
