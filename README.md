@@ -19,7 +19,7 @@ checked against SPICE, OpenSTA, Yosys and Icarus.
   (`scripts/requirements.txt`) for the one plot script, `scripts/plot.py`,
   which reads only the tool's CSVs.
 - On the machine already (checked by `make setup`): ngspice 45, OpenSTA (`sta`),
-  Yosys, Icarus Verilog, and the sky130A kit under `$PDK_ROOT` (default
+  Yosys, Icarus Verilog (`iverilog`, `vvp`), Magic and Netgen, and the sky130A kit under `$PDK_ROOT` (default
   `/opt/pdk`). Kit files are read where they lie; none is copied here.
 
 ## The flow
