@@ -15,9 +15,9 @@ on the development machine (8 cores), the two runs side by side:
     CI=true bash .ci/run       # 240/240 tests pass; "ci: elapsed 1395 s on 8 cores"
                                # (ctest 1245 s); ends by printing reports/unmet.md (10 rows)
 
-The CI run on 2 cores (`taskset -c 0,1 bash .ci/run`, fresh clone, cold
-cache) was started at the end of the session; its figure is in the closing
-note if it finished in time.
+CI on 2 cores (`CI=true taskset -c 0,1 bash .ci/run`, fresh clone, cold
+cache, afterwards): 240/240 pass, "ci: elapsed 2745 s on 2 cores" (45.8 min;
+limit 60, aim 30).
 
 ## Earlier (session of issue 5)
 

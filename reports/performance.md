@@ -178,3 +178,12 @@ Commands: `make grid GRID=lab-vt GRID_CELLS=lpflow_clkinvkapwr_2 JOBS=4`
 per second per core, share outside the transients, ratio against one process
 per point on the grid) is not written yet; the loop's own figures at one
 point are in the table at the top.
+
+## CI on 2 cores
+
+`CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a cold cache
+(2026-12-16, the rest of the machine nearly idle): 240/240 tests, ctest 2350 s,
+"ci: elapsed 2745 s on 2 cores".  The longest tests are the planted faults at
+13×13 (826, 571, 354, 233 s) and the lab-nominal Liberty end to end (288 s).
+
+- Figure `ci-2-core-minutes`: 45.8 min (target <= 20 min)

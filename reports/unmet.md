@@ -18,3 +18,4 @@ a row.
 | `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 9.6 x (latch 278.7 ms, nand2_1 29.1 ms per value) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | ≈ 3× is transistor count (16 vs 4); the remaining 3.2× is deck (windows, time step, re-runs); the step and window changes that cut 21–42 % of time points move a near-zero delay by 5 % and so fail the 0.5 % requirement |
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
+| `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
