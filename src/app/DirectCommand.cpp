@@ -144,10 +144,13 @@ int runDirectCommand(int argc, char** argv) {
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
-    // The report names it under "results/" whatever RESULTS was.
-    std::string libRoot = lib.substr(0, lib.find_last_of('/'));
-    libRoot = libRoot.substr(0, std::max<size_t>(libRoot.find_last_of('/'), 0));
-    const std::string shownLiberty = reportPath(lib, libRoot, "results");
+    // The report names it under "results/" whatever RESULTS was: the
+    // library lies in RESULTS/<corner>/.
+    auto parent = [](const std::string& p) {
+      size_t slash = p.find_last_of('/');
+      return slash == std::string::npos ? std::string(".") : p.substr(0, slash);
+    };
+    const std::string shownLiberty = reportPath(lib, parent(parent(absolutePath(lib))), "results");
     for (const auto& cell : a.cells) {
       CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
       for (const auto& arc : c.arcs) {

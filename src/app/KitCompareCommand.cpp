@@ -85,10 +85,7 @@ KitLibrary kitFor(const Args& a, const std::string& cornerName, std::map<std::st
   Corner corner = CornerReader::read(a.cornerDir + "/" + cornerName + ".corner");
   auto it = kits.find(corner.kitCorner);
   if (it != kits.end()) return it->second;
-  std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
-  if (!fileExists(path))
-    throw FlowError(1431, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
-  return kits.emplace(corner.kitCorner, KitLibrary::read(path)).first->second;
+  return kits.emplace(corner.kitCorner, KitLibrary::forCorner(corner)).first->second;
 }
 
 std::vector<Measurement> readCsv(const std::string& path) {

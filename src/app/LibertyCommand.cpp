@@ -40,13 +40,6 @@ struct Args {
   std::string cell, corner, csv, out, constraints, point;
 };
 
-KitLibrary readKit(const Corner& corner) {
-  std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
-  if (!fileExists(path))
-    throw FlowError(1011, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
-  return KitLibrary::read(path);
-}
-
 std::string pointPath(const std::string& out, const Corner& point) {
   std::string stem = out;
   if (stem.size() > 4 && stem.compare(stem.size() - 4, 4, ".lib") == 0) stem.resize(stem.size() - 4);
@@ -101,7 +94,7 @@ int runLiberty(int argc, char** argv) {
   try {
     Corner corner = CornerReader::read(a.corner);
     std::string cell = fullCellName(a.cell);
-    KitLibrary kit = readKit(corner);
+    KitLibrary kit = KitLibrary::forCorner(corner);
     CellModel model = CellModelFile::read(CellModelFile::pathBeside(a.csv));
     if (model.name != cell)
       throw FlowError(1012, CellModelFile::pathBeside(a.csv), "cell model of " + model.name + ", asked for " + cell);

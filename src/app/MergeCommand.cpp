@@ -36,10 +36,7 @@ int runMerge(int argc, char** argv) {
   if (inputs.empty()) cl.fail(18, "no input Liberty files");
   try {
     Corner corner = CornerReader::read(cornerPath);
-    std::string kitPath = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
-    if (!fileExists(kitPath))
-      throw FlowError(1014, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + kitPath);
-    KitLibrary kit = KitLibrary::read(kitPath);
+    KitLibrary kit = KitLibrary::forCorner(corner);
     LibertyWriter writer(kit, corner);
     std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs);
     // Say which cells a previous library of this name had and this one lacks:

@@ -45,11 +45,7 @@ std::vector<std::string> Corner::sweptRails() const {
   return out;
 }
 
-std::string Corner::SupplyPoint::railsText() const {
-  std::string s;
-  for (const auto& kv : rails) s += (s.empty() ? "" : " ") + kv.first + "=" + formatDouble(kv.second, 6);
-  return s;
-}
+std::string Corner::SupplyPoint::railsText() const { return PvtPoint::railsText(rails); }
 
 std::vector<Corner::SupplyPoint> Corner::supplyPoints() const {
   std::vector<SupplyPoint> out;

@@ -32,7 +32,9 @@ std::string PvtPoint::tag() const {
   return tag;
 }
 
-std::string PvtPoint::railsText() const {
+std::string PvtPoint::railsText() const { return railsText(rails); }
+
+std::string PvtPoint::railsText(const std::map<std::string, double>& rails) {
   std::string s;
   for (const auto& kv : rails) {
     char buf[32];

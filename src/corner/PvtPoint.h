@@ -15,6 +15,9 @@ struct PvtPoint {
   // "LOWLVPWR=1.2 VPWRIN=1.65" as in the CSV's rails column, and back.
   std::string railsText() const;
   static std::map<std::string, double> parseRails(const std::string& text);
+  // The one spelling of a rails map, shared by the CSV rows and the points
+  // that select them (they must agree byte for byte).
+  static std::string railsText(const std::map<std::string, double>& rails);
 };
 
 }  // namespace js

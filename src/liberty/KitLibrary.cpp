@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "util/Error.h"
+#include "util/FileUtil.h"
 
 namespace js {
 
@@ -332,6 +333,13 @@ CharGrid KitLibrary::cellGrid(const CellModel& cell) const {
   CharGrid grid{g.inputNetTransition, g.totalOutputNetCapacitance};
   if (grid.slews.empty() || grid.loads.empty()) throw FlowError(908, path_, "no index grid for " + cell.name);
   return grid;
+}
+
+KitLibrary KitLibrary::forCorner(const Corner& corner) {
+  std::string path = kitLibertyPath(pdkRootFromEnv(), corner.kitCorner);
+  if (!fileExists(path))
+    throw FlowError(1011, corner.sourcePath, "kit_corner " + corner.kitCorner + ": no kit Liberty at " + path);
+  return read(path);
 }
 
 }  // namespace js

@@ -10,6 +10,7 @@
 
 #include "cell/CellModel.h"
 #include "corner/CharGrid.h"
+#include "corner/Corner.h"
 #include "corner/Thresholds.h"
 #include "liberty/LibertyParser.h"
 
@@ -37,6 +38,9 @@ struct KitTable {                 // SI units (seconds) after unit conversion
 class KitLibrary {
 public:
   static KitLibrary read(const std::string& path);   // throws FlowError
+  // The kit Liberty a corner names (kit_corner) under $PDK_ROOT; FlowError
+  // naming the corner file when the kit has no such file.
+  static KitLibrary forCorner(const Corner& corner);
 
   const std::string& path() const { return path_; }
   const LibertyGroup& library() const { return *root_; }

@@ -181,10 +181,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1008 | src/liberty/LibertyWriter.cpp | cannot read leakage_power_unit \" … \" |
 | JS-1009 | src/liberty/LibertyWriter.cpp | cannot read Liberty file |
 | JS-1010 | src/liberty/LibertyWriter.cpp | isolation cell by name, but not one SLEEP/SLEEP_B enable, one data input and one output |
-| JS-1011 | src/app/LibertyCommand.cpp | kit_corner  … : no kit Liberty at  |
+| JS-1011 | src/liberty/KitLibrary.cpp | kit_corner  … : no kit Liberty at  |
 | JS-1012 | src/app/LibertyCommand.cpp | cell model of  … , asked for  |
 | JS-1013 | src/app/LibertyCommand.cpp | cannot read measurement CSV |
-| JS-1014 | src/app/MergeCommand.cpp | kit_corner  … : no kit Liberty at  |
 | JS-1015 | src/liberty/LibertyWriter.cpp | kit Liberty header has no  |
 | JS-1016 | src/liberty/LibertyWriter.cpp | kit Liberty has no operating_conditions |
 | JS-1017 | src/liberty/LibertyWriter.cpp | latch enable/data are  … / … , expected  … / |
@@ -290,7 +289,6 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1324 | src/verify/StaSession.cpp | cannot run sta (is OpenSTA on PATH?) |
 | JS-1401 | src/verify/KitAgreement.cpp |   … row at vdd= …  temp= …  but the kit Liberty  …  is at vdd= …  temp= |
 | JS-1402 | src/verify/KitAgreement.cpp | <no kit corner> … no measured rise/fall balance bound for this kit PVT point |
-| JS-1431 | src/app/KitCompareCommand.cpp | kit_corner  … : no kit Liberty at  |
 | JS-1432 | src/app/KitCompareCommand.cpp | cannot read |
 | JS-1433 | src/app/KitCompareCommand.cpp | --corners and --cells are required |
 | JS-1434 | src/app/KitCompareCommand.cpp | --fault-csv needs --fault-corner |
