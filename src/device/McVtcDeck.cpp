@@ -111,32 +111,7 @@ std::string McVtcDeck::write(const CellModel& cell, const InvertingStage& st, co
 }
 
 std::vector<VtcPoint> McVtcDeck::readVtc(const WrdataTable& t, const McVtcGrid& grid, const std::string& name) {
-  const size_t n = grid.vdds.size() * grid.temps.size();
-  if (t.rows() != n)
-    throw FlowError(2201, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
-  const auto &vdd = t.column("vdd_pt"), &temp = t.column("temp_pt"), &vm = t.column("vm"),
-             &gain = t.column("gain_pk"), &lo = t.column("vout_lo_in"), &hi = t.column("vout_hi_in"),
-             &last = t.column("vin_last");
-  std::vector<VtcPoint> out;
-  for (size_t it = 0; it < grid.temps.size(); ++it)
-    for (size_t iv = 0; iv < grid.vdds.size(); ++iv) {
-      size_t r = it * grid.vdds.size() + iv;
-      double v = grid.vdds[iv];
-      if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - grid.temps[it]) > 1e-9 ||
-          std::fabs(last[r] - v) > 1e-3 * v)
-        throw FlowError(2205, name, "row " + std::to_string(r) + " is not a full sweep at vdd=" + num(v) +
-                                             " temp=" + num(grid.temps[it]));
-      VtcPoint p;
-      p.vdd = v;
-      p.temp = grid.temps[it];
-      p.vm = vm[r];
-      p.gain = gain[r];
-      p.voutLowIn = lo[r];
-      p.voutHighIn = hi[r];
-      VtcSweep::classify(p);
-      out.push_back(p);
-    }
-  return out;
+  return VtcSweep::readSweeps(t, grid.vdds, grid.temps, VtcSweep::RowOrder::TempOuter, name);
 }
 
 McThresholds McVtcDeck::readThresholds(const WrdataTable& t, const McVtcGrid& grid, double temp,

@@ -50,7 +50,7 @@ public:
   static std::string write(const CellModel& cell, const InvertingStage& stage, const McVtcGrid& grid,
                            const std::string& modelLib, const std::string& process, unsigned seed,
                            int sampleIndex);
-  // FlowError 2201 (row count), 2205 (a row off the grid), 2206 (Id-Vgs row count) when a table is not the deck's grid.
+  // FlowError 1134-1136 (see VtcSweep::readSweeps), 2206 (Id-Vgs row count) when a table is not the deck's grid.
   static std::vector<VtcPoint> readVtc(const WrdataTable& table, const McVtcGrid& grid, const std::string& name);
   static McThresholds readThresholds(const WrdataTable& table, const McVtcGrid& grid, double temp,
                                      const std::string& name);

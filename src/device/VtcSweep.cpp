@@ -101,33 +101,39 @@ void VtcSweep::classify(VtcPoint& p) {
 }
 
 std::vector<VtcPoint> VtcSweep::read(const WrdataTable& t, const VtcGrid& grid, const std::string& name) {
-  const size_t n = grid.vdds.size() * grid.temps.size();
+  return readSweeps(t, grid.vdds, grid.temps, RowOrder::VddOuter, name);
+}
+
+std::vector<VtcPoint> VtcSweep::readSweeps(const WrdataTable& t, const std::vector<double>& vdds,
+                                           const std::vector<double>& temps, RowOrder order,
+                                           const std::string& name) {
+  const size_t n = vdds.size() * temps.size();
   if (t.rows() != n)
     throw FlowError(1134, name, "expected " + std::to_string(n) + " rows, found " + std::to_string(t.rows()));
   const auto &vdd = t.column("vdd_pt"), &temp = t.column("temp_pt"), &vm = t.column("vm"),
              &gain = t.column("gain_pk"), &lo = t.column("vout_lo_in"), &hi = t.column("vout_hi_in"),
              &last = t.column("vin_last");
   std::vector<VtcPoint> out;
-  for (size_t iv = 0; iv < grid.vdds.size(); ++iv)
-    for (size_t it = 0; it < grid.temps.size(); ++it) {
-      size_t r = iv * grid.temps.size() + it;
-      double v = grid.vdds[iv];
-      if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - grid.temps[it]) > 1e-9)
-        throw FlowError(1135, name, "row " + std::to_string(r) + " is not at vdd=" + num(v) +
-                                             " temp=" + num(grid.temps[it]));
-      // The sweep must end at VDD, else the high-input level is not the one read.
-      if (std::fabs(last[r] - v) > 1e-3 * v)
-        throw FlowError(1136, name, "sweep at vdd=" + num(v) + " ended at " + num(last[r]));
-      VtcPoint p;
-      p.vdd = v;
-      p.temp = grid.temps[it];
-      p.vm = vm[r];
-      p.gain = gain[r];
-      p.voutLowIn = lo[r];
-      p.voutHighIn = hi[r];
-      classify(p);
-      out.push_back(p);
-    }
+  for (size_t r = 0; r < n; ++r) {
+    size_t iv = order == RowOrder::VddOuter ? r / temps.size() : r % vdds.size();
+    size_t it = order == RowOrder::VddOuter ? r % temps.size() : r / vdds.size();
+    double v = vdds[iv];
+    if (std::fabs(vdd[r] - v) > 1e-9 || std::fabs(temp[r] - temps[it]) > 1e-9)
+      throw FlowError(1135, name, "row " + std::to_string(r) + " is not at vdd=" + num(v) +
+                                           " temp=" + num(temps[it]));
+    // The sweep must end at VDD, else the high-input level is not the one read.
+    if (std::fabs(last[r] - v) > 1e-3 * v)
+      throw FlowError(1136, name, "sweep at vdd=" + num(v) + " ended at " + num(last[r]));
+    VtcPoint p;
+    p.vdd = v;
+    p.temp = temps[it];
+    p.vm = vm[r];
+    p.gain = gain[r];
+    p.voutLowIn = lo[r];
+    p.voutHighIn = hi[r];
+    classify(p);
+    out.push_back(p);
+  }
   return out;
 }
 

@@ -43,6 +43,12 @@ public:
   // FlowError 1131 when the table does not hold the grid's points in order.
   static std::vector<VtcPoint> read(const WrdataTable& table, const VtcGrid& grid,
                                     const std::string& nameForErrors);
+  // The same for any deck that writes one row per (VDD, T) sweep; the Monte
+  // Carlo deck loops over temperature outside VDD.
+  enum class RowOrder { VddOuter, TempOuter };
+  static std::vector<VtcPoint> readSweeps(const WrdataTable& table, const std::vector<double>& vdds,
+                                          const std::vector<double>& temps, RowOrder order,
+                                          const std::string& nameForErrors);
   // V_M of a curve (linear interpolation of the first Vout - Vin sign change).
   // FlowError 1132 if the curve never crosses.
   static double crossing(const std::vector<double>& vin, const std::vector<double>& vout);

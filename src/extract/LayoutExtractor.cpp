@@ -19,11 +19,6 @@ namespace js {
 namespace {
 
 
-std::string shellQuote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) out += (c == '\'') ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
 
 // Runs `cmd` through the shell; its exit status and wall time.
 int runTimed(const std::string& cmd, double& seconds) {

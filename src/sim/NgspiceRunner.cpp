@@ -16,17 +16,6 @@
 
 namespace js {
 
-namespace {
-std::string shellQuote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) {
-    if (c == '\'') out += "'\\''";
-    else out += c;
-  }
-  return out + "'";
-}
-}  // namespace
-
 std::string NgspiceRunner::version() {
   static std::string cached;
   if (!cached.empty()) return cached;

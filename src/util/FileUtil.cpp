@@ -139,4 +139,10 @@ std::vector<std::string> split(const std::string& s, char sep) {
   return out;
 }
 
+std::string shellQuote(const std::string& s) {
+  std::string out = "'";
+  for (char c : s) out += (c == '\'') ? std::string("'\\''") : std::string(1, c);
+  return out + "'";
+}
+
 }  // namespace js

@@ -25,6 +25,8 @@ std::string absolutePath(const std::string& path);
 std::string reportPath(const std::string& path, const std::string& root = "", const std::string& shownRoot = "");
 std::string formatDouble(double v, int digits = 10);   // %.{digits}g
 std::string trim(const std::string& s);
+// Single-quoted for /bin/sh, embedded quotes escaped.
+std::string shellQuote(const std::string& s);
 // A filled template slot without its last newline (the template has its own).
 std::string chop(std::string s);
 // "1e-11 2e-11": numbers as a deck's foreach list (formatDouble, 10 digits).

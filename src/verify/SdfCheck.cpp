@@ -31,11 +31,6 @@ std::string absolute(const std::string& path) {
   return out;
 }
 
-std::string shellQuote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) out += (c == '\'') ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
 
 int runShell(const std::string& cmd, const std::string& logFile, std::string& log) {
   int rc = std::system((cmd + " >" + shellQuote(logFile) + " 2>&1").c_str());

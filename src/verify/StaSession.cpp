@@ -10,14 +10,6 @@
 
 namespace js {
 
-namespace {
-std::string shellQuote(const std::string& s) {
-  std::string out = "'";
-  for (char c : s) out += (c == '\'') ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-}  // namespace
-
 std::string StaSession::templateDir() {
   if (const char* dir = std::getenv("JS_TCL_DIR")) return dir;
   return std::string(JS_SOURCE_DIR) + "/tcl";

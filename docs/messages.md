@@ -374,11 +374,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2110 | src/extract/LayoutExtractor.cpp | cannot read the Magic script template |
 | JS-2112 | src/app/KitCompareCommand.cpp | JS-2112 %s: %s\n |
 | JS-2200 | src/device/McVtcDeck.cpp | Monte Carlo V_M needs a plain inverter |
-| JS-2201 | src/device/McVtcDeck.cpp | expected  …  rows, found  |
 | JS-2202 | src/app/McVmPart.cpp | monte-carlo vm … no plain inverting stage among the lab cells |
 | JS-2203 | src/device/McVtcDeck.cpp | empty Monte Carlo grid |
 | JS-2204 | src/device/McVtcDeck.cpp | no level for side input  |
-| JS-2205 | src/device/McVtcDeck.cpp | row  …  is not a full sweep at vdd= …  temp= |
 | JS-2206 | src/device/McVtcDeck.cpp | expected  …  rows, found  |
 | JS-2220 | src/verify/McSpreadDeck.cpp | spread deck … no cell or no configuration |
 | JS-2221 | src/verify/McSpreadDeck.cpp | expected 1 row, found  |
