@@ -1,8 +1,8 @@
           * {{PIN}}: {{LEVEL_FROM}} -> {{LEVEL_TO}} at edge {{EDGE_FIRST}}, back after {{EDGE_SPAN}} window(s)
           let pv1 = {{LEVEL_FROM}}*vdd_now
           let pv2 = {{LEVEL_TO}}*vdd_now
-          let pdel = tdv + {{EDGE_OFFSET}}*win
-          let pwid = {{EDGE_SPAN}}*win - $tramp_v
+          let pdel = tdv + {{EDGE_START}}
+          let pwid = {{EDGE_SPAN_TIME}} - $tramp_v
           let pper = 1000*win
           set pv1_s = "$&pv1"
           set pv2_s = "$&pv2"

@@ -1,11 +1,19 @@
       * --- {{KIND}}: {{DESCRIPTION}}
-      let win = {{WIN_START}} + 2*$tramp_v
+      let win = {{WIN_START}} + {{RAMP_SPAN}}*$tramp_v
+      * The first step of a load is the edge step accepted at the previous
+      * load of this slew row: transitions grow with load, so it resolves the
+      * edge without the re-run the window's own step would need.
+      let step_guess = 0
+      * Windows that only set a state (a latch's close and data edges) last
+      * the window of the row's lightest load, not the heavier loads' longer one.
+      let setup_win = 0
       let il = 0
       foreach load_v {{LOAD_LIST}}
         let p = (((iv*{{NTEMP}} + it)*{{NSLEW}} + is)*{{NLOAD}} + il)
         let pt_index[p] = p
         let tries = 0
-        let fine_step = 0
+        let fine_step = step_guess
+        let refined = 0
         let done = 0
         alter cload c=$load_v
         while done = 0
@@ -14,9 +22,17 @@
           let dec = 10^(floor(log10(win)) - 1)
           let win = ceil(win/dec)*dec
           let tdv = win/10
+          let swin = win
+          if setup_win > 0
+            if setup_win < win
+              let swin = setup_win
+            end
+          end
+          * Edge k starts at tdv + ws<k>; the transient ends one window after the last.
+{{WINDOW_STARTS}}
           * Stimulus: no alterparam, so no reset: temp and options persist
 {{STIMULUS}}
-          let tstop = tdv + {{NWIN}}*win
+          let tstop = tdv + ws{{NEND}}
           let tstep = win/{{STEPS_PER_WINDOW}}
           if fine_step > 0
             if fine_step < tstep
@@ -33,29 +49,12 @@
           set vhi_s = "$&vhi"
           set vin_s = "$&vin_th"
           set vout_s = "$&vout_th"
-          * Input edge k starts at tdv + (k-1)*win.  Measurements open half a
+          * Input edge k starts at tdv + ws<k>.  Measurements open half a
           * tdv before it; the charge integral closes just after the ramp.
-          let m1 = 0.05*win
-          let m2 = 1.05*win
-          let m3 = 2.05*win
-          let r1 = (tdv + $tramp_v)*1.00001
-          let r2 = (tdv + win + $tramp_v)*1.00001
-          let r3 = (tdv + 2*win + $tramp_v)*1.00001
-          set e1_s = "$&m1"
-          set e2_s = "$&m2"
-          set e3_s = "$&m3"
-          set r1_s = "$&r1"
-          set r2_s = "$&r2"
-          set r3_s = "$&r3"
-          * swing checks: before the first edge, before each later edge, at the end
+          * Swing checks: before the first edge, before each later edge, at the end.
           let c0 = 0.05*win
-          let c1 = 1.099*win
-          let c2 = 2.099*win
-          let c3 = 3.099*win
           set c0_s = "$&c0"
-          set c1_s = "$&c1"
-          set c2_s = "$&c2"
-          set c3_s = "$&c3"
+{{EDGE_TIMES}}
           tran $tstep_s $tstop_s
           rusage trantime
           set tplot = $curplot
@@ -69,6 +68,7 @@
           let delay_here = 0
           let trans_here = 0
           let trans_min = 1e30
+          let edge_step = 0
           let accept = 1
           if swing_ok = 1
             if meas_ok = 1
@@ -77,8 +77,9 @@
 {{TRACK_MIN}}
               let edge_step = trans_min/{{STEPS_PER_EDGE}}
               if tstep > edge_step
-                if fine_step = 0
+                if refined = 0
                   let fine_step = 0.5*edge_step
+                  let refined = 1
                   let accept = 0
                 end
               end
@@ -93,10 +94,15 @@
                 let status__{{KIND}}[p] = 2
               end
               let done = 1
+              let step_guess = edge_step
               * next load: a window several times the slowest response seen
-              let win = {{WIN_FACTOR}}*(delay_here + trans_here) + 2*$tramp_v
+              let win = {{WIN_FACTOR}}*(delay_here + trans_here) + {{RAMP_SPAN}}*$tramp_v
               if win < {{WIN_MIN}}
                 let win = {{WIN_MIN}}
+              end
+              if setup_win = 0
+                let dec = 10^(floor(log10(win)) - 1)
+                let setup_win = ceil(win/dec)*dec
               end
               if delay_here > max_delay
                 let max_delay = delay_here
@@ -105,12 +111,16 @@
           else
             let tries = tries + 1
             let win = win*{{WIN_GROWTH}}
+            * an output that did not settle: set-up windows grow with the window again
+            let setup_win = 0
             if tries >= {{MAX_TRIES}}
               let status__{{KIND}}[p] = 1
               let done = 1
-              let win = {{WIN_START}} + 2*$tramp_v
+              let win = {{WIN_START}} + {{RAMP_SPAN}}*$tramp_v
             end
           end
+          * For bench_cells: simulated time, step cap, accepted, output settled
+          echo JS_TRAN {{KIND}} $&tstop $&tstep $&accept $&swing_ok
           destroy $tplot
           setplot $resplot
         end

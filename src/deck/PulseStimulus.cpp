@@ -8,7 +8,7 @@
 namespace js {
 
 std::string PulseStimulus::alterLines(const CellModel& cell, const std::vector<PinLevels>& phases,
-                                      const std::string& where) {
+                                      const std::string& where, const std::vector<std::string>& starts) {
   const TemplateText tPulse = TemplateText::load("stimulus_pulse.sp");
   std::string out;
   for (const auto& in : cell.inputs) {
@@ -24,12 +24,19 @@ std::string PulseStimulus::alterLines(const CellModel& cell, const std::vector<P
     bool l1 = first ? !l0 : l0;
     size_t offset = first ? first - 1 : 0;
     size_t span = first ? (back ? back - first : 1000) : 1;
+    std::string start = std::to_string(offset) + "*win", spanTime = std::to_string(span) + "*win";
+    if (!starts.empty()) {
+      start = starts.at(offset);
+      if (first && back) spanTime = "(" + starts.at(back - 1) + " - " + starts.at(first - 1) + ")";
+      else if (!first) spanTime = "(" + starts.at(1) + " - " + starts.at(0) + ")";
+    }
     out += tPulse.fill({{"PIN", in},
                         {"LEVEL_FROM", l0 ? "1" : "0"},
                         {"LEVEL_TO", l1 ? "1" : "0"},
                         {"EDGE_FIRST", std::to_string(first)},
-                        {"EDGE_OFFSET", std::to_string(offset)},
-                        {"EDGE_SPAN", std::to_string(span)}});
+                        {"EDGE_START", start},
+                        {"EDGE_SPAN", std::to_string(span)},
+                        {"EDGE_SPAN_TIME", spanTime}});
   }
   return out;
 }

@@ -15,7 +15,8 @@ const int kStepsPerWindow = 400;      // tran max step = window / this...
 const int kStepsPerEdge = 20;         // ...and at most the fastest output transition / this
 const double kWinMin = 200e-12;       // smallest window after the first point
 const double kWinStart = 1e-9;        // first window at a new slew, grown on failure
-const double kWinFactor = 6.0;        // next window = factor * (delay + transition)
+const double kWinFactor = 6.0;        // next window = factor * (delay + transition)...
+const double kRampSpan = 1.0;         // ...+ this many input ramps (2 before issue 18: bench_cells)
 const double kWinGrowth = 4.0;
 const int kMaxTries = 11;             // 1 ns * 4^10 = 1 ms: past that, no_switch
 const double kSwingTolerance = 0.05;  // settled output within 5 % of its rail
@@ -29,6 +30,18 @@ const OutputFunction& functionOf(const CellModel& cell, const std::string& outpu
 }
 
 std::string edgeWord(bool rising) { return rising ? "RISE" : "FALL"; }
+
+// The input edge whose window holds the output edge a measure belongs to
+// (the last where the output moves in the measure's direction), 0 if none.
+int edgeOf(const TransientKind& kind, const MeasureSpec& m) {
+  bool rising = m.table == "cell_rise" || m.table == "rise_transition";
+  int edge = 0;
+  for (int e = 1; e <= kind.windows; ++e) {
+    int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
+    if (before != after && (after > before) == rising) edge = e;
+  }
+  return edge;
+}
 
 }  // namespace
 
@@ -143,6 +156,7 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
   TemplateText tStore = TemplateText::load("store_value.sp");
   TemplateText tTrack = TemplateText::load("track_delay.sp");
   TemplateText tTrackMin = TemplateText::load("track_min.sp");
+  TemplateText tWindowEdge = TemplateText::load("window_edge.sp");
   const std::string nt = std::to_string(corner.temps.size());
   const std::string ns = std::to_string(grid.slews.size());
   const std::string nl = std::to_string(grid.loads.size());
@@ -164,15 +178,11 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
     f.columns.push_back("status__" + kind.name);
     // The edge a measure belongs to: output edges are where the output level changes.
     for (const auto& m : kind.measures) {
-      std::string edge;
       {
         bool rising = m.table == "cell_rise" || m.table == "rise_transition";
-        for (int e = 1; e <= kind.windows; ++e) {
-          int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
-          if (before != after && (after > before) == rising) edge = std::to_string(e);
-        }
-        if (edge.empty()) throw FlowError(406, cell.name, "no output edge for " + m.name);
-        int e = std::stoi(edge);
+        int e = edgeOf(kind, m);
+        if (e == 0) throw FlowError(406, cell.name, "no output edge for " + m.name);
+        std::string edge = std::to_string(e);
         bool inRising = kind.phases[e].at(m.relatedPin) && !kind.phases[e - 1].at(m.relatedPin);
         if (m.table.rfind("cell_", 0) == 0) {
           measures += tDelay.fill({{"NAME", m.name}, {"RELATED", m.relatedPin}, {"PIN", m.pin},
@@ -193,6 +203,18 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
       vectors << "let " << m.name << " = vector(npts)*0\n";
       f.columns.push_back(m.name);
     }
+    // Window k follows input edge k: a measured edge's window is `win`; a
+    // window that only sets a state (no measured edge in it) is `swin`.
+    std::vector<std::string> starts;
+    std::string windowStarts = "          let ws1 = 0\n", edgeTimes;
+    for (int k = 1; k <= kind.windows + 1; ++k) starts.push_back("ws" + std::to_string(k));
+    for (int k = 1; k <= kind.windows; ++k) {
+      bool measured = false;
+      for (const auto& m : kind.measures) measured = measured || edgeOf(kind, m) == k;
+      windowStarts += "          let ws" + std::to_string(k + 1) + " = ws" + std::to_string(k) +
+                      (measured ? " + win\n" : " + swin\n");
+      edgeTimes += tWindowEdge.fill({{"K", std::to_string(k)}, {"NEXT", std::to_string(k + 1)}});
+    }
     blocks << tTransient.fill({{"KIND", kind.name},
                                {"DESCRIPTION", kind.description},
                                {"WIN_START", num(kWinStart)},
@@ -200,8 +222,10 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
                                {"NTEMP", nt},
                                {"NSLEW", ns},
                                {"NLOAD", nl},
-                               {"STIMULUS", chop(PulseStimulus::alterLines(cell, kind.phases, kind.name))},
-                               {"NWIN", std::to_string(kind.windows)},
+                               {"STIMULUS", chop(PulseStimulus::alterLines(cell, kind.phases, kind.name, starts))},
+                               {"WINDOW_STARTS", chop(windowStarts)},
+                               {"EDGE_TIMES", chop(edgeTimes)},
+                               {"NEND", std::to_string(kind.windows + 1)},
                                {"STEPS_PER_WINDOW", std::to_string(kStepsPerWindow)},
                                {"SLEW_LOWER", num(th.slewLower)},
                                {"SLEW_UPPER", num(th.slewUpper)},
@@ -215,6 +239,7 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
                                {"STEPS_PER_EDGE", std::to_string(kStepsPerEdge)},
                                {"WIN_FACTOR", num(kWinFactor)},
                                {"WIN_MIN", num(kWinMin)},
+                               {"RAMP_SPAN", num(kRampSpan)},
                                {"WIN_GROWTH", num(kWinGrowth)},
                                {"MAX_TRIES", std::to_string(kMaxTries)}});
   }

@@ -1,5 +1,6 @@
 #include "sim/NgspiceRunner.h"
 
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -66,7 +67,7 @@ namespace {
 // Runs `cmd` under /bin/sh; while it runs, hands every new JS_PROGRESS line
 // of `log` to onProgress.  Returns the wait status (-1 if it cannot start).
 int runWatching(const std::string& cmd, const std::string& log,
-                const std::function<void(const std::string&)>& onProgress) {
+                const std::function<void(const std::string&)>& onProgress, double& cpuSeconds) {
   pid_t pid = ::fork();
   if (pid < 0) return -1;
   if (pid == 0) {
@@ -92,14 +93,18 @@ int runWatching(const std::string& cmd, const std::string& log,
     }
   };
   int status = 0;
+  // wait4: the shell's CPU time includes the ngspice it waited for.
+  struct rusage usage {};
   while (true) {
-    pid_t r = ::waitpid(pid, &status, WNOHANG);
+    pid_t r = ::wait4(pid, &status, WNOHANG, &usage);
     if (r == pid) break;
     if (r < 0 && errno != EINTR) return -1;
     scan();
     ::usleep(200000);
   }
   scan();
+  cpuSeconds = double(usage.ru_utime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec) +
+               double(usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_stime.tv_usec);
   return status;
 }
 
@@ -114,9 +119,12 @@ RunOutcome NgspiceRunner::run(const std::string& deckText, const std::string& wo
   std::string cmd = "cd " + shellQuote(workDir) +
                     " && ngspice -b deck.sp -o ngspice.log >ngspice.stdout 2>&1";
   auto t0 = std::chrono::steady_clock::now();
-  int rc = runWatching(cmd, workDir + "/ngspice.log", onProgress);
+  double cpu = 0.0;
+  int rc = runWatching(cmd, workDir + "/ngspice.log", onProgress, cpu);
   auto t1 = std::chrono::steady_clock::now();
-  RunOutcome out{workDir, std::chrono::duration<double>(t1 - t0).count()};
+  RunOutcome out{workDir, std::chrono::duration<double>(t1 - t0).count(), cpu};
+  // CPU seconds beside the results: load-robust cost figures (bench_cells).
+  writeFileAtomic(workDir + "/" + cpuFile, formatDouble(cpu, 6) + " " + formatDouble(out.seconds, 6) + "\n");
 
   std::string log, stdoutText;
   readFile(workDir + "/ngspice.log", log);

@@ -8,10 +8,13 @@ namespace js {
 struct RunOutcome {
   std::string workDir;    // holds deck.sp, ngspice.log and the result files
   double seconds = 0.0;   // wall time of the ngspice process
+  double cpuSeconds = 0.0;  // its user + system CPU time (robust under load)
 };
 
 class NgspiceRunner {
 public:
+  // "CPU WALL" seconds of the session, written into workDir after the run.
+  static constexpr const char* cpuFile = "cpu.txt";
   // Writes deck.sp and .spiceinit (decks/spiceinit) into workDir, runs
   // `ngspice -b deck.sp -o ngspice.log` there.  Throws FlowError 701 when
   // ngspice cannot start, 702 when it rejects the deck (its first error line

@@ -64,13 +64,21 @@ foreach vdd_v 1.8 0.9
     let is = 0
     foreach tramp_v 1.666666667e-11 1.666666667e-10
       * --- A__Y: combinational A -> Y
-      let win = 1e-09 + 2*$tramp_v
+      let win = 1e-09 + 1*$tramp_v
+      * The first step of a load is the edge step accepted at the previous
+      * load of this slew row: transitions grow with load, so it resolves the
+      * edge without the re-run the window's own step would need.
+      let step_guess = 0
+      * Windows that only set a state (a latch's close and data edges) last
+      * the window of the row's lightest load, not the heavier loads' longer one.
+      let setup_win = 0
       let il = 0
       foreach load_v 1e-15 1e-14
         let p = (((iv*1 + it)*2 + is)*2 + il)
         let pt_index[p] = p
         let tries = 0
-        let fine_step = 0
+        let fine_step = step_guess
+        let refined = 0
         let done = 0
         alter cload c=$load_v
         while done = 0
@@ -79,12 +87,22 @@ foreach vdd_v 1.8 0.9
           let dec = 10^(floor(log10(win)) - 1)
           let win = ceil(win/dec)*dec
           let tdv = win/10
+          let swin = win
+          if setup_win > 0
+            if setup_win < win
+              let swin = setup_win
+            end
+          end
+          * Edge k starts at tdv + ws<k>; the transient ends one window after the last.
+          let ws1 = 0
+          let ws2 = ws1 + win
+          let ws3 = ws2 + win
           * Stimulus: no alterparam, so no reset: temp and options persist
           * A: 0 -> 1 at edge 1, back after 1 window(s)
           let pv1 = 0*vdd_now
           let pv2 = 1*vdd_now
-          let pdel = tdv + 0*win
-          let pwid = 1*win - $tramp_v
+          let pdel = tdv + ws1
+          let pwid = (ws2 - ws1) - $tramp_v
           let pper = 1000*win
           set pv1_s = "$&pv1"
           set pv2_s = "$&pv2"
@@ -92,7 +110,7 @@ foreach vdd_v 1.8 0.9
           set pwid_s = "$&pwid"
           set pper_s = "$&pper"
           alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
-          let tstop = tdv + 2*win
+          let tstop = tdv + ws3
           let tstep = win/400
           if fine_step > 0
             if fine_step < tstep
@@ -109,29 +127,23 @@ foreach vdd_v 1.8 0.9
           set vhi_s = "$&vhi"
           set vin_s = "$&vin_th"
           set vout_s = "$&vout_th"
-          * Input edge k starts at tdv + (k-1)*win.  Measurements open half a
+          * Input edge k starts at tdv + ws<k>.  Measurements open half a
           * tdv before it; the charge integral closes just after the ramp.
-          let m1 = 0.05*win
-          let m2 = 1.05*win
-          let m3 = 2.05*win
-          let r1 = (tdv + $tramp_v)*1.00001
-          let r2 = (tdv + win + $tramp_v)*1.00001
-          let r3 = (tdv + 2*win + $tramp_v)*1.00001
-          set e1_s = "$&m1"
-          set e2_s = "$&m2"
-          set e3_s = "$&m3"
-          set r1_s = "$&r1"
-          set r2_s = "$&r2"
-          set r3_s = "$&r3"
-          * swing checks: before the first edge, before each later edge, at the end
+          * Swing checks: before the first edge, before each later edge, at the end.
           let c0 = 0.05*win
-          let c1 = 1.099*win
-          let c2 = 2.099*win
-          let c3 = 3.099*win
           set c0_s = "$&c0"
+          let m1 = 0.05*win + ws1
+          let r1 = (tdv + ws1 + $tramp_v)*1.00001
+          let c1 = ws2 + 0.099*win
+          set e1_s = "$&m1"
+          set r1_s = "$&r1"
           set c1_s = "$&c1"
+          let m2 = 0.05*win + ws2
+          let r2 = (tdv + ws2 + $tramp_v)*1.00001
+          let c2 = ws3 + 0.099*win
+          set e2_s = "$&m2"
+          set r2_s = "$&r2"
           set c2_s = "$&c2"
-          set c3_s = "$&c3"
           tran $tstep_s $tstop_s
           rusage trantime
           set tplot = $curplot
@@ -187,6 +199,7 @@ foreach vdd_v 1.8 0.9
           let delay_here = 0
           let trans_here = 0
           let trans_min = 1e30
+          let edge_step = 0
           let accept = 1
           if swing_ok = 1
             if meas_ok = 1
@@ -202,8 +215,9 @@ foreach vdd_v 1.8 0.9
               end
               let edge_step = trans_min/20
               if tstep > edge_step
-                if fine_step = 0
+                if refined = 0
                   let fine_step = 0.5*edge_step
+                  let refined = 1
                   let accept = 0
                 end
               end
@@ -237,10 +251,15 @@ foreach vdd_v 1.8 0.9
                 let status__A__Y[p] = 2
               end
               let done = 1
+              let step_guess = edge_step
               * next load: a window several times the slowest response seen
-              let win = 6*(delay_here + trans_here) + 2*$tramp_v
+              let win = 6*(delay_here + trans_here) + 1*$tramp_v
               if win < 2e-10
                 let win = 2e-10
+              end
+              if setup_win = 0
+                let dec = 10^(floor(log10(win)) - 1)
+                let setup_win = ceil(win/dec)*dec
               end
               if delay_here > max_delay
                 let max_delay = delay_here
@@ -249,12 +268,16 @@ foreach vdd_v 1.8 0.9
           else
             let tries = tries + 1
             let win = win*4
+            * an output that did not settle: set-up windows grow with the window again
+            let setup_win = 0
             if tries >= 11
               let status__A__Y[p] = 1
               let done = 1
-              let win = 1e-09 + 2*$tramp_v
+              let win = 1e-09 + 1*$tramp_v
             end
           end
+          * For bench_cells: simulated time, step cap, accepted, output settled
+          echo JS_TRAN A__Y $&tstop $&tstep $&accept $&swing_ok
           destroy $tplot
           setplot $resplot
         end
