@@ -1,8 +1,9 @@
       * --- {{KIND}}: {{DESCRIPTION}}
       let win = {{WIN_START}} + {{RAMP_SPAN}}*$tramp_v
-      * The first step of a load is the edge step accepted at the previous
-      * load of this slew row: transitions grow with load, so it resolves the
-      * edge without the re-run the window's own step would need.
+      * The edge step accepted at the previous load of this slew row: when the
+      * window's own step is coarser, this load would fail the edge check
+      * (transitions grow with load), so it starts at the re-run's half edge
+      * step and the coarse first transient is not run.
       let step_guess = 0
       * Windows that only set a state (a latch's close and data edges) last
       * the window of the row's lightest load, not the heavier loads' longer one.
@@ -12,7 +13,7 @@
         let p = (((iv*{{NTEMP}} + it)*{{NSLEW}} + is)*{{NLOAD}} + il)
         let pt_index[p] = p
         let tries = 0
-        let fine_step = step_guess
+        let fine_step = 0
         let refined = 0
         let done = 0
         alter cload c=$load_v
@@ -34,6 +35,14 @@
 {{STIMULUS}}
           let tstop = tdv + ws{{NEND}}
           let tstep = win/{{STEPS_PER_WINDOW}}
+          if refined = 0
+            if step_guess > 0
+              if tstep > step_guess
+                let fine_step = 0.5*step_guess
+                let refined = 1
+              end
+            end
+          end
           if fine_step > 0
             if fine_step < tstep
               let tstep = fine_step

@@ -65,9 +65,10 @@ foreach vdd_v 1.8 0.9
     foreach tramp_v 1.666666667e-11 1.666666667e-10
       * --- A__Y: combinational A -> Y
       let win = 1e-09 + 1*$tramp_v
-      * The first step of a load is the edge step accepted at the previous
-      * load of this slew row: transitions grow with load, so it resolves the
-      * edge without the re-run the window's own step would need.
+      * The edge step accepted at the previous load of this slew row: when the
+      * window's own step is coarser, this load would fail the edge check
+      * (transitions grow with load), so it starts at the re-run's half edge
+      * step and the coarse first transient is not run.
       let step_guess = 0
       * Windows that only set a state (a latch's close and data edges) last
       * the window of the row's lightest load, not the heavier loads' longer one.
@@ -77,7 +78,7 @@ foreach vdd_v 1.8 0.9
         let p = (((iv*1 + it)*2 + is)*2 + il)
         let pt_index[p] = p
         let tries = 0
-        let fine_step = step_guess
+        let fine_step = 0
         let refined = 0
         let done = 0
         alter cload c=$load_v
@@ -112,6 +113,14 @@ foreach vdd_v 1.8 0.9
           alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
           let tstop = tdv + ws3
           let tstep = win/400
+          if refined = 0
+            if step_guess > 0
+              if tstep > step_guess
+                let fine_step = 0.5*step_guess
+                let refined = 1
+              end
+            end
+          end
           if fine_step > 0
             if fine_step < tstep
               let tstep = fine_step
