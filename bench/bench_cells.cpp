@@ -169,7 +169,9 @@ int main(int argc, char** argv) {
   }
   // CPU per value = transients per value x steps per transient x CPU per step
   // (timing transients) / timing share of the CPU.
-  auto ref = cells.find("nand2_1");
+  auto ref = cells.end();
+  for (auto it = cells.begin(); it != cells.end(); ++it)
+    if (it->first == "nand2_1" || it->first == "sky130_fd_sc_hd__nand2_1") ref = it;
   if (ref == cells.end() || ref->second.cpu <= 0.0) return 0;
   const CellFigures& n = ref->second;
   auto tpv = [](const CellFigures& f) { return ratio(f.timingTransients, f.values); };
