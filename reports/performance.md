@@ -37,17 +37,20 @@ Reproduce: `make bench` (or `build/bench_timing_loop --cache DIR --samples 7`).
 
 # Throughput of `make lab` (issue 18)
 
+### First step: sessions split by slew rows
+
 Measured 2026-12-16 on the development machine (8 cores) **shared with other
 sessions**: the 1-minute load average was 15–41 during the "before" run and
 12–22 (mean 19.5 over 33 samples) during the "after" run, so our 8 jobs got
 roughly a third of the machine.  Wall times and utilisation below are those of
-a loaded machine; CPU seconds per value are the load-robust figures.  Cold
+a loaded machine; CPU seconds per value were taken as the load-robust figures
+(the second step below found them to move by up to 30 % with the load).  Cold
 cache, lab-nominal (13×13), the 7 lab cells, Liberty, merge, OpenSTA and Yosys
 read-back.
 
 - before: main at 77041b6 — one ngspice session per cell and one for the
   latch's constraints: `make lib-check CORNER=lab-nominal` under `/usr/bin/time`.
-- after: this branch — the heavy cells split by slew rows
+- after: the heavy cells split by slew rows
   (`characterise --part K/N`, counts in `mk/cell-parts.mk`), the latch's
   constraints by rows of the enable's transition axis (`constraints --part`),
   joined by `joulescale join`; `make lib` starts the heaviest sessions first.
@@ -72,65 +75,167 @@ the direct-run agreement therefore hold unchanged (same Liberty).
 | – its constraints | ≈ 1270 | 3 | 572.1 | 392.4 | 39 | – |
 | **make lab** | **1317.3 s wall, 1492.9 s CPU** | 27 | | **816.8 s wall, 1567.1 s CPU** | | |
 
-- Figure `lab-wall-time`: 816.8 s (target <= 120 s)
+The figures of that run (the parts, 8 jobs, load average ≈ 19):
+816.8 s wall, 1.61× against 1317.3 s, 24.0 % of 8 cores, and a CPU per
+value ratio of 9.6× (latch 278.7 ms, nand2_1 29.1 ms).
+
+### Second step: the timing deck (this branch)
+
+Measured 2026-12-16 on the same machine, again **shared**: load average
+17–24 from other sessions throughout; by the helper rules at most 3 jobs,
+so `make lab JOBS=3` (cold cache, the parts as above, the latch's three
+constraint sessions started first beside the timing parts).  Each call timed
+by the `JS=` wrapper (`/usr/bin/time -f "%e %U %S"`), the whole run under
+`/usr/bin/time`: **2107.6 s wall, 1652.2 s CPU** (1649.7 s of it in
+`joulescale` calls), CPU / (wall × 3) = 26.1 %.  The wall time is that of 3
+jobs on a loaded machine and does not compare with the 8-job runs above; on
+an idle 8-core machine the CPU sum bounds it at ≥ 206 s.
+
+| cell | before: CPU ms per CSV row (816.8 s run) | after: sessions | after: CPU s | CSV rows | after: CPU ms per CSV row | before → after, ratio to nand2_1 |
+|---|---|---|---|---|---|---|
+| nand2_1 | 29.1 | 1 | 53.0 | 1408 | 37.7 | 1.0 → 1.0 |
+| lpflow_clkinvkapwr_2 | 43.2 | 1 | 41.2 | 704 | 58.6 | 1.5 → 1.6 |
+| lpflow_inputiso1n_1 | 90.7 | 3 | 165.9 | 1408 | 117.8 | 3.1 → 3.1 |
+| lpflow_inputiso0p_1 | 96.7 | 3 | 166.7 | 1408 | 118.4 | 3.3 → 3.1 |
+| lpflow_clkbufkapwr_8 | 213.9 | 3 | 177.2 | 704 | 251.7 | 7.4 → 6.7 |
+| lpflow_isobufsrc_4 | 208.6 | 6 | 314.6 | 1408 | 223.4 | 7.2 → 5.9 |
+| lpflow_inputisolatch_1 | 278.7 | 7 | 373.4 | 1410 | 264.8 | 9.6 → 7.0 |
+| – its constraints | (392.4 s) | 3 | 356.6 | 39 | – | – |
+| **make lab** | 816.8 s wall, 1567.1 s CPU (8 jobs) | 27 | 1652.2 s CPU | | | 2107.6 s wall (3 jobs) |
+
+CPU seconds are *not* load-proof on this machine: nand2_1, whose deck
+costs the same as before (table below), went from 29.1 to 37.7 ms per row
+between the two runs, +30 % from the machine alone (shared cores and
+caches).  The ratios to nand2_1 within one run are the comparable figures;
+the deck's own effect is the A/B below, both decks run back to back on the
+kit's 7×7 grid at tt_025C_1v80 (`joulescale characterise`, CPU by
+`/usr/bin/time`, same load):
+
+| cell | deck before: CPU s | this deck: CPU s | change | transients per point before → after | time steps per point before → after |
+|---|---|---|---|---|---|
+| nand2_1 | 22.3 | 22.4 | +0 % | 1.46 → 1.14 | 2580 → 2538 |
+| lpflow_isobufsrc_4 | 75.4 | 66.3 | −12 % | 1.97 → 1.14 | 5116 → 4894 |
+| lpflow_inputisolatch_1 | 104.0 | 91.7 | −12 % | 1.63 → 1.14 | 5337 → 5182 |
+
+- Figure `lab-wall-time`: 2107.6 s (target <= 120 s)
 - Figure `lab-speedup`: 1.61 x (target >= 2.9 x)
 - Figure `lab-core-utilisation`: 24.0 % (target >= 80 %)
-- Figure `slowest-cell-cpu-per-value-ratio`: 9.6 x (target <= 3 x)
+- Figure `slowest-cell-cpu-per-value-ratio`: 7.0 x (target <= 3 x)
 
-Utilisation is CPU / (wall × 8): 14.2 % before, 24.0 % after.  An earlier
-after run with the constraints still in one session (load mean 12.6) took
-713.7 s wall, 26.3 % — its end was the constraints session alone.  The
-split costs one model load per extra session (7.4 s CPU measured here for a
-load-only deck; 3.7 s idle): 20 extra sessions, ≈ 5 % more CPU.  On an idle
-machine the sum of CPU (≈ 1250–1570 s) over 8 cores bounds the wall time
-from below at ≈ 160–200 s, with the longest session (a constraint part,
-137 s CPU) under that: the 2-minute target needs less CPU, not only more cores.
+`lab-speedup` and `lab-core-utilisation` are those of the 8-job run above:
+this run's 3 jobs give no 8-core figure (its CPU / (wall × 3) is 26.1 %).
+The ratio 7.0× uses the accounting of the 9.6× (CPU of the `characterise`
+calls per CSV row); of the change, the deck accounts for ≈ 12 % (the A/B), the
+rest is within the run-to-run spread above.  Over the ngspice timing sessions
+alone (`bench_cells`, below) the latch is at 9.1×.
+
+What the deck does differently (decks/timing_transient.sp, src/deck/TimingProcedure.cpp):
+
+- **No coarse first transient that would be re-run.**  The deck before ran
+  every load with a step of window/400 and, when that step was coarser than
+  1/20 of the fastest output transition, once more at half the edge step:
+  0.46–0.97 re-runs per point.  Now each load knows the edge step accepted
+  at the previous load of its slew row (transitions grow with load) and, when
+  the window's step is coarser than it, starts at half of it: re-runs only
+  at the first load of a row (1/13 at 13×13: 0.08 per point).
+- **Windows of one input ramp**, not two, + 6 (delay + transition).
+- **A latch's set-up windows** (its close and data edges, which measure
+  nothing) last the window of the row's lightest load, not the heavier
+  loads' longer one.
+- `echo JS_TRAN` per timing transient (simulated time, step, accepted,
+  settled) for `bench_cells`; each session writes its CPU seconds
+  (`cpu.txt`, from `wait4`, src/sim/NgspiceRunner.cpp).
+
+Tried and left out, each measured on the 7×7 grid at tt_025C_1v80 against
+the deck before and a 10× finer step:
+
+| change | CPU (latch / isobufsrc_4) | largest change of a value | why left out |
+|---|---|---|---|
+| first step = the previous load's edge step (1/20 of its transition) instead of half of it | −30 % / −32 % | 0.17 % (latch), 5.3 % = 69 fs on a 1.30 ps delay (isobufsrc_4) | 69 fs is 2.5× the deck before's own error there (28 fs, below) |
+| set-up edges ramped at the grid's fastest slew, set-up windows 6 (delay + transition) + that ramp | +29 % (latch; noise), steps −9 % | 0.58 % (latch cell_fall SLEEP_B→Q, 9 values over 0.5 %) | the latch's opening delay remembers how its set-up edges ramped |
+| window/200 instead of window/400 | nand2_1 steps −6 % | 0.14 % | no gain worth it: the steps are set by ngspice's error control at the edges, not by the window's cap |
+
+## Accuracy against the deck before (issue 18, item 4)
+
+The requirement: every table value within 0.5 % of what the deck before gives
+on the same points.  Where 0.5 % of a value is smaller than that deck's own
+numerical error, the comparison takes that measured error as a floor.  The
+error was measured with the deck before and a copy of it with both steps 10×
+finer (`JS_DECK_DIR` = a copy of decks/ with `win/400` → `win/4000` and the
+edge check 1/20 → 1/200; `joulescale characterise --corner
+corners/tt_025C_1v80.corner`, whole 7×7 grid for the latch, `--part 7/7`
+for isobufsrc_4, `--part 1/7` for nand2_1):
+
+| cell (values) | deck before against 10× finer: median / 95th pct / max | this deck against 10× finer: median / max | this deck against the deck before: max |
+|---|---|---|---|
+| lpflow_inputisolatch_1 (392) | 0.008 % / 0.064 % / 0.20 % | 0.006 % / 0.10 % | 0.17 % |
+| lpflow_isobufsrc_4, 1.5 ns row (56) | 0.008 % / – / 2.1 % (28.1 fs) | 0.019 % / 1.5 % | 0.67 % = 8.7 fs |
+| nand2_1, whole grid (392) | – | – | 0.12 % |
+
+The one value where the deck before is more than 0.5 % off its own 10× finer
+step: isobufsrc_4 cell_fall SLEEP→X, 1.5 ns input, 1.41 fF: 1.3015 ps
+against 1.3296 ps, 28.1 fs (2.1 %).  This deck gives 1.3102 ps there: 8.7 fs
+(0.67 %) from the deck before and closer to the finer step.  Every other
+value of the three cells' 7×7 tables is within 0.17 % of the deck before.
+
+The test `DeckAccuracy.SampleWithinHalfPercentOfTheDeckBefore`
+(tests/unit/deck/DeckAccuracyTest.cpp) runs one slew row of each of the three
+cells (168 values: tests/cases/deck/present_deck_sample.csv holds the deck
+before's and the 10× finer step's values) and requires each within 0.5 % of
+the deck before, or — only where the deck before is itself more than 0.5 %
+off the finer step — within the 28 fs floor measured above.  Wall time 242 s
+on this loaded machine, 66 s CPU (one session at a time).
 
 ## Where the time goes, per cell (`bench_cells`)
 
-`build/bench_cells --cache DIR` (also run by `make bench`) reads a run cache's
-sessions; at lab-nominal 13×13 (identical before and after, the same
-transients):
+`build/bench_cells --cache CACHE` (also run by `make bench`) reads a run
+cache's timing sessions; for the `make lab` run above (13×13):
 
-| cell | transistors | timing points | transients per point | re-runs per point | time points per timing transient |
+| cell | sessions | CPU s | table values | CPU ms per value | transients per point | step re-runs per point | window re-runs per point | simulated ns per transient | time steps per transient |
+|---|---|---|---|---|---|---|---|---|---|
+| nand2_1 | 1 | 40.7 | 1352 | 30.1 | 1.08 | 0.08 | 0.00 | 7.94 | 2022 |
+| lpflow_clkinvkapwr_2 | 1 | 28.9 | 676 | 42.7 | 1.08 | 0.08 | 0.00 | 6.09 | 1974 |
+| lpflow_inputiso1n_1 | 3 | 154.1 | 1352 | 114.0 | 1.08 | 0.08 | 0.00 | 8.32 | 4853 |
+| lpflow_inputiso0p_1 | 3 | 153.1 | 1352 | 113.2 | 1.08 | 0.08 | 0.00 | 8.10 | 5025 |
+| lpflow_clkbufkapwr_8 | 3 | 163.6 | 676 | 242.0 | 1.08 | 0.08 | 0.00 | 6.04 | 4339 |
+| lpflow_isobufsrc_4 | 6 | 298.7 | 1352 | 220.9 | 1.08 | 0.08 | 0.00 | 6.76 | 4395 |
+| lpflow_inputisolatch_1 | 7 | 370.6 | 1352 | 274.1 | 1.08 | 0.08 | 0.00 | 8.19 | 4191 |
+
+Time outside the transients (model load, control language) is 22–30 % of
+the heavy cells' sessions and 41–45 % of nand2_1's and clkinvkapwr_2's.
+The ratios to nand2_1, split into factors (CPU per value = timing transients
+per value × time steps per transient × CPU per time step ÷ the timing
+transients' share of the session):
+
+| cell | CPU per value | transients per value | steps per transient | CPU per step | 1 / timing share |
 |---|---|---|---|---|---|
-| nand2_1 | 4 | 338 | 1.51 | 0.51 | 1662 |
-| lpflow_clkinvkapwr_2 | 5 | 169 | 1.50 | 0.50 | 1745 |
-| lpflow_inputiso1n_1 | 8 | 338 | 1.80 | 0.80 | 2995 |
-| lpflow_inputiso0p_1 | 8 | 338 | 1.82 | 0.82 | 3142 |
-| lpflow_clkbufkapwr_8 | 20 | 169 | 1.73 | 0.73 | 3099 |
-| lpflow_isobufsrc_4 | 18 | 338 | 2.00 | 1.00 | 2728 |
-| lpflow_inputisolatch_1 | 16 | 507 | 1.70 | 0.70 | 3183 |
+| lpflow_inputisolatch_1 | 9.11 x | 1.50 x | 2.07 x | 3.90 x | 0.75 x |
+| lpflow_isobufsrc_4 | 7.35 x | 1.00 x | 2.17 x | 4.06 x | 0.83 x |
+| lpflow_clkbufkapwr_8 | 8.05 x | 1.00 x | 2.15 x | 4.74 x | 0.79 x |
 
-The latch against nand2_1, per CSV value (9.6× CPU): 1.50× more transient
-points for the same number of values (its SLEEP_B kinds measure one output edge
-in three windows), 1.13× more transients per point (re-runs), 1.92× more time
-points per transient (three windows; slower internal settling widens them) —
-3.2× together — and ≈ 3× more CPU per time point (16 transistors against 4).
-isobufsrc_4 (7.2×): 1.32× transients, 1.64× time points, ≈ 3.3× per time point
-(18 transistors).  The transistor count is intrinsic; the rest is the deck.
+- The latch against nand2_1: 1.5× the transients per value (its two
+  SLEEP_B→Q kinds measure one output edge after two set-up edges, 2 values
+  per transient against 4), 2.07× the time steps per transient (three
+  windows against two, and its internal nodes move at every edge, so
+  ngspice's error control takes small steps three times), 3.9× the CPU per
+  step (16 transistors against 4, and more Newton iterations).  The deck's
+  re-runs are gone (1.08 transients per point for every cell).
+- isobufsrc_4 (18 transistors): the same transients per value as nand2_1,
+  2.17× the steps (slower output edges into its internal nodes) and 4.1×
+  per step.
+- The ≈ 4× per time step is the transistor count and stays.  What is left in
+  the deck is the latch's 1.5 × 2.07: measuring two values per set-up
+  sequence; set-up edges with a faster ramp broke the 0.5 % (above).  The
+  steps per transient are set by ngspice's error control at the edges: the
+  window's own step cap moves them by 6 % (window/200 on nand2_1).
 
-What the deck could drop, measured on the 7×7 kit grid at tt_025C_1v80
-(`characterise` of nand2_1, isobufsrc_4 and the latch, time points summed over
-timing transients, values compared with the present deck):
-
-| change | nand2_1 | isobufsrc_4 | latch | largest value change |
-|---|---|---|---|---|
-| first step of each load = previous load's edge step (trans_min/20) | −18.6 % | −32.6 % | −21.0 % | 0.20 %, except 5.2 % |
-| … and window 2·tramp → tramp (+ 6·(delay+transition)) | −28.8 % | −42.4 % | −36.0 % | 0.47 %, except 5.3 % |
-
-The exception is a near-zero delay, isobufsrc_4 cell_fall SLEEP→X at 1.5 ns
-input, 1.41 fF: 1.30 ps becomes 1.23 ps.  Any change of the time step moves a
-1 ps difference of two 0.7 ns crossings by more than 0.5 % of itself, so
-neither change meets "every value within 0.5 %" and neither is in the deck;
-they are the measured lead for the CPU-per-value target (reports/unmet.md).
-Carrying a *finer* guess (the previous load's trans_min/40) made every
-transient finer and cost more (+22 % time points on nand2_1).  Skipping grid
-points by interpolation error (issue item 3) is not done.
-
-Reproduce: `make lab` on a cold cache (`CACHE=` a new folder) under
-`/usr/bin/time`; `PARTS_ALL=1` gives the before run's one session per cell;
-`build/bench_cells --cache CACHE`.
+Reproduce: `make lab JOBS=3 CACHE=<new folder> RESULTS=<new folder>
+JS=<wrapper running /usr/bin/time -a -o LOG -f "%e %U %S $*" build/joulescale "$@">`
+under `/usr/bin/time`; `build/bench_cells --cache <that cache>`; the A/B
+and accuracy runs: `JS_DECK_DIR=<copy of decks/ before> <joulescale built at
+08b1deb> characterise --cell C --corner corners/tt_025C_1v80.corner --out D
+--cache <new folder>` beside the same call of this build.
+Skipping grid points by interpolation error (issue item 3) is not done.
 
 ## Monte Carlo (issue 15)
 
@@ -187,3 +292,8 @@ point are in the table at the top.
 13×13 (826, 571, 354, 233 s) and the lab-nominal Liberty end to end (288 s).
 
 - Figure `ci-2-core-minutes`: 45.8 min (target <= 20 min)
+
+Not re-measured after the issue-18 deck change (a 2-core CI run takes
+≈ 46 min): the change saves ≈ 12 % CPU on the heavy cells' timing sessions
+and nothing on the small ones; the DeckAccuracy test it adds costs 66 s CPU
+(242 s wall on the loaded machine, cold cache).

@@ -12,10 +12,10 @@ a row.
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
 | `kit-extracted-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % | 13.0 % | `make kit-agreement NETLIST=extracted JOBS=4` | met at tt (6.1 %, 5.7 %) and ss_n40C_1v76; at the ff and ss kit points our extracted delays keep the plain netlist's process-corner offset (about ±10 points, ours slower at ff and faster at ss), a model-section difference, not the netlist (reports/extraction.md) |
 | `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 18.5 % (ff_n40C_1v56; ff 14.9–18.5 %, ss except ss_n40C_1v76 11.0–15.2 %) | same | as above |
-| `lab-wall-time` (reports/performance.md) | ≤ 120 s | 816.8 s (load average ≈ 19 from other sessions on the 8 cores) | `make lab` on a cold cache under `/usr/bin/time` | the parts keep 8 jobs running, but the machine was shared; on an idle machine the CPU sum (≈ 1250–1570 s) bounds it at ≈ 160–200 s: the deck must spend less CPU per value |
-| `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, both on a loaded machine) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removes the serial tail, not CPU |
-| `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % (before 14.2 %) | CPU / (wall × 8) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
-| `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 9.6 x (latch 278.7 ms, nand2_1 29.1 ms per value) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | ≈ 3× is transistor count (16 vs 4); the remaining 3.2× is deck (windows, time step, re-runs); the step and window changes that cut 21–42 % of time points move a near-zero delay by 5 % and so fail the 0.5 % requirement |
+| `lab-wall-time` (reports/performance.md) | ≤ 120 s | 2107.6 s with 3 jobs (the helper limit on the shared machine; load average 17–24); the last 8-job run gave 816.8 s | `make lab JOBS=3` on a cold cache under `/usr/bin/time` | the CPU sum (1652 s) bounds an idle 8-core run at ≥ 206 s; the deck change saves ≈ 12 % CPU on the heavy cells (A/B at 7×7) and nothing on nand2_1: the steps are set by ngspice's error control at the edges, and ≈ 4× CPU per step is transistor count |
+| `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, 8 jobs, both on a loaded machine; not re-measured with 8 jobs since: the helper limit is 3) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removed the serial tail; the deck change (≈ 12 % of the heavy cells' CPU) is not enough for 2.9× |
+| `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % of 8 cores (8-job run; the 3-job run gives 26.1 % of 3 cores) | CPU / (wall × cores) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
+| `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 7.0 x (latch 264.8 ms, nand2_1 37.7 ms per CSV row; before 9.6 x); over the ngspice timing sessions alone 9.1 x (`bench_cells`) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | per value the latch has 1.5× the transients (two values per set-up sequence), 2.07× the time steps per transient (error control at three edges) and 3.9× the CPU per step (16 transistors against 4); the deck's re-runs are gone (1.08 transients per point); ramping the set-up edges faster moved latch delays by 0.58 % and a coarser carried step a 1.3 ps delay by 69 fs (2.5× the old deck's own 28 fs error), so neither is in |
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
-| `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
-| `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
+| `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
+| `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s), measured before the issue-18 deck change; not re-measured (a 2-core run takes 46 min) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) is the lever; the deck change saves ≈ 12 % on heavy cells, and the new DeckAccuracy test adds 66 s CPU |
