@@ -184,7 +184,12 @@ cells (168 values: tests/cases/deck/present_deck_sample.csv holds the deck
 before's and the 10× finer step's values) and requires each within 0.5 % of
 the deck before, or — only where the deck before is itself more than 0.5 %
 off the finer step — within the 28 fs floor measured above.  Wall time 242 s
-on this loaded machine, 66 s CPU (one session at a time).
+on this loaded machine, 66 s CPU (one session at a time).  With this deck
+the whole suite passes (241 tests, `ctest -j3`, 2127 s wall on the loaded
+machine), among them the direct-run agreement at lab-nominal
+(`DirectAgreement.LabNominalCellsAndChainAgreeWithDirectRuns`), the planted
+faults and `SlewPartRun` (parts still equal the whole session: the carried
+step and set-up window start afresh at every slew row).
 
 ## Where the time goes, per cell (`bench_cells`)
 
