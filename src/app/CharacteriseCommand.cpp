@@ -19,7 +19,7 @@ namespace {
 
 const char* kHelp =
     "usage: joulescale characterise --cell NAME --corner FILE --out DIR [--cache DIR] [--netlist FILE]\n"
-    "                               [--part K/N] [-q]\n"
+    "                               [--decks DIR] [--part K/N] [-q]\n"
     "\n"
     "Runs the cell's session deck (decks/timing.sp: timing, input capacitance,\n"
     "leakage) at every VDD and temperature of the corner in one ngspice session,\n"
@@ -31,13 +31,15 @@ const char* kHelp =
     "  --out DIR       output directory, checked for writing before simulating\n"
     "  --cache DIR     run cache (default: cache)\n"
     "  --netlist FILE  another netlist holding the subckt (a study copy)\n"
+    "  --decks DIR     deck templates from DIR instead of decks/ (a study copy of the\n"
+    "                  whole folder; the run cache keys on the deck text)\n"
     "  --part K/N      only slew rows K, K+N, K+2N... (1-based) in a session of their own:\n"
     "                  DIR/NAME.part-K-of-N.csv; `joulescale join` makes NAME.csv of all N\n"
     "  -q              no progress lines on stderr\n"
     "PDK_ROOT (default /opt/pdk) must hold sky130A.\n";
 
 int runCharacterise(int argc, char** argv) {
-  const CellRunArgs a = CellRunArgs::parse(argc, argv, true);
+  const CellRunArgs a = CellRunArgs::parse(argc, argv, true, true);
   const Corner& corner = a.corner;
   const std::string& cell = a.cell;
   FlowPaths paths = FlowPaths::fromEnvironment(a.cacheDir);

@@ -10,6 +10,7 @@
 #include "cell/CellModelFile.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
+#include "liberty/CellEntryBuilder.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyWriter.h"
 #include "measure/ConstraintRow.h"
@@ -51,20 +52,9 @@ std::string writeOne(const Args& a, const Corner& corner, const KitLibrary& kit,
                      const std::vector<Measurement>& rows, const std::vector<ConstraintRow>& constraintRows,
                      const std::string& out) {
   LibertyWriter writer(kit, corner);
-  CellEntry entry;
-  entry.model = model;
-  entry.tables = TableAssembler::assemble(rows, model, writer.vdd(), writer.temperature(), corner.process, a.csv);
+  CellEntry entry = CellEntryBuilder::fromRows(kit, model, rows, writer.vdd(), writer.temperature(), corner.process, a.csv);
   if (!a.constraints.empty())
     TableAssembler::addConstraints(entry.tables, constraintRows, model, a.constraints);
-  entry.area = kit.area(model.name);
-  if (!model.arcs.empty()) {
-    const TimingArc& first = model.arcs.front();
-    try {
-      entry.kitGrid = kit.delayGrid(model.name, first.pin, first.relatedPin);
-    } catch (const FlowError&) {
-      // No kit arc to compare with: the comment then says "measured grid".
-    }
-  }
   std::string text = writer.writeLibrary(LibertyWriter::libraryName(corner, model.name), {entry});
   makeParentDirs(out);
   writeFileAtomic(out, text);

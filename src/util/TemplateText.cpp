@@ -8,7 +8,17 @@
 
 namespace js {
 
+namespace {
+std::string& chosenDir() {
+  static std::string dir;
+  return dir;
+}
+}  // namespace
+
+void TemplateText::useTemplateDir(const std::string& dir) { chosenDir() = dir; }
+
 std::string TemplateText::templateDir() {
+  if (!chosenDir().empty()) return chosenDir();
   if (const char* dir = std::getenv("JS_DECK_DIR")) return dir;
   return std::string(JS_SOURCE_DIR) + "/decks";
 }

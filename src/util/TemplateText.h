@@ -7,8 +7,8 @@ namespace js {
 
 class TemplateText {
 public:
-  // Reads decks/<name> from the template directory (JS_DECK_DIR env or the
-  // source tree's decks/).  Throws FlowError 501 if unreadable.
+  // Reads decks/<name> from the template directory (useTemplateDir, else
+  // JS_DECK_DIR env, else the source tree's decks/).  Throws FlowError 503 if unreadable.
   static TemplateText load(const std::string& name);
   explicit TemplateText(std::string text, std::string name = "<text>")
       : text_(std::move(text)), name_(std::move(name)) {}
@@ -19,6 +19,9 @@ public:
   const std::string& text() const { return text_; }
 
   static std::string templateDir();
+  // The whole process reads its templates from `dir` (characterise --decks:
+  // a study copy of decks/ with a template changed).  "" = back to the default.
+  static void useTemplateDir(const std::string& dir);
 
 private:
   std::string text_;

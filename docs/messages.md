@@ -41,6 +41,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-53 | src/app/CellRunArgs.h | --decks  …  holds no spiceinit: not a deck template folder (a copy of decks/) |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
