@@ -141,6 +141,11 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
     while (i + 2 < axis.size() && axis[i + 1] < v) ++i;
     return i;
   };
+  auto onAxis = [](const std::vector<double>& axis, double v) {
+    for (double a : axis)
+      if (std::fabs(v - a) <= 1e-6 * std::fabs(a)) return true;   // the CSV's digits
+    return false;
+  };
   std::vector<size_t> owners;
   std::vector<DirectPoint> corners;
   for (size_t i = 0; i < out.points.size(); ++i) {
@@ -148,6 +153,15 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
     if (c.status != "ok") continue;
     bool delayOut = !c.small && std::fabs(c.delayError) > out.tolerance;
     if (!delayOut && std::fabs(c.transitionError) <= out.tolerance) continue;
+    // A point on the grid: OpenSTA read table values there, so the point is
+    // its own grid check (its bracket would be itself and three neighbours).
+    if (onAxis(g.slews, c.point.slew) && onAxis(g.loads, c.point.load)) {
+      DirectComparison& own = out.points[i];
+      own.gridChecked = true;
+      own.gridDelayError = c.small ? 0 : c.delayError;
+      own.gridTransitionError = c.transitionError;
+      continue;
+    }
     size_t is = bracket(g.slews, c.point.slew), il = bracket(g.loads, c.point.load);
     for (size_t ds : {0, 1})
       for (size_t dl : {0, 1}) {

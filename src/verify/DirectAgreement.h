@@ -36,6 +36,7 @@ struct DirectComparison {
   // signed error over those corners (delay: corners with direct delay >
   // smallDelay).  Corners within tolerance while the point is not means the
   // error comes from interpolating between them, not from the table values.
+  // A point on the grid is its own check (no further runs).
   bool gridChecked = false;
   double gridDelayError = 0, gridTransitionError = 0;
   int gridUncompared = 0;           // corners where a side failed or the edges differ

@@ -208,6 +208,8 @@ inline void expectCaught(const CellAgreement& r, const std::string& arcLabel, By
   bool delay = std::fabs(a->worstDelayError) > r.tolerance, transition = std::fabs(a->worstTransitionError) > r.tolerance;
   bool caught = what == By::Delay ? delay : what == By::Transition ? transition : delay || transition;
   EXPECT_TRUE(caught) << arcLabel << " not out of tolerance by the value expected" << describe(r);
+  // on the grid: the table values are wrong, not the interpolation between them
+  EXPECT_EQ(a->interpolationOnly, 0u) << describe(r);
 }
 
 inline void expectPasses(const CellAgreement& r, const std::string& arcLabel) {
