@@ -8,6 +8,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <memory>
 #include <set>
@@ -173,15 +174,6 @@ inline std::vector<DirectPoint> gridPoints(const std::string& cell, const Charac
   return points;
 }
 
-inline CellAgreement validate(const std::string& lib, const std::string& cell, const std::string& cornerName,
-                              const std::vector<DirectPoint>& points) {
-  DirectAgreement::Options o;
-  o.jobs = 2;
-  o.workDir = workDir() + "/sta";
-  DirectAgreement da(paths(), o);
-  return da.compareCell(lib, cell, corner(cornerName), points);
-}
-
 inline std::string describe(const CellAgreement& r) {
   std::string s;
   for (const auto& a : r.arcs)
@@ -189,6 +181,17 @@ inline std::string describe(const CellAgreement& r) {
          formatDouble(a.worstTransitionError * 100, 3) + " %, " + std::to_string(a.failed) + " failed, " +
          std::to_string(a.mismatched) + " edge-mismatched";
   return s;
+}
+
+inline CellAgreement validate(const std::string& lib, const std::string& cell, const std::string& cornerName,
+                              const std::vector<DirectPoint>& points) {
+  DirectAgreement::Options o;
+  o.jobs = 2;
+  o.workDir = workDir() + "/sta";
+  DirectAgreement da(paths(), o);
+  CellAgreement r = da.compareCell(lib, cell, corner(cornerName), points);
+  std::printf("validation of %s:%s\n", lib.c_str(), describe(r).c_str());   // the figures for the report
+  return r;
 }
 
 inline void expectClean(const CellAgreement& r) {

@@ -162,6 +162,7 @@ std::vector<Measurement> longerPmosAt(const std::string& cornerName) {
   Characterised bad = characterise(kClkinv, cornerName, "long-pmos-" + cornerName, {"--netlist", netlist});
   CellAgreement r = validate(libertyByCommand(kClkinv, cornerName, bad), kClkinv, cornerName, gridPoints(kClkinv, bad));
   expectCaught(r, "A v -> Y", By::Delay);
+  expectPasses(r, "A ^ -> Y");   // Y falls through the NMOS: untouched
   return csvRows(bad);
 }
 

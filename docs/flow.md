@@ -54,6 +54,12 @@ the whole session's; leakage only in the part holding the slowest row), and
 `joulescale join` makes the cell's CSV of the N parts.  All share make's
 jobserver; `make lib` starts the heaviest first.
 
+Study copies: `characterise --netlist FILE` measures another netlist holding
+the subckt, `characterise --decks DIR` reads every deck template from DIR (a
+copy of `decks/` with a template changed) instead of `decks/`.  The run cache
+keys on the deck text, so neither mixes with the kit's runs.  The planted-fault
+tests (`tests/unit/faults`, `reports/planted-faults.md`) use both.
+
 
 ## Extracted netlists (`netlist = extracted`, `NETLIST=extracted`)
 
