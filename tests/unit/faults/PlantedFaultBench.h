@@ -212,6 +212,7 @@ inline void expectCaught(const CellAgreement& r, const std::string& arcLabel, By
   bool caught = what == By::Delay ? delay : what == By::Transition ? transition : delay || transition;
   EXPECT_TRUE(caught) << arcLabel << " not out of tolerance by the value expected" << describe(r);
   // on the grid: the table values are wrong, not the interpolation between them
+  EXPECT_GT(a->outOfTolerance, 0u) << describe(r);
   EXPECT_EQ(a->interpolationOnly, 0u) << describe(r);
 }
 
