@@ -71,6 +71,7 @@ average was 17–28 during every measurement. User CPU is the steadier figure.
 |---|---|---|---|
 | before (6 tests, 13×13, 4 cells) | `JS_TEST_CACHE=<empty> taskset -c 0,1 ctest -R Planted --timeout 3000` | 3237 s | 1609 s |
 | after (7 tests, clkinvkapwr_2, hot-7x7 and lab-nominal) | the same | 324 s | 302 s |
+| before, not pinned | `JS_TEST_CACHE=<empty> ctest -R Planted --timeout 3000` | 3842 s (the whole suite and the "after" runs were going at the same time) | 2321 s |
 | after, not pinned | `JS_TEST_CACHE=<empty> ctest -R Planted --timeout 3000` | 675 s (the "before" run was going at the same time) | 321 s |
 | after, as CI runs them (2 jobs) | `JS_TEST_CACHE=<empty> taskset -c 2,3 ctest -R 'PlantedFault\|DecksOption' -j2` | 500 s | 338 s |
 
