@@ -10,6 +10,7 @@
 #include "cell/CellName.h"
 #include "flow/Characteriser.h"
 #include "app/Command.h"
+#include "app/KitSection.h"
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "util/Error.h"
@@ -151,7 +152,11 @@ int runDeviceCommand(int argc, char** argv) {
   writeFileAtomic(outDir + "/device-vdd.csv", DeviceStudy::vddCsv(r.vddParameters));
   std::string command = "joulescale device --out " + outDir + " --cache " + cacheDir +
                         (reportPath.empty() ? "" : " --report " + reportPath);
-  if (!reportPath.empty()) writeFileAtomic(reportPath, report(r, command));
+  if (!reportPath.empty()) {
+    std::string old;
+    readFile(reportPath, old);   // keeps `joulescale junction`'s section
+    writeFileAtomic(reportPath, KitSection::keepSections(old, report(r, command)));
+  }
   size_t failed = 0;
   for (const auto& p : r.parameters) failed += p.failures.empty() ? 0 : 1;
   for (const auto& p : r.vddParameters) failed += p.failures.empty() ? 0 : 1;

@@ -15,6 +15,7 @@
 #include "cell/CellName.h"
 #include "flow/Characteriser.h"
 #include "app/Command.h"
+#include "app/KitSection.h"
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
@@ -343,7 +344,11 @@ int runTripCommand(int argc, char** argv) {
   makeDirs(outDir);
   writeFileAtomic(outDir + "/vtc.csv", vtc.str());
   writeFileAtomic(outDir + "/trip-voltage.csv", trip.str());
-  if (!reportPath.empty()) writeFileAtomic(reportPath, md.str());
+  if (!reportPath.empty()) {
+    std::string old;
+    readFile(reportPath, old);   // keeps `joulescale junction`'s section
+    writeFileAtomic(reportPath, KitSection::keepSections(old, md.str()));
+  }
   size_t hits = 0;
   double seconds = 0;
   for (const auto& r : runs) hits += r.hit ? 1 : 0, seconds += r.seconds;

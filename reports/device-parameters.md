@@ -126,3 +126,25 @@ S in mV/decade; eta in mV/V; V_T and V_T,ap in V; I_off in A (whole device); I_o
 None.
 
 CSV: `results/device/device-parameters.csv` (this table, SI units) and `results/device/device-vdd.csv` (per VDD, every size and temperature).
+
+<!-- section junction: begin -->
+## What the extracted junction areas change (issue 17)
+
+Regenerate with `make junction` (runs `joulescale junction --out results/junction --cache cache --trip-report reports/trip-voltage.md --device-report reports/device-parameters.md`). The transistors of sky130_fd_sc_hd__lpflow_clkinvkapwr_2 with a terminal on its output Y, each twice in one deck (`decks/junction_iv.sp`, tt): as the kit netlist gives it (w, l only) and with the ad/as/pd/ps Magic extracts from the layout (drain = the output side). Off state: V_gs = 0, |V_ds| = 0.3 V, source and body at 0. The drain current carries the drain junction's current, the source current the channel's.
+
+| device | model | W (um) | drain ad (um^2) / pd (um) | T (C) | drain I_off kit netlist (A) | drain I_off extracted (A) | extracted / kit | channel I_off (A) |
+|---|---|---|---|---|---|---|---|---|
+| X0 | nfet_01v8 | 0.42 | 0.0588 / 0.7 | -40 | 1.03e-14 | 3.05e-16 | 0.0296 | 4.91e-18 |
+| X0 | nfet_01v8 | 0.42 | 0.0588 / 0.7 | 25 | 1.45e-14 | 4.68e-15 | 0.323 | 4.2e-15 |
+| X1 | pfet_01v8_hvt | 1 | 0.14 / 1.28 | -40 | 1.03e-14 | 3e-16 | 0.0291 | 3.13e-20 |
+| X1 | pfet_01v8_hvt | 1 | 0.14 / 1.28 | 25 | 1.11e-14 | 1.25e-15 | 0.113 | 8.3e-16 |
+| X2 | pfet_01v8_hvt | 1 | 0.265 / 2.53 | -40 | 1.03e-14 | 3e-16 | 0.0291 | 3.13e-20 |
+| X2 | pfet_01v8_hvt | 1 | 0.265 / 2.53 | 25 | 1.11e-14 | 1.8e-15 | 0.161 | 8.3e-16 |
+| X3 | nfet_01v8 | 0.42 | 0.0588 / 0.7 | -40 | 1.03e-14 | 3.05e-16 | 0.0296 | 4.91e-18 |
+| X3 | nfet_01v8 | 0.42 | 0.0588 / 0.7 | 25 | 1.45e-14 | 4.68e-15 | 0.323 | 4.2e-15 |
+| X4 | pfet_01v8_hvt | 1 | 0.14 / 1.28 | -40 | 1.03e-14 | 3e-16 | 0.0291 | 3.13e-20 |
+| X4 | pfet_01v8_hvt | 1 | 0.14 / 1.28 | 25 | 1.11e-14 | 1.25e-15 | 0.113 | 8.3e-16 |
+
+Drain I_off extracted / kit netlist, over these devices: 0.0291 .. 0.0296 at -40 C; 0.113 .. 0.323 at 25 C.
+
+<!-- section junction: end -->

@@ -270,3 +270,31 @@ A point that is not a working inverter shows its status instead of a V_M; gain a
 ## Flags and failures
 
 40 (stage, VDD, temperature) points are not working inverters (listed in the tables above with their status). 0 model rows had an input that could not be extracted.
+
+<!-- section junction: begin -->
+## What the extracted junction areas change (issue 17)
+
+Regenerate with `make junction` (runs `joulescale junction --out results/junction --cache cache --trip-report reports/trip-voltage.md --device-report reports/device-parameters.md`). lpflow_clkinvkapwr_2 A->Y from the kit netlist (no ad/as/pd/ps: BSIM4's fixed junction saturation current) and from its Magic-extracted, LVS-checked netlist (`joulescale extract`: the layout's ad/as/pd/ps and parasitic capacitances), the same DC transfer deck (`decks/vtc.sp`, tt) otherwise; a V_M only where both are working inverters.
+
+| T (C) | VDD (V) | V_M kit netlist (mV) | V_M extracted (mV) | extracted - kit (mV) | gain kit / extracted |
+|---|---|---|---|---|---|
+| -40 | 0.2 | not an inverter: no_full_swing | not an inverter: no_full_swing | - | 2.63 / 175.01 |
+| 25 | 0.2 | 88.5 | 85.4 | -3.1 | 7.39 / 8.90 |
+| -40 | 0.3 | 197.8 | 90.2 | -107.6 | 8.40 / 3.68 |
+| 25 | 0.3 | 136.1 | 135.5 | -0.6 | 11.37 / 11.51 |
+| -40 | 0.4 | 200.3 | 143.2 | -57.1 | 10.82 / 6.28 |
+| 25 | 0.4 | 186.0 | 185.9 | -0.1 | 13.10 / 13.10 |
+| -40 | 0.5 | 211.1 | 196.5 | -14.6 | 13.94 / 12.63 |
+| 25 | 0.5 | 236.5 | 236.4 | +0.0 | 14.40 / 14.40 |
+| -40 | 0.6 | 250.1 | 247.9 | -2.2 | 16.69 / 16.38 |
+| 25 | 0.6 | 287.0 | 287.0 | +0.0 | 15.54 / 15.54 |
+| -40 | 0.8 | 349.5 | 349.4 | +0.0 | 19.52 / 19.51 |
+| 25 | 0.8 | 387.1 | 387.1 | +0.0 | 17.37 / 17.37 |
+| -40 | 1 | 449.1 | 449.1 | +0.0 | 21.34 / 21.33 |
+| 25 | 1 | 482.5 | 482.5 | +0.0 | 18.07 / 18.07 |
+| -40 | 1.8 | 799.5 | 799.5 | +0.0 | 20.86 / 20.86 |
+| 25 | 1.8 | 838.1 | 838.1 | +0.0 | 18.26 / 18.26 |
+
+Largest |extracted - kit| V_M: 107.6 mV at -40 C and VDD <= 0.6 V, 3.1 mV at 25 C (all VDD).
+
+<!-- section junction: end -->
