@@ -23,12 +23,25 @@ export PDK_ROOT
 # NETLIST=extracted (or extracted-rc): the same flow on Magic-extracted, LVS-checked
 # netlists (corners get `netlist = $(NETLIST)`, results go to $(RESULTS)/$(NETLIST); mk/extracted.mk).
 NETLIST ?= kit
+# MODELS=discrete: corners get `models = discrete` (the kit's ngspice/sky130.lib.spice, the
+# foundry's per-corner models; reports/extraction.md), results go to $(RESULTS)/discrete.
+MODELS ?= continuous
+ifeq ($(MODELS),discrete)
+override RESULTS := $(RESULTS)/discrete
+endif
 ifneq ($(filter extracted extracted-rc,$(NETLIST)),)
 override RESULTS := $(RESULTS)/$(NETLIST)
-CORNER_FILE = $(RESULTS)/corners/$(CORNER).corner
-else
-CORNER_FILE = corners/$(CORNER).corner
 endif
+ifneq ($(filter extracted extracted-rc,$(NETLIST))$(filter discrete,$(MODELS)),)
+CORNER_DIR = $(RESULTS)/corners
+$(CORNER_DIR)/%.corner: corners/%.corner
+	@mkdir -p $(@D)
+	@{ cat $<; echo; $(if $(filter-out kit,$(NETLIST)),echo "netlist = $(NETLIST)";) \
+	   $(if $(filter discrete,$(MODELS)),echo "models = discrete";) } > $@.tmp && mv $@.tmp $@
+else
+CORNER_DIR = corners
+endif
+CORNER_FILE = $(CORNER_DIR)/$(CORNER).corner
 
 .PHONY: all setup build lab csv test bench clean
 all: lab

@@ -25,10 +25,6 @@ EXTRACTED_LIMIT ?= 0.10
 
 .PHONY: extract
 
-$(RESULTS)/corners/%.corner: corners/%.corner
-	@mkdir -p $(@D)
-	@{ cat $<; echo; echo "netlist = $(NETLIST)"; } > $@.tmp && mv $@.tmp $@
-
 extract: build
 	@for c in $(CELLS); do $(JS) extract --cell $$c --out $(RESULTS)/netlists/$$c \
 	    --resistance $(if $(filter extracted-rc,$(NETLIST)),on,off) || exit 1; done

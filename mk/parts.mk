@@ -15,7 +15,7 @@ define PART_RULES
 $(PART_PREFIX)$(1).csv: $(foreach k,$(shell seq 1 $(2)),$(PART_PREFIX)$(1).part-$(k)-of-$(2).csv) $(JS)
 	@$(JS) join --out $$@ $$(filter %.csv,$$^)
 
-$(PART_PREFIX)$(1).part-%-of-$(2).csv: corners/$(CORNER).corner $(JS)
+$(PART_PREFIX)$(1).part-%-of-$(2).csv: $(CORNER_FILE) $(JS)
 	@mkdir -p $$(@D)
 	@$(JS) characterise --cell $(1) --corner $$< --out $$(@D) --cache $(CACHE) --part $$*/$(2)
 

@@ -51,8 +51,8 @@ $(FAULT_NETLIST): $(KIT_NETLIST)
 	     on && $$3 == "a_110_47#" && $$6 ~ /pfet/ {n=sub(/ l=150000u/, " l=300000u"); if (!n) exit 1} \
 	     on {print} on && /^\.ends/ {exit}' $< > $@.tmp && mv $@.tmp $@
 
-$(FAULT_CSV): $(FAULT_NETLIST) corners/$(FAULT_CORNER).corner $(JS) | build
-	-$(JS) characterise --cell $(FAULT_CELL) --corner corners/$(FAULT_CORNER).corner \
+$(FAULT_CSV): $(FAULT_NETLIST) $(CORNER_DIR)/$(FAULT_CORNER).corner $(JS) | build
+	-$(JS) characterise --cell $(FAULT_CELL) --corner $(CORNER_DIR)/$(FAULT_CORNER).corner \
 	    --netlist $(FAULT_NETLIST) --out $(@D) --cache $(CACHE)
 
 # NETLIST=extracted has its own kit-agreement (mk/extracted.mk).

@@ -221,6 +221,10 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       if (value != "kit" && value != "extracted" && value != "extracted-rc")
         throw FlowError(214, where, "netlist must be kit, extracted or extracted-rc, not '" + value + "'");
       c.netlist = value;
+    } else if (key == "models") {
+      if (value != "continuous" && value != "discrete")
+        throw FlowError(3200, where, "models must be continuous or discrete, not '" + value + "'");
+      c.models = value;
     } else if (key == "description") {
       c.description = value;
     } else {

@@ -33,6 +33,10 @@ struct Corner {
   // LVS-checked, parasitic C; src/extract/LayoutExtractor) or "extracted-rc"
   // (the same with Magic's extresist resistances).
   std::string netlist = "kit";
+  // models: "continuous" (combined/sky130.lib.spice, the default) or
+  // "discrete" (ngspice/sky130.lib.spice: the foundry's binned per-corner
+  // models, whose ff/ss spread matches the kit's tables; reports/extraction.md).
+  std::string models = "continuous";
   std::string description;
   std::string sourcePath;
 

@@ -144,7 +144,9 @@ std::string LayoutExtractor::canonicalElements(const std::string& text) {
   return out;
 }
 
-Extraction LayoutExtractor::extract(const std::string& cell, const std::string& dir, bool resistance) const {
+Extraction LayoutExtractor::extract(const std::string& cell, const std::string& outDir, bool resistance) const {
+  // Magic and Netgen run in dir and the script cd's there: a relative --out would be resolved twice.
+  const std::string dir = absolutePath(outDir);
   Extraction ex;
   ex.cell = cell;
   std::string mag = magPath(cell);

@@ -56,6 +56,9 @@ ProgressSink rowCounter(const ProgressSink& say, const std::string& what, size_t
 
 Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
   modelIdentity_ = RunCache::modelIdentity(paths_.modelDir());
+  // Read now, not on first use: threads may share one Characteriser.
+  if (fileExists(paths_.modelLibFor("discrete")))
+    discreteIdentity_ = RunCache::modelIdentity(paths_.modelDirFor("discrete"));
 }
 
 CellModel Characteriser::cellModel(const std::string& cellName, const ProgressSink& say) {
@@ -97,6 +100,13 @@ CellModel Characteriser::modelFor(const std::string& cellName, const Corner& cor
   return cell;
 }
 
+const std::string& Characteriser::identityFor(const std::string& models) const {
+  if (models != "discrete") return modelIdentity_;
+  if (discreteIdentity_.empty())
+    throw FlowError(3201, paths_.modelLibFor(models), "models = discrete, but the kit has no such model library");
+  return discreteIdentity_;
+}
+
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
                                                   const ProgressSink& say, const SlewPart& part) {
   CharacterisationResult result;
@@ -105,9 +115,9 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   Thresholds th = kit.thresholds();
   CharGrid fullGrid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
   CharGrid grid = part.subGrid(fullGrid);
-  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib(),
+  result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLibFor(corner.models),
                                   part.holdsLeakage(fullGrid.slews.size()));
-  RunCache cache(paths_.cacheDir, modelIdentity_);
+  RunCache cache(paths_.cacheDir, identityFor(corner.models));
   std::string dir = cache.runOrReuse(result.deck.text, Deck::outputFiles(),
                                      cellName + " at " + corner.name, result.timingCacheHit,
                                      result.ngspiceSeconds,
@@ -142,8 +152,9 @@ std::vector<ConstraintRow> Characteriser::constraints(const std::string& cellNam
   for (size_t ir : part.rows(t.index1.size())) grid.relatedPinTransition.push_back(t.index1[ir]);
   // The output load during the constraint runs: the smallest of the cell's delay grid.
   double load = delayGrid.loads.front();
-  ConstraintDeckText deck = ConstraintProcedure::write(cell, corner, grid, th, load, paths_.modelLib());
-  RunCache cache(paths_.cacheDir, modelIdentity_);
+  ConstraintDeckText deck =
+      ConstraintProcedure::write(cell, corner, grid, th, load, paths_.modelLibFor(corner.models));
+  RunCache cache(paths_.cacheDir, identityFor(corner.models));
   double seconds = 0;
   std::string dir = cache.runOrReuse(deck.text, {ConstraintDeckText::resultFile, ConstraintDeckText::widthFile},
                                      cellName + " constraints at " + corner.name, cacheHit, seconds,

@@ -49,8 +49,11 @@ private:
   // cellModel(cellName), or with the corner's `netlist = extracted` the same
   // functions and arcs on the cell's layout-extracted, LVS-checked subckt.
   CellModel modelFor(const std::string& cellName, const Corner& corner, const ProgressSink& say);
+  // The run cache's model identity for a corner's `models`.
+  const std::string& identityFor(const std::string& models) const;
   FlowPaths paths_;
   std::string modelIdentity_;
+  std::string discreteIdentity_;
 };
 
 }  // namespace js

@@ -14,6 +14,12 @@ std::string FlowPaths::netlist() const {
 }
 std::string FlowPaths::modelDir() const { return pdkRoot + "/sky130A/libs.tech/combined"; }
 std::string FlowPaths::modelLib() const { return modelDir() + "/sky130.lib.spice"; }
+std::string FlowPaths::modelDirFor(const std::string& models) const {
+  return models == "discrete" ? pdkRoot + "/sky130A/libs.tech/ngspice" : modelDir();
+}
+std::string FlowPaths::modelLibFor(const std::string& models) const {
+  return modelDirFor(models) + "/sky130.lib.spice";
+}
 std::string FlowPaths::kitLiberty(const std::string& kitCorner) const {
   return kitLibertyPath(pdkRoot, kitCorner);
 }

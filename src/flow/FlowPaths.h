@@ -12,6 +12,9 @@ struct FlowPaths {
   std::string netlist() const;    // sky130_fd_sc_hd.spice
   std::string modelLib() const;   // combined/sky130.lib.spice
   std::string modelDir() const;   // combined/
+  // A corner's `models`: continuous -> modelLib(), discrete -> ngspice/sky130.lib.spice.
+  std::string modelLibFor(const std::string& models) const;
+  std::string modelDirFor(const std::string& models) const;
   std::string kitLiberty(const std::string& kitCorner) const;
   // PDK_ROOT from the environment; FlowError 901 if sky130A is not there.
   static FlowPaths fromEnvironment(const std::string& cacheDir);

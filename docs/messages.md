@@ -41,6 +41,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-61 | src/app/JunctionCommand.cpp | junction needs --out DIR |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -439,3 +440,11 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-3200 | src/corner/Corner.cpp | models must be continuous or discrete, not ' … ' |
+| JS-3201 | src/flow/Characteriser.cpp | models = discrete, but the kit has no such model library |
+| JS-3202 | src/device/JunctionDeck.cpp |   … extracted card has no  |
+| JS-3203 | src/device/JunctionDeck.cpp | no extracted transistor has a terminal on  |
+| JS-3204 | src/device/JunctionDeck.cpp | expected  …  rows, found  |
+| JS-3205 | src/device/JunctionDeck.cpp | row  …  is not at  …  C |
+| JS-3206 | src/app/JunctionCommand.cpp | cannot read the report to add the junction section to |
+| JS-3207 | src/app/JunctionCommand.cpp | no plain inverter stage to compare |
