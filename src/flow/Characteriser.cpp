@@ -93,9 +93,13 @@ CellModel Characteriser::modelFor(const std::string& cellName, const Corner& cor
   std::string dir = paths_.cacheDir + "/extracted/" + cellName + ".XXXXXX";
   if (!::mkdtemp(dir.data())) throw FlowError(911, dir, "cannot create the extraction folder");
   if (say) say(cellName + ": extracting the layout (Magic, Netgen LVS)");
-  Extraction ex = LayoutExtractor(paths_.pdkRoot).extract(cellName, dir, corner.netlist == "extracted-rc");
+  LayoutExtractor extractor(paths_.pdkRoot);
+  Extraction ex = extractor.extract(cellName, dir, corner.netlist == "extracted-rc");
   cell.netlist = NetlistReader::readCell(ex.netlistPath, cellName);
   LayoutExtractor::collapseSubnodes(cell.netlist);
+  // The run folder is removed below and differs per run: name the layout, so
+  // that the parts of one cell (make's --part K/N sessions) write the same cell model.
+  cell.netlist.sourcePath = extractor.magPath(cellName) + " (" + corner.netlist + ")";
   std::filesystem::remove_all(dir);
   return cell;
 }

@@ -76,6 +76,8 @@ void expectKitAgreement(const std::string& cell, size_t delayPoints) {
   EXPECT_EQ(r.failedRows(), 0u);
   // The timing deck simulated the extracted subckt, not the kit's.
   EXPECT_NE(r.deck.text.find(" ad="), std::string::npos);
+  // Named by its layout, not the removed run folder: the parts of one cell must agree (joulescale join).
+  EXPECT_EQ(r.cell.netlist.sourcePath, LayoutExtractor(test::pdkRoot()).magPath(cell) + " (extracted)");
   KitLibrary kit = KitLibrary::read(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80"));
   DelayAgreementResult d = KitAgreement::checkDelayAgreement(r.rows, kit, 0.10);
   EXPECT_EQ(d.points, delayPoints);   // cell_rise and cell_fall, 7x7, per arc
