@@ -35,8 +35,8 @@ for v in continuous-own discrete-own continuous-sf continuous-fs; do
   # exit 5: a bar of the report missed, which is what is measured here, not an error
   rc=0
   $JS kit-compare --results "$OUT/$v" --out "$OUT/$v/cmp" --report "$OUT/$v/cmp.md" --corners "$cs" --cells $CELL \
-      >/dev/null || rc=$?
+      >"$OUT/$v/cmp.log" 2>&1 || rc=$?
   [ $rc -eq 0 ] || [ $rc -eq 5 ] || exit $rc
-  awk -v v="$v" -F'|' '/^\| (tt|ff|ss)_/ { gsub(/ /, "", $2); printf "%-16s %-14s signed median %8s  median |error| %8s\n", v, $2, $5, $4 }' \
+  awk -v v="$v" -F'|' '/^## Per corner/ { on = 1; next } /^## / { on = 0 } on && /^\| (tt|ff|ss)_/ { gsub(/ /, "", $2); printf "%-16s %-14s signed median %8s  median |error| %8s\n", v, $2, $5, $4 }' \
       "$OUT/$v/cmp.md"
 done
