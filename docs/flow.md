@@ -71,6 +71,16 @@ netlist (LVS has shown it is the same circuit); the timing decks simulate the
 extracted subckt. `joulescale extract --cell C --out DIR` does the extraction
 alone.
 
+## Model library (`models = continuous | discrete`, `MODELS=discrete`)
+
+A corner's decks load `.lib <library> <process>`. `models = continuous` (the
+default) is the kit's `libs.tech/combined/sky130.lib.spice`; `models = discrete`
+is `libs.tech/ngspice/sky130.lib.spice`, the foundry's binned per-corner models,
+whose ff/ss spread is the one the kit's ff/ss tables show (reports/extraction.md,
+`scripts/model_sections.sh`). `make ... MODELS=discrete` writes such corners
+under `results/discrete/corners/` (with `NETLIST=extracted`:
+`results/discrete/extracted/`). The run cache keys on the library folder used.
+
 `make -j` in parallel.
 
 ## The V/T grid (issue 12)

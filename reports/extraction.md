@@ -41,6 +41,12 @@ Cost: `make kit-csvs NETLIST=extracted JOBS=4` over the 16 kit corners and 7 cel
 100 min CPU); with the cache warm, `make kit-agreement NETLIST=extracted` takes 1.2 min
 (112 extractions + LVS, every deck served by the cache). The histogram beside the plain one
 reads the plain run's `results/validate/kit-errors.csv` (`make kit-agreement` first).
+The 16-corner figures were measured before the slew-row parts (issue 18) were merged; on the
+merged tree, `make kit-agreement NETLIST=extracted` ran the five parted cells on the plain
+corner file and `joulescale join` refused an extracted cell's parts (each named its removed
+run folder as the cell model's source, JS-2312); both are fixed (mk/parts.mk reads the
+generated corner, the cell model names the layout), and the three-corner run below went
+through them.
 
 ## Resistance: extresist works, and is not used
 
@@ -126,10 +132,65 @@ shifts every corner the same way, +11 to +20 points of signed error (the layout'
 capacitances slow every cell), and at tt that lands within 4 % of the kit. What remains
 is where the plain netlist already sat: relative to its own tt offset (-12 %), the plain
 netlist is about 10 points slower than the kit at the ff points (-1 to -3 %) and about
-10 points faster at the ss points (-21 to -25 %). The extracted netlist keeps that spread
-(+15 to +18 % at ff, -8 to -14 % at ss), so it comes from the process sections of
-`combined/sky130.lib.spice` against whatever the kit's ff/ss tables were made with, not
-from the netlist; no netlist change moves ff and ss in opposite directions.
+10 points faster at the ss points (-21 to -25 %); the extracted netlist keeps that spread
+(+15 to +18 % at ff, -8 to -14 % at ss). The next section measures where it comes from.
+
+## The ff/ss offset is the model library (measured)
+
+Every corner loads `.lib <library> <process>` with the corner's own section (the decks'
+first card; `process = ff` at the ff points, `ss` at the ss points), by default from
+`libs.tech/combined/sky130.lib.spice`: the *continuous* models, one model per device whose
+ff/ss sections shift a few parameters (`continuous/parameters_fet_<section>.spice`; the hvt
+PMOS and the 1.8 V NMOS shift together, `MC_MM_SWITCH=0`, no mismatch). The kit ships a
+second library, `libs.tech/ngspice/sky130.lib.spice`: the *discrete* (binned) foundry models
+with one model file per device and corner (`corners/ff.spice` includes
+`sky130_fd_pr__nfet_01v8__ff.pm3.spice`, `sky130_fd_pr__pfet_01v8_hvt__ff.pm3.spice`, ...).
+The kit's Liberty headers do not say which was used (all 16 give `nom_process : 1`,
+`operating_conditions` process 1, the same 20/80 % slew and 50 % delay thresholds,
+`slew_derate_from_library : 1`, ns and pF; the provenance of the tables is not published,
+<https://github.com/fossi-foundation/ciel/issues/127>). Thresholds and units therefore do
+not differ between the kit's tt and ff/ss tables.
+
+The corner key `models = discrete` (`MODELS=discrete` in make; default `continuous`) loads
+the discrete library in the same section. lpflow_clkinvkapwr_2 from its extracted netlist,
+each library in each kit point's own section, and the continuous library's mixed sections
+(`bash scripts/model_sections.sh`; median over the cell's 98 delay points; signed / absolute):
+
+| kit point | continuous, own section | discrete, own section | continuous, sf | continuous, fs |
+|---|---:|---:|---:|---:|
+| tt_025C_1v80 | -2.5 % / 5.7 % | -7.2 % / 8.3 % | | |
+| ff_n40C_1v56 | +9.5 % / 9.5 % | -5.9 % / 8.5 % | +24.4 % / 44.4 % | +31.1 % / 31.1 % |
+| ff_100C_1v95 | +5.6 % / 17.0 % | -10.5 % / 11.0 % | | |
+| ss_100C_1v60 | -11.0 % / 13.5 % | -3.8 % / 7.5 % | -28.4 % / 39.9 % | -24.5 % / 26.1 % |
+| ss_n40C_1v44 | -7.7 % / 11.1 % | +0.2 % / 8.2 % | | |
+
+With the continuous library the signed error runs from -11.0 % (ss) to +9.5 % (ff), 20.5
+points; with the discrete one from -10.5 % to +0.2 %, 10.7 points, and the sign no longer
+follows the process corner. The mixed sections are far off (the kit's ff/ss are not sf/fs).
+The same with all 7 cells at three kit points (`make kit-csvs NETLIST=extracted
+MODELS=discrete KIT_CORNERS="ff_n40C_1v56 ss_100C_1v60 tt_025C_1v80" JOBS=3`, then
+`build/joulescale kit-compare --results results/discrete/extracted --out
+results/discrete/extracted/validate --report results/discrete/extracted/kit-3.md --section
+extracted --limit 0.10 --corners "ff_n40C_1v56 ss_100C_1v60 tt_025C_1v80" --cells "<the 7>"`):
+
+| corner | continuous (kit-agreement.md): median abs / signed | discrete: median abs / signed |
+|---|---:|---:|
+| ff_n40C_1v56 | 18.5 % / +18.5 % | 8.4 % / -2.8 % |
+| ss_100C_1v60 | 14.3 % / -13.4 % | 7.7 % / -1.1 % |
+| tt_025C_1v80 | 6.1 % / +3.8 % | 7.3 % / -3.7 % |
+| **the three** | | **7.7 %** (median abs transition 8.5 %) |
+
+So the ff/ss offset is the model library: the kit's ff/ss tables follow the discrete
+foundry corner models, whose process spread is about twice that of the continuous
+library's ff/ss sections, and with them the worst corner of the extracted comparison
+(ff_n40C_1v56) meets the 10 % bar. It is not the netlist, nor the sections (sf/fs), nor the
+thresholds or units. Not done here: the other 13 kit points with `MODELS=discrete` (the
+discrete library costs about 3x the ngspice time: lpflow_clkinvkapwr_2's extracted session
+took 148-182 s with it against 41-69 s with the continuous one, the same shared, loaded
+8-core machine; the 72 sessions of the 3 corners above took ≈ 50 min at 3 jobs, so the 16
+corners are ≈ 4-5 h here), and with it the decision whether kit-point corners should default to
+the discrete library; the headline figures in kit-agreement.md stay those of the
+continuous library, and their unmet rows say so.
 
 ## What the extracted junction areas change: leakage
 
@@ -157,7 +218,10 @@ leakage; with the real (smaller) junctions the extracted cells leak 0.12 to 0.56
 much (the latch, whose leakage is dominated by its internal states, 0.91). Hot, the
 area-scaled junction current exceeds the fixed one (ss_100C_1v40: 1.8 to 6.5 times over the
 7 cells). At tt_025C_1v80 and ff_100C_1v95, where the channels dominate, the two agree
-within 16 % (latch at tt: 1.44). The V_M and device tables of trip-voltage.md and
-device-parameters.md were not re-measured on extracted netlists (`joulescale trip` and
-`device` take no netlist option); the leakage rows above are the extracted junctions'
-measured effect.
+within 16 % (latch at tt: 1.44). What the extracted junctions change at cold, low VDD
+in V_M and in each device's off-state current is the `junction` section of
+[trip-voltage.md](trip-voltage.md) and of [device-parameters.md](device-parameters.md)
+(`make junction`): for lpflow_clkinvkapwr_2 at -40 C the extracted drain junctions carry
+about 0.03 times the kit netlist's fixed drain current, and V_M at 0.3 V moves from 197.8
+to 90.2 mV (0.4 V: -57.1 mV; 0.6 V and above: within 2.2 mV); at 25 C it moves by at most
+3.1 mV.
