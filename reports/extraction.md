@@ -45,7 +45,7 @@ The 16-corner figures were measured before the slew-row parts (issue 18) were me
 merged tree, `make kit-agreement NETLIST=extracted` ran the five parted cells on the plain
 corner file and `joulescale join` refused an extracted cell's parts (each named its removed
 run folder as the cell model's source, JS-2312); both are fixed (mk/parts.mk reads the
-generated corner, the cell model names the layout), and the three-corner run below went
+generated corner, the cell model names the layout), and the four-corner run below went
 through them.
 
 ## Resistance: extresist works, and is not used
@@ -165,30 +165,33 @@ each library in each kit point's own section, and the continuous library's mixed
 | ss_n40C_1v44 | -7.7 % / 11.1 % | +0.2 % / 8.2 % | | |
 
 With the continuous library the signed error runs from -11.0 % (ss) to +9.5 % (ff), 20.5
-points; with the discrete one from -10.5 % to +0.2 %, 10.7 points, and the sign no longer
-follows the process corner. The mixed sections are far off (the kit's ff/ss are not sf/fs).
-The same with all 7 cells at three kit points (`make kit-csvs NETLIST=extracted
-MODELS=discrete KIT_CORNERS="ff_n40C_1v56 ss_100C_1v60 tt_025C_1v80" JOBS=3`, then
-`build/joulescale kit-compare --results results/discrete/extracted --out
-results/discrete/extracted/validate --report results/discrete/extracted/kit-3.md --section
-extracted --limit 0.10 --corners "ff_n40C_1v56 ss_100C_1v60 tt_025C_1v80" --cells "<the 7>"`):
+points; with the discrete one from -10.5 % (ff) to +0.2 % (ss), 10.7 points: a residual in
+the same direction, half as large. The mixed sections are far off (the kit's ff/ss are not sf/fs).
+The same with all 7 cells at four kit points (`make kit-csvs NETLIST=extracted
+MODELS=discrete KIT_CORNERS="ff_100C_1v65 ff_n40C_1v56 ss_100C_1v60 tt_025C_1v80" JOBS=3`,
+then `build/joulescale kit-compare --results results/discrete/extracted --out
+results/discrete/extracted/validate --report results/discrete/extracted/kit-4.md --section
+extracted --limit 0.10 --corners "<the 4>" --cells "<the 7>"`):
 
 | corner | continuous (kit-agreement.md): median abs / signed | discrete: median abs / signed |
 |---|---:|---:|
+| ff_100C_1v65 | 18.1 % / +18.1 % | 7.5 % / -5.2 % |
 | ff_n40C_1v56 | 18.5 % / +18.5 % | 8.4 % / -2.8 % |
 | ss_100C_1v60 | 14.3 % / -13.4 % | 7.7 % / -1.1 % |
 | tt_025C_1v80 | 6.1 % / +3.8 % | 7.3 % / -3.7 % |
-| **the three** | | **7.7 %** (median abs transition 8.5 %) |
+| **the four** | | **7.6 %** / -3.1 % (median abs transition 8.1 %) |
 
-So the ff/ss offset is the model library: the kit's ff/ss tables follow the discrete
-foundry corner models, whose process spread is about twice that of the continuous
-library's ff/ss sections, and with them the worst corner of the extracted comparison
-(ff_n40C_1v56) meets the 10 % bar. It is not the netlist, nor the sections (sf/fs), nor the
-thresholds or units. Not done here: the other 13 kit points with `MODELS=discrete` (the
+So the ff/ss offset is mostly the model library: the kit's ff/ss tables follow the
+discrete foundry corner models, whose ff and ss lie further from tt than the continuous
+library's ff/ss sections do, and with them the two worst corners of the extracted comparison
+(ff_n40C_1v56, ff_100C_1v65) meet the 10 % bar. `ExtractedKitAgreement.ClkinvkapwrAtFfDiscrete`
+(tests/unit/extract/DiscreteModelsTest.cpp) holds lpflow_clkinvkapwr_2 at ff_n40C_1v56 to it in CI. It is not the netlist, nor
+the sections (sf/fs), nor the thresholds or units; the half that remains with the discrete
+library is not explained here (extresist at ff/ss was not measured). Not done here: the other 12 kit points with `MODELS=discrete` (the
 discrete library costs about 3x the ngspice time: lpflow_clkinvkapwr_2's extracted session
 took 148-182 s with it against 41-69 s with the continuous one, the same shared, loaded
-8-core machine; the 72 sessions of the 3 corners above took ≈ 50 min at 3 jobs, so the 16
-corners are ≈ 4-5 h here), and with it the decision whether kit-point corners should default to
+8-core machine; the 24 sessions of one corner took ≈ 15-20 min at 3 jobs, so the 12
+corners left are ≈ 3-4 h here), and with it the decision whether kit-point corners should default to
 the discrete library; the headline figures in kit-agreement.md stay those of the
 continuous library, and their unmet rows say so.
 

@@ -10,8 +10,8 @@ a row.
 |---|---|---|---|---|
 | `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
-| `kit-extracted-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % | 13.0 % | `make kit-agreement NETLIST=extracted JOBS=4` | met at tt (6.1 %, 5.7 %) and ss_n40C_1v76; the ff/ss points keep a process-corner offset (ours slower at ff, faster at ss) that is the model library, measured (reports/extraction.md): with the kit's discrete foundry models (`models = discrete`, `MODELS=discrete`) instead of the default continuous `combined/` library the three points measured meet the bar (ff_n40C_1v56 8.4 %, ss_100C_1v60 7.7 %, tt_025C_1v80 7.3 %; 7.7 % over the three); the other 13 points with them (≈ 4-5 h here) and the choice of library for the kit-point corners are open |
-| `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 18.5 % (ff_n40C_1v56; ff 14.9–18.5 %, ss except ss_n40C_1v76 11.0–15.2 %) | same | as above: ff_n40C_1v56 gives 8.4 % with `MODELS=discrete` |
+| `kit-extracted-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % | 13.0 % | `make kit-agreement NETLIST=extracted JOBS=4` | met at tt (6.1 %, 5.7 %) and ss_n40C_1v76; the ff/ss points keep a process-corner offset (ours slower at ff, faster at ss) that is mostly the model library, measured (reports/extraction.md; a residual half as large remains): with the kit's discrete foundry models (`models = discrete`, `MODELS=discrete`) instead of the default continuous `combined/` library the four points measured meet the bar (ff_100C_1v65 7.5 %, ff_n40C_1v56 8.4 %, ss_100C_1v60 7.7 %, tt_025C_1v80 7.3 %; 7.6 % over the four); the other 12 points with them (≈ 3-4 h here) and the choice of library for the kit-point corners are open |
+| `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 18.5 % (ff_n40C_1v56; ff 14.9–18.5 %, ss except ss_n40C_1v76 11.0–15.2 %) | same | as above: ff_n40C_1v56 gives 8.4 % and ff_100C_1v65 7.5 % with `MODELS=discrete` |
 | `lab-wall-time` (reports/performance.md) | ≤ 120 s | 816.8 s (load average ≈ 19 from other sessions on the 8 cores) | `make lab` on a cold cache under `/usr/bin/time` | the parts keep 8 jobs running, but the machine was shared; on an idle machine the CPU sum (≈ 1250–1570 s) bounds it at ≈ 160–200 s: the deck must spend less CPU per value |
 | `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, both on a loaded machine) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removes the serial tail, not CPU |
 | `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % (before 14.2 %) | CPU / (wall × 8) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
