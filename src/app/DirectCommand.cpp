@@ -67,7 +67,8 @@ Args parseArgs(int argc, char** argv) {
       for (const auto& c : split(cl.value(), ','))
         if (!trim(c).empty()) a.cells.push_back(fullCellName(trim(c)));
     } else if (cl.is("--points")) a.points = positive(w, cl.value());
-    else if (cl.is("--chain-points")) a.chainPoints = positive(w, cl.value());
+    else if (cl.is("--chain-points"))   // 0: no chain (a one-cell library, e.g. from a V/T model)
+      a.chainPoints = cl.value() == "0" ? 0 : positive(w, cl.value());
     else if (cl.is("--seed")) a.seed = std::uint32_t(std::strtoul(cl.value().c_str(), nullptr, 10));
     else if (cl.is("--netlist")) a.netlist = cl.value();
     else if (cl.is("--cache")) a.cache = cl.value();
@@ -169,7 +170,8 @@ int runDirectCommand(int argc, char** argv) {
       cells.push_back(c);
     }
     ChainSpec chain = ChainSpec::labChain();
-    for (const auto& pt : check.chainPoints(chain, corner, a.chainPoints)) {
+    for (const auto& pt : a.chainPoints ? check.chainPoints(chain, corner, a.chainPoints)
+                                        : std::vector<std::pair<double, double>>{}) {
       ChainAgreement c = check.compareChain(lib, chain, corner, pt.first, pt.second);
       for (const auto& e : c.edges) {
         std::printf("[%s] chain %s at slew=%g load=%g: OpenSTA %.2f ps, direct %s, error %s%s\n", corner.name.c_str(),

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "app/Command.h"
+#include "app/ModelLiberty.h"
 #include "cell/CellModelFile.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
@@ -34,7 +35,11 @@ const char* kHelp =
     "with several vdd or temperature values gives one library per point,\n"
     "FILE__<tag>.lib (tag e.g. tt_0p60V_n40C).  A failed point refuses the cell.\n"
     "--point TAG writes only that point of the corner, to FILE itself (a V/T\n"
-    "grid's point whose neighbours did not switch still gets its library).\n";
+    "grid's point whose neighbours did not switch still gets its library).\n"
+    "\n"
+    "   or: joulescale liberty --model FILE.vtm --vdd V --temp T --out FILE.lib\n"
+    "Writes the cell's Liberty at any (VDD, T) from its V/T model (docs/vt-model.md)\n"
+    "and FILE.corner, the one-point corner for `joulescale direct --corner`.\n";
 
 struct Args {
   std::string cell, corner, csv, out, constraints, point;
@@ -77,6 +82,8 @@ std::string writeOne(const Args& a, const Corner& corner, const KitLibrary& kit,
 }
 
 int runLiberty(int argc, char** argv) {
+  for (int i = 1; i < argc; ++i)   // from a V/T model instead of a CSV (issue 13)
+    if (std::string(argv[i]) == "--model") return runModelLiberty(argc, argv);
   Args a;
   CommandLine cl(argc, argv);
   while (cl.next()) {

@@ -122,6 +122,15 @@ std::vector<double> refineAxis(const std::vector<double>& axis, int n) {
 
 CharGrid Corner::scaleGrid(const CharGrid& kitGrid) const {
   CharGrid g = kitGrid;
+  auto pick = [](std::vector<double>& axis, const std::vector<int>& keep) {
+    if (keep.empty()) return;
+    std::vector<double> out;
+    for (int i : keep)
+      if (i >= 0 && size_t(i) < axis.size()) out.push_back(axis[size_t(i)]);
+    axis = out;
+  };
+  pick(g.slews, slewPick);
+  pick(g.loads, loadPick);
   for (double& s : g.slews) s *= slewScale;
   for (double& l : g.loads) l *= loadScale;
   g.slews = refineAxis(g.slews, slewRefine);
@@ -215,6 +224,14 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       if (v != std::floor(v) || v < 1 || v > 8)
         throw FlowError(209, where, key + " must be a whole number of steps per kit interval, 1..8: " + value);
       (key == "slew_refine" ? c.slewRefine : c.loadRefine) = int(v);
+    } else if (key == "slew_pick" || key == "load_pick") {
+      std::vector<int>& keep = key == "slew_pick" ? c.slewPick : c.loadPick;
+      keep.clear();
+      for (double v : parseList(value, "", where)) {
+        if (v != std::floor(v) || v < 0 || v > 31 || (!keep.empty() && int(v) <= keep.back()))
+          throw FlowError(3500, where, key + " takes ascending kit index positions from 0: " + value);
+        keep.push_back(int(v));
+      }
     } else if (key == "kit_corner") {
       c.kitCorner = value;
     } else if (key == "netlist") {

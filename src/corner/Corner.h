@@ -29,6 +29,10 @@ struct Corner {
   // rows a light-load delay bends by more than 5 % (reports/direct-agreement.md).
   int slewRefine = 1;                     // slew_refine
   int loadRefine = 1;                     // load_refine
+  // Kit index positions kept (0-based, before scaling and refining); empty =
+  // all.  A reduced grid for the V/T model fit (issue 13, corners/vt-fit.grid).
+  std::vector<int> slewPick;              // slew_pick
+  std::vector<int> loadPick;              // load_pick
   // netlist: "kit" (the plain SPICE), "extracted" (Magic on the kit's layout,
   // LVS-checked, parasitic C; src/extract/LayoutExtractor) or "extracted-rc"
   // (the same with Magic's extresist resistances).

@@ -168,6 +168,13 @@ std::string cornerFileText(const Corner& c) {
   if (c.loadScale != 1.0) s += "load_scale = " + formatDouble(c.loadScale) + "\n";
   if (c.slewRefine != 1) s += "slew_refine = " + std::to_string(c.slewRefine) + "\n";
   if (c.loadRefine != 1) s += "load_refine = " + std::to_string(c.loadRefine) + "\n";
+  auto picks = [](const std::vector<int>& v) {
+    std::string t;
+    for (int i : v) t += (t.empty() ? "" : " ") + std::to_string(i);
+    return t;
+  };
+  if (!c.slewPick.empty()) s += "slew_pick = " + picks(c.slewPick) + "\n";
+  if (!c.loadPick.empty()) s += "load_pick = " + picks(c.loadPick) + "\n";
   return s;
 }
 
