@@ -177,14 +177,6 @@ VtCellModel fitCell(const FlowPaths& paths, const VtGrid& grid, const std::strin
     if (!best || t.w > best->w) best = &t;
   }
   if (!tn || !tp) throw FlowError(3518, cell, "no NMOS and PMOS on an output pin to take the on-currents from");
-  if (const char* dump = std::getenv("JS_VT_DUMP")) {   // TEMP
-    std::string t;
-    for (double tt : {-40.0, 0.0, 25.0, 85.0, 125.0}) {
-      for (auto& s : onCurrents(devices, *tn, {tt})) t += "n," + fmt("%g", s.vdd) + "," + fmt("%g", s.temp) + "," + fmt("%.6g", s.current) + "\n";
-      for (auto& s : onCurrents(devices, *tp, {tt})) t += "p," + fmt("%g", s.vdd) + "," + fmt("%g", s.temp) + "," + fmt("%.6g", s.current) + "\n";
-    }
-    writeFileAtomic(dump, t);
-  }
   m.nmos = OnCurrentFit::fit(onCurrents(devices, *tn, m.fitTemps), startModel(devices, *tn));
   m.pmos = OnCurrentFit::fit(onCurrents(devices, *tp, m.fitTemps), startModel(devices, *tp));
 
@@ -283,12 +275,13 @@ std::string joinNums(const std::vector<double>& v, const char* f) {
 }
 
 std::string report(const std::vector<CellRun>& runs, const std::string& command, const std::string& gridPath,
-                   const std::string& checkGridPath, bool withChecks, bool withInversion, bool& allPass) {
+                   const std::string& checkGridPath, const std::string& outDir, bool withChecks, bool withInversion,
+                   bool& allPass) {
   std::ostringstream o;
   o << "# Voltage-temperature model (issue 13)\n\n"
     << "Regenerate with `make vt-model` (runs `" << command << "`). "
     << "The model is described, with its equations by number, in `docs/vt-model.md`; one model file per cell in "
-       "`models/vt/`. Measured on a shared machine (8 cores, other jobs running).\n\n";
+       "`" + outDir + "/` (`<cell>.vtm`; the held-out points with both values in `<cell>.heldout.csv`). Measured on a shared machine (8 cores, other jobs running).\n\n";
   const VtCellModel& m0 = runs.front().model;
   o << "Fit grid: `" << gridPath << "` (" << fmt("%.2f", m0.vddMin) << "-" << fmt("%.2f", m0.vddMax)
     << " V at " << joinNums(m0.fitTemps, "%g") << " C; every 2nd kit slew and load index). "
@@ -402,7 +395,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
       figures += fig.line();
       if (!fig.met()) allPass = false;
     }
-    detail += "Fit " + fmt("%.1f s", run.fitSeconds) + "; model file `models/vt/" + m.cell + ".vtm` (" +
+    detail += "Fit " + fmt("%.1f s", run.fitSeconds) + "; model file `" + outDir + "/" + m.cell + ".vtm` (" +
               std::to_string(m.parameterCount()) + " fitted numbers: " + std::to_string(2 * OnCurrentModel::kFree) +
               " shared, " + std::to_string(VtArcModel::kParameters) + " per arc and table).\n\n";
   }
@@ -515,7 +508,7 @@ int runVtModel(int argc, char** argv) {
   bool allPass = true;
   std::string command = "joulescale vt-model";
   for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
-  std::string text = report(runs, command, gridPath, checkGridPath, !fitOnly, !fitOnly && inversion, allPass);
+  std::string text = report(runs, command, gridPath, checkGridPath, out, !fitOnly, !fitOnly && inversion, allPass);
   if (!reportPath.empty()) {
     writeFileAtomic(reportPath, text);
     std::printf("[vt-model] report -> %s\n", reportPath.c_str());

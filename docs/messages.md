@@ -41,6 +41,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-85 | src/app/VtModelCommand.cpp | ' … ' is not a number in ' … ' |
+| JS-86 | src/app/VtModelCommand.cpp | --jobs needs 1..64 |
+| JS-87 | src/app/VtModelCommand.cpp | --points needs 1..50 |
+| JS-88 | src/app/VtModelCommand.cpp | --check takes VDD:T,... (e.g. 0.75:0,1.25:85), not ' … ' |
+| JS-89 | src/app/VtModelCommand.cpp | --grid, --results and --out are required |
+| JS-90 | src/app/ModelLibertyPart.cpp |  needs a number, got ' … ' |
+| JS-91 | src/app/ModelLibertyPart.cpp | --model FILE.vtm, --vdd V, --temp T and --out FILE.lib are required together |
+| JS-92 | src/app/ModelLibertyPart.cpp | --vdd out of 0..2 V |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -439,3 +447,25 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
+| JS-3501 | src/fit/OnCurrentModel.cpp | on-current fit  … fewer than 12 swept points ( … ) |
+| JS-3502 | src/fit/OnCurrentModel.cpp | on-current fit  … did not converge to a finite model |
+| JS-3503 | src/fit/VtModel.cpp | the V/T model has no arc ' … ' |
+| JS-3504 | src/fit/VtModel.cpp |   … only  …  switching points to fit  …  parameters |
+| JS-3505 | src/fit/VtModel.cpp | ' … ' is not a number |
+| JS-3506 | src/fit/VtModel.cpp | ' … ' needs  …  fields |
+| JS-3507 | src/fit/VtModel.cpp | expected  … =..., got ' … ' |
+| JS-3508 | src/fit/VtModel.cpp | arc needs  …  coefficients, has  |
+| JS-3509 | src/fit/VtModel.cpp | cannot read V/T model file |
+| JS-3510 | src/fit/VtModel.cpp | unknown line ' … ' |
+| JS-3511 | src/fit/VtModel.cpp | side model needs 5 coefficients |
+| JS-3512 | src/fit/VtModel.cpp | not a V/T model file (no cell, widths or arcs) |
+| JS-3513 | src/verify/VtHeldOut.cpp | no kit index grid to take the inversion reference point from |
+| JS-3514 | src/verify/VtHeldOut.cpp | fewer than two grid VDDs hold  … 's inversion reference slew |
+| JS-3515 | src/app/VtModelCommand.cpp | device extraction has no  …  (reports/device-parameters.md) |
+| JS-3516 | src/app/VtModelCommand.cpp | no fit-grid CSV (make vt-model runs the grid: `joulescale characterise` per band) |
+| JS-3517 | src/app/VtModelCommand.cpp | no cell model beside the fit-grid CSV |
+| JS-3518 | src/app/VtModelCommand.cpp | no NMOS and PMOS on an output pin to take the on-currents from |
+| JS-3519 | src/app/VtModelCommand.cpp | the fit grid holds the held-out VDD  … %g V |
+| JS-3520 | src/app/VtModelCommand.cpp | the fit grid holds the held-out temperature  … %g C |
+| JS-3521 | src/app/ModelLibertyPart.cpp |   … : the model gives a transition of  …  s at slew  …  s, load  …  F (not positive) |
