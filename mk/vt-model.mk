@@ -35,7 +35,7 @@ vt-grid: build
 vt-model: vt-grid
 	$(JS) vt-model --grid $(VT_GRID_FILE) --results $(VT_DIR) --out $(VT_OUT) \
 	  --cells $(subst $(space),$(comma),$(strip $(VT_CELLS))) --cache $(CACHE) --jobs $(VT_JOBS) \
-	  --report reports/vt-model.md || [ $$? -eq 3 ]
+	  --points 1 --also-vdds none --report reports/vt-model.md || [ $$? -eq 3 ]
 	$(JS) liberty --model $(VT_OUT)/sky130_fd_sc_hd__$(VT_LIB_CELL).vtm --vdd $(VT_LIB_VDD) --temp $(VT_LIB_TEMP) --out $(VT_LIB)
 	JS_LIBERTY_FILES="$(VT_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
 

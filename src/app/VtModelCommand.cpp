@@ -39,7 +39,7 @@ const char* kHelp =
     "usage: joulescale vt-model --grid FILE.grid --results DIR --out DIR [--cells a,b]\n"
     "                           [--cache DIR] [--jobs N] [--report FILE.md] [--check-grid FILE.grid]\n"
     "                           [--held-out-vdds 0.55,0.75,1.25,1.65] [--held-out-temps 0,85]\n"
-    "                           [--also-vdds 0.4,0.6,0.9,1.1,1.4,1.8] [--points N] [--check V:T,...]\n"
+    "                           [--also-vdds 0.4,0.6,0.9,1.1,1.4,1.8|none] [--points N] [--check V:T,...]\n"
     "                           [--no-inversion] [--fit-only]\n"
     "\n"
     "Fits the V/T model of each cell (docs/vt-model.md) from DIR/<band>/<cell>.csv\n"
@@ -57,6 +57,7 @@ constexpr double kTolerance = 0.05;
 
 std::vector<double> numberList(CommandLine& cl, const std::string& v) {
   std::vector<double> out;
+  if (v == "none") return out;
   for (const auto& w : split(v, ',')) {
     char* end = nullptr;
     double x = std::strtod(trim(w).c_str(), &end);
@@ -246,6 +247,20 @@ VtCellModel fitCell(const FlowPaths& paths, const VtGrid& grid, const std::strin
   return m;
 }
 
+// lpflow_clkinvkapwr_2 -> lpflow-clkinvkapwr-2 (figure ids are [a-z0-9-]).
+std::string figureName(const std::string& cell) {
+  std::string s = cell.substr(cell.find("__") == std::string::npos ? 0 : cell.find("__") + 2);
+  for (char& c : s)
+    if (c == '_') c = '-';
+  return s;
+}
+
+std::string pointList(const std::vector<std::pair<double, double>>& points) {
+  std::string s;
+  for (const auto& p : points) s += (s.empty() ? "" : ", ") + fmt("%.2f V", p.first) + " " + fmt("%g C", p.second);
+  return s;
+}
+
 struct Worst {
   double delay = 0, transition = 0;
   size_t judged = 0, small = 0, failed = 0, points = 0;
@@ -275,7 +290,8 @@ std::string joinNums(const std::vector<double>& v, const char* f) {
 }
 
 std::string report(const std::vector<CellRun>& runs, const std::string& command, const std::string& gridPath,
-                   const std::string& checkGridPath, const std::string& outDir, bool withChecks, bool withInversion,
+                   const std::string& checkGridPath, const std::string& outDir,
+                   const std::vector<std::pair<double, double>>& points, bool withChecks, bool withInversion,
                    bool& allPass) {
   std::ostringstream o;
   o << "# Voltage-temperature model (issue 13)\n\n"
@@ -287,8 +303,8 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
     << " V at " << joinNums(m0.fitTemps, "%g") << " C; every 2nd kit slew and load index). "
     << "**Held out, fixed before the fit:** the temperatures " << joinNums(m0.heldOutTemps, "%g")
     << " C and the VDDs " << joinNums(m0.heldOutVdds, "%.2f")
-    << " V; checked at every held-out VDD with every fitted and held-out temperature, and at the held-out "
-       "temperatures on grid VDDs. At each point the (slew, load) points per arc are drawn off-grid "
+    << " V. Checked at these " << points.size() << " (VDD, T) points: " << pointList(points)
+    << ". At each point the (slew, load) points per arc are drawn off-grid "
        "(log-uniform on the kit's axes x the model's slew_scale at that VDD, fixed seed) and run directly "
        "(`decks/direct_point.sp`: one ngspice process per point, `.temp`, fixed supplies, no loop).\n\n"
     << "Error = (model - direct) / |direct|. A delay with |direct| <= 10 ps is reported apart (absolute), as in "
@@ -358,7 +374,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
         for (const auto& f : failures) detail += "- " + f + "\n";
       }
       detail += "\n";
-      std::string shortName = m.cell.substr(m.cell.find("__") == std::string::npos ? 0 : m.cell.find("__") + 2);
+      std::string shortName = figureName(m.cell);
       for (const char* region : {"sub", "near", "super"}) {
         if (!byRegion.count(region)) continue;
         const Worst& w = byRegion[region];
@@ -390,7 +406,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
                   (r.pass ? r.verdict : "**" + r.verdict + "**") + " |\n";
       }
       detail += "\n";
-      std::string shortName = m.cell.substr(m.cell.find("__") == std::string::npos ? 0 : m.cell.find("__") + 2);
+      std::string shortName = figureName(m.cell);
       ReportFigure fig{"vt-inversion-rows-disagreeing-" + shortName, double(disagree), "rows", "<=", 0};
       figures += fig.line();
       if (!fig.met()) allPass = false;
@@ -508,7 +524,7 @@ int runVtModel(int argc, char** argv) {
   bool allPass = true;
   std::string command = "joulescale vt-model";
   for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
-  std::string text = report(runs, command, gridPath, checkGridPath, out, !fitOnly, !fitOnly && inversion, allPass);
+  std::string text = report(runs, command, gridPath, checkGridPath, out, points, !fitOnly, !fitOnly && inversion, allPass);
   if (!reportPath.empty()) {
     writeFileAtomic(reportPath, text);
     std::printf("[vt-model] report -> %s\n", reportPath.c_str());

@@ -111,6 +111,7 @@ make inversion GRID=lab-vt                     # reports/inversion.md: inversion
 make grid-direct GRID=lab-vt                   # direct one-point runs at seeded (VDD, T) pairs of the whole grid
 make datasheets GRID=lab-vt                    # results/lab-vt/datasheets/<cell>/: Markdown + PNGs (scripts/plot.py)
 make grid GRID=lab-vt GRID_CELLS=lpflow_clkinvkapwr_2   # any of these for some cells only
+make vt-model                                  # V/T model per arc (docs/vt-model.md): fit, held-out direct check -> reports/vt-model.md
 ```
 
 A grid file (`corners/lab-vt.grid`) holds corner keys shared by all points
