@@ -19,10 +19,12 @@ a row.
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
-| `vt-heldout-lpflow-clkinvkapwr-2-sub` (reports/vt-model.md) | ≤ 5 % | 56.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-clkinvkapwr-2-near` (reports/vt-model.md) | ≤ 5 % | 57.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-clkinvkapwr-2-super` (reports/vt-model.md) | ≤ 5 % | 24.3 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-isobufsrc-4-sub` (reports/vt-model.md) | ≤ 5 % | 84.6 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-isobufsrc-4-near` (reports/vt-model.md) | ≤ 5 % | 73.2 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-isobufsrc-4-super` (reports/vt-model.md) | ≤ 5 % | 35.9 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: up to 29 % in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-heldout-lpflow-clkinvkapwr-2-sub` (reports/vt-model.md) | ≤ 5 % | 56.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-heldout-lpflow-clkinvkapwr-2-near` (reports/vt-model.md) | ≤ 5 % | 57.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-heldout-lpflow-clkinvkapwr-2-super` (reports/vt-model.md) | ≤ 5 % | 24.3 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2` (reports/vt-model.md) | ≤ 0 rows | 8 rows | `make vt-model` | model and direct crossings differ (count or > 1 grid step); rows in reports/vt-model.md |
+| `vt-heldout-lpflow-isobufsrc-4-sub` (reports/vt-model.md) | ≤ 5 % | 84.6 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-heldout-lpflow-isobufsrc-4-near` (reports/vt-model.md) | ≤ 5 % | 73.2 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-heldout-lpflow-isobufsrc-4-super` (reports/vt-model.md) | ≤ 5 % | 35.9 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
+| `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4` (reports/vt-model.md) | ≤ 0 rows | 7 rows | `make vt-model` | model and direct crossings differ (count or > 1 grid step); rows in reports/vt-model.md |
 | `vt-liberty-0p9v-60c-direct-worst` (reports/vt-model-liberty.md) | ≤ 5 % | 65.2 % (delay; transition 26.8 %) | `make vt-model vt-model-direct` | the V/T model's own error at 0.9 V 60 C (its table values, not the interpolation); same cause as the vt-heldout rows |

@@ -1,8 +1,8 @@
 # Voltage-temperature model (issue 13)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --grid corners/vt-fit.grid --results results/vt-fit --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --cache cache --jobs 1 --points 1 --also-vdds none --no-inversion --report reports/vt-model.md`). The model is described, with its equations by number, in `docs/vt-model.md`; one model file per cell in `results/vt-model/` (`<cell>.vtm`; the held-out points with both values in `<cell>.heldout.csv`). Measured on a shared machine (8 cores, other jobs running).
+Regenerate with `make vt-model` (runs `joulescale vt-model --grid corners/vt-fit.grid --results results/vt-fit --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --cache cache --jobs 3 --points 1 --also-vdds none --report reports/vt-model.md`). The model is described, with its equations by number, in `docs/vt-model.md`; one model file per cell in `results/vt-model/` (`<cell>.vtm`; the held-out points with both values in `<cell>.heldout.csv`). Measured on a shared machine (8 cores, other jobs running).
 
-Fit grid: `corners/vt-fit.grid` (0.30-1.95 V at -40, 25, 125 C; every 2nd kit slew and load index). **Held out, fixed before the fit:** the temperatures 0, 85 C and the VDDs 0.55, 0.75, 1.25, 1.65 V. Checked at these 20 (VDD, T) points: 0.55 V -40 C, 0.55 V 0 C, 0.55 V 25 C, 0.55 V 85 C, 0.55 V 125 C, 0.75 V -40 C, 0.75 V 0 C, 0.75 V 25 C, 0.75 V 85 C, 0.75 V 125 C, 1.25 V -40 C, 1.25 V 0 C, 1.25 V 25 C, 1.25 V 85 C, 1.25 V 125 C, 1.65 V -40 C, 1.65 V 0 C, 1.65 V 25 C, 1.65 V 85 C, 1.65 V 125 C. At each point the (slew, load) points per arc are drawn off-grid (log-uniform on the kit's axes x the model's slew_scale at that VDD, fixed seed) and run directly (`decks/direct_point.sp`: one ngspice process per point, `.temp`, fixed supplies, no loop).
+Fit grid: `corners/vt-fit.grid` (0.30-1.95 V at -40, 25, 125 C; every 2nd kit slew and load index). **Held out, fixed before the fit:** the temperatures 0, 85 C and the VDDs 0.55, 0.75, 1.25, 1.65 V; checked at every held-out VDD with every fitted and held-out temperature, and at the held-out temperatures on grid VDDs. At each point the (slew, load) points per arc are drawn off-grid (log-uniform on the kit's axes x the model's slew_scale at that VDD, fixed seed) and run directly (`decks/direct_point.sp`: one ngspice process per point, `.temp`, fixed supplies, no loop).
 
 Error = (model - direct) / |direct|. A delay with |direct| <= 10 ps is reported apart (absolute), as in `reports/direct-agreement.md`. Regions per point, by the driving device's V_T(T) of the model: **sub** VDD < V_T, **near** V_T <= VDD < V_T + 0.6 V, **super** above.
 
@@ -11,9 +11,11 @@ Result: **not met (see the figures and reports/unmet.md)**
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-sub`: 56.5 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-near`: 57.5 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-super`: 24.3 % (target <= 5 %)
+- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 8 rows (target <= 0 rows)
 - Figure `vt-heldout-lpflow-isobufsrc-4-sub`: 84.6 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-isobufsrc-4-near`: 73.2 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-isobufsrc-4-super`: 35.9 % (target <= 5 %)
+- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 7 rows (target <= 0 rows)
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
@@ -33,7 +35,7 @@ Per arc and table (11 fitted numbers each: dV and p0..p9 of docs/vt-model.md Eq.
 | A->Y | cell_rise | 15.5 | 0.407 | 0.2934 | 0.4971 | 0.1452 | 1.936 | 1.153 | -0.04434 | -0.02263 | -0.229 | -0.1122 | 1184 | 16 | 31.66 % | 167.36 % |
 | A->Y | rise_transition | 0.5 | 0.962 | 0.912 | 0.2968 | 0.1226 | -0.2637 | 0.01548 | -0.04315 | -0.09584 | -0.3097 | -0.005088 | 1184 | 16 | 16.63 % | 71.87 % |
 
-Held-out worst error against direct runs (40 points, 1 s):
+Held-out worst error against direct runs (40 points, 481 s):
 
 | arc | output edge | region | points | delay judged | worst delay error | small delays (<= 10 ps) worst |abs| | worst transition error | result |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +50,24 @@ Points whose direct run did not switch or failed (no value, not judged):
 
 - A v -> Y at 0.550 V -40 C slew 2.193e-06 s load 2.416e-14 F: not_settled (output at 0.4013543 V at the end of a 0.0001170062974 s window)
 
-Fit 17.8 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.vtm` (60 fitted numbers: 16 shared, 11 per arc and table).
+Inversion voltage (reference point: the kit's middle slew and load; VDDs of `corners/lab-vt.grid` whose scaled slew axis holds it; 1164 s):
+
+| arc | table | T pair | model | direct | difference (grid steps) | result |
+|---|---|---|---|---|---|---|
+| A ^ -> Y | cell_fall | -40/25 C | 1.394 V | 1.210 V | 3.67 | **fail: more than one grid step apart** |
+| A ^ -> Y | cell_fall | 25/125 C | none in range (1.15-1.95 V) | 1.284 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| A ^ -> Y | cell_fall | -40/125 C | 1.238 V | 1.251 V | 0.25 | pass |
+| A ^ -> Y | fall_transition | -40/25 C | 1.373 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
+| A ^ -> Y | fall_transition | 25/125 C | none in range (1.15-1.95 V) | 1.154 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| A ^ -> Y | fall_transition | -40/125 C | 1.226 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
+| A v -> Y | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> Y | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> Y | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> Y | rise_transition | -40/25 C | none in range (1.15-1.95 V) | 1.875 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| A v -> Y | rise_transition | 25/125 C | none in range (1.15-1.95 V) | 1.688 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| A v -> Y | rise_transition | -40/125 C | none in range (1.15-1.95 V) | 1.775 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+
+Fit 5.2 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.vtm` (60 fitted numbers: 16 shared, 11 per arc and table).
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
@@ -72,7 +91,7 @@ Per arc and table (11 fitted numbers each: dV and p0..p9 of docs/vt-model.md Eq.
 | SLEEP->X | cell_rise | -32.2 | 38.64 | 3.869 | -8.567 | -0.02043 | -0.5096 | 0.9814 | -3.411 | -1.405 | -14.42 | 0.01715 | 1168 | 32 | 44.30 % | 345.23 % |
 | SLEEP->X | rise_transition | 4.7 | 6.856 | 2.173 | 1.621 | 0.1115 | -0.7927 | -0.01337 | -0.8723 | -0.3081 | -0.8451 | 0.01511 | 1168 | 32 | 13.91 % | 66.12 % |
 
-Held-out worst error against direct runs (80 points, 1 s):
+Held-out worst error against direct runs (80 points, 1091 s):
 
 | arc | output edge | region | points | delay judged | worst delay error | small delays (<= 10 ps) worst |abs| | worst transition error | result |
 |---|---|---|---|---|---|---|---|---|
@@ -97,5 +116,34 @@ Points whose direct run did not switch or failed (no value, not judged):
 - A v -> X at 0.750 V -40 C slew 3.731e-09 s load 1.46e-15 F: not_settled (output at 0.8115395 V at the end of a 2.156895475e-07 s window)
 - SLEEP v -> X at 0.750 V -40 C slew 1.827e-08 s load 7.106e-14 F: not_settled (output at 0.1342321 V at the end of a 1.02431453e-06 s window)
 
-Fit 39.7 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_isobufsrc_4.vtm` (104 fitted numbers: 16 shared, 11 per arc and table).
+Inversion voltage (reference point: the kit's middle slew and load; VDDs of `corners/lab-vt.grid` whose scaled slew axis holds it; 2114 s):
+
+| arc | table | T pair | model | direct | difference (grid steps) | result |
+|---|---|---|---|---|---|---|
+| A ^ -> X | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A ^ -> X | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A ^ -> X | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A ^ -> X | rise_transition | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A ^ -> X | rise_transition | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A ^ -> X | rise_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> X | cell_fall | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> X | cell_fall | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> X | cell_fall | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| A v -> X | fall_transition | -40/25 C | none in range (1.15-1.95 V) | 1.600 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| A v -> X | fall_transition | 25/125 C | 1.723 V | 1.458 V | 5.31 | **fail: more than one grid step apart** |
+| A v -> X | fall_transition | -40/125 C | 1.827 V | 1.529 V | 5.96 | **fail: more than one grid step apart** |
+| SLEEP ^ -> X | cell_fall | -40/25 C | 1.381 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
+| SLEEP ^ -> X | cell_fall | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP ^ -> X | cell_fall | -40/125 C | 1.216 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
+| SLEEP ^ -> X | fall_transition | -40/25 C | 1.219 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
+| SLEEP ^ -> X | fall_transition | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP ^ -> X | fall_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP v -> X | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP v -> X | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP v -> X | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP v -> X | rise_transition | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+| SLEEP v -> X | rise_transition | 25/125 C | none in range (1.15-1.95 V) | 1.912 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
+| SLEEP v -> X | rise_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
+
+Fit 9.7 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_isobufsrc_4.vtm` (104 fitted numbers: 16 shared, 11 per arc and table).
 
