@@ -43,6 +43,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
 | JS-53 | src/app/CellRunArgs.h | --decks  …  holds no spiceinit: not a deck template folder (a copy of decks/) |
 | JS-61 | src/app/JunctionCommand.cpp | junction needs --out DIR |
+| JS-85 | src/app/VtModelCommand.cpp | ' … ' is not a number in ' … ' |
+| JS-86 | src/app/VtModelCommand.cpp | --jobs needs 1..64 |
+| JS-87 | src/app/VtModelCommand.cpp | --points needs 1..50 |
+| JS-88 | src/app/VtModelCommand.cpp | --check takes VDD:T,... (e.g. 0.75:0,1.25:85), not ' … ' |
+| JS-89 | src/app/VtModelCommand.cpp | --grid, --results and --out are required |
+| JS-90 | src/app/ModelLibertyPart.cpp |  needs a number, got ' … ' |
+| JS-91 | src/app/ModelLibertyPart.cpp | --model FILE.vtm, --vdd V, --temp T and --out FILE.lib are required together |
+| JS-92 | src/app/ModelLibertyPart.cpp | --vdd out of 0..2 V |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -447,3 +455,25 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3205 | src/device/JunctionDeck.cpp | row  …  is not at  …  C |
 | JS-3206 | src/app/JunctionCommand.cpp | cannot read the report to add the junction section to |
 | JS-3207 | src/app/JunctionCommand.cpp | no plain inverter stage to compare |
+| JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
+| JS-3501 | src/fit/OnCurrentModel.cpp | on-current fit  … fewer than 12 swept points ( … ) |
+| JS-3502 | src/fit/OnCurrentModel.cpp | on-current fit  … did not converge to a finite model |
+| JS-3503 | src/fit/VtModel.cpp | the V/T model has no arc ' … ' |
+| JS-3504 | src/fit/VtModel.cpp |   … only  …  switching points to fit  …  parameters |
+| JS-3505 | src/fit/VtModel.cpp | ' … ' is not a number |
+| JS-3506 | src/fit/VtModel.cpp | ' … ' needs  …  fields |
+| JS-3507 | src/fit/VtModel.cpp | expected  … =..., got ' … ' |
+| JS-3508 | src/fit/VtModel.cpp | arc needs  …  coefficients, has  |
+| JS-3509 | src/fit/VtModel.cpp | cannot read V/T model file |
+| JS-3510 | src/fit/VtModel.cpp | unknown line ' … ' |
+| JS-3511 | src/fit/VtModel.cpp | side model needs 5 coefficients |
+| JS-3512 | src/fit/VtModel.cpp | not a V/T model file (no cell, widths or arcs) |
+| JS-3513 | src/verify/VtHeldOut.cpp | no kit index grid to take the inversion reference point from |
+| JS-3514 | src/verify/VtHeldOut.cpp | fewer than two grid VDDs hold  … 's inversion reference slew |
+| JS-3515 | src/app/VtModelCommand.cpp | device extraction has no  …  (reports/device-parameters.md) |
+| JS-3516 | src/app/VtModelCommand.cpp | no fit-grid CSV (make vt-model runs the grid: `joulescale characterise` per band) |
+| JS-3517 | src/app/VtModelCommand.cpp | no cell model beside the fit-grid CSV |
+| JS-3518 | src/app/VtModelCommand.cpp | no NMOS and PMOS on an output pin to take the on-currents from |
+| JS-3519 | src/app/VtModelCommand.cpp | the fit grid holds the held-out VDD  … %g V |
+| JS-3520 | src/app/VtModelCommand.cpp | the fit grid holds the held-out temperature  … %g C |
+| JS-3521 | src/app/ModelLibertyPart.cpp |   … : the model gives a transition of  …  s at slew  …  s, load  …  F (not positive) |
