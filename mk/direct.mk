@@ -4,9 +4,9 @@
 #                              `joulescale direct` at DIRECT_POINTS off-grid points
 #                              per arc and input edge and DIRECT_CHAIN_POINTS chain
 #                              points -> $(RESULTS)/name/direct-agreement.md
-#   make validate-direct       the same at lab-nominal and tt_100C_1v80 (the hot
-#                              corner catches a loop that never applied .temp)
-#                              -> reports/direct-agreement.md
+#   make validate-direct       the same at every corner in corners/ (issue 11;
+#                              DIRECT_CORNERS=... for a subset), one row per
+#                              corner x arc -> reports/direct-agreement.md
 #
 # Exit status 3 when an arc or the chain is out of tolerance or a point failed;
 # the report is written either way.  One ngspice process per direct point,
@@ -15,7 +15,7 @@
 DIRECT_POINTS ?= 10
 DIRECT_CHAIN_POINTS ?= 4
 DIRECT_JOBS ?= 4
-DIRECT_CORNERS ?= lab-nominal tt_100C_1v80
+DIRECT_CORNERS ?= $(basename $(notdir $(wildcard corners/*.corner)))
 DIRECT_REPORT ?= reports/direct-agreement.md
 
 .PHONY: direct validate-direct

@@ -21,6 +21,7 @@
 #include "util/FileUtil.h"
 #include "util/ReportFigure.h"
 #include "verify/DirectAgreement.h"
+#include "verify/DirectSummary.h"
 
 namespace js {
 
@@ -108,7 +109,7 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
     for (const auto& e : c.edges)
       if (!e.pass)
         s += "- " + c.corner + " chain, input " + (e.inputRises ? "rise" : "fall") + ": " + e.status +
-             (e.status == "ok" ? " " + pct(e.error) : "") + "\n";
+             (e.status == "ok" ? " " + pct(e.error) : "") + (e.axesNote.empty() ? "" : " (" + e.axesNote + ")") + "\n";
   return s.empty() ? "" : "Failing:\n\n" + s + "\n";
 }
 
@@ -166,6 +167,7 @@ int runDirectCommand(int argc, char** argv) {
                        p.point.arc.label().c_str(), p.point.slew, p.point.load, p.status.c_str(),
                        p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
       c.liberty = shownLiberty;
+      c.corner += corner.rangeNote();   // "VDD outside the kit's 1.28..1.95 V" said in the report
       cells.push_back(c);
     }
     ChainSpec chain = ChainSpec::labChain();
@@ -180,6 +182,7 @@ int runDirectCommand(int argc, char** argv) {
         if (!e.pass) ++failures;
       }
       c.liberty = shownLiberty;
+      c.corner += corner.rangeNote();
       chains.push_back(c);
     }
   }
@@ -200,7 +203,9 @@ int runDirectCommand(int argc, char** argv) {
           "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n";
     md += std::string("Result: ") + (failures == 0 ? "**all arcs and chains pass**" : "**" + std::to_string(failures) +
                                                                                            " arc or chain edges fail**") +
-          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
+          "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
+          "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
           DirectAgreement::markdownChains(chains);
     size_t slash = a.report.find_last_of('/');
     if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));

@@ -98,12 +98,10 @@ PvtPoint Corner::pvt() const {
   return p;
 }
 
-namespace {
-
 // Kit points kept exactly; n-1 points between each pair, evenly spaced in log
 // (the kit's axes are close to geometric), rounded to 4 significant digits so
 // the deck, the CSV and the Liberty index carry the same number.
-std::vector<double> refineAxis(const std::vector<double>& axis, int n) {
+std::vector<double> Corner::refineAxis(const std::vector<double>& axis, int n) {
   if (n <= 1 || axis.size() < 2) return axis;
   std::vector<double> out;
   for (size_t i = 0; i + 1 < axis.size(); ++i) {
@@ -117,8 +115,6 @@ std::vector<double> refineAxis(const std::vector<double>& axis, int n) {
   out.push_back(axis.back());
   return out;
 }
-
-}  // namespace
 
 CharGrid Corner::scaleGrid(const CharGrid& kitGrid) const {
   CharGrid g = kitGrid;
@@ -221,6 +217,9 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       if (value != "kit" && value != "extracted" && value != "extracted-rc")
         throw FlowError(214, where, "netlist must be kit, extracted or extracted-rc, not '" + value + "'");
       c.netlist = value;
+    } else if (key == "axes") {
+      size_t slash = path.find_last_of('/');
+      c.axesFile = value[0] == '/' || slash == std::string::npos ? value : path.substr(0, slash + 1) + value;
     } else if (key == "description") {
       c.description = value;
     } else {

@@ -33,6 +33,9 @@ struct Corner {
   // LVS-checked, parasitic C; src/extract/LayoutExtractor) or "extracted-rc"
   // (the same with Magic's extresist resistances).
   std::string netlist = "kit";
+  // axes = FILE (relative to the corner file): index points chosen per cell
+  // from measured interpolation error (corner/IndexAxes.h, `make choose-grid`).
+  std::string axesFile;                   // resolved path; "" = none
   std::string description;
   std::string sourcePath;
 
@@ -66,6 +69,8 @@ struct Corner {
   std::string summary() const;
   // The kit grid with slew_scale/load_scale and slew_refine/load_refine applied.
   CharGrid scaleGrid(const CharGrid& kitGrid) const;
+  // Kit points kept, n-1 geometric points between each pair (4 significant digits).
+  static std::vector<double> refineAxis(const std::vector<double>& axis, int n);
 };
 
 class CornerReader {

@@ -8,6 +8,7 @@
 #include "cell/CellModelFile.h"
 #include "cell/FunctionExtractor.h"
 #include "deck/FunctionDeck.h"
+#include "corner/IndexAxes.h"
 #include "extract/LayoutExtractor.h"
 #include "liberty/KitLibrary.h"
 #include "sim/WrdataReader.h"
@@ -99,11 +100,25 @@ CellModel Characteriser::modelFor(const std::string& cellName, const Corner& cor
 
 CharacterisationResult Characteriser::characterise(const std::string& cellName, const Corner& corner,
                                                   const ProgressSink& say, const SlewPart& part) {
+  CellModel cell = cellModel(cellName);   // the grid needs only names and arcs (function deck, cached)
+  KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
+  // Chosen axes, else the kit grid (far from the kit, e.g. 0.60 V, stretched).
+  return characteriseOn(cellName, corner, IndexAxes::gridFor(corner, cell.name, kit.cellGrid(cell)), say, part);
+}
+
+CharGrid Characteriser::gridFor(const std::string& cellName, const Corner& corner) {
+  CellModel cell = cellModel(cellName);
+  KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
+  return IndexAxes::gridFor(corner, cell.name, kit.cellGrid(cell));
+}
+
+CharacterisationResult Characteriser::characteriseOn(const std::string& cellName, const Corner& corner,
+                                                     const CharGrid& fullGrid, const ProgressSink& say,
+                                                     const SlewPart& part) {
   CharacterisationResult result;
   result.cell = modelFor(cellName, corner, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid fullGrid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
   CharGrid grid = part.subGrid(fullGrid);
   result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib(),
                                   part.holdsLeakage(fullGrid.slews.size()));

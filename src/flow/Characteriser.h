@@ -39,6 +39,12 @@ public:
   // part: only its slew rows (and leakage if it holds the slowest row).
   CharacterisationResult characterise(const std::string& cellName, const Corner& corner,
                                       const ProgressSink& say = {}, const SlewPart& part = {});
+  // The same session on a given grid (the grid choice's dense and probe grids).
+  CharacterisationResult characteriseOn(const std::string& cellName, const Corner& corner, const CharGrid& fullGrid,
+                                        const ProgressSink& say = {}, const SlewPart& part = {});
+  // The grid characterise() measures: the corner's chosen axes for the cell
+  // (corner/IndexAxes.h), else the kit grid scaled and refined.
+  CharGrid gridFor(const std::string& cellName, const Corner& corner);
   // Setup, hold and min_pulse_width of a latch over the kit's constraint grid.
   // part: only its rows of the related-pin (enable) transition axis; each
   // point's bisection starts afresh, so a part measures what the whole does.

@@ -112,6 +112,7 @@ LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_
   capUnit_ = kit.capacitanceUnit();
   powerUnit_ = powerUnitOf(kit.headerValue("leakage_power_unit"), kit.path());
   collectTemplates();
+  addChosenTemplates();
 }
 
 const LibertyAttribute& LibertyWriter::requireKitAttribute(const std::string& name) const {
@@ -177,6 +178,7 @@ void LibertyWriter::writeBanner(const std::string& name) {
     line(" * The corner refines the kit's index grid (slew_refine " + std::to_string(corner_.slewRefine) +
          ", load_refine " + std::to_string(corner_.loadRefine) +
          "):\n * its delay template is the kit's with the refined axis lengths.");
+  writeChosenGridBanner();
   if (kitPoint_)
     line(" * The corner is that kit point: nominal PVT, operating_conditions and voltage_map as the kit.");
   else
@@ -390,6 +392,7 @@ void LibertyWriter::writeCell(const CellEntry& c) {
 }
 
 void LibertyWriter::writeGridComment(const CellEntry& c) {
+  if (writeChosenGridComment(c)) return;
   const CellTables& t = c.tables;
   double slewEnd = t.slews.empty() ? 0 : t.slews.back();
   std::string text = "/* index_1 (input_net_transition) ";

@@ -81,6 +81,12 @@ private:
   // The kit's lu_table_templates and, for a refined corner, the refined delay
   // templates: computed once, from the kit and the corner.
   void collectTemplates();
+  // Chosen index points (corner `axes = FILE`, corner/IndexAxes.h;
+  // LibertyChosenGrid.cpp): a del_1_<n>_<m> template per chosen grid size,
+  // the banner line, and the cell comment (true when the cell has chosen axes).
+  void addChosenTemplates();
+  void writeChosenGridBanner();
+  bool writeChosenGridComment(const CellEntry& cell);
   void writeKitAttribute(const LibertyAttribute& attr);
   const LibertyAttribute& requireKitAttribute(const std::string& name) const;
 

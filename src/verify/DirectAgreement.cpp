@@ -10,6 +10,8 @@
 #include <tuple>
 
 #include "cell/FunctionExtractor.h"
+#include "corner/IndexAxes.h"
+#include "verify/AxisCoverage.h"
 #include "deck/FunctionDeck.h"
 #include "device/ParallelJobs.h"
 #include "sim/WrdataReader.h"
@@ -91,7 +93,7 @@ CellModel DirectAgreement::cellModel(const std::string& cellName) {
 void DirectAgreement::grid(const CellModel& cell, const Corner& corner, CharGrid& g, Thresholds& th) {
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   th = kit.thresholds();
-  g = corner.scaleGrid(kit.cellGrid(cell));
+  g = IndexAxes::gridFor(corner, cell.name, kit.cellGrid(cell));   // the grid the flow measured
 }
 
 std::vector<DirectPoint> DirectAgreement::samplePoints(const std::string& cellName, const Corner& corner, int perArc,
@@ -194,6 +196,7 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
   out.corner = corner.name;
   out.tolerance = options_.tolerance;
 
+  AxisCoverage axes(liberty);   // a point off the table's axes fails, never passes on extrapolation
   // OpenSTA: one session for every point.
   std::vector<StaArcQuery> queries;
   for (const auto& p : points) queries.push_back({p.arc.relatedPin, p.arc.pin, p.slew, p.load});
@@ -225,6 +228,9 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
     if (!c.direct.ok()) c.status = "direct_failed";
     else if (!c.staFound) c.status = "sta_no_arc";
     else if (c.staOutputEdge != c.direct.outputEdge) c.status = "edge_mismatch";
+    else if (!(c.axesNote = axes.outside(cellName, c.point.arc.relatedPin, c.point.arc.pin, c.point.slew,
+                                         c.point.load)).empty())
+      c.status = "outside_axes";
     else {
       c.status = "ok";
       c.small = std::fabs(c.direct.delay) <= options_.smallDelay;
@@ -300,6 +306,7 @@ ChainAgreement DirectAgreement::compareChain(const std::string& liberty, const C
   CharGrid g;
   Thresholds th;
   grid(last, corner, g, th);
+  AxisCoverage axes(liberty);
   std::vector<StaPath> sta = StaDelay::chainPaths(liberty, chain, deck_.chainModels(chain), slew, load,
                                                   staDir("chain__" + corner.name));
   std::vector<ChainDirectResult> direct(2);
@@ -316,6 +323,7 @@ ChainAgreement DirectAgreement::compareChain(const std::string& liberty, const C
     if (!e.direct.path.ok()) e.status = "direct_failed";
     else if (!e.sta.found) e.status = "sta_no_path";
     else if ((e.sta.outputRises ? 1 : -1) != e.direct.path.outputEdge) e.status = "edge_mismatch";
+    else if (!(e.axesNote = axes.outsideChain(chain, e.sta, slew, load)).empty()) e.status = "outside_axes";
     else {
       e.status = "ok";
       e.error = (e.sta.arrival - e.direct.path.delay) / e.direct.path.delay;
@@ -358,7 +366,8 @@ std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cel
            (p.gridChecked ? pct(p.gridDelayError) + " / " + pct(p.gridTransitionError) +
                                  (p.gridUncompared ? " (" + std::to_string(p.gridUncompared) + " not comparable)" : "")
                            : "") + " | " + p.status +
-           (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") + " |\n";
+           (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") +
+           (p.axesNote.empty() ? "" : " (" + p.axesNote + ")") + " |\n";
     }
     s += "\n</details>\n\n";
   }
@@ -378,7 +387,8 @@ std::string DirectAgreement::markdownChains(const std::vector<ChainAgreement>& c
            edgeName(e.sta.found ? (e.sta.outputRises ? 1 : -1) : 0) + "/" + edgeName(e.direct.path.outputEdge) +
            " | " + (e.sta.found ? ps(e.sta.arrival) : "-") + " | " +
            (e.direct.path.ok() ? ps(e.direct.path.delay) : "-") + " | " + (e.status == "ok" ? pct(e.error) : "-") +
-           " | " + e.status + (e.direct.path.ok() ? "" : " (" + e.direct.path.detail + ")") + " |\n";
+           " | " + e.status + (e.direct.path.ok() ? "" : " (" + e.direct.path.detail + ")") +
+           (e.axesNote.empty() ? "" : " (" + e.axesNote + ")") + " |\n";
     // Per stage arrivals: where along the path the two sides part.
     s += "\n| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |\n"
          "|---|---:|---:|\n";

@@ -40,8 +40,10 @@ struct DirectComparison {
   double gridDelayError = 0, gridTransitionError = 0;
   int gridUncompared = 0;           // corners where a side failed or the edges differ
   // ok | edge_mismatch (output edges differ: a wrong timing_sense) |
-  // direct_failed (the direct run's own status in direct.status) | sta_no_arc
+  // direct_failed (the direct run's own status in direct.status) | sta_no_arc |
+  // outside_axes (OpenSTA read a table off its axes: axesNote says where)
   std::string status;
+  std::string axesNote;
 };
 
 // Per arc (related_pin, pin, input edge; latch enable also per data level).
@@ -71,7 +73,8 @@ struct ChainEdgeAgreement {
   StaPath sta;
   ChainDirectResult direct;
   double error = 0;                 // (sta - direct) / direct path delay
-  std::string status;               // ok | edge_mismatch | direct_failed | sta_no_path
+  std::string status;               // ok | edge_mismatch | direct_failed | sta_no_path | outside_axes
+  std::string axesNote;             // the stages OpenSTA read off a table's axes
   bool pass = false;
 };
 

@@ -1,0 +1,57 @@
+// Index points chosen per cell at one corner from measured interpolation
+// error (`joulescale choose-grid`, corners/<corner>.axes).  The corner file
+// names the file (`axes = ...`); the flow then measures each listed cell on
+// its chosen axes instead of the kit grid.  The file also records how the
+// choice was made: the dense measured axes, the held-back error, and for a
+// corner far from every kit point the slew span the axes were built over.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "corner/CharGrid.h"
+
+namespace js {
+
+struct Corner;
+
+struct CellAxes {
+  std::vector<double> slews, loads;            // chosen, SI
+  size_t denseSlews = 0, denseLoads = 0;       // the measured grid the choice was made on
+  size_t candidateSlews = 0, candidateLoads = 0;
+  double worstDelayError = 0;                  // signed, over held-back points with |delay| > 10 ps
+  double worstTransitionError = 0;             // signed, over every held-back point
+  std::string worstDelayAt, worstTransitionAt; // "cell_rise A->X at slew .. load .."
+  double target = 0.02;
+};
+
+struct IndexAxes {
+  std::string path;
+  // Far from every kit point: the slew axis spans the fastest..slowest output
+  // transition the span cells produce at the corner (both edges); 0 = kit axes.
+  double spanSlewMin = 0, spanSlewMax = 0;
+  std::string spanText;                        // how the span was measured
+  std::map<std::string, CellAxes> cells;
+
+  const CellAxes* cell(const std::string& name) const;
+  // FlowError 3000 (unreadable), 3001 (syntax) naming file:line.
+  static IndexAxes read(const std::string& path);
+  static IndexAxes parse(const std::string& text, const std::string& path);
+  std::string toText() const;
+
+  // The grid the flow measures a cell on at this corner: the chosen axes when
+  // the corner names an axes file listing the cell, else the kit grid with
+  // the corner's scale and refine (Corner::scaleGrid).
+  static CharGrid gridFor(const Corner& corner, const std::string& cell, const CharGrid& kitGrid);
+  // True when the corner is far from every kit point (supply outside the kit's
+  // range, or a scaled kit grid): its axes are built from a measured span.
+  static bool farFromKit(const Corner& corner);
+  // Candidate and dense axes of the choice.  Near the kit: kit points with
+  // one point between each pair (13 of the kit's 7), dense: three between.
+  // Far: 13 geometric points over the span (loads: the kit's), dense: one between each pair.
+  static CharGrid candidates(const Corner& corner, const CharGrid& kitGrid, double spanMin, double spanMax);
+  static CharGrid dense(const CharGrid& candidates);
+  static constexpr size_t kMaxPoints = 13;
+};
+
+}  // namespace js

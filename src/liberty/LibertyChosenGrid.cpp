@@ -1,0 +1,91 @@
+// LibertyWriter's part for index points chosen per cell from measured
+// interpolation error (issue 11; corner/IndexAxes.h, `joulescale choose-grid`).
+#include <cmath>
+
+#include "corner/IndexAxes.h"
+#include "liberty/LibertyWriter.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+std::string safe(std::string s) {   // a comment must not end early
+  for (size_t p; (p = s.find("*/")) != std::string::npos;) s.replace(p, 2, "* /");
+  return s;
+}
+
+bool sameAxis(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (size_t i = 0; i < a.size(); ++i)
+    if (std::fabs(a[i] - b[i]) > 1e-9 * std::fabs(b[i])) return false;
+  return true;
+}
+
+std::string pct(double e) { return formatDouble(std::fabs(e) * 100, 3) + " %"; }
+
+std::string fileName(const std::string& path) {
+  size_t slash = path.find_last_of('/');
+  return slash == std::string::npos ? path : path.substr(slash + 1);
+}
+
+}  // namespace
+
+void LibertyWriter::addChosenTemplates() {
+  if (corner_.axesFile.empty()) return;
+  IndexAxes axes = IndexAxes::read(corner_.axesFile);
+  for (const auto& kv : axes.cells) {
+    TableTemplate t{"", "input_net_transition", "total_output_net_capacitance", kv.second.slews.size(),
+                    kv.second.loads.size(), true};
+    t.name = "del_1_" + std::to_string(t.size1) + "_" + std::to_string(t.size2);
+    bool taken = false;
+    for (const auto& other : templates_) taken |= other.name == t.name;
+    if (!taken) templates_.push_back(t);
+  }
+}
+
+void LibertyWriter::writeChosenGridBanner() {
+  if (corner_.axesFile.empty()) return;
+  line(" * Index points are chosen per cell from measured interpolation error (" +
+       safe(fileName(corner_.axesFile)) + ",\n * joulescale choose-grid): each cell's comment gives its grid and the worst\n"
+       " * held-back bilinear error; del_1_<n>_<m> templates are ours, named like the kit's.");
+}
+
+bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
+  if (corner_.axesFile.empty()) return false;
+  IndexAxes axes = IndexAxes::read(corner_.axesFile);
+  const CellAxes* a = axes.cell(c.model.name);
+  if (!a) return false;
+  const CellTables& t = c.tables;
+  const bool far = IndexAxes::farFromKit(corner_);
+  std::string unit = kit_.headerValue("time_unit");
+  if (!unit.empty() && unit[0] == '1') unit.erase(0, 1);
+  line("/* Index points chosen from measured interpolation error (" + safe(fileName(corner_.axesFile)) + "):");
+  line("   index_1 (input_net_transition) " + std::to_string(a->slews.size()) + " of " +
+       std::to_string(a->candidateSlews) + " candidates, index_2 (total_output_net_capacitance) " +
+       std::to_string(a->loads.size()) + " of " + std::to_string(a->candidateLoads) + ";");
+  if (far)
+    line("   corner far from every kit point: the slew candidates are 13 geometric points over " +
+         time(axes.spanSlewMin) + " .. " + time(axes.spanSlewMax) + " " + unit +
+         ",\n   the fastest..slowest output transition (both edges) the lab cells produce here;\n"
+         "   the load candidates are the kit " + corner_.kitCorner +
+         " load axis (the cell's fan-out range) with one point between each pair;");
+  else
+    line("   candidates: the kit " + corner_.kitCorner + " grid with one point between each pair, kit points kept;");
+  line("   measured on a " + std::to_string(a->denseSlews) + "x" + std::to_string(a->denseLoads) +
+       " grid, bilinear interpolation (as OpenSTA) at the held-back points is within " +
+       pct(a->worstDelayError) + " (delay > 10 ps)\n   and " + pct(a->worstTransitionError) +
+       " (transition); target " + pct(a->target) + ".");
+  if (!sameAxis(a->slews, t.slews) || !sameAxis(a->loads, t.loads)) {
+    line("   The CSV was NOT measured on these axes (stale CSV): its grid is " + std::to_string(t.slews.size()) + "x" +
+         std::to_string(t.loads.size()) + ".");
+    notes_.push_back(c.model.name + ": the CSV grid is not the chosen axes of " + corner_.axesFile + " (stale CSV)");
+  }
+  double maxTr = t.maxOutputTransition();
+  line(safe("   Largest output transition measured: " + time(maxTr) + " " + unit + ", slew axis ends at " +
+            time(t.slews.empty() ? 0 : t.slews.back()) + " " + unit) +
+       ". */");
+  return true;
+}
+
+}  // namespace js

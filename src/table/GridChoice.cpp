@@ -1,0 +1,111 @@
+#include "table/GridChoice.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+
+#include "util/Error.h"
+#include "util/FileUtil.h"
+
+namespace js {
+
+namespace {
+
+size_t bracket(const std::vector<double>& axis, double v) {
+  size_t i = 0;
+  while (i + 2 < axis.size() && axis[i + 1] < v) ++i;
+  return i;
+}
+
+bool isDelay(const std::string& table) { return table == "cell_rise" || table == "cell_fall"; }
+
+}  // namespace
+
+double GridChoice::bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
+                            const std::vector<std::vector<double>>& v, double x, double y) {
+  size_t i = bracket(xs, x), j = bracket(ys, y);
+  double dx = xs.size() > 1 ? (x - xs[i]) / (xs[i + 1] - xs[i]) : 0;
+  double dy = ys.size() > 1 ? (y - ys[j]) / (ys[j + 1] - ys[j]) : 0;
+  size_t i1 = xs.size() > 1 ? i + 1 : i, j1 = ys.size() > 1 ? j + 1 : j;
+  return (1 - dx) * (1 - dy) * v[i][j] + dx * (1 - dy) * v[i1][j] + (1 - dx) * dy * v[i][j1] + dx * dy * v[i1][j1];
+}
+
+GridChoiceResult GridChoice::evaluate(const CellTables& dense, const std::vector<size_t>& si,
+                                      const std::vector<size_t>& li, const Options& o) {
+  GridChoiceResult r;
+  r.slewIndex = si;
+  r.loadIndex = li;
+  for (size_t i : si) r.slews.push_back(dense.slews[i]);
+  for (size_t j : li) r.loads.push_back(dense.loads[j]);
+  std::set<size_t> inS(si.begin(), si.end()), inL(li.begin(), li.end());
+  for (const auto& arc : dense.arcs)
+    for (const auto& t : arc.tables) {
+      std::vector<std::vector<double>> sub;
+      for (size_t i : si) {
+        sub.emplace_back();
+        for (size_t j : li) sub.back().push_back(t.values[i][j]);
+      }
+      bool delay = isDelay(t.name);
+      for (size_t i = 0; i < t.index1.size(); ++i)
+        for (size_t j = 0; j < t.index2.size(); ++j) {
+          if (inS.count(i) && inL.count(j)) continue;   // a table point, not held back
+          double m = t.values[i][j];
+          if (delay && std::fabs(m) <= o.smallDelay) continue;
+          double e = (bilinear(r.slews, r.loads, sub, t.index1[i], t.index2[j]) - m) / m;
+          r.excess += std::max(0.0, std::fabs(e) - o.target);
+          double& worst = delay ? r.worstDelayError : r.worstTransitionError;
+          if (std::fabs(e) > std::fabs(worst)) {
+            worst = e;
+            (delay ? r.worstDelayAt : r.worstTransitionAt) =
+                t.name + " " + arc.arc.relatedPin + "->" + arc.arc.pin +
+                (arc.arc.when.empty() ? "" : " when " + arc.arc.when) + " at slew " + formatDouble(t.index1[i], 4) +
+                " s load " + formatDouble(t.index2[j], 4) + " F";
+          }
+        }
+    }
+  r.metTarget = std::max(std::fabs(r.worstDelayError), std::fabs(r.worstTransitionError)) <= o.target;
+  return r;
+}
+
+GridChoiceResult GridChoice::choose(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                    const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
+                                    const std::vector<size_t>& forcedLoads, const Options& o) {
+  for (const auto& arc : dense.arcs)
+    for (const auto& t : arc.tables)
+      for (size_t i = 0; i < t.status.size(); ++i)
+        for (size_t j = 0; j < t.status[i].size(); ++j)
+          if (t.status[i][j] != "ok")
+            throw FlowError(3010, dense.cell + " " + arc.arc.relatedPin + "->" + arc.arc.pin + " " + t.name,
+                            "point slew " + formatDouble(t.index1[i]) + " s, load " + formatDouble(t.index2[j]) +
+                                " F: measurement " + t.status[i][j] + "; no grid is chosen from a failed point");
+  std::vector<size_t> s = forcedSlews, l = forcedLoads;
+  std::sort(s.begin(), s.end());
+  std::sort(l.begin(), l.end());
+  auto worst = [](const GridChoiceResult& r) {
+    return std::max(std::fabs(r.worstDelayError), std::fabs(r.worstTransitionError));
+  };
+  GridChoiceResult best = evaluate(dense, s, l, o);
+  while (!best.metTarget) {
+    GridChoiceResult next;
+    bool found = false;
+    for (int axis = 0; axis < 2; ++axis) {
+      std::vector<size_t>& have = axis == 0 ? s : l;
+      if (have.size() >= o.maxPoints) continue;
+      for (size_t c : axis == 0 ? slewCandidates : loadCandidates) {
+        if (std::find(have.begin(), have.end(), c) != have.end()) continue;
+        std::vector<size_t> trial = have;
+        trial.insert(std::upper_bound(trial.begin(), trial.end(), c), c);
+        GridChoiceResult r = axis == 0 ? evaluate(dense, trial, l, o) : evaluate(dense, s, trial, o);
+        if (!found || r.excess < next.excess || (r.excess == next.excess && worst(r) < worst(next)))
+          next = r, found = true;
+      }
+    }
+    if (!found) break;   // both axes full
+    s = next.slewIndex;
+    l = next.loadIndex;
+    best = next;
+  }
+  return best;
+}
+
+}  // namespace js

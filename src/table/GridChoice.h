@@ -1,0 +1,48 @@
+// Chooses a cell's index points from measured interpolation error (issue 11).
+// The cell is measured on a dense grid; OpenSTA interpolates a table
+// bilinearly between its index points, so for a subset of the dense axes
+// every dense point left out ("held back") is interpolated from the subset
+// and compared with its measured value.  Points are added one at a time
+// (the candidate that lowers the summed excess over the target most; the
+// worst alone stalls when the worst point needs a point on both axes) until the worst
+// error is within the target or the axes are full.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "table/CellTables.h"
+
+namespace js {
+
+struct GridChoiceResult {
+  std::vector<size_t> slewIndex, loadIndex;    // into the dense axes, ascending
+  std::vector<double> slews, loads;            // the chosen values
+  double worstDelayError = 0;                  // signed, held-back points with |delay| > smallDelay
+  double worstTransitionError = 0;             // signed, every held-back point
+  std::string worstDelayAt, worstTransitionAt;
+  double excess = 0;                           // sum over held-back points of max(0, |error| - target)
+  bool metTarget = false;
+};
+
+class GridChoice {
+public:
+  struct Options {
+    double target = 0.02;          // worst |error| wanted, a fraction of the value
+    double smallDelay = 10e-12;    // delays at or below are not judged in %
+    size_t maxPoints = 13;         // per axis
+  };
+  // Bilinear interpolation over (xs, ys) of the values at (x, y), as OpenSTA
+  // does inside a table (Table2::findValue): linear in each axis.
+  static double bilinear(const std::vector<double>& xs, const std::vector<double>& ys,
+                         const std::vector<std::vector<double>>& v, double x, double y);
+  // Worst held-back errors of the subset (slewIndex x loadIndex) of the dense tables.
+  static GridChoiceResult evaluate(const CellTables& dense, const std::vector<size_t>& slewIndex,
+                                   const std::vector<size_t>& loadIndex, const Options& options);
+  // candidates*: the dense indices the choice may take; forced*: the ones it
+  // must (kit points, axis ends).  FlowError 3010 when a table has a failed point.
+  static GridChoiceResult choose(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                 const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
+                                 const std::vector<size_t>& forcedLoads, const Options& options);
+};
+
+}  // namespace js

@@ -1,0 +1,100 @@
+// Issue 11, the CI sample of `make validate`: clkinvkapwr_2, isobufsrc_4 and
+// inputiso0p_1 characterised at lab-nominal, hot-sign-off and
+// cold-near-threshold (each on the grid its corner file gives: chosen axes
+// where the corner names an axes file), their Liberty written through the
+// product path, and OpenSTA on it against one ngspice process per point at
+// kPointsPerArc fixed-seed off-grid points per arc and input edge: every point
+// simulated and inside the table axes, the same output edge on both sides,
+// delay within 5 % where the direct delay exceeds 10 ps, transition within 5 %
+// everywhere.  And: the cold corner's slew axis starts at or below the
+// fastest fall transition the cells produce there.
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+
+#include "LabLibrary.h"
+#include "TestSupport.h"
+#include "corner/IndexAxes.h"
+#include "util/FileUtil.h"
+#include "verify/DirectAgreement.h"
+
+using namespace js;
+
+namespace {
+
+constexpr int kPointsPerArc = 3;
+
+const std::vector<std::string>& sampleCells() {
+  static const std::vector<std::string> cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+                                                 "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+                                                 "sky130_fd_sc_hd__lpflow_inputiso0p_1"};
+  return cells;
+}
+
+bool haveTools() {
+  return std::system("command -v sta >/dev/null 2>&1 && command -v ngspice >/dev/null 2>&1") == 0 &&
+         fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice");
+}
+
+std::string sampleDir(const std::string& corner) { return std::string(JS_BINARY_DIR) + "/corner-sample/" + corner; }
+
+void expectCornerAgrees(const std::string& cornerName) {
+  ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
+  const std::string dir = sampleDir(cornerName);
+  std::string lib = test::labLibrary(dir, cornerName, sampleCells());
+  Corner corner = CornerReader::read(test::sourceDir() + "/corners/" + cornerName + ".corner");
+  DirectAgreement::Options opt;
+  opt.jobs = 2;
+  opt.workDir = dir + "/sta";
+  DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()), opt);
+  for (const auto& cell : sampleCells()) {
+    CellAgreement r = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, kPointsPerArc));
+    SCOPED_TRACE(cell + " at " + cornerName);
+    ASSERT_FALSE(r.arcs.empty());
+    for (const auto& p : r.points)
+      EXPECT_EQ(p.status, "ok") << p.point.arc.label() << " slew " << p.point.slew << " load " << p.point.load << ": "
+                                << p.direct.status << " " << p.direct.detail << " " << p.axesNote;
+    for (const auto& a : r.arcs) {
+      EXPECT_EQ(a.points, size_t(kPointsPerArc)) << a.arc;
+      EXPECT_EQ(a.judged + a.small, a.points) << a.arc;
+      EXPECT_LE(std::fabs(a.worstDelayError), 0.05) << a.arc;
+      EXPECT_LE(std::fabs(a.worstTransitionError), 0.05) << a.arc;
+      EXPECT_TRUE(a.pass || a.judged == 0) << a.arc;
+    }
+  }
+}
+
+}  // namespace
+
+TEST(CornerSample, LabNominalAgreesWithDirectRuns) { expectCornerAgrees("lab-nominal"); }
+TEST(CornerSample, HotSignOffAgreesWithDirectRuns) { expectCornerAgrees("hot-sign-off"); }
+TEST(CornerSample, ColdNearThresholdAgreesWithDirectRuns) { expectCornerAgrees("cold-near-threshold"); }
+
+TEST(CornerSample, ColdSlewAxisCoversTheCellsOwnFastestFall) {
+  ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
+  const std::string dir = sampleDir("cold-near-threshold");
+  test::labLibrary(dir, "cold-near-threshold", sampleCells());
+  Corner corner = CornerReader::read(test::sourceDir() + "/corners/cold-near-threshold.corner");
+  ASSERT_FALSE(corner.axesFile.empty()) << "cold-near-threshold names no axes file";
+  IndexAxes axes = IndexAxes::read(corner.axesFile);
+  double fastestFall = 0;
+  for (const auto& cell : sampleCells()) {
+    std::string csv;
+    ASSERT_TRUE(readFile(dir + "/" + cell + ".csv", csv)) << cell;
+    for (const auto& r : MeasurementSet::fromCsv(csv, cell))
+      if (r.status == "ok" && r.table == "fall_transition")
+        fastestFall = fastestFall == 0 ? r.value : std::min(fastestFall, r.value);
+    const CellAxes* a = axes.cell(cell);
+    ASSERT_NE(a, nullptr) << cell << " has no chosen axes at cold-near-threshold";
+    // Both edges of the lab cells over the span; the sample cells' own fastest
+    // fall lies on the axis.
+    EXPECT_LE(a->slews.front(), fastestFall) << cell;
+    EXPECT_DOUBLE_EQ(a->slews.front(), axes.spanSlewMin) << cell;
+  }
+  EXPECT_GT(fastestFall, 0);
+  // The ramp of the issue's chain example (set_input_transition 0.05 ns)
+  // was far below the old axis start (500 ns); the fastest fall is well
+  // below it too (tens of ns at 0.60 V), so the old axis did not cover it.
+  EXPECT_LT(fastestFall, 500e-9);
+}
