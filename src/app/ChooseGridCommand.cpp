@@ -29,19 +29,23 @@ namespace {
 const char* kHelp =
     "usage: joulescale choose-grid --corner FILE --cells a,b,... --out FILE.axes [--span-cells a,b,...]\n"
     "                              [--target F] [--parts N] [--jobs N] [--cache DIR] [--respan]\n"
+    "                              [--all-candidates]\n"
     "\n"
-    "Per cell: measures the cell on a dense grid (a point between each pair of candidate\n"
-    "points), and keeps the fewest candidate points (at most 13 per axis; the kit's points\n"
-    "at a kit corner, the axis ends always) for which OpenSTA's bilinear interpolation\n"
-    "between them stays within --target (default 0.02, a fraction of the value) at every\n"
-    "held-back dense point: delays above 10 ps, transitions everywhere.\n"
-    "Candidates: at a kit corner the kit's 7 points and one between each pair (13); at a\n"
-    "corner far from every kit point (supply outside 1.28..1.95 V or a scaled grid) 13\n"
-    "geometric slews over the span the --span-cells (default: the 7 lab cells) produce at\n"
-    "the corner -- fastest to slowest output transition, both edges, measured by a probe\n"
-    "run at the smallest and largest load -- and the kit's loads with one between each pair.\n"
+    "Per cell: measures the cell on a dense grid and keeps few of its points (at most 13 per\n"
+    "axis; the kit's points at a kit corner, the axis ends always), adding one point at a\n"
+    "time, until OpenSTA's bilinear interpolation between them stays within --target\n"
+    "(default 0.02, a fraction of the value) at every held-back dense point: delays above\n"
+    "10 ps, transitions everywhere.  Dense grid: at a kit corner the kit's 7 points with\n"
+    "three between each pair (25); at a corner far from every kit point (supply outside\n"
+    "1.28..1.95 V or a scaled grid) 25 geometric slews over the span the --span-cells\n"
+    "(default: the 7 lab cells) produce at the corner -- 0.9 x the fastest to the slowest\n"
+    "output transition, both edges, measured by a probe run at the smallest and largest\n"
+    "load -- and the kit's loads with three between each pair.\n"
     "FILE.axes keeps its other cells and span (--respan measures the span again); the\n"
     "corner file names it with `axes = FILE`.\n"
+    "  --all-candidates  keep the 13-point grid (kit points and one between each pair near\n"
+    "              the kit) as it is: its held-back error is measured and recorded\n"
+    "  --dense-dir DIR  also write each cell's dense measurement CSV there\n"
     "  --parts N   split each dense session by slew rows into N sessions (default 1)\n"
     "  --jobs N    ngspice sessions at a time (default 2)\n";
 
@@ -50,12 +54,12 @@ const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1", 
                                  "nand2_1"};
 
 struct Args {
-  std::string corner, out, cache = "cache";
+  std::string corner, out, cache = "cache", denseDir;
   std::vector<std::string> cells, spanCells;
   double target = 0.02;
   int parts = 1;
   unsigned jobs = 2;
-  bool respan = false;
+  bool respan = false, allCandidates = false;
 };
 
 std::vector<std::string> cellList(const std::string& v) {
@@ -82,6 +86,8 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--out")) a.out = cl.value();
     else if (cl.is("--cache")) a.cache = cl.value();
     else if (cl.is("--respan")) a.respan = true;
+    else if (cl.is("--dense-dir")) a.denseDir = cl.value();
+    else if (cl.is("--all-candidates")) a.allCandidates = true;
     else if (cl.is("--parts")) a.parts = count(cl, cl.value(), 45);
     else if (cl.is("--jobs")) a.jobs = unsigned(count(cl, cl.value(), 46));
     else if (cl.is("--target")) {
@@ -238,13 +244,23 @@ int runChooseGrid(int argc, char** argv) {
   opt.target = a.target;
   opt.maxPoints = IndexAxes::kMaxPoints;
   for (size_t c = 0; c < a.cells.size(); ++c) {
+    if (!a.denseDir.empty()) {
+      makeDirs(a.denseDir);
+      writeFileAtomic(a.denseDir + "/" + a.cells[c] + ".dense.csv", MeasurementSet::toCsv(rows[c]));
+    }
     requireOk(rows[c], corner.name + " dense grid");
     CellTables t = TableAssembler::assemble(rows[c], models[c], corner.vdds.at(0), corner.temps.at(0), corner.process,
                                             a.cells[c] + " dense grid");
-    std::vector<size_t> sc = indicesOf(t.slews, cand[c].slews, a.cells[c]);
-    std::vector<size_t> lc = indicesOf(t.loads, cand[c].loads, a.cells[c]);
+    // Any dense point may be chosen (the kinks of a table need not lie on
+    // the 13-point starting grid); the ones left out are the held-back points.
+    std::vector<size_t> sc, lc;
+    for (size_t i = 0; i < t.slews.size(); ++i) sc.push_back(i);
+    for (size_t j = 0; j < t.loads.size(); ++j) lc.push_back(j);
     std::vector<size_t> fs, fl;
-    if (far) {
+    if (a.allCandidates) {
+      fs = indicesOf(t.slews, cand[c].slews, a.cells[c]);
+      fl = indicesOf(t.loads, cand[c].loads, a.cells[c]);
+    } else if (far) {
       fs = {sc.front(), sc.back()};
       fl = {lc.front(), lc.back()};
     } else {
@@ -269,7 +285,7 @@ int runChooseGrid(int argc, char** argv) {
                 "transition %+.2f %%%s\n",
                 corner.name.c_str(), a.cells[c].c_str(), r.slews.size(), r.loads.size(), sc.size(), lc.size(),
                 t.slews.size(), t.loads.size(), 100 * r.worstDelayError, 100 * r.worstTransitionError,
-                r.metTarget ? "" : "  ABOVE TARGET (all candidates used)");
+                r.metTarget ? "" : "  ABOVE TARGET with 13 points per axis");
   }
   double chooseSeconds = seconds(t2);
   writeFileAtomic(a.out, axes.toText());

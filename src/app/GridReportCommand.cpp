@@ -73,12 +73,14 @@ int runGridReport(int argc, char** argv) {
   std::string md =
       "# Index grids chosen from measured interpolation error\n\n"
       "Written by `joulescale grid-report` (`make grid-report`); do not edit by hand. Each cell was measured "
-      "on a dense grid (a point between each pair of candidates) and `joulescale choose-grid` (`make choose-grid "
-      "CORNER=name`) kept the fewest candidates — at most 13 per axis; at a kit corner the kit's points, the "
-      "candidates being the kit's 7 and one between each pair; far from every kit point 13 geometric slews over "
-      "the measured span of the lab cells' output transitions — for which OpenSTA's bilinear interpolation at "
-      "every held-back dense point (delays above 10 ps, transitions everywhere) stays within the target "
-      "(2 % of the value, 40 % of the 5 % bar). The corner file names the result (`axes = FILE`); "
+      "on a dense grid — at a kit corner the kit's 7 points with three between each pair (25), far from every "
+      "kit point 25 geometric slews over the measured span of the lab cells' output transitions (0.9 × the "
+      "fastest to the slowest, both edges) and the kit's loads with three between each pair — and "
+      "`joulescale choose-grid` (`make choose-grid CORNER=name`) added dense points one at a time to the kit's "
+      "points (far from the kit: to the axis ends), at most 13 per axis, until OpenSTA's bilinear "
+      "interpolation at every held-back dense point (delays above 10 ps, transitions everywhere) is within the "
+      "target (2 % of the value, 40 % of the 5 % bar); `--all-candidates` keeps a 13-point grid as it is and "
+      "only measures its held-back error. The corner file names the result (`axes = FILE`); "
       "`characterise` then measures the cell on it, and the Liberty comment states it.\n\n";
   if (n)
     md += ReportFigure{"grid-choice-worst-heldback-error", 100 * worst, "%", "<=", 100 * target}.line() + "\n";

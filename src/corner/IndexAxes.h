@@ -46,9 +46,10 @@ struct IndexAxes {
   // True when the corner is far from every kit point (supply outside the kit's
   // range, or a scaled kit grid): its axes are built from a measured span.
   static bool farFromKit(const Corner& corner);
-  // Candidate and dense axes of the choice.  Near the kit: kit points with
-  // one point between each pair (13 of the kit's 7), dense: three between.
-  // Far: 13 geometric points over the span (loads: the kit's), dense: one between each pair.
+  // The 13-point starting grid and the dense grid of the choice.  Near the
+  // kit: kit points with one point between each pair (13 of the kit's 7),
+  // dense: three between.  Far: 13 geometric slews over the span (loads: the
+  // kit's, one between each pair), dense: one more between each pair.
   static CharGrid candidates(const Corner& corner, const CharGrid& kitGrid, double spanMin, double spanMax);
   static CharGrid dense(const CharGrid& candidates);
   static constexpr size_t kMaxPoints = 13;

@@ -65,13 +65,12 @@ bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
        std::to_string(a->candidateSlews) + " candidates, index_2 (total_output_net_capacitance) " +
        std::to_string(a->loads.size()) + " of " + std::to_string(a->candidateLoads) + ";");
   if (far)
-    line("   corner far from every kit point: the slew candidates are 13 geometric points over " +
-         time(axes.spanSlewMin) + " .. " + time(axes.spanSlewMax) + " " + unit +
-         ",\n   the fastest..slowest output transition (both edges) the lab cells produce here;\n"
-         "   the load candidates are the kit " + corner_.kitCorner +
-         " load axis (the cell's fan-out range) with one point between each pair;");
+    line("   corner far from every kit point: the slew axis spans " + time(axes.spanSlewMin) + " .. " +
+         time(axes.spanSlewMax) + " " + unit +
+         ",\n   0.9 x the fastest .. the slowest output transition (both edges) the lab cells produce here;\n"
+         "   the load axis is the kit " + corner_.kitCorner + " load axis (the cell's fan-out range);");
   else
-    line("   candidates: the kit " + corner_.kitCorner + " grid with one point between each pair, kit points kept;");
+    line("   the kit " + corner_.kitCorner + " grid's points are kept;");
   line("   measured on a " + std::to_string(a->denseSlews) + "x" + std::to_string(a->denseLoads) +
        " grid, bilinear interpolation (as OpenSTA) at the held-back points is within " +
        pct(a->worstDelayError) + " (delay > 10 ps)\n   and " + pct(a->worstTransitionError) +

@@ -67,6 +67,16 @@ GridChoiceResult GridChoice::evaluate(const CellTables& dense, const std::vector
   return r;
 }
 
+namespace {
+
+double worstOf(const GridChoiceResult& r) {
+  return std::max(std::fabs(r.worstDelayError), std::fabs(r.worstTransitionError));
+}
+
+size_t pointsOf(const GridChoiceResult& r) { return r.slews.size() * r.loads.size(); }
+
+}  // namespace
+
 GridChoiceResult GridChoice::choose(const CellTables& dense, const std::vector<size_t>& slewCandidates,
                                     const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
                                     const std::vector<size_t>& forcedLoads, const Options& o) {
@@ -78,12 +88,75 @@ GridChoiceResult GridChoice::choose(const CellTables& dense, const std::vector<s
             throw FlowError(3010, dense.cell + " " + arc.arc.relatedPin + "->" + arc.arc.pin + " " + t.name,
                             "point slew " + formatDouble(t.index1[i]) + " s, load " + formatDouble(t.index2[j]) +
                                 " F: measurement " + t.status[i][j] + "; no grid is chosen from a failed point");
-  std::vector<size_t> s = forcedSlews, l = forcedLoads;
-  std::sort(s.begin(), s.end());
-  std::sort(l.begin(), l.end());
+  GridChoiceResult up = addPoints(dense, slewCandidates, loadCandidates, forcedSlews, forcedLoads, o);
+  GridChoiceResult down = dropPoints(dense, slewCandidates, loadCandidates, forcedSlews, forcedLoads, o);
+  // Both searches are greedy; the better of the two: within the target with
+  // fewer table points, else the lower worst error.
+  if (up.metTarget != down.metTarget) return up.metTarget ? up : down;
+  if (up.metTarget) return pointsOf(up) <= pointsOf(down) ? up : down;
+  return worstOf(up) <= worstOf(down) ? up : down;
+}
+
+GridChoiceResult GridChoice::dropPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                        const std::vector<size_t>& loadCandidates,
+                                        const std::vector<size_t>& forcedSlews, const std::vector<size_t>& forcedLoads,
+                                        const Options& o) {
+  // Backward elimination: start from every candidate (and forced point) and
+  // drop, one at a time, the point whose absence raises the worst held-back
+  // error least; forced while an axis holds more than maxPoints, then only
+  // while the worst stays within the target.  (Adding points one at a time
+  // stalls on a minimax: one point rarely lowers the worst.)
   auto worst = [](const GridChoiceResult& r) {
     return std::max(std::fabs(r.worstDelayError), std::fabs(r.worstTransitionError));
   };
+  auto merged = [](std::vector<size_t> a, const std::vector<size_t>& b) {
+    a.insert(a.end(), b.begin(), b.end());
+    std::sort(a.begin(), a.end());
+    a.erase(std::unique(a.begin(), a.end()), a.end());
+    return a;
+  };
+  std::vector<size_t> s = merged(slewCandidates, forcedSlews), l = merged(loadCandidates, forcedLoads);
+  auto forced = [&](int axis, size_t i) {
+    const auto& f = axis == 0 ? forcedSlews : forcedLoads;
+    return std::find(f.begin(), f.end(), i) != f.end();
+  };
+  GridChoiceResult best = evaluate(dense, s, l, o);
+  for (;;) {
+    bool mustDrop = s.size() > o.maxPoints || l.size() > o.maxPoints;
+    GridChoiceResult next;
+    bool found = false;
+    for (int axis = 0; axis < 2; ++axis) {
+      const std::vector<size_t>& have = axis == 0 ? s : l;
+      // While one axis is over its limit, drop from that axis only.
+      if ((s.size() > o.maxPoints || l.size() > o.maxPoints) && have.size() <= o.maxPoints) continue;
+      for (size_t k = 0; k < have.size(); ++k) {
+        if (forced(axis, have[k])) continue;
+        std::vector<size_t> trial = have;
+        trial.erase(trial.begin() + long(k));
+        GridChoiceResult r = axis == 0 ? evaluate(dense, trial, l, o) : evaluate(dense, s, trial, o);
+        if (!found || worst(r) < worst(next) || (worst(r) == worst(next) && r.excess < next.excess))
+          next = r, found = true;
+      }
+    }
+    if (!found) break;                                   // nothing left to drop
+    if (!mustDrop && !next.metTarget) break;             // dropping more would miss the target
+    s = next.slewIndex;
+    l = next.loadIndex;
+    best = next;
+  }
+  return best;
+}
+
+GridChoiceResult GridChoice::addPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                       const std::vector<size_t>& loadCandidates,
+                                       const std::vector<size_t>& forcedSlews, const std::vector<size_t>& forcedLoads,
+                                       const Options& o) {
+  // Forward: from the forced points, add the candidate that lowers the summed
+  // excess over the target most, until within the target or the axes are full.
+  auto worst = worstOf;
+  std::vector<size_t> s = forcedSlews, l = forcedLoads;
+  std::sort(s.begin(), s.end());
+  std::sort(l.begin(), l.end());
   GridChoiceResult best = evaluate(dense, s, l, o);
   while (!best.metTarget) {
     GridChoiceResult next;

@@ -43,6 +43,14 @@ public:
   static GridChoiceResult choose(const CellTables& dense, const std::vector<size_t>& slewCandidates,
                                  const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
                                  const std::vector<size_t>& forcedLoads, const Options& options);
+
+private:
+  static GridChoiceResult addPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                    const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
+                                    const std::vector<size_t>& forcedLoads, const Options& options);
+  static GridChoiceResult dropPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
+                                     const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
+                                     const std::vector<size_t>& forcedLoads, const Options& options);
 };
 
 }  // namespace js
