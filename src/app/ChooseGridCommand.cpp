@@ -45,6 +45,8 @@ const char* kHelp =
     "corner file names it with `axes = FILE`.\n"
     "  --all-candidates  keep the 13-point grid (kit points and one between each pair near\n"
     "              the kit) as it is: its held-back error is measured and recorded\n"
+    "  --no-dense  measure nothing: record the 13-point starting grid (far from the kit: over the\n"
+    "              span) as the cell's axes, its held-back error unmeasured (dense 0 0)\n"
     "  --dense-dir DIR  also write each cell's dense measurement CSV there\n"
     "  --parts N   split each dense session by slew rows into N sessions (default 1)\n"
     "  --jobs N    ngspice sessions at a time (default 2)\n";
@@ -59,7 +61,7 @@ struct Args {
   double target = 0.02;
   int parts = 1;
   unsigned jobs = 2;
-  bool respan = false, allCandidates = false;
+  bool respan = false, allCandidates = false, noDense = false;
 };
 
 std::vector<std::string> cellList(const std::string& v) {
@@ -69,11 +71,11 @@ std::vector<std::string> cellList(const std::string& v) {
   return out;
 }
 
-int count(CommandLine& cl, const std::string& v, int code) {
+// 1..64, or 0 when the text is not such a number.
+int count(const std::string& v) {
   char* end = nullptr;
   long n = std::strtol(v.c_str(), &end, 10);
-  if (v.empty() || *end || n < 1 || n > 64) cl.fail(code, "needs a whole number 1..64, got '" + v + "'");
-  return int(n);
+  return v.empty() || *end || n < 1 || n > 64 ? 0 : int(n);
 }
 
 Args parseArgs(int argc, char** argv) {
@@ -88,8 +90,14 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--respan")) a.respan = true;
     else if (cl.is("--dense-dir")) a.denseDir = cl.value();
     else if (cl.is("--all-candidates")) a.allCandidates = true;
-    else if (cl.is("--parts")) a.parts = count(cl, cl.value(), 45);
-    else if (cl.is("--jobs")) a.jobs = unsigned(count(cl, cl.value(), 46));
+    else if (cl.is("--no-dense")) a.noDense = true;
+    else if (cl.is("--parts")) {
+      std::string v = cl.value();
+      if (!(a.parts = count(v))) cl.fail(45, "--parts needs a whole number 1..64, got '" + v + "'");
+    } else if (cl.is("--jobs")) {
+      std::string v = cl.value();
+      if (!(a.jobs = unsigned(count(v)))) cl.fail(46, "--jobs needs a whole number 1..64, got '" + v + "'");
+    }
     else if (cl.is("--target")) {
       std::string v = cl.value();
       char* end = nullptr;
@@ -235,6 +243,20 @@ int runChooseGrid(int argc, char** argv) {
     kitGrids.push_back(kit.cellGrid(models.back()));
     cand.push_back(IndexAxes::candidates(corner, kitGrids.back(), axes.spanSlewMin, axes.spanSlewMax));
     dense.push_back(IndexAxes::dense(cand.back()));
+  }
+  if (a.noDense) {
+    for (size_t c = 0; c < a.cells.size(); ++c) {
+      CellAxes& out = axes.cells[a.cells[c]];
+      out = CellAxes{};
+      out.slews = cand[c].slews;
+      out.loads = cand[c].loads;
+      out.target = a.target;
+      out.worstDelayAt = out.worstTransitionAt = "not measured (no dense grid)";
+      std::printf("[%s] %s: the %zux%zu starting grid, held-back error not measured\n", corner.name.c_str(),
+                  a.cells[c].c_str(), out.slews.size(), out.loads.size());
+    }
+    writeFileAtomic(a.out, axes.toText());
+    return 0;
   }
   auto t1 = std::chrono::steady_clock::now();
   auto rows = runSessions(paths, a.cells, corner, dense, a.parts, a.jobs);

@@ -49,7 +49,7 @@ int runGridReport(int argc, char** argv) {
   if (report.empty() || corners.empty()) cl.fail(49, "--report and at least one corner file are required");
   std::string rows, without;
   double worst = 0, target = 0;
-  size_t n = 0;
+  size_t n = 0, unmeasured = 0;
   for (const auto& f : corners) {
     Corner c = CornerReader::read(f);
     if (c.axesFile.empty()) {
@@ -59,6 +59,14 @@ int runGridReport(int argc, char** argv) {
     IndexAxes a = IndexAxes::read(c.axesFile);
     for (const auto& kv : a.cells) {
       const CellAxes& x = kv.second;
+      if (x.denseSlews == 0) {
+        rows += "| " + c.name + c.rangeNote() + " | " + kv.first + " | " + std::to_string(x.slews.size()) + "×" +
+                std::to_string(x.loads.size()) + " starting grid, not chosen | " + sci(x.slews.front()) + " .. " +
+                sci(x.slews.back()) + " | " + sci(x.loads.front()) + " .. " + sci(x.loads.back()) +
+                " | not measured | - | - | no dense grid was run |\n";
+        ++unmeasured;
+        continue;
+      }
       ++n;
       worst = std::max(worst, std::max(std::fabs(x.worstDelayError), std::fabs(x.worstTransitionError)));
       target = std::max(target, x.target);
@@ -87,6 +95,10 @@ int runGridReport(int argc, char** argv) {
   md += "| corner | cell | grid chosen | slews (s) | loads (F) | measured on | worst held-back delay error | "
         "worst held-back transition error | where (delay; transition) |\n|---|---|---|---|---|---|---:|---:|---|\n" +
         rows;
+  if (unmeasured)
+    md += "\n" + std::to_string(unmeasured) +
+          " cell × corner rows use the 13-point starting grid without a measured dense grid: their "
+          "interpolation error is known only from the direct runs (reports/direct-agreement.md).\n";
   if (!without.empty()) md += "\nCorners without chosen axes (kit grid, scaled or refined as the corner file says): " + without + ".\n";
   writeFileAtomic(report, md);
   std::printf("%zu cell x corner rows -> %s\n", n, report.c_str());

@@ -131,6 +131,49 @@ edges out of 5 % (worst -7.57 %), 13x7 one (nand2_1 `B ^ -> Y`, -5.85 %, at
 a point whose own grid corners are 3.5 % off).  Other corners stay on the kit
 grid unless their file says otherwise.
 
+## Chosen grids (`axes = FILE`, `make choose-grid`)
+
+Issue 11.  Instead of a fixed refinement, a corner can name an axes file
+(`axes = hot-sign-off.axes`, written by `joulescale choose-grid`, one block per
+cell).  The flow (`characterise`, `direct`) then measures each listed cell on
+its own axes; cells the file does not list keep the kit grid as the corner
+says.  How the axes are chosen:
+
+1. The dense grid.  At a kit corner: the kit's 7 points with three points
+   between each pair (25, geometric, 4 significant digits).  Far from every
+   kit point (a supply outside the kit's 1.28..1.95 V, or a scaled grid): the
+   slew axis spans what the lab cells produce there -- a probe run of the 7
+   lab cells at the smallest and largest load of their kit grids, with the
+   span's ends as input slews, repeated with the measured output transitions
+   (both edges) until they move less than 10 %; the axis runs from 0.9 x the
+   fastest to the slowest (25 geometric points).  The load axis is the kit's
+   (the cell's fan-out range, which does not shrink with the supply), three
+   points between each pair.
+2. The cell is measured on the dense grid (one session, or `--parts N`).
+3. A subset is chosen: at most 13 points per axis, the kit's points kept at a
+   kit corner, the axis ends always.  Every dense point left out is
+   interpolated bilinearly from the subset, as OpenSTA does (linear in each
+   axis between the two index points around it), and compared with its
+   measured value: delays above 10 ps in %, transitions everywhere.  Two greedy
+   searches -- adding the point that lowers the summed excess over the target
+   most, and dropping the point whose absence raises the worst error least --
+   and the better result is kept: within the target (2 %, 40 % of the 5 %
+   bar) with fewer table points, else the lower worst error.
+4. The axes file records the chosen axes, the dense grid, and the worst
+   held-back delay and transition error with where they occur;
+   `make grid-report` writes reports/grid-choice.md from every corner's file;
+   each cell's Liberty comment states the same, and the writer adds a
+   `del_1_<n>_<m>` template per chosen size.
+
+`--all-candidates` keeps a corner's 13-point grid as it is and only measures
+its held-back error (lab-nominal: its 13x13 grid is the one the other tests
+and the 0.5 % requirement were measured on).  `--no-dense` records the
+13-point starting grid without measuring a dense grid (its error is then known
+only from the direct runs; the Liberty comment and the report say so).
+
+The one-off cost (probe + dense grid) and the per-run cost are in
+reports/performance.md.
+
 ## Checks
 
 * `tcl/read_liberty.tcl`: OpenSTA reads every file inside
@@ -147,6 +190,17 @@ grid unless their file says otherwise.
   `LibertyCheckTest.cpp` (five cells at lab-nominal end to end: header
   equality with the kit at every corner file, attributes per cell, OpenSTA,
   Yosys, failed point and bad corner file).
+
+* Off the axes: `joulescale direct` (`make direct`, `make validate`) checks
+  every (slew, load) it asks OpenSTA for, and every stage of the chain path as
+  OpenSTA computed it (input slew from the previous stage, load from the next
+  stage's pin capacitance), against the index axes of the delay and
+  transition tables of that arc (src/verify/AxisCoverage).  A point outside
+  fails as `outside_axes`, with the axis and value named: OpenSTA would
+  otherwise extrapolate without a word.
+* A corner whose supply lies outside the kit's 1.28..1.95 V says so in the
+  Liberty banner and `comment`, in `characterise`'s summary line and in
+  reports/direct-agreement.md (`Corner::rangeNote`).
 
 `samples/` holds the lab-nominal Liberty of `nand2_1` and
 `lpflow_inputisolatch_1` as examples; everything else is generated.

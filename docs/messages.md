@@ -41,6 +41,11 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-45 | src/app/ChooseGridCommand.cpp | --parts needs a whole number 1..64, got ' … ' |
+| JS-46 | src/app/ChooseGridCommand.cpp | --jobs needs a whole number 1..64, got ' … ' |
+| JS-47 | src/app/ChooseGridCommand.cpp | --target is a fraction below the 5 % bar (0 < F < 0.05), got ' … ' |
+| JS-48 | src/app/ChooseGridCommand.cpp | --corner, --cells and --out are required |
+| JS-49 | src/app/GridReportCommand.cpp | --report and at least one corner file are required |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -439,3 +444,18 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-3000 | src/corner/IndexAxes.cpp | cannot read the axes file (make choose-grid writes it) |
+| JS-3001 | src/corner/IndexAxes.cpp | ' … ' is not a number |
+| JS-3002 | src/corner/IndexAxes.cpp | ' … ' needs  …  value(s) |
+| JS-3003 | src/corner/IndexAxes.cpp | ' … ' before any 'cell' line |
+| JS-3004 | src/corner/IndexAxes.cpp |  must rise strictly |
+| JS-3005 | src/corner/IndexAxes.cpp | : positive values, at most  |
+| JS-3006 | src/corner/IndexAxes.cpp | unknown key ' … ' |
+| JS-3007 | src/corner/IndexAxes.cpp |  has no slews or loads line |
+| JS-3008 | src/corner/IndexAxes.cpp | a corner far from the kit needs a measured slew span first |
+| JS-3010 | src/table/GridChoice.cpp |   … -> …   … point slew  …  s, load  …  F: measurement  |
+| JS-3011 | src/app/ChooseGridCommand.cpp | choose-grid takes a corner of one (VDD, T) point |
+| JS-3012 | src/app/ChooseGridCommand.cpp | point  …  is not on the dense axis |
+| JS-3013 | src/app/ChooseGridCommand.cpp |   … -> …   …  at slew  …  s load  …  F:  |
+| JS-3020 | src/verify/AxisCoverage.cpp | no cell  |
+| JS-3021 | src/verify/AxisCoverage.cpp | no pin  …  of  |
