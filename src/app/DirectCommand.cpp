@@ -31,7 +31,7 @@ namespace {
 const char* kHelp =
     "joulescale direct: OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
-    "                         [--cells a,b,...] [--points N] [--chain-points N] [--seed N]\n"
+    "                         [--cells a,b,...] [--points N] [--chain-points N|0] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
     "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when an arc or the chain\n"
     "is out of tolerance or a point failed.\n";
@@ -68,7 +68,10 @@ Args parseArgs(int argc, char** argv) {
       for (const auto& c : split(cl.value(), ','))
         if (!trim(c).empty()) a.cells.push_back(fullCellName(trim(c)));
     } else if (cl.is("--points")) a.points = positive(w, cl.value());
-    else if (cl.is("--chain-points")) a.chainPoints = positive(w, cl.value());
+    else if (cl.is("--chain-points")) {
+      std::string v = cl.value();   // 0: no chain (a library without the chain's cells)
+      a.chainPoints = v == "0" ? 0 : positive(w, v);
+    }
     else if (cl.is("--seed")) a.seed = std::uint32_t(std::strtoul(cl.value().c_str(), nullptr, 10));
     else if (cl.is("--netlist")) a.netlist = cl.value();
     else if (cl.is("--cache")) a.cache = cl.value();

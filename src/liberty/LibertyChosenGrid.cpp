@@ -61,24 +61,27 @@ bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
   std::string unit = kit_.headerValue("time_unit");
   if (!unit.empty() && unit[0] == '1') unit.erase(0, 1);
   line("/* Index points chosen from measured interpolation error (" + safe(fileName(corner_.axesFile)) + "):");
-  if (a->denseSlews) line("   index_1 (input_net_transition) " + std::to_string(a->slews.size()) + " of " +
-       std::to_string(a->candidateSlews) + " candidates, index_2 (total_output_net_capacitance) " +
-       std::to_string(a->loads.size()) + " of " + std::to_string(a->candidateLoads) + ";");
-  if (far)
+  if (a->denseSlews)
+    line("   index_1 (input_net_transition) " + std::to_string(a->slews.size()) + " of " +
+         std::to_string(a->candidateSlews) + " candidates, index_2 (total_output_net_capacitance) " +
+         std::to_string(a->loads.size()) + " of " + std::to_string(a->candidateLoads) + ";");
+  if (far) {
     line("   corner far from every kit point: the slew axis spans " + time(axes.spanSlewMin) + " .. " +
-         time(axes.spanSlewMax) + " " + unit +
-         ",\n   0.9 x the fastest .. the slowest output transition (both edges) the lab cells produce here;\n"
-         "   the load axis is the kit " + corner_.kitCorner + " load axis (the cell's fan-out range);");
-  else
+         time(axes.spanSlewMax) + " " + unit + ",");
+    line("   0.9 x the fastest .. the slowest output transition (both edges) the lab cells produce here;");
+    line("   the load axis is the kit " + corner_.kitCorner + " load axis (the cell's fan-out range);");
+  } else {
     line("   the kit " + corner_.kitCorner + " grid's points are kept;");
-  if (a->denseSlews == 0)
-    line("   NOT chosen from a measured dense grid (not run here): the 13-point starting grid; its\n"
-         "   interpolation error is not measured.");
-  else
-  line("   measured on a " + std::to_string(a->denseSlews) + "x" + std::to_string(a->denseLoads) +
-       " grid, bilinear interpolation (as OpenSTA) at the held-back points is within " +
-       pct(a->worstDelayError) + " (delay > 10 ps)\n   and " + pct(a->worstTransitionError) +
-       " (transition); target " + pct(a->target) + ".");
+  }
+  if (a->denseSlews == 0) {
+    line("   NOT chosen from a measured dense grid (not run here): the 13-point starting grid; its");
+    line("   interpolation error is not measured.");
+  } else {
+    line("   measured on a " + std::to_string(a->denseSlews) + "x" + std::to_string(a->denseLoads) +
+         " grid, bilinear interpolation (as OpenSTA) at the held-back points is within " +
+         pct(a->worstDelayError) + " (delay > 10 ps)");
+    line("   and " + pct(a->worstTransitionError) + " (transition); target " + pct(a->target) + ".");
+  }
   if (!sameAxis(a->slews, t.slews) || !sameAxis(a->loads, t.loads)) {
     line("   The CSV was NOT measured on these axes (stale CSV): its grid is " + std::to_string(t.slews.size()) + "x" +
          std::to_string(t.loads.size()) + ".");

@@ -70,7 +70,9 @@ make lab                             # lab-nominal: CSVs, Liberty per cell, merg
 make csv CORNER=hot-sign-off         # the CSVs of any corner in corners/ (one ngspice per cell, make -j)
 make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets setup/hold/min_pulse_width)
 make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
-make validate                        # kit agreement at the 16 kit corners + direct one-point runs
+make validate                        # kit agreement at the 16 kit corners + direct one-point runs at every corner
+make choose-grid CORNER=hot-sign-off # index points per cell chosen from measured interpolation error (corners/NAME.axes)
+make grid-report                     # reports/grid-choice.md: the grid chosen per cell and corner, worst held-back error
 make bench                           # reports/performance.md figures
 make sdf ring                        # Verilog models, SDF of the gated-clock design, ring oscillator (docs/sdf.md)
 make test-fast                       # the unit tests that start no simulator (seconds)
@@ -100,6 +102,18 @@ outside −40…125 °C is marked EXTRAPOLATED in every output that uses it.
 grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables): on 7×7,
 OpenSTA's interpolation was up to 7.6 % off direct SPICE runs at slow input,
 light load (docs/liberty.md).
+
+A corner can instead name an axes file (`axes = hot-sign-off.axes`): each cell
+listed there is measured on index points chosen from measured interpolation
+error. `joulescale choose-grid` measures the cell on a dense grid (25×25), and
+keeps at most 13 points per axis (the kit's at a kit corner) so that OpenSTA's
+bilinear interpolation at every held-back point stays within 2 %; far from
+every kit point the slew axis first spans what the lab cells produce there
+(at cold-near-threshold 16 ns … 272 µs, both edges, from a probe run).
+Measured so far for three cells at hot-sign-off and cold-near-threshold
+(reports/grid-choice.md: where 13 points per axis do not reach 2 %, the file
+says by how much); reports/direct-agreement.md has the direct runs on them.
+Direct checks fail a point that OpenSTA would read off a table's axes.
 
 ## The V/T grid, inversion voltages and datasheets
 
