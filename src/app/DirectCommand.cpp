@@ -16,6 +16,7 @@
 #include "flow/Characteriser.h"
 #include "app/Command.h"
 #include "corner/Corner.h"
+#include "liberty/LibertyLibrary.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -144,7 +145,7 @@ int runDirectCommand(int argc, char** argv) {
   std::vector<CellAgreement> cells;
   std::vector<ChainAgreement> chains;
   size_t failures = 0;
-  std::string summary;
+  std::string summary, chainsNotChecked;
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
@@ -174,7 +175,20 @@ int runDirectCommand(int argc, char** argv) {
       cells.push_back(c);
     }
     ChainSpec chain = ChainSpec::labChain();
-    for (const auto& pt : check.chainPoints(chain, corner, a.chainPoints)) {
+    // A library without every chain cell (a subset of CELLS) gets no chain
+    // check; the report lists the corner as not checked, never as passed.
+    std::string missing;
+    if (a.chainPoints > 0) {
+      LibertyLibrary parsed = LibertyLibrary::read(lib);
+      for (const auto& st : chain.stages)
+        if (!parsed.cell(st.cell)) missing += (missing.empty() ? "" : ", ") + st.cell;
+    }
+    if (!missing.empty()) {
+      chainsNotChecked += "- " + corner.name + ": the library has no " + missing + "\n";
+      std::printf("[%s] chain not checked: the library has no %s\n", corner.name.c_str(), missing.c_str());
+    }
+    for (const auto& pt : missing.empty() ? check.chainPoints(chain, corner, a.chainPoints)
+                                          : std::vector<std::pair<double, double>>{}) {
       ChainAgreement c = check.compareChain(lib, chain, corner, pt.first, pt.second);
       for (const auto& e : c.edges) {
         std::printf("[%s] chain %s at slew=%g load=%g: OpenSTA %.2f ps, direct %s, error %s%s\n", corner.name.c_str(),
@@ -209,6 +223,7 @@ int runDirectCommand(int argc, char** argv) {
           "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
           "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          (chainsNotChecked.empty() ? "" : "Not checked (a subset of the cells):\n\n" + chainsNotChecked + "\n") +
           DirectAgreement::markdownChains(chains);
     size_t slash = a.report.find_last_of('/');
     if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));

@@ -61,7 +61,8 @@ public:
   DirectDeck(std::string netlist, std::string modelLib, std::string cacheDir, std::string modelIdentity);
 
   static constexpr double kSettle = 0.05;     // output within 5 % of a rail before the edge and at the end
-  static constexpr int kMaxTries = 3;         // window x4 per retry
+  // window x4 per retry; near threshold (0.60 V) a heavy load needs ~1000x the 1.80 V window
+  static constexpr int kMaxTries = 8;
   static constexpr int kStepsPerWindow = 5000;
   static constexpr double kPrePhase = 2e-9;   // latch set-up phases: 2 ns plus the ramp each
   static constexpr double kTEdge = 0.2e-9;    // first input edge

@@ -187,3 +187,47 @@ point are in the table at the top.
 13×13 (826, 571, 354, 233 s) and the lab-nominal Liberty end to end (288 s).
 
 - Figure `ci-2-core-minutes`: 45.8 min (target <= 20 min)
+
+# Grid choice and per-corner grids (issue 11)
+
+Measured 2026-12-16 on the development machine **shared with other sessions**
+(1-minute load average 20–40 on 8 cores); ngspice seconds are each session's
+own wall time as `characterise`/`choose-grid` print it, with at most 3 of our
+sessions at a time.  Wall times on an idle machine are shorter; the ratios
+between rows are the useful figures.
+
+One-off cost of the choice (`make choose-grid CORNER=...`, per cell and corner;
+`build/joulescale choose-grid --corner corners/C.corner --cells ... --out corners/C.axes --dense-dir DIR`):
+
+| corner | cell | dense grid | ngspice s (dense) | choice (greedy, both directions) |
+|---|---|---|---:|---:|
+| hot-sign-off | lpflow_clkinvkapwr_2 | 25×25 | 176.7 | < 0.3 s |
+| hot-sign-off | lpflow_isobufsrc_4 | 25×25 | 1928.0 | ≈ 1 s |
+| hot-sign-off | lpflow_inputiso0p_1 | 25×25 | 1301.8 | ≈ 1 s |
+| cold-near-threshold | span probe: 7 lab cells × 2×2 points, 3 rounds | – | 891.5 (21 sessions) | – |
+| cold-near-threshold | lpflow_clkinvkapwr_2 | 25×25 (2 parts) | 1168.6 | 0.35 s |
+
+The choice itself (bilinear interpolation of every held-back point for every
+candidate subset) costs seconds at most; the one-off cost is the dense
+measurement, ≈ 3.7× a 13×13 run.  At 0.60 V the dense grid of the costly
+cells was not run: `lpflow_isobufsrc_4` took ≈ 16 minutes of ngspice per slew
+row of 13 loads there (a 13×13 run ≈ 3.5 CPU hours, a 25×25 one ≈ 12), and
+`lpflow_inputiso0p_1` is on its 13-point starting grid (`--no-dense`).
+
+Per-run cost (`characterise` on the chosen axes, whole session, `make lib
+CORNER=C PARTS_ALL=1`):
+
+| corner | cell | grid | points | ngspice s | kit 7×7 (49 points) |
+|---|---|---|---:|---:|---|
+| hot-sign-off | lpflow_isobufsrc_4 | 13×13 chosen | 169 | 606.8 | 3.4× the points |
+| hot-sign-off | lpflow_inputiso0p_1 | 11×8 chosen | 88 | 85.2 | 1.8× the points |
+| hot-sign-off | lpflow_clkinvkapwr_2 | 13×13 chosen | 169 | 29.5 | 3.4× the points |
+| cold-near-threshold | lpflow_inputiso0p_1 | 13×13 over the span | 169 | 780.6 | 3.4× the points |
+| cold-near-threshold | lpflow_clkinvkapwr_2 | 13×13 chosen | 169 | 223.1 | 3.4× the points |
+
+A run's cost grows with its number of table points (the session measures each
+point once, ~1.5–2 transients per point, bench_cells); against the kit's 7×7
+a chosen grid costs its point count / 49: 1.8× for inputiso0p_1 at
+hot-sign-off, 3.4× where 13×13 is needed.  The 7×7 runs were not repeated here
+for a measured ratio (the machine was shared and the CPU went to the direct
+runs).

@@ -19,3 +19,4 @@ a row.
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
+| `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.39 % (cold-near-threshold clkinvkapwr_2 fall_transition; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; the direct runs at random points stay within 5 % (reports/direct-agreement.md) |
