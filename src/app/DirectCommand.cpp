@@ -145,7 +145,7 @@ int runDirectCommand(int argc, char** argv) {
   std::vector<CellAgreement> cells;
   std::vector<ChainAgreement> chains;
   size_t failures = 0;
-  std::string summary, chainsNotChecked;
+  std::string summary, chainsNotChecked, notChecked;
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
@@ -156,7 +156,18 @@ int runDirectCommand(int argc, char** argv) {
       return slash == std::string::npos ? std::string(".") : p.substr(0, slash);
     };
     const std::string shownLiberty = reportPath(lib, parent(parent(absolutePath(lib))), "results");
+    // Cells the corner's library does not hold (make lib with a subset of
+    // CELLS) are listed as not checked, never passed; the chain likewise.
+    LibertyLibrary parsed = LibertyLibrary::read(lib);
+    std::string cellsMissing;
+    for (const auto& cell : a.cells)
+      if (!parsed.cell(cell)) cellsMissing += (cellsMissing.empty() ? "" : ", ") + cell;
+    if (!cellsMissing.empty()) {
+      notChecked += "- " + corner.name + ": " + cellsMissing + " (not in " + shownLiberty + ")\n";
+      std::printf("[%s] not checked (not in the library): %s\n", corner.name.c_str(), cellsMissing.c_str());
+    }
     for (const auto& cell : a.cells) {
+      if (!parsed.cell(cell)) continue;
       CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
       for (const auto& arc : c.arcs) {
         std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
@@ -179,7 +190,6 @@ int runDirectCommand(int argc, char** argv) {
     // check; the report lists the corner as not checked, never as passed.
     std::string missing;
     if (a.chainPoints > 0) {
-      LibertyLibrary parsed = LibertyLibrary::read(lib);
       for (const auto& st : chain.stages)
         if (!parsed.cell(st.cell)) missing += (missing.empty() ? "" : ", ") + st.cell;
     }
@@ -222,6 +232,7 @@ int runDirectCommand(int argc, char** argv) {
                                                                                            " arc or chain edges fail**") +
           "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
+          (notChecked.empty() ? "" : "Cells not checked (not in the corner's library):\n\n" + notChecked + "\n") +
           "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
           (chainsNotChecked.empty() ? "" : "Not checked (a subset of the cells):\n\n" + chainsNotChecked + "\n") +
           DirectAgreement::markdownChains(chains);

@@ -231,3 +231,16 @@ a chosen grid costs its point count / 49: 1.8× for inputiso0p_1 at
 hot-sign-off, 3.4× where 13×13 is needed.  The 7×7 runs were not repeated here
 for a measured ratio (the machine was shared and the CPU went to the direct
 runs).
+
+The CI sample (`CornerSample.*`, tests/unit/verify/CornerSampleTest.cpp; 3
+points per arc and edge) shares the lab-nominal sessions with the other tests
+(13×13 whole sessions in the test cache), but hot-sign-off and
+cold-near-threshold are its own: from the sessions above, ≈ 720 s (hot) +
+≈ 1000 s (cold) of ngspice for the characterisation and ≈ 0.3 × the direct
+runs' 1290 s (hot) and ≈ 1690 s (cold, with the longer windows at 0.60 V),
+i.e. ≈ 2600 CPU-seconds, ≈ 22 minutes on 2 cores with a cold test cache.
+That is an estimate from the measured session times, not a timed CI run;
+it is far above the ≈ 3 minutes asked for.  `lpflow_isobufsrc_4` at
+cold-near-threshold is left out of the sample (≈ 3.5 CPU hours for its 13×13
+session at 0.60 V).  With a warm test cache the four tests take the time
+given in the branch's final report.

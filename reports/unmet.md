@@ -20,3 +20,4 @@ a row.
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.39 % (cold-near-threshold clkinvkapwr_2 fall_transition; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; the direct runs at random points stay within 5 % (reports/direct-agreement.md) |
+| `direct-worst-transition-error` (reports/direct-agreement.md) | ≤ 5 % | 5.74 % (hot-sign-off, isobufsrc_4 `SLEEP v -> X`, slew 721 ps, load 2.04 fF; every other arc of lab-nominal, hot-sign-off and cold-near-threshold within 5 %) | `make validate-direct DIRECT_CORNERS="lab-nominal hot-sign-off cold-near-threshold"` (the run here: `joulescale direct` over those three corners, 10 points per arc and edge) | not interpolation: at the four table points around it the table is off the direct runs by +6.29 % (transition) and −3.44 % (delay), and the arc's light-load points are 3.9–4.5 % slow in delay at every slew; the timing deck and the direct deck disagree for this SLEEP arc at 1.60 V, 100 °C (cause not yet found) |
