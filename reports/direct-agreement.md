@@ -4,11 +4,69 @@ Written by `joulescale direct` (`make direct`); do not edit by hand.
 
 OpenSTA computes each delay and output transition from our Liberty (`report_dcalc` on a one-cell netlist with `set_input_transition` and `set_load`); the reference is one ngspice process per point (`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid, log-uniform inside the kit's range, from `std::mt19937` seeded with 20250505 plus 7919 per arc; 10 per arc and input edge. An arc passes when no point failed, OpenSTA and the direct run switch the output the same way, and the worst |error| of delay (over points whose direct delay exceeds 10 ps) and of output transition is within 5 %. Points with a direct delay of 10 ps or less are counted and shown apart (their absolute error in ps). The chain (inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1, side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay (`report_checks`, net loads from our Liberty pin capacitances): within 10 %.
 
-Result: **all arcs and chains pass**
+Result: **1 arc or chain edges fail**
 
-- Figure `direct-worst-delay-error`: 3.8 % (target <= 5 %)
-- Figure `direct-worst-transition-error`: 2.98 % (target <= 5 %)
+- Figure `direct-worst-delay-error`: 4.47 % (target <= 5 %)
+- Figure `direct-worst-transition-error`: 5.74 % (target <= 5 %)
 - Figure `direct-worst-chain-error`: 4.21 % (target <= 10 %)
+
+Failing:
+
+- hot-sign-off sky130_fd_sc_hd__lpflow_isobufsrc_4 `SLEEP v -> X`: worst delay -4.47 %, worst transition 5.74 %; 1 point(s) out of tolerance, 0 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points 6.29 %
+
+## Every corner and arc
+
+| corner | cell | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | failed or off the axes | edge mismatch | result |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.51 % | +0.14 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | +0.19 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.83 % | +0.13 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.28 % | +0.08 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.71 % | +0.38 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -1.27 % | -0.21 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.28 % | -0.20 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.28 % | -0.10 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.79 % | -0.15 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | +0.81 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.37 % | -0.91 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -3.61 % | +2.89 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.78 % | +0.70 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.54 % | +0.47 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -1.10 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.05 % | +0.98 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.52 % | -0.45 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.86 % | -0.38 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.20 % | +0.19 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.33 % | +0.21 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.69 % | -0.68 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.93 % | +1.12 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.82 % | +0.66 % | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.75 % | -0.93 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.65 % | +0.83 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -1.02 % | -0.70 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.74 % | -0.68 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.32 % | -0.32 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.89 % | +0.24 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | +0.38 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.68 % | +1.22 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -4.47 % | +5.74 % | 0 | 0 | 0 | FAIL |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.93 % | +2.20 % | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.45 % | +1.56 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.46 % | +0.14 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.19 % | +0.29 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.60 % | +0.34 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.79 % | +0.09 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.23 % | +1.19 % | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.01 % | +4.18 % | 0 | 0 | 0 | pass |
+
+Cells not checked (not in the corner's library):
+
+- hot-sign-off: sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__lpflow_inputisolatch_1, sky130_fd_sc_hd__nand2_1 (not in results/hot-sign-off/joulescale_hot-sign-off.lib)
+- cold-near-threshold: sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__lpflow_inputisolatch_1, sky130_fd_sc_hd__nand2_1 (not in results/cold-near-threshold/joulescale_cold-near-threshold.lib)
+
+## Points at or below 10 ps (not judged in %)
+
+No point has a direct delay of 10 ps or less.
 
 ## Cells
 
@@ -374,369 +432,258 @@ Liberty: `results/lab-nominal/joulescale_lab-nominal.lib`
 
 </details>
 
-### sky130_fd_sc_hd__lpflow_inputiso0p_1 at tt_100C_1v80 — pass
+### sky130_fd_sc_hd__lpflow_inputiso0p_1 at hot-sign-off — pass
 
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/hot-sign-off/joulescale_hot-sign-off.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> X | 10 | 10 | -0.52 % | -0.25 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> X | 10 | 10 | -0.48 % | +0.20 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP ^ -> X | 10 | 10 | -0.79 % | +0.12 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP v -> X | 10 | 10 | -0.22 % | +0.10 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A ^ -> X | 10 | 10 | -0.65 % | +0.83 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A v -> X | 10 | 10 | -1.02 % | -0.70 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP ^ -> X | 10 | 10 | -0.74 % | -0.68 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP v -> X | 10 | 10 | -0.32 % | -0.32 % | 0 | - | 0 | 0 | 0 | - | pass |
 
 <details><summary>points</summary>
 
 | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> X | 39.38 | 27.20 | 259.60 | 259.54 | +0.02 % | 273.26 | 273.24 | +0.01 % | rise/rise |  | ok |
-| A ^ -> X | 71.59 | 2.55 | 95.64 | 95.75 | -0.12 % | 36.45 | 36.41 | +0.11 % | rise/rise |  | ok |
-| A ^ -> X | 10.47 | 2.54 | 81.93 | 82.04 | -0.13 % | 36.28 | 36.27 | +0.03 % | rise/rise |  | ok |
-| A ^ -> X | 113.19 | 2.66 | 104.76 | 105.02 | -0.25 % | 38.12 | 38.08 | +0.10 % | rise/rise |  | ok |
-| A ^ -> X | 58.90 | 1.88 | 87.37 | 87.47 | -0.10 % | 30.21 | 30.19 | +0.04 % | rise/rise |  | ok |
-| A ^ -> X | 682.28 | 1.63 | 136.53 | 137.15 | -0.45 % | 39.85 | 39.95 | -0.25 % | rise/rise |  | ok |
-| A ^ -> X | 239.39 | 0.69 | 103.52 | 104.06 | -0.52 % | 22.45 | 22.46 | -0.04 % | rise/rise |  | ok |
-| A ^ -> X | 260.77 | 4.63 | 140.19 | 140.67 | -0.34 % | 58.26 | 58.17 | +0.14 % | rise/rise |  | ok |
-| A ^ -> X | 25.79 | 23.64 | 232.54 | 232.50 | +0.02 % | 238.58 | 238.54 | +0.02 % | rise/rise |  | ok |
-| A ^ -> X | 18.79 | 27.88 | 259.53 | 259.58 | -0.02 % | 279.88 | 279.84 | +0.01 % | rise/rise |  | ok |
-| A v -> X | 117.44 | 1.14 | 134.60 | 134.67 | -0.05 % | 20.10 | 20.13 | -0.14 % | fall/fall |  | ok |
-| A v -> X | 84.50 | 2.76 | 131.34 | 131.50 | -0.12 % | 28.05 | 28.10 | -0.15 % | fall/fall |  | ok |
-| A v -> X | 10.82 | 21.28 | 177.67 | 178.05 | -0.22 % | 110.63 | 110.42 | +0.19 % | fall/fall |  | ok |
-| A v -> X | 342.36 | 10.43 | 266.02 | 267.29 | -0.48 % | 65.44 | 65.46 | -0.02 % | fall/fall |  | ok |
-| A v -> X | 500.16 | 95.82 | 623.50 | 624.58 | -0.17 % | 463.06 | 462.68 | +0.08 % | fall/fall |  | ok |
-| A v -> X | 75.41 | 0.63 | 112.17 | 112.19 | -0.03 % | 17.13 | 17.16 | -0.15 % | fall/fall |  | ok |
-| A v -> X | 11.10 | 20.42 | 174.62 | 175.00 | -0.22 % | 106.71 | 106.50 | +0.20 % | fall/fall |  | ok |
-| A v -> X | 18.09 | 72.25 | 363.03 | 363.55 | -0.14 % | 350.25 | 350.13 | +0.04 % | fall/fall |  | ok |
-| A v -> X | 20.96 | 20.65 | 179.26 | 179.50 | -0.14 % | 107.78 | 107.57 | +0.20 % | fall/fall |  | ok |
-| A v -> X | 258.90 | 39.52 | 345.24 | 345.73 | -0.14 % | 195.56 | 195.40 | +0.08 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 1037.55 | 71.95 | 383.66 | 383.90 | -0.06 % | 348.46 | 348.38 | +0.02 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 1332.26 | 116.07 | 529.82 | 530.25 | -0.08 % | 558.36 | 558.30 | +0.01 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 57.46 | 3.22 | 120.32 | 120.53 | -0.18 % | 28.97 | 29.00 | -0.09 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 1441.91 | 14.75 | 161.93 | 162.33 | -0.25 % | 80.90 | 80.86 | +0.05 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 27.82 | 0.55 | 95.11 | 95.19 | -0.08 % | 15.26 | 15.27 | -0.09 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 108.59 | 3.87 | 130.98 | 131.32 | -0.25 % | 32.02 | 32.02 | -0.01 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 1248.92 | 7.02 | 138.44 | 139.54 | -0.79 % | 46.71 | 46.70 | +0.01 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 909.69 | 29.87 | 236.87 | 237.39 | -0.22 % | 149.87 | 149.69 | +0.12 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 18.50 | 5.42 | 121.71 | 121.83 | -0.10 % | 38.89 | 38.90 | -0.02 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 55.84 | 53.66 | 309.56 | 309.34 | +0.07 % | 261.72 | 261.53 | +0.07 % | fall/fall |  | ok |
-| SLEEP v -> X | 605.39 | 140.37 | 1207.27 | 1206.36 | +0.08 % | 1377.26 | 1377.20 | +0.00 % | rise/rise |  | ok |
-| SLEEP v -> X | 17.40 | 1.07 | 106.21 | 106.25 | -0.03 % | 22.82 | 22.84 | -0.08 % | rise/rise |  | ok |
-| SLEEP v -> X | 691.26 | 64.75 | 711.29 | 711.58 | -0.04 % | 639.60 | 639.58 | +0.00 % | rise/rise |  | ok |
-| SLEEP v -> X | 41.58 | 21.23 | 258.98 | 258.98 | +0.00 % | 215.20 | 215.13 | +0.03 % | rise/rise |  | ok |
-| SLEEP v -> X | 1329.56 | 2.39 | 385.95 | 386.81 | -0.22 % | 36.65 | 36.64 | +0.02 % | rise/rise |  | ok |
-| SLEEP v -> X | 66.52 | 1.00 | 125.43 | 125.55 | -0.10 % | 22.11 | 22.13 | -0.07 % | rise/rise |  | ok |
-| SLEEP v -> X | 617.20 | 7.62 | 310.40 | 310.84 | -0.14 % | 84.32 | 84.24 | +0.10 % | rise/rise |  | ok |
-| SLEEP v -> X | 58.00 | 156.44 | 1178.36 | 1178.31 | +0.00 % | 1534.07 | 1534.00 | +0.00 % | rise/rise |  | ok |
-| SLEEP v -> X | 936.83 | 69.26 | 782.84 | 783.14 | -0.04 % | 683.52 | 683.51 | +0.00 % | rise/rise |  | ok |
-| SLEEP v -> X | 13.31 | 18.27 | 227.84 | 227.94 | -0.04 % | 186.43 | 186.36 | +0.03 % | rise/rise |  | ok |
+| A ^ -> X | 54.74 | 215.84 | 2325.54 | 2325.96 | -0.02 % | 3103.92 | 3103.89 | +0.00 % | rise/rise |  | ok |
+| A ^ -> X | 683.87 | 6.65 | 347.65 | 349.94 | -0.65 % | 115.65 | 114.70 | +0.83 % | rise/rise |  | ok |
+| A ^ -> X | 55.94 | 0.53 | 119.48 | 119.73 | -0.21 % | 25.61 | 25.63 | -0.05 % | rise/rise |  | ok |
+| A ^ -> X | 55.84 | 12.15 | 250.10 | 250.57 | -0.19 % | 187.21 | 186.97 | +0.12 % | rise/rise |  | ok |
+| A ^ -> X | 58.50 | 5.15 | 177.33 | 177.82 | -0.27 % | 89.02 | 88.83 | +0.22 % | rise/rise |  | ok |
+| A ^ -> X | 40.45 | 128.91 | 1435.20 | 1436.02 | -0.06 % | 1858.65 | 1858.62 | +0.00 % | rise/rise |  | ok |
+| A ^ -> X | 34.98 | 32.53 | 452.09 | 452.30 | -0.05 % | 478.13 | 478.02 | +0.02 % | rise/rise |  | ok |
+| A ^ -> X | 13.99 | 36.40 | 483.26 | 483.79 | -0.11 % | 533.54 | 533.48 | +0.01 % | rise/rise |  | ok |
+| A ^ -> X | 105.07 | 1.74 | 152.47 | 153.01 | -0.35 % | 42.66 | 42.46 | +0.48 % | rise/rise |  | ok |
+| A ^ -> X | 589.56 | 1.15 | 263.11 | 264.52 | -0.53 % | 41.26 | 41.40 | -0.33 % | rise/rise |  | ok |
+| A v -> X | 212.27 | 1.26 | 250.34 | 250.61 | -0.11 % | 28.98 | 29.08 | -0.37 % | fall/fall |  | ok |
+| A v -> X | 141.12 | 3.39 | 232.43 | 233.16 | -0.31 % | 43.11 | 43.35 | -0.55 % | fall/fall |  | ok |
+| A v -> X | 11.02 | 1.55 | 153.24 | 153.31 | -0.05 % | 31.04 | 31.06 | -0.06 % | fall/fall |  | ok |
+| A v -> X | 527.51 | 52.06 | 678.13 | 680.32 | -0.32 % | 350.31 | 349.52 | +0.23 % | fall/fall |  | ok |
+| A v -> X | 248.21 | 85.70 | 705.28 | 705.58 | -0.04 % | 568.29 | 567.63 | +0.12 % | fall/fall |  | ok |
+| A v -> X | 2589.45 | 7.12 | 1099.99 | 1111.33 | -1.02 % | 108.75 | 109.50 | -0.69 % | fall/fall |  | ok |
+| A v -> X | 12.83 | 0.57 | 142.62 | 142.73 | -0.07 % | 23.65 | 23.71 | -0.25 % | fall/fall |  | ok |
+| A v -> X | 504.96 | 1.09 | 390.29 | 393.57 | -0.83 % | 31.48 | 31.61 | -0.41 % | fall/fall |  | ok |
+| A v -> X | 1921.22 | 1.32 | 865.49 | 869.70 | -0.48 % | 62.86 | 63.30 | -0.70 % | fall/fall |  | ok |
+| A v -> X | 511.11 | 36.05 | 591.58 | 593.95 | -0.40 % | 247.35 | 246.65 | +0.28 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 3165.37 | 131.14 | 1033.82 | 1034.46 | -0.06 % | 862.92 | 862.79 | +0.02 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 4316.10 | 204.89 | 1393.60 | 1393.34 | +0.02 % | 1343.35 | 1343.02 | +0.02 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 3171.51 | 4.98 | 405.17 | 406.62 | -0.36 % | 54.05 | 54.08 | -0.04 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 71.63 | 344.79 | 1877.60 | 1880.15 | -0.14 % | 2254.19 | 2254.00 | +0.01 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 358.13 | 1.92 | 248.12 | 249.12 | -0.40 % | 32.65 | 32.83 | -0.55 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 11.14 | 23.19 | 284.45 | 285.10 | -0.23 % | 164.57 | 163.98 | +0.36 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 192.61 | 4.96 | 240.88 | 242.67 | -0.74 % | 52.11 | 52.14 | -0.05 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 3983.81 | 9.66 | 433.31 | 435.61 | -0.53 % | 82.97 | 82.95 | +0.02 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 2688.97 | 48.95 | 625.04 | 627.89 | -0.45 % | 329.27 | 328.74 | +0.16 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 21.45 | 0.85 | 155.64 | 156.19 | -0.35 % | 24.76 | 24.93 | -0.68 % | fall/fall |  | ok |
+| SLEEP v -> X | 1622.65 | 277.35 | 3514.42 | 3514.21 | +0.01 % | 3985.21 | 3985.06 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 19.88 | 1.18 | 177.38 | 177.47 | -0.05 % | 34.75 | 34.84 | -0.27 % | rise/rise |  | ok |
+| SLEEP v -> X | 1912.83 | 116.53 | 1936.83 | 1939.23 | -0.12 % | 1681.43 | 1681.38 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 58.55 | 33.39 | 533.82 | 533.84 | -0.00 % | 490.56 | 490.44 | +0.02 % | rise/rise |  | ok |
+| SLEEP v -> X | 4305.27 | 2.88 | 1194.05 | 1196.97 | -0.24 % | 63.54 | 63.34 | +0.31 % | rise/rise |  | ok |
+| SLEEP v -> X | 104.89 | 1.08 | 216.65 | 217.24 | -0.27 % | 33.45 | 33.56 | -0.32 % | rise/rise |  | ok |
+| SLEEP v -> X | 1662.02 | 10.59 | 800.90 | 803.50 | -0.32 % | 166.46 | 165.99 | +0.28 % | rise/rise |  | ok |
+| SLEEP v -> X | 88.49 | 313.19 | 3397.55 | 3398.35 | -0.02 % | 4498.45 | 4498.36 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 2788.79 | 125.65 | 2200.17 | 2202.74 | -0.12 % | 1812.04 | 1812.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 14.26 | 28.22 | 460.48 | 460.92 | -0.10 % | 416.56 | 416.41 | +0.04 % | rise/rise |  | ok |
 
 </details>
 
-### sky130_fd_sc_hd__lpflow_inputiso1n_1 at tt_100C_1v80 — pass
+### sky130_fd_sc_hd__lpflow_isobufsrc_4 at hot-sign-off — FAIL
 
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/hot-sign-off/joulescale_hot-sign-off.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> X | 10 | 10 | -0.75 % | +0.34 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> X | 10 | 10 | -1.19 % | +0.37 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP_B ^ -> X | 10 | 10 | -0.30 % | -0.26 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP_B v -> X | 10 | 10 | -0.28 % | -0.15 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A ^ -> X | 10 | 10 | -0.89 % | +0.24 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A v -> X | 10 | 10 | -0.35 % | +0.38 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP ^ -> X | 10 | 10 | -2.68 % | +1.22 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP v -> X | 10 | 10 | -4.47 % | +5.74 % | 0 | - | 0 | 0 | 1 (0) | +6.29 % | FAIL |
 
 <details><summary>points</summary>
 
 | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> X | 1113.76 | 6.21 | 161.44 | 162.65 | -0.75 % | 78.84 | 78.58 | +0.34 % | rise/rise |  | ok |
-| A ^ -> X | 157.27 | 85.71 | 663.78 | 663.99 | -0.03 % | 843.20 | 843.15 | +0.01 % | rise/rise |  | ok |
-| A ^ -> X | 137.09 | 52.95 | 439.03 | 439.29 | -0.06 % | 523.68 | 523.63 | +0.01 % | rise/rise |  | ok |
-| A ^ -> X | 160.07 | 17.85 | 205.25 | 205.71 | -0.22 % | 181.35 | 181.31 | +0.02 % | rise/rise |  | ok |
-| A ^ -> X | 38.48 | 1.46 | 61.61 | 61.66 | -0.07 % | 22.59 | 22.58 | +0.08 % | rise/rise |  | ok |
-| A ^ -> X | 16.34 | 1.06 | 50.50 | 50.54 | -0.07 % | 18.86 | 18.85 | +0.03 % | rise/rise |  | ok |
-| A ^ -> X | 167.99 | 35.85 | 328.71 | 329.03 | -0.10 % | 356.86 | 356.80 | +0.02 % | rise/rise |  | ok |
-| A ^ -> X | 217.71 | 1.99 | 103.30 | 103.88 | -0.56 % | 30.34 | 30.29 | +0.15 % | rise/rise |  | ok |
-| A ^ -> X | 11.33 | 1.12 | 49.24 | 49.27 | -0.07 % | 19.38 | 19.38 | +0.03 % | rise/rise |  | ok |
-| A ^ -> X | 360.16 | 20.36 | 243.69 | 244.42 | -0.30 % | 206.47 | 206.48 | -0.00 % | rise/rise |  | ok |
-| A v -> X | 25.57 | 1.55 | 156.66 | 158.29 | -1.03 % | 32.54 | 32.61 | -0.23 % | fall/fall |  | ok |
-| A v -> X | 250.25 | 7.04 | 261.92 | 264.39 | -0.94 % | 62.80 | 62.57 | +0.37 % | fall/fall |  | ok |
-| A v -> X | 234.04 | 21.92 | 325.07 | 327.40 | -0.71 % | 128.20 | 127.98 | +0.17 % | fall/fall |  | ok |
-| A v -> X | 158.62 | 22.09 | 303.27 | 305.50 | -0.73 % | 128.60 | 128.53 | +0.06 % | fall/fall |  | ok |
-| A v -> X | 55.30 | 1.12 | 161.11 | 163.05 | -1.19 % | 29.52 | 29.57 | -0.19 % | fall/fall |  | ok |
-| A v -> X | 19.46 | 61.74 | 409.01 | 410.46 | -0.35 % | 307.75 | 307.42 | +0.11 % | fall/fall |  | ok |
-| A v -> X | 14.15 | 7.68 | 195.41 | 197.16 | -0.89 % | 64.72 | 64.85 | -0.20 % | fall/fall |  | ok |
-| A v -> X | 294.39 | 19.59 | 333.03 | 335.36 | -0.69 % | 118.63 | 118.40 | +0.20 % | fall/fall |  | ok |
-| A v -> X | 106.13 | 10.73 | 238.20 | 240.47 | -0.95 % | 78.67 | 78.73 | -0.07 % | fall/fall |  | ok |
-| A v -> X | 100.99 | 4.46 | 201.92 | 204.22 | -1.13 % | 49.19 | 49.33 | -0.27 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 27.57 | 2.55 | 170.01 | 170.24 | -0.13 % | 38.77 | 38.87 | -0.26 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 139.08 | 12.41 | 240.35 | 241.06 | -0.30 % | 86.07 | 86.15 | -0.09 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 136.29 | 79.43 | 492.87 | 492.69 | +0.04 % | 390.28 | 389.80 | +0.12 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 65.23 | 12.04 | 231.44 | 232.09 | -0.28 % | 84.44 | 84.53 | -0.10 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 68.72 | 17.12 | 254.60 | 255.07 | -0.18 % | 106.86 | 106.81 | +0.05 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 100.29 | 7.41 | 212.25 | 212.87 | -0.29 % | 63.47 | 63.60 | -0.21 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 323.14 | 0.57 | 170.41 | 170.78 | -0.22 % | 25.22 | 25.24 | -0.10 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 14.14 | 167.76 | 790.50 | 791.01 | -0.06 % | 807.94 | 807.61 | +0.04 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 40.25 | 56.30 | 398.39 | 398.50 | -0.03 % | 282.79 | 282.32 | +0.17 % | fall/fall |  | ok |
-| SLEEP_B ^ -> X | 21.91 | 19.69 | 256.75 | 257.24 | -0.19 % | 118.09 | 118.01 | +0.07 % | fall/fall |  | ok |
-| SLEEP_B v -> X | 858.88 | 32.94 | 507.83 | 508.59 | -0.15 % | 328.32 | 328.29 | +0.01 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 50.78 | 1.16 | 105.81 | 105.84 | -0.02 % | 19.96 | 19.95 | +0.04 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 10.67 | 0.98 | 88.50 | 88.52 | -0.02 % | 18.36 | 18.36 | +0.04 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 57.14 | 159.98 | 1183.40 | 1183.81 | -0.03 % | 1567.71 | 1567.62 | +0.01 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 162.96 | 5.06 | 175.97 | 176.47 | -0.28 % | 56.79 | 56.75 | +0.08 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 674.87 | 23.20 | 411.16 | 411.41 | -0.06 % | 233.35 | 233.33 | +0.01 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 38.99 | 43.37 | 389.72 | 389.59 | +0.04 % | 430.06 | 430.04 | +0.00 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 1399.45 | 0.68 | 367.79 | 368.39 | -0.16 % | 18.96 | 18.99 | -0.15 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 63.39 | 83.91 | 673.60 | 673.46 | +0.02 % | 825.57 | 825.53 | +0.01 % | rise/rise |  | ok |
-| SLEEP_B v -> X | 257.62 | 33.48 | 395.67 | 396.05 | -0.10 % | 333.60 | 333.58 | +0.01 % | rise/rise |  | ok |
+| A ^ -> X | 16.28 | 65.61 | 474.19 | 474.43 | -0.05 % | 521.77 | 521.80 | -0.01 % | rise/rise |  | ok |
+| A ^ -> X | 1543.11 | 1.99 | 418.26 | 422.02 | -0.89 % | 75.97 | 76.11 | -0.19 % | rise/rise |  | ok |
+| A ^ -> X | 2233.39 | 44.31 | 725.05 | 730.29 | -0.72 % | 370.37 | 369.47 | +0.24 % | rise/rise |  | ok |
+| A ^ -> X | 26.91 | 216.70 | 1310.28 | 1310.67 | -0.03 % | 1640.54 | 1640.55 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 54.75 | 0.96 | 123.56 | 123.61 | -0.03 % | 41.90 | 41.90 | -0.02 % | rise/rise |  | ok |
+| A ^ -> X | 45.47 | 1.37 | 122.41 | 122.44 | -0.02 % | 44.96 | 44.96 | -0.01 % | rise/rise |  | ok |
+| A ^ -> X | 461.76 | 30.64 | 425.09 | 427.07 | -0.46 % | 263.05 | 263.01 | +0.01 % | rise/rise |  | ok |
+| A ^ -> X | 687.11 | 24.70 | 438.84 | 440.28 | -0.33 % | 220.23 | 220.18 | +0.02 % | rise/rise |  | ok |
+| A ^ -> X | 13.50 | 49.66 | 384.83 | 384.97 | -0.03 % | 403.58 | 403.59 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 211.05 | 133.67 | 926.99 | 927.52 | -0.06 % | 1025.81 | 1025.83 | -0.00 % | rise/rise |  | ok |
+| A v -> X | 401.59 | 8.48 | 351.03 | 352.26 | -0.35 % | 43.27 | 43.11 | +0.38 % | fall/fall |  | ok |
+| A v -> X | 141.47 | 4.05 | 212.31 | 212.44 | -0.06 % | 33.45 | 33.48 | -0.09 % | fall/fall |  | ok |
+| A v -> X | 24.63 | 362.11 | 621.34 | 622.23 | -0.14 % | 602.79 | 602.59 | +0.03 % | fall/fall |  | ok |
+| A v -> X | 56.21 | 2.21 | 164.70 | 164.73 | -0.02 % | 29.96 | 29.98 | -0.06 % | fall/fall |  | ok |
+| A v -> X | 3609.43 | 66.07 | 1346.77 | 1351.05 | -0.32 % | 198.60 | 198.39 | +0.11 % | fall/fall |  | ok |
+| A v -> X | 13.90 | 140.71 | 345.77 | 346.30 | -0.15 % | 245.68 | 245.28 | +0.16 % | fall/fall |  | ok |
+| A v -> X | 22.24 | 1.38 | 145.64 | 145.65 | -0.01 % | 28.28 | 28.29 | -0.05 % | fall/fall |  | ok |
+| A v -> X | 178.56 | 31.16 | 283.53 | 283.68 | -0.05 % | 76.36 | 76.34 | +0.02 % | fall/fall |  | ok |
+| A v -> X | 22.18 | 7.69 | 164.35 | 164.55 | -0.12 % | 39.67 | 39.72 | -0.10 % | fall/fall |  | ok |
+| A v -> X | 234.64 | 17.23 | 288.31 | 288.43 | -0.04 % | 55.27 | 55.23 | +0.07 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 2306.71 | 0.96 | 122.17 | 125.53 | -2.68 % | 193.83 | 195.47 | -0.84 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 1467.41 | 1.65 | 137.00 | 139.42 | -1.74 % | 147.95 | 148.88 | -0.63 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 2132.09 | 7.53 | 207.75 | 212.08 | -2.04 % | 243.52 | 245.92 | -0.98 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 12.62 | 0.54 | 18.38 | 18.31 | +0.39 % | 11.99 | 11.88 | +0.93 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 2817.18 | 4.52 | 171.02 | 172.94 | -1.11 % | 268.40 | 269.54 | -0.42 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 894.73 | 7.33 | 167.25 | 169.72 | -1.46 % | 132.86 | 133.98 | -0.83 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 16.94 | 1.96 | 22.46 | 22.37 | +0.40 % | 14.52 | 14.34 | +1.22 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 547.82 | 3.85 | 121.08 | 122.45 | -1.12 % | 84.03 | 84.57 | -0.63 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 11.30 | 69.14 | 105.92 | 106.06 | -0.14 % | 123.96 | 123.93 | +0.03 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 81.92 | 9.55 | 60.46 | 60.65 | -0.31 % | 33.19 | 33.13 | +0.16 % | fall/fall |  | ok |
+| SLEEP v -> X | 49.05 | 10.53 | 138.18 | 141.87 | -2.60 % | 112.84 | 112.85 | -0.01 % | rise/rise |  | ok |
+| SLEEP v -> X | 192.18 | 1.33 | 135.18 | 141.49 | -4.47 % | 54.28 | 52.16 | +4.06 % | rise/rise |  | ok |
+| SLEEP v -> X | 153.37 | 100.29 | 678.44 | 681.89 | -0.51 % | 778.61 | 778.61 | -0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 85.89 | 2.71 | 107.18 | 111.51 | -3.88 % | 54.79 | 54.42 | +0.67 % | rise/rise |  | ok |
+| SLEEP v -> X | 3132.21 | 119.64 | 1893.27 | 1909.78 | -0.86 % | 1178.29 | 1176.56 | +0.15 % | rise/rise |  | ok |
+| SLEEP v -> X | 1120.24 | 369.78 | 2549.05 | 2551.83 | -0.11 % | 2773.92 | 2773.78 | +0.01 % | rise/rise |  | ok |
+| SLEEP v -> X | 721.15 | 2.04 | 265.32 | 276.09 | -3.90 % | 116.24 | 109.93 | +5.74 % | rise/rise | -3.44 % / +6.29 % | ok |
+| SLEEP v -> X | 169.24 | 10.94 | 187.49 | 191.82 | -2.26 % | 118.55 | 116.92 | +1.39 % | rise/rise |  | ok |
+| SLEEP v -> X | 38.54 | 2.95 | 89.32 | 93.03 | -3.99 % | 56.09 | 56.11 | -0.03 % | rise/rise |  | ok |
+| SLEEP v -> X | 329.32 | 34.31 | 381.83 | 385.51 | -0.95 % | 294.01 | 292.01 | +0.69 % | rise/rise |  | ok |
 
 </details>
 
-### sky130_fd_sc_hd__lpflow_isobufsrc_4 at tt_100C_1v80 — pass
+### sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at hot-sign-off — pass
 
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/hot-sign-off/joulescale_hot-sign-off.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> X | 10 | 10 | -0.71 % | -0.43 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> X | 10 | 10 | -0.50 % | -0.53 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP ^ -> X | 10 | 10 | -1.72 % | -0.79 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP v -> X | 10 | 10 | -3.80 % | +2.98 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A ^ -> Y | 10 | 10 | -1.93 % | +2.20 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A v -> Y | 10 | 10 | -1.45 % | +1.56 % | 0 | - | 0 | 0 | 0 | - | pass |
 
 <details><summary>points</summary>
 
 | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> X | 332.52 | 81.92 | 433.18 | 434.00 | -0.19 % | 418.63 | 418.61 | +0.00 % | rise/rise |  | ok |
-| A ^ -> X | 26.98 | 119.09 | 488.80 | 488.90 | -0.02 % | 597.02 | 597.03 | -0.00 % | rise/rise |  | ok |
-| A ^ -> X | 250.81 | 1.36 | 138.83 | 139.45 | -0.45 % | 35.72 | 35.72 | +0.00 % | rise/rise |  | ok |
-| A ^ -> X | 784.56 | 2.79 | 196.53 | 197.94 | -0.71 % | 53.90 | 54.13 | -0.43 % | rise/rise |  | ok |
-| A ^ -> X | 15.99 | 2.31 | 78.39 | 78.39 | -0.01 % | 35.91 | 35.91 | +0.00 % | rise/rise |  | ok |
-| A ^ -> X | 20.66 | 24.16 | 159.53 | 159.63 | -0.06 % | 140.64 | 140.65 | -0.00 % | rise/rise |  | ok |
-| A ^ -> X | 192.39 | 36.13 | 251.90 | 252.11 | -0.08 % | 198.35 | 198.33 | +0.01 % | rise/rise |  | ok |
-| A ^ -> X | 164.79 | 0.68 | 118.62 | 119.11 | -0.41 % | 30.28 | 30.30 | -0.05 % | rise/rise |  | ok |
-| A ^ -> X | 272.22 | 10.94 | 179.13 | 179.39 | -0.15 % | 79.11 | 79.07 | +0.05 % | rise/rise |  | ok |
-| A ^ -> X | 554.45 | 45.99 | 334.21 | 335.18 | -0.29 % | 247.00 | 246.92 | +0.03 % | rise/rise |  | ok |
-| A v -> X | 196.37 | 6.42 | 179.24 | 179.64 | -0.22 % | 29.02 | 28.93 | +0.30 % | fall/fall |  | ok |
-| A v -> X | 84.67 | 15.44 | 147.98 | 148.23 | -0.17 % | 38.71 | 38.77 | -0.16 % | fall/fall |  | ok |
-| A v -> X | 44.99 | 1.24 | 105.58 | 105.57 | +0.01 % | 20.23 | 20.23 | -0.02 % | fall/fall |  | ok |
-| A v -> X | 1134.58 | 2.87 | 385.96 | 387.54 | -0.41 % | 49.46 | 49.73 | -0.53 % | fall/fall |  | ok |
-| A v -> X | 29.13 | 193.56 | 297.07 | 297.22 | -0.05 % | 240.64 | 240.37 | +0.11 % | fall/fall |  | ok |
-| A v -> X | 334.18 | 0.70 | 211.44 | 212.50 | -0.50 % | 25.61 | 25.71 | -0.37 % | fall/fall |  | ok |
-| A v -> X | 575.27 | 1.12 | 274.25 | 275.44 | -0.43 % | 33.65 | 33.80 | -0.44 % | fall/fall |  | ok |
-| A v -> X | 20.72 | 9.24 | 112.86 | 113.03 | -0.16 % | 31.36 | 31.42 | -0.19 % | fall/fall |  | ok |
-| A v -> X | 194.74 | 1.12 | 166.59 | 166.94 | -0.21 % | 21.25 | 21.25 | +0.03 % | fall/fall |  | ok |
-| A v -> X | 71.26 | 12.18 | 137.82 | 137.87 | -0.04 % | 34.97 | 34.99 | -0.04 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 803.90 | 0.90 | 36.89 | 37.54 | -1.72 % | 87.58 | 87.91 | -0.37 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 558.24 | 113.62 | 285.97 | 290.15 | -1.44 % | 233.08 | 234.94 | -0.79 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 70.21 | 0.63 | 28.67 | 28.86 | -0.64 % | 19.26 | 19.33 | -0.34 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 10.52 | 150.63 | 151.22 | 151.38 | -0.10 % | 188.32 | 188.30 | +0.01 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 48.64 | 47.19 | 72.01 | 72.05 | -0.05 % | 65.61 | 65.37 | +0.36 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 68.86 | 1.71 | 30.53 | 30.75 | -0.70 % | 20.51 | 20.59 | -0.41 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 252.23 | 3.15 | 49.86 | 50.25 | -0.77 % | 47.36 | 47.56 | -0.43 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 11.03 | 42.60 | 54.29 | 54.35 | -0.11 % | 60.08 | 60.07 | +0.01 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 83.29 | 8.90 | 44.98 | 45.20 | -0.49 % | 31.21 | 31.33 | -0.36 % | fall/fall |  | ok |
-| SLEEP ^ -> X | 325.59 | 14.67 | 85.49 | 86.50 | -1.17 % | 78.12 | 78.71 | -0.75 % | fall/fall |  | ok |
-| SLEEP v -> X | 89.34 | 9.95 | 99.71 | 101.67 | -1.93 % | 73.90 | 73.28 | +0.84 % | rise/rise |  | ok |
-| SLEEP v -> X | 20.15 | 7.92 | 72.13 | 73.84 | -2.31 % | 62.10 | 62.11 | -0.02 % | rise/rise |  | ok |
-| SLEEP v -> X | 451.02 | 4.41 | 138.36 | 139.81 | -1.04 % | 95.89 | 95.06 | +0.87 % | rise/rise |  | ok |
-| SLEEP v -> X | 33.70 | 167.69 | 626.87 | 628.06 | -0.19 % | 830.46 | 830.45 | +0.00 % | rise/rise |  | ok |
-| SLEEP v -> X | 512.00 | 59.24 | 399.61 | 402.16 | -0.64 % | 337.16 | 335.19 | +0.59 % | rise/rise |  | ok |
-| SLEEP v -> X | 1151.81 | 37.94 | 451.98 | 455.59 | -0.79 % | 333.01 | 334.91 | -0.57 % | rise/rise |  | ok |
-| SLEEP v -> X | 27.47 | 8.75 | 77.34 | 79.13 | -2.26 % | 66.14 | 66.15 | -0.01 % | rise/rise |  | ok |
-| SLEEP v -> X | 91.79 | 1.96 | 69.00 | 71.65 | -3.69 % | 38.87 | 37.75 | +2.98 % | rise/rise |  | ok |
-| SLEEP v -> X | 167.34 | 22.65 | 167.91 | 169.60 | -1.00 % | 138.68 | 137.76 | +0.67 % | rise/rise |  | ok |
-| SLEEP v -> X | 69.81 | 1.74 | 62.96 | 65.45 | -3.80 % | 34.74 | 33.94 | +2.34 % | rise/rise |  | ok |
+| A ^ -> Y | 234.17 | 137.12 | 704.92 | 705.06 | -0.02 % | 787.64 | 787.58 | +0.01 % | fall/fall |  | ok |
+| A ^ -> Y | 2202.89 | 22.92 | 668.28 | 681.42 | -1.93 % | 487.35 | 494.01 | -1.35 % | fall/fall |  | ok |
+| A ^ -> Y | 2032.92 | 132.60 | 1448.03 | 1465.28 | -1.18 % | 972.69 | 962.81 | +1.03 % | fall/fall |  | ok |
+| A ^ -> Y | 101.70 | 6.86 | 86.73 | 87.32 | -0.67 % | 51.29 | 50.30 | +1.97 % | fall/fall |  | ok |
+| A ^ -> Y | 71.88 | 1.98 | 50.51 | 50.89 | -0.76 % | 23.97 | 23.85 | +0.49 % | fall/fall |  | ok |
+| A ^ -> Y | 160.80 | 53.83 | 316.56 | 316.64 | -0.03 % | 313.51 | 313.30 | +0.07 % | fall/fall |  | ok |
+| A ^ -> Y | 58.00 | 45.61 | 237.04 | 237.14 | -0.04 % | 266.50 | 266.47 | +0.01 % | fall/fall |  | ok |
+| A ^ -> Y | 107.40 | 0.66 | 49.81 | 50.27 | -0.92 % | 23.14 | 23.30 | -0.69 % | fall/fall |  | ok |
+| A ^ -> Y | 34.07 | 7.32 | 61.31 | 61.37 | -0.10 % | 48.43 | 48.43 | +0.02 % | fall/fall |  | ok |
+| A ^ -> Y | 39.18 | 1.53 | 36.17 | 36.14 | +0.07 % | 16.57 | 16.21 | +2.20 % | fall/fall |  | ok |
+| A v -> Y | 966.55 | 0.84 | 164.19 | 165.24 | -0.64 % | 120.13 | 120.77 | -0.53 % | rise/rise |  | ok |
+| A v -> Y | 1348.33 | 0.67 | 182.67 | 184.64 | -1.06 % | 146.30 | 147.62 | -0.89 % | rise/rise |  | ok |
+| A v -> Y | 141.52 | 2.21 | 74.39 | 74.98 | -0.79 % | 36.91 | 37.10 | -0.53 % | rise/rise |  | ok |
+| A v -> Y | 287.97 | 95.88 | 481.26 | 481.33 | -0.02 % | 465.07 | 464.35 | +0.15 % | rise/rise |  | ok |
+| A v -> Y | 2729.95 | 98.19 | 1530.14 | 1552.26 | -1.43 % | 887.86 | 895.39 | -0.84 % | rise/rise |  | ok |
+| A v -> Y | 1591.89 | 54.23 | 879.37 | 892.32 | -1.45 % | 507.55 | 512.24 | -0.92 % | rise/rise |  | ok |
+| A v -> Y | 104.92 | 6.01 | 81.73 | 82.52 | -0.97 % | 43.53 | 42.86 | +1.56 % | rise/rise |  | ok |
+| A v -> Y | 602.09 | 8.38 | 248.73 | 251.52 | -1.11 % | 143.42 | 144.53 | -0.77 % | rise/rise |  | ok |
+| A v -> Y | 965.94 | 8.57 | 326.60 | 331.11 | -1.36 % | 199.64 | 201.58 | -0.97 % | rise/rise |  | ok |
+| A v -> Y | 2395.42 | 11.25 | 595.80 | 604.38 | -1.42 % | 405.50 | 409.92 | -1.08 % | rise/rise |  | ok |
 
 </details>
 
-### sky130_fd_sc_hd__lpflow_clkbufkapwr_8 at tt_100C_1v80 — pass
+### sky130_fd_sc_hd__lpflow_inputiso0p_1 at cold-near-threshold, VDD outside the kit's 1.28..1.95 V — pass
 
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/cold-near-threshold/joulescale_cold-near-threshold.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> X | 10 | 10 | -0.80 % | +0.75 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> X | 10 | 10 | -0.54 % | -0.50 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A ^ -> X | 10 | 10 | -0.46 % | +0.14 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A v -> X | 10 | 10 | -0.19 % | +0.29 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP ^ -> X | 10 | 10 | -0.60 % | +0.34 % | 0 | - | 0 | 0 | 0 | - | pass |
+| SLEEP v -> X | 10 | 10 | -0.79 % | +0.09 % | 0 | - | 0 | 0 | 0 | - | pass |
 
 <details><summary>points</summary>
 
 | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> X | 30.77 | 1.60 | 75.13 | 75.13 | -0.00 % | 16.75 | 16.76 | -0.02 % | rise/rise |  | ok |
-| A ^ -> X | 86.84 | 581.37 | 598.80 | 598.82 | -0.00 % | 717.06 | 717.03 | +0.00 % | rise/rise |  | ok |
-| A ^ -> X | 509.44 | 31.69 | 221.89 | 223.68 | -0.80 % | 63.77 | 63.73 | +0.06 % | rise/rise |  | ok |
-| A ^ -> X | 39.06 | 559.25 | 563.27 | 563.38 | -0.02 % | 690.07 | 690.05 | +0.00 % | rise/rise |  | ok |
-| A ^ -> X | 218.98 | 58.82 | 196.16 | 197.21 | -0.54 % | 84.66 | 84.30 | +0.43 % | rise/rise |  | ok |
-| A ^ -> X | 466.02 | 8.29 | 184.84 | 185.84 | -0.54 % | 38.56 | 38.85 | -0.74 % | rise/rise |  | ok |
-| A ^ -> X | 14.51 | 20.99 | 95.82 | 95.93 | -0.11 % | 39.64 | 39.64 | -0.00 % | rise/rise |  | ok |
-| A ^ -> X | 1033.78 | 100.25 | 341.44 | 342.58 | -0.33 % | 145.58 | 144.49 | +0.75 % | rise/rise |  | ok |
-| A ^ -> X | 91.78 | 8.25 | 107.29 | 107.53 | -0.23 % | 25.44 | 25.38 | +0.22 % | rise/rise |  | ok |
-| A ^ -> X | 950.85 | 1.67 | 209.78 | 210.23 | -0.22 % | 38.35 | 38.40 | -0.13 % | rise/rise |  | ok |
-| A v -> X | 48.23 | 1.27 | 96.46 | 96.47 | -0.01 % | 15.59 | 15.60 | -0.07 % | fall/fall |  | ok |
-| A v -> X | 74.86 | 8.17 | 118.67 | 118.83 | -0.13 % | 23.72 | 23.80 | -0.34 % | fall/fall |  | ok |
-| A v -> X | 339.56 | 1.17 | 198.91 | 199.99 | -0.54 % | 21.66 | 21.75 | -0.42 % | fall/fall |  | ok |
-| A v -> X | 38.27 | 13.92 | 110.97 | 111.17 | -0.17 % | 29.23 | 29.29 | -0.20 % | fall/fall |  | ok |
-| A v -> X | 388.80 | 935.73 | 899.53 | 900.25 | -0.08 % | 885.89 | 885.77 | +0.01 % | fall/fall |  | ok |
-| A v -> X | 934.60 | 25.32 | 360.50 | 361.82 | -0.37 % | 62.79 | 63.11 | -0.50 % | fall/fall |  | ok |
-| A v -> X | 50.99 | 2.43 | 99.85 | 99.89 | -0.04 % | 17.21 | 17.24 | -0.18 % | fall/fall |  | ok |
-| A v -> X | 42.53 | 9.62 | 107.40 | 107.56 | -0.15 % | 25.15 | 25.23 | -0.32 % | fall/fall |  | ok |
-| A v -> X | 1258.63 | 131.38 | 508.11 | 510.82 | -0.53 % | 150.77 | 150.12 | +0.43 % | fall/fall |  | ok |
-| A v -> X | 56.23 | 205.55 | 264.76 | 264.88 | -0.04 % | 201.23 | 200.91 | +0.16 % | fall/fall |  | ok |
+| A ^ -> X | 234313.92 | 18.71 | 33306394.53 | 33307830.00 | -0.00 % | 50626820.31 | 50626810.00 | +0.00 % | rise/rise |  | ok |
+| A ^ -> X | 746507.72 | 2.19 | 6383837.40 | 6387903.00 | -0.06 % | 7288922.36 | 7288942.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 17960.29 | 2.18 | 5832333.01 | 5840996.00 | -0.15 % | 7280229.49 | 7280264.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 1814230.57 | 2.27 | 7200824.22 | 7197240.00 | +0.05 % | 7513625.49 | 7513654.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 511405.12 | 1.66 | 5347022.46 | 5350596.00 | -0.07 % | 5896767.58 | 5896796.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 59024261.63 | 1.46 | 37796289.06 | 37969750.00 | -0.46 % | 5545437.99 | 5537856.00 | +0.14 % | rise/rise |  | ok |
+| A ^ -> X | 7749753.35 | 0.67 | 8408551.76 | 8442830.00 | -0.41 % | 3300574.22 | 3300613.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 9147761.25 | 3.76 | 14464178.71 | 14491540.00 | -0.19 % | 11401606.45 | 11401600.00 | +0.00 % | rise/rise |  | ok |
+| A ^ -> X | 103149.39 | 16.48 | 29515148.44 | 29522410.00 | -0.02 % | 44764257.81 | 44764260.00 | -0.00 % | rise/rise |  | ok |
+| A ^ -> X | 55807.77 | 19.14 | 33842609.38 | 33831910.00 | +0.03 % | 51734089.84 | 51734080.00 | +0.00 % | rise/rise |  | ok |
+| A v -> X | 1948770.74 | 1.06 | 6743065.92 | 6742419.00 | +0.01 % | 908363.77 | 909348.40 | -0.11 % | fall/fall |  | ok |
+| A v -> X | 1029507.76 | 2.35 | 6265146.00 | 6266960.00 | -0.03 % | 959947.57 | 961699.80 | -0.18 % | fall/fall |  | ok |
+| A v -> X | 19143.69 | 14.98 | 6186076.66 | 6193768.00 | -0.12 % | 1142528.93 | 1143239.00 | -0.06 % | fall/fall |  | ok |
+| A v -> X | 15505477.30 | 7.85 | 17184996.09 | 17186880.00 | -0.01 % | 1062138.79 | 1063400.00 | -0.12 % | fall/fall |  | ok |
+| A v -> X | 32331066.26 | 58.60 | 30454335.94 | 30454330.00 | +0.00 % | 1678664.19 | 1673750.00 | +0.29 % | fall/fall |  | ok |
+| A v -> X | 825676.64 | 0.62 | 5843953.12 | 5842440.00 | +0.03 % | 881307.74 | 882127.50 | -0.09 % | fall/fall |  | ok |
+| A v -> X | 20121.47 | 14.43 | 6170812.99 | 6179097.00 | -0.13 % | 1136688.23 | 1137464.00 | -0.07 % | fall/fall |  | ok |
+| A v -> X | 51885.28 | 45.37 | 6742387.70 | 6754892.00 | -0.19 % | 1497328.00 | 1495417.00 | +0.13 % | fall/fall |  | ok |
+| A v -> X | 69001.01 | 14.58 | 6200967.77 | 6211943.00 | -0.18 % | 1138242.06 | 1139041.00 | -0.07 % | fall/fall |  | ok |
+| A v -> X | 9020760.58 | 26.25 | 12941499.02 | 12940180.00 | +0.01 % | 1263477.66 | 1263343.00 | +0.01 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 436894.80 | 69.61 | 6990793.46 | 7005405.00 | -0.21 % | 1809363.53 | 1807506.00 | +0.10 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 60537402.06 | 90.80 | 36448867.19 | 36652590.00 | -0.56 % | 2139915.53 | 2133136.00 | +0.32 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 116880069.15 | 69.72 | 58325332.03 | 58432240.00 | -0.18 % | 1864407.47 | 1858019.00 | +0.34 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 487449.35 | 2.70 | 5632578.12 | 5635032.00 | -0.04 % | 949831.54 | 951154.60 | -0.14 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 251767799.79 | 10.75 | 101916257.81 | 102419600.00 | -0.49 % | 1430388.18 | 1426861.00 | +0.25 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 119493.51 | 0.55 | 5069776.86 | 5075759.00 | -0.12 % | 856474.00 | 857016.60 | -0.06 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 1674177.62 | 3.20 | 6499832.52 | 6509151.00 | -0.14 % | 962662.96 | 963915.70 | -0.13 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 23075208.76 | 84.78 | 19740927.73 | 19764770.00 | -0.12 % | 2038270.26 | 2032818.00 | +0.27 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 1293879.00 | 60.52 | 7485645.51 | 7498237.00 | -0.17 % | 1680446.53 | 1677627.00 | +0.17 % | fall/fall |  | ok |
+| SLEEP ^ -> X | 14158629.82 | 0.96 | 13351646.48 | 13432440.00 | -0.60 % | 883273.07 | 883693.40 | -0.05 % | fall/fall |  | ok |
+| SLEEP v -> X | 46813187.63 | 82.83 | 175458609.38 | 175610400.00 | -0.09 % | 218774921.88 | 218774900.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 48125.18 | 1.00 | 6976585.45 | 6979048.00 | -0.04 % | 4170571.78 | 4170603.00 | -0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 60539981.42 | 41.08 | 116118351.56 | 116361600.00 | -0.21 % | 109283132.81 | 109283100.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 260353.28 | 14.95 | 30155396.48 | 30153790.00 | +0.01 % | 40759289.06 | 40759280.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 215132387.44 | 2.06 | 145000671.88 | 146157000.00 | -0.79 % | 6982503.42 | 6975886.00 | +0.09 % | rise/rise |  | ok |
+| SLEEP v -> X | 647508.30 | 0.93 | 7265690.92 | 7264891.00 | +0.01 % | 4002260.74 | 4002301.00 | -0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 48600254.82 | 5.90 | 50133683.59 | 50255790.00 | -0.24 % | 17037054.69 | 17037060.00 | -0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 496434.72 | 91.38 | 156074468.75 | 156073900.00 | +0.00 % | 241205125.00 | 241205100.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 109133242.17 | 43.66 | 151726093.75 | 152043800.00 | -0.21 % | 116051507.81 | 116051500.00 | +0.00 % | rise/rise |  | ok |
+| SLEEP v -> X | 28635.07 | 13.05 | 26885503.91 | 26886010.00 | -0.00 % | 35771964.84 | 35771970.00 | -0.00 % | rise/rise |  | ok |
 
 </details>
 
-### sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_100C_1v80 — pass
+### sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at cold-near-threshold, VDD outside the kit's 1.28..1.95 V — pass
 
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
+Liberty: `results/cold-near-threshold/joulescale_cold-near-threshold.lib`
 
 | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> Y | 10 | 10 | -1.34 % | -1.03 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> Y | 10 | 10 | -1.19 % | -0.88 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A ^ -> Y | 10 | 10 | -1.23 % | +1.19 % | 0 | - | 0 | 0 | 0 | - | pass |
+| A v -> Y | 10 | 10 | -1.01 % | +4.18 % | 0 | - | 0 | 0 | 0 | - | pass |
 
 <details><summary>points</summary>
 
 | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> Y | 127.12 | 77.66 | 275.60 | 275.64 | -0.02 % | 296.13 | 296.10 | +0.01 % | fall/fall |  | ok |
-| A ^ -> Y | 774.60 | 15.56 | 195.77 | 198.44 | -1.34 % | 184.67 | 186.60 | -1.03 % | fall/fall |  | ok |
-| A ^ -> Y | 726.04 | 75.35 | 470.23 | 475.30 | -1.07 % | 377.16 | 375.63 | +0.41 % | fall/fall |  | ok |
-| A ^ -> Y | 64.89 | 5.26 | 46.08 | 46.57 | -1.05 % | 30.02 | 29.81 | +0.72 % | fall/fall |  | ok |
-| A ^ -> Y | 49.05 | 1.72 | 28.59 | 28.75 | -0.57 % | 16.29 | 16.40 | -0.68 % | fall/fall |  | ok |
-| A ^ -> Y | 93.88 | 33.51 | 138.94 | 138.96 | -0.01 % | 130.92 | 130.25 | +0.51 % | fall/fall |  | ok |
-| A ^ -> Y | 41.26 | 28.88 | 107.50 | 107.55 | -0.05 % | 112.83 | 112.82 | +0.01 % | fall/fall |  | ok |
-| A ^ -> Y | 67.81 | 0.64 | 25.58 | 25.75 | -0.66 % | 15.05 | 15.15 | -0.63 % | fall/fall |  | ok |
-| A ^ -> Y | 26.87 | 5.58 | 35.28 | 35.29 | -0.02 % | 25.45 | 25.28 | +0.66 % | fall/fall |  | ok |
-| A ^ -> Y | 30.07 | 1.37 | 22.76 | 22.93 | -0.73 % | 11.49 | 11.38 | +1.00 % | fall/fall |  | ok |
-| A v -> Y | 398.68 | 0.80 | 51.26 | 51.44 | -0.34 % | 51.16 | 51.28 | -0.23 % | rise/rise |  | ok |
-| A v -> Y | 521.42 | 0.65 | 54.57 | 54.89 | -0.59 % | 59.17 | 59.38 | -0.36 % | rise/rise |  | ok |
-| A v -> Y | 84.70 | 1.90 | 34.83 | 35.04 | -0.61 % | 24.59 | 24.71 | -0.49 % | rise/rise |  | ok |
-| A v -> Y | 150.18 | 56.31 | 196.78 | 196.77 | +0.00 % | 189.86 | 188.33 | +0.81 % | rise/rise |  | ok |
-| A v -> Y | 920.86 | 57.52 | 451.17 | 456.59 | -1.19 % | 347.01 | 349.87 | -0.82 % | rise/rise |  | ok |
-| A v -> Y | 596.12 | 33.74 | 281.21 | 284.58 | -1.19 % | 216.15 | 218.07 | -0.88 % | rise/rise |  | ok |
-| A v -> Y | 66.54 | 4.67 | 42.34 | 42.66 | -0.76 % | 28.79 | 29.04 | -0.86 % | rise/rise |  | ok |
-| A v -> Y | 272.20 | 6.30 | 89.02 | 89.77 | -0.83 % | 70.83 | 71.35 | -0.73 % | rise/rise |  | ok |
-| A v -> Y | 398.48 | 6.42 | 105.81 | 106.79 | -0.92 % | 88.76 | 89.49 | -0.82 % | rise/rise |  | ok |
-| A v -> Y | 828.74 | 8.21 | 162.75 | 164.15 | -0.85 % | 148.74 | 149.76 | -0.68 % | rise/rise |  | ok |
-
-</details>
-
-### sky130_fd_sc_hd__lpflow_inputisolatch_1 at tt_100C_1v80 — pass
-
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| D ^ -> Q | 10 | 10 | -0.46 % | -0.55 % | 0 | - | 0 | 0 | 0 | - | pass |
-| D v -> Q | 10 | 10 | -0.76 % | -0.61 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.22 % | +0.19 % | 0 | - | 0 | 0 | 0 | - | pass |
-| SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.35 % | +0.24 % | 0 | - | 0 | 0 | 0 | - | pass |
-
-<details><summary>points</summary>
-
-| arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| D ^ -> Q | 258.93 | 1.71 | 164.04 | 164.57 | -0.32 % | 37.98 | 38.05 | -0.19 % | rise/rise |  | ok |
-| D ^ -> Q | 398.92 | 4.05 | 208.68 | 209.45 | -0.37 % | 62.52 | 62.56 | -0.07 % | rise/rise |  | ok |
-| D ^ -> Q | 1414.65 | 1.62 | 246.33 | 247.48 | -0.46 % | 57.67 | 57.99 | -0.55 % | rise/rise |  | ok |
-| D ^ -> Q | 250.17 | 1.52 | 160.28 | 160.85 | -0.35 % | 35.85 | 35.90 | -0.13 % | rise/rise |  | ok |
-| D ^ -> Q | 609.59 | 135.46 | 1132.16 | 1132.61 | -0.04 % | 1329.75 | 1329.62 | +0.01 % | rise/rise |  | ok |
-| D ^ -> Q | 66.50 | 0.74 | 111.19 | 111.21 | -0.02 % | 25.18 | 25.19 | -0.07 % | rise/rise |  | ok |
-| D ^ -> Q | 25.54 | 147.26 | 1109.34 | 1109.12 | +0.02 % | 1444.68 | 1444.63 | +0.00 % | rise/rise |  | ok |
-| D ^ -> Q | 27.70 | 36.95 | 364.83 | 364.91 | -0.02 % | 369.03 | 368.92 | +0.03 % | rise/rise |  | ok |
-| D ^ -> Q | 66.55 | 2.37 | 129.06 | 129.14 | -0.06 % | 41.86 | 41.91 | -0.13 % | rise/rise |  | ok |
-| D ^ -> Q | 72.45 | 23.09 | 281.75 | 281.78 | -0.01 % | 234.87 | 234.74 | +0.05 % | rise/rise |  | ok |
-| D v -> Q | 10.46 | 4.24 | 245.27 | 247.04 | -0.72 % | 64.74 | 65.07 | -0.51 % | fall/fall |  | ok |
-| D v -> Q | 359.36 | 68.02 | 615.58 | 616.90 | -0.21 % | 343.21 | 342.75 | +0.14 % | fall/fall |  | ok |
-| D v -> Q | 90.38 | 1.94 | 244.02 | 245.89 | -0.76 % | 49.67 | 49.87 | -0.40 % | fall/fall |  | ok |
-| D v -> Q | 159.32 | 0.89 | 246.86 | 248.64 | -0.72 % | 39.46 | 39.58 | -0.30 % | fall/fall |  | ok |
-| D v -> Q | 305.44 | 19.57 | 412.78 | 415.08 | -0.55 % | 131.79 | 131.59 | +0.16 % | fall/fall |  | ok |
-| D v -> Q | 1220.53 | 4.78 | 510.92 | 513.22 | -0.45 % | 84.09 | 84.61 | -0.61 % | fall/fall |  | ok |
-| D v -> Q | 149.36 | 14.49 | 348.99 | 350.84 | -0.53 % | 110.32 | 110.33 | -0.01 % | fall/fall |  | ok |
-| D v -> Q | 159.83 | 110.83 | 718.61 | 719.75 | -0.16 % | 540.54 | 540.18 | +0.07 % | fall/fall |  | ok |
-| D v -> Q | 541.30 | 92.38 | 748.19 | 749.74 | -0.21 % | 455.85 | 454.93 | +0.20 % | fall/fall |  | ok |
-| D v -> Q | 96.07 | 127.68 | 762.55 | 763.74 | -0.16 % | 619.82 | 619.18 | +0.10 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 412.24 | 10.81 | 280.08 | 280.47 | -0.14 % | 119.02 | 118.83 | +0.17 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 166.53 | 17.16 | 304.93 | 305.15 | -0.07 % | 178.37 | 178.11 | +0.15 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 18.11 | 6.49 | 196.70 | 196.84 | -0.07 % | 79.67 | 79.62 | +0.06 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 216.20 | 11.44 | 270.59 | 271.15 | -0.21 % | 124.83 | 124.59 | +0.19 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 235.88 | 10.49 | 265.80 | 266.39 | -0.22 % | 116.11 | 115.93 | +0.15 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 310.93 | 11.71 | 280.41 | 281.00 | -0.21 % | 127.37 | 127.13 | +0.19 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 57.74 | 52.51 | 524.73 | 524.81 | -0.02 % | 520.53 | 520.44 | +0.02 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 398.86 | 47.99 | 533.00 | 532.95 | +0.01 % | 476.49 | 476.37 | +0.02 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 30.28 | 8.29 | 214.26 | 214.39 | -0.06 % | 95.94 | 95.87 | +0.07 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=1) | 14.67 | 0.92 | 145.16 | 145.09 | +0.05 % | 27.14 | 27.15 | -0.05 % | rise/rise |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 54.74 | 53.15 | 478.94 | 479.83 | -0.19 % | 276.48 | 275.82 | +0.24 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 685.21 | 0.58 | 263.85 | 264.23 | -0.15 % | 35.95 | 35.99 | -0.10 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 384.64 | 11.17 | 343.16 | 344.35 | -0.35 % | 96.55 | 96.60 | -0.05 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 352.85 | 31.55 | 433.96 | 435.28 | -0.30 % | 182.16 | 181.82 | +0.19 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 323.60 | 18.60 | 376.65 | 377.95 | -0.34 % | 127.48 | 127.39 | +0.08 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 447.32 | 0.59 | 255.14 | 255.42 | -0.11 % | 36.05 | 36.09 | -0.11 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 170.89 | 128.04 | 770.76 | 771.04 | -0.04 % | 621.48 | 620.87 | +0.10 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 33.29 | 151.35 | 825.94 | 826.88 | -0.11 % | 731.20 | 730.68 | +0.07 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 110.90 | 3.36 | 260.02 | 260.35 | -0.13 % | 59.85 | 59.95 | -0.16 % | fall/fall |  | ok |
-| SLEEP_B ^ -> Q (D=0) | 12.81 | 10.78 | 288.99 | 289.71 | -0.25 % | 94.83 | 94.86 | -0.03 % | fall/fall |  | ok |
-
-</details>
-
-### sky130_fd_sc_hd__nand2_1 at tt_100C_1v80 — pass
-
-Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | worst error at their grid corners | result |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| A ^ -> Y | 10 | 10 | -1.17 % | -0.70 % | 0 | - | 0 | 0 | 0 | - | pass |
-| A v -> Y | 10 | 10 | -1.21 % | +1.00 % | 0 | - | 0 | 0 | 0 | - | pass |
-| B ^ -> Y | 10 | 10 | -1.75 % | +0.67 % | 0 | - | 0 | 0 | 0 | - | pass |
-| B v -> Y | 10 | 10 | -0.71 % | -0.90 % | 0 | - | 0 | 0 | 0 | - | pass |
-
-<details><summary>points</summary>
-
-| arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|
-| A ^ -> Y | 584.61 | 10.67 | 207.99 | 210.41 | -1.15 % | 192.43 | 193.78 | -0.70 % | fall/fall |  | ok |
-| A ^ -> Y | 256.46 | 1.44 | 56.45 | 56.86 | -0.72 % | 55.76 | 55.99 | -0.41 % | fall/fall |  | ok |
-| A ^ -> Y | 110.20 | 22.08 | 184.34 | 184.35 | -0.01 % | 191.84 | 191.52 | +0.17 % | fall/fall |  | ok |
-| A ^ -> Y | 301.87 | 4.04 | 97.54 | 98.40 | -0.87 % | 88.87 | 89.36 | -0.55 % | fall/fall |  | ok |
-| A ^ -> Y | 18.08 | 8.34 | 69.85 | 69.88 | -0.04 % | 77.42 | 77.41 | +0.01 % | fall/fall |  | ok |
-| A ^ -> Y | 29.57 | 29.34 | 202.09 | 202.17 | -0.04 % | 251.83 | 251.81 | +0.01 % | fall/fall |  | ok |
-| A ^ -> Y | 106.62 | 1.19 | 42.17 | 42.48 | -0.73 % | 32.57 | 32.69 | -0.37 % | fall/fall |  | ok |
-| A ^ -> Y | 449.33 | 160.89 | 1146.01 | 1146.15 | -0.01 % | 1344.39 | 1344.16 | +0.02 % | fall/fall |  | ok |
-| A ^ -> Y | 70.46 | 12.18 | 110.35 | 110.37 | -0.02 % | 109.62 | 109.31 | +0.28 % | fall/fall |  | ok |
-| A ^ -> Y | 566.19 | 1.09 | 53.12 | 53.75 | -1.17 % | 83.26 | 83.67 | -0.49 % | fall/fall |  | ok |
-| A v -> Y | 62.54 | 4.52 | 68.11 | 68.08 | +0.04 % | 54.18 | 53.64 | +1.00 % | rise/rise |  | ok |
-| A v -> Y | 76.30 | 57.09 | 430.59 | 430.75 | -0.04 % | 565.46 | 565.43 | +0.00 % | rise/rise |  | ok |
-| A v -> Y | 515.89 | 0.63 | 98.96 | 99.45 | -0.49 % | 75.62 | 75.95 | -0.44 % | rise/rise |  | ok |
-| A v -> Y | 106.94 | 1.71 | 60.66 | 61.14 | -0.79 % | 40.78 | 41.14 | -0.88 % | rise/rise |  | ok |
-| A v -> Y | 73.92 | 17.17 | 159.53 | 159.56 | -0.02 % | 175.97 | 175.95 | +0.01 % | rise/rise |  | ok |
-| A v -> Y | 217.15 | 14.67 | 201.69 | 201.82 | -0.07 % | 162.53 | 161.47 | +0.65 % | rise/rise |  | ok |
-| A v -> Y | 129.19 | 0.78 | 53.79 | 53.93 | -0.26 % | 36.51 | 36.60 | -0.26 % | rise/rise |  | ok |
-| A v -> Y | 13.49 | 7.49 | 69.63 | 69.68 | -0.08 % | 81.55 | 81.54 | +0.01 % | rise/rise |  | ok |
-| A v -> Y | 1371.42 | 1.91 | 222.04 | 223.05 | -0.45 % | 177.60 | 178.26 | -0.37 % | rise/rise |  | ok |
-| A v -> Y | 831.82 | 33.17 | 568.99 | 575.93 | -1.21 % | 427.96 | 425.09 | +0.67 % | rise/rise |  | ok |
-| B ^ -> Y | 210.39 | 0.59 | 43.66 | 43.98 | -0.73 % | 35.44 | 35.53 | -0.24 % | fall/fall |  | ok |
-| B ^ -> Y | 14.00 | 2.88 | 38.52 | 38.56 | -0.10 % | 32.09 | 32.08 | +0.02 % | fall/fall |  | ok |
-| B ^ -> Y | 59.83 | 9.80 | 93.82 | 93.83 | -0.01 % | 89.76 | 89.60 | +0.18 % | fall/fall |  | ok |
-| B ^ -> Y | 191.71 | 27.97 | 240.78 | 240.81 | -0.01 % | 242.33 | 241.75 | +0.24 % | fall/fall |  | ok |
-| B ^ -> Y | 51.26 | 13.52 | 114.43 | 114.45 | -0.02 % | 120.46 | 120.45 | +0.01 % | fall/fall |  | ok |
-| B ^ -> Y | 241.47 | 13.12 | 159.26 | 160.32 | -0.66 % | 132.50 | 131.67 | +0.63 % | fall/fall |  | ok |
-| B ^ -> Y | 1332.95 | 1.48 | 48.34 | 49.20 | -1.75 % | 146.05 | 146.70 | -0.44 % | fall/fall |  | ok |
-| B ^ -> Y | 304.79 | 19.40 | 215.47 | 216.79 | -0.61 % | 186.43 | 185.18 | +0.67 % | fall/fall |  | ok |
-| B ^ -> Y | 11.64 | 0.58 | 22.87 | 22.89 | -0.06 % | 12.98 | 12.98 | +0.01 % | fall/fall |  | ok |
-| B ^ -> Y | 1355.19 | 2.26 | 71.80 | 72.65 | -1.16 % | 160.25 | 160.88 | -0.39 % | fall/fall |  | ok |
-| B v -> Y | 11.33 | 13.62 | 116.83 | 116.92 | -0.07 % | 148.23 | 148.22 | +0.00 % | rise/rise |  | ok |
-| B v -> Y | 84.39 | 13.44 | 145.33 | 145.35 | -0.01 % | 146.47 | 146.38 | +0.06 % | rise/rise |  | ok |
-| B v -> Y | 199.49 | 0.84 | 85.33 | 85.59 | -0.31 % | 52.05 | 52.22 | -0.33 % | rise/rise |  | ok |
-| B v -> Y | 18.28 | 48.33 | 353.68 | 354.05 | -0.11 % | 487.07 | 487.06 | +0.00 % | rise/rise |  | ok |
-| B v -> Y | 1303.97 | 6.59 | 367.51 | 370.12 | -0.71 % | 267.71 | 270.14 | -0.90 % | rise/rise |  | ok |
-| B v -> Y | 14.20 | 0.90 | 30.65 | 30.65 | +0.00 % | 23.83 | 23.82 | +0.01 % | rise/rise |  | ok |
-| B v -> Y | 338.16 | 1.76 | 125.62 | 126.43 | -0.64 % | 82.30 | 82.97 | -0.81 % | rise/rise |  | ok |
-| B v -> Y | 15.78 | 6.49 | 70.20 | 70.24 | -0.05 % | 78.53 | 78.53 | +0.01 % | rise/rise |  | ok |
-| B v -> Y | 108.14 | 89.78 | 670.60 | 670.85 | -0.04 % | 891.55 | 891.52 | +0.00 % | rise/rise |  | ok |
-| B v -> Y | 10.88 | 54.18 | 389.90 | 390.50 | -0.15 % | 544.17 | 544.15 | +0.00 % | rise/rise |  | ok |
+| A ^ -> Y | 2272040.41 | 59.02 | 2475371.09 | 2475713.00 | -0.01 % | 1235044.68 | 1232993.00 | +0.17 % | fall/fall |  | ok |
+| A ^ -> Y | 75487473.92 | 12.91 | 40855996.09 | 41366000.00 | -1.23 % | 9967161.13 | 9968418.00 | -0.01 % | fall/fall |  | ok |
+| A ^ -> Y | 66584214.85 | 57.36 | 44008003.91 | 44499960.00 | -1.11 % | 9176758.79 | 9187361.00 | -0.12 % | fall/fall |  | ok |
+| A ^ -> Y | 538930.96 | 3.57 | 474285.07 | 474289.10 | -0.00 % | 103176.15 | 101963.10 | +1.19 % | fall/fall |  | ok |
+| A ^ -> Y | 102852.11 | 7.97 | 203102.74 | 203731.40 | -0.31 % | 188420.12 | 188429.30 | -0.00 % | fall/fall |  | ok |
+| A ^ -> Y | 8393747.11 | 2.88 | 5261137.21 | 5306735.00 | -0.86 % | 994203.80 | 994395.90 | -0.02 % | fall/fall |  | ok |
+| A ^ -> Y | 6729992.43 | 5.33 | 4554747.56 | 4600827.00 | -1.00 % | 841141.54 | 841563.00 | -0.05 % | fall/fall |  | ok |
+| A ^ -> Y | 23973.55 | 1.70 | 64563.75 | 64680.69 | -0.18 % | 60147.20 | 60146.36 | +0.00 % | fall/fall |  | ok |
+| A ^ -> Y | 587284.24 | 1.95 | 489610.02 | 489825.90 | -0.04 % | 77798.21 | 77137.37 | +0.86 % | fall/fall |  | ok |
+| A ^ -> Y | 72965.32 | 128.55 | 1708659.55 | 1712199.00 | -0.21 % | 2655573.24 | 2655676.00 | -0.00 % | fall/fall |  | ok |
+| A v -> Y | 20830639.06 | 0.78 | 16778734.38 | 16842540.00 | -0.38 % | 2588716.06 | 2528870.00 | +2.37 % | rise/rise |  | ok |
+| A v -> Y | 35047660.25 | 0.64 | 26320599.61 | 26587900.00 | -1.01 % | 4053148.68 | 4043844.00 | +0.23 % | rise/rise |  | ok |
+| A v -> Y | 433732.40 | 7.01 | 5212351.56 | 5213147.00 | -0.02 % | 7231070.31 | 7231070.00 | +0.00 % | rise/rise |  | ok |
+| A v -> Y | 118831.00 | 43.55 | 25033789.06 | 25035500.00 | -0.01 % | 39167035.16 | 39167040.00 | -0.00 % | rise/rise |  | ok |
+| A v -> Y | 105556016.71 | 44.44 | 104101117.19 | 104095000.00 | +0.01 % | 40160335.94 | 39951170.00 | +0.52 % | rise/rise |  | ok |
+| A v -> Y | 45433544.77 | 26.83 | 49594546.88 | 49591600.00 | +0.01 % | 24554537.11 | 24554870.00 | -0.00 % | rise/rise |  | ok |
+| A v -> Y | 647772.15 | 4.14 | 3775846.19 | 3776415.00 | -0.02 % | 4718049.80 | 4718008.00 | +0.00 % | rise/rise |  | ok |
+| A v -> Y | 9940699.08 | 5.49 | 11405730.47 | 11405240.00 | +0.00 % | 5895341.80 | 5895579.00 | -0.00 % | rise/rise |  | ok |
+| A v -> Y | 20810175.31 | 5.59 | 19563068.36 | 19562400.00 | +0.00 % | 6047475.59 | 6007935.00 | +0.66 % | rise/rise |  | ok |
+| A v -> Y | 86049995.73 | 7.05 | 67795054.69 | 68443970.00 | -0.95 % | 12400043.95 | 11902010.00 | +4.18 % | rise/rise |  | ok |
 
 </details>
 
 ## Chains
+
+Not checked (a subset of the cells):
+
+- hot-sign-off: the library has no sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__nand2_1
+- cold-near-threshold: the library has no sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__nand2_1
 
 ### chain at lab-nominal, slew 708.67 ps, load 1.58 fF — pass
 
@@ -809,76 +756,4 @@ Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2
 | u4/X | 311.69 / 494.72 | 325.05 / 495.05 |
 | u5/Y | 331.84 / 515.02 | 344.93 / 515.15 |
 | u6/Y | 352.38 / 531.82 | 367.88 / 534.09 |
-
-### chain at tt_100C_1v80, slew 708.67 ps, load 1.59 fF — pass
-
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
-|---|---|---:|---:|---:|---|
-| rise | rise/rise | 413.95 | 429.28 | -3.57 % | ok |
-| fall | fall/fall | 711.81 | 714.55 | -0.38 % | ok |
-
-| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |
-|---|---:|---:|
-| u1/X | 129.45 / 306.05 | 128.83 / 306.28 |
-| u2/X | 193.90 / 468.30 | 194.47 / 468.03 |
-| u3/X | 280.29 / 574.69 | 285.49 / 575.03 |
-| u4/X | 364.15 / 666.90 | 377.03 / 667.37 |
-| u5/Y | 386.25 / 686.08 | 398.89 / 686.21 |
-| u6/Y | 413.95 / 711.81 | 429.28 / 714.55 |
-
-### chain at tt_100C_1v80, slew 1064.14 ps, load 8.50 fF — pass
-
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
-|---|---|---:|---:|---:|---|
-| rise | rise/rise | 463.94 | 479.43 | -3.23 % | ok |
-| fall | fall/fall | 827.03 | 830.08 | -0.37 % | ok |
-
-| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |
-|---|---:|---:|
-| u1/X | 129.15 / 376.30 | 128.47 / 376.49 |
-| u2/X | 195.61 / 540.34 | 195.84 / 539.95 |
-| u3/X | 282.01 / 646.72 | 286.87 / 646.96 |
-| u4/X | 365.87 / 738.94 | 378.41 / 739.31 |
-| u5/Y | 387.96 / 758.11 | 400.56 / 758.53 |
-| u6/Y | 463.94 / 827.03 | 479.43 / 830.08 |
-
-### chain at tt_100C_1v80, slew 334.03 ps, load 0.59 fF — pass
-
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
-|---|---|---:|---:|---:|---|
-| rise | rise/rise | 389.78 | 405.35 | -3.84 % | ok |
-| fall | fall/fall | 608.63 | 611.25 | -0.43 % | ok |
-
-| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |
-|---|---:|---:|
-| u1/X | 115.59 / 212.25 | 115.06 / 212.66 |
-| u2/X | 177.48 / 371.92 | 178.70 / 372.05 |
-| u3/X | 263.87 / 478.31 | 269.72 / 479.05 |
-| u4/X | 347.73 / 570.52 | 361.26 / 571.39 |
-| u5/Y | 369.83 / 589.70 | 382.99 / 590.03 |
-| u6/Y | 389.78 / 608.63 | 405.35 / 611.25 |
-
-### chain at tt_100C_1v80, slew 85.95 ps, load 0.56 fF — pass
-
-Cells: inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1. Liberty: `results/tt_100C_1v80/joulescale_tt_100C_1v80.lib`
-
-| input edge | output edge (sta/direct) | OpenSTA path delay (ps) | direct path delay (ps) | error | status |
-|---|---|---:|---:|---:|---|
-| rise | rise/rise | 357.73 | 373.25 | -4.16 % | ok |
-| fall | fall/fall | 514.50 | 516.60 | -0.41 % | ok |
-
-| stage output | OpenSTA arrival rise-in / fall-in (ps) | direct arrival rise-in / fall-in (ps) |
-|---|---:|---:|
-| u1/X | 85.53 / 119.87 | 84.51 / 119.27 |
-| u2/X | 145.69 / 278.02 | 146.89 / 277.66 |
-| u3/X | 232.08 / 384.40 | 237.90 / 384.66 |
-| u4/X | 315.94 / 476.62 | 329.44 / 477.00 |
-| u5/Y | 338.03 / 495.80 | 351.17 / 495.62 |
-| u6/Y | 357.73 / 514.50 | 373.25 / 516.60 |
 
