@@ -21,6 +21,7 @@
 #include "TestSupport.h"
 #include "flow/Characteriser.h"
 #include "corner/Corner.h"
+#include "corner/IndexAxes.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyParser.h"
 #include "liberty/LibertyWriter.h"
@@ -93,7 +94,18 @@ void checkHeader(const LibertyGroup& ours, const KitLibrary& kit, const Corner& 
   auto kitTemplates = k.children("lu_table_template");
   // A refined corner adds the delay template of its shape (del_1_13_13).
   size_t refined = corner.slewRefine > 1 || corner.loadRefine > 1 ? 1 : 0;
-  ASSERT_EQ(ours.children("lu_table_template").size(), kitTemplates.size() + refined) << where;
+  // Chosen axes (corner `axes = FILE`) add a del_1_<n>_<m> per size the kit lacks.
+  std::set<std::string> names;
+  for (const LibertyGroup* t : kitTemplates) names.insert(t->names.front());
+  if (refined)
+    names.insert("del_1_" + std::to_string(6 * corner.slewRefine + 1) + "_" + std::to_string(6 * corner.loadRefine + 1));
+  size_t chosen = 0;
+  if (!corner.axesFile.empty())
+    for (const auto& kv : IndexAxes::read(corner.axesFile).cells)
+      chosen += names.insert("del_1_" + std::to_string(kv.second.slews.size()) + "_" +
+                             std::to_string(kv.second.loads.size()))
+                    .second;
+  ASSERT_EQ(ours.children("lu_table_template").size(), kitTemplates.size() + refined + chosen) << where;
   if (refined) {
     std::string name = "del_1_" + std::to_string(6 * corner.slewRefine + 1) + "_" +
                        std::to_string(6 * corner.loadRefine + 1);

@@ -167,7 +167,12 @@ says.  How the axes are chosen:
 
 `--all-candidates` keeps a corner's 13-point grid as it is and only measures
 its held-back error (lab-nominal: its 13x13 grid is the one the other tests
-and the 0.5 % requirement were measured on).  `--no-dense` records the
+and the 0.5 % requirement were measured on).  Measured for
+`lpflow_clkinvkapwr_2` at lab-nominal (`joulescale choose-grid --corner
+corners/lab-nominal.corner --cells lpflow_clkinvkapwr_2 --all-candidates --out
+/tmp/lab.axes`, not written to the corner file): the kit-plus-midpoints 13x13
+grid leaves -4.02 % (delay) and +2.09 % (transition) at held-back points of
+the 25x25 grid; the chosen 13x13 at hot-sign-off leaves -2.30 % and -2.58 %.  `--no-dense` records the
 13-point starting grid without measuring a dense grid (its error is then known
 only from the direct runs; the Liberty comment and the report say so).
 
