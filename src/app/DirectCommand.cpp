@@ -16,11 +16,13 @@
 #include "flow/Characteriser.h"
 #include "app/Command.h"
 #include "corner/Corner.h"
+#include "liberty/LibertyLibrary.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/ReportFigure.h"
 #include "verify/DirectAgreement.h"
+#include "verify/DirectSummary.h"
 
 namespace js {
 
@@ -30,7 +32,7 @@ namespace {
 const char* kHelp =
     "joulescale direct: OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
-    "                         [--cells a,b,...] [--points N] [--chain-points N] [--seed N]\n"
+    "                         [--cells a,b,...] [--points N] [--chain-points N|0] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
     "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when an arc or the chain\n"
     "is out of tolerance or a point failed.\n";
@@ -67,8 +69,10 @@ Args parseArgs(int argc, char** argv) {
       for (const auto& c : split(cl.value(), ','))
         if (!trim(c).empty()) a.cells.push_back(fullCellName(trim(c)));
     } else if (cl.is("--points")) a.points = positive(w, cl.value());
-    else if (cl.is("--chain-points"))   // 0: no chain (a one-cell library, e.g. from a V/T model)
-      a.chainPoints = cl.value() == "0" ? 0 : positive(w, cl.value());
+    else if (cl.is("--chain-points")) {
+      std::string v = cl.value();   // 0: no chain (a library without the chain's cells)
+      a.chainPoints = v == "0" ? 0 : positive(w, v);
+    }
     else if (cl.is("--seed")) a.seed = std::uint32_t(std::strtoul(cl.value().c_str(), nullptr, 10));
     else if (cl.is("--netlist")) a.netlist = cl.value();
     else if (cl.is("--cache")) a.cache = cl.value();
@@ -109,7 +113,7 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
     for (const auto& e : c.edges)
       if (!e.pass)
         s += "- " + c.corner + " chain, input " + (e.inputRises ? "rise" : "fall") + ": " + e.status +
-             (e.status == "ok" ? " " + pct(e.error) : "") + "\n";
+             (e.status == "ok" ? " " + pct(e.error) : "") + (e.axesNote.empty() ? "" : " (" + e.axesNote + ")") + "\n";
   return s.empty() ? "" : "Failing:\n\n" + s + "\n";
 }
 
@@ -141,7 +145,7 @@ int runDirectCommand(int argc, char** argv) {
   std::vector<CellAgreement> cells;
   std::vector<ChainAgreement> chains;
   size_t failures = 0;
-  std::string summary;
+  std::string summary, chainsNotChecked, notChecked;
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
@@ -152,7 +156,18 @@ int runDirectCommand(int argc, char** argv) {
       return slash == std::string::npos ? std::string(".") : p.substr(0, slash);
     };
     const std::string shownLiberty = reportPath(lib, parent(parent(absolutePath(lib))), "results");
+    // Cells the corner's library does not hold (make lib with a subset of
+    // CELLS) are listed as not checked, never passed; the chain likewise.
+    LibertyLibrary parsed = LibertyLibrary::read(lib);
+    std::string cellsMissing;
+    for (const auto& cell : a.cells)
+      if (!parsed.cell(cell)) cellsMissing += (cellsMissing.empty() ? "" : ", ") + cell;
+    if (!cellsMissing.empty()) {
+      notChecked += "- " + corner.name + ": " + cellsMissing + " (not in " + shownLiberty + ")\n";
+      std::printf("[%s] not checked (not in the library): %s\n", corner.name.c_str(), cellsMissing.c_str());
+    }
     for (const auto& cell : a.cells) {
+      if (!parsed.cell(cell)) continue;
       CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
       for (const auto& arc : c.arcs) {
         std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
@@ -167,11 +182,23 @@ int runDirectCommand(int argc, char** argv) {
                        p.point.arc.label().c_str(), p.point.slew, p.point.load, p.status.c_str(),
                        p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
       c.liberty = shownLiberty;
+      c.corner += corner.rangeNote();   // "VDD outside the kit's 1.28..1.95 V" said in the report
       cells.push_back(c);
     }
     ChainSpec chain = ChainSpec::labChain();
-    for (const auto& pt : a.chainPoints ? check.chainPoints(chain, corner, a.chainPoints)
-                                        : std::vector<std::pair<double, double>>{}) {
+    // A library without every chain cell (a subset of CELLS) gets no chain
+    // check; the report lists the corner as not checked, never as passed.
+    std::string missing;
+    if (a.chainPoints > 0) {
+      for (const auto& st : chain.stages)
+        if (!parsed.cell(st.cell)) missing += (missing.empty() ? "" : ", ") + st.cell;
+    }
+    if (!missing.empty()) {
+      chainsNotChecked += "- " + corner.name + ": the library has no " + missing + "\n";
+      std::printf("[%s] chain not checked: the library has no %s\n", corner.name.c_str(), missing.c_str());
+    }
+    for (const auto& pt : missing.empty() ? check.chainPoints(chain, corner, a.chainPoints)
+                                          : std::vector<std::pair<double, double>>{}) {
       ChainAgreement c = check.compareChain(lib, chain, corner, pt.first, pt.second);
       for (const auto& e : c.edges) {
         std::printf("[%s] chain %s at slew=%g load=%g: OpenSTA %.2f ps, direct %s, error %s%s\n", corner.name.c_str(),
@@ -182,6 +209,7 @@ int runDirectCommand(int argc, char** argv) {
         if (!e.pass) ++failures;
       }
       c.liberty = shownLiberty;
+      c.corner += corner.rangeNote();
       chains.push_back(c);
     }
   }
@@ -202,7 +230,11 @@ int runDirectCommand(int argc, char** argv) {
           "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n";
     md += std::string("Result: ") + (failures == 0 ? "**all arcs and chains pass**" : "**" + std::to_string(failures) +
                                                                                            " arc or chain edges fail**") +
-          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
+          "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
+          (notChecked.empty() ? "" : "Cells not checked (not in the corner's library):\n\n" + notChecked + "\n") +
+          "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          (chainsNotChecked.empty() ? "" : "Not checked (a subset of the cells):\n\n" + chainsNotChecked + "\n") +
           DirectAgreement::markdownChains(chains);
     size_t slash = a.report.find_last_of('/');
     if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));

@@ -41,6 +41,9 @@ struct Corner {
   // "discrete" (ngspice/sky130.lib.spice: the foundry's binned per-corner
   // models, whose ff/ss spread matches the kit's tables; reports/extraction.md).
   std::string models = "continuous";
+  // axes = FILE (relative to the corner file): index points chosen per cell
+  // from measured interpolation error (corner/IndexAxes.h, `make choose-grid`).
+  std::string axesFile;                   // resolved path; "" = none
   std::string description;
   std::string sourcePath;
 
@@ -74,6 +77,8 @@ struct Corner {
   std::string summary() const;
   // The kit grid with slew_scale/load_scale and slew_refine/load_refine applied.
   CharGrid scaleGrid(const CharGrid& kitGrid) const;
+  // Kit points kept, n-1 geometric points between each pair (4 significant digits).
+  static std::vector<double> refineAxis(const std::vector<double>& axis, int n);
 };
 
 class CornerReader {
