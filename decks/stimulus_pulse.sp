@@ -1,6 +1,6 @@
           * {{PIN}}: {{LEVEL_FROM}} -> {{LEVEL_TO}} at edge {{EDGE_FIRST}}, back after {{EDGE_SPAN}} window(s)
-          let pv1 = {{LEVEL_FROM}}*vdd_now
-          let pv2 = {{LEVEL_TO}}*vdd_now
+          let pv1 = {{LEVEL_FROM}}*{{LEVEL_VECTOR}}
+          let pv2 = {{LEVEL_TO}}*{{LEVEL_VECTOR}}
           let pdel = tdv + {{EDGE_OFFSET}}*win
           let pwid = {{EDGE_SPAN}}*win - $tramp_v
           let pper = 1000*win

@@ -27,7 +27,7 @@
           set tstep_s = "$&tstep"
           let vlo = {{SLEW_LOWER}}*vdd_now
           let vhi = {{SLEW_UPPER}}*vdd_now
-          let vin_th = {{INPUT_THRESHOLD}}*vdd_now
+          let vin_th = {{INPUT_THRESHOLD}}*{{INPUT_LEVEL}}
           let vout_th = {{OUTPUT_THRESHOLD}}*vdd_now
           set vlo_s = "$&vlo"
           set vhi_s = "$&vhi"

@@ -71,6 +71,12 @@ std::string CellModel::relatedPowerPin() const {
 
 std::string CellModel::relatedGroundPin() const { return "VGND"; }
 
+std::string CellModel::inputRailPin() const {
+  for (const char* rail : {"LOWLVPWR", "VPWRIN"})
+    if (hasPin(rail)) return rail;
+  return "";
+}
+
 CellModel makeCellModel(const Subckt& netlist) {
   CellModel cell;
   cell.name = netlist.name;

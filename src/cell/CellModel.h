@@ -61,6 +61,9 @@ struct CellModel {
   // The power pin the signal pins are related to (KAPWR on the kapwr cells).
   std::string relatedPowerPin() const;
   std::string relatedGroundPin() const;
+  // A level shifter's input domain: LOWLVPWR or VPWRIN when the cell has one
+  // (its inputs swing to that rail, its output to VPWR); "" otherwise.
+  std::string inputRailPin() const;
   bool hasPin(const std::string& name) const;
   const Pin* findPin(const std::string& name) const;
 };

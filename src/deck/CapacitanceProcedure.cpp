@@ -21,7 +21,7 @@ std::vector<CapacitanceProbe> CapacitanceProcedure::plan(const CellModel& cell,
     for (const auto& kind : kinds) {
       for (size_t e = 1; e < kind.phases.size() && !found; ++e)
         if (kind.phases[e].at(in) && !kind.phases[e - 1].at(in)) {
-          CapacitanceProbe probe{in, kind.phases[e - 1]};
+          CapacitanceProbe probe{in, kind.phases[e - 1], cell.inputRailPin()};
           probe.sides.erase(in);
           probes.push_back(probe);
           found = true;
@@ -29,7 +29,7 @@ std::vector<CapacitanceProbe> CapacitanceProcedure::plan(const CellModel& cell,
       if (found) break;
     }
     if (!found) {  // an input no arc uses: others low
-      CapacitanceProbe probe{in, {}};
+      CapacitanceProbe probe{in, {}, cell.inputRailPin()};
       for (const auto& other : cell.inputs)
         if (other != in) probe.sides[other] = false;
       probes.push_back(probe);
@@ -104,8 +104,12 @@ std::vector<Measurement> CapacitanceProcedure::read(const std::string& cell,
             r.unit = "F";
             r.measure = std::string(table) + "__" + probe.pin;
             r.status = MeasurementSet::statusName(int(std::lround(results.column("capstatus__" + probe.pin)[q])));
-            // charge drawn from the input source over its ramp, per volt
-            r.value = r.status == "ok" ? std::fabs(results.column(r.measure)[q]) / r.vdd : 0.0;
+            // charge drawn from the input source over its ramp, per volt of its swing
+            const auto& rails = supplyPoints[iv].rails;
+            double swing = probe.rail.empty() ? r.vdd
+                           : rails.count(probe.rail) ? rails.at(probe.rail)
+                                                     : corner.supplyVoltage(probe.rail, r.vdd);
+            r.value = r.status == "ok" ? std::fabs(results.column(r.measure)[q]) / swing : 0.0;
             rows.push_back(r);
           }
   return rows;

@@ -19,6 +19,7 @@ namespace js {
 struct CapacitanceProbe {
   std::string pin;
   PinLevels sides;
+  std::string rail;   // the rail the input swings to (a level shifter's LOWLVPWR); "" = vdd
 };
 
 class CapacitanceProcedure {

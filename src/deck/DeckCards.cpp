@@ -22,7 +22,22 @@ SupplyCards supplyCards(const CellModel& cell, const Corner& corner, double vdd)
     if (cell.hasPin(rail)) out.alters += "  alter V_" + rail + " dc=$" + railVariable(rail) + "\n";
     out.loopEnds += "  end\n";
   }
+  // A level shifter's inputs swing to its input rail (decks/stimulus_pulse.sp,
+  // the input threshold in timing_transient.sp); written only for such cells,
+  // so every other deck's text (and its cache key) stays as it was.
+  const std::string inRail = cell.inputRailPin();
+  if (!inRail.empty()) {
+    auto it = corner.supplies.find(inRail);
+    std::string v = it == corner.supplies.end() ? "$vdd_v"
+                    : it->second.size() > 1    ? "$" + railVariable(inRail)
+                                               : formatDouble(it->second.front(), 10);
+    out.alters += "  let vin_now = " + v + "\n";
+  }
   return out;
+}
+
+std::string inputLevelVector(const CellModel& cell) {
+  return cell.inputRailPin().empty() ? "vdd_now" : "vin_now";
 }
 
 std::string railVariable(const std::string& rail) { return "rail_" + rail + "_v"; }

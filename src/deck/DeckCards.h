@@ -19,10 +19,14 @@ struct SupplyCards {
 
 // Grounds at 0; a pin on a rail of its own (supply.KAPWR = ...) at that
 // rail's first voltage, swept by a foreach of its own when it has several;
-// every other power pin follows `vdd`.
+// every other power pin follows `vdd`.  A level shifter's alters end with
+// `let vin_now = <its input rail>` (inputLevelVector).
 SupplyCards supplyCards(const CellModel& cell, const Corner& corner, double vdd);
 // The deck's loop variable of a swept rail: rail_LOWLVPWR_v
 std::string railVariable(const std::string& rail);
+// The control vector an input's logic 1 and input threshold scale with:
+// vin_now on a level shifter (set by supplyCards), vdd_now on every other cell.
+std::string inputLevelVector(const CellModel& cell);
 // "XDUT <subckt pins> <cell>"
 std::string dutCard(const CellModel& cell);
 

@@ -10,7 +10,7 @@ namespace js {
 
 Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGrid& grid,
                        const Thresholds& th, const std::string& modelLib, bool withLeakage) {
-  if (cell.outputs.size() != 1)
+  if (cell.outputs.size() > 1 || (cell.outputs.empty() && !cell.arcs.empty()))
     throw FlowError(405, cell.name, "timing deck supports one output, cell has " +
                                         std::to_string(cell.outputs.size()));
   Deck deck;
@@ -42,7 +42,8 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"RAIL_LOOP_ENDS", supplies.loopEnds},
                           {"STIMULUS", chop(PulseStimulus::sources(cell))},
                           {"DUT", dutCard(cell)},
-                          {"OUTPUT", cell.outputs[0]},
+                          // no output (decap, bleeder): the load sits idle on the ground rail
+                          {"OUTPUT", cell.outputs.empty() ? cell.relatedGroundPin() : cell.outputs[0]},
                           {"NPOINTS", std::to_string(deck.pointCount())},
                           {"NLEAK", std::to_string(corner.supplyPoints().size() * corner.temps.size())},
                           {"LEAKAGE_VECTORS", chop(leakage.vectors)},

@@ -2,6 +2,7 @@
 
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/TemplateText.h"
 
@@ -29,7 +30,8 @@ std::string PulseStimulus::alterLines(const CellModel& cell, const std::vector<P
                         {"LEVEL_TO", l1 ? "1" : "0"},
                         {"EDGE_FIRST", std::to_string(first)},
                         {"EDGE_OFFSET", std::to_string(offset)},
-                        {"EDGE_SPAN", std::to_string(span)}});
+                        {"EDGE_SPAN", std::to_string(span)},
+                        {"LEVEL_VECTOR", inputLevelVector(cell)}});
   }
   return out;
 }

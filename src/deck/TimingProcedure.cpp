@@ -3,6 +3,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -128,7 +129,10 @@ std::vector<TransientKind> TimingProcedure::plan(const CellModel& cell) {
                                           " on " + arc.relatedPin + "->" + arc.pin);
     }
   }
-  if (kinds.empty()) throw FlowError(404, cell.name, "cell has no timing arcs to characterise");
+  // A cell without outputs (decap, bleeder) has no arcs: leakage and pin
+  // capacitance only, as the kit's Liberty has for them.
+  if (kinds.empty() && !cell.outputs.empty())
+    throw FlowError(404, cell.name, "cell has no timing arcs to characterise");
   return kinds;
 }
 
@@ -206,6 +210,7 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
                                {"SLEW_LOWER", num(th.slewLower)},
                                {"SLEW_UPPER", num(th.slewUpper)},
                                {"INPUT_THRESHOLD", num(th.inputRise)},
+                               {"INPUT_LEVEL", inputLevelVector(cell)},
                                {"OUTPUT_THRESHOLD", num(th.outputRise)},
                                {"MEASURES", chop(measures + swings)},
                                {"SWING_CHECKS", chop(swingChecks)},

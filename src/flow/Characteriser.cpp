@@ -52,6 +52,16 @@ ProgressSink rowCounter(const ProgressSink& say, const std::string& what, size_t
   };
 }
 
+// A cell without outputs (decap, bleeder): the kit gives it no table and no
+// grid.  Its input capacitance is measured with one ramp of the kit header's
+// default_max_transition; the load axis only sizes the (empty) timing loop.
+CharGrid arclessGrid(const KitLibrary& kit) {
+  std::string t = kit.headerValue("default_max_transition");
+  double slew = std::strtod(t.c_str(), nullptr) * kit.timeUnit();
+  if (!(slew > 0)) throw FlowError(3300, kit.path(), "no default_max_transition in the header for a cell without arcs");
+  return CharGrid{{slew}, {1e-15}};
+}
+
 }  // namespace
 
 Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
@@ -103,7 +113,7 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   result.cell = modelFor(cellName, corner, say);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid fullGrid = corner.scaleGrid(kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
+  CharGrid fullGrid = corner.scaleGrid(result.cell.outputs.empty() ? arclessGrid(kit) : kit.cellGrid(result.cell));  // far from the kit (e.g. 0.60 V) the axes are stretched
   CharGrid grid = part.subGrid(fullGrid);
   result.deck = DeckWriter::write(result.cell, corner, grid, th, paths_.modelLib(),
                                   part.holdsLeakage(fullGrid.slews.size()));

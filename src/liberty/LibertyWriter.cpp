@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <set>
 
+#include "liberty/LevelShifterAttributes.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -308,7 +309,9 @@ void LibertyWriter::writeOperatingConditions() {
 void LibertyWriter::writeVoltageMap() {
   for (const auto& a : kit_.library().attributes) {
     if (a.name != "voltage_map") continue;
-    if (kitPoint_ || a.values.size() != 2) {
+    // At a kit point the kit's map, unless a rail of its own (a level
+    // shifter's LOWLVPWR) sits elsewhere.
+    if ((kitPoint_ && corner_.supplies.empty()) || a.values.size() != 2) {
       writeKitAttribute(a);
       continue;
     }
@@ -379,6 +382,7 @@ void LibertyWriter::writeCell(const CellEntry& c) {
        std::to_string(c.tables.leakage.size()) + " leakage states */");
   if (roles.alwaysOn) line("always_on : true;  /* output stage on KAPWR */");
   if (roles.isolationCell) line("is_isolation_cell : true;  /* lpflow isolation cell, SLEEP/SLEEP_B clamps */");
+  for (const auto& l : LevelShifterAttributes::cellLines(m, corner_, vdd_)) line(l);
   for (const Pin& p : m.pins)
     if (p.isPg()) writePgPin(m, p);
   writeLeakage(c);
@@ -447,7 +451,8 @@ void LibertyWriter::writePgPin(const CellModel& m, const Pin& p) {
   line("voltage_name : " + quoted(p.name) + ";");
   if (p.role == PinRole::NWell || p.role == PinRole::PWell) line("physical_connection : device_layer;");
   // Primary rails name their well as the bias pin, as the kit does.
-  if (p.role == PinRole::PrimaryPower)
+  for (const auto& l : LevelShifterAttributes::pgPinLines(m, p)) line(l);
+  if (p.role == PinRole::PrimaryPower && LevelShifterAttributes::hasRelatedBiasPin(m, p))
     for (const Pin& w : m.pins)
       if (w.role == PinRole::NWell) line("related_bias_pin : " + quoted(w.name) + ";");
   if (p.role == PinRole::PrimaryGround)
@@ -499,7 +504,8 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
       if (f.latch && f.latch->enablePin == p.name) line("clock : true;");
     if (roles.isolationCell && p.name == roles.enablePin) line("isolation_cell_enable_pin : true;");
     if (roles.isolationCell && p.name == roles.dataPin) line("isolation_cell_data_pin : true;");
-    line("related_power_pin : " + quoted(m.relatedPowerPin()) + ";");
+    for (const auto& l : LevelShifterAttributes::inputPinLines(m)) line(l);
+    line("related_power_pin : " + quoted(LevelShifterAttributes::inputPowerPin(m)) + ";");
     line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");
     for (const auto& g : t.constraints)
       if (g.pin == p.name) writeConstraint(c, g);
@@ -513,7 +519,7 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
   // Within the characterised range: a larger output transition would drive
   // the next cell past its slew axis (the cell comment states the largest measured).
   line("max_transition : " + time(slewEnd) + ";");
-  line("power_down_function : " + quoted("(!" + m.relatedPowerPin() + "+" + m.relatedGroundPin() + ")") + ";");
+  line("power_down_function : " + quoted(LevelShifterAttributes::powerDownFunction(m)) + ";");
   line("related_power_pin : " + quoted(m.relatedPowerPin()) + ";");
   line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");
   for (const auto& a : t.arcs)

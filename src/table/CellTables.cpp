@@ -125,10 +125,12 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
       addUnique(out.slews, r.inputNetTransition);
       addUnique(out.loads, r.totalOutputNetCapacitance);
     }
+    // A cell without arcs (decap, bleeder): its input ramps are its slew axis.
+    if (cell.arcs.empty() && r.unit == "F") addUnique(out.slews, r.inputNetTransition);
   }
   std::sort(out.slews.begin(), out.slews.end());
   std::sort(out.loads.begin(), out.loads.end());
-  if (out.slews.empty() || out.loads.empty())
+  if ((out.slews.empty() || out.loads.empty()) && !cell.arcs.empty())
     throw FlowError(1004, where, cell.name + ": no timing rows, so no index grid");
   const size_t ns = out.slews.size(), nl = out.loads.size();
   const double nan = std::numeric_limits<double>::quiet_NaN();

@@ -25,7 +25,7 @@ Deck oneKindDeck() {
                 {"cell_rise__A__Y", "cell_rise", "Y", "A", "combinational", "negative_unate", ""}};
   d.kinds = {k};
   d.leakageStates = {{"leakage__s0", "!A", {}}};
-  d.capacitanceProbes = {{"A", {}}};
+  d.capacitanceProbes = {{"A", {}, ""}};
   return d;
 }
 }  // namespace

@@ -1,0 +1,48 @@
+# Issue 16: the whole lpflow family.  Included by the Makefile.
+#
+#   make lib CELLS=lpflow        the 34 cells of cells/lpflow.cells (any
+#                                CELLS=NAME with a cells/NAME.cells file is a
+#                                cell set; a list of cell names works as before)
+#   make kit-agreement CELLS=lpflow JOBS=3
+#   make ls-minimum              reports/level-shifter.md: the lowest input rail
+#                                at which each level shifter switches, per temperature
+#
+# The kit's plain netlist of lpflow_lsbuf_lh_isowell_4 leaves the net a_424_82#
+# (the source of its output and input pull-downs) unconnected to VGND, so the
+# cell cannot pull its output low.  Magic's extraction of the kit's layout
+# shows that net is VGND (Netgen LVS: 12 nets against the layout's 11).  That
+# cell is characterised from a copy of its subckt with the net joined to VGND,
+# written below under $(RESULTS)/netlists (never committed); every other cell
+# from the kit's file as it is.
+
+ifneq ($(wildcard cells/$(strip $(CELLS)).cells),)
+override CELLS := $(shell sed 's/\#.*//' cells/$(strip $(CELLS)).cells)
+endif
+
+PDK_ROOT ?= /opt/pdk
+FAMILY_KIT_NETLIST = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LS4_CELL = lpflow_lsbuf_lh_isowell_4
+LS4_NETLIST = $(RESULTS)/netlists/$(LS4_CELL)_vgnd_joined.spice
+
+$(LS4_NETLIST): $(FAMILY_KIT_NETLIST)
+	@mkdir -p $(@D)
+	awk '/^\.subckt sky130_fd_sc_hd__$(LS4_CELL) /{on=1} \
+	     on {n += gsub(/a_424_82#/, "VGND"); print} on && /^\.ends/ {exit} \
+	     END {if (n == 0) exit 1}' $< > $@.tmp && mv $@.tmp $@
+
+# Its CSV from the joined copy (an explicit rule wins over the pattern rule).
+ifeq ($(filter extracted extracted-rc,$(NETLIST)),)
+$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(LS4_CELL).csv: $(CORNER_FILE) $(JS) $(LS4_NETLIST)
+	@mkdir -p $(@D)
+	@$(JS) characterise --cell $(LS4_CELL) --corner $< --netlist $(LS4_NETLIST) --out $(@D) --cache $(CACHE)
+endif
+
+LS_CELLS = lpflow_lsbuf_lh_isowell_tap_1 lpflow_lsbuf_lh_isowell_tap_2 lpflow_lsbuf_lh_isowell_tap_4 \
+           lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_lsbuf_lh_hl_isowell_tap_2 lpflow_lsbuf_lh_hl_isowell_tap_4
+LS_TEMPS ?= -40,25,100,125
+LS_VPWR ?= 1.8
+
+.PHONY: ls-minimum
+ls-minimum: build $(LS4_NETLIST)
+	$(JS) ls-minimum --cell $(LS4_CELL) --netlist $(LS4_NETLIST) $(foreach c,$(LS_CELLS),--cell $(c)) \
+	  --vpwr $(LS_VPWR) --temps $(LS_TEMPS) --cache $(CACHE) --report reports/level-shifter.md
