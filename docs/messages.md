@@ -41,6 +41,10 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-69 | src/app/LsMinimumCommand.cpp | --temps needs comma-separated numbers, got ' … ' |
+| JS-70 | src/app/LsMinimumCommand.cpp | --netlist follows its --cell |
+| JS-71 | src/app/LsMinimumCommand.cpp | --vpwr needs a voltage above 0.2 V, got ' … ' |
+| JS-72 | src/app/LsMinimumCommand.cpp | at least one --cell |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -439,3 +443,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-3300 | src/flow/Characteriser.cpp | no default_max_transition in the header for a cell without arcs |
+| JS-3301 | src/verify/LevelShifterMinimum.cpp | not a level shifter: no LOWLVPWR or VPWRIN pin |
+| JS-3302 | src/verify/LevelShifterMinimum.cpp | the search drives one input and watches one output |
+| JS-3303 | src/verify/LevelShifterMinimum.cpp | no temperature to search at |
+| JS-3304 | src/verify/LevelShifterMinimum.cpp | / …  rows,  …  temperatures asked |
