@@ -46,3 +46,14 @@ LS_VPWR ?= 1.8
 ls-minimum: build $(LS4_NETLIST)
 	$(JS) ls-minimum --cell $(LS4_CELL) --netlist $(LS4_NETLIST) $(foreach c,$(LS_CELLS),--cell $(c)) \
 	  --vpwr $(LS_VPWR) --temps $(LS_TEMPS) --cache $(CACHE) --report reports/level-shifter.md
+
+# The arcs found from the transistors against the kit's arc list, every cell
+# of CELLS (lsbuf_lh_isowell_4 from its joined copy).
+.PHONY: arcs-family
+arcs-family: build $(LS4_NETLIST)
+	@mkdir -p $(RESULTS)/arcs
+	@for c in $(CELLS); do echo "== $$c"; \
+	  $(JS) arcs --cell $$c --cache $(CACHE) -q $(if $(LS4_NETLIST),$$( [ $$c = $(LS4_CELL) ] && echo --netlist $(LS4_NETLIST))) || exit 1; \
+	done > $(RESULTS)/arcs/family.txt
+	python3 scripts/arcs_vs_kit.py $(RESULTS)/arcs/family.txt \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

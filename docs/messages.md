@@ -45,6 +45,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-70 | src/app/LsMinimumCommand.cpp | --netlist follows its --cell |
 | JS-71 | src/app/LsMinimumCommand.cpp | --vpwr needs a voltage above 0.2 V, got ' … ' |
 | JS-72 | src/app/LsMinimumCommand.cpp | at least one --cell |
+| JS-73 | src/app/KitCellsCommand.cpp | --limit takes a fraction between 0 and 1 |
+| JS-74 | src/app/KitCellsCommand.cpp | --errors and --report are required |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -448,3 +450,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3302 | src/verify/LevelShifterMinimum.cpp | the search drives one input and watches one output |
 | JS-3303 | src/verify/LevelShifterMinimum.cpp | no temperature to search at |
 | JS-3304 | src/verify/LevelShifterMinimum.cpp | / …  rows,  …  temperatures asked |
+| JS-3305 | src/app/KitCellsCommand.cpp | cannot read |
+| JS-3306 | src/app/KitCellsCommand.cpp | no column  …  (not a kit-errors.csv) |
+| JS-3307 | src/app/KitCellsCommand.cpp | : … row has  …  fields, the header  |
+| JS-3308 | src/app/KitCellsCommand.cpp | : … error ' … ' is not a number |
+| JS-3309 | src/app/KitCellsCommand.cpp | JS-3309 %s: no delay point compared with the kit (missing CSVs?)\n |
