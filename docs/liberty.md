@@ -49,6 +49,70 @@ Choices the kit's format leaves open:
   with JS-1005 naming the cell, the arc, the table and the point, and no
   output file is left (an older one is removed).
 
+## The lpflow family: level shifters, decaps, bleeder (issue 16)
+
+`make lib CELLS=lpflow` (or any `CELLS=NAME` with a `cells/NAME.cells` file)
+runs the 34 `lpflow_*` cells of the kit's `sky130_fd_sc_hd.spice`
+(`cells/lpflow.cells`, `mk/family.mk`); the default run stays the 7 lab cells.
+
+**Level shifters** (`lpflow_lsbuf_lh_isowell_4`, `_tap_1/2/4` with `LOWLVPWR`;
+`lpflow_lsbuf_lh_hl_isowell_tap_1/2/4` with `VPWRIN`) have two supply domains:
+the input on `LOWLVPWR`/`VPWRIN` (`CellModel::inputRailPin`), the output on
+`VPWR`.  A corner gives the input rail its own voltages with
+`supply.LOWLVPWR = 1.2 0.9 ...` (several values are swept inside the vdd loop,
+`Corner::supplyPoints`; the CSV's `rails` column says which point a row is);
+without it the rail follows `vdd`, which is what the kit's 16 Liberty files
+assume (their `voltage_map` has `LOWLVPWR` = `VPWRIN` = `VPWR`).  In the deck
+the input pulses swing from 0 to the input rail and the input threshold of
+the delay is 50 % of the input rail (`vin_now`, set by `supplyCards`), while
+the output threshold, the slew thresholds and the swing check are on `VPWR`
+(`vdd_now`); the input capacitance is the charge per volt of the input rail.
+Other cells' decks are unchanged (same text, same cache key).  Where the input
+rail is too low for the cross-coupled stage to flip, the output never reaches
+within 5 % of its rail and every timing point there is `no_switch`; the writer
+refuses such a point (JS-1019), so a corner point that does not switch has no
+Liberty.  `make ls-minimum` measures the lowest input rail at which each
+shifter switches, per temperature (`reports/level-shifter.md`).
+
+Their Liberty (`src/liberty/LevelShifterAttributes`), as OpenSTA's
+LibertyReader parses it (`is_level_shifter`, `level_shifter_type`,
+`level_shifter_data_pin`), with the two domains described:
+
+| attribute | where | value |
+|---|---|---|
+| `is_level_shifter : true`, `level_shifter_type` | cell | `LH`; `HL_LH` for the `lsbuf_lh_hl` cells (their `VPWRIN` may sit above or below `VPWR`) |
+| `input_voltage_range`, `output_voltage_range` | cell | the input-rail and `VPWR` voltages of the library's one PVT point (the shifter's working range is the minimum in `reports/level-shifter.md` upwards) |
+| `pg_pin` per rail, `voltage_name` = the pin | cell | `LOWLVPWR`/`VPWRIN` and `VPWR` both `primary_power`; `std_cell_main_rail : true` on `VPWR` |
+| `related_bias_pin` | pg_pin | only a well pin the cell has (`VPB` for `VPWR`, `VNB` for `VGND` where it exists); none on the input rail, whose PMOS bulk is the rail itself; a `related_bias_pin` never names a pin the cell lacks (issue 16 cites skywater-pdk issues 58 and 183 for that defect in kit files; the lpflow cells of this kit's tt Liberty do not show it) |
+| `level_shifter_data_pin : true`, `input_signal_level`, `related_power_pin` | input `A` | the input rail |
+| `related_power_pin`, `power_down_function` | output `X` | `VPWR`; `(!LOWLVPWR+!VPWR+VGND)` |
+| `voltage_map` | library | both rails at the corner's voltages (the kit's map at a kit point without rails of its own) |
+
+No `contention_condition` is written: it describes an input state that makes
+two drivers fight (Liberty uses it for multi-driver outputs and retention
+cells), and no lpflow cell has one; the shifters have one data input and no
+enable.
+
+**`lpflow_lsbuf_lh_isowell_4` and the kit netlist.**  In the kit's
+`sky130_fd_sc_hd.spice` the net `a_424_82#` of this cell (the source of the
+output stage's and the input inverter's NMOS and of the `A`-gated pull-downs)
+is not connected to `VGND`, so the cell cannot pull its output low
+(`joulescale arcs` stops with JS-139).  Magic's extraction of the kit's layout
+has those devices on `VGND` (Netgen LVS of the layout against the kit netlist:
+11 nets against 12).  `make` therefore characterises this one cell from
+`results/netlists/lpflow_lsbuf_lh_isowell_4_vgnd_joined.spice`, a copy of its
+subckt with that net renamed `VGND` (an awk rule in `mk/family.mk`; never
+committed); every other cell comes from the kit's file as it is.
+
+**Cells without outputs** (`lpflow_decapkapwr_*`, `lpflow_bleeder_1`) get
+what the kit's Liberty gives them: leakage per state, pin capacitance (the
+bleeder's `SHORT`, measured with one ramp of the header's
+`default_max_transition`), no timing arcs, and `is_decap_cell : true` on the
+decaps (a Liberty cell attribute).  A decap's leakage is gate and junction
+leakage that the device models hardly carry: our value is of the order of
+1e-17 W and may come out slightly negative (solver noise around zero); it is
+written as measured.
+
 ## Corners
 
 `corners/*.corner` hold one PVT point each: `process`, `vdd` (and optional
