@@ -101,6 +101,25 @@ grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables): on 7×7,
 OpenSTA's interpolation was up to 7.6 % off direct SPICE runs at slow input,
 light load (docs/liberty.md).
 
+## The whole lpflow family and the level shifters
+
+```sh
+make lib-check CORNER=lab-nominal CELLS=lpflow JOBS=3   # the 34 lpflow cells (cells/lpflow.cells)
+make kit-agreement CELLS=lpflow JOBS=3                  # the family against the kit at its 16 points, per-cell medians
+make ls-minimum                                         # reports/level-shifter.md: lowest input rail that switches, per temperature
+make arcs-family CELLS=lpflow                           # arcs from the transistors against the kit's arc list
+```
+
+`CELLS=NAME` with a file `cells/NAME.cells` is a cell set; the default run
+stays the 7 lab cells. The level shifters take their input rail from the
+corner (`supply.LOWLVPWR = 1.2 0.9`, several values swept inside the vdd
+loop); their inputs swing to, and are timed at half of, that rail, their
+output on `VPWR`; a point where the output does not switch is `no_switch` and
+gets no Liberty. Decaps and the bleeder get leakage per state and pin
+capacitance only. The kit netlist of `lpflow_lsbuf_lh_isowell_4` leaves one
+ground net floating; it is characterised from a copy with that net joined to
+`VGND`, as the kit's layout has it (docs/liberty.md).
+
 ## The V/T grid, inversion voltages and datasheets
 
 ```sh
