@@ -16,12 +16,13 @@ synth -flatten -top $top
 # The isolation cells (and the isolation latch) are power intent, not logic:
 # abc must not use them as AND/OR gates.  The KAPWR clock buffer and
 # inverter stay usable: abc needs an inverter besides nand2_1 (a library
-# with one cell class is refused).
-abc -liberty $lib -dont_use *lpflow_inputiso* -dont_use *lpflow_isobufsrc*
+# with one cell class is refused).  Level shifters are power intent too (two
+# supply domains): not buffers for abc.
+abc -liberty $lib -dont_use *lpflow_inputiso* -dont_use *lpflow_isobufsrc* -dont_use *lpflow_lsbuf*
 opt_clean
 stat -liberty $lib
 # Every gate must now be a library cell.
 select -assert-none {t:$_*}
 select -assert-min 1 t:sky130_fd_sc_hd__*
-select -assert-none t:*lpflow_inputiso* t:*lpflow_isobufsrc*
+select -assert-none t:*lpflow_inputiso* t:*lpflow_isobufsrc* t:*lpflow_lsbuf*
 puts "yosys_map.tcl: mapped $top onto $lib"
