@@ -25,11 +25,14 @@ namespace js {
 namespace {
 
 const char* kHelp =
-    "usage: joulescale kit-cells --errors FILE.csv --report FILE.md [--cells \"CELL ...\"] [--limit FRACTION]\n"
+    "usage: joulescale kit-cells --errors FILE.csv --report FILE.md [--cells \"CELL ...\"] [--corners \"C ...\"]\n"
+    "                            [--limit FRACTION]\n"
     "Per cell, the median |delay error| (cell_rise and cell_fall points) over every corner in\n"
     "kit-errors.csv (written by kit-compare), and the worst cell's median as a figure against\n"
     "--limit (default 0.25): the \"cells\" section of the report, spliced in between its markers.\n"
     "--cells lists the cells asked for; one without any compared point is named as such.\n"
+    "--corners: the corners asked for; the share of (cell with arcs, corner) pairs compared\n"
+    "is a figure against 100 % (a corner whose CSV is missing has no point).\n"
     "Exit 5 when a cell's median is above the limit, 3 when a cell has no point.\n";
 
 std::string pctAbs(double f) {
@@ -61,6 +64,7 @@ struct CellErrors {
 int run(int argc, char** argv) {
   std::string errors, reportPath;
   std::vector<std::string> cells;
+  size_t cornersAsked = 0;
   double limit = KitAgreement::kDelayMedianLimit;
   CommandLine cl(argc, argv);
   while (cl.next()) {
@@ -69,6 +73,9 @@ int run(int argc, char** argv) {
     else if (cl.is("--cells")) {
       std::stringstream ss(cl.value());
       for (std::string c; ss >> c;) cells.push_back(fullCellName(c));
+    } else if (cl.is("--corners")) {
+      std::stringstream ss(cl.value());
+      for (std::string c; ss >> c;) ++cornersAsked;
     } else if (cl.is("--limit")) {
       std::string v = cl.value();
       char* end = nullptr;
@@ -149,6 +156,19 @@ int run(int argc, char** argv) {
      << pctAbs(overall) << "; worst cell: " << (worstCell.empty() ? "n/a" : shortCellName(worstCell)) << ".\n";
   if (!byCell.empty())
     md << ReportFigure{"kit-worst-cell-median-delay-error", 100 * worst, "%", "<=", 100 * limit}.line();
+  if (cornersAsked) {
+    size_t withArcs = 0, pairs = 0;
+    for (const auto& cell : cells) {
+      if (cell.find("decap") != std::string::npos || cell.find("bleeder") != std::string::npos) continue;
+      ++withArcs;
+      auto it = byCell.find(cell);
+      if (it != byCell.end()) pairs += it->second.corners.size();
+    }
+    size_t asked = withArcs * cornersAsked;
+    md << "- (cell, corner) pairs compared: " << pairs << " of " << asked << " (" << withArcs << " cells with arcs x "
+       << cornersAsked << " corners).\n";
+    if (asked) md << ReportFigure{"kit-cell-corner-coverage", 100.0 * pairs / asked, "%", ">=", 100}.line();
+  }
   md << KitSection::endMarker("cells") << "\n";
   std::string old;
   readFile(reportPath, old);
