@@ -57,3 +57,25 @@ arcs-family: build $(LS4_NETLIST)
 	done > $(RESULTS)/arcs/family.txt
 	python3 scripts/arcs_vs_kit.py $(RESULTS)/arcs/family.txt \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Kit agreement over a cell set (issue 16), in a report of its own so the
+# 7-cell reports/kit-agreement.md stays as its own run wrote it:
+#   make kit-agreement-family CELLS=lpflow JOBS=3
+# Characterises CELLS at FAMILY_KIT_CORNERS (default: the 16 kit points),
+# compares with kit-compare into $(FAMILY_OUT), draws the histogram and
+# writes reports/kit-agreement-family.md (per-cell medians, coverage).
+# kit-compare's own exit status (rise/fall balance bounds fixed on the 7 lab
+# cells) is reported, not fatal here; kit-cells' is.
+FAMILY_KIT_CORNERS ?= $(KIT_CORNERS)
+FAMILY_OUT ?= $(RESULTS)/validate-family
+FAMILY_REPORT ?= reports/kit-agreement-family.md
+FAMILY_FIGURE ?= reports/kit-errors-family.png
+
+.PHONY: kit-agreement-family
+kit-agreement-family:
+	-@$(MAKE) --no-print-directory kit-csvs KIT_CORNERS="$(FAMILY_KIT_CORNERS)"
+	@mkdir -p $(FAMILY_OUT)
+	-$(JS) kit-compare --results $(RESULTS) --out $(FAMILY_OUT) --corners "$(FAMILY_KIT_CORNERS)" --cells "$(CELLS)"
+	python3 scripts/plot.py kit-errors $(FAMILY_OUT)/kit-errors.csv $(FAMILY_FIGURE)
+	$(JS) kit-cells --errors $(FAMILY_OUT)/kit-errors.csv --report $(FAMILY_REPORT) --cells "$(CELLS)" \
+	  --corners "$(FAMILY_KIT_CORNERS)"

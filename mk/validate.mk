@@ -64,7 +64,5 @@ kit-agreement: kit-csvs $(FAULT_CSV)
 	    --fault-csv $(FAULT_CSV) --fault-corner $(FAULT_CORNER) \
 	    --fault-label "PMOS length doubled in $(FAULT_CELL)'s output stage" || rc=$$?; \
 	python3 scripts/plot.py kit-errors $(VALIDATE_OUT)/kit-errors.csv $(KIT_FIGURE) || rc=1; \
-	$(JS) kit-cells --errors $(VALIDATE_OUT)/kit-errors.csv --report $(KIT_REPORT) --cells "$(CELLS)" \
-	    --corners "$(KIT_CORNERS)" || rc=$$?; \
 	exit $$rc
 endif

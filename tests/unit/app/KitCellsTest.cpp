@@ -26,12 +26,15 @@ TEST(KitCells, PerCellMediansAndTheWorstAsAFigure) {
   EXPECT_NE(text.find("| lpflow_isobufsrc_1 | 1 | 2 | 35.0 % | -5.0 % | **no** |"), std::string::npos) << text;
   EXPECT_NE(text.find("| lpflow_decapkapwr_3 | 0 | 0 |"), std::string::npos) << text;
   auto figures = ReportFigure::parse(text);
-  ASSERT_EQ(figures.size(), 1u);
-  EXPECT_EQ(figures[0].id, "kit-worst-cell-median-delay-error");
-  EXPECT_NEAR(figures[0].value, 35.0, 1e-9);
-  EXPECT_FALSE(figures[0].met());
+  ASSERT_EQ(figures.size(), 2u);
+  // overall: median of 0.1, 0.2, 0.3, 0.4, 0.3 = 30 %
+  EXPECT_EQ(figures[0].id, "kit-cells-median-delay-error");
+  EXPECT_NEAR(figures[0].value, 30.0, 1e-9);
+  EXPECT_EQ(figures[1].id, "kit-worst-cell-median-delay-error");
+  EXPECT_NEAR(figures[1].value, 35.0, 1e-9);
+  EXPECT_FALSE(figures[1].met());
   // A second run replaces its section, not appends another.
   test::callCommand({"kit-cells", "--errors", test::casesDir() + "/verify/kit-errors-cells.csv", "--report", report});
   ASSERT_TRUE(readFile(report, text));
-  EXPECT_EQ(ReportFigure::parse(text).size(), 1u);
+  EXPECT_EQ(ReportFigure::parse(text).size(), 2u);
 }

@@ -105,7 +105,7 @@ light load (docs/liberty.md).
 
 ```sh
 make lib-check CORNER=lab-nominal CELLS=lpflow JOBS=3   # the 34 lpflow cells (cells/lpflow.cells)
-make kit-agreement CELLS=lpflow JOBS=3                  # the family against the kit at its 16 points, per-cell medians
+make kit-agreement-family CELLS=lpflow JOBS=3           # the family against the kit at its 16 points: reports/kit-agreement-family.md
 make ls-minimum                                         # reports/level-shifter.md: lowest input rail that switches, per temperature
 make arcs-family CELLS=lpflow                           # arcs from the transistors against the kit's arc list
 ```
