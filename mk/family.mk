@@ -3,7 +3,7 @@
 #   make lib CELLS=lpflow        the 34 cells of cells/lpflow.cells (any
 #                                CELLS=NAME with a cells/NAME.cells file is a
 #                                cell set; a list of cell names works as before)
-#   make kit-agreement CELLS=lpflow JOBS=3
+#   make kit-agreement-family CELLS=lpflow JOBS=3   (below)
 #   make ls-minimum              reports/level-shifter.md: the lowest input rail
 #                                at which each level shifter switches, per temperature
 #
