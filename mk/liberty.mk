@@ -50,9 +50,13 @@ $(LATCH_LIBS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)
     $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
 	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) --out $@
 
+# Yosys maps a small design onto the library when it holds a logic gate
+# (nand2_1) besides the power-intent cells; the lpflow family alone gives abc
+# only a buffer and an inverter, so there Yosys reads it (tcl/yosys_read.tcl).
+YOSYS_CHECK = $(if $(filter nand2_1,$(CELLS)),yosys_map,yosys_read)
 lib-check: lib
 	JS_LIBERTY_FILES="$(CELL_LIBS) $(MERGED_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
-	JS_LIBERTY=$(MERGED_LIB) yosys -q -c tcl/yosys_map.tcl
+	JS_LIBERTY=$(MERGED_LIB) yosys -q -c tcl/$(YOSYS_CHECK).tcl
 	$(foreach l,$(LATCH_LIBS),JS_LIBERTY=$(l) sta -no_init -no_splash -exit tcl/latch_checks.tcl && ) true
 
 # The CSVs are made by a pattern rule on the way to the .lib: keep them.
