@@ -66,7 +66,10 @@ arcs-family: build $(LS4_NETLIST)
 # writes reports/kit-agreement-family.md (per-cell medians, coverage).
 # kit-compare's own exit status (rise/fall balance bounds fixed on the 7 lab
 # cells) is reported, not fatal here; kit-cells' is.
-FAMILY_KIT_CORNERS ?= $(KIT_CORNERS)
+# lab-nominal is the kit point tt_025C_1v80 (same process, VDD and
+# temperature; its 13x13 grid holds the kit's 7x7 points, which are the ones
+# compared), and the family's lab run is needed anyway: it stands for it.
+FAMILY_KIT_CORNERS ?= lab-nominal $(filter-out tt_025C_1v80,$(KIT_CORNERS))
 FAMILY_OUT ?= $(RESULTS)/validate-family
 FAMILY_REPORT ?= reports/kit-agreement-family.md
 FAMILY_FIGURE ?= reports/kit-errors-family.png
