@@ -120,7 +120,11 @@ void checkHeader(const LibertyGroup& ours, const KitLibrary& kit, const Corner& 
     const LibertyGroup* o = ours.child("operating_conditions", oc.front()->names.front());
     ASSERT_NE(o, nullptr) << where;
     expectSameGroup(*o, *oc.front(), where + " operating_conditions");
-    for (const auto& [name, v] : kvm) expectSameValue(vm[name], formatDouble(v, 12), where + " voltage_map " + name);
+    // a rail of the corner's own (a level shifter's LOWLVPWR) at its value, the rest as the kit
+    for (const auto& [name, v] : kvm)
+      expectSameValue(vm[name],
+                      formatDouble(corner.supplies.count(name) ? corner.supplyVoltage(name, corner.vdds.at(0)) : v, 12),
+                      where + " voltage_map " + name);
   } else {
     double vdd = corner.vdds.at(0), temp = corner.temps.at(0);
     expectSameValue(ours.value("nom_voltage"), formatDouble(vdd, 12), where + " nom_voltage");
@@ -148,13 +152,17 @@ TEST(LibertyCheck, HeaderMatchesKitAtEveryCorner) {
   for (const auto& file : splitWhitespace(out)) {
     if (file.size() < 8 || file.substr(file.size() - 7) != ".corner") continue;
     SCOPED_TRACE(file);
-    Corner c = CornerReader::read(dir + file);
-    auto& kit = kits[c.kitCorner];
-    if (!kit) kit = std::make_unique<KitLibrary>(KitLibrary::read(kitLibertyPath(pdkRootFromEnv(), c.kitCorner)));
-    LibertyWriter w(*kit, c);
-    kitPoints += w.kitPoint();
-    auto lib = LibertyParser::parseText(w.writeLibrary("h", {}), file);
-    checkHeader(*lib, *kit, c, w.kitPoint());
+    Corner corner = CornerReader::read(dir + file);
+    auto& kit = kits[corner.kitCorner];
+    if (!kit) kit = std::make_unique<KitLibrary>(KitLibrary::read(kitLibertyPath(pdkRootFromEnv(), corner.kitCorner)));
+    // A corner of several points (ls-two-supplies) is one library per point.
+    const std::vector<Corner> points = corner.points();
+    for (const Corner& c : points) {
+      LibertyWriter w(*kit, c);
+      if (points.size() == 1) kitPoints += w.kitPoint();
+      auto lib = LibertyParser::parseText(w.writeLibrary("h", {}), file);
+      checkHeader(*lib, *kit, c, w.kitPoint());
+    }
     ++checked;
   }
   EXPECT_GE(checked, 19);
