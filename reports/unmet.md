@@ -19,3 +19,5 @@ a row.
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; throughput is issue 18's |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 45.8 min (2745 s) | `CI=true taskset -c 0,1 bash .ci/run` on a fresh clone | the planted-fault tests characterise at 13×13 (four take 4–14 min each on 2 cores); moving them to 7×7-derived corners (issue 11 asks for that too) and the CPU-per-value work of issue 18 are the levers |
+| `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
+| `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
