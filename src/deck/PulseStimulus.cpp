@@ -2,6 +2,7 @@
 
 #include <sstream>
 
+#include "deck/DeckCards.h"
 #include "util/Error.h"
 #include "util/TemplateText.h"
 
@@ -36,7 +37,8 @@ std::string PulseStimulus::alterLines(const CellModel& cell, const std::vector<P
                         {"EDGE_FIRST", std::to_string(first)},
                         {"EDGE_START", start},
                         {"EDGE_SPAN", std::to_string(span)},
-                        {"EDGE_SPAN_TIME", spanTime}});
+                        {"EDGE_SPAN_TIME", spanTime},
+                        {"LEVEL_VECTOR", inputLevelVector(cell)}});
   }
   return out;
 }

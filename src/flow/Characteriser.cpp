@@ -53,6 +53,20 @@ ProgressSink rowCounter(const ProgressSink& say, const std::string& what, size_t
   };
 }
 
+// A cell without outputs (decap, bleeder): the kit gives it no table and no
+// grid.  Its input capacitance is measured with one ramp of the kit header's
+// default_max_transition; the load axis only sizes the (empty) timing loop.
+CharGrid arclessGrid(const KitLibrary& kit) {
+  std::string t = kit.headerValue("default_max_transition");
+  double slew = std::strtod(t.c_str(), nullptr) * kit.timeUnit();
+  if (!(slew > 0)) throw FlowError(3300, kit.path(), "no default_max_transition in the header for a cell without arcs");
+  return CharGrid{{slew}, {1e-15}};
+}
+
+CharGrid kitGrid(const KitLibrary& kit, const CellModel& cell) {
+  return cell.outputs.empty() ? arclessGrid(kit) : kit.cellGrid(cell);
+}
+
 }  // namespace
 
 Characteriser::Characteriser(FlowPaths paths) : paths_(std::move(paths)) {
@@ -117,13 +131,13 @@ CharacterisationResult Characteriser::characterise(const std::string& cellName, 
   CellModel cell = cellModel(cellName);   // the grid needs only names and arcs (function deck, cached)
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
   // Chosen axes, else the kit grid (far from the kit, e.g. 0.60 V, stretched).
-  return characteriseOn(cellName, corner, IndexAxes::gridFor(corner, cell.name, kit.cellGrid(cell)), say, part);
+  return characteriseOn(cellName, corner, IndexAxes::gridFor(corner, cell.name, kitGrid(kit, cell)), say, part);
 }
 
 CharGrid Characteriser::gridFor(const std::string& cellName, const Corner& corner) {
   CellModel cell = cellModel(cellName);
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(corner.kitCorner));
-  return IndexAxes::gridFor(corner, cell.name, kit.cellGrid(cell));
+  return IndexAxes::gridFor(corner, cell.name, kitGrid(kit, cell));
 }
 
 CharacterisationResult Characteriser::characteriseOn(const std::string& cellName, const Corner& corner,

@@ -1,0 +1,196 @@
+// joulescale kit-cells: median |delay error| against the kit per cell (issue
+// 16: the lpflow family), from the per-point kit-errors.csv that kit-compare
+// writes, as a marked section of reports/kit-agreement.md.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <algorithm>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "app/Command.h"
+#include "app/KitSection.h"
+#include "cell/CellName.h"
+#include "util/CommandLine.h"
+#include "util/Error.h"
+#include "util/FileUtil.h"
+#include "util/ReportFigure.h"
+#include "verify/KitAgreement.h"
+
+namespace js {
+
+namespace {
+
+const char* kHelp =
+    "usage: joulescale kit-cells --errors FILE.csv --report FILE.md [--cells \"CELL ...\"] [--corners \"C ...\"]\n"
+    "                            [--limit FRACTION]\n"
+    "Per cell, the median |delay error| (cell_rise and cell_fall points) over every corner in\n"
+    "kit-errors.csv (written by kit-compare), and the worst cell's median as a figure against\n"
+    "--limit (default 0.25): the \"cells\" section of the report, spliced in between its markers.\n"
+    "--cells lists the cells asked for; one without any compared point is named as such.\n"
+    "--corners: the corners asked for; the share of (cell with arcs, corner) pairs compared\n"
+    "is a figure against 100 % (a corner whose CSV is missing has no point).\n"
+    "Exit 5 when a median is above the limit, 3 when a cell with arcs has no point.\n";
+
+std::string pctAbs(double f) {
+  if (std::isnan(f)) return "n/a";
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.1f %%", 100.0 * f);
+  return buf;
+}
+std::string pctSigned(double f) {
+  if (std::isnan(f)) return "n/a";
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%+.1f %%", 100.0 * f);
+  return buf;
+}
+
+std::vector<std::string> splitComma(const std::string& line) {
+  std::vector<std::string> out;
+  std::stringstream ss(line);
+  std::string f;
+  while (std::getline(ss, f, ',')) out.push_back(f);
+  return out;
+}
+
+struct CellErrors {
+  std::set<std::string> corners;
+  std::vector<double> delayAbs, delaySigned;
+};
+
+int run(int argc, char** argv) {
+  std::string errors, reportPath;
+  std::vector<std::string> cells;
+  size_t cornersAsked = 0;
+  double limit = KitAgreement::kDelayMedianLimit;
+  CommandLine cl(argc, argv);
+  while (cl.next()) {
+    if (cl.is("--errors")) errors = cl.value();
+    else if (cl.is("--report")) reportPath = cl.value();
+    else if (cl.is("--cells")) {
+      std::stringstream ss(cl.value());
+      for (std::string c; ss >> c;) cells.push_back(fullCellName(c));
+    } else if (cl.is("--corners")) {
+      std::stringstream ss(cl.value());
+      for (std::string c; ss >> c;) ++cornersAsked;
+    } else if (cl.is("--limit")) {
+      std::string v = cl.value();
+      char* end = nullptr;
+      limit = std::strtod(v.c_str(), &end);
+      if (v.empty() || *end || !(limit > 0 && limit < 1)) cl.fail(73, "--limit takes a fraction between 0 and 1");
+    } else if (cl.is("-h") || cl.is("--help")) {
+      std::fputs(kHelp, stdout);
+      return 0;
+    } else cl.unknown();
+  }
+  if (errors.empty() || reportPath.empty()) cl.fail(74, "--errors and --report are required");
+
+  std::string text;
+  if (!readFile(errors, text)) throw FlowError(3305, errors, "cannot read");
+  std::stringstream in(text);
+  std::string line;
+  std::getline(in, line);
+  std::vector<std::string> head = splitComma(line);
+  auto col = [&](const std::string& name) {
+    for (size_t i = 0; i < head.size(); ++i)
+      if (head[i] == name) return i;
+    throw FlowError(3306, errors, "no column " + name + " (not a kit-errors.csv)");
+  };
+  const size_t cCorner = col("corner"), cCell = col("cell"), cTable = col("table"), cError = col("error");
+  std::map<std::string, CellErrors> byCell;
+  std::vector<double> allAbs;
+  int lineNo = 1;
+  while (std::getline(in, line)) {
+    ++lineNo;
+    if (line.empty()) continue;
+    std::vector<std::string> f = splitComma(line);
+    if (f.size() != head.size())
+      throw FlowError(3307, errors + ":" + std::to_string(lineNo), "row has " + std::to_string(f.size()) +
+                                                                       " fields, the header " + std::to_string(head.size()));
+    if (!KitAgreement::isDelayTable(f[cTable])) continue;
+    char* end = nullptr;
+    double e = std::strtod(f[cError].c_str(), &end);
+    if (f[cError].empty() || *end)
+      throw FlowError(3308, errors + ":" + std::to_string(lineNo), "error '" + f[cError] + "' is not a number");
+    CellErrors& c = byCell[f[cCell]];
+    c.corners.insert(f[cCorner]);
+    c.delayAbs.push_back(std::fabs(e));
+    c.delaySigned.push_back(e);
+    allAbs.push_back(std::fabs(e));
+  }
+  for (const auto& kv : byCell)
+    if (std::find(cells.begin(), cells.end(), kv.first) == cells.end()) cells.push_back(kv.first);
+
+  std::ostringstream md;
+  md << KitSection::beginMarker("cells") << "\n## Per cell\n\n"
+     << "Generated by `joulescale kit-cells` from `" << errors
+     << "`; regenerate with `make kit-agreement-family CELLS=lpflow JOBS=3`.\n"
+        "Median |delay error| over every `cell_rise` and `cell_fall` point of the cell at the corners\n"
+        "compared; the limit is the overall one (plain netlists, " << pctAbs(limit) << "). Cells without outputs\n"
+        "(decaps, bleeder) have no timing arcs here or in the kit.\n\n"
+        "| cell | corners | delay points | median abs delay err | signed median delay err | within " << pctAbs(limit) << " |\n"
+        "|---|---:|---:|---:|---:|---|\n";
+  double worst = 0;
+  std::string worstCell;
+  size_t above = 0, empty = 0;
+  for (const auto& cell : cells) {
+    auto it = byCell.find(cell);
+    if (it == byCell.end()) {
+      md << "| " << shortCellName(cell) << " | 0 | 0 | - | - | no timing point compared |\n";
+      if (cell.find("decap") == std::string::npos && cell.find("bleeder") == std::string::npos) ++empty;
+      continue;
+    }
+    double m = KitAgreement::median(it->second.delayAbs);
+    bool ok = m <= limit;
+    if (!ok) ++above;
+    if (m > worst) worst = m, worstCell = cell;
+    md << "| " << shortCellName(cell) << " | " << it->second.corners.size() << " | " << it->second.delayAbs.size()
+       << " | " << pctAbs(m) << " | " << pctSigned(KitAgreement::median(it->second.delaySigned)) << " | "
+       << (ok ? "yes" : "**no**") << " |\n";
+  }
+  double overall = KitAgreement::median(allAbs);
+  md << "\n- Cells with compared points: " << byCell.size() << "; overall median |delay error| over them: "
+     << pctAbs(overall) << "; worst cell: " << (worstCell.empty() ? "n/a" : shortCellName(worstCell)) << ".\n";
+  if (!byCell.empty()) {
+    md << ReportFigure{"kit-cells-median-delay-error", 100 * overall, "%", "<=", 100 * limit}.line();
+    md << ReportFigure{"kit-worst-cell-median-delay-error", 100 * worst, "%", "<=", 100 * limit}.line();
+  }
+  if (cornersAsked) {
+    size_t withArcs = 0, pairs = 0;
+    for (const auto& cell : cells) {
+      if (cell.find("decap") != std::string::npos || cell.find("bleeder") != std::string::npos) continue;
+      ++withArcs;
+      auto it = byCell.find(cell);
+      if (it != byCell.end()) pairs += it->second.corners.size();
+    }
+    size_t asked = withArcs * cornersAsked;
+    md << "- (cell, corner) pairs compared: " << pairs << " of " << asked << " (" << withArcs << " cells with arcs x "
+       << cornersAsked << " corners).\n";
+    if (asked) md << ReportFigure{"kit-cell-corner-coverage", 100.0 * pairs / asked, "%", ">=", 100}.line();
+  }
+  md << KitSection::endMarker("cells") << "\n";
+  std::string old;
+  if (!readFile(reportPath, old))
+    old = "# Agreement with the kit's shipped tables, per cell\n\n"
+          "Every value compared is ours (ngspice on the kit's plain netlists at the kit's PVT and index\n"
+          "points); the kit's Liberty is only the reference. Error = (ours - kit) / kit per point.\n";
+  writeFileAtomic(reportPath, KitSection::splice(old, "cells", md.str()));
+  std::printf("kit-cells: %zu cells compared, worst median |delay error| %s (%s), overall %s -> %s\n", byCell.size(),
+              pctAbs(worst).c_str(), worstCell.empty() ? "n/a" : shortCellName(worstCell).c_str(),
+              pctAbs(overall).c_str(), reportPath.c_str());
+  for (const auto& cell : cells)
+    if (!byCell.count(cell) && cell.find("decap") == std::string::npos && cell.find("bleeder") == std::string::npos)
+      std::fprintf(stderr, "JS-3309 %s: no delay point compared with the kit (missing CSVs?)\n", cell.c_str());
+  if (above || overall > limit) return 5;
+  return empty ? 3 : 0;
+}
+
+const CommandRegistration registration{
+    {"kit-cells", "median |delay error| against the kit per cell (reports/kit-agreement.md, section cells)", kHelp, run}};
+
+}  // namespace
+
+}  // namespace js

@@ -48,6 +48,12 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-49 | src/app/GridReportCommand.cpp | --report and at least one corner file are required |
 | JS-53 | src/app/CellRunArgs.h | --decks  …  holds no spiceinit: not a deck template folder (a copy of decks/) |
 | JS-61 | src/app/JunctionCommand.cpp | junction needs --out DIR |
+| JS-69 | src/app/LsMinimumCommand.cpp | --temps needs comma-separated numbers, got ' … ' |
+| JS-70 | src/app/LsMinimumCommand.cpp | --netlist follows its --cell |
+| JS-71 | src/app/LsMinimumCommand.cpp | --vpwr needs a voltage above 0.2 V, got ' … ' |
+| JS-72 | src/app/LsMinimumCommand.cpp | at least one --cell |
+| JS-73 | src/app/KitCellsCommand.cpp | --limit takes a fraction between 0 and 1 |
+| JS-74 | src/app/KitCellsCommand.cpp | --errors and --report are required |
 | JS-85 | src/app/VtModelCommand.cpp | ' … ' is not a number in ' … ' |
 | JS-86 | src/app/VtModelCommand.cpp | --jobs needs 1..64 |
 | JS-87 | src/app/VtModelCommand.cpp | --points needs 1..50 |
@@ -475,6 +481,16 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3205 | src/device/JunctionDeck.cpp | row  …  is not at  …  C |
 | JS-3206 | src/app/JunctionCommand.cpp | cannot read the report to add the junction section to |
 | JS-3207 | src/app/JunctionCommand.cpp | no plain inverter stage to compare |
+| JS-3300 | src/flow/Characteriser.cpp | no default_max_transition in the header for a cell without arcs |
+| JS-3301 | src/verify/LevelShifterMinimum.cpp | not a level shifter: no LOWLVPWR or VPWRIN pin |
+| JS-3302 | src/verify/LevelShifterMinimum.cpp | the search drives one input and watches one output |
+| JS-3303 | src/verify/LevelShifterMinimum.cpp | no temperature to search at |
+| JS-3304 | src/verify/LevelShifterMinimum.cpp | / …  rows,  …  temperatures asked |
+| JS-3305 | src/app/KitCellsCommand.cpp | cannot read |
+| JS-3306 | src/app/KitCellsCommand.cpp | no column  …  (not a kit-errors.csv) |
+| JS-3307 | src/app/KitCellsCommand.cpp | : … row has  …  fields, the header  |
+| JS-3308 | src/app/KitCellsCommand.cpp | : … error ' … ' is not a number |
+| JS-3309 | src/app/KitCellsCommand.cpp | JS-3309 %s: no delay point compared with the kit (missing CSVs?)\n |
 | JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
 | JS-3501 | src/fit/OnCurrentModel.cpp | on-current fit  … fewer than 12 swept points ( … ) |
 | JS-3502 | src/fit/OnCurrentModel.cpp | on-current fit  … did not converge to a finite model |
