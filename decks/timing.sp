@@ -31,6 +31,12 @@ setplot new
 set capplot = $curplot
 let cap_index = vector({{NCAP}})
 {{CAPACITANCE_VECTORS}}
+* --- internal power of input pins (PowerProcedure): a plot and file of its own
+setplot new
+set pwplot = $curplot
+let pw_index = vector({{NPOWER}})
+{{INPUT_POWER_VECTORS}}
+* --- end of internal power vectors
 setplot new
 set resplot = $curplot
 let pt_index = vector({{NPOINTS}})
@@ -49,6 +55,7 @@ foreach vdd_v {{VDD_LIST}}
     foreach tramp_v {{RAMP_LIST}}
 {{TRANSIENT_BLOCKS}}
 {{CAPACITANCE_BLOCKS}}
+{{INPUT_POWER_BLOCKS}}
       let is = is + 1
       * Progress: one line per finished slew row, read by the runner as ngspice runs
       echo JS_PROGRESS slew_row $&iv $&it $&is
@@ -69,6 +76,9 @@ setplot $lkplot
 wrdata {{LEAKAGE_FILE}} {{LEAKAGE_COLUMNS}}
 setplot $capplot
 wrdata {{CAPACITANCE_FILE}} {{CAPACITANCE_COLUMNS}}
+* internal power of input pins
+setplot $pwplot
+wrdata {{INPUT_POWER_FILE}} {{INPUT_POWER_COLUMNS}}
 echo JOULESCALE_DECK_DONE
 quit
 .endc

@@ -21,11 +21,13 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   deck.kinds = TimingProcedure::plan(cell);
   if (withLeakage) deck.leakageStates = LeakageProcedure::plan(cell);
   deck.capacitanceProbes = CapacitanceProcedure::plan(cell, deck.kinds);
+  deck.inputPowerProbes = PowerProcedure::plan(cell);
 
   SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
   DeckFragment timing = TimingProcedure::write(cell, deck.kinds, corner, grid, th);
   DeckFragment leakage = LeakageProcedure::write(cell, deck.leakageStates, corner, supplies.powerPins);
   DeckFragment capacitance = CapacitanceProcedure::write(cell, deck.capacitanceProbes, corner, grid);
+  DeckFragment inputPower = PowerProcedure::write(cell, deck.inputPowerProbes, corner, grid);
   deck.resultColumns = timing.columns;
   deck.leakageColumns = leakage.columns;
   deck.capacitanceColumns = capacitance.columns;
@@ -60,17 +62,24 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
                           {"CAPACITANCE_VECTORS", chop(capacitance.vectors)},
                           {"CAPACITANCE_BLOCKS", chop(capacitance.blocks)},
                           {"CAPACITANCE_FILE", CapacitanceProcedure::resultFile},
-                          {"CAPACITANCE_COLUMNS", capacitance.columnList()}});
+                          {"CAPACITANCE_COLUMNS", capacitance.columnList()},
+                          {"NPOWER", std::to_string(PowerProcedure::rowCount(corner, grid))},
+                          {"INPUT_POWER_VECTORS", chop(inputPower.vectors)},
+                          {"INPUT_POWER_BLOCKS", chop(inputPower.blocks)},
+                          {"INPUT_POWER_FILE", PowerProcedure::resultFile},
+                          {"INPUT_POWER_COLUMNS", inputPower.columnList()}});
   return deck;
 }
 
 std::vector<Measurement> DeckWriter::read(const Deck& deck, const WrdataTable& results, const WrdataTable& leakage,
-                                          const WrdataTable& capacitance) {
+                                          const WrdataTable& capacitance, const WrdataTable& inputPower) {
   std::vector<Measurement> rows =
       TimingProcedure::read(deck.cell, deck.kinds, deck.corner, deck.grid, deck.thresholds, results);
   for (auto& r : CapacitanceProcedure::read(deck.cell, deck.capacitanceProbes, deck.corner, deck.grid, capacitance))
     rows.push_back(std::move(r));
   for (auto& r : LeakageProcedure::read(deck.cell, deck.leakageStates, deck.corner, leakage))
+    rows.push_back(std::move(r));
+  for (auto& r : PowerProcedure::read(deck.cell, deck.inputPowerProbes, deck.corner, deck.grid, inputPower))
     rows.push_back(std::move(r));
   return rows;
 }
@@ -78,7 +87,8 @@ std::vector<Measurement> DeckWriter::read(const Deck& deck, const WrdataTable& r
 std::vector<Measurement> DeckWriter::read(const Deck& deck, const std::string& dir) {
   return read(deck, WrdataTable::read(dir + "/" + TimingProcedure::resultFile),
               WrdataTable::read(dir + "/" + LeakageProcedure::resultFile),
-              WrdataTable::read(dir + "/" + CapacitanceProcedure::resultFile));
+              WrdataTable::read(dir + "/" + CapacitanceProcedure::resultFile),
+              WrdataTable::read(dir + "/" + PowerProcedure::resultFile));
 }
 
 }  // namespace js

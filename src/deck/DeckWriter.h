@@ -13,6 +13,7 @@
 #include "corner/Thresholds.h"
 #include "deck/CapacitanceProcedure.h"
 #include "deck/LeakageProcedure.h"
+#include "deck/PowerProcedure.h"
 #include "deck/TimingProcedure.h"
 #include "measure/Measurement.h"
 
@@ -24,6 +25,7 @@ struct Deck {
   std::vector<TransientKind> kinds;
   std::vector<LeakageState> leakageStates;
   std::vector<CapacitanceProbe> capacitanceProbes;
+  std::vector<InputPowerProbe> inputPowerProbes;
   Corner corner;
   CharGrid grid;
   Thresholds thresholds;
@@ -31,7 +33,8 @@ struct Deck {
   std::vector<std::string> leakageColumns;
   std::vector<std::string> capacitanceColumns;
   static std::vector<std::string> outputFiles() {
-    return {TimingProcedure::resultFile, LeakageProcedure::resultFile, CapacitanceProcedure::resultFile};
+    return {TimingProcedure::resultFile, LeakageProcedure::resultFile, CapacitanceProcedure::resultFile,
+            PowerProcedure::resultFile};
   }
   size_t pointCount() const {
     return corner.supplyPoints().size() * corner.temps.size() * grid.slews.size() * grid.loads.size();
@@ -48,7 +51,7 @@ public:
   // Every procedure's rows from the wrdata files of a finished run directory.
   static std::vector<Measurement> read(const Deck& deck, const std::string& runDir);
   static std::vector<Measurement> read(const Deck& deck, const WrdataTable& results, const WrdataTable& leakage,
-                                       const WrdataTable& capacitance);
+                                       const WrdataTable& capacitance, const WrdataTable& inputPower = {});
 };
 
 }  // namespace js

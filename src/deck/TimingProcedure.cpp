@@ -3,6 +3,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/PowerProcedure.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -67,6 +68,7 @@ std::vector<TransientKind> TimingProcedure::plan(const CellModel& cell) {
                              arc.timingType, arc.timingSense, arc.when});
     kind.measures.push_back({dir + "_transition" + base, dir + "_transition", arc.pin,
                              arc.relatedPin, arc.timingType, arc.timingSense, arc.when});
+    kind.measures.push_back(PowerProcedure::outputMeasure(outRises, arc, suffix));   // internal power (issue 16)
   };
 
   for (const auto& arc : cell.arcs) {
@@ -166,7 +168,7 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
     for (const auto& m : kind.measures) {
       std::string edge;
       {
-        bool rising = m.table == "cell_rise" || m.table == "rise_transition";
+        bool rising = m.table == "cell_rise" || m.table == "rise_transition" || m.table == "rise_power";
         for (int e = 1; e <= kind.windows; ++e) {
           int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
           if (before != after && (after > before) == rising) edge = std::to_string(e);
@@ -174,7 +176,9 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
         if (edge.empty()) throw FlowError(406, cell.name, "no output edge for " + m.name);
         int e = std::stoi(edge);
         bool inRising = kind.phases[e].at(m.relatedPin) && !kind.phases[e - 1].at(m.relatedPin);
-        if (m.table.rfind("cell_", 0) == 0) {
+        if (PowerProcedure::isPowerTable(m.table)) {   // internal power: no tracker
+          measures += PowerProcedure::outputMeasureLines(cell, corner, m.name, e);
+        } else if (m.table.rfind("cell_", 0) == 0) {
           measures += tDelay.fill({{"NAME", m.name}, {"RELATED", m.relatedPin}, {"PIN", m.pin},
                                    {"IN_EDGE", edgeWord(inRising)}, {"OUT_EDGE", edgeWord(rising)},
                                    {"EDGE", edge}});
@@ -266,6 +270,9 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
               if (m.table == "rise_transition" || m.table == "fall_transition") {
                 r.unit = "s";
                 r.value = raw / th.slewDerate;
+              } else if (PowerProcedure::isPowerTable(m.table)) {
+                r.unit = "J";
+                r.value = raw;
               } else {
                 r.unit = "s";
                 r.value = raw;

@@ -251,6 +251,40 @@ void KitLibrary::readTable(const LibertyGroup& g, KitTable& out) const {
   if (!ok) throw FlowError(322, lineOf(path_, vals->line), g.type + " values do not match its indices");
 }
 
+double KitLibrary::energyUnit() const {
+  const LibertyAttribute* a = root_->attribute("voltage_unit");
+  if (!a || a->values.empty()) throw FlowError(3410, lineOf(path_, root_->line), "library has no voltage_unit");
+  const std::string& text = a->values.front();
+  char* end = nullptr;
+  double n = std::strtod(text.c_str(), &end);
+  std::string suffix = lower(std::string(end));
+  while (!suffix.empty() && suffix.front() == ' ') suffix.erase(0, 1);
+  double scale = 0;
+  if (end == text.c_str() || suffix.empty() || suffix.back() != 'v' ||
+      !prefixScale(suffix.substr(0, suffix.size() - 1), scale))
+    throw FlowError(3411, lineOf(path_, a->line), "cannot read voltage_unit \"" + text + "\"");
+  return n * scale * capacitanceUnit();
+}
+
+bool KitLibrary::powerTable(const std::string& cellName, const std::string& pin, const std::string& relatedPin,
+                            const std::string& when, const std::string& tableName, KitTable& out) const {
+  const LibertyGroup* p = requireCell(cellName).child("pin", pin);
+  if (!p) return false;
+  for (const LibertyGroup* g : p->children("internal_power")) {
+    if (relatedPin.empty() ? !g->value("related_pin").empty() : !relatedMatches(*g, relatedPin)) continue;
+    if (g->value("when") != when) continue;
+    auto tables = g->children(tableName);
+    if (tables.empty()) return false;
+    const LibertyGroup* t = tables.front();
+    readTable(*t, out);
+    double scale = energyUnit() / timeUnit();   // readTable scales values as times
+    for (auto& row : out.values)
+      for (double& v : row) v *= scale;
+    return true;
+  }
+  return false;
+}
+
 IndexGrid KitLibrary::delayGrid(const std::string& cellName, const std::string& pin,
                                 const std::string& relatedPin) const {
   const LibertyGroup* t = findTiming(cellName, pin, relatedPin, "");

@@ -48,6 +48,9 @@ public:
   std::string headerValue(const std::string& name) const;
   double timeUnit() const;         // seconds per time_unit (1e-9)
   double capacitanceUnit() const;  // farads per capacitive_load_unit (1e-12)
+  // Joules per internal_power table unit: voltage_unit x capacitive_load_unit
+  // (1 V x 1 pF = 1 pJ); the header names no energy unit of its own.
+  double energyUnit() const;
   double nomVoltage() const;
   double nomTemperature() const;
   std::string nomProcessCornerName() const;   // from file name: tt/ss/ff
@@ -70,6 +73,12 @@ public:
   // cell_rise / cell_fall / rise_transition / fall_transition of an arc, SI.
   bool table(const std::string& cell, const std::string& pin, const std::string& relatedPin,
              const std::string& timingType, const std::string& tableName, KitTable& out) const;
+
+  // rise_power / fall_power of the internal_power group of `pin` whose
+  // related_pin lists relatedPin (empty: an input pin's group) and whose when
+  // is `when`; values in J (validation only, issue 16).
+  bool powerTable(const std::string& cell, const std::string& pin, const std::string& relatedPin,
+                  const std::string& when, const std::string& tableName, KitTable& out) const;
 
 private:
   // Throws FlowError when the cell is missing.

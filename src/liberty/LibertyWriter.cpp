@@ -96,7 +96,8 @@ bool sameAxis(const std::vector<double>& a, const std::vector<double>& b) {
 
 }  // namespace
 
-LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner) : kit_(kit), corner_(corner) {
+LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner)
+    : kit_(kit), corner_(corner), power_(kit, corner) {
   if (corner.vdds.size() != 1 || corner.temps.size() != 1)
     throw FlowError(1001, corner.sourcePath,
                     "corner " + corner.name + " sweeps several vdd or temperature values; a Liberty "
@@ -228,6 +229,7 @@ void LibertyWriter::writeHeader() {
   writeOperatingConditions();
   for (const LibertyGroup* t : lib.children("lu_table_template")) writeKitGroup(*t);
   writeRefinedTemplates();
+  for (const auto& l : power_.headerLines()) line(l);   // internal power (issue 16)
   writeVoltageMap();
   for (const char* name : kThresholdAttrs) writeKitAttribute(requireKitAttribute(name));
   writeKitAttribute(requireKitAttribute("nom_process"));
@@ -503,6 +505,7 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
     line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");
     for (const auto& g : t.constraints)
       if (g.pin == p.name) writeConstraint(c, g);
+    for (const auto& l : power_.pinLines(m.name, t, p.name)) line(l);
     close();
     return;
   }
@@ -518,6 +521,7 @@ void LibertyWriter::writePin(const CellEntry& c, const Pin& p, const IsolationRo
   line("related_ground_pin : " + quoted(m.relatedGroundPin()) + ";");
   for (const auto& a : t.arcs)
     if (a.arc.pin == p.name) writeTiming(c, a);
+  for (const auto& l : power_.pinLines(m.name, t, p.name)) line(l);
   close();
 }
 

@@ -9,6 +9,7 @@
 
 #include "cell/CellModel.h"
 #include "corner/Corner.h"
+#include "liberty/InternalPowerWriter.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"
 
@@ -106,6 +107,7 @@ private:
   std::string out_;
   int indent_ = 0;
   std::vector<std::string> notes_;
+  InternalPowerWriter power_;   // internal_power groups and their templates (issue 16)
 };
 
 }  // namespace js

@@ -7,6 +7,7 @@
 #include <limits>
 #include <set>
 
+#include "table/PowerTables.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -52,6 +53,7 @@ std::string expectedUnit(const std::string& table) {
   if (isDelayTable(table)) return "s";
   if (table == "rise_capacitance" || table == "fall_capacitance") return "F";
   if (table == "leakage_power") return "W";
+  if (table == "rise_power" || table == "fall_power") return "J";
   return "";
 }
 
@@ -223,6 +225,8 @@ CellTables TableAssembler::assemble(const std::vector<Measurement>& rows, const 
   }
   if (out.leakage.empty())
     throw FlowError(1037, where + " (" + cell.name + ")", "no leakage_power rows");
+
+  PowerTables::add(out, rows, cell, used, where);
 
   for (size_t k = 0; k < rows.size(); ++k) {
     if (used[k]) continue;

@@ -68,6 +68,14 @@ struct ConstraintGroup {
   bool oneDimensional() const { return timingType == "min_pulse_width"; }
 };
 
+// One internal_power group (issue 16): of an output pin over the delay grid
+// (relatedPin set), or of an input pin over input_net_transition only (index2
+// empty, one column).  Tables rise_power then fall_power; values in J.
+struct PowerGroup {
+  std::string pin, relatedPin, when;
+  std::vector<NldmTable> tables;
+};
+
 struct CellTables {
   std::string cell;
   double vdd = 0, temp = 0;
@@ -77,6 +85,7 @@ struct CellTables {
   std::vector<PinCapacitance> capacitance;         // input pins, cell model order
   std::vector<LeakageEntry> leakage;               // CSV order
   std::vector<ConstraintGroup> constraints;        // optional: a latch's, from its .constraints.csv
+  std::vector<PowerGroup> power;                   // internal power (table/PowerTables); empty for an old CSV
   const PinCapacitance* pinCapacitance(const std::string& pin) const;
   // cell_leakage_power: the mean of the leakage states (states equally likely).
   double cellLeakagePower() const;

@@ -1,0 +1,1 @@
+          let {{NAME}}[$q_s] = {$tplot}.{{NAME}}

@@ -159,3 +159,58 @@ SLEEP_B) and `min_pulse_width` (pin SLEEP_B) groups come from
 session; criterion in `reports/latch.md`), passed to the writer with
 `joulescale liberty ... --constraints CELL.constraints.csv`. `make lib` does
 this for the latch; the isolatch sample in `samples/` carries them.
+
+## Internal power
+
+Every output pin carries one `internal_power` group per timing arc
+(`related_pin`, and `when` where the arc has one) with `rise_power` and
+`fall_power` over `input_transition_time` x `total_output_net_capacitance`
+(the kit's `power_outputs_1` template; a refined corner adds
+`power_outputs_13_13`, the same with the refined axis lengths).  Every input
+pin carries one group per state of the other inputs (and, for the latch, of
+its output) in which the pin's edge changes no output, with `when` naming the
+state and `rise_power`/`fall_power` over `input_transition_time`
+(`power_inputs_1`).  An input whose every edge moves the output (the input of
+an inverter or buffer) has none: that energy is in the output pin's tables, as
+in the kit's own files.  `rise`/`fall` name the output edge on output pins and
+the input edge on input pins.
+
+**Unit.** The kit's header names no energy unit; Liberty's is `voltage_unit`
+x `capacitive_load_unit`, 1 V x 1 pF = 1 pJ for every kit corner
+(`KitLibrary::energyUnit`).
+
+**Definition.** For one edge, over a window that starts just before the input
+edge and ends once every node has settled,
+
+    E = sum over power pins r of  V_r * (Q_r - T * (I_r,before + I_r,after) / 2)
+        - C_load * V_out^2 / 2        (output groups only; rise and fall alike)
+
+`Q_r` is the charge the source of pg pin `r` (VPWR, KAPWR, VPB) delivers over
+the window of length `T` (ngspice `meas ... INTEG i(V_r)`), `I_r` its static
+current just before the edge and one window later (`meas ... AVG`): static
+current is leakage, reported in `leakage_power`.  Ground pins are not summed
+(their charge is the same charge on its way back).  The input's own charge
+comes from the driver, not the cell's supplies, and is not in `E`.  The load's
+share follows the kit header's `switching_power_split_model : "true"`: the
+energy stored in or drawn from the load is split half to each output edge and
+left to the tool (OpenSTA's switching power is C V^2 / 2 per transition), so
+`C V^2 / 2` is taken off both edges.  A falling output draws nearly nothing
+from the supplies, so its `fall_power` is close to `-C V^2 / 2`: negative, as
+in the kit's tables.
+
+**Measurement.** Output edges are measured inside the timing transients
+themselves (`decks/meas_power.sp`, `decks/meas_charge.sp`, inserted by
+`src/deck/PowerProcedure` into each `timing_transient.sp` block): no extra
+transient, three `meas` per power pin per edge; CSV rows with table
+`rise_power__A__X`-named measures, table `rise_power`/`fall_power`, unit `J`.
+Input edges run a short transient of their own per slew
+(`decks/power_input.sp`, file `power.txt`), with the output checked to stay
+at its level in every phase (else `no_switch`, never a number).
+
+**Checks.** `joulescale power-playback` (a test in `make test` for
+`lpflow_clkinvkapwr_2`): one transition at an off-grid point simulated on its
+own (`decks/power_direct.sp`), supply energy against the Liberty table
+interpolated there plus `C V^2 / 2`, within 5 %.  `joulescale power-kit`
+(`make power-agreement`): median |error| against the kit's tables at its 16
+points, in `reports/kit-agreement.md`.  OpenSTA `report_power` on the lab
+chain (`tcl/chain_power.tcl`) gives a non-zero internal power with no warning.
