@@ -28,21 +28,23 @@
       rusage trantime
       set tplot = $curplot
 {{MEASURES}}
-      setplot $pwplot
-      let pw_index[$q_s] = $q_s
+      * checks in the loop's plot (vdd_now lives there), results in the power plot
+      setplot $resplot
       let swing_ok = 1
 {{SWING_CHECKS}}
       let meas_ok = 1
 {{MEAS_CHECKS}}
-      if swing_ok = 1
-        if meas_ok = 1
-{{STORE}}
-          let pwstatus__{{PROBE}}[$q_s] = 0
-        else
-          let pwstatus__{{PROBE}}[$q_s] = 2
-        end
-      else
-        let pwstatus__{{PROBE}}[$q_s] = 1
+      let pw_code = 2
+      if meas_ok = 1
+        let pw_code = 0
       end
+      if swing_ok = 0
+        let pw_code = 1
+      end
+      setplot $pwplot
+      let pw_index[$q_s] = $q_s
+      let pwstatus__{{PROBE}}[$q_s] = {$resplot}.pw_code
+      * a value with a status other than 0 is never read
+{{STORE}}
       destroy $tplot
       setplot $resplot

@@ -1,1 +1,1 @@
-          let {{NAME}}[$q_s] = {$tplot}.{{NAME}}
+      let {{NAME}}[$q_s] = {$tplot}.{{NAME}}

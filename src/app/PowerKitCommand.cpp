@@ -69,7 +69,9 @@ int runPowerKit(int argc, char** argv) {
   writeFileAtomic(out + "/power-errors.csv", PowerAgreement::errorsCsv(c.points));
   std::string old;
   readFile(report, old);
-  writeFileAtomic(report, KitSection::splice(old, "internal-power", section));
+  writeFileAtomic(report, KitSection::splice(old, "internal-power",
+                                             KitSection::beginMarker("internal-power") + "\n" + section +
+                                                 KitSection::endMarker("internal-power") + "\n"));
   double m = PowerAgreement::medianAbs(c.points);
   std::printf("power-kit: %zu points over %zu corners, median |internal energy error| %s; %zu failed, %zu missing "
               "CSVs -> %s\n",

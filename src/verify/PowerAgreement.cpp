@@ -104,7 +104,11 @@ std::string PowerAgreement::section(const PowerComparison& c, size_t corners, co
   os << "- Corners: " << corners << "; points compared: " << c.points.size() << " (output pins " << out.size()
      << ", input pins " << in.size() << ").\n"
      << f.line()
-     << "- Median |error|, output pins: " << pct(medianAbs(out)) << "; input pins: " << pct(medianAbs(in)) << ".\n"
+     << "- Median |error|, output pins: " << pct(medianAbs(out)) << "; input pins: " << pct(medianAbs(in)) << ".\n";
+  double inMedian = medianAbs(in);
+  if (!std::isnan(inMedian))
+    os << ReportFigure{"kit-median-internal-power-error-input-pins", 100 * inMedian, "%", "<=", 25}.line();
+  os
      << "- Failed points (not compared, never filled in): " << c.failed.size()
      << "; groups or points without a kit value: " << c.unmatched.size()
      << "; points between kit index points: " << c.betweenKitPoints << ".\n\n";

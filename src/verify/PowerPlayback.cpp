@@ -49,7 +49,7 @@ LibTable powerTable(const LibertyGroup& lib, const std::string& cell, const std:
       std::string var = tmpl->value("variable_" + std::to_string(k));
       if (var.empty()) continue;
       const LibertyAttribute* idx = t.attribute("index_" + std::to_string(k));
-      if (!idx || idx->values.empty()) throw FlowError(3414, where, cell + " " + table + ": no index_" + std::to_string(k));
+      if (!idx || idx->values.empty()) throw FlowError(3421, where, cell + " " + table + ": no index_" + std::to_string(k));
       auto axis = LibertyParser::parseNumberList(idx->values.front(), where);
       double u = var == "total_output_net_capacitance" ? capUnit : timeUnit;
       for (double& x : axis) x *= u;
@@ -57,7 +57,7 @@ LibTable powerTable(const LibertyGroup& lib, const std::string& cell, const std:
       out.axes.push_back(axis);
     }
     const LibertyAttribute* vals = t.attribute("values");
-    if (!vals) throw FlowError(3414, where, cell + " " + table + ": no values");
+    if (!vals) throw FlowError(3422, where, cell + " " + table + ": no values");
     for (const auto& row : vals->values)
       for (double v : LibertyParser::parseNumberList(row, where)) out.values.push_back(v * energyUnit);
     return out;
@@ -120,7 +120,7 @@ std::string PowerPlayback::deck(const CellModel& cell, const DirectArc& arc, dou
              {"DUT", dutCard(cell)},
              {"OUTPUT", arc.pin},
              {"TSTEP", num(window / 4000)},
-             {"TSTOP", num(tTo)},
+             {"TSTOP", num(tTo + 0.02 * window)},   // measurements end before the last point
              {"T_FROM", num(tFrom)},
              {"T_TO", num(tTo)},
              {"CHARGE_MEASURES", chop(charges)},

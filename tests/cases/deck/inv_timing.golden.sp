@@ -42,6 +42,12 @@ let cap_index = vector(4)
 let rise_capacitance__A = vector(4)*0
 let fall_capacitance__A = vector(4)*0
 let capstatus__A = vector(4)*0 - 1
+* --- internal power of input pins (PowerProcedure): a plot and file of its own
+setplot new
+set pwplot = $curplot
+let pw_index = vector(4)
+
+* --- end of internal power vectors
 setplot new
 set resplot = $curplot
 let pt_index = vector(8)
@@ -49,8 +55,10 @@ let npts = 8
 let status__A__Y = vector(npts)*0 - 1
 let cell_fall__A__Y = vector(npts)*0
 let fall_transition__A__Y = vector(npts)*0
+let fall_power__A__Y = vector(npts)*0
 let cell_rise__A__Y = vector(npts)*0
 let rise_transition__A__Y = vector(npts)*0
+let rise_power__A__Y = vector(npts)*0
 option gmin=1e-15
 let iv = 0
 foreach vdd_v 1.8 0.9
@@ -140,10 +148,106 @@ foreach vdd_v 1.8 0.9
           meas tran cell_fall__A__Y TRIG v(A) VAL=$vin_s RISE=1 TD=$e1_s TARG v(Y) VAL=$vout_s FALL=1 TD=$e1_s
           let fall_transition__A__Y = 1e30
           meas tran fall_transition__A__Y TRIG v(Y) VAL=$vhi_s FALL=1 TD=$e1_s TARG v(Y) VAL=$vlo_s FALL=1 TD=$e1_s
+          * fall_power__A__Y: energy from the supplies over window 1 less the static
+          * current (and half the load's C V^2); issue 16, docs/liberty.md "Internal power".
+          * After tran the current plot is the transient's: loop vectors are read from $resplot.
+          let pw_a = (1 - 0.95)*{$resplot}.win
+          let pw_p = (1 - 0.91)*{$resplot}.win
+          let pw_b = (1 + 0.05)*{$resplot}.win
+          let pw_q = (1 + 0.09)*{$resplot}.win
+          set pw_a_s = "$&pw_a"
+          set pw_p_s = "$&pw_p"
+          set pw_b_s = "$&pw_b"
+          set pw_q_s = "$&pw_q"
+          let pw_ok = 1
+          let fall_power__A__Y__q_VPB = 1e30
+          meas tran fall_power__A__Y__q_VPB INTEG i(V_VPB) FROM=$pw_a_s TO=$pw_b_s
+          let fall_power__A__Y__i0_VPB = 1e30
+          meas tran fall_power__A__Y__i0_VPB AVG i(V_VPB) FROM=$pw_a_s TO=$pw_p_s
+          let fall_power__A__Y__i1_VPB = 1e30
+          meas tran fall_power__A__Y__i1_VPB AVG i(V_VPB) FROM=$pw_b_s TO=$pw_q_s
+          let pw_worst = fall_power__A__Y__q_VPB
+          if fall_power__A__Y__i0_VPB > pw_worst
+            let pw_worst = fall_power__A__Y__i0_VPB
+          end
+          if fall_power__A__Y__i1_VPB > pw_worst
+            let pw_worst = fall_power__A__Y__i1_VPB
+          end
+          if pw_worst > 1e29
+            let pw_ok = 0
+          end
+          let fall_power__A__Y__q_VPWR = 1e30
+          meas tran fall_power__A__Y__q_VPWR INTEG i(V_VPWR) FROM=$pw_a_s TO=$pw_b_s
+          let fall_power__A__Y__i0_VPWR = 1e30
+          meas tran fall_power__A__Y__i0_VPWR AVG i(V_VPWR) FROM=$pw_a_s TO=$pw_p_s
+          let fall_power__A__Y__i1_VPWR = 1e30
+          meas tran fall_power__A__Y__i1_VPWR AVG i(V_VPWR) FROM=$pw_b_s TO=$pw_q_s
+          let pw_worst = fall_power__A__Y__q_VPWR
+          if fall_power__A__Y__i0_VPWR > pw_worst
+            let pw_worst = fall_power__A__Y__i0_VPWR
+          end
+          if fall_power__A__Y__i1_VPWR > pw_worst
+            let pw_worst = fall_power__A__Y__i1_VPWR
+          end
+          if pw_worst > 1e29
+            let pw_ok = 0
+          end
+          let fall_power__A__Y = 1e30
+          if pw_ok = 1
+            let fall_power__A__Y = -({$resplot}.vdd_now*(fall_power__A__Y__q_VPB - (pw_b - pw_a)*(fall_power__A__Y__i0_VPB + fall_power__A__Y__i1_VPB)/2) + {$resplot}.vdd_now*(fall_power__A__Y__q_VPWR - (pw_b - pw_a)*(fall_power__A__Y__i0_VPWR + fall_power__A__Y__i1_VPWR)/2)) - 0.5*$load_v*{$resplot}.vdd_now^2
+          end
           let cell_rise__A__Y = 1e30
           meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e2_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e2_s
           let rise_transition__A__Y = 1e30
           meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e2_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e2_s
+          * rise_power__A__Y: energy from the supplies over window 2 less the static
+          * current (and half the load's C V^2); issue 16, docs/liberty.md "Internal power".
+          * After tran the current plot is the transient's: loop vectors are read from $resplot.
+          let pw_a = (2 - 0.95)*{$resplot}.win
+          let pw_p = (2 - 0.91)*{$resplot}.win
+          let pw_b = (2 + 0.05)*{$resplot}.win
+          let pw_q = (2 + 0.09)*{$resplot}.win
+          set pw_a_s = "$&pw_a"
+          set pw_p_s = "$&pw_p"
+          set pw_b_s = "$&pw_b"
+          set pw_q_s = "$&pw_q"
+          let pw_ok = 1
+          let rise_power__A__Y__q_VPB = 1e30
+          meas tran rise_power__A__Y__q_VPB INTEG i(V_VPB) FROM=$pw_a_s TO=$pw_b_s
+          let rise_power__A__Y__i0_VPB = 1e30
+          meas tran rise_power__A__Y__i0_VPB AVG i(V_VPB) FROM=$pw_a_s TO=$pw_p_s
+          let rise_power__A__Y__i1_VPB = 1e30
+          meas tran rise_power__A__Y__i1_VPB AVG i(V_VPB) FROM=$pw_b_s TO=$pw_q_s
+          let pw_worst = rise_power__A__Y__q_VPB
+          if rise_power__A__Y__i0_VPB > pw_worst
+            let pw_worst = rise_power__A__Y__i0_VPB
+          end
+          if rise_power__A__Y__i1_VPB > pw_worst
+            let pw_worst = rise_power__A__Y__i1_VPB
+          end
+          if pw_worst > 1e29
+            let pw_ok = 0
+          end
+          let rise_power__A__Y__q_VPWR = 1e30
+          meas tran rise_power__A__Y__q_VPWR INTEG i(V_VPWR) FROM=$pw_a_s TO=$pw_b_s
+          let rise_power__A__Y__i0_VPWR = 1e30
+          meas tran rise_power__A__Y__i0_VPWR AVG i(V_VPWR) FROM=$pw_a_s TO=$pw_p_s
+          let rise_power__A__Y__i1_VPWR = 1e30
+          meas tran rise_power__A__Y__i1_VPWR AVG i(V_VPWR) FROM=$pw_b_s TO=$pw_q_s
+          let pw_worst = rise_power__A__Y__q_VPWR
+          if rise_power__A__Y__i0_VPWR > pw_worst
+            let pw_worst = rise_power__A__Y__i0_VPWR
+          end
+          if rise_power__A__Y__i1_VPWR > pw_worst
+            let pw_worst = rise_power__A__Y__i1_VPWR
+          end
+          if pw_worst > 1e29
+            let pw_ok = 0
+          end
+          let rise_power__A__Y = 1e30
+          if pw_ok = 1
+            let rise_power__A__Y = -({$resplot}.vdd_now*(rise_power__A__Y__q_VPB - (pw_b - pw_a)*(rise_power__A__Y__i0_VPB + rise_power__A__Y__i1_VPB)/2) + {$resplot}.vdd_now*(rise_power__A__Y__q_VPWR - (pw_b - pw_a)*(rise_power__A__Y__i0_VPWR + rise_power__A__Y__i1_VPWR)/2)) - 0.5*$load_v*{$resplot}.vdd_now^2
+          end
           let sw0 = 1e30
           meas tran sw0 FIND v(Y) AT=$c0_s
           let sw1 = 1e30
@@ -176,11 +280,19 @@ foreach vdd_v 1.8 0.9
           if meas_value > 1e29
             let meas_ok = 0
           end
+          let meas_value = {$tplot}.fall_power__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
           let meas_value = {$tplot}.cell_rise__A__Y
           if meas_value > 1e29
             let meas_ok = 0
           end
           let meas_value = {$tplot}.rise_transition__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.rise_power__A__Y
           if meas_value > 1e29
             let meas_ok = 0
           end
@@ -222,6 +334,7 @@ foreach vdd_v 1.8 0.9
                 let trans_here = meas_value
               end
               let fall_transition__A__Y[p] = {$tplot}.fall_transition__A__Y
+              let fall_power__A__Y[p] = {$tplot}.fall_power__A__Y
               let meas_value = {$tplot}.cell_rise__A__Y
               if meas_value > delay_here
                 let delay_here = meas_value
@@ -232,6 +345,7 @@ foreach vdd_v 1.8 0.9
                 let trans_here = meas_value
               end
               let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
+              let rise_power__A__Y[p] = {$tplot}.rise_power__A__Y
                 let status__A__Y[p] = 0
               else
                 let status__A__Y[p] = 2
@@ -321,6 +435,7 @@ foreach vdd_v 1.8 0.9
       end
       destroy $tplot
       setplot $resplot
+
       let is = is + 1
       * Progress: one line per finished slew row, read by the runner as ngspice runs
       echo JS_PROGRESS slew_row $&iv $&it $&is
@@ -441,11 +556,14 @@ setplot $resplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y cell_rise__A__Y rise_transition__A__Y
+wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y fall_power__A__Y cell_rise__A__Y rise_transition__A__Y rise_power__A__Y
 setplot $lkplot
 wrdata leakage.txt lk_index lkstatus__leakage__s0 leakage__s0 lkstatus__leakage__s1 leakage__s1
 setplot $capplot
 wrdata capacitance.txt cap_index rise_capacitance__A fall_capacitance__A capstatus__A
+* internal power of input pins
+setplot $pwplot
+wrdata power.txt pw_index
 echo JOULESCALE_DECK_DONE
 quit
 .endc

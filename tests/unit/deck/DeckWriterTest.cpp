@@ -57,8 +57,8 @@ TEST(DeckWriter, InverterKindMeasuresBothEdges) {
   EXPECT_EQ(k.outputLevels, (std::vector<int>{1, 0, 1, 1}));
   std::vector<std::string> names;
   for (const auto& m : k.measures) names.push_back(m.name);
-  EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "cell_rise__A__Y",
-                                             "rise_transition__A__Y"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "fall_power__A__Y",
+                                             "cell_rise__A__Y", "rise_transition__A__Y", "rise_power__A__Y"}));
   EXPECT_EQ(k.measures[0].timingSense, "negative_unate");
   auto probes = CapacitanceProcedure::plan(inverter(), kinds);
   ASSERT_EQ(probes.size(), 1u);

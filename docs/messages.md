@@ -41,6 +41,10 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-42 | src/app/MonteCarloCommand.cpp | unknown part ' … ' (vm, spread, pocv) |
 | JS-43 | src/app/MonteCarloCommand.cpp | --write-sample must be below --samples |
 | JS-44 | src/app/MonteCarloCommand.cpp | --parts pocv needs --lib DIR (the lab-nominal results of make lab) |
+| JS-77 | src/app/PowerKitCommand.cpp | --corners and --cells are required |
+| JS-78 | src/app/PowerPlaybackCommand.cpp | --cell, --corner and --lib are required |
+| JS-79 | src/app/PowerPlaybackCommand.cpp | --slew and --load take positive values in s and F |
+| JS-80 | src/app/PowerPlaybackCommand.cpp | --limit takes a positive fraction |
 | JS-100 | src/cell/Netlist.cpp | netlist path  …  is a directory |
 | JS-101 | src/cell/Netlist.cpp | cell ' … ' not found in  |
 | JS-102 | src/cell/Netlist.cpp | : … continuation line '+' with no card before it |
@@ -439,3 +443,26 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-3400 | src/deck/PowerProcedure.cpp | input pin power supports one output, cell has  |
+| JS-3401 | src/deck/PowerProcedure.cpp | input power probe  …  changes the output |
+| JS-3402 | src/deck/PowerProcedure.cpp | input power file has  …  rows, expected  |
+| JS-3403 | src/table/PowerTables.cpp | point measured twice: input_net_transition  …  s, total_output_net_capacitance  …  F |
+| JS-3404 | src/table/PowerTables.cpp |  ( …   …   … ) … grid point not in the CSV: input_net_transition  …  s … , total_output_net_capacitance  |
+| JS-3405 | src/table/PowerTables.cpp |  ( …   … -> … ) … the CSV has power rows, but none for this arc |
+| JS-3406 | src/table/PowerTables.cpp |  ( …   … -> …   … ) … power row of an arc the cell model does not have |
+| JS-3407 | src/table/PowerTables.cpp | point off the delay grid: input_net_transition  …  s, total_output_net_capacitance  …  F |
+| JS-3408 | src/liberty/InternalPowerWriter.cpp |   … point input_net_transition  …  s … , total_output_net_capacitance  …  F |
+| JS-3409 | src/liberty/InternalPowerWriter.cpp | no power_lut_template over input_transition_time …  …  x total_output_net_capacitance …  of size  … x |
+| JS-3410 | src/liberty/KitLibrary.cpp | library has no voltage_unit |
+| JS-3411 | src/liberty/KitLibrary.cpp | cannot read voltage_unit \" … \" |
+| JS-3412 | src/verify/PowerPlayback.cpp | no cell  |
+| JS-3413 | src/verify/PowerPlayback.cpp |  has no pin  |
+| JS-3414 | src/verify/PowerPlayback.cpp |   …   … : no power_lut_template |
+| JS-3415 | src/verify/PowerPlayback.cpp |  pin  … : no internal_power  …  related to  |
+| JS-3416 | src/verify/PowerPlayback.cpp | cannot read voltage_unit \" … \" |
+| JS-3417 | src/verify/PowerPlayback.cpp | power playback takes one-edge (combinational) arcs, not  |
+| JS-3418 | src/verify/PowerPlayback.cpp | cannot read Liberty file |
+| JS-3419 | src/verify/StaPower.cpp | report_power printed no Total line |
+| JS-3420 | src/app/PowerKitCommand.cpp | JS-3420 %s: no CSV (characterise the cell at this corner first)\n |
+| JS-3421 | src/verify/PowerPlayback.cpp |   … : no index_ |
+| JS-3422 | src/verify/PowerPlayback.cpp |   … : no values |
