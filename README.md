@@ -78,6 +78,7 @@ make golden                          # after reviewing a golden diff: copy build
 make messages                        # docs/messages.md, every numbered message, from the source
 make release                         # a dated tag; refused while reports/unmet.md lists a figure
 make kit-agreement NETLIST=extracted # the same on layout-extracted, LVS-checked netlists (reports/extraction.md)
+make power-agreement                 # internal energy against the kit's internal_power tables (docs/liberty.md, Internal power)
 make monte-carlo                     # kit mismatch/global samples: sigma(V_M) vs Eq. 7b, spread table, POCV Liberty (docs/monte-carlo.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
@@ -143,11 +144,12 @@ voltages is swept inside the vdd loop). Beside each CSV, `NAME.cell` records
 the cell model it was measured from (pins, pg roles and rails, functions,
 arcs, `when` states and the subckt); `joulescale liberty` reads both and runs
 no simulation. A corner with several (VDD, T) points gives one Liberty per
-point (`FILE__tt_0p60V_n40C.lib`). SI units (s, F, W). `table` is `cell_rise`,
+point (`FILE__tt_0p60V_n40C.lib`). SI units (s, F, W, J). `table` is `cell_rise`,
 `cell_fall`, `rise_transition`, `fall_transition`, `rise_capacitance`,
 `fall_capacitance` (charge drawn from the input source over its ramp, divided
 by VDD) or `leakage_power` (per `when` state, from the supply currents after the
-state has settled). `measure` is the deck's vector name (`cell_rise__A__X`),
+state has settled), or `rise_power`/`fall_power` (internal energy of an output
+or input edge, J; docs/liberty.md "Internal power"). `measure` is the deck's vector name (`cell_rise__A__X`),
 the same in the deck, the wrdata file and the CSV.
 
 Errors are one line, `JS-<number> <where>: <what>`, with a non-zero exit (2

@@ -201,11 +201,15 @@ in the kit's tables.
 **Measurement.** Output edges are measured inside the timing transients
 themselves (`decks/meas_power.sp`, `decks/meas_charge.sp`, inserted by
 `src/deck/PowerProcedure` into each `timing_transient.sp` block): no extra
-transient, three `meas` per power pin per edge; CSV rows with table
-`rise_power__A__X`-named measures, table `rise_power`/`fall_power`, unit `J`.
-Input edges run a short transient of their own per slew
-(`decks/power_input.sp`, file `power.txt`), with the output checked to stay
-at its level in every phase (else `no_switch`, never a number).
+transient, three `meas` per power pin per edge.  The CSV gets rows with table
+`rise_power`/`fall_power`, unit `J`, measure `rise_power__A__Y` (no new
+columns; a CSV without them gives a Liberty without `internal_power`).  On
+`lpflow_clkinvkapwr_2` at `tt_025C_1v80` the session's ngspice CPU time with
+and without these measurements was 12.0/13.0 s and 12.2/12.5 s (two runs
+each, shared machine): within the noise.  Input edges run a short transient
+of their own per slew (`decks/power_input.sp`, file `power.txt`), with the
+output checked to stay at its level in every phase (else `no_switch`, never
+a number).
 
 **Checks.** `joulescale power-playback` (a test in `make test` for
 `lpflow_clkinvkapwr_2`): one transition at an off-grid point simulated on its
