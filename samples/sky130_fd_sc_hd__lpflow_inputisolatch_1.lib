@@ -61,6 +61,26 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
     index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
   }
+  power_lut_template ("power_inputs_1") {
+    variable_1 : "input_transition_time";
+    index_1("1, 2, 3, 4, 5, 6, 7");
+  }
+  power_lut_template ("power_outputs_1") {
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1("1, 2, 3, 4, 5, 6, 7");
+    index_2("1, 2, 3, 4, 5, 6, 7");
+  }
+  power_lut_template ("power_inputs_13") {  /* the kit's with the corner's refined axis lengths */
+    variable_1 : "input_transition_time";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+  }
+  power_lut_template ("power_outputs_13_13") {  /* the kit's with the corner's refined axis lengths */
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+  }
   voltage_map ("VSS", 0.0000000000);
   voltage_map ("KAPWR", 1.8000000000);
   voltage_map ("LOWLVPWR", 1.8000000000);
@@ -183,6 +203,17 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
                   "0.04944675, -0.08204974, -0.2845112");
         }
       }
+      internal_power () {
+        when : "!SLEEP_B&!Q";
+        rise_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("-0.002057047, -0.002055582, -0.002057804, -0.002057289, -0.002045168, -0.002057759, -0.002048343, -0.002067263, -0.002073075, -0.002076347, -0.002080399, -0.002083113, -0.002086392");
+        }
+        fall_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("0.00212832, 0.002104095, 0.00208746, 0.002077904, 0.002073602, 0.002071954, 0.002067137, 0.00207207, 0.00207439, 0.002080874, 0.002080233, 0.00208315, 0.002086058");
+        }
+      }
     }
     pin ("SLEEP_B") {
       direction : input;
@@ -201,6 +232,17 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
         rise_constraint ("constraint_3_0_1") {
           index_1 ("0.01, 0.5, 1.5");
           values ("0.1672607, 0.8333333, 2.5");
+        }
+      }
+      internal_power () {
+        when : "!D&!Q";
+        rise_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("0.004198818, 0.004150795, 0.004087947, 0.003981833, 0.003910143, 0.003806174, 0.0037433, 0.003712072, 0.003728822, 0.003774577, 0.004052422, 0.004415384, 0.005082561");
+        }
+        fall_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("0.00829225, 0.008223031, 0.008152424, 0.008083376, 0.008036891, 0.007970213, 0.00786881, 0.007922727, 0.007920052, 0.008026403, 0.008281942, 0.0086254, 0.00926052");
         }
       }
     }
@@ -356,6 +398,80 @@ library ("joulescale_lab-nominal__lpflow_inputisolatch_1") {
                   "0.03527805, 0.03898025, 0.04409285, 0.0507247, 0.05844116, 0.06801476, 0.08118829, 0.1016446, 0.1351228, 0.1902217, 0.2824262, 0.4372826, 0.6947824", \
                   "0.03529147, 0.03899577, 0.04410737, 0.05073958, 0.05846268, 0.06804259, 0.08121974, 0.1016766, 0.1351354, 0.1902447, 0.2824232, 0.43733, 0.6948421", \
                   "0.03533754, 0.03904508, 0.0441632, 0.05080025, 0.05853234, 0.0681227, 0.08129586, 0.1017407, 0.1352074, 0.1903047, 0.282465, 0.4373094, 0.6947346");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008095, 0.00131045, 0.002122, 0.00343455, 0.00556, 0.00900162, 0.01457, 0.0235923, 0.03819, 0.0618331, 0.1001, 0.162058");
+          values ("0.01229909, 0.01283877, 0.01369987, 0.01508091, 0.01729851, 0.02085077, 0.02656008, 0.03570538, 0.05045224, 0.07418888, 0.1125101, 0.1745585, 0.2757796", \
+                  "0.0122687, 0.01281127, 0.01366864, 0.01504993, 0.01726787, 0.02082708, 0.0265276, 0.03571447, 0.05040579, 0.07423103, 0.1124607, 0.1744247, 0.2756571", \
+                  "0.01223976, 0.01278311, 0.01364208, 0.01502351, 0.01724094, 0.02079943, 0.02650995, 0.03567282, 0.05041305, 0.07413315, 0.112518, 0.1745377, 0.2756788", \
+                  "0.01221281, 0.01275794, 0.01361522, 0.01499671, 0.01721326, 0.02077499, 0.02648367, 0.03563979, 0.050379, 0.07412353, 0.1125245, 0.1745362, 0.2754473", \
+                  "0.01218289, 0.01273073, 0.01358738, 0.01496874, 0.01718409, 0.02074452, 0.02644956, 0.0356058, 0.05034489, 0.07409108, 0.1125399, 0.1748008, 0.2750061", \
+                  "0.01215063, 0.01269778, 0.01355532, 0.01493522, 0.01714845, 0.02069723, 0.0263987, 0.03555454, 0.05030049, 0.07404275, 0.1125189, 0.1746833, 0.2745671", \
+                  "0.01211348, 0.01266009, 0.01351284, 0.01488543, 0.01709207, 0.02063479, 0.02632915, 0.03547984, 0.05022138, 0.07398546, 0.1123274, 0.1742791, 0.2745228", \
+                  "0.01207339, 0.01261551, 0.01346497, 0.01483104, 0.01702914, 0.02056485, 0.02625179, 0.03539604, 0.05013901, 0.07391164, 0.1123131, 0.1741491, 0.274904", \
+                  "0.01204685, 0.01258501, 0.01342715, 0.01478524, 0.01697371, 0.02049856, 0.02617379, 0.03531193, 0.05005669, 0.0738276, 0.112251, 0.1745227, 0.2752752", \
+                  "0.01205758, 0.01259086, 0.01342375, 0.01477303, 0.01694968, 0.02046303, 0.02612715, 0.03525373, 0.04999017, 0.07376463, 0.1121828, 0.1742423, 0.2746217", \
+                  "0.01213741, 0.01266509, 0.01349009, 0.01482834, 0.016992, 0.02049008, 0.02614075, 0.0352572, 0.0499865, 0.07375292, 0.112165, 0.1742367, 0.2746497", \
+                  "0.01234079, 0.01286144, 0.0136761, 0.01500219, 0.01715168, 0.02063479, 0.02626936, 0.03537066, 0.05008726, 0.07384574, 0.1122697, 0.174397, 0.2747505", \
+                  "0.01275718, 0.01326755, 0.01407139, 0.01538368, 0.01751712, 0.02098178, 0.02659814, 0.03568199, 0.05038297, 0.07413713, 0.1125502, 0.1746459, 0.2751953");
+        }
+        fall_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008095, 0.00131045, 0.002122, 0.00343455, 0.00556, 0.00900162, 0.01457, 0.0235923, 0.03819, 0.0618331, 0.1001, 0.162058");
+          values ("0.01453448, 0.01403222, 0.01321705, 0.01192036, 0.009844265, 0.006480882, 0.001028102, -0.007841772, -0.02232201, -0.04588297, -0.08408691, -0.1458523, -0.2466017", \
+                  "0.01451029, 0.01401143, 0.0131933, 0.01189546, 0.009816727, 0.006461543, 0.001004962, -0.007883654, -0.02235362, -0.0459302, -0.08410232, -0.145977, -0.2466599", \
+                  "0.01448155, 0.0139813, 0.0131675, 0.01186906, 0.009789561, 0.006432432, 0.0009807223, -0.007906932, -0.02239523, -0.04592222, -0.08417707, -0.1460622, -0.2465448", \
+                  "0.01444643, 0.01395216, 0.01313363, 0.01183528, 0.00975632, 0.006400265, 0.0009470746, -0.007935897, -0.02242399, -0.04597008, -0.08425254, -0.1461635, -0.2463654", \
+                  "0.01440757, 0.01391575, 0.01309736, 0.01179962, 0.009719186, 0.006365522, 0.0009094, -0.007975696, -0.022459, -0.0459987, -0.08414685, -0.1463098, -0.2462574", \
+                  "0.0143721, 0.0138777, 0.01306251, 0.01176364, 0.009686773, 0.006324041, 0.0008690689, -0.008016264, -0.02250408, -0.04604386, -0.08431324, -0.1461191, -0.2463", \
+                  "0.01434098, 0.01384865, 0.01303021, 0.01172946, 0.009646978, 0.006286522, 0.0008291848, -0.008055474, -0.02254362, -0.04608281, -0.08423716, -0.1461273, -0.2464908", \
+                  "0.01431104, 0.01381665, 0.01300002, 0.01169827, 0.009615894, 0.006252287, 0.0007892691, -0.008100064, -0.0225878, -0.04612625, -0.0843497, -0.1461519, -0.2467513", \
+                  "0.01428921, 0.01379377, 0.01297622, 0.0116699, 0.009581436, 0.006212281, 0.0007433439, -0.008150123, -0.02263501, -0.04616857, -0.08437625, -0.1463699, -0.2463203", \
+                  "0.01433204, 0.0138319, 0.01300358, 0.01169103, 0.00959478, 0.006210028, 0.0007261904, -0.008171346, -0.02266215, -0.04619377, -0.08441494, -0.1463539, -0.2466503", \
+                  "0.01444578, 0.01393582, 0.01309885, 0.01177227, 0.009656191, 0.006256954, 0.0007594079, -0.008155716, -0.02264989, -0.04617875, -0.08437491, -0.1463138, -0.246659", \
+                  "0.0146971, 0.01417263, 0.0133176, 0.01197101, 0.009835036, 0.006415092, 0.0008960279, -0.008034819, -0.02254121, -0.04607376, -0.08426103, -0.1461933, -0.2465366", \
+                  "0.01520692, 0.01466164, 0.01378426, 0.0124105, 0.01024594, 0.006795793, 0.001248993, -0.007707911, -0.02222823, -0.04576827, -0.08395861, -0.1458757, -0.2461269");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP_B";
+        rise_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008095, 0.00131045, 0.002122, 0.00343455, 0.00556, 0.00900162, 0.01457, 0.0235923, 0.03819, 0.0618331, 0.1001, 0.162058");
+          values ("0.01774912, 0.01827249, 0.0191385, 0.02051652, 0.02272438, 0.02626398, 0.03197993, 0.04117552, 0.0558888, 0.0796637, 0.1178699, 0.1798369, 0.2799339", \
+                  "0.01770153, 0.01822718, 0.01909031, 0.02046838, 0.02268147, 0.02622899, 0.03193498, 0.04106718, 0.05579032, 0.0795478, 0.1178001, 0.1800327, 0.2799928", \
+                  "0.01763287, 0.01816577, 0.0190193, 0.02040055, 0.02261346, 0.02616885, 0.03186086, 0.04099591, 0.05570039, 0.07942541, 0.117793, 0.1801484, 0.2798742", \
+                  "0.0175395, 0.0180711, 0.01892709, 0.02030744, 0.02252433, 0.02607688, 0.03180088, 0.04092008, 0.05569911, 0.07931386, 0.1177878, 0.1802631, 0.2798404", \
+                  "0.01743975, 0.01797227, 0.01883026, 0.02021257, 0.02242792, 0.02598215, 0.03172603, 0.04085763, 0.05555016, 0.0794264, 0.1176243, 0.1796796, 0.2801237", \
+                  "0.01735039, 0.01788562, 0.01874178, 0.02012382, 0.02233979, 0.02589559, 0.03158959, 0.04073286, 0.05548598, 0.07920063, 0.1176994, 0.1797407, 0.2806479", \
+                  "0.01728683, 0.01782106, 0.01867723, 0.02005887, 0.02227337, 0.02582895, 0.0315327, 0.04068648, 0.05545827, 0.07911502, 0.1175806, 0.1797946, 0.2802835", \
+                  "0.01725586, 0.01779067, 0.01864936, 0.02003069, 0.02224449, 0.02579937, 0.03150211, 0.04061905, 0.05543179, 0.07918183, 0.1176664, 0.1793203, 0.2799072", \
+                  "0.01727515, 0.01781428, 0.01866989, 0.02004863, 0.02226274, 0.02581711, 0.03152216, 0.04070901, 0.0554881, 0.07922827, 0.1175422, 0.1794898, 0.2793152", \
+                  "0.01736851, 0.01790596, 0.01876132, 0.02014202, 0.02235632, 0.02591033, 0.03161027, 0.04076652, 0.05540816, 0.07927661, 0.1176384, 0.1801642, 0.2790579", \
+                  "0.01757063, 0.01810848, 0.01896414, 0.0203444, 0.02255667, 0.02611085, 0.03181159, 0.04096968, 0.05579282, 0.07939393, 0.1180502, 0.180337, 0.2805216", \
+                  "0.01794424, 0.01847987, 0.01933697, 0.02071516, 0.02292752, 0.02648196, 0.03218392, 0.0413359, 0.05606476, 0.0798367, 0.1179541, 0.1797241, 0.2805247", \
+                  "0.01858528, 0.0191202, 0.01997605, 0.02135421, 0.02356717, 0.02711822, 0.03281853, 0.04196352, 0.056732, 0.0804174, 0.1184534, 0.181659, 0.2820789");
+        }
+        fall_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008095, 0.00131045, 0.002122, 0.00343455, 0.00556, 0.00900162, 0.01457, 0.0235923, 0.03819, 0.0618331, 0.1001, 0.162058");
+          values ("0.01543777, 0.01492698, 0.01411193, 0.01281066, 0.01073829, 0.007390377, 0.00192688, -0.00695238, -0.02142927, -0.0450082, -0.08319854, -0.1451461, -0.2457861", \
+                  "0.01539155, 0.01488043, 0.0140641, 0.01276576, 0.01068919, 0.007338824, 0.001886469, -0.006992767, -0.02152591, -0.04506151, -0.08333946, -0.145304, -0.2458143", \
+                  "0.01531532, 0.01480373, 0.01398805, 0.01269049, 0.01061319, 0.007261907, 0.001810246, -0.007069683, -0.02162427, -0.0452027, -0.08348053, -0.1453697, -0.2457107", \
+                  "0.01519396, 0.01468675, 0.01387003, 0.01257232, 0.0104963, 0.007144853, 0.001694604, -0.007192326, -0.02166981, -0.04524665, -0.08350038, -0.1454888, -0.2456714", \
+                  "0.01504807, 0.014542, 0.01372747, 0.01243031, 0.01035244, 0.006999181, 0.001552488, -0.007331646, -0.0218268, -0.04544968, -0.08362501, -0.1456036, -0.2459897", \
+                  "0.01490616, 0.01440175, 0.01358463, 0.0122872, 0.01021036, 0.006858753, 0.001411328, -0.007474374, -0.02195965, -0.04557952, -0.08367488, -0.1456528, -0.2462037", \
+                  "0.01478373, 0.01427556, 0.01345899, 0.01216166, 0.01008483, 0.006730966, 0.001280658, -0.007599968, -0.02209102, -0.04563697, -0.08380666, -0.1457701, -0.2460196", \
+                  "0.01468987, 0.01418252, 0.01336633, 0.01206847, 0.00999058, 0.006636564, 0.001187822, -0.007694856, -0.0221863, -0.04572298, -0.08394049, -0.1459635, -0.2461571", \
+                  "0.01465155, 0.01414441, 0.01332737, 0.0120282, 0.009950182, 0.006595533, 0.001146466, -0.007740241, -0.02222553, -0.04578165, -0.08394397, -0.1459258, -0.2463518", \
+                  "0.01468687, 0.01417977, 0.01336165, 0.01206151, 0.009984268, 0.006629185, 0.001174844, -0.007710588, -0.02220523, -0.04575342, -0.08398469, -0.145992, -0.2464649", \
+                  "0.01483597, 0.01432777, 0.01350956, 0.01220966, 0.0101297, 0.00677259, 0.001317207, -0.007569717, -0.02206097, -0.04561005, -0.08384945, -0.1458974, -0.2461543", \
+                  "0.01516204, 0.01465208, 0.01383438, 0.01253283, 0.01045207, 0.00709046, 0.001631098, -0.007258145, -0.02174962, -0.04530195, -0.08352211, -0.1453593, -0.2459535", \
+                  "0.01576308, 0.01525143, 0.01443244, 0.01312943, 0.01104466, 0.007677591, 0.002213283, -0.006678707, -0.02117222, -0.04471512, -0.08293614, -0.1448783, -0.2450273");
         }
       }
     }

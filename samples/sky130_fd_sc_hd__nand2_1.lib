@@ -61,6 +61,26 @@ library ("joulescale_lab-nominal__nand2_1") {
     index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
   }
+  power_lut_template ("power_inputs_1") {
+    variable_1 : "input_transition_time";
+    index_1("1, 2, 3, 4, 5, 6, 7");
+  }
+  power_lut_template ("power_outputs_1") {
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1("1, 2, 3, 4, 5, 6, 7");
+    index_2("1, 2, 3, 4, 5, 6, 7");
+  }
+  power_lut_template ("power_inputs_13") {  /* the kit's with the corner's refined axis lengths */
+    variable_1 : "input_transition_time";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+  }
+  power_lut_template ("power_outputs_13_13") {  /* the kit's with the corner's refined axis lengths */
+    variable_1 : "input_transition_time";
+    variable_2 : "total_output_net_capacitance";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+  }
   voltage_map ("VSS", 0.0000000000);
   voltage_map ("KAPWR", 1.8000000000);
   voltage_map ("LOWLVPWR", 1.8000000000);
@@ -131,6 +151,17 @@ library ("joulescale_lab-nominal__nand2_1") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      internal_power () {
+        when : "!B";
+        rise_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("-0.003238712, -0.003239276, -0.003238856, -0.003239398, -0.003236299, -0.003233841, -0.003230313, -0.00322694, -0.003221441, -0.00321492, -0.003207922, -0.003195205, -0.003189122");
+        }
+        fall_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("0.00376026, 0.003759914, 0.003759897, 0.003760061, 0.003760573, 0.003760856, 0.0037608, 0.003760736, 0.003760014, 0.003759936, 0.003758864, 0.003758447, 0.003757913");
+        }
+      }
     }
     pin ("B") {
       direction : input;
@@ -140,6 +171,17 @@ library ("joulescale_lab-nominal__nand2_1") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      internal_power () {
+        when : "!A";
+        rise_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("-0.003250967, -0.003251179, -0.003251379, -0.003252412, -0.003250853, -0.003249807, -0.003249254, -0.003249593, -0.003249019, -0.003249408, -0.003249315, -0.003249375, -0.003249543");
+        }
+        fall_power ("power_inputs_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          values ("0.003316189, 0.003284249, 0.003265834, 0.003256103, 0.003251807, 0.003250081, 0.003249331, 0.0032493, 0.003249122, 0.003249565, 0.003249336, 0.003249574, 0.003249709");
+        }
+      }
     }
     pin ("Y") {
       direction : output;
@@ -293,6 +335,80 @@ library ("joulescale_lab-nominal__nand2_1") {
                   "0.07101885, 0.07548344, 0.08218577, 0.09190274, 0.1056413, 0.1246625, 0.1509912, 0.1882392, 0.2434694, 0.3300061, 0.4816474, 0.7477383, 1.199008", \
                   "0.09719126, 0.1024253, 0.1103677, 0.1220384, 0.1385866, 0.1614099, 0.1923985, 0.2347746, 0.2944576, 0.3832249, 0.5233891, 0.7717051, 1.206351", \
                   "0.1332562, 0.1393573, 0.1487896, 0.1628359, 0.1829457, 0.2107165, 0.2481103, 0.2981298, 0.3659953, 0.4615616, 0.6043067, 0.8325305, 1.239296");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008113, 0.00131655, 0.002136, 0.00346659, 0.005625, 0.00912787, 0.01481, 0.0240345, 0.039, 0.0632852, 0.1027, 0.166636");
+          values ("0.006009483, 0.006624021, 0.00758014, 0.009054406, 0.01133507, 0.01494443, 0.02068616, 0.02994543, 0.04493275, 0.0692105, 0.1085704, 0.172425, 0.2759826", \
+                  "0.005895485, 0.006496663, 0.007443652, 0.008921984, 0.01123606, 0.01486335, 0.02063848, 0.0299079, 0.04488577, 0.0691441, 0.10857, 0.1724615, 0.2760334", \
+                  "0.005797162, 0.006379768, 0.007309068, 0.00878071, 0.01109795, 0.01475123, 0.0205587, 0.02985626, 0.04485876, 0.06911237, 0.1085624, 0.1724318, 0.276023", \
+                  "0.00572189, 0.006284448, 0.007190642, 0.008640099, 0.01094884, 0.0146141, 0.02044841, 0.02977884, 0.04480858, 0.06909902, 0.1084052, 0.1724254, 0.2760269", \
+                  "0.005673625, 0.006218693, 0.00710031, 0.008521728, 0.01080752, 0.0144645, 0.02031088, 0.02967221, 0.04473597, 0.06905342, 0.1084227, 0.1721652, 0.2760062", \
+                  "0.00565456, 0.006184605, 0.007044752, 0.008437565, 0.01069091, 0.01432328, 0.02016207, 0.02953895, 0.04463322, 0.06899135, 0.1083852, 0.1722347, 0.2755638", \
+                  "0.00566865, 0.006186318, 0.007027951, 0.008394817, 0.01061473, 0.01421056, 0.02002385, 0.02939427, 0.04450683, 0.06889334, 0.1083333, 0.1722159, 0.2757287", \
+                  "0.005725744, 0.006231839, 0.007056972, 0.008400735, 0.01058957, 0.01414607, 0.01991813, 0.02925878, 0.04436734, 0.06877441, 0.1082464, 0.1721761, 0.2757327", \
+                  "0.005845589, 0.006340028, 0.007148439, 0.008469749, 0.01062825, 0.01414601, 0.01987089, 0.02916714, 0.04424063, 0.06864375, 0.1081377, 0.1721046, 0.2757312", \
+                  "0.006065306, 0.00654544, 0.007334924, 0.008630824, 0.01075672, 0.0142333, 0.01990807, 0.02914632, 0.04416923, 0.06853181, 0.1080218, 0.1720086, 0.2756711", \
+                  "0.006447118, 0.006907466, 0.007671332, 0.008935334, 0.011022, 0.01445058, 0.02006785, 0.02923938, 0.0441881, 0.06848247, 0.1079301, 0.1719107, 0.2755909", \
+                  "0.007090192, 0.007522493, 0.008249992, 0.009469502, 0.01150387, 0.01487144, 0.02041717, 0.02950648, 0.0443639, 0.0685695, 0.1079224, 0.17185, 0.2755265", \
+                  "0.00814896, 0.008543345, 0.009219622, 0.01037511, 0.01233455, 0.01561833, 0.02106976, 0.03005186, 0.04478983, 0.06886691, 0.1081036, 0.1719091, 0.2755162");
+        }
+        fall_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008113, 0.00131655, 0.002136, 0.00346659, 0.005625, 0.00912787, 0.01481, 0.0240345, 0.039, 0.0632852, 0.1027, 0.166636");
+          values ("-0.001963975, -0.002394776, -0.003130561, -0.004377427, -0.006458211, -0.009913264, -0.01555086, -0.02474144, -0.0396442, -0.06388466, -0.1031832, -0.1670498, -0.2706067", \
+                  "-0.002083153, -0.002509643, -0.003233718, -0.004463163, -0.006529195, -0.009958943, -0.01558417, -0.02475332, -0.03967949, -0.0639054, -0.1032302, -0.167052, -0.2706205", \
+                  "-0.002201805, -0.002629652, -0.00335044, -0.004567547, -0.006616463, -0.01001883, -0.01562617, -0.02478527, -0.0396951, -0.06391985, -0.1032483, -0.1670827, -0.270626", \
+                  "-0.002311351, -0.002745448, -0.003471218, -0.004683946, -0.006715529, -0.01010038, -0.01568612, -0.02482658, -0.03972284, -0.06393532, -0.1032538, -0.1671002, -0.2706628", \
+                  "-0.002397588, -0.002847553, -0.00358498, -0.004805374, -0.006833619, -0.01020233, -0.01576359, -0.02488015, -0.03975842, -0.06396206, -0.1032711, -0.1670954, -0.2706762", \
+                  "-0.002456482, -0.002920042, -0.003676766, -0.004913028, -0.006952656, -0.01031403, -0.01585884, -0.02495204, -0.03981059, -0.06399739, -0.1032994, -0.167124, -0.2706895", \
+                  "-0.002476133, -0.002953648, -0.003730299, -0.00499384, -0.007054417, -0.01042909, -0.01596649, -0.02504294, -0.03988092, -0.06404395, -0.103327, -0.1671448, -0.2707049", \
+                  "-0.002450684, -0.002942961, -0.003740386, -0.005028852, -0.007121046, -0.0105214, -0.01607355, -0.02514428, -0.03996151, -0.06410513, -0.1033726, -0.167173, -0.270704", \
+                  "-0.002360852, -0.002869088, -0.003686363, -0.0050029, -0.007129091, -0.01056944, -0.01615227, -0.02523925, -0.04005158, -0.06417996, -0.1034316, -0.1672103, -0.2707407", \
+                  "-0.00216942, -0.002696057, -0.003538428, -0.004886696, -0.007052494, -0.01053804, -0.01617104, -0.02529669, -0.04013124, -0.06425769, -0.1034911, -0.1672576, -0.2707734", \
+                  "-0.001810859, -0.002361233, -0.003236128, -0.004626188, -0.006842172, -0.01038609, -0.0160826, -0.02527149, -0.04015541, -0.06430729, -0.1035465, -0.1673056, -0.270809", \
+                  "-0.001181428, -0.001763545, -0.002682293, -0.004128809, -0.006413315, -0.01003598, -0.01581766, -0.02509617, -0.04006545, -0.06428391, -0.1035606, -0.1673326, -0.2708361", \
+                  "-0.0001255271, -0.0007470726, -0.001721849, -0.003243567, -0.005622949, -0.009356495, -0.01526031, -0.02466555, -0.03976252, -0.06409711, -0.1034655, -0.1672932, -0.2708235");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008113, 0.00131655, 0.002136, 0.00346659, 0.005625, 0.00912787, 0.01481, 0.0240345, 0.039, 0.0632852, 0.1027, 0.166636");
+          values ("0.008536962, 0.008991206, 0.009845048, 0.01120716, 0.01340496, 0.01692595, 0.02263906, 0.03186035, 0.04680512, 0.07113221, 0.1104285, 0.1743275, 0.277903", \
+                  "0.008437616, 0.008902351, 0.009761221, 0.01113565, 0.01334305, 0.01688639, 0.02260058, 0.03183501, 0.04678473, 0.07104051, 0.1104777, 0.1742933, 0.2779258", \
+                  "0.008337505, 0.008809454, 0.009671018, 0.01105356, 0.01326944, 0.01682702, 0.02255656, 0.03180865, 0.04677841, 0.07100717, 0.1104347, 0.1743301, 0.2779072", \
+                  "0.008247425, 0.008725577, 0.009584618, 0.01096794, 0.0131905, 0.01675958, 0.02250723, 0.03177002, 0.04675361, 0.07100881, 0.1102987, 0.1742942, 0.2778959", \
+                  "0.008176235, 0.00866138, 0.009514029, 0.0108911, 0.01311065, 0.01668255, 0.02243877, 0.03171972, 0.04672129, 0.07099856, 0.1103441, 0.1740645, 0.2778919", \
+                  "0.008133315, 0.00862421, 0.009468796, 0.01083422, 0.01304367, 0.01661651, 0.02237, 0.03165728, 0.0466767, 0.07097755, 0.1103351, 0.1741627, 0.2774754", \
+                  "0.008124489, 0.008625419, 0.009458323, 0.01080864, 0.01300392, 0.01655522, 0.02230327, 0.03159219, 0.04662057, 0.07093555, 0.1103226, 0.1741709, 0.2776645", \
+                  "0.008154374, 0.008654067, 0.009477795, 0.01081932, 0.01299705, 0.01653162, 0.02226014, 0.0315372, 0.04656144, 0.07088633, 0.1102909, 0.1741704, 0.2776997", \
+                  "0.008243985, 0.008743958, 0.009560345, 0.01088894, 0.01304419, 0.01655362, 0.02225677, 0.03150821, 0.0465149, 0.07083624, 0.1102509, 0.1741492, 0.2777328", \
+                  "0.008427916, 0.008926664, 0.009730064, 0.01103812, 0.01317372, 0.01665284, 0.02231971, 0.03153456, 0.0465124, 0.07080494, 0.1102135, 0.1741228, 0.2777238", \
+                  "0.008759112, 0.009253212, 0.01004057, 0.01132763, 0.01343409, 0.01687376, 0.02249511, 0.03165865, 0.0465822, 0.07083665, 0.1102052, 0.1741027, 0.2777104", \
+                  "0.009327671, 0.009812793, 0.01058021, 0.01183659, 0.013902, 0.017293, 0.02285257, 0.03194485, 0.04679256, 0.07097101, 0.1102869, 0.1741286, 0.2777226", \
+                  "0.01027102, 0.01073943, 0.01147915, 0.01269751, 0.0147109, 0.01803435, 0.02351056, 0.03250723, 0.04724542, 0.07130811, 0.1105177, 0.1742838, 0.2777944");
+        }
+        fall_power ("power_outputs_13_13") {
+          index_1 ("0.01, 0.01518, 0.0230506, 0.035, 0.0531329, 0.08067, 0.122474, 0.1859, 0.282311, 0.4286, 0.650743, 0.988, 1.5");
+          index_2 ("0.0005, 0.0008113, 0.00131655, 0.002136, 0.00346659, 0.005625, 0.00912787, 0.01481, 0.0240345, 0.039, 0.0632852, 0.1027, 0.166636");
+          values ("-0.001850302, -0.002296825, -0.003054465, -0.004320967, -0.006438744, -0.009885856, -0.01553559, -0.02472578, -0.03959931, -0.06388545, -0.1032114, -0.1670419, -0.2706085", \
+                  "-0.001951715, -0.002392246, -0.003137235, -0.004392403, -0.006482587, -0.009927267, -0.01556601, -0.0247426, -0.03966709, -0.06390078, -0.1032276, -0.1670504, -0.2706194", \
+                  "-0.00206167, -0.002498875, -0.003236387, -0.004475352, -0.006550773, -0.009975598, -0.0155981, -0.02476704, -0.03968362, -0.06390999, -0.1032439, -0.1670821, -0.270625", \
+                  "-0.002167744, -0.002609192, -0.003346141, -0.004577303, -0.006635703, -0.01003983, -0.01564372, -0.02479536, -0.0397077, -0.06392297, -0.1032457, -0.1670972, -0.2706601", \
+                  "-0.0022585, -0.002710787, -0.003454689, -0.004685807, -0.006733323, -0.01012446, -0.01570822, -0.02484475, -0.0397366, -0.06394634, -0.1032686, -0.1670895, -0.2706737", \
+                  "-0.002335116, -0.002795636, -0.003549149, -0.004791955, -0.00684262, -0.01022659, -0.01578914, -0.02490732, -0.03977747, -0.06397338, -0.1032871, -0.1671165, -0.2706862", \
+                  "-0.002388926, -0.002859001, -0.003627835, -0.004884638, -0.006948644, -0.01033336, -0.01588892, -0.02498425, -0.03983972, -0.06401525, -0.103311, -0.1671383, -0.2706947", \
+                  "-0.002418853, -0.002897711, -0.003678532, -0.004952869, -0.007035583, -0.01043296, -0.01599207, -0.0250765, -0.03991413, -0.06407174, -0.1033507, -0.1671585, -0.2706917", \
+                  "-0.002417449, -0.002905276, -0.003697924, -0.004987995, -0.007088692, -0.01051156, -0.01608667, -0.02517659, -0.04000316, -0.06414079, -0.1034011, -0.1671935, -0.2707282", \
+                  "-0.002354572, -0.002852617, -0.003663434, -0.004973744, -0.007097281, -0.01054484, -0.01614947, -0.02525769, -0.04008846, -0.06421831, -0.1034627, -0.167239, -0.2707602", \
+                  "-0.002174189, -0.002692033, -0.003524056, -0.004860399, -0.007020575, -0.01050453, -0.01614584, -0.025291, -0.0401498, -0.06429, -0.1035275, -0.1672881, -0.2707971", \
+                  "-0.001773279, -0.002318353, -0.00318838, -0.004573951, -0.006785135, -0.01032589, -0.01602545, -0.02522767, -0.04013729, -0.06431552, -0.1035707, -0.167333, -0.2708329", \
+                  "-0.0009816503, -0.00156727, -0.002493124, -0.003950045, -0.006249273, -0.009886067, -0.01568397, -0.02498077, -0.03997739, -0.06423137, -0.1035425, -0.1673359, -0.2708462");
         }
       }
     }

@@ -90,5 +90,5 @@ TEST(Characterise, NonSwitchingPointIsNoSwitchNeverANumber) {
     ++timingRows;
     EXPECT_EQ(row.status, "no_switch") << row.table;
   }
-  EXPECT_EQ(timingRows, 4u);
+  EXPECT_EQ(timingRows, 6u);   // 4 delay tables and rise/fall_power (internal power), all no_switch
 }
