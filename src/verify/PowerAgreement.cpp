@@ -112,6 +112,19 @@ std::string PowerAgreement::section(const PowerComparison& c, size_t corners, co
      << "- Failed points (not compared, never filled in): " << c.failed.size()
      << "; groups or points without a kit value: " << c.unmatched.size()
      << "; points between kit index points: " << c.betweenKitPoints << ".\n\n";
+  // Per corner.
+  std::map<std::string, std::vector<double>> byCorner, byCornerOut, byCornerIn;
+  std::vector<std::string> cornerOrder;
+  for (const auto& p : c.points) {
+    if (!byCorner.count(p.corner)) cornerOrder.push_back(p.corner);
+    byCorner[p.corner].push_back(std::fabs(p.error));
+    (p.relatedPin.empty() ? byCornerIn : byCornerOut)[p.corner].push_back(std::fabs(p.error));
+  }
+  os << "| corner | points | median abs error | output pins | input pins |\n|---|---:|---:|---:|---:|\n";
+  for (const auto& k : cornerOrder)
+    os << "| " << k << " | " << byCorner[k].size() << " | " << pct(median(byCorner[k])) << " | "
+       << pct(median(byCornerOut[k])) << " | " << pct(median(byCornerIn[k])) << " |\n";
+  os << "\n";
   // Per cell x group x table, over the corners.
   std::map<std::string, std::vector<double>> groups, signedErr;
   std::vector<std::string> order;
