@@ -341,75 +341,76 @@ Our internal energy per transition (`rise_power`/`fall_power` of every `internal
 group; definition in docs/liberty.md, "Internal power") against the kit's tables at the
 kit's own PVT and index points. Error = (ours - kit) / |kit| per point. The mission sets no
 bound; 25 % (the plain-netlist delay bound) is the target here.
-This run: 13 of the 16 kit points (ff_n40C_1v76, ss_n40C_1v44 and ss_n40C_1v76 were not
-characterised in time with the power measurements; shared machine).
 
-- Corners: 13; points compared: 17108 (output pins 15288, input pins 1820).
-- Figure `kit-median-internal-power-error`: 13.4 % (target <= 25 %)
+- Corners: 16; points compared: 21056 (output pins 18816, input pins 2240).
+- Figure `kit-median-internal-power-error`: 13.5 % (target <= 25 %)
 - Median |error|, output pins: 10.5 %; input pins: 38.6 %.
 - Figure `kit-median-internal-power-error-input-pins`: 38.6 % (target <= 25 %)
 - Failed points (not compared, never filled in): 0; groups or points without a kit value: 0; points between kit index points: 3000.
 
 | corner | points | median abs error | output pins | input pins |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 1316 | 13.9 % | 10.5 % | 30.8 % |
-| tt_100C_1v80 | 1316 | 13.8 % | 11.4 % | 40 % |
 | ff_100C_1v65 | 1316 | 14.1 % | 12.1 % | 41.8 % |
 | ff_100C_1v95 | 1316 | 13.9 % | 12.1 % | 38.5 % |
 | ff_n40C_1v56 | 1316 | 13.1 % | 10.8 % | 35 % |
 | ff_n40C_1v65 | 1316 | 12.7 % | 10.3 % | 34.6 % |
+| ff_n40C_1v76 | 1316 | 12.1 % | 9.78 % | 38.4 % |
 | ff_n40C_1v95 | 1316 | 11.8 % | 9.35 % | 40.8 % |
 | ss_100C_1v40 | 1316 | 11.5 % | 7.39 % | 40.4 % |
 | ss_100C_1v60 | 1316 | 11.9 % | 8.28 % | 41.8 % |
 | ss_n40C_1v28 | 1316 | 17.2 % | 14.9 % | 35.5 % |
 | ss_n40C_1v35 | 1316 | 13.4 % | 9.97 % | 34.5 % |
 | ss_n40C_1v40 | 1316 | 12.4 % | 8.47 % | 37.2 % |
+| ss_n40C_1v44 | 1316 | 14.1 % | 10.2 % | 39.6 % |
 | ss_n40C_1v60 | 1316 | 11.9 % | 8.66 % | 38.5 % |
+| ss_n40C_1v76 | 1316 | 16.1 % | 12.3 % | 38 % |
+| tt_025C_1v80 | 1316 | 13.9 % | 10.5 % | 30.8 % |
+| tt_100C_1v80 | 1316 | 13.8 % | 11.4 % | 40 % |
 
 | group | table | points | median abs error | signed median |
 |---|---|---|---|---|
-| lpflow_inputiso0p_1 A->X | rise_power | 637 | 15.7 % | -15.7 % |
-| lpflow_inputiso0p_1 A->X | fall_power | 637 | 17.1 % | -17.1 % |
-| lpflow_inputiso0p_1 SLEEP->X | fall_power | 637 | 19.8 % | -18.4 % |
-| lpflow_inputiso0p_1 SLEEP->X | rise_power | 637 | 2.62 % | 1.16 % |
-| lpflow_inputiso0p_1 input A when SLEEP | rise_power | 91 | 49.1 % | 49.1 % |
-| lpflow_inputiso0p_1 input A when SLEEP | fall_power | 91 | 48.6 % | -48.6 % |
-| lpflow_inputiso0p_1 input SLEEP when !A | rise_power | 91 | 57.8 % | -57.8 % |
-| lpflow_inputiso0p_1 input SLEEP when !A | fall_power | 91 | 52.1 % | -52.1 % |
-| lpflow_inputiso1n_1 A->X | rise_power | 637 | 14.9 % | -14.9 % |
-| lpflow_inputiso1n_1 A->X | fall_power | 637 | 5.59 % | -5.31 % |
-| lpflow_inputiso1n_1 SLEEP_B->X | fall_power | 637 | 19.1 % | -17 % |
-| lpflow_inputiso1n_1 SLEEP_B->X | rise_power | 637 | 4.72 % | 4.65 % |
-| lpflow_inputiso1n_1 input A when !SLEEP_B | rise_power | 91 | 55.2 % | 55.2 % |
-| lpflow_inputiso1n_1 input A when !SLEEP_B | fall_power | 91 | 55.5 % | -55.5 % |
-| lpflow_inputiso1n_1 input SLEEP_B when A | rise_power | 91 | 90.3 % | -90.3 % |
-| lpflow_inputiso1n_1 input SLEEP_B when A | fall_power | 91 | 42.5 % | -42.5 % |
-| lpflow_isobufsrc_4 A->X | rise_power | 637 | 3.13 % | 0.267 % |
-| lpflow_isobufsrc_4 A->X | fall_power | 637 | 126 % | 126 % |
-| lpflow_isobufsrc_4 SLEEP->X | fall_power | 637 | 114 % | -114 % |
-| lpflow_isobufsrc_4 SLEEP->X | rise_power | 637 | 12.7 % | 12.7 % |
-| lpflow_isobufsrc_4 input A when SLEEP | rise_power | 91 | 23.6 % | -23.6 % |
-| lpflow_isobufsrc_4 input A when SLEEP | fall_power | 91 | 21.9 % | -21.9 % |
-| lpflow_isobufsrc_4 input SLEEP when !A | rise_power | 91 | 18.8 % | 18.8 % |
-| lpflow_isobufsrc_4 input SLEEP when !A | fall_power | 91 | 21.8 % | -21.8 % |
-| lpflow_clkbufkapwr_8 A->X | rise_power | 637 | 11.4 % | -11.4 % |
-| lpflow_clkbufkapwr_8 A->X | fall_power | 637 | 20.6 % | -20.6 % |
-| lpflow_clkinvkapwr_2 A->Y | fall_power | 637 | 2.83 % | -2.62 % |
-| lpflow_clkinvkapwr_2 A->Y | rise_power | 637 | 7.97 % | -7.97 % |
-| lpflow_inputisolatch_1 D->Q | rise_power | 637 | 22.6 % | -22.6 % |
-| lpflow_inputisolatch_1 D->Q | fall_power | 637 | 15.1 % | -15.1 % |
-| lpflow_inputisolatch_1 SLEEP_B->Q | rise_power | 637 | 6.54 % | -6.06 % |
-| lpflow_inputisolatch_1 SLEEP_B->Q | fall_power | 637 | 6.08 % | -3.09 % |
-| lpflow_inputisolatch_1 input D when !SLEEP_B&!Q | rise_power | 91 | 25.9 % | 25.9 % |
-| lpflow_inputisolatch_1 input D when !SLEEP_B&!Q | fall_power | 91 | 25.9 % | -25.9 % |
-| lpflow_inputisolatch_1 input SLEEP_B when !D&!Q | rise_power | 91 | 56.5 % | -56.5 % |
-| lpflow_inputisolatch_1 input SLEEP_B when !D&!Q | fall_power | 91 | 48.5 % | -48.5 % |
-| nand2_1 A->Y | fall_power | 637 | 32.5 % | -32.5 % |
-| nand2_1 A->Y | rise_power | 637 | 9.82 % | 8.66 % |
-| nand2_1 B->Y | fall_power | 637 | 33.9 % | -33.9 % |
-| nand2_1 B->Y | rise_power | 637 | 5.75 % | 5.1 % |
-| nand2_1 input A when !B | rise_power | 91 | 16.8 % | 16.8 % |
-| nand2_1 input A when !B | fall_power | 91 | 22.1 % | -22.1 % |
-| nand2_1 input B when !A | rise_power | 91 | 21.4 % | 21.4 % |
-| nand2_1 input B when !A | fall_power | 91 | 21.3 % | -21.3 % |
+| lpflow_inputiso0p_1 A->X | rise_power | 784 | 15.9 % | -15.9 % |
+| lpflow_inputiso0p_1 A->X | fall_power | 784 | 17.1 % | -17.1 % |
+| lpflow_inputiso0p_1 SLEEP->X | fall_power | 784 | 21 % | -18.9 % |
+| lpflow_inputiso0p_1 SLEEP->X | rise_power | 784 | 2.62 % | 1.03 % |
+| lpflow_inputiso0p_1 input A when SLEEP | rise_power | 112 | 49.8 % | 49.8 % |
+| lpflow_inputiso0p_1 input A when SLEEP | fall_power | 112 | 48.7 % | -48.7 % |
+| lpflow_inputiso0p_1 input SLEEP when !A | rise_power | 112 | 58.1 % | -58.1 % |
+| lpflow_inputiso0p_1 input SLEEP when !A | fall_power | 112 | 52.6 % | -52.6 % |
+| lpflow_inputiso1n_1 A->X | rise_power | 784 | 15.1 % | -15.1 % |
+| lpflow_inputiso1n_1 A->X | fall_power | 784 | 6.01 % | -5.52 % |
+| lpflow_inputiso1n_1 SLEEP_B->X | fall_power | 784 | 19.3 % | -18.3 % |
+| lpflow_inputiso1n_1 SLEEP_B->X | rise_power | 784 | 4.82 % | 4.8 % |
+| lpflow_inputiso1n_1 input A when !SLEEP_B | rise_power | 112 | 56.9 % | 56.9 % |
+| lpflow_inputiso1n_1 input A when !SLEEP_B | fall_power | 112 | 56 % | -56 % |
+| lpflow_inputiso1n_1 input SLEEP_B when A | rise_power | 112 | 93.4 % | -93.4 % |
+| lpflow_inputiso1n_1 input SLEEP_B when A | fall_power | 112 | 42.6 % | -42.6 % |
+| lpflow_isobufsrc_4 A->X | rise_power | 784 | 3.19 % | -0.176 % |
+| lpflow_isobufsrc_4 A->X | fall_power | 784 | 138 % | 138 % |
+| lpflow_isobufsrc_4 SLEEP->X | fall_power | 784 | 117 % | -117 % |
+| lpflow_isobufsrc_4 SLEEP->X | rise_power | 784 | 13.7 % | 13.7 % |
+| lpflow_isobufsrc_4 input A when SLEEP | rise_power | 112 | 19.6 % | -19.6 % |
+| lpflow_isobufsrc_4 input A when SLEEP | fall_power | 112 | 22.2 % | -22.2 % |
+| lpflow_isobufsrc_4 input SLEEP when !A | rise_power | 112 | 21.5 % | 21.5 % |
+| lpflow_isobufsrc_4 input SLEEP when !A | fall_power | 112 | 22.9 % | -22.9 % |
+| lpflow_clkbufkapwr_8 A->X | rise_power | 784 | 11.7 % | -11.7 % |
+| lpflow_clkbufkapwr_8 A->X | fall_power | 784 | 21.1 % | -21.1 % |
+| lpflow_clkinvkapwr_2 A->Y | fall_power | 784 | 2.75 % | -2.58 % |
+| lpflow_clkinvkapwr_2 A->Y | rise_power | 784 | 8.47 % | -8.47 % |
+| lpflow_inputisolatch_1 D->Q | rise_power | 784 | 22.7 % | -22.7 % |
+| lpflow_inputisolatch_1 D->Q | fall_power | 784 | 14.9 % | -14.9 % |
+| lpflow_inputisolatch_1 SLEEP_B->Q | rise_power | 784 | 6.99 % | -6.41 % |
+| lpflow_inputisolatch_1 SLEEP_B->Q | fall_power | 784 | 6.04 % | -3.26 % |
+| lpflow_inputisolatch_1 input D when !SLEEP_B&!Q | rise_power | 112 | 26.2 % | 26.2 % |
+| lpflow_inputisolatch_1 input D when !SLEEP_B&!Q | fall_power | 112 | 26.1 % | -26.1 % |
+| lpflow_inputisolatch_1 input SLEEP_B when !D&!Q | rise_power | 112 | 57 % | -57 % |
+| lpflow_inputisolatch_1 input SLEEP_B when !D&!Q | fall_power | 112 | 49.1 % | -49.1 % |
+| nand2_1 A->Y | fall_power | 784 | 32.4 % | -32.4 % |
+| nand2_1 A->Y | rise_power | 784 | 10.1 % | 9.23 % |
+| nand2_1 B->Y | fall_power | 784 | 33.3 % | -33.3 % |
+| nand2_1 B->Y | rise_power | 784 | 6.16 % | 5.23 % |
+| nand2_1 input A when !B | rise_power | 112 | 18.6 % | 18.6 % |
+| nand2_1 input A when !B | fall_power | 112 | 23.9 % | -23.9 % |
+| nand2_1 input B when !A | rise_power | 112 | 23.6 % | 23.6 % |
+| nand2_1 input B when !A | fall_power | 112 | 22 % | -22 % |
 <!-- section internal-power: end -->
