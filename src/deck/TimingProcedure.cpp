@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "deck/DeckCards.h"
+#include "deck/PowerProcedure.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -35,7 +36,7 @@ std::string edgeWord(bool rising) { return rising ? "RISE" : "FALL"; }
 // The input edge whose window holds the output edge a measure belongs to
 // (the last where the output moves in the measure's direction), 0 if none.
 int edgeOf(const TransientKind& kind, const MeasureSpec& m) {
-  bool rising = m.table == "cell_rise" || m.table == "rise_transition";
+  bool rising = m.table == "cell_rise" || m.table == "rise_transition" || m.table == "rise_power";
   int edge = 0;
   for (int e = 1; e <= kind.windows; ++e) {
     int before = kind.outputLevels[e - 1], after = kind.outputLevels[e];
@@ -81,6 +82,7 @@ std::vector<TransientKind> TimingProcedure::plan(const CellModel& cell) {
                              arc.timingType, arc.timingSense, arc.when});
     kind.measures.push_back({dir + "_transition" + base, dir + "_transition", arc.pin,
                              arc.relatedPin, arc.timingType, arc.timingSense, arc.when});
+    kind.measures.push_back(PowerProcedure::outputMeasure(outRises, arc, suffix));   // internal power (issue 16)
   };
 
   for (const auto& arc : cell.arcs) {
@@ -183,12 +185,14 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
     // The edge a measure belongs to: output edges are where the output level changes.
     for (const auto& m : kind.measures) {
       {
-        bool rising = m.table == "cell_rise" || m.table == "rise_transition";
+        bool rising = m.table == "cell_rise" || m.table == "rise_transition" || m.table == "rise_power";
         int e = edgeOf(kind, m);
         if (e == 0) throw FlowError(406, cell.name, "no output edge for " + m.name);
         std::string edge = std::to_string(e);
         bool inRising = kind.phases[e].at(m.relatedPin) && !kind.phases[e - 1].at(m.relatedPin);
-        if (m.table.rfind("cell_", 0) == 0) {
+        if (PowerProcedure::isPowerTable(m.table)) {   // internal power: no tracker
+          measures += PowerProcedure::outputMeasureLines(cell, corner, m.name, e);
+        } else if (m.table.rfind("cell_", 0) == 0) {
           measures += tDelay.fill({{"NAME", m.name}, {"RELATED", m.relatedPin}, {"PIN", m.pin},
                                    {"IN_EDGE", edgeWord(inRising)}, {"OUT_EDGE", edgeWord(rising)},
                                    {"EDGE", edge}});
@@ -296,6 +300,9 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
               if (m.table == "rise_transition" || m.table == "fall_transition") {
                 r.unit = "s";
                 r.value = raw / th.slewDerate;
+              } else if (PowerProcedure::isPowerTable(m.table)) {
+                r.unit = "J";
+                r.value = raw;
               } else {
                 r.unit = "s";
                 r.value = raw;

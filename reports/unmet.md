@@ -32,3 +32,4 @@ a row.
 | `direct-worst-transition-error` (reports/direct-agreement.md) | ≤ 5 % | 5.74 % (hot-sign-off, isobufsrc_4 `SLEEP v -> X`, slew 721 ps, load 2.04 fF; every other arc of lab-nominal, hot-sign-off and cold-near-threshold within 5 %) | `make validate-direct DIRECT_CORNERS="lab-nominal hot-sign-off cold-near-threshold"` (the run here: `joulescale direct` over those three corners, 10 points per arc and edge) | not interpolation: at the four table points around it the table is off the direct runs by +6.29 % (transition) and −3.44 % (delay), and the arc's light-load points are 3.9–4.5 % slow in delay at every slew; the timing deck and the direct deck disagree for this SLEEP arc at 1.60 V, 100 °C (cause not yet found) |
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
+| `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
