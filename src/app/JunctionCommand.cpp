@@ -33,11 +33,6 @@ const std::vector<double> kVdds{0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.8};
 const std::vector<double> kTemps{-40, 25};
 constexpr double kVds = 0.3;   // V: the |V_ds| of the trip report's I_off table
 
-std::string fmt(const char* f, double v) {
-  char b[48];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 struct VtcRun {
   std::vector<VtcPoint> points;
@@ -147,13 +142,13 @@ int runJunctionCommand(int argc, char** argv) {
         << (b.ok() ? formatDouble(b.vm, 8) : "") << "," << formatDouble(b.gain, 6) << ","
         << (both ? formatDouble(d, 6) : "") << "\n";
     md << "| " << formatDouble(a.temp) << " | " << formatDouble(a.vdd) << " | "
-       << (a.ok() ? fmt("%.1f", a.vm * 1e3) : "not an inverter: " + a.status) << " | "
-       << (b.ok() ? fmt("%.1f", b.vm * 1e3) : "not an inverter: " + b.status) << " | "
-       << (both ? fmt("%+.1f", d) : "-") << " | " << fmt("%.2f", a.gain) << " / " << fmt("%.2f", b.gain)
+       << (a.ok() ? formatNumber("%.1f", a.vm * 1e3) : "not an inverter: " + a.status) << " | "
+       << (b.ok() ? formatNumber("%.1f", b.vm * 1e3) : "not an inverter: " + b.status) << " | "
+       << (both ? formatNumber("%+.1f", d) : "-") << " | " << formatNumber("%.2f", a.gain) << " / " << formatNumber("%.2f", b.gain)
        << " |\n";
   }
-  md << "\nLargest |extracted - kit| V_M: " << fmt("%.1f", maxColdLow) << " mV at -40 C and VDD <= 0.6 V, "
-     << fmt("%.1f", maxWarm) << " mV at 25 C (all VDD).\n";
+  md << "\nLargest |extracted - kit| V_M: " << formatNumber("%.1f", maxColdLow) << " mV at -40 C and VDD <= 0.6 V, "
+     << formatNumber("%.1f", maxWarm) << " mV at 25 C (all VDD).\n";
 
   // Devices: off-state currents with and without the layout's geometry.
   std::ostringstream dcsv, dmd;
@@ -178,10 +173,10 @@ int runJunctionCommand(int argc, char** argv) {
            << formatDouble(c.drainExtracted, 6) << "," << formatDouble(c.sourceExtracted, 6) << "\n";
       std::string shortModel = d.model.substr(d.model.rfind("__") == std::string::npos ? 0 : d.model.rfind("__") + 2);
       dmd << "| " << d.name << " | " << shortModel << " | " << formatDouble(d.w) << " | " << formatDouble(d.ad)
-          << " / " << formatDouble(d.pd) << " | " << formatDouble(c.temp) << " | " << fmt("%.3g", c.drainPlain)
-          << " | " << fmt("%.3g", c.drainExtracted) << " | "
-          << (c.drainPlain > 0 ? fmt("%.3g", c.drainExtracted / c.drainPlain) : "-") << " | "
-          << fmt("%.3g", c.sourceExtracted) << " |\n";
+          << " / " << formatDouble(d.pd) << " | " << formatDouble(c.temp) << " | " << formatNumber("%.3g", c.drainPlain)
+          << " | " << formatNumber("%.3g", c.drainExtracted) << " | "
+          << (c.drainPlain > 0 ? formatNumber("%.3g", c.drainExtracted / c.drainPlain) : "-") << " | "
+          << formatNumber("%.3g", c.sourceExtracted) << " |\n";
     }
   }
   dmd << "\nDrain I_off extracted / kit netlist, over these devices:";
@@ -192,7 +187,7 @@ int runJunctionCommand(int argc, char** argv) {
         lo = std::min(lo, dev[i].drainExtracted / dev[i].drainPlain);
         hi = std::max(hi, dev[i].drainExtracted / dev[i].drainPlain);
       }
-    dmd << (i ? ";" : "") << " " << fmt("%.3g", lo) << " .. " << fmt("%.3g", hi) << " at " << formatDouble(kTemps[i])
+    dmd << (i ? ";" : "") << " " << formatNumber("%.3g", lo) << " .. " << formatNumber("%.3g", hi) << " at " << formatDouble(kTemps[i])
         << " C";
   }
   dmd << ".\n";

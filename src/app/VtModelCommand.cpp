@@ -67,12 +67,7 @@ std::vector<double> numberList(CommandLine& cl, const std::string& v) {
   return out;
 }
 
-std::string fmt(const char* f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
-std::string pct(double v) { return fmt("%+.2f %%", 100 * v); }
+std::string pct(double v) { return formatNumber("%+.2f %%", 100 * v); }
 
 bool near(double a, double b) { return std::fabs(a - b) < 1e-6; }
 
@@ -216,9 +211,9 @@ VtCellModel fitCell(const FlowPaths& paths, const VtGrid& grid, const std::strin
       order.push_back(k);
     }
     if (r.status != "ok") {
-      arcs[k].first.excluded.push_back(fmt("%g V", r.vdd) + " " + fmt("%g C", r.temp) + " slew " +
-                                       fmt("%.4g", r.inputNetTransition) + " load " +
-                                       fmt("%.4g", r.totalOutputNetCapacitance) + ": " + r.status);
+      arcs[k].first.excluded.push_back(formatNumber("%g V", r.vdd) + " " + formatNumber("%g C", r.temp) + " slew " +
+                                       formatNumber("%.4g", r.inputNetTransition) + " load " +
+                                       formatNumber("%.4g", r.totalOutputNetCapacitance) + ": " + r.status);
       continue;
     }
     arcs[k].second.push_back({r.vdd, r.temp, r.inputNetTransition, r.totalOutputNetCapacitance, r.value});
@@ -257,7 +252,7 @@ std::string figureName(const std::string& cell) {
 
 std::string pointList(const std::vector<std::pair<double, double>>& points) {
   std::string s;
-  for (const auto& p : points) s += (s.empty() ? "" : ", ") + fmt("%.2f V", p.first) + " " + fmt("%g C", p.second);
+  for (const auto& p : points) s += (s.empty() ? "" : ", ") + formatNumber("%.2f V", p.first) + " " + formatNumber("%g C", p.second);
   return s;
 }
 
@@ -285,7 +280,7 @@ void add(Worst& w, const VtCheckPoint& c) {
 
 std::string joinNums(const std::vector<double>& v, const char* f) {
   std::string s;
-  for (double x : v) s += (s.empty() ? "" : ", ") + fmt(f, x);
+  for (double x : v) s += (s.empty() ? "" : ", ") + formatNumber(f, x);
   return s;
 }
 
@@ -299,7 +294,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
     << "The model is described, with its equations by number, in `docs/vt-model.md`; one model file per cell in "
        "`" + outDir + "/` (`<cell>.vtm`; the held-out points with both values in `<cell>.heldout.csv`). Measured on a shared machine (8 cores, other jobs running).\n\n";
   const VtCellModel& m0 = runs.front().model;
-  o << "Fit grid: `" << gridPath << "` (" << fmt("%.2f", m0.vddMin) << "-" << fmt("%.2f", m0.vddMax)
+  o << "Fit grid: `" << gridPath << "` (" << formatNumber("%.2f", m0.vddMin) << "-" << formatNumber("%.2f", m0.vddMax)
     << " V at " << joinNums(m0.fitTemps, "%g") << " C; every 2nd kit slew and load index). "
     << "**Held out, fixed before the fit:** the temperatures " << joinNums(m0.heldOutTemps, "%g")
     << " C and the VDDs " << joinNums(m0.heldOutVdds, "%.2f")
@@ -322,12 +317,12 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
     detail += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto* d : {&m.nmos, &m.pmos}) {
       double w = d == &m.nmos ? m.wn : m.wp;
-      detail += "| " + d->device + " | " + fmt("%.2f", w * 1e6) + " | " + fmt("%.3f", d->vt0) + " | " +
-                fmt("%.3f", d->dvtdT * 1e3) + " | " + fmt("%.3f", d->m) + " | " + fmt("%.1f", d->subthreshold(25) * 1e3) +
-                " | " + fmt("%.3f", d->eta) + " | " + fmt("%.3g", d->io(25)) + " | " +
-                fmt("%.3g", std::exp(d->lnKappa)) + " | " + fmt("%.2f", d->kappaExp) + " | " + fmt("%.3f", d->n) +
-                " | " + fmt("%.3g", std::exp(d->lnTheta)) + " | " + fmt("%.2f", d->thetaExp) + " | " + fmt("%.3f", d->rmsLog) + " | " +
-                fmt("%.3f", d->worstLog) + " |\n";
+      detail += "| " + d->device + " | " + formatNumber("%.2f", w * 1e6) + " | " + formatNumber("%.3f", d->vt0) + " | " +
+                formatNumber("%.3f", d->dvtdT * 1e3) + " | " + formatNumber("%.3f", d->m) + " | " + formatNumber("%.1f", d->subthreshold(25) * 1e3) +
+                " | " + formatNumber("%.3f", d->eta) + " | " + formatNumber("%.3g", d->io(25)) + " | " +
+                formatNumber("%.3g", std::exp(d->lnKappa)) + " | " + formatNumber("%.2f", d->kappaExp) + " | " + formatNumber("%.3f", d->n) +
+                " | " + formatNumber("%.3g", std::exp(d->lnTheta)) + " | " + formatNumber("%.2f", d->thetaExp) + " | " + formatNumber("%.3f", d->rmsLog) + " | " +
+                formatNumber("%.3f", d->worstLog) + " |\n";
     }
     detail += "\nPer arc and table (" + std::to_string(VtArcModel::kParameters) +
               " fitted numbers each: dV and p0..p9 of docs/vt-model.md Eq. M3, units there). "
@@ -336,10 +331,10 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
     detail += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& a : m.arcs) {
       detail += "| " + a.relatedPin + "->" + a.pin + (a.when.empty() ? "" : " (" + a.when + ")") + " | " + a.table +
-                " | " + fmt("%.1f", a.shift * 1e3);
-      for (double p : a.p) detail += " | " + fmt("%.4g", p);
+                " | " + formatNumber("%.1f", a.shift * 1e3);
+      for (double p : a.p) detail += " | " + formatNumber("%.4g", p);
       detail += " | " + std::to_string(a.points) + " | " + std::to_string(a.excluded.size()) + " | " +
-                fmt("%.2f %%", 100 * a.rmsError) + " | " + fmt("%.2f %%", 100 * a.worstError) + " |\n";
+                formatNumber("%.2f %%", 100 * a.rmsError) + " | " + formatNumber("%.2f %%", 100 * a.worstError) + " |\n";
     }
     if (withChecks) {
       // Per arc, table and region.
@@ -348,8 +343,8 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
       std::vector<std::string> failures;
       for (const auto& c : run.checks) {
         if (c.status != "ok") {
-          failures.push_back(c.arc + " at " + fmt("%.3f V", c.vdd) + " " + fmt("%g C", c.temp) + " slew " +
-                             fmt("%.4g s", c.slew) + " load " + fmt("%.4g F", c.load) + ": " +
+          failures.push_back(c.arc + " at " + formatNumber("%.3f V", c.vdd) + " " + formatNumber("%g C", c.temp) + " slew " +
+                             formatNumber("%.4g s", c.slew) + " load " + formatNumber("%.4g F", c.load) + ": " +
                              (c.status == "direct_failed" ? c.direct.status + " (" + c.direct.detail + ")" : c.status));
           continue;
         }
@@ -357,7 +352,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
         add(byRegion[c.region], c);
       }
       detail += "\nHeld-out worst error against direct runs (" + std::to_string(run.checks.size()) + " points, " +
-                fmt("%.0f s", run.checkSeconds) + "):\n\n";
+                formatNumber("%.0f s", run.checkSeconds) + "):\n\n";
       detail += "| arc | output edge | region | points | delay judged | worst delay error | small delays (<= 10 ps) worst |abs| | worst transition error | result |\n";
       detail += "|---|---|---|---|---|---|---|---|---|\n";
       for (const auto& kv : byKey) {
@@ -366,7 +361,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
         bool pass = std::fabs(w.delay) <= kTolerance && std::fabs(w.transition) <= kTolerance;
         detail += "| " + f[0] + " | " + f[1] + " | " + f[2] + " | " + std::to_string(w.points) + " | " +
                   std::to_string(w.judged) + " | " + (w.judged ? pct(w.delay) : "-") + " | " +
-                  (w.small ? fmt("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") + " | " +
+                  (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") + " | " +
                   pct(w.transition) + " | " + (pass ? "pass" : "**fail**") + " |\n";
       }
       if (!failures.empty()) {
@@ -386,22 +381,22 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
     }
     if (withInversion) {
       detail += "Inversion voltage (reference point: the kit's middle slew and load; VDDs of `" + checkGridPath +
-                "` whose scaled slew axis holds it; " + fmt("%.0f s", run.inversionSeconds) + "):\n\n";
+                "` whose scaled slew axis holds it; " + formatNumber("%.0f s", run.inversionSeconds) + "):\n\n";
       detail += "| arc | table | T pair | model | direct | difference (grid steps) | result |\n|---|---|---|---|---|---|---|\n";
       int disagree = 0;
       double worstSteps = 0;
       for (const auto& r : run.inversion) {
         auto text = [&](const std::vector<double>& v) {
-          return v.empty() ? "none in range (" + fmt("%.2f", r.vddMin) + "-" + fmt("%.2f", r.vddMax) + " V)"
+          return v.empty() ? "none in range (" + formatNumber("%.2f", r.vddMin) + "-" + formatNumber("%.2f", r.vddMax) + " V)"
                            : joinNums(v, "%.3f V");
         };
         std::string diff;
         for (double d : r.differenceSteps) {
-          diff += (diff.empty() ? "" : ", ") + fmt("%.2f", d);
+          diff += (diff.empty() ? "" : ", ") + formatNumber("%.2f", d);
           worstSteps = std::max(worstSteps, d);
         }
         if (!r.pass) ++disagree;
-        detail += "| " + r.arc + " | " + r.table + " | " + fmt("%g", r.cold) + "/" + fmt("%g C", r.hot) + " | " +
+        detail += "| " + r.arc + " | " + r.table + " | " + formatNumber("%g", r.cold) + "/" + formatNumber("%g C", r.hot) + " | " +
                   text(r.model) + " | " + text(r.direct) + " | " + (diff.empty() ? "-" : diff) + " | " +
                   (r.pass ? r.verdict : "**" + r.verdict + "**") + " |\n";
       }
@@ -411,7 +406,7 @@ std::string report(const std::vector<CellRun>& runs, const std::string& command,
       figures += fig.line();
       if (!fig.met()) allPass = false;
     }
-    detail += "Fit " + fmt("%.1f s", run.fitSeconds) + "; model file `" + outDir + "/" + m.cell + ".vtm` (" +
+    detail += "Fit " + formatNumber("%.1f s", run.fitSeconds) + "; model file `" + outDir + "/" + m.cell + ".vtm` (" +
               std::to_string(m.parameterCount()) + " fitted numbers: " + std::to_string(2 * OnCurrentModel::kFree) +
               " shared, " + std::to_string(VtArcModel::kParameters) + " per arc and table).\n\n";
   }
@@ -465,10 +460,10 @@ int runVtModel(int argc, char** argv) {
   VtGrid grid = VtGridReader::read(gridPath);
   for (double v : grid.vdds())
     for (double h : heldV)
-      if (near(v, h)) throw FlowError(3519, gridPath, "the fit grid holds the held-out VDD " + fmt("%g V", h));
+      if (near(v, h)) throw FlowError(3519, gridPath, "the fit grid holds the held-out VDD " + formatNumber("%g V", h));
   for (double t : grid.temps())
     for (double h : heldT)
-      if (near(t, h)) throw FlowError(3520, gridPath, "the fit grid holds the held-out temperature " + fmt("%g C", h));
+      if (near(t, h)) throw FlowError(3520, gridPath, "the fit grid holds the held-out temperature " + formatNumber("%g C", h));
   FlowPaths paths = FlowPaths::fromEnvironment(cache);
   std::fprintf(stderr, "vt-model: device sweeps (cached runs of `joulescale device`)\n");
   DeviceStudyResult devices = DeviceStudy::run(paths, DeviceGrid{}, DeviceStudy::defaultVdds(), std::min(jobs, 4u));
@@ -512,11 +507,11 @@ int runVtModel(int argc, char** argv) {
       std::string csv = "cell,arc,table,region,vdd,temp,slew,load,status,direct_delay,model_delay,delay_error,"
                         "direct_transition,model_transition,transition_error,small,extrapolated\n";
       for (const auto& c : run.checks)
-        csv += c.cell + "," + c.arc + "," + c.delayTable + "," + c.region + "," + fmt("%g", c.vdd) + "," +
-               fmt("%g", c.temp) + "," + fmt("%.6g", c.slew) + "," + fmt("%.6g", c.load) + "," + c.status + "," +
-               fmt("%.6g", c.direct.delay) + "," + fmt("%.6g", c.modelDelay) + "," + fmt("%.5f", c.delayError) + "," +
-               fmt("%.6g", c.direct.transition) + "," + fmt("%.6g", c.modelTransition) + "," +
-               fmt("%.5f", c.transitionError) + "," + (c.small ? "1" : "0") + "," + (c.extrapolated ? "1" : "0") + "\n";
+        csv += c.cell + "," + c.arc + "," + c.delayTable + "," + c.region + "," + formatNumber("%g", c.vdd) + "," +
+               formatNumber("%g", c.temp) + "," + formatNumber("%.6g", c.slew) + "," + formatNumber("%.6g", c.load) + "," + c.status + "," +
+               formatNumber("%.6g", c.direct.delay) + "," + formatNumber("%.6g", c.modelDelay) + "," + formatNumber("%.5f", c.delayError) + "," +
+               formatNumber("%.6g", c.direct.transition) + "," + formatNumber("%.6g", c.modelTransition) + "," +
+               formatNumber("%.5f", c.transitionError) + "," + (c.small ? "1" : "0") + "," + (c.extrapolated ? "1" : "0") + "\n";
       writeFileAtomic(out + "/" + cell + ".heldout.csv", csv);
     }
     runs.push_back(run);

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "deck/PointRow.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -91,14 +92,9 @@ std::vector<Measurement> CapacitanceProcedure::read(const std::string& cell,
         for (const char* table : {"rise_capacitance", "fall_capacitance"})
           for (size_t is = 0; is < ns; ++is) {
             size_t q = (iv * nt + it) * ns + is;
-            Measurement r;
-            r.cell = cell;
+            Measurement r = pointRow(cell, corner, supplyPoints[iv], corner.temps[it]);
             r.pin = probe.pin;
             r.table = table;
-            r.vdd = supplyPoints[iv].vdd;
-            r.rails = supplyPoints[iv].railsText();
-            r.temp = corner.temps[it];
-            r.process = corner.process;
             r.inputNetTransition = grid.slews[is];
             r.totalOutputNetCapacitance = load;
             r.unit = "F";

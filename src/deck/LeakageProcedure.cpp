@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "deck/DeckCards.h"
+#include "deck/PointRow.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -117,14 +118,9 @@ std::vector<Measurement> LeakageProcedure::read(const std::string& cell, const s
     for (size_t it = 0; it < nt; ++it) {
       size_t q = iv * nt + it;
       for (const auto& state : states) {
-        Measurement r;
-        r.cell = cell;
+        Measurement r = pointRow(cell, corner, supplyPoints[iv], corner.temps[it]);
         r.when = state.when;
         r.table = "leakage_power";
-        r.vdd = supplyPoints[iv].vdd;
-        r.rails = supplyPoints[iv].railsText();
-        r.temp = corner.temps[it];
-        r.process = corner.process;
         r.unit = "W";
         r.measure = state.name;
         r.status = MeasurementSet::statusName(int(std::lround(results.column("lkstatus__" + state.name)[q])));

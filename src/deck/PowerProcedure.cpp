@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "deck/DeckCards.h"
+#include "deck/PointRow.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -207,15 +208,10 @@ std::vector<Measurement> PowerProcedure::read(const std::string& cell, const std
         for (const char* table : {"rise_power", "fall_power"})
           for (size_t is = 0; is < ns; ++is) {
             size_t q = (iv * nt + it) * ns + is;
-            Measurement r;
-            r.cell = cell;
+            Measurement r = pointRow(cell, corner, supplyPoints[iv], corner.temps[it]);
             r.pin = p.pin;
             r.when = p.when;
             r.table = table;
-            r.vdd = supplyPoints[iv].vdd;
-            r.rails = supplyPoints[iv].railsText();
-            r.temp = corner.temps[it];
-            r.process = corner.process;
             r.inputNetTransition = grid.slews[is];
             r.totalOutputNetCapacitance = probeLoad;
             r.unit = "J";

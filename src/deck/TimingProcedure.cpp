@@ -5,6 +5,7 @@
 
 #include "deck/DeckCards.h"
 #include "deck/PowerProcedure.h"
+#include "deck/PointRow.h"
 #include "deck/PulseStimulus.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -269,7 +270,7 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
     throw FlowError(808, cell, "result file has " + std::to_string(results.rows()) +
                                         " rows, deck has " + std::to_string(npoints) + " points");
   std::vector<Measurement> rows;
-    for (size_t iv = 0; iv < nv; ++iv)
+  for (size_t iv = 0; iv < nv; ++iv)
     for (size_t it = 0; it < nt; ++it)
       for (const auto& kind : kinds) {
         const auto& status = results.column("status__" + kind.name);
@@ -277,24 +278,17 @@ std::vector<Measurement> TimingProcedure::read(const std::string& cell, const st
           for (size_t il = 0; il < nl; ++il) {
             size_t p = ((iv * nt + it) * ns + is) * nl + il;
             int code = int(std::lround(status[p]));
-            double vdd = supplyPoints[iv].vdd;
-            const std::string rails = supplyPoints[iv].railsText();
             for (const auto& m : kind.measures) {
-              Measurement r;
-              r.cell = cell;
+              Measurement r = pointRow(cell, corner, supplyPoints[iv], corner.temps[it]);
               r.pin = m.pin;
               r.relatedPin = m.relatedPin;
               r.timingType = m.timingType;
               r.timingSense = m.timingSense;
               r.when = m.when;
               r.table = m.table;
-              r.vdd = vdd;
-              r.temp = corner.temps[it];
-              r.process = corner.process;
               r.inputNetTransition = grid.slews[is];
               r.totalOutputNetCapacitance = grid.loads[il];
               r.measure = m.name;
-              r.rails = rails;
               r.status = MeasurementSet::statusName(code);
               double raw = results.column(m.name)[p];
               if (m.table == "rise_transition" || m.table == "fall_transition") {

@@ -31,6 +31,21 @@ bool prefixScale(const std::string& prefix, double& scale) {
   return true;
 }
 
+// "1ns", "1 V": the number times its SI prefix; false unless the unit letter
+// (lower case) ends the text.
+bool readUnit(const std::string& text, char unitLetter, double& value) {
+  char* end = nullptr;
+  double n = std::strtod(text.c_str(), &end);
+  std::string suffix = lower(std::string(end));
+  while (!suffix.empty() && suffix.front() == ' ') suffix.erase(0, 1);
+  double scale = 0;
+  if (end == text.c_str() || suffix.empty() || suffix.back() != unitLetter ||
+      !prefixScale(suffix.substr(0, suffix.size() - 1), scale))
+    return false;
+  value = n * scale;
+  return true;
+}
+
 // Delay arcs only; constraints and pulse-width checks are not arcs we measure.
 bool isDelayType(const std::string& t) {
   return t.empty() || t == "combinational" || t == "combinational_rise" ||
@@ -79,16 +94,10 @@ double KitLibrary::timeUnit() const {
   const LibertyAttribute* a = root_->attribute("time_unit");
   if (!a || a->values.empty())
     throw FlowError(313, lineOf(path_, root_->line), "library has no time_unit");
-  const std::string& text = a->values.front();
-  char* end = nullptr;
-  double n = std::strtod(text.c_str(), &end);
-  std::string suffix = lower(std::string(end));
-  while (!suffix.empty() && suffix.front() == ' ') suffix.erase(0, 1);
-  double scale = 0;
-  if (end == text.c_str() || suffix.empty() || suffix.back() != 's' ||
-      !prefixScale(suffix.substr(0, suffix.size() - 1), scale))
-    throw FlowError(316, lineOf(path_, a->line), "cannot read time_unit \"" + text + "\"");
-  return n * scale;
+  double unit = 0;
+  if (!readUnit(a->values.front(), 's', unit))
+    throw FlowError(316, lineOf(path_, a->line), "cannot read time_unit \"" + a->values.front() + "\"");
+  return unit;
 }
 
 double KitLibrary::capacitanceUnit() const {
@@ -254,16 +263,10 @@ void KitLibrary::readTable(const LibertyGroup& g, KitTable& out) const {
 double KitLibrary::energyUnit() const {
   const LibertyAttribute* a = root_->attribute("voltage_unit");
   if (!a || a->values.empty()) throw FlowError(3410, lineOf(path_, root_->line), "library has no voltage_unit");
-  const std::string& text = a->values.front();
-  char* end = nullptr;
-  double n = std::strtod(text.c_str(), &end);
-  std::string suffix = lower(std::string(end));
-  while (!suffix.empty() && suffix.front() == ' ') suffix.erase(0, 1);
-  double scale = 0;
-  if (end == text.c_str() || suffix.empty() || suffix.back() != 'v' ||
-      !prefixScale(suffix.substr(0, suffix.size() - 1), scale))
-    throw FlowError(3411, lineOf(path_, a->line), "cannot read voltage_unit \"" + text + "\"");
-  return n * scale * capacitanceUnit();
+  double unit = 0;
+  if (!readUnit(a->values.front(), 'v', unit))
+    throw FlowError(3411, lineOf(path_, a->line), "cannot read voltage_unit \"" + a->values.front() + "\"");
+  return unit * capacitanceUnit();
 }
 
 bool KitLibrary::powerTable(const std::string& cellName, const std::string& pin, const std::string& relatedPin,

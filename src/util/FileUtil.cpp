@@ -145,4 +145,10 @@ std::string shellQuote(const std::string& s) {
   return out + "'";
 }
 
+std::string formatNumber(const char* printfFormat, double v) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, printfFormat, v);
+  return buf;
+}
+
 }  // namespace js

@@ -24,6 +24,7 @@ std::string absolutePath(const std::string& path);
 // `root` otherwise as `shownRoot` + the rest (results/validate/x.csv).
 std::string reportPath(const std::string& path, const std::string& root = "", const std::string& shownRoot = "");
 std::string formatDouble(double v, int digits = 10);   // %.{digits}g
+std::string formatNumber(const char* printfFormat, double v);   // one double, e.g. "%.2f"
 std::string trim(const std::string& s);
 // Single-quoted for /bin/sh, embedded quotes escaped.
 std::string shellQuote(const std::string& s);

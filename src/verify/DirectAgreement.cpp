@@ -23,14 +23,9 @@ namespace js {
 
 namespace {
 
-std::string fmt(const char* f, double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, f, v);
-  return buf;
-}
-std::string ps(double s) { return fmt("%.2f", s * 1e12); }
-std::string ff(double f) { return fmt("%.2f", f * 1e15); }
-std::string pct(double e) { return fmt("%+.2f %%", e * 100); }
+std::string ps(double s) { return formatNumber("%.2f", s * 1e12); }
+std::string ff(double f) { return formatNumber("%.2f", f * 1e15); }
+std::string pct(double e) { return formatNumber("%+.2f %%", e * 100); }
 std::string edgeName(int e) { return e > 0 ? "rise" : e < 0 ? "fall" : "-"; }
 
 std::string kitNetlist(const FlowPaths& p) { return p.netlist(); }

@@ -3,17 +3,9 @@
 #include <cmath>
 #include <cstdio>
 
+#include "util/FileUtil.h"
+
 namespace js {
-
-namespace {
-
-std::string fmt(const char* f, double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, f, v);
-  return buf;
-}
-
-}  // namespace
 
 std::string DirectSummary::arcRows(const std::vector<CellAgreement>& cells) {
   std::string s =
@@ -22,8 +14,8 @@ std::string DirectSummary::arcRows(const std::vector<CellAgreement>& cells) {
   for (const auto& c : cells)
     for (const auto& a : c.arcs)
       s += "| " + c.corner + " | " + c.cell + " | " + a.arc + " | " + std::to_string(a.points) + " | " +
-           std::to_string(a.judged) + " | " + (a.judged ? fmt("%+.2f %%", 100 * a.worstDelayError) : "-") + " | " +
-           fmt("%+.2f %%", 100 * a.worstTransitionError) + " | " + std::to_string(a.small) + " | " +
+           std::to_string(a.judged) + " | " + (a.judged ? formatNumber("%+.2f %%", 100 * a.worstDelayError) : "-") + " | " +
+           formatNumber("%+.2f %%", 100 * a.worstTransitionError) + " | " + std::to_string(a.small) + " | " +
            std::to_string(a.failed) + " | " + std::to_string(a.mismatched) + " | " + (a.pass ? "pass" : "FAIL") +
            " |\n";
   return s + "\n";
@@ -35,9 +27,9 @@ std::string DirectSummary::smallPoints(const std::vector<CellAgreement>& cells) 
     for (const auto& p : c.points)
       if (p.status == "ok" && p.small)
         rows += "| " + c.corner + " | " + c.cell + " | " + p.point.arc.label() + " | " +
-                fmt("%.4g", p.point.slew * 1e12) + " | " + fmt("%.4g", p.point.load * 1e15) + " | " +
-                fmt("%.3f", p.staDelay * 1e12) + " | " + fmt("%.3f", p.direct.delay * 1e12) + " | " +
-                fmt("%.3f", std::fabs(p.staDelay - p.direct.delay) * 1e12) + " |\n";
+                formatNumber("%.4g", p.point.slew * 1e12) + " | " + formatNumber("%.4g", p.point.load * 1e15) + " | " +
+                formatNumber("%.3f", p.staDelay * 1e12) + " | " + formatNumber("%.3f", p.direct.delay * 1e12) + " | " +
+                formatNumber("%.3f", std::fabs(p.staDelay - p.direct.delay) * 1e12) + " |\n";
   if (rows.empty()) return "No point has a direct delay of 10 ps or less.\n\n";
   return "| corner | cell | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | absolute error (ps) "
          "|\n|---|---|---|---:|---:|---:|---:|---:|\n" +

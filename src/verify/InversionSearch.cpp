@@ -28,12 +28,7 @@ namespace {
 
 const double kNaN = std::numeric_limits<double>::quiet_NaN();
 
-std::string fmt(const char* f, double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, f, v);
-  return buf;
-}
-std::string volts(double v) { return fmt("%.3f V", v); }
+std::string volts(double v) { return formatNumber("%.3f V", v); }
 std::string degrees(double t) { return formatDouble(t, 6); }
 
 bool inside(double v, const std::vector<double>& axis) {
@@ -63,7 +58,7 @@ double tableValue(const DirectResult& r, bool transition) {
 std::string TempPair::text() const { return degrees(cold) + "/" + degrees(hot) + " C"; }
 
 std::string InversionRow::crossingText(const InversionSide& s) const {
-  if (s.crossings.empty()) return "none in range (" + fmt("%.2f", vddMin) + "-" + fmt("%.2f", vddMax) + " V)";
+  if (s.crossings.empty()) return "none in range (" + formatNumber("%.2f", vddMin) + "-" + formatNumber("%.2f", vddMax) + " V)";
   std::string out;
   for (double c : s.crossings) out += (out.empty() ? "" : ", ") + volts(c);
   return out;
@@ -385,10 +380,10 @@ std::string InversionSearch::markdown(const std::vector<InversionRow>& rows, con
   md += "|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& r : rows) {
     std::string diff;
-    for (double d : r.differenceSteps) diff += (diff.empty() ? "" : ", ") + fmt("%.2f", d);
+    for (double d : r.differenceSteps) diff += (diff.empty() ? "" : ", ") + formatNumber("%.2f", d);
     md += "| " + r.cell + " | `" + r.arc + "` | " + r.table + " | " + r.pair.text() +
-          (r.extrapolated ? " EXTRAPOLATED" : "") + " | " + fmt("%.1f", r.slew * 1e12) + " | " +
-          fmt("%.2f", r.load * 1e15) + " | " + r.crossingText(r.liberty) + " | " + r.crossingText(r.direct) + " | " +
+          (r.extrapolated ? " EXTRAPOLATED" : "") + " | " + formatNumber("%.1f", r.slew * 1e12) + " | " +
+          formatNumber("%.2f", r.load * 1e15) + " | " + r.crossingText(r.liberty) + " | " + r.crossingText(r.direct) + " | " +
           (diff.empty() ? "-" : diff) + " | " + r.verdict + " |\n";
   }
   std::string gaps;
