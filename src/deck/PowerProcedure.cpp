@@ -18,8 +18,10 @@ std::string num(double v) { return formatDouble(v, 10); }
 std::string literal(const std::string& pin, bool level) { return (level ? "" : "!") + pin; }
 
 // The supply measures and energy sum of one edge (decks/meas_power.sp).
+// Window `edge` starts at edgeStart and the next one at nextStart (deck expressions).
 std::string energyLines(const CellModel& cell, const Corner& corner, const std::string& name, int edge,
-                        const std::string& loadTerm, const std::string& loadNote) {
+                        const std::string& edgeStart, const std::string& nextStart, const std::string& loadTerm,
+                        const std::string& loadNote) {
   TemplateText tPower = TemplateText::load("meas_power.sp");
   TemplateText tCharge = TemplateText::load("meas_charge.sp");
   SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
@@ -32,6 +34,8 @@ std::string energyLines(const CellModel& cell, const Corner& corner, const std::
   }
   return tPower.fill({{"NAME", name},
                       {"EDGE", std::to_string(edge)},
+                      {"EDGE_START", edgeStart},
+                      {"NEXT_START", nextStart},
                       {"LOAD_NOTE", loadNote},
                       {"SUPPLY_MEASURES", chop(measures)},
                       {"ENERGY_SUM", sum},
@@ -63,7 +67,10 @@ MeasureSpec PowerProcedure::outputMeasure(bool outputRises, const TimingArc& arc
 std::string PowerProcedure::outputMeasureLines(const CellModel& cell, const Corner& corner, const std::string& name,
                                                int edge) {
   std::string vout = railExpression(corner, cell.relatedPowerPin());
-  return energyLines(cell, corner, name, edge, "0.5*$load_v*" + vout + "^2", "and half the load's C V^2");
+  // The timing transient's window starts are its ws<k> vectors (decks/timing_transient.sp).
+  return energyLines(cell, corner, name, edge, "{$resplot}.ws" + std::to_string(edge),
+                     "{$resplot}.ws" + std::to_string(edge + 1), "0.5*$load_v*" + vout + "^2",
+                     "and half the load's C V^2");
 }
 
 std::vector<InputPowerProbe> PowerProcedure::plan(const CellModel& cell) {
@@ -169,7 +176,9 @@ DeckFragment PowerProcedure::write(const CellModel& cell, const std::vector<Inpu
     for (const char* table : {"rise_power", "fall_power"}) {
       std::string name = std::string(table) + "__" + p.name;
       int edge = std::string(table) == "rise_power" ? p.riseEdge : p.fallEdge;
-      measures += energyLines(cell, corner, name, edge, "0", "no output change, so no load term");
+      // decks/power_input.sp: windows of equal length win
+      measures += energyLines(cell, corner, name, edge, std::to_string(edge - 1) + "*{$resplot}.win",
+                              std::to_string(edge) + "*{$resplot}.win", "0", "no output change, so no load term");
       checks += tCheckMeas.fill({{"NAME", name}});
       store += tStore.fill({{"NAME", name}});
       vectors << "let " << name << " = vector(" << rows << ")*0\n";
