@@ -1,4 +1,4 @@
-          * {{PIN}}: {{LEVEL_FROM}} -> {{LEVEL_TO}} at edge {{EDGE_FIRST}}, back after {{EDGE_SPAN}} window(s)
+          * {{PIN}}: {{LEVEL_FROM}} -> {{LEVEL_TO}} at edge {{EDGE_FIRST}}, {{EDGE_BACK}}
           let pv1 = {{LEVEL_FROM}}*{{LEVEL_VECTOR}}
           let pv2 = {{LEVEL_TO}}*{{LEVEL_VECTOR}}
           let pdel = tdv + {{EDGE_START}}

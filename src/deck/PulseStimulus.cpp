@@ -36,7 +36,8 @@ std::string PulseStimulus::alterLines(const CellModel& cell, const std::vector<P
                         {"LEVEL_TO", l1 ? "1" : "0"},
                         {"EDGE_FIRST", std::to_string(first)},
                         {"EDGE_START", start},
-                        {"EDGE_SPAN", std::to_string(span)},
+                        {"EDGE_BACK", first && !back ? std::string("held to the end")
+                                                     : "back after " + std::to_string(span) + " window(s)"},
                         {"EDGE_SPAN_TIME", spanTime},
                         {"LEVEL_VECTOR", inputLevelVector(cell)}});
   }

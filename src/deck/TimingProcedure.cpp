@@ -93,26 +93,33 @@ std::vector<TransientKind> TimingProcedure::plan(const CellModel& cell) {
       if (!arc.when.empty()) whenTag += "__" + kv.first + (kv.second ? "1" : "0");
 
     if (arc.timingType == "combinational") {
-      // related pin 0 -> 1 -> 0; side inputs held at their sensitising levels.
-      TransientKind kind;
-      kind.name = arc.relatedPin + "__" + arc.pin + whenTag;
-      kind.description = "combinational " + arc.relatedPin + " -> " + arc.pin +
-                         (arc.when.empty() ? "" : " when " + arc.when);
-      kind.output = arc.pin;
-      kind.windows = 2;
-      for (int level : {0, 1, 0, 0}) {
-        PinLevels phase = arc.sideInputs;
-        phase[arc.relatedPin] = level != 0;
-        kind.phases.push_back(phase);
+      // One transient per input edge (related pin 0 -> 1, then 1 -> 0), each
+      // starting from the DC state before its edge; side inputs held at their
+      // sensitising levels.  A second edge in the same transient would start
+      // from a state held one window only: a node that floats in that state
+      // (isobufsrc_4's pull-up stack, a_27_297#) is then still far from where
+      // it settles, and the delay depends on the window (docs/liberty.md,
+      // "State before an edge").
+      for (int from : {0, 1}) {
+        TransientKind kind;
+        kind.output = arc.pin;
+        kind.windows = 1;
+        for (int level : {from, 1 - from, 1 - from}) {
+          PinLevels phase = arc.sideInputs;
+          phase[arc.relatedPin] = level != 0;
+          kind.phases.push_back(phase);
+        }
+        kind.outputLevels = simulateLevels(cell, arc.pin, kind.phases, 0);
+        if (kind.outputLevels[1] == kind.outputLevels[0])
+          throw FlowError(402, cell.name, "arc " + arc.relatedPin + "->" + arc.pin +
+                                              " is not sensitised by its side inputs");
+        bool outRises = kind.outputLevels[1] > kind.outputLevels[0];
+        kind.name = arc.relatedPin + "__" + arc.pin + whenTag + (outRises ? "__rise" : "__fall");
+        kind.description = "combinational " + arc.relatedPin + (from ? " fall" : " rise") + " -> " + arc.pin +
+                           (outRises ? " rise" : " fall") + (arc.when.empty() ? "" : " when " + arc.when);
+        addDelayMeasures(kind, arc, 1, whenTag);
+        kinds.push_back(kind);
       }
-      kind.outputLevels = simulateLevels(cell, arc.pin, kind.phases, 0);
-      if (kind.outputLevels[1] == kind.outputLevels[0])
-        throw FlowError(402, cell.name, "arc " + arc.relatedPin + "->" + arc.pin +
-                                            " is not sensitised by its side inputs");
-      std::string suffix = whenTag;
-      addDelayMeasures(kind, arc, 1, suffix);
-      addDelayMeasures(kind, arc, 2, suffix);
-      kinds.push_back(kind);
     } else if ((arc.timingType == "rising_edge" || arc.timingType == "falling_edge") && f.latch) {
       // Latch opening edge.  Phase 0: transparent, output = q0; edge 1 closes
       // the latch; edge 2 moves the data; edge 3 opens it and the output

@@ -52,10 +52,11 @@ setplot new
 set resplot = $curplot
 let pt_index = vector(8)
 let npts = 8
-let status__A__Y = vector(npts)*0 - 1
+let status__A__Y__fall = vector(npts)*0 - 1
 let cell_fall__A__Y = vector(npts)*0
 let fall_transition__A__Y = vector(npts)*0
 let fall_power__A__Y = vector(npts)*0
+let status__A__Y__rise = vector(npts)*0 - 1
 let cell_rise__A__Y = vector(npts)*0
 let rise_transition__A__Y = vector(npts)*0
 let rise_power__A__Y = vector(npts)*0
@@ -71,7 +72,7 @@ foreach vdd_v 1.8 0.9
     let max_delay = 0
     let is = 0
     foreach tramp_v 1.666666667e-11 1.666666667e-10
-      * --- A__Y: combinational A -> Y
+      * --- A__Y__fall: combinational A rise -> Y fall
       let win = 1e-09 + 1*$tramp_v
       * The edge step accepted at the previous load of this slew row: when the
       * window's own step is coarser, this load would fail the edge check
@@ -105,13 +106,12 @@ foreach vdd_v 1.8 0.9
           * Edge k starts at tdv + ws<k>; the transient ends one window after the last.
           let ws1 = 0
           let ws2 = ws1 + win
-          let ws3 = ws2 + win
           * Stimulus: no alterparam, so no reset: temp and options persist
-          * A: 0 -> 1 at edge 1, back after 1 window(s)
+          * A: 0 -> 1 at edge 1, held to the end
           let pv1 = 0*vdd_now
           let pv2 = 1*vdd_now
           let pdel = tdv + ws1
-          let pwid = (ws2 - ws1) - $tramp_v
+          let pwid = 1000*win - $tramp_v
           let pper = 1000*win
           set pv1_s = "$&pv1"
           set pv2_s = "$&pv2"
@@ -119,7 +119,7 @@ foreach vdd_v 1.8 0.9
           set pwid_s = "$&pwid"
           set pper_s = "$&pper"
           alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
-          let tstop = tdv + ws3
+          let tstop = tdv + ws2
           let tstep = win/400
           if refined = 0
             if step_guess > 0
@@ -155,12 +155,6 @@ foreach vdd_v 1.8 0.9
           set e1_s = "$&m1"
           set r1_s = "$&r1"
           set c1_s = "$&c1"
-          let m2 = 0.05*win + ws2
-          let r2 = (tdv + ws2 + $tramp_v)*1.00001
-          let c2 = ws3 + 0.099*win
-          set e2_s = "$&m2"
-          set r2_s = "$&r2"
-          set c2_s = "$&c2"
           tran $tstep_s $tstop_s
           rusage trantime
           set tplot = $curplot
@@ -172,10 +166,12 @@ foreach vdd_v 1.8 0.9
           * fall_power__A__Y: energy from the supplies over window 1 less the static
           * current (and half the load's C V^2); issue 16, docs/liberty.md "Internal power".
           * After tran the current plot is the transient's: loop vectors are read from $resplot.
-          let pw_a = (1 - 0.95)*{$resplot}.win
-          let pw_p = (1 - 0.91)*{$resplot}.win
-          let pw_b = (1 + 0.05)*{$resplot}.win
-          let pw_q = (1 + 0.09)*{$resplot}.win
+          * Window 1 starts at {$resplot}.ws1, the next at {$resplot}.ws2 (a latch's
+          * set-up windows are shorter than win); the edge comes 0.1 win into its window.
+          let pw_a = {$resplot}.ws1 + 0.05*{$resplot}.win
+          let pw_p = {$resplot}.ws1 + 0.09*{$resplot}.win
+          let pw_b = {$resplot}.ws2 + 0.05*{$resplot}.win
+          let pw_q = {$resplot}.ws2 + 0.09*{$resplot}.win
           set pw_a_s = "$&pw_a"
           set pw_p_s = "$&pw_p"
           set pw_b_s = "$&pw_b"
@@ -217,17 +213,209 @@ foreach vdd_v 1.8 0.9
           if pw_ok = 1
             let fall_power__A__Y = -({$resplot}.vdd_now*(fall_power__A__Y__q_VPB - (pw_b - pw_a)*(fall_power__A__Y__i0_VPB + fall_power__A__Y__i1_VPB)/2) + {$resplot}.vdd_now*(fall_power__A__Y__q_VPWR - (pw_b - pw_a)*(fall_power__A__Y__i0_VPWR + fall_power__A__Y__i1_VPWR)/2)) - 0.5*$load_v*{$resplot}.vdd_now^2
           end
+          let sw0 = 1e30
+          meas tran sw0 FIND v(Y) AT=$c0_s
+          let sw1 = 1e30
+          meas tran sw1 FIND v(Y) AT=$c1_s
+          setplot $resplot
+          let swing_ok = 1
+          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+          let swing_err = abs({$tplot}.sw0 - 1*vdd_now)
+          if swing_err > 0.05*vdd_now
+            let swing_ok = 0
+          end
+          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+          let swing_err = abs({$tplot}.sw1 - 0*vdd_now)
+          if swing_err > 0.05*vdd_now
+            let swing_ok = 0
+          end
+          let meas_ok = 1
+          let meas_value = {$tplot}.cell_fall__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.fall_transition__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let meas_value = {$tplot}.fall_power__A__Y
+          if meas_value > 1e29
+            let meas_ok = 0
+          end
+          let delay_here = 0
+          let trans_here = 0
+          let trans_min = 1e30
+          let edge_step = 0
+          let accept = 1
+          if swing_ok = 1
+            if meas_ok = 1
+              * The step must resolve the output edge: at most 1/20 of the
+              * fastest transition measured, else once more with a finer step.
+              let meas_value = {$tplot}.fall_transition__A__Y
+              if meas_value < trans_min
+                let trans_min = meas_value
+              end
+              let edge_step = trans_min/20
+              if tstep > edge_step
+                if refined = 0
+                  let fine_step = 0.5*edge_step
+                  let refined = 1
+                  let accept = 0
+                end
+              end
+            end
+          end
+          if swing_ok = 1
+            if accept = 1
+              if meas_ok = 1
+              let meas_value = {$tplot}.cell_fall__A__Y
+              if meas_value > delay_here
+                let delay_here = meas_value
+              end
+              let cell_fall__A__Y[p] = {$tplot}.cell_fall__A__Y
+              let meas_value = {$tplot}.fall_transition__A__Y
+              if meas_value > trans_here
+                let trans_here = meas_value
+              end
+              let fall_transition__A__Y[p] = {$tplot}.fall_transition__A__Y
+              let fall_power__A__Y[p] = {$tplot}.fall_power__A__Y
+                let status__A__Y__fall[p] = 0
+              else
+                let status__A__Y__fall[p] = 2
+              end
+              let done = 1
+              let step_guess = edge_step
+              * next load: a window several times the slowest response seen
+              let win = 6*(delay_here + trans_here) + 1*$tramp_v
+              if win < 2e-10
+                let win = 2e-10
+              end
+              if setup_win = 0
+                let dec = 10^(floor(log10(win)) - 1)
+                let setup_win = ceil(win/dec)*dec
+              end
+              if delay_here > max_delay
+                let max_delay = delay_here
+              end
+            end
+          else
+            let tries = tries + 1
+            let win = win*4
+            * an output that did not settle: set-up windows grow with the window again
+            let setup_win = 0
+            if tries >= 11
+              let status__A__Y__fall[p] = 1
+              let done = 1
+              let win = 1e-09 + 1*$tramp_v
+            end
+          end
+          * For bench_cells: simulated time, step cap, accepted, output settled
+          echo JS_TRAN A__Y__fall $&tstop $&tstep $&accept $&swing_ok
+          destroy $tplot
+          setplot $resplot
+        end
+        let il = il + 1
+      end
+      * --- A__Y__rise: combinational A fall -> Y rise
+      let win = 1e-09 + 1*$tramp_v
+      * The edge step accepted at the previous load of this slew row: when the
+      * window's own step is coarser, this load would fail the edge check
+      * (transitions grow with load), so it starts at the re-run's half edge
+      * step and the coarse first transient is not run.
+      let step_guess = 0
+      * Windows that only set a state (a latch's close and data edges) last
+      * the window of the row's lightest load, not the heavier loads' longer one.
+      let setup_win = 0
+      let il = 0
+      foreach load_v 1e-15 1e-14
+        let p = (((iv*1 + it)*2 + is)*2 + il)
+        let pt_index[p] = p
+        let tries = 0
+        let fine_step = 0
+        let refined = 0
+        let done = 0
+        alter cload c=$load_v
+        while done = 0
+          * Round the window up to two significant digits: the measurement
+          * times below are then exact in the 6 digits $& prints.
+          let dec = 10^(floor(log10(win)) - 1)
+          let win = ceil(win/dec)*dec
+          let tdv = win/10
+          let swin = win
+          if setup_win > 0
+            if setup_win < win
+              let swin = setup_win
+            end
+          end
+          * Edge k starts at tdv + ws<k>; the transient ends one window after the last.
+          let ws1 = 0
+          let ws2 = ws1 + win
+          * Stimulus: no alterparam, so no reset: temp and options persist
+          * A: 1 -> 0 at edge 1, held to the end
+          let pv1 = 1*vdd_now
+          let pv2 = 0*vdd_now
+          let pdel = tdv + ws1
+          let pwid = 1000*win - $tramp_v
+          let pper = 1000*win
+          set pv1_s = "$&pv1"
+          set pv2_s = "$&pv2"
+          set pdel_s = "$&pdel"
+          set pwid_s = "$&pwid"
+          set pper_s = "$&pper"
+          alter @V_A[pulse] = [ $pv1_s $pv2_s $pdel_s $tramp_v $tramp_v $pwid_s $pper_s ]
+          let tstop = tdv + ws2
+          let tstep = win/400
+          if refined = 0
+            if step_guess > 0
+              if tstep > step_guess
+                let fine_step = 0.5*step_guess
+                let refined = 1
+              end
+            end
+          end
+          if fine_step > 0
+            if fine_step < tstep
+              let tstep = fine_step
+            end
+          end
+          set tstop_s = "$&tstop"
+          set tstep_s = "$&tstep"
+          let vlo = 0.2*vdd_now
+          let vhi = 0.8*vdd_now
+          let vin_th = 0.5*vdd_now
+          let vout_th = 0.5*vdd_now
+          set vlo_s = "$&vlo"
+          set vhi_s = "$&vhi"
+          set vin_s = "$&vin_th"
+          set vout_s = "$&vout_th"
+          * Input edge k starts at tdv + ws<k>.  Measurements open half a
+          * tdv before it; the charge integral closes just after the ramp.
+          * Swing checks: before the first edge, before each later edge, at the end.
+          let c0 = 0.05*win
+          set c0_s = "$&c0"
+          let m1 = 0.05*win + ws1
+          let r1 = (tdv + ws1 + $tramp_v)*1.00001
+          let c1 = ws2 + 0.099*win
+          set e1_s = "$&m1"
+          set r1_s = "$&r1"
+          set c1_s = "$&c1"
+          tran $tstep_s $tstop_s
+          rusage trantime
+          set tplot = $curplot
+          * Measurements: pre-set so a failed meas cannot leave an old value
           let cell_rise__A__Y = 1e30
-          meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e2_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e2_s
+          meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e1_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e1_s
           let rise_transition__A__Y = 1e30
-          meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e2_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e2_s
-          * rise_power__A__Y: energy from the supplies over window 2 less the static
+          meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e1_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e1_s
+          * rise_power__A__Y: energy from the supplies over window 1 less the static
           * current (and half the load's C V^2); issue 16, docs/liberty.md "Internal power".
           * After tran the current plot is the transient's: loop vectors are read from $resplot.
-          let pw_a = (2 - 0.95)*{$resplot}.win
-          let pw_p = (2 - 0.91)*{$resplot}.win
-          let pw_b = (2 + 0.05)*{$resplot}.win
-          let pw_q = (2 + 0.09)*{$resplot}.win
+          * Window 1 starts at {$resplot}.ws1, the next at {$resplot}.ws2 (a latch's
+          * set-up windows are shorter than win); the edge comes 0.1 win into its window.
+          let pw_a = {$resplot}.ws1 + 0.05*{$resplot}.win
+          let pw_p = {$resplot}.ws1 + 0.09*{$resplot}.win
+          let pw_b = {$resplot}.ws2 + 0.05*{$resplot}.win
+          let pw_q = {$resplot}.ws2 + 0.09*{$resplot}.win
           set pw_a_s = "$&pw_a"
           set pw_p_s = "$&pw_p"
           set pw_b_s = "$&pw_b"
@@ -273,38 +461,19 @@ foreach vdd_v 1.8 0.9
           meas tran sw0 FIND v(Y) AT=$c0_s
           let sw1 = 1e30
           meas tran sw1 FIND v(Y) AT=$c1_s
-          let sw2 = 1e30
-          meas tran sw2 FIND v(Y) AT=$c2_s
           setplot $resplot
           let swing_ok = 1
           * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
-          let swing_err = abs({$tplot}.sw0 - 1*vdd_now)
+          let swing_err = abs({$tplot}.sw0 - 0*vdd_now)
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
           end
           * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
-          let swing_err = abs({$tplot}.sw1 - 0*vdd_now)
-          if swing_err > 0.05*vdd_now
-            let swing_ok = 0
-          end
-          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
-          let swing_err = abs({$tplot}.sw2 - 1*vdd_now)
+          let swing_err = abs({$tplot}.sw1 - 1*vdd_now)
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
           end
           let meas_ok = 1
-          let meas_value = {$tplot}.cell_fall__A__Y
-          if meas_value > 1e29
-            let meas_ok = 0
-          end
-          let meas_value = {$tplot}.fall_transition__A__Y
-          if meas_value > 1e29
-            let meas_ok = 0
-          end
-          let meas_value = {$tplot}.fall_power__A__Y
-          if meas_value > 1e29
-            let meas_ok = 0
-          end
           let meas_value = {$tplot}.cell_rise__A__Y
           if meas_value > 1e29
             let meas_ok = 0
@@ -326,10 +495,6 @@ foreach vdd_v 1.8 0.9
             if meas_ok = 1
               * The step must resolve the output edge: at most 1/20 of the
               * fastest transition measured, else once more with a finer step.
-              let meas_value = {$tplot}.fall_transition__A__Y
-              if meas_value < trans_min
-                let trans_min = meas_value
-              end
               let meas_value = {$tplot}.rise_transition__A__Y
               if meas_value < trans_min
                 let trans_min = meas_value
@@ -347,17 +512,6 @@ foreach vdd_v 1.8 0.9
           if swing_ok = 1
             if accept = 1
               if meas_ok = 1
-              let meas_value = {$tplot}.cell_fall__A__Y
-              if meas_value > delay_here
-                let delay_here = meas_value
-              end
-              let cell_fall__A__Y[p] = {$tplot}.cell_fall__A__Y
-              let meas_value = {$tplot}.fall_transition__A__Y
-              if meas_value > trans_here
-                let trans_here = meas_value
-              end
-              let fall_transition__A__Y[p] = {$tplot}.fall_transition__A__Y
-              let fall_power__A__Y[p] = {$tplot}.fall_power__A__Y
               let meas_value = {$tplot}.cell_rise__A__Y
               if meas_value > delay_here
                 let delay_here = meas_value
@@ -369,9 +523,9 @@ foreach vdd_v 1.8 0.9
               end
               let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
               let rise_power__A__Y[p] = {$tplot}.rise_power__A__Y
-                let status__A__Y[p] = 0
+                let status__A__Y__rise[p] = 0
               else
-                let status__A__Y[p] = 2
+                let status__A__Y__rise[p] = 2
               end
               let done = 1
               let step_guess = edge_step
@@ -394,13 +548,13 @@ foreach vdd_v 1.8 0.9
             * an output that did not settle: set-up windows grow with the window again
             let setup_win = 0
             if tries >= 11
-              let status__A__Y[p] = 1
+              let status__A__Y__rise[p] = 1
               let done = 1
               let win = 1e-09 + 1*$tramp_v
             end
           end
           * For bench_cells: simulated time, step cap, accepted, output settled
-          echo JS_TRAN A__Y $&tstop $&tstep $&accept $&swing_ok
+          echo JS_TRAN A__Y__rise $&tstop $&tstep $&accept $&swing_ok
           destroy $tplot
           setplot $resplot
         end
@@ -588,7 +742,7 @@ setplot $resplot
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata results.txt pt_index status__A__Y cell_fall__A__Y fall_transition__A__Y fall_power__A__Y cell_rise__A__Y rise_transition__A__Y rise_power__A__Y
+wrdata results.txt pt_index status__A__Y__fall cell_fall__A__Y fall_transition__A__Y fall_power__A__Y status__A__Y__rise cell_rise__A__Y rise_transition__A__Y rise_power__A__Y
 setplot $lkplot
 wrdata leakage.txt lk_index lkstatus__leakage__s0 leakage__s0 lkstatus__leakage__s1 leakage__s1
 setplot $capplot

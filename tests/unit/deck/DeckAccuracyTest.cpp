@@ -1,10 +1,13 @@
-// Issue 18, item 4: the faster timing deck (step carried from the previous
-// load, windows of one input ramp, short set-up windows of a latch) gives
-// every sampled table value within 0.5 % of the deck before it, or within the
-// absolute floor below where 0.5 % is finer than that deck's own numerical
-// error.  The sample (tests/cases/deck/present_deck_sample.csv) is one slew
-// row of three cells at the kit's tt_025C_1v80 grid, as the deck before issue
-// 18 measured it, beside the same deck with a 10x finer time step.
+// Issue 18, item 4: a faster timing deck must give every sampled table value
+// within 0.5 % of the deck the sample was taken with, or within the absolute
+// floor below where 0.5 % is finer than that deck's own numerical error.  The
+// sample (tests/cases/deck/present_deck_sample.csv, written by
+// scripts/deck_accuracy_sample.sh) is one slew row of three cells at the kit's
+// tt_025C_1v80 grid, beside the same deck with a 10x finer time step.  It was
+// retaken when each combinational edge got a transient of its own from its DC
+// state (docs/liberty.md, "State before an edge"), which moved isobufsrc_4's
+// SLEEP -> X rise by up to 3.8 %: a change of what is measured, not of the
+// step.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -49,12 +52,12 @@ std::vector<SampleValue> readSample() {
 }
 }  // namespace
 
-TEST(DeckAccuracy, SampleWithinHalfPercentOfTheDeckBefore) {
-  // The deck before issue 18 is itself uncertain by this much where 0.5 % is
-  // finer than its error: at the one sampled value where it is more than
-  // 0.5 % off the 10x finer step (isobufsrc_4 cell_fall SLEEP->X, 1.5 ns,
-  // 1.41 fF: 1.3015 ps against 1.3296 ps, 28.1 fs; reports/performance.md).
-  const double floorSeconds = 28e-15;
+TEST(DeckAccuracy, SampleWithinHalfPercentOfTheSampledDeck) {
+  // The sampled deck is itself uncertain by this much where 0.5 % is finer
+  // than its error: at the one sampled value where it is more than 0.5 % off
+  // the 10x finer step (isobufsrc_4 cell_fall SLEEP->X, 1.5 ns, 1.41 fF:
+  // 1.3102 ps against 1.3325 ps, 22.4 fs).
+  const double floorSeconds = 23e-15;
   const std::string cornerFile = test::sourceDir() + "/corners/tt_025C_1v80.corner";
   const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/deck-accuracy";
   makeDirs(dir);
@@ -85,13 +88,13 @@ TEST(DeckAccuracy, SampleWithinHalfPercentOfTheDeckBefore) {
     ASSERT_EQ(r.status, "ok") << s.cell << " " << s.measure;
     double diff = std::fabs(r.value - s.present);
     std::ostringstream where;
-    where << s.cell << " " << s.measure << " slew " << s.slew << " load " << s.load << ": before " << s.present
+    where << s.cell << " " << s.measure << " slew " << s.slew << " load " << s.load << ": sampled " << s.present
           << ", now " << r.value << ", 10x finer step " << s.fine;
     if (diff <= 0.005 * std::fabs(s.present)) {
       ++relative;
       continue;
     }
-    // Past 0.5 %: only where the deck before was itself off the finer step
+    // Past 0.5 %: only where the sampled deck was itself off the finer step
     // by more than 0.5 %, and then by no more than the floor.
     ++floored;
     EXPECT_GT(std::fabs(s.present - s.fine), 0.005 * std::fabs(s.fine)) << where.str();

@@ -49,17 +49,24 @@ TEST(DeckWriter, GoldenFunctionDeck) {
   compareGolden(FunctionDeck::write(inverter(), "MODELS/sky130.lib.spice"), "inv_function.golden.sp");
 }
 
-TEST(DeckWriter, InverterKindMeasuresBothEdges) {
+TEST(DeckWriter, InverterKindPerEdgeFromItsDcState) {
+  // One transient per input edge, each from the DC state before it: the
+  // related pin starts at 0 in the first kind and at 1 in the second.
   auto kinds = TimingProcedure::plan(inverter());
-  ASSERT_EQ(kinds.size(), 1u);
-  const auto& k = kinds[0];
-  EXPECT_EQ(k.name, "A__Y");
-  EXPECT_EQ(k.outputLevels, (std::vector<int>{1, 0, 1, 1}));
+  ASSERT_EQ(kinds.size(), 2u);
+  EXPECT_EQ(kinds[0].name, "A__Y__fall");
+  EXPECT_EQ(kinds[1].name, "A__Y__rise");
+  for (const auto& k : kinds) EXPECT_EQ(k.windows, 1);
+  EXPECT_FALSE(kinds[0].phases[0].at("A"));
+  EXPECT_TRUE(kinds[1].phases[0].at("A"));
+  EXPECT_EQ(kinds[0].outputLevels, (std::vector<int>{1, 0, 0}));
+  EXPECT_EQ(kinds[1].outputLevels, (std::vector<int>{0, 1, 1}));
   std::vector<std::string> names;
-  for (const auto& m : k.measures) names.push_back(m.name);
+  for (const auto& k : kinds)
+    for (const auto& m : k.measures) names.push_back(m.name);
   EXPECT_EQ(names, (std::vector<std::string>{"cell_fall__A__Y", "fall_transition__A__Y", "fall_power__A__Y",
                                              "cell_rise__A__Y", "rise_transition__A__Y", "rise_power__A__Y"}));
-  EXPECT_EQ(k.measures[0].timingSense, "negative_unate");
+  EXPECT_EQ(kinds[0].measures[0].timingSense, "negative_unate");
   auto probes = CapacitanceProcedure::plan(inverter(), kinds);
   ASSERT_EQ(probes.size(), 1u);
   EXPECT_EQ(probes[0].pin, "A");
@@ -80,12 +87,12 @@ TEST(DeckWriter, LatchKindsPreconditionTheState) {
   cell.arcs = {{"Q", "D", "combinational", "positive_unate", "", {{"SLEEP_B", true}}},
                {"Q", "SLEEP_B", "rising_edge", "non_unate", "", {}}};
   auto kinds = TimingProcedure::plan(cell);
-  ASSERT_EQ(kinds.size(), 3u);
-  EXPECT_EQ(kinds[1].name, "SLEEP_B__Q__rise");
-  EXPECT_EQ(kinds[1].windows, 3);
+  ASSERT_EQ(kinds.size(), 4u);   // D -> Q: one kind per edge; SLEEP_B -> Q: one per output edge
+  EXPECT_EQ(kinds[2].name, "SLEEP_B__Q__rise");
+  EXPECT_EQ(kinds[2].windows, 3);
   // closes with Q = 0, data moves to 1 while closed, opens: Q rises at edge 3 only
-  EXPECT_EQ(kinds[1].outputLevels, (std::vector<int>{0, 0, 0, 1}));
-  EXPECT_EQ(kinds[2].outputLevels, (std::vector<int>{1, 1, 1, 0}));
+  EXPECT_EQ(kinds[2].outputLevels, (std::vector<int>{0, 0, 0, 1}));
+  EXPECT_EQ(kinds[3].outputLevels, (std::vector<int>{1, 1, 1, 0}));
   // SLEEP_B's capacitance is probed with D = 1 (as it opens in the rise kind)
   auto probes = CapacitanceProcedure::plan(cell, kinds);
   ASSERT_EQ(probes.size(), 2u);

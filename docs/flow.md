@@ -32,9 +32,11 @@ corners, rails, grids, thresholds: src/corner (Corner, CharGrid, Thresholds, Pvt
    loops over VDD (and every swept rail of its own, `supply.X = a b`),
    temperature and slew inside ngspice. Per arc a *transient kind*: the input
    levels before and after each edge, the output levels expected, and the
-   measurements (`cell_rise__A__X`...). Combinational arcs use two edges
-   (related pin 0→1→0 with the side inputs at their sensitising levels); the
-   latch's SLEEP_B→Q arc uses three (close the latch, move D, open it).
+   measurements (`cell_rise__A__X`...). A combinational arc has one kind per
+   input edge (related pin 0→1, and 1→0, the side inputs at their
+   sensitising levels), each starting from the DC state before its edge
+   (docs/liberty.md, "State before an edge"); the latch's SLEEP_B→Q arc uses
+   three edges in one transient (close the latch, move D, open it).
 5. **ngspice** (`NgspiceRunner`): `ngspice -b deck.sp -o ngspice.log` in its
    own folder with a `.spiceinit` from `decks/spiceinit` (`set num_threads=1`:
    parallel sessions run ~10× slower without it). A deck ngspice rejects, or

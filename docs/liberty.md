@@ -49,6 +49,29 @@ Choices the kit's format leaves open:
   with JS-1005 naming the cell, the arc, the table and the point, and no
   output file is left (an older one is removed).
 
+### State before an edge
+
+Every combinational arc's edge is measured in a transient of its own that
+starts from the DC operating point of the inputs before the edge (related pin
+low for the first, high for the second), as the direct reference deck
+(`decks/direct_point.sp`) does.  Until this change both edges of an arc ran in
+one transient, the second starting one window after the first, with only the
+output checked as settled (within 5 % of its rail).  An internal node that
+floats in the held state does not settle in a window: in
+`lpflow_isobufsrc_4` with `SLEEP` high and `A` high, the pull-up stack's middle
+node `a_27_297#` sits at 0.29 V at DC (ss, 1.60 V, 100 °C) but still at 0.71 V
+1 ns after `SLEEP` rose (0.59 V after 10 ns, 0.42 V after 1 µs), so `SLEEP`
+falling found it half charged, and `cell_rise` `SLEEP -> X` came out up to
+4.9 % short of the direct runs at light load (reports/direct-agreement.md,
+before: −4.47 % delay, +5.74 % transition at hot-sign-off).  Measured at
+tt_025C_1v80 (one slew row, every lab cell), the change moves that arc by up
+to 3.8 %, `lpflow_inputiso1n_1` `cell_fall A -> X` by 1.3 % and the latch's
+`D -> Q` `cell_fall` by 1.0 % (light load); every other delay and transition
+by less than 0.1 %.  Such a table value is the cell's delay after the state
+has been held long; an edge that follows the previous one within a few
+nanoseconds can be faster.  The latch's opening arcs keep their three edges
+(close, move the data, open): the state they hold is the latch's own.
+
 ## The lpflow family: level shifters, decaps, bleeder (issue 16)
 
 `make lib CELLS=lpflow` (or any `CELLS=NAME` with a `cells/NAME.cells` file)

@@ -178,18 +178,18 @@ against 1.3296 ps, 28.1 fs (2.1 %).  This deck gives 1.3102 ps there: 8.7 fs
 (0.67 %) from the deck before and closer to the finer step.  Every other
 value of the three cells' 7×7 tables is within 0.17 % of the deck before.
 
-The test `DeckAccuracy.SampleWithinHalfPercentOfTheDeckBefore`
+The test `DeckAccuracy.SampleWithinHalfPercentOfTheSampledDeck`
 (tests/unit/deck/DeckAccuracyTest.cpp) runs one slew row of each of the three
-cells (168 values: tests/cases/deck/present_deck_sample.csv holds the deck
-before's and the 10× finer step's values) and requires each within 0.5 % of
-the deck before, or — only where the deck before is itself more than 0.5 %
-off the finer step — within the 28 fs floor measured above.  Wall time 242 s
-on this loaded machine, 66 s CPU (one session at a time).  With this deck
-the whole suite passes (241 tests, `ctest -j3`, 2127 s wall on the loaded
-machine), among them the direct-run agreement at lab-nominal
-(`DirectAgreement.LabNominalCellsAndChainAgreeWithDirectRuns`), the planted
-faults and `SlewPartRun` (parts still equal the whole session: the carried
-step and set-up window start afresh at every slew row).
+cells (168 values: tests/cases/deck/present_deck_sample.csv holds the sampled
+deck's and the 10× finer step's values) and requires each within 0.5 % of
+the sampled deck, or — only where that deck is itself more than 0.5 % off
+the finer step — within a floor of that measured error.  The sample was
+retaken (`bash scripts/deck_accuracy_sample.sh`) when each combinational edge
+got a transient of its own, starting from its DC state (docs/liberty.md,
+"State before an edge"): that moves what is measured (isobufsrc_4's
+`SLEEP -> X` rise by up to 3.8 %), not the step.  With it the one sampled
+value more than 0.5 % off the finer step is isobufsrc_4 cell_fall SLEEP→X,
+1.5 ns, 1.41 fF: 1.3102 ps against 1.3325 ps (22.4 fs, the floor).
 
 ## Where the time goes, per cell (`bench_cells`)
 
