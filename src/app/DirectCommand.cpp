@@ -102,6 +102,7 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
            ", worst transition " + pct(a.worstTransitionError);
       if (a.failed || a.mismatched)
         s += ", " + std::to_string(a.failed) + " failed and " + std::to_string(a.mismatched) + " edge-mismatched points";
+      if (a.outsideAxes) s += ", " + std::to_string(a.outsideAxes) + " point(s) off the table's axes";
       if (a.outOfTolerance)
         s += "; " + std::to_string(a.outOfTolerance) + " point(s) out of tolerance, " +
              std::to_string(a.interpolationOnly) +
@@ -173,7 +174,9 @@ int runDirectCommand(int argc, char** argv) {
         std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
                     corner.name.c_str(), cell.c_str(), arc.arc.c_str(), arc.worstDelayError * 100, arc.judged,
                     arc.small, arc.worstTransitionError * 100, arc.pass ? "" : "  FAIL",
-                    arc.failed || arc.mismatched ? "  (failed or mismatched points)" : "");
+                    arc.failed || arc.mismatched   ? "  (failed or mismatched points)"
+                    : arc.outsideAxes              ? "  (points off the table's axes)"
+                                                   : "");
         if (!arc.pass) ++failures;
       }
       for (const auto& p : c.points)

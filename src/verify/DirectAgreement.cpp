@@ -263,6 +263,7 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
     ArcSummary& a = out.arcs[index[label]];
     ++a.points;
     if (c.status == "edge_mismatch") ++a.mismatched;
+    else if (c.status == "outside_axes") ++a.outsideAxes;
     else if (c.status != "ok") ++a.failed;
     else {
       if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;
@@ -283,7 +284,8 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
     }
   }
   for (auto& a : out.arcs)
-    a.pass = a.failed == 0 && a.mismatched == 0 && a.judged > 0 && std::fabs(a.worstDelayError) <= out.tolerance &&
+    a.pass = a.failed == 0 && a.outsideAxes == 0 && a.mismatched == 0 && a.judged > 0 &&
+             std::fabs(a.worstDelayError) <= out.tolerance &&
              std::fabs(a.worstTransitionError) <= out.tolerance;
   return out;
 }
@@ -349,14 +351,14 @@ std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cel
     s += "### " + c.cell + " at " + c.corner + (c.pass() ? " — pass" : " — FAIL") + "\n\n";
     s += "Liberty: `" + reportPath(c.liberty) + "`\n\n";
     s += "| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | "
-         "worst small abs error (ps) | failed | edge mismatch | out of tolerance (of which interpolation only) | "
+         "worst small abs error (ps) | failed or off the axes | edge mismatch | out of tolerance (of which interpolation only) | "
          "worst error at their grid corners | result |\n";
     s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n";
     for (const auto& a : c.arcs)
       s += "| " + a.arc + " | " + std::to_string(a.points) + " | " + std::to_string(a.judged) + " | " +
            (a.judged ? pct(a.worstDelayError) : "-") + " | " + pct(a.worstTransitionError) + " | " +
            std::to_string(a.small) + " | " + (a.small ? ps(a.worstSmallAbsError) : "-") + " | " +
-           std::to_string(a.failed) + " | " + std::to_string(a.mismatched) + " | " +
+           std::to_string(a.failed + a.outsideAxes) + " | " + std::to_string(a.mismatched) + " | " +
            (a.outOfTolerance ? std::to_string(a.outOfTolerance) + " (" + std::to_string(a.interpolationOnly) + ")"
                              : std::string("0")) +
            " | " + (a.outOfTolerance ? pct(a.worstGridError) : "-") + " | " + (a.pass ? "pass" : "FAIL") + " |\n";

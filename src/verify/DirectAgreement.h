@@ -50,14 +50,16 @@ struct DirectComparison {
 // Per arc (related_pin, pin, input edge; latch enable also per data level).
 struct ArcSummary {
   std::string arc;                  // DirectArc::label()
-  size_t points = 0, judged = 0, small = 0, failed = 0, mismatched = 0;
+  size_t points = 0, judged = 0, small = 0, mismatched = 0;
+  size_t failed = 0;                // the direct run failed, or OpenSTA has no such arc
+  size_t outsideAxes = 0;           // OpenSTA read the point off a table's axes (extrapolated)
   double worstDelayError = 0;       // signed, largest |error| over judged points
   double worstTransitionError = 0;  // over all ok points (transitions are all > 10 ps)
   double worstSmallAbsError = 0;    // s, largest |sta - direct| over the small points
   // Over the grid corners of the out-of-tolerance points (DirectComparison::gridChecked).
   size_t outOfTolerance = 0, interpolationOnly = 0;   // ...and of those, corners all within tolerance
   double worstGridError = 0;        // signed, delay or transition
-  bool pass = false;                // no failed or mismatched point, both worsts within tolerance
+  bool pass = false;                // no failed, off-axes or mismatched point, both worsts within tolerance
 };
 
 struct CellAgreement {

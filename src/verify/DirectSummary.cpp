@@ -16,7 +16,7 @@ std::string DirectSummary::arcRows(const std::vector<CellAgreement>& cells) {
       s += "| " + c.corner + " | " + c.cell + " | " + a.arc + " | " + std::to_string(a.points) + " | " +
            std::to_string(a.judged) + " | " + (a.judged ? formatNumber("%+.2f %%", 100 * a.worstDelayError) : "-") + " | " +
            formatNumber("%+.2f %%", 100 * a.worstTransitionError) + " | " + std::to_string(a.small) + " | " +
-           std::to_string(a.failed) + " | " + std::to_string(a.mismatched) + " | " + (a.pass ? "pass" : "FAIL") +
+           std::to_string(a.failed + a.outsideAxes) + " | " + std::to_string(a.mismatched) + " | " + (a.pass ? "pass" : "FAIL") +
            " |\n";
   return s + "\n";
 }

@@ -1,6 +1,7 @@
 /* Hand-made kit-shaped header for the level-shifter test (not a kit file):
-   the kit's units and thresholds, a 1x7 delay template for the one slew row
-   the test measures, both supply rails in voltage_map, and the cell's area. */
+   the kit's units and thresholds, 1x7 delay and power templates for the one
+   slew row the test measures (and a 1-point input power template), both
+   supply rails in voltage_map, and the cell's area. */
 library ("kit-lsbuf__tt_025C_1v80") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -20,6 +21,16 @@ library ("kit-lsbuf__tt_025C_1v80") {
   }
   lu_table_template ("del_1_1_7") {
     variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+    index_1 ("1");
+    index_2 ("1, 2, 3, 4, 5, 6, 7");
+  }
+  power_lut_template ("power_inputs_1_1") {
+    variable_1 : "input_transition_time";
+    index_1 ("1");
+  }
+  power_lut_template ("power_outputs_1_1_7") {
+    variable_1 : "input_transition_time";
     variable_2 : "total_output_net_capacitance";
     index_1 ("1");
     index_2 ("1, 2, 3, 4, 5, 6, 7");

@@ -179,7 +179,7 @@ inline std::string describe(const CellAgreement& r) {
   for (const auto& a : r.arcs)
     s += "\n  " + r.corner + " " + a.arc + ": delay " + formatDouble(a.worstDelayError * 100, 3) + " %, transition " +
          formatDouble(a.worstTransitionError * 100, 3) + " %, " + std::to_string(a.failed) + " failed, " +
-         std::to_string(a.mismatched) + " edge-mismatched";
+         std::to_string(a.outsideAxes) + " off the axes, " + std::to_string(a.mismatched) + " edge-mismatched";
   return s;
 }
 
@@ -207,6 +207,7 @@ inline void expectCaught(const CellAgreement& r, const std::string& arcLabel, By
   ASSERT_NE(a, nullptr) << arcLabel << describe(r);
   EXPECT_FALSE(a->pass) << arcLabel << describe(r);
   EXPECT_EQ(a->failed, 0u) << "caught by a simulator failure, not by a value" << describe(r);
+  EXPECT_EQ(a->outsideAxes, 0u) << "caught off the table's axes, not by a value" << describe(r);
   EXPECT_EQ(a->mismatched, 0u) << describe(r);
   bool delay = std::fabs(a->worstDelayError) > r.tolerance, transition = std::fabs(a->worstTransitionError) > r.tolerance;
   bool caught = what == By::Delay ? delay : what == By::Transition ? transition : delay || transition;

@@ -51,6 +51,20 @@ protected:
   }
 };
 
+// Delays and transitions written in ps while the header says ns (x1000).
+class TimeInPicosecondsWriter : public LibertyWriter {
+public:
+  using LibertyWriter::LibertyWriter;
+
+protected:
+  void writeTable(const CellEntry& c, const ArcTables& a, const NldmTable& t) override {
+    NldmTable wrong = t;
+    for (auto& row : wrong.values)
+      for (double& v : row) v *= 1000.0;
+    LibertyWriter::writeTable(c, a, wrong);
+  }
+};
+
 // timing_sense inverted on the way out.
 class InvertedSenseWriter : public LibertyWriter {
 public:
@@ -109,12 +123,37 @@ void writerBugsAt(const std::string& cornerName) {
     expectCaught(r, "A v -> Y", By::Delay);
   }
   {
+    SCOPED_TRACE("delays and transitions written in ps under the ns header");
+    CellAgreement r =
+        validate(writeLib(libertyText(cornerName, clean, writerOf<TimeInPicosecondsWriter>()), clean, "time-ps"),
+                 kClkinv, cornerName, points);
+    expectCaught(r, "A ^ -> Y", By::Delay);
+    expectCaught(r, "A v -> Y", By::Delay);
+  }
+  {
     SCOPED_TRACE("load index written in fF under the pF header");
+    // The load axis moves 1000x up: a validation load below its new first
+    // point is one OpenSTA would extrapolate to, which the axis check refuses
+    // before comparing (issue 11, item 3); a load inside it reads a value far
+    // out of tolerance.  Every point is caught one of the two ways, none by a
+    // simulator failure.
     CellAgreement r =
         validate(writeLib(libertyText(cornerName, clean, writerOf<LoadInFemtofaradsWriter>()), clean, "load-fF"),
                  kClkinv, cornerName, points);
-    expectCaught(r, "A ^ -> Y", By::Either);
-    expectCaught(r, "A v -> Y", By::Either);
+    for (const char* label : {"A ^ -> Y", "A v -> Y"}) {
+      const ArcSummary* a = r.arc(label);
+      ASSERT_NE(a, nullptr) << label;
+      EXPECT_FALSE(a->pass) << describe(r);
+      EXPECT_EQ(a->failed, 0u) << describe(r);
+      EXPECT_GT(a->points, 0u);
+      for (const auto& p : r.points) {
+        if (p.point.arc.label() != label) continue;
+        bool offAxes = p.status == "outside_axes";
+        bool byValue = p.status == "ok" && std::fabs(p.delayError) > r.tolerance;
+        EXPECT_TRUE(offAxes || byValue) << label << " at slew " << p.point.slew << " load " << p.point.load << ": "
+                                        << p.status << describe(r);
+      }
+    }
   }
   {
     SCOPED_TRACE("timing_sense inverted by the writer");
