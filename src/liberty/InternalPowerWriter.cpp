@@ -33,7 +33,7 @@ InternalPowerWriter::InternalPowerWriter(const KitLibrary& kit, const Corner& co
     };
     if (!g->names.empty())
       templates_.push_back({g->names.front(), g->value("variable_1"), g->value("variable_2"), count("index_1"),
-                            count("index_2")});
+                            count("index_2"), ""});
   }
   if (corner.slewRefine == 1 && corner.loadRefine == 1) return;
   const size_t kitCount = templates_.size();
@@ -43,7 +43,8 @@ InternalPowerWriter::InternalPowerWriter(const KitLibrary& kit, const Corner& co
     bool twoD = g.variable2 == "total_output_net_capacitance" && g.size2 >= 2;
     if (!twoD && !g.variable2.empty()) continue;
     PowerTemplate t{"", g.variable1, g.variable2, (g.size1 - 1) * size_t(corner.slewRefine) + 1,
-                    twoD ? (g.size2 - 1) * size_t(corner.loadRefine) + 1 : 0, true};
+                    twoD ? (g.size2 - 1) * size_t(corner.loadRefine) + 1 : 0,
+                    "the kit's with the corner's refined axis lengths"};
     t.name = twoD ? "power_outputs_" + std::to_string(t.size1) + "_" + std::to_string(t.size2)
                   : "power_inputs_" + std::to_string(t.size1);
     bool taken = false;
@@ -52,11 +53,23 @@ InternalPowerWriter::InternalPowerWriter(const KitLibrary& kit, const Corner& co
   }
 }
 
+void InternalPowerWriter::addChosenShape(size_t slews, size_t loads) {
+  auto add = [&](PowerTemplate t) {
+    for (const auto& other : templates_)
+      if (other.variable2 == t.variable2 && other.size1 == t.size1 && other.size2 == t.size2) return;
+    templates_.push_back(t);
+  };
+  const std::string note = "the kit's variables on a cell's chosen index points";
+  add({"power_outputs_" + std::to_string(slews) + "_" + std::to_string(loads), "input_transition_time",
+       "total_output_net_capacitance", slews, loads, note});
+  add({"power_inputs_" + std::to_string(slews), "input_transition_time", "", slews, 0, note});
+}
+
 std::vector<std::string> InternalPowerWriter::headerLines() const {
   std::vector<std::string> out;
   for (const auto& t : templates_) {
     out.push_back("power_lut_template (" + quoted(t.name) + ") {" +
-                  (t.refined ? "  /* the kit's with the corner's refined axis lengths */" : ""));
+                  (t.note.empty() ? "" : "  /* " + t.note + " */"));
     out.push_back("  variable_1 : " + quoted(t.variable1) + ";");
     if (!t.variable2.empty()) out.push_back("  variable_2 : " + quoted(t.variable2) + ";");
     out.push_back("  index_1(" + quoted(placeholders(t.size1)) + ");");

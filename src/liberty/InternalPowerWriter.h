@@ -18,6 +18,10 @@ public:
   InternalPowerWriter(const KitLibrary& kit, const Corner& corner);
   // power_lut_template groups for the header, two spaces per nesting level.
   std::vector<std::string> headerLines() const;
+  // Templates for a cell measured on index points of its own (a corner's
+  // axes file, issue 11): output energies over slews x loads, input energies
+  // over slews.  A shape already present is not added again.
+  void addChosenShape(size_t slews, size_t loads);
   // The internal_power groups of one pin.  FlowError 3408 when a point did
   // not measure (refusing the cell, no defaults), 3409 when no template has
   // the table's shape.
@@ -28,7 +32,7 @@ private:
   struct PowerTemplate {
     std::string name, variable1, variable2;
     size_t size1 = 0, size2 = 0;
-    bool refined = false;
+    std::string note;   // a template of ours: what it is (the kit's own: empty)
   };
   const PowerTemplate& templateFor(const NldmTable& t) const;
   std::vector<PowerTemplate> templates_;

@@ -41,6 +41,7 @@ void LibertyWriter::addChosenTemplates() {
     bool taken = false;
     for (const auto& other : templates_) taken |= other.name == t.name;
     if (!taken) templates_.push_back(t);
+    power_.addChosenShape(t.size1, t.size2);
   }
 }
 

@@ -60,7 +60,9 @@ TEST(LevelShifter, TwoSuppliesSwitchesAt0p90AndNoSwitchAt0p70) {
         EXPECT_GT(r.value, 0.0) << r.measure;
         EXPECT_LT(r.value, 1e-7) << r.measure;
       }
-      if (r.status != "ok") EXPECT_EQ(r.value, 0.0) << "a failed point carries no number: " << r.measure;
+      if (r.status != "ok") {
+        EXPECT_EQ(r.value, 0.0) << "a failed point carries no number: " << r.measure;
+      }
     }
     if (r.table == "leakage_power") {
       EXPECT_EQ(r.status, "ok") << r.when << " " << r.rails;

@@ -34,7 +34,6 @@ bool haveTools() {
          fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice");
 }
 
-int libertyCommand(std::vector<std::string> args) { return test::callCommand(std::move(args)); }
 
 std::vector<std::string> chainCells() {
   std::vector<std::string> cells;

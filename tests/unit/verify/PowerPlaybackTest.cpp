@@ -45,7 +45,9 @@ TEST(PowerPlayback, ClkinvkapwrOffGridWithinFivePercent) {
     PowerPlaybackResult r = playback.run(cell, arc, 0.2e-9, 20e-15, corner, th, lib);
     ASSERT_TRUE(r.ok()) << r.arc << ": " << r.status << " " << r.detail;
     // a rising output draws C V^2 and more; a falling one hands a little charge back
-    if (r.table == "rise_power") EXPECT_GT(r.directEnergy, 0.5 * 20e-15 * 1.8 * 1.8) << r.arc;
+    if (r.table == "rise_power") {
+      EXPECT_GT(r.directEnergy, 0.5 * 20e-15 * 1.8 * 1.8) << r.arc;
+    }
     std::printf("%s %s: direct %.5g J, Liberty %.5g J, error %+.2f %%\n", r.arc.c_str(), r.table.c_str(),
                 r.directEnergy, r.libertyEnergy, 100 * r.error);
     EXPECT_LE(std::fabs(r.error), 0.05) << r.arc << " " << r.table << ": direct " << r.directEnergy
