@@ -14,11 +14,12 @@ cp -R decks "$work/fine-decks"
 sed -i 's|win/{{STEPS_PER_WINDOW}}|win/(10*{{STEPS_PER_WINDOW}})|; s|trans_min/{{STEPS_PER_EDGE}}|trans_min/(10*{{STEPS_PER_EDGE}})|' \
   "$work/fine-decks/timing_transient.sp"
 grep -q '10\*{{STEPS_PER_WINDOW}}' "$work/fine-decks/timing_transient.sp" || { echo "deck_accuracy_sample: step line not found" >&2; exit 1; }
+corner=tests/cases/corners/tt_025C_1v80-7x7.corner   # the kit's 7x7 grid
 runs="nand2_1:1/7 lpflow_inputisolatch_1:4/7 lpflow_isobufsrc_4:7/7"
 for r in $runs; do
   cell=${r%%:*}; part=${r#*:}
-  $js characterise -q --cell "$cell" --corner corners/tt_025C_1v80.corner --part "$part" --out "$work/present" --cache "$cache" &
-  $js characterise -q --cell "$cell" --corner corners/tt_025C_1v80.corner --part "$part" --out "$work/fine" --cache "$cache" \
+  $js characterise -q --cell "$cell" --corner "$corner" --part "$part" --out "$work/present" --cache "$cache" &
+  $js characterise -q --cell "$cell" --corner "$corner" --part "$part" --out "$work/fine" --cache "$cache" \
     --decks "$work/fine-decks" &
 done
 wait
@@ -27,7 +28,7 @@ out=tests/cases/deck/present_deck_sample.csv
   echo "# A sample of table values as the timing deck gives them (\"present\": main at"
   echo "# $(git rev-parse --short HEAD)$(git diff --quiet -- decks src/deck || echo ' with uncommitted deck changes')), beside the same deck with the time step and the"
   echo "# edge step both 10x finer (\"fine\"), each by \`joulescale characterise --corner"
-  echo "# corners/tt_025C_1v80.corner --part K/7\` (kit 7x7 grid).  Written by"
+  echo "# tests/cases/corners/tt_025C_1v80-7x7.corner --part K/7\` (kit 7x7 grid).  Written by"
   echo "# scripts/deck_accuracy_sample.sh; the fine deck's session is ~10x the CPU, so"
   echo "# it is not rerun in tests.  Read by tests/unit/deck/DeckAccuracyTest.cpp."
   echo "cell,part,measure,input_net_transition,total_output_net_capacitance,present,fine"

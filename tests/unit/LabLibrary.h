@@ -51,12 +51,15 @@ private:
   int fd_ = -1;
 };
 
-// Characterises `cells` at corners/<corner>.corner (two ngspice at a time),
-// writes dir/<cell>.lib and the merged library; returns the merged path.
-// FlowError 1399-style failures name the cell.
-inline std::string labLibrary(const std::string& dir, const std::string& cornerName,
+// Characterises `cells` at corners/<corner>.corner, or at the corner file
+// `cornerNameOrFile` when it is a path (two ngspice at a time), writes dir/<cell>.lib
+// and the merged library; returns the merged path.  FlowError 1399-style
+// failures name the cell.
+inline std::string labLibrary(const std::string& dir, const std::string& cornerNameOrFile,
                               const std::vector<std::string>& cells = labCells()) {
-  const std::string cornerFile = sourceDir() + "/corners/" + cornerName + ".corner";
+  const std::string cornerFile =
+      cornerNameOrFile.find('/') != std::string::npos ? cornerNameOrFile
+                                                      : sourceDir() + "/corners/" + cornerNameOrFile + ".corner";
   Corner corner = CornerReader::read(cornerFile);
   makeDirs(dir);
   CacheLock lock;

@@ -41,17 +41,17 @@ size_t count(const std::string& text, const std::string& what) {
 TEST(UserHit, MergedLibraryFollowsTheCellSetAndSaysWhatItDropped) {
   std::string results = work("stale-merge"), out;
   const std::string both = "CELLS='lpflow_clkinvkapwr_2 nand2_1'";
-  const std::string merged = results + "/tt_025C_1v80/joulescale_tt_025C_1v80.lib";
-  ASSERT_EQ(make("lib CORNER=tt_025C_1v80 RESULTS=" + results + " " + both, out), 0) << out;
+  const std::string merged = results + "/lab-nominal/joulescale_lab-nominal.lib";
+  ASSERT_EQ(make("lib CORNER=lab-nominal RESULTS=" + results + " " + both, out), 0) << out;
   std::string text;
   ASSERT_TRUE(readFile(merged, text));
   EXPECT_EQ(count(text, "\n  cell (\""), 2u);
   // One cell: the merged library is rebuilt, and says it lost nand2_1.
-  ASSERT_EQ(make("lib CORNER=tt_025C_1v80 RESULTS=" + results + " CELLS=lpflow_clkinvkapwr_2", out), 0) << out;
+  ASSERT_EQ(make("lib CORNER=lab-nominal RESULTS=" + results + " CELLS=lpflow_clkinvkapwr_2", out), 0) << out;
   EXPECT_NE(out.find("JS-1040"), std::string::npos) << out;
   EXPECT_NE(out.find("sky130_fd_sc_hd__nand2_1"), std::string::npos) << out;
   // Back to both: not "up to date" with one cell (the old failure).
-  ASSERT_EQ(make("lib CORNER=tt_025C_1v80 RESULTS=" + results + " " + both, out), 0) << out;
+  ASSERT_EQ(make("lib CORNER=lab-nominal RESULTS=" + results + " " + both, out), 0) << out;
   ASSERT_TRUE(readFile(merged, text));
   EXPECT_EQ(count(text, "\n  cell (\""), 2u) << "merged library kept the one-cell set";
 }

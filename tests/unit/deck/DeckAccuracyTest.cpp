@@ -58,7 +58,7 @@ TEST(DeckAccuracy, SampleWithinHalfPercentOfTheSampledDeck) {
   // the 10x finer step (isobufsrc_4 cell_fall SLEEP->X, 1.5 ns, 1.41 fF:
   // 1.3102 ps against 1.3325 ps, 22.4 fs).
   const double floorSeconds = 23e-15;
-  const std::string cornerFile = test::sourceDir() + "/corners/tt_025C_1v80.corner";
+  const std::string cornerFile = test::casesDir() + "/corners/tt_025C_1v80-7x7.corner";
   const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/deck-accuracy";
   makeDirs(dir);
   std::vector<SampleValue> sample = readSample();

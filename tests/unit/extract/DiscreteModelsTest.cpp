@@ -17,7 +17,7 @@ using namespace js;
 
 TEST(ExtractedKitAgreement, ClkinvkapwrAtFfDiscrete) {
   const std::string cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", kitCorner = "ff_n40C_1v56";
-  std::string path = test::sourceDir() + "/corners/" + kitCorner + ".corner", text;
+  std::string path = test::casesDir() + "/corners/" + kitCorner + "-7x7.corner", text;   // the kit's points only
   ASSERT_TRUE(readFile(path, text));
   Corner corner = CornerReader::parse(text + "\nnetlist = extracted\nmodels = discrete\n", path);
   Characteriser flow(FlowPaths::fromEnvironment(test::testCache()));

@@ -66,7 +66,7 @@ Characteriser& flow() {
 
 Corner extractedCorner() {
   std::string text;
-  std::string path = test::sourceDir() + "/corners/tt_025C_1v80.corner";
+  std::string path = test::casesDir() + "/corners/tt_025C_1v80-7x7.corner";   // the kit's points only
   EXPECT_TRUE(readFile(path, text));
   return CornerReader::parse(text + "\nnetlist = extracted\n", path);
 }

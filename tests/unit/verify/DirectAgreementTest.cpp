@@ -42,10 +42,9 @@ std::vector<std::string> chainCells() {
 }
 
 // Characterises the cells and writes the merged Liberty (test::labLibrary)
-// of a corner in corners/.
+// of a corner file.
 std::string writeLiberty(const std::string& dir, const std::string& cornerFile, const std::vector<std::string>& cells) {
-  std::string name = cornerFile.substr(cornerFile.find_last_of('/') + 1);
-  return test::labLibrary(dir, name.substr(0, name.size() - 7), cells);
+  return test::labLibrary(dir, cornerFile, cells);
 }
 
 void expectArcsPass(const CellAgreement& r) {
@@ -112,7 +111,7 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   CellModel inv = check.cellModel("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
   DirectPoint hard{DirectPointGenerator::arcsOf(inv)[0], 1.0559e-9, 0.69e-15};
   ASSERT_EQ(hard.arc.label(), "A ^ -> Y");
-  const std::string kitGridCorner = test::sourceDir() + "/corners/tt_025C_1v80.corner";
+  const std::string kitGridCorner = test::casesDir() + "/corners/tt_025C_1v80-7x7.corner";
   std::string kitGridLib = writeLiberty(dir + "/kit-grid", kitGridCorner, {inv.name});
   CellAgreement h = check.compareCell(kitGridLib, inv.name, CornerReader::read(kitGridCorner), {hard});
   ASSERT_EQ(h.points.size(), 1u);

@@ -47,7 +47,11 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
   temperature (`set temp`), input slew and load (`alter`); the inputs are PULSE
   sources set with `alter` before each transient, so no `reset` is needed
   (`reset` would revert `set temp` and options). Results are gathered into
-  vectors and written with `wrdata`.
+  vectors and written with `wrdata`. Each combinational input edge runs in a
+  transient of its own from the DC state before it, as the direct reference
+  does: a node left floating by the held state (isobufsrc_4's pull-up stack)
+  would otherwise start the edge half charged (docs/liberty.md, "State before
+  an edge").
 - **Honest points.** Each transient's window is sized from the previous
   point's delay and grown ×4 until the output has settled to within 5 % of its
   rail before every edge and at the end; past 1 ms the point is `no_switch`.
