@@ -103,8 +103,9 @@ build/joulescale liberty --help      # any command's own help
 Named corners live in `corners/` (`lab-nominal`, `cold-near-threshold`,
 `hot-sign-off` and the kit's 16 PVT points such as `tt_025C_1v80`); a corner
 outside −40…125 °C is marked EXTRAPOLATED in every output that uses it.
-`lab-nominal` and `tt_100C_1v80` split each interval of the kit's 7×7 index
-grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables): on 7×7,
+`lab-nominal` and the 16 kit points split each interval of the kit's 7×7 index
+grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables; the kit's
+points are kept, so the kit comparison stays point for point): on 7×7,
 OpenSTA's interpolation was up to 7.6 % off direct SPICE runs at slow input,
 light load (docs/liberty.md).
 
