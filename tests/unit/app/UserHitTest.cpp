@@ -85,9 +85,10 @@ TEST(UserHit, ProgressLinesWhileSimulatingAndQuietWithQ) {
   std::string cmd = joulescale() + " characterise --cell lpflow_clkinvkapwr_2 --corner " + corner + " --out " + dir +
                     "/out --cache " + dir + "/cache";
   ASSERT_EQ(test::runShell(cmd, out), 0) << out;
-  // 2 VDDs x 7 slews: one line per slew row, counting up to 14, with elapsed time.
+  // 2 VDDs x 7 slews: one line per slew row, counting up to 14, with elapsed time;
+  // points are transients: 7 loads x 2 input edges (one transient each) per row.
   EXPECT_NE(out.find("slew row 1/14"), std::string::npos) << out;
-  EXPECT_NE(out.find("slew row 14/14, 98/98 points"), std::string::npos) << out;
+  EXPECT_NE(out.find("slew row 14/14, 196/196 points"), std::string::npos) << out;
   EXPECT_TRUE(std::regex_search(out, std::regex(R"(\[tiny\] .*slew row 7/14.*\([0-9.]+ s\))"))) << out;
   // A CSV of two PVT points becomes two Liberty files (one per point).
   std::string csv = dir + "/out/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.csv";
