@@ -25,7 +25,9 @@ export PDK_ROOT
 NETLIST ?= kit
 # MODELS=discrete: corners get `models = discrete` (the kit's ngspice/sky130.lib.spice, the
 # foundry's per-corner models; reports/extraction.md), results go to $(RESULTS)/discrete.
-MODELS ?= continuous
+# Extracted netlists default to it: the kit's ff/ss tables follow the discrete models
+# (measured, reports/extraction.md), and only an extracted netlist is held to them closely.
+MODELS ?= $(if $(filter extracted extracted-rc,$(NETLIST)),discrete,continuous)
 ifeq ($(MODELS),discrete)
 override RESULTS := $(RESULTS)/discrete
 endif
