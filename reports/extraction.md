@@ -104,36 +104,43 @@ done
 
 ## Where the 10 % bar is met
 
-Measured over the 16 kit corners and 7 cells (`make kit-agreement NETLIST=extracted`; the
-plain columns are the plain section of kit-agreement.md):
+`make kit-agreement NETLIST=extracted` loads the kit's discrete foundry models
+(`libs.tech/ngspice/sky130.lib.spice`; `MODELS=discrete` is the default for extracted
+netlists since the measurement in the next section). Measured over the 16 kit corners and
+7 cells (`make kit-csvs NETLIST=extracted MODELS=discrete JOBS=6` on the kit's 7×7 points,
+then `joulescale kit-compare --section extracted`, 2026-12-16, deck with each edge from its
+DC state); the continuous-library columns are the earlier run of the same netlists:
 
-| corner | plain: median abs delay err | plain: signed median | extracted: median abs | extracted: signed median | shift (points) |
-|---|---:|---:|---:|---:|---:|
-| ff_100C_1v65 | 11.0 % | -1.1 % | 18.1 % | +18.1 % | +19.2 |
-| ff_100C_1v95 | 12.6 % | -2.3 % | 15.7 % | +15.3 % | +17.6 |
-| ff_n40C_1v56 | 9.2 % | -1.0 % | 18.5 % | +18.5 % | +19.5 |
-| ff_n40C_1v65 | 9.5 % | -1.6 % | 17.9 % | +17.9 % | +19.5 |
-| ff_n40C_1v76 | 10.0 % | -2.2 % | 17.1 % | +17.1 % | +19.3 |
-| ff_n40C_1v95 | 10.9 % | -3.4 % | 14.9 % | +14.9 % | +18.3 |
-| ss_100C_1v40 | 24.7 % | -24.6 % | 15.1 % | -13.9 % | +10.7 |
-| ss_100C_1v60 | 24.8 % | -24.6 % | 14.3 % | -13.4 % | +11.2 |
-| ss_n40C_1v28 | 24.3 % | -22.5 % | 15.2 % | -7.6 % | +14.9 |
-| ss_n40C_1v35 | 21.9 % | -21.4 % | 14.3 % | -9.6 % | +11.8 |
-| ss_n40C_1v40 | 21.3 % | -21.3 % | 13.6 % | -10.2 % | +11.1 |
-| ss_n40C_1v44 | 22.3 % | -22.3 % | 12.2 % | -10.4 % | +11.9 |
-| ss_n40C_1v60 | 21.6 % | -21.6 % | 11.0 % | -10.2 % | +11.4 |
-| ss_n40C_1v76 | 23.3 % | -23.3 % | 8.9 % | -8.7 % | +14.6 |
-| tt_025C_1v80 | 13.9 % | -12.3 % | 6.1 % | +3.8 % | +16.1 |
-| tt_100C_1v80 | 14.4 % | -13.5 % | 5.7 % | +2.5 % | +16.0 |
+| corner | continuous: median abs delay err | continuous: signed | discrete: median abs | discrete: signed |
+|---|---:|---:|---:|---:|
+| ff_100C_1v65 | 18.1 % | +18.1 % | 7.4 % | -5.0 % |
+| ff_100C_1v95 | 15.7 % | +15.3 % | 8.2 % | -6.4 % |
+| ff_n40C_1v56 | 18.5 % | +18.5 % | 8.2 % | -2.5 % |
+| ff_n40C_1v65 | 17.9 % | +17.9 % | 8.2 % | -3.3 % |
+| ff_n40C_1v76 | 17.1 % | +17.1 % | 7.4 % | -4.2 % |
+| ff_n40C_1v95 | 14.9 % | +14.9 % | 7.6 % | -5.5 % |
+| ss_100C_1v40 | 15.1 % | -13.9 % | 8.1 % | +0.5 % |
+| ss_100C_1v60 | 14.3 % | -13.4 % | 7.6 % | -0.9 % |
+| ss_n40C_1v28 | 15.2 % | -7.6 % | **10.8 %** | +7.6 % |
+| ss_n40C_1v35 | 14.3 % | -9.6 % | 9.0 % | +4.0 % |
+| ss_n40C_1v40 | 13.6 % | -10.2 % | 8.3 % | +3.0 % |
+| ss_n40C_1v44 | 12.2 % | -10.4 % | 8.1 % | +2.9 % |
+| ss_n40C_1v60 | 11.0 % | -10.2 % | 7.9 % | +0.6 % |
+| ss_n40C_1v76 | 8.9 % | -8.7 % | 6.7 % | -0.3 % |
+| tt_025C_1v80 | 6.1 % | +3.8 % | 7.2 % | -3.5 % |
+| tt_100C_1v80 | 5.7 % | +2.5 % | 6.9 % | -4.1 % |
+| **all** | **13.0 %** | +3.3 % | **7.8 %** | -1.6 % |
 
-The bar is met at tt_025C_1v80 (6.1 %), tt_100C_1v80 (5.7 %) and ss_n40C_1v76 (8.9 %), not
-at the other 13 corners nor overall (13.0 %; the rows are in unmet.md). The extraction
-shifts every corner the same way, +11 to +20 points of signed error (the layout's
-capacitances slow every cell), and at tt that lands within 4 % of the kit. What remains
-is where the plain netlist already sat: relative to its own tt offset (-12 %), the plain
-netlist is about 10 points slower than the kit at the ff points (-1 to -3 %) and about
-10 points faster at the ss points (-21 to -25 %); the extracted netlist keeps that spread
-(+15 to +18 % at ff, -8 to -14 % at ss). The next section measures where it comes from.
+With the discrete models the bar is met overall (7.8 %) and at 15 of the 16 points; the
+ff/ss spread of the signed error shrinks from 26 points (-13.9 … +18.5 %) to 14 (-6.4 …
++7.6 %). The one point left is ss_n40C_1v28 (10.8 %, in unmet.md): the coldest, lowest
+supply, where ours is slower on the rising outputs, which hvt PMOS pull-ups drive near their
+threshold (per arc, median signed: inputiso1n_1 SLEEP_B→X +45.6 %, A→X +31.2 %, nand2_1
++37–39 %, inputiso0p_1 +19–22 %; the falling outputs -9 … +15 %), and where the same
+netlists with the continuous library were 15.2 %. Resistances (extresist, below) would slow
+these edges further. Cost: the 16 corners' 384 sessions with the discrete library took
+≈ 52 min on 6 cores of this machine, 11 890 s of ngspice CPU (the discrete library costs ≈ 3× the continuous one's
+ngspice time).
 
 ## The ff/ss offset is the model library (measured)
 
@@ -187,13 +194,8 @@ library's ff/ss sections do, and with them the two worst corners of the extracte
 (ff_n40C_1v56, ff_100C_1v65) meet the 10 % bar. `ExtractedKitAgreement.ClkinvkapwrAtFfDiscrete`
 (tests/unit/extract/DiscreteModelsTest.cpp) holds lpflow_clkinvkapwr_2 at ff_n40C_1v56 to it in CI. It is not the netlist, nor
 the sections (sf/fs), nor the thresholds or units; the half that remains with the discrete
-library is not explained here (extresist at ff/ss was not measured). Not done here: the other 12 kit points with `MODELS=discrete` (the
-discrete library costs about 3x the ngspice time: lpflow_clkinvkapwr_2's extracted session
-took 148-182 s with it against 41-69 s with the continuous one, the same shared, loaded
-8-core machine; the 24 sessions of one corner took ≈ 15-20 min at 3 jobs, so the 12
-corners left are ≈ 3-4 h here), and with it the decision whether kit-point corners should default to
-the discrete library; the headline figures in kit-agreement.md stay those of the
-continuous library, and their unmet rows say so.
+library is not explained here (extresist at ff/ss was not measured). The other 12 kit points were measured since, with all 7 cells (the table in the previous
+section), and the discrete library became the default for extracted netlists.
 
 ## What the extracted junction areas change: leakage
 

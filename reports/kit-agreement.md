@@ -282,50 +282,50 @@ reports/extraction.md for why). Each netlist is used only after Netgen LVS with 
 plain netlist's. Bar: median |delay error| <= 10.0 % per corner and overall.
 
 - Corners: 16; cells: 7; delay points: 18752.
-- **Overall median |delay error|: 13.0 %** (bar 10.0 %: **NOT met**); signed median +3.3 %; median |transition error| 11.6 %.
+- **Overall median |delay error|: 7.8 %** (bar 10.0 %: met); signed median -1.6 %; median |transition error| 9.6 %.
 - Failed points: 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point): 64.
-- Figure `kit-extracted-median-delay-error`: 13 % (target <= 10 %)
-- Figure `kit-extracted-worst-corner-median-delay-error`: 18.5 % (target <= 10 %)
+- Figure `kit-extracted-median-delay-error`: 7.85 % (target <= 10 %)
+- Figure `kit-extracted-worst-corner-median-delay-error`: 10.8 % (target <= 10 %)
 
 ![Per-point errors, plain and extracted](kit-errors-extracted.png)
 
-Outputs: `results/extracted/validate/kit-errors.csv`, `results/extracted/validate/kit-summary.csv`.
+Outputs: `results/discrete/extracted/validate/kit-errors.csv`, `results/discrete/extracted/validate/kit-summary.csv`.
 
 | corner | delay points | median abs delay err | signed median delay err | median abs transition err | bar |
 |---|---:|---:|---:|---:|---|
-| ff_100C_1v65 | 1173 | 18.1 % | +18.1 % | 14.7 % | **NOT met** |
-| ff_100C_1v95 | 1163 | 15.7 % | +15.3 % | 12.0 % | **NOT met** |
-| ff_n40C_1v56 | 1173 | 18.5 % | +18.5 % | 13.3 % | **NOT met** |
-| ff_n40C_1v65 | 1170 | 17.9 % | +17.9 % | 12.7 % | **NOT met** |
-| ff_n40C_1v76 | 1162 | 17.1 % | +17.1 % | 12.6 % | **NOT met** |
-| ff_n40C_1v95 | 1151 | 14.9 % | +14.9 % | 12.6 % | **NOT met** |
-| ss_100C_1v40 | 1176 | 15.1 % | -13.9 % | 10.5 % | **NOT met** |
-| ss_100C_1v60 | 1176 | 14.3 % | -13.4 % | 9.2 % | **NOT met** |
-| ss_n40C_1v28 | 1176 | 15.2 % | -7.6 % | 22.3 % | **NOT met** |
-| ss_n40C_1v35 | 1176 | 14.3 % | -9.6 % | 17.7 % | **NOT met** |
-| ss_n40C_1v40 | 1176 | 13.6 % | -10.2 % | 16.5 % | **NOT met** |
-| ss_n40C_1v44 | 1176 | 12.2 % | -10.4 % | 14.8 % | **NOT met** |
-| ss_n40C_1v60 | 1176 | 11.0 % | -10.2 % | 8.0 % | **NOT met** |
-| ss_n40C_1v76 | 1176 | 8.9 % | -8.7 % | 6.5 % | met |
-| tt_025C_1v80 | 1176 | 6.1 % | +3.8 % | 6.9 % | met |
-| tt_100C_1v80 | 1176 | 5.7 % | +2.5 % | 6.2 % | met |
+| ff_100C_1v65 | 1173 | 7.4 % | -5.0 % | 7.2 % | met |
+| ff_100C_1v95 | 1163 | 8.2 % | -6.4 % | 8.5 % | met |
+| ff_n40C_1v56 | 1173 | 8.2 % | -2.5 % | 9.8 % | met |
+| ff_n40C_1v65 | 1170 | 8.2 % | -3.3 % | 8.0 % | met |
+| ff_n40C_1v76 | 1162 | 7.4 % | -4.2 % | 6.6 % | met |
+| ff_n40C_1v95 | 1151 | 7.6 % | -5.5 % | 6.5 % | met |
+| ss_100C_1v40 | 1176 | 8.1 % | +0.5 % | 10.3 % | met |
+| ss_100C_1v60 | 1176 | 7.6 % | -0.9 % | 9.7 % | met |
+| ss_n40C_1v28 | 1176 | 10.8 % | +7.6 % | 14.9 % | **NOT met** |
+| ss_n40C_1v35 | 1176 | 9.0 % | +4.0 % | 14.9 % | met |
+| ss_n40C_1v40 | 1176 | 8.3 % | +3.0 % | 14.3 % | met |
+| ss_n40C_1v44 | 1176 | 8.1 % | +2.9 % | 13.2 % | met |
+| ss_n40C_1v60 | 1176 | 7.9 % | +0.6 % | 12.0 % | met |
+| ss_n40C_1v76 | 1176 | 6.7 % | -0.3 % | 10.7 % | met |
+| tt_025C_1v80 | 1176 | 7.2 % | -3.5 % | 6.6 % | met |
+| tt_100C_1v80 | 1176 | 6.9 % | -4.1 % | 6.5 % | met |
 
 Largest per-arc medians over all corners (cell x arc x table; the rest in `kit-summary.csv`):
 
 | cell | arc | table | points | median abs err | signed median | max abs err |
 |---|---|---|---:|---:|---:|---:|
-| lpflow_inputiso1n_1 | SLEEP_B->X | rise_transition | 784 | 25.2 % | +25.2 % | 47.7 % |
-| lpflow_inputiso0p_1 | SLEEP->X | rise_transition | 784 | 20.3 % | +20.3 % | 46.4 % |
-| nand2_1 | A->Y | cell_fall | 770 | 20.2 % | -10.6 % | 512.7 % |
-| lpflow_inputiso1n_1 | A->X | rise_transition | 784 | 20.2 % | +20.2 % | 46.9 % |
-| lpflow_inputiso0p_1 | A->X | rise_transition | 784 | 19.7 % | +19.7 % | 46.4 % |
-| nand2_1 | B->Y | cell_fall | 774 | 19.1 % | -11.4 % | 822.3 % |
-| nand2_1 | B->Y | rise_transition | 784 | 18.5 % | +18.5 % | 59.3 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | cell_rise | 784 | 18.3 % | +18.3 % | 52.9 % |
-| nand2_1 | A->Y | rise_transition | 784 | 17.7 % | +17.7 % | 67.8 % |
-| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 17.4 % | -15.8 % | 46.2 % |
-| nand2_1 | B->Y | cell_rise | 784 | 17.2 % | +17.2 % | 57.9 % |
-| nand2_1 | A->Y | cell_rise | 784 | 17.0 % | +17.0 % | 76.4 % |
+| lpflow_clkbufkapwr_8 | A->X | rise_transition | 784 | 15.4 % | -15.4 % | 31.9 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | cell_rise | 784 | 14.4 % | +14.4 % | 53.3 % |
+| lpflow_isobufsrc_4 | A->X | cell_fall | 784 | 14.3 % | +14.3 % | 69.5 % |
+| lpflow_inputiso0p_1 | SLEEP->X | fall_transition | 784 | 14.0 % | -14.0 % | 20.8 % |
+| lpflow_inputiso0p_1 | A->X | fall_transition | 784 | 12.9 % | -12.9 % | 20.7 % |
+| nand2_1 | A->Y | cell_rise | 784 | 12.4 % | +12.4 % | 65.4 % |
+| nand2_1 | B->Y | cell_rise | 784 | 12.1 % | +12.1 % | 51.3 % |
+| lpflow_isobufsrc_4 | A->X | rise_transition | 784 | 12.1 % | -12.1 % | 24.0 % |
+| lpflow_isobufsrc_4 | SLEEP->X | fall_transition | 784 | 11.8 % | -11.8 % | 25.2 % |
+| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 11.6 % | -11.6 % | 98.5 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | rise_transition | 784 | 11.4 % | +11.4 % | 63.7 % |
+| lpflow_inputiso0p_1 | SLEEP->X | cell_fall | 784 | 11.0 % | -11.0 % | 99.6 % |
 <!-- section extracted: end -->
 
 <!-- section internal-power: begin -->

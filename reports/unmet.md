@@ -10,8 +10,7 @@ a row.
 |---|---|---|---|---|
 | `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
-| `kit-extracted-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % | 13.0 % | `make kit-agreement NETLIST=extracted JOBS=4` | met at tt (6.1 %, 5.7 %) and ss_n40C_1v76; the ff/ss points keep a process-corner offset (ours slower at ff, faster at ss) that is mostly the model library, measured (reports/extraction.md; a residual half as large remains): with the kit's discrete foundry models (`models = discrete`, `MODELS=discrete`) instead of the default continuous `combined/` library the four points measured meet the bar (ff_100C_1v65 7.5 %, ff_n40C_1v56 8.4 %, ss_100C_1v60 7.7 %, tt_025C_1v80 7.3 %; 7.6 % over the four); the other 12 points with them (≈ 3-4 h here) and the choice of library for the kit-point corners are open |
-| `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 18.5 % (ff_n40C_1v56; ff 14.9–18.5 %, ss except ss_n40C_1v76 11.0–15.2 %) | same | as above: ff_n40C_1v56 gives 8.4 % and ff_100C_1v65 7.5 % with `MODELS=discrete` |
+| `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 10.8 % (ss_n40C_1v28; the other 15 kit points 6.7–9.0 %, overall 7.8 %) | `make kit-agreement NETLIST=extracted JOBS=6` (discrete foundry models, the default for extracted netlists) | the coldest, lowest-supply ss point: ours slower on the rising outputs (hvt PMOS pull-ups near their threshold at 1.28 V, −40 °C: inputiso1n_1 SLEEP_B→X +45.6 %, nand2_1 +37–39 %, signed median +7.6 %) while the falling ones are within 3–15 %; with the continuous library the same point was 15.2 %; extresist resistances would slow it further (reports/extraction.md) |
 | `lab-wall-time` (reports/performance.md) | ≤ 120 s | 2107.6 s with 3 jobs (the helper limit on the shared machine; load average 17–24); the last 8-job run gave 816.8 s | `make lab JOBS=3` on a cold cache under `/usr/bin/time` | the CPU sum (1652 s) bounds an idle 8-core run at ≥ 206 s; the deck change saves ≈ 12 % CPU on the heavy cells (A/B at 7×7) and nothing on nand2_1: the steps are set by ngspice's error control at the edges, and ≈ 4× CPU per step is transistor count |
 | `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, 8 jobs, both on a loaded machine; not re-measured with 8 jobs since: the helper limit is 3) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removed the serial tail; the deck change (≈ 12 % of the heavy cells' CPU) is not enough for 2.9× |
 | `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % of 8 cores (8-job run; the 3-job run gives 26.1 % of 3 cores) | CPU / (wall × cores) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
