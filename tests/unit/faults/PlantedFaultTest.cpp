@@ -21,49 +21,49 @@ namespace {
 
 // ---- writer bugs: subclasses of the product's writer ------------------------
 
-// cell_rise written from the fall table and back, likewise the transitions.
-class SwappedEdgesWriter : public LibertyWriter {
+// Every delay table passes through `edit` on its way out: a writer bug in
+// what it writes (the template names, units and values are the product's).
+template <class Edit>
+class TableEditWriter : public LibertyWriter {
 public:
   using LibertyWriter::LibertyWriter;
 
 protected:
   void writeTable(const CellEntry& c, const ArcTables& a, const NldmTable& t) override {
+    NldmTable wrong = t;
+    Edit{}(wrong);
+    LibertyWriter::writeTable(c, a, wrong);
+  }
+};
+
+// cell_rise written from the fall table and back, likewise the transitions.
+struct SwapEdges {
+  void operator()(NldmTable& t) const {
     static const std::map<std::string, std::string> other = {{"cell_rise", "cell_fall"},
                                                              {"cell_fall", "cell_rise"},
                                                              {"rise_transition", "fall_transition"},
                                                              {"fall_transition", "rise_transition"}};
-    NldmTable swapped = t;
-    swapped.name = other.at(t.name);
-    LibertyWriter::writeTable(c, a, swapped);
+    t.name = other.at(t.name);
   }
 };
+using SwappedEdgesWriter = TableEditWriter<SwapEdges>;
 
 // The load index converted to fF while the header says pF (x1000).
-class LoadInFemtofaradsWriter : public LibertyWriter {
-public:
-  using LibertyWriter::LibertyWriter;
-
-protected:
-  void writeTable(const CellEntry& c, const ArcTables& a, const NldmTable& t) override {
-    NldmTable wrong = t;
-    for (double& l : wrong.index2) l *= 1000.0;
-    LibertyWriter::writeTable(c, a, wrong);
+struct LoadInFemtofarads {
+  void operator()(NldmTable& t) const {
+    for (double& l : t.index2) l *= 1000.0;
   }
 };
+using LoadInFemtofaradsWriter = TableEditWriter<LoadInFemtofarads>;
 
 // Delays and transitions written in ps while the header says ns (x1000).
-class TimeInPicosecondsWriter : public LibertyWriter {
-public:
-  using LibertyWriter::LibertyWriter;
-
-protected:
-  void writeTable(const CellEntry& c, const ArcTables& a, const NldmTable& t) override {
-    NldmTable wrong = t;
-    for (auto& row : wrong.values)
+struct TimeInPicoseconds {
+  void operator()(NldmTable& t) const {
+    for (auto& row : t.values)
       for (double& v : row) v *= 1000.0;
-    LibertyWriter::writeTable(c, a, wrong);
   }
 };
+using TimeInPicosecondsWriter = TableEditWriter<TimeInPicoseconds>;
 
 // timing_sense inverted on the way out.
 class InvertedSenseWriter : public LibertyWriter {
