@@ -42,8 +42,10 @@ is not "interpolation only".
 | none (clean baseline) | — | lab-nominal | delay −0.05 %, transition +0.01 % | delay −0.06 %, transition +0.02 % |
 | rise/fall tables swapped | writer (`writeTable`) | hot-7x7 | delay −20.6 % | delay +25.8 % |
 | rise/fall tables swapped | writer | lab-nominal | delay +59.6 % | delay −37.3 % |
-| load index in fF under the pF header (×1000) | writer (`writeTable`) | hot-7x7 | delay −99.3 % | delay −99.3 % |
-| load index ×1000 | writer | lab-nominal | delay −100 % | delay −98.8 % |
+| delays and transitions in ps under the ns header (×1000) | writer (`writeTable`) | hot-7x7 | delay +99 900 % | delay +99 900 % |
+| time unit ×1000 | writer | lab-nominal | delay +99 900 % | delay +99 900 % |
+| load index in fF under the pF header (×1000) | writer (`writeTable`) | hot-7x7 | delay −99.3 % (2 points), 1 point off the table's axes | the same |
+| load index ×1000 | writer | lab-nominal | 3 of 3 points off the table's axes | 3 of 3 off the axes |
 | timing_sense inverted | writer (`writeTiming`) | hot-7x7 | 3 of 3 points edge-mismatched | 3 of 3 edge-mismatched |
 | timing_sense inverted | writer | lab-nominal | 3 of 3 edge-mismatched | 3 of 3 edge-mismatched |
 | output transition measured 10–90 % (the header says 20–80 %) | `decks/timing_transient.sp` | hot-7x7 | transition +46.2 % (delay −0.04 %) | transition +49.9 % (delay −0.07 %) |
@@ -51,6 +53,14 @@ is not "interpolation only".
 | output PMOS X0–X2 twice as long | netlist | hot-7x7 | delay +0.28 % (clean, as asserted) | delay +115 % |
 | output PMOS twice as long | netlist | lab-nominal | delay −0.68 % (clean, as asserted) | delay +98.1 % |
 | `set temp` left out of the loop (27 °C simulated) | `decks/timing.sp` | hot-7x7 | delay −8.45 % | delay +33.9 % |
+
+The load unit fault moves the whole load axis 1000× up, past every load the
+cell was measured at: a validation load below the new first point is one that
+OpenSTA would extrapolate to, which the axis check refuses before any value is
+compared (issue 11, item 3), and the test asserts each point is caught that
+way or by a value, never by a failed run (`outsideAxes`, counted apart from
+`failed` since both merged).  The time unit fault is the one caught by value
+at every point.
 
 At lab-nominal the rise and fall delays of clkinvkapwr_2 are balanced within
 5 % at fast input slews. The swap is visible only at the slow-slew point (the
