@@ -31,7 +31,8 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
                 arcs (SPICE)   leakage,      corner, cached (.csv, .cell)               (from the files,   ngspice runs
                                constraints   by hash                                      no ngspice)
  V/T grid (corners/*.grid), inversion voltages, datasheets: see "The V/T grid" below
- planned: fitted V/T models, Monte Carlo, the level shifters
+ also: V/T model fits (make vt-model; its 5 % held-out bar is not met, reports/unmet.md),
+ Monte Carlo (make monte-carlo), the level shifters on two supplies, extracted netlists
 ```
 
 `docs/flow.md` tells each stage; the deck templates are in `decks/`.
