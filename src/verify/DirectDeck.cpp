@@ -1,5 +1,6 @@
 #include "verify/DirectDeck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <mutex>
@@ -81,6 +82,8 @@ bool classify(DirectResult& r, const Levels& lv, double delay, double tstop, dou
   }
   bool lowBefore = near(lv.vBefore, 0), highBefore = near(lv.vBefore, rail);
   if (!lowBefore && !highBefore) {
+    // A latch's set-up phases last a window each: a longer one may settle them.
+    if (!lastTry) return false;
     r.status = "not_settled";
     r.detail = "output at " + num(lv.vBefore) + " V before the edge";
     return true;
@@ -174,6 +177,10 @@ std::string DirectDeck::seeded(std::string deck) const {
 
 double DirectDeck::firstWindow(double ramp, double load) { return 1e-9 + 2 * ramp + 3e4 * load; }
 
+double DirectDeck::measuredEdge(size_t phases, double ramp, double window) {
+  return kTEdge + double(phases - 2) * (std::max(kPrePhase, window) + ramp);
+}
+
 void DirectDeck::pvt(const Corner& corner, double& vdd, double& temp) {
   if (corner.vdds.size() != 1 || corner.temps.size() != 1)
     throw FlowError(1306, corner.sourcePath.empty() ? corner.name : corner.sourcePath,
@@ -191,7 +198,7 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
   Subckt sub = subcktOf(netlist_, cell.name);
   double ramp = th.fullRamp(point.slew);
   std::vector<double> edges;
-  for (size_t k = 1; k < arc.phases.size(); ++k) edges.push_back(kTEdge + double(k - 1) * (kPrePhase + ramp));
+  for (size_t k = 1; k < arc.phases.size(); ++k) edges.push_back(measuredEdge(k + 1, ramp, window));
   double tEdge = edges.back();
   double tstop = tEdge + window, tstep = window / kStepsPerWindow;
   double rail = corner.supplyVoltage(cell.relatedPowerPin(), vdd);
@@ -249,7 +256,7 @@ DirectResult DirectDeck::runPoint(const CellModel& cell, const DirectPoint& poin
   double window = firstWindow(th.fullRamp(point.slew), point.load);
   for (int attempt = 1; attempt <= kMaxTries; ++attempt, window *= 4) {
     std::string deck = pointDeck(cell, point, corner, th, window);
-    double tEdge = kTEdge + double(point.arc.phases.size() - 2) * (kPrePhase + th.fullRamp(point.slew));
+    double tEdge = measuredEdge(point.arc.phases.size(), th.fullRamp(point.slew), window);
     WrdataTable t;
     Levels lv;
     if (!runAttempt(cache, deck, cell.name + " direct " + point.arc.label(), attempt, window, r, t, lv)) return r;

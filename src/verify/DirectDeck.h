@@ -64,7 +64,13 @@ public:
   // window x4 per retry; near threshold (0.60 V) a heavy load needs ~1000x the 1.80 V window
   static constexpr int kMaxTries = 8;
   static constexpr int kStepsPerWindow = 5000;
-  static constexpr double kPrePhase = 2e-9;   // latch set-up phases: 2 ns plus the ramp each
+  static constexpr double kPrePhase = 2e-9;   // latch set-up phases: at least 2 ns plus the ramp each
+  // Start of the measured (last) input edge.  A latch's set-up phases (close,
+  // move the data) last as long as the measured window, at least kPrePhase,
+  // plus the ramp: at 0.60 V, -40 C its data path takes microseconds to
+  // settle, and an opening edge 2 ns after the data moved was measured up to
+  // 35 % fast against the tables (reports/direct-agreement.md).
+  static double measuredEdge(size_t phases, double ramp, double window);
   static constexpr double kTEdge = 0.2e-9;    // first input edge
   static constexpr const char* resultFile = "direct.txt";
 
