@@ -291,17 +291,18 @@ point are in the table at the top.
 
 ## CI on 2 cores
 
-`CI=true taskset -c 0,1 bash .ci/run` on a fresh clone with a cold cache
-(2026-12-16, the rest of the machine nearly idle): 240/240 tests, ctest 2350 s,
-"ci: elapsed 2745 s on 2 cores".  The longest tests are the planted faults at
-13×13 (826, 571, 354, 233 s) and the lab-nominal Liberty end to end (288 s).
+`taskset -c 0,1 bash .ci/run` on a fresh clone with a cold cache (2026-12-16,
+main at 4651b16; the other six cores busy with ngspice the whole time):
+291/291 tests, "ci: elapsed 2401 s on 2 cores", of which the build is about
+10 min.  The longest tests: the cold-near-threshold CI sample (625 s: three
+cells at 0.60 V, −40 °C and their direct runs), the latch at lab-nominal with
+its constraints (546 s), the hot-sign-off sample (386 s), the lab-nominal
+Liberty end to end (281 s) and the V/T-grid inversion (271 s).  The planted
+faults now run at 7×7 and 13×13 on clkinvkapwr_2 only (41, 32 s).  Before:
+2745 s (240 tests, before the merges of issue 11's chosen grids, the family,
+internal power and the V/T model tests).
 
-- Figure `ci-2-core-minutes`: 45.8 min (target <= 20 min)
-
-Not re-measured after the issue-18 deck change (a 2-core CI run takes
-≈ 46 min): the change saves ≈ 12 % CPU on the heavy cells' timing sessions
-and nothing on the small ones; the DeckAccuracy test it adds costs 66 s CPU
-(242 s wall on the loaded machine, cold cache).
+- Figure `ci-2-core-minutes`: 40.0 min (target <= 20 min)
 
 # Grid choice and per-corner grids (issue 11)
 
