@@ -117,14 +117,16 @@ keeps at most 13 points per axis (the kit's at a kit corner) so that OpenSTA's
 bilinear interpolation at every held-back point stays within 2 %; far from
 every kit point the slew axis first spans what the lab cells produce there
 (at cold-near-threshold 16 ns … 272 µs, both edges, from a probe run).
-Measured so far for three cells at hot-sign-off and one at
-cold-near-threshold (reports/grid-choice.md: only inputiso0p_1 at hot-sign-off
-reaches 2 %, with 11×8; the others need 13×13 and stay at 2.3–5.4 %).
-reports/direct-agreement.md checks lab-nominal (7 cells and the chain),
-hot-sign-off (3 cells) and cold-near-threshold (2 cells) against direct runs:
-every arc within 5 % except isobufsrc_4 `SLEEP v -> X` at hot-sign-off (5.74 %
-transition, a table-vs-direct offset, reports/unmet.md). The other corners are
-not yet checked. Direct checks fail a point that OpenSTA would read off a
+Measured so far for three cells at hot-sign-off and three at
+cold-near-threshold (reports/grid-choice.md: inputiso0p_1 at hot-sign-off
+reaches 2 % with 11×8 and clkbufkapwr_8 at cold-near-threshold with 8×5; the
+others need 13×13 and stay at 2.3–5.7 %).
+reports/direct-agreement.md checks the 7 lab cells and the chain at
+lab-nominal, hot-sign-off and cold-near-threshold against direct runs: 80 of
+81 arc edges within 5 % (worst transition 4.9 %), the chain within 7.9 %;
+isobufsrc_4 `SLEEP ^ -> X` at cold-near-threshold misses by 5.04 % at one
+point, between table points that agree with direct runs (reports/unmet.md).
+The other corners are not yet in it. Direct checks fail a point that OpenSTA would read off a
 table's axes, and name the stage and axis.
 
 ## The whole lpflow family and the level shifters
