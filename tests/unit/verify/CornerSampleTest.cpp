@@ -1,16 +1,16 @@
 // Issue 11, the CI sample of `make validate`: clkinvkapwr_2, isobufsrc_4 and
 // inputiso0p_1 characterised at lab-nominal, hot-sign-off and
 // cold-near-threshold (each on the grid its corner file gives: chosen axes
-// where the corner names an axes file) -- except isobufsrc_4 at
-// cold-near-threshold, whose session costs about 16 CPU minutes per slew row
-// of 13 loads at 0.60 V (measured; 3.5 CPU hours for its 13x13 grid, beyond
-// any CI budget: reports/unmet.md) -- their Liberty written through the
+// where the corner names an axes file), their Liberty written through the
 // product path, and OpenSTA on it against one ngspice process per point at
 // kPointsPerArc fixed-seed off-grid points per arc and input edge: every point
 // simulated and inside the table axes, the same output edge on both sides,
 // delay within 5 % where the direct delay exceeds 10 ps, transition within 5 %
-// everywhere.  And: the cold corner's slew axis starts at or below the
-// fastest fall transition the cells produce there.
+// everywhere.  isobufsrc_4 at cold-near-threshold costs about 400 s of
+// ngspice CPU for its 13x13 grid since each edge starts from its DC state
+// (3.5 CPU hours before, when it was left out of this sample).  And: the cold
+// corner's slew axis starts at or below the fastest fall transition the cells
+// produce there.
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -28,10 +28,9 @@ namespace {
 
 constexpr int kPointsPerArc = 3;
 
-std::vector<std::string> sampleCells(const std::string& corner) {
-  std::vector<std::string> cells = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso0p_1"};
-  if (corner != "cold-near-threshold") cells.insert(cells.begin() + 1, "sky130_fd_sc_hd__lpflow_isobufsrc_4");
-  return cells;
+std::vector<std::string> sampleCells() {
+  return {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+          "sky130_fd_sc_hd__lpflow_inputiso0p_1"};
 }
 
 bool haveTools() {
@@ -44,13 +43,13 @@ std::string sampleDir(const std::string& corner) { return std::string(JS_BINARY_
 void expectCornerAgrees(const std::string& cornerName) {
   ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
   const std::string dir = sampleDir(cornerName);
-  std::string lib = test::labLibrary(dir, cornerName, sampleCells(cornerName));
+  std::string lib = test::labLibrary(dir, cornerName, sampleCells());
   Corner corner = CornerReader::read(test::sourceDir() + "/corners/" + cornerName + ".corner");
   DirectAgreement::Options opt;
   opt.jobs = 2;
   opt.workDir = dir + "/sta";
   DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()), opt);
-  for (const auto& cell : sampleCells(cornerName)) {
+  for (const auto& cell : sampleCells()) {
     CellAgreement r = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, kPointsPerArc));
     SCOPED_TRACE(cell + " at " + cornerName);
     ASSERT_FALSE(r.arcs.empty());
@@ -76,12 +75,12 @@ TEST(CornerSample, ColdNearThresholdAgreesWithDirectRuns) { expectCornerAgrees("
 TEST(CornerSample, ColdSlewAxisCoversTheCellsOwnFastestFall) {
   ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
   const std::string dir = sampleDir("cold-near-threshold");
-  test::labLibrary(dir, "cold-near-threshold", sampleCells("cold-near-threshold"));
+  test::labLibrary(dir, "cold-near-threshold", sampleCells());
   Corner corner = CornerReader::read(test::sourceDir() + "/corners/cold-near-threshold.corner");
   ASSERT_FALSE(corner.axesFile.empty()) << "cold-near-threshold names no axes file";
   IndexAxes axes = IndexAxes::read(corner.axesFile);
   double fastestFall = 0;
-  for (const auto& cell : sampleCells("cold-near-threshold")) {
+  for (const auto& cell : sampleCells()) {
     std::string csv;
     ASSERT_TRUE(readFile(dir + "/" + cell + ".csv", csv)) << cell;
     for (const auto& r : MeasurementSet::fromCsv(csv, cell))
