@@ -15,7 +15,13 @@
 DIRECT_POINTS ?= 10
 DIRECT_CHAIN_POINTS ?= 4
 DIRECT_JOBS ?= 4
-DIRECT_CORNERS ?= $(basename $(notdir $(wildcard corners/*.corner)))
+# Every corner in corners/ but ls-two-supplies: that one sweeps VPWR and the
+# level shifters' own input rail for lpflow_lsbuf_* (issue 16; several
+# points per session, no lab cell has the rail), and `joulescale direct`
+# takes one (VDD, T) per corner.  The level shifters are checked by their own
+# test and reports/level-shifter.md.
+DIRECT_SWEEP_CORNERS ?= ls-two-supplies
+DIRECT_CORNERS ?= $(filter-out $(DIRECT_SWEEP_CORNERS),$(basename $(notdir $(wildcard corners/*.corner))))
 DIRECT_REPORT ?= reports/direct-agreement.md
 
 .PHONY: direct validate-direct
