@@ -155,7 +155,7 @@ CharacterisationResult Characteriser::characteriseOn(const std::string& cellName
                                      cellName + " at " + corner.name, result.timingCacheHit,
                                      result.ngspiceSeconds,
                                      rowCounter(say, cellName + ": slew row",
-                                                corner.vdds.size() * corner.temps.size() * grid.slews.size(),
+                                                corner.supplyPoints().size() * corner.temps.size() * grid.slews.size(),
                                                 result.deck.kinds.size() * grid.loads.size()));
   result.rows = DeckWriter::read(result.deck, dir);
   return result;
