@@ -291,18 +291,20 @@ point are in the table at the top.
 
 ## CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone with a cold cache (2026-12-16,
-main at 4651b16; the other six cores busy with ngspice the whole time):
-291/291 tests, "ci: elapsed 2401 s on 2 cores", of which the build is about
-10 min.  The longest tests: the cold-near-threshold CI sample (625 s: three
-cells at 0.60 V, −40 °C and their direct runs), the latch at lab-nominal with
-its constraints (546 s), the hot-sign-off sample (386 s), the lab-nominal
-Liberty end to end (281 s) and the V/T-grid inversion (271 s).  The planted
-faults now run at 7×7 and 13×13 on clkinvkapwr_2 only (41, 32 s).  Before:
-2745 s (240 tests, before the merges of issue 11's chosen grids, the family,
-internal power and the V/T model tests).
+`taskset -c 0,1 bash .ci/run` on a fresh clone with a cold cache, 2026-12-16,
+the other six cores of the machine busy with ngspice throughout (so the two
+CI cores shared memory bandwidth and caches with them):
 
-- Figure `ci-2-core-minutes`: 40.0 min (target <= 20 min)
+| main at | tests | ci: elapsed | longest tests |
+|---|---|---|---|
+| 4651b16 | 291/291 | 2401 s | cold-near-threshold sample 625 s, latch at lab-nominal 546 s, hot-sign-off sample 386 s |
+| ae69d0c (isobufsrc_4 added to the cold-near-threshold sample) | 291/291 | 2938 s | cold-near-threshold sample 1217 s (isobufsrc_4's 13×13 session at 0.60 V runs whole, one core), latch 659 s, hot-sign-off sample 568 s |
+
+About 10 min of each is the build on 2 cores.  Before: 2745 s (240 tests,
+before the merges of issue 11's chosen grids, the family, internal power and
+the V/T model tests).
+
+- Figure `ci-2-core-minutes`: 49.0 min (target <= 20 min)
 
 # Grid choice and per-corner grids (issue 11)
 

@@ -17,7 +17,7 @@ a row.
 | `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 7.0 x (latch 264.8 ms, nand2_1 37.7 ms per CSV row; before 9.6 x); over the ngspice timing sessions alone 9.1 x (`bench_cells`) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | per value the latch has 1.5× the transients (two values per set-up sequence), 2.07× the time steps per transient (error control at three edges) and 3.9× the CPU per step (16 transistors against 4); the deck's re-runs are gone (1.08 transients per point); ramping the set-up edges faster moved latch delays by 0.58 % and a coarser carried step a 1.3 ps delay by 69 fs (2.5× the old deck's own 28 fs error), so neither is in |
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
-| `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 40.0 min (2401 s, 291 tests; the other six cores busy) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the rest is dominated by the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the three corner samples (hot-sign-off and cold-near-threshold at 13×13 with their direct runs, 386 s and 625 s) |
+| `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
 | `vt-heldout-lpflow-clkinvkapwr-2-sub` (reports/vt-model.md) | ≤ 5 % | 56.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
 | `vt-heldout-lpflow-clkinvkapwr-2-near` (reports/vt-model.md) | ≤ 5 % | 57.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
 | `vt-heldout-lpflow-clkinvkapwr-2-super` (reports/vt-model.md) | ≤ 5 % | 24.3 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
