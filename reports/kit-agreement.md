@@ -17,12 +17,12 @@ The plain netlists carry no layout parasitics, so our delays are expected to be 
 ## Headline
 
 - Corners: 16; cells: 7; points compared: 37568 (delay 18752, transition 18816).
-- **Overall median |delay error|: 16.7 %** (limit 25 %: pass); signed median -12.2 %.
-- Overall median |transition error|: 17.3 %.
-- Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64; rows between kit index points (refined grid, no kit value there): 5760.
+- **Overall median |delay error|: 16.7 %** (limit 25 %: pass); signed median -12.1 %.
+- Overall median |transition error|: 17.4 %.
+- Failed points (not compared, never filled in): 0; missing CSVs: 0; rows not compared (kit value <= 0 or no kit point; listed at the end): 64; rows between kit index points (refined grid, no kit value there): 92160.
 - Figure `kit-median-delay-error`: 16.7 % (target <= 25 %)
 - Worst cell x arc x table by median |error| (all corners): lpflow_inputiso0p_1 SLEEP->X cell_fall, median 34.6 %, signed mean -34.1 %.
-- Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3765.0 % (see the per-point CSV).
+- Largest single |error|: lpflow_isobufsrc_4 SLEEP->X cell_fall, 3764.8 % (see the per-point CSV).
 - Rise/fall balance check (bound per kit PVT point, below): pass on 384 corner x arc x kind; largest |imbalance| 41.4 % (delay), 68.0 % (transition).
 
 ![Histogram of the per-point errors](kit-errors.png)
@@ -33,22 +33,22 @@ Outputs: `results/validate/kit-errors.csv` (one row per point), `results/validat
 
 | corner | points | median abs delay err | signed median delay err | median abs transition err | failed | missing CSVs |
 |---|---:|---:|---:|---:|---:|---:|
-| ff_100C_1v65 | 2349 | 11.0 % | -1.1 % | 11.8 % | 0 | 0 |
-| ff_100C_1v95 | 2339 | 12.6 % | -2.3 % | 12.8 % | 0 | 0 |
-| ff_n40C_1v56 | 2349 | 9.2 % | -1.0 % | 13.4 % | 0 | 0 |
-| ff_n40C_1v65 | 2346 | 9.5 % | -1.6 % | 13.5 % | 0 | 0 |
-| ff_n40C_1v76 | 2338 | 10.0 % | -2.2 % | 13.6 % | 0 | 0 |
-| ff_n40C_1v95 | 2327 | 10.9 % | -3.4 % | 13.5 % | 0 | 0 |
-| ss_100C_1v40 | 2352 | 24.7 % | -24.6 % | 23.9 % | 0 | 0 |
-| ss_100C_1v60 | 2352 | 24.8 % | -24.6 % | 23.0 % | 0 | 0 |
+| ff_100C_1v65 | 2349 | 11.0 % | -1.1 % | 11.7 % | 0 | 0 |
+| ff_100C_1v95 | 2339 | 12.6 % | -2.1 % | 12.8 % | 0 | 0 |
+| ff_n40C_1v56 | 2349 | 8.9 % | -0.8 % | 13.5 % | 0 | 0 |
+| ff_n40C_1v65 | 2346 | 9.4 % | -1.4 % | 13.6 % | 0 | 0 |
+| ff_n40C_1v76 | 2338 | 9.9 % | -2.1 % | 13.7 % | 0 | 0 |
+| ff_n40C_1v95 | 2327 | 10.8 % | -3.2 % | 13.6 % | 0 | 0 |
+| ss_100C_1v40 | 2352 | 24.7 % | -24.5 % | 23.9 % | 0 | 0 |
+| ss_100C_1v60 | 2352 | 24.6 % | -24.5 % | 23.0 % | 0 | 0 |
 | ss_n40C_1v28 | 2352 | 24.3 % | -22.5 % | 28.8 % | 0 | 0 |
-| ss_n40C_1v35 | 2352 | 21.9 % | -21.4 % | 24.5 % | 0 | 0 |
-| ss_n40C_1v40 | 2352 | 21.3 % | -21.3 % | 21.5 % | 0 | 0 |
-| ss_n40C_1v44 | 2352 | 22.3 % | -22.3 % | 22.5 % | 0 | 0 |
+| ss_n40C_1v35 | 2352 | 21.9 % | -21.4 % | 24.6 % | 0 | 0 |
+| ss_n40C_1v40 | 2352 | 21.2 % | -21.2 % | 21.5 % | 0 | 0 |
+| ss_n40C_1v44 | 2352 | 22.2 % | -22.2 % | 22.6 % | 0 | 0 |
 | ss_n40C_1v60 | 2352 | 21.6 % | -21.6 % | 19.8 % | 0 | 0 |
-| ss_n40C_1v76 | 2352 | 23.3 % | -23.3 % | 19.6 % | 0 | 0 |
-| tt_025C_1v80 | 2352 | 13.9 % | -12.3 % | 13.8 % | 0 | 0 |
-| tt_100C_1v80 | 2352 | 14.4 % | -13.5 % | 13.6 % | 0 | 0 |
+| ss_n40C_1v76 | 2352 | 23.2 % | -23.2 % | 19.6 % | 0 | 0 |
+| tt_025C_1v80 | 2352 | 13.7 % | -12.2 % | 13.8 % | 0 | 0 |
+| tt_100C_1v80 | 2352 | 14.3 % | -13.4 % | 13.6 % | 0 | 0 |
 
 ## Per cell x arc x table, over all corners
 
@@ -64,20 +64,20 @@ Outputs: `results/validate/kit-errors.csv` (one row per point), `results/validat
 | lpflow_inputiso0p_1 | SLEEP->X | rise_transition | 784 | 18.8 % | 46.0 % | +6.3 % |
 | lpflow_inputiso1n_1 | A->X | cell_rise | 780 | 15.9 % | 204.4 % | +0.6 % |
 | lpflow_inputiso1n_1 | A->X | rise_transition | 784 | 17.0 % | 45.7 % | +8.1 % |
-| lpflow_inputiso1n_1 | A->X | cell_fall | 784 | 13.7 % | 41.8 % | -16.1 % |
-| lpflow_inputiso1n_1 | A->X | fall_transition | 784 | 18.3 % | 44.2 % | -19.0 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | cell_fall | 784 | 27.8 % | 88.4 % | -22.8 % |
+| lpflow_inputiso1n_1 | A->X | cell_fall | 784 | 13.2 % | 40.7 % | -15.5 % |
+| lpflow_inputiso1n_1 | A->X | fall_transition | 784 | 18.5 % | 44.2 % | -19.1 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | cell_fall | 784 | 28.0 % | 88.4 % | -22.8 % |
 | lpflow_inputiso1n_1 | SLEEP_B->X | fall_transition | 784 | 20.8 % | 44.4 % | -20.1 % |
-| lpflow_inputiso1n_1 | SLEEP_B->X | cell_rise | 784 | 11.2 % | 49.9 % | -0.4 % |
+| lpflow_inputiso1n_1 | SLEEP_B->X | cell_rise | 784 | 11.2 % | 50.0 % | -0.4 % |
 | lpflow_inputiso1n_1 | SLEEP_B->X | rise_transition | 784 | 17.7 % | 46.0 % | +8.2 % |
-| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 21.3 % | 57.6 % | -19.6 % |
+| lpflow_isobufsrc_4 | A->X | cell_rise | 784 | 21.2 % | 57.6 % | -19.6 % |
 | lpflow_isobufsrc_4 | A->X | rise_transition | 784 | 21.1 % | 46.8 % | -20.3 % |
 | lpflow_isobufsrc_4 | A->X | cell_fall | 784 | 11.7 % | 28.0 % | +2.8 % |
 | lpflow_isobufsrc_4 | A->X | fall_transition | 784 | 10.5 % | 29.5 % | -10.7 % |
-| lpflow_isobufsrc_4 | SLEEP->X | cell_fall | 754 | 19.4 % | 3765.0 % | +2.4 % |
+| lpflow_isobufsrc_4 | SLEEP->X | cell_fall | 754 | 19.4 % | 3764.8 % | +2.4 % |
 | lpflow_isobufsrc_4 | SLEEP->X | fall_transition | 784 | 14.5 % | 52.4 % | -16.6 % |
-| lpflow_isobufsrc_4 | SLEEP->X | cell_rise | 784 | 17.3 % | 47.1 % | -17.3 % |
-| lpflow_isobufsrc_4 | SLEEP->X | rise_transition | 784 | 17.2 % | 46.9 % | -16.3 % |
+| lpflow_isobufsrc_4 | SLEEP->X | cell_rise | 784 | 16.4 % | 44.1 % | -16.2 % |
+| lpflow_isobufsrc_4 | SLEEP->X | rise_transition | 784 | 18.2 % | 46.9 % | -17.0 % |
 | lpflow_clkbufkapwr_8 | A->X | cell_rise | 784 | 20.6 % | 40.8 % | -19.2 % |
 | lpflow_clkbufkapwr_8 | A->X | rise_transition | 784 | 25.5 % | 50.1 % | -23.7 % |
 | lpflow_clkbufkapwr_8 | A->X | cell_fall | 784 | 10.0 % | 35.0 % | -12.1 % |
@@ -85,22 +85,22 @@ Outputs: `results/validate/kit-errors.csv` (one row per point), `results/validat
 | lpflow_clkinvkapwr_2 | A->Y | cell_fall | 778 | 17.5 % | 1398.0 % | -21.4 % |
 | lpflow_clkinvkapwr_2 | A->Y | fall_transition | 784 | 13.2 % | 57.0 % | -16.2 % |
 | lpflow_clkinvkapwr_2 | A->Y | cell_rise | 784 | 7.5 % | 83.2 % | -0.3 % |
-| lpflow_clkinvkapwr_2 | A->Y | rise_transition | 784 | 10.3 % | 47.8 % | -5.3 % |
-| lpflow_inputisolatch_1 | D->Q | cell_rise | 784 | 16.7 % | 42.6 % | -8.8 % |
+| lpflow_clkinvkapwr_2 | A->Y | rise_transition | 784 | 10.4 % | 47.8 % | -5.3 % |
+| lpflow_inputisolatch_1 | D->Q | cell_rise | 784 | 16.7 % | 42.7 % | -8.8 % |
 | lpflow_inputisolatch_1 | D->Q | rise_transition | 784 | 16.4 % | 43.3 % | -0.9 % |
-| lpflow_inputisolatch_1 | D->Q | cell_fall | 784 | 12.4 % | 41.4 % | -14.6 % |
-| lpflow_inputisolatch_1 | D->Q | fall_transition | 784 | 21.2 % | 45.5 % | -21.7 % |
+| lpflow_inputisolatch_1 | D->Q | cell_fall | 784 | 12.1 % | 40.7 % | -14.3 % |
+| lpflow_inputisolatch_1 | D->Q | fall_transition | 784 | 21.2 % | 45.1 % | -21.7 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_rise | 784 | 27.8 % | 67.2 % | -21.1 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rise_transition | 784 | 17.3 % | 43.2 % | -1.5 % |
-| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_fall | 784 | 29.3 % | 51.0 % | -24.5 % |
+| lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_fall | 784 | 29.3 % | 51.0 % | -24.4 % |
 | lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | fall_transition | 784 | 21.8 % | 45.4 % | -22.0 % |
 | nand2_1 | A->Y | cell_fall | 770 | 20.8 % | 225.9 % | -9.1 % |
-| nand2_1 | A->Y | fall_transition | 784 | 14.3 % | 56.1 % | -9.7 % |
-| nand2_1 | A->Y | cell_rise | 784 | 9.9 % | 55.8 % | +9.8 % |
+| nand2_1 | A->Y | fall_transition | 784 | 14.3 % | 56.1 % | -9.8 % |
+| nand2_1 | A->Y | cell_rise | 784 | 9.8 % | 55.8 % | +9.8 % |
 | nand2_1 | A->Y | rise_transition | 784 | 11.8 % | 48.6 % | +7.2 % |
 | nand2_1 | B->Y | cell_fall | 774 | 20.6 % | 500.6 % | -8.7 % |
 | nand2_1 | B->Y | fall_transition | 784 | 14.8 % | 55.9 % | -10.7 % |
-| nand2_1 | B->Y | cell_rise | 784 | 9.5 % | 57.1 % | +11.1 % |
+| nand2_1 | B->Y | cell_rise | 784 | 9.5 % | 57.1 % | +11.0 % |
 | nand2_1 | B->Y | rise_transition | 784 | 11.9 % | 49.5 % | +8.3 % |
 
 The same per corner is in `kit-summary.csv`. Large maxima sit at the slowest input slews
@@ -134,19 +134,19 @@ fault-free maximum on every regeneration; `now` above `bound` is a check failure
 
 | kit point | delay: now | delay: bound | transition: now | transition: bound |
 |---|---:|---:|---:|---:|
-| ff_100C_1v65 | 22.4 % | 28 % | 40.7 % | 46 % |
+| ff_100C_1v65 | 22.5 % | 28 % | 40.7 % | 46 % |
 | ff_100C_1v95 | 30.1 % | 36 % | 45.2 % | 51 % |
 | ff_n40C_1v56 | 18.0 % | 24 % | 42.0 % | 47 % |
 | ff_n40C_1v65 | 19.1 % | 25 % | 42.3 % | 48 % |
-| ff_n40C_1v76 | 23.3 % | 29 % | 43.5 % | 49 % |
-| ff_n40C_1v95 | 22.0 % | 28 % | 46.7 % | 52 % |
-| ss_100C_1v40 | 35.2 % | 41 % | 36.9 % | 42 % |
+| ff_n40C_1v76 | 22.8 % | 29 % | 43.5 % | 49 % |
+| ff_n40C_1v95 | 22.1 % | 28 % | 46.7 % | 52 % |
+| ss_100C_1v40 | 35.3 % | 41 % | 36.9 % | 42 % |
 | ss_100C_1v60 | 30.1 % | 36 % | 29.3 % | 35 % |
 | ss_n40C_1v28 | 41.4 % | 47 % | 68.0 % | 73 % |
-| ss_n40C_1v35 | 38.4 % | 44 % | 56.8 % | 62 % |
+| ss_n40C_1v35 | 38.5 % | 44 % | 56.8 % | 62 % |
 | ss_n40C_1v40 | 34.0 % | 40 % | 48.8 % | 54 % |
-| ss_n40C_1v44 | 31.3 % | 37 % | 43.6 % | 49 % |
-| ss_n40C_1v60 | 27.3 % | 33 % | 31.0 % | 37 % |
+| ss_n40C_1v44 | 31.4 % | 37 % | 43.6 % | 49 % |
+| ss_n40C_1v60 | 27.2 % | 33 % | 31.1 % | 37 % |
 | ss_n40C_1v76 | 21.0 % | 27 % | 24.7 % | 30 % |
 | tt_025C_1v80 | 18.9 % | 24 % | 27.2 % | 33 % |
 | tt_100C_1v80 | 18.3 % | 24 % | 23.3 % | 29 % |
@@ -162,7 +162,7 @@ Fault-free imbalances closest to their bound:
 | ff_n40C_1v56 | lpflow_inputiso0p_1 | SLEEP->X | transition | +29.7 % | -12.3 % | +42.0 % | 47 % | pass |
 | ss_n40C_1v28 | lpflow_inputiso0p_1 | A->X | transition | +25.4 % | -39.8 % | +65.2 % | 73 % | pass |
 | ss_n40C_1v44 | lpflow_inputiso0p_1 | SLEEP->X | transition | +6.5 % | -37.1 % | +43.6 % | 49 % | pass |
-| ff_n40C_1v56 | lpflow_inputiso0p_1 | A->X | transition | +29.6 % | -12.2 % | +41.7 % | 47 % | pass |
+| ff_n40C_1v56 | lpflow_inputiso0p_1 | A->X | transition | +29.6 % | -12.2 % | +41.8 % | 47 % | pass |
 
 ## Planted fault: PMOS length doubled in lpflow_clkbufkapwr_8's output stage
 
@@ -180,7 +180,7 @@ Characterised at tt_025C_1v80 from `results/validate/fault/sky130_fd_sc_hd__lpfl
 |---|---:|---:|---:|---:|---:|
 | cell_rise | 18.2 % | -19.4 % | 17.7 % | +25.5 % | +35.9 points |
 | rise_transition | 19.9 % | -23.0 % | 29.4 % | +22.1 % | +49.2 points |
-| cell_fall | 10.8 % | -11.3 % | 6.3 % | +4.9 % | +17.1 points |
+| cell_fall | 10.5 % | -11.3 % | 6.3 % | +4.9 % | +16.8 points |
 | fall_transition | 17.9 % | -19.4 % | 19.3 % | -19.9 % | -1.3 points |
 
 The doubled length also doubles the gate area of those PMOS, which loads the first stage,
@@ -192,7 +192,7 @@ Fault-free, same corner and cell:
 
 | corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
 |---|---|---|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | -18.2 % | -10.8 % | -7.5 % | 24 % | pass |
+| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | -18.2 % | -10.5 % | -7.8 % | 24 % | pass |
 | tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | -19.9 % | -17.9 % | -2.0 % | 33 % | pass |
 
 ## Failed and unmatched points
