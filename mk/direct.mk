@@ -23,6 +23,8 @@ DIRECT_JOBS ?= 4
 DIRECT_SWEEP_CORNERS ?= ls-two-supplies
 DIRECT_CORNERS ?= $(filter-out $(DIRECT_SWEEP_CORNERS),$(basename $(notdir $(wildcard corners/*.corner))))
 DIRECT_REPORT ?= reports/direct-agreement.md
+# Every point's table (thousands over all corners) beside the results, not in the committed report.
+DIRECT_POINTS_REPORT ?= $(RESULTS)/direct-agreement-points.md
 
 .PHONY: direct validate-direct
 direct: lib
@@ -34,4 +36,4 @@ validate-direct: build
 	@for c in $(DIRECT_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c || exit 1; done
 	$(JS) direct $(foreach c,$(DIRECT_CORNERS),--corner corners/$(c).corner --lib $(RESULTS)/$(c)) \
 	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
-	  --cache $(CACHE) --report $(DIRECT_REPORT)
+	  --cache $(CACHE) --report $(DIRECT_REPORT) --points-report $(DIRECT_POINTS_REPORT)

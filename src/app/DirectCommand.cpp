@@ -28,20 +28,34 @@ namespace js {
 
 namespace {
 
+std::string parent(const std::string& p) {
+  size_t slash = p.find_last_of('/');
+  return slash == std::string::npos ? std::string(".") : p.substr(0, slash);
+}
+
+void writeReport(const std::string& path, const std::string& text) {
+  size_t slash = path.find_last_of('/');
+  if (slash != std::string::npos && slash > 0) makeDirs(path.substr(0, slash));
+  writeFileAtomic(path, text);
+  std::printf("report -> %s\n", path.c_str());
+}
 
 const char* kHelp =
     "joulescale direct: OpenSTA on our Liberty against direct one-point ngspice runs\n"
     "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
     "                         [--cells a,b,...] [--points N] [--chain-points N|0] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
+    "                         [--points-report FILE.md]\n"
     "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when an arc or the chain\n"
-    "is out of tolerance or a point failed.\n";
+    "is out of tolerance or a point failed.  --points-report: every point's table goes there\n"
+    "(a run of many corners has thousands), the report keeps the summaries.\n";
 
 const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
                                  "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
                                  "nand2_1"};
 
 struct Args {
+  std::string pointsReport;   // per-point tables, when not in the report itself
   std::vector<std::string> corners, libs, cells;
   int points = 4, chainPoints = 2;
   std::uint32_t seed = DirectPointGenerator::kSeed;
@@ -78,6 +92,7 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--cache")) a.cache = cl.value();
     else if (cl.is("--jobs")) a.jobs = unsigned(positive(w, cl.value()));
     else if (cl.is("--report")) a.report = cl.value();
+    else if (cl.is("--points-report")) a.pointsReport = cl.value();
     else cl.unknown();
   }
   if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail(1302, "one --lib per --corner is required");
@@ -152,10 +167,6 @@ int runDirectCommand(int argc, char** argv) {
     std::string lib = libraryPath(a.libs[k], corner);
     // The report names it under "results/" whatever RESULTS was: the
     // library lies in RESULTS/<corner>/.
-    auto parent = [](const std::string& p) {
-      size_t slash = p.find_last_of('/');
-      return slash == std::string::npos ? std::string(".") : p.substr(0, slash);
-    };
     const std::string shownLiberty = reportPath(lib, parent(parent(absolutePath(lib))), "results");
     // Cells the corner's library does not hold (make lib with a subset of
     // CELLS) are listed as not checked, never passed; the chain likewise.
@@ -236,13 +247,22 @@ int runDirectCommand(int argc, char** argv) {
           "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
           (notChecked.empty() ? "" : "Cells not checked (not in the corner's library):\n\n" + notChecked + "\n") +
-          "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) + "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+          "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) +
+          "## Chains\n\n" +
           (chainsNotChecked.empty() ? "" : "Not checked (a subset of the cells):\n\n" + chainsNotChecked + "\n") +
-          DirectAgreement::markdownChains(chains);
-    size_t slash = a.report.find_last_of('/');
-    if (slash != std::string::npos && slash > 0) makeDirs(a.report.substr(0, slash));
-    writeFileAtomic(a.report, md);
-    std::printf("report -> %s\n", a.report.c_str());
+          DirectSummary::chainRows(chains);
+    std::string points = "## Cells\n\n" + DirectAgreement::markdownCells(cells) + "## Chains\n\n" +
+                         DirectAgreement::markdownChains(chains);
+    if (a.pointsReport.empty()) {
+      md += "\n" + points;
+    } else {
+      // The points file lives with the results: shown under "results/" like the Liberty paths.
+      md += "\nEvery point (OpenSTA and direct values, grid corners): `" +
+            reportPath(a.pointsReport, parent(absolutePath(a.pointsReport)), "results") + "` (not committed).\n";
+      writeReport(a.pointsReport, "# Direct transistor-level agreement: every point\n\nWritten by `joulescale direct` "
+                                  "beside `" + reportPath(a.report) + "`.\n\n" + points);
+    }
+    writeReport(a.report, md);
   }
   return failures == 0 ? 0 : 3;
 }

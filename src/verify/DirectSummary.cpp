@@ -36,4 +36,18 @@ std::string DirectSummary::smallPoints(const std::vector<CellAgreement>& cells) 
          rows + "\n";
 }
 
+std::string DirectSummary::chainRows(const std::vector<ChainAgreement>& chains) {
+  if (chains.empty()) return "No chain was run.\n";
+  std::string s = "| corner | input slew | output load (fF) | input rise: error | input fall: error | result |\n"
+                  "|---|---:|---:|---:|---:|---|\n";
+  for (const auto& c : chains) {
+    std::string edge[2] = {"-", "-"};
+    for (const auto& e : c.edges)
+      edge[e.inputRises ? 0 : 1] = e.status == "ok" ? formatNumber("%+.2f %%", 100 * e.error) : e.status;
+    s += "| " + c.corner + " | " + formatNumber("%.4g s", c.slew) + " | " + formatNumber("%.3g", c.load * 1e15) +
+         " | " + edge[0] + " | " + edge[1] + " | " + (c.pass() ? "pass" : "FAIL") + " |\n";
+  }
+  return s;
+}
+
 }  // namespace js

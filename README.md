@@ -121,12 +121,14 @@ Measured so far for three cells at hot-sign-off and three at
 cold-near-threshold (reports/grid-choice.md: inputiso0p_1 at hot-sign-off
 reaches 2 % with 11×8 and clkbufkapwr_8 at cold-near-threshold with 8×5; the
 others need 13×13 and stay at 2.3–5.7 %).
-reports/direct-agreement.md checks the 7 lab cells and the chain at
-lab-nominal, hot-sign-off and cold-near-threshold against direct runs: 80 of
-81 arc edges within 5 % (worst transition 4.9 %), the chain within 7.9 %;
-isobufsrc_4 `SLEEP ^ -> X` at cold-near-threshold misses by 5.04 % at one
-point, between table points that agree with direct runs (reports/unmet.md).
-The other corners are not yet in it. Direct checks fail a point that OpenSTA would read off a
+reports/direct-agreement.md checks the 7 lab cells and the chain at every
+corner in `corners/` but the level shifters' two-supply sweep (19 corners,
+`make validate-direct`): 451 of 456 arc edges within 5 % (worst transition
+4.99 %), the chain within 7.9 % at 14 corners; five arc edges miss by
+5.0–7.0 % at one point each, between table points that agree with direct runs
+(two ff points and cold-near-threshold), and at five of the six ff points
+the chain's nand2_1 sees a slew below the kit axis's 10 ps and is refused
+(reports/unmet.md). Direct checks fail a point that OpenSTA would read off a
 table's axes, and name the stage and axis.
 
 ## The whole lpflow family and the level shifters

@@ -28,7 +28,7 @@ a row.
 | `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4` (reports/vt-model.md) | ≤ 0 rows | 7 rows | `make vt-model` | model and direct crossings differ (count or > 1 grid step); rows in reports/vt-model.md |
 | `vt-liberty-0p9v-60c-direct-worst` (reports/vt-model-liberty.md) | ≤ 5 % | 65.2 % (delay; transition 26.8 %) | `make vt-model vt-model-direct` | the V/T model's own error at 0.9 V 60 C (its table values, not the interpolation); same cause as the vt-heldout rows |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 1.73 % at 8×5 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; four cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made) |
-| `direct-worst-delay-error` (reports/direct-agreement.md) | ≤ 5 % | 5.04 % (cold-near-threshold, isobufsrc_4 `SLEEP ^ -> X`, one of its 10 points; the other 80 arc edges of the 7 lab cells at lab-nominal, hot-sign-off and cold-near-threshold within 4.9 %, the chain within 7.9 %) | `make validate-direct DIRECT_CORNERS="lab-nominal hot-sign-off cold-near-threshold"` | interpolation only: the four table points around it agree with direct runs within 0.11 %; the cell's 13×13 axes chosen at cold-near-threshold hold a held-back error of 5.26 % in that table (reports/grid-choice.md). The 5.74 % transition error of isobufsrc_4 `SLEEP v -> X` at hot-sign-off is gone: the timing deck now starts each edge from its DC state (docs/liberty.md) |
+| `direct-worst-delay-error` (reports/direct-agreement.md) | ≤ 5 % | 7.00 % (ff_n40C_1v76, nand2_1 `B ^ -> Y`); 5 of 456 arc edges over 5 % (isobufsrc_4 `SLEEP ^ -> X` at ff_n40C_1v76 6.52 %, ff_100C_1v95 5.28 %, cold-near-threshold 5.04 %; nand2_1 `B ^ -> Y` at ff_100C_1v95 5.61 %), one point each; worst transition 4.99 %; and the chain at five of the six ff points (all but ff_100C_1v65) is refused, not compared: clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps) | `make validate-direct` (19 corners, 7 lab cells, 10 points per arc and edge, the chain at 4 points) | every miss is between table points: the four grid points around it agree with direct runs within 0.33 %; the refined kit grids (13×13) and the cold corner's chosen axes are not fine enough for these fast (ff) and slow (0.60 V) falling edges, and a kit corner's slew axis stops at the kit's 10 ps while the ff cells make faster edges (a point below it would be ours, not the kit's) |
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
