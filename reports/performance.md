@@ -362,3 +362,19 @@ it is far above the ≈ 3 minutes asked for.  `lpflow_isobufsrc_4` at
 cold-near-threshold is left out of the sample (≈ 3.5 CPU hours for its 13×13
 session at 0.60 V).  With a warm test cache the four tests take the time
 given in the branch's final report.
+
+### Every corner, all 7 lab cells (2026-12-16, this machine, 6 of its 8 cores)
+
+`make validate-direct` over the 19 corners (the 16 kit points and hot-sign-off
+on 13×13, lab-nominal, cold-near-threshold on its axes; 10 points per arc and
+input edge, the chain at 4): 5467 ngspice sessions in the run cache, 55 900 s
+of ngspice CPU in all (characterisation and direct runs, CPU from each
+session's `cpu.txt`).  Wall time about 3 h on 6 cores with CI running beside
+it on the other two; the last part alone (9 corners' Liberty and the direct
+runs of all 19) took 6706 s wall and 31 856 s of CPU.  A corner's direct check
+runs ≈ 270 one-point ngspice processes, ≈ 4 s each (most of it the model
+library's load), ≈ 3–4 min per corner on 6 cores.  With the new deck the
+13×13 session of `lpflow_isobufsrc_4` at cold-near-threshold cost ≈ 400 s of
+ngspice (six slew-row parts: 35, 32, 47, 76, 35, 174 s), against the 3.5 CPU
+hours estimated above: each edge now starts from its DC state instead of a
+pull-up node left floating, and it joined the CI sample.
