@@ -376,5 +376,6 @@ runs ≈ 270 one-point ngspice processes, ≈ 4 s each (most of it the model
 library's load), ≈ 3–4 min per corner on 6 cores.  With the new deck the
 13×13 session of `lpflow_isobufsrc_4` at cold-near-threshold cost ≈ 400 s of
 ngspice (six slew-row parts: 35, 32, 47, 76, 35, 174 s), against the 3.5 CPU
-hours estimated above: each edge now starts from its DC state instead of a
-pull-up node left floating, and it joined the CI sample.
+hours estimated above on the loaded machine with the deck before issue 18's
+change and the per-edge DC start (which of these made the difference was not
+measured); it joined the CI sample.
