@@ -7,8 +7,9 @@
 // simulated and inside the table axes, the same output edge on both sides,
 // delay within 5 % where the direct delay exceeds 10 ps, transition within 5 %
 // everywhere.  isobufsrc_4 at cold-near-threshold costs about 400 s of
-// ngspice CPU for its 13x13 grid since each edge starts from its DC state
-// (3.5 CPU hours before, when it was left out of this sample).  And: the cold
+// ngspice CPU for its 13x13 grid with today's deck (3.5 CPU hours estimated
+// earlier on a loaded machine, when it was left out; reports/performance.md).
+// And: the cold
 // corner's slew axis starts at or below the fastest fall transition the cells
 // produce there.
 #include <gtest/gtest.h>

@@ -359,8 +359,8 @@ runs' 1290 s (hot) and ≈ 1690 s (cold, with the longer windows at 0.60 V),
 i.e. ≈ 2600 CPU-seconds, ≈ 22 minutes on 2 cores with a cold test cache.
 That is an estimate from the measured session times, not a timed CI run;
 it is far above the ≈ 3 minutes asked for.  `lpflow_isobufsrc_4` at
-cold-near-threshold is left out of the sample (≈ 3.5 CPU hours for its 13×13
-session at 0.60 V).  With a warm test cache the four tests take the time
+cold-near-threshold was left out of the sample then (≈ 3.5 CPU hours for its
+13×13 session at 0.60 V, estimated); it is in it since the measurement below.  With a warm test cache the four tests take the time
 given in the branch's final report.
 
 ### Every corner, all 7 lab cells (2026-12-16, this machine, 6 of its 8 cores)
