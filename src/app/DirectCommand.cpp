@@ -34,8 +34,8 @@ std::string parent(const std::string& p) {
 }
 
 void writeReport(const std::string& path, const std::string& text) {
-  size_t slash = path.find_last_of('/');
-  if (slash != std::string::npos && slash > 0) makeDirs(path.substr(0, slash));
+  std::string dir = parent(path);
+  if (dir != "." && !dir.empty()) makeDirs(dir);
   writeFileAtomic(path, text);
   std::printf("report -> %s\n", path.c_str());
 }

@@ -9,9 +9,8 @@
 // everywhere.  isobufsrc_4 at cold-near-threshold costs about 400 s of
 // ngspice CPU for its 13x13 grid with today's deck (3.5 CPU hours estimated
 // earlier on a loaded machine, when it was left out; reports/performance.md).
-// And: the cold
-// corner's slew axis starts at or below the fastest fall transition the cells
-// produce there.
+// And: the cold corner's slew axis starts at or below the fastest fall
+// transition the cells produce there.
 #include <gtest/gtest.h>
 
 #include <algorithm>
