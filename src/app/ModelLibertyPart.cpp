@@ -59,11 +59,14 @@ int runModelLiberty(int argc, char** argv) {
   corner.vdds = {vdd};
   corner.temps = {temp};
   corner.kitCorner = m.kitCorner;
-  corner.slewScale = m.slewScaleAt(vdd);
+  corner.slewScale = std::stod(formatNumber("%.4g", m.slewScaleAt(vdd, temp)));
   corner.sourcePath = modelPath;
   corner.description = "from the V/T model " + modelPath + m.rangeNote(vdd, temp);
   KitLibrary kit = KitLibrary::forCorner(corner);
-  CharGrid grid = corner.scaleGrid(kit.cellGrid(cell));
+  // The model's own index (the kit's at its plan), the slew axis scaled as at its fit points.
+  CharGrid grid;
+  for (double s : m.kitSlews) grid.slews.push_back(std::stod(formatNumber("%.4g", s * corner.slewScale)));
+  grid.loads = m.kitLoads;
 
   std::vector<Measurement> rows;
   auto row = [&](const std::string& table, const std::string& pin, const std::string& related, double slew,
@@ -84,26 +87,30 @@ int runModelLiberty(int argc, char** argv) {
     r.measure = "vt_model";
     return r;
   };
-  for (const auto& a : m.arcs)
+  for (const auto& t : m.tables)
     for (double s : grid.slews)
       for (double l : grid.loads) {
-        Measurement r = row(a.table, a.pin, a.relatedPin, s, l, m.predict(a, vdd, temp, s, l), "s");
-        r.timingType = a.timingType;
-        r.timingSense = a.timingSense;
-        r.when = a.when;
-        if (a.table.find("transition") != std::string::npos && !(r.value > 0))
-          throw FlowError(3521, modelPath, m.cell + " " + a.key() + ": the model gives a transition of " +
-                                               std::to_string(r.value) + " s at slew " + std::to_string(s) +
-                                               " s, load " + std::to_string(l) + " F (not positive)");
+        VtPrediction p = m.predict(t, vdd, temp, s, l);
+        if (!p.ok || (!t.isDelay() && !(p.value > 0)))
+          throw FlowError(3521, modelPath, m.cell + " " + t.key() + ": the model gives no value at slew " +
+                                               formatDouble(s) + " s, load " + formatDouble(l) + " F");
+        Measurement r = row(t.table, t.pin, t.relatedPin, s, l, p.value, "s");
+        r.timingType = t.timingType;
+        r.timingSense = t.timingSense;
+        r.when = t.when;
         rows.push_back(r);
       }
   for (const auto& sd : m.side) {
+    double v = m.sideAt(sd, vdd, temp);
+    if (std::isnan(v))
+      throw FlowError(3522, modelPath, m.cell + " " + sd.kind + " " + sd.pin + sd.when + ": no measured point reaches " +
+                                           formatDouble(vdd) + " V, " + formatDouble(temp) + " C");
     if (sd.kind == "leakage_power") {
-      Measurement r = row(sd.kind, "", "", 0, 0, sd.at(vdd, temp), "W");
+      Measurement r = row(sd.kind, "", "", 0, 0, v, "W");
       r.when = sd.when;
       rows.push_back(r);
     } else {
-      for (double s : grid.slews) rows.push_back(row(sd.kind, sd.pin, "", s, 1e-15, sd.at(vdd, temp), "F"));
+      for (double s : grid.slews) rows.push_back(row(sd.kind, sd.pin, "", s, 1e-15, v, "F"));
     }
   }
 

@@ -1,5 +1,6 @@
 #include "corner/Corner.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <map>
@@ -9,6 +10,10 @@
 #include "util/FileUtil.h"
 
 namespace js {
+
+bool Corner::runs(const std::string& procedure) const {
+  return std::find(procedures.begin(), procedures.end(), procedure) != procedures.end();
+}
 
 bool Corner::extrapolated() const {
   for (double t : temps)
@@ -241,6 +246,20 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
     } else if (key == "axes") {
       size_t slash = path.find_last_of('/');
       c.axesFile = value[0] == '/' || slash == std::string::npos ? value : path.substr(0, slash + 1) + value;
+    } else if (key == "window_tries") {
+      double v = parseQuantity(value, "", where);
+      if (v != std::floor(v) || v < 1 || v > 20)
+        throw FlowError(216, where, "window_tries must be a whole count of windows, 1..20: " + value);
+      c.windowTries = int(v);
+    } else if (key == "procedures") {
+      c.procedures.clear();
+      const std::vector<std::string> known = Corner::allProcedures();
+      for (const auto& w : splitWhitespace(value)) {
+        if (std::find(known.begin(), known.end(), w) == known.end())
+          throw FlowError(215, where, "unknown procedure '" + w + "' (timing, capacitance, leakage, power)");
+        c.procedures.push_back(w);
+      }
+      if (!c.runs("timing")) throw FlowError(217, where, "procedures must include timing");
     } else if (key == "description") {
       c.description = value;
     } else {

@@ -30,7 +30,7 @@ struct Corner {
   int slewRefine = 1;                     // slew_refine
   int loadRefine = 1;                     // load_refine
   // Kit index positions kept (0-based, before scaling and refining); empty =
-  // all.  A reduced grid for the V/T model fit (issue 13, corners/vt-fit.grid).
+  // all.  A reduced grid (the V/T plan's probe: the middle point only).
   std::vector<int> slewPick;              // slew_pick
   std::vector<int> loadPick;              // load_pick
   // netlist: "kit" (the plain SPICE), "extracted" (Magic on the kit's layout,
@@ -44,6 +44,17 @@ struct Corner {
   // axes = FILE (relative to the corner file): index points chosen per cell
   // from measured interpolation error (corner/IndexAxes.h, `make choose-grid`).
   std::string axesFile;                   // resolved path; "" = none
+  // procedures = timing capacitance leakage power (the default: all).  A
+  // probe that only asks where a cell switches and how fast runs `timing`
+  // alone: near threshold one input-capacitance transient of isobufsrc_4
+  // took 5.4 s of ngspice at 0.20 V (corners/lab-vt.plan).
+  std::vector<std::string> procedures = allProcedures();
+  // window_tries: how often a timing transient's window grows x4 before the
+  // point is no_switch (a count: 11 = 1 ns * 4^10, 1 ms).  Near threshold at
+  // -40 C the lab cells' edges take longer (the V/T plan's corners).
+  int windowTries = 11;
+  static std::vector<std::string> allProcedures() { return {"timing", "capacitance", "leakage", "power"}; }
+  bool runs(const std::string& procedure) const;
   std::string description;
   std::string sourcePath;
 

@@ -174,6 +174,12 @@ std::string cornerFileText(const Corner& c) {
     return t;
   };
   if (!c.slewPick.empty()) s += "slew_pick = " + picks(c.slewPick) + "\n";
+  if (c.windowTries != Corner{}.windowTries) s += "window_tries = " + std::to_string(c.windowTries) + "\n";
+  if (c.procedures != Corner::allProcedures()) {
+    std::string list;
+    for (const auto& p : c.procedures) list += (list.empty() ? "" : " ") + p;
+    s += "procedures = " + list + "\n";
+  }
   if (!c.loadPick.empty()) s += "load_pick = " + picks(c.loadPick) + "\n";
   return s;
 }

@@ -19,9 +19,9 @@ Deck DeckWriter::write(const CellModel& cell, const Corner& corner, const CharGr
   deck.grid = grid;
   deck.thresholds = th;
   deck.kinds = TimingProcedure::plan(cell);
-  if (withLeakage) deck.leakageStates = LeakageProcedure::plan(cell);
-  deck.capacitanceProbes = CapacitanceProcedure::plan(cell, deck.kinds);
-  deck.inputPowerProbes = PowerProcedure::plan(cell);
+  if (withLeakage && corner.runs("leakage")) deck.leakageStates = LeakageProcedure::plan(cell);
+  if (corner.runs("capacitance")) deck.capacitanceProbes = CapacitanceProcedure::plan(cell, deck.kinds);
+  if (corner.runs("power")) deck.inputPowerProbes = PowerProcedure::plan(cell);
 
   SupplyCards supplies = supplyCards(cell, corner, corner.vdds.at(0));
   DeckFragment timing = TimingProcedure::write(cell, deck.kinds, corner, grid, th);

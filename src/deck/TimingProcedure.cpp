@@ -21,7 +21,7 @@ const double kWinStart = 1e-9;        // first window at a new slew, grown on fa
 const double kWinFactor = 6.0;        // next window = factor * (delay + transition)...
 const double kRampSpan = 1.0;         // ...+ this many input ramps (2 before issue 18: bench_cells)
 const double kWinGrowth = 4.0;
-const int kMaxTries = 11;             // 1 ns * 4^10 = 1 ms: past that, no_switch
+// Tries per point: Corner::windowTries (default 11: 1 ns * 4^10 = 1 ms, past that, no_switch).
 const double kSwingTolerance = 0.05;  // settled output within 5 % of its rail
 
 std::string num(double v) { return formatDouble(v, 10); }
@@ -258,7 +258,7 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
                                {"WIN_MIN", num(kWinMin)},
                                {"RAMP_SPAN", num(kRampSpan)},
                                {"WIN_GROWTH", num(kWinGrowth)},
-                               {"MAX_TRIES", std::to_string(kMaxTries)}});
+                               {"MAX_TRIES", std::to_string(corner.windowTries)}});
   }
 
   f.vectors = vectors.str();

@@ -1,9 +1,13 @@
 #include "fit/VtModel.h"
 
-#include <Eigen/Dense>
+#include <algorithm>
+#include <atomic>
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
+#include <thread>
 
+#include "fit/CubicSpline.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -11,352 +15,376 @@ namespace js {
 
 namespace {
 
-constexpr double kFemto = 1e-15;
+std::string num(double v) { return std::isnan(v) ? "nan" : formatNumber("%.9g", v); }
 
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.9g", v);
-  return b;
-}
-
-}  // namespace
-
-std::string VtArcModel::key() const {
-  std::string k = relatedPin + "->" + pin + " " + table;
-  if (!when.empty()) k += " when " + when;
-  return k;
-}
-
-double VtSideModel::at(double vdd, double temp) const {
-  double v = c[0] + c[1] * vdd + c[2] * vdd * vdd + c[3] * temp + c[4] * vdd * temp;
-  return kind == "leakage_power" ? std::exp(v) : v;
-}
-
-const VtArcModel& VtCellModel::arc(const std::string& key) const {
-  for (const auto& a : arcs)
-    if (a.key() == key) return a;
-  throw FlowError(3503, cell, "the V/T model has no arc '" + key + "'");
-}
-
-double VtCellModel::tripFraction(double vdd, double temp, double shift) const {
-  double lo = 0, hi = vdd;
-  for (int i = 0; i < 60; ++i) {
-    double mid = 0.5 * (lo + hi);
-    if (wn * nmos.current(mid, temp, shift) > wp * pmos.current(vdd - mid, temp, shift)) hi = mid;
-    else lo = mid;
-  }
-  return 0.5 * (lo + hi) / vdd;
-}
-
-double VtCellModel::slewScaleAt(double vdd) const {
-  if (slewScale.empty()) return 1.0;
-  if (vdd <= slewScale.front().first) return slewScale.front().second;
-  if (vdd >= slewScale.back().first) return slewScale.back().second;
-  for (size_t i = 0; i + 1 < slewScale.size(); ++i) {
-    const auto& a = slewScale[i];
-    const auto& b = slewScale[i + 1];
-    if (vdd >= a.first && vdd <= b.first) {
-      double f = (vdd - a.first) / (b.first - a.first);
-      return std::exp(std::log(a.second) + f * (std::log(b.second) - std::log(a.second)));
-    }
-  }
-  return slewScale.back().second;
-}
-
-bool VtCellModel::extrapolated(double vdd, double temp) const {
-  return temp < -40.0 - 1e-9 || temp > 125.0 + 1e-9 || vdd < vddMin - 1e-9 || vdd > vddMax + 1e-9;
-}
-
-std::string VtCellModel::rangeNote(double vdd, double temp) const {
-  std::string why;
-  if (temp < -40.0 - 1e-9 || temp > 125.0 + 1e-9) why = "temperature outside -40..125 C";
-  if (vdd < vddMin - 1e-9 || vdd > vddMax + 1e-9)
-    why += std::string(why.empty() ? "" : ", ") + "VDD outside the fitted " + num(vddMin) + ".." + num(vddMax) + " V";
-  return why.empty() ? "" : ", EXTRAPOLATED (" + why + ")";
-}
-
-size_t VtCellModel::parameterCount() const {
-  return 2 * OnCurrentModel::kFree + arcs.size() * VtArcModel::kParameters;
-}
-
-std::vector<double> VtModelFit::basis(const VtCellModel& m, const VtArcModel& a, double vdd, double temp,
-                                      double slew, double load, double shift) {
-  const OnCurrentModel& drv = a.outputRises ? m.pmos : m.nmos;
-  const OnCurrentModel& oth = a.outputRises ? m.nmos : m.pmos;
-  double wd = a.outputRises ? m.wp : m.wn, wo = a.outputRises ? m.wn : m.wp;
-  double tauD = vdd / (wd * drv.current(vdd, temp, shift)) * kFemto;
-  double tauO = vdd / (wo * oth.current(vdd, temp, shift)) * kFemto;
-  double vm = m.tripFraction(vdd, temp, 0.0);
-  double sigma = a.inputRises ? vm - 0.5 : 0.5 - vm;
-  double c = load / kFemto;
-  return {tauD,         tauD * c,        tauO,          slew, slew * sigma, std::sqrt(slew * tauD * (1.0 + c)),
-          tauO * c,     tauD * c * vdd,  tauD * vdd,    slew * vdd};
-}
-
-namespace {
-
-// Linear least squares of p on relative error at a fixed shift; returns the
-// worst relative error and fills p, the errors.
-double solveAt(const VtCellModel& m, const VtArcModel& a, const std::vector<VtSample>& s, double shift,
-               std::vector<double>& p, std::vector<double>& err) {
-  const Eigen::Index n = Eigen::Index(s.size()), k = VtArcModel::kBasis;
-  Eigen::MatrixXd A(n, k), Aw(n, k);
-  Eigen::VectorXd b(n);
-  for (Eigen::Index i = 0; i < n; ++i) {
-    const VtSample& q = s[size_t(i)];
-    auto row = VtModelFit::basis(m, a, q.vdd, q.temp, q.slew, q.load, shift);
-    double w = 1.0 / std::fabs(q.value);
-    for (Eigen::Index j = 0; j < k; ++j) {
-      A(i, j) = row[size_t(j)];
-      Aw(i, j) = row[size_t(j)] * w;
-    }
-    b(i) = q.value > 0 ? 1.0 : -1.0;
-  }
-  // Columns scaled to unit norm: tau and slew differ by orders of magnitude.
-  Eigen::VectorXd scale(k);
-  for (Eigen::Index j = 0; j < k; ++j) {
-    double nrm = Aw.col(j).norm();
-    scale(j) = nrm > 0 ? 1.0 / nrm : 1.0;
-    Aw.col(j) *= scale(j);
-  }
-  Eigen::VectorXd x = Aw.colPivHouseholderQr().solve(b);
-  p.assign(size_t(k), 0.0);
-  for (Eigen::Index j = 0; j < k; ++j) p[size_t(j)] = x(j) * scale(j);
-  err.assign(size_t(n), 0.0);
-  double worst = 0;
-  for (Eigen::Index i = 0; i < n; ++i) {
-    double y = 0;
-    for (Eigen::Index j = 0; j < k; ++j) y += A(i, j) * p[size_t(j)];
-    double e = (y - s[size_t(i)].value) / std::fabs(s[size_t(i)].value);
-    err[size_t(i)] = e;
-    worst = std::max(worst, std::fabs(e));
-  }
-  if (!std::isfinite(worst)) return HUGE_VAL;
-  return worst;
-}
-
-double rms(const std::vector<double>& e) {
-  double s = 0;
-  for (double v : e) s += v * v;
-  return e.empty() ? 0 : std::sqrt(s / double(e.size()));
-}
-
-}  // namespace
-
-void VtModelFit::fitArc(const VtCellModel& m, VtArcModel& a, const std::vector<VtSample>& samples) {
-  if (samples.size() < size_t(VtArcModel::kParameters) * 2)
-    throw FlowError(3504, m.cell + " " + a.key(),
-                    "only " + std::to_string(samples.size()) + " switching points to fit " +
-                        std::to_string(VtArcModel::kParameters) + " parameters");
-  // Objective: rms relative error (the worst follows it; rms is smooth in
-  // the shift).  Scan, then golden section around the best step.
-  std::vector<double> p, err;
-  auto objective = [&](double shift) {
-    double w = solveAt(m, a, samples, shift, p, err);
-    return std::isfinite(w) ? rms(err) : HUGE_VAL;
-  };
-  const double step = 0.01;
-  double best = 0, bestCost = HUGE_VAL;
-  for (double sh = -kShiftRange; sh <= kShiftRange + 1e-12; sh += step) {
-    double c = objective(sh);
-    if (c < bestCost) {
-      bestCost = c;
-      best = sh;
-    }
-  }
-  double lo = best - step, hi = best + step;
-  const double g = 0.5 * (std::sqrt(5.0) - 1.0);
-  double x1 = hi - g * (hi - lo), x2 = lo + g * (hi - lo);
-  double f1 = objective(x1), f2 = objective(x2);
-  for (int i = 0; i < 30; ++i) {
-    if (f1 < f2) {
-      hi = x2;
-      x2 = x1;
-      f2 = f1;
-      x1 = hi - g * (hi - lo);
-      f1 = objective(x1);
-    } else {
-      lo = x1;
-      x1 = x2;
-      f1 = f2;
-      x2 = lo + g * (hi - lo);
-      f2 = objective(x2);
-    }
-  }
-  double shift = f1 < f2 ? x1 : x2;
-  if (std::min(f1, f2) > bestCost) shift = best;
-  a.shift = shift;
-  a.worstError = solveAt(m, a, samples, shift, a.p, err);
-  a.rmsError = rms(err);
-  a.points = samples.size();
-}
-
-double VtCellModel::predict(const VtArcModel& a, double vdd, double temp, double slew, double load) const {
-  auto row = VtModelFit::basis(*this, a, vdd, temp, slew, load, a.shift);
-  double y = 0;
-  for (size_t j = 0; j < row.size() && j < a.p.size(); ++j) y += row[j] * a.p[j];
-  return y;
-}
-
-// ---- text file -------------------------------------------------------------
-
-namespace {
-
-const char* kDeviceKeys[] = {"vt0",      "dvtdT", "m",       "eta",      "vref",   "lnKappa", "kappaExp",
-                             "n",        "lnTheta", "thetaExp", "rmsLog", "worstLog"};
-
-std::vector<double*> deviceFields(OnCurrentModel& d) {
-  return {&d.vt0, &d.dvtdT, &d.m, &d.eta, &d.vref, &d.lnKappa, &d.kappaExp, &d.n, &d.lnTheta, &d.thetaExp,
-          &d.rmsLog, &d.worstLog};
-}
-
-std::string list(const std::vector<double>& v) {
+std::string nums(const std::vector<double>& v) {
   std::string s;
   for (double x : v) s += (s.empty() ? "" : " ") + num(x);
   return s;
 }
 
+bool complete(const std::vector<double>& v) {
+  return !v.empty() && std::all_of(v.begin(), v.end(), [](double x) { return std::isfinite(x); });
+}
+
 }  // namespace
+
+const char* designName(VtDesign d) {
+  switch (d) {
+    case VtDesign::Stage: return "stage";
+    case VtDesign::StageCorrected: return "stage+correction";
+    case VtDesign::Interpolated: return "interpolation";
+  }
+  return "?";
+}
+
+const std::vector<VtDesign>& allDesigns() {
+  static const std::vector<VtDesign> d = {VtDesign::Stage, VtDesign::StageCorrected, VtDesign::Interpolated};
+  return d;
+}
+
+std::string VtTable::key() const {
+  std::string k = relatedPin + "->" + pin + " " + table;
+  if (!when.empty()) k += " when " + when;
+  return k;
+}
+
+const VtTable* VtCellModel::find(const std::string& relatedPin, const std::string& pin, const std::string& table) const {
+  for (const auto& t : tables)
+    if (t.relatedPin == relatedPin && t.pin == pin && t.table == table) return &t;
+  return nullptr;
+}
+
+void VtCellModel::predictEdge(const VtTable& delay, double vdd, double temp, double slew, double load,
+                              VtDesign design, VtPrediction& d, VtPrediction& tr) const {
+  const VtTable& trans = tables.at(delay.partner);
+  d = VtPrediction{};
+  tr = VtPrediction{};
+  StageResult sim;
+  if (design != VtDesign::Interpolated) {
+    StageSimulator s(nmos, pmos, th);
+    sim = s.run(chains.at(delay.chain), vdd, temp, slew, load);
+    if (!sim.ok) return;
+    d.ok = tr.ok = true;
+    d.value = sim.delay;
+    tr.value = sim.transition;
+    if (design == VtDesign::Stage) return;
+  }
+  // The residual spline: index position of the query, then (ln VDD, T).
+  std::vector<double> wSlew, wLoad, wPoint;
+  bool placed = slewRef.covers(vdd, temp);
+  if (placed) {
+    std::vector<double> ls, ll;
+    for (double s : kitSlews) ls.push_back(std::log(s));
+    for (double l : kitLoads) ll.push_back(std::log(l));
+    double u = std::log(slew / slewScaleAt(vdd, temp)), w = std::log(load);
+    u = std::min(std::max(u, ls.front()), ls.back());
+    w = std::min(std::max(w, ll.front()), ll.back());
+    wSlew = CubicSpline(ls).weights(u);
+    wLoad = CubicSpline(ll).weights(w);
+    CubicSpline::Ragged g;
+    for (double v : fitVdds) g.x.push_back(std::log(v));
+    g.t = fitTemps;
+    g.available.assign(fitTemps.size(), std::vector<bool>(fitVdds.size(), false));
+    for (size_t j = 0; j < fitTemps.size(); ++j)
+      for (size_t i = 0; i < fitVdds.size(); ++i) {
+        size_t k = pointIndex(i, j);
+        bool ok = complete(delay.measured[k]) && complete(trans.measured[k]);
+        if (design == VtDesign::StageCorrected) ok = ok && complete(delay.stage[k]) && complete(trans.stage[k]);
+        g.available[j][i] = ok;
+      }
+    placed = g.weights(std::log(vdd), temp, wPoint, kTemperatureReach);
+  }
+  if (!placed) {
+    // Outside the fit points that reach this query: the stage alone (counted by the caller).
+    if (design == VtDesign::Interpolated) d.ok = tr.ok = false;
+    return;
+  }
+  const size_t nl = kitLoads.size();
+  double rd = 0, rt = 0;
+  for (size_t k = 0; k < wPoint.size(); ++k) {
+    if (wPoint[k] == 0) continue;
+    const auto& md = delay.measured[k];
+    const auto& mt = trans.measured[k];
+    double ed = 0, et = 0;
+    for (size_t p = 0; p < kitSlews.size(); ++p)
+      for (size_t q = 0; q < nl; ++q) {
+        double w = wSlew[p] * wLoad[q];
+        if (w == 0) continue;
+        size_t e = p * nl + q;
+        if (design == VtDesign::StageCorrected) {
+          ed += w * (md[e] - delay.stage[k][e]) / mt[e];
+          et += w * std::log(mt[e] / trans.stage[k][e]);
+        } else {
+          ed += w * md[e] / mt[e];
+          et += w * std::log(mt[e]);
+        }
+      }
+    rd += wPoint[k] * ed;
+    rt += wPoint[k] * et;
+  }
+  d.ok = tr.ok = d.corrected = tr.corrected = true;
+  if (design == VtDesign::StageCorrected) {
+    tr.value = sim.transition * std::exp(rt);
+    d.value = sim.delay + rd * tr.value;
+  } else {
+    tr.value = std::exp(rt);
+    d.value = rd * tr.value;
+  }
+}
+
+VtPrediction VtCellModel::predict(const VtTable& t, double vdd, double temp, double slew, double load,
+                                  VtDesign design) const {
+  const VtTable& delay = t.isDelay() ? t : tables.at(t.partner);
+  VtPrediction d, tr;
+  predictEdge(delay, vdd, temp, slew, load, design, d, tr);
+  return t.isDelay() ? d : tr;
+}
+
+double VtCellModel::sideAt(const VtSideModel& s, double vdd, double temp) const {
+  CubicSpline::Ragged g;
+  for (double v : fitVdds) g.x.push_back(std::log(v));
+  g.t = fitTemps;
+  g.available.assign(fitTemps.size(), std::vector<bool>(fitVdds.size(), false));
+  for (size_t j = 0; j < fitTemps.size(); ++j)
+    for (size_t i = 0; i < fitVdds.size(); ++i) g.available[j][i] = std::isfinite(s.values[pointIndex(i, j)]);
+  std::vector<double> w;
+  if (!g.weights(std::log(vdd), temp, w, kTemperatureReach)) return std::nan("");
+  bool logValue = s.kind == "leakage_power";
+  double v = 0;
+  for (size_t k = 0; k < w.size(); ++k)
+    if (w[k] != 0) v += w[k] * (logValue ? std::log(s.values[k]) : s.values[k]);
+  return logValue ? std::exp(v) : v;
+}
+
+bool VtCellModel::extrapolated(double vdd, double temp) const {
+  return temp < -40.0 - 1e-9 || temp > 125.0 + 1e-9 || fitVdds.empty() || vdd < fitVdds.front() - 1e-9 ||
+         vdd > fitVdds.back() + 1e-9;
+}
+
+std::string VtCellModel::rangeNote(double vdd, double temp) const {
+  std::string why;
+  if (temp < -40.0 - 1e-9 || temp > 125.0 + 1e-9) why = "temperature outside -40..125 C";
+  if (!fitVdds.empty() && (vdd < fitVdds.front() - 1e-9 || vdd > fitVdds.back() + 1e-9))
+    why += std::string(why.empty() ? "" : ", ") + "VDD outside the fitted " + num(fitVdds.front()) + ".." +
+           num(fitVdds.back()) + " V";
+  return why.empty() ? "" : ", EXTRAPOLATED (" + why + ")";
+}
+
+size_t VtCellModel::parameterCount() const {
+  size_t n = 2 * (DeviceLaw::kParameters - 1);
+  for (const auto& c : chains) n += size_t(c.parameterCount());
+  return n;
+}
+
+void VtCellModel::simulateFitEntries(unsigned jobs) {
+  struct Job {
+    size_t delay, point;
+  };
+  std::vector<Job> work;
+  for (size_t t = 0; t < tables.size(); ++t) {
+    tables[t].stage.assign(tables[t].measured.size(), {});
+    if (!tables[t].isDelay()) continue;
+    for (size_t k = 0; k < tables[t].measured.size(); ++k)
+      if (complete(tables[t].measured[k]) && complete(tables[tables[t].partner].measured[k])) work.push_back({t, k});
+  }
+  for (const auto& w : work) {
+    size_t n = kitSlews.size() * kitLoads.size();
+    tables[w.delay].stage[w.point].assign(n, std::nan(""));
+    tables[tables[w.delay].partner].stage[w.point].assign(n, std::nan(""));
+  }
+  std::atomic<size_t> next{0};
+  auto worker = [&]() {
+    StageSimulator sim(nmos, pmos, th);
+    for (size_t i = next++; i < work.size(); i = next++) {
+      const Job& w = work[i];
+      VtTable& d = tables[w.delay];
+      VtTable& tr = tables[d.partner];
+      double vdd = fitVdds[w.point % fitVdds.size()], temp = fitTemps[w.point / fitVdds.size()];
+      double scale = slewScaleAt(vdd, temp);
+      for (size_t p = 0; p < kitSlews.size(); ++p)
+        for (size_t q = 0; q < kitLoads.size(); ++q) {
+          StageResult r = sim.run(chains[d.chain], vdd, temp, kitSlews[p] * scale, kitLoads[q]);
+          if (!r.ok) continue;
+          d.stage[w.point][p * kitLoads.size() + q] = r.delay;
+          tr.stage[w.point][p * kitLoads.size() + q] = r.transition;
+        }
+    }
+  };
+  std::vector<std::thread> threads;
+  for (unsigned t = 1; t < jobs; ++t) threads.emplace_back(worker);
+  worker();
+  for (auto& t : threads) t.join();
+}
+
+// ---- the model file: tab-separated lines, one record each ----
 
 std::string VtModelFile::toText(const VtCellModel& m) {
   std::ostringstream o;
-  o << "# joulescale V/T model (issue 13; docs/vt-model.md gives the equations).  Written by\n"
-       "# `joulescale vt-model`; units: V, degC, s, F, A/m.  One line per item, tab-separated.\n";
-  o << "cell\t" << m.cell << "\n";
-  o << "fit_grid\t" << m.fitGrid << "\n";
-  o << "kit_corner\t" << m.kitCorner << "\n";
-  o << "process\t" << m.process << "\n";
-  o << "vdd_range\t" << num(m.vddMin) << "\t" << num(m.vddMax) << "\n";
-  o << "fit_temps\t" << list(m.fitTemps) << "\n";
-  o << "held_out_temps\t" << list(m.heldOutTemps) << "\n";
-  o << "held_out_vdds\t" << list(m.heldOutVdds) << "\n";
-  o << "widths\t" << num(m.wn) << "\t" << num(m.wp) << "\n";
-  for (const auto* d : {&m.nmos, &m.pmos}) {
-    OnCurrentModel c = *d;
-    auto f = deviceFields(c);
-    o << "device\t" << (d == &m.nmos ? "nmos" : "pmos") << "\t" << d->device;
-    for (size_t i = 0; i < f.size(); ++i) o << "\t" << kDeviceKeys[i] << "=" << num(*f[i]);
-    o << "\n";
-  }
-  for (const auto& s : m.slewScale) o << "slew_scale\t" << num(s.first) << "\t" << num(s.second) << "\n";
-  for (const auto& a : m.arcs) {
-    o << "arc\t" << a.relatedPin << "\t" << a.pin << "\t" << a.timingType << "\t" << a.timingSense << "\t"
-      << (a.when.empty() ? "-" : a.when) << "\t" << a.table << "\t" << (a.inputRises ? "in_rise" : "in_fall")
-      << "\tshift=" << num(a.shift) << "\tp=" << list(a.p) << "\tpoints=" << a.points
-      << "\trms=" << num(a.rmsError) << "\tworst=" << num(a.worstError) << "\n";
-    for (const auto& e : a.excluded) o << "excluded\t" << a.key() << "\t" << e << "\n";
+  o << "# joulescale V/T model (docs/vt-model.md); written by joulescale vt-model\n";
+  o << "cell\t" << m.cell << "\nplan\t" << m.plan << "\nkit_corner\t" << m.kitCorner << "\nprocess\t" << m.process << "\n";
+  o << "fit_vdds\t" << nums(m.fitVdds) << "\nfit_temps\t" << nums(m.fitTemps) << "\n";
+  o << "held_out_vdds\t" << nums(m.heldOutVdds) << "\nheld_out_temps\t" << nums(m.heldOutTemps) << "\n";
+  o << "kit_slews\t" << nums(m.kitSlews) << "\nkit_loads\t" << nums(m.kitLoads) << "\n";
+  const Thresholds& t = m.th;
+  o << "thresholds\t" << nums({t.inputRise, t.inputFall, t.outputRise, t.outputFall, t.slewLower, t.slewUpper, t.slewDerate}) << "\n";
+  for (const auto& p : m.slewRef.points())
+    o << "slew_reference\t" << num(p.vdd) << "\t" << num(p.temp) << "\t" << (p.switches ? 1 : 0) << "\t" << num(p.edge)
+      << "\t" << num(p.slewScale) << "\t" << p.why << "\n";
+  auto law = [&](const char* name, const DeviceLaw& d) { o << name << "\t" << nums(d.get()) << "\n"; };
+  law("device_n", m.nmos);
+  law("device_p", m.pmos);
+  law("device_n_sweep", m.nmosSweep);
+  law("device_p_sweep", m.pmosSweep);
+  auto fit = [&](const char* name, const FitSummary& f) {
+    o << name << "\t" << f.points << "\t" << f.iterations << "\t" << num(f.rms) << "\t" << num(f.worst) << "\n";
+  };
+  fit("fit_n_sweep", m.nmosSweepFit);
+  fit("fit_p_sweep", m.pmosSweepFit);
+  fit("fit_stage", m.stageFit);
+  for (const auto& c : m.chains)
+    o << "chain\t" << c.label << "\t" << (c.inputRises ? 1 : 0) << "\t" << (c.outputRises ? 1 : 0) << "\t" << c.stages
+      << "\t" << nums(c.get()) << "\t" << num(c.cap[0]) << "\n";
+  for (size_t i = 0; i < m.tables.size(); ++i) {
+    const VtTable& tb = m.tables[i];
+    o << "table\t" << tb.pin << "\t" << tb.relatedPin << "\t" << tb.timingType << "\t" << tb.timingSense << "\t"
+      << tb.when << "\t" << tb.table << "\t" << (tb.outputRises ? 1 : 0) << "\t" << tb.chain << "\t" << tb.partner << "\n";
+    for (size_t k = 0; k < tb.measured.size(); ++k)
+      if (!tb.measured[k].empty()) o << "measured\t" << i << "\t" << k << "\t" << nums(tb.measured[k]) << "\n";
+    for (const auto& e : tb.excluded) o << "excluded\t" << i << "\t" << e << "\n";
   }
   for (const auto& s : m.side)
-    o << "side\t" << s.kind << "\t" << (s.pin.empty() ? "-" : s.pin) << "\t" << (s.when.empty() ? "-" : s.when)
-      << "\t" << list(s.c) << "\n";
-  o << "begin_cell_model\n" << m.cellModelText;
-  if (!m.cellModelText.empty() && m.cellModelText.back() != '\n') o << "\n";
-  o << "end_cell_model\n";
+    o << "side\t" << s.kind << "\t" << s.pin << "\t" << s.when << "\t" << nums(s.values) << "\n";
+  o << "begin_cell_model\n" << m.cellModelText << (m.cellModelText.empty() || m.cellModelText.back() == '\n' ? "" : "\n")
+    << "end_cell_model\n";
   return o.str();
 }
 
 VtCellModel VtModelFile::parse(const std::string& text, const std::string& where) {
   VtCellModel m;
-  std::istringstream in(text);
-  std::string line;
-  int lineNo = 0;
-  bool inCell = false;
-  auto nums = [&](const std::string& s, const std::string& at) {
+  auto lines = split(text, '\n');
+  std::vector<SlewReferencePoint> refPoints;
+  auto numbers = [&](const std::string& s, const std::string& at) {
     std::vector<double> v;
     for (const auto& w : splitWhitespace(s)) {
       char* end = nullptr;
-      double x = std::strtod(w.c_str(), &end);
-      if (*end) throw FlowError(3505, at, "'" + w + "' is not a number");
+      double x = w == "nan" ? std::nan("") : std::strtod(w.c_str(), &end);
+      if (w != "nan" && *end) throw FlowError(3540, at, "'" + w + "' is not a number");
       v.push_back(x);
     }
     return v;
   };
-  while (std::getline(in, line)) {
-    ++lineNo;
-    std::string at = where + ":" + std::to_string(lineNo);
-    if (inCell) {
-      if (line == "end_cell_model") inCell = false;
-      else m.cellModelText += line + "\n";
-      continue;
-    }
+  std::string refCsv = "vdd,temp,switches,edge,slew_scale,why\n";
+  for (size_t n = 0; n < lines.size(); ++n) {
+    const std::string& line = lines[n];
+    std::string at = where + ":" + std::to_string(n + 1);
     if (line.empty() || line[0] == '#') continue;
     if (line == "begin_cell_model") {
-      inCell = true;
+      for (++n; n < lines.size() && lines[n] != "end_cell_model"; ++n) m.cellModelText += lines[n] + "\n";
+      if (n == lines.size()) throw FlowError(3567, at, "begin_cell_model without end_cell_model");
       continue;
     }
-    std::vector<std::string> f = split(line, '\t');
-    const std::string& k = f[0];
-    auto need = [&](size_t n) {
-      if (f.size() < n) throw FlowError(3506, at, "'" + k + "' needs " + std::to_string(n - 1) + " fields");
+    auto f = split(line, '\t');
+    const std::string& key = f[0];
+    auto need = [&](size_t k) {
+      if (f.size() < k) throw FlowError(3568, at, key + " needs " + std::to_string(k - 1) + " fields");
     };
-    auto kv = [&](const std::string& field, const std::string& name) {
-      if (field.rfind(name + "=", 0) != 0) throw FlowError(3507, at, "expected " + name + "=..., got '" + field + "'");
-      return field.substr(name.size() + 1);
-    };
-    if (k == "cell") { need(2); m.cell = f[1]; }
-    else if (k == "fit_grid") { need(2); m.fitGrid = f[1]; }
-    else if (k == "kit_corner") { need(2); m.kitCorner = f[1]; }
-    else if (k == "process") { need(2); m.process = f[1]; }
-    else if (k == "vdd_range") { need(3); m.vddMin = nums(f[1], at)[0]; m.vddMax = nums(f[2], at)[0]; }
-    else if (k == "fit_temps") { need(2); m.fitTemps = nums(f[1], at); }
-    else if (k == "held_out_temps") { need(2); m.heldOutTemps = nums(f[1], at); }
-    else if (k == "held_out_vdds") { need(2); m.heldOutVdds = nums(f[1], at); }
-    else if (k == "widths") { need(3); m.wn = nums(f[1], at)[0]; m.wp = nums(f[2], at)[0]; }
-    else if (k == "device") {
-      need(3 + std::size(kDeviceKeys));
-      OnCurrentModel& d = f[1] == "nmos" ? m.nmos : m.pmos;
-      d.device = f[2];
-      auto fields = deviceFields(d);
-      for (size_t i = 0; i < fields.size(); ++i) *fields[i] = nums(kv(f[3 + i], kDeviceKeys[i]), at).at(0);
-    } else if (k == "slew_scale") {
-      need(3);
-      m.slewScale.push_back({nums(f[1], at)[0], nums(f[2], at)[0]});
-    } else if (k == "arc") {
-      need(13);
-      VtArcModel a;
-      a.relatedPin = f[1];
-      a.pin = f[2];
-      a.timingType = f[3];
-      a.timingSense = f[4];
-      a.when = f[5] == "-" ? "" : f[5];
-      a.table = f[6];
-      a.outputRises = a.table == "cell_rise" || a.table == "rise_transition";
-      a.inputRises = f[7] == "in_rise";
-      a.shift = nums(kv(f[8], "shift"), at)[0];
-      a.p = nums(kv(f[9], "p"), at);
-      if (a.p.size() != size_t(VtArcModel::kBasis))
-        throw FlowError(3508, at, "arc needs " + std::to_string(VtArcModel::kBasis) + " coefficients, has " +
-                                      std::to_string(a.p.size()));
-      a.points = size_t(nums(kv(f[10], "points"), at)[0]);
-      a.rmsError = nums(kv(f[11], "rms"), at)[0];
-      a.worstError = nums(kv(f[12], "worst"), at)[0];
-      m.arcs.push_back(a);
-    } else if (k == "excluded") {
-      need(3);
-      for (auto& a : m.arcs)
-        if (a.key() == f[1]) a.excluded.push_back(f[2]);
-    } else if (k == "side") {
+    need(2);
+    if (key == "cell") m.cell = f[1];
+    else if (key == "plan") m.plan = f[1];
+    else if (key == "kit_corner") m.kitCorner = f[1];
+    else if (key == "process") m.process = f[1];
+    else if (key == "fit_vdds") m.fitVdds = numbers(f[1], at);
+    else if (key == "fit_temps") m.fitTemps = numbers(f[1], at);
+    else if (key == "held_out_vdds") m.heldOutVdds = numbers(f[1], at);
+    else if (key == "held_out_temps") m.heldOutTemps = numbers(f[1], at);
+    else if (key == "kit_slews") m.kitSlews = numbers(f[1], at);
+    else if (key == "kit_loads") m.kitLoads = numbers(f[1], at);
+    else if (key == "thresholds") {
+      auto v = numbers(f[1], at);
+      if (v.size() != 7) throw FlowError(3569, at, "thresholds needs 7 numbers");
+      m.th = Thresholds{v[0], v[1], v[2], v[3], v[4], v[5], v[6]};
+    } else if (key == "slew_reference") {
+      need(7);
+      refCsv += f[1] + "," + f[2] + "," + f[3] + "," + (f[3] == "1" ? f[4] + "," + f[5] : std::string(",")) + "," + f[6] + "\n";
+    } else if (key == "device_n" || key == "device_p" || key == "device_n_sweep" || key == "device_p_sweep") {
+      auto v = numbers(f[1], at);
+      if (v.size() != size_t(DeviceLaw::kParameters)) throw FlowError(3570, at, key + ": wrong parameter count");
+      DeviceLaw d;
+      d.set(v);
+      (key == "device_n" ? m.nmos : key == "device_p" ? m.pmos : key == "device_n_sweep" ? m.nmosSweep : m.pmosSweep) = d;
+    } else if (key == "fit_n_sweep" || key == "fit_p_sweep" || key == "fit_stage") {
       need(5);
-      VtSideModel s;
-      s.kind = f[1];
-      s.pin = f[2] == "-" ? "" : f[2];
-      s.when = f[3] == "-" ? "" : f[3];
-      s.c = nums(f[4], at);
-      if (s.c.size() != 5) throw FlowError(3511, at, "side model needs 5 coefficients");
+      FitSummary s{size_t(std::atol(f[1].c_str())), size_t(std::atol(f[2].c_str())), std::strtod(f[3].c_str(), nullptr),
+                   std::strtod(f[4].c_str(), nullptr)};
+      (key == "fit_n_sweep" ? m.nmosSweepFit : key == "fit_p_sweep" ? m.pmosSweepFit : m.stageFit) = s;
+    } else if (key == "chain") {
+      need(6);
+      StageChain c;
+      c.label = f[1];
+      c.inputRises = f[2] == "1";
+      c.outputRises = f[3] == "1";
+      c.stages = std::atoi(f[4].c_str());
+      if (c.stages != 1 && c.stages != 2) throw FlowError(3571, at, "a chain has 1 or 2 stages");
+      auto v = numbers(f[5], at);
+      if (v.size() != size_t(c.parameterCount())) throw FlowError(3572, at, "chain: wrong parameter count");
+      c.set(v);
+      if (c.stages == 2) {
+        need(7);
+        c.cap[0] = std::strtod(f[6].c_str(), nullptr);
+        if (!(c.cap[0] > 0)) throw FlowError(3573, at, "chain: the first stage's capacitance must be positive");
+      }
+      m.chains.push_back(c);
+    } else if (key == "table") {
+      need(10);
+      VtTable t;
+      t.pin = f[1];
+      t.relatedPin = f[2];
+      t.timingType = f[3];
+      t.timingSense = f[4];
+      t.when = f[5];
+      t.table = f[6];
+      t.outputRises = f[7] == "1";
+      t.chain = size_t(std::atol(f[8].c_str()));
+      t.partner = size_t(std::atol(f[9].c_str()));
+      t.measured.assign(m.fitVdds.size() * m.fitTemps.size(), {});
+      m.tables.push_back(t);
+    } else if (key == "measured") {
+      need(4);
+      size_t i = size_t(std::atol(f[1].c_str())), k = size_t(std::atol(f[2].c_str()));
+      if (i >= m.tables.size() || k >= m.tables[i].measured.size()) throw FlowError(3574, at, "measured: no such table or point");
+      m.tables[i].measured[k] = numbers(f[3], at);
+      if (m.tables[i].measured[k].size() != m.kitSlews.size() * m.kitLoads.size())
+        throw FlowError(3575, at, "measured: wrong entry count");
+    } else if (key == "excluded") {
+      need(3);
+      size_t i = size_t(std::atol(f[1].c_str()));
+      if (i >= m.tables.size()) throw FlowError(3576, at, "excluded: no such table");
+      m.tables[i].excluded.push_back(f[2]);
+    } else if (key == "side") {
+      need(5);
+      VtSideModel s{f[1], f[2], f[3], numbers(f[4], at)};
+      if (s.values.size() != m.fitVdds.size() * m.fitTemps.size()) throw FlowError(3577, at, "side: wrong value count");
       m.side.push_back(s);
     } else {
-      throw FlowError(3510, at, "unknown line '" + k + "'");
+      throw FlowError(3578, at, "unknown record '" + key + "'");
     }
   }
-  if (m.cell.empty() || m.arcs.empty() || m.wn <= 0 || m.wp <= 0)
-    throw FlowError(3512, where, "not a V/T model file (no cell, widths or arcs)");
+  if (m.cell.empty() || m.fitVdds.empty() || m.fitTemps.empty() || m.kitSlews.empty() || m.chains.empty())
+    throw FlowError(3579, where, "incomplete model file (cell, fit points, kit axes and chains are required)");
+  for (const auto& t : m.tables)
+    if (t.chain >= m.chains.size() || t.partner >= m.tables.size())
+      throw FlowError(3580, where, "table " + t.key() + " names a chain or partner that is not there");
+  m.slewRef = SlewReference::fromCsv(refCsv, where);
   return m;
 }
 
 VtCellModel VtModelFile::read(const std::string& path) {
   std::string text;
-  if (!readFile(path, text)) throw FlowError(3509, path, "cannot read V/T model file");
-  return parse(text, path);
+  if (!readFile(path, text)) throw FlowError(3541, path, "cannot read the V/T model file");
+  VtCellModel m = parse(text, path);
+  m.simulateFitEntries(std::max(1u, std::thread::hardware_concurrency()));
+  return m;
 }
 
 }  // namespace js

@@ -1,102 +1,104 @@
-// The voltage-temperature model of a cell (issue 13, docs/vt-model.md).
-// Per arc and table (cell_rise, cell_fall, rise_transition,
-// fall_transition) a value over (VDD, T, input slew, load):
+// The voltage-temperature model of a cell (issue 22, docs/vt-model.md).
 //
-//   y = tau_d (p0 + p1 C) + p2 tau_o + slew (p3 + p4 sigma)
-//       + p5 sqrt(slew tau_d (1 + C)) + p6 tau_o C
-//       + V (p7 tau_d C + p8 tau_d + p9 slew)
+// Per arc and output edge a chain of stages is simulated with document 1's
+// device law (fit/StageModel.h), the input being the real ramp; the device
+// laws and each chain's widths and capacitances are fitted to the cell's
+// own tables at the fit points of its plan (corners/lab-vt.plan).  What the
+// simulation leaves is corrected per arc, table and index entry by the
+// spline of the residual over (ln VDD, T) through the fit points.
 //
-//   tau_d = V / I_d(V, T, dV)   tau_o = V / I_o(V, T, dV)     (s per fF)
-//   sigma = v_M(V, T, dV) - 1/2, signed so that it delays the output
+// The index entries are the kit's, scaled per fit point by the cell's own
+// speed there (fit/SlewReference.h): an entry is the same ramp relative to
+// the cell over the whole plane.  At a query the input slew is placed on
+// that relative axis (and clamped to it: beyond its ends the residual is
+// held, the simulation carries the ramp).
 //
-// I_d is the on-current (OnCurrentModel: Eq. 1 below threshold, Eq. 9
-// above, the stated bridge) of the device that drives the output edge
-// (NMOS for a falling output, the hvt PMOS for a rising one), I_o the
-// other one; v_M the switching point where the two currents balance
-// (Eq. 4 below threshold and Eq. 9 above are its limits).  Shared across
-// arcs: the two devices' parameters.  Per arc and table: dV (a threshold
-// shift, scanned) and p0..p9 (linear least squares on relative error).
-// C in fF, slew in s.
+// Three designs are kept side by side (the report compares them on one
+// held-out set): the simulation alone, the simulation corrected, and the
+// table interpolation alone (the same splines over the measured values,
+// no physics).
 #pragma once
 #include <string>
 #include <vector>
 
-#include "fit/OnCurrentModel.h"
+#include "corner/Thresholds.h"
+#include "fit/SlewReference.h"
+#include "fit/StageFit.h"
+#include "fit/StageModel.h"
 
 namespace js {
 
-// One measured (or direct) value.
-struct VtSample {
-  double vdd = 0, temp = 0, slew = 0, load = 0;   // V, degC, s, F
-  double value = 0;                                // s
-};
+enum class VtDesign { Stage, StageCorrected, Interpolated };
+const char* designName(VtDesign d);   // stage | stage+correction | interpolation
+const std::vector<VtDesign>& allDesigns();
 
-struct VtArcModel {
+struct VtTable {
   std::string pin, relatedPin, timingType, timingSense, when, table;
-  bool outputRises = false, inputRises = false;
-  double shift = 0;                     // dV, V
-  std::vector<double> p;                // kBasis coefficients
-  // Fit summary.
-  size_t points = 0;
-  double rmsError = 0, worstError = 0;  // relative, over fitted points
-  std::vector<std::string> excluded;    // points that did not switch: "0.3 V -40 C slew 1e-06 load 5e-16: no_switch"
-
-  static constexpr int kBasis = 10;
-  static constexpr int kParameters = kBasis + 1;
-  std::string key() const;              // "A->Y cell_fall" (+ " when ...")
+  bool outputRises = false;
+  size_t chain = 0;      // the stage chain of this arc and output edge
+  size_t partner = 0;    // a delay table's transition table of the same edge (itself for a transition)
+  bool isDelay() const { return table == "cell_rise" || table == "cell_fall"; }
+  std::string key() const;   // "A->Y cell_fall" (+ " when ...")
+  // Per fit point (j * fitVdds.size() + i): the kit-index entries, slew-major;
+  // empty where the table is not complete (a point that did not switch is
+  // never given a value; it is listed in `excluded`).
+  std::vector<std::vector<double>> measured, stage;
+  std::vector<std::string> excluded;
 };
 
-// Side quantities for a Liberty at any corner (not judged; docs/vt-model.md):
-// pin capacitance and leakage as a + b V + c V^2 + d T + e V T (leakage: of ln P).
+// Pin capacitance and leakage over the plane (not judged by the proof):
+// the same ragged spline over (ln VDD, T) of the fit points' values (leakage: of ln P).
 struct VtSideModel {
-  std::string kind;        // rise_capacitance | fall_capacitance | leakage_power
+  std::string kind;   // rise_capacitance | fall_capacitance | leakage_power
   std::string pin, when;
-  std::vector<double> c;   // 5 coefficients
-  double at(double vdd, double temp) const;
+  std::vector<double> values;   // per fit point, NaN where not measured
+};
+
+struct VtPrediction {
+  bool ok = false;          // false: the stage did not switch at the query
+  bool corrected = false;   // the residual spline reached the query (else: the stage alone)
+  double value = 0;
 };
 
 struct VtCellModel {
-  std::string cell;
-  std::string fitGrid;                      // corners/vt-fit.grid
-  std::string kitCorner;                    // header and index grids
-  std::string process = "tt";
-  double vddMin = 0, vddMax = 0;            // fitted range
-  std::vector<double> fitTemps;             // degC
-  std::vector<double> heldOutTemps;         // never fitted (reported)
-  std::vector<double> heldOutVdds;
-  OnCurrentModel nmos, pmos;                // shared across arcs
-  double wn = 0, wp = 0;                    // m, output-stage widths (the v_M balance)
-  std::vector<std::pair<double, double>> slewScale;   // (vdd, slew_scale) of the fit grid
-  std::vector<VtArcModel> arcs;
+  std::string cell, plan, kitCorner, process = "tt";
+  std::vector<double> fitVdds, fitTemps, heldOutVdds, heldOutTemps;
+  std::vector<double> kitSlews, kitLoads;   // the kit's index (slew x the scale at each point)
+  Thresholds th;
+  SlewReference slewRef;
+  DeviceLaw nmos, pmos;                     // fitted to the tables
+  DeviceLaw nmosSweep, pmosSweep;           // fitted to the device sweeps (the start)
+  FitSummary nmosSweepFit, pmosSweepFit, stageFit;
+  std::vector<StageChain> chains;
+  std::vector<VtTable> tables;
   std::vector<VtSideModel> side;
   std::string cellModelText;                // the characterise sidecar (CellModelFile)
 
-  const VtArcModel& arc(const std::string& key) const;   // FlowError 3503 when absent
-  // s; the value of an arc's table.
-  double predict(const VtArcModel& a, double vdd, double temp, double slew, double load) const;
-  double tripFraction(double vdd, double temp, double shift) const;   // v_M / VDD
-  double slewScaleAt(double vdd) const;     // geometric between grid VDDs
+  // How far (degC) the residual spline may continue past the fit
+  // temperatures that reach a query (at the lowest VDDs the coldest ones do
+  // not switch): linearly, from the end value and slope.
+  static constexpr double kTemperatureReach = SlewReference::kTemperatureReach;
+  size_t pointIndex(size_t i, size_t j) const { return j * fitVdds.size() + i; }
+  const VtTable* find(const std::string& relatedPin, const std::string& pin, const std::string& table) const;
+  VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load,
+                       VtDesign design = VtDesign::StageCorrected) const;
+  // Delay and transition of one edge together (one stage simulation).
+  void predictEdge(const VtTable& delay, double vdd, double temp, double slew, double load, VtDesign design,
+                   VtPrediction& d, VtPrediction& tr) const;
+  double sideAt(const VtSideModel& s, double vdd, double temp) const;   // NaN outside the measured points
+  double slewScaleAt(double vdd, double temp) const { return slewRef.scaleAt(vdd, temp); }
   bool extrapolated(double vdd, double temp) const;
   std::string rangeNote(double vdd, double temp) const;   // "" or ", EXTRAPOLATED (...)"
-  size_t parameterCount() const;            // fitted numbers in the file (shared + per arc)
-};
-
-class VtModelFit {
-public:
-  // Basis row of one sample (the unit under test uses it to synthesise data).
-  static std::vector<double> basis(const VtCellModel& m, const VtArcModel& a, double vdd, double temp,
-                                   double slew, double load, double shift);
-  // Fits shift and p of `a` to samples (already ok points only).  FlowError
-  // 3504 with fewer points than parameters.
-  static void fitArc(const VtCellModel& m, VtArcModel& a, const std::vector<VtSample>& samples);
-  static constexpr double kShiftRange = 0.15;   // V, scanned both ways
+  size_t parameterCount() const;   // fitted numbers of the physical part
+  // Recomputes `stage` at every complete fit entry (after a fit or a read).
+  void simulateFitEntries(unsigned jobs);
 };
 
 class VtModelFile {
 public:
   static std::string toText(const VtCellModel& m);
-  static VtCellModel parse(const std::string& text, const std::string& where);   // FlowError 3505..3508
-  static VtCellModel read(const std::string& path);                               // 3509 unreadable
+  static VtCellModel parse(const std::string& text, const std::string& where);   // FlowError 3540
+  static VtCellModel read(const std::string& path);                               // 3541 unreadable
 };
 
 }  // namespace js

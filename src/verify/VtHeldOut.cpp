@@ -10,51 +10,43 @@
 #include "liberty/KitLibrary.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
+#include "util/FileUtil.h"
 #include "verify/DirectPoints.h"
 
 namespace js {
 
-namespace {
-
-const VtArcModel* findArc(const VtCellModel& m, const DirectArc& a, const std::string& table) {
-  for (const auto& x : m.arcs)
-    if (x.relatedPin == a.relatedPin && x.pin == a.pin && x.table == table) return &x;
-  return nullptr;
-}
-
-std::string tag(double v, double t) {
-  char b[64];
-  std::snprintf(b, sizeof b, "%.3fV_%gC", v, t);
-  return b;
-}
-
-}  // namespace
-
 VtHeldOut::VtHeldOut(FlowPaths paths, unsigned jobs) : paths_(std::move(paths)), jobs_(jobs < 1 ? 1 : jobs) {}
 
-std::string VtHeldOut::region(const VtCellModel& m, bool outputRises, double vdd, double temp) {
-  double vt = (outputRises ? m.pmos : m.nmos).vt(temp);
-  if (vdd < vt + kNearBelow) return "sub";
-  if (vdd < vt + kNearAbove) return "near";
-  return "super";
+std::string VtHeldOut::region(double vdd) {
+  if (vdd < 0.5) return "below-0.5V";
+  if (vdd <= 1.0) return "0.5-1.0V";
+  return "above-1.0V";
 }
 
 Corner VtHeldOut::pointCorner(const VtCellModel& m, double vdd, double temp) {
   Corner c;
   c.name = "vt-model";
   c.process = m.process;
-  c.vdds = {vdd};
-  c.temps = {temp};
+  c.vdds.assign(1, vdd);
+  c.temps.assign(1, temp);
   c.kitCorner = m.kitCorner;
-  c.slewScale = m.slewScaleAt(vdd);
+  bool placed = true;
+  c.slewScale = std::stod(formatNumber("%.4g", checkScale(m, vdd, temp, placed)));
   return c;
+}
+
+double VtHeldOut::checkScale(const VtCellModel& m, double vdd, double temp, bool& placed) {
+  placed = m.slewRef.covers(vdd, temp);
+  if (placed) return m.slewScaleAt(vdd, temp);
+  for (double t = temp + 5; t <= 125 + 1e-9; t += 5)
+    if (m.slewRef.covers(vdd, t)) return m.slewScaleAt(vdd, t);
+  throw FlowError(3542, m.cell, "no fit temperature switches at " + formatDouble(vdd) + " V: no slew scale to check with");
 }
 
 std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel& cell,
                                            const std::vector<std::pair<double, double>>& points, int perArc) const {
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(m.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid kitGrid = kit.cellGrid(cell);
   std::vector<DirectArc> arcs = DirectPointGenerator::arcsOf(cell);
   DirectDeck deck(paths_.netlist(), paths_.modelLib(), paths_.cacheDir, RunCache::modelIdentity(paths_.modelDir()));
   std::vector<VtCheckPoint> out;
@@ -62,9 +54,13 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
   std::vector<Corner> corners;
   for (const auto& vt : points) {
     Corner c = pointCorner(m, vt.first, vt.second);
-    CharGrid g = c.scaleGrid(kitGrid);
+    CharGrid g;
+    for (double s : m.kitSlews) g.slews.push_back(s * c.slewScale);
+    g.loads = m.kitLoads;
+    bool placed = true;
+    checkScale(m, vt.first, vt.second, placed);
     for (const auto& p : DirectPointGenerator::generate(arcs, g, perArc, DirectPointGenerator::kSeed,
-                                                        m.cell + tag(vt.first, vt.second))) {
+                                                        m.cell + VtPlan::tag(vt.first, vt.second))) {
       VtCheckPoint cp;
       cp.cell = m.cell;
       cp.arc = p.arc.label();
@@ -72,7 +68,8 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
       cp.temp = vt.second;
       cp.slew = p.slew;
       cp.load = p.load;
-      cp.extrapolated = m.extrapolated(vt.first, vt.second);
+      cp.placed = placed;
+      cp.region = region(vt.first);
       out.push_back(cp);
       directPoints.push_back(p);
       corners.push_back(c);
@@ -85,106 +82,160 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
   for (size_t i = 0; i < out.size(); ++i) {
     VtCheckPoint& cp = out[i];
     if (!cp.direct.ok()) {
-      cp.status = "direct_failed";
+      cp.status = cp.direct.status == "no_switch" ? "no_switch" : "direct_failed";
       continue;
     }
     bool rises = cp.direct.outputEdge > 0;
     cp.delayTable = rises ? "cell_rise" : "cell_fall";
     cp.transitionTable = rises ? "rise_transition" : "fall_transition";
-    cp.region = region(m, rises, cp.vdd, cp.temp);
-    const VtArcModel* d = findArc(m, directPoints[i].arc, cp.delayTable);
-    const VtArcModel* t = findArc(m, directPoints[i].arc, cp.transitionTable);
-    if (!d || !t) {
+    const VtTable* d = m.find(directPoints[i].arc.relatedPin, directPoints[i].arc.pin, cp.delayTable);
+    if (!d) {
       cp.status = "no_model_arc";
       continue;
     }
     cp.status = "ok";
-    cp.modelDelay = m.predict(*d, cp.vdd, cp.temp, cp.slew, cp.load);
-    cp.modelTransition = m.predict(*t, cp.vdd, cp.temp, cp.slew, cp.load);
-    cp.delayError = (cp.modelDelay - cp.direct.delay) / std::fabs(cp.direct.delay);
-    cp.transitionError = (cp.modelTransition - cp.direct.transition) / std::fabs(cp.direct.transition);
     cp.small = std::fabs(cp.direct.delay) <= kSmallDelay;
+    double judgedAgainst = std::max(std::fabs(cp.direct.delay), kRampShare * cp.slew);
+    cp.rampJudged = kRampShare * cp.slew > std::fabs(cp.direct.delay);
+    for (VtDesign design : allDesigns()) {
+      VtDesignError e;
+      m.predictEdge(*d, cp.vdd, cp.temp, cp.slew, cp.load, design, e.delay, e.transition);
+      if (e.delay.ok) {
+        e.delayError = (e.delay.value - cp.direct.delay) / judgedAgainst;
+        e.strictDelayError = (e.delay.value - cp.direct.delay) / std::fabs(cp.direct.delay);
+        e.transitionError = (e.transition.value - cp.direct.transition) / cp.direct.transition;
+      }
+      cp.designs.push_back(e);
+    }
   }
   return out;
 }
 
-std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const CellModel& cell, const VtGrid& grid) const {
+}  // namespace js
+
+namespace js {
+
+const std::vector<double>& VtHeldOut::directScan() {
+  // Every 0.1 V from 0.6 V: at and below 0.6 V every lab cell is faster hot
+  // than cold by orders of magnitude (the probe: 25 000x at 0.5 V), no crossing.
+  static const std::vector<double> v = {0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 1.95};
+  return v;
+}
+
+double VtHeldOut::selfConsistentSlew(const VtCellModel& m, const VtTable& delay, double vdd, double temp, double load,
+                                     VtDesign design) {
+  double s = m.kitSlews[m.kitSlews.size() / 2] * m.slewScaleAt(vdd, temp);
+  for (int it = 0; it < 20; ++it) {
+    VtPrediction d, tr;
+    m.predictEdge(delay, vdd, temp, s, load, design, d, tr);
+    if (!tr.ok || !(tr.value > 0)) return std::nan("");
+    if (std::fabs(tr.value - s) < 1e-5 * s) return tr.value;
+    s = tr.value;
+  }
+  return s;
+}
+
+std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const CellModel& cell, VtDesign design,
+                                                 double step) const {
   KitLibrary kit = KitLibrary::read(paths_.kitLiberty(m.kitCorner));
   Thresholds th = kit.thresholds();
-  CharGrid kitGrid = kit.cellGrid(cell);
-  if (kitGrid.slews.empty() || kitGrid.loads.empty())
-    throw FlowError(3513, m.cell, "no kit index grid to take the inversion reference point from");
-  double slew = kitGrid.slews[kitGrid.slews.size() / 2], load = kitGrid.loads[kitGrid.loads.size() / 2];
-  std::vector<double> vdds;
-  for (double v : grid.vdds()) {
-    CharGrid g = grid.bandOf(v).scaleGrid(kitGrid);
-    if (!g.slews.empty() && slew >= g.slews.front() * (1 - 1e-9) && slew <= g.slews.back() * (1 + 1e-9))
-      vdds.push_back(v);
-  }
-  if (vdds.size() < 2)
-    throw FlowError(3514, grid.sourcePath, "fewer than two grid VDDs hold " + m.cell + "'s inversion reference slew");
-  std::vector<std::pair<double, double>> pairs = {{-40, 25}, {25, 125}, {-40, 125}};
-  std::vector<double> temps = {-40, 25, 125};
   std::vector<DirectArc> arcs = DirectPointGenerator::arcsOf(cell);
   DirectDeck deck(paths_.netlist(), paths_.modelLib(), paths_.cacheDir, RunCache::modelIdentity(paths_.modelDir()));
-  std::map<std::tuple<size_t, long, long>, DirectResult> direct;
+  const double midSlew = m.kitSlews[m.kitSlews.size() / 2], load = m.kitLoads[m.kitLoads.size() / 2];
+  const std::vector<std::pair<double, double>> pairs = {{-40, 25}, {25, 125}, {-40, 125}};
+  const std::vector<double> temps = {-40, 25, 125};
+  double vddMin = 0;
+  for (double t : temps) vddMin = std::max(vddMin, m.slewRef.lowestSwitching(t));
+  const double vddMax = m.fitVdds.back();
+
+  // Which output edge each input edge makes: one direct run at the reference point.
+  std::vector<DirectResult> edge(arcs.size());
+  {
+    std::vector<std::function<void()>> work;
+    for (size_t a = 0; a < arcs.size(); ++a)
+      work.push_back([&, a]() { edge[a] = deck.runPoint(cell, DirectPoint{arcs[a], midSlew, load}, pointCorner(m, 1.8, 25), th); });
+    runParallel(work, jobs_);
+  }
+  struct Key {
+    size_t arc;
+    int ref;
+    long v, t;
+    bool operator<(const Key& o) const { return std::tie(arc, ref, v, t) < std::tie(o.arc, o.ref, o.v, o.t); }
+  };
+  std::map<Key, DirectResult> direct;
   std::mutex mu;
-  auto key = [](size_t a, double v, double t) { return std::make_tuple(a, std::lround(v * 1e6), std::lround(t * 1e3)); };
-  auto runAll = [&](const std::vector<std::tuple<size_t, double, double>>& todo) {
+  auto key = [](size_t a, int ref, double v, double t) { return Key{a, ref, std::lround(v * 1e6), std::lround(t * 1e3)}; };
+  std::vector<const VtTable*> delayOf(arcs.size(), nullptr);
+  for (size_t a = 0; a < arcs.size(); ++a)
+    if (edge[a].ok())
+      delayOf[a] = m.find(arcs[a].relatedPin, arcs[a].pin, edge[a].outputEdge > 0 ? "cell_rise" : "cell_fall");
+  auto slewFor = [&](size_t a, int ref, double v, double t) {
+    return ref == 0 ? midSlew : selfConsistentSlew(m, *delayOf[a], v, t, load, design);
+  };
+  auto runAll = [&](const std::vector<std::tuple<size_t, int, double, double>>& todo) {
     std::vector<std::function<void()>> work;
     for (const auto& w : todo) {
       size_t a = std::get<0>(w);
-      double v = std::get<1>(w), t = std::get<2>(w);
-      if (direct.count(key(a, v, t))) continue;
-      direct[key(a, v, t)] = DirectResult{};
-      work.push_back([&, a, v, t]() {
-        DirectResult r = deck.runPoint(cell, DirectPoint{arcs[a], slew, load}, pointCorner(m, v, t), th);
+      int ref = std::get<1>(w);
+      double v = std::get<2>(w), t = std::get<3>(w);
+      if (direct.count(key(a, ref, v, t))) continue;
+      direct[key(a, ref, v, t)] = DirectResult{};
+      double s = slewFor(a, ref, v, t);
+      work.push_back([&, a, ref, v, t, s]() {
+        DirectResult r;
+        if (std::isnan(s)) r.status = "no_model_slew";
+        else r = deck.runPoint(cell, DirectPoint{arcs[a], s, load}, pointCorner(m, v, t), th);
         std::lock_guard<std::mutex> lock(mu);
-        direct[key(a, v, t)] = r;
+        direct[key(a, ref, v, t)] = r;
       });
     }
     runParallel(work, jobs_);
   };
-  std::vector<std::tuple<size_t, double, double>> scan;
+  std::vector<double> scan;
+  for (double v : directScan())
+    if (v >= vddMin - 1e-9 && v <= vddMax + 1e-9) scan.push_back(v);
+  std::vector<std::tuple<size_t, int, double, double>> first;
   for (size_t a = 0; a < arcs.size(); ++a)
-    for (double v : vdds)
-      for (double t : temps) scan.emplace_back(a, v, t);
-  runAll(scan);
+    for (int ref = 0; ref < 2; ++ref)
+      for (double v : scan)
+        for (double t : temps)
+          if (delayOf[a]) first.emplace_back(a, ref, v, t);
+  runAll(first);
 
-  auto value = [](const DirectResult& r, bool transition) {
-    return r.ok() ? (transition ? r.transition : r.delay) : std::nan("");
-  };
   std::vector<VtInversionRow> rows;
   for (size_t a = 0; a < arcs.size(); ++a) {
-    int outEdge = 0;
-    for (double v : vdds)
-      for (double t : temps)
-        if (!outEdge && direct[key(a, v, t)].ok()) outEdge = direct[key(a, v, t)].outputEdge;
-    std::string edge = outEdge >= 0 ? "rise" : "fall";
-    for (bool transition : {false, true}) {
-      std::string table = transition ? edge + "_transition" : "cell_" + edge;
-      const VtArcModel* ma = findArc(m, arcs[a], table);
-      for (const auto& p : pairs) {
-        VtInversionRow row;
-        row.cell = m.cell;
-        row.arc = arcs[a].label();
-        row.table = table;
-        row.cold = p.first;
-        row.hot = p.second;
-        row.slew = slew;
-        row.load = load;
-        row.vddMin = vdds.front();
-        row.vddMax = vdds.back();
-        // Model: sign changes on a 1 mV scan, each bisected to 1 uV.
-        if (ma) {
-          auto f = [&](double v) { return m.predict(*ma, v, p.second, slew, load) - m.predict(*ma, v, p.first, slew, load); };
-          double prevV = vdds.front(), prevF = f(prevV);
-          for (double v = vdds.front() + 1e-3; v <= vdds.back() + 1e-9; v += 1e-3) {
+    if (!delayOf[a]) continue;
+    const VtTable& delay = *delayOf[a];
+    for (int ref = 0; ref < 2; ++ref)
+      for (bool transition : {false, true}) {
+        const VtTable& table = transition ? m.tables.at(delay.partner) : delay;
+        for (const auto& p : pairs) {
+          VtInversionRow row;
+          row.cell = m.cell;
+          row.arc = arcs[a].label();
+          row.table = table.table;
+          row.reference = ref == 0 ? "kit-middle" : "self-consistent";
+          row.cold = p.first;
+          row.hot = p.second;
+          row.load = load;
+          row.vddMin = vddMin;
+          row.vddMax = vddMax;
+          auto modelValue = [&](double v, double t) {
+            double s = slewFor(a, ref, v, t);
+            if (std::isnan(s)) return std::nan("");
+            VtPrediction d, tr;
+            m.predictEdge(delay, v, t, s, load, design, d, tr);
+            return transition ? (tr.ok ? tr.value : std::nan("")) : (d.ok ? d.value : std::nan(""));
+          };
+          auto f = [&](double v) { return modelValue(v, p.second) - modelValue(v, p.first); };
+          double prevV = vddMin, prevF = f(prevV);
+          for (double v = vddMin + 5e-3; v <= vddMax + 1e-9; v += 5e-3) {
             double fv = f(v);
-            if ((fv < 0) != (prevF < 0)) {
+            if (!std::isnan(fv) && !std::isnan(prevF) && (fv < 0) != (prevF < 0)) {
               double lo = prevV, hi = v, flo = prevF;
-              while (hi - lo > 1e-6) {
+              for (int it = 0; it < 30; ++it) {
                 double mid = 0.5 * (lo + hi), fm = f(mid);
+                if (std::isnan(fm)) break;
                 if ((fm < 0) == (flo < 0)) lo = mid, flo = fm;
                 else hi = mid;
               }
@@ -193,57 +244,53 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
             prevV = v;
             prevF = fv;
           }
-        }
-        // Direct: sign changes between grid VDDs, bisected with new runs to a
-        // quarter of the grid step (as `joulescale inversion`).
-        std::vector<double> fd;
-        for (double v : vdds) {
-          const DirectResult& rc = direct[key(a, v, p.first)];
-          const DirectResult& rh = direct[key(a, v, p.second)];
-          for (const auto* r : {&rc, &rh})
-            if (!r->ok())
-              row.gaps.push_back(tag(v, r == &rc ? p.first : p.second) + ": " + r->status);
-          fd.push_back(value(rh, transition) - value(rc, transition));
-        }
-        long prev = -1;
-        for (size_t i = 0; i < vdds.size(); ++i) {
-          if (std::isnan(fd[i])) continue;
-          if (prev >= 0 && (fd[size_t(prev)] < 0) != (fd[i] < 0)) {
-            double lo = vdds[size_t(prev)], hi = vdds[i], flo = fd[size_t(prev)], fhi = fd[i];
-            double quarter = 0.25 * (hi - lo);
-            while (hi - lo >= quarter) {
-              double mid = 0.5 * (lo + hi);
-              runAll({{a, mid, p.first}, {a, mid, p.second}});
-              double fm = value(direct[key(a, mid, p.second)], transition) - value(direct[key(a, mid, p.first)], transition);
-              if (std::isnan(fm)) {
-                row.gaps.push_back(tag(mid, p.first) + ": bisection step failed");
-                break;
+          auto directValue = [&](double v, double t) {
+            const DirectResult& r = direct[key(a, ref, v, t)];
+            if (!r.ok()) return std::nan("");
+            return transition ? r.transition : r.delay;
+          };
+          std::vector<double> fd;
+          for (double v : scan) {
+            for (double t : {p.first, p.second})
+              if (!direct[key(a, ref, v, t)].ok())
+                row.gaps.push_back(VtPlan::tag(v, t) + ": " + direct[key(a, ref, v, t)].status);
+            fd.push_back(directValue(v, p.second) - directValue(v, p.first));
+          }
+          long prev = -1;
+          for (size_t i = 0; i < scan.size(); ++i) {
+            if (std::isnan(fd[i])) continue;
+            if (prev >= 0 && (fd[size_t(prev)] < 0) != (fd[i] < 0)) {
+              double lo = scan[size_t(prev)], hi = scan[i], flo = fd[size_t(prev)], fhi = fd[i];
+              while (hi - lo >= 0.25 * step) {
+                double mid = 0.5 * (lo + hi);
+                runAll({{a, ref, mid, p.first}, {a, ref, mid, p.second}});
+                double fm = directValue(mid, p.second) - directValue(mid, p.first);
+                if (std::isnan(fm)) {
+                  row.gaps.push_back(VtPlan::tag(mid, p.first) + ": bisection step failed");
+                  break;
+                }
+                if ((fm < 0) == (flo < 0)) lo = mid, flo = fm;
+                else hi = mid, fhi = fm;
               }
-              if ((fm < 0) == (flo < 0)) lo = mid, flo = fm;
-              else hi = mid, fhi = fm;
+              row.direct.push_back(lo + flo * (hi - lo) / (flo - fhi));
             }
-            row.direct.push_back(lo + flo * (hi - lo) / (flo - fhi));
+            prev = long(i);
           }
-          prev = long(i);
-        }
-        if (!ma) {
-          row.verdict = "fail: the model has no " + table + " for this arc";
-        } else if (row.model.size() != row.direct.size()) {
-          row.verdict = "fail: " + std::to_string(row.model.size()) + " crossing(s) from the model, " +
-                        std::to_string(row.direct.size()) + " from direct runs";
-        } else {
-          row.pass = true;
-          for (size_t k = 0; k < row.model.size(); ++k) {
-            double d = std::fabs(row.model[k] - row.direct[k]) / grid.stepAt(row.direct[k]);
-            row.differenceSteps.push_back(d);
-            if (d > 1.0) row.pass = false;
+          if (row.model.size() != row.direct.size()) {
+            row.verdict = "fail: " + std::to_string(row.model.size()) + " crossing(s) from the model, " +
+                          std::to_string(row.direct.size()) + " from direct runs";
+          } else {
+            row.pass = true;
+            for (size_t k = 0; k < row.model.size(); ++k) {
+              double d = std::fabs(row.model[k] - row.direct[k]) / step;
+              row.differenceSteps.push_back(d);
+              if (d > 1.0) row.pass = false;
+            }
+            row.verdict = row.pass ? (row.model.empty() ? "pass (none in range)" : "pass") : "fail: more than one step apart";
           }
-          row.verdict = row.pass ? (row.model.empty() ? "pass (none in range)" : "pass")
-                                 : "fail: more than one grid step apart";
+          rows.push_back(row);
         }
-        rows.push_back(row);
       }
-    }
   }
   return rows;
 }

@@ -1,64 +1,85 @@
-// The proof of the V/T model (issue 13): the model against direct runs
-// (DirectDeck: one ngspice process per point, .temp, fixed supplies) at
-// (VDD, T) points the fit never saw, and the temperature-inversion voltage
-// found by bisection on the model against the one found by bisection on
-// direct runs.
+// The proof of the V/T model (issue 22): the model against direct runs
+// (DirectDeck: one ngspice process per point, `.temp`, fixed supplies, no
+// loop) at the plan's held-out (VDD, T) points, off-grid (slew, load) points
+// drawn with a fixed seed on the kit's index x the slew scale there; and the
+// temperature-inversion voltage from the model against direct bisection.
 #pragma once
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "cell/CellModel.h"
-#include "corner/VtGrid.h"
+#include "corner/Corner.h"
 #include "fit/VtModel.h"
 #include "flow/FlowPaths.h"
 #include "verify/DirectDeck.h"
 
 namespace js {
 
+struct VtDesignError {
+  VtPrediction delay, transition;
+  double delayError = 0;        // (model - direct) / max(|direct|, kRampShare x slew)
+  double strictDelayError = 0;  // (model - direct) / |direct|
+  double transitionError = 0;   // (model - direct) / direct
+};
+
 struct VtCheckPoint {
   std::string cell, arc;                // DirectArc::label()
   double vdd = 0, temp = 0, slew = 0, load = 0;
-  std::string delayTable, transitionTable;   // of the direct run's output edge ("" when it failed)
-  std::string region;                   // sub | near | super (docs/vt-model.md)
-  bool extrapolated = false;
+  std::string delayTable, transitionTable;   // of the direct run's output edge
+  std::string region;                   // below-0.5V | 0.5-1.0V | above-1.0V
+  bool placed = true;                   // the plan's switching points reach (vdd, temp)
   DirectResult direct;
-  double modelDelay = 0, modelTransition = 0;
-  double delayError = 0, transitionError = 0;   // (model - direct) / |direct|
-  bool small = false;                   // |direct delay| <= kSmallDelay: delay reported apart
-  std::string status;                   // ok | direct_failed | no_model_arc
+  std::vector<VtDesignError> designs;   // allDesigns() order
+  bool small = false;                   // |direct delay| <= kSmallDelay: reported apart, absolute
+  bool rampJudged = false;              // kRampShare x slew > |direct delay|: judged against that
+  std::string status;                   // ok | no_switch (direct did not switch) | direct_failed | no_model_arc
 };
 
+// One inversion row: an arc's table at one reference slew and temperature
+// pair; the VDDs where the two temperatures give the same value.
 struct VtInversionRow {
   std::string cell, arc, table;
+  std::string reference;                // kit-middle | self-consistent
   double cold = 0, hot = 0;             // degC
-  double slew = 0, load = 0, vddMin = 0, vddMax = 0;
+  double load = 0, vddMin = 0, vddMax = 0;
   std::vector<double> model, direct;    // crossings, V ascending
-  std::vector<std::string> gaps;        // direct runs that failed
-  std::vector<double> differenceSteps;
+  std::vector<std::string> gaps;        // direct runs that failed or did not switch
+  std::vector<double> differenceSteps;  // |model - direct| / step, per crossing
   bool pass = false;
   std::string verdict;
 };
 
 class VtHeldOut {
 public:
-  static constexpr double kSmallDelay = 10e-12;   // as the direct check (reports/direct-agreement.md)
-  static constexpr double kNearBelow = 0.0, kNearAbove = 0.6;   // V around V_T(T) of the driving device
+  static constexpr double kSmallDelay = 10e-12;   // the 10 ps floor, as reports/direct-agreement.md
+  // A delay small against its own input ramp is judged against this share
+  // of the ramp as well (docs/vt-model.md "Small delays": the measured reason).
+  static constexpr double kRampShare = 0.1;
+  static std::string region(double vdd);
 
   VtHeldOut(FlowPaths paths, unsigned jobs);
-  // The region of a point: sub below V_T(T) of the driving device, near up
-  // to V_T + kNearAbove, super above.
-  static std::string region(const VtCellModel& m, bool outputRises, double vdd, double temp);
-  // perArc off-grid (slew, load) points per arc at each (vdd, temp): the
-  // kit's axes x the model's slew_scale at that VDD (DirectPointGenerator).
+  // perArc off-grid points per input edge of every arc at each (vdd, temp).
   std::vector<VtCheckPoint> check(const VtCellModel& m, const CellModel& cell,
                                   const std::vector<std::pair<double, double>>& points, int perArc) const;
-  // Temperature pairs of the grid at the kit's middle (slew, load); VDDs of
-  // the grid whose scaled slew axis holds that slew.
-  std::vector<VtInversionRow> inversion(const VtCellModel& m, const CellModel& cell, const VtGrid& grid) const;
-
-  // A one-point corner at (vdd, temp) from the model's kit corner.
+  // The inversion voltage of every arc's delay and transition for -40/25,
+  // 25/125 and -40/125 C, at the kit's middle (slew, load) and at a
+  // self-consistent slew (the model's own output transition of that edge at
+  // that load and (VDD, T), used by both methods): bisection on the model
+  // (5 mV scan) against direct runs (a scan at kDirectScan, then bisection
+  // until the bracket is below a quarter of `step`).  A row passes when both
+  // find the same number of crossings, each within one step.
+  std::vector<VtInversionRow> inversion(const VtCellModel& m, const CellModel& cell, VtDesign design,
+                                        double step) const;
+  static const std::vector<double>& directScan();
+  // The fixed point s = transition(VDD, T, s, load) of an edge on the model.
+  static double selfConsistentSlew(const VtCellModel& m, const VtTable& delay, double vdd, double temp, double load,
+                                   VtDesign design);
+  // A one-point corner at (vdd, temp) for the direct runs and a model Liberty.
   static Corner pointCorner(const VtCellModel& m, double vdd, double temp);
+  // The slew scale for direct points at (vdd, temp): the model's where its
+  // switching points reach, else the nearest hotter temperature's at that VDD.
+  static double checkScale(const VtCellModel& m, double vdd, double temp, bool& placed);
 
 private:
   FlowPaths paths_;

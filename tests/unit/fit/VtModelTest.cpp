@@ -1,180 +1,175 @@
-// Issue 13: the V/T model's fits recover known parameters from synthetic
-// data (within 1 %), and the model file reads back what was written.
+// Issue 22: the V/T model's residual spline and its Liberty at any (VDD, T),
+// on a synthetic model whose "measured" tables are its own stage simulation
+// with known corrections (no ngspice): the corrections come back exactly
+// between fit points, the model file reads back the same, and
+// `joulescale liberty --model` writes those values.
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <random>
 
+#include "../TestSupport.h"
+#include "cell/CellModel.h"
+#include "cell/CellModelFile.h"
 #include "corner/Corner.h"
-#include "fit/OnCurrentModel.h"
 #include "fit/VtModel.h"
+#include "liberty/LibertyLibrary.h"
 #include "util/Error.h"
+#include "util/FileUtil.h"
 
 namespace js {
 namespace {
 
-// Parameters of the size the lab's NMOS fit lands near (reports/vt-model.md).
-OnCurrentModel knownNmos() {
-  OnCurrentModel m;
-  m.device = "synthetic nfet";
-  m.vt0 = 0.64;
-  m.dvtdT = -0.13e-3;
-  m.m = 1.40;
-  m.eta = 0.052;
-  m.lnKappa = 7.1;
-  m.kappaExp = 1.15;
-  m.n = 2.18;
-  m.lnTheta = 0.77;
-  m.thetaExp = 2.25;
-  return m;
-}
+constexpr double kTransitionFactor = 1.1;   // measured transition = 1.1 x simulated
+constexpr double kDelayShare = 0.02;        // measured delay = simulated + 0.02 x measured transition
 
-OnCurrentModel knownPmos() {
-  OnCurrentModel m = knownNmos();
-  m.device = "synthetic pfet";
-  m.vt0 = 0.93;
-  m.dvtdT = -1.46e-3;
-  m.m = 1.32;
-  m.eta = 0.041;
-  m.lnKappa = 6.0;
-  m.kappaExp = -1.2;
-  m.n = 2.12;
-  m.lnTheta = 1.2;
-  m.thetaExp = -0.8;
-  return m;
-}
+std::string kitSpice() { return test::pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; }
 
-TEST(OnCurrentFit, RecoversKnownParametersWithinOnePercent) {
-  OnCurrentModel truth = knownNmos();
-  std::vector<OnCurrentSample> s;
-  for (double t : {-40.0, 25.0, 125.0})
-    for (double v = 0.2; v <= 1.8 + 1e-9; v += 0.05) s.push_back({v, t, truth.current(v, t)});
-  OnCurrentModel start = truth;   // a start well away from the truth
-  start.vt0 = 0.75;
-  start.dvtdT = -1e-3;
-  start.m = 1.2;
-  start.lnKappa = 6.5;
-  start.kappaExp = 0;
-  start.n = 2.0;
-  start.lnTheta = 0;
-  start.thetaExp = 0;
-  OnCurrentModel got = OnCurrentFit::fit(s, start);
-  EXPECT_LT(got.worstLog, 1e-3);
-  auto t = truth.packed(), g = got.packed();
-  for (size_t i = 0; i < t.size(); ++i) EXPECT_NEAR(g[i], t[i], 0.01 * std::fabs(t[i])) << "parameter " << i;
-  // Held-out temperatures follow.
-  for (double v : {0.3, 0.7, 1.2, 1.7})
-    for (double temp : {0.0, 85.0}) EXPECT_NEAR(got.current(v, temp) / truth.current(v, temp), 1.0, 0.01);
-}
-
-TEST(OnCurrentFit, TooFewSamplesIsAnError) {
-  std::vector<OnCurrentSample> s(5, OnCurrentSample{1.0, 25.0, 1.0});
-  try {
-    OnCurrentFit::fit(s, knownNmos());
-    FAIL() << "expected JS-3501";
-  } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 3501);
-  }
-}
-
-VtCellModel syntheticCell() {
+VtCellModel syntheticInverter() {
   VtCellModel m;
-  m.cell = "sky130_fd_sc_hd__synthetic";
+  m.cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+  m.plan = "synthetic";
   m.kitCorner = "tt_025C_1v80";
-  m.nmos = knownNmos();
-  m.pmos = knownPmos();
-  m.wn = 0.84e-6;
-  m.wp = 2.0e-6;
-  m.vddMin = 0.3;
-  m.vddMax = 1.95;
-  m.fitTemps = {-40, 25, 125};
+  m.fitVdds = {0.8, 0.9, 1.0, 1.1};
+  m.fitTemps = {0, 25, 85};
+  m.heldOutVdds = {0.85};
+  m.heldOutTemps = {50};
+  // 7 x 7, as the kit's templates (the Liberty writer takes its templates from the kit header).
+  m.kitSlews = {1e-11, 2.3e-11, 5e-11, 1.2e-10, 3e-10, 7e-10, 1.5e-9};
+  m.kitLoads = {5e-16, 1.2e-15, 3e-15, 7e-15, 1.6e-14, 3.5e-14, 8e-14};
+  m.nmos.lnBeta = std::log(300.0);
+  m.nmos.vt0 = 0.45;
+  m.pmos.lnBeta = std::log(80.0);
+  m.pmos.vt0 = 0.62;
+  std::string ref = "vdd,temp,switches,edge,slew_scale,why\n";
+  for (double v : m.fitVdds)
+    for (double t : m.fitTemps)
+      ref += formatDouble(v) + "," + formatDouble(t) + ",1,1e-10," + formatDouble(std::pow(1.8 / v, 3) * (1 + t / 200)) + ",\n";
+  m.slewRef = SlewReference::fromCsv(ref, "synthetic");
+  CellModel cell = makeCellModel(NetlistReader::readCell(kitSpice(), m.cell));
+  cell.functions = {{"Y", "!A", {1, 0}, {}}};
+  cell.arcs = {{"Y", "A", "combinational", "negative_unate", "", {}}};
+  m.cellModelText = CellModelFile::toText(cell);
+  for (bool rises : {true, false}) {
+    StageChain c;
+    c.label = std::string("A->Y ") + (rises ? "rise" : "fall");
+    c.outputRises = rises;
+    c.inputRises = !rises;
+    c.wn[0] = 0.84e-6;
+    c.wp[0] = 3e-6;
+    m.chains.push_back(c);
+  }
+  const size_t n = m.kitSlews.size() * m.kitLoads.size(), points = m.fitVdds.size() * m.fitTemps.size();
+  for (const char* t : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+    VtTable tb;
+    tb.pin = "Y";
+    tb.relatedPin = "A";
+    tb.timingType = "combinational";
+    tb.timingSense = "negative_unate";
+    tb.table = t;
+    tb.outputRises = std::string(t).find("rise") != std::string::npos;
+    tb.chain = tb.outputRises ? 0 : 1;
+    tb.measured.assign(points, std::vector<double>(n, 0.0));
+    m.tables.push_back(tb);
+  }
+  m.tables[0].partner = 1, m.tables[1].partner = 0, m.tables[2].partner = 3, m.tables[3].partner = 2;
+  m.side = {{"rise_capacitance", "A", "", std::vector<double>(points, 2.0e-15)},
+            {"fall_capacitance", "A", "", std::vector<double>(points, 2.1e-15)},
+            {"leakage_power", "", "A", std::vector<double>(points, 1e-11)},
+            {"leakage_power", "", "!A", std::vector<double>(points, 3e-11)}};
+  m.simulateFitEntries(2);
+  for (size_t d : {size_t(0), size_t(2)})
+    for (size_t k = 0; k < points; ++k)
+      for (size_t e = 0; e < n; ++e) {
+        double tr = kTransitionFactor * m.tables[d + 1].stage[k][e];
+        m.tables[d + 1].measured[k][e] = tr;
+        m.tables[d].measured[k][e] = m.tables[d].stage[k][e] + kDelayShare * tr;
+      }
   return m;
 }
 
-TEST(VtModelFit, RecoversArcParametersWithinOnePercent) {
-  VtCellModel m = syntheticCell();
-  VtArcModel truth;
-  truth.pin = "Y";
-  truth.relatedPin = "A";
-  truth.table = "cell_fall";
-  truth.inputRises = true;
-  truth.shift = 0.031;
-  truth.p = {3.2, 0.9, 0.4, 0.15, -0.6, 0.8, 0.05, 0.1, 0.5, 0.05};
-  std::vector<VtSample> s;
-  for (double v : {0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8})
-    for (double t : {-40.0, 25.0, 125.0})
-      for (double slew : {0.5, 5.0, 50.0})
-        for (double load : {0.5e-15, 5e-15, 50e-15}) {
-          // Slews span what the cell produces at that VDD (as the grid's scaling).
-          double tau = v / (m.wn * m.nmos.current(v, t)) * 1e-15;
-          VtSample q{v, t, slew * tau, load, 0};
-          q.value = m.predict(truth, v, t, q.slew, load);
-          s.push_back(q);
-        }
-  VtArcModel got = truth;
-  got.p.assign(VtArcModel::kBasis, 0.0);
-  got.shift = 0;
-  VtModelFit::fitArc(m, got, s);
-  EXPECT_NEAR(got.shift, truth.shift, 0.01 * truth.shift);
-  for (size_t i = 0; i < truth.p.size(); ++i)
-    EXPECT_NEAR(got.p[i], truth.p[i], 0.01 * std::fabs(truth.p[i])) << "p" << i;
-  EXPECT_LT(got.worstError, 0.01);
+TEST(VtModel, TheResidualSplineReturnsKnownCorrectionsBetweenFitPoints) {
+  VtCellModel m = syntheticInverter();
+  StageSimulator sim(m.nmos, m.pmos, m.th);
+  for (double vdd : {0.85, 0.95, 1.05})
+    for (double temp : {10.0, 50.0})
+      for (double slewRel : {2e-11, 5e-10}) {
+        double slew = slewRel * m.slewScaleAt(vdd, temp), load = 7e-15;
+        StageResult s = sim.run(m.chains[1], vdd, temp, slew, load);
+        ASSERT_TRUE(s.ok);
+        VtPrediction d, tr;
+        m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::StageCorrected, d, tr);
+        ASSERT_TRUE(d.ok && d.corrected);
+        EXPECT_NEAR(tr.value / s.transition, kTransitionFactor, 1e-9);
+        EXPECT_NEAR(d.value, s.delay + kDelayShare * tr.value, 1e-9 * tr.value);
+        // The stage alone misses by the factor: the correction is what moved it.
+        m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::Stage, d, tr);
+        EXPECT_NEAR(tr.value / s.transition, 1.0, 1e-12);
+      }
+  // Beyond the fit VDDs no fit point reaches: the stage alone, said so.
+  VtPrediction d, tr;
+  m.predictEdge(m.tables[2], 1.3, 25, 1e-10, 7e-15, VtDesign::StageCorrected, d, tr);
+  EXPECT_TRUE(d.ok);
+  EXPECT_FALSE(d.corrected);
+  m.predictEdge(m.tables[2], 1.3, 25, 1e-10, 7e-15, VtDesign::Interpolated, d, tr);
+  EXPECT_FALSE(d.ok);
 }
 
-TEST(VtModelFile, RoundTrip) {
-  VtCellModel m = syntheticCell();
-  m.fitGrid = "corners/vt-fit.grid";
-  m.heldOutTemps = {0, 85};
-  m.heldOutVdds = {0.55, 0.75};
-  m.slewScale = {{0.3, 1e5}, {1.8, 1}};
-  VtArcModel a;
-  a.pin = "Y";
-  a.relatedPin = "A";
-  a.timingType = "combinational";
-  a.timingSense = "negative_unate";
-  a.table = "cell_rise";
-  a.outputRises = true;
-  a.inputRises = false;
-  a.shift = 0.0123;
-  a.p = {1, 2, 3, 4, 5, 6, 7, 8, 9, 10};
-  a.points = 42;
-  a.excluded = {"0.3 V -40 C slew 1e-06 load 5e-16: no_switch"};
-  m.arcs.push_back(a);
-  m.side.push_back({"leakage_power", "", "A", {1, 2, 3, 4, 5}});
-  m.cellModelText = "cell\tsky130_fd_sc_hd__synthetic\n";
-  VtCellModel back = VtModelFile::parse(VtModelFile::toText(m), "test");
-  EXPECT_EQ(VtModelFile::toText(back), VtModelFile::toText(m));
-  EXPECT_EQ(back.arcs.at(0).excluded.size(), 1u);
-  EXPECT_DOUBLE_EQ(back.predict(back.arcs[0], 0.9, 60, 1e-10, 1e-14), m.predict(m.arcs[0], 0.9, 60, 1e-10, 1e-14));
-  EXPECT_NEAR(back.slewScaleAt(1.05), std::exp(0.5 * std::log(1e5)), 1e-6);
-  EXPECT_EQ(back.rangeNote(1.0, 60), "");
-  EXPECT_NE(back.rangeNote(1.0, 150).find("EXTRAPOLATED"), std::string::npos);
-  EXPECT_NE(back.rangeNote(2.0, 25).find("VDD outside"), std::string::npos);
-}
-
-TEST(VtModelFile, BadLineIsAnError) {
-  try {
-    VtModelFile::parse("cell\tx\nbogus\t1\n", "m.vtm");
-    FAIL() << "expected JS-3510";
-  } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 3510);
+TEST(VtModel, TheModelFileReadsBackTheSamePredictions) {
+  VtCellModel m = syntheticInverter();
+  std::string path = std::string(JS_BINARY_DIR) + "/vt-model-test/inv.vtm";
+  makeParentDirs(path);
+  writeFileAtomic(path, VtModelFile::toText(m));
+  VtCellModel back = VtModelFile::read(path);
+  ASSERT_EQ(back.tables.size(), m.tables.size());
+  for (size_t t = 0; t < m.tables.size(); ++t) {
+    VtPrediction a = m.predict(m.tables[t], 0.87, 40, 3e-9, 5e-15), b = back.predict(back.tables[t], 0.87, 40, 3e-9, 5e-15);
+    ASSERT_TRUE(a.ok && b.ok);
+    EXPECT_NEAR(b.value, a.value, 1e-6 * std::fabs(a.value)) << m.tables[t].key();
   }
+  EXPECT_THROW(VtModelFile::parse("cell\tx\nbogus\t1\n", "bad.vtm"), FlowError);
 }
 
-TEST(CornerPick, KeepsKitIndexPositions) {
-  Corner c = CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\nkit_corner = tt_025C_1v80\n"
-                                 "slew_scale = 2\nslew_pick = 0 2\nload_pick = 1\n",
-                                 "x.corner");
-  CharGrid g = c.scaleGrid(CharGrid{{1e-11, 2e-11, 4e-11}, {1e-15, 2e-15}});
-  ASSERT_EQ(g.slews.size(), 2u);
-  EXPECT_DOUBLE_EQ(g.slews[1], 8e-11);
-  ASSERT_EQ(g.loads.size(), 1u);
-  EXPECT_DOUBLE_EQ(g.loads[0], 2e-15);
+TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
+  VtCellModel m = syntheticInverter();
+  std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-test";
+  makeDirs(dir);
+  writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
+  std::string out = dir + "/inv_0p85_50.lib";
+  ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out}), 0);
+  Corner c = CornerReader::read(dir + "/inv_0p85_50.corner");
+  EXPECT_DOUBLE_EQ(c.vdds.at(0), 0.85);
+  EXPECT_DOUBLE_EQ(c.temps.at(0), 50.0);
+  EXPECT_NEAR(c.slewScale, m.slewScaleAt(0.85, 50), 1e-3 * c.slewScale);
+  LibertyLibrary lib = LibertyLibrary::read(out);
+  const LibCell* cell = lib.cell(m.cell);
+  ASSERT_NE(cell, nullptr);
+  auto arcs = cell->delayArcs("Y");
+  ASSERT_EQ(arcs.size(), 1u);
+  for (const char* name : {"cell_fall", "fall_transition", "cell_rise", "rise_transition"}) {
+    const LibTable* t = arcs[0]->table(name);
+    ASSERT_NE(t, nullptr) << name;
+    const VtTable* mt = m.find("A", "Y", name);
+    for (size_t i : {size_t(0), size_t(4), size_t(6)})
+      for (size_t j : {size_t(0), size_t(3), size_t(6)}) {
+        VtPrediction p = m.predict(*mt, 0.85, 50, t->axes[0][i], t->axes[1][j]);
+        ASSERT_TRUE(p.ok);
+        EXPECT_NEAR(t->value(i, j), p.value, 2e-3 * std::fabs(p.value) + 1e-15) << name << " " << i << "," << j;
+      }
+  }
+  // Beyond -40..125 C: written, and said so.
+  ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.9", "--temp", "105", "--out",
+                               dir + "/inv_hot.lib"}), 0);
+  EXPECT_FALSE(m.extrapolated(0.9, 105));
+  EXPECT_TRUE(m.extrapolated(0.9, 130));
+  EXPECT_TRUE(m.extrapolated(0.5, 25));
+}
+
+TEST(VtModel, MissingArgumentsAreOneError) {
   try {
-    CornerReader::parse("name = x\nprocess = tt\nvdd = 1.8\ntemperature = 25\nkit_corner = k\nslew_pick = 2 1\n", "y");
-    FAIL() << "expected JS-3500";
+    test::callCommand({"liberty", "--model", "x.vtm", "--vdd", "0.9"});
+    FAIL() << "expected JS-91";
   } catch (const FlowError& e) {
-    EXPECT_EQ(e.code(), 3500);
+    EXPECT_EQ(e.code(), 91);
   }
 }
 

@@ -1,0 +1,272 @@
+#include "verify/VtModelReport.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <sstream>
+
+#include "util/FileUtil.h"
+#include "util/ReportFigure.h"
+
+namespace js {
+
+namespace {
+
+std::string pct(double v) { return formatNumber("%+.2f %%", 100 * v); }
+
+std::string joinNums(const std::vector<double>& v, const char* f) {
+  std::string s;
+  for (double x : v) s += (s.empty() ? "" : ", ") + formatNumber(f, x);
+  return s;
+}
+
+std::string where(const VtCheckPoint& c) {
+  return c.arc + " at " + formatNumber("%.3f V", c.vdd) + " " + formatNumber("%g C", c.temp) + ", slew " +
+         formatNumber("%.4g s", c.slew) + ", load " + formatNumber("%.4g F", c.load);
+}
+
+const char* kRegions[] = {"below-0.5V", "0.5-1.0V", "above-1.0V"};
+
+}  // namespace
+
+void VtWorst::add(const VtCheckPoint& c, size_t design) {
+  if (c.status != "ok") return;
+  const VtDesignError& e = c.designs.at(design);
+  if (!e.delay.ok) {
+    ++missing;
+    return;
+  }
+  if (!e.delay.corrected && design != size_t(VtDesign::Stage)) ++uncorrected;
+  if (std::fabs(e.transitionError) > std::fabs(transition)) {
+    transition = e.transitionError;
+    transitionAt = where(c);
+  }
+  if (c.small) {
+    ++small;
+    smallAbs = std::max(smallAbs, std::fabs(e.delay.value - c.direct.delay));
+    return;
+  }
+  ++judged;
+  if (c.rampJudged) ++rampJudged;
+  if (std::fabs(e.delayError) > std::fabs(delay)) {
+    delay = e.delayError;
+    delayAt = where(c);
+  }
+  if (std::fabs(e.strictDelayError) > std::fabs(strictDelay)) strictDelay = e.strictDelayError;
+}
+
+std::string VtModelReport::figureName(const std::string& cell) {
+  std::string s = cell.substr(cell.find("__") == std::string::npos ? 0 : cell.find("__") + 2);
+  for (char& c : s)
+    if (c == '_') c = '-';
+  return s;
+}
+
+std::string VtModelReport::heldOutCsv(const std::vector<VtCheckPoint>& checks) {
+  std::string s = "cell,arc,vdd,temp,slew,load,region,status,direct_delay,direct_transition,small,ramp_judged";
+  for (VtDesign d : allDesigns()) {
+    std::string n = designName(d);
+    std::replace(n.begin(), n.end(), '+', '_');
+    s += "," + n + "_delay," + n + "_transition," + n + "_delay_error," + n + "_strict_delay_error," + n +
+         "_transition_error," + n + "_corrected";
+  }
+  s += "\n";
+  for (const auto& c : checks) {
+    s += c.cell + "," + c.arc + "," + formatDouble(c.vdd) + "," + formatDouble(c.temp) + "," + formatNumber("%.6g", c.slew) +
+         "," + formatNumber("%.6g", c.load) + "," + c.region + "," + c.status + "," +
+         (c.direct.ok() ? formatNumber("%.6g", c.direct.delay) + "," + formatNumber("%.6g", c.direct.transition) : ",") +
+         "," + (c.small ? "1" : "0") + "," + (c.rampJudged ? "1" : "0");
+    for (size_t d = 0; d < allDesigns().size(); ++d) {
+      if (d < c.designs.size() && c.designs[d].delay.ok) {
+        const auto& e = c.designs[d];
+        s += "," + formatNumber("%.6g", e.delay.value) + "," + formatNumber("%.6g", e.transition.value) + "," +
+             formatNumber("%.5f", e.delayError) + "," + formatNumber("%.5f", e.strictDelayError) + "," +
+             formatNumber("%.5f", e.transitionError) + "," + (e.delay.corrected ? "1" : "0");
+      } else {
+        s += ",,,,,,";
+      }
+    }
+    s += "\n";
+  }
+  return s;
+}
+
+VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
+  VtDesign bestDesign = VtDesign::StageCorrected;
+  double bestWorst = 1e300;
+  for (VtDesign d : allDesigns()) {
+    double worst = 0;
+    for (const auto& r : runs) {
+      VtWorst w;
+      for (const auto& c : r.checks) w.add(c, size_t(d));
+      worst = std::max(worst, w.missing ? 1e200 : w.worst());
+    }
+    if (worst < bestWorst) bestWorst = worst, bestDesign = d;
+  }
+  return bestDesign;
+}
+
+std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::string& command, const VtPlan& plan,
+                                 const std::string& outDir, const std::vector<std::pair<double, double>>& points,
+                                 int perArc, bool& allPass) {
+  std::ostringstream o;
+  const VtDesign kept = best(runs);
+  o << "# Voltage-temperature model (issue 22)\n\n"
+    << "Regenerate with `make vt-model` (runs `" << command << "`). The model and its equations by number: "
+    << "`docs/vt-model.md`. Model files: `" << outDir << "/<cell>.vtm`; every held-out point with every design's "
+    << "values: `" << outDir << "/<cell>.heldout.csv`.\n\n";
+  o << "## The fit and the held-out points (fixed before the fit)\n\n"
+    << "Plan `" << plan.sourcePath << "`: fit VDDs " << joinNums(plan.fitVdds, "%.2f") << " V at "
+    << joinNums(plan.fitTemps, "%g") << " C, each where the cell switches (the probe), the kit's 7 x 7 index "
+    << "scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: "
+    << joinNums(plan.heldOutVdds, "%.3f") << " V x " << joinNums(plan.heldOutTemps, "%g") << " C. Checked here: "
+    << points.size() << " (VDD, T) points, " << perArc << " off-grid (slew, load) points per input edge of every arc "
+    << "(log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice "
+    << "process, `.temp`, fixed supplies, no loop).\n\n";
+  o << "Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, "
+    << formatNumber("%g", VtHeldOut::kRampShare) << " x input slew), with the strict (model - direct) / |direct| beside it. "
+    << "A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of "
+    << "itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), "
+    << "3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, "
+    << "clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point "
+    << "whose direct run does not switch is counted and listed, never given a value.\n\n";
+  o << "## Designs compared on the same held-out points\n\n"
+    << "- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).\n"
+    << "- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, T).\n"
+    << "- **interpolation**: the same splines over the measured values, no physics (a delay as a share of its "
+       "own transition).\n\n";
+  o << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
+       "judged against the ramp | stage alone (no fit point reaches) | no value |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& r : runs)
+    for (VtDesign d : allDesigns())
+      for (const char* region : kRegions) {
+        VtWorst w;
+        for (const auto& c : r.checks)
+          if (c.region == region) w.add(c, size_t(d));
+        if (!w.judged && !w.small && !w.missing) continue;
+        o << "| " << r.model.cell << " | " << designName(d) << (d == kept ? " (kept)" : "") << " | " << region << " | "
+          << w.judged << " | " << pct(w.delay) << " | " << pct(w.strictDelay) << " | " << pct(w.transition) << " | "
+          << (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") << " | "
+          << w.rampJudged << " | " << w.uncorrected << " | " << w.missing << " |\n";
+      }
+  o << "\nKept: **" << designName(kept) << "** (the smallest worst error over every cell and region).\n\n";
+
+  std::string figures, detail;
+  allPass = true;
+  for (const auto& r : runs) {
+    const VtCellModel& m = r.model;
+    std::map<std::string, VtWorst> byRegion;
+    size_t noSwitch = 0, failed = 0;
+    std::string failures;
+    for (const auto& c : r.checks) {
+      if (c.status == "no_switch") ++noSwitch;
+      if (c.status != "ok" && c.status != "no_switch") {
+        ++failed;
+        failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
+      }
+      byRegion[c.region].add(c, size_t(kept));
+    }
+    for (const char* region : kRegions) {
+      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) continue;
+      const VtWorst& w = byRegion[region];
+      ReportFigure fig{"vt-heldout-" + figureName(m.cell) + "-" + region, w.missing ? 100.0 * 1e3 : 100 * w.worst(), "%",
+                       "<=", 100 * kTolerance};
+      figures += fig.line();
+      if (!fig.met() || failed) allPass = false;
+    }
+    detail += "## " + m.cell + "\n\n";
+    detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
+              "); " + std::to_string(noSwitch) + " did not switch (no value, not judged), " + std::to_string(failed) +
+              " failed.\n\n";
+    for (const char* region : kRegions)
+      if (byRegion.count(region) && byRegion[region].judged)
+        detail += "- " + std::string(region) + ": worst delay " + pct(byRegion[region].delay) + " at " +
+                  byRegion[region].delayAt + "; worst transition " + pct(byRegion[region].transition) + " at " +
+                  byRegion[region].transitionAt + "\n";
+    if (!failures.empty()) detail += "\nDirect runs that failed:\n\n" + failures;
+    detail += "\nDevice laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms " +
+              formatNumber("%.3f", m.nmosSweepFit.rms) + " n, " + formatNumber("%.3f", m.pmosSweepFit.rms) +
+              " p), then fitted to the cell's tables:\n\n| device | source |";
+    for (int k = 0; k < DeviceLaw::kParameters; ++k) detail += std::string(" ") + DeviceLaw::name(k) + " |";
+    detail += " S(25 C) mV/dec |\n|---|---|";
+    for (int k = 0; k <= DeviceLaw::kParameters; ++k) detail += "---|";
+    detail += "\n";
+    auto lawRow = [&](const char* dev, const char* src, const DeviceLaw& d) {
+      detail += std::string("| ") + dev + " | " + src + " |";
+      for (double v : d.get()) detail += " " + formatNumber("%.4g", v) + " |";
+      detail += " " + formatNumber("%.1f", d.subthresholdSlope(25) * 1e3) + " |\n";
+    };
+    lawRow("nfet_01v8", "sweeps", m.nmosSweep);
+    lawRow("nfet_01v8", "cell tables", m.nmos);
+    lawRow("pfet_01v8_hvt", "sweeps", m.pmosSweep);
+    lawRow("pfet_01v8_hvt", "cell tables", m.pmos);
+    detail += "\nChains (one per arc and output edge; widths effective, um; capacitances fF):\n\n"
+              "| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |\n"
+              "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& c : m.chains) {
+      int last = c.stages - 1;
+      detail += "| " + c.label + " | " + std::to_string(c.stages) + " | " + formatNumber("%.3g", c.wn[last] * 1e6) + " | " +
+                formatNumber("%.3g", c.wp[last] * 1e6) + " | " + formatNumber("%.3g", c.cap[last] * 1e15) + " | " +
+                formatNumber("%.3g", c.miller * 1e15) + " | " + formatNumber("%.1f", c.dvt * 1e3) + " | " +
+                (c.stages == 2 ? formatNumber("%.3g", c.wn[0] * 1e6) + " | " + formatNumber("%.3g", c.wp[0] * 1e6) + " | " +
+                                     formatNumber("%.1f", c.dvtFirst * 1e3) + " | " + formatNumber("%.3g", c.cap[0] * 1e15)
+                               : std::string("- | - | - | -")) +
+                " |\n";
+    }
+    size_t excluded = 0, complete = 0, total = 0;
+    for (const auto& t : m.tables) {
+      excluded += t.excluded.size();
+      for (const auto& v : t.measured) {
+        ++total;
+        if (!v.empty()) ++complete;
+      }
+    }
+    detail += "\nStage fit: " + std::to_string(m.stageFit.points) + " residuals (delay / transition, the sampled index "
+              "entries), rms " + formatNumber("%.3f", m.stageFit.rms) + ", worst " + formatNumber("%.3f", m.stageFit.worst) +
+              ", " + std::to_string(m.stageFit.iterations) + " iterations; " + std::to_string(m.parameterCount()) +
+              " fitted numbers. Tables complete at " + std::to_string(complete) + " of " + std::to_string(total) +
+              " (table, fit point) pairs; " + std::to_string(excluded) + " entries did not switch (listed in the model "
+              "file, never given a value). Fit " + formatNumber("%.0f s", r.fitSeconds) + ".\n\n";
+  }
+  bool anyInversion = false;
+  for (const auto& r : runs) anyInversion = anyInversion || !r.inversion.empty();
+  if (anyInversion) {
+    detail += "## Inversion voltages (" + std::string(designName(kept)) + " against direct bisection)\n\n"
+              "Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the "
+              "same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. "
+              "Direct: one-point runs at " + joinNums(VtHeldOut::directScan(), "%.2f") + " V (no crossing below: every "
+              "lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs "
+              "until the bracket is below a quarter of " + formatNumber("%.0f mV", 1e3 * kInversionStep) +
+              ", then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own "
+              "output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). "
+              "A row passes when both find the same number of crossings, each within one " +
+              formatNumber("%.0f mV", 1e3 * kInversionStep) + " step.\n\n"
+              "| cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |\n"
+              "|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& r : runs) {
+      int disagree = 0;
+      for (const auto& row : r.inversion) {
+        auto text = [&](const std::vector<double>& v) {
+          return v.empty() ? "none in range (" + formatNumber("%.2f", row.vddMin) + "-" + formatNumber("%.2f V", row.vddMax) + ")"
+                           : joinNums(v, "%.3f");
+        };
+        std::string diff;
+        for (double d : row.differenceSteps) diff += (diff.empty() ? "" : ", ") + formatNumber("%.2f", d);
+        if (!row.pass) ++disagree;
+        detail += "| " + row.cell + " | " + row.arc + " | " + row.table + " | " + row.reference + " | " +
+                  formatNumber("%g", row.cold) + "/" + formatNumber("%g C", row.hot) + " | " + text(row.model) + " | " +
+                  text(row.direct) + " | " + (diff.empty() ? "-" : diff) + " | " +
+                  (row.pass ? row.verdict : "**" + row.verdict + "**") + " |\n";
+      }
+      if (r.inversion.empty()) continue;
+      ReportFigure fig{"vt-inversion-rows-disagreeing-" + figureName(r.model.cell), double(disagree), "rows", "<=", 0};
+      figures += fig.line();
+      if (!fig.met()) allPass = false;
+    }
+    detail += "\n";
+  }
+  o << "## Figures (kept design)\n\n" << figures << "\n" << detail;
+  return o.str();
+}
+
+}  // namespace js

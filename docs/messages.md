@@ -46,6 +46,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-47 | src/app/ChooseGridCommand.cpp | --target is a fraction below the 5 % bar (0 < F < 0.05), got ' … ' |
 | JS-48 | src/app/ChooseGridCommand.cpp | --corner, --cells and --out are required |
 | JS-49 | src/app/GridReportCommand.cpp | --report and at least one corner file are required |
+| JS-50 | src/app/VtPlanCommand.cpp | --plan, --cell and --out are required |
 | JS-53 | src/app/CellRunArgs.h | --decks  …  holds no spiceinit: not a deck template folder (a copy of decks/) |
 | JS-61 | src/app/JunctionCommand.cpp | junction needs --out DIR |
 | JS-69 | src/app/LsMinimumCommand.cpp | --temps needs comma-separated numbers, got ' … ' |
@@ -58,11 +59,12 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-78 | src/app/PowerPlaybackCommand.cpp | --cell, --corner and --lib are required |
 | JS-79 | src/app/PowerPlaybackCommand.cpp | --slew and --load take positive values in s and F |
 | JS-80 | src/app/PowerPlaybackCommand.cpp | --limit takes a positive fraction |
+| JS-84 | src/app/VtModelCommand.cpp | --check  … : …  is not a held-out point of  …  (held-out VDD x held-out temperature) |
 | JS-85 | src/app/VtModelCommand.cpp | ' … ' is not a number in ' … ' |
 | JS-86 | src/app/VtModelCommand.cpp | --jobs needs 1..64 |
 | JS-87 | src/app/VtModelCommand.cpp | --points needs 1..50 |
-| JS-88 | src/app/VtModelCommand.cpp | --check takes VDD:T,... (e.g. 0.75:0,1.25:85), not ' … ' |
-| JS-89 | src/app/VtModelCommand.cpp | --grid, --results and --out are required |
+| JS-88 | src/app/VtModelCommand.cpp | --check takes VDD:T,... (e.g. 0.625:50,1.125:100), not ' … ' |
+| JS-89 | src/app/VtModelCommand.cpp | --plan, --results and --out are required |
 | JS-90 | src/app/ModelLibertyPart.cpp |  needs a number, got ' … ' |
 | JS-91 | src/app/ModelLibertyPart.cpp | --model FILE.vtm, --vdd V, --temp T and --out FILE.lib are required together |
 | JS-92 | src/app/ModelLibertyPart.cpp | --vdd out of 0..2 V |
@@ -112,6 +114,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-212 | src/corner/Corner.cpp | ' … ' given twice (first on line  … ) |
 | JS-213 | src/corner/Corner.cpp |  out of 0..2 V:  |
 | JS-214 | src/corner/Corner.cpp | netlist must be kit, extracted or extracted-rc, not ' … ' |
+| JS-215 | src/corner/Corner.cpp | unknown procedure ' … ' (timing, capacitance, leakage, power) |
+| JS-216 | src/corner/Corner.cpp | window_tries must be a whole count of windows, 1..20:  |
+| JS-217 | src/corner/Corner.cpp | procedures must include timing |
 | JS-301 | src/liberty/LibertyParser.cpp | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp | unterminated /* comment |
@@ -519,24 +524,53 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3421 | src/verify/PowerPlayback.cpp |   … : no index_ |
 | JS-3422 | src/verify/PowerPlayback.cpp |   … : no values |
 | JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
-| JS-3501 | src/fit/OnCurrentModel.cpp | on-current fit  … fewer than 12 swept points ( … ) |
-| JS-3502 | src/fit/OnCurrentModel.cpp | on-current fit  … did not converge to a finite model |
-| JS-3503 | src/fit/VtModel.cpp | the V/T model has no arc ' … ' |
-| JS-3504 | src/fit/VtModel.cpp |   … only  …  switching points to fit  …  parameters |
-| JS-3505 | src/fit/VtModel.cpp | ' … ' is not a number |
-| JS-3506 | src/fit/VtModel.cpp | ' … ' needs  …  fields |
-| JS-3507 | src/fit/VtModel.cpp | expected  … =..., got ' … ' |
-| JS-3508 | src/fit/VtModel.cpp | arc needs  …  coefficients, has  |
-| JS-3509 | src/fit/VtModel.cpp | cannot read V/T model file |
-| JS-3510 | src/fit/VtModel.cpp | unknown line ' … ' |
-| JS-3511 | src/fit/VtModel.cpp | side model needs 5 coefficients |
-| JS-3512 | src/fit/VtModel.cpp | not a V/T model file (no cell, widths or arcs) |
-| JS-3513 | src/verify/VtHeldOut.cpp | no kit index grid to take the inversion reference point from |
-| JS-3514 | src/verify/VtHeldOut.cpp | fewer than two grid VDDs hold  … 's inversion reference slew |
-| JS-3515 | src/app/VtModelCommand.cpp | device extraction has no  …  (reports/device-parameters.md) |
-| JS-3516 | src/app/VtModelCommand.cpp | no fit-grid CSV (make vt-model runs the grid: `joulescale characterise` per band) |
-| JS-3517 | src/app/VtModelCommand.cpp | no cell model beside the fit-grid CSV |
-| JS-3518 | src/app/VtModelCommand.cpp | no NMOS and PMOS on an output pin to take the on-currents from |
-| JS-3519 | src/app/VtModelCommand.cpp | the fit grid holds the held-out VDD  … %g V |
-| JS-3520 | src/app/VtModelCommand.cpp | the fit grid holds the held-out temperature  … %g C |
-| JS-3521 | src/app/ModelLibertyPart.cpp |   … : the model gives a transition of  …  s at slew  …  s, load  …  F (not positive) |
+| JS-3521 | src/app/ModelLibertyPart.cpp |   … : the model gives no value at slew  …  s, load  …  F |
+| JS-3522 | src/app/ModelLibertyPart.cpp |   …   … : no measured point reaches  …  V,  …  C |
+| JS-3530 | src/fit/CubicSpline.cpp | cubic spline … no knots |
+| JS-3531 | src/corner/VtPlan.cpp | cannot read the V/T plan |
+| JS-3532 | src/corner/VtPlan.cpp | ' … ' is not a number |
+| JS-3533 | src/corner/VtPlan.cpp | held-out  …   …  is a fit value …  lies outside the fit values |
+| JS-3534 | src/fit/SlewReference.cpp | the probe has no timing row at  |
+| JS-3535 | src/fit/SlewReference.cpp | not a slew-reference CSV (header vdd,temp,switches,edge,slew_scale,why) |
+| JS-3536 | src/fit/SlewReference.cpp | outside the fit points where the cell switches |
+| JS-3537 | src/app/VtPlanCommand.cpp | no probe CSV (make vt-probe: joulescale characterise on DIR/probe/<T>.corner) |
+| JS-3538 | src/fit/StageFit.cpp | device law fit … fewer samples than parameters |
+| JS-3539 | src/fit/VtModelFit.cpp | a fit row at  …  (slew  … ) is not on the plan's index: the CSV was measured with another plan |
+| JS-3540 | src/fit/VtModel.cpp | ' … ' is not a number |
+| JS-3541 | src/fit/VtModel.cpp | cannot read the V/T model file |
+| JS-3542 | src/verify/VtHeldOut.cpp | no fit temperature switches at  …  V: no slew scale to check with |
+| JS-3543 | src/app/VtModelCommand.cpp | no  …  in the cell to take the device law from |
+| JS-3544 | src/app/VtModelCommand.cpp | /slew-reference.csv … no slew reference (make vt-data runs the probe and the plan) |
+| JS-3545 | src/app/VtModelCommand.cpp | no fit-point CSV (make vt-data) |
+| JS-3546 | src/app/VtModelCommand.cpp | no cell model beside the fit-point CSV |
+| JS-3550 | src/fit/CubicSpline.cpp | cubic spline … knots not strictly ascending |
+| JS-3551 | src/corner/VtPlan.cpp |  must ascend:  |
+| JS-3552 | src/corner/VtPlan.cpp | expected 'key = value' |
+| JS-3553 | src/corner/VtPlan.cpp | no value for ' … ' |
+| JS-3554 | src/corner/VtPlan.cpp | ' … ' given twice (first on line  … ) |
+| JS-3555 | src/corner/VtPlan.cpp |  |
+| JS-3556 | src/corner/VtPlan.cpp | procedures must include timing |
+| JS-3557 | src/corner/VtPlan.cpp | window_tries takes one whole count, 1..20 |
+| JS-3558 | src/corner/VtPlan.cpp |  takes one number |
+| JS-3559 | src/corner/VtPlan.cpp | unknown key ' … ' |
+| JS-3560 | src/corner/VtPlan.cpp | missing field ' … ' |
+| JS-3561 | src/corner/VtPlan.cpp | fit_vdd … fit_vdd out of 0..2 V:  |
+| JS-3562 | src/corner/VtPlan.cpp | reference_vdd … the reference point must be a fit point |
+| JS-3563 | src/fit/SlewReference.cpp | the reference point  …  did not switch in the probe |
+| JS-3564 | src/fit/SlewReference.cpp | : … expected 6 fields |
+| JS-3565 | src/fit/SlewReference.cpp | : … a switching point needs a positive edge and scale |
+| JS-3566 | src/fit/VtModelFit.cpp | no complete measured table at any fit point |
+| JS-3567 | src/fit/VtModel.cpp | begin_cell_model without end_cell_model |
+| JS-3568 | src/fit/VtModel.cpp |  needs  …  fields |
+| JS-3569 | src/fit/VtModel.cpp | thresholds needs 7 numbers |
+| JS-3570 | src/fit/VtModel.cpp | : wrong parameter count |
+| JS-3571 | src/fit/VtModel.cpp | a chain has 1 or 2 stages |
+| JS-3572 | src/fit/VtModel.cpp | chain: wrong parameter count |
+| JS-3573 | src/fit/VtModel.cpp | chain: the first stage's capacitance must be positive |
+| JS-3574 | src/fit/VtModel.cpp | measured: no such table or point |
+| JS-3575 | src/fit/VtModel.cpp | measured: wrong entry count |
+| JS-3576 | src/fit/VtModel.cpp | excluded: no such table |
+| JS-3577 | src/fit/VtModel.cpp | side: wrong value count |
+| JS-3578 | src/fit/VtModel.cpp | unknown record ' … ' |
+| JS-3579 | src/fit/VtModel.cpp | incomplete model file (cell, fit points, kit axes and chains are required) |
+| JS-3580 | src/fit/VtModel.cpp | table  …  names a chain or partner that is not there |

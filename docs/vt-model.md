@@ -1,112 +1,146 @@
-# The voltage-temperature model (issue 13)
+# The voltage-temperature model (issue 22)
 
-`make vt-model` fits, per cell, a model of every arc's delay and output
-transition over supply voltage, temperature, input slew and output load, and
-checks it against direct transistor-level runs at points the fit never saw.
-Results: `reports/vt-model.md`. Code: `src/fit/OnCurrentModel`,
-`src/fit/VtModel`, `src/verify/VtHeldOut`, `src/app/VtModelCommand.cpp`,
-`src/app/ModelLibertyPart.cpp`.
+`make vt-model` characterises each cell of `VT_CELLS` at the fit points of its
+plan, fits the model, and checks every design of it against direct
+transistor-level runs at held-out points the fit never saw. Results:
+`reports/vt-model.md`. Code: `src/corner/VtPlan`, `src/fit/SlewReference`,
+`src/fit/StageModel`, `src/fit/StageFit`, `src/fit/CubicSpline`,
+`src/fit/VtModel`, `src/fit/VtModelFit`, `src/verify/VtHeldOut`,
+`src/verify/VtModelReport`, `src/app/VtPlanCommand.cpp`,
+`src/app/VtModelCommand.cpp`, `src/app/ModelLibertyPart.cpp`.
 
-The equations cited are document 1's (see `shared/reference/INDEX.md`; they
-are not retyped here). The model's own equations are numbered M1–M3.
+The equations cited are document 1's (see `shared/reference/INDEX.md`; they are
+not retyped here). The model's own equations are numbered M1–M3.
 
-## M1: the on-current of a device (shared across the arcs of a cell)
+## The plan (`corners/lab-vt.plan`)
 
-For the device that drives an output edge — the NMOS for a falling output,
-the hvt PMOS for a rising one, each at the size found on the cell's output
-pin — the current at V_gs = |V_ds| = VDD per unit width is one smooth
-expression:
+- **Fit points**: every fit VDD (0.05 V apart from 0.25 to 1.60 V, then 1.70,
+  1.80, 1.90, 1.95 V) at every fit temperature (−40, 0, 25, 85, 125 °C) where
+  the cell switches.
+- **Held out**, fixed before any fit and never simulated in the fit's
+  sessions: every held-out VDD (0.375 … 1.825 V, each between two fit VDDs) at
+  every held-out temperature (−20, 50, 100 °C).
+- **The probe** (`joulescale vt-plan --probe-corners`, one ngspice session per
+  fit temperature, timing only): the kit's middle slew and load at every fit
+  point. A fit point *switches* when every timing row of the probe is ok there
+  (the deck's own rule: an output that has not settled after its window grew
+  `MAX_TRIES` times is `no_switch`); its *reference edge* is the geometric mean
+  of the cell's output transitions there.
+- **The index of a fit point** is the kit's 7 × 7 with the slew axis multiplied
+  by the reference edge over the reference point's (1.80 V, 25 °C, where the
+  kit's axis holds as it is). One index position is then the same ramp relative
+  to the cell's own speed over the whole plane. Between fit points the scale is
+  the spline of its logarithm over (ln VDD, T) (`SlewReference::scaleAt`).
+  Measured for clkinvkapwr_2 from the probe: the scale runs from 1 at the
+  reference to 5.6e6 at 0.40 V, −40 °C (rising output); at 0.50 V the edge is
+  25 000× slower at −40 °C than at 125 °C, so one scale per VDD (the earlier
+  grid's bands) would put the cold and hot points of one VDD at unrelated
+  index positions.
+- **One session per switching fit point** (`joulescale characterise` on
+  `points/<tag>.corner`, `procedures = timing capacitance leakage`): all cells'
+  points are jobs of one `xargs -P $(JOBS)`.
 
-    I/W = kappa(T) * Vov^n / (1 + theta(T) * Vov)
-    Vov = s * ln(1 + exp(u)),   u = (VDD - V_T(T) + eta * (VDD - V_ref)) / s,   s = n * S(T) / ln 10
+## M1: the device law
 
-- **Below threshold** (u << 0) it tends to I_o · 10^((V_gs − V_T + η V_ds)/S),
-  i.e. **Eq. 1** (γ = 0, V_bs = 0) with I_o = κ s^n and the DIBL term
-  referred to V_ref = 1.8 V, where the device extraction defines I_o.
-- **Above threshold** (u >> 0) Vov → VDD − V_T (+ DIBL) and with θ = 0 it is
-  **Eq. 9**'s velocity-saturated current κ (V − V_T)^n (as in Eq. 8 with
-  λ ignored); θ lets the effective exponent fall from n towards n − 1 at high
-  drive (velocity saturation).
-- **The bridge across near-threshold** is the softplus s·ln(1 + e^u): C∞,
-  monotonic, equal to both limits to first order a few s away from V_T
-  (s ≈ 75–95 mV here). No switch, no blend weight.
+Per device type of the cells (`sky130_fd_pr__nfet_01v8`,
+`sky130_fd_pr__pfet_01v8_hvt`), `DeviceLaw::current` in `src/fit/StageModel.h`:
+a forward minus a reverse term, each a softplus of the gate overdrive raised to
+a power, times (T/T0)^−μ and (1 + λ V_ds).
 
-Temperature: S(T) = m · ln10 · kT/q (m fitted), V_T(T) = V_T0 + dV_T/dT ·
-(T − 25 °C), κ(T) and θ(T) power laws in T/298.15 K. η is the device
-extraction's (`reports/device-parameters.md`, 25 °C), fixed.
+- Well below threshold the softplus is an exponential: the current is **Eq. 1**
+  (γ = 0, V_bs = 0) with the slope S = ln10 · 2mφ/α and the DIBL factor η as in
+  Eq. 1, and the reverse term gives the (1 − e^(−V_ds/…)) that Eq. 1 leaves out.
+- Well above threshold the softplus is the overdrive itself: β W (V_gs − V_T +
+  η V_ds)^α, **Eq. 9**'s velocity-saturated power law (Eq. 8 with its n as α).
+- V_T(T) = vt0 + dV_T/dT · (T − 25 °C); φ = kT/q.
+- Eight numbers per device type. **Starting values**: a fit (ln I, Levenberg–
+  Marquardt) to the device sweeps of `joulescale device` at the cell's widest
+  size of that type, every fit temperature; reported beside the cell fit.
 
-**Fitted per device: 8 numbers** (V_T0, dV_T/dT, m, ln κ, κ T-exponent, n,
-ln θ, θ T-exponent), by Levenberg–Marquardt on ln I over the device sweeps
-(`joulescale device`: the cells' own sizes, channel current) at the **fit
-temperatures only** (−40, 25, 125 °C), VDD 0.2–1.8 V in 50 mV steps.
+## M2: the simulated stages
 
-## M2: the switching point
+Per arc and output edge a **chain** of inverting stages (`StageChain`): one when
+the output moves against the input (negative unate), two when with it (positive
+unate; an edge arc by its output edge). Each node obeys
 
-v_M(VDD, T) is where W_n I_n(v_M) = W_p I_p(VDD − v_M) with M1 for both
-devices of the output stage (W = total width on the output pin). Its
-subthreshold limit is Eq. 3/Eq. 4's balance of Eq. 1 currents, its
-above-threshold limit Eq. 8/Eq. 9's. σ = v_M/VDD − ½, signed so that it
-delays the output (input rising: +, falling: −), is the share of the input
-slew that shows in the delay.
+    (C_node + C_load + C_m) dV/dt = W_p I_p(V_in(t), V) − W_n I_n(V_in(t), V) + C_m dV_in/dt
 
-## M3: one arc and table
+(C_load and the Miller C_m on the last stage only), the first stage's input the
+real ramp (its 0–100 % time from `input_net_transition` and the kit header's
+slew thresholds), each later stage's input the node before it, from the DC
+state before the edge. Bogacki–Shampine 3(2) integration (error ≤ 2e−5 VDD per
+step, at most `kMaxSteps` steps); delay and transition are measured on the cubic
+Hermite between steps at the kit header's thresholds.
 
-For each arc (related pin → pin, `when`) and each of cell_rise, cell_fall,
-rise_transition, fall_transition, with C the load in fF and x the input slew
-(s):
+**Fitted per chain**: effective widths of the last stage (W_n, W_p), its own
+capacitance and C_m, a threshold shift of its driving device (stacks, body
+effect), and for two stages the first stage's W_n, W_p and node capacitance.
+**Shared**: the two device laws but β (the widths carry it). First the chains
+with the sweeps' laws, then all together, Levenberg–Marquardt on the residuals
+below at every other index entry (ends kept) of every fit point.
 
-    tau_d = VDD / (W_d I_d(VDD, T, dV)) * 1 fF      (driving device, M1 with V_T shifted by dV)
-    tau_o = VDD / (W_o I_o(VDD, T, dV)) * 1 fF      (the other device of the output stage)
-    y = tau_d (p0 + p1 C) + p2 tau_o + x (p3 + p4 sigma) + p5 sqrt(x tau_d (1 + C))
-        + p6 tau_o C + VDD (p7 tau_d C + p8 tau_d + p9 x)
+Residuals: transition ln(model/measured); delay (model − measured) / measured
+transition.
 
-p0 (fF) is an effective intrinsic capacitance, p1 (1) the load share, p2 the
-other device's share (a two-stage cell's first stage), p3, p4 the slew share
-through the switching point, p5 the slew–drive interplay, p6–p9 first-order
-corrections in load and VDD. dV is a per-arc threshold shift (stacked or
-body-biased devices), scanned over ±150 mV (10 mV steps, then golden
-section); p0..p9 are linear least squares on the relative error
-(y − value)/|value| at each dV.
+## M3: the residual spline
 
-**Fitted per arc and table: 11 numbers** (dV, p0..p9). **Per cell:
-16 shared + 11 × (number of arc tables)**: lpflow_clkinvkapwr_2 (1 arc, 4
-tables) 60, lpflow_isobufsrc_4 (2 arcs, 8 tables) 104.
+What the chain leaves is corrected per arc, table and index entry:
+r_tr = ln(measured/simulated) for a transition, r_d = (measured −
+simulated)/measured transition for a delay, at every fit point where that edge's
+tables are complete. At a query (VDD, T, slew, load):
 
-## Data, exclusions, extrapolation
+1. the slew is placed on the relative index, u = ln(slew / scale(VDD, T)), and
+   held at the index ends (beyond them the chain carries the ramp);
+2. r is the not-a-knot cubic spline over the 7 × 7 index (ln slew, ln load),
+   then over ln VDD through the fit VDDs where the edge's tables are complete at
+   each fit temperature, then over T through those temperatures
+   (`CubicSpline::Ragged`; a linear continuation of at most 30 °C past the last
+   temperature that reaches the query, where the coldest do not switch);
+3. transition = simulated · e^r_tr; delay = simulated + r_d · transition.
 
-- Fit data: `corners/vt-fit.grid` — lab-vt's bands and per-band slew_scale,
-  temperatures −40/25/125 °C, every second kit slew and load index (4 × 4;
-  `slew_pick`/`load_pick`, a corner key added for this). 1.25 V is left out of
-  the grid: it is a held-out VDD.
-- A point whose output did not switch (`no_switch`, any failed status) is
-  excluded from the fit and listed in the model file (`excluded` lines) and
-  counted in the report; it never gets a value.
-- A (VDD, T) outside −40..125 °C or outside the fitted VDD range is flagged
-  EXTRAPOLATED in every output (model Liberty description and command line,
-  `VtCellModel::rangeNote`, the held-out CSV column `extrapolated`).
+The spline passes through every fit point: the fit error is zero there by
+construction, so the held-out points are the only measure of the model.
 
-## Side quantities (not judged)
+## The designs compared
 
-For a Liberty at any corner the model file also carries pin capacitance
-(rise/fall, per input) and leakage power (per state) as
-a + b V + c V² + d T + e V T (leakage: of ln P), least squares over the fit
-grid. They are not part of the 5 % proof.
+`reports/vt-model.md` judges three designs on the same held-out direct runs and
+keeps the best:
+
+- **stage**: M2 alone;
+- **stage+correction**: M2 plus M3;
+- **interpolation**: M3's splines over the measured values themselves (ln of
+  the transition; a delay as a share of its own transition), no physics.
+
+## Small delays
+
+A delay at or below 10 ps is listed apart with its absolute error. A delay
+smaller than a tenth of its own input slew is judged against 0.1 × slew: such a
+delay is set by where in the ramp the cell trips, and 5 % of 0.1 × slew is a
+trip-point shift of 0.3 % of VDD (3 mV at 1 V), while the kit's own mismatch
+moves V_M by σ = 19–22 mV (`reports/monte-carlo.md`). The strict relative figure
+is reported beside it for every region.
+
+## Liberty at any (VDD, T)
+
+`joulescale liberty --model OUT/<cell>.vtm --vdd V --temp T --out X.lib` writes the
+cell's Liberty from the model file alone (no ngspice): the kit's index with the
+slew axis × scale(V, T), pin capacitance and leakage from the same spline over
+the fit points' values (not part of the 5 % proof), and `X.corner` for
+`joulescale direct`. Outside −40…125 °C or the fit VDDs it says EXTRAPOLATED.
 
 ## The model file (`<cell>.vtm`)
 
-Tab-separated lines: `cell`, `fit_grid`, `kit_corner`, `process`,
-`vdd_range`, `fit_temps`, `held_out_temps`, `held_out_vdds`, `widths`
-(W_n W_p on the output, m), two `device` lines (M1, key=value, with the fit's
-rms and worst ln-residual), `slew_scale` per grid VDD (the Liberty's slew axis
-at any VDD is the kit's times the geometric interpolation of these), one `arc`
-line per arc and table (dV, p0..p9, fit points, rms, worst), `excluded` lines,
-`side` lines, and the characterise cell-model sidecar between
-`begin_cell_model` / `end_cell_model` (pins, function, arcs, subckt), so the
-file alone writes a Liberty.
+Tab-separated records: the plan's points, the kit index, the thresholds, the
+slew reference per fit point, the device laws (fitted and from the sweeps), the
+chains, every table's measured entries per fit point (`measured`), the points
+that did not switch (`excluded`), the side quantities, and the characterise
+cell model between `begin_cell_model` / `end_cell_model`. The simulated entries
+are recomputed on reading.
 
 ## Commands
 
-    make vt-model                     # grid (VT_CELLS), fit, held-out check, inversion, report, Liberty at 0.9 V 60 C
-    make vt-model-direct              # joulescale direct on that Liberty
+    make vt-data                     # probe, plan, one session per switching fit point (VT_CELLS)
+    make vt-model                    # fit, held-out direct check of every design, reports/vt-model.md
+    make vt-model-lib                # Liberty at VT_LIB_VDD, VT_LIB_TEMP from the model, OpenSTA, joulescale direct
+    joulescale vt-plan --help
     joulescale vt-model --help
-    joulescale liberty --model FILE.vtm --vdd 0.9 --temp 60 --out X.lib   # + X.corner for joulescale direct
