@@ -24,6 +24,10 @@ VT_LIB_TEMP ?= 50
 VT_LIB_CELL ?= lpflow_clkinvkapwr_2
 VT_LIB = $(VT_OUT)/lib/sky130_fd_sc_hd__$(VT_LIB_CELL)__vt_$(VT_LIB_VDD)V_$(VT_LIB_TEMP)C.lib
 
+# The build first (empty: the binary is there already, as in the CI test that
+# runs these targets while other tests use the build folder).
+VT_BUILD ?= build
+
 .PHONY: vt-probe vt-data vt-model vt-model-lib
 
 # One characterise per corner file; exit 3 (points that did not switch) keeps the
@@ -32,7 +36,7 @@ VT_RUN = xargs -r -P $(JOBS) -n 2 sh -c 'd=$${1%.corner}; mkdir -p $$d && $(JS) 
 	  --corner $$1 --out $$d --cache $(CACHE) -q 2>$$d.log; r=$$?; \
 	  [ $$r -eq 0 ] || [ $$r -eq 3 ] || { echo "vt: $$0 $$1 failed (exit $$r), see $$d.log" >&2; exit 255; }'
 
-vt-probe: build
+vt-probe: $(VT_BUILD)
 	@for c in $(VT_CELLS); do $(JS) vt-plan --plan $(VT_PLAN) --cell $$c --out $(VT_DIR)/$$c --probe-corners \
 	  --cache $(CACHE) | sed "s|^|$$c |"; done | $(VT_RUN)
 	@for c in $(VT_CELLS); do $(JS) vt-plan --plan $(VT_PLAN) --cell $$c --out $(VT_DIR)/$$c || exit 1; done
@@ -51,6 +55,6 @@ vt-model-lib:
 	$(JS) liberty --model $(VT_OUT)/sky130_fd_sc_hd__$(VT_LIB_CELL).vtm --vdd $(VT_LIB_VDD) --temp $(VT_LIB_TEMP) --out $(VT_LIB)
 	JS_LIBERTY_FILES="$(VT_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
 	$(JS) direct --corner $(basename $(VT_LIB)).corner --lib $(VT_LIB) --cells $(VT_LIB_CELL) --points 4 \
-	  --chain-points 0 --cache $(CACHE) --jobs $(JOBS) --report $(VT_OUT)/direct-$(VT_LIB_VDD)V-$(VT_LIB_TEMP)C.md
+	  --chain-points 0 --cache $(CACHE) --jobs $(JOBS) --report $(VT_OUT)/direct-$(VT_LIB_CELL)-$(VT_LIB_VDD)V-$(VT_LIB_TEMP)C.md
 comma := ,
 space := $(subst ,, )

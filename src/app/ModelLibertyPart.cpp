@@ -34,6 +34,8 @@ double number(CommandLine& cl, const std::string& flag, const std::string& v) {
 
 }  // namespace
 
+constexpr int kModelRefine = 2;
+
 int runModelLiberty(int argc, char** argv) {
   std::string modelPath, out;
   double vdd = NAN, temp = NAN;
@@ -63,10 +65,16 @@ int runModelLiberty(int argc, char** argv) {
   corner.sourcePath = modelPath;
   corner.description = "from the V/T model " + modelPath + m.rangeNote(vdd, temp);
   KitLibrary kit = KitLibrary::forCorner(corner);
-  // The model's own index (the kit's at its plan), the slew axis scaled as at its fit points.
+  // The model's own index (the kit's at its plan), the slew axis scaled as at
+  // its fit points, each interval split in two as at lab-nominal: OpenSTA's
+  // bilinear interpolation on the 7 x 7 put clkinvkapwr_2's transitions 6 %
+  // off direct runs at 0.875 V, 50 C where the model itself was within 3.6 %.
+  corner.slewRefine = corner.loadRefine = kModelRefine;
   CharGrid grid;
-  for (double s : m.kitSlews) grid.slews.push_back(std::stod(formatNumber("%.4g", s * corner.slewScale)));
-  grid.loads = m.kitLoads;
+  std::vector<double> slews;
+  for (double s : m.kitSlews) slews.push_back(std::stod(formatNumber("%.4g", s * corner.slewScale)));
+  grid.slews = Corner::refineAxis(slews, kModelRefine);
+  grid.loads = Corner::refineAxis(m.kitLoads, kModelRefine);
 
   std::vector<Measurement> rows;
   auto row = [&](const std::string& table, const std::string& pin, const std::string& related, double slew,

@@ -43,6 +43,8 @@ const std::vector<VtDesign>& allDesigns() {
   return d;
 }
 
+double VtCellModel::inverseTemperature(double tempC) { return -1000.0 / (tempC + 273.15); }
+
 std::string VtTable::key() const {
   std::string k = relatedPin + "->" + pin + " " + table;
   if (!when.empty()) k += " when " + when;
@@ -84,7 +86,9 @@ void VtCellModel::predictEdge(const VtTable& delay, double vdd, double temp, dou
     wLoad = CubicSpline(ll).weights(w);
     CubicSpline::Ragged g;
     for (double v : fitVdds) g.x.push_back(std::log(v));
-    g.t = fitTemps;
+    // Temperature enters as -1/kT (ascending with T): the residual of a
+    // near-threshold edge follows it more closely than T itself.
+    for (double t : fitTemps) g.t.push_back(inverseTemperature(t));
     g.available.assign(fitTemps.size(), std::vector<bool>(fitVdds.size(), false));
     for (size_t j = 0; j < fitTemps.size(); ++j)
       for (size_t i = 0; i < fitVdds.size(); ++i) {
@@ -93,7 +97,8 @@ void VtCellModel::predictEdge(const VtTable& delay, double vdd, double temp, dou
         if (design == VtDesign::StageCorrected) ok = ok && complete(delay.stage[k]) && complete(trans.stage[k]);
         g.available[j][i] = ok;
       }
-    placed = g.weights(std::log(vdd), temp, wPoint, kTemperatureReach);
+    placed = g.weights(std::log(vdd), inverseTemperature(temp), wPoint,
+                       inverseTemperature(fitTemps.front() + kTemperatureReach) - inverseTemperature(fitTemps.front()));
   }
   if (!placed) {
     // Outside the fit points that reach this query: the stage alone (counted by the caller).

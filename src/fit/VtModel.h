@@ -78,6 +78,7 @@ struct VtCellModel {
   // temperatures that reach a query (at the lowest VDDs the coldest ones do
   // not switch): linearly, from the end value and slope.
   static constexpr double kTemperatureReach = SlewReference::kTemperatureReach;
+  static double inverseTemperature(double tempC);   // -1000/T in 1/K: the residual spline's temperature axis
   size_t pointIndex(size_t i, size_t j) const { return j * fitVdds.size() + i; }
   const VtTable* find(const std::string& relatedPin, const std::string& pin, const std::string& table) const;
   VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load,

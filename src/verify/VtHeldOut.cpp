@@ -18,9 +18,9 @@ namespace js {
 VtHeldOut::VtHeldOut(FlowPaths paths, unsigned jobs) : paths_(std::move(paths)), jobs_(jobs < 1 ? 1 : jobs) {}
 
 std::string VtHeldOut::region(double vdd) {
-  if (vdd < 0.5) return "below-0.5V";
-  if (vdd <= 1.0) return "0.5-1.0V";
-  return "above-1.0V";
+  if (vdd < 0.5) return "below-0p5v";
+  if (vdd <= 1.0) return "0p5-1p0v";
+  return "above-1p0v";
 }
 
 Corner VtHeldOut::pointCorner(const VtCellModel& m, double vdd, double temp) {

@@ -5,6 +5,7 @@
 #include <map>
 #include <sstream>
 
+#include "device/DeviceStudy.h"
 #include "util/FileUtil.h"
 #include "util/ReportFigure.h"
 
@@ -25,7 +26,7 @@ std::string where(const VtCheckPoint& c) {
          formatNumber("%.4g s", c.slew) + ", load " + formatNumber("%.4g F", c.load);
 }
 
-const char* kRegions[] = {"below-0.5V", "0.5-1.0V", "above-1.0V"};
+const char* kRegions[] = {"below-0p5v", "0p5-1p0v", "above-1p0v"};
 
 }  // namespace
 
@@ -92,16 +93,22 @@ std::string VtModelReport::heldOutCsv(const std::vector<VtCheckPoint>& checks) {
 }
 
 VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
+  // Fewest (cell, region) pairs over the bar first (the bar is per region),
+  // then the smallest worst error; a point without a value counts as over.
   VtDesign bestDesign = VtDesign::StageCorrected;
-  double bestWorst = 1e300;
+  std::pair<size_t, double> bestScore{~size_t(0), 0};
   for (VtDesign d : allDesigns()) {
-    double worst = 0;
-    for (const auto& r : runs) {
-      VtWorst w;
-      for (const auto& c : r.checks) w.add(c, size_t(d));
-      worst = std::max(worst, w.missing ? 1e200 : w.worst());
-    }
-    if (worst < bestWorst) bestWorst = worst, bestDesign = d;
+    std::pair<size_t, double> score{0, 0};
+    for (const auto& r : runs)
+      for (const char* region : kRegions) {
+        VtWorst w;
+        for (const auto& c : r.checks)
+          if (c.region == region) w.add(c, size_t(d));
+        double worst = w.missing ? 1e200 : w.worst();
+        if (worst > kTolerance) ++score.first;
+        score.second = std::max(score.second, worst);
+      }
+    if (score < bestScore) bestScore = score, bestDesign = d;
   }
   return bestDesign;
 }
@@ -149,10 +156,26 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
           << (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") << " | "
           << w.rampJudged << " | " << w.uncorrected << " | " << w.missing << " |\n";
       }
-  o << "\nKept: **" << designName(kept) << "** (the smallest worst error over every cell and region).\n\n";
+  o << "\nKept: **" << designName(kept) << "** (the fewest cell and region pairs over 5 %, then the smallest worst "
+       "error; one design for every cell).\n\n";
 
   std::string figures, detail;
   allPass = true;
+  {
+    // The proof is for all 7 lab cells: how many this run covered, each with a judged held-out point.
+    size_t covered = 0;
+    std::string missing;
+    for (const auto& lab : DeviceStudy::labCells()) {
+      bool in = false;
+      for (const auto& r : runs)
+        for (const auto& c : r.checks) in = in || (r.model.cell == lab && c.status == "ok");
+      if (in) ++covered;
+      else missing += (missing.empty() ? "" : ", ") + lab.substr(lab.find("__") + 2);
+    }
+    ReportFigure fig{"vt-model-lab-cells", double(covered), "cells", ">=", double(DeviceStudy::labCells().size())};
+    figures += fig.line();
+    if (!missing.empty()) detail += "Lab cells without a model in this run: " + missing + ".\n\n";
+  }
   for (const auto& r : runs) {
     const VtCellModel& m = r.model;
     std::map<std::string, VtWorst> byRegion;

@@ -69,12 +69,24 @@ unate; an edge arc by its output edge). Each node obeys
 real ramp (its 0–100 % time from `input_net_transition` and the kit header's
 slew thresholds), each later stage's input the node before it, from the DC
 state before the edge. Bogacki–Shampine 3(2) integration (error ≤ 2e−5 VDD per
-step, at most `kMaxSteps` steps); delay and transition are measured on the cubic
-Hermite between steps at the kit header's thresholds.
+step, no node moving more than 2 % of VDD per step), smooth in the fitted
+numbers as the fit's finite differences need; a stiff edge (near threshold a
+node's own time constant can be microseconds under a millisecond ramp) that
+takes more than `kExplicitSteps` steps is integrated again with a fourth-order
+Rosenbrock method (Shampine's coefficients, a tenth of the tolerance). Delay
+and transition are measured on the cubic Hermite between steps at the kit
+header's thresholds. Against a 2000× tighter tolerance the integration error
+was at most 7.7e−5 of the transition for clkinvkapwr_2 (every fit point's
+corner entries) and 4.1e−3 of the transition (0.03 % of the delay: slow ramps,
+light loads) for isobufsrc_4.
 
 **Fitted per chain**: effective widths of the last stage (W_n, W_p), its own
 capacitance and C_m, a threshold shift of its driving device (stacks, body
-effect), and for two stages the first stage's W_n, W_p and node capacitance.
+effect), and for two stages the first stage's W_n, W_p and the threshold shift
+of its driving device. The first stage's node capacitance is held at 1.5 fF per
+µm of the second stage's starting widths: only its ratio to the first stage's
+widths sets that stage's speed, and fitted together the pair wandered off (to
+0.06 µm and 0.16 fF for isobufsrc_4).
 **Shared**: the two device laws but β (the widths carry it). First the chains
 with the sweeps' laws, then all together, Levenberg–Marquardt on the residuals
 below at every other index entry (ends kept) of every fit point.
@@ -93,9 +105,13 @@ tables are complete. At a query (VDD, T, slew, load):
    held at the index ends (beyond them the chain carries the ramp);
 2. r is the not-a-knot cubic spline over the 7 × 7 index (ln slew, ln load),
    then over ln VDD through the fit VDDs where the edge's tables are complete at
-   each fit temperature, then over T through those temperatures
+   each fit temperature, then over −1/T (kelvin) through those temperatures
    (`CubicSpline::Ragged`; a linear continuation of at most 30 °C past the last
-   temperature that reaches the query, where the coldest do not switch);
+   temperature that reaches the query, where the coldest do not switch). −1/T
+   rather than T: near threshold the residual is nearer linear in it (measured
+   on isobufsrc_4 at 0.85 V: slopes per interval 0.70, 0.76, 0.62, 0.24 in
+   1000/K against 0.011, 0.0092, 0.0059, 0.0017 per K), and the held-out worst
+   of clkinvkapwr_2 fell from 3.6 % to 3.3 %;
 3. transition = simulated · e^r_tr; delay = simulated + r_d · transition.
 
 The spline passes through every fit point: the fit error is zero there by

@@ -18,17 +18,11 @@ a row.
 | `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
-| `vt-heldout-lpflow-clkinvkapwr-2-sub` (reports/vt-model.md) | ≤ 5 % | 56.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-clkinvkapwr-2-near` (reports/vt-model.md) | ≤ 5 % | 57.5 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-clkinvkapwr-2-super` (reports/vt-model.md) | ≤ 5 % | 24.3 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2` (reports/vt-model.md) | ≤ 0 rows | 8 rows | `make vt-model` | model and direct crossings differ (count or > 1 grid step); rows in reports/vt-model.md |
-| `vt-heldout-lpflow-isobufsrc-4-sub` (reports/vt-model.md) | ≤ 5 % | 84.6 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-isobufsrc-4-near` (reports/vt-model.md) | ≤ 5 % | 73.2 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-heldout-lpflow-isobufsrc-4-super` (reports/vt-model.md) | ≤ 5 % | 35.9 % | `make vt-model` | compact model (docs/vt-model.md M1-M3) misses the slew-load interplay and the on-current's shape (M1 fit: worst ln-residual 0.29 in I); measured per point in results/vt-model/<cell>.heldout.csv |
-| `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4` (reports/vt-model.md) | ≤ 0 rows | 7 rows | `make vt-model` | model and direct crossings differ (count or > 1 grid step); rows in reports/vt-model.md |
-| `vt-liberty-0p9v-60c-direct-worst` (reports/vt-model-liberty.md) | ≤ 5 % | 65.2 % (delay; transition 26.8 %) | `make vt-model vt-model-direct` | the V/T model's own error at 0.9 V 60 C (its table values, not the interpolation); same cause as the vt-heldout rows |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 1.73 % at 8×5 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; four cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made) |
 | `direct-worst-delay-error` (reports/direct-agreement.md) | ≤ 5 % | 7.00 % (ff_n40C_1v76, nand2_1 `B ^ -> Y`); 5 of 456 arc edges over 5 % (isobufsrc_4 `SLEEP ^ -> X` at ff_n40C_1v76 6.52 %, ff_100C_1v95 5.28 %, cold-near-threshold 5.04 %; nand2_1 `B ^ -> Y` at ff_100C_1v95 5.61 %), one point each; worst transition 4.99 %; and the chain at five of the six ff points (all but ff_100C_1v65) is refused, not compared: clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps) | `make validate-direct` (19 corners, 7 lab cells, 10 points per arc and edge, the chain at 4 points) | every miss is between table points: the four grid points around it agree with direct runs within 0.33 %; the refined kit grids (13×13) and the cold corner's chosen axes are not fine enough for these fast (ff) and slow (0.60 V) falling edges, and a kit corner's slew axis stops at the kit's 10 ps while the ff cells make faster edges (a point below it would be ours, not the kit's) |
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
+| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 2 cells (clkinvkapwr_2, isobufsrc_4; not run: inputiso0p_1, inputiso1n_1, clkbufkapwr_8, inputisolatch_1, nand2_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | not yet run: the fit points cost 1095 CPU-s (clkinvkapwr_2) and 5284 CPU-s (isobufsrc_4) measured; the latch's enable arc has not been through the stage model |
+| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 14.0 % (transition, SLEEP v -> X at 0.375 V, −20 °C, a 7.1 ms ramp into 0.6 fF; every delay within 2.3 %) | `make vt-model` | the held-out misses are all output transitions at −20 °C under ramps much slower than the output (slow ramp, light load); there the simulated chains miss the measured transition by up to e^1 (the hvt PMOS near or below threshold at −40…0 °C), and the residual bends between the −40 and 0 °C fit points where the spline does not follow it (isobufsrc_4 A->X fall at 0.875 V: residual 1.01, 0.51, 0.29 at −40, 0, 25 °C, 0.84 measured at −20 °C) |
+| `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 8.86 % (transition, A v -> X at 0.875 V, −20 °C, a 106 ns ramp into 2.7 fF; every delay within 2.1 %) | `make vt-model` | as the row above |

@@ -1,24 +1,34 @@
-# Liberty from the V/T model at a corner never simulated (issue 13)
+# Liberty from the V/T model at a point never simulated (issue 22)
 
-Regenerate with `make vt-model` (the Liberty and OpenSTA's read) and `make vt-model-direct`
-(`joulescale direct` on it). Measured on a shared machine.
+Regenerate with `make vt-model-lib VT_LIB_CELL=<cell> VT_LIB_VDD=0.875 VT_LIB_TEMP=50`
+after `make vt-model` (docs/vt-model.md, "Liberty at any (VDD, T)").
 
-- Corner: lpflow_clkinvkapwr_2 at **0.9 V, 60 °C** (60 °C is no grid temperature; the fit saw
-  −40/25/125 °C only). Model: `results/vt-model/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.vtm`
-  (docs/vt-model.md). Slew axis: the kit's × slew_scale 50 (the model's value at 0.9 V).
-- `joulescale liberty --model results/vt-model/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.vtm --vdd 0.9 --temp 60
-  --out results/vt-model/lib/sky130_fd_sc_hd__lpflow_clkinvkapwr_2__vt_0.9V_60C.lib` writes the Liberty and
-  its one-point corner; OpenSTA (`tcl/read_liberty.tcl`) reads it: **0 warnings, 0 errors**.
-- `joulescale direct --corner results/vt-model/lib/…__vt_0.9V_60C.corner --lib results/vt-model/lib/…__vt_0.9V_60C.lib
-  --cells lpflow_clkinvkapwr_2 --points 4 --chain-points 0` (4 off-grid points per input edge, one ngspice
-  process per point, `.temp 60`, fixed 0.9 V supplies): the 5 % bar is **not** held.
+- Point: **0.875 V, 50 °C**, a held-out point of `corners/lab-vt.plan` (neither
+  the VDD nor the temperature is a fit value; nothing was simulated there for
+  the fit). Model: the kept design of `reports/vt-model.md`'s run,
+  `results/vt-model/<cell>.vtm`.
+- `joulescale liberty --model results/vt-model/<cell>.vtm --vdd 0.875 --temp 50 --out …__vt_0.875V_50C.lib`
+  writes the Liberty from the model file alone (no ngspice): the kit's index with
+  the slew axis × the model's scale there (12.43 for clkinvkapwr_2), each interval
+  split in two (13 × 13), pin capacitance and leakage from the spline over the
+  fit points' values, and its one-point corner. OpenSTA (`tcl/read_liberty.tcl`)
+  reads each: **0 warnings, 0 errors**.
+- `joulescale direct` on it (4 off-grid points per input edge, OpenSTA's
+  `report_dcalc` against one ngspice process per point, `.temp 50`, fixed 0.875 V
+  supplies, no loop):
 
-| arc | worst delay error | worst transition error | at the 4 grid corners around the worst point |
+| cell | arc | worst delay error | worst transition error |
 |---|---|---|---|
-| A ^ -> Y | −40.63 % | −24.17 % | −39.98 % / −25.05 % |
-| A v -> Y | −65.19 % | +26.82 % | −64.74 % / −27.58 % |
+| lpflow_clkinvkapwr_2 | A ^ -> Y | −0.74 % | +1.78 % |
+| lpflow_clkinvkapwr_2 | A v -> Y | −0.55 % | +1.78 % |
+| lpflow_isobufsrc_4 | A ^ -> X | −0.32 % | +0.56 % |
+| lpflow_isobufsrc_4 | A v -> X | +0.47 % | +2.81 % |
+| lpflow_isobufsrc_4 | SLEEP ^ -> X | −0.70 % | +1.17 % |
+| lpflow_isobufsrc_4 | SLEEP v -> X | +0.19 % | +0.16 % |
 
-The table values themselves are off (the grid corners show the same error), not the interpolation
-between them: the model's error at this corner, as at the held-out points of reports/vt-model.md.
+On the kit's 7 × 7 index alone the same clkinvkapwr_2 Liberty was +6.05 %
+off in transition (OpenSTA's bilinear interpolation between the model's own
+values, which were within 3.6 % at the held-out points): hence the 13 × 13.
 
-- Figure `vt-liberty-0p9v-60c-direct-worst`: 65.2 % (target <= 5 %)
+- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.78 % (target <= 5 %)
+- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.81 % (target <= 5 %)

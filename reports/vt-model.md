@@ -1,149 +1,186 @@
-# Voltage-temperature model (issue 13)
+# Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --grid corners/vt-fit.grid --results results/vt-fit --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --cache cache --jobs 3 --points 1 --also-vdds none --report reports/vt-model.md`). The model is described, with its equations by number, in `docs/vt-model.md`; one model file per cell in `results/vt-model/` (`<cell>.vtm`; the held-out points with both values in `<cell>.heldout.csv`). Measured on a shared machine (8 cores, other jobs running).
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --jobs 8 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
-Fit grid: `corners/vt-fit.grid` (0.30-1.95 V at -40, 25, 125 C; every 2nd kit slew and load index). **Held out, fixed before the fit:** the temperatures 0, 85 C and the VDDs 0.55, 0.75, 1.25, 1.65 V; checked at every held-out VDD with every fitted and held-out temperature, and at the held-out temperatures on grid VDDs. At each point the (slew, load) points per arc are drawn off-grid (log-uniform on the kit's axes x the model's slew_scale at that VDD, fixed seed) and run directly (`decks/direct_point.sp`: one ngspice process per point, `.temp`, fixed supplies, no loop).
+## The fit and the held-out points (fixed before the fit)
 
-Error = (model - direct) / |direct|. A delay with |direct| <= 10 ps is reported apart (absolute), as in `reports/direct-agreement.md`. Regions per point, by the driving device's V_T(T) of the model: **sub** VDD < V_T, **near** V_T <= VDD < V_T + 0.6 V, **super** above.
+Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. Checked here: 18 (VDD, T) points, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
 
-Result: **not met (see the figures and reports/unmet.md)**
+Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point whose direct run does not switch is counted and listed, never given a value.
 
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-sub`: 56.5 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-near`: 57.5 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-super`: 24.3 % (target <= 5 %)
-- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 8 rows (target <= 0 rows)
-- Figure `vt-heldout-lpflow-isobufsrc-4-sub`: 84.6 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-near`: 73.2 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-super`: 35.9 % (target <= 5 %)
-- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 7 rows (target <= 0 rows)
+## Designs compared on the same held-out points
+
+- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).
+- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, T).
+- **interpolation**: the same splines over the measured values, no physics (a delay as a share of its own transition).
+
+| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | no value |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -11.07 % | -11.07 % | +8.78 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -43.32 % | -43.32 % | -48.02 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +20.58 % | +20.58 % | +28.86 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | below-0p5v | 18 | +0.94 % | +0.94 % | -2.36 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.56 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | above-1p0v | 54 | +0.51 % | +0.51 % | +3.64 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +3.27 % | +3.27 % | -5.10 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.00 % | -7.00 % | +2.95 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.26 % | -5.26 % | +3.96 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -51.55 % | -51.55 % | -62.96 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -41.46 % | -41.46 % | +81.89 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -40.73 % | -82.58 % | +66.52 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | below-0p5v | 36 | +2.25 % | +2.25 % | -14.01 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -8.86 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | above-1p0v | 108 | -1.19 % | -1.19 % | +2.37 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -10.66 % | -10.66 % | +12.59 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -6.18 % | -6.18 % | -8.89 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.50 % | -3.50 % | -3.21 % | - | 2 | 0 | 0 |
+
+Kept: **stage+correction** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
+
+## Figures (kept design)
+
+- Figure `vt-model-lab-cells`: 2 cells (target >= 7 cells)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.36 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.56 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.64 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 14 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 8.86 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 2.37 % (target <= 5 %)
+- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
+
+Lab cells without a model in this run: lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkbufkapwr_8, lpflow_inputisolatch_1, nand2_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Shared (fitted to the swept on-currents at -40/25/125 C, docs/vt-model.md Eq. M1):
+Held out: 108 direct runs (0 s); 0 did not switch (no value, not judged), 0 failed.
 
-| device | width on output (um) | V_T(25 C) (V) | dV_T/dT (mV/K) | m (S = m ln10 kT/q) | S(25 C) (mV/dec) | eta | I_o(25 C) = kappa s^n (uA/um) | kappa(25 C) (uA/um/V^n) | kappa T-exp | n | theta(25 C) (1/V) | theta T-exp | rms ln I | worst ln I |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 | 0.84 | 0.639 | -0.129 | 1.400 | 82.9 | 0.052 | 4.79 | 1.22e+03 | 1.15 | 2.177 | 2.17 | 2.25 | 0.078 | 0.291 |
-| sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 | 3.00 | 0.926 | -1.463 | 1.318 | 78.0 | 0.041 | 4.74e+03 | 1.27e+06 | -7.93 | 2.123 | 9.25e+03 | -7.82 | 0.084 | 0.212 |
+- below-0p5v: worst delay +0.94 % at A v -> Y at 0.375 V -20 C, slew 0.002116 s, load 4.751e-14 F; worst transition -2.36 % at A v -> Y at 0.375 V -20 C, slew 0.001482 s, load 1.987e-15 F
+- 0p5-1p0v: worst delay +1.12 % at A v -> Y at 0.875 V -20 C, slew 2.212e-08 s, load 1.75e-13 F; worst transition +2.56 % at A v -> Y at 0.625 V -20 C, slew 4.545e-06 s, load 1.029e-14 F
+- above-1p0v: worst delay +0.51 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.64 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
 
-Per arc and table (11 fitted numbers each: dV and p0..p9 of docs/vt-model.md Eq. M3, units there). Fit error over the fit grid's switching points; `excluded` = points that did not switch (listed in the model file).
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
-| arc | table | dV (mV) | p0 | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 | fit points | excluded | fit rms | fit worst |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A->Y | cell_fall | 2.0 | 0.535 | 0.2889 | 6.832e-05 | 0.3719 | 0.04259 | 0.8672 | 0.003176 | 0.02406 | 0.5237 | -0.2397 | 1184 | 16 | 24.56 % | 215.76 % |
-| A->Y | fall_transition | 12.8 | 0.4185 | 0.4815 | 0.001231 | 0.1089 | 0.2106 | 0.04068 | 0.001428 | 0.1195 | 0.07852 | -0.004102 | 1184 | 16 | 14.84 % | 57.81 % |
-| A->Y | cell_rise | 15.5 | 0.407 | 0.2934 | 0.4971 | 0.1452 | 1.936 | 1.153 | -0.04434 | -0.02263 | -0.229 | -0.1122 | 1184 | 16 | 31.66 % | 167.36 % |
-| A->Y | rise_transition | 0.5 | 0.962 | 0.912 | 0.2968 | 0.1226 | -0.2637 | 0.01548 | -0.04315 | -0.09584 | -0.3097 | -0.005088 | 1184 | 16 | 16.63 % | 71.87 % |
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.096 | 0.7199 | -0.467 | 1.3 | 1.836 | 0.04509 | 0 | 0.5189 | 0 | 83.8 |
+| nfet_01v8 | cell tables | 6.096 | 0.7245 | -0.3987 | 1.312 | 1.832 | 0.05283 | 0 | 0.3929 | 0.313 | 84.7 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.6857 | -1.76 | 2.16 | 2.934 | 0.04373 | 0.281 | 0.2562 | 0.5679 | 87.1 |
 
-Held-out worst error against direct runs (40 points, 481 s):
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
 
-| arc | output edge | region | points | delay judged | worst delay error | small delays (<= 10 ps) worst |abs| | worst transition error | result |
-|---|---|---|---|---|---|---|---|---|
-| A ^ -> Y | cell_fall | near | 5 | 5 | -57.52 % | - | -24.60 % | **fail** |
-| A ^ -> Y | cell_fall | sub | 5 | 5 | +31.97 % | - | +34.46 % | **fail** |
-| A ^ -> Y | cell_fall | super | 10 | 10 | -17.84 % | - | -22.23 % | **fail** |
-| A v -> Y | cell_rise | near | 5 | 5 | -44.10 % | - | +16.43 % | **fail** |
-| A v -> Y | cell_rise | sub | 9 | 9 | -56.47 % | - | -28.78 % | **fail** |
-| A v -> Y | cell_rise | super | 5 | 5 | +24.34 % | - | +15.67 % | **fail** |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->Y rise | 1 | 0.965 | 3.94 | 0.645 | 0.614 | 16.6 | - | - | - | - |
+| A->Y fall | 1 | 0.922 | 3.48 | 0.372 | 0.86 | 3.1 | - | - | - | - |
 
-Points whose direct run did not switch or failed (no value, not judged):
-
-- A v -> Y at 0.550 V -40 C slew 2.193e-06 s load 2.416e-14 F: not_settled (output at 0.4013543 V at the end of a 0.0001170062974 s window)
-
-Inversion voltage (reference point: the kit's middle slew and load; VDDs of `corners/lab-vt.grid` whose scaled slew axis holds it; 1164 s):
-
-| arc | table | T pair | model | direct | difference (grid steps) | result |
-|---|---|---|---|---|---|---|
-| A ^ -> Y | cell_fall | -40/25 C | 1.394 V | 1.210 V | 3.67 | **fail: more than one grid step apart** |
-| A ^ -> Y | cell_fall | 25/125 C | none in range (1.15-1.95 V) | 1.284 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| A ^ -> Y | cell_fall | -40/125 C | 1.238 V | 1.251 V | 0.25 | pass |
-| A ^ -> Y | fall_transition | -40/25 C | 1.373 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
-| A ^ -> Y | fall_transition | 25/125 C | none in range (1.15-1.95 V) | 1.154 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| A ^ -> Y | fall_transition | -40/125 C | 1.226 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
-| A v -> Y | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> Y | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> Y | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> Y | rise_transition | -40/25 C | none in range (1.15-1.95 V) | 1.875 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| A v -> Y | rise_transition | 25/125 C | none in range (1.15-1.95 V) | 1.688 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| A v -> Y | rise_transition | -40/125 C | none in range (1.15-1.95 V) | 1.775 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-
-Fit 5.2 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.vtm` (60 fitted numbers: 16 shared, 11 per arc and table).
+Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0.176, worst 3.000, 24 iterations; 26 fitted numbers. Tables complete at 632 of 640 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
-Shared (fitted to the swept on-currents at -40/25/125 C, docs/vt-model.md Eq. M1):
+Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
 
-| device | width on output (um) | V_T(25 C) (V) | dV_T/dT (mV/K) | m (S = m ln10 kT/q) | S(25 C) (mV/dec) | eta | I_o(25 C) = kappa s^n (uA/um) | kappa(25 C) (uA/um/V^n) | kappa T-exp | n | theta(25 C) (1/V) | theta T-exp | rms ln I | worst ln I |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 | 5.20 | 0.638 | -0.056 | 1.459 | 86.3 | 0.053 | 5.34 | 1.22e+03 | 1.00 | 2.163 | 2.11 | 2.11 | 0.070 | 0.258 |
-| sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 | 4.00 | 0.926 | -1.463 | 1.318 | 78.0 | 0.041 | 4.74e+03 | 1.27e+06 | -7.93 | 2.123 | 9.25e+03 | -7.82 | 0.084 | 0.212 |
+- below-0p5v: worst delay +2.25 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.002115 s, load 1.271e-15 F; worst transition -14.01 % at SLEEP v -> X at 0.375 V -20 C, slew 0.007099 s, load 6.096e-16 F
+- 0p5-1p0v: worst delay +2.05 % at A v -> X at 0.875 V -20 C, slew 2.166e-08 s, load 7.109e-14 F; worst transition -8.86 % at A v -> X at 0.875 V -20 C, slew 1.056e-07 s, load 2.706e-15 F
+- above-1p0v: worst delay -1.19 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition +2.37 % at SLEEP ^ -> X at 1.475 V 100 C, slew 4.241e-11 s, load 1.078e-15 F
 
-Per arc and table (11 fitted numbers each: dV and p0..p9 of docs/vt-model.md Eq. M3, units there). Fit error over the fit grid's switching points; `excluded` = points that did not switch (listed in the model file).
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
-| arc | table | dV (mV) | p0 | p1 | p2 | p3 | p4 | p5 | p6 | p7 | p8 | p9 | fit points | excluded | fit rms | fit worst |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A->X | cell_rise | -15.2 | 19.77 | 2.947 | 82.73 | 0.2824 | -2.197 | 0.3651 | -1.666 | -0.9894 | -9.314 | -0.1916 | 1168 | 32 | 20.66 % | 102.51 % |
-| A->X | rise_transition | 1.7 | 7.909 | 2.414 | 5.47 | 0.03052 | 0.1728 | -0.04784 | -1.061 | -0.4084 | -1.381 | -0.0007184 | 1168 | 32 | 11.95 % | 48.90 % |
-| A->X | cell_fall | -15.9 | 202.8 | 1.53 | 38.16 | -0.1325 | 2.32 | 0.3438 | 0.05656 | -0.4938 | -154.5 | 0.2368 | 1168 | 32 | 30.26 % | 122.89 % |
-| A->X | fall_transition | 13.1 | 4.775 | 1.069 | 4.428 | 0.02822 | -0.1884 | -0.02311 | 0.002788 | 0.177 | -1.491 | 0.002492 | 1168 | 32 | 11.99 % | 49.82 % |
-| SLEEP->X | cell_fall | -3.4 | 7.357 | 0.5866 | -0.009163 | 0.2858 | -0.4996 | 1.36 | 0.0008835 | -0.09284 | 3.986 | -0.2039 | 1168 | 32 | 34.15 % | 214.25 % |
-| SLEEP->X | fall_transition | 16.3 | 1.061 | 0.7345 | 0.0005045 | 0.1137 | 0.2474 | 0.1932 | 0.0001995 | 0.3093 | 3.433 | -0.00893 | 1168 | 32 | 17.96 % | 73.31 % |
-| SLEEP->X | cell_rise | -32.2 | 38.64 | 3.869 | -8.567 | -0.02043 | -0.5096 | 0.9814 | -3.411 | -1.405 | -14.42 | 0.01715 | 1168 | 32 | 44.30 % | 345.23 % |
-| SLEEP->X | rise_transition | 4.7 | 6.856 | 2.173 | 1.621 | 0.1115 | -0.7927 | -0.01337 | -0.8723 | -0.3081 | -0.8451 | 0.01511 | 1168 | 32 | 13.91 % | 66.12 % |
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
+| nfet_01v8 | cell tables | 6.121 | 0.5177 | -0.2507 | 1.624 | 2.203 | 0.05631 | 0 | 0.3632 | 2.396 | 87.2 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.9083 | -1.653 | 2.351 | 2.73 | 0.07775 | 0 | 0.2539 | 2.74 | 101.9 |
 
-Held-out worst error against direct runs (80 points, 1091 s):
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
 
-| arc | output edge | region | points | delay judged | worst delay error | small delays (<= 10 ps) worst |abs| | worst transition error | result |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 0.988 | 8.47 | 2.75 | 0.953 | -73.4 | 2.56 | 10.6 | 211.0 | 9.9 |
+| A->X fall | 2 | 7.09 | 1.36 | 7.02 | 0.0001 | 221.0 | 0.739 | 5.68 | -97.0 | 9.9 |
+| SLEEP->X rise | 1 | 0.272 | 9.05 | 0.001 | 3.96 | -70.0 | - | - | - | - |
+| SLEEP->X fall | 1 | 6.95 | 48.8 | 3.16 | 2.2 | 213.1 | - | - | - | - |
+
+Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+
+## Inversion voltages (stage+correction against direct bisection)
+
+Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step.
+
+| cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |
 |---|---|---|---|---|---|---|---|---|
-| A ^ -> X | cell_rise | near | 5 | 5 | -35.81 % | - | -13.63 % | **fail** |
-| A ^ -> X | cell_rise | sub | 9 | 9 | -45.42 % | - | -33.99 % | **fail** |
-| A ^ -> X | cell_rise | super | 5 | 5 | +5.58 % | - | +9.89 % | **fail** |
-| A v -> X | cell_fall | near | 4 | 4 | -73.20 % | - | -21.72 % | **fail** |
-| A v -> X | cell_fall | sub | 4 | 4 | -72.14 % | - | -31.14 % | **fail** |
-| A v -> X | cell_fall | super | 10 | 10 | -34.62 % | - | +20.25 % | **fail** |
-| SLEEP ^ -> X | cell_fall | near | 5 | 5 | -54.87 % | - | -27.24 % | **fail** |
-| SLEEP ^ -> X | cell_fall | sub | 5 | 5 | -44.44 % | - | +35.26 % | **fail** |
-| SLEEP ^ -> X | cell_fall | super | 10 | 10 | -35.87 % | - | -19.46 % | **fail** |
-| SLEEP v -> X | cell_rise | near | 5 | 5 | -66.14 % | - | -11.32 % | **fail** |
-| SLEEP v -> X | cell_rise | sub | 8 | 8 | -84.57 % | - | +23.54 % | **fail** |
-| SLEEP v -> X | cell_rise | super | 5 | 5 | -29.42 % | - | +13.64 % | **fail** |
-
-Points whose direct run did not switch or failed (no value, not judged):
-
-- A ^ -> X at 0.550 V -40 C slew 1.896e-06 s load 1.692e-13 F: no_switch (output at 0.02377643 V at the end of a 0.0001012416844 s window)
-- A v -> X at 0.550 V -40 C slew 6.226e-07 s load 2.313e-15 F: not_settled (output at 0.5836445 V at the end of a 3.322085968e-05 s window)
-- SLEEP v -> X at 0.550 V -40 C slew 1.801e-07 s load 6.196e-15 F: no_switch (output at -0.02440901 V at the end of a 9.623869329e-06 s window)
-- A v -> X at 0.750 V -40 C slew 3.731e-09 s load 1.46e-15 F: not_settled (output at 0.8115395 V at the end of a 2.156895475e-07 s window)
-- SLEEP v -> X at 0.750 V -40 C slew 1.827e-08 s load 7.106e-14 F: not_settled (output at 0.1342321 V at the end of a 1.02431453e-06 s window)
-
-Inversion voltage (reference point: the kit's middle slew and load; VDDs of `corners/lab-vt.grid` whose scaled slew axis holds it; 2114 s):
-
-| arc | table | T pair | model | direct | difference (grid steps) | result |
-|---|---|---|---|---|---|---|
-| A ^ -> X | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A ^ -> X | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A ^ -> X | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A ^ -> X | rise_transition | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A ^ -> X | rise_transition | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A ^ -> X | rise_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> X | cell_fall | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> X | cell_fall | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> X | cell_fall | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| A v -> X | fall_transition | -40/25 C | none in range (1.15-1.95 V) | 1.600 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| A v -> X | fall_transition | 25/125 C | 1.723 V | 1.458 V | 5.31 | **fail: more than one grid step apart** |
-| A v -> X | fall_transition | -40/125 C | 1.827 V | 1.529 V | 5.96 | **fail: more than one grid step apart** |
-| SLEEP ^ -> X | cell_fall | -40/25 C | 1.381 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
-| SLEEP ^ -> X | cell_fall | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP ^ -> X | cell_fall | -40/125 C | 1.216 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
-| SLEEP ^ -> X | fall_transition | -40/25 C | 1.219 V | none in range (1.15-1.95 V) | - | **fail: 1 crossing(s) from the model, 0 from direct runs** |
-| SLEEP ^ -> X | fall_transition | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP ^ -> X | fall_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP v -> X | cell_rise | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP v -> X | cell_rise | 25/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP v -> X | cell_rise | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP v -> X | rise_transition | -40/25 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| SLEEP v -> X | rise_transition | 25/125 C | none in range (1.15-1.95 V) | 1.912 V | - | **fail: 0 crossing(s) from the model, 1 from direct runs** |
-| SLEEP v -> X | rise_transition | -40/125 C | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-
-Fit 9.7 s; model file `results/vt-model/sky130_fd_sc_hd__lpflow_isobufsrc_4.vtm` (104 fitted numbers: 16 shared, 11 per arc and table).
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.208 | 1.210 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.287 | 1.284 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.250 | 1.251 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.146 | 1.144 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.153 | 1.153 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.150 | 1.149 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.169 | 1.169 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.199 | 1.199 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.184 | 1.185 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.146 | 1.144 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.153 | 1.153 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.150 | 1.149 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/25 C | 1.873 | 1.875 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | 25/125 C | 1.690 | 1.688 | 0.09 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/125 C | 1.777 | 1.775 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.599 | 1.600 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.454 | 1.458 | 0.13 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.527 | 1.529 | 0.09 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.602 | 1.602 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.461 | 1.460 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.531 | 1.531 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.088 | 1.086 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.107 | 1.096 | 0.47 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.098 | 1.091 | 0.30 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.043 | 1.042 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 0.993 | 0.999 | 0.24 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.021 | 1.020 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.048 | 1.027 | 0.82 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 0.999 | 0.999 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.026 | 1.014 | 0.50 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.039 | 1.040 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 0.997 | 0.997 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.018 | 1.019 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | 1.896 | 1.912 | 0.63 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
 
