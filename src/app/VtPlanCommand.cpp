@@ -58,7 +58,6 @@ int runVtPlan(int argc, char** argv) {
     KitLibrary kit = KitLibrary::read(paths.kitLiberty(plan.kitCorner));
     CharGrid grid = kit.cellGrid(model);
     Corner probe = plan.probeCorner(grid.slews.size(), grid.loads.size());
-    probe.procedures = {"timing"};
     makeDirs(out + "/probe");
     for (double t : plan.fitTemps) {
       Corner c = probe;

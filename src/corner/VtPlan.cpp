@@ -59,6 +59,7 @@ Corner VtPlan::probeCorner(size_t kitSlews, size_t kitLoads) const {
   c.kitCorner = kitCorner;
   c.slewPick = {int(kitSlews / 2)};
   c.windowTries = windowTries;
+  c.procedures = {"timing"};   // where it switches and how fast: nothing else
   c.loadPick = {int(kitLoads / 2)};
   c.sourcePath = sourcePath;
   return c;

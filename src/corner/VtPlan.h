@@ -47,8 +47,8 @@ struct VtPlan {
 
 class VtPlanReader {
 public:
-  // FlowError 3531 (unreadable), 3532 (syntax, unknown key, missing field),
-  // 3533 (a held-out value on or outside the fit values), naming file:line.
+  // FlowError (docs/messages.md) naming file:line: unreadable, a syntax
+  // error, unknown key or missing field, a held-out value on or outside the fit values.
   static VtPlan read(const std::string& path);
   static VtPlan parse(const std::string& text, const std::string& path);
 };

@@ -13,7 +13,7 @@ namespace js {
 
 class CubicSpline {
 public:
-  // Knots strictly ascending (FlowError 3530 otherwise, or when empty).
+  // Knots strictly ascending (a FlowError otherwise, or when empty).
   explicit CubicSpline(std::vector<double> knots);
   const std::vector<double>& knots() const { return x_; }
   // s(x) = sum_k w[k] y[k].

@@ -25,17 +25,17 @@ struct SlewReferencePoint {
 
 class SlewReference {
 public:
-  // FlowError 3534 when the probe holds no row of a fit point, or the
+  // A FlowError when the probe holds no row of a fit point, or the
   // reference point did not switch.
   static SlewReference fromProbe(const VtPlan& plan, const std::vector<Measurement>& probeRows,
                                  const std::string& where);
-  static SlewReference fromCsv(const std::string& text, const std::string& where);   // FlowError 3535
+  static SlewReference fromCsv(const std::string& text, const std::string& where);   // FlowError naming the line
   std::string toCsv() const;
 
   const std::vector<SlewReferencePoint>& points() const { return points_; }
   // The slew scale at any (vdd, temp) inside the switching fit points, or
   // up to kTemperatureReach past the last temperature that reaches vdd (a
-  // linear continuation); FlowError 3536 beyond.
+  // linear continuation); a FlowError beyond.
   static constexpr double kTemperatureReach = 30.0;
   double scaleAt(double vdd, double temp) const;
   bool covers(double vdd, double temp) const;

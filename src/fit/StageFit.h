@@ -32,7 +32,7 @@ struct FitSummary {
 class DeviceLawFit {
 public:
   static constexpr int kIterations = 60;
-  // FlowError 3538 with fewer samples than parameters.
+  // A FlowError with fewer samples than parameters.
   static FitSummary fit(DeviceLaw& law, const std::vector<DeviceSample>& samples);
 };
 

@@ -98,8 +98,8 @@ struct VtCellModel {
 class VtModelFile {
 public:
   static std::string toText(const VtCellModel& m);
-  static VtCellModel parse(const std::string& text, const std::string& where);   // FlowError 3540
-  static VtCellModel read(const std::string& path);                               // 3541 unreadable
+  static VtCellModel parse(const std::string& text, const std::string& where);   // FlowError naming file:line
+  static VtCellModel read(const std::string& path);                               // FlowError when unreadable
 };
 
 }  // namespace js

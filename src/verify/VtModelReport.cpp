@@ -139,9 +139,9 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     << "whose direct run does not switch is counted and listed, never given a value.\n\n";
   o << "## Designs compared on the same held-out points\n\n"
     << "- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).\n"
-    << "- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, T).\n"
+    << "- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).\n"
     << "- **interpolation**: the same splines over the measured values, no physics (a delay as a share of its "
-       "own transition).\n\n";
+       "own transition).\n\nVariants tried before these, with what they measured: `docs/vt-model.md`, \"Tried and dropped\".\n\n";
   o << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
        "judged against the ramp | stage alone (no fit point reaches) | no value |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& r : runs)

@@ -127,6 +127,29 @@ keeps the best:
 - **interpolation**: M3's splines over the measured values themselves (ln of
   the transition; a delay as a share of its own transition), no physics.
 
+## Tried and dropped (measured on the same held-out points)
+
+- **Issue 13's compact model** (one 11-number formula per arc and table over
+  VDD, T, slew and load on separately fitted on-currents): 24–85 % held out
+  (the earlier `reports/vt-model.md`).
+- **Fit sessions with the default 1 ms window** (`window_tries` 11): no fit
+  point below 0.50 V at −40 °C, so at 0.375 V, −20 °C the residual was carried
+  20–45 °C past the coldest fit point: clkinvkapwr_2 −9.97 % (transition) and
+  isobufsrc_4's chains alone at 12 held-out points, −53 %. With 15 windows
+  (0.27 s) both cells switch at −40 °C from 0.35 and 0.40 V.
+- **The first stage's node capacitance fitted** with its widths: the pair
+  wandered off together (0.06 µm, 0.16 fF); stage residual rms 0.26–0.29.
+- **A temperature coefficient of each chain's threshold shifts**: isobufsrc_4
+  below 0.5 V went from −14 % to chains that no longer switch at −20 °C (6
+  points without a value) and +159 %.
+- **The residual spline over T** instead of −1/T: clkinvkapwr_2's worst 3.6 %
+  instead of 3.3 %.
+- **Explicit integration only**: 420 of isobufsrc_4's 7497 fit entries ran out
+  of 20000 steps (stiff, near threshold). **An implicit method only** (second-
+  then fourth-order Rosenbrock): step-size choices made the result jump with
+  the fitted numbers; the joint fit's finite differences stalled after one
+  iteration (rms 0.176 against 0.133 with the explicit method first).
+
 ## Small delays
 
 A delay at or below 10 ps is listed apart with its absolute error. A delay

@@ -1,6 +1,6 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --jobs 8 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --jobs 4 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
@@ -11,8 +11,10 @@ Errors: transition (model - direct) / direct; delay (model - direct) / max(|dire
 ## Designs compared on the same held-out points
 
 - **stage**: the simulated chain alone (document 1's device law, fitted numbers only).
-- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, T).
+- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).
 - **interpolation**: the same splines over the measured values, no physics (a delay as a share of its own transition).
+
+Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried and dropped".
 
 | cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | no value |
 |---|---|---|---|---|---|---|---|---|---|---|
