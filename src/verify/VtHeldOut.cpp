@@ -202,6 +202,16 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
           if (delayOf[a]) first.emplace_back(a, ref, v, t);
   runAll(first);
 
+  // A sign change between two scanned VDDs: bisected with new direct runs,
+  // every open bracket of every row in the same round (the runs in parallel).
+  struct Bracket {
+    size_t row, arc;
+    int ref;
+    bool transition;
+    double cold, hot, lo, hi, flo, fhi;
+    bool failed = false;
+  };
+  std::vector<Bracket> brackets;
   std::vector<VtInversionRow> rows;
   for (size_t a = 0; a < arcs.size(); ++a) {
     if (!delayOf[a]) continue;
@@ -259,38 +269,55 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
           long prev = -1;
           for (size_t i = 0; i < scan.size(); ++i) {
             if (std::isnan(fd[i])) continue;
-            if (prev >= 0 && (fd[size_t(prev)] < 0) != (fd[i] < 0)) {
-              double lo = scan[size_t(prev)], hi = scan[i], flo = fd[size_t(prev)], fhi = fd[i];
-              while (hi - lo >= 0.25 * step) {
-                double mid = 0.5 * (lo + hi);
-                runAll({{a, ref, mid, p.first}, {a, ref, mid, p.second}});
-                double fm = directValue(mid, p.second) - directValue(mid, p.first);
-                if (std::isnan(fm)) {
-                  row.gaps.push_back(VtPlan::tag(mid, p.first) + ": bisection step failed");
-                  break;
-                }
-                if ((fm < 0) == (flo < 0)) lo = mid, flo = fm;
-                else hi = mid, fhi = fm;
-              }
-              row.direct.push_back(lo + flo * (hi - lo) / (flo - fhi));
-            }
+            if (prev >= 0 && (fd[size_t(prev)] < 0) != (fd[i] < 0))
+              brackets.push_back({rows.size(), a, ref, transition, p.first, p.second, scan[size_t(prev)], scan[i],
+                                  fd[size_t(prev)], fd[i]});
             prev = long(i);
-          }
-          if (row.model.size() != row.direct.size()) {
-            row.verdict = "fail: " + std::to_string(row.model.size()) + " crossing(s) from the model, " +
-                          std::to_string(row.direct.size()) + " from direct runs";
-          } else {
-            row.pass = true;
-            for (size_t k = 0; k < row.model.size(); ++k) {
-              double d = std::fabs(row.model[k] - row.direct[k]) / step;
-              row.differenceSteps.push_back(d);
-              if (d > 1.0) row.pass = false;
-            }
-            row.verdict = row.pass ? (row.model.empty() ? "pass (none in range)" : "pass") : "fail: more than one step apart";
           }
           rows.push_back(row);
         }
       }
+  }
+  auto value = [&](const Bracket& b, double v, double t) {
+    const DirectResult& r = direct[key(b.arc, b.ref, v, t)];
+    if (!r.ok()) return std::nan("");
+    return b.transition ? r.transition : r.delay;
+  };
+  for (;;) {
+    std::vector<std::tuple<size_t, int, double, double>> todo;
+    for (const auto& b : brackets)
+      if (!b.failed && b.hi - b.lo >= 0.25 * step) {
+        todo.emplace_back(b.arc, b.ref, 0.5 * (b.lo + b.hi), b.cold);
+        todo.emplace_back(b.arc, b.ref, 0.5 * (b.lo + b.hi), b.hot);
+      }
+    if (todo.empty()) break;
+    runAll(todo);
+    for (auto& b : brackets) {
+      if (b.failed || b.hi - b.lo < 0.25 * step) continue;
+      double mid = 0.5 * (b.lo + b.hi), fm = value(b, mid, b.hot) - value(b, mid, b.cold);
+      if (std::isnan(fm)) {
+        b.failed = true;
+        rows[b.row].gaps.push_back(VtPlan::tag(mid, b.cold) + ": bisection step failed");
+        continue;
+      }
+      if ((fm < 0) == (b.flo < 0)) b.lo = mid, b.flo = fm;
+      else b.hi = mid, b.fhi = fm;
+    }
+  }
+  for (const auto& b : brackets) rows[b.row].direct.push_back(b.lo + b.flo * (b.hi - b.lo) / (b.flo - b.fhi));
+  for (auto& row : rows) {
+    if (row.model.size() != row.direct.size()) {
+      row.verdict = "fail: " + std::to_string(row.model.size()) + " crossing(s) from the model, " +
+                    std::to_string(row.direct.size()) + " from direct runs";
+      continue;
+    }
+    row.pass = true;
+    for (size_t k = 0; k < row.model.size(); ++k) {
+      double d = std::fabs(row.model[k] - row.direct[k]) / step;
+      row.differenceSteps.push_back(d);
+      if (d > 1.0) row.pass = false;
+    }
+    row.verdict = row.pass ? (row.model.empty() ? "pass (none in range)" : "pass") : "fail: more than one step apart";
   }
   return rows;
 }
