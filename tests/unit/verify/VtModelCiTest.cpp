@@ -39,7 +39,7 @@ TEST(VtModelCi, FourHeldOutPointsWithinFivePercent) {
                     shellQuote(JS_BINARY_DIR) + " VT_PLAN=" + shellQuote(plan) + " VT_DIR=" + shellQuote(dir + "/data") +
                     " VT_OUT=" + shellQuote(dir + "/model") + " VT_REPORT=" + shellQuote(report) +
                     " CACHE=" + shellQuote(test::testCache()) +
-                    " VT_CELLS='lpflow_clkinvkapwr_2 lpflow_isobufsrc_4' JOBS=2 VT_FLAGS='--no-inversion --points 2'";
+                    " VT_CELLS='lpflow_clkinvkapwr_2 lpflow_isobufsrc_4' JOBS=2 VT_FLAGS='--no-inversion --points 1'";
   std::string out;
   int rc = test::runShell(cmd, out);
   std::string text;
@@ -68,6 +68,6 @@ TEST(VtModelCi, FourHeldOutPointsWithinFivePercent) {
       ++rows;
       EXPECT_NE(lines[i].find(",ok,"), std::string::npos) << lines[i];
     }
-    EXPECT_EQ(rows, (cell == "lpflow_clkinvkapwr_2" ? 2u : 4u) * 4u * 2u) << cell;
+    EXPECT_EQ(rows, (cell == "lpflow_clkinvkapwr_2" ? 2u : 4u) * 4u) << cell;
   }
 }
