@@ -1,6 +1,6 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4 --jobs 4 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1 --jobs 8 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
@@ -36,22 +36,48 @@ Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -10.66 % | -10.66 % | +12.59 % | - | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -6.18 % | -6.18 % | -8.89 % | - | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.50 % | -3.50 % | -3.21 % | - | 2 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | below-0p5v | 36 | -34.24 % | -34.24 % | -37.23 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | 0p5-1p0v | 72 | -41.37 % | -41.37 % | +49.52 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | above-1p0v | 108 | +27.05 % | +27.05 % | +40.65 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | below-0p5v | 36 | +4.41 % | +4.41 % | -5.32 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.62 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | above-1p0v | 108 | +0.88 % | +0.88 % | -1.35 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | below-0p5v | 36 | -16.17 % | -16.17 % | +13.42 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | 0p5-1p0v | 72 | -6.79 % | -6.79 % | -3.42 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | above-1p0v | 108 | -2.11 % | -2.11 % | +2.43 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | below-0p5v | 33 | -67.36 % | -67.36 % | +898.79 % | - | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | 0p5-1p0v | 72 | -87.28 % | -87.28 % | +396.18 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | above-1p0v | 108 | +82.68 % | +82.68 % | +990.44 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | below-0p5v | 33 | +9.50 % | +9.50 % | +21.78 % | - | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | 0p5-1p0v | 72 | -2.24 % | -2.24 % | +3.66 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | above-1p0v | 108 | +1.82 % | +1.82 % | +4.15 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +7.19 % | +7.19 % | +20.10 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.70 % | -1.70 % | -1.83 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.30 % | -1.30 % | +2.27 % | - | 0 | 0 | 0 |
 
 Kept: **stage+correction** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
 
 ## Figures (kept design)
 
-- Figure `vt-model-lab-cells`: 2 cells (target >= 7 cells)
+- Figure `vt-model-lab-cells`: 4 cells (target >= 7 cells)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.36 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.56 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.64 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 14 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 8.86 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 2.37 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-below-0p5v`: 5.32 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-0p5-1p0v`: 4.62 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-above-1p0v`: 1.35 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 1e+05 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 3.66 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 4.15 % (target <= 5 %)
 - Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
 - Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (target <= 0 rows)
 
-Lab cells without a model in this run: lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_clkbufkapwr_8, lpflow_inputisolatch_1, nand2_1.
+Lab cells without a model in this run: lpflow_inputiso0p_1, lpflow_clkbufkapwr_8, lpflow_inputisolatch_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
@@ -106,6 +132,62 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 | SLEEP->X fall | 1 | 6.95 | 48.8 | 3.16 | 2.2 | 213.1 | - | - | - | - |
 
 Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+
+## sky130_fd_sc_hd__nand2_1
+
+Held out: 216 direct runs (0 s); 0 did not switch (no value, not judged), 0 failed.
+
+- below-0p5v: worst delay +4.41 % at A v -> Y at 0.375 V -20 C, slew 0.000131 s, load 1.018e-15 F; worst transition -5.32 % at B ^ -> Y at 0.375 V -20 C, slew 0.00167 s, load 4.615e-15 F
+- 0p5-1p0v: worst delay +1.03 % at B v -> Y at 0.875 V -20 C, slew 1.347e-09 s, load 5.747e-14 F; worst transition -4.62 % at B v -> Y at 0.625 V -20 C, slew 1.258e-06 s, load 1.208e-15 F
+- above-1p0v: worst delay +0.88 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition -1.35 % at B ^ -> Y at 1.125 V 50 C, slew 5.842e-11 s, load 9.749e-16 F
+
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
+
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
+| nfet_01v8 | cell tables | 6.121 | 0.6482 | -0.2595 | 1.591 | 2.079 | 0.07247 | 0 | 0.4974 | 1.274 | 90.5 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.7948 | -1.578 | 2.266 | 2.794 | 0.06742 | 9.333e-06 | 0.1302 | 2.371 | 96.0 |
+
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
+
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->Y rise | 1 | 0.483 | 3.94 | 0.469 | 0.377 | 2.0 | - | - | - | - |
+| A->Y fall | 1 | 0.673 | 1.77 | 0.376 | 0.278 | 104.8 | - | - | - | - |
+| B->Y rise | 1 | 0.721 | 3.83 | 0.421 | 0.785 | -1.0 | - | - | - | - |
+| B->Y fall | 1 | 0.734 | 1.19 | 0.001 | 0.833 | 112.3 | - | - | - | - |
+
+Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.161, worst 0.711, 13 iterations; 36 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
+
+## sky130_fd_sc_hd__lpflow_inputiso1n_1
+
+Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
+
+- below-0p5v: worst delay +9.50 % at SLEEP_B v -> X at 0.375 V -20 C, slew 0.0001802 s, load 1.849e-15 F; worst transition +21.78 % at A v -> X at 0.375 V -20 C, slew 0.007649 s, load 1.098e-14 F
+- 0p5-1p0v: worst delay -2.24 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F; worst transition +3.66 % at SLEEP_B v -> X at 0.875 V -20 C, slew 2.375e-08 s, load 6.941e-16 F
+- above-1p0v: worst delay +1.82 % at SLEEP_B ^ -> X at 1.125 V -20 C, slew 4.894e-10 s, load 2.521e-15 F; worst transition +4.15 % at SLEEP_B ^ -> X at 1.825 V 100 C, slew 4.347e-10 s, load 1.324e-14 F
+
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
+
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
+| nfet_01v8 | cell tables | 6.121 | 0.7372 | -0.5231 | 1.383 | 1.802 | 0.08694 | 0.0171 | 0.121 | 0.9079 | 90.8 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.6809 | -1.695 | 2.236 | 2.942 | 0.06023 | 0.07749 | 0.5799 | 0 | 89.9 |
+
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
+
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 15.3 | 1.12 | 0.511 | 0.0001 | 28.7 | 0.436 | 0.641 | 22.9 | 2.48 |
+| A->X fall | 2 | 0.846 | 0.001 | 0.528 | 2.39 | 20.2 | 0.015 | 0.233 | -20.8 | 2.48 |
+| SLEEP_B->X rise | 1 | 0.921 | 1.12 | 0.001 | 4.07 | 6.8 | - | - | - | - |
+| SLEEP_B->X fall | 1 | 0.903 | 0.95 | 0.001 | 14.3 | 3.2 | - | - | - | - |
+
+Stage fit: 10752 residuals (delay / transition, the sampled index entries), rms 1.201, worst 7.868, 23 iterations; 42 fitted numbers. Tables complete at 1264 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## Inversion voltages (stage+correction against direct bisection)
 
@@ -185,4 +267,100 @@ Per arc edge, table, reference slew and temperature pair: the VDDs where the two
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.105 | 1.106 | 0.07 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.111 | 1.111 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.108 | 1.109 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.088 | 1.090 | 0.10 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.082 | 1.082 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.085 | 1.086 | 0.06 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.118 | 1.117 | 0.04 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.123 | 1.123 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.120 | 1.120 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.092 | 1.090 | 0.07 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.083 | 1.082 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.05 | pass |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.099 | 1.101 | 0.10 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.113 | 1.113 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.106 | 1.107 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.087 | 1.090 | 0.14 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.082 | 1.082 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.084 | 1.086 | 0.08 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.119 | 1.118 | 0.05 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.127 | 1.129 | 0.09 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.123 | 1.123 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.093 | 1.090 | 0.12 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.080 | 1.082 | 0.08 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.410 | 1.411 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.339 | 1.339 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.375 | 1.375 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.826 | 1.827 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.894 | 1.893 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.410 | 1.411 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.339 | 1.339 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.375 | 1.375 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/25 C | 1.870 | 1.868 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | 25/125 C | 1.905 | 1.906 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/125 C | 1.890 | 1.890 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/25 C | 1.415 | 1.411 | 0.14 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | 25/125 C | 1.340 | 1.339 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/125 C | 1.376 | 1.375 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/25 C | 1.779 | 1.788 | 0.34 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | 25/125 C | 1.819 | 1.839 | 0.82 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/125 C | 1.800 | 1.815 | 0.59 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/25 C | 1.414 | 1.411 | 0.11 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | 25/125 C | 1.340 | 1.339 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/125 C | 1.377 | 1.375 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 
