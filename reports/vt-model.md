@@ -1,6 +1,6 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1 --jobs 8 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --report /tmp/vt-model-6.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
@@ -54,12 +54,30 @@ Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +7.19 % | +7.19 % | +20.10 % | - | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.70 % | -1.70 % | -1.83 % | - | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.30 % | -1.30 % | +2.27 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | below-0p5v | 36 | -77.00 % | -77.00 % | +914.40 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | 0p5-1p0v | 72 | -87.01 % | -87.01 % | +655.74 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | above-1p0v | 108 | -56.17 % | -56.17 % | +1359.29 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | below-0p5v | 36 | -11.69 % | -11.69 % | -10.70 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +17.20 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | above-1p0v | 108 | -0.99 % | -0.99 % | +8.46 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | +22.26 % | +22.26 % | -10.60 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.81 % | -2.81 % | +7.42 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.47 % | -2.47 % | +4.93 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -31.25 % | -31.25 % | -47.73 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +47.19 % | +47.19 % | -56.08 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -19.81 % | -19.81 % | +40.04 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | below-0p5v | 18 | -4.78 % | -4.78 % | +4.72 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +3.04 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | above-1p0v | 54 | -0.20 % | -0.20 % | +1.51 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | -10.91 % | -10.91 % | +7.99 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.22 % | +3.22 % | -4.23 % | - | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | above-1p0v | 54 | +1.72 % | +1.72 % | +2.23 % | - | 0 | 0 | 0 |
 
 Kept: **stage+correction** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
 
 ## Figures (kept design)
 
-- Figure `vt-model-lab-cells`: 4 cells (target >= 7 cells)
+- Figure `vt-model-lab-cells`: 6 cells (target >= 7 cells)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.36 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.56 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.64 % (target <= 5 %)
@@ -72,16 +90,24 @@ Kept: **stage+correction** (the fewest cell and region pairs over 5 %, then the 
 - Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 1e+05 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 3.66 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 4.15 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 11.7 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 17.2 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 8.46 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 4.78 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 3.04 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.51 % (target <= 5 %)
 - Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
 - Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
 - Figure `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (target <= 0 rows)
 - Figure `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso0p-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-clkbufkapwr-8`: 0 rows (target <= 0 rows)
 
-Lab cells without a model in this run: lpflow_inputiso0p_1, lpflow_clkbufkapwr_8, lpflow_inputisolatch_1.
+Lab cells without a model in this run: lpflow_inputisolatch_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Held out: 108 direct runs (0 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 108 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
 
 - below-0p5v: worst delay +0.94 % at A v -> Y at 0.375 V -20 C, slew 0.002116 s, load 4.751e-14 F; worst transition -2.36 % at A v -> Y at 0.375 V -20 C, slew 0.001482 s, load 1.987e-15 F
 - 0p5-1p0v: worst delay +1.12 % at A v -> Y at 0.875 V -20 C, slew 2.212e-08 s, load 1.75e-13 F; worst transition +2.56 % at A v -> Y at 0.625 V -20 C, slew 4.545e-06 s, load 1.029e-14 F
@@ -131,11 +157,11 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 | SLEEP->X rise | 1 | 0.272 | 9.05 | 0.001 | 3.96 | -70.0 | - | - | - | - |
 | SLEEP->X fall | 1 | 6.95 | 48.8 | 3.16 | 2.2 | 213.1 | - | - | - | - |
 
-Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
 
 ## sky130_fd_sc_hd__nand2_1
 
-Held out: 216 direct runs (0 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
 
 - below-0p5v: worst delay +4.41 % at A v -> Y at 0.375 V -20 C, slew 0.000131 s, load 1.018e-15 F; worst transition -5.32 % at B ^ -> Y at 0.375 V -20 C, slew 0.00167 s, load 4.615e-15 F
 - 0p5-1p0v: worst delay +1.03 % at B v -> Y at 0.875 V -20 C, slew 1.347e-09 s, load 5.747e-14 F; worst transition -4.62 % at B v -> Y at 0.625 V -20 C, slew 1.258e-06 s, load 1.208e-15 F
@@ -159,7 +185,7 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 | B->Y rise | 1 | 0.721 | 3.83 | 0.421 | 0.785 | -1.0 | - | - | - | - |
 | B->Y fall | 1 | 0.734 | 1.19 | 0.001 | 0.833 | 112.3 | - | - | - | - |
 
-Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.161, worst 0.711, 13 iterations; 36 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
+Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.161, worst 0.711, 13 iterations; 36 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1n_1
 
@@ -187,7 +213,61 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 | SLEEP_B->X rise | 1 | 0.921 | 1.12 | 0.001 | 4.07 | 6.8 | - | - | - | - |
 | SLEEP_B->X fall | 1 | 0.903 | 0.95 | 0.001 | 14.3 | 3.2 | - | - | - | - |
 
-Stage fit: 10752 residuals (delay / transition, the sampled index entries), rms 1.201, worst 7.868, 23 iterations; 42 fitted numbers. Tables complete at 1264 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 10752 residuals (delay / transition, the sampled index entries), rms 1.201, worst 7.868, 23 iterations; 42 fitted numbers. Tables complete at 1264 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+
+## sky130_fd_sc_hd__lpflow_inputiso0p_1
+
+Held out: 216 direct runs (201 s); 0 did not switch (no value, not judged), 0 failed.
+
+- below-0p5v: worst delay -11.69 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0002583 s, load 1.211e-13 F; worst transition -10.70 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0001069 s, load 2.578e-14 F
+- 0p5-1p0v: worst delay -2.38 % at SLEEP ^ -> X at 0.875 V -20 C, slew 7.757e-09 s, load 1.138e-13 F; worst transition +17.20 % at A v -> X at 0.875 V -20 C, slew 1.12e-07 s, load 7.535e-15 F
+- above-1p0v: worst delay -0.99 % at SLEEP ^ -> X at 1.125 V 50 C, slew 6.219e-10 s, load 2.772e-14 F; worst transition +8.46 % at SLEEP ^ -> X at 1.825 V 100 C, slew 2.1e-10 s, load 5.384e-16 F
+
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
+
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
+| nfet_01v8 | cell tables | 6.121 | 0.6422 | -0.4286 | 1.524 | 1.912 | 0.1227 | 0 | 0.07771 | 2.396 | 94.3 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.7149 | -1.336 | 2.149 | 2.564 | 0.01783 | 0 | 0.3128 | 2.081 | 99.2 |
+
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
+
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 1.32 | 4.24 | 0.449 | 0.324 | 100.0 | 0.55 | 0.715 | 155.7 | 2.48 |
+| A->X fall | 2 | 1.72 | 29.5 | 0.424 | 0.0001 | 159.3 | 0.106 | 1.1 | 40.9 | 2.48 |
+| SLEEP->X rise | 1 | 0.3 | 4.28 | 0.001 | 4.33 | 71.3 | - | - | - | - |
+| SLEEP->X fall | 1 | 3.08 | 2.5 | 0.001 | 18.9 | 150.2 | - | - | - | - |
+
+Stage fit: 10624 residuals (delay / transition, the sampled index entries), rms 0.994, worst 6.451, 22 iterations; 42 fitted numbers. Tables complete at 1256 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+
+## sky130_fd_sc_hd__lpflow_clkbufkapwr_8
+
+Held out: 108 direct runs (94 s); 0 did not switch (no value, not judged), 0 failed.
+
+- below-0p5v: worst delay -4.78 % at A v -> X at 0.375 V -20 C, slew 0.001222 s, load 6.022e-13 F; worst transition +4.72 % at A ^ -> X at 0.375 V -20 C, slew 0.03169 s, load 3.303e-14 F
+- 0p5-1p0v: worst delay +2.00 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F; worst transition +3.04 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F
+- above-1p0v: worst delay -0.20 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.51 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
+
+Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
+
+| device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | sweeps | 6.096 | 0.7199 | -0.467 | 1.3 | 1.836 | 0.04509 | 0 | 0.5189 | 0 | 83.8 |
+| nfet_01v8 | cell tables | 6.096 | 0.5721 | -0.3663 | 1.612 | 2.246 | 0.09472 | 0 | 0.3203 | 2.335 | 84.9 |
+| pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.9118 | -1.668 | 2.293 | 2.846 | 0.05651 | 0 | 0.3057 | 2.461 | 95.3 |
+
+Chains (one per arc and output edge; widths effective, um; capacitances fF):
+
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 11.2 | 32.1 | 3.8 | 0.0001 | -124.6 | 2.74 | 30.1 | 163.2 | 17 |
+| A->X fall | 2 | 9.05 | 482 | 5.61 | 0.0001 | 178.2 | 0.652 | 9.54 | -144.3 | 17 |
+
+Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0.375, worst 2.819, 26 iterations; 32 fitted numbers. Tables complete at 632 of 640 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## Inversion voltages (stage+correction against direct bisection)
 
@@ -363,4 +443,76 @@ Per arc edge, table, reference slew and temperature pair: the VDDs where the two
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.321 | 1.321 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.251 | 1.250 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.287 | 1.286 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.696 | 1.696 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | 25/125 C | 1.712 | 1.713 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.705 | 1.705 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.320 | 1.321 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.250 | 1.250 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.731 | 1.730 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.733 | 1.735 | 0.09 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.732 | 1.733 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.296 | 1.320 | 0.95 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 1.230 | 1.251 | 0.85 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.265 | 1.286 | 0.85 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.613 | 1.618 | 0.18 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 1.603 | 1.612 | 0.36 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.608 | 1.614 | 0.27 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.312 | 1.320 | 0.31 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 1.237 | 1.251 | 0.54 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.276 | 1.286 | 0.42 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/25 C | 1.804 | 1.805 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | 25/125 C | 1.779 | 1.780 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/125 C | 1.789 | 1.790 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/25 C | 1.922 | 1.930 | 0.30 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | 25/125 C | 1.724 | 1.723 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/125 C | 1.812 | 1.812 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/25 C | 1.727 | 1.728 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | 25/125 C | 1.664 | 1.665 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/125 C | 1.692 | 1.693 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | 25/125 C | 1.734 | 1.735 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/125 C | 1.829 | 1.830 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.536 | 1.535 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.406 | 1.407 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.469 | 1.469 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.535 | 1.535 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.409 | 1.408 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.471 | 1.470 | 0.01 | pass |
 
