@@ -28,6 +28,6 @@ a row.
 | `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 8.86 % (transition, A v -> X at 0.875 V, −20 °C, a 106 ns ramp into 2.7 fF; every delay within 2.1 %) | `make vt-model` | as the row above |
 | `vt-heldout-nand2-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 5.32 % (transition, B ^ -> Y at 0.375 V, −20 °C, a 1.7 ms ramp into 4.6 fF; delays within 4.4 %) | `make vt-model` | the same kind of point as isobufsrc_4's rows: a cold transition under a ramp much slower than the output |
 | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | no value at 3 held-out points (A v -> X at 0.375 V, 100 °C: the simulated chain does not complete its swing there, so neither the chain nor its correction gives a value); 21.8 % at the others (transition, A v -> X at 0.375 V, −20 °C, a 7.6 ms ramp) | `make vt-model` | the cell's SLEEP_B path has three inverting stages and its A path a NOR with a stacked pull-up, drawn as one or two; at 0.375 V, 100 °C leakage leaves the fitted two-stage chain short of the 20 % level |
-| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, 0.26 ms ramp into 121 fF) | `make vt-model` | the cell's chains fit worst of the six (stage residual rms 0.99: a NAND first stage with a stacked pull-down, drawn as one inverter), so the residual spline carries most of the value; the misses are at −20 °C |
+| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, 0.26 ms ramp into 121 fF) | `make vt-model` | the cell's chains fit worst of the six (stage residual rms 0.99: its SLEEP path has three inverting stages, drawn as one, and its A path a NAND with a stacked pull-down, drawn as an inverter), so the residual spline carries most of the value; the misses below 1.0 V are at −20 °C |
 | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 17.2 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | as the row above: a cold transition under a slow ramp |
 | `vt-heldout-lpflow-inputiso0p-1-above-1p0v` (reports/vt-model.md) | ≤ 5 % | 8.46 % (transition, SLEEP ^ -> X at 1.825 V, 100 °C, 0.21 ns into 0.54 fF; delays within 1.0 %) | `make vt-model` | as the row above; the only miss above 1.0 V of the six cells |
