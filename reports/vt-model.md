@@ -1,6 +1,6 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --report /tmp/vt-model-6.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
