@@ -13,7 +13,7 @@
 #include "cell/CellName.h"
 #include "corner/Corner.h"
 #include "corner/IndexAxes.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "flow/Characteriser.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"

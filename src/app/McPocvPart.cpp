@@ -15,7 +15,7 @@
 #include "app/MonteCarloParts.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "fit/SampleStats.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/OcvSigmaWriter.h"

@@ -13,7 +13,7 @@
 #include "app/MonteCarloParts.h"
 #include "cell/CellName.h"
 #include "device/DeviceStudy.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "fit/SampleStats.h"
 #include "liberty/KitLibrary.h"
 #include "sim/NgspiceRunner.h"

@@ -12,7 +12,7 @@
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
 #include "device/McVtcDeck.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "fit/SampleStats.h"
 #include "sim/NgspiceRunner.h"
 #include "sim/RunCache.h"

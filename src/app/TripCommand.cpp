@@ -19,7 +19,7 @@
 #include "app/StudyArgs.h"
 #include "device/DeviceStudy.h"
 #include "device/InvertingStage.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "device/VtcSweep.h"
 #include "fit/AlphaPowerFit.h"
 #include "fit/TripModel.h"

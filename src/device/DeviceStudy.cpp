@@ -4,7 +4,7 @@
 #include <mutex>
 #include <sstream>
 
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "sim/NgspiceRunner.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"

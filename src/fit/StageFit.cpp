@@ -1,29 +1,17 @@
 #include "fit/StageFit.h"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <functional>
-#include <thread>
 
 #include <Eigen/Dense>
 
 #include "util/Error.h"
+#include "util/ParallelJobs.h"
 
 namespace js {
 
 namespace {
-
-void parallelFor(size_t n, unsigned jobs, const std::function<void(size_t)>& body) {
-  std::atomic<size_t> next{0};
-  auto worker = [&]() {
-    for (size_t i = next++; i < n; i = next++) body(i);
-  };
-  std::vector<std::thread> threads;
-  for (unsigned t = 1; t < jobs && t < n; ++t) threads.emplace_back(worker);
-  worker();
-  for (auto& t : threads) t.join();
-}
 
 // Levenberg-Marquardt over parameters split into blocks: a residual group
 // depends on the shared parameters and on its own block only, so a block's
@@ -171,7 +159,8 @@ FitSummary StageFit::fit(DeviceLaw& nmos, DeviceLaw& pmos, std::vector<StageChai
     std::vector<size_t> todo;
     for (size_t i = 0; i < samples.size(); ++i)
       if (groups[samples[i].chain]) todo.push_back(i);
-    parallelFor(todo.size(), jobs, [&](size_t k) {
+    std::vector<std::function<void()>> work;
+    for (size_t k = 0; k < todo.size(); ++k) work.push_back([&, k]() {
       const StageSample& s = samples[todo[k]];
       StageResult res = sim.run(cs[s.chain], s.vdd, s.temp, s.slew, s.load);
       double rd = kMissResidual, rt = kMissResidual;
@@ -182,6 +171,7 @@ FitSummary StageFit::fit(DeviceLaw& nmos, DeviceLaw& pmos, std::vector<StageChai
       r(Eigen::Index(2 * todo[k])) = rd;
       r(Eigen::Index(2 * todo[k] + 1)) = rt;
     });
+    runParallel(work, jobs);
   };
   FitSummary s = levenbergMarquardt(pr, p, kIterations);
   std::vector<StageChain> cs;

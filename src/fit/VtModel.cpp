@@ -1,7 +1,6 @@
 #include "fit/VtModel.h"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
@@ -10,6 +9,7 @@
 #include "fit/CubicSpline.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/ParallelJobs.h"
 
 namespace js {
 
@@ -198,11 +198,10 @@ void VtCellModel::simulateFitEntries(unsigned jobs) {
     tables[w.delay].stage[w.point].assign(n, std::nan(""));
     tables[tables[w.delay].partner].stage[w.point].assign(n, std::nan(""));
   }
-  std::atomic<size_t> next{0};
-  auto worker = [&]() {
-    StageSimulator sim(nmos, pmos, th);
-    for (size_t i = next++; i < work.size(); i = next++) {
-      const Job& w = work[i];
+  std::vector<std::function<void()>> jobsToRun;
+  for (const Job& w : work)
+    jobsToRun.push_back([this, w]() {
+      StageSimulator sim(nmos, pmos, th);
       VtTable& d = tables[w.delay];
       VtTable& tr = tables[d.partner];
       double vdd = fitVdds[w.point % fitVdds.size()], temp = fitTemps[w.point / fitVdds.size()];
@@ -214,12 +213,8 @@ void VtCellModel::simulateFitEntries(unsigned jobs) {
           d.stage[w.point][p * kitLoads.size() + q] = r.delay;
           tr.stage[w.point][p * kitLoads.size() + q] = r.transition;
         }
-    }
-  };
-  std::vector<std::thread> threads;
-  for (unsigned t = 1; t < jobs; ++t) threads.emplace_back(worker);
-  worker();
-  for (auto& t : threads) t.join();
+    });
+  runParallel(jobsToRun, jobs);
 }
 
 // ---- the model file: tab-separated lines, one record each ----

@@ -13,7 +13,7 @@
 #include "corner/IndexAxes.h"
 #include "verify/AxisCoverage.h"
 #include "deck/FunctionDeck.h"
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"

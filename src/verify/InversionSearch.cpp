@@ -12,7 +12,7 @@
 #include <mutex>
 #include <tuple>
 
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "flow/Characteriser.h"
 #include "liberty/KitLibrary.h"
 #include "sim/RunCache.h"

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <tuple>
 
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "sim/RunCache.h"
 #include "deck/DeckCards.h"
 #include "util/Error.h"

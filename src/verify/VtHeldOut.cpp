@@ -6,7 +6,7 @@
 #include <mutex>
 #include <tuple>
 
-#include "device/ParallelJobs.h"
+#include "util/ParallelJobs.h"
 #include "liberty/KitLibrary.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
