@@ -106,8 +106,13 @@ VtCellModel fitCell(const FlowPaths& paths, const VtPlan& plan, const std::strin
   in.kitSlews = grid.slews;
   in.kitLoads = grid.loads;
   in.th = kit.thresholds();
-  in.nmosSweep = sweepSamples(devices, in.cell.netlist, "sky130_fd_pr__nfet_01v8", plan.fitTemps);
-  in.pmosSweep = sweepSamples(devices, in.cell.netlist, "sky130_fd_pr__pfet_01v8_hvt", plan.fitTemps);
+  // The sweeps' temperatures among the fit ones (the sweeps give starting values only).
+  std::vector<double> sweepTemps;
+  for (double t : plan.fitTemps)
+    for (double d : devices.grid.temps)
+      if (std::fabs(t - d) < 1e-9) sweepTemps.push_back(t);
+  in.nmosSweep = sweepSamples(devices, in.cell.netlist, "sky130_fd_pr__nfet_01v8", sweepTemps);
+  in.pmosSweep = sweepSamples(devices, in.cell.netlist, "sky130_fd_pr__pfet_01v8_hvt", sweepTemps);
   auto say = [&](const std::string& s) { std::fprintf(stderr, "[vt-model] %s: %s\n", cell.c_str(), s.c_str()); };
   return VtModelFit::fit(in, jobs, say);
 }

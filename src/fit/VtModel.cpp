@@ -33,13 +33,15 @@ const char* designName(VtDesign d) {
   switch (d) {
     case VtDesign::Stage: return "stage";
     case VtDesign::StageCorrected: return "stage+correction";
+    case VtDesign::StageBlended: return "stage+correction+blend";
     case VtDesign::Interpolated: return "interpolation";
   }
   return "?";
 }
 
 const std::vector<VtDesign>& allDesigns() {
-  static const std::vector<VtDesign> d = {VtDesign::Stage, VtDesign::StageCorrected, VtDesign::Interpolated};
+  static const std::vector<VtDesign> d = {VtDesign::Stage, VtDesign::StageCorrected, VtDesign::StageBlended,
+                                          VtDesign::Interpolated};
   return d;
 }
 
@@ -59,83 +61,176 @@ const VtTable* VtCellModel::find(const std::string& relatedPin, const std::strin
 
 void VtCellModel::predictEdge(const VtTable& delay, double vdd, double temp, double slew, double load,
                               VtDesign design, VtPrediction& d, VtPrediction& tr) const {
-  const VtTable& trans = tables.at(delay.partner);
-  d = VtPrediction{};
-  tr = VtPrediction{};
-  StageResult sim;
-  if (design != VtDesign::Interpolated) {
-    StageSimulator s(nmos, pmos, th);
-    sim = s.run(chains.at(delay.chain), vdd, temp, slew, load);
-    if (!sim.ok) return;
-    d.ok = tr.ok = true;
-    d.value = sim.delay;
-    tr.value = sim.transition;
-    if (design == VtDesign::Stage) return;
-  }
-  // The residual spline: index position of the query, then (ln VDD, T).
-  std::vector<double> wSlew, wLoad, wPoint;
-  bool placed = slewRef.covers(vdd, temp);
-  if (placed) {
-    std::vector<double> ls, ll;
-    for (double s : kitSlews) ls.push_back(std::log(s));
-    for (double l : kitLoads) ll.push_back(std::log(l));
-    double u = std::log(slew / slewScaleAt(vdd, temp)), w = std::log(load);
-    u = std::min(std::max(u, ls.front()), ls.back());
-    w = std::min(std::max(w, ll.front()), ll.back());
-    wSlew = CubicSpline(ls).weights(u);
-    wLoad = CubicSpline(ll).weights(w);
+  VtEdgeModel(*this, delay, vdd, temp).predict(slew, load, design, d, tr);
+}
+
+namespace {
+
+std::vector<double> logs(const std::vector<double>& v) {
+  std::vector<double> out;
+  for (double x : v) out.push_back(std::log(x));
+  return out;
+}
+
+}  // namespace
+
+VtEdgeModel::VtEdgeModel(const VtCellModel& m, const VtTable& delay, double vdd, double temp)
+    : m_(m), delay_(delay), trans_(m.tables.at(delay.partner)), vdd_(vdd), temp_(temp),
+      slewSpline_(logs(m.kitSlews)), loadSpline_(logs(m.kitLoads)) {
+  covered_ = m.slewRef.covers(vdd, temp);
+  if (!covered_) return;
+  scale_ = m.slewScaleAt(vdd, temp);
+  for (int form = 0; form < 2; ++form) {
     CubicSpline::Ragged g;
-    for (double v : fitVdds) g.x.push_back(std::log(v));
+    g.x = logs(m.fitVdds);
     // Temperature enters as -1/kT (ascending with T): the residual of a
     // near-threshold edge follows it more closely than T itself.
-    for (double t : fitTemps) g.t.push_back(inverseTemperature(t));
-    g.available.assign(fitTemps.size(), std::vector<bool>(fitVdds.size(), false));
-    for (size_t j = 0; j < fitTemps.size(); ++j)
-      for (size_t i = 0; i < fitVdds.size(); ++i) {
-        size_t k = pointIndex(i, j);
-        bool ok = complete(delay.measured[k]) && complete(trans.measured[k]);
-        if (design == VtDesign::StageCorrected) ok = ok && complete(delay.stage[k]) && complete(trans.stage[k]);
+    for (double t : m.fitTemps) g.t.push_back(VtCellModel::inverseTemperature(t));
+    g.available.assign(m.fitTemps.size(), std::vector<bool>(m.fitVdds.size(), false));
+    for (size_t j = 0; j < m.fitTemps.size(); ++j)
+      for (size_t i = 0; i < m.fitVdds.size(); ++i) {
+        size_t k = m.pointIndex(i, j);
+        bool ok = complete(delay_.measured[k]) && complete(trans_.measured[k]);
+        if (form == 1) ok = ok && complete(delay_.stage[k]) && complete(trans_.stage[k]);
         g.available[j][i] = ok;
       }
-    placed = g.weights(std::log(vdd), inverseTemperature(temp), wPoint,
-                       inverseTemperature(fitTemps.front() + kTemperatureReach) - inverseTemperature(fitTemps.front()));
+    const double reach = VtCellModel::inverseTemperature(m.fitTemps.front() + VtCellModel::kTemperatureReach) -
+                         VtCellModel::inverseTemperature(m.fitTemps.front());
+    if (!g.weights(std::log(vdd), VtCellModel::inverseTemperature(temp), wPoint_[form], reach)) wPoint_[form].clear();
   }
-  if (!placed) {
+  entry_.assign(m.kitSlews.size() * m.kitLoads.size(), StageResult{});
+  simulated_.assign(entry_.size(), false);
+}
+
+const StageResult& VtEdgeModel::entryStage(size_t p, size_t q) const {
+  size_t e = p * m_.kitLoads.size() + q;
+  if (!simulated_[e]) {
+    entry_[e] = StageSimulator(m_.nmos, m_.pmos, m_.th)
+                    .run(m_.chains.at(delay_.chain), vdd_, temp_, m_.kitSlews[p] * scale_, m_.kitLoads[q]);
+    simulated_[e] = true;
+  }
+  return entry_[e];
+}
+
+void VtEdgeModel::residual(size_t e, bool stageForm, double& rd, double& rt) const {
+  const std::vector<double>& w = wPoint_[stageForm ? 1 : 0];
+  rd = rt = 0;
+  for (size_t k = 0; k < w.size(); ++k) {
+    if (w[k] == 0) continue;
+    const auto& md = delay_.measured[k];
+    const auto& mt = trans_.measured[k];
+    if (stageForm) {
+      rd += w[k] * (md[e] - delay_.stage[k][e]) / mt[e];
+      rt += w[k] * std::log(mt[e] / trans_.stage[k][e]);
+    } else {
+      rd += w[k] * md[e] / mt[e];
+      rt += w[k] * std::log(mt[e]);
+    }
+  }
+}
+
+void VtEdgeModel::predict(double slew, double load, VtDesign design, VtPrediction& d, VtPrediction& tr) const {
+  d = VtPrediction{};
+  tr = VtPrediction{};
+  StageSimulator sim(m_.nmos, m_.pmos, m_.th);
+  StageResult atQuery;
+  // Where the chain does not switch (near threshold, hot: leakage holds a
+  // node short of its swing) the blended design gives the measured tables'
+  // own interpolation, said so.
+  auto fromTables = [&]() {
+    predict(slew, load, VtDesign::Interpolated, d, tr);
+    d.interpolated = tr.interpolated = d.ok;
+  };
+  if (design != VtDesign::Interpolated) {
+    atQuery = sim.run(m_.chains.at(delay_.chain), vdd_, temp_, slew, load);
+    if (!atQuery.ok) {
+      if (design == VtDesign::StageBlended) fromTables();
+      return;
+    }
+    d.ok = tr.ok = true;
+    d.value = atQuery.delay;
+    tr.value = atQuery.transition;
+    if (design == VtDesign::Stage) return;
+  }
+  const bool stageForm = design != VtDesign::Interpolated;
+  if (!covered_ || wPoint_[stageForm ? 1 : 0].empty()) {
     // Outside the fit points that reach this query: the stage alone (counted by the caller).
     if (design == VtDesign::Interpolated) d.ok = tr.ok = false;
     return;
   }
-  const size_t nl = kitLoads.size();
+  // The query's place on the index (held at its ends: beyond them the stage carries the ramp).
+  const std::vector<double>& ls = slewSpline_.knots();
+  const std::vector<double>& ll = loadSpline_.knots();
+  const double u = std::min(std::max(std::log(slew / scale_), ls.front()), ls.back());
+  const double w = std::min(std::max(std::log(load), ll.front()), ll.back());
+  const std::vector<double> wSlew = slewSpline_.weights(u), wLoad = loadSpline_.weights(w);
+  const size_t ns = ls.size(), nl = ll.size();
   double rd = 0, rt = 0;
-  for (size_t k = 0; k < wPoint.size(); ++k) {
-    if (wPoint[k] == 0) continue;
-    const auto& md = delay.measured[k];
-    const auto& mt = trans.measured[k];
-    double ed = 0, et = 0;
-    for (size_t p = 0; p < kitSlews.size(); ++p)
-      for (size_t q = 0; q < nl; ++q) {
-        double w = wSlew[p] * wLoad[q];
-        if (w == 0) continue;
-        size_t e = p * nl + q;
-        if (design == VtDesign::StageCorrected) {
-          ed += w * (md[e] - delay.stage[k][e]) / mt[e];
-          et += w * std::log(mt[e] / trans.stage[k][e]);
-        } else {
-          ed += w * md[e] / mt[e];
-          et += w * std::log(mt[e]);
-        }
-      }
-    rd += wPoint[k] * ed;
-    rt += wPoint[k] * et;
-  }
+  for (size_t p = 0; p < ns; ++p)
+    for (size_t q = 0; q < nl; ++q) {
+      double wt = wSlew[p] * wLoad[q];
+      if (wt == 0) continue;
+      double ed, et;
+      residual(p * nl + q, stageForm, ed, et);
+      rd += wt * ed;
+      rt += wt * et;
+    }
   d.ok = tr.ok = d.corrected = tr.corrected = true;
-  if (design == VtDesign::StageCorrected) {
-    tr.value = sim.transition * std::exp(rt);
-    d.value = sim.delay + rd * tr.value;
-  } else {
+  if (design == VtDesign::Interpolated) {
     tr.value = std::exp(rt);
     d.value = rd * tr.value;
+    return;
   }
+  if (design == VtDesign::StageCorrected) {
+    tr.value = atQuery.transition * std::exp(rt);
+    d.value = atQuery.delay + rd * tr.value;
+    return;
+  }
+  // Blended: between two slew entries the residual form trusts the stage's
+  // shape; where the residual itself moves across the interval as much as
+  // the corrected value does, the stage's shape there is not the cell's, and
+  // the corrected table's own smoothness is used instead.  Evaluated at the
+  // held place, then moved to the query by the stage (M3b, docs/vt-model.md).
+  StageResult atPlace = atQuery;
+  if (std::fabs(u - std::log(slew / scale_)) > 1e-12 || std::fabs(w - std::log(load)) > 1e-12) {
+    atPlace = sim.run(m_.chains.at(delay_.chain), vdd_, temp_, std::exp(u) * scale_, std::exp(w));
+    if (!atPlace.ok) return fromTables();
+  }
+  double tableLn = 0;
+  std::vector<double> lnCorrected(ns * nl, 0.0), rtEntry(ns * nl, 0.0);
+  size_t lower = 0;
+  while (lower + 2 < ns && u > ls[lower + 1]) ++lower;
+  for (size_t p = 0; p < ns; ++p)
+    for (size_t q = 0; q < nl; ++q) {
+      double wt = wSlew[p] * wLoad[q];
+      bool edge = (p == lower || p == lower + 1) && wLoad[q] != 0;
+      if (wt == 0 && !edge) continue;
+      const StageResult& s = entryStage(p, q);
+      if (!s.ok) return fromTables();
+      size_t e = p * nl + q;
+      double ed, et;
+      residual(e, true, ed, et);
+      double te = s.transition * std::exp(et);
+      lnCorrected[e] = std::log(te);
+      rtEntry[e] = et;
+      tableLn += wt * lnCorrected[e];
+    }
+  double dr = 0, dm = 0;
+  for (size_t q = 0; q < nl; ++q) {
+    if (wLoad[q] == 0) continue;
+    size_t a = lower * nl + q, b = (lower + 1) * nl + q;
+    dr += wLoad[q] * (rtEntry[b] - rtEntry[a]);
+    dm += wLoad[q] * (lnCorrected[b] - lnCorrected[a]);
+  }
+  const double beta = std::fabs(dr) + std::fabs(dm) > 0 ? std::fabs(dr) / (std::fabs(dr) + std::fabs(dm)) : 0.0;
+  // Both forms at the query: the residual form as M3 has it, the table moved by the chain.
+  // A delay keeps M3's form: blended as a share of its transition it lost
+  // (clkinvkapwr_2 at 0.5-1.0 V: 5.32 % against 1.12 %, docs/vt-model.md).
+  const double lnRes = std::log(atQuery.transition) + rt;
+  const double dRes = atQuery.delay + rd * std::exp(lnRes);
+  const double lnTable = tableLn + std::log(atQuery.transition / atPlace.transition);
+  tr.value = std::exp((1 - beta) * lnRes + beta * lnTable);
+  d.value = dRes;
 }
 
 VtPrediction VtCellModel::predict(const VtTable& t, double vdd, double temp, double slew, double load,
@@ -174,6 +269,18 @@ std::string VtCellModel::rangeNote(double vdd, double temp) const {
     why += std::string(why.empty() ? "" : ", ") + "VDD outside the fitted " + num(fitVdds.front()) + ".." +
            num(fitVdds.back()) + " V";
   return why.empty() ? "" : ", EXTRAPOLATED (" + why + ")";
+}
+
+bool VtCellModel::fitPointAt(double vdd, double temp, size_t& point) const {
+  auto at = [](const std::vector<double>& axis, double x) {
+    size_t k = 0;
+    while (k < axis.size() && std::fabs(axis[k] - x) >= 1e-6) ++k;
+    return k;
+  };
+  size_t i = at(fitVdds, vdd), j = at(fitTemps, temp);
+  if (i == fitVdds.size() || j == fitTemps.size()) return false;
+  point = pointIndex(i, j);
+  return true;
 }
 
 size_t VtCellModel::parameterCount() const {

@@ -22,15 +22,20 @@
 #include <vector>
 
 #include "corner/Thresholds.h"
+#include "fit/CubicSpline.h"
 #include "fit/SlewReference.h"
 #include "fit/StageFit.h"
 #include "fit/StageModel.h"
 
 namespace js {
 
-enum class VtDesign { Stage, StageCorrected, Interpolated };
-const char* designName(VtDesign d);   // stage | stage+correction | interpolation
+enum class VtDesign { Stage, StageCorrected, StageBlended, Interpolated };
+// stage | stage+correction | stage+correction+blend | interpolation
+const char* designName(VtDesign d);
 const std::vector<VtDesign>& allDesigns();
+// The design the Liberty writer and the inversion use unless told otherwise
+// (the report's choice by its rule, reports/vt-model.md).
+constexpr VtDesign kKeptDesign = VtDesign::StageBlended;
 
 struct VtTable {
   std::string pin, relatedPin, timingType, timingSense, when, table;
@@ -57,6 +62,7 @@ struct VtSideModel {
 struct VtPrediction {
   bool ok = false;          // false: the stage did not switch at the query
   bool corrected = false;   // the residual spline reached the query (else: the stage alone)
+  bool interpolated = false;   // blended design where the chain does not switch: the interpolation design's value
   double value = 0;
 };
 
@@ -80,10 +86,12 @@ struct VtCellModel {
   static constexpr double kTemperatureReach = SlewReference::kTemperatureReach;
   static double inverseTemperature(double tempC);   // -1000/T in 1/K: the residual spline's temperature axis
   size_t pointIndex(size_t i, size_t j) const { return j * fitVdds.size() + i; }
+  // The fit point at (vdd, temp) (1 uV, 1 mK), or false when it is not one.
+  bool fitPointAt(double vdd, double temp, size_t& point) const;
   const VtTable* find(const std::string& relatedPin, const std::string& pin, const std::string& table) const;
   VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load,
-                       VtDesign design = VtDesign::StageCorrected) const;
-  // Delay and transition of one edge together (one stage simulation).
+                       VtDesign design = kKeptDesign) const;
+  // Delay and transition of one edge together (many queries at one (VDD, T): VtEdgeModel).
   void predictEdge(const VtTable& delay, double vdd, double temp, double slew, double load, VtDesign design,
                    VtPrediction& d, VtPrediction& tr) const;
   double sideAt(const VtSideModel& s, double vdd, double temp) const;   // NaN outside the measured points
@@ -93,6 +101,32 @@ struct VtCellModel {
   size_t parameterCount() const;   // fitted numbers of the physical part
   // Recomputes `stage` at every complete fit entry (after a fit or a read).
   void simulateFitEntries(unsigned jobs);
+};
+
+// One arc's edge at one (VDD, T): what every query there shares, worked out
+// once: the slew scale, the residual spline's weights over the fit points and
+// (blended design) the stage simulated at the index entries, as first asked.
+// Holds references to the model; not for use by two threads at once.
+class VtEdgeModel {
+public:
+  VtEdgeModel(const VtCellModel& m, const VtTable& delay, double vdd, double temp);
+  void predict(double slew, double load, VtDesign design, VtPrediction& d, VtPrediction& tr) const;
+
+private:
+  const VtCellModel& m_;
+  const VtTable& delay_;
+  const VtTable& trans_;
+  double vdd_, temp_, scale_ = 0;
+  bool covered_ = false;
+  // Residual weights over the fit points: [0] where the measured tables are
+  // complete (interpolation), [1] where the stage's are too; empty: none reaches.
+  std::vector<double> wPoint_[2];
+  CubicSpline slewSpline_, loadSpline_;   // over the index's ln slew, ln load
+  mutable std::vector<StageResult> entry_;   // the stage at each index entry, once simulated
+  mutable std::vector<bool> simulated_;
+  const StageResult& entryStage(size_t p, size_t q) const;
+  // Delay residual (share of the transition) and ln transition residual of entry e.
+  void residual(size_t e, bool stageForm, double& rd, double& rt) const;
 };
 
 class VtModelFile {

@@ -159,10 +159,8 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
     auto it = tableIndex.find(probe.key() + "\t" + r.timingType);
     if (it == tableIndex.end()) continue;
     VtTable& t = m.tables[it->second];
-    size_t i = 0, j = 0;
-    while (i < m.fitVdds.size() && !same(m.fitVdds[i], r.vdd)) ++i;
-    while (j < m.fitTemps.size() && !same(m.fitTemps[j], r.temp)) ++j;
-    if (i == m.fitVdds.size() || j == m.fitTemps.size()) continue;   // not a fit point: never fitted
+    size_t point = 0;
+    if (!m.fitPointAt(r.vdd, r.temp, point)) continue;   // not a fit point: never fitted
     const SlewReferencePoint* ref = nullptr;
     for (const auto& p : m.slewRef.points())
       if (same(p.vdd, r.vdd) && same(p.temp, r.temp) && p.switches) ref = &p;
@@ -179,7 +177,7 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
                            formatNumber("%.4g", r.totalOutputNetCapacitance) + ": " + r.status);
       continue;
     }
-    t.measured[m.pointIndex(i, j)][p * m.kitLoads.size() + q] = r.value;
+    t.measured[point][p * m.kitLoads.size() + q] = r.value;
     ++placed;
   }
   for (auto& t : m.tables)
@@ -228,10 +226,8 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
   for (const auto& r : in.rows) {
     bool cap = r.table == "rise_capacitance" || r.table == "fall_capacitance";
     if ((!cap && r.table != "leakage_power") || r.status != "ok") continue;
-    size_t i = 0, j = 0;
-    while (i < m.fitVdds.size() && !same(m.fitVdds[i], r.vdd)) ++i;
-    while (j < m.fitTemps.size() && !same(m.fitTemps[j], r.temp)) ++j;
-    if (i == m.fitVdds.size() || j == m.fitTemps.size()) continue;
+    size_t point = 0;
+    if (!m.fitPointAt(r.vdd, r.temp, point)) continue;
     std::string key = r.table + "\t" + (cap ? r.pin : "") + "\t" + r.when;
     VtSideModel& s = side[key];
     if (s.values.empty()) {
@@ -241,8 +237,8 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
       s.values.assign(nPoints, 0.0);
       counts[key].assign(nPoints, 0);
     }
-    s.values[m.pointIndex(i, j)] += r.value;
-    counts[key][m.pointIndex(i, j)] += 1;
+    s.values[point] += r.value;
+    counts[key][point] += 1;
   }
   for (auto& kv : side) {
     for (size_t k = 0; k < nPoints; ++k)

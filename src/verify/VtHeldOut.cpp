@@ -122,12 +122,12 @@ const std::vector<double>& VtHeldOut::directScan() {
   return v;
 }
 
-double VtHeldOut::selfConsistentSlew(const VtCellModel& m, const VtTable& delay, double vdd, double temp, double load,
-                                     VtDesign design) {
+double VtHeldOut::selfConsistentSlew(const VtCellModel& m, const VtEdgeModel& edge, double vdd, double temp,
+                                     double load, VtDesign design) {
   double s = m.kitSlews[m.kitSlews.size() / 2] * m.slewScaleAt(vdd, temp);
   for (int it = 0; it < 20; ++it) {
     VtPrediction d, tr;
-    m.predictEdge(delay, vdd, temp, s, load, design, d, tr);
+    edge.predict(s, load, design, d, tr);
     if (!tr.ok || !(tr.value > 0)) return std::nan("");
     if (std::fabs(tr.value - s) < 1e-5 * s) return tr.value;
     s = tr.value;
@@ -170,7 +170,7 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
     if (edge[a].ok())
       delayOf[a] = m.find(arcs[a].relatedPin, arcs[a].pin, edge[a].outputEdge > 0 ? "cell_rise" : "cell_fall");
   auto slewFor = [&](size_t a, int ref, double v, double t) {
-    return ref == 0 ? midSlew : selfConsistentSlew(m, *delayOf[a], v, t, load, design);
+    return ref == 0 ? midSlew : selfConsistentSlew(m, VtEdgeModel(m, *delayOf[a], v, t), v, t, load, design);
   };
   auto runAll = [&](const std::vector<std::tuple<size_t, int, double, double>>& todo) {
     std::vector<std::function<void()>> work;
@@ -231,10 +231,11 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
           row.vddMin = vddMin;
           row.vddMax = vddMax;
           auto modelValue = [&](double v, double t) {
-            double s = slewFor(a, ref, v, t);
+            VtEdgeModel edge(m, delay, v, t);
+            double s = ref == 0 ? midSlew : selfConsistentSlew(m, edge, v, t, load, design);
             if (std::isnan(s)) return std::nan("");
             VtPrediction d, tr;
-            m.predictEdge(delay, v, t, s, load, design, d, tr);
+            edge.predict(s, load, design, d, tr);
             return transition ? (tr.ok ? tr.value : std::nan("")) : (d.ok ? d.value : std::nan(""));
           };
           auto f = [&](double v) { return modelValue(v, p.second) - modelValue(v, p.first); };

@@ -73,7 +73,7 @@ public:
                                         double step) const;
   static const std::vector<double>& directScan();
   // The fixed point s = transition(VDD, T, s, load) of an edge on the model.
-  static double selfConsistentSlew(const VtCellModel& m, const VtTable& delay, double vdd, double temp, double load,
+  static double selfConsistentSlew(const VtCellModel& m, const VtEdgeModel& edge, double vdd, double temp, double load,
                                    VtDesign design);
   // A one-point corner at (vdd, temp) for the direct runs and a model Liberty.
   static Corner pointCorner(const VtCellModel& m, double vdd, double temp);

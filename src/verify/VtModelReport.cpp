@@ -38,6 +38,7 @@ void VtWorst::add(const VtCheckPoint& c, size_t design) {
     return;
   }
   if (!e.delay.corrected && design != size_t(VtDesign::Stage)) ++uncorrected;
+  if (e.delay.interpolated) ++interpolated;
   if (std::fabs(e.transitionError) > std::fabs(transition)) {
     transition = e.transitionError;
     transitionAt = where(c);
@@ -140,10 +141,15 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
   o << "## Designs compared on the same held-out points\n\n"
     << "- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).\n"
     << "- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).\n"
+    << "- **stage+correction+blend**: the same, except between two slew entries where the residual moves across the "
+       "interval as much as the corrected value does (the chain's shape there is not the cell's): there the corrected "
+       "table at the query's (VDD, T) is interpolated over the index instead, in proportion (transitions; M3b of "
+       "docs/vt-model.md).\n"
     << "- **interpolation**: the same splines over the measured values, no physics (a delay as a share of its "
        "own transition).\n\nVariants tried before these, with what they measured: `docs/vt-model.md`, \"Tried and dropped\".\n\n";
   o << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
-       "judged against the ramp | stage alone (no fit point reaches) | no value |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+       "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
+       "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& r : runs)
     for (VtDesign d : allDesigns())
       for (const char* region : kRegions) {
@@ -154,7 +160,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
         o << "| " << r.model.cell << " | " << designName(d) << (d == kept ? " (kept)" : "") << " | " << region << " | "
           << w.judged << " | " << pct(w.delay) << " | " << pct(w.strictDelay) << " | " << pct(w.transition) << " | "
           << (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") << " | "
-          << w.rampJudged << " | " << w.uncorrected << " | " << w.missing << " |\n";
+          << w.rampJudged << " | " << w.uncorrected << " | " << w.interpolated << " | " << w.missing << " |\n";
       }
   o << "\nKept: **" << designName(kept) << "** (the fewest cell and region pairs over 5 %, then the smallest worst "
        "error; one design for every cell).\n\n";

@@ -21,7 +21,7 @@ struct VtCellRun {
 
 // The worst errors of one design over a set of held-out points.
 struct VtWorst {
-  size_t judged = 0, small = 0, rampJudged = 0, uncorrected = 0, missing = 0;
+  size_t judged = 0, small = 0, rampJudged = 0, uncorrected = 0, interpolated = 0, missing = 0;
   double delay = 0, strictDelay = 0, transition = 0, smallAbs = 0;
   std::string delayAt, transitionAt;
   double worst() const { return std::max(std::fabs(delay), std::fabs(transition)); }

@@ -114,6 +114,63 @@ TEST(VtModel, TheResidualSplineReturnsKnownCorrectionsBetweenFitPoints) {
   EXPECT_FALSE(d.ok);
 }
 
+TEST(VtModel, TheBlendIsTheCorrectionWhereTheResidualDoesNotMove) {
+  // A constant residual: the chain's shape is the cell's everywhere (beta 0).
+  VtCellModel m = syntheticInverter();
+  for (double slewRel : {1.5e-11, 8e-11, 9e-10, 4e-9}) {   // inside the index and past its end
+    double vdd = 0.95, temp = 50, slew = slewRel * m.slewScaleAt(vdd, temp), load = 5e-15;
+    VtPrediction d, tr, dc, trc;
+    m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::StageBlended, d, tr);
+    m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::StageCorrected, dc, trc);
+    ASSERT_TRUE(d.ok && d.corrected && dc.ok);
+    EXPECT_NEAR(tr.value / trc.value, 1.0, 1e-9) << slewRel;
+    EXPECT_NEAR(d.value, dc.value, 1e-9 * trc.value) << slewRel;
+  }
+}
+
+TEST(VtModel, TheBlendFollowsTheCellWhereTheChainBendsAndTheCellDoesNot) {
+  // The cell's transition is flat in slew (2 ns at every entry and fit point)
+  // while the chain's grows with the ramp: the residual moves by the whole
+  // change and beta is 1, so between entries the blend gives the flat value;
+  // the residual form gives the chain's bend times the residual's spline.
+  VtCellModel m = syntheticInverter();
+  for (auto& v : m.tables[3].measured) std::fill(v.begin(), v.end(), 2e-9);
+  const double vdd = 0.9, temp = 25, load = 3e-15;   // a fit point
+  double worstCorrected = 0;
+  for (double slewRel : {1.6e-11, 3.5e-11, 8e-11, 1.9e-10, 4.5e-10, 1.0e-9}) {   // between entries
+    double slew = slewRel * m.slewScaleAt(vdd, temp);
+    VtPrediction d, tr, dc, trc;
+    m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::StageBlended, d, tr);
+    m.predictEdge(m.tables[2], vdd, temp, slew, load, VtDesign::StageCorrected, dc, trc);
+    ASSERT_TRUE(tr.ok && trc.ok);
+    EXPECT_NEAR(tr.value, 2e-9, 1e-6 * 2e-9) << slewRel;
+    worstCorrected = std::max(worstCorrected, std::fabs(trc.value / 2e-9 - 1));
+  }
+  EXPECT_GT(worstCorrected, 1e-4);   // the chain's shape leaks into the residual form
+  // At an index entry both forms are the measured value.
+  VtPrediction d, tr;
+  m.predictEdge(m.tables[2], vdd, temp, m.kitSlews[3] * m.slewScaleAt(vdd, temp), m.kitLoads[2],
+                VtDesign::StageBlended, d, tr);
+  EXPECT_NEAR(tr.value, 2e-9, 1e-9 * 2e-9);
+  EXPECT_NEAR(d.value, m.tables[2].measured[m.pointIndex(1, 1)][3 * m.kitLoads.size() + 2], 1e-9 * 2e-9);
+}
+
+TEST(VtModel, WhereTheChainDoesNotSwitchTheBlendIsTheTablesAndSaysSo) {
+  VtCellModel m = syntheticInverter();
+  m.chains[0].wp[0] = 1e-13;   // a pull-up that cannot lift the output in the chain's step budget
+  const double vdd = 0.95, temp = 50, slew = 1e-10 * m.slewScaleAt(vdd, temp), load = 5e-15;
+  VtPrediction d, tr, di, ti, dc, tc;
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::StageCorrected, dc, tc);
+  ASSERT_FALSE(dc.ok) << "the weakened chain still switches";
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::StageBlended, d, tr);
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::Interpolated, di, ti);
+  ASSERT_TRUE(d.ok && di.ok);
+  EXPECT_TRUE(d.interpolated && tr.interpolated);
+  EXPECT_FALSE(di.interpolated);
+  EXPECT_DOUBLE_EQ(d.value, di.value);
+  EXPECT_DOUBLE_EQ(tr.value, ti.value);
+}
+
 TEST(VtModel, TheModelFileReadsBackTheSamePredictions) {
   VtCellModel m = syntheticInverter();
   std::string path = std::string(JS_BINARY_DIR) + "/vt-model-test/inv.vtm";

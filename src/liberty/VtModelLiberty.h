@@ -1,0 +1,31 @@
+// A cell's Liberty at a (VDD, T) that was never simulated, from its V/T model
+// (docs/vt-model.md, "Liberty at any (VDD, T)"): the model evaluated on the
+// model's own index (the kit's, slew axis x the model's scale at that point,
+// each interval split in two) and handed to the same table assembler and
+// Liberty writer as measured rows.  Pin capacitance and leakage come from the
+// model's side fits.  No ngspice.
+#pragma once
+#include <string>
+
+#include "corner/Corner.h"
+#include "fit/VtModel.h"
+
+namespace js {
+
+struct VtModelLibertyText {
+  Corner corner;      // the one-point corner (for `joulescale direct --corner`)
+  std::string text;   // the Liberty library
+};
+
+class VtModelLiberty {
+public:
+  // Each index interval split in two, as at lab-nominal: OpenSTA's bilinear
+  // interpolation on the 7 x 7 put clkinvkapwr_2's transitions 6 % off direct
+  // runs at 0.875 V, 50 C where the model itself was within 3.6 %.
+  static constexpr int kRefine = 2;
+  // FlowError 3521 where the model gives no value at an index point, 3522
+  // where no measured point reaches a side quantity; `source` names the model file.
+  static VtModelLibertyText write(const VtCellModel& m, double vdd, double temp, const std::string& source);
+};
+
+}  // namespace js

@@ -117,13 +117,51 @@ tables are complete. At a query (VDD, T, slew, load):
 The spline passes through every fit point: the fit error is zero there by
 construction, so the held-out points are the only measure of the model.
 
+## M3b: the blend between slew entries
+
+M3 trusts the chain's shape between two index entries: the residual is
+interpolated, the chain supplies the rest. Where the chain bends and the cell
+does not, that is wrong by the bend. Measured on isobufsrc_4, `A v -> X` at
+0.875 V, 0 °C (a fit temperature), 1.9 fF, between slew entries 5 and 6: the
+cell's transition 2.013, 2.018, 2.026, 2.11 ns at u = 5, 5.5, 5.75, 6, the
+chain's 1.098, 1.104, 1.170, 1.388 ns (its first stage leaves its floor
+there), so the residual falls from 0.606 to 0.419 inside one interval and M3
+misses by −5.0 % at u = 5.5. Interpolating the corrected table itself (the
+chain × e^r at the entries, at the query's VDD and T) over the index gives
++1.2 % there, but −10 % at 100 °C, 1.0 fF, where the cell's own transition
+leaves its floor between the same two entries and the chain follows it.
+
+So per query, on the slew interval [p, p+1] that holds it (each load entry
+weighted by the load spline): dr = r_tr(p+1) − r_tr(p), dm = the corrected ln
+transition's change across it, and β = |dr| / (|dr| + |dm|). The result is
+(1 − β) · M3 + β · (the corrected table's spline at the query), in ln, for a
+transition. A delay keeps M3's form: blended the same way (as a share of its
+transition, as the interpolation design has it) clkinvkapwr_2's worst delay at
+0.5–1.0 V went from 1.12 % to 5.32 %. β is near 0 where the chain
+carries the interval's change (the 100 °C case: 0.15) and near 1 where the
+residual does (the 0 °C case: 0.8). Beyond the index ends the residual form is
+M3's, and the table's value at the end is moved to the query by the chain (its
+ratio for a transition, its difference for a delay).
+
+Where the chain does not switch at the query or at an index entry it needs
+(near threshold and hot, leakage can hold a simulated node short of its swing:
+inputiso1n_1 `A v -> X` at 0.375 V, 100 °C), the blended design gives the
+interpolation design's value, and the report counts those points ("tables
+alone") instead of leaving them without a value.
+
+The corrected table needs the chain at the index entries of the query's
+(VDD, T): `VtEdgeModel` simulates each once, as first asked, for every query
+at that (VDD, T) (a Liberty, the self-consistent slew's iterations).
+
 ## The designs compared
 
-`reports/vt-model.md` judges three designs on the same held-out direct runs and
+`reports/vt-model.md` judges four designs on the same held-out direct runs and
 keeps the best:
 
 - **stage**: M2 alone;
 - **stage+correction**: M2 plus M3;
+- **stage+correction+blend**: M2, M3 and M3b (`kKeptDesign`: the Liberty and
+  the inversion use it);
 - **interpolation**: M3's splines over the measured values themselves (ln of
   the transition; a delay as a share of its own transition), no physics.
 
@@ -144,6 +182,18 @@ keeps the best:
   points without a value) and +159 %.
 - **The residual spline over T** instead of −1/T: clkinvkapwr_2's worst 3.6 %
   instead of 3.3 %.
+- **Other interpolants over −1/T** (isobufsrc_4, stage+correction, the
+  same held-out runs; not-a-knot gave −14.0 % below 0.5 V and −8.86 % at
+  0.5–1.0 V, worst transition): the broken line −19.6 % and −8.19 % (delays
+  +6.05 %, +4.59 %); a local cubic Hermite (each knot's slope from the
+  parabola through it and its neighbours) −14.3 % and −8.98 %.
+- **The residual carried half a VDD step below the lowest switching fit VDD**
+  (25 mV, at −40 °C, where isobufsrc_4 switches from 0.40 V) instead of 20 °C
+  past 0 °C at 0.375 V: +52.9 % below 0.5 V (transition): near the VDD where
+  a cold cell stops switching its residual moves too fast to carry.
+- **The corrected table alone over the index** (M3b with β = 1 everywhere):
+  −8.91 % at 0.5–1.0 V for isobufsrc_4 (the light-load bend at 100 °C of M3b's
+  second example), against −4.12 % blended.
 - **Explicit integration only**: 420 of isobufsrc_4's 7497 fit entries ran out
   of 20000 steps (stiff, near threshold). **An implicit method only** (second-
   then fourth-order Rosenbrock): step-size choices made the result jump with
