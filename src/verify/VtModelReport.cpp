@@ -105,9 +105,9 @@ VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
         VtWorst w;
         for (const auto& c : r.checks)
           if (c.region == region) w.add(c, size_t(d));
-        double worst = w.missing ? 1e200 : w.worst();
-        if (worst > kTolerance) ++score.first;
-        score.second = std::max(score.second, worst);
+        // A point without a value counts as a miss of its region.
+        if (w.missing || w.worst() > kTolerance) ++score.first;
+        score.second = std::max(score.second, w.worst());
       }
     if (score < bestScore) bestScore = score, bestDesign = d;
   }
@@ -198,10 +198,16 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     for (const char* region : kRegions) {
       if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) continue;
       const VtWorst& w = byRegion[region];
-      ReportFigure fig{"vt-heldout-" + figureName(m.cell) + "-" + region, w.missing ? 100.0 * 1e3 : 100 * w.worst(), "%",
-                       "<=", 100 * kTolerance};
+      ReportFigure fig{"vt-heldout-" + figureName(m.cell) + "-" + region, 100 * w.worst(), "%", "<=", 100 * kTolerance};
       figures += fig.line();
       if (!fig.met() || failed) allPass = false;
+      // A switching point the model gives no value for is a miss of its own, counted (not a number in the figure above).
+      if (w.missing) {
+        ReportFigure none{"vt-heldout-" + figureName(m.cell) + "-" + region + "-no-value", double(w.missing), "points",
+                          "<=", 0};
+        figures += none.line();
+        allPass = false;
+      }
     }
     detail += "## " + m.cell + "\n\n";
     detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
@@ -258,7 +264,17 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
               "file, never given a value). Fit " + formatNumber("%.0f s", r.fitSeconds) + ".\n\n";
   }
   bool anyInversion = false;
-  for (const auto& r : runs) anyInversion = anyInversion || !r.inversion.empty();
+  size_t inversionCells = 0;
+  for (const auto& r : runs) {
+    anyInversion = anyInversion || !r.inversion.empty();
+    if (!r.inversion.empty()) ++inversionCells;
+  }
+  // Item 4 of the proof: the inversion of every arc of the 7 lab cells from the kept design.
+  ReportFigure inversionFig{"vt-inversion-lab-cells", double(inversionCells), "cells", ">=",
+                            double(DeviceStudy::labCells().size())};
+  figures += inversionFig.line();
+  if (!anyInversion)
+    detail += "Inversion voltages: not computed in this run (`--no-inversion`).\n\n";
   if (anyInversion) {
     detail += "## Inversion voltages (" + std::string(designName(kept)) + " against direct bisection)\n\n"
               "Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the "

@@ -524,8 +524,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3421 | src/verify/PowerPlayback.cpp |   … : no index_ |
 | JS-3422 | src/verify/PowerPlayback.cpp |   … : no values |
 | JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
-| JS-3521 | src/app/ModelLibertyPart.cpp |   … : the model gives no value at slew  …  s, load  …  F |
-| JS-3522 | src/app/ModelLibertyPart.cpp |   …   … : no measured point reaches  …  V,  …  C |
+| JS-3521 | src/liberty/VtModelLiberty.cpp |   … : the model gives no value at slew  …  s, load  …  F |
+| JS-3522 | src/liberty/VtModelLiberty.cpp |   …   … : no measured point reaches  …  V,  …  C |
 | JS-3530 | src/fit/CubicSpline.cpp | cubic spline … no knots |
 | JS-3531 | src/corner/VtPlan.cpp | cannot read the V/T plan |
 | JS-3532 | src/corner/VtPlan.cpp | ' … ' is not a number |

@@ -165,6 +165,20 @@ keeps the best:
 - **interpolation**: M3's splines over the measured values themselves (ln of
   the transition; a delay as a share of its own transition), no physics.
 
+## Measured, not yet adopted: two more cold fit temperatures
+
+Every remaining miss of the kept design is at −20 °C (reports/vt-model.md): at
+0.5–1.0 V the residual bends between the −40 and 0 °C fit points, and at
+0.375 V the coldest fit temperature that switches is 0 °C for most cells (at
+−40 °C they stop switching between 0.35 and 0.40 V), so the residual is carried
+20 °C past it. With fit temperatures −40, −30, −10, 0, 25, 85, 125 °C (the same
+held-out set; `vt-plan` on a copy of the plan) isobufsrc_4's worst transition
+went from 13.9 to 6.30 % below 0.5 V, from 4.12 to 3.35 % at 0.5–1.0 V and
+stayed at 2.1 % above 1.0 V; at 0.375 V the −30 °C points do not switch either
+(isobufsrc_4 from 0.40 V), so −20 °C is still reached from −10 °C. The cost: 60
+more switching fit points for that cell (+38 %), the coldest the slowest
+sessions (the issue-23 budget is 15 minutes for the whole weekly run).
+
 ## Tried and dropped (measured on the same held-out points)
 
 - **Issue 13's compact model** (one 11-number formula per arc and table over

@@ -23,11 +23,10 @@ a row.
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
-| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not run: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | not yet run: the latch's enable arc (an edge arc, non-unate) has not been through the stage model; the six cells' fit points took 13 min (clkinvkapwr_2 and isobufsrc_4, 8 jobs), 21 min (nand2_1, inputiso1n_1, 4 jobs) and 22 min (inputiso0p_1, clkbufkapwr_8, 6 jobs) |
-| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 14.0 % (transition, SLEEP v -> X at 0.375 V, −20 °C, a 7.1 ms ramp into 0.6 fF; every delay within 2.3 %) | `make vt-model` | the held-out misses are all output transitions at −20 °C under ramps much slower than the output (slow ramp, light load); there the simulated chains miss the measured transition by up to e^1 (the hvt PMOS near or below threshold at −40…0 °C), and the residual bends between the −40 and 0 °C fit points where the spline does not follow it (isobufsrc_4 A->X fall at 0.875 V: residual 1.01, 0.51, 0.29 at −40, 0, 25 °C, 0.84 measured at −20 °C) |
-| `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 8.86 % (transition, A v -> X at 0.875 V, −20 °C, a 106 ns ramp into 2.7 fF; every delay within 2.1 %) | `make vt-model` | as the row above |
-| `vt-heldout-nand2-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 5.32 % (transition, B ^ -> Y at 0.375 V, −20 °C, a 1.7 ms ramp into 4.6 fF; delays within 4.4 %) | `make vt-model` | the same kind of point as isobufsrc_4's rows: a cold transition under a ramp much slower than the output |
-| `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | no value at 3 held-out points (A v -> X at 0.375 V, 100 °C: the simulated chain does not complete its swing there, so neither the chain nor its correction gives a value); 21.8 % at the others (transition, A v -> X at 0.375 V, −20 °C, a 7.6 ms ramp) | `make vt-model` | the cell's SLEEP_B path has three inverting stages and its A path a NOR with a stacked pull-up, drawn as one or two; at 0.375 V, 100 °C leakage leaves the fitted two-stage chain short of the 20 % level |
-| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, 0.26 ms ramp into 121 fF) | `make vt-model` | the cell's chains fit worst of the six (stage residual rms 0.99: its SLEEP path has three inverting stages, drawn as one, and its A path a NAND with a stacked pull-down, drawn as an inverter), so the residual spline carries most of the value; the misses below 1.0 V are at −20 °C |
-| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 17.2 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | as the row above: a cold transition under a slow ramp |
-| `vt-heldout-lpflow-inputiso0p-1-above-1p0v` (reports/vt-model.md) | ≤ 5 % | 8.46 % (transition, SLEEP ^ -> X at 1.825 V, 100 °C, 0.21 ns into 0.54 fF; delays within 1.0 %) | `make vt-model` | as the row above; the only miss above 1.0 V of the six cells |
+| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's 157 fit points ran but one, 0.25 V at 0 °C, did not end: at its slow-ramp entries `SLEEP_B ^ -> Q` does not settle, and each retry of `decks/timing_transient.sp` grows the window 4× while keeping the fine step a heavier load's edge set (`fine_step`): the 13th try was 74 400 s at a 2.1 ms step (3.5e7 steps), stopped by hand after 66 CPU-minutes; the step must follow the window (a template change: every fit point's deck hash moves, all data re-run) |
+| `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 0 cells in the kept design's run (the previous design's run had 6 cells, every row within one 25 mV step) | `make vt-model VT_CELLS="<the 7 lab cells>"` (without `--no-inversion`) | the inversion of the six cells with the blended design ran 86 minutes on the shared machine (direct bisection at 15 VDDs × 3 temperatures × every arc edge × two reference slews, with new self-consistent slews) and was stopped before it ended, so this run has no inversion rows; the latch has no model (row above) |
+| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 13.9 % (transition, SLEEP v -> X at 0.375 V, −20 °C, a 7.1 ms ramp into 0.6 fF; every delay within 2.3 %) | `make vt-model` | at 0.375 V the coldest fit temperature where the cell switches is 0 °C (at −40 °C it stops between 0.35 and 0.40 V), so the residual is carried 20 °C past it; with fit temperatures −30 and −10 °C added, 6.30 % (docs/vt-model.md, "Measured, not yet adopted") |
+| `vt-heldout-nand2-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 5.34 % (transition, B ^ -> Y at 0.375 V, −20 °C, a 1.7 ms ramp into 4.6 fF; delays within 4.4 %) | `make vt-model` | as isobufsrc_4's row: −20 °C at 0.375 V is reached from 0 °C |
+| `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 23.9 % (transition, A v -> X at 0.375 V, −20 °C, a 7.6 ms ramp into 11 fF; delays within 9.5 %) | `make vt-model` | as isobufsrc_4's row, and the cell's chains fit worst but one (stage residual rms 1.20: its SLEEP_B path has three inverting stages and its A path a NOR with a stacked pull-up, drawn as one or two); the three points where the chain does not switch (A v -> X at 0.375 V, 100 °C) now take the tables alone, within 1.1 % |
+| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, a 0.26 ms ramp into 121 fF) | `make vt-model` | as isobufsrc_4's row; the cell's chains fit worst (stage residual rms 0.99: its SLEEP path has three inverting stages, drawn as one, its A path a NAND with a stacked pull-down, drawn as an inverter) |
+| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.1 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | the residual bends between the −40 and 0 °C fit points; 17.2 % before the blend (M3b) |

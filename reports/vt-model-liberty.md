@@ -5,7 +5,7 @@ after `make vt-model` (docs/vt-model.md, "Liberty at any (VDD, T)").
 
 - Point: **0.875 V, 50 °C**, a held-out point of `corners/lab-vt.plan` (neither
   the VDD nor the temperature is a fit value; nothing was simulated there for
-  the fit). Model: the kept design of `reports/vt-model.md`'s run,
+  the fit). Model: the kept design of `reports/vt-model.md`'s run (stage+correction+blend),
   `results/vt-model/<cell>.vtm`.
 - `joulescale liberty --model results/vt-model/<cell>.vtm --vdd 0.875 --temp 50 --out …__vt_0.875V_50C.lib`
   writes the Liberty from the model file alone (no ngspice): the kit's index with
@@ -19,16 +19,16 @@ after `make vt-model` (docs/vt-model.md, "Liberty at any (VDD, T)").
 
 | cell | arc | worst delay error | worst transition error |
 |---|---|---|---|
-| lpflow_clkinvkapwr_2 | A ^ -> Y | −0.74 % | +1.78 % |
-| lpflow_clkinvkapwr_2 | A v -> Y | −0.55 % | +1.78 % |
-| lpflow_isobufsrc_4 | A ^ -> X | −0.32 % | +0.56 % |
-| lpflow_isobufsrc_4 | A v -> X | +0.47 % | +2.81 % |
-| lpflow_isobufsrc_4 | SLEEP ^ -> X | −0.70 % | +1.17 % |
-| lpflow_isobufsrc_4 | SLEEP v -> X | +0.19 % | +0.16 % |
+| lpflow_clkinvkapwr_2 | A ^ -> Y | −0.74 % | +1.81 % |
+| lpflow_clkinvkapwr_2 | A v -> Y | −0.55 % | +1.82 % |
+| lpflow_isobufsrc_4 | A ^ -> X | −0.32 % | +0.62 % |
+| lpflow_isobufsrc_4 | A v -> X | +0.47 % | +2.96 % |
+| lpflow_isobufsrc_4 | SLEEP ^ -> X | −0.70 % | +1.19 % |
+| lpflow_isobufsrc_4 | SLEEP v -> X | +0.19 % | +0.14 % |
 
 On the kit's 7 × 7 index alone the same clkinvkapwr_2 Liberty was +6.05 %
 off in transition (OpenSTA's bilinear interpolation between the model's own
 values, which were within 3.6 % at the held-out points): hence the 13 × 13.
 
-- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.78 % (target <= 5 %)
-- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.81 % (target <= 5 %)
+- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.82 % (target <= 5 %)
+- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.96 % (target <= 5 %)

@@ -1,6 +1,6 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --no-inversion --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
@@ -12,106 +12,120 @@ Errors: transition (model - direct) / direct; delay (model - direct) / max(|dire
 
 - **stage**: the simulated chain alone (document 1's device law, fitted numbers only).
 - **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).
+- **stage+correction+blend**: the same, except between two slew entries where the residual moves across the interval as much as the corrected value does (the chain's shape there is not the cell's): there the corrected table at the query's (VDD, T) is interpolated over the index instead, in proportion (transitions; M3b of docs/vt-model.md).
 - **interpolation**: the same splines over the measured values, no physics (a delay as a share of its own transition).
 
 Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried and dropped".
 
-| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | no value |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -11.07 % | -11.07 % | +8.78 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -43.32 % | -43.32 % | -48.02 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +20.58 % | +20.58 % | +28.86 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | below-0p5v | 18 | +0.94 % | +0.94 % | -2.36 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.56 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | above-1p0v | 54 | +0.51 % | +0.51 % | +3.64 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +3.27 % | +3.27 % | -5.10 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.00 % | -7.00 % | +2.95 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.26 % | -5.26 % | +3.96 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -51.55 % | -51.55 % | -62.96 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -41.46 % | -41.46 % | +81.89 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -40.73 % | -82.58 % | +66.52 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | below-0p5v | 36 | +2.25 % | +2.25 % | -14.01 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -8.86 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction (kept) | above-1p0v | 108 | -1.19 % | -1.19 % | +2.37 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -10.66 % | -10.66 % | +12.59 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -6.18 % | -6.18 % | -8.89 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.50 % | -3.50 % | -3.21 % | - | 2 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | below-0p5v | 36 | -34.24 % | -34.24 % | -37.23 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | 0p5-1p0v | 72 | -41.37 % | -41.37 % | +49.52 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | above-1p0v | 108 | +27.05 % | +27.05 % | +40.65 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | below-0p5v | 36 | +4.41 % | +4.41 % | -5.32 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.62 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction (kept) | above-1p0v | 108 | +0.88 % | +0.88 % | -1.35 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | below-0p5v | 36 | -16.17 % | -16.17 % | +13.42 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | 0p5-1p0v | 72 | -6.79 % | -6.79 % | -3.42 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | above-1p0v | 108 | -2.11 % | -2.11 % | +2.43 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | below-0p5v | 33 | -67.36 % | -67.36 % | +898.79 % | - | 0 | 0 | 3 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | 0p5-1p0v | 72 | -87.28 % | -87.28 % | +396.18 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | above-1p0v | 108 | +82.68 % | +82.68 % | +990.44 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | below-0p5v | 33 | +9.50 % | +9.50 % | +21.78 % | - | 0 | 0 | 3 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | 0p5-1p0v | 72 | -2.24 % | -2.24 % | +3.66 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction (kept) | above-1p0v | 108 | +1.82 % | +1.82 % | +4.15 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +7.19 % | +7.19 % | +20.10 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.70 % | -1.70 % | -1.83 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.30 % | -1.30 % | +2.27 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | below-0p5v | 36 | -77.00 % | -77.00 % | +914.40 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | 0p5-1p0v | 72 | -87.01 % | -87.01 % | +655.74 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | above-1p0v | 108 | -56.17 % | -56.17 % | +1359.29 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | below-0p5v | 36 | -11.69 % | -11.69 % | -10.70 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +17.20 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction (kept) | above-1p0v | 108 | -0.99 % | -0.99 % | +8.46 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | +22.26 % | +22.26 % | -10.60 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.81 % | -2.81 % | +7.42 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.47 % | -2.47 % | +4.93 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -31.25 % | -31.25 % | -47.73 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +47.19 % | +47.19 % | -56.08 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -19.81 % | -19.81 % | +40.04 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | below-0p5v | 18 | -4.78 % | -4.78 % | +4.72 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +3.04 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | above-1p0v | 54 | -0.20 % | -0.20 % | +1.51 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | -10.91 % | -10.91 % | +7.99 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.22 % | +3.22 % | -4.23 % | - | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | above-1p0v | 54 | +1.72 % | +1.72 % | +2.23 % | - | 0 | 0 | 0 |
+| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | no value |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -11.07 % | -11.07 % | +8.78 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -43.32 % | -43.32 % | -48.02 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +20.58 % | +20.58 % | +28.86 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | below-0p5v | 18 | +0.94 % | +0.94 % | -2.36 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.56 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | above-1p0v | 54 | +0.51 % | +0.51 % | +3.64 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | below-0p5v | 18 | +0.94 % | +0.94 % | -2.16 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.98 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | above-1p0v | 54 | +0.51 % | +0.51 % | +3.72 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +3.27 % | +3.27 % | -5.10 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.00 % | -7.00 % | +2.95 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.26 % | -5.26 % | +3.96 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -51.55 % | -51.55 % | -62.96 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -41.46 % | -41.46 % | +81.89 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -40.73 % | -82.58 % | +66.52 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | below-0p5v | 36 | +2.25 % | +2.25 % | -14.01 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -8.86 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | above-1p0v | 108 | -1.19 % | -1.19 % | +2.37 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | below-0p5v | 36 | +2.25 % | +2.25 % | -13.89 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -4.12 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | above-1p0v | 108 | -1.19 % | -1.19 % | -2.09 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -10.66 % | -10.66 % | +12.59 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -6.18 % | -6.18 % | -8.89 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.50 % | -3.50 % | -3.21 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | below-0p5v | 36 | -34.24 % | -34.24 % | -37.23 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | 0p5-1p0v | 72 | -41.37 % | -41.37 % | +49.52 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | above-1p0v | 108 | +27.05 % | +27.05 % | +40.65 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | below-0p5v | 36 | +4.41 % | +4.41 % | -5.32 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.62 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | above-1p0v | 108 | +0.88 % | +0.88 % | -1.35 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | below-0p5v | 36 | +4.41 % | +4.41 % | -5.34 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.47 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | above-1p0v | 108 | +0.88 % | +0.88 % | -1.00 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | below-0p5v | 36 | -16.17 % | -16.17 % | +13.42 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | 0p5-1p0v | 72 | -6.79 % | -6.79 % | -3.42 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | above-1p0v | 108 | -2.11 % | -2.11 % | +2.43 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | below-0p5v | 33 | -67.36 % | -67.36 % | +898.79 % | - | 0 | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | 0p5-1p0v | 72 | -87.28 % | -87.28 % | +396.18 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | above-1p0v | 108 | +82.68 % | +82.68 % | +990.44 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | below-0p5v | 33 | +9.50 % | +9.50 % | +21.78 % | - | 0 | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | 0p5-1p0v | 72 | -2.24 % | -2.24 % | +3.66 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | above-1p0v | 108 | +1.82 % | +1.82 % | +4.15 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | below-0p5v | 36 | +9.50 % | +9.50 % | +23.94 % | - | 0 | 0 | 3 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -2.24 % | -2.24 % | -2.69 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | above-1p0v | 108 | +1.82 % | +1.82 % | +1.57 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +7.19 % | +7.19 % | +20.10 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.70 % | -1.70 % | -1.83 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.30 % | -1.30 % | +2.27 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | below-0p5v | 36 | -77.00 % | -77.00 % | +914.40 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | 0p5-1p0v | 72 | -87.01 % | -87.01 % | +655.74 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | above-1p0v | 108 | -56.17 % | -56.17 % | +1359.29 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | below-0p5v | 36 | -11.69 % | -11.69 % | -10.70 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +17.20 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | above-1p0v | 108 | -0.99 % | -0.99 % | +8.46 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | below-0p5v | 36 | -11.69 % | -11.69 % | -10.57 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +13.06 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | above-1p0v | 108 | -0.99 % | -0.99 % | +2.40 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | +22.26 % | +22.26 % | -10.60 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.81 % | -2.81 % | +7.42 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.47 % | -2.47 % | +4.93 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -31.25 % | -31.25 % | -47.73 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +47.19 % | +47.19 % | -56.08 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -19.81 % | -19.81 % | +40.04 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | below-0p5v | 18 | -4.78 % | -4.78 % | +4.72 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +3.04 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | above-1p0v | 54 | -0.20 % | -0.20 % | +1.51 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | below-0p5v | 18 | -4.78 % | -4.78 % | +4.75 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +2.94 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | above-1p0v | 54 | -0.20 % | -0.20 % | +1.64 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | -10.91 % | -10.91 % | +7.99 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.22 % | +3.22 % | -4.23 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | above-1p0v | 54 | +1.72 % | +1.72 % | +2.23 % | - | 0 | 0 | 0 | 0 |
 
-Kept: **stage+correction** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
+Kept: **stage+correction+blend** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
 
 ## Figures (kept design)
 
 - Figure `vt-model-lab-cells`: 6 cells (target >= 7 cells)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.36 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.56 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.64 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 14 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 8.86 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 2.37 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-below-0p5v`: 5.32 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-0p5-1p0v`: 4.62 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-above-1p0v`: 1.35 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 1e+05 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 3.66 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 4.15 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.16 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.98 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.72 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 13.9 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 4.12 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 2.09 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-below-0p5v`: 5.34 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-0p5-1p0v`: 4.47 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-above-1p0v`: 0.999 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 23.9 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 2.69 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.82 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 11.7 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 17.2 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 8.46 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 13.1 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 2.4 % (target <= 5 %)
 - Figure `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 4.78 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 3.04 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.51 % (target <= 5 %)
-- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso0p-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-clkbufkapwr-8`: 0 rows (target <= 0 rows)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 2.94 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.64 % (target <= 5 %)
+- Figure `vt-inversion-lab-cells`: 0 cells (target >= 7 cells)
 
 Lab cells without a model in this run: lpflow_inputisolatch_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Held out: 108 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 108 direct runs (2 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +0.94 % at A v -> Y at 0.375 V -20 C, slew 0.002116 s, load 4.751e-14 F; worst transition -2.36 % at A v -> Y at 0.375 V -20 C, slew 0.001482 s, load 1.987e-15 F
-- 0p5-1p0v: worst delay +1.12 % at A v -> Y at 0.875 V -20 C, slew 2.212e-08 s, load 1.75e-13 F; worst transition +2.56 % at A v -> Y at 0.625 V -20 C, slew 4.545e-06 s, load 1.029e-14 F
-- above-1p0v: worst delay +0.51 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.64 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
+- below-0p5v: worst delay +0.94 % at A v -> Y at 0.375 V -20 C, slew 0.002116 s, load 4.751e-14 F; worst transition -2.16 % at A v -> Y at 0.375 V -20 C, slew 0.001482 s, load 1.987e-15 F
+- 0p5-1p0v: worst delay +1.12 % at A v -> Y at 0.875 V -20 C, slew 2.212e-08 s, load 1.75e-13 F; worst transition +2.98 % at A v -> Y at 0.625 V -20 C, slew 4.545e-06 s, load 1.029e-14 F
+- above-1p0v: worst delay +0.51 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.72 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
@@ -133,11 +147,11 @@ Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
-Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (5 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +2.25 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.002115 s, load 1.271e-15 F; worst transition -14.01 % at SLEEP v -> X at 0.375 V -20 C, slew 0.007099 s, load 6.096e-16 F
-- 0p5-1p0v: worst delay +2.05 % at A v -> X at 0.875 V -20 C, slew 2.166e-08 s, load 7.109e-14 F; worst transition -8.86 % at A v -> X at 0.875 V -20 C, slew 1.056e-07 s, load 2.706e-15 F
-- above-1p0v: worst delay -1.19 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition +2.37 % at SLEEP ^ -> X at 1.475 V 100 C, slew 4.241e-11 s, load 1.078e-15 F
+- below-0p5v: worst delay +2.25 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.002115 s, load 1.271e-15 F; worst transition -13.89 % at SLEEP v -> X at 0.375 V -20 C, slew 0.007099 s, load 6.096e-16 F
+- 0p5-1p0v: worst delay +2.05 % at A v -> X at 0.875 V -20 C, slew 2.166e-08 s, load 7.109e-14 F; worst transition -4.12 % at A v -> X at 0.875 V -20 C, slew 1.056e-07 s, load 2.706e-15 F
+- above-1p0v: worst delay -1.19 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition -2.09 % at SLEEP ^ -> X at 1.475 V 50 C, slew 1.633e-11 s, load 1.746e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -157,15 +171,15 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 | SLEEP->X rise | 1 | 0.272 | 9.05 | 0.001 | 3.96 | -70.0 | - | - | - | - |
 | SLEEP->X fall | 1 | 6.95 | 48.8 | 3.16 | 2.2 | 213.1 | - | - | - | - |
 
-Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## sky130_fd_sc_hd__nand2_1
 
-Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (3 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +4.41 % at A v -> Y at 0.375 V -20 C, slew 0.000131 s, load 1.018e-15 F; worst transition -5.32 % at B ^ -> Y at 0.375 V -20 C, slew 0.00167 s, load 4.615e-15 F
-- 0p5-1p0v: worst delay +1.03 % at B v -> Y at 0.875 V -20 C, slew 1.347e-09 s, load 5.747e-14 F; worst transition -4.62 % at B v -> Y at 0.625 V -20 C, slew 1.258e-06 s, load 1.208e-15 F
-- above-1p0v: worst delay +0.88 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition -1.35 % at B ^ -> Y at 1.125 V 50 C, slew 5.842e-11 s, load 9.749e-16 F
+- below-0p5v: worst delay +4.41 % at A v -> Y at 0.375 V -20 C, slew 0.000131 s, load 1.018e-15 F; worst transition -5.34 % at B ^ -> Y at 0.375 V -20 C, slew 0.00167 s, load 4.615e-15 F
+- 0p5-1p0v: worst delay +1.03 % at B v -> Y at 0.875 V -20 C, slew 1.347e-09 s, load 5.747e-14 F; worst transition -4.47 % at B v -> Y at 0.625 V -20 C, slew 1.258e-06 s, load 1.208e-15 F
+- above-1p0v: worst delay +0.88 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition -1.00 % at A ^ -> Y at 1.475 V -20 C, slew 2.496e-11 s, load 1.8e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -189,11 +203,11 @@ Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 
 
 ## sky130_fd_sc_hd__lpflow_inputiso1n_1
 
-Held out: 216 direct runs (1 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (6 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +9.50 % at SLEEP_B v -> X at 0.375 V -20 C, slew 0.0001802 s, load 1.849e-15 F; worst transition +21.78 % at A v -> X at 0.375 V -20 C, slew 0.007649 s, load 1.098e-14 F
-- 0p5-1p0v: worst delay -2.24 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F; worst transition +3.66 % at SLEEP_B v -> X at 0.875 V -20 C, slew 2.375e-08 s, load 6.941e-16 F
-- above-1p0v: worst delay +1.82 % at SLEEP_B ^ -> X at 1.125 V -20 C, slew 4.894e-10 s, load 2.521e-15 F; worst transition +4.15 % at SLEEP_B ^ -> X at 1.825 V 100 C, slew 4.347e-10 s, load 1.324e-14 F
+- below-0p5v: worst delay +9.50 % at SLEEP_B v -> X at 0.375 V -20 C, slew 0.0001802 s, load 1.849e-15 F; worst transition +23.94 % at A v -> X at 0.375 V -20 C, slew 0.007649 s, load 1.098e-14 F
+- 0p5-1p0v: worst delay -2.24 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F; worst transition -2.69 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F
+- above-1p0v: worst delay +1.82 % at SLEEP_B ^ -> X at 1.125 V -20 C, slew 4.894e-10 s, load 2.521e-15 F; worst transition +1.57 % at A v -> X at 1.125 V 100 C, slew 1.504e-09 s, load 1.56e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -217,11 +231,11 @@ Stage fit: 10752 residuals (delay / transition, the sampled index entries), rms 
 
 ## sky130_fd_sc_hd__lpflow_inputiso0p_1
 
-Held out: 216 direct runs (201 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (5 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -11.69 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0002583 s, load 1.211e-13 F; worst transition -10.70 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0001069 s, load 2.578e-14 F
-- 0p5-1p0v: worst delay -2.38 % at SLEEP ^ -> X at 0.875 V -20 C, slew 7.757e-09 s, load 1.138e-13 F; worst transition +17.20 % at A v -> X at 0.875 V -20 C, slew 1.12e-07 s, load 7.535e-15 F
-- above-1p0v: worst delay -0.99 % at SLEEP ^ -> X at 1.125 V 50 C, slew 6.219e-10 s, load 2.772e-14 F; worst transition +8.46 % at SLEEP ^ -> X at 1.825 V 100 C, slew 2.1e-10 s, load 5.384e-16 F
+- below-0p5v: worst delay -11.69 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0002583 s, load 1.211e-13 F; worst transition -10.57 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0001069 s, load 2.578e-14 F
+- 0p5-1p0v: worst delay -2.38 % at SLEEP ^ -> X at 0.875 V -20 C, slew 7.757e-09 s, load 1.138e-13 F; worst transition +13.06 % at A v -> X at 0.875 V -20 C, slew 1.12e-07 s, load 7.535e-15 F
+- above-1p0v: worst delay -0.99 % at SLEEP ^ -> X at 1.125 V 50 C, slew 6.219e-10 s, load 2.772e-14 F; worst transition +2.40 % at SLEEP ^ -> X at 1.475 V -20 C, slew 1.412e-10 s, load 1.105e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -245,11 +259,11 @@ Stage fit: 10624 residuals (delay / transition, the sampled index entries), rms 
 
 ## sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
-Held out: 108 direct runs (94 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 108 direct runs (4 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -4.78 % at A v -> X at 0.375 V -20 C, slew 0.001222 s, load 6.022e-13 F; worst transition +4.72 % at A ^ -> X at 0.375 V -20 C, slew 0.03169 s, load 3.303e-14 F
-- 0p5-1p0v: worst delay +2.00 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F; worst transition +3.04 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F
-- above-1p0v: worst delay -0.20 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.51 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
+- below-0p5v: worst delay -4.78 % at A v -> X at 0.375 V -20 C, slew 0.001222 s, load 6.022e-13 F; worst transition +4.75 % at A ^ -> X at 0.375 V -20 C, slew 0.03169 s, load 3.303e-14 F
+- 0p5-1p0v: worst delay +2.00 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F; worst transition +2.94 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F
+- above-1p0v: worst delay -0.20 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.64 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
@@ -269,250 +283,5 @@ Chains (one per arc and output edge; widths effective, um; capacitances fF):
 
 Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0.375, worst 2.819, 26 iterations; 32 fitted numbers. Tables complete at 632 of 640 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
-## Inversion voltages (stage+correction against direct bisection)
-
-Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step.
-
-| cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.208 | 1.210 | 0.08 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.287 | 1.284 | 0.10 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.250 | 1.251 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.146 | 1.144 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.153 | 1.153 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.150 | 1.149 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.169 | 1.169 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.199 | 1.199 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.184 | 1.185 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.146 | 1.144 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.153 | 1.153 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.150 | 1.149 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/25 C | 1.873 | 1.875 | 0.08 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | 25/125 C | 1.690 | 1.688 | 0.09 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/125 C | 1.777 | 1.775 | 0.10 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.599 | 1.600 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.454 | 1.458 | 0.13 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.527 | 1.529 | 0.09 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.602 | 1.602 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.461 | 1.460 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.531 | 1.531 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.088 | 1.086 | 0.08 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.107 | 1.096 | 0.47 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.098 | 1.091 | 0.30 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.043 | 1.042 | 0.05 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 0.993 | 0.999 | 0.24 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.021 | 1.020 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.048 | 1.027 | 0.82 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 0.999 | 0.999 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.026 | 1.014 | 0.50 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.039 | 1.040 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 0.997 | 0.997 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.018 | 1.019 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | 1.896 | 1.912 | 0.63 | pass |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.105 | 1.106 | 0.07 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.111 | 1.111 | 0.01 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.108 | 1.109 | 0.03 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.088 | 1.090 | 0.10 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.082 | 1.082 | 0.02 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.085 | 1.086 | 0.06 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.118 | 1.117 | 0.04 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.123 | 1.123 | 0.02 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.120 | 1.120 | 0.01 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.092 | 1.090 | 0.07 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.083 | 1.082 | 0.02 | pass |
-| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.05 | pass |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.099 | 1.101 | 0.10 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.113 | 1.113 | 0.01 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.106 | 1.107 | 0.03 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.087 | 1.090 | 0.14 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.082 | 1.082 | 0.01 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.084 | 1.086 | 0.08 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.119 | 1.118 | 0.05 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.127 | 1.129 | 0.09 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.123 | 1.123 | 0.02 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.093 | 1.090 | 0.12 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.080 | 1.082 | 0.08 | pass |
-| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.02 | pass |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.410 | 1.411 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.339 | 1.339 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.375 | 1.375 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.826 | 1.827 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.894 | 1.893 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.410 | 1.411 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.339 | 1.339 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.375 | 1.375 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/25 C | 1.870 | 1.868 | 0.08 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | 25/125 C | 1.905 | 1.906 | 0.05 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/125 C | 1.890 | 1.890 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/25 C | 1.415 | 1.411 | 0.14 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | 25/125 C | 1.340 | 1.339 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/125 C | 1.376 | 1.375 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/25 C | 1.779 | 1.788 | 0.34 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | 25/125 C | 1.819 | 1.839 | 0.82 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/125 C | 1.800 | 1.815 | 0.59 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/25 C | 1.414 | 1.411 | 0.11 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | 25/125 C | 1.340 | 1.339 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/125 C | 1.377 | 1.375 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.321 | 1.321 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.251 | 1.250 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.287 | 1.286 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.696 | 1.696 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | 25/125 C | 1.712 | 1.713 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.705 | 1.705 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.320 | 1.321 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.250 | 1.250 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.731 | 1.730 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.733 | 1.735 | 0.09 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.732 | 1.733 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.296 | 1.320 | 0.95 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 1.230 | 1.251 | 0.85 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.265 | 1.286 | 0.85 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.613 | 1.618 | 0.18 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 1.603 | 1.612 | 0.36 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.608 | 1.614 | 0.27 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.312 | 1.320 | 0.31 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 1.237 | 1.251 | 0.54 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.276 | 1.286 | 0.42 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/25 C | 1.804 | 1.805 | 0.05 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | 25/125 C | 1.779 | 1.780 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/125 C | 1.789 | 1.790 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/25 C | 1.922 | 1.930 | 0.30 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | 25/125 C | 1.724 | 1.723 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/125 C | 1.812 | 1.812 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/25 C | 1.727 | 1.728 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | 25/125 C | 1.664 | 1.665 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/125 C | 1.692 | 1.693 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | 25/125 C | 1.734 | 1.735 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/125 C | 1.829 | 1.830 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.536 | 1.535 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.406 | 1.407 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.469 | 1.469 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.535 | 1.535 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.409 | 1.408 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.471 | 1.470 | 0.01 | pass |
+Inversion voltages: not computed in this run (`--no-inversion`).
 
