@@ -177,7 +177,11 @@ went from 13.9 to 6.30 % below 0.5 V, from 4.12 to 3.35 % at 0.5–1.0 V and
 stayed at 2.1 % above 1.0 V; at 0.375 V the −30 °C points do not switch either
 (isobufsrc_4 from 0.40 V), so −20 °C is still reached from −10 °C. The cost: 60
 more switching fit points for that cell (+38 %), the coldest the slowest
-sessions (the issue-23 budget is 15 minutes for the whole weekly run).
+sessions (the issue-23 budget is 15 minutes for the whole weekly run). For
+inputiso0p_1 the same plan took the region below 0.5 V from 11.7 to 7.07 %,
+but its 0.5–1.0 V miss stayed (13.1 → 13.7 %, `A v -> X` at 0.875 V, −20 °C,
+a 113 ns ramp near the top of the index): that one is not the temperature
+interpolation.
 
 ## Tried and dropped (measured on the same held-out points)
 

@@ -29,4 +29,4 @@ a row.
 | `vt-heldout-nand2-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 5.34 % (transition, B ^ -> Y at 0.375 V, −20 °C, a 1.7 ms ramp into 4.6 fF; delays within 4.4 %) | `make vt-model` | as isobufsrc_4's row: −20 °C at 0.375 V is reached from 0 °C |
 | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 23.9 % (transition, A v -> X at 0.375 V, −20 °C, a 7.6 ms ramp into 11 fF; delays within 9.5 %) | `make vt-model` | as isobufsrc_4's row, and the cell's chains fit worst but one (stage residual rms 1.20: its SLEEP_B path has three inverting stages and its A path a NOR with a stacked pull-up, drawn as one or two); the three points where the chain does not switch (A v -> X at 0.375 V, 100 °C) now take the tables alone, within 1.1 % |
 | `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, a 0.26 ms ramp into 121 fF) | `make vt-model` | as isobufsrc_4's row; the cell's chains fit worst (stage residual rms 0.99: its SLEEP path has three inverting stages, drawn as one, its A path a NAND with a stacked pull-down, drawn as an inverter) |
-| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.1 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | the residual bends between the −40 and 0 °C fit points; 17.2 % before the blend (M3b) |
+| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.1 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | not the temperature interpolation: with fit temperatures −30 and −10 °C added the same point is still +13.7 % (below 0.5 V there: 11.7 → 7.07 %); the point is a slow ramp near the top of the index, where this cell's chain (rms 0.99) misses the transition by 20 %; 17.2 % before the blend (M3b) |
