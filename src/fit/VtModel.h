@@ -86,7 +86,7 @@ struct VtCellModel {
   static constexpr double kTemperatureReach = SlewReference::kTemperatureReach;
   static double inverseTemperature(double tempC);   // -1000/T in 1/K: the residual spline's temperature axis
   size_t pointIndex(size_t i, size_t j) const { return j * fitVdds.size() + i; }
-  // The fit point at (vdd, temp) (1 uV, 1 mK), or false when it is not one.
+  // The fit point at (vdd, temp) (each within 1e-6 V or degC), or false when it is not one.
   bool fitPointAt(double vdd, double temp, size_t& point) const;
   const VtTable* find(const std::string& relatedPin, const std::string& pin, const std::string& table) const;
   VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load,

@@ -54,21 +54,26 @@ VtModelLibertyText VtModelLiberty::write(const VtCellModel& m, double vdd, doubl
     r.measure = "vt_model";
     return r;
   };
-  for (const auto& t : m.tables) {
-    VtEdgeModel edge(m, t.isDelay() ? t : m.tables.at(t.partner), vdd, temp);
+  // One edge model per arc edge: its delay and transition come from the same prediction.
+  for (const auto& delay : m.tables) {
+    if (!delay.isDelay()) continue;
+    const VtTable& trans = m.tables.at(delay.partner);
+    VtEdgeModel edge(m, delay, vdd, temp);
     for (double s : grid.slews)
       for (double l : grid.loads) {
         VtPrediction d, tr;
         edge.predict(s, l, kKeptDesign, d, tr);
-        const VtPrediction& p = t.isDelay() ? d : tr;
-        if (!p.ok || (!t.isDelay() && !(p.value > 0)))
-          throw FlowError(3521, source, m.cell + " " + t.key() + ": the model gives no value at slew " +
-                                               formatDouble(s) + " s, load " + formatDouble(l) + " F");
-        Measurement r = row(t.table, t.pin, t.relatedPin, s, l, p.value, "s");
-        r.timingType = t.timingType;
-        r.timingSense = t.timingSense;
-        r.when = t.when;
-        rows.push_back(r);
+        for (const VtTable* t : {&delay, &trans}) {
+          const VtPrediction& p = t == &delay ? d : tr;
+          if (!p.ok || (t == &trans && !(p.value > 0)))
+            throw FlowError(3521, source, m.cell + " " + t->key() + ": the model gives no value at slew " +
+                                              formatDouble(s) + " s, load " + formatDouble(l) + " F");
+          Measurement r = row(t->table, t->pin, t->relatedPin, s, l, p.value, "s");
+          r.timingType = t->timingType;
+          r.timingSense = t->timingSense;
+          r.when = t->when;
+          rows.push_back(r);
+        }
       }
   }
   for (const auto& sd : m.side) {

@@ -216,6 +216,9 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
   for (size_t a = 0; a < arcs.size(); ++a) {
     if (!delayOf[a]) continue;
     const VtTable& delay = *delayOf[a];
+    // The model's delay and transition at (ref, VDD, T): both tables and every
+    // pair sharing a temperature scan the same points, so each is worked out once.
+    std::map<Key, std::pair<double, double>> modelAt;
     for (int ref = 0; ref < 2; ++ref)
       for (bool transition : {false, true}) {
         const VtTable& table = transition ? m.tables.at(delay.partner) : delay;
@@ -231,12 +234,20 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
           row.vddMin = vddMin;
           row.vddMax = vddMax;
           auto modelValue = [&](double v, double t) {
-            VtEdgeModel edge(m, delay, v, t);
-            double s = ref == 0 ? midSlew : selfConsistentSlew(m, edge, v, t, load, design);
-            if (std::isnan(s)) return std::nan("");
-            VtPrediction d, tr;
-            edge.predict(s, load, design, d, tr);
-            return transition ? (tr.ok ? tr.value : std::nan("")) : (d.ok ? d.value : std::nan(""));
+            auto it = modelAt.find(key(a, ref, v, t));
+            if (it == modelAt.end()) {
+              std::pair<double, double> dt{std::nan(""), std::nan("")};
+              VtEdgeModel edge(m, delay, v, t);
+              double s = ref == 0 ? midSlew : selfConsistentSlew(m, edge, v, t, load, design);
+              if (!std::isnan(s)) {
+                VtPrediction d, tr;
+                edge.predict(s, load, design, d, tr);
+                if (d.ok) dt.first = d.value;
+                if (tr.ok) dt.second = tr.value;
+              }
+              it = modelAt.emplace(key(a, ref, v, t), dt).first;
+            }
+            return transition ? it->second.second : it->second.first;
           };
           auto f = [&](double v) { return modelValue(v, p.second) - modelValue(v, p.first); };
           double prevV = vddMin, prevF = f(prevV);

@@ -263,12 +263,10 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
               " (table, fit point) pairs; " + std::to_string(excluded) + " entries did not switch (listed in the model "
               "file, never given a value). Fit " + formatNumber("%.0f s", r.fitSeconds) + ".\n\n";
   }
-  bool anyInversion = false;
   size_t inversionCells = 0;
-  for (const auto& r : runs) {
-    anyInversion = anyInversion || !r.inversion.empty();
+  for (const auto& r : runs)
     if (!r.inversion.empty()) ++inversionCells;
-  }
+  const bool anyInversion = inversionCells > 0;
   // Item 4 of the proof: the inversion of every arc of the 7 lab cells from the kept design.
   ReportFigure inversionFig{"vt-inversion-lab-cells", double(inversionCells), "cells", ">=",
                             double(DeviceStudy::labCells().size())};
