@@ -120,6 +120,12 @@
           else
             let tries = tries + 1
             let win = win*{{WIN_GROWTH}}
+            * the step follows the grown window: a step refined for a faster
+            * edge (the lighter load's, or this window's) would multiply the
+            * steps by the growth at every retry
+            let fine_step = 0
+            let refined = 0
+            let step_guess = 0
             * an output that did not settle: set-up windows grow with the window again
             let setup_win = 0
             if tries >= {{MAX_TRIES}}

@@ -301,6 +301,12 @@ foreach vdd_v 1.8 0.9
           else
             let tries = tries + 1
             let win = win*4
+            * the step follows the grown window: a step refined for a faster
+            * edge (the lighter load's, or this window's) would multiply the
+            * steps by the growth at every retry
+            let fine_step = 0
+            let refined = 0
+            let step_guess = 0
             * an output that did not settle: set-up windows grow with the window again
             let setup_win = 0
             if tries >= 11
@@ -545,6 +551,12 @@ foreach vdd_v 1.8 0.9
           else
             let tries = tries + 1
             let win = win*4
+            * the step follows the grown window: a step refined for a faster
+            * edge (the lighter load's, or this window's) would multiply the
+            * steps by the growth at every retry
+            let fine_step = 0
+            let refined = 0
+            let step_guess = 0
             * an output that did not settle: set-up windows grow with the window again
             let setup_win = 0
             if tries >= 11

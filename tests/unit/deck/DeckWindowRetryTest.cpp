@@ -1,0 +1,59 @@
+// A window that grows on retry takes a step that follows it
+// (decks/timing_transient.sp, the retry branch).  The deck once kept the step
+// refined for a lighter load's edge through every retry: the steps per
+// transient grew 4x a retry (a latch point at 0.25 V, 0 C ran 3.5e7 steps of
+// 2.1 ms).  Here a light load sets that step, a 40 000x heavier one retries.
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <map>
+#include <vector>
+
+#include "TestSupport.h"
+#include "util/FileUtil.h"
+
+using namespace js;
+
+namespace {
+// "JS_TRAN kind tstop tstep accept swing_ok", one line per transient run.
+struct TranLine {
+  double tstop = 0, tstep = 0;
+  bool accepted = false, settled = false;
+};
+}  // namespace
+
+TEST(DeckWindowRetry, StepFollowsTheGrownWindow) {
+  const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/deck-window-retry";
+  const std::string cache = dir + "/cache";   // its own: every log below is this cell's
+  makeDirs(cache);
+  ASSERT_EQ(test::callCommand({"characterise", "--cell", "lpflow_clkinvkapwr_2", "--corner",
+                               test::casesDir() + "/deck/window-retry.corner", "--out", dir, "--cache", cache, "-q"}),
+            0);
+
+  std::string logs, err;
+  ASSERT_EQ(test::runShell("cat '" + cache + "'/*/ngspice.log", logs), 0);
+  std::map<std::string, std::vector<TranLine>> byKind;
+  for (const auto& line : split(logs, '\n')) {
+    if (line.rfind("JS_TRAN ", 0) != 0) continue;
+    auto w = splitWhitespace(line);
+    ASSERT_EQ(w.size(), 6u) << line;
+    byKind[w[1]].push_back(
+        {std::atof(w[2].c_str()), std::atof(w[3].c_str()), w[4] == "1", w[5] == "1"});
+  }
+  ASSERT_EQ(byKind.size(), 2u);   // A -> Y fall and rise
+  int retries = 0;
+  for (const auto& [kind, runs] : byKind) {
+    for (size_t i = 0; i + 1 < runs.size(); ++i) {
+      if (runs[i].settled) continue;
+      ++retries;
+      // The next run's window is 4x longer; its steps per transient stay
+      // within the window's own count (the bug multiplied them by 4).
+      double stepsBefore = runs[i].tstop / runs[i].tstep, stepsAfter = runs[i + 1].tstop / runs[i + 1].tstep;
+      EXPECT_GT(runs[i + 1].tstop, 3.0 * runs[i].tstop) << kind << " run " << i;
+      EXPECT_LT(stepsAfter, 1.5 * stepsBefore) << kind << " run " << i << ": " << stepsBefore << " -> " << stepsAfter;
+    }
+    EXPECT_TRUE(runs.back().accepted && runs.back().settled) << kind;
+  }
+  // The heavy load does retry: 20 pF takes ~100x the light load's window.
+  EXPECT_GE(retries, 4);
+}
