@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 
+#include <Eigen/Dense>
+
 namespace js {
 
 namespace {
@@ -51,27 +53,29 @@ double DeviceLaw::subthresholdSlope(double tempC) const {
 }
 
 std::vector<double> StageChain::get() const {
-  std::vector<double> p = {std::log(wn[stages - 1]), std::log(wp[stages - 1]), std::log(cap[stages - 1]),
-                           std::log(miller), dvt};
-  if (stages == 2) {
-    p.push_back(std::log(wn[0]));
-    p.push_back(std::log(wp[0]));
-    p.push_back(dvtFirst);
+  const int last = stages - 1;
+  std::vector<double> p = {std::log(wn[last]), std::log(wp[last]), std::log(cap[last]), std::log(miller), dvt[last]};
+  for (int k = last - 1; k >= 0; --k) {
+    p.push_back(std::log(wn[k]));
+    p.push_back(std::log(wp[k]));
+    p.push_back(dvt[k]);
   }
   return p;
 }
 
 void StageChain::set(const std::vector<double>& p) {
   const int last = stages - 1;
-  wn[last] = std::exp(clampTo(p[0], std::log(1e-9), std::log(1e-3)));
-  wp[last] = std::exp(clampTo(p[1], std::log(1e-9), std::log(1e-3)));
+  auto width = [](double v) { return std::exp(clampTo(v, std::log(1e-9), std::log(1e-3))); };
+  wn[last] = width(p[0]);
+  wp[last] = width(p[1]);
   cap[last] = std::exp(clampTo(p[2], std::log(1e-18), std::log(1e-12)));
   miller = std::exp(clampTo(p[3], std::log(1e-19), std::log(1e-13)));
-  dvt = clampTo(p[4], -0.3, 0.3);
-  if (stages == 2) {
-    wn[0] = std::exp(clampTo(p[5], std::log(1e-9), std::log(1e-3)));
-    wp[0] = std::exp(clampTo(p[6], std::log(1e-9), std::log(1e-3)));
-    dvtFirst = clampTo(p[7], -0.3, 0.3);
+  dvt[last] = clampTo(p[4], -0.3, 0.3);
+  size_t i = 5;
+  for (int k = last - 1; k >= 0; --k, i += 3) {
+    wn[k] = width(p[i]);
+    wp[k] = width(p[i + 1]);
+    dvt[k] = clampTo(p[i + 2], -0.3, 0.3);
   }
 }
 
@@ -84,10 +88,10 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
   auto vin = [&](double t) { return t <= 0 ? v0 : t >= ramp ? v1 : v0 + (v1 - v0) * t / ramp; };
   const double slope = (v1 - v0) / ramp;
   // Each stage's driving device carries its threshold shift (stages invert:
-  // the first of two rises when the output falls).
+  // the one before the last rises when the output falls).
   auto stageCurrent = [&](int k, double in, double out) {
     bool stageRises = (last - k) % 2 == 0 ? c.outputRises : !c.outputRises;
-    double shift = k == last ? c.dvt : c.dvtFirst;
+    double shift = c.dvt[k];
     double sn = stageRises ? 0.0 : shift, sp = stageRises ? shift : 0.0;
     return c.wp[k] * p_.current(vdd - in - sp, vdd - out, tempC) - c.wn[k] * n_.current(in - sn, out, tempC);
   };
@@ -102,7 +106,8 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
     }
   };
   // DC state before the edge: each node where its pull-up and pull-down balance.
-  double y[2] = {0, 0};
+  constexpr int kMax = StageChain::kMaxStages;
+  double y[kMax] = {0, 0, 0, 0};
   {
     double in = v0;
     for (int k = 0; k < ns; ++k) {
@@ -188,7 +193,8 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
   // VDD per step.
   {
     const double tol = tolerance * vdd;
-    double x[2] = {y[0], y[1]}, dx[2], k2[2], k3[2], k4[2], xt[2], xn[2];
+    double x[kMax], dx[kMax], k2[kMax], k3[kMax], k4[kMax], xt[kMax], xn[kMax];
+    std::copy(y, y + kMax, x);
     double t = 0;
     deriv(t, x, dx);
     double h = firstStep();
@@ -241,19 +247,16 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
                           c63 = -0.3152159432874371e+02, c64 = 0.1631930543123136e+02,
                           c65 = -0.6058818238834054e+01;
   const double tol = kStiffTolerance * tolerance * vdd;
-  double x[2] = {y[0], y[1]}, dxdt[2], dfdt[2], J[2][2], g[5][2], xt[2], fn[2], xout[2], err[2];
-  // Solves (I / (gamma h) - J) v = b in place (one or two nodes).
-  auto solve = [&](double h, double* v) {
-    double m00 = 1.0 / (gamma * h) - J[0][0];
-    if (ns == 1) {
-      v[0] /= m00;
-      return;
-    }
-    double m01 = -J[0][1], m10 = -J[1][0], m11 = 1.0 / (gamma * h) - J[1][1];
-    double det = m00 * m11 - m01 * m10;
-    double v0 = (m11 * v[0] - m01 * v[1]) / det, v1 = (m00 * v[1] - m10 * v[0]) / det;
-    v[0] = v0;
-    v[1] = v1;
+  double x[kMax], dxdt[kMax], dfdt[kMax], g[5][kMax], xt[kMax], fn[kMax], xout[kMax], err[kMax];
+  std::copy(y, y + kMax, x);
+  // (I / (gamma h) - J), factorised once per step for the step's five solves.
+  using StageMatrix = Eigen::Matrix<double, Eigen::Dynamic, Eigen::Dynamic, 0, kMax, kMax>;
+  using StageVector = Eigen::Matrix<double, Eigen::Dynamic, 1, 0, kMax, 1>;
+  StageMatrix J(ns, ns);
+  Eigen::PartialPivLU<StageMatrix> lu;
+  auto solve = [&](double* v) {
+    StageVector b = Eigen::Map<StageVector>(v, ns);
+    Eigen::Map<StageVector>(v, ns) = lu.solve(b);
   };
   double t = 0;
   deriv(t, x, dxdt);
@@ -266,38 +269,39 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
       const double d = 1e-7 * vdd;
       xt[k] += d;
       deriv(t, xt, fn);
-      for (int i = 0; i < ns; ++i) J[i][k] = (fn[i] - dxdt[i]) / d;
+      for (int i = 0; i < ns; ++i) J(i, k) = (fn[i] - dxdt[i]) / d;
     }
+    lu.compute(StageMatrix::Identity(ns, ns) / (gamma * h) - J);
     {
       const double dt = 1e-6 * h;
       deriv(t + dt, x, fn);
       for (int i = 0; i < ns; ++i) dfdt[i] = (fn[i] - dxdt[i]) / dt;
     }
     for (int i = 0; i < ns; ++i) g[0][i] = dxdt[i] + h * d1 * dfdt[i];
-    solve(h, g[0]);
+    solve(g[0]);
     for (int i = 0; i < ns; ++i) xt[i] = x[i] + a21 * g[0][i];
     deriv(t + c2 * h, xt, fn);
     for (int i = 0; i < ns; ++i) g[1][i] = fn[i] + h * d2 * dfdt[i] + c21 * g[0][i] / h;
-    solve(h, g[1]);
+    solve(g[1]);
     for (int i = 0; i < ns; ++i) xt[i] = x[i] + a31 * g[0][i] + a32 * g[1][i];
     deriv(t + c3 * h, xt, fn);
     for (int i = 0; i < ns; ++i) g[2][i] = fn[i] + h * d3 * dfdt[i] + (c31 * g[0][i] + c32 * g[1][i]) / h;
-    solve(h, g[2]);
+    solve(g[2]);
     for (int i = 0; i < ns; ++i) xt[i] = x[i] + a41 * g[0][i] + a42 * g[1][i] + a43 * g[2][i];
     deriv(t + c4 * h, xt, fn);
     for (int i = 0; i < ns; ++i)
       g[3][i] = fn[i] + h * d4 * dfdt[i] + (c41 * g[0][i] + c42 * g[1][i] + c43 * g[2][i]) / h;
-    solve(h, g[3]);
+    solve(g[3]);
     for (int i = 0; i < ns; ++i) xt[i] = x[i] + a51 * g[0][i] + a52 * g[1][i] + a53 * g[2][i] + a54 * g[3][i];
     deriv(t + h, xt, fn);
     for (int i = 0; i < ns; ++i)
       g[4][i] = fn[i] + (c51 * g[0][i] + c52 * g[1][i] + c53 * g[2][i] + c54 * g[3][i]) / h;
-    solve(h, g[4]);
+    solve(g[4]);
     for (int i = 0; i < ns; ++i) xt[i] += g[4][i];
     deriv(t + h, xt, fn);
     for (int i = 0; i < ns; ++i)
       err[i] = fn[i] + (c61 * g[0][i] + c62 * g[1][i] + c63 * g[2][i] + c64 * g[3][i] + c65 * g[4][i]) / h;
-    solve(h, err);
+    solve(err);
     double e = 0;
     for (int i = 0; i < ns; ++i) {
       xout[i] = xt[i] + err[i];
@@ -307,7 +311,7 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
       h *= std::max(0.2, 0.9 * std::pow(tol / e, 0.25));
       continue;
     }
-    double dnew[2] = {0, 0};
+    double dnew[kMax] = {0, 0, 0, 0};
     deriv(t + h, xout, dnew);
     bool all = accept(t, h, x[last], dxdt[last], xout[last], dnew[last]);
     t += h;

@@ -44,25 +44,29 @@ struct DeviceLaw {
   double subthresholdSlope(double tempC) const;   // V/decade
 };
 
-// One arc and output edge of a cell as a chain of inverting stages: one
-// when the output moves against the input, two when with it.  Widths are
-// effective (a stack counts as a narrower device), capacitances in farads.
+// One arc and output edge of a cell as a chain of inverting stages, as many
+// as the netlist's channel-connected stages from the related pin to the
+// output (cell/StagePath), else one when the output moves against the input
+// and two when with it.  Widths are effective (a stack counts as a narrower
+// device), capacitances in farads; stage 0 is driven by the input ramp.
 struct StageChain {
+  static constexpr int kMaxStages = 4;
   std::string label;        // "A->Y fall"
   bool inputRises = false, outputRises = false;
   int stages = 1;
-  double wn[2] = {1e-6, 1e-6}, wp[2] = {1e-6, 1e-6};   // m, stage 0 drives stage 1
-  double cap[2] = {1e-15, 1e-15};   // F: stage 0's node (two stages), the output's own (last)
+  double wn[kMaxStages] = {1e-6, 1e-6, 1e-6, 1e-6}, wp[kMaxStages] = {1e-6, 1e-6, 1e-6, 1e-6};   // m
+  double cap[kMaxStages] = {1e-15, 1e-15, 1e-15, 1e-15};   // F: each stage's node (the last: the output's own)
+  double dvt[kMaxStages] = {0, 0, 0, 0};   // V, threshold shift of each stage's driving device
   double miller = 0.3e-15;          // F, gate-drain of the last stage
-  double dvt = 0;                   // V, threshold shift of the last stage's driving device
-  double dvtFirst = 0;              // V, the same for the first of two stages
-  // The free numbers of one chain, in log form where positive.  The first
-  // stage's node capacitance is not among them: only its ratio to the first
-  // stage's widths sets that stage's speed (fitted, the pair wandered off
-  // together to 0.06 um and 0.16 fF); it stays at its starting value.
+  // The free numbers of one chain, in log form where positive: the last
+  // stage's wn, wp, C, C_m and dV_T, then each earlier stage's wn, wp and
+  // dV_T from the one before the last.  An earlier stage's node capacitance is
+  // not among them: only its ratio to that stage's widths sets its speed
+  // (fitted, the pair wandered off together to 0.06 um and 0.16 fF); it stays
+  // at its starting value.
   std::vector<double> get() const;
   void set(const std::vector<double>& p);
-  int parameterCount() const { return stages == 2 ? 8 : 5; }
+  int parameterCount() const { return 5 + 3 * (stages - 1); }
 };
 
 struct StageResult {

@@ -351,7 +351,7 @@ std::string VtModelFile::toText(const VtCellModel& m) {
   fit("fit_stage", m.stageFit);
   for (const auto& c : m.chains)
     o << "chain\t" << c.label << "\t" << (c.inputRises ? 1 : 0) << "\t" << (c.outputRises ? 1 : 0) << "\t" << c.stages
-      << "\t" << nums(c.get()) << "\t" << num(c.cap[0]) << "\n";
+      << "\t" << nums(c.get()) << "\t" << nums(std::vector<double>(c.cap, c.cap + c.stages - 1)) << "\n";
   for (size_t i = 0; i < m.tables.size(); ++i) {
     const VtTable& tb = m.tables[i];
     o << "table\t" << tb.pin << "\t" << tb.relatedPin << "\t" << tb.timingType << "\t" << tb.timingSense << "\t"
@@ -432,14 +432,18 @@ VtCellModel VtModelFile::parse(const std::string& text, const std::string& where
       c.inputRises = f[2] == "1";
       c.outputRises = f[3] == "1";
       c.stages = std::atoi(f[4].c_str());
-      if (c.stages != 1 && c.stages != 2) throw FlowError(3571, at, "a chain has 1 or 2 stages");
+      if (c.stages < 1 || c.stages > StageChain::kMaxStages)
+        throw FlowError(3571, at, "a chain has 1 to " + std::to_string(StageChain::kMaxStages) + " stages");
       auto v = numbers(f[5], at);
       if (v.size() != size_t(c.parameterCount())) throw FlowError(3572, at, "chain: wrong parameter count");
       c.set(v);
-      if (c.stages == 2) {
-        need(7);
-        c.cap[0] = std::strtod(f[6].c_str(), nullptr);
-        if (!(c.cap[0] > 0)) throw FlowError(3573, at, "chain: the first stage's capacitance must be positive");
+      // The earlier stages' node capacitances, held in the fit.
+      auto held = f.size() > 6 ? numbers(f[6], at) : std::vector<double>{};
+      if (held.size() != size_t(c.stages - 1))
+        throw FlowError(3573, at, "chain: one node capacitance per stage before the last");
+      for (size_t k = 0; k < held.size(); ++k) {
+        if (!(held[k] > 0)) throw FlowError(3581, at, "chain: a stage's node capacitance must be positive");
+        c.cap[k] = held[k];
       }
       m.chains.push_back(c);
     } else if (key == "table") {

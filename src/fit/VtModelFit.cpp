@@ -5,6 +5,7 @@
 #include <map>
 #include <set>
 
+#include "cell/StagePath.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -48,26 +49,33 @@ std::vector<StageChain> VtModelFit::chainsOf(const CellModel& cell) {
       c.label = arcKey(a.relatedPin, a.pin, a.when) + (rises ? " rise" : " fall");
       c.outputRises = rises;
       c.inputRises = inputRisesFor(a, rises);
-      c.stages = c.inputRises == rises ? 2 : 1;
-      // Starting widths from the netlist: the output's devices gated by the
-      // related pin (one stage) or by internal nodes (two); the first stage's,
-      // devices gated by the related pin.
-      double wn = 0, wp = 0, wn0 = 0, wp0 = 0;
-      for (const auto& t : cell.netlist.transistors) {
-        bool onOutput = t.drain == a.pin || t.source == a.pin;
-        bool byRelated = t.gate == a.relatedPin;
-        if (onOutput && (c.stages == 1 ? byRelated : !inputs.count(t.gate))) (t.isPmos() ? wp : wn) += t.w;
-        if (c.stages == 2 && byRelated && !onOutput) (t.isPmos() ? wp0 : wn0) += t.w;
-      }
+      const bool inverting = c.inputRises != rises;
+      StagePath path = findStagePath(cell, a.relatedPin, a.pin, inverting, StageChain::kMaxStages);
+      c.stages = path.stages() > 0 ? int(path.stages()) : (inverting ? 1 : 2);
       const int last = c.stages - 1;
-      c.wn[last] = wn > 0 ? wn : 1e-6;
-      c.wp[last] = wp > 0 ? wp : 1e-6;
-      if (c.stages == 2) {
-        c.wn[0] = wn0 > 0 ? wn0 : 0.42e-6;
-        c.wp[0] = wp0 > 0 ? wp0 : 1e-6;
-        // The second stage's gates (about 1.5 fF per um of gate width): held, not fitted.
-        c.cap[0] = 1.5e-15 * (c.wn[last] + c.wp[last]) / 1e-6;
+      // Starting widths from the netlist: per stage, the devices of its
+      // channel-connected group that the stage before drives.  Without a
+      // path: the output's devices gated by the related pin (one stage) or
+      // by internal nodes (two), the first of two the related pin's.
+      for (int k = 0; k <= last; ++k) {
+        double wn = 0, wp = 0;
+        if (path.stages() > 0) {
+          for (const Transistor* t : stageDevices(cell, a.relatedPin, path, size_t(k))) (t->isPmos() ? wp : wn) += t->w;
+        } else {
+          for (const auto& t : cell.netlist.transistors) {
+            bool onOutput = t.drain == a.pin || t.source == a.pin;
+            bool byRelated = t.gate == a.relatedPin;
+            bool mine = k == last ? onOutput && (c.stages == 1 ? byRelated : !inputs.count(t.gate))
+                                  : byRelated && !onOutput;
+            if (mine) (t.isPmos() ? wp : wn) += t.w;
+          }
+        }
+        c.wn[k] = wn > 0 ? wn : (k == last ? 1e-6 : 0.42e-6);
+        c.wp[k] = wp > 0 ? wp : 1e-6;
       }
+      // An earlier stage's node: the next stage's gates (about 1.5 fF per um
+      // of gate width), held, not fitted.
+      for (int k = 0; k < last; ++k) c.cap[k] = 1.5e-15 * (c.wn[k + 1] + c.wp[k + 1]) / 1e-6;
       c.cap[last] = 1e-15 * std::max(1.0, (c.wn[last] + c.wp[last]) / 1e-6);
       c.miller = 0.2e-15 * std::max(1.0, (c.wn[last] + c.wp[last]) / 1e-6);
       out.push_back(c);

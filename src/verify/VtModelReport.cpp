@@ -235,18 +235,22 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     lawRow("nfet_01v8", "cell tables", m.nmos);
     lawRow("pfet_01v8_hvt", "sweeps", m.pmosSweep);
     lawRow("pfet_01v8_hvt", "cell tables", m.pmos);
-    detail += "\nChains (one per arc and output edge; widths effective, um; capacitances fF):\n\n"
-              "| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |\n"
-              "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    detail += "\nChains (one per arc and output edge; stages from the netlist's channel-connected groups; widths "
+              "effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / "
+              "C (held)):\n\n"
+              "| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |\n"
+              "|---|---|---|---|---|---|---|---|\n";
     for (const auto& c : m.chains) {
       int last = c.stages - 1;
+      std::string earlier;
+      for (int k = last - 1; k >= 0; --k)
+        earlier += (earlier.empty() ? "" : "; ") + formatNumber("%.3g", c.wn[k] * 1e6) + " / " +
+                   formatNumber("%.3g", c.wp[k] * 1e6) + " / " + formatNumber("%.1f", c.dvt[k] * 1e3) + " / " +
+                   formatNumber("%.3g", c.cap[k] * 1e15);
       detail += "| " + c.label + " | " + std::to_string(c.stages) + " | " + formatNumber("%.3g", c.wn[last] * 1e6) + " | " +
                 formatNumber("%.3g", c.wp[last] * 1e6) + " | " + formatNumber("%.3g", c.cap[last] * 1e15) + " | " +
-                formatNumber("%.3g", c.miller * 1e15) + " | " + formatNumber("%.1f", c.dvt * 1e3) + " | " +
-                (c.stages == 2 ? formatNumber("%.3g", c.wn[0] * 1e6) + " | " + formatNumber("%.3g", c.wp[0] * 1e6) + " | " +
-                                     formatNumber("%.1f", c.dvtFirst * 1e3) + " | " + formatNumber("%.3g", c.cap[0] * 1e15)
-                               : std::string("- | - | - | -")) +
-                " |\n";
+                formatNumber("%.3g", c.miller * 1e15) + " | " + formatNumber("%.1f", c.dvt[last] * 1e3) + " | " +
+                (earlier.empty() ? std::string("-") : earlier) + " |\n";
     }
     size_t excluded = 0, complete = 0, total = 0;
     for (const auto& t : m.tables) {

@@ -18,7 +18,10 @@ const char* kPlan =
 
 TEST(VtPlan, ReadsTheLabPlanAndItsHeldOutPoints) {
   VtPlan p = VtPlanReader::read(test::sourceDir() + "/corners/lab-vt.plan");
-  EXPECT_EQ(p.fitTemps, (std::vector<double>{-40, 0, 25, 85, 125}));
+  // The five fit temperatures, and -30 and -10 C about the held-out
+  // -20 C (docs/vt-model.md, "Two more cold fit temperatures").
+  EXPECT_EQ(p.fitTemps, (std::vector<double>{-40, -30, -10, 0, 25, 85, 125}));
+  EXPECT_EQ(p.heldOutTemps, (std::vector<double>{-20, 50, 100}));
   EXPECT_EQ(p.heldOutPoints().size(), p.heldOutVdds.size() * p.heldOutTemps.size());
   EXPECT_EQ(p.heldOutPoints().size(), 18u);
   // Below 1 V the fit VDDs are 0.05 V apart or closer (the bar).

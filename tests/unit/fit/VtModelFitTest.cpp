@@ -46,6 +46,25 @@ void expectWithin(double got, double want, double rel, const std::string& what) 
   EXPECT_LE(std::fabs(got - want), rel * std::fabs(want)) << what << ": got " << got << ", want " << want;
 }
 
+// A chain's own tables over (VDD, T, slew, load); slews follow the stage's
+// own speed, as the plan's scaled axes do.
+std::vector<StageSample> ownTables(const StageChain& chain, const DeviceLaw& n, const DeviceLaw& p,
+                                   const std::vector<double>& vdds, const std::vector<double>& slewsPs,
+                                   const std::vector<double>& loadsFf) {
+  StageSimulator sim(n, p, Thresholds{});
+  std::vector<StageSample> samples;
+  for (double vdd : vdds)
+    for (double t : {-40.0, 25.0, 125.0})
+      for (double slewPs : slewsPs)
+        for (double loadFf : loadsFf) {
+          double slew = slewPs * 1e-12 * 1.8 / vdd * std::exp(2.0 * (1.0 - vdd));
+          StageResult r = sim.run(chain, vdd, t, slew, loadFf * 1e-15);
+          EXPECT_TRUE(r.ok) << vdd << " V " << t << " C";
+          samples.push_back({0, vdd, t, slew, loadFf * 1e-15, r.delay, r.transition});
+        }
+  return samples;
+}
+
 TEST(CubicSpline, NotAKnotHoldsACubicAndExtendsByALine) {
   std::vector<double> x = {-40, 0, 25, 85, 125};
   auto f = [](double t) { return 1 + 0.02 * t - 3e-4 * t * t + 2e-6 * t * t * t; };
@@ -128,25 +147,14 @@ TEST(StageFit, ChainRecoveredFromItsOwnTables) {
   known.wp[0] = 3e-6;
   known.cap[0] = 2.5e-15;
   known.miller = 0.6e-15;
-  known.dvt = 0.02;
-  StageSimulator sim(n, p, th);
-  std::vector<StageSample> samples;
-  for (double vdd : {0.45, 0.6, 0.9, 1.3, 1.8})
-    for (double t : {-40.0, 25.0, 125.0})
-      for (double slewPs : {10.0, 100.0, 1000.0})
-        for (double loadFf : {1.0, 10.0, 80.0}) {
-          // Slews follow the stage's own speed, as the plan's scaled axes do.
-          double speed = 1.8 / vdd * std::exp(2.0 * (1.0 - vdd));
-          StageResult r = sim.run(known, vdd, t, slewPs * 1e-12 * speed, loadFf * 1e-15);
-          ASSERT_TRUE(r.ok) << vdd << " V " << t << " C";
-          samples.push_back({0, vdd, t, slewPs * 1e-12 * speed, loadFf * 1e-15, r.delay, r.transition});
-        }
+  known.dvt[0] = 0.02;
+  std::vector<StageSample> samples = ownTables(known, n, p, {0.45, 0.6, 0.9, 1.3, 1.8}, {10, 100, 1000}, {1, 10, 80});
   std::vector<StageChain> chains = {known};
   chains[0].wn[0] *= 1.3;
   chains[0].wp[0] *= 0.8;
   chains[0].cap[0] *= 0.6;
   chains[0].miller *= 1.5;
-  chains[0].dvt = 0;
+  chains[0].dvt[0] = 0;
   DeviceLaw nFit = n, pFit = p;
   FitSummary s = StageFit::fit(nFit, pFit, chains, samples, th, 2, false);
   EXPECT_LT(s.rms, 1e-4);
@@ -154,7 +162,86 @@ TEST(StageFit, ChainRecoveredFromItsOwnTables) {
   expectWithin(chains[0].wp[0], known.wp[0], 0.01, "wp");
   expectWithin(chains[0].cap[0], known.cap[0], 0.01, "C_out");
   expectWithin(chains[0].miller, known.miller, 0.01, "C_miller");
-  expectWithin(chains[0].dvt, known.dvt, 0.01, "dV_T");
+  expectWithin(chains[0].dvt[0], known.dvt[0], 0.01, "dV_T");
+}
+
+TEST(StageModel, ThreeStagesInvertAndHoldTheirIntegrationError) {
+  const DeviceLaw n = knownNmos(), p = knownPmos();
+  Thresholds th;
+  StageChain c;
+  c.stages = 3;
+  c.inputRises = true;
+  c.outputRises = false;   // odd: the output falls as the input rises
+  for (int k = 0; k < 3; ++k) {
+    c.wn[k] = 0.42e-6 * (k + 1);
+    c.wp[k] = 0.84e-6 * (k + 1);
+    c.cap[k] = 1.5e-15 * (k + 1);
+  }
+  StageChain one = c;   // the last stage alone
+  one.stages = 1;
+  one.wn[0] = c.wn[2];
+  one.wp[0] = c.wp[2];
+  one.cap[0] = c.cap[2];
+  StageSimulator sim(n, p, th), fine(n, p, th);
+  fine.tolerance = sim.tolerance / 2000;
+  for (auto [vdd, slew] : {std::pair<double, double>{1.8, 50e-12}, {0.3, 2e-4}}) {
+    StageResult r = sim.run(c, vdd, 25, slew, 5e-15), f = fine.run(c, vdd, 25, slew, 5e-15);
+    ASSERT_TRUE(r.ok && f.ok) << vdd << " V: " << r.why << " " << f.why;
+    // A delay is judged against max(|delay|, 0.1 slew) (reports/vt-model.md):
+    // under the 0.2 ms ramp the trip point's time carries the step's error
+    // (2e-8 s of a 2 us delay, 8e-5 of the ramp, measured; two stages 1.4e-8 s).
+    EXPECT_NEAR(r.delay, f.delay, 1e-3 * std::max(std::fabs(f.delay), 0.1 * slew)) << vdd;
+    EXPECT_NEAR(r.transition, f.transition, 1e-3 * f.transition) << vdd;
+  }
+  // Under a fast ramp each stage adds its own delay.
+  StageResult three = sim.run(c, 1.8, 25, 50e-12, 5e-15), last = sim.run(one, 1.8, 25, 50e-12, 5e-15);
+  ASSERT_TRUE(three.ok && last.ok);
+  EXPECT_GT(three.delay, 2 * last.delay);
+  // The near-threshold edge under a 0.2 ms ramp is the stiff one: the
+  // implicit method (three nodes) took it over.
+  sim.steps = 0;
+  ASSERT_TRUE(sim.run(c, 0.3, 25, 2e-4, 5e-15).ok);
+  EXPECT_GT(sim.steps, StageSimulator::kExplicitSteps);
+  // The wrong sense for three stages is no edge at all.
+  StageChain wrong = c;
+  wrong.outputRises = true;
+  EXPECT_FALSE(sim.run(wrong, 1.8, 25, 50e-12, 5e-15).ok);
+}
+
+TEST(StageFit, ThreeStageChainRecoveredFromItsOwnTables) {
+  const DeviceLaw n = knownNmos(), p = knownPmos();
+  Thresholds th;
+  StageChain known;
+  known.label = "S->X fall";
+  known.stages = 3;
+  known.inputRises = true;
+  known.outputRises = false;
+  const double wn[3] = {0.42e-6, 0.42e-6, 0.65e-6}, wp[3] = {0.42e-6, 0.84e-6, 1e-6};
+  for (int k = 0; k < 3; ++k) {
+    known.wn[k] = wn[k];
+    known.wp[k] = wp[k];
+    known.cap[k] = 1.2e-15;
+    known.dvt[k] = 0.01 * (k + 1);
+  }
+  known.miller = 0.4e-15;
+  std::vector<StageSample> samples = ownTables(known, n, p, {0.5, 0.9, 1.3, 1.8}, {10, 300, 3000}, {1, 10, 60});
+  std::vector<StageChain> chains = {known};
+  for (int k = 0; k < 3; ++k) {
+    chains[0].wn[k] *= 1.15;
+    chains[0].wp[k] *= 0.9;
+    chains[0].dvt[k] = 0;
+  }
+  chains[0].cap[2] *= 0.8;
+  DeviceLaw nFit = n, pFit = p;
+  FitSummary s = StageFit::fit(nFit, pFit, chains, samples, th, 2, false);
+  EXPECT_LT(s.rms, 1e-4);
+  for (int k = 0; k < 3; ++k) {
+    std::string st = " stage " + std::to_string(k);
+    expectWithin(chains[0].wn[k], known.wn[k], 0.01, "wn" + st);
+    expectWithin(chains[0].wp[k], known.wp[k], 0.01, "wp" + st);
+  }
+  expectWithin(chains[0].cap[2], known.cap[2], 0.01, "C_out");
+  expectWithin(chains[0].miller, known.miller, 0.01, "C_miller");
 }
 
 TEST(StageModel, AnInverterSlowsWithLoadAndTowardThreshold) {

@@ -186,6 +186,39 @@ TEST(VtModel, TheModelFileReadsBackTheSamePredictions) {
   EXPECT_THROW(VtModelFile::parse("cell\tx\nbogus\t1\n", "bad.vtm"), FlowError);
 }
 
+TEST(VtModel, TheModelFileKeepsEveryStageOfALongChain) {
+  VtCellModel m = syntheticInverter();
+  StageChain& c = m.chains[0];   // A->Y rise, made three stages (odd: still inverting)
+  c.stages = 3;
+  for (int k = 0; k < 3; ++k) {
+    c.wn[k] = 0.4e-6 + 0.1e-6 * k;
+    c.wp[k] = 0.9e-6 + 0.2e-6 * k;
+    c.cap[k] = 1.1e-15 + 0.3e-15 * k;
+    c.dvt[k] = 0.01 * k - 0.005;
+  }
+  std::string text = VtModelFile::toText(m);
+  VtCellModel back = VtModelFile::parse(text, "three.vtm");
+  ASSERT_EQ(back.chains.size(), m.chains.size());
+  const StageChain& b = back.chains[0];
+  ASSERT_EQ(b.stages, 3);
+  for (int k = 0; k < 3; ++k) {
+    EXPECT_NEAR(b.wn[k], c.wn[k], 1e-6 * c.wn[k]) << k;
+    EXPECT_NEAR(b.wp[k], c.wp[k], 1e-6 * c.wp[k]) << k;
+    EXPECT_NEAR(b.cap[k], c.cap[k], 1e-6 * c.cap[k]) << k;
+    EXPECT_NEAR(b.dvt[k], c.dvt[k], 1e-9) << k;
+  }
+  // A chain line with a held capacitance missing, or five stages, is an error.
+  size_t at = text.find("chain\tA->Y rise");
+  ASSERT_NE(at, std::string::npos);
+  std::string line = text.substr(at, text.find('\n', at) - at);
+  std::string noHeld = text;
+  noHeld.replace(at, line.size(), line.substr(0, line.rfind('\t')));
+  EXPECT_THROW(VtModelFile::parse(noHeld, "held.vtm"), FlowError);
+  std::string five = text;
+  five.replace(at, line.size(), "chain\tA->Y rise\t0\t1\t5\t" + line.substr(line.find("\t3\t") + 3));
+  EXPECT_THROW(VtModelFile::parse(five, "five.vtm"), FlowError);
+}
+
 TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
   VtCellModel m = syntheticInverter();
   std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-test";

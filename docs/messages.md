@@ -564,9 +564,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3568 | src/fit/VtModel.cpp |  needs  …  fields |
 | JS-3569 | src/fit/VtModel.cpp | thresholds needs 7 numbers |
 | JS-3570 | src/fit/VtModel.cpp | : wrong parameter count |
-| JS-3571 | src/fit/VtModel.cpp | a chain has 1 or 2 stages |
+| JS-3571 | src/fit/VtModel.cpp | a chain has 1 to  …  stages |
 | JS-3572 | src/fit/VtModel.cpp | chain: wrong parameter count |
-| JS-3573 | src/fit/VtModel.cpp | chain: the first stage's capacitance must be positive |
+| JS-3573 | src/fit/VtModel.cpp | chain: one node capacitance per stage before the last |
 | JS-3574 | src/fit/VtModel.cpp | measured: no such table or point |
 | JS-3575 | src/fit/VtModel.cpp | measured: wrong entry count |
 | JS-3576 | src/fit/VtModel.cpp | excluded: no such table |
@@ -574,3 +574,4 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3578 | src/fit/VtModel.cpp | unknown record ' … ' |
 | JS-3579 | src/fit/VtModel.cpp | incomplete model file (cell, fit points, kit axes and chains are required) |
 | JS-3580 | src/fit/VtModel.cpp | table  …  names a chain or partner that is not there |
+| JS-3581 | src/fit/VtModel.cpp | chain: a stage's node capacitance must be positive |

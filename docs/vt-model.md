@@ -59,9 +59,18 @@ a power, times (T/T0)^−μ and (1 + λ V_ds).
 
 ## M2: the simulated stages
 
-Per arc and output edge a **chain** of inverting stages (`StageChain`): one when
-the output moves against the input (negative unate), two when with it (positive
-unate; an edge arc by its output edge). Each node obeys
+Per arc and output edge a **chain** of inverting stages (`StageChain`), as many
+as the netlist has between the related pin and the output (`cell/StagePath`):
+a stage is a channel-connected group of transistors (nets joined through drain
+and source, the supplies not joining), driven by the nets at its gates; the
+chain is the shortest path of such stages with the parity of the edge (odd when
+the output moves against the input), at most four. inputiso0p_1's `SLEEP` and
+inputiso1n_1's `SLEEP_B` reach the output through three stages (inverter, nand
+or nor, output inverter), the latch's `SLEEP_B` through three for a falling
+`Q` and four for a rising one (through the enable's second inverter); without
+the netlist's path, one stage when the output moves against the input and two
+when with it, as before. The starting widths of a stage are those of the
+devices of its group that the stage before drives. Each node obeys
 
     (C_node + C_load + C_m) dV/dt = W_p I_p(V_in(t), V) − W_n I_n(V_in(t), V) + C_m dV_in/dt
 
@@ -82,11 +91,11 @@ light loads) for isobufsrc_4.
 
 **Fitted per chain**: effective widths of the last stage (W_n, W_p), its own
 capacitance and C_m, a threshold shift of its driving device (stacks, body
-effect), and for two stages the first stage's W_n, W_p and the threshold shift
-of its driving device. The first stage's node capacitance is held at 1.5 fF per
-µm of the second stage's starting widths: only its ratio to the first stage's
-widths sets that stage's speed, and fitted together the pair wandered off (to
-0.06 µm and 0.16 fF for isobufsrc_4).
+effect), and for each earlier stage its W_n, W_p and the threshold shift of its
+driving device. An earlier stage's node capacitance is held at 1.5 fF per µm of
+the next stage's starting widths: only its ratio to the stage's widths sets that
+stage's speed, and fitted together the pair wandered off (to 0.06 µm and
+0.16 fF for isobufsrc_4).
 **Shared**: the two device laws but β (the widths carry it). First the chains
 with the sweeps' laws, then all together, Levenberg–Marquardt on the residuals
 below at every other index entry (ends kept) of every fit point.
