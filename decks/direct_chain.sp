@@ -8,7 +8,7 @@
 * transistors only.
 
 * Models and cells (netlist: {{NETLIST}})
-.lib "{{MODEL_LIB}}" {{PROCESS}}
+{{MODEL_CARDS}}
 .option scale=1e-6
 .temp {{TEMP}}
 {{SUBCKTS}}

@@ -7,7 +7,7 @@
 * characterisation loop (decks/timing.sp).
 
 * Models and cell (netlist: {{NETLIST}})
-.lib "{{MODEL_LIB}}" {{PROCESS}}
+{{MODEL_CARDS}}
 .option scale=1e-6
 .temp {{TEMP}}
 {{SUBCKT}}

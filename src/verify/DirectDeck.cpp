@@ -9,6 +9,7 @@
 
 #include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
+#include "sim/ModelCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -168,11 +169,14 @@ DirectDeck::DirectDeck(std::string netlist, std::string modelLib, std::string ca
       cacheDir_(std::move(cacheDir)),
       modelIdentity_(std::move(modelIdentity)) {}
 
-std::string DirectDeck::seeded(std::string deck) const {
-  if (seed_ == 0) return deck;
-  size_t at = deck.find("\n.lib ");
-  if (at == std::string::npos) throw FlowError(2240, "direct deck", "no .lib line to seed");
-  return deck.insert(at + 1, ".option seed=" + std::to_string(seed_) + "\n");
+std::string DirectDeck::modelCards(const std::vector<const Subckt*>& subckts, const std::string& section) const {
+  // A seeded (Monte Carlo) deck loads the whole section: which files are
+  // loaded decides the order of the kit's random draws.
+  if (seed_ != 0) return ".option seed=" + std::to_string(seed_) + "\n" + ModelCards::wholeSection(modelLib_, section);
+  std::set<std::string> devices;
+  for (const Subckt* s : subckts)
+    for (const auto& t : s->transistors) devices.insert(t.model);
+  return ModelCards::forDevices(modelLib_, section, devices);
 }
 
 double DirectDeck::firstWindow(double ramp, double load) { return 1e-9 + 2 * ramp + 3e4 * load; }
@@ -218,14 +222,14 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
   dut += " " + cell.name;
 
   TemplateText t = TemplateText::load("direct_point.sp");
-  return seeded(t.fill({{"CELL", cell.name},
+  return t.fill({{"CELL", cell.name},
                  {"ARC", arc.label()},
                  {"SLEW", num(point.slew)},
                  {"LOAD", num(point.load)},
                  {"PROCESS", corner.process},
                  {"TEMP", num(temp)},
                  {"NETLIST", netlist_},
-                 {"MODEL_LIB", modelLib_},
+                 {"MODEL_CARDS", modelCards({&sub}, corner.process)},
                  {"SUBCKT", chop(sub.text)},
                  {"SUPPLIES", chop(supplyLines({&cell}, corner, vdd))},
                  {"RELATED", arc.relatedPin},
@@ -243,7 +247,7 @@ std::string DirectDeck::pointDeck(const CellModel& cell, const DirectPoint& poin
                  {"IN_EDGE", arc.inputRises ? "RISE" : "FALL"},
                  {"T_OPEN", num(tEdge)},
                  {"T_LAST", num(tstop - tstep)},
-                 {"RESULT_FILE", resultFile}}));
+                 {"RESULT_FILE", resultFile}});
 }
 
 DirectResult DirectDeck::runPoint(const CellModel& cell, const DirectPoint& point, const Corner& corner,
@@ -275,7 +279,11 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
   std::string subckts, instances, measures, collect, columns;
   models = chainModels(chain);
   std::vector<const CellModel*> ptrs;
-  for (const auto& m : models) ptrs.push_back(&m);
+  std::vector<const Subckt*> netlists;
+  for (const auto& m : models) {
+    ptrs.push_back(&m);
+    netlists.push_back(&m.netlist);
+  }
   for (size_t k = 0; k < chain.stages.size(); ++k) {
     const ChainStage& st = chain.stages[k];
     const CellModel& m = models[k];
@@ -308,7 +316,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
   double tstep = window / kStepsPerWindow, tstop = kTEdge + window;
   std::string output = "out";
   TemplateText t = TemplateText::load("direct_chain.sp");
-  return seeded(t.fill({{"CHAIN", chain.name},
+  return t.fill({{"CHAIN", chain.name},
                  {"SLEW", num(slew)},
                  {"INPUT", "in"},
                  {"LOAD", num(load)},
@@ -316,7 +324,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
                  {"PROCESS", corner.process},
                  {"TEMP", num(temp)},
                  {"NETLIST", netlist_},
-                 {"MODEL_LIB", modelLib_},
+                 {"MODEL_CARDS", modelCards(netlists, corner.process)},
                  {"SUBCKTS", chop(subckts)},
                  {"SUPPLIES", chop(supplies)},
                  {"T_EDGE", num(kTEdge)},
@@ -332,7 +340,7 @@ std::string DirectDeck::chainDeck(const ChainSpec& chain, bool inputRises, doubl
                  {"T_LAST", num(tstop - tstep)},
                  {"COLLECT", chop(collect)},
                  {"RESULT_FILE", resultFile},
-                 {"COLUMNS", columns}}));
+                 {"COLUMNS", columns}});
 }
 
 ChainDirectResult DirectDeck::runChain(const ChainSpec& chain, bool inputRises, double slew, double load,

@@ -96,13 +96,15 @@ public:
   std::vector<CellModel> chainModels(const ChainSpec& chain) const;
   const std::string& netlist() const { return netlist_; }
   // Monte Carlo (issue 15): a non-zero seed puts `.option seed=<seed>` ahead
-  // of the .lib line of every deck, so the kit's agauss draws repeat.
+  // of the model cards of every deck (the whole section), so the kit's agauss
+  // draws repeat.
   void setSeed(unsigned seed) { seed_ = seed; }
 
 private:
   std::string netlist_, modelLib_, cacheDir_, modelIdentity_;
   unsigned seed_ = 0;
-  std::string seeded(std::string deck) const;
+  // The model cards for the devices of these subcircuits (sim/ModelCards).
+  std::string modelCards(const std::vector<const Subckt*>& subckts, const std::string& section) const;
 };
 
 }  // namespace js

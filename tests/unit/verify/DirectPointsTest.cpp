@@ -139,7 +139,7 @@ TEST(DirectDeck, OnePointDeckHasTempFixedSuppliesAndNoLoop) {
   cell.arcs = nandModel().arcs;
   DirectPoint p{DirectPointGenerator::arcsOf(cell)[0], 0.1e-9, 5e-15};
   Thresholds th;
-  DirectDeck deck(copy, "/models/sky130.lib.spice", "/nowhere", "id");
+  DirectDeck deck(copy, test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice", "/nowhere", "id");
   std::string d = deck.pointDeck(cell, p, hot, th, 2e-9);
   EXPECT_NE(d.find(".temp 100\n"), std::string::npos);
   EXPECT_NE(d.find("w=1.23e+06u"), std::string::npos);

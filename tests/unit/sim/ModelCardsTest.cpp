@@ -1,0 +1,73 @@
+// The model cards of a direct deck: the section's continuous files that define
+// the cell's devices, and the same edge as with the whole section.
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "TestSupport.h"
+#include "cell/FunctionExtractor.h"
+#include "corner/Corner.h"
+#include "flow/FlowPaths.h"
+#include "sim/ModelCards.h"
+#include "sim/RunCache.h"
+#include "util/Error.h"
+#include "verify/DirectDeck.h"
+#include "verify/DirectPoints.h"
+
+namespace js {
+namespace {
+
+std::string combinedLib() { return test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
+
+TEST(ModelCards, TheCellsFetsLoadTheirOwnFilesOnly) {
+  std::string cards =
+      ModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
+  EXPECT_EQ(cards.find(".lib "), std::string::npos) << cards;
+  EXPECT_NE(cards.find("/continuous/models_fet.spice\""), std::string::npos) << cards;
+  EXPECT_NE(cards.find("/continuous/parameters_fet_tt.spice\""), std::string::npos) << cards;
+  EXPECT_NE(cards.find("/continuous/models_global.spice\""), std::string::npos) << cards;
+  EXPECT_NE(cards.find(".param MC_MM_SWITCH=0"), std::string::npos) << cards;
+  EXPECT_EQ(cards.find("models_bjt"), std::string::npos) << cards;
+  EXPECT_EQ(cards.find("corners/tt.spice"), std::string::npos) << cards;
+  // Another section's parameters.
+  std::string ss = ModelCards::forDevices(combinedLib(), "ss", {"sky130_fd_pr__nfet_01v8"});
+  EXPECT_NE(ss.find("/continuous/parameters_fet_ss.spice\""), std::string::npos) << ss;
+  // The latch's special_nfet_01v8 is a discrete legacy model: the whole section.
+  EXPECT_EQ(ModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"}),
+            ".lib \"" + combinedLib() + "\" tt");
+  EXPECT_THROW(ModelCards::forDevices(combinedLib(), "nokit", {"sky130_fd_pr__nfet_01v8"}), FlowError);
+}
+
+TEST(ModelCardsRun, TheSameEdgeAsTheWholeSection) {
+  // One direct point of clkinvkapwr_2 at 0.9 V, -40 C with the cell's cards,
+  // and again with the whole section (a seeded deck loads it; tt draws no
+  // random numbers): the same delay and transition.
+  FlowPaths paths = FlowPaths::fromEnvironment(test::testCache());
+  DirectDeck deck(paths.netlist(), paths.modelLib(), paths.cacheDir, RunCache::modelIdentity(paths.modelDir()));
+  DirectDeck whole = deck;
+  whole.setSeed(1);
+  CellModel inv = makeCellModel(NetlistReader::readCell(paths.netlist(), "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"));
+  Corner c = CornerReader::parse("name = cards\nprocess = tt\nvdd = 0.9\ntemperature = -40\nkit_corner = tt_025C_1v80\n",
+                                 "cards.corner");
+  SettledOutputs settled;   // Y = !A, as the function deck finds it
+  settled.inputs = {"A"};
+  settled.outputs = {"Y"};
+  settled.level["Y"] = {{1, 0}, {1, 0}};
+  FunctionExtractor::classify(inv, settled);
+  Thresholds th;
+  std::vector<DirectArc> arcs = DirectPointGenerator::arcsOf(inv);
+  ASSERT_EQ(arcs.size(), 2u);   // A rise, A fall
+  for (const DirectArc& arc : arcs) {
+    DirectPoint p{arc, 2e-9, 5e-15};
+    ASSERT_EQ(deck.pointDeck(inv, p, c, th, 1e-8).find(".lib "), std::string::npos);
+    ASSERT_NE(whole.pointDeck(inv, p, c, th, 1e-8).find(".lib "), std::string::npos);
+    DirectResult a = deck.runPoint(inv, p, c, th), b = whole.runPoint(inv, p, c, th);
+    ASSERT_TRUE(a.ok() && b.ok()) << a.status << " " << b.status;
+    EXPECT_NEAR(a.delay, b.delay, 1e-6 * std::fabs(b.delay)) << arc.label();
+    EXPECT_NEAR(a.transition, b.transition, 1e-6 * b.transition) << arc.label();
+    EXPECT_GT(a.delay, 1e-10) << arc.label();   // 0.9 V, cold: a real edge, not a zero
+  }
+}
+
+}  // namespace
+}  // namespace js

@@ -417,7 +417,6 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2231 | src/liberty/OcvSigmaWriter.cpp |   …  group never closes |
 | JS-2232 | src/liberty/OcvSigmaWriter.cpp |   …  without index_1, index_2 or a known template |
 | JS-2233 | src/liberty/OcvSigmaWriter.cpp | liberty … no library group |
-| JS-2240 | src/verify/DirectDeck.cpp | direct deck … no .lib line to seed |
 | JS-2241 | src/app/McPocvPart.cpp | a rise or fall path is missing |
 | JS-2242 | src/app/McPocvPart.cpp | no lab Liberty there (run make lab first) |
 | JS-2243 | src/app/McPocvPart.cpp | the POCV part is for the lab-nominal corner |
@@ -467,6 +466,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
+| JS-2470 | src/sim/ModelCards.cpp | no .lib section ' … ' |
+| JS-2471 | src/sim/ModelCards.cpp | model library unreadable |
 | JS-3000 | src/corner/IndexAxes.cpp | cannot read the axes file (make choose-grid writes it) |
 | JS-3001 | src/corner/IndexAxes.cpp | ' … ' is not a number |
 | JS-3002 | src/corner/IndexAxes.cpp | ' … ' needs  …  value(s) |
