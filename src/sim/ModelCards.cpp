@@ -61,6 +61,29 @@ std::set<std::string> definedIn(const std::string& path) {
 }
 
 bool isContinuous(const std::string& path) { return path.find("/continuous/") != std::string::npos; }
+std::string baseName(const std::string& path) { return path.substr(path.rfind('/') + 1); }
+// The kit's discrete models come one device to a file family,
+// sky130_fd_pr__<device>__<corner>.pm3.spice beside its __mismatch.corner.spice.
+bool isDeviceFile(const std::string& path) { return baseName(path).rfind("sky130_fd_pr__", 0) == 0; }
+
+// The files a section loads, in order: an include that is not a device file
+// nor a continuous one is followed into its own includes (corners/tt.spice,
+// all.spice); device files are listed unread.
+void flatten(const std::string& path, std::vector<std::string>& out, int depth) {
+  if (isContinuous(path) || isDeviceFile(path) || depth > 8) {
+    out.push_back(path);
+    return;
+  }
+  std::string text;
+  if (!readFile(path, text)) return;
+  for (const auto& raw : split(text, '\n')) {
+    std::vector<std::string> w = splitWhitespace(raw);
+    if (w.size() < 2 || w[0] != ".include") continue;
+    std::string f = w[1];
+    if (f.size() >= 2 && (f.front() == '"' || f.front() == '\'')) f = f.substr(1, f.size() - 2);
+    flatten(f[0] == '/' ? f : dirOf(path) + "/" + f, out, depth + 1);
+  }
+}
 
 }  // namespace
 
@@ -71,16 +94,23 @@ std::string ModelCards::wholeSection(const std::string& modelLib, const std::str
 std::string ModelCards::forDevices(const std::string& modelLib, const std::string& section,
                                    const std::set<std::string>& devices) {
   Section s = readSection(modelLib, section);
+  std::vector<std::string> files;
+  for (const auto& f : s.includes) flatten(f, files, 0);
   std::set<std::string> missing = devices;
   std::vector<std::string> keep;
-  for (const auto& f : s.includes) {
-    if (!isContinuous(f)) continue;
-    std::string name = f.substr(f.rfind('/') + 1);
-    bool defines = false;
-    for (const auto& d : definedIn(f))
-      if (devices.count(d)) defines = true, missing.erase(d);
-    // Parameter files and the global models are read by every device's cards.
-    if (defines || name.rfind("parameters", 0) == 0 || name == "models_global.spice") keep.push_back(f);
+  for (const auto& f : files) {
+    const std::string name = baseName(f);
+    bool wanted = false;
+    if (isContinuous(f)) {
+      for (const auto& d : definedIn(f))
+        if (devices.count(d)) wanted = true, missing.erase(d);
+      // Parameter files and the global models are read by every device's cards.
+      if (name.rfind("parameters", 0) == 0 || name == "models_global.spice") wanted = true;
+    } else if (isDeviceFile(f)) {
+      for (const auto& d : devices)
+        if (name.rfind(d + "__", 0) == 0) wanted = true, missing.erase(d);
+    }
+    if (wanted) keep.push_back(f);
   }
   if (!missing.empty()) return wholeSection(modelLib, section);
   std::string out = "* The cards of section " + section + " of " + modelLib + " that define the cell's devices\n";

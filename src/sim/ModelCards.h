@@ -3,9 +3,10 @@
 // of the kit, discrete legacy models included: 6-7 s of ngspice's time before
 // the first step (measured; the continuous FET models alone load in 0.2 s),
 // which a one-point direct deck pays once per point.  When every device a
-// cell uses is defined in the section's continuous model files, the cards are
-// the section's own parameters and includes, less the files that define no
-// such device; else the whole section, as before.
+// cell uses is defined in the section's continuous model files or has its own
+// discrete file family there (sky130_fd_pr__<device>__*.spice, the latch's
+// special_nfet_01v8), the cards are the section's own parameters and
+// includes, less the files that define no such device; else the whole section.
 #pragma once
 #include <set>
 #include <string>
