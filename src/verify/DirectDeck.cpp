@@ -9,7 +9,7 @@
 
 #include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
-#include "sim/ModelCards.h"
+#include "verify/DirectModelCards.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/TemplateText.h"
@@ -172,11 +172,11 @@ DirectDeck::DirectDeck(std::string netlist, std::string modelLib, std::string ca
 std::string DirectDeck::modelCards(const std::vector<const Subckt*>& subckts, const std::string& section) const {
   // A seeded (Monte Carlo) deck loads the whole section: which files are
   // loaded decides the order of the kit's random draws.
-  if (seed_ != 0) return ".option seed=" + std::to_string(seed_) + "\n" + ModelCards::wholeSection(modelLib_, section);
+  if (seed_ != 0) return ".option seed=" + std::to_string(seed_) + "\n" + DirectModelCards::wholeSection(modelLib_, section);
   std::set<std::string> devices;
   for (const Subckt* s : subckts)
     for (const auto& t : s->transistors) devices.insert(t.model);
-  return ModelCards::forDevices(modelLib_, section, devices);
+  return DirectModelCards::forDevices(modelLib_, section, devices);
 }
 
 double DirectDeck::firstWindow(double ramp, double load) { return 1e-9 + 2 * ramp + 3e4 * load; }

@@ -1,4 +1,4 @@
-#include "sim/ModelCards.h"
+#include "verify/DirectModelCards.h"
 
 #include <map>
 #include <mutex>
@@ -87,11 +87,11 @@ void flatten(const std::string& path, std::vector<std::string>& out, int depth) 
 
 }  // namespace
 
-std::string ModelCards::wholeSection(const std::string& modelLib, const std::string& section) {
+std::string DirectModelCards::wholeSection(const std::string& modelLib, const std::string& section) {
   return ".lib \"" + modelLib + "\" " + section;
 }
 
-std::string ModelCards::forDevices(const std::string& modelLib, const std::string& section,
+std::string DirectModelCards::forDevices(const std::string& modelLib, const std::string& section,
                                    const std::set<std::string>& devices) {
   Section s = readSection(modelLib, section);
   std::vector<std::string> files;

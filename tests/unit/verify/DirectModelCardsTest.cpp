@@ -10,7 +10,7 @@
 #include "cell/FunctionExtractor.h"
 #include "corner/Corner.h"
 #include "flow/FlowPaths.h"
-#include "sim/ModelCards.h"
+#include "verify/DirectModelCards.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
@@ -22,9 +22,9 @@ namespace {
 
 std::string combinedLib() { return test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
 
-TEST(ModelCards, TheCellsFetsLoadTheirOwnFilesOnly) {
+TEST(DirectModelCards, TheCellsFetsLoadTheirOwnFilesOnly) {
   std::string cards =
-      ModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
+      DirectModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"});
   EXPECT_EQ(cards.find(".lib "), std::string::npos) << cards;
   EXPECT_NE(cards.find("/continuous/models_fet.spice\""), std::string::npos) << cards;
   EXPECT_NE(cards.find("/continuous/parameters_fet_tt.spice\""), std::string::npos) << cards;
@@ -33,22 +33,22 @@ TEST(ModelCards, TheCellsFetsLoadTheirOwnFilesOnly) {
   EXPECT_EQ(cards.find("models_bjt"), std::string::npos) << cards;
   EXPECT_EQ(cards.find("corners/tt.spice"), std::string::npos) << cards;
   // Another section's parameters.
-  std::string ss = ModelCards::forDevices(combinedLib(), "ss", {"sky130_fd_pr__nfet_01v8"});
+  std::string ss = DirectModelCards::forDevices(combinedLib(), "ss", {"sky130_fd_pr__nfet_01v8"});
   EXPECT_NE(ss.find("/continuous/parameters_fet_ss.spice\""), std::string::npos) << ss;
   // The latch's special_nfet_01v8 is a discrete model: its own file family.
   std::string latch =
-      ModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"});
+      DirectModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"});
   EXPECT_NE(latch.find("sky130_fd_pr__special_nfet_01v8__tt.pm3.spice\""), std::string::npos) << latch;
   EXPECT_NE(latch.find("sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice\""), std::string::npos) << latch;
   EXPECT_EQ(latch.find("special_pfet"), std::string::npos) << latch;
   EXPECT_EQ(latch.find(".lib "), std::string::npos) << latch;
   // A device the section does not have: the whole section, ngspice says what is missing.
-  EXPECT_EQ(ModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "nokit_fet"}),
+  EXPECT_EQ(DirectModelCards::forDevices(combinedLib(), "tt", {"sky130_fd_pr__nfet_01v8", "nokit_fet"}),
             ".lib \"" + combinedLib() + "\" tt");
-  EXPECT_THROW(ModelCards::forDevices(combinedLib(), "nokit", {"sky130_fd_pr__nfet_01v8"}), FlowError);
+  EXPECT_THROW(DirectModelCards::forDevices(combinedLib(), "nokit", {"sky130_fd_pr__nfet_01v8"}), FlowError);
 }
 
-TEST(ModelCardsRun, TheSameEdgeAsTheWholeSection) {
+TEST(DirectModelCardsRun, TheSameEdgeAsTheWholeSection) {
   // One direct point of clkinvkapwr_2 at 0.9 V, -40 C with the cell's cards,
   // and again with the whole section (a seeded deck loads it; tt draws no
   // random numbers): the same delay and transition.
@@ -79,7 +79,7 @@ TEST(ModelCardsRun, TheSameEdgeAsTheWholeSection) {
   }
 }
 
-TEST(ModelCardsRun, TheLatchDevicesDrawTheSameCurrents) {
+TEST(DirectModelCardsRun, TheLatchDevicesDrawTheSameCurrents) {
   // The latch's three device types under the cards and under the whole
   // section, swept at -40 and 125 C: the same drain currents, digit for digit.
   const std::set<std::string> devices = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
@@ -106,8 +106,8 @@ TEST(ModelCardsRun, TheLatchDevicesDrawTheSameCurrents) {
     }
     return values;
   };
-  std::string mine = sweep(ModelCards::forDevices(combinedLib(), "tt", devices)),
-              whole = sweep(ModelCards::wholeSection(combinedLib(), "tt"));
+  std::string mine = sweep(DirectModelCards::forDevices(combinedLib(), "tt", devices)),
+              whole = sweep(DirectModelCards::wholeSection(combinedLib(), "tt"));
   EXPECT_GE(std::count(mine.begin(), mine.end(), '\n'), 3 * 7);   // three sweeps of 7 points
   EXPECT_EQ(mine, whole);
 }

@@ -13,7 +13,7 @@
 
 namespace js {
 
-class ModelCards {
+class DirectModelCards {
 public:
   // The lines that load `section` of `modelLib` for `devices` (model names,
   // e.g. sky130_fd_pr__nfet_01v8).  Throws FlowError when the section is not

@@ -104,11 +104,12 @@ into `DIR/lib/<tag>.lib`. `verify/InversionSearch` finds inversion voltages from
 those libraries (`StaDelay`, report_dcalc) and from `DirectDeck` one-point runs
 (each bisection step is a corner of one VDD and one temperature: the direct
 reference never sees a loop). A direct deck loads only the model cards of its
-cell's devices (`sim/ModelCards`: the section's parameters and the files that
-define them, the latch's discrete `special_nfet_01v8` by its own file family):
-`.lib … tt` spent 6–7 s of every one-point run loading the whole kit, the cards
-0.2 s, with the same currents and edges (`ModelCardsRun`); the characterisation
-decks, one session per corner, keep the whole section. `joulescale grid-direct` runs `DirectAgreement`
+cell's devices (`verify/DirectModelCards`, the reference's own code: the
+section's parameters and the files that define them, the latch's discrete
+`special_nfet_01v8` by its own file family): `.lib … tt` spent 6–7 s of every
+one-point run loading the whole kit, the cards 0.2 s, with the same currents and
+edges (`DirectModelCardsRun`); the characterisation decks, one session per
+corner, keep the whole section. `joulescale grid-direct` runs `DirectAgreement`
 at seeded (VDD, T) pairs of the whole grid, one split point at a time.
 `joulescale datasheet` turns the grid's CSVs into plot CSVs and Markdown;
 `scripts/plot.py --datasheet DIR` draws them and lists the inversion markers it

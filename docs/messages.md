@@ -466,8 +466,8 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
-| JS-2470 | src/sim/ModelCards.cpp | no .lib section ' … ' |
-| JS-2471 | src/sim/ModelCards.cpp | model library unreadable |
+| JS-2470 | src/verify/DirectModelCards.cpp | no .lib section ' … ' |
+| JS-2471 | src/verify/DirectModelCards.cpp | model library unreadable |
 | JS-3000 | src/corner/IndexAxes.cpp | cannot read the axes file (make choose-grid writes it) |
 | JS-3001 | src/corner/IndexAxes.cpp | ' … ' is not a number |
 | JS-3002 | src/corner/IndexAxes.cpp | ' … ' needs  …  value(s) |
