@@ -39,13 +39,23 @@ const char* DeviceLaw::name(int k) {
   return names[k];
 }
 
-double DeviceLaw::current(double vgs, double vds, double tempC) const {
+DeviceLaw::AtTemperature DeviceLaw::at(double tempC) const {
   const double tk = tempC + 273.15;
-  const double scale = 2.0 * m * kBoltzmannOverQ * tk;
-  const double vg = vgs - threshold(tempC) + eta * vds;
+  AtTemperature a;
+  a.beta = std::exp(lnBeta) * std::pow(tk / kT0, -mu);
+  a.scale = 2.0 * m * kBoltzmannOverQ * tk;
+  a.vt = threshold(tempC);
+  a.alpha = alpha;
+  a.eta = eta;
+  a.lambda = lambda;
+  a.theta = theta;
+  return a;
+}
+
+double DeviceLaw::AtTemperature::current(double vgs, double vds) const {
+  const double vg = vgs - vt + eta * vds;
   const double forward = scale * softplus(vg / scale), reverse = scale * softplus((vg - vds) / scale);
-  return std::exp(lnBeta) * std::pow(tk / kT0, -mu) * (std::pow(forward, alpha) - std::pow(reverse, alpha)) *
-         (1.0 + lambda * vds) / (1.0 + theta * forward);
+  return beta * (std::pow(forward, alpha) - std::pow(reverse, alpha)) * (1.0 + lambda * vds) / (1.0 + theta * forward);
 }
 
 double DeviceLaw::subthresholdSlope(double tempC) const {
@@ -87,13 +97,14 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
   const double v0 = c.inputRises ? 0.0 : vdd, v1 = c.inputRises ? vdd : 0.0;
   auto vin = [&](double t) { return t <= 0 ? v0 : t >= ramp ? v1 : v0 + (v1 - v0) * t / ramp; };
   const double slope = (v1 - v0) / ramp;
+  const DeviceLaw::AtTemperature nAt = n_.at(tempC), pAt = p_.at(tempC);
   // Each stage's driving device carries its threshold shift (stages invert:
   // the one before the last rises when the output falls).
   auto stageCurrent = [&](int k, double in, double out) {
     bool stageRises = (last - k) % 2 == 0 ? c.outputRises : !c.outputRises;
     double shift = c.dvt[k];
     double sn = stageRises ? 0.0 : shift, sp = stageRises ? shift : 0.0;
-    return c.wp[k] * p_.current(vdd - in - sp, vdd - out, tempC) - c.wn[k] * n_.current(in - sn, out, tempC);
+    return c.wp[k] * pAt.current(vdd - in - sp, vdd - out) - c.wn[k] * nAt.current(in - sn, out);
   };
   auto deriv = [&](double t, const double* y, double* dy) {
     double in = vin(t), din = (t > 0 && t < ramp) ? slope : 0.0;
@@ -159,7 +170,7 @@ StageResult StageSimulator::run(const StageChain& c, double vdd, double tempC, d
   // A first step from the on-current of the driving device, when the input starts at rest.
   auto firstStep = [&]() {
     double h = ramp > 0 ? ramp / 50 : 1e-12;
-    double ion = rises ? c.wp[last] * p_.current(vdd, vdd, tempC) : c.wn[last] * n_.current(vdd, vdd, tempC);
+    double ion = rises ? c.wp[last] * pAt.current(vdd, vdd) : c.wn[last] * nAt.current(vdd, vdd);
     if (ion > 0) h = std::min(h, (c.cap[last] + load) * vdd / ion / 50);
     return h;
   };

@@ -39,7 +39,14 @@ struct DeviceLaw {
 
   // Channel current per metre of width (A/m); vgs, vds in the device's
   // conducting sense (a PMOS's source-gate and source-drain voltages).
-  double current(double vgs, double vds, double tempC) const;
+  double current(double vgs, double vds, double tempC) const { return at(tempC).current(vgs, vds); }
+  // The law at one temperature, its temperature terms worked out once (a
+  // stage simulation calls it thousands of times at one temperature).
+  struct AtTemperature {
+    double beta = 0, scale = 0, vt = 0, alpha = 1, eta = 0, lambda = 0, theta = 0;
+    double current(double vgs, double vds) const;
+  };
+  AtTemperature at(double tempC) const;
   double threshold(double tempC) const { return vt0 + dvtdT * (tempC - 25.0); }
   double subthresholdSlope(double tempC) const;   // V/decade
 };
