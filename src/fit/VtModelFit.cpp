@@ -33,9 +33,9 @@ std::string arcKey(const std::string& related, const std::string& pin, const std
 
 }  // namespace
 
-std::vector<size_t> VtModelFit::sampledIndices(size_t n) {
+std::vector<size_t> VtModelFit::sampledIndices(size_t n, size_t every) {
   std::vector<size_t> out;
-  for (size_t i = 0; i < n; i += 2) out.push_back(i);
+  for (size_t i = 0; i < n; i += every) out.push_back(i);
   if (n && out.back() != n - 1) out.push_back(n - 1);
   return out;
 }
@@ -194,10 +194,13 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
   if (say) say(std::to_string(placed) + " measured table entries placed");
 
   // 3. Stage samples: the sampled index entries of every complete edge, at
-  // every other fit VDD (the residual spline takes every one).
+  // every other fit VDD (the residual spline takes every one).  Every third
+  // index entry, not every second: a chain of three or four stages takes
+  // several times the CPU of one, and the fit simulates each sample once per
+  // fitted number and iteration.
   std::vector<StageSample> samples;
-  auto si = sampledIndices(m.kitSlews.size()), li = sampledIndices(m.kitLoads.size());
-  auto vi = sampledIndices(m.fitVdds.size());
+  auto si = sampledIndices(m.kitSlews.size(), 3), li = sampledIndices(m.kitLoads.size(), 3);
+  auto vi = sampledIndices(m.fitVdds.size(), 2);
   for (const auto& t : m.tables) {
     if (!t.isDelay()) continue;
     const VtTable& tr = m.tables[t.partner];

@@ -27,9 +27,10 @@ struct VtFitInput {
 
 class VtModelFit {
 public:
-  // Index positions (of the kit's 7) the stage fit samples on each axis:
-  // the ends and every second one; the residual spline uses all.
-  static std::vector<size_t> sampledIndices(size_t n);
+  // Positions of n the stage fit samples: every `every`-th and the last
+  // (the index axes every third: 0, 3, 6 of the kit's 7; the fit VDDs every
+  // second); the residual spline uses all.
+  static std::vector<size_t> sampledIndices(size_t n, size_t every);
   static VtCellModel fit(const VtFitInput& in, unsigned jobs, const std::function<void(const std::string&)>& say);
   // The chains of a cell: one per arc and output edge (docs/vt-model.md).
   static std::vector<StageChain> chainsOf(const CellModel& cell);

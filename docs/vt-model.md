@@ -15,8 +15,9 @@ not retyped here). The model's own equations are numbered M1–M3.
 ## The plan (`corners/lab-vt.plan`)
 
 - **Fit points**: every fit VDD (0.05 V apart from 0.25 to 1.60 V, then 1.70,
-  1.80, 1.90, 1.95 V) at every fit temperature (−40, 0, 25, 85, 125 °C) where
-  the cell switches.
+  1.80, 1.90, 1.95 V) at every fit temperature (−40, −30, −10, 0, 25, 85,
+  125 °C: the issue's five and two about the held-out −20 °C, below) where the
+  cell switches.
 - **Held out**, fixed before any fit and never simulated in the fit's
   sessions: every held-out VDD (0.375 … 1.825 V, each between two fit VDDs) at
   every held-out temperature (−20, 50, 100 °C).
@@ -98,7 +99,7 @@ stage's speed, and fitted together the pair wandered off (to 0.06 µm and
 0.16 fF for isobufsrc_4).
 **Shared**: the two device laws but β (the widths carry it). First the chains
 with the sweeps' laws, then all together, Levenberg–Marquardt on the residuals
-below at every other index entry (ends kept) of every fit point.
+below at every third index entry (0, 3, 6 of the 7 on each axis) of every other fit VDD (a chain of three or four stages costs several times one, once per fitted number and iteration).
 
 Residuals: transition ln(model/measured); delay (model − measured) / measured
 transition.
@@ -174,7 +175,7 @@ keeps the best:
 - **interpolation**: M3's splines over the measured values themselves (ln of
   the transition; a delay as a share of its own transition), no physics.
 
-## Measured, not yet adopted: two more cold fit temperatures
+## Two more cold fit temperatures
 
 Every remaining miss of the kept design is at −20 °C (reports/vt-model.md): at
 0.5–1.0 V the residual bends between the −40 and 0 °C fit points, and at
