@@ -26,7 +26,9 @@ struct BlockProblem {
   size_t residualCount = 0;
 };
 
-FitSummary levenbergMarquardt(const BlockProblem& pr, std::vector<double>& p, int iterations) {
+// Stops after `iterations`, or once an accepted step gains less than
+// `minGain` of the cost.
+FitSummary levenbergMarquardt(const BlockProblem& pr, std::vector<double>& p, int iterations, double minGain) {
   const size_t np = p.size(), nr = pr.residualCount, ng = pr.blockStart.size();
   std::vector<bool> all(ng, true);
   Eigen::VectorXd r = Eigen::VectorXd::Zero(Eigen::Index(nr));
@@ -72,7 +74,7 @@ FitSummary levenbergMarquardt(const BlockProblem& pr, std::vector<double>& p, in
         cost = c;
         damping = std::max(damping / 3, 1e-7);
         improved = true;
-        if (gain < 1e-6) it = iterations;   // converged
+        if (gain < minGain) it = iterations;   // converged
       } else {
         damping *= 4;
       }
@@ -103,7 +105,7 @@ FitSummary DeviceLawFit::fit(DeviceLaw& law, const std::vector<DeviceSample>& sa
     }
   };
   std::vector<double> p = law.get();
-  FitSummary s = levenbergMarquardt(pr, p, kIterations);
+  FitSummary s = levenbergMarquardt(pr, p, kIterations, 1e-6);
   law.set(p);
   return s;
 }
@@ -175,7 +177,7 @@ FitSummary StageFit::fit(DeviceLaw& nmos, DeviceLaw& pmos, std::vector<StageChai
     });
     runParallel(work, jobs);
   };
-  FitSummary s = levenbergMarquardt(pr, p, kIterations);
+  FitSummary s = levenbergMarquardt(pr, p, kIterations, kMinGain);
   std::vector<StageChain> cs;
   DeviceLaw n, pm;
   unpack(p, n, pm, cs);

@@ -39,6 +39,11 @@ public:
 class StageFit {
 public:
   static constexpr int kIterations = 40;
+  // Converged once an iteration gains less than this share of the cost (0.05 %
+  // of the rms): each iteration simulates every sample once per fitted number,
+  // over an hour for a cell with three-stage chains at 1e-6, and the residual
+  // spline takes what the chains leave.
+  static constexpr double kMinGain = 1e-3;
   // Residuals of one sample: delay (model - measured) / measured transition,
   // transition ln(model / measured); a chain that does not switch counts kMissResidual.
   static constexpr double kMissResidual = 3.0;
