@@ -99,7 +99,12 @@ stage's speed, and fitted together the pair wandered off (to 0.06 µm and
 0.16 fF for isobufsrc_4).
 **Shared**: the two device laws but β (the widths carry it). First the chains
 with the sweeps' laws, then all together, Levenberg–Marquardt on the residuals
-below at every third index entry (0, 3, 6 of the 7 on each axis) of every other fit VDD (a chain of three or four stages costs several times one, once per fitted number and iteration).
+below at every third index entry (0, 3, 6 of the 7 on each axis) of every other
+fit VDD, at most 40 iterations, converged once an iteration gains less than
+0.1 % of the cost. Each iteration simulates every sample once per fitted number:
+a chain of three stages costs about 1.4 ms a sample, and with every second
+index entry and a 1e-6 gain the first of inputiso0p_1's two fits had not ended
+after 45 minutes on one core.
 
 Residuals: transition ln(model/measured); delay (model − measured) / measured
 transition.
