@@ -154,7 +154,12 @@ void VtEdgeModel::predict(double slew, double load, VtDesign design, VtPredictio
   }
   const bool stageForm = design != VtDesign::Interpolated;
   if (!covered_ || wPoint_[stageForm ? 1 : 0].empty()) {
-    // Outside the fit points that reach this query: the stage alone (counted by the caller).
+    // Outside the fit points that reach this query: the stage alone (counted
+    // by the caller).  The blended design takes the tables where they reach
+    // and the chain's own fit values do not (a chain of three stages that
+    // stops switching at some hot, low-VDD fit entries: alone it missed
+    // inputiso1n_1 by +12 688 % at 0.375 V, 100 C).
+    if (design == VtDesign::StageBlended && covered_ && !wPoint_[0].empty()) fromTables();
     if (design == VtDesign::Interpolated) d.ok = tr.ok = false;
     return;
   }

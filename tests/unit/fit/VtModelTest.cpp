@@ -171,6 +171,26 @@ TEST(VtModel, WhereTheChainDoesNotSwitchTheBlendIsTheTablesAndSaysSo) {
   EXPECT_DOUBLE_EQ(tr.value, ti.value);
 }
 
+TEST(VtModel, WhereNoFitPointHasTheChainsValuesTheBlendIsTheTables) {
+  // The chain switches at the query but at no fit point's index entries (its
+  // values there cleared): the correction has nothing to stand on.
+  VtCellModel m = syntheticInverter();
+  for (auto& t : m.tables)
+    for (auto& v : t.stage) v.clear();
+  const double vdd = 0.95, temp = 50, slew = 1e-10 * m.slewScaleAt(vdd, temp), load = 5e-15;
+  VtPrediction d, tr, di, ti, dc, tc;
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::StageCorrected, dc, tc);
+  ASSERT_TRUE(dc.ok);
+  EXPECT_FALSE(dc.corrected);   // the stage alone
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::StageBlended, d, tr);
+  m.predictEdge(m.tables[0], vdd, temp, slew, load, VtDesign::Interpolated, di, ti);
+  ASSERT_TRUE(d.ok && di.ok);
+  EXPECT_TRUE(d.interpolated && tr.interpolated);
+  EXPECT_DOUBLE_EQ(d.value, di.value);
+  EXPECT_DOUBLE_EQ(tr.value, ti.value);
+  EXPECT_NE(d.value, dc.value);
+}
+
 TEST(VtModel, TheModelFileReadsBackTheSamePredictions) {
   VtCellModel m = syntheticInverter();
   std::string path = std::string(JS_BINARY_DIR) + "/vt-model-test/inv.vtm";
