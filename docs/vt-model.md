@@ -160,9 +160,14 @@ ratio for a transition, its difference for a delay).
 
 Where the chain does not switch at the query or at an index entry it needs
 (near threshold and hot, leakage can hold a simulated node short of its swing:
-inputiso1n_1 `A v -> X` at 0.375 V, 100 °C), the blended design gives the
-interpolation design's value, and the report counts those points ("tables
-alone") instead of leaving them without a value.
+inputiso1n_1 `A v -> X` at 0.375 V, 100 °C), or where it switches at the query
+but its values reach no fit point (the correction needs the chain's value at
+every entry of a fit point's table: a chain of three stages that stops
+switching at some hot, low-VDD fit entries leaves the spline nothing there;
+uncorrected it missed inputiso1n_1's `SLEEP_B ^ -> X` by +12 688 % at
+0.375 V, 100 °C), the blended design gives the interpolation design's value,
+and the report counts those points ("tables alone") instead of leaving them
+without a value.
 
 The corrected table needs the chain at the index entries of the query's
 (VDD, T): `VtEdgeModel` simulates each once, as first asked, for every query
@@ -182,21 +187,34 @@ keeps the best:
 
 ## Two more cold fit temperatures
 
-Every remaining miss of the kept design is at −20 °C (reports/vt-model.md): at
+Every miss of the kept design on the five issue temperatures was at −20 °C: at
 0.5–1.0 V the residual bends between the −40 and 0 °C fit points, and at
-0.375 V the coldest fit temperature that switches is 0 °C for most cells (at
-−40 °C they stop switching between 0.35 and 0.40 V), so the residual is carried
-20 °C past it. With fit temperatures −40, −30, −10, 0, 25, 85, 125 °C (the same
-held-out set; `vt-plan` on a copy of the plan) isobufsrc_4's worst transition
-went from 13.9 to 6.30 % below 0.5 V, from 4.12 to 3.35 % at 0.5–1.0 V and
-stayed at 2.1 % above 1.0 V; at 0.375 V the −30 °C points do not switch either
-(isobufsrc_4 from 0.40 V), so −20 °C is still reached from −10 °C. The cost: 60
-more switching fit points for that cell (+38 %), the coldest the slowest
-sessions (the issue-23 budget is 15 minutes for the whole weekly run). For
-inputiso0p_1 the same plan took the region below 0.5 V from 11.7 to 7.07 %,
-but its 0.5–1.0 V miss stayed (13.1 → 13.7 %, `A v -> X` at 0.875 V, −20 °C,
-a 113 ns ramp near the top of the index): that one is not the temperature
-interpolation.
+0.375 V the coldest fit temperature that switches was 0 °C for most cells (at
+−40 °C they stop switching between 0.35 and 0.40 V), so the residual was
+carried 20 °C past it. Measured first on isobufsrc_4 (13.9 → 6.30 % below
+0.5 V), the plan now fits at −40, −30, −10, 0, 25, 85, 125 °C (+38 % fit
+points). The run of `reports/vt-model.md` (six cells; with the netlist's stage
+counts, the stage fit's coarser samples and the blend's fallback to the tables,
+all above) against the five-temperature run:
+
+| cell | below 0.5 V | 0.5–1.0 V | above 1.0 V |
+|---|---|---|---|
+| clkinvkapwr_2 | 2.16 → 1.06 % | 2.98 → 1.94 % | 3.72 → 3.66 % |
+| isobufsrc_4 | 13.9 → 8.36 % | 4.12 → 3.66 % | 2.09 → 1.91 % |
+| nand2_1 | 5.34 → 1.21 % | 4.47 → 1.60 % | 1.00 → 1.23 % |
+| inputiso1n_1 | 23.9 → 7.34 % | 2.69 → 0.66 % | 1.82 → 1.63 % |
+| inputiso0p_1 | 11.7 → 18.2 % | 13.1 → 13.6 % | 2.40 → 1.98 % |
+| clkbufkapwr_8 | 4.78 → 3.13 % | 2.94 → 4.10 % | 1.64 → 1.12 % |
+
+isobufsrc_4's region below 0.5 V is 8.36 % with the stage fit's present samples
+(every third index entry, a 0.1 % convergence gain) and was 7.09 % with every
+second entry and a 1e-6 gain on the same data. inputiso0p_1's 0.5–1.0 V miss is
+neither the temperature interpolation nor the `SLEEP` chains: it is `A v -> X`
+at 0.875 V, −20 °C, a 113 ns ramp near the top of the index, where the `A`
+chain misses the transition by 16.6 % before the blend. Its region below 0.5 V
+got worse (18.2 %, `SLEEP v -> X` at 0.375 V, 50 °C): its three-stage chains
+stop switching at some hot low-VDD fit entries, and the interpolation design
+alone is 2.72 % there.
 
 ## Tried and dropped (measured on the same held-out points)
 

@@ -23,10 +23,9 @@ a row.
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
-| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's 157 fit points ran but one, 0.25 V at 0 °C, did not end: at its slow-ramp entries `SLEEP_B ^ -> Q` does not settle, and each retry of `decks/timing_transient.sp` grows the window 4× while keeping the fine step a heavier load's edge set (`fine_step`): the 13th try was 74 400 s at a 2.1 ms step (3.5e7 steps), stopped by hand after 66 CPU-minutes; the step must follow the window (a template change: every fit point's deck hash moves, all data re-run) |
-| `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 0 cells in the kept design's run (the previous design's run had 6 cells, every row within one 25 mV step) | `make vt-model VT_CELLS="<the 7 lab cells>"` (without `--no-inversion`) | the inversion of the six cells with the blended design ran 86 minutes on the shared machine (direct bisection at 15 VDDs × 3 temperatures × every arc edge × two reference slews, with new self-consistent slews) and was stopped before it ended, so this run has no inversion rows; the latch has no model (row above) |
-| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 13.9 % (transition, SLEEP v -> X at 0.375 V, −20 °C, a 7.1 ms ramp into 0.6 fF; every delay within 2.3 %) | `make vt-model` | at 0.375 V the coldest fit temperature where the cell switches is 0 °C (at −40 °C it stops between 0.35 and 0.40 V), so the residual is carried 20 °C past it; with fit temperatures −30 and −10 °C added, 6.30 % (docs/vt-model.md, "Measured, not yet adopted") |
-| `vt-heldout-nand2-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 5.34 % (transition, B ^ -> Y at 0.375 V, −20 °C, a 1.7 ms ramp into 4.6 fF; delays within 4.4 %) | `make vt-model` | as isobufsrc_4's row: −20 °C at 0.375 V is reached from 0 °C |
-| `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 23.9 % (transition, A v -> X at 0.375 V, −20 °C, a 7.6 ms ramp into 11 fF; delays within 9.5 %) | `make vt-model` | as isobufsrc_4's row, and the cell's chains fit worst but one (stage residual rms 1.20: its SLEEP_B path has three inverting stages and its A path a NOR with a stacked pull-up, drawn as one or two); the three points where the chain does not switch (A v -> X at 0.375 V, 100 °C) now take the tables alone, within 1.1 % |
-| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 11.7 % (delay, SLEEP ^ -> X at 0.375 V, −20 °C, a 0.26 ms ramp into 121 fF) | `make vt-model` | as isobufsrc_4's row; the cell's chains fit worst (stage residual rms 0.99: its SLEEP path has three inverting stages, drawn as one, its A path a NAND with a stacked pull-down, drawn as an inverter) |
-| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.1 % (transition, A v -> X at 0.875 V, −20 °C, a 112 ns ramp into 7.5 fF; delays within 2.4 %) | `make vt-model` | not the temperature interpolation: with fit temperatures −30 and −10 °C added the same point is still +13.7 % (below 0.5 V there: 11.7 → 7.07 %); the point is a slow ramp near the top of the index, where this cell's chain (rms 0.99) misses the transition by 20 %; 17.2 % before the blend (M3b) |
+| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB; the deck needs a budget of steps per transient (a count), past which the point is reported, not run |
+| `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
+| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 8.36 % (transition, A v -> X at 0.375 V, −20 °C, an 8.0 ms ramp into 1.1 fF; delays within 1.5 %) | `make vt-model` | the coldest fit temperatures do not switch there (−40 and −30 °C from 0.40 V), so −20 °C at 0.375 V is reached from −10 °C and from 0.40 V; with every second index entry and a 1e-6 convergence gain in the stage fit it was 7.09 % (13.9 % with the five issue temperatures) |
+| `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
+| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 18.2 % (transition, SLEEP v -> X at 0.375 V, 50 °C, a 6.6 µs ramp into 0.52 fF; delays within 5.6 %) | `make vt-model` | the three-stage `SLEEP` chains fit second worst of the six (stage residual rms 0.667) and stop switching at some hot low-VDD fit entries, so six held-out points take the tables alone; the interpolation design alone is 2.72 % here (and 7.56 % at 0.5–1.0 V): the kept design is one design for every cell |
+| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.6 % (transition, A v -> X at 0.875 V, −20 °C, a 113 ns ramp into 7.5 fF; delays within 0.41 %) | `make vt-model` | not the temperature interpolation (−30 and −10 °C are fit temperatures now: 13.1 → 13.6 %) nor the `SLEEP` chains' stage count; the point is a slow ramp near the top of the index, where the `A` chain (two stages, a NAND with a stacked pull-down drawn as an inverter) misses the transition by 16.6 % before the blend |

@@ -19,16 +19,16 @@ after `make vt-model` (docs/vt-model.md, "Liberty at any (VDD, T)").
 
 | cell | arc | worst delay error | worst transition error |
 |---|---|---|---|
-| lpflow_clkinvkapwr_2 | A ^ -> Y | −0.74 % | +1.81 % |
-| lpflow_clkinvkapwr_2 | A v -> Y | −0.55 % | +1.82 % |
-| lpflow_isobufsrc_4 | A ^ -> X | −0.32 % | +0.62 % |
-| lpflow_isobufsrc_4 | A v -> X | +0.47 % | +2.96 % |
-| lpflow_isobufsrc_4 | SLEEP ^ -> X | −0.70 % | +1.19 % |
-| lpflow_isobufsrc_4 | SLEEP v -> X | +0.19 % | +0.14 % |
+| lpflow_clkinvkapwr_2 | A ^ -> Y | −0.74 % | +1.71 % |
+| lpflow_clkinvkapwr_2 | A v -> Y | −0.55 % | +1.83 % |
+| lpflow_isobufsrc_4 | A ^ -> X | −0.32 % | +0.61 % |
+| lpflow_isobufsrc_4 | A v -> X | +0.45 % | +2.97 % |
+| lpflow_isobufsrc_4 | SLEEP ^ -> X | −0.70 % | +1.24 % |
+| lpflow_isobufsrc_4 | SLEEP v -> X | +0.17 % | +0.12 % |
 
 On the kit's 7 × 7 index alone the same clkinvkapwr_2 Liberty was +6.05 %
 off in transition (OpenSTA's bilinear interpolation between the model's own
 values, which were within 3.6 % at the held-out points): hence the 13 × 13.
 
-- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.82 % (target <= 5 %)
-- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.96 % (target <= 5 %)
+- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.83 % (target <= 5 %)
+- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.97 % (target <= 5 %)

@@ -1,10 +1,10 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --jobs 6 --reuse --no-inversion --report reports/vt-model.md`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --cache cache --jobs 8 --report reports/vt-model.md --reuse`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
 
 ## The fit and the held-out points (fixed before the fit)
 
-Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. Checked here: 18 (VDD, T) points, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
+Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, -30, -10, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. Checked here: 18 (VDD, T) points, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
 
 Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point whose direct run does not switch is counted and listed, never given a value.
 
@@ -19,77 +19,77 @@ Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried
 
 | cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | no value |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -11.07 % | -11.07 % | +8.78 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -43.32 % | -43.32 % | -48.02 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +20.58 % | +20.58 % | +28.86 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | below-0p5v | 18 | +0.94 % | +0.94 % | -2.36 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.56 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | above-1p0v | 54 | +0.51 % | +0.51 % | +3.64 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | below-0p5v | 18 | +0.94 % | +0.94 % | -2.16 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +1.12 % | +1.12 % | +2.98 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | above-1p0v | 54 | +0.51 % | +0.51 % | +3.72 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +3.27 % | +3.27 % | -5.10 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.00 % | -7.00 % | +2.95 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.26 % | -5.26 % | +3.96 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -51.55 % | -51.55 % | -62.96 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -41.46 % | -41.46 % | +81.89 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -40.73 % | -82.58 % | +66.52 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | below-0p5v | 36 | +2.25 % | +2.25 % | -14.01 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -8.86 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | above-1p0v | 108 | -1.19 % | -1.19 % | +2.37 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | below-0p5v | 36 | +2.25 % | +2.25 % | -13.89 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | 0p5-1p0v | 72 | +2.05 % | +2.05 % | -4.12 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | above-1p0v | 108 | -1.19 % | -1.19 % | -2.09 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -10.66 % | -10.66 % | +12.59 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -6.18 % | -6.18 % | -8.89 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.50 % | -3.50 % | -3.21 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | below-0p5v | 36 | -34.24 % | -34.24 % | -37.23 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | 0p5-1p0v | 72 | -41.37 % | -41.37 % | +49.52 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage | above-1p0v | 108 | +27.05 % | +27.05 % | +40.65 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction | below-0p5v | 36 | +4.41 % | +4.41 % | -5.32 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.62 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction | above-1p0v | 108 | +0.88 % | +0.88 % | -1.35 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | below-0p5v | 36 | +4.41 % | +4.41 % | -5.34 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | +1.03 % | +1.03 % | -4.47 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | above-1p0v | 108 | +0.88 % | +0.88 % | -1.00 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | below-0p5v | 36 | -16.17 % | -16.17 % | +13.42 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | 0p5-1p0v | 72 | -6.79 % | -6.79 % | -3.42 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__nand2_1 | interpolation | above-1p0v | 108 | -2.11 % | -2.11 % | +2.43 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | below-0p5v | 33 | -67.36 % | -67.36 % | +898.79 % | - | 0 | 0 | 0 | 3 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | 0p5-1p0v | 72 | -87.28 % | -87.28 % | +396.18 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | above-1p0v | 108 | +82.68 % | +82.68 % | +990.44 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | below-0p5v | 33 | +9.50 % | +9.50 % | +21.78 % | - | 0 | 0 | 0 | 3 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | 0p5-1p0v | 72 | -2.24 % | -2.24 % | +3.66 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | above-1p0v | 108 | +1.82 % | +1.82 % | +4.15 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | below-0p5v | 36 | +9.50 % | +9.50 % | +23.94 % | - | 0 | 0 | 3 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -2.24 % | -2.24 % | -2.69 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | above-1p0v | 108 | +1.82 % | +1.82 % | +1.57 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +7.19 % | +7.19 % | +20.10 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.70 % | -1.70 % | -1.83 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.30 % | -1.30 % | +2.27 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | below-0p5v | 36 | -77.00 % | -77.00 % | +914.40 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | 0p5-1p0v | 72 | -87.01 % | -87.01 % | +655.74 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | above-1p0v | 108 | -56.17 % | -56.17 % | +1359.29 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | below-0p5v | 36 | -11.69 % | -11.69 % | -10.70 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +17.20 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | above-1p0v | 108 | -0.99 % | -0.99 % | +8.46 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | below-0p5v | 36 | -11.69 % | -11.69 % | -10.57 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -2.38 % | -2.38 % | +13.06 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | above-1p0v | 108 | -0.99 % | -0.99 % | +2.40 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | +22.26 % | +22.26 % | -10.60 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.81 % | -2.81 % | +7.42 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.47 % | -2.47 % | +4.93 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -31.25 % | -31.25 % | -47.73 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +47.19 % | +47.19 % | -56.08 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -19.81 % | -19.81 % | +40.04 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | below-0p5v | 18 | -4.78 % | -4.78 % | +4.72 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +3.04 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | above-1p0v | 54 | -0.20 % | -0.20 % | +1.51 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | below-0p5v | 18 | -4.78 % | -4.78 % | +4.75 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +2.00 % | +2.00 % | +2.94 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | above-1p0v | 54 | -0.20 % | -0.20 % | +1.64 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | -10.91 % | -10.91 % | +7.99 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.22 % | +3.22 % | -4.23 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -13.02 % | -13.02 % | -8.80 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -41.64 % | -41.64 % | -46.69 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +21.91 % | +21.91 % | +32.08 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | below-0p5v | 18 | -0.28 % | -0.28 % | -0.47 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.37 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | above-1p0v | 54 | +0.53 % | +0.53 % | +3.56 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | below-0p5v | 18 | -0.28 % | -0.28 % | +1.06 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.94 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | above-1p0v | 54 | +0.53 % | +0.53 % | +3.66 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +4.13 % | +4.13 % | -5.27 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.99 % | -7.99 % | +2.97 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.33 % | -5.33 % | +3.96 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -47.56 % | -47.56 % | -59.70 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -42.15 % | -42.15 % | +68.92 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -36.54 % | -74.07 % | +66.30 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | below-0p5v | 36 | -1.51 % | -1.51 % | -9.44 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | 0p5-1p0v | 72 | -0.83 % | -0.83 % | -6.39 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | above-1p0v | 108 | -1.05 % | -1.05 % | +2.08 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | below-0p5v | 36 | -1.51 % | -1.51 % | -8.36 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -0.83 % | -0.83 % | -3.66 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | above-1p0v | 108 | -1.05 % | -1.05 % | -1.91 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | below-0p5v | 36 | -11.14 % | -11.14 % | -6.77 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | 0p5-1p0v | 72 | -5.99 % | -5.99 % | -8.96 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | interpolation | above-1p0v | 108 | -3.49 % | -3.49 % | -3.21 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | below-0p5v | 36 | +29.66 % | +29.66 % | -29.09 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | 0p5-1p0v | 72 | -48.58 % | -48.58 % | -55.01 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage | above-1p0v | 108 | +43.74 % | +43.74 % | +36.81 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | below-0p5v | 36 | -0.54 % | -0.54 % | -1.17 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | 0p5-1p0v | 72 | -0.50 % | -0.50 % | -1.68 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction | above-1p0v | 108 | +0.97 % | +0.97 % | -1.71 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | below-0p5v | 36 | -0.54 % | -0.54 % | +1.21 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -0.50 % | -0.50 % | -1.60 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | above-1p0v | 108 | +0.97 % | +0.97 % | +1.23 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | below-0p5v | 36 | -4.52 % | -4.52 % | +3.47 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | 0p5-1p0v | 72 | -6.65 % | -6.65 % | -2.66 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | interpolation | above-1p0v | 108 | -2.11 % | -2.11 % | +1.97 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | below-0p5v | 33 | +2188.21 % | +2188.21 % | +12688.42 % | - | 0 | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | 0p5-1p0v | 72 | +39.75 % | +39.75 % | -52.62 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage | above-1p0v | 108 | -37.06 % | -37.06 % | +45.15 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | below-0p5v | 33 | +2188.21 % | +2188.21 % | +12688.42 % | - | 0 | 15 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | 0p5-1p0v | 72 | +0.66 % | +0.66 % | +0.63 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction | above-1p0v | 108 | -0.33 % | -0.33 % | +2.12 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | below-0p5v | 36 | -1.63 % | -1.63 % | +7.34 % | - | 0 | 0 | 18 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | +0.66 % | +0.66 % | +0.63 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | above-1p0v | 108 | -0.33 % | -0.33 % | +1.63 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | below-0p5v | 36 | +2.98 % | +2.98 % | +8.30 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | 0p5-1p0v | 72 | -1.52 % | -1.52 % | -0.71 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | interpolation | above-1p0v | 108 | -1.33 % | -1.33 % | +2.28 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | below-0p5v | 33 | -47.89 % | -47.89 % | +272.72 % | - | 0 | 0 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | 0p5-1p0v | 72 | +41.02 % | +41.02 % | +48.23 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage | above-1p0v | 108 | -36.83 % | -36.83 % | +58.02 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | below-0p5v | 33 | +7.28 % | +7.28 % | +272.72 % | - | 0 | 3 | 0 | 3 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | 0p5-1p0v | 72 | -0.41 % | -0.41 % | +16.57 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | above-1p0v | 108 | +0.23 % | +0.23 % | +1.29 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | below-0p5v | 36 | -5.58 % | -5.58 % | -18.18 % | - | 0 | 0 | 6 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -0.41 % | -0.41 % | +13.56 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | above-1p0v | 108 | +0.23 % | +0.23 % | +1.98 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | -3.48 % | -3.48 % | -2.72 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.93 % | -2.93 % | +7.56 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.49 % | -2.49 % | +4.93 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -28.71 % | -28.71 % | -44.33 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +46.12 % | +46.12 % | -53.40 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -24.27 % | -24.27 % | +45.59 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | below-0p5v | 18 | +1.21 % | +1.21 % | -3.02 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.06 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | above-1p0v | 54 | -0.23 % | -0.23 % | +1.05 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | below-0p5v | 18 | +1.21 % | +1.21 % | -3.13 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.10 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | above-1p0v | 54 | -0.23 % | -0.23 % | +1.12 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | +2.87 % | +2.87 % | +7.43 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.02 % | +3.02 % | +4.21 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | above-1p0v | 54 | +1.72 % | +1.72 % | +2.23 % | - | 0 | 0 | 0 | 0 |
 
 Kept: **stage+correction+blend** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
@@ -97,25 +97,31 @@ Kept: **stage+correction+blend** (the fewest cell and region pairs over 5 %, the
 ## Figures (kept design)
 
 - Figure `vt-model-lab-cells`: 6 cells (target >= 7 cells)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 2.16 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 2.98 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.72 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 13.9 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 4.12 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 2.09 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-below-0p5v`: 5.34 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-0p5-1p0v`: 4.47 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-above-1p0v`: 0.999 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 23.9 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 2.69 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.82 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 11.7 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 13.1 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 2.4 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 4.78 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 2.94 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.64 % (target <= 5 %)
-- Figure `vt-inversion-lab-cells`: 0 cells (target >= 7 cells)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 1.06 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 1.94 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.66 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 8.36 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 3.66 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 1.91 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-below-0p5v`: 1.21 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-0p5-1p0v`: 1.6 % (target <= 5 %)
+- Figure `vt-heldout-nand2-1-above-1p0v`: 1.23 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 7.34 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 0.661 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.63 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 18.2 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 13.6 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 1.98 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 3.13 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 4.1 % (target <= 5 %)
+- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.12 % (target <= 5 %)
+- Figure `vt-inversion-lab-cells`: 6 cells (target >= 7 cells)
+- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso0p-1`: 0 rows (target <= 0 rows)
+- Figure `vt-inversion-rows-disagreeing-lpflow-clkbufkapwr-8`: 0 rows (target <= 0 rows)
 
 Lab cells without a model in this run: lpflow_inputisolatch_1.
 
@@ -123,165 +129,410 @@ Lab cells without a model in this run: lpflow_inputisolatch_1.
 
 Held out: 108 direct runs (2 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +0.94 % at A v -> Y at 0.375 V -20 C, slew 0.002116 s, load 4.751e-14 F; worst transition -2.16 % at A v -> Y at 0.375 V -20 C, slew 0.001482 s, load 1.987e-15 F
-- 0p5-1p0v: worst delay +1.12 % at A v -> Y at 0.875 V -20 C, slew 2.212e-08 s, load 1.75e-13 F; worst transition +2.98 % at A v -> Y at 0.625 V -20 C, slew 4.545e-06 s, load 1.029e-14 F
-- above-1p0v: worst delay +0.51 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.72 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
+- below-0p5v: worst delay -0.28 % at A v -> Y at 0.375 V 100 C, slew 8.201e-08 s, load 1.459e-13 F; worst transition +1.06 % at A v -> Y at 0.375 V 50 C, slew 8.444e-07 s, load 3.363e-15 F
+- 0p5-1p0v: worst delay -0.30 % at A v -> Y at 0.875 V 100 C, slew 8.62e-11 s, load 1.171e-15 F; worst transition +1.94 % at A ^ -> Y at 0.625 V -20 C, slew 9.608e-07 s, load 1.964e-13 F
+- above-1p0v: worst delay +0.53 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.66 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.096 | 0.7199 | -0.467 | 1.3 | 1.836 | 0.04509 | 0 | 0.5189 | 0 | 83.8 |
-| nfet_01v8 | cell tables | 6.096 | 0.7245 | -0.3987 | 1.312 | 1.832 | 0.05283 | 0 | 0.3929 | 0.313 | 84.7 |
+| nfet_01v8 | cell tables | 6.096 | 0.7248 | -0.4094 | 1.316 | 1.838 | 0.05233 | 0 | 0.4146 | 0.2756 | 84.7 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.6857 | -1.76 | 2.16 | 2.934 | 0.04373 | 0.281 | 0.2562 | 0.5679 | 87.1 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.6844 | -1.779 | 2.175 | 2.952 | 0.04244 | 0.2764 | 0.3166 | 0.4687 | 87.2 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->Y rise | 1 | 0.965 | 3.94 | 0.645 | 0.614 | 16.6 | - | - | - | - |
-| A->Y fall | 1 | 0.922 | 3.48 | 0.372 | 0.86 | 3.1 | - | - | - | - |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->Y rise | 1 | 0.865 | 3.75 | 0.76 | 0.533 | 14.8 | - |
+| A->Y fall | 1 | 0.898 | 3.36 | 0.416 | 0.832 | 0.8 | - |
 
-Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0.176, worst 3.000, 24 iterations; 26 fitted numbers. Tables complete at 632 of 640 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
+Stage fit: 4212 residuals (delay / transition, the sampled index entries), rms 0.183, worst 3.000, 5 iterations; 26 fitted numbers. Tables complete at 884 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
-Held out: 216 direct runs (5 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (4 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +2.25 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.002115 s, load 1.271e-15 F; worst transition -13.89 % at SLEEP v -> X at 0.375 V -20 C, slew 0.007099 s, load 6.096e-16 F
-- 0p5-1p0v: worst delay +2.05 % at A v -> X at 0.875 V -20 C, slew 2.166e-08 s, load 7.109e-14 F; worst transition -4.12 % at A v -> X at 0.875 V -20 C, slew 1.056e-07 s, load 2.706e-15 F
-- above-1p0v: worst delay -1.19 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition -2.09 % at SLEEP ^ -> X at 1.475 V 50 C, slew 1.633e-11 s, load 1.746e-15 F
+- below-0p5v: worst delay -1.51 % at A v -> X at 0.375 V 50 C, slew 1.132e-05 s, load 2.255e-13 F; worst transition -8.36 % at A v -> X at 0.375 V -20 C, slew 0.008038 s, load 1.131e-15 F
+- 0p5-1p0v: worst delay -0.83 % at SLEEP v -> X at 0.625 V 50 C, slew 5.675e-09 s, load 3.156e-15 F; worst transition -3.66 % at A v -> X at 0.875 V 100 C, slew 8.974e-09 s, load 1.051e-15 F
+- above-1p0v: worst delay -1.05 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition -1.91 % at SLEEP ^ -> X at 1.475 V 50 C, slew 1.633e-11 s, load 1.746e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
-| nfet_01v8 | cell tables | 6.121 | 0.5177 | -0.2507 | 1.624 | 2.203 | 0.05631 | 0 | 0.3632 | 2.396 | 87.2 |
+| nfet_01v8 | cell tables | 6.121 | 0.5616 | -0.386 | 1.318 | 1.727 | 0.05624 | 0 | 0.5271 | 0 | 90.3 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.9083 | -1.653 | 2.351 | 2.73 | 0.07775 | 0 | 0.2539 | 2.74 | 101.9 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.7928 | -1.685 | 2.444 | 2.923 | 0.07704 | 0 | 0.2626 | 2.5 | 98.9 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->X rise | 2 | 0.988 | 8.47 | 2.75 | 0.953 | -73.4 | 2.56 | 10.6 | 211.0 | 9.9 |
-| A->X fall | 2 | 7.09 | 1.36 | 7.02 | 0.0001 | 221.0 | 0.739 | 5.68 | -97.0 | 9.9 |
-| SLEEP->X rise | 1 | 0.272 | 9.05 | 0.001 | 3.96 | -70.0 | - | - | - | - |
-| SLEEP->X fall | 1 | 6.95 | 48.8 | 3.16 | 2.2 | 213.1 | - | - | - | - |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 0.708 | 7.94 | 2.67 | 0.928 | 15.0 | 0.805 / 4.08 / 165.6 / 9.9 |
+| A->X fall | 2 | 2.24 | 0.183 | 7.57 | 0.0001 | 178.2 | 0.377 / 5.58 / -6.7 / 9.9 |
+| SLEEP->X rise | 1 | 0.13 | 8.4 | 0.001 | 3.92 | 17.1 | - |
+| SLEEP->X fall | 1 | 2.19 | 22.2 | 3.08 | 2.16 | 166.8 | - |
 
-Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.264, worst 1.767, 24 iterations; 42 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 8136 residuals (delay / transition, the sampled index entries), rms 0.291, worst 1.769, 8 iterations; 42 fitted numbers. Tables complete at 1728 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
 
 ## sky130_fd_sc_hd__nand2_1
 
 Held out: 216 direct runs (3 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +4.41 % at A v -> Y at 0.375 V -20 C, slew 0.000131 s, load 1.018e-15 F; worst transition -5.34 % at B ^ -> Y at 0.375 V -20 C, slew 0.00167 s, load 4.615e-15 F
-- 0p5-1p0v: worst delay +1.03 % at B v -> Y at 0.875 V -20 C, slew 1.347e-09 s, load 5.747e-14 F; worst transition -4.47 % at B v -> Y at 0.625 V -20 C, slew 1.258e-06 s, load 1.208e-15 F
-- above-1p0v: worst delay +0.88 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition -1.00 % at A ^ -> Y at 1.475 V -20 C, slew 2.496e-11 s, load 1.8e-15 F
+- below-0p5v: worst delay -0.54 % at A v -> Y at 0.375 V -20 C, slew 0.0003629 s, load 8.158e-14 F; worst transition +1.21 % at B v -> Y at 0.375 V 50 C, slew 8.659e-05 s, load 6.873e-14 F
+- 0p5-1p0v: worst delay -0.50 % at A v -> Y at 0.875 V -20 C, slew 3.472e-08 s, load 5.939e-15 F; worst transition -1.60 % at A v -> Y at 0.625 V 100 C, slew 2.055e-08 s, load 9.691e-16 F
+- above-1p0v: worst delay +0.97 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition +1.23 % at A v -> Y at 1.125 V 50 C, slew 5.161e-11 s, load 6.64e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
-| nfet_01v8 | cell tables | 6.121 | 0.6482 | -0.2595 | 1.591 | 2.079 | 0.07247 | 0 | 0.4974 | 1.274 | 90.5 |
+| nfet_01v8 | cell tables | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.7948 | -1.578 | 2.266 | 2.794 | 0.06742 | 9.333e-06 | 0.1302 | 2.371 | 96.0 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->Y rise | 1 | 0.483 | 3.94 | 0.469 | 0.377 | 2.0 | - | - | - | - |
-| A->Y fall | 1 | 0.673 | 1.77 | 0.376 | 0.278 | 104.8 | - | - | - | - |
-| B->Y rise | 1 | 0.721 | 3.83 | 0.421 | 0.785 | -1.0 | - | - | - | - |
-| B->Y fall | 1 | 0.734 | 1.19 | 0.001 | 0.833 | 112.3 | - | - | - | - |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->Y rise | 1 | 0.373 | 0.934 | 0.753 | 0.157 | -6.2 | - |
+| A->Y fall | 1 | 0.308 | 0.415 | 0.532 | 0.137 | -0.3 | - |
+| B->Y rise | 1 | 0.605 | 0.911 | 0.825 | 0.452 | -7.8 | - |
+| B->Y fall | 1 | 0.328 | 0.382 | 0.001 | 0.733 | 5.6 | - |
 
-Stage fit: 10496 residuals (delay / transition, the sampled index entries), rms 0.161, worst 0.711, 13 iterations; 36 fitted numbers. Tables complete at 1248 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 8208 residuals (delay / transition, the sampled index entries), rms 0.221, worst 1.144, 1 iterations; 36 fitted numbers. Tables complete at 1736 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1n_1
 
-Held out: 216 direct runs (6 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (13 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +9.50 % at SLEEP_B v -> X at 0.375 V -20 C, slew 0.0001802 s, load 1.849e-15 F; worst transition +23.94 % at A v -> X at 0.375 V -20 C, slew 0.007649 s, load 1.098e-14 F
-- 0p5-1p0v: worst delay -2.24 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F; worst transition -2.69 % at SLEEP_B ^ -> X at 0.875 V -20 C, slew 1.72e-08 s, load 1.238e-13 F
-- above-1p0v: worst delay +1.82 % at SLEEP_B ^ -> X at 1.125 V -20 C, slew 4.894e-10 s, load 2.521e-15 F; worst transition +1.57 % at A v -> X at 1.125 V 100 C, slew 1.504e-09 s, load 1.56e-15 F
+- below-0p5v: worst delay -1.63 % at SLEEP_B ^ -> X at 0.375 V -20 C, slew 0.01312 s, load 1.67e-14 F; worst transition +7.34 % at A v -> X at 0.375 V -20 C, slew 0.007437 s, load 1.098e-14 F
+- 0p5-1p0v: worst delay +0.66 % at A v -> X at 0.875 V -20 C, slew 1.268e-09 s, load 1.203e-13 F; worst transition +0.63 % at SLEEP_B ^ -> X at 0.625 V 50 C, slew 3.392e-08 s, load 1.042e-14 F
+- above-1p0v: worst delay -0.33 % at SLEEP_B v -> X at 1.125 V -20 C, slew 6.586e-11 s, load 1.095e-13 F; worst transition +1.63 % at A v -> X at 1.125 V 100 C, slew 1.504e-09 s, load 1.56e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
-| nfet_01v8 | cell tables | 6.121 | 0.7372 | -0.5231 | 1.383 | 1.802 | 0.08694 | 0.0171 | 0.121 | 0.9079 | 90.8 |
+| nfet_01v8 | cell tables | 6.121 | 0.7258 | -0.4445 | 1.357 | 1.84 | 0.05109 | 0 | 0.4617 | 0.6537 | 87.3 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.6809 | -1.695 | 2.236 | 2.942 | 0.06023 | 0.07749 | 0.5799 | 0 | 89.9 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.6762 | -1.791 | 2.183 | 2.942 | 0.03849 | 0.2575 | 0.5779 | 0 | 87.8 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->X rise | 2 | 15.3 | 1.12 | 0.511 | 0.0001 | 28.7 | 0.436 | 0.641 | 22.9 | 2.48 |
-| A->X fall | 2 | 0.846 | 0.001 | 0.528 | 2.39 | 20.2 | 0.015 | 0.233 | -20.8 | 2.48 |
-| SLEEP_B->X rise | 1 | 0.921 | 1.12 | 0.001 | 4.07 | 6.8 | - | - | - | - |
-| SLEEP_B->X fall | 1 | 0.903 | 0.95 | 0.001 | 14.3 | 3.2 | - | - | - | - |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 29.2 | 0.898 | 0.624 | 0.0001 | 10.8 | 0.468 / 0.322 / 7.5 / 2.48 |
+| A->X fall | 2 | 0.859 | 0.623 | 1.76 | 0.487 | 12.8 | 0.0869 / 0.18 / -41.7 / 2.48 |
+| SLEEP_B->X rise | 3 | 1e+03 | 0.854 | 0.539 | 0.0001 | 3.0 | 0.499 / 137 / 11.0 / 2.48; 0.221 / 0.352 / -20.0 / 1.26 |
+| SLEEP_B->X fall | 3 | 0.805 | 0.001 | 1.59 | 0.0001 | -8.3 | 1e+03 / 0.151 / -47.2 / 2.48; 0.615 / 0.685 / 15.7 / 1.26 |
 
-Stage fit: 10752 residuals (delay / transition, the sampled index entries), rms 1.201, worst 7.868, 23 iterations; 42 fitted numbers. Tables complete at 1264 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+Stage fit: 8352 residuals (delay / transition, the sampled index entries), rms 0.903, worst 4.243, 6 iterations; 54 fitted numbers. Tables complete at 1752 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 8 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0p_1
 
-Held out: 216 direct runs (5 s); 0 did not switch (no value, not judged), 0 failed.
+Held out: 216 direct runs (15 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -11.69 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0002583 s, load 1.211e-13 F; worst transition -10.57 % at SLEEP ^ -> X at 0.375 V -20 C, slew 0.0001069 s, load 2.578e-14 F
-- 0p5-1p0v: worst delay -2.38 % at SLEEP ^ -> X at 0.875 V -20 C, slew 7.757e-09 s, load 1.138e-13 F; worst transition +13.06 % at A v -> X at 0.875 V -20 C, slew 1.12e-07 s, load 7.535e-15 F
-- above-1p0v: worst delay -0.99 % at SLEEP ^ -> X at 1.125 V 50 C, slew 6.219e-10 s, load 2.772e-14 F; worst transition +2.40 % at SLEEP ^ -> X at 1.475 V -20 C, slew 1.412e-10 s, load 1.105e-15 F
+- below-0p5v: worst delay -5.58 % at SLEEP ^ -> X at 0.375 V 50 C, slew 2.568e-05 s, load 1.525e-13 F; worst transition -18.18 % at SLEEP v -> X at 0.375 V 50 C, slew 6.612e-06 s, load 5.178e-16 F
+- 0p5-1p0v: worst delay -0.41 % at SLEEP ^ -> X at 0.875 V 50 C, slew 4.833e-10 s, load 5.015e-14 F; worst transition +13.56 % at A v -> X at 0.875 V -20 C, slew 1.132e-07 s, load 7.535e-15 F
+- above-1p0v: worst delay +0.23 % at SLEEP v -> X at 1.825 V 50 C, slew 1.31e-11 s, load 8.65e-16 F; worst transition +1.98 % at A v -> X at 1.125 V 50 C, slew 1.317e-09 s, load 9.035e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.121 | 0.7192 | -0.3995 | 1.355 | 1.835 | 0.04605 | 0 | 0.5846 | 0 | 87.4 |
-| nfet_01v8 | cell tables | 6.121 | 0.6422 | -0.4286 | 1.524 | 1.912 | 0.1227 | 0 | 0.07771 | 2.396 | 94.3 |
+| nfet_01v8 | cell tables | 6.121 | 0.7208 | -0.4632 | 1.337 | 1.839 | 0.06043 | 0 | 0.574 | 1.609 | 86.0 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.7149 | -1.336 | 2.149 | 2.564 | 0.01783 | 0 | 0.3128 | 2.081 | 99.2 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.7107 | -1.474 | 2.502 | 3.043 | 0.02387 | 0.4155 | 0.08103 | 1.173 | 97.3 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->X rise | 2 | 1.32 | 4.24 | 0.449 | 0.324 | 100.0 | 0.55 | 0.715 | 155.7 | 2.48 |
-| A->X fall | 2 | 1.72 | 29.5 | 0.424 | 0.0001 | 159.3 | 0.106 | 1.1 | 40.9 | 2.48 |
-| SLEEP->X rise | 1 | 0.3 | 4.28 | 0.001 | 4.33 | 71.3 | - | - | - | - |
-| SLEEP->X fall | 1 | 3.08 | 2.5 | 0.001 | 18.9 | 150.2 | - | - | - | - |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 81.5 | 2.41 | 0.101 | 0.624 | 48.5 | 0.433 / 0.118 / 21.1 / 2.48 |
+| A->X fall | 2 | 1.24 | 0.0672 | 2.3 | 0.0001 | 23.4 | 2.41 / 0.843 / -4.1 / 2.48 |
+| SLEEP->X rise | 3 | 1e+03 | 2.33 | 0.491 | 0.0001 | 43.6 | 0.325 / 0.0529 / 24.5 / 2.48; 0.812 / 1.31 / 28.6 / 1.26 |
+| SLEEP->X fall | 3 | 1.21 | 0.001 | 0.941 | 0.0001 | 11.2 | 1e+03 / 0.993 / -2.8 / 2.48; 0.381 / 0.304 / 3.0 / 1.26 |
 
-Stage fit: 10624 residuals (delay / transition, the sampled index entries), rms 0.994, worst 6.451, 22 iterations; 42 fitted numbers. Tables complete at 1256 of 1280 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+Stage fit: 8280 residuals (delay / transition, the sampled index entries), rms 0.667, worst 4.503, 6 iterations; 54 fitted numbers. Tables complete at 1744 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 7 s.
 
 ## sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
 Held out: 108 direct runs (4 s); 0 did not switch (no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -4.78 % at A v -> X at 0.375 V -20 C, slew 0.001222 s, load 6.022e-13 F; worst transition +4.75 % at A ^ -> X at 0.375 V -20 C, slew 0.03169 s, load 3.303e-14 F
-- 0p5-1p0v: worst delay +2.00 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F; worst transition +2.94 % at A v -> X at 0.875 V -20 C, slew 1.616e-08 s, load 2.756e-14 F
-- above-1p0v: worst delay -0.20 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.64 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
+- below-0p5v: worst delay +1.21 % at A v -> X at 0.375 V -20 C, slew 0.001195 s, load 6.022e-13 F; worst transition -3.13 % at A ^ -> X at 0.375 V 100 C, slew 9.424e-06 s, load 2.694e-14 F
+- 0p5-1p0v: worst delay +1.17 % at A v -> X at 0.875 V 50 C, slew 2.069e-10 s, load 3.794e-14 F; worst transition +4.10 % at A v -> X at 0.875 V -20 C, slew 1.515e-07 s, load 3.955e-13 F
+- above-1p0v: worst delay -0.23 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.12 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
 | device | source | ln_beta | vt0 | dvt_dT_mV_per_K | m | alpha | eta | lambda | mu | theta | S(25 C) mV/dec |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | sweeps | 6.096 | 0.7199 | -0.467 | 1.3 | 1.836 | 0.04509 | 0 | 0.5189 | 0 | 83.8 |
-| nfet_01v8 | cell tables | 6.096 | 0.5721 | -0.3663 | 1.612 | 2.246 | 0.09472 | 0 | 0.3203 | 2.335 | 84.9 |
+| nfet_01v8 | cell tables | 6.096 | 0.566 | -0.3724 | 1.658 | 2.299 | 0.1028 | 0 | 0.2923 | 2.056 | 85.3 |
 | pfet_01v8_hvt | sweeps | 4.516 | 0.6637 | -1.892 | 2.042 | 2.982 | 0.04469 | 0 | 0.5074 | 0 | 81.0 |
-| pfet_01v8_hvt | cell tables | 4.516 | 0.9118 | -1.668 | 2.293 | 2.846 | 0.05651 | 0 | 0.3057 | 2.461 | 95.3 |
+| pfet_01v8_hvt | cell tables | 4.516 | 0.8723 | -1.674 | 2.408 | 3.046 | 0.05491 | 0 | 0.2964 | 3.132 | 93.5 |
 
-Chains (one per arc and output edge; widths effective, um; capacitances fF):
+Chains (one per arc and output edge; stages from the netlist's channel-connected groups; widths effective, um; capacitances fF; earlier stages from the one before the last, each wn / wp / dV_T (mV) / C (held)):
 
-| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | wn first | wp first | dV_T first (mV) | C first (held) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| A->X rise | 2 | 11.2 | 32.1 | 3.8 | 0.0001 | -124.6 | 2.74 | 30.1 | 163.2 | 17 |
-| A->X fall | 2 | 9.05 | 482 | 5.61 | 0.0001 | 178.2 | 0.652 | 9.54 | -144.3 | 17 |
+| chain | stages | wn | wp | C_out | C_miller | dV_T (mV) | earlier stages |
+|---|---|---|---|---|---|---|---|
+| A->X rise | 2 | 6.5 | 39.7 | 3.5 | 0.0001 | -95.8 | 2.55 / 31.3 / 167.1 / 17 |
+| A->X fall | 2 | 8.25 | 1e+03 | 6.65 | 0.0001 | 178.6 | 0.446 / 12.3 / -113.9 / 17 |
 
-Stage fit: 5376 residuals (delay / transition, the sampled index entries), rms 0.375, worst 2.819, 26 iterations; 32 fitted numbers. Tables complete at 632 of 640 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0.402, worst 2.812, 13 iterations; 32 fitted numbers. Tables complete at 876 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
-Inversion voltages: not computed in this run (`--no-inversion`).
+## Inversion voltages (stage+correction+blend against direct bisection)
+
+Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step.
+
+| cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.208 | 1.210 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.286 | 1.284 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.249 | 1.251 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.142 | 1.144 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.154 | 1.153 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.149 | 1.149 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.167 | 1.167 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.199 | 1.200 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.183 | 1.183 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.142 | 1.144 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.154 | 1.153 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.149 | 1.149 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/25 C | 1.875 | 1.875 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | 25/125 C | 1.686 | 1.688 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/125 C | 1.774 | 1.775 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.598 | 1.600 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.457 | 1.458 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.529 | 1.529 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.602 | 1.602 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.460 | 1.460 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.531 | 1.531 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.090 | 1.086 | 0.15 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.111 | 1.096 | 0.60 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.100 | 1.091 | 0.39 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.043 | 1.042 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 1.002 | 0.999 | 0.14 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.024 | 1.020 | 0.17 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.047 | 1.026 | 0.84 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 0.998 | 0.998 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.027 | 1.014 | 0.53 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.037 | 1.040 | 0.13 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 0.995 | 0.997 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.018 | 1.019 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | 1.902 | 1.912 | 0.39 | pass |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.107 | 1.106 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.111 | 1.111 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.109 | 1.109 | 0.00 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.092 | 1.090 | 0.08 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.081 | 1.082 | 0.05 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.087 | 1.086 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.114 | 1.115 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.124 | 1.124 | 0.00 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.119 | 1.120 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.088 | 1.090 | 0.08 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.085 | 1.082 | 0.13 | pass |
+| sky130_fd_sc_hd__nand2_1 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | A v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.102 | 1.101 | 0.00 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.113 | 1.113 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.107 | 1.107 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.091 | 1.090 | 0.02 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.081 | 1.082 | 0.03 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.086 | 1.086 | 0.00 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.116 | 1.116 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.129 | 1.131 | 0.06 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.122 | 1.123 | 0.04 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.089 | 1.090 | 0.06 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.084 | 1.082 | 0.08 | pass |
+| sky130_fd_sc_hd__nand2_1 | B ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.087 | 1.086 | 0.01 | pass |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__nand2_1 | B v -> Y | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.409 | 1.411 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.338 | 1.339 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.375 | 1.375 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.826 | 1.827 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.891 | 1.893 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.410 | 1.411 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.338 | 1.339 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.375 | 1.375 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/25 C | 1.868 | 1.868 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | 25/125 C | 1.906 | 1.906 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | kit-middle | -40/125 C | 1.890 | 1.890 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/25 C | 1.411 | 1.411 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | 25/125 C | 1.339 | 1.339 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | kit-middle | -40/125 C | 1.375 | 1.375 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/25 C | 1.788 | 1.788 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | 25/125 C | 1.840 | 1.840 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | cell_fall | self-consistent | -40/125 C | 1.816 | 1.816 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/25 C | 1.411 | 1.411 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | 25/125 C | 1.339 | 1.339 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | fall_transition | self-consistent | -40/125 C | 1.375 | 1.375 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.320 | 1.321 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.250 | 1.250 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.286 | 1.286 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.695 | 1.695 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | 25/125 C | 1.714 | 1.713 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.705 | 1.705 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.321 | 1.321 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.250 | 1.250 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.730 | 1.730 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.736 | 1.735 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.733 | 1.733 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.320 | 1.320 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 1.251 | 1.251 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.618 | 1.619 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 1.614 | 1.615 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.616 | 1.617 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.320 | 1.320 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 1.251 | 1.251 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | cell_rise | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | rise_transition | self-consistent | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/25 C | 1.804 | 1.805 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | 25/125 C | 1.779 | 1.780 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/125 C | 1.789 | 1.790 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/25 C | 1.922 | 1.930 | 0.32 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | 25/125 C | 1.724 | 1.723 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/125 C | 1.812 | 1.812 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/25 C | 1.727 | 1.728 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | 25/125 C | 1.664 | 1.664 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/125 C | 1.692 | 1.693 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | 25/125 C | 1.734 | 1.735 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/125 C | 1.828 | 1.830 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.535 | 1.535 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.410 | 1.407 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.471 | 1.469 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.536 | 1.535 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.408 | 1.408 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.470 | 1.470 | 0.02 | pass |
 
