@@ -251,6 +251,11 @@ Corner CornerReader::parse(const std::string& text, const std::string& path) {
       if (v != std::floor(v) || v < 1 || v > 20)
         throw FlowError(216, where, "window_tries must be a whole count of windows, 1..20: " + value);
       c.windowTries = int(v);
+    } else if (key == "transient_steps") {
+      double v = parseQuantity(value, "", where);
+      if (v != std::floor(v) || v < 100 || v > 1e8)
+        throw FlowError(218, where, "transient_steps must be a whole count of steps, 100..1e8: " + value);
+      c.transientSteps = long(v);
     } else if (key == "procedures") {
       c.procedures.clear();
       const std::vector<std::string> known = Corner::allProcedures();

@@ -53,6 +53,11 @@ struct Corner {
   // point is no_switch (a count: 11 = 1 ns * 4^10, 1 ms).  Near threshold at
   // -40 C the lab cells' edges take longer (the V/T plan's corners).
   int windowTries = 11;
+  // transient_steps: the most time steps one timing transient may take (a
+  // count); a point that would need more is `step_budget`, not run.  A grown
+  // window at an edge-refined step reached 9e6 steps and 16.5 GB (the latch at
+  // 0.35 V, -30 C); a settled edge takes at most ~2e5.
+  long transientSteps = 1000000;
   static std::vector<std::string> allProcedures() { return {"timing", "capacitance", "leakage", "power"}; }
   bool runs(const std::string& procedure) const;
   std::string description;

@@ -258,7 +258,8 @@ DeckFragment TimingProcedure::write(const CellModel& cell, const std::vector<Tra
                                {"WIN_MIN", num(kWinMin)},
                                {"RAMP_SPAN", num(kRampSpan)},
                                {"WIN_GROWTH", num(kWinGrowth)},
-                               {"MAX_TRIES", std::to_string(corner.windowTries)}});
+                               {"MAX_TRIES", std::to_string(corner.windowTries)},
+                               {"MAX_STEPS", std::to_string(corner.transientSteps)}});
   }
 
   f.vectors = vectors.str();

@@ -13,6 +13,7 @@ std::string MeasurementSet::statusName(int code) {
     case 0: return "ok";
     case 1: return "no_switch";
     case 2: return "meas_failed";
+    case 3: return "step_budget";   // the edge needs more steps than a transient may take
     default: return "not_run";
   }
 }

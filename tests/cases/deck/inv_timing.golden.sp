@@ -134,32 +134,45 @@ foreach vdd_v 1.8 0.9
               let tstep = fine_step
             end
           end
-          set tstop_s = "$&tstop"
-          set tstep_s = "$&tstep"
-          let vlo = 0.2*vdd_now
-          let vhi = 0.8*vdd_now
-          let vin_th = 0.5*vdd_now
-          let vout_th = 0.5*vdd_now
-          set vlo_s = "$&vlo"
-          set vhi_s = "$&vhi"
-          set vin_s = "$&vin_th"
-          set vout_s = "$&vout_th"
-          * Input edge k starts at tdv + ws<k>.  Measurements open half a
-          * tdv before it; the charge integral closes just after the ramp.
-          * Swing checks: before the first edge, before each later edge, at the end.
-          let c0 = 0.05*win
-          set c0_s = "$&c0"
-          let m1 = 0.05*win + ws1
+          * A count, not a time: a transient that would take more than
+          * 1000000 steps (a grown window at an edge-refined step) is not
+          * run; the point is step_budget (3), reported, never a value.
+          let over_budget = 0
+          if tstop > 1000000*tstep
+            let over_budget = 1
+          end
+          if over_budget = 1
+            let status__A__Y__fall[p] = 3
+            let done = 1
+            let step_guess = 0
+            let win = 1e-09 + 1*$tramp_v
+          else
+            set tstop_s = "$&tstop"
+            set tstep_s = "$&tstep"
+            let vlo = 0.2*vdd_now
+            let vhi = 0.8*vdd_now
+            let vin_th = 0.5*vdd_now
+            let vout_th = 0.5*vdd_now
+            set vlo_s = "$&vlo"
+            set vhi_s = "$&vhi"
+            set vin_s = "$&vin_th"
+            set vout_s = "$&vout_th"
+            * Input edge k starts at tdv + ws<k>.  Measurements open half a
+            * tdv before it; the charge integral closes just after the ramp.
+            * Swing checks: before the first edge, before each later edge, at the end.
+            let c0 = 0.05*win
+            set c0_s = "$&c0"
+            let m1 = 0.05*win + ws1
           let r1 = (tdv + ws1 + $tramp_v)*1.00001
           let c1 = ws2 + 0.099*win
           set e1_s = "$&m1"
           set r1_s = "$&r1"
           set c1_s = "$&c1"
-          tran $tstep_s $tstop_s
-          rusage trantime
-          set tplot = $curplot
-          * Measurements: pre-set so a failed meas cannot leave an old value
-          let cell_fall__A__Y = 1e30
+            tran $tstep_s $tstop_s
+            rusage trantime
+            set tplot = $curplot
+            * Measurements: pre-set so a failed meas cannot leave an old value
+            let cell_fall__A__Y = 1e30
           meas tran cell_fall__A__Y TRIG v(A) VAL=$vin_s RISE=1 TD=$e1_s TARG v(Y) VAL=$vout_s FALL=1 TD=$e1_s
           let fall_transition__A__Y = 1e30
           meas tran fall_transition__A__Y TRIG v(Y) VAL=$vhi_s FALL=1 TD=$e1_s TARG v(Y) VAL=$vlo_s FALL=1 TD=$e1_s
@@ -217,9 +230,9 @@ foreach vdd_v 1.8 0.9
           meas tran sw0 FIND v(Y) AT=$c0_s
           let sw1 = 1e30
           meas tran sw1 FIND v(Y) AT=$c1_s
-          setplot $resplot
-          let swing_ok = 1
-          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+            setplot $resplot
+            let swing_ok = 1
+            * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
           let swing_err = abs({$tplot}.sw0 - 1*vdd_now)
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
@@ -229,8 +242,8 @@ foreach vdd_v 1.8 0.9
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
           end
-          let meas_ok = 1
-          let meas_value = {$tplot}.cell_fall__A__Y
+            let meas_ok = 1
+            let meas_value = {$tplot}.cell_fall__A__Y
           if meas_value > 1e29
             let meas_ok = 0
           end
@@ -242,33 +255,33 @@ foreach vdd_v 1.8 0.9
           if meas_value > 1e29
             let meas_ok = 0
           end
-          let delay_here = 0
-          let trans_here = 0
-          let trans_min = 1e30
-          let edge_step = 0
-          let accept = 1
-          if swing_ok = 1
-            if meas_ok = 1
-              * The step must resolve the output edge: at most 1/20 of the
-              * fastest transition measured, else once more with a finer step.
-              let meas_value = {$tplot}.fall_transition__A__Y
+            let delay_here = 0
+            let trans_here = 0
+            let trans_min = 1e30
+            let edge_step = 0
+            let accept = 1
+            if swing_ok = 1
+              if meas_ok = 1
+                * The step must resolve the output edge: at most 1/20 of the
+                * fastest transition measured, else once more with a finer step.
+                let meas_value = {$tplot}.fall_transition__A__Y
               if meas_value < trans_min
                 let trans_min = meas_value
               end
-              let edge_step = trans_min/20
-              if tstep > edge_step
-                if refined = 0
-                  let fine_step = 0.5*edge_step
-                  let refined = 1
-                  let accept = 0
+                let edge_step = trans_min/20
+                if tstep > edge_step
+                  if refined = 0
+                    let fine_step = 0.5*edge_step
+                    let refined = 1
+                    let accept = 0
+                  end
                 end
               end
             end
-          end
-          if swing_ok = 1
-            if accept = 1
-              if meas_ok = 1
-              let meas_value = {$tplot}.cell_fall__A__Y
+            if swing_ok = 1
+              if accept = 1
+                if meas_ok = 1
+                let meas_value = {$tplot}.cell_fall__A__Y
               if meas_value > delay_here
                 let delay_here = meas_value
               end
@@ -279,46 +292,47 @@ foreach vdd_v 1.8 0.9
               end
               let fall_transition__A__Y[p] = {$tplot}.fall_transition__A__Y
               let fall_power__A__Y[p] = {$tplot}.fall_power__A__Y
-                let status__A__Y__fall[p] = 0
-              else
-                let status__A__Y__fall[p] = 2
+                  let status__A__Y__fall[p] = 0
+                else
+                  let status__A__Y__fall[p] = 2
+                end
+                let done = 1
+                let step_guess = edge_step
+                * next load: a window several times the slowest response seen
+                let win = 6*(delay_here + trans_here) + 1*$tramp_v
+                if win < 2e-10
+                  let win = 2e-10
+                end
+                if setup_win = 0
+                  let dec = 10^(floor(log10(win)) - 1)
+                  let setup_win = ceil(win/dec)*dec
+                end
+                if delay_here > max_delay
+                  let max_delay = delay_here
+                end
               end
-              let done = 1
-              let step_guess = edge_step
-              * next load: a window several times the slowest response seen
-              let win = 6*(delay_here + trans_here) + 1*$tramp_v
-              if win < 2e-10
-                let win = 2e-10
-              end
-              if setup_win = 0
-                let dec = 10^(floor(log10(win)) - 1)
-                let setup_win = ceil(win/dec)*dec
-              end
-              if delay_here > max_delay
-                let max_delay = delay_here
+            else
+              let tries = tries + 1
+              let win = win*4
+              * the step follows the grown window: a step refined for a faster
+              * edge (the lighter load's, or this window's) would multiply the
+              * steps by the growth at every retry
+              let fine_step = 0
+              let refined = 0
+              let step_guess = 0
+              * an output that did not settle: set-up windows grow with the window again
+              let setup_win = 0
+              if tries >= 11
+                let status__A__Y__fall[p] = 1
+                let done = 1
+                let win = 1e-09 + 1*$tramp_v
               end
             end
-          else
-            let tries = tries + 1
-            let win = win*4
-            * the step follows the grown window: a step refined for a faster
-            * edge (the lighter load's, or this window's) would multiply the
-            * steps by the growth at every retry
-            let fine_step = 0
-            let refined = 0
-            let step_guess = 0
-            * an output that did not settle: set-up windows grow with the window again
-            let setup_win = 0
-            if tries >= 11
-              let status__A__Y__fall[p] = 1
-              let done = 1
-              let win = 1e-09 + 1*$tramp_v
-            end
+            * For bench_cells: simulated time, step cap, accepted, output settled
+            echo JS_TRAN A__Y__fall $&tstop $&tstep $&accept $&swing_ok
+            destroy $tplot
+            setplot $resplot
           end
-          * For bench_cells: simulated time, step cap, accepted, output settled
-          echo JS_TRAN A__Y__fall $&tstop $&tstep $&accept $&swing_ok
-          destroy $tplot
-          setplot $resplot
         end
         let il = il + 1
       end
@@ -384,32 +398,45 @@ foreach vdd_v 1.8 0.9
               let tstep = fine_step
             end
           end
-          set tstop_s = "$&tstop"
-          set tstep_s = "$&tstep"
-          let vlo = 0.2*vdd_now
-          let vhi = 0.8*vdd_now
-          let vin_th = 0.5*vdd_now
-          let vout_th = 0.5*vdd_now
-          set vlo_s = "$&vlo"
-          set vhi_s = "$&vhi"
-          set vin_s = "$&vin_th"
-          set vout_s = "$&vout_th"
-          * Input edge k starts at tdv + ws<k>.  Measurements open half a
-          * tdv before it; the charge integral closes just after the ramp.
-          * Swing checks: before the first edge, before each later edge, at the end.
-          let c0 = 0.05*win
-          set c0_s = "$&c0"
-          let m1 = 0.05*win + ws1
+          * A count, not a time: a transient that would take more than
+          * 1000000 steps (a grown window at an edge-refined step) is not
+          * run; the point is step_budget (3), reported, never a value.
+          let over_budget = 0
+          if tstop > 1000000*tstep
+            let over_budget = 1
+          end
+          if over_budget = 1
+            let status__A__Y__rise[p] = 3
+            let done = 1
+            let step_guess = 0
+            let win = 1e-09 + 1*$tramp_v
+          else
+            set tstop_s = "$&tstop"
+            set tstep_s = "$&tstep"
+            let vlo = 0.2*vdd_now
+            let vhi = 0.8*vdd_now
+            let vin_th = 0.5*vdd_now
+            let vout_th = 0.5*vdd_now
+            set vlo_s = "$&vlo"
+            set vhi_s = "$&vhi"
+            set vin_s = "$&vin_th"
+            set vout_s = "$&vout_th"
+            * Input edge k starts at tdv + ws<k>.  Measurements open half a
+            * tdv before it; the charge integral closes just after the ramp.
+            * Swing checks: before the first edge, before each later edge, at the end.
+            let c0 = 0.05*win
+            set c0_s = "$&c0"
+            let m1 = 0.05*win + ws1
           let r1 = (tdv + ws1 + $tramp_v)*1.00001
           let c1 = ws2 + 0.099*win
           set e1_s = "$&m1"
           set r1_s = "$&r1"
           set c1_s = "$&c1"
-          tran $tstep_s $tstop_s
-          rusage trantime
-          set tplot = $curplot
-          * Measurements: pre-set so a failed meas cannot leave an old value
-          let cell_rise__A__Y = 1e30
+            tran $tstep_s $tstop_s
+            rusage trantime
+            set tplot = $curplot
+            * Measurements: pre-set so a failed meas cannot leave an old value
+            let cell_rise__A__Y = 1e30
           meas tran cell_rise__A__Y TRIG v(A) VAL=$vin_s FALL=1 TD=$e1_s TARG v(Y) VAL=$vout_s RISE=1 TD=$e1_s
           let rise_transition__A__Y = 1e30
           meas tran rise_transition__A__Y TRIG v(Y) VAL=$vlo_s RISE=1 TD=$e1_s TARG v(Y) VAL=$vhi_s RISE=1 TD=$e1_s
@@ -467,9 +494,9 @@ foreach vdd_v 1.8 0.9
           meas tran sw0 FIND v(Y) AT=$c0_s
           let sw1 = 1e30
           meas tran sw1 FIND v(Y) AT=$c1_s
-          setplot $resplot
-          let swing_ok = 1
-          * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
+            setplot $resplot
+            let swing_ok = 1
+            * $-substitution in an if condition is frozen when the loop is parsed: test a plain vector
           let swing_err = abs({$tplot}.sw0 - 0*vdd_now)
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
@@ -479,8 +506,8 @@ foreach vdd_v 1.8 0.9
           if swing_err > 0.05*vdd_now
             let swing_ok = 0
           end
-          let meas_ok = 1
-          let meas_value = {$tplot}.cell_rise__A__Y
+            let meas_ok = 1
+            let meas_value = {$tplot}.cell_rise__A__Y
           if meas_value > 1e29
             let meas_ok = 0
           end
@@ -492,33 +519,33 @@ foreach vdd_v 1.8 0.9
           if meas_value > 1e29
             let meas_ok = 0
           end
-          let delay_here = 0
-          let trans_here = 0
-          let trans_min = 1e30
-          let edge_step = 0
-          let accept = 1
-          if swing_ok = 1
-            if meas_ok = 1
-              * The step must resolve the output edge: at most 1/20 of the
-              * fastest transition measured, else once more with a finer step.
-              let meas_value = {$tplot}.rise_transition__A__Y
+            let delay_here = 0
+            let trans_here = 0
+            let trans_min = 1e30
+            let edge_step = 0
+            let accept = 1
+            if swing_ok = 1
+              if meas_ok = 1
+                * The step must resolve the output edge: at most 1/20 of the
+                * fastest transition measured, else once more with a finer step.
+                let meas_value = {$tplot}.rise_transition__A__Y
               if meas_value < trans_min
                 let trans_min = meas_value
               end
-              let edge_step = trans_min/20
-              if tstep > edge_step
-                if refined = 0
-                  let fine_step = 0.5*edge_step
-                  let refined = 1
-                  let accept = 0
+                let edge_step = trans_min/20
+                if tstep > edge_step
+                  if refined = 0
+                    let fine_step = 0.5*edge_step
+                    let refined = 1
+                    let accept = 0
+                  end
                 end
               end
             end
-          end
-          if swing_ok = 1
-            if accept = 1
-              if meas_ok = 1
-              let meas_value = {$tplot}.cell_rise__A__Y
+            if swing_ok = 1
+              if accept = 1
+                if meas_ok = 1
+                let meas_value = {$tplot}.cell_rise__A__Y
               if meas_value > delay_here
                 let delay_here = meas_value
               end
@@ -529,46 +556,47 @@ foreach vdd_v 1.8 0.9
               end
               let rise_transition__A__Y[p] = {$tplot}.rise_transition__A__Y
               let rise_power__A__Y[p] = {$tplot}.rise_power__A__Y
-                let status__A__Y__rise[p] = 0
-              else
-                let status__A__Y__rise[p] = 2
+                  let status__A__Y__rise[p] = 0
+                else
+                  let status__A__Y__rise[p] = 2
+                end
+                let done = 1
+                let step_guess = edge_step
+                * next load: a window several times the slowest response seen
+                let win = 6*(delay_here + trans_here) + 1*$tramp_v
+                if win < 2e-10
+                  let win = 2e-10
+                end
+                if setup_win = 0
+                  let dec = 10^(floor(log10(win)) - 1)
+                  let setup_win = ceil(win/dec)*dec
+                end
+                if delay_here > max_delay
+                  let max_delay = delay_here
+                end
               end
-              let done = 1
-              let step_guess = edge_step
-              * next load: a window several times the slowest response seen
-              let win = 6*(delay_here + trans_here) + 1*$tramp_v
-              if win < 2e-10
-                let win = 2e-10
-              end
-              if setup_win = 0
-                let dec = 10^(floor(log10(win)) - 1)
-                let setup_win = ceil(win/dec)*dec
-              end
-              if delay_here > max_delay
-                let max_delay = delay_here
+            else
+              let tries = tries + 1
+              let win = win*4
+              * the step follows the grown window: a step refined for a faster
+              * edge (the lighter load's, or this window's) would multiply the
+              * steps by the growth at every retry
+              let fine_step = 0
+              let refined = 0
+              let step_guess = 0
+              * an output that did not settle: set-up windows grow with the window again
+              let setup_win = 0
+              if tries >= 11
+                let status__A__Y__rise[p] = 1
+                let done = 1
+                let win = 1e-09 + 1*$tramp_v
               end
             end
-          else
-            let tries = tries + 1
-            let win = win*4
-            * the step follows the grown window: a step refined for a faster
-            * edge (the lighter load's, or this window's) would multiply the
-            * steps by the growth at every retry
-            let fine_step = 0
-            let refined = 0
-            let step_guess = 0
-            * an output that did not settle: set-up windows grow with the window again
-            let setup_win = 0
-            if tries >= 11
-              let status__A__Y__rise[p] = 1
-              let done = 1
-              let win = 1e-09 + 1*$tramp_v
-            end
+            * For bench_cells: simulated time, step cap, accepted, output settled
+            echo JS_TRAN A__Y__rise $&tstop $&tstep $&accept $&swing_ok
+            destroy $tplot
+            setplot $resplot
           end
-          * For bench_cells: simulated time, step cap, accepted, output settled
-          echo JS_TRAN A__Y__rise $&tstop $&tstep $&accept $&swing_ok
-          destroy $tplot
-          setplot $resplot
         end
         let il = il + 1
       end

@@ -5,11 +5,14 @@
 // 2.1 ms).  Here a light load sets that step, a 40 000x heavier one retries.
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <map>
 #include <vector>
 
 #include "TestSupport.h"
+#include "measure/Measurement.h"
 #include "util/FileUtil.h"
 
 using namespace js;
@@ -56,4 +59,52 @@ TEST(DeckWindowRetry, StepFollowsTheGrownWindow) {
   }
   // The heavy load does retry: 20 pF takes ~100x the light load's window.
   EXPECT_GE(retries, 4);
+}
+
+namespace {
+// Runs the step-budget corner with `extra` appended; its timing rows' statuses
+// and the JS_TRAN lines' largest step count.
+void runBudget(const std::string& tag, const std::string& extra, std::map<std::string, int>& statuses,
+               double& maxSteps) {
+  const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/deck-step-budget/" + tag;
+  makeDirs(dir + "/cache");
+  std::string corner;
+  ASSERT_TRUE(readFile(test::casesDir() + "/deck/step-budget.corner", corner));
+  corner += extra;
+  writeFileAtomic(dir + "/step-budget.corner", corner);
+  std::string axes;
+  ASSERT_TRUE(readFile(test::casesDir() + "/deck/step-budget.axes", axes));
+  writeFileAtomic(dir + "/step-budget.axes", axes);
+  int rc = test::callCommand({"characterise", "--cell", "lpflow_clkinvkapwr_2", "--corner", dir + "/step-budget.corner",
+                              "--out", dir, "--cache", dir + "/cache", "-q"});
+  ASSERT_TRUE(rc == 0 || rc == 3) << rc;   // 3: rows that are not ok, listed
+  std::string csv, logs;
+  ASSERT_TRUE(readFile(dir + "/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.csv", csv));
+  for (const auto& r : MeasurementSet::fromCsv(csv, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"))
+    if (r.table == "cell_rise" || r.table == "cell_fall") ++statuses[r.status];
+  test::runShell("cat '" + dir + "/cache'/*/ngspice.log", logs);
+  maxSteps = 0;
+  for (const auto& line : split(logs, '\n')) {
+    auto w = splitWhitespace(line);
+    if (w.size() == 6 && w[0] == "JS_TRAN") maxSteps = std::max(maxSteps, std::atof(w[2].c_str()) / std::atof(w[3].c_str()));
+  }
+}
+}  // namespace
+
+TEST(DeckWindowRetry, ATransientPastItsStepBudgetIsReportedNotRun) {
+  // The corner's own budget (1e6) lets every transient run; a budget just
+  // above the largest count taken changes nothing, one just below it leaves
+  // that point step_budget: never a value.
+  std::map<std::string, int> free, inside, past;
+  double most = 0, insideMost = 0, pastMost = 0;
+  runBudget("default", "", free, most);
+  ASSERT_EQ(free["ok"], 8) << "2 x 2 points, rise and fall";
+  ASSERT_GT(most, 100.0);
+  runBudget("inside", "transient_steps = " + std::to_string(long(std::ceil(most * 1.01))) + "\n", inside, insideMost);
+  EXPECT_EQ(inside["ok"], 8);
+  EXPECT_DOUBLE_EQ(insideMost, most);
+  runBudget("past", "transient_steps = " + std::to_string(long(std::floor(most * 0.99))) + "\n", past, pastMost);
+  EXPECT_GE(past["step_budget"], 1);
+  EXPECT_EQ(past["ok"] + past["step_budget"], 8);
+  EXPECT_LE(pastMost, most * 0.99);   // nothing past the budget ran
 }

@@ -44,7 +44,12 @@ corners, rails, grids, thresholds: src/corner (Corner, CharGrid, Thresholds, Pvt
 6. **Measurements** (`WrdataTable`, `MeasurementSet`, `CellModelFile`): the
    wrdata columns become CSV rows with a status per point, written beside the
    cell model they were measured from (`NAME.cell`); every writer works from
-   these two files alone.
+   these two files alone. A timing point's status: `ok`; `no_switch` (the
+   output has not settled after its window grew ×4 `window_tries` times);
+   `meas_failed`; `step_budget` (the transient would take more than the
+   corner's `transient_steps` time steps, default 1e6, a count: a grown window
+   at an edge-refined step once took 9e6 steps and 16.5 GB for the latch at
+   0.35 V, −30 °C). None of them is ever a value.
 7. **Tables** (`TableAssembler`, `PvtTables`): NLDM tables per PVT point, and
    per arc a record across the points (for the V/T fits and the inversion search).
 

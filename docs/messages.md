@@ -117,6 +117,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-215 | src/corner/Corner.cpp | unknown procedure ' … ' (timing, capacitance, leakage, power) |
 | JS-216 | src/corner/Corner.cpp | window_tries must be a whole count of windows, 1..20:  |
 | JS-217 | src/corner/Corner.cpp | procedures must include timing |
+| JS-218 | src/corner/Corner.cpp | transient_steps must be a whole count of steps, 100..1e8:  |
 | JS-301 | src/liberty/LibertyParser.cpp | :0 … cannot open Liberty file |
 | JS-302 | src/liberty/LibertyParser.cpp | , got  |
 | JS-303 | src/liberty/LibertyParser.cpp | unterminated /* comment |

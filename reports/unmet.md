@@ -23,7 +23,7 @@ a row.
 | `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
-| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB; the deck needs a budget of steps per transient (a count), past which the point is reported, not run |
+| `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
 | `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 8.36 % (transition, A v -> X at 0.375 V, −20 °C, an 8.0 ms ramp into 1.1 fF; delays within 1.5 %) | `make vt-model` | the coldest fit temperatures do not switch there (−40 and −30 °C from 0.40 V), so −20 °C at 0.375 V is reached from −10 °C and from 0.40 V; with every second index entry and a 1e-6 convergence gain in the stage fit it was 7.09 % (13.9 % with the five issue temperatures) |
 | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
