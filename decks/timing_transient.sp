@@ -51,11 +51,7 @@
           * A count, not a time: a transient that would take more than
           * {{MAX_STEPS}} steps (a grown window at an edge-refined step) is not
           * run; the point is step_budget (3), reported, never a value.
-          let over_budget = 0
           if tstop > {{MAX_STEPS}}*tstep
-            let over_budget = 1
-          end
-          if over_budget = 1
             let status__{{KIND}}[p] = 3
             let done = 1
             let step_guess = 0

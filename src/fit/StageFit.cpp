@@ -131,9 +131,8 @@ FitSummary StageFit::fit(DeviceLaw& nmos, DeviceLaw& pmos, std::vector<StageChai
     auto v = c.get();
     pr.blockSize.push_back(v.size());
     p.insert(p.end(), v.begin(), v.end());
-    // Finite-difference steps: 1e-4 V for a threshold shift (StageChain::get's
-    // layout: the last stage's at 4, each earlier stage's third), 1e-3 in log.
-    for (size_t k = 0; k < v.size(); ++k) pr.step.push_back(k == 4 || (k > 4 && (k - 5) % 3 == 2) ? 1e-4 : 1e-3);
+    // Finite-difference steps: 1e-4 V for a threshold shift, 1e-3 in log.
+    for (size_t k = 0; k < v.size(); ++k) pr.step.push_back(StageChain::isThresholdShift(k) ? 1e-4 : 1e-3);
   }
   pr.rows.assign(chains.size(), {});
   for (size_t i = 0; i < samples.size(); ++i) {

@@ -74,6 +74,8 @@ struct StageChain {
   std::vector<double> get() const;
   void set(const std::vector<double>& p);
   int parameterCount() const { return 5 + 3 * (stages - 1); }
+  // Whether get()'s number k is a threshold shift (volts; the others are logs).
+  static bool isThresholdShift(size_t k) { return k == 4 || (k > 4 && (k - 5) % 3 == 2); }
 };
 
 struct StageResult {

@@ -103,7 +103,7 @@ public:
 private:
   std::string netlist_, modelLib_, cacheDir_, modelIdentity_;
   unsigned seed_ = 0;
-  // The model cards for the devices of these subcircuits (sim/DirectModelCards).
+  // The model cards for the devices of these subcircuits (verify/DirectModelCards).
   std::string modelCards(const std::vector<const Subckt*>& subckts, const std::string& section) const;
 };
 

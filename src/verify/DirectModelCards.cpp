@@ -21,6 +21,13 @@ std::string dirOf(const std::string& path) {
   return slash == std::string::npos ? "." : path.substr(0, slash);
 }
 
+// The file an `.include` word names (quotes dropped), relative to the
+// including file's folder.
+std::string includedPath(std::string word, const std::string& from) {
+  if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'')) word = word.substr(1, word.size() - 2);
+  return word[0] == '/' ? word : dirOf(from) + "/" + word;
+}
+
 Section readSection(const std::string& modelLib, const std::string& section) {
   std::string text;
   if (!readFile(modelLib, text)) throw FlowError(2471, modelLib, "model library unreadable");
@@ -33,11 +40,7 @@ Section readSection(const std::string& modelLib, const std::string& section) {
     if (w[0] == ".lib" && w.size() == 2 && w[1] == section) inside = found = true;
     else if (w[0] == ".endl" && inside) inside = false;
     else if (inside && w[0] == ".param") s.params.push_back(line);
-    else if (inside && w[0] == ".include" && w.size() >= 2) {
-      std::string f = w[1];
-      if (f.size() >= 2 && (f.front() == '"' || f.front() == '\'')) f = f.substr(1, f.size() - 2);
-      s.includes.push_back(f[0] == '/' ? f : dirOf(modelLib) + "/" + f);
-    }
+    else if (inside && w[0] == ".include" && w.size() >= 2) s.includes.push_back(includedPath(w[1], modelLib));
   }
   if (!found) throw FlowError(2470, modelLib, "no .lib section '" + section + "'");
   return s;
@@ -45,11 +48,6 @@ Section readSection(const std::string& modelLib, const std::string& section) {
 
 // The device names a file defines as subcircuits or models.
 std::set<std::string> definedIn(const std::string& path) {
-  static std::mutex mu;
-  static std::map<std::string, std::set<std::string>> memo;
-  std::lock_guard<std::mutex> lock(mu);
-  auto it = memo.find(path);
-  if (it != memo.end()) return it->second;
   std::set<std::string> names;
   std::string text;
   if (readFile(path, text))
@@ -57,7 +55,7 @@ std::set<std::string> definedIn(const std::string& path) {
       std::vector<std::string> w = splitWhitespace(raw);
       if (w.size() >= 2 && (w[0] == ".subckt" || w[0] == ".model")) names.insert(w[1]);
     }
-  return memo[path] = names;
+  return names;
 }
 
 bool isContinuous(const std::string& path) { return path.find("/continuous/") != std::string::npos; }
@@ -78,10 +76,7 @@ void flatten(const std::string& path, std::vector<std::string>& out, int depth) 
   if (!readFile(path, text)) return;
   for (const auto& raw : split(text, '\n')) {
     std::vector<std::string> w = splitWhitespace(raw);
-    if (w.size() < 2 || w[0] != ".include") continue;
-    std::string f = w[1];
-    if (f.size() >= 2 && (f.front() == '"' || f.front() == '\'')) f = f.substr(1, f.size() - 2);
-    flatten(f[0] == '/' ? f : dirOf(path) + "/" + f, out, depth + 1);
+    if (w.size() >= 2 && w[0] == ".include") flatten(includedPath(w[1], path), out, depth + 1);
   }
 }
 
@@ -92,7 +87,21 @@ std::string DirectModelCards::wholeSection(const std::string& modelLib, const st
 }
 
 std::string DirectModelCards::forDevices(const std::string& modelLib, const std::string& section,
-                                   const std::set<std::string>& devices) {
+                                         const std::set<std::string>& devices) {
+  // Every direct deck asks: the library, its includes and the continuous
+  // files (2 MB) are read once per (library, section, devices) in a process.
+  static std::mutex mu;
+  static std::map<std::string, std::string> memo;
+  std::string key = modelLib + "\n" + section;
+  for (const auto& d : devices) key += "\n" + d;
+  std::lock_guard<std::mutex> lock(mu);
+  auto it = memo.find(key);
+  if (it != memo.end()) return it->second;
+  return memo[key] = select(modelLib, section, devices);
+}
+
+std::string DirectModelCards::select(const std::string& modelLib, const std::string& section,
+                                     const std::set<std::string>& devices) {
   Section s = readSection(modelLib, section);
   std::vector<std::string> files;
   for (const auto& f : s.includes) flatten(f, files, 0);

@@ -22,6 +22,10 @@ public:
                                 const std::set<std::string>& devices);
   // The whole section: `.lib "<modelLib>" <section>`.
   static std::string wholeSection(const std::string& modelLib, const std::string& section);
+
+private:
+  static std::string select(const std::string& modelLib, const std::string& section,
+                            const std::set<std::string>& devices);
 };
 
 }  // namespace js

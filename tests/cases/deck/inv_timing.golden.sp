@@ -137,11 +137,7 @@ foreach vdd_v 1.8 0.9
           * A count, not a time: a transient that would take more than
           * 1000000 steps (a grown window at an edge-refined step) is not
           * run; the point is step_budget (3), reported, never a value.
-          let over_budget = 0
           if tstop > 1000000*tstep
-            let over_budget = 1
-          end
-          if over_budget = 1
             let status__A__Y__fall[p] = 3
             let done = 1
             let step_guess = 0
@@ -401,11 +397,7 @@ foreach vdd_v 1.8 0.9
           * A count, not a time: a transient that would take more than
           * 1000000 steps (a grown window at an edge-refined step) is not
           * run; the point is step_budget (3), reported, never a value.
-          let over_budget = 0
           if tstop > 1000000*tstep
-            let over_budget = 1
-          end
-          if over_budget = 1
             let status__A__Y__rise[p] = 3
             let done = 1
             let step_guess = 0

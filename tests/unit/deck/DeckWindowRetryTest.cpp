@@ -22,7 +22,23 @@ namespace {
 struct TranLine {
   double tstop = 0, tstep = 0;
   bool accepted = false, settled = false;
+  double steps() const { return tstop / tstep; }
 };
+
+// The transients the sessions cached in `cache` ran, per kind, in order.
+std::map<std::string, std::vector<TranLine>> transientsIn(const std::string& cache) {
+  std::string logs;
+  EXPECT_EQ(test::runShell("cat '" + cache + "'/*/ngspice.log", logs), 0);
+  std::map<std::string, std::vector<TranLine>> byKind;
+  for (const auto& line : split(logs, '\n')) {
+    if (line.rfind("JS_TRAN ", 0) != 0) continue;
+    auto w = splitWhitespace(line);
+    EXPECT_EQ(w.size(), 6u) << line;
+    if (w.size() != 6) continue;
+    byKind[w[1]].push_back({std::atof(w[2].c_str()), std::atof(w[3].c_str()), w[4] == "1", w[5] == "1"});
+  }
+  return byKind;
+}
 }  // namespace
 
 TEST(DeckWindowRetry, StepFollowsTheGrownWindow) {
@@ -33,16 +49,7 @@ TEST(DeckWindowRetry, StepFollowsTheGrownWindow) {
                                test::casesDir() + "/deck/window-retry.corner", "--out", dir, "--cache", cache, "-q"}),
             0);
 
-  std::string logs, err;
-  ASSERT_EQ(test::runShell("cat '" + cache + "'/*/ngspice.log", logs), 0);
-  std::map<std::string, std::vector<TranLine>> byKind;
-  for (const auto& line : split(logs, '\n')) {
-    if (line.rfind("JS_TRAN ", 0) != 0) continue;
-    auto w = splitWhitespace(line);
-    ASSERT_EQ(w.size(), 6u) << line;
-    byKind[w[1]].push_back(
-        {std::atof(w[2].c_str()), std::atof(w[3].c_str()), w[4] == "1", w[5] == "1"});
-  }
+  std::map<std::string, std::vector<TranLine>> byKind = transientsIn(cache);
   ASSERT_EQ(byKind.size(), 2u);   // A -> Y fall and rise
   int retries = 0;
   for (const auto& [kind, runs] : byKind) {
@@ -51,7 +58,7 @@ TEST(DeckWindowRetry, StepFollowsTheGrownWindow) {
       ++retries;
       // The next run's window is 4x longer; its steps per transient stay
       // within the window's own count (the bug multiplied them by 4).
-      double stepsBefore = runs[i].tstop / runs[i].tstep, stepsAfter = runs[i + 1].tstop / runs[i + 1].tstep;
+      double stepsBefore = runs[i].steps(), stepsAfter = runs[i + 1].steps();
       EXPECT_GT(runs[i + 1].tstop, 3.0 * runs[i].tstop) << kind << " run " << i;
       EXPECT_LT(stepsAfter, 1.5 * stepsBefore) << kind << " run " << i << ": " << stepsBefore << " -> " << stepsAfter;
     }
@@ -78,16 +85,13 @@ void runBudget(const std::string& tag, const std::string& extra, std::map<std::s
   int rc = test::callCommand({"characterise", "--cell", "lpflow_clkinvkapwr_2", "--corner", dir + "/step-budget.corner",
                               "--out", dir, "--cache", dir + "/cache", "-q"});
   ASSERT_TRUE(rc == 0 || rc == 3) << rc;   // 3: rows that are not ok, listed
-  std::string csv, logs;
+  std::string csv;
   ASSERT_TRUE(readFile(dir + "/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.csv", csv));
   for (const auto& r : MeasurementSet::fromCsv(csv, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"))
     if (r.table == "cell_rise" || r.table == "cell_fall") ++statuses[r.status];
-  test::runShell("cat '" + dir + "/cache'/*/ngspice.log", logs);
   maxSteps = 0;
-  for (const auto& line : split(logs, '\n')) {
-    auto w = splitWhitespace(line);
-    if (w.size() == 6 && w[0] == "JS_TRAN") maxSteps = std::max(maxSteps, std::atof(w[2].c_str()) / std::atof(w[3].c_str()));
-  }
+  for (const auto& [kind, runs] : transientsIn(dir + "/cache"))
+    for (const auto& run : runs) maxSteps = std::max(maxSteps, run.steps());
 }
 }  // namespace
 

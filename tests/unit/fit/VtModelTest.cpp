@@ -5,6 +5,8 @@
 // `joulescale liberty --model` writes those values.
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <cmath>
 
 #include "../TestSupport.h"
@@ -216,6 +218,14 @@ TEST(VtModel, TheModelFileKeepsEveryStageOfALongChain) {
     c.cap[k] = 1.1e-15 + 0.3e-15 * k;
     c.dvt[k] = 0.01 * k - 0.005;
   }
+  // The fit's difference steps follow get()'s layout: its threshold shifts
+  // are the three dV_T, nothing else.
+  std::vector<double> p = c.get();
+  std::vector<double> shifts;
+  for (size_t k = 0; k < p.size(); ++k)
+    if (StageChain::isThresholdShift(k)) shifts.push_back(p[k]);
+  std::sort(shifts.begin(), shifts.end());
+  EXPECT_EQ(shifts, (std::vector<double>{c.dvt[0], c.dvt[1], c.dvt[2]}));
   std::string text = VtModelFile::toText(m);
   VtCellModel back = VtModelFile::parse(text, "three.vtm");
   ASSERT_EQ(back.chains.size(), m.chains.size());
