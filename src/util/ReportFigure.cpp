@@ -9,20 +9,46 @@ std::string ReportFigure::line() const {
   char v[32], t[32];
   std::snprintf(v, sizeof v, "%.3g", value);
   std::snprintf(t, sizeof t, "%g", target);
-  return "- Figure `" + id + "`: " + v + " " + unit + " (target " + op + " " + t + " " + unit + ")\n";
+  return std::string(gate ? "- Gate `" : "- Figure `") + id + "`: " + v + " " + unit + (gate ? " (bound " : " (target ") +
+         op + " " + t + " " + unit + ")\n";
+}
+
+std::string ReportFigure::leftOutLine(const std::string& item) const {
+  std::string l = line();
+  size_t colon = l.find("`: ");
+  return "- Left out `" + item + "` (`" + id + "`)" + l.substr(colon + 1);
+}
+
+std::vector<ReportFigure::LeftOut> ReportFigure::parseLeftOut(const std::string& markdown) {
+  std::vector<LeftOut> out;
+  for (size_t from = 0; from < markdown.size();) {
+    size_t nl = markdown.find('\n', from);
+    std::string l = markdown.substr(from, nl == std::string::npos ? std::string::npos : nl - from);
+    size_t close = l.find("` (`"), idEnd = close == std::string::npos ? close : l.find("`)", close + 4);
+    if (l.rfind("- Left out `", 0) == 0 && idEnd != std::string::npos) {
+      // "- Gate `id`" and the rest of the line parse as the gate's figure.
+      std::vector<ReportFigure> f = parse("- Gate " + l.substr(close + 3, idEnd - close - 2) + l.substr(idEnd + 2));
+      if (f.size() == 1) out.push_back({l.substr(12, close - 12), f[0]});
+    }
+    if (nl == std::string::npos) break;
+    from = nl + 1;
+  }
+  return out;
 }
 
 std::vector<ReportFigure> ReportFigure::parse(const std::string& markdown) {
   static const std::regex figure(
-      R"(^- Figure `([a-z0-9-]+)`: (-?[0-9.eE+-]+) (\S+) \(target (<=|>=) (-?[0-9.eE+-]+) \S+\)$)");
+      R"(^- (Figure|Gate) `([a-z0-9-]+)`: (-?[0-9.eE+-]+) (.+?) \((target|bound) (<=|>=) (-?[0-9.eE+-]+) (.+)\)$)");
   std::vector<ReportFigure> out;
   size_t from = 0;
   while (from <= markdown.size()) {
     size_t nl = markdown.find('\n', from);
     std::string l = markdown.substr(from, nl == std::string::npos ? std::string::npos : nl - from);
     std::smatch m;
-    if (std::regex_match(l, m, figure))
-      out.push_back({m[1], std::stod(m[2]), m[3], m[4], std::stod(m[5])});
+    // A gate says "bound", a figure "target", and the target has the value's
+    // unit: a line that mixes them is not read (UnmetList names it).
+    if (std::regex_match(l, m, figure) && (m[1] == "Gate") == (m[5] == "bound") && m[4] == m[8])
+      out.push_back({m[2], std::stod(m[3]), m[4], m[6], std::stod(m[7]), m[1] == "Gate"});
     if (nl == std::string::npos) break;
     from = nl + 1;
   }
