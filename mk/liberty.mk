@@ -6,7 +6,10 @@
 #   make lib-check CORNER=name  OpenSTA (zero warnings) and Yosys read them
 #
 # Each .lib depends on its CSV, the corner file, the kit Liberty named by the
-# corner's kit_corner and the binary, so make rebuilds only what changed.
+# corner's kit_corner, the binary and reports/unmet.md, so make rebuilds only
+# what changed.  What missed an accuracy gate is not written: the liberty
+# command writes no file for a cell that unmet.md's "Left out" table names at
+# this corner (and no timing group for a left-out arc), and merge passes over it.
 # A latch's .lib also depends on its constraints CSV (setup/hold/min_pulse_width,
 # `joulescale constraints`), passed to `joulescale liberty --constraints`.
 
@@ -17,6 +20,7 @@ LIB_KIT_CORNER := $(if $(wildcard $(LIB_CORNER_FILE)),$(strip $(shell sed -n 's/
 # runs (characterise) says JS-901 itself.
 LIB_KIT = $(if $(LIB_KIT_CORNER),$(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(LIB_KIT_CORNER).lib))
 CELL_LIBS = $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).lib)
+LEFT_OUT_LIST = reports/unmet.md
 MERGED_LIB = $(RESULTS)/$(CORNER)/joulescale_$(CORNER).lib
 # The cell set the merged library was made from.  Rewritten only when CELLS
 # changes, so the merged library is rebuilt then (never "up to date" with
@@ -29,11 +33,12 @@ $(shell mkdir -p $(RESULTS)/$(CORNER) && { [ "$$(cat $(CELLS_STAMP) 2>/dev/null)
 lib: build
 	$(MAKE) --no-print-directory $(if $(GRID),grid-lib-point,-j $(JOBS) $(PARTS_FIRST) $(MERGED_LIB))
 
-$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
-	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --out $@
+$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS) \
+    $(LEFT_OUT_LIST)
+	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --left-out $(LEFT_OUT_LIST) --out $@
 
-$(MERGED_LIB): $(CELL_LIBS) $(CELLS_STAMP) $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
-	@$(JS) merge --corner $(LIB_CORNER_FILE) --out $@ $(CELL_LIBS)
+$(MERGED_LIB): $(CELL_LIBS) $(CELLS_STAMP) $(LIB_CORNER_FILE) $(LIB_KIT) $(JS) $(LEFT_OUT_LIST)
+	@$(JS) merge --corner $(LIB_CORNER_FILE) --left-out $(LEFT_OUT_LIST) --out $@ $(CELL_LIBS)
 
 # The latch cells among CELLS: their constraints CSV and a .lib rule of their own
 # (a static pattern rule wins over the general pattern rule above).
@@ -47,17 +52,21 @@ $(filter-out $(SPLIT_CONSTRAINTS),$(LATCH_CONSTRAINTS)): $(RESULTS)/$(CORNER)/sk
 	@$(JS) constraints --cell $* --corner $(LIB_CORNER_FILE) --out $(@D) --cache $(CACHE)
 
 $(LATCH_LIBS): $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.lib: $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.csv \
-    $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS)
-	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) --out $@
+    $(RESULTS)/$(CORNER)/sky130_fd_sc_hd__%.constraints.csv $(LIB_CORNER_FILE) $(LIB_KIT) $(JS) $(LEFT_OUT_LIST)
+	@$(JS) liberty --cell $* --corner $(LIB_CORNER_FILE) --csv $< --constraints $(word 2,$^) \
+	  --left-out $(LEFT_OUT_LIST) --out $@
 
 # Yosys maps a small design onto the library when it holds a logic gate
 # (nand2_1) besides the power-intent cells; the lpflow family alone gives abc
 # only a buffer and an inverter, so there Yosys reads it (tcl/yosys_read.tcl).
 YOSYS_CHECK = $(if $(filter nand2_1,$(CELLS)),yosys_map,yosys_read)
+# A per-cell file that is missing here is a left-out cell's: merge (above)
+# refused every other missing file.
+WRITTEN_LIBS = $$(for f in $(1); do [ -f $$f ] && echo $$f; done)
 lib-check: lib
-	JS_LIBERTY_FILES="$(CELL_LIBS) $(MERGED_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
+	JS_LIBERTY_FILES="$(call WRITTEN_LIBS,$(CELL_LIBS)) $(MERGED_LIB)" sta -no_init -no_splash -exit tcl/read_liberty.tcl
 	JS_LIBERTY=$(MERGED_LIB) yosys -q -c tcl/$(YOSYS_CHECK).tcl
-	$(foreach l,$(LATCH_LIBS),JS_LIBERTY=$(l) sta -no_init -no_splash -exit tcl/latch_checks.tcl && ) true
+	for l in $(call WRITTEN_LIBS,$(LATCH_LIBS)); do JS_LIBERTY=$$l sta -no_init -no_splash -exit tcl/latch_checks.tcl || exit 1; done
 
 # The CSVs are made by a pattern rule on the way to the .lib: keep them.
 .SECONDARY: $(foreach c,$(CELLS),$(RESULTS)/$(CORNER)/sky130_fd_sc_hd__$(c).csv) $(LATCH_CONSTRAINTS)

@@ -11,6 +11,7 @@
 #include "cell/CellModelFile.h"
 #include "cell/CellName.h"
 #include "corner/Corner.h"
+#include "corner/LeftOut.h"
 #include "liberty/CellEntryBuilder.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyWriter.h"
@@ -27,7 +28,7 @@ namespace {
 
 const char* kHelp =
     "usage: joulescale liberty --cell NAME --corner FILE --csv FILE --out FILE.lib\n"
-    "                          [--constraints FILE.constraints.csv] [--point TAG]\n"
+    "                          [--constraints FILE.constraints.csv] [--point TAG] [--left-out FILE.md]\n"
     "\n"
     "Writes the cell's Liberty from its measurement CSV and the cell model beside\n"
     "it (FILE.cell, written by characterise); runs no simulation.  The header,\n"
@@ -37,13 +38,17 @@ const char* kHelp =
     "FILE__<tag>.lib (tag e.g. tt_0p60V_n40C).  A failed point refuses the cell.\n"
     "--point TAG writes only that point of the corner, to FILE itself (a V/T\n"
     "grid's point whose neighbours did not switch still gets its library).\n"
+    "What missed an accuracy gate is not written: the \"Left out\" table of\n"
+    "--left-out (default: the source tree's reports/unmet.md) names cells and arcs\n"
+    "per corner.  A left-out cell gets no file (an older one is removed; JS-3610\n"
+    "on stderr, exit 0); a left-out arc's timing group is not written (JS-3611).\n"
     "\n"
     "   or: joulescale liberty --model FILE.vtm --vdd V --temp T --out FILE.lib\n"
     "Writes the cell's Liberty at any (VDD, T) from its V/T model (docs/vt-model.md)\n"
     "and FILE.corner, the one-point corner for `joulescale direct --corner`.\n";
 
 struct Args {
-  std::string cell, corner, csv, out, constraints, point;
+  std::string cell, corner, csv, out, constraints, point, leftOut = LeftOutList::defaultPath();
 };
 
 std::string pointPath(const std::string& out, const Corner& point) {
@@ -55,9 +60,11 @@ std::string pointPath(const std::string& out, const Corner& point) {
 // One library at one PVT point; returns the path written.
 std::string writeOne(const Args& a, const Corner& corner, const KitLibrary& kit, const CellModel& model,
                      const std::vector<Measurement>& rows, const std::vector<ConstraintRow>& constraintRows,
-                     const std::string& out) {
+                     const std::string& out, const LeftOutList& leftOut) {
   LibertyWriter writer(kit, corner);
   CellEntry entry = CellEntryBuilder::fromRows(kit, model, rows, writer.vdd(), writer.temperature(), corner.process, a.csv);
+  for (const auto& l : writer.leaveOutArcs(entry, leftOut))
+    std::fprintf(stderr, "JS-3611 %s: %s\n", corner.name.c_str(), l.c_str());
   if (!a.constraints.empty())
     TableAssembler::addConstraints(entry.tables, constraintRows, model, a.constraints);
   std::string text = writer.writeLibrary(LibertyWriter::libraryName(corner, model.name), {entry});
@@ -83,6 +90,7 @@ int runLiberty(int argc, char** argv) {
     else if (cl.is("--csv")) a.csv = cl.value();
     else if (cl.is("--constraints")) a.constraints = cl.value();
     else if (cl.is("--point")) a.point = cl.value();
+    else if (cl.is("--left-out")) a.leftOut = cl.value();
     else cl.unknown();
   }
   if (a.corner.empty() || a.out.empty()) cl.fail(15, "--corner and --out are required");
@@ -95,6 +103,15 @@ int runLiberty(int argc, char** argv) {
     CellModel model = CellModelFile::read(CellModelFile::pathBeside(a.csv));
     if (model.name != cell)
       throw FlowError(1012, CellModelFile::pathBeside(a.csv), "cell model of " + model.name + ", asked for " + cell);
+    LeftOutList leftOut = LeftOutList::read(a.leftOut);
+    if (const LeftOutItem* item = leftOut.cell(corner, cell)) {
+      // Not written: no file of this cell at this corner may be left to look current.
+      std::remove(a.out.c_str());
+      for (const Corner& p : corner.points()) std::remove(pointPath(a.out, p).c_str());
+      std::fprintf(stderr, "JS-3610 %s %s: left out, not written: %s\n", corner.name.c_str(), cell.c_str(),
+                   item->describe().c_str());
+      return 0;
+    }
     std::string csvText;
     if (!readFile(a.csv, csvText)) throw FlowError(1013, a.csv, "cannot read measurement CSV");
     std::vector<Measurement> rows = MeasurementSet::fromCsv(csvText, a.csv);
@@ -116,7 +133,7 @@ int runLiberty(int argc, char** argv) {
     }
     if (points.size() == 1) {
       written.push_back(a.out);
-      writeOne(a, corner, kit, model, rows, constraintRows, a.out);
+      writeOne(a, corner, kit, model, rows, constraintRows, a.out, leftOut);
     } else {
       for (const Corner& p : points) {
         written.push_back(pointPath(a.out, p));
@@ -124,7 +141,7 @@ int runLiberty(int argc, char** argv) {
         for (const auto& r : constraintRows)
           if (std::fabs(r.vdd - p.vdds[0]) < 1e-9 && std::fabs(r.temp - p.temps[0]) < 1e-9)
             pointConstraints.push_back(r);
-        writeOne(a, p, kit, model, PvtTables::rowsAt(rows, p.pvt()), pointConstraints, written.back());
+        writeOne(a, p, kit, model, PvtTables::rowsAt(rows, p.pvt()), pointConstraints, written.back(), leftOut);
       }
     }
   } catch (const FlowError&) {

@@ -5,6 +5,7 @@
 
 #include "app/Command.h"
 #include "corner/Corner.h"
+#include "corner/LeftOut.h"
 #include "liberty/KitLibrary.h"
 #include "liberty/LibertyWriter.h"
 #include "util/CommandLine.h"
@@ -16,19 +17,23 @@ namespace js {
 namespace {
 
 const char* kHelp =
-    "usage: joulescale merge --corner FILE --out FILE.lib IN.lib...\n"
+    "usage: joulescale merge --corner FILE --out FILE.lib [--left-out FILE.md] IN.lib...\n"
     "\n"
     "Merges the per-cell libraries of one corner into one library with one\n"
     "header.  Every input must have been written for this corner; the cell list\n"
-    "is stated in the library's comment.\n";
+    "is stated in the library's comment.  A cell that the \"Left out\" table of\n"
+    "--left-out (default: the source tree's reports/unmet.md) names at this corner\n"
+    "is not merged, and its missing file is no error; an input that still holds a\n"
+    "left-out arc is refused (JS-3612).\n";
 
 int runMerge(int argc, char** argv) {
-  std::string cornerPath, out;
+  std::string cornerPath, out, leftOutPath = LeftOutList::defaultPath();
   std::vector<std::string> inputs;
   CommandLine cl(argc, argv);
   while (cl.next()) {
     if (cl.is("--corner")) cornerPath = cl.value();
     else if (cl.is("--out")) out = cl.value();
+    else if (cl.is("--left-out")) leftOutPath = cl.value();
     else if (!cl.arg().empty() && cl.arg()[0] != '-') inputs.push_back(cl.arg());
     else cl.unknown();
   }
@@ -38,7 +43,8 @@ int runMerge(int argc, char** argv) {
     Corner corner = CornerReader::read(cornerPath);
     KitLibrary kit = KitLibrary::forCorner(corner);
     LibertyWriter writer(kit, corner);
-    std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs);
+    std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs, LeftOutList::read(leftOutPath));
+    for (const auto& n : writer.notes()) std::fprintf(stderr, "JS-3614 %s: note: %s\n", corner.name.c_str(), n.c_str());
     // Say which cells a previous library of this name had and this one lacks:
     // a merged library never loses cells silently.
     std::string old;

@@ -8,6 +8,7 @@
 #include <set>
 
 #include "liberty/LevelShifterAttributes.h"
+#include "liberty/LibertyParser.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -664,7 +665,45 @@ void LibertyWriter::writeConstraintTable(const CellEntry& c, const ConstraintGro
 
 // ---- merge ------------------------------------------------------------------
 
-std::string LibertyWriter::mergeLibraries(const std::string& name, const std::vector<std::string>& paths) {
+std::vector<std::string> LibertyWriter::leaveOutArcs(CellEntry& cell, const LeftOutList& leftOut) const {
+  std::vector<std::string> lines;
+  auto& arcs = cell.tables.arcs;
+  for (auto it = arcs.begin(); it != arcs.end();) {
+    if (const LeftOutItem* item = leftOut.arc(corner_, cell.model.name, it->arc.relatedPin, it->arc.pin)) {
+      lines.push_back(cell.model.name + ": arc " + it->arc.relatedPin + " -> " + it->arc.pin +
+                      " left out, not written: " + item->describe());
+      it = arcs.erase(it);
+    } else {
+      ++it;
+    }
+  }
+  return lines;
+}
+
+namespace {
+
+// sky130_fd_sc_hd__nand2_1 from ".../sky130_fd_sc_hd__nand2_1.lib" (how make names a per-cell file).
+std::string cellOfPath(const std::string& path) {
+  size_t slash = path.find_last_of('/');
+  std::string base = path.substr(slash == std::string::npos ? 0 : slash + 1);
+  return base.size() > 4 && base.compare(base.size() - 4, 4, ".lib") == 0 ? base.substr(0, base.size() - 4) : base;
+}
+
+// The first timing group of `cell` whose arc is left out at `corner`, as "RELATED -> PIN"; "" for none.
+std::string leftOutArcIn(const LibertyGroup& cell, const Corner& corner, const LeftOutList& leftOut) {
+  const std::string name = cell.names.empty() ? "" : cell.names[0];
+  for (const LibertyGroup* pin : cell.children("pin"))
+    for (const LibertyGroup* timing : pin->children("timing")) {
+      std::string related = timing->value("related_pin"), pinName = pin->names.empty() ? "" : pin->names[0];
+      if (leftOut.arc(corner, name, related, pinName)) return related + " -> " + pinName;
+    }
+  return "";
+}
+
+}  // namespace
+
+std::string LibertyWriter::mergeLibraries(const std::string& name, const std::vector<std::string>& paths,
+                                          const LeftOutList& leftOut) {
   // The header every input must carry, written for this corner and kit.
   out_.clear();
   indent_ = 1;
@@ -674,8 +713,14 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
   std::set<std::string> cellNames;
   for (const auto& path : paths) {
     std::string text;
-    if (!readFile(path, text)) throw FlowError(1009, path, "cannot read Liberty file");
-    LibertyParser::parseText(text, path);   // syntax check, FlowError 30x with file:line
+    if (!readFile(path, text)) {
+      if (const LeftOutItem* item = leftOut.cell(corner_, cellOfPath(path))) {
+        notes_.push_back(cellOfPath(path) + " left out, not merged: " + item->describe());
+        continue;
+      }
+      throw FlowError(1009, path, "cannot read Liberty file");
+    }
+    auto parsed = LibertyParser::parseText(text, path);   // syntax check, FlowError 30x with file:line
     size_t lib = text.find("\nlibrary (");
     size_t body = lib == std::string::npos ? lib : text.find('\n', lib + 1);
     size_t firstCell = text.find("\n  cell (");
@@ -685,6 +730,13 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
       throw FlowError(1023, path,
                       "header differs from corner " + corner_.name + " with kit " + corner_.kitCorner +
                           " (written for another corner or by another version)");
+    for (const LibertyGroup* cell : parsed->children("cell")) {
+      std::string arc = leftOutArcIn(*cell, corner_, leftOut);
+      if (!arc.empty())
+        throw FlowError(3612, path,
+                        "holds arc " + arc + ", which is left out at " + corner_.name +
+                            " (reports/unmet.md): write it again with joulescale liberty");
+    }
     // Cell groups: from "  cell (" to the next line that is exactly "  }".
     size_t pos = firstCell + 1;
     while (startsWith(text.substr(pos, 9), "  cell (")) {
@@ -693,11 +745,16 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
       size_t q1 = text.find('"', pos), q2 = text.find('"', q1 + 1);
       std::string cell = text.substr(q1 + 1, q2 - q1 - 1);
       if (!cellNames.insert(cell).second) throw FlowError(1025, path, "cell " + cell + " given twice");
-      cellsText += text.substr(pos, end + 5 - pos);
+      if (const LeftOutItem* item = leftOut.cell(corner_, cell))
+        notes_.push_back(cell + " left out, not merged: " + item->describe());
+      else
+        cellsText += text.substr(pos, end + 5 - pos);
       pos = end + 5;
     }
     if (text.substr(pos) != "}\n") throw FlowError(1026, path, "unexpected text after the cell groups");
   }
+  if (cellsText.empty())
+    throw FlowError(3613, corner_.name, "every cell is left out at this corner (reports/unmet.md): no library to merge");
   out_.clear();
   indent_ = 0;
   writeBanner(name);

@@ -9,6 +9,7 @@
 
 #include "cell/CellModel.h"
 #include "corner/Corner.h"
+#include "corner/LeftOut.h"
 #include "liberty/InternalPowerWriter.h"
 #include "liberty/KitLibrary.h"
 #include "table/CellTables.h"
@@ -44,8 +45,14 @@ public:
   std::string writeLibrary(const std::string& libraryName, const std::vector<CellEntry>& cells);
   // Merged library: the header for this corner and the cell groups of the
   // per-cell files, which must have been written for the same corner and kit
-  // (FlowError 1009 otherwise).
-  std::string mergeLibraries(const std::string& libraryName, const std::vector<std::string>& paths);
+  // (FlowError 1009 otherwise).  A cell left out at this corner is not merged
+  // (its file may be missing: `joulescale liberty` writes none); a file that
+  // still holds a left-out arc is FlowError 3612.  At least one cell must stay
+  // (FlowError 3613).
+  std::string mergeLibraries(const std::string& libraryName, const std::vector<std::string>& paths,
+                             const LeftOutList& leftOut);
+  // Takes the arcs left out at this corner from the cell; returns a line for each.
+  std::vector<std::string> leaveOutArcs(CellEntry& cell, const LeftOutList& leftOut) const;
 
   // joulescale_<corner> (merged) or joulescale_<corner>__<cell> (one cell).
   static std::string libraryName(const Corner& corner, const std::string& cell = "");

@@ -413,6 +413,54 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     EXPECT_FALSE(fileExists(badLib));
   }
 
+  // What reports/unmet.md leaves out is not written (here a list of the
+  // test's own): one arc of nand2_1, the whole clkinvkapwr_2.  Merge passes
+  // over the missing cell and OpenSTA reads what is left.
+  {
+    std::string list = w.dir + "/left-out.md";
+    writeFileAtomic(list,
+                    "## Left out\n\n| item | gate | measured |\n|---|---|---|\n"
+                    "| `liberty lab-nominal nand2_1 B Y` | `direct-worst-delay-error` | 7.00 % |\n"
+                    "| `liberty lab-nominal lpflow_clkinvkapwr_2` | `ring-error-lab-nominal` | 10.8 % |\n");
+    std::vector<std::string> libs;
+    for (const char* cell : kCells) {
+      std::string lib = w.dir + "/left-out-" + cell + ".lib";
+      writeFileAtomic(lib, "stale");
+      ASSERT_EQ(runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", w.dir + "/" + cell + ".csv",
+                            "--left-out", list, "--out", lib}),
+                0);
+      bool inverter = std::string(cell) == "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+      EXPECT_EQ(fileExists(lib), !inverter) << lib;
+      libs.push_back(lib);
+    }
+    auto nand = LibertyParser::parseFile(w.dir + "/left-out-sky130_fd_sc_hd__nand2_1.lib");
+    const LibertyGroup* y = nand->child("cell", "sky130_fd_sc_hd__nand2_1")->child("pin", "Y");
+    ASSERT_NE(y, nullptr);
+    std::vector<std::string> related;
+    for (const LibertyGroup* t : y->children("timing")) related.push_back(t->value("related_pin"));
+    EXPECT_EQ(related, std::vector<std::string>{"A"});
+    std::string merged = w.dir + "/left-out-merged.lib";
+    std::vector<std::string> args = {"merge", "--corner", w.corner, "--left-out", list, "--out", merged};
+    args.insert(args.end(), libs.begin(), libs.end());
+    ASSERT_EQ(runCommand(args), 0);
+    auto m = LibertyParser::parseFile(merged);
+    EXPECT_EQ(m->children("cell").size(), std::size(kCells) - 1);
+    EXPECT_EQ(m->child("cell", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"), nullptr);
+    rc = run("JS_LIBERTY_FILES='" + merged + "' sta -no_init -no_splash -exit " + kSource + "/tcl/read_liberty.tcl", out);
+    EXPECT_EQ(rc, 0) << out;
+    EXPECT_NE(out.find("1 files, 0 warnings, 0 errors"), std::string::npos) << out;
+    // A list that cannot be read never means "nothing is left out".
+    try {
+      runCommand({"liberty", "--cell", "nand2_1", "--corner", w.corner, "--csv",
+                  w.dir + "/sky130_fd_sc_hd__nand2_1.csv", "--left-out", w.dir + "/no-such-list.md", "--out",
+                  w.dir + "/no-list.lib"});
+      ADD_FAILURE() << "no FlowError";
+    } catch (const FlowError& e) {
+      EXPECT_EQ(e.code(), 3600);
+    }
+    EXPECT_FALSE(fileExists(w.dir + "/no-list.lib"));
+  }
+
   // A corner file with a unit typo, then one with a missing field.
   struct BadCorner {
     std::string text, where;

@@ -206,14 +206,14 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
   makeDirs(dir);
   std::string one = dir + "/one.lib";
   writeFileAtomic(one, w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))}));
-  std::string merged = w.mergeLibraries(LibertyWriter::libraryName(c), {one});
+  std::string merged = w.mergeLibraries(LibertyWriter::libraryName(c), {one}, LeftOutList{});
   auto lib = LibertyParser::parseText(merged, "merged");
   EXPECT_EQ(lib->names.front(), "joulescale_mini");
   EXPECT_EQ(lib->children("cell").size(), 1u);
   EXPECT_NE(lib->child("cell", "sky130_fd_sc_hd__mini_inv"), nullptr);
   // Same cell twice.
   try {
-    w.mergeLibraries("m", {one, one});
+    w.mergeLibraries("m", {one, one}, LeftOutList{});
     FAIL() << "no FlowError";
   } catch (const FlowError& e) {
     EXPECT_EQ(e.code(), 1025);
@@ -222,11 +222,82 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
   Corner hot = corner("mini-hot.corner");
   LibertyWriter wh(*kit_, hot);
   try {
-    wh.mergeLibraries("m", {one});
+    wh.mergeLibraries("m", {one}, LeftOutList{});
     FAIL() << "no FlowError";
   } catch (const FlowError& e) {
     EXPECT_EQ(e.code(), 1023);
     EXPECT_EQ(e.where(), one);
+  }
+}
+
+// What reports/unmet.md leaves out (corner/LeftOut.h) is not written: a
+// left-out arc is not in the cell's Liberty, a left-out cell is not merged.
+LeftOutList leftOutList(const std::string& rows) {
+  return LeftOutList::parse("## Left out\n\n| item | gate | measured |\n|---|---|---|\n" + rows, "list.md");
+}
+
+TEST_F(LibertyWriterMini, LeftOutArcIsNotWrittenAndNotMerged) {
+  Corner c = corner("mini.corner");
+  std::string dir = ::testing::TempDir() + "js_liberty_left_out";
+  makeDirs(dir);
+  std::string kept = dir + "/sky130_fd_sc_hd__mini_inv.lib";
+  LibertyWriter w(*kit_, c);
+  writeFileAtomic(kept, w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))}));
+  // Another corner's row, or another arc's, leaves nothing out here.
+  for (const char* row : {"| `liberty mini-hot mini_inv A Y` | `g` | 7 % |\n", "| `liberty mini mini_inv B Y` | `g` | 7 % |\n",
+                          "| `liberty mini@extracted mini_inv A Y` | `g` | 7 % |\n"}) {
+    CellEntry e = entry(*kit_, c, rows("mini_inv.csv"));
+    EXPECT_TRUE(w.leaveOutArcs(e, leftOutList(row)).empty()) << row;
+    EXPECT_EQ(e.tables.arcs.size(), 1u) << row;
+  }
+  LeftOutList arc = leftOutList("| `liberty mini mini_inv A Y` | `g` | 7 % |\n");
+  CellEntry e = entry(*kit_, c, rows("mini_inv.csv"));
+  LibertyWriter wa(*kit_, c);
+  std::vector<std::string> lines = wa.leaveOutArcs(e, arc);
+  EXPECT_TRUE(e.tables.arcs.empty());
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find("arc A -> Y left out"), std::string::npos) << lines[0];
+  auto lib = LibertyParser::parseText(wa.writeLibrary("one", {e}), "left-out.lib");
+  const LibertyGroup* y = lib->child("cell", "sky130_fd_sc_hd__mini_inv")->child("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  EXPECT_TRUE(y->children("timing").empty());
+  // A per-cell file written before the arc was left out is refused by merge.
+  try {
+    w.mergeLibraries("m", {kept}, arc);
+    FAIL() << "a left-out arc was merged";
+  } catch (const FlowError& err) {
+    EXPECT_EQ(err.code(), 3612);
+    EXPECT_EQ(err.where(), kept);
+  }
+}
+
+TEST_F(LibertyWriterMini, LeftOutCellIsNotMergedAndItsMissingFileIsNoError) {
+  Corner c = corner("mini.corner");
+  std::string dir = ::testing::TempDir() + "js_liberty_left_out_cell";
+  makeDirs(dir);
+  std::string kept = dir + "/sky130_fd_sc_hd__mini_inv.lib", gone = dir + "/sky130_fd_sc_hd__mini_buf.lib";
+  LibertyWriter w(*kit_, c);
+  writeFileAtomic(kept, w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))}));
+  std::remove(gone.c_str());
+  // mini_buf left out: its missing file is passed over, mini_inv merged.
+  LeftOutList buf = leftOutList("| `liberty mini mini_buf` | `g` | 7 % |\n");
+  auto lib = LibertyParser::parseText(w.mergeLibraries("m", {kept, gone}, buf), "m");
+  EXPECT_EQ(lib->children("cell").size(), 1u);
+  // Not left out: a missing file is an error, as before.
+  try {
+    w.mergeLibraries("m", {kept, gone}, LeftOutList{});
+    FAIL() << "a missing file was merged";
+  } catch (const FlowError& err) {
+    EXPECT_EQ(err.code(), 1009);
+  }
+  // The written cell left out (a stale file): not merged; with nothing left, no library.
+  for (const char* row : {"| `liberty mini mini_inv` | `g` | 7 % |\n", "| `liberty mini` | `g` | 7 % |\n"}) {
+    try {
+      w.mergeLibraries("m", {kept}, leftOutList(row));
+      FAIL() << "merged a library whose only cell is left out: " << row;
+    } catch (const FlowError& err) {
+      EXPECT_EQ(err.code(), 3613) << row;
+    }
   }
 }
 
