@@ -3,6 +3,8 @@
 #include <cstdio>
 #include <regex>
 
+#include "util/FileUtil.h"
+
 namespace js {
 
 std::string ReportFigure::line() const {
@@ -19,6 +21,10 @@ std::string ReportFigure::leftOutLine(const std::string& item) const {
   return "- Left out `" + item + "` (`" + id + "`)" + l.substr(colon + 1);
 }
 
+std::string ReportFigure::notCheckedLine(const std::string& item, const std::string& id) {
+  return "- Left out `" + item + "` (`" + id + "`): not checked, not written\n";
+}
+
 std::vector<ReportFigure::LeftOut> ReportFigure::parseLeftOut(const std::string& markdown) {
   std::vector<LeftOut> out;
   for (size_t from = 0; from < markdown.size();) {
@@ -26,9 +32,11 @@ std::vector<ReportFigure::LeftOut> ReportFigure::parseLeftOut(const std::string&
     std::string l = markdown.substr(from, nl == std::string::npos ? std::string::npos : nl - from);
     size_t close = l.find("` (`"), idEnd = close == std::string::npos ? close : l.find("`)", close + 4);
     if (l.rfind("- Left out `", 0) == 0 && idEnd != std::string::npos) {
+      std::string item = l.substr(12, close - 12), id = l.substr(close + 4, idEnd - close - 4);
       // "- Gate `id`" and the rest of the line parse as the gate's figure.
       std::vector<ReportFigure> f = parse("- Gate " + l.substr(close + 3, idEnd - close - 2) + l.substr(idEnd + 2));
-      if (f.size() == 1) out.push_back({l.substr(12, close - 12), f[0]});
+      if (f.size() == 1) out.push_back({item, f[0], true});
+      else if (l == chop(notCheckedLine(item, id))) out.push_back({item, ReportFigure{id, 0, "", "<=", 0, true}, false});
     }
     if (nl == std::string::npos) break;
     from = nl + 1;

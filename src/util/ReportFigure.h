@@ -25,8 +25,11 @@ struct ReportFigure {
   // "- Left out `liberty ss_n40C_1v28 nand2_1` (`ring-error-ss-n40c-1v28`): 10.8 % (bound <= 10 %)".
   // Not a Figure or Gate line: it is reported, and decides nothing.
   std::string leftOutLine(const std::string& item) const;
+  // A left-out item whose gate cannot be run while it is left out (its
+  // Liberty is not written): "- Left out `ITEM` (`id`): not checked, not written".
+  static std::string notCheckedLine(const std::string& item, const std::string& id);
   struct LeftOut;
-  // Every such line in a Markdown text.
+  // Every line of either kind in a Markdown text.
   static std::vector<LeftOut> parseLeftOut(const std::string& markdown);
   // Every figure line in a Markdown text (lines that do not parse are not figures).
   static std::vector<ReportFigure> parse(const std::string& markdown);
@@ -34,7 +37,8 @@ struct ReportFigure {
 
 struct ReportFigure::LeftOut {
   std::string item;      // liberty ss_n40C_1v28 nand2_1
-  ReportFigure figure;   // its gate's figure (gate = true)
+  ReportFigure figure;   // its gate's figure (gate = true); only the id when not checked
+  bool checked = true;   // false: "not checked, not written"
 };
 
 }  // namespace js

@@ -98,7 +98,7 @@ std::vector<std::string> problems(const Reports& reports, const std::string& lis
       for (const auto& item : leftOut.items())
         listed = listed || (splitWhitespace(lo.item) == splitWhitespace(item.text()) && item.gate == lo.figure.id);
       if (!listed) out.push_back("a report leaves out `" + lo.item + "` (" + lo.figure.id + ") and reports/unmet.md does not");
-      if (lo.figure.met())
+      if (lo.checked && lo.figure.met())
         out.push_back("`" + lo.item + "` passes " + lo.figure.id + " now: remove its Left out row and write it again");
     }
   } catch (const FlowError& e) {
@@ -197,4 +197,10 @@ TEST(UnmetList, LeftOutLineIsNotAGate) {
   passes.value = 9.9;
   EXPECT_EQ(problems(reportsOf(passes.leftOutLine("liberty ss_n40C_1v28 nand2_1")), row).size(), 1u);
   EXPECT_EQ(problems(reportsOf("- Left out `liberty x` (`g`): 3 (bound <= 5 %)\n"), "").size(), 1u);   // garbled
+  // Not checked while left out: named by its report, decided by nothing.
+  std::string notChecked = ReportFigure::notCheckedLine("liberty ss_n40C_1v28 nand2_1", "ring-error-ss-n40c-1v28");
+  EXPECT_EQ(notChecked, "- Left out `liberty ss_n40C_1v28 nand2_1` (`ring-error-ss-n40c-1v28`): not checked, not written\n");
+  EXPECT_EQ(problems(reportsOf(notChecked), row).size(), 0u);
+  EXPECT_EQ(problems(reportsOf(notChecked), "").size(), 1u);
+  EXPECT_EQ(problems(reportsOf("- Left out `liberty x` (`g`): not checkd\n"), "").size(), 1u);   // garbled
 }

@@ -14,7 +14,7 @@ current taken off) against our Liberty's `rise_power`/`fall_power` there,
 bilinearly interpolated, plus the load's C V^2 / 2.  Error = (Liberty - direct)
 / |direct|; bound 5 %.
 
-- Figure `power-playback-worst-error`: 0.74 % (target <= 5 %)
+- Gate `power-playback-worst-error`: 0.74 % (bound <= 5 %)
 
 | corner | cell | edge | direct (fJ) | Liberty (fJ) | error |
 |---|---|---|---:|---:|---:|
