@@ -48,7 +48,7 @@ LeftOutItem parseItem(const std::string& itemText, const std::string& where) {
   std::vector<std::string> t = splitWhitespace(itemText);
   LeftOutItem item;
   item.where = where;
-  if (t.empty()) throw FlowError(3602, where, "empty item");
+  if (t.empty()) throw FlowError(3606, where, "empty item");
   item.product = t[0];
   if (item.product == "liberty") {
     if (t.size() != 2 && t.size() != 3 && t.size() != 5)
@@ -58,14 +58,14 @@ LeftOutItem parseItem(const std::string& itemText, const std::string& where) {
     if (t.size() >= 3) item.cell = fullCellName(t[2]);
     if (t.size() == 5) item.relatedPin = t[3], item.pin = t[4];
   } else if (item.product == "vt-model") {
-    if (t.size() != 3) throw FlowError(3603, where, "`vt-model` takes CELL REGION, got '" + itemText + "'");
+    if (t.size() != 3) throw FlowError(3607, where, "`vt-model` takes CELL REGION, got '" + itemText + "'");
     item.cell = fullCellName(t[1]);
     item.region = t[2];
     bool known = false;
     for (const auto& r : vtRegions()) known = known || r == item.region;
     if (!known) throw FlowError(3604, where, "no V/T region '" + item.region + "' (below-0p5v, 0p5-1p0v, above-1p0v)");
   } else if (item.product == "pocv") {
-    if (t.size() != 2) throw FlowError(3603, where, "`pocv` takes CORNER, got '" + itemText + "'");
+    if (t.size() != 2) throw FlowError(3608, where, "`pocv` takes CORNER, got '" + itemText + "'");
     item.corner = t[1];
   } else {
     throw FlowError(3602, where, "unknown product '" + item.product + "' (liberty, vt-model, pocv)");
@@ -97,9 +97,9 @@ LeftOutList LeftOutList::parse(const std::string& markdown, const std::string& p
     if (l.rfind("|---", 0) == 0 || l.rfind("| ---", 0) == 0) continue;
     if (cells.size() < 3) throw FlowError(3601, where, "a row needs an item, a gate and a measured error");
     std::string itemText = backquoted(cells[0]), gate = backquoted(cells[1]);
-    if (itemText.empty()) throw FlowError(3601, where, "the item is not in backquotes: " + cells[0]);
-    if (gate.empty()) throw FlowError(3601, where, "the gate is not a backquoted figure id: " + cells[1]);
-    if (cells[2].empty() || cells[2] == "-") throw FlowError(3601, where, "no measured error");
+    if (itemText.empty()) throw FlowError(3615, where, "the item is not in backquotes: " + cells[0]);
+    if (gate.empty()) throw FlowError(3616, where, "the gate is not a backquoted figure id: " + cells[1]);
+    if (cells[2].empty() || cells[2] == "-") throw FlowError(3617, where, "no measured error");
     LeftOutItem item = parseItem(itemText, where);
     item.gate = gate;
     item.measured = cells[2];

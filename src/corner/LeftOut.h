@@ -40,8 +40,8 @@ struct LeftOutItem {
 
 class LeftOutList {
 public:
-  // The table of the "## Left out" section; a row that does not parse is
-  // FlowError 3601..3605 naming its line.  No section: an empty list.
+  // The table of the "## Left out" section; a row that does not parse is a
+  // FlowError (3601-3608, 3615-3617) naming its line.  No section: an empty list.
   static LeftOutList parse(const std::string& markdown, const std::string& path);
   // FlowError 3600 when the file cannot be read: a list that cannot be read
   // never means "nothing is left out".

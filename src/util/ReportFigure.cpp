@@ -9,8 +9,16 @@ namespace js {
 
 std::string ReportFigure::line() const {
   char v[32], t[32];
-  std::snprintf(v, sizeof v, "%.3g", value);
   std::snprintf(t, sizeof t, "%g", target);
+  // Three digits, more where rounding would move the value across its target
+  // (5.004 % against <= 5 % reads "5.004", not "5").
+  for (int digits = 3; digits <= 17; ++digits) {
+    std::snprintf(v, sizeof v, "%.*g", digits, value);
+    ReportFigure shown = *this;
+    shown.value = std::stod(v);
+    shown.target = std::stod(t);
+    if (shown.met() == met()) break;
+  }
   return std::string(gate ? "- Gate `" : "- Figure `") + id + "`: " + v + " " + unit + (gate ? " (bound " : " (target ") +
          op + " " + t + " " + unit + ")\n";
 }

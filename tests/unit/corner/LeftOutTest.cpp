@@ -84,13 +84,15 @@ TEST(LeftOut, GarbledRowsAndAMissingListFail) {
     return 0;
   };
   EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | `g` | 1 % |\n"), 0);
-  EXPECT_EQ(code("| liberty ss_n40C_1v28 nand2_1 | `g` | 1 % |\n"), 3601);   // item not backquoted
-  EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | g | 1 % |\n"), 3601);   // gate not backquoted
-  EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | `g` | |\n"), 3601);     // no measured error
+  EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | `g` |\n"), 3601);        // no measured column
+  EXPECT_EQ(code("| liberty ss_n40C_1v28 nand2_1 | `g` | 1 % |\n"), 3615);   // item not backquoted
+  EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | g | 1 % |\n"), 3616);   // gate not backquoted
+  EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1` | `g` | |\n"), 3617);     // no measured error
   EXPECT_EQ(code("| `lib ss_n40C_1v28` | `g` | 1 % |\n"), 3602);
   EXPECT_EQ(code("| `liberty ss_n40C_1v28 nand2_1 B` | `g` | 1 % |\n"), 3603);
   EXPECT_EQ(code("| `vt-model nand2_1 mid` | `g` | 1 % |\n"), 3604);
-  EXPECT_EQ(code("| `pocv` | `g` | 1 % |\n"), 3603);
+  EXPECT_EQ(code("| `vt-model nand2_1` | `g` | 1 % |\n"), 3607);
+  EXPECT_EQ(code("| `pocv` | `g` | 1 % |\n"), 3608);
   try {
     LeftOutList::parse("## Left out\n\n| thing | gate | measured |\n", "u.md");
     ADD_FAILURE() << "a table without its header was read";

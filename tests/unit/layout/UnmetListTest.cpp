@@ -139,6 +139,10 @@ TEST(UnmetList, CheckCatchesAMissingAndAStaleRow) {
   EXPECT_EQ(problems(r, "| `a` |\n| `c` |\n").size(), 1u);  // c has no figure
   EXPECT_EQ((ReportFigure{"x", 3.8, "%", "<=", 5}.line()), "- Figure `x`: 3.8 % (target <= 5 %)\n");
   EXPECT_EQ((ReportFigure{"x", 3.8, "%", "<=", 5, true}.line()), "- Gate `x`: 3.8 % (bound <= 5 %)\n");
+  // A value that three digits would round onto its target keeps the digits that judge it.
+  EXPECT_EQ((ReportFigure{"x", 5.004, "%", "<=", 5, true}.line()), "- Gate `x`: 5.004 % (bound <= 5 %)\n");
+  EXPECT_EQ((ReportFigure{"x", 19.996, "x", ">=", 20, true}.line()), "- Gate `x`: 19.996 x (bound >= 20 x)\n");
+  EXPECT_EQ((ReportFigure{"x", 4.9996, "%", "<=", 5, true}.line()), "- Gate `x`: 5 % (bound <= 5 %)\n");
 }
 
 // A gate just past its bound fails whether or not it is listed; just inside it passes.
