@@ -84,10 +84,12 @@ grid-direct: grid
 	  --points $(GRID_DIRECT_POINTS) --cache $(CACHE) --jobs $(GRID_JOBS) --report $(GRID_DIRECT_REPORT)
 
 # The datasheets also when a row of the inversion check disagrees (exit 3):
-# they show what was measured, and reports/inversion.md says which rows.
+# they show what was measured and leave that row's inversion voltage out
+# (reports/inversion.md says which rows); make then exits 3, as the gate missed.
 datasheets: grid
-	$(INVERSION_RUN) || [ $$? -eq 3 ]
+	rc=0; $(INVERSION_RUN) || rc=$$?; [ $$rc -eq 0 ] || [ $$rc -eq 3 ] || exit $$rc; \
 	$(foreach c,$(GRID_CELLS),$(JS) datasheet --cell $(c) --grid $(GRID_FILE) --results $(GRID_DIR) \
-	  --inversion $(GRID_DIR)/inversion --out $(GRID_DIR)/datasheets/$(c) && ) true
+	  --inversion $(GRID_DIR)/inversion --out $(GRID_DIR)/datasheets/$(c) && ) true || exit 1; \
+	[ $$rc -eq 0 ] || { echo "datasheets: written without the inversion rows that disagree; the inversion gate missed ($(INVERSION_REPORT))" >&2; exit 3; }
 comma := ,
 space := $(subst ,, )

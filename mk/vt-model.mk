@@ -4,9 +4,13 @@
 #                       temperature: where the cell switches, how fast), the plan
 #                       (`joulescale vt-plan`), then one session per switching fit point
 #   make vt-model       the fit, every design against direct runs at the plan's held-out
-#                       points, reports/vt-model.md (exit 3 while a region misses 5 %)
+#                       points, reports/vt-model.md (exit 3 while a (cell, VDD region)
+#                       that is not left out misses its 5 % gate; reports/unmet.md's
+#                       Left out table names those that are)
 #   make vt-model-lib   a Liberty from the model at VT_LIB_VDD, VT_LIB_TEMP (not a fit
-#                       point), read by OpenSTA, then `joulescale direct` on it
+#                       point), read by OpenSTA, then `joulescale direct` on it; refused
+#                       (JS-3660, exit 1, no file) where the cell's model is left out
+#                       in VT_LIB_VDD's region
 #
 # Every session is one job of `xargs -P $(JOBS)`: all cells' points share the cores.
 

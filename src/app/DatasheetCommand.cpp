@@ -39,6 +39,9 @@ const char* kHelp =
     "scripts/plot.py --datasheet OUT for the PNGs.  Values are at the reference\n"
     "point (the middle of the kit's index grid), bilinear in the measured table;\n"
     "a point outside the table or not measured is shown as such, never filled.\n"
+    "An inversion row whose Liberty and direct crossings disagree (more than one\n"
+    "grid step, `joulescale inversion` fails it) is left out of the plot and\n"
+    "named as left out in the key numbers.\n"
     "--corners: the lab corners of the key-number table (default lab-nominal,\n"
     "cold-near-threshold, hot-sign-off from corners/).\n";
 
@@ -245,10 +248,16 @@ int runDatasheet(int argc, char** argv) {
   std::string invCsv = "arc,table,temp_cold,temp_hot,method,vdd,status,vdd_min,vdd_max\n";
   std::string invTable;
   std::map<std::string, std::string> invByKey[2];
+  std::set<std::string> disagreeing;
   for (size_t i = 1; i < lines.size(); ++i) {
     std::vector<std::string> f = split(lines[i], ',');
     if (f.size() < 15) continue;
     // cell,arc,table,cold,hot,slew,load,method,index,vdd,status,vmin,vmax,pass,extrapolated
+    // A row whose two methods disagree missed the inversion gate: its voltage is not drawn or listed.
+    if (f[13] != "pass") {
+      disagreeing.insert("`" + f[1] + "` " + f[2] + " | " + f[3] + "/" + f[4] + " C");
+      continue;
+    }
     invCsv += f[1] + "," + f[2] + "," + f[3] + "," + f[4] + "," + f[7] + "," + f[9] + "," + f[10] + "," + f[11] + "," +
               f[12] + "\n";
     std::string key = "`" + f[1] + "` " + f[2] + " | " + f[3] + "/" + f[4] + " C";
@@ -258,6 +267,8 @@ int runDatasheet(int argc, char** argv) {
   }
   for (const auto& kv : invByKey[0])
     invTable += "| " + kv.first + " | " + kv.second + " | " + invByKey[1][kv.first] + " |\n";
+  for (const auto& key : disagreeing)
+    invTable += "| " + key + " | left out: Liberty and direct runs disagree (" + reportPath(invPath) + ") | left out |\n";
 
   writeFileAtomic(out + "/delay_vs_vdd.csv", delayCsv);
   writeFileAtomic(out + "/delay_vs_temp.csv", tempCsv);
@@ -290,6 +301,10 @@ int runDatasheet(int argc, char** argv) {
         ", total_output_net_capacitance " + fix("%.2f fF", load * 1e15) +
         " (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion "
         "voltages from the Liberty files (`reports/inversion.md`); \"none in range\" is written where an arc has none. " +
+        (disagreeing.empty() ? std::string()
+                             : std::to_string(disagreeing.size()) + " inversion rows are left out, neither drawn nor "
+                               "listed as a voltage: their Liberty and direct crossings are more than one grid step "
+                               "apart (the inversion gate; Key numbers names them). ") +
         std::to_string(noSwitch) + " reference values did not switch (`no_switch`) and " + std::to_string(outside) +
         " lie outside their band's table; neither is plotted or filled. Over the whole tables " +
         std::to_string(tableNoSwitch) + " of " + std::to_string(tablePoints) + " timing points are `no_switch`.\n\n";

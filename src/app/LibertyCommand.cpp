@@ -43,9 +43,11 @@ const char* kHelp =
     "per corner.  A left-out cell gets no file (an older one is removed; JS-3610\n"
     "on stderr, exit 0); a left-out arc's timing group is not written (JS-3611).\n"
     "\n"
-    "   or: joulescale liberty --model FILE.vtm --vdd V --temp T --out FILE.lib\n"
+    "   or: joulescale liberty --model FILE.vtm --vdd V --temp T --out FILE.lib [--left-out FILE.md]\n"
     "Writes the cell's Liberty at any (VDD, T) from its V/T model (docs/vt-model.md)\n"
-    "and FILE.corner, the one-point corner for `joulescale direct --corner`.\n";
+    "and FILE.corner, the one-point corner for `joulescale direct --corner`.  Where the\n"
+    "Left out table names `vt-model CELL REGION` for V's region, nothing is written\n"
+    "(an older FILE.lib and FILE.corner are removed) and it exits 1 (JS-3660).\n";
 
 struct Args {
   std::string cell, corner, csv, out, constraints, point, leftOut = LeftOutList::defaultPath();

@@ -18,6 +18,7 @@
 #include "verify/VtModelReport.h"
 #include "cell/CellModelFile.h"
 #include "cell/CellName.h"
+#include "corner/LeftOut.h"
 #include "corner/VtPlan.h"
 #include "device/DeviceStudy.h"
 #include "fit/VtModelFit.h"
@@ -37,6 +38,7 @@ const char* kHelp =
     "usage: joulescale vt-model --plan FILE.plan --results DIR --out DIR [--cells a,b]\n"
     "                           [--cache DIR] [--jobs N] [--report FILE.md] [--points N]\n"
     "                           [--check V:T,...] [--fit-only] [--reuse] [--no-inversion]\n"
+    "                           [--left-out FILE]\n"
     "\n"
     "Fits the V/T model of each cell (docs/vt-model.md) from its plan's fit points,\n"
     "DIR/<cell>/points/<tag>/<cell>.csv and DIR/<cell>/slew-reference.csv (make vt-data),\n"
@@ -47,7 +49,12 @@ const char* kHelp =
     "arc (default 3), each design of the model judged against them; OUT/<cell>.heldout.csv\n"
     "and the report; then, unless --no-inversion, the inversion voltage of every arc\n"
     "and table from the kept design against direct bisection (docs/vt-model.md).\n"
-    "Exit 3 when a region of a cell misses the 5 % bar or an inversion row disagrees.\n";
+    "A (cell, VDD region) that the Left out table of --left-out FILE (default\n"
+    "reports/unmet.md) names as `vt-model CELL REGION` is still fitted and checked;\n"
+    "its figure is reported as a Left out line and judges nothing, and its inversion\n"
+    "rows (a crossing in that region) are not judged.  Exit 3 when a written (cell,\n"
+    "region) misses the 5 % bound or has a point without a value, a judged inversion\n"
+    "row disagrees, or a direct run failed.\n";
 
 std::vector<double> numberList(CommandLine& cl, const std::string& v) {
   std::vector<double> out;
@@ -118,7 +125,7 @@ VtCellModel fitCell(const FlowPaths& paths, const VtPlan& plan, const std::strin
 }
 
 int runVtModel(int argc, char** argv) {
-  std::string planPath, results, out, cache = "cache", reportPath;
+  std::string planPath, results, out, cache = "cache", reportPath, leftOutPath = LeftOutList::defaultPath();
   std::vector<std::string> cells;
   std::vector<std::pair<double, double>> only;
   unsigned jobs = 2;
@@ -150,11 +157,14 @@ int runVtModel(int argc, char** argv) {
     } else if (cl.is("--fit-only")) fitOnly = true;
     else if (cl.is("--reuse")) reuse = true;
     else if (cl.is("--no-inversion")) inversion = false;
+    else if (cl.is("--left-out")) leftOutPath = cl.value();
     else cl.unknown();
   }
   if (planPath.empty() || results.empty() || out.empty()) cl.fail(89, "--plan, --results and --out are required");
   if (cells.empty()) cells = {fullCellName("lpflow_clkinvkapwr_2"), fullCellName("lpflow_isobufsrc_4")};
   VtPlan plan = VtPlanReader::read(planPath);
+  // Read before hours of runs: a list that cannot be read stops the command (JS-3600).
+  const LeftOutList leftOut = LeftOutList::read(leftOutPath);
   std::vector<std::pair<double, double>> points = only.empty() ? plan.heldOutPoints() : only;
   for (const auto& p : points) {
     bool vHeld = std::any_of(plan.heldOutVdds.begin(), plan.heldOutVdds.end(), [&](double v) { return std::fabs(v - p.first) < 1e-9; });
@@ -207,12 +217,13 @@ int runVtModel(int argc, char** argv) {
   std::string command = "joulescale vt-model";
   for (int i = 1; i < argc; ++i) command += std::string(" ") + argv[i];
   bool allPass = true;
-  std::string text = VtModelReport::write(runs, command, plan, out, points, perArc, allPass);
+  std::string text = VtModelReport::write(runs, command, plan, out, points, perArc, leftOut, allPass);
   if (!reportPath.empty()) {
     writeFileAtomic(reportPath, text);
     std::printf("[vt-model] report -> %s\n", reportPath.c_str());
   }
   for (const auto& f : ReportFigure::parse(text)) std::printf("%s", f.line().c_str());
+  for (const auto& lo : ReportFigure::parseLeftOut(text)) std::printf("%s", lo.figure.leftOutLine(lo.item).c_str());
   return allPass ? 0 : 3;
 }
 

@@ -14,7 +14,11 @@
 
 namespace js {
 
-VtModelLibertyText VtModelLiberty::write(const VtCellModel& m, double vdd, double temp, const std::string& source) {
+VtModelLibertyText VtModelLiberty::write(const VtCellModel& m, double vdd, double temp, const std::string& source,
+                                         const LeftOutList& leftOut) {
+  if (const LeftOutItem* item = leftOut.vtModel(m.cell, vdd))
+    throw FlowError(3660, m.cell + " at " + formatDouble(vdd) + " V",
+                    "left out, not written: " + item->describe());
   CellModel cell = CellModelFile::parse(m.cellModelText, source);
   Corner corner;
   char name[64];

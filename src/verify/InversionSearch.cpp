@@ -372,8 +372,9 @@ std::string InversionSearch::markdown(const std::vector<InversionRow>& rows, con
   md += std::string("Result: ") + (failed == 0 ? "**every row agrees**" : "**" + std::to_string(failed) + " of " +
                                                                               std::to_string(rows.size()) + " rows disagree**") +
         "\n\n";
-  md += ReportFigure{"inversion-worst-difference", worst, "grid steps", "<=", 1}.line();
-  md += ReportFigure{"inversion-rows-disagreeing", double(failed), "rows", "<=", 0}.line() + "\n";
+  // Accuracy gates: the inversion from the Liberty files agrees with direct runs within one grid step.
+  md += ReportFigure{"inversion-worst-difference", worst, "grid steps", "<=", 1, true}.line();
+  md += ReportFigure{"inversion-rows-disagreeing", double(failed), "rows", "<=", 0, true}.line() + "\n";
   md += "The VDD range searched per row is the grid VDDs whose band's table holds the reference point (a band "
         "whose slew_scale puts its slew axis above the reference slew is left out, not extrapolated).\n\n";
   md += "| cell | arc | table | T pair | slew (ps) | load (fF) | Liberty | direct | difference (grid steps) | result |\n";

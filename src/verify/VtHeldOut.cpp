@@ -6,6 +6,7 @@
 #include <mutex>
 #include <tuple>
 
+#include "corner/LeftOut.h"
 #include "util/ParallelJobs.h"
 #include "liberty/KitLibrary.h"
 #include "sim/RunCache.h"
@@ -16,12 +17,6 @@
 namespace js {
 
 VtHeldOut::VtHeldOut(FlowPaths paths, unsigned jobs) : paths_(std::move(paths)), jobs_(jobs < 1 ? 1 : jobs) {}
-
-std::string VtHeldOut::region(double vdd) {
-  if (vdd < 0.5) return "below-0p5v";
-  if (vdd <= 1.0) return "0p5-1p0v";
-  return "above-1p0v";
-}
 
 Corner VtHeldOut::pointCorner(const VtCellModel& m, double vdd, double temp) {
   Corner c;
@@ -69,7 +64,7 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
       cp.slew = p.slew;
       cp.load = p.load;
       cp.placed = placed;
-      cp.region = region(vt.first);
+      cp.region = vtRegion(vt.first);
       out.push_back(cp);
       directPoints.push_back(p);
       corners.push_back(c);

@@ -27,7 +27,7 @@ struct VtCheckPoint {
   std::string cell, arc;                // DirectArc::label()
   double vdd = 0, temp = 0, slew = 0, load = 0;
   std::string delayTable, transitionTable;   // of the direct run's output edge
-  std::string region;                   // below-0.5V | 0.5-1.0V | above-1.0V
+  std::string region;                   // vtRegion(vdd) (corner/LeftOut.h)
   bool placed = true;                   // the plan's switching points reach (vdd, temp)
   DirectResult direct;
   std::vector<VtDesignError> designs;   // allDesigns() order
@@ -56,7 +56,6 @@ public:
   // A delay small against its own input ramp is judged against this share
   // of the ramp as well (docs/vt-model.md "Small delays": the measured reason).
   static constexpr double kRampShare = 0.1;
-  static std::string region(double vdd);
 
   VtHeldOut(FlowPaths paths, unsigned jobs);
   // perArc off-grid points per input edge of every arc at each (vdd, temp).

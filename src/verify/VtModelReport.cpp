@@ -26,7 +26,21 @@ std::string where(const VtCheckPoint& c) {
          formatNumber("%.4g s", c.slew) + ", load " + formatNumber("%.4g F", c.load);
 }
 
-const char* kRegions[] = {"below-0p5v", "0p5-1p0v", "above-1p0v"};
+// A figure of a left-out (cell, region): the Left out line when it is the gate
+// the item's row names, else a plain line (measured, judges nothing).
+std::string leftOutFigure(const ReportFigure& f, const LeftOutItem& item) {
+  if (f.id == item.gate) return f.leftOutLine(item.text());
+  return "- `" + f.id + "`: " + formatNumber("%.3g", f.value) + " " + f.unit + ", not judged: `" + item.text() +
+         "` is left out (`" + item.gate + "`, reports/unmet.md)\n";
+}
+
+// The row of the list that leaves this cell's model out in a region, found
+// without a VDD of it (a region this run has no held-out point in).
+const LeftOutItem* leftOutRegion(const LeftOutList& list, const std::string& cell, const std::string& region) {
+  for (const auto& it : list.items())
+    if (it.product == "vt-model" && it.cell == cell && it.region == region) return &it;
+  return nullptr;
+}
 
 }  // namespace
 
@@ -101,7 +115,7 @@ VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
   for (VtDesign d : allDesigns()) {
     std::pair<size_t, double> score{0, 0};
     for (const auto& r : runs)
-      for (const char* region : kRegions) {
+      for (const auto& region : vtRegions()) {
         VtWorst w;
         for (const auto& c : r.checks)
           if (c.region == region) w.add(c, size_t(d));
@@ -116,7 +130,7 @@ VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
 
 std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::string& command, const VtPlan& plan,
                                  const std::string& outDir, const std::vector<std::pair<double, double>>& points,
-                                 int perArc, bool& allPass) {
+                                 int perArc, const LeftOutList& leftOut, bool& allPass) {
   std::ostringstream o;
   const VtDesign kept = best(runs);
   o << "# Voltage-temperature model (issue 22)\n\n"
@@ -152,7 +166,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
        "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& r : runs)
     for (VtDesign d : allDesigns())
-      for (const char* region : kRegions) {
+      for (const auto& region : vtRegions()) {
         VtWorst w;
         for (const auto& c : r.checks)
           if (c.region == region) w.add(c, size_t(d));
@@ -185,6 +199,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
   for (const auto& r : runs) {
     const VtCellModel& m = r.model;
     std::map<std::string, VtWorst> byRegion;
+    std::map<std::string, double> regionVdd;   // a held-out VDD of the region, to look the region up by
     size_t noSwitch = 0, failed = 0;
     std::string failures;
     for (const auto& c : r.checks) {
@@ -194,17 +209,30 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
         failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
       }
       byRegion[c.region].add(c, size_t(kept));
+      regionVdd[c.region] = c.vdd;
     }
-    for (const char* region : kRegions) {
-      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) continue;
+    // A direct run that failed is a check that did not run: the command fails.
+    if (failed) allPass = false;
+    for (const auto& region : vtRegions()) {
+      const std::string id = "vt-heldout-" + figureName(m.cell) + "-" + region;
+      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) {
+        if (const LeftOutItem* item = leftOutRegion(leftOut, m.cell, region))
+          figures += "- `" + id + "`: not run in this run (no held-out point judged there), `" + item->text() +
+                     "` is left out (reports/unmet.md)\n";
+        continue;
+      }
       const VtWorst& w = byRegion[region];
-      ReportFigure fig{"vt-heldout-" + figureName(m.cell) + "-" + region, 100 * w.worst(), "%", "<=", 100 * kTolerance};
-      figures += fig.line();
-      if (!fig.met() || failed) allPass = false;
+      ReportFigure fig{id, 100 * w.worst(), "%", "<=", 100 * kTolerance, true};
       // A switching point the model gives no value for is a miss of its own, counted (not a number in the figure above).
+      ReportFigure none{id + "-no-value", double(w.missing), "points", "<=", 0, true};
+      if (const LeftOutItem* item = leftOut.vtModel(m.cell, regionVdd[region])) {
+        figures += leftOutFigure(fig, *item);
+        if (w.missing) figures += leftOutFigure(none, *item);
+        continue;
+      }
+      figures += fig.line();
+      if (!fig.met()) allPass = false;
       if (w.missing) {
-        ReportFigure none{"vt-heldout-" + figureName(m.cell) + "-" + region + "-no-value", double(w.missing), "points",
-                          "<=", 0};
         figures += none.line();
         allPass = false;
       }
@@ -213,9 +241,9 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
               "); " + std::to_string(noSwitch) + " did not switch (no value, not judged), " + std::to_string(failed) +
               " failed.\n\n";
-    for (const char* region : kRegions)
+    for (const auto& region : vtRegions())
       if (byRegion.count(region) && byRegion[region].judged)
-        detail += "- " + std::string(region) + ": worst delay " + pct(byRegion[region].delay) + " at " +
+        detail += "- " + region + ": worst delay " + pct(byRegion[region].delay) + " at " +
                   byRegion[region].delayAt + "; worst transition " + pct(byRegion[region].transition) + " at " +
                   byRegion[region].transitionAt + "\n";
     if (!failures.empty()) detail += "\nDirect runs that failed:\n\n" + failures;
@@ -287,28 +315,52 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
               ", then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own "
               "output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). "
               "A row passes when both find the same number of crossings, each within one " +
-              formatNumber("%.0f mV", 1e3 * kInversionStep) + " step.\n\n"
+              formatNumber("%.0f mV", 1e3 * kInversionStep) + " step. A row with a crossing (the model's or the "
+              "direct one) in a VDD region where the cell's model is left out (reports/unmet.md) gives no model "
+              "voltage and is not judged; the direct crossings are shown.\n\n"
               "| cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |\n"
               "|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& r : runs) {
       int disagree = 0;
+      std::map<const LeftOutItem*, int> leftOutRows, leftOutDisagree;
       for (const auto& row : r.inversion) {
         auto text = [&](const std::vector<double>& v) {
           return v.empty() ? "none in range (" + formatNumber("%.2f", row.vddMin) + "-" + formatNumber("%.2f V", row.vddMax) + ")"
                            : joinNums(v, "%.3f");
         };
+        const LeftOutItem* item = nullptr;
+        for (const auto* side : {&row.model, &row.direct})
+          for (double v : *side)
+            if (!item) item = leftOut.vtModel(r.model.cell, v);
         std::string diff;
         for (double d : row.differenceSteps) diff += (diff.empty() ? "" : ", ") + formatNumber("%.2f", d);
-        if (!row.pass) ++disagree;
+        std::string modelText = text(row.model), result = row.pass ? row.verdict : "**" + row.verdict + "**";
+        if (item) {
+          ++leftOutRows[item];
+          if (!row.pass) ++leftOutDisagree[item];
+          modelText = "left out (`" + item->text() + "`)";
+          diff = "";
+          result = "not judged (left out)";
+        } else if (!row.pass) {
+          ++disagree;
+        }
         detail += "| " + row.cell + " | " + row.arc + " | " + row.table + " | " + row.reference + " | " +
-                  formatNumber("%g", row.cold) + "/" + formatNumber("%g C", row.hot) + " | " + text(row.model) + " | " +
-                  text(row.direct) + " | " + (diff.empty() ? "-" : diff) + " | " +
-                  (row.pass ? row.verdict : "**" + row.verdict + "**") + " |\n";
+                  formatNumber("%g", row.cold) + "/" + formatNumber("%g C", row.hot) + " | " + modelText + " | " +
+                  text(row.direct) + " | " + (diff.empty() ? "-" : diff) + " | " + result + " |\n";
       }
       if (r.inversion.empty()) continue;
-      ReportFigure fig{"vt-inversion-rows-disagreeing-" + figureName(r.model.cell), double(disagree), "rows", "<=", 0};
+      ReportFigure fig{"vt-inversion-rows-disagreeing-" + figureName(r.model.cell), double(disagree), "rows", "<=", 0,
+                       true};
       figures += fig.line();
       if (!fig.met()) allPass = false;
+      for (const auto& [item, rows] : leftOutRows) {
+        ReportFigure lo = fig;
+        lo.value = leftOutDisagree[item];
+        if (lo.id == item->gate) figures += lo.leftOutLine(item->text());
+        else
+          figures += "- `" + fig.id + "`: " + std::to_string(rows) + " rows with a crossing where `" + item->text() +
+                     "` is left out, not judged (" + std::to_string(leftOutDisagree[item]) + " of them disagree)\n";
+      }
     }
     detail += "\n";
   }

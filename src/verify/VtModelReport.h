@@ -6,6 +6,7 @@
 #include <utility>
 #include <vector>
 
+#include "corner/LeftOut.h"
 #include "corner/VtPlan.h"
 #include "fit/VtModel.h"
 #include "verify/VtHeldOut.h"
@@ -19,7 +20,8 @@ struct VtCellRun {
   double fitSeconds = 0, checkSeconds = 0, inversionSeconds = 0;
 };
 
-// The worst errors of one design over a set of held-out points.
+// The worst errors of one design over a set of held-out points: the largest
+// magnitude of each, its sign kept; worst() is the larger of the two.
 struct VtWorst {
   size_t judged = 0, small = 0, rampJudged = 0, uncorrected = 0, interpolated = 0, missing = 0;
   double delay = 0, strictDelay = 0, transition = 0, smallAbs = 0;
@@ -35,9 +37,15 @@ public:
   static std::string heldOutCsv(const std::vector<VtCheckPoint>& checks);
   // The design with the smallest worst error over every cell and region.
   static VtDesign best(const std::vector<VtCellRun>& runs);
+  // The report.  Each (cell, region) held-out figure is a gate (bound 5 %,
+  // and no point without a value) unless reports/unmet.md's Left out table
+  // names `vt-model CELL REGION`: then it is still measured and printed as a
+  // Left out line, and decides nothing.  The inversion rows are a gate per
+  // cell over the rows with no crossing in a left-out region.  allPass: every
+  // gate met over what is written and no direct run failed.
   static std::string write(const std::vector<VtCellRun>& runs, const std::string& command, const VtPlan& plan,
                            const std::string& outDir, const std::vector<std::pair<double, double>>& points, int perArc,
-                           bool& allPass);
+                           const LeftOutList& leftOut, bool& allPass);
   // lpflow_clkinvkapwr_2 -> lpflow-clkinvkapwr-2 (figure ids are [a-z0-9-]).
   static std::string figureName(const std::string& cell);
 };

@@ -26,12 +26,12 @@ constexpr double kDelayShare = 0.02;        // measured delay = simulated + 0.02
 
 std::string kitSpice() { return test::pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; }
 
-VtCellModel syntheticInverter() {
+VtCellModel syntheticInverter(std::vector<double> fitVdds = {0.8, 0.9, 1.0, 1.1}) {
   VtCellModel m;
   m.cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
   m.plan = "synthetic";
   m.kitCorner = "tt_025C_1v80";
-  m.fitVdds = {0.8, 0.9, 1.0, 1.1};
+  m.fitVdds = fitVdds;
   m.fitTemps = {0, 25, 85};
   m.heldOutVdds = {0.85};
   m.heldOutTemps = {50};
@@ -282,6 +282,70 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
   EXPECT_FALSE(m.extrapolated(0.9, 105));
   EXPECT_TRUE(m.extrapolated(0.9, 130));
   EXPECT_TRUE(m.extrapolated(0.5, 25));
+}
+
+// A (cell, VDD region) that reports/unmet.md leaves out gets no Liberty from
+// the model: refused with its number, no file left (an older one removed);
+// just outside the region the Liberty is written.
+TEST(VtModel, NoLibertyInALeftOutRegion) {
+  VtCellModel m = syntheticInverter({0.45, 0.6, 0.8, 1.0, 1.1});   // across both region bounds
+  std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-test";
+  makeDirs(dir);
+  writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
+  const std::string head = "# x\n\n## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+  auto listWith = [&](const std::string& region) {
+    std::string path = dir + "/unmet-" + region + ".md";
+    writeFileAtomic(path, head + "| `vt-model lpflow_clkinvkapwr_2 " + region + "` | `vt-heldout-lpflow-clkinvkapwr-2-" +
+                              region + "` | 7.5 % | <= 5 % | `make vt-model` | test |\n");
+    return path;
+  };
+  struct Case {
+    std::string region, vdd;
+    bool written;
+  };
+  for (const Case& c : {Case{"0p5-1p0v", "0.5", false}, Case{"0p5-1p0v", "0.499", true}, Case{"0p5-1p0v", "1.0", false},
+                        Case{"0p5-1p0v", "1.001", true}, Case{"below-0p5v", "0.499", false}, Case{"below-0p5v", "0.5", true},
+                        Case{"above-1p0v", "1.001", false}, Case{"above-1p0v", "1.0", true}}) {
+    std::string out = dir + "/inv_" + c.vdd + ".lib", corner = dir + "/inv_" + c.vdd + ".corner";
+    // An older Liberty of the same path: removed when the new one is refused.
+    writeFileAtomic(out, "library (old) {}\n");
+    writeFileAtomic(corner, "name old\n");
+    std::vector<std::string> args = {"liberty", "--model", dir + "/inv.vtm", "--vdd", c.vdd, "--temp", "50",
+                                     "--out", out, "--left-out", listWith(c.region)};
+    std::string what = c.region + " at " + c.vdd + " V";
+    if (c.written) {
+      EXPECT_EQ(test::callCommand(args), 0) << what;
+      std::string text;
+      ASSERT_TRUE(readFile(out, text)) << what;
+      EXPECT_NE(text.find(m.cell), std::string::npos) << what;
+      EXPECT_DOUBLE_EQ(CornerReader::read(corner).vdds.at(0), std::stod(c.vdd)) << what;
+      continue;
+    }
+    try {
+      test::callCommand(args);
+      ADD_FAILURE() << what << ": expected JS-3660";
+    } catch (const FlowError& e) {
+      EXPECT_EQ(e.code(), 3660) << e.line();
+      EXPECT_NE(e.line().find("vt-model lpflow_clkinvkapwr_2 " + c.region + " (vt-heldout-lpflow-clkinvkapwr-2-" +
+                              c.region + " 7.5 %"),
+                std::string::npos)
+          << e.line();
+    }
+    EXPECT_FALSE(fileExists(out)) << what;
+    EXPECT_FALSE(fileExists(corner)) << what;
+  }
+  // Without a readable list nothing is written either.
+  writeFileAtomic(dir + "/unmet-garbled.md", head + "| `vt-model lpflow_clkinvkapwr_2` | `vt-heldout-x` | 7.5 % | | | |\n");
+  for (auto [list, code] : {std::pair<std::string, int>{dir + "/no-such-unmet.md", 3600}, {dir + "/unmet-garbled.md", 3607}}) {
+    try {
+      test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.9", "--temp", "50", "--out",
+                         dir + "/inv_nolist.lib", "--left-out", list});
+      ADD_FAILURE() << "expected JS-" << code;
+    } catch (const FlowError& e) {
+      EXPECT_EQ(e.code(), code) << e.line();
+    }
+    EXPECT_FALSE(fileExists(dir + "/inv_nolist.lib")) << list;
+  }
 }
 
 TEST(VtModel, MissingArgumentsAreOneError) {

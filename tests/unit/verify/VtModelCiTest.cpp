@@ -50,6 +50,7 @@ TEST(VtModelCi, FourHeldOutPointsWithinFivePercent) {
     for (const auto& f : figures) {
       if (f.id.rfind("vt-heldout-" + cell + "-", 0) != 0) continue;
       ++regions;
+      EXPECT_TRUE(f.gate) << f.line();   // an accuracy gate (issue 44), not a figure that may stand on a list
       EXPECT_TRUE(f.met()) << f.line();
       EXPECT_LE(f.value, 5.0) << f.id;
     }

@@ -267,6 +267,34 @@ cell's Liberty from the model file alone (no ngspice): the kit's index with the
 slew axis × scale(V, T), pin capacitance and leakage from the same spline over
 the fit points' values (not part of the 5 % proof), and `X.corner` for
 `joulescale direct`. Outside −40…125 °C or the fit VDDs it says EXTRAPOLATED.
+Where the cell's model is left out in V's region (below), it writes nothing:
+JS-3660 names the list's row, the command exits 1, and an older `X.lib` and
+`X.corner` are removed (any refused Liberty removes them: they are not this
+model's Liberty at this point). `--left-out FILE` reads another list than
+`reports/unmet.md`.
+
+## Gates and what is left out (issue 44)
+
+The held-out error of each (cell, VDD region) — regions below 0.5 V, 0.5–1.0 V
+(both ends in) and above 1.0 V, `vtRegion()` in `src/corner/LeftOut` — is an
+accuracy gate, `vt-heldout-CELL-REGION` ≤ 5 %, and so is the count of held-out
+points the model gives no value for, `…-no-value` ≤ 0 points. A pair that
+misses is named in `reports/unmet.md`'s Left out table as
+`vt-model CELL REGION` with its measured error. `joulescale vt-model` still
+fits and checks such a pair and prints its figure as a Left out line, which
+decides nothing; the Liberty from the model is refused in that region (above);
+an inversion row of that cell with a crossing in that region shows no model
+voltage and is not judged. The rest are judged: the command exits 3 when a
+written pair misses 5 % or has a point without a value, a judged inversion row
+disagrees (`vt-inversion-rows-disagreeing-CELL` ≤ 0 rows), or a direct run
+failed. The pair stays on the list until a run of `make vt-model` shows it
+within 5 % (the UnmetList test then asks for its row to go). The design is
+still chosen over every pair, left out or not. The lab-cell counts
+(`vt-model-lab-cells`, `vt-inversion-lab-cells`) are coverage figures, not
+gates. The datasheets (`joulescale datasheet`) draw only the grid's measured
+tables and the inversion of `joulescale inversion` (grid Liberty files against
+direct runs), never the model; a row of that inversion whose two methods
+disagree is left out of the datasheet and named there.
 
 ## The model file (`<cell>.vtm`)
 

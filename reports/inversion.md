@@ -6,8 +6,10 @@ For each arc and table, at the reference point (the middle of the kit's index gr
 
 Result: **every row agrees**
 
-- Figure `inversion-worst-difference`: 0.0518 grid steps (target <= 1 grid steps)
-- Figure `inversion-rows-disagreeing`: 0 rows (target <= 0 rows)
+- Gate `inversion-worst-difference`: 0.0518 grid steps (bound <= 1 grid steps)
+- Gate `inversion-rows-disagreeing`: 0 rows (bound <= 0 rows)
+
+These two figures are this run's; the run was not repeated after they became gates (issue 44), only their lines were put in the gate form, values unchanged. `make inversion GRID=lab-vt` repeats it.
 
 The VDD range searched per row is the grid VDDs whose band's table holds the reference point (a band whose slew_scale puts its slew axis above the reference slew is left out, not extrapolated).
 

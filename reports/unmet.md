@@ -1,10 +1,12 @@
 # Figures not yet met
 
-The one list of measured figures below their target. Each row names a
-`Figure` line of a report in `reports/`; a test (`UnmetList`) fails when a
-report's figure misses its target without a row here, or when a row's figure
-now meets it. `.ci/run` prints this list; `make release` refuses while it holds
-a row.
+The one list of what is not met. The first table holds measured figures below
+their target: each row names a `Figure` line of a report in `reports/`; a test
+(`UnmetList`) fails when a report's figure misses its target without a row
+here, or when a row's figure now meets it. An accuracy gate never stands in
+that table: it is a `Gate` line over what is written, and what missed it is a
+row of the "Left out" table below, not written into any library or model.
+`.ci/run` prints this list; `make release` refuses while it holds a row.
 
 | figure | target | measured | command | reason |
 |---|---|---|---|---|
@@ -25,7 +27,21 @@ a row.
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
-| `vt-heldout-lpflow-isobufsrc-4-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 8.36 % (transition, A v -> X at 0.375 V, −20 °C, an 8.0 ms ramp into 1.1 fF; delays within 1.5 %) | `make vt-model` | the coldest fit temperatures do not switch there (−40 and −30 °C from 0.40 V), so −20 °C at 0.375 V is reached from −10 °C and from 0.40 V; with every second index entry and a 1e-6 convergence gain in the stage fit it was 7.09 % (13.9 % with the five issue temperatures) |
-| `vt-heldout-lpflow-inputiso1n-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
-| `vt-heldout-lpflow-inputiso0p-1-below-0p5v` (reports/vt-model.md) | ≤ 5 % | 18.2 % (transition, SLEEP v -> X at 0.375 V, 50 °C, a 6.6 µs ramp into 0.52 fF; delays within 5.6 %) | `make vt-model` | the three-stage `SLEEP` chains fit second worst of the six (stage residual rms 0.667) and stop switching at some hot low-VDD fit entries, so six held-out points take the tables alone; the interpolation design alone is 2.72 % here (and 7.56 % at 0.5–1.0 V): the kept design is one design for every cell |
-| `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` (reports/vt-model.md) | ≤ 5 % | 13.6 % (transition, A v -> X at 0.875 V, −20 °C, a 113 ns ramp into 7.5 fF; delays within 0.41 %) | `make vt-model` | not the temperature interpolation (−30 and −10 °C are fit temperatures now: 13.1 → 13.6 %) nor the `SLEEP` chains' stage count; the point is a slow ramp near the top of the index, where the `A` chain (two stages, a NAND with a stacked pull-down drawn as an inverter) misses the transition by 16.6 % before the blend |
+
+## Left out
+
+Each row is a cell, arc, corner or V/T-model region that missed an accuracy
+gate, with its measured error. The writers read this table (`--left-out`,
+default this file) and leave the item out: `joulescale liberty` writes no file
+for a left-out cell and no timing group for a left-out arc, `merge` passes over
+the cell, `joulescale liberty --model` refuses a left-out region, the POCV
+library is not written. A row goes once its gate, run again with the item
+written, passes; where the report can still measure a left-out item it prints a
+`Left out` line with the figure, and `UnmetList` fails once that figure passes.
+
+| item | gate | measured | bound | command | reason |
+|---|---|---|---|---|---|
+| `vt-model lpflow_isobufsrc_4 below-0p5v` | `vt-heldout-lpflow-isobufsrc-4-below-0p5v` | 8.36 % (transition, A v -> X at 0.375 V, −20 °C, an 8.0 ms ramp into 1.1 fF; delays within 1.5 %) | ≤ 5 % | `make vt-model` | the coldest fit temperatures do not switch there (−40 and −30 °C from 0.40 V), so −20 °C at 0.375 V is reached from −10 °C and from 0.40 V; with every second index entry and a 1e-6 convergence gain in the stage fit it was 7.09 % (13.9 % with the five issue temperatures) |
+| `vt-model lpflow_inputiso1n_1 below-0p5v` | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | ≤ 5 % | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
+| `vt-model lpflow_inputiso0p_1 below-0p5v` | `vt-heldout-lpflow-inputiso0p-1-below-0p5v` | 18.2 % (transition, SLEEP v -> X at 0.375 V, 50 °C, a 6.6 µs ramp into 0.52 fF; delays within 5.6 %) | ≤ 5 % | `make vt-model` | the three-stage `SLEEP` chains fit second worst of the six (stage residual rms 0.667) and stop switching at some hot low-VDD fit entries, so six held-out points take the tables alone; the interpolation design alone is 2.72 % here (and 7.56 % at 0.5–1.0 V): the kept design is one design for every cell |
+| `vt-model lpflow_inputiso0p_1 0p5-1p0v` | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` | 13.6 % (transition, A v -> X at 0.875 V, −20 °C, a 113 ns ramp into 7.5 fF; delays within 0.41 %) | ≤ 5 % | `make vt-model` | not the temperature interpolation (−30 and −10 °C are fit temperatures now: 13.1 → 13.6 %) nor the `SLEEP` chains' stage count; the point is a slow ramp near the top of the index, where the `A` chain (two stages, a NAND with a stacked pull-down drawn as an inverter) misses the transition by 16.6 % before the blend |

@@ -30,5 +30,12 @@ On the kit's 7 × 7 index alone the same clkinvkapwr_2 Liberty was +6.05 %
 off in transition (OpenSTA's bilinear interpolation between the model's own
 values, which were within 3.6 % at the held-out points): hence the 13 × 13.
 
-- Figure `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.83 % (target <= 5 %)
-- Figure `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.97 % (target <= 5 %)
+These figures are the run above's (`joulescale direct` on each Liberty, the
+larger of the worst delay and worst transition error over its arcs); it was not
+repeated after they became gates (issue 44). `make vt-model-lib VT_LIB_CELL=<cell>
+VT_LIB_VDD=0.875 VT_LIB_TEMP=50` repeats it; 0.875 V is in the `0p5-1p0v` region,
+where neither cell's model is left out (reports/unmet.md), so both Liberty files
+are written.
+
+- Gate `vt-liberty-clkinvkapwr-2-0p875v-50c-direct-worst`: 1.83 % (bound <= 5 %)
+- Gate `vt-liberty-isobufsrc-4-0p875v-50c-direct-worst`: 2.97 % (bound <= 5 %)

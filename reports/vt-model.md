@@ -96,32 +96,34 @@ Kept: **stage+correction+blend** (the fewest cell and region pairs over 5 %, the
 
 ## Figures (kept design)
 
+These figures are this run's (the command above); the run was not repeated after the held-out figures became gates (issue 44), so the lines below are its values in the new form: a Gate line for each written (cell, region), a Left out line for each pair that reports/unmet.md leaves out. `make vt-model VT_CELLS="lpflow_clkinvkapwr_2 lpflow_isobufsrc_4 nand2_1 lpflow_inputiso1n_1 lpflow_inputiso0p_1 lpflow_clkbufkapwr_8"` repeats it.
+
 - Figure `vt-model-lab-cells`: 6 cells (target >= 7 cells)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 1.06 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 1.94 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.66 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 8.36 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 3.66 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 1.91 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-below-0p5v`: 1.21 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-0p5-1p0v`: 1.6 % (target <= 5 %)
-- Figure `vt-heldout-nand2-1-above-1p0v`: 1.23 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-below-0p5v`: 7.34 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 0.661 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.63 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 18.2 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`: 13.6 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 1.98 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 3.13 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 4.1 % (target <= 5 %)
-- Figure `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.12 % (target <= 5 %)
+- Gate `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 1.06 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 1.94 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.66 % (bound <= 5 %)
+- Left out `vt-model lpflow_isobufsrc_4 below-0p5v` (`vt-heldout-lpflow-isobufsrc-4-below-0p5v`): 8.36 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 3.66 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 1.91 % (bound <= 5 %)
+- Gate `vt-heldout-nand2-1-below-0p5v`: 1.21 % (bound <= 5 %)
+- Gate `vt-heldout-nand2-1-0p5-1p0v`: 1.6 % (bound <= 5 %)
+- Gate `vt-heldout-nand2-1-above-1p0v`: 1.23 % (bound <= 5 %)
+- Left out `vt-model lpflow_inputiso1n_1 below-0p5v` (`vt-heldout-lpflow-inputiso1n-1-below-0p5v`): 7.34 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 0.661 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.63 % (bound <= 5 %)
+- Left out `vt-model lpflow_inputiso0p_1 below-0p5v` (`vt-heldout-lpflow-inputiso0p-1-below-0p5v`): 18.2 % (bound <= 5 %)
+- Left out `vt-model lpflow_inputiso0p_1 0p5-1p0v` (`vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`): 13.6 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 1.98 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 3.13 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 4.1 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.12 % (bound <= 5 %)
 - Figure `vt-inversion-lab-cells`: 6 cells (target >= 7 cells)
-- Figure `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-inputiso0p-1`: 0 rows (target <= 0 rows)
-- Figure `vt-inversion-rows-disagreeing-lpflow-clkbufkapwr-8`: 0 rows (target <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (bound <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (bound <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-nand2-1`: 0 rows (bound <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-lpflow-inputiso1n-1`: 0 rows (bound <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-lpflow-inputiso0p-1`: 0 rows (bound <= 0 rows)
+- Gate `vt-inversion-rows-disagreeing-lpflow-clkbufkapwr-8`: 0 rows (bound <= 0 rows)
 
 Lab cells without a model in this run: lpflow_inputisolatch_1.
 
@@ -291,7 +293,7 @@ Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0
 
 ## Inversion voltages (stage+correction+blend against direct bisection)
 
-Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step.
+Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step. A row with a crossing (the model's or the direct one) in a VDD region where the cell's model is left out (reports/unmet.md) gives no model voltage and is not judged; the direct crossings are shown.
 
 | cell | arc | table | reference | T pair | model (V) | direct (V) | difference (steps) | result |
 |---|---|---|---|---|---|---|---|---|
