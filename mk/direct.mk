@@ -8,9 +8,13 @@
 #                              DIRECT_CORNERS=... for a subset), one row per
 #                              corner x arc -> reports/direct-agreement.md
 #
-# Exit status 3 when an arc or the chain is out of tolerance or a point failed;
-# the report is written either way.  One ngspice process per direct point,
-# DIRECT_JOBS at a time.
+# Exit status 3 when a gate misses (worst delay or transition error of an arc
+# past 5 %, of the chain past 10 %), a point failed or a chain edge could not
+# be compared; the report is written either way.  A cell or arc that
+# reports/unmet.md's Left out table ($(LEFT_OUT_LIST), the list the Liberty
+# was written from, mk/liberty.mk) leaves out of the Liberty is not checked
+# (the report names it).  One ngspice process per direct point, DIRECT_JOBS
+# at a time.
 
 DIRECT_POINTS ?= 10
 DIRECT_CHAIN_POINTS ?= 4
@@ -30,10 +34,10 @@ DIRECT_POINTS_REPORT ?= $(RESULTS)/direct-agreement-points.md
 direct: lib
 	$(JS) direct --corner corners/$(CORNER).corner --lib $(RESULTS)/$(CORNER) \
 	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
-	  --cache $(CACHE) --report $(RESULTS)/$(CORNER)/direct-agreement.md
+	  --cache $(CACHE) --left-out $(LEFT_OUT_LIST) --report $(RESULTS)/$(CORNER)/direct-agreement.md
 
 validate-direct: build
 	@for c in $(DIRECT_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c || exit 1; done
 	$(JS) direct $(foreach c,$(DIRECT_CORNERS),--corner corners/$(c).corner --lib $(RESULTS)/$(c)) \
 	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
-	  --cache $(CACHE) --report $(DIRECT_REPORT) --points-report $(DIRECT_POINTS_REPORT)
+	  --cache $(CACHE) --left-out $(LEFT_OUT_LIST) --report $(DIRECT_REPORT) --points-report $(DIRECT_POINTS_REPORT)

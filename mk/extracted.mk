@@ -20,7 +20,9 @@ ifneq ($(filter extracted extracted-rc,$(NETLIST)),)
 EXTRACTED_FIGURE ?= reports/kit-errors-extracted.png
 # The plain run's per-point errors, for the histogram beside them.
 PLAIN_ERRORS ?= $(patsubst %/extracted,%,$(RESULTS))/validate/kit-errors.csv
-# Issue 17's bar for extracted netlists: median |delay error| <= 10 % per corner and overall.
+# Issue 17's gate for extracted netlists: median |delay error| <= 10 % per corner and overall,
+# over what is written (a corner left out is named `liberty CORNER@extracted` in reports/unmet.md).
+# kit-compare reads the corners from $(CORNER_DIR), whose files carry `netlist = $(NETLIST)`.
 EXTRACTED_LIMIT ?= 0.10
 
 .PHONY: extract
@@ -30,17 +32,19 @@ extract: build
 	    --resistance $(if $(filter extracted-rc,$(NETLIST)),on,off) || exit 1; done
 
 # extracted-rc: the comparison's CSVs and summary line only (no report section).
-kit-agreement: kit-csvs
+kit-agreement: kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	@mkdir -p $(VALIDATE_OUT)
 ifeq ($(NETLIST),extracted)
-	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
+	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) \
+	    --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
 	    --section extracted --limit $(EXTRACTED_LIMIT) --figure $(EXTRACTED_FIGURE) \
 	    --corners "$(KIT_CORNERS)" --cells "$(CELLS)" || rc=$$?; \
 	python3 scripts/plot.py kit-errors-pair $(PLAIN_ERRORS) $(VALIDATE_OUT)/kit-errors.csv \
 	    $(EXTRACTED_FIGURE) || rc=1; \
 	exit $$rc
 else
-	$(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --section extracted --limit $(EXTRACTED_LIMIT) \
+	$(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) --out $(VALIDATE_OUT) \
+	    --section extracted --limit $(EXTRACTED_LIMIT) \
 	    --corners "$(KIT_CORNERS)" --cells "$(CELLS)"
 endif
 

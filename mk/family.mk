@@ -64,8 +64,11 @@ arcs-family: build $(LS4_NETLIST)
 # Characterises CELLS at FAMILY_KIT_CORNERS (default: the 16 kit points),
 # compares with kit-compare into $(FAMILY_OUT), draws the histogram and
 # writes reports/kit-agreement-family.md (per-cell medians, coverage).
-# kit-compare's own exit status (rise/fall balance bounds fixed on the 7 lab
-# cells) is reported, not fatal here; kit-cells' is.
+# The gates fail the target: kit-compare's median per kit corner (exit 3, also
+# for a missing CSV or a failed point: a check that cannot run fails) and
+# kit-cells' per cell.  Only kit-compare's exit 5, its rise/fall balance
+# check alone (bounds fixed on the 7 lab cells), is reported and not fatal
+# here.  Both reports are written before the target fails.
 # lab-nominal is the kit point tt_025C_1v80 (same process, VDD and
 # temperature; its 13x13 grid holds the kit's 7x7 points, which are the ones
 # compared), and the family's lab run is needed anyway: it stands for it.
@@ -75,10 +78,15 @@ FAMILY_REPORT ?= reports/kit-agreement-family.md
 FAMILY_FIGURE ?= reports/kit-errors-family.png
 
 .PHONY: kit-agreement-family
-kit-agreement-family:
+# kit-csvs' own failures are not fatal here: a CSV with failed rows or a
+# missing one fails kit-compare below, which names them.
+kit-agreement-family: $(FAMILY_KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	-@$(MAKE) --no-print-directory kit-csvs KIT_CORNERS="$(FAMILY_KIT_CORNERS)"
 	@mkdir -p $(FAMILY_OUT)
-	-$(JS) kit-compare --results $(RESULTS) --out $(FAMILY_OUT) --corners "$(FAMILY_KIT_CORNERS)" --cells "$(CELLS)"
-	python3 scripts/plot.py kit-errors $(FAMILY_OUT)/kit-errors.csv $(FAMILY_FIGURE)
+	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) --out $(FAMILY_OUT) \
+	    --corners "$(FAMILY_KIT_CORNERS)" --cells "$(CELLS)" || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "kit-agreement-family: kit-compare's rise/fall balance check (bounds of the 7 lab cells) flags a family arc; not fatal here" >&2; rc=0; fi; \
+	python3 scripts/plot.py kit-errors $(FAMILY_OUT)/kit-errors.csv $(FAMILY_FIGURE) || rc=1; \
 	$(JS) kit-cells --errors $(FAMILY_OUT)/kit-errors.csv --report $(FAMILY_REPORT) --cells "$(CELLS)" \
-	  --corners "$(FAMILY_KIT_CORNERS)"
+	  --corners "$(FAMILY_KIT_CORNERS)" --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) || rc=1; \
+	exit $$rc

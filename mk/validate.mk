@@ -3,7 +3,10 @@
 #   make kit-agreement   characterise CELLS at the kit's 16 PVT corners, compare
 #                        every cell/arc/table point with the kit's shipped table,
 #                        write $(VALIDATE_OUT)/kit-errors.csv, kit-summary.csv,
-#                        reports/kit-errors.png and reports/kit-agreement.md
+#                        reports/kit-errors.png and reports/kit-agreement.md;
+#                        fails (exit 3) when a gate misses: median |delay
+#                        error| per kit corner or over all, over what is
+#                        written (reports/unmet.md's Left out table)
 #   make validate        kit-agreement and validate-direct (mk/direct.mk)
 #
 # The kit's tables are read only as the reference we measure our error
@@ -25,7 +28,9 @@ validate: kit-agreement validate-direct
 # One sub-make per corner (the csv pattern rule is bound to CORNER when the
 # Makefile is read); they share the jobserver, so JOBS bounds ngspice overall.
 # -k: a corner with failed points still leaves its CSV (status per row), and
-# the comparison below names those points; it never fills them in.
+# the comparison below names those points; it never fills them in.  The
+# sub-make's own failure is not fatal here because kit-compare fails (exit 3)
+# on every failed point and missing CSV: a check that cannot run fails there.
 kit-csvs: build
 	-@$(MAKE) --no-print-directory -k -j $(JOBS) $(addprefix kit-csv-,$(KIT_CORNERS))
 
@@ -57,9 +62,10 @@ $(FAULT_CSV): $(FAULT_NETLIST) $(CORNER_DIR)/$(FAULT_CORNER).corner $(JS) | buil
 
 # NETLIST=extracted has its own kit-agreement (mk/extracted.mk).
 ifeq ($(filter extracted extracted-rc,$(NETLIST)),)
-kit-agreement: kit-csvs $(FAULT_CSV)
+kit-agreement: kit-csvs $(FAULT_CSV) $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	@mkdir -p $(VALIDATE_OUT)
-	@rc=0; $(JS) kit-compare --results $(RESULTS) --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
+	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) \
+	    --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
 	    --figure $(KIT_FIGURE) --corners "$(KIT_CORNERS)" --cells "$(CELLS)" \
 	    --fault-csv $(FAULT_CSV) --fault-corner $(FAULT_CORNER) \
 	    --fault-label "PMOS length doubled in $(FAULT_CELL)'s output stage" || rc=$$?; \

@@ -1,8 +1,11 @@
 // joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]
 //                   [--cells a,b] [--points N] [--chain-points N] [--seed N]
 //                   [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]
+//                   [--left-out FILE]
 // For each corner: every cell's arcs at N off-grid points (OpenSTA from the
-// Liberty vs one ngspice process per point) and the six-cell chain.
+// Liberty vs one ngspice process per point) and the six-cell chain.  What
+// reports/unmet.md leaves out of the Liberty is not checked; the gates are
+// over the rest.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -16,6 +19,7 @@
 #include "flow/Characteriser.h"
 #include "app/Command.h"
 #include "corner/Corner.h"
+#include "corner/LeftOut.h"
 #include "liberty/LibertyLibrary.h"
 #include "liberty/LibertyWriter.h"
 #include "util/Error.h"
@@ -45,10 +49,14 @@ const char* kHelp =
     "usage: joulescale direct --corner FILE --lib DIR|FILE [--corner FILE --lib DIR|FILE ...]\n"
     "                         [--cells a,b,...] [--points N] [--chain-points N|0] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
-    "                         [--points-report FILE.md]\n"
-    "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when an arc or the chain\n"
-    "is out of tolerance or a point failed.  --points-report: every point's table goes there\n"
-    "(a run of many corners has thousands), the report keeps the summaries.\n";
+    "                         [--points-report FILE.md] [--left-out FILE]\n"
+    "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when a gate misses (worst\n"
+    "delay or transition error of an arc past 5 %, of the chain past 10 %), a point failed, a\n"
+    "chain edge could not be compared or nothing was checked.  --points-report: every point's\n"
+    "table goes there (a run of many corners has thousands), the report keeps the summaries.\n"
+    "--left-out: the list of what is left out of the Liberty (default: reports/unmet.md of the\n"
+    "source tree); a cell or arc on it is not checked, the report names it.  A list that cannot\n"
+    "be read or parsed is an error (JS-3600..3605).\n";
 
 const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
                                  "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
@@ -60,6 +68,7 @@ struct Args {
   int points = 4, chainPoints = 2;
   std::uint32_t seed = DirectPointGenerator::kSeed;
   std::string netlist, cache = "cache", report;
+  std::string leftOut = LeftOutList::defaultPath();
   unsigned jobs = 2;
 };
 
@@ -93,6 +102,7 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--jobs")) a.jobs = unsigned(positive(w, cl.value()));
     else if (cl.is("--report")) a.report = cl.value();
     else if (cl.is("--points-report")) a.pointsReport = cl.value();
+    else if (cl.is("--left-out")) a.leftOut = cl.value();
     else cl.unknown();
   }
   if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail(1302, "one --lib per --corner is required");
@@ -133,26 +143,19 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
   return s.empty() ? "" : "Failing:\n\n" + s + "\n";
 }
 
-// The report's headline figures (reports/unmet.md holds the ones that miss).
-std::string figures(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains) {
-  double delay = 0, transition = 0, chain = 0;
-  for (const auto& c : cells)
-    for (const auto& a : c.arcs) {
-      delay = std::max(delay, std::fabs(a.worstDelayError));
-      transition = std::max(transition, std::fabs(a.worstTransitionError));
-    }
-  for (const auto& c : chains)
-    for (const auto& e : c.edges)
-      if (e.status == "ok") chain = std::max(chain, std::fabs(e.error));
-  return ReportFigure{"direct-worst-delay-error", 100 * delay, "%", "<=", 5}.line() +
-         ReportFigure{"direct-worst-transition-error", 100 * transition, "%", "<=", 5}.line() +
-         ReportFigure{"direct-worst-chain-error", 100 * chain, "%", "<=", 10}.line();
+// Arc and chain edges that fail for any reason (a gate miss, a failed or
+// off-axes point, an edge mismatch, a chain not compared): a figure of its own,
+// so a check that could not run stands on reports/unmet.md and is never a pass.
+std::string failedEdgesFigure(size_t failures) {
+  return ReportFigure{"direct-failed-edges", double(failures), "edges", "<=", 0}.line();
 }
 
 }  // namespace
 
 int runDirectCommand(int argc, char** argv) {
   Args a = parseArgs(argc, argv);
+  // First: a list that cannot be read never means "nothing is left out".
+  const LeftOutList leftOut = LeftOutList::read(a.leftOut);
   DirectAgreement::Options opt;
   opt.netlist = a.netlist;
   opt.jobs = a.jobs;
@@ -161,26 +164,51 @@ int runDirectCommand(int argc, char** argv) {
   std::vector<CellAgreement> cells;
   std::vector<ChainAgreement> chains;
   size_t failures = 0;
-  std::string summary, chainsNotChecked, notChecked;
+  std::string summary, chainsNotChecked, notChecked, leftOutLines;
+  auto noteLeftOut = [&](const Corner& corner, const LeftOutItem& item, const std::string& what) {
+    leftOutLines += DirectSummary::leftOutLine(item, what);
+    std::printf("[%s] left out, not checked: %s\n", corner.name.c_str(), item.describe().c_str());
+  };
   for (size_t k = 0; k < a.corners.size(); ++k) {
     Corner corner = CornerReader::read(a.corners[k]);
     std::string lib = libraryPath(a.libs[k], corner);
     // The report names it under "results/" whatever RESULTS was: the
     // library lies in RESULTS/<corner>/.
     const std::string shownLiberty = reportPath(lib, parent(parent(absolutePath(lib))), "results");
+    // Cells the list leaves out are not in the Liberty (the liberty command
+    // writes none): named, not checked.  The library is read only when a
+    // cell is left to check, so a corner left out whole needs no file.
+    std::vector<std::string> toCheck;
+    for (const auto& cell : a.cells) {
+      if (const LeftOutItem* item = leftOut.cell(corner, cell))
+        noteLeftOut(corner, *item, "not checked at " + corner.name + ", " + shortCellName(cell) + " is left out");
+      else
+        toCheck.push_back(cell);
+    }
+    ChainSpec chain = ChainSpec::labChain();
+    const LeftOutItem* chainItem = a.chainPoints > 0 ? DirectSummary::chainLeftOut(chain, corner, leftOut) : nullptr;
+    if (chainItem)
+      noteLeftOut(corner, *chainItem, "the chain at " + corner.name + " is not checked (`direct-worst-chain-error`): a stage is left out");
+    if (toCheck.empty() && (a.chainPoints == 0 || chainItem)) continue;
     // Cells the corner's library does not hold (make lib with a subset of
     // CELLS) are listed as not checked, never passed; the chain likewise.
     LibertyLibrary parsed = LibertyLibrary::read(lib);
     std::string cellsMissing;
-    for (const auto& cell : a.cells)
+    for (const auto& cell : toCheck)
       if (!parsed.cell(cell)) cellsMissing += (cellsMissing.empty() ? "" : ", ") + cell;
     if (!cellsMissing.empty()) {
       notChecked += "- " + corner.name + ": " + cellsMissing + " (not in " + shownLiberty + ")\n";
       std::printf("[%s] not checked (not in the library): %s\n", corner.name.c_str(), cellsMissing.c_str());
     }
-    for (const auto& cell : a.cells) {
+    for (const auto& cell : toCheck) {
       if (!parsed.cell(cell)) continue;
-      CellAgreement c = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, a.points, a.seed));
+      std::vector<LeftOutItem> arcsOut;
+      std::vector<DirectPoint> points =
+          DirectSummary::withoutLeftOut(check.samplePoints(cell, corner, a.points, a.seed), corner, cell, leftOut, arcsOut);
+      for (const auto& item : arcsOut)
+        noteLeftOut(corner, item, "not checked at " + corner.name + ", the arc is left out");
+      if (points.empty()) continue;
+      CellAgreement c = check.compareCell(lib, cell, corner, points);
       for (const auto& arc : c.arcs) {
         std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
                     corner.name.c_str(), cell.c_str(), arc.arc.c_str(), arc.worstDelayError * 100, arc.judged,
@@ -199,11 +227,10 @@ int runDirectCommand(int argc, char** argv) {
       c.corner += corner.rangeNote();   // "VDD outside the kit's 1.28..1.95 V" said in the report
       cells.push_back(c);
     }
-    ChainSpec chain = ChainSpec::labChain();
     // A library without every chain cell (a subset of CELLS) gets no chain
     // check; the report lists the corner as not checked, never as passed.
     std::string missing;
-    if (a.chainPoints > 0) {
+    if (a.chainPoints > 0 && !chainItem) {
       for (const auto& st : chain.stages)
         if (!parsed.cell(st.cell)) missing += (missing.empty() ? "" : ", ") + st.cell;
     }
@@ -211,8 +238,8 @@ int runDirectCommand(int argc, char** argv) {
       chainsNotChecked += "- " + corner.name + ": the library has no " + missing + "\n";
       std::printf("[%s] chain not checked: the library has no %s\n", corner.name.c_str(), missing.c_str());
     }
-    for (const auto& pt : missing.empty() ? check.chainPoints(chain, corner, a.chainPoints)
-                                          : std::vector<std::pair<double, double>>{}) {
+    for (const auto& pt : missing.empty() && !chainItem ? check.chainPoints(chain, corner, a.chainPoints)
+                                                        : std::vector<std::pair<double, double>>{}) {
       ChainAgreement c = check.compareChain(lib, chain, corner, pt.first, pt.second);
       for (const auto& e : c.edges) {
         std::printf("[%s] chain %s at slew=%g load=%g: OpenSTA %.2f ps, direct %s, error %s%s\n", corner.name.c_str(),
@@ -228,6 +255,13 @@ int runDirectCommand(int argc, char** argv) {
     }
   }
 
+  const DirectGates gates = DirectSummary::gates(cells, chains, "direct", true, opt.tolerance, opt.chainTolerance);
+  for (const auto& m : gates.misses) std::fprintf(stderr, "JS-3641 gate missed: %s\n", m.c_str());
+  // A run that judged nothing has not checked the Liberty: it fails.
+  const bool nothingChecked = gates.arcs == 0;
+  if (nothingChecked)
+    std::fprintf(stderr, "JS-3640 direct: no arc was checked (every cell left out or not in its library)\n");
+
   if (!a.report.empty()) {
     std::string md = "# Direct transistor-level agreement\n\n";
     md += "Written by `joulescale direct` (`make direct`); do not edit by hand.\n\n";
@@ -241,10 +275,17 @@ int runDirectCommand(int argc, char** argv) {
           "output transition is within 5 %. Points with a direct delay of 10 ps or less are counted and shown apart "
           "(their absolute error in ps). The chain (" + ChainSpec::labChain().name +
           ", side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay "
-          "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n";
-    md += std::string("Result: ") + (failures == 0 ? "**all arcs and chains pass**" : "**" + std::to_string(failures) +
-                                                                                           " arc or chain edges fail**") +
-          "\n\n" + figures(cells, chains) + "\n" + failingList(cells, chains) +
+          "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n"
+          "The gates are the worst |error| over the arcs and chain edges checked. A cell or arc that "
+          "reports/unmet.md leaves out (its \"Left out\" table, `--left-out`) is not in the Liberty: it is not "
+          "sampled, judged or counted, and is named below.\n\n";
+    md += std::string("Result: ") +
+          (nothingChecked  ? "**no arc was checked**"
+           : failures == 0 ? "**all arcs and chains pass**"
+                           : "**" + std::to_string(failures) + " arc or chain edges fail**") +
+          "\n\n" + gates.markdown() + failedEdgesFigure(failures) + "\n" +
+          (leftOutLines.empty() ? "" : "Left out (reports/unmet.md), not checked:\n\n" + leftOutLines + "\n") +
+          failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
           (notChecked.empty() ? "" : "Cells not checked (not in the corner's library):\n\n" + notChecked + "\n") +
           "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) +
@@ -264,7 +305,7 @@ int runDirectCommand(int argc, char** argv) {
     }
     writeReport(a.report, md);
   }
-  return failures == 0 ? 0 : 3;
+  return failures == 0 && gates.met() && !nothingChecked ? 0 : 3;
 }
 
 namespace {

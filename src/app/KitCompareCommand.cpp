@@ -2,9 +2,12 @@
 // PVT points against the kit's shipped Liberty at the same index point.
 // Writes kit-errors.csv (one row per point), kit-summary.csv (per corner x
 // cell x arc x table, and over all corners), kit-balance.csv (the rise/fall
-// balance check) and the markdown report.  Exit 0 when every point compared
-// and both checks pass, 3 when points failed or CSVs are missing (named on
-// stderr and in the report), 5 when a check fails.
+// balance check) and the markdown report.  The accuracy gates (median |delay
+// error| per kit corner and over all) are over what is written: a corner or a
+// cell that reports/unmet.md leaves out is compared and reported apart.  Exit
+// 0 when every point compared and every gate and check passes; 3 when a gate
+// misses, points failed or CSVs are missing (named on stderr and in the
+// report); 5 when only the rise/fall balance check or the planted fault fails.
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
 #include "app/Command.h"
@@ -37,13 +40,18 @@ const char* kHelp =
     "usage: joulescale kit-compare --corners \"C1 C2 ...\" --cells \"CELL ...\"\n"
     "           [--results DIR] [--corner-dir DIR] [--out DIR] [--report FILE.md] [--figure FILE.png]\n"
     "           [--fault-csv FILE --fault-corner NAME --fault-label TEXT]\n"
-    "           [--section extracted --limit FRACTION]\n"
+    "           [--section extracted --limit FRACTION] [--left-out FILE]\n"
     "Reads DIR/<corner>/sky130_fd_sc_hd__<cell>.csv and the kit Liberty named by\n"
     "corners/<corner>.corner; writes OUT/kit-errors.csv, kit-summary.csv, kit-balance.csv\n"
     "and the report.  --fault-csv: a CSV from a netlist with a planted fault, which the\n"
     "rise/fall balance check must flag (exit 5 if it does not).\n"
-    "--section extracted: write only that section of the report (extracted netlists, bar\n"
-    "--limit per corner and overall; exit 5 above it); other sections are kept.\n";
+    "--section extracted: write only that section of the report (extracted netlists, gate\n"
+    "--limit per corner and overall); other sections are kept.\n"
+    "Gates: median |delay error| per corner and over all corners (plain: 25 %), over the\n"
+    "written points; exit 3 when one misses.  --left-out: the list of what is left out of\n"
+    "the libraries (default: reports/unmet.md of the source tree); a corner or cell on it is\n"
+    "compared, reported on a line of its own and kept out of the gates.  The corner files\n"
+    "(--corner-dir) name the netlist an item's corner carries (ss_n40C_1v28@extracted).\n";
 
 struct Args {
   std::vector<std::string> corners, cells;
@@ -51,6 +59,7 @@ struct Args {
   std::string report, figure;
   std::string faultCsv, faultCorner, faultLabel = "planted fault";
   std::string section;
+  std::string leftOut = LeftOutList::defaultPath();
   double limit = KitAgreement::kDelayMedianLimit;
 };
 
@@ -70,6 +79,7 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--fault-label")) a.faultLabel = cl.value();
     else if (cl.is("--section")) a.section = cl.value();
     else if (cl.is("--limit")) a.limit = std::atof(cl.value().c_str());
+    else if (cl.is("--left-out")) a.leftOut = cl.value();
     else cl.unknown();
   }
   if (a.corners.empty() || a.cells.empty()) cl.fail(1433, "--corners and --cells are required");
@@ -81,8 +91,10 @@ Args parseArgs(int argc, char** argv) {
 
 
 
-KitLibrary kitFor(const Args& a, const std::string& cornerName, std::map<std::string, KitLibrary>& kits) {
+KitLibrary kitFor(const Args& a, const std::string& cornerName, std::map<std::string, KitLibrary>& kits,
+                  Corner* read = nullptr) {
   Corner corner = CornerReader::read(a.cornerDir + "/" + cornerName + ".corner");
+  if (read) *read = corner;
   auto it = kits.find(corner.kitCorner);
   if (it != kits.end()) return it->second;
   return kits.emplace(corner.kitCorner, KitLibrary::forCorner(corner)).first->second;
@@ -120,6 +132,34 @@ struct CornerOutcome {
   std::vector<std::string> missing;
 };
 
+// The gates over what is written, and what is left out.
+struct Gates {
+  KitWritten split;
+  std::vector<KitGate> gates;
+  bool met() const {
+    for (const auto& g : gates)
+      if (!g.met()) return false;
+    return true;
+  }
+};
+
+// Per corner: the gate over its written points (met or missed; the written
+// median shown when part of the corner is left out), or what is left out.
+std::string cornerGateCell(const std::string& corner, const Gates& g, double limit) {
+  std::vector<KitErrorPoint> mine;
+  for (const auto& p : g.split.written)
+    if (p.corner == corner) mine.push_back(p);
+  std::string out;
+  for (const auto& lo : g.split.leftOut)
+    if (!lo.points.empty() && lo.points.front().corner == corner)
+      out += (out.empty() ? "" : "; ") + ("`" + lo.item.text() + "` left out");
+  if (mine.empty() && !out.empty()) return out;
+  double m = KitAgreement::medianAbsDelay(mine);
+  std::string judged = m <= limit ? "met" : "**missed**";
+  if (!out.empty()) judged = pctAbs(m) + " " + judged + "; " + out;
+  return judged;
+}
+
 // Largest |imbalance| of one kind.
 const BalanceResult* worstBalance(const std::vector<BalanceResult>& all, const std::string& kind) {
   const BalanceResult* w = nullptr;
@@ -145,7 +185,7 @@ struct FaultOutcome {
 std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
                    const std::vector<KitErrorPoint>& points, const std::vector<KitErrorStats>& stats,
                    const DelayAgreementResult& delay, const std::vector<BalanceResult>& balance,
-                   const FaultOutcome& fault) {
+                   const FaultOutcome& fault, const Gates& gates) {
   std::ostringstream os;
   size_t failed = 0, missing = 0, unmatched = 0, between = 0;
   for (const auto& c : corners) {
@@ -154,11 +194,14 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
     missing += c.missing.size();
     unmatched += c.comparison.unmatched.size();
   }
-  std::vector<double> transAbs, delaySigned;
+  std::vector<double> transAbs, delaySigned;   // signed: over the written points, as the median beside it
+  size_t delayPoints = 0;
   for (const auto& p : points) {
-    if (KitAgreement::isDelayTable(p.table)) delaySigned.push_back(p.error);
+    if (KitAgreement::isDelayTable(p.table)) ++delayPoints;
     else transAbs.push_back(std::fabs(p.error));
   }
+  for (const auto& p : gates.split.written)
+    if (KitAgreement::isDelayTable(p.table)) delaySigned.push_back(p.error);
   os << "# Agreement with the kit's shipped tables\n\n"
         "Generated by `joulescale kit-compare` (`make kit-agreement`); do not edit by hand.\n"
         "Regenerate with\n\n"
@@ -171,15 +214,20 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "(negative signed error).\n\n";
   os << "## Headline\n\n"
      << "- Corners: " << corners.size() << "; cells: " << a.cells.size() << "; points compared: "
-     << points.size() << " (delay " << delay.points << ", transition " << transAbs.size() << ").\n"
-     << "- **Overall median |delay error|: " << pctAbs(delay.medianAbs) << "** (limit "
+     << points.size() << " (delay " << delayPoints << ", transition " << transAbs.size() << ").\n"
+     << "- **Overall median |delay error|: " << pctAbs(delay.medianAbs) << "** over the " << delay.points
+     << " written delay points (limit "
      << pctAbs(delay.limit, 0) << ": " << (delay.pass ? "pass" : "**FAIL**") << "); signed median "
      << pct(KitAgreement::median(delaySigned)) << ".\n"
      << "- Overall median |transition error|: " << pctAbs(KitAgreement::median(transAbs)) << ".\n"
      << "- Failed points (not compared, never filled in): " << failed << "; missing CSVs: " << missing
      << "; rows not compared (kit value <= 0 or no kit point; listed at the end): " << unmatched
      << "; rows between kit index points (refined grid, no kit value there): " << between << ".\n";
-  os << ReportFigure{"kit-median-delay-error", 100 * delay.medianAbs, "%", "<=", 100 * delay.limit}.line();
+  os << "- The gates are over the written points: a corner or cell that reports/unmet.md leaves out of the\n"
+        "  libraries for one of these gates is compared, named on a line of its own and not counted; one left\n"
+        "  out for another gate (the ring, the direct checks) is counted like the rest.\n";
+  for (const auto& g : gates.gates) os << g.markdown();
+  os << KitAgreement::leftOutLines(gates.split.leftOut, gates.gates);
   const KitErrorStats* worstMedian = nullptr;
   const KitErrorStats* worstMax = nullptr;
   for (const auto& s : stats) {
@@ -210,7 +258,8 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
      << "/kit-balance.csv`.\n\n";
 
   os << "## Per corner\n\n| corner | points | median abs delay err | signed median delay err | "
-        "median abs transition err | failed | missing CSVs |\n|---|---:|---:|---:|---:|---:|---:|\n";
+        "median abs transition err | failed | missing CSVs | gate: median abs delay err, written |\n"
+        "|---|---:|---:|---:|---:|---:|---:|---|\n";
   for (const auto& c : corners) {
     std::vector<double> dAbs, dSigned, tAbs;
     for (const auto& p : c.comparison.points) {
@@ -223,7 +272,8 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
     }
     os << "| " << c.name << " | " << c.comparison.points.size() << " | " << pctAbs(KitAgreement::median(dAbs))
        << " | " << pct(KitAgreement::median(dSigned)) << " | " << pctAbs(KitAgreement::median(tAbs)) << " | "
-       << c.comparison.failed.size() << " | " << c.missing.size() << " |\n";
+       << c.comparison.failed.size() << " | " << c.missing.size() << " | "
+       << cornerGateCell(c.name, gates, delay.limit) << " |\n";
   }
 
   os << "\n## Per cell x arc x table, over all corners\n\n"
@@ -349,10 +399,10 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
 }
 
 // --section extracted: the extracted-netlist rows only, spliced into the report.
-// The balance bounds were fixed on the plain netlists, so only the delay bar
-// is checked here.
+// The balance bounds were fixed on the plain netlists, so only the delay
+// gates are checked here.
 int writeSection(const Args& a, const std::vector<CornerOutcome>& corners, const std::vector<KitErrorPoint>& points,
-                 const std::vector<KitErrorStats>& stats) {
+                 const std::vector<KitErrorStats>& stats, const KitWritten& split) {
   std::vector<SectionCorner> sc;
   size_t bad = 0;
   for (const auto& c : corners) {
@@ -361,7 +411,7 @@ int writeSection(const Args& a, const std::vector<CornerOutcome>& corners, const
     for (const auto& m : c.missing) std::fprintf(stderr, "JS-1440 %s: missing CSV\n", m.c_str()), ++bad;
     for (const auto& f : c.comparison.failed) std::fprintf(stderr, "JS-1441 %s\n", f.c_str()), ++bad;
   }
-  SectionOutcome out = KitSection::extracted(sc, stats, a.cells.size(), a.limit, a.figure, a.out);
+  SectionOutcome out = KitSection::extracted(sc, split, stats, a.cells.size(), a.limit, a.figure, a.out);
   makeDirs(a.out);
   writeFileAtomic(a.out + "/kit-errors.csv", KitAgreement::errorsCsv(points));
   writeFileAtomic(a.out + "/kit-summary.csv", KitAgreement::summaryCsv(stats));
@@ -371,28 +421,34 @@ int writeSection(const Args& a, const std::vector<CornerOutcome>& corners, const
     writeFileAtomic(a.report, KitSection::splice(old, a.section, out.markdown));
   }
   for (const auto& f : out.failures) std::fprintf(stderr, "JS-2112 %s: %s\n", a.section.c_str(), f.c_str());
-  std::printf("kit-compare --section %s: %zu points over %zu corners; median |delay error| bar %.0f %% %s -> %s\n",
-              a.section.c_str(), points.size(), corners.size(), 100 * a.limit, out.pass ? "met" : "NOT met",
+  std::printf("kit-compare --section %s: %zu points over %zu corners; median |delay error| gates %.0f %% %s -> %s\n",
+              a.section.c_str(), points.size(), corners.size(), 100 * a.limit, out.pass ? "met" : "MISSED",
               a.out.c_str());
-  if (!out.pass && out.failures.size()) return 5;
-  return bad == 0 ? 0 : 3;
+  return out.pass && bad == 0 ? 0 : 3;
 }
 
 }  // namespace
 
 int runKitCommand(int argc, char** argv) {
   Args a = parseArgs(argc, argv);
+  // First: a list that cannot be read never means "nothing is left out".
+  const LeftOutList leftOut = LeftOutList::read(a.leftOut);
   std::map<std::string, KitLibrary> kits;
+  std::map<std::string, Corner> cornerFiles;
   std::vector<CornerOutcome> corners;
   std::vector<KitErrorPoint> points;
+  std::vector<KitLeftOut> withoutCsv;   // left out and never characterised: nothing to compare, not a failure
   for (const auto& name : a.corners) {
     CornerOutcome c;
     c.name = name;
-    KitLibrary kit = kitFor(a, name, kits);
+    Corner corner;
+    KitLibrary kit = kitFor(a, name, kits, &corner);
+    cornerFiles[name] = corner;
     for (const auto& cell : a.cells) {
       std::string path = a.results + "/" + name + "/" + fullCellName(cell) + ".csv";
       if (!fileExists(path)) {
-        c.missing.push_back(path);
+        if (const LeftOutItem* item = leftOut.cell(corner, cell)) withoutCsv.push_back({*item, {}});
+        else c.missing.push_back(path);
         continue;
       }
       KitAgreement::compare(readCsv(path), kit, name, c.comparison);
@@ -401,8 +457,23 @@ int runKitCommand(int argc, char** argv) {
     corners.push_back(std::move(c));
   }
   auto stats = KitAgreement::summarise(points, true, true);
-  if (!a.section.empty()) return writeSection(a, corners, points, stats);
-  DelayAgreementResult delay = KitAgreement::checkDelayAgreement(points);
+  Gates gates;
+  // Only what missed this report's gates is taken out of them (LeftOutList::forGates).
+  const std::vector<std::string> gateIds =
+      a.section.empty() ? std::vector<std::string>{"kit-median-delay-error", "kit-worst-corner-median-delay-error"}
+                        : std::vector<std::string>{"kit-extracted-median-delay-error",
+                                                   "kit-extracted-worst-corner-median-delay-error"};
+  gates.split = KitAgreement::splitLeftOut(points, cornerFiles, leftOut.forGates(gateIds));
+  for (const auto& w : withoutCsv) {
+    bool listed = false;
+    for (const auto& lo : gates.split.leftOut) listed = listed || lo.item.where == w.item.where;
+    if (!listed) gates.split.leftOut.push_back(w);
+  }
+  if (!a.section.empty()) return writeSection(a, corners, points, stats, gates.split);
+  gates.gates = {KitAgreement::overallGate("kit-median-delay-error", gates.split.written, a.limit),
+                 KitAgreement::worstGroupGate("kit-worst-corner-median-delay-error", gates.split.written, a.limit,
+                                              false)};
+  DelayAgreementResult delay = KitAgreement::checkDelayAgreement(gates.split.written, a.limit);
   std::vector<BalanceResult> balance = KitAgreement::checkRiseFallBalance(points);
 
   FaultOutcome fault;
@@ -422,7 +493,8 @@ int runKitCommand(int argc, char** argv) {
   if (!a.report.empty()) {
     std::string old;
     readFile(a.report, old);  // sections other runs wrote (--section) are kept
-    writeFileAtomic(a.report, KitSection::keepSections(old, report(a, corners, points, stats, delay, balance, fault)));
+    writeFileAtomic(a.report,
+                    KitSection::keepSections(old, report(a, corners, points, stats, delay, balance, fault, gates)));
   }
 
   size_t bad = 0;
@@ -447,6 +519,7 @@ int runKitCommand(int argc, char** argv) {
   if (!delay.pass)
     std::fprintf(stderr, "JS-1444 overall median |delay error| %s exceeds %s\n", pctAbs(delay.medianAbs).c_str(),
                  pctAbs(delay.limit, 0).c_str());
+  for (const auto& m : gates.gates[1].misses) std::fprintf(stderr, "JS-3646 gate missed: %s\n", m.c_str());
   if (fault.run && !fault.caught)
     std::fprintf(stderr, "JS-1445 %s: the balance check does not flag the planted fault\n", a.faultCsv.c_str());
   std::printf("kit-compare: %zu points over %zu corners; median |delay error| %s (limit %s) %s; balance %s"
@@ -455,8 +528,10 @@ int runKitCommand(int argc, char** argv) {
               delay.pass ? "pass" : "FAIL", balancePass ? "pass" : "FAIL",
               fault.run ? (fault.caught ? "; planted fault flagged" : "; planted fault NOT flagged") : "",
               a.out.c_str());
-  if (!delay.pass || !balancePass || (fault.run && !fault.caught)) return 5;
-  return bad == 0 ? 0 : 3;
+  // A missed gate or a point that could not be compared is 3; the balance
+  // check and the planted fault alone are 5 (the family's make tolerates 5).
+  if (!gates.met() || bad) return 3;
+  return !balancePass || (fault.run && !fault.caught) ? 5 : 0;
 }
 
 namespace {

@@ -75,8 +75,9 @@ std::string KitSection::keepSections(const std::string& old, const std::string& 
   return out;
 }
 
-SectionOutcome KitSection::extracted(const std::vector<SectionCorner>& corners, const std::vector<KitErrorStats>& stats,
-                                     size_t cells, double limit, const std::string& figure, const std::string& outDir) {
+SectionOutcome KitSection::extracted(const std::vector<SectionCorner>& corners, const KitWritten& split,
+                                     const std::vector<KitErrorStats>& stats, size_t cells, double limit,
+                                     const std::string& figure, const std::string& outDir) {
   SectionOutcome r;
   std::vector<KitErrorPoint> all;
   size_t failed = 0, missing = 0, unmatched = 0;
@@ -86,11 +87,13 @@ SectionOutcome KitSection::extracted(const std::vector<SectionCorner>& corners, 
     missing += c.missing;
     unmatched += c.unmatched;
   }
-  Medians overall = medians(all);
-  r.pass = overall.delayPoints > 0 && overall.delayAbs <= limit && failed == 0 && missing == 0;
-  if (!(overall.delayAbs <= limit))
-    r.failures.push_back("overall median |delay error| " + pct(overall.delayAbs, false) + " exceeds " +
-                         pct(limit, false));
+  Medians overall = medians(split.written);
+  const std::vector<KitGate> gates = {
+      KitAgreement::overallGate("kit-extracted-median-delay-error", split.written, limit),
+      KitAgreement::worstGroupGate("kit-extracted-worst-corner-median-delay-error", split.written, limit, false)};
+  for (const auto& g : gates)
+    for (const auto& m : g.misses) r.failures.push_back(g.figure.id + ": " + m);
+  r.pass = r.failures.empty() && failed == 0 && missing == 0;
 
   std::ostringstream os;
   os << beginMarker("extracted") << "\n"
@@ -102,36 +105,43 @@ SectionOutcome KitSection::extracted(const std::vector<SectionCorner>& corners, 
         "ad/as/pd/ps and every parasitic capacitance (`ext2spice cthresh 0`), no resistances (see\n"
         "reports/extraction.md for why). Each netlist is used only after Netgen LVS with the kit's\n"
         "`sky130A_setup.tcl` matches it to the kit's SPICE subckt; the functions and arcs are the\n"
-        "plain netlist's. Bar: median |delay error| <= "
-     << pct(limit, false) << " per corner and overall.\n\n"
-     << "- Corners: " << corners.size() << "; cells: " << cells << "; delay points: " << overall.delayPoints
-     << ".\n- **Overall median |delay error|: " << pct(overall.delayAbs, false) << "** (bar " << pct(limit, false)
-     << ": " << (overall.delayAbs <= limit ? "met" : "**NOT met**") << "); signed median "
+        "plain netlist's. Gates: median |delay error| <= "
+     << pct(limit, false) << " per corner and overall, over the written points: a corner or cell that\n"
+        "reports/unmet.md leaves out of the libraries for one of these gates is compared, named on a line of\n"
+        "its own and not counted; one left out for another gate is counted like the rest.\n\n"
+     << "- Corners: " << corners.size() << "; cells: " << cells << "; delay points written: " << overall.delayPoints
+     << ".\n- **Overall median |delay error|: " << pct(overall.delayAbs, false) << "** (gate " << pct(limit, false)
+     << ": " << (gates[0].met() ? "met" : "**missed**") << "); signed median "
      << pct(overall.delaySigned, true) << "; median |transition error| " << pct(overall.transitionAbs, false)
      << ".\n- Failed points: " << failed << "; missing CSVs: " << missing
      << "; rows not compared (kit value <= 0 or no kit point): " << unmatched << ".\n";
-  double worstCorner = 0;
-  for (const auto& c : corners) worstCorner = std::max(worstCorner, medians(c.points).delayAbs);
-  os << ReportFigure{"kit-extracted-median-delay-error", 100 * overall.delayAbs, "%", "<=", 100 * limit}.line()
-     << ReportFigure{"kit-extracted-worst-corner-median-delay-error", 100 * worstCorner, "%", "<=", 100 * limit}.line()
-     << "\n";
+  for (const auto& g : gates) os << g.markdown();
+  os << KitAgreement::leftOutLines(split.leftOut, gates) << "\n";
   if (!figure.empty())
     os << "![Per-point errors, plain and extracted](" << (figure.rfind("reports/", 0) == 0 ? figure.substr(8) : figure)
        << ")\n\n";
   os << "Outputs: `" << outDir << "/kit-errors.csv`, `" << outDir << "/kit-summary.csv`.\n\n"
-     << "| corner | delay points | median abs delay err | signed median delay err | median abs transition err | bar |\n"
+     << "| corner | delay points | median abs delay err | signed median delay err | median abs transition err | gate |\n"
         "|---|---:|---:|---:|---:|---|\n";
   for (const auto& c : corners) {
     Medians m = medians(c.points);
-    bool ok = m.delayPoints > 0 && m.delayAbs <= limit;
-    if (!ok) {
-      r.pass = false;
-      r.failures.push_back(c.name + ": median |delay error| " + pct(m.delayAbs, false) + " exceeds " +
-                           pct(limit, false));
+    std::vector<KitErrorPoint> written;
+    for (const auto& p : split.written)
+      if (p.corner == c.name) written.push_back(p);
+    std::string gate;
+    for (const auto& lo : split.leftOut)
+      if (!lo.points.empty() && lo.points.front().corner == c.name)
+        gate += (gate.empty() ? "" : "; ") + ("`" + lo.item.text() + "` left out");
+    if (!written.empty() || gate.empty()) {
+      Medians w = medians(written);
+      bool ok = w.delayPoints > 0 && w.delayAbs <= limit;
+      std::string judged = ok ? "met" : "**missed**";
+      // Only a corner partly left out has a written median of its own to show.
+      if (!gate.empty()) judged = pct(w.delayAbs, false) + " " + judged;
+      gate = gate.empty() ? judged : judged + "; " + gate;
     }
     os << "| " << c.name << " | " << m.delayPoints << " | " << pct(m.delayAbs, false) << " | "
-       << pct(m.delaySigned, true) << " | " << pct(m.transitionAbs, false) << " | " << (ok ? "met" : "**NOT met**")
-       << " |\n";
+       << pct(m.delaySigned, true) << " | " << pct(m.transitionAbs, false) << " | " << gate << " |\n";
   }
 
   std::vector<KitErrorStats> arcs;

@@ -18,8 +18,8 @@ struct SectionCorner {
 
 struct SectionOutcome {
   std::string markdown;                 // the section, markers included
-  bool pass = false;                    // every corner and the overall median within the limit
-  std::vector<std::string> failures;    // one line per corner (or "overall") above the limit
+  bool pass = false;                    // both gates met, no failed point, no missing CSV
+  std::vector<std::string> failures;    // one line per written corner (or the overall median) past the limit
 };
 
 class KitSection {
@@ -31,10 +31,13 @@ public:
   // Every marked section of `old`, appended to a freshly written `fresh` report.
   static std::string keepSections(const std::string& old, const std::string& fresh);
 
-  // The extracted-netlist section: median |delay error| per corner and over
-  // all, against `limit`; the histogram; the largest per-arc medians.
-  static SectionOutcome extracted(const std::vector<SectionCorner>& corners, const std::vector<KitErrorStats>& stats,
-                                  size_t cells, double limit, const std::string& figure, const std::string& outDir);
+  // The extracted-netlist section: the gates median |delay error| per corner
+  // and over all, against `limit`, over the written points (`split`: what
+  // reports/unmet.md leaves out is reported on lines of its own); the
+  // histogram; the largest per-arc medians.
+  static SectionOutcome extracted(const std::vector<SectionCorner>& corners, const KitWritten& split,
+                                  const std::vector<KitErrorStats>& stats, size_t cells, double limit,
+                                  const std::string& figure, const std::string& outDir);
 };
 
 }  // namespace js

@@ -120,6 +120,17 @@ std::string LeftOutList::cornerId(const Corner& corner) {
   return corner.netlist == "kit" ? corner.name : corner.name + "@" + corner.netlist;
 }
 
+LeftOutList LeftOutList::forGates(const std::vector<std::string>& gates) const {
+  LeftOutList out;
+  for (const auto& it : items_)
+    for (const auto& g : gates)
+      if (it.gate == g) {
+        out.items_.push_back(it);
+        break;
+      }
+  return out;
+}
+
 const LeftOutItem* LeftOutList::cell(const Corner& corner, const std::string& cell) const {
   const std::string id = cornerId(corner), full = fullCellName(cell);
   for (const auto& it : items_)

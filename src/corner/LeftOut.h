@@ -62,6 +62,10 @@ public:
   const LeftOutItem* pocv(const Corner& corner) const;
 
   const std::vector<LeftOutItem>& items() const { return items_; }
+  // The rows that missed one of these gates.  A gate judges the items left out
+  // for other gates like any other: leaving an item out for one gate never
+  // makes another gate laxer.
+  LeftOutList forGates(const std::vector<std::string>& gates) const;
 
 private:
   std::vector<LeftOutItem> items_;

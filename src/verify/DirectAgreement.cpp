@@ -259,6 +259,8 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
       index[label] = out.arcs.size();
       out.arcs.push_back(ArcSummary{});
       out.arcs.back().arc = label;
+      out.arcs.back().relatedPin = c.point.arc.relatedPin;
+      out.arcs.back().pin = c.point.arc.pin;
     }
     ArcSummary& a = out.arcs[index[label]];
     ++a.points;

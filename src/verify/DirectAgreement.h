@@ -50,6 +50,7 @@ struct DirectComparison {
 // Per arc (related_pin, pin, input edge; latch enable also per data level).
 struct ArcSummary {
   std::string arc;                  // DirectArc::label()
+  std::string relatedPin, pin;      // the Liberty arc (both edges share it)
   size_t points = 0, judged = 0, small = 0, mismatched = 0;
   size_t failed = 0;                // the direct run failed, or OpenSTA has no such arc
   size_t outsideAxes = 0;           // OpenSTA read the point off a table's axes (extrapolated)

@@ -1,18 +1,57 @@
 // reports/direct-agreement.md over every corner (issue 11): one row per
 // corner x cell x arc, the points whose direct delay is 10 ps or less
 // listed apart with their absolute error, and one row per chain point.
+// And the accuracy gates (issue 44) over what was checked: what
+// reports/unmet.md leaves out of the Liberty is never sampled or judged.
 #pragma once
 #include <string>
 #include <vector>
 
+#include "corner/Corner.h"
+#include "corner/LeftOut.h"
+#include "util/ReportFigure.h"
 #include "verify/DirectAgreement.h"
 
 namespace js {
+
+// The worst |error| of delay and transition over the checked arcs, and of
+// the chain over its compared edges, each a Gate line.  A gate with nothing
+// judged misses (its value NaN, a line no check reads as met).
+struct DirectGates {
+  std::vector<ReportFigure> figures;   // in report order
+  std::vector<std::string> worstRows;  // per figure: the row that gives it ("" when none was judged)
+  std::vector<std::string> misses;     // one line per arc or chain edge past its bound, naming it
+  std::string notRun;                  // a plain line for a gate with nothing to judge (no chain compared)
+  size_t arcs = 0, chainEdges = 0;     // arc edges and compared chain edges the gates are over
+  bool met() const { return misses.empty(); }
+  // Each Gate line, then the row that gives its value; a gate with nothing
+  // to judge is a plain line, never a 0 % that passes.
+  std::string markdown() const;
+};
 
 struct DirectSummary {
   static std::string arcRows(const std::vector<CellAgreement>& cells);
   static std::string smallPoints(const std::vector<CellAgreement>& cells);
   static std::string chainRows(const std::vector<ChainAgreement>& chains);
+
+  // Gate ids are PREFIX-worst-delay-error, -transition-error and (withChain)
+  // -chain-error: "direct" for `joulescale direct`, "grid-direct" for the V/T grid.
+  static DirectGates gates(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains,
+                           const std::string& prefix = "direct", bool withChain = true, double tolerance = 0.05,
+                           double chainTolerance = 0.10);
+
+  // `points` without those of arcs the list leaves out of `cell` at `corner`
+  // (LeftOutList::arc: both edges, every data level); each item that took
+  // one out is appended to `leftOut` once.
+  static std::vector<DirectPoint> withoutLeftOut(const std::vector<DirectPoint>& points, const Corner& corner,
+                                                 const std::string& cell, const LeftOutList& list,
+                                                 std::vector<LeftOutItem>& leftOut);
+  // The row of the list that keeps the chain from being checked at this
+  // corner (a stage's cell or its arc is left out), or null.
+  static const LeftOutItem* chainLeftOut(const ChainSpec& chain, const Corner& corner, const LeftOutList& list);
+  // A plain line naming a left-out item and its gate, never read as a figure:
+  // "- `liberty ff_n40C_1v76 nand2_1 B Y` (`direct-worst-delay-error`, 7.00 % when listed, reports/unmet.md:40): WHAT\n"
+  static std::string leftOutLine(const LeftOutItem& item, const std::string& what);
 };
 
 }  // namespace js

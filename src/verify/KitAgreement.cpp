@@ -4,11 +4,13 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <map>
 #include <sstream>
 #include <tuple>
 
+#include "cell/CellName.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -353,6 +355,112 @@ std::string KitAgreement::balanceCsv(const std::vector<BalanceResult>& results) 
        << ',' << formatDouble(b.imbalance, 6) << ',' << formatDouble(b.bound, 6) << ','
        << (b.pass ? "pass" : "FAIL") << '\n';
   return os.str();
+}
+
+double KitAgreement::medianAbsDelay(const std::vector<KitErrorPoint>& points) {
+  std::vector<double> v;
+  for (const auto& p : points)
+    if (isDelayTable(p.table)) v.push_back(std::fabs(p.error));
+  return median(v);
+}
+
+namespace {
+
+std::string pctText(double fraction) {
+  if (std::isnan(fraction)) return "no delay point";
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.1f %%", 100.0 * fraction);
+  return buf;
+}
+
+size_t delayPoints(const std::vector<KitErrorPoint>& points) {
+  size_t n = 0;
+  for (const auto& p : points) n += KitAgreement::isDelayTable(p.table);
+  return n;
+}
+
+}  // namespace
+
+std::string KitGate::markdown() const { return figure.line() + (from.empty() ? "" : "  - from " + from + "\n"); }
+
+KitWritten KitAgreement::splitLeftOut(const std::vector<KitErrorPoint>& points,
+                                      const std::map<std::string, Corner>& corners, const LeftOutList& list) {
+  KitWritten out;
+  std::map<const LeftOutItem*, size_t> slot;
+  for (const auto& p : points) {
+    auto c = corners.find(p.corner);
+    if (c == corners.end()) throw FlowError(3645, p.corner, "no corner file for a compared point's corner");
+    const LeftOutItem* item = list.cell(c->second, p.cell);
+    if (!item) {
+      out.written.push_back(p);
+      continue;
+    }
+    auto s = slot.find(item);
+    if (s == slot.end()) {
+      s = slot.emplace(item, out.leftOut.size()).first;
+      out.leftOut.push_back({*item, {}});
+    }
+    out.leftOut[s->second].points.push_back(p);
+  }
+  return out;
+}
+
+KitGate KitAgreement::overallGate(const std::string& id, const std::vector<KitErrorPoint>& points, double limit) {
+  KitGate g;
+  double m = medianAbsDelay(points);
+  g.figure = ReportFigure{id, 100 * m, "%", "<=", 100 * limit, true};
+  if (!(m <= limit))   // NaN too: nothing written was judged
+    g.misses.push_back("median |delay error| over " + std::to_string(delayPoints(points)) + " points: " + pctText(m) +
+                       " past " + pctText(limit));
+  return g;
+}
+
+KitGate KitAgreement::worstGroupGate(const std::string& id, const std::vector<KitErrorPoint>& points, double limit,
+                                     bool byCell) {
+  std::map<std::string, std::vector<KitErrorPoint>> groups;
+  std::vector<std::string> order;
+  for (const auto& p : points) {
+    const std::string key = byCell ? shortCellName(p.cell) : p.corner;
+    if (!groups.count(key)) order.push_back(key);
+    groups[key].push_back(p);
+  }
+  KitGate g;
+  double worst = 0;
+  for (const auto& key : order) {
+    double m = medianAbsDelay(groups[key]);
+    if (m > worst) worst = m, g.from = key + " (" + pctText(m) + ")";   // strictly larger: the first of equals
+    if (!(m <= limit)) g.misses.push_back(key + ": median |delay error| " + pctText(m) + " past " + pctText(limit));
+  }
+  // No group at all: nothing written was judged, which is no pass.
+  if (order.empty()) {
+    worst = std::numeric_limits<double>::quiet_NaN();
+    g.misses.push_back("no delay point written");
+  }
+  g.figure = ReportFigure{id, 100 * worst, "%", "<=", 100 * limit, true};
+  return g;
+}
+
+std::string KitAgreement::leftOutLines(const std::vector<KitLeftOut>& leftOut, const std::vector<KitGate>& gates) {
+  std::string s;
+  for (const auto& lo : leftOut) {
+    double m = medianAbsDelay(lo.points);
+    const KitGate* own = nullptr;
+    for (const auto& g : gates)
+      if (g.figure.id == lo.item.gate) own = &g;
+    if (own && !std::isnan(m)) {
+      ReportFigure f = own->figure;
+      f.value = 100 * m;
+      s += f.leftOutLine(lo.item.text());
+      continue;
+    }
+    s += "- `" + lo.item.text() + "` (`" + lo.item.gate + "`, " + lo.item.measured + " when listed, " +
+         lo.item.where + "): left out, " +
+         (lo.points.empty() ? std::string("not compared here (no CSV)")
+                            : "median |delay error| here " + pctText(m) + " over " +
+                                  std::to_string(delayPoints(lo.points)) + " delay points") +
+         "\n";
+  }
+  return s;
 }
 
 }  // namespace js

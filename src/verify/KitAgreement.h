@@ -6,8 +6,13 @@
 #include <string>
 #include <vector>
 
+#include <map>
+
+#include "corner/Corner.h"
+#include "corner/LeftOut.h"
 #include "liberty/KitLibrary.h"
 #include "measure/Measurement.h"
+#include "util/ReportFigure.h"
 
 namespace js {
 
@@ -65,6 +70,30 @@ struct DelayAgreementResult {
   bool pass = false;                    // points > 0 and medianAbs <= limit
 };
 
+// What reports/unmet.md leaves out of the written libraries (a corner, or a
+// cell at a corner) taken out of the comparison: the gates are over the
+// written points; each left-out item keeps its own points, so its figure is
+// still measured and reported (ReportFigure::leftOutLine).
+struct KitLeftOut {
+  LeftOutItem item;
+  std::vector<KitErrorPoint> points;    // none when its CSV is missing
+};
+
+struct KitWritten {
+  std::vector<KitErrorPoint> written;
+  std::vector<KitLeftOut> leftOut;      // in order of first point
+};
+
+// One accuracy gate on median |delay error| (cell_rise, cell_fall points):
+// over all written points, or the worst of per-group medians.
+struct KitGate {
+  ReportFigure figure;                  // value in %, gate = true
+  std::string from;                     // the group that gives a worst-of value, with its median
+  std::vector<std::string> misses;      // each group (or the whole) past the bound or without a delay point
+  bool met() const { return misses.empty(); }
+  std::string markdown() const;         // the Gate line, then the group that gives it
+};
+
 class KitAgreement {
 public:
   // Tables compared: the delay and transition tables of each arc.
@@ -112,6 +141,25 @@ public:
   static bool allPass(const std::vector<BalanceResult>& results);
 
   static double median(std::vector<double> v);   // NaN when empty
+  // Median |error| over the cell_rise and cell_fall points; NaN when none.
+  static double medianAbsDelay(const std::vector<KitErrorPoint>& points);
+
+  // Splits points by the list (LeftOutList::cell: the whole corner or the
+  // cell).  `corners` maps a point's corner name to its corner (its netlist
+  // names the item: ss_n40C_1v28@extracted); FlowError 3645 for a point
+  // whose corner is not there.
+  static KitWritten splitLeftOut(const std::vector<KitErrorPoint>& points, const std::map<std::string, Corner>& corners,
+                                 const LeftOutList& list);
+  // The median over all points against `limit` (a fraction).
+  static KitGate overallGate(const std::string& id, const std::vector<KitErrorPoint>& points, double limit);
+  // The worst per-corner (byCell false) or per-cell median against `limit`;
+  // every group past it is named.
+  static KitGate worstGroupGate(const std::string& id, const std::vector<KitErrorPoint>& points, double limit,
+                                bool byCell);
+  // One line per left-out item: ReportFigure::leftOutLine of its own median
+  // when its gate is one of `gates` (the list's row is then checked against
+  // it), else a plain line naming the item and its gate.
+  static std::string leftOutLines(const std::vector<KitLeftOut>& leftOut, const std::vector<KitGate>& gates);
 
   // CSV text of the outputs.
   static std::string errorsCsv(const std::vector<KitErrorPoint>& points);

@@ -62,6 +62,18 @@ TEST(LeftOut, CellCornerAndArcMatchOnlyWhatTheyName) {
   EXPECT_EQ(l.pocv(corner("tt_025C_1v80")), nullptr);
 }
 
+TEST(LeftOut, ForGatesKeepsOnlyTheirRows) {
+  LeftOutList l = LeftOutList::parse(kList, "unmet.md");
+  LeftOutList ring = l.forGates({"ring-error-ss-n40c-1v28"});
+  ASSERT_EQ(ring.items().size(), 1u);
+  EXPECT_NE(ring.cell(corner("ss_n40C_1v28"), "lpflow_clkinvkapwr_2"), nullptr);
+  LeftOutList kit = l.forGates({"kit-median-delay-error", "kit-extracted-worst-corner-median-delay-error"});
+  ASSERT_EQ(kit.items().size(), 1u);
+  EXPECT_EQ(kit.cell(corner("ss_n40C_1v28"), "lpflow_clkinvkapwr_2"), nullptr);
+  EXPECT_NE(kit.cell(corner("ss_n40C_1v28", "extracted"), "nand2_1"), nullptr);
+  EXPECT_TRUE(l.forGates({}).items().empty());
+}
+
 TEST(LeftOut, VtModelRegionEdges) {
   LeftOutList l = LeftOutList::parse(kList, "unmet.md");
   EXPECT_EQ(l.vtModel("lpflow_inputiso0p_1", 0.499), nullptr);

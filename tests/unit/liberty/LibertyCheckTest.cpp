@@ -418,13 +418,14 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
   // over the missing cell and OpenSTA reads what is left.
   {
     std::string list = w.dir + "/left-out.md";
+    makeDirs(w.dir + "/left-out");
     writeFileAtomic(list,
                     "## Left out\n\n| item | gate | measured |\n|---|---|---|\n"
                     "| `liberty lab-nominal nand2_1 B Y` | `direct-worst-delay-error` | 7.00 % |\n"
                     "| `liberty lab-nominal lpflow_clkinvkapwr_2` | `ring-error-lab-nominal` | 10.8 % |\n");
     std::vector<std::string> libs;
     for (const char* cell : kCells) {
-      std::string lib = w.dir + "/left-out-" + cell + ".lib";
+      std::string lib = w.dir + "/left-out/" + cell + ".lib";   // as make names them: merge reads the cell from it
       writeFileAtomic(lib, "stale");
       ASSERT_EQ(runCommand({"liberty", "--cell", cell, "--corner", w.corner, "--csv", w.dir + "/" + cell + ".csv",
                             "--left-out", list, "--out", lib}),
@@ -433,7 +434,7 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
       EXPECT_EQ(fileExists(lib), !inverter) << lib;
       libs.push_back(lib);
     }
-    auto nand = LibertyParser::parseFile(w.dir + "/left-out-sky130_fd_sc_hd__nand2_1.lib");
+    auto nand = LibertyParser::parseFile(w.dir + "/left-out/sky130_fd_sc_hd__nand2_1.lib");
     const LibertyGroup* y = nand->child("cell", "sky130_fd_sc_hd__nand2_1")->child("pin", "Y");
     ASSERT_NE(y, nullptr);
     std::vector<std::string> related;

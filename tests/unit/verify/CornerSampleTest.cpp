@@ -9,18 +9,23 @@
 // everywhere.  isobufsrc_4 at cold-near-threshold costs about 400 s of
 // ngspice CPU for its 13x13 grid with today's deck (3.5 CPU hours estimated
 // earlier on a loaded machine, when it was left out; reports/performance.md).
+// A cell or arc that reports/unmet.md leaves out of the Liberty is not
+// sampled (as `joulescale direct` does); the gates are over the rest.
 // And: the cold corner's slew axis starts at or below the fastest fall
 // transition the cells produce there.
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "LabLibrary.h"
 #include "TestSupport.h"
 #include "corner/IndexAxes.h"
+#include "corner/LeftOut.h"
 #include "util/FileUtil.h"
 #include "verify/DirectAgreement.h"
+#include "verify/DirectSummary.h"
 
 using namespace js;
 
@@ -49,8 +54,19 @@ void expectCornerAgrees(const std::string& cornerName) {
   opt.jobs = 2;
   opt.workDir = dir + "/sta";
   DirectAgreement check(FlowPaths::fromEnvironment(test::testCache()), opt);
+  const LeftOutList leftOut = LeftOutList::readDefault();
+  std::vector<CellAgreement> checked;
   for (const auto& cell : sampleCells()) {
-    CellAgreement r = check.compareCell(lib, cell, corner, check.samplePoints(cell, corner, kPointsPerArc));
+    if (const LeftOutItem* item = leftOut.cell(corner, cell)) {
+      std::printf("not checked, left out: %s\n", item->describe().c_str());
+      continue;
+    }
+    std::vector<LeftOutItem> arcsOut;
+    std::vector<DirectPoint> points = DirectSummary::withoutLeftOut(check.samplePoints(cell, corner, kPointsPerArc),
+                                                                    corner, cell, leftOut, arcsOut);
+    for (const auto& item : arcsOut) std::printf("not checked, left out: %s\n", item.describe().c_str());
+    if (points.empty()) continue;
+    CellAgreement r = check.compareCell(lib, cell, corner, points);
     SCOPED_TRACE(cell + " at " + cornerName);
     ASSERT_FALSE(r.arcs.empty());
     for (const auto& p : r.points)
@@ -63,7 +79,13 @@ void expectCornerAgrees(const std::string& cornerName) {
       EXPECT_LE(std::fabs(a.worstTransitionError), 0.05) << a.arc;
       EXPECT_TRUE(a.pass || a.judged == 0) << a.arc;
     }
+    checked.push_back(r);
   }
+  // The gates over what was checked, as the report computes them.
+  ASSERT_FALSE(checked.empty()) << "every sample cell is left out at " << cornerName;
+  DirectGates gates = DirectSummary::gates(checked, {});
+  for (const auto& m : gates.misses) ADD_FAILURE() << m;
+  EXPECT_GT(gates.arcs, 0u);
 }
 
 }  // namespace

@@ -133,7 +133,8 @@ DC state); the continuous-library columns are the earlier run of the same netlis
 
 With the discrete models the bar is met overall (7.8 %) and at 15 of the 16 points; the
 ff/ss spread of the signed error shrinks from 26 points (-13.9 … +18.5 %) to 14 (-6.4 …
-+7.6 %). The one point left is ss_n40C_1v28 (10.8 %, in unmet.md): the coldest, lowest
++7.6 %). The one point left is ss_n40C_1v28 (10.8 %; left out of the extracted libraries,
+`liberty ss_n40C_1v28@extracted` in reports/unmet.md's Left out table): the coldest, lowest
 supply, where ours is slower on the rising outputs, which hvt PMOS pull-ups drive near their
 threshold (per arc, median signed: inputiso1n_1 SLEEP_B→X +45.6 %, A→X +31.2 %, nand2_1
 +37–39 %, inputiso0p_1 +19–22 %; the falling outputs -9 … +15 %), and where the same

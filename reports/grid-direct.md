@@ -4,8 +4,14 @@ Written by `joulescale grid-direct --grid corners/lab-vt.grid` (`make grid-direc
 
 (VDD, T) pairs drawn from the whole grid with seed 20261216 (both lists shuffled, paired in turn: every VDD and every temperature appears): tt_0p30V_n40C, tt_0p35V_25C, tt_0p40V_125C, tt_0p45V_0C, tt_0p50V_0C, tt_0p60V_25C, tt_0p70V_125C, tt_0p80V_125C, tt_0p90V_85C, tt_1p00V_85C, tt_1p05V_125C, tt_1p10V_0C, tt_1p15V_25C, tt_1p20V_0C, tt_1p25V_25C, tt_1p30V_85C, tt_1p35V_25C, tt_1p40V_n40C, tt_1p45V_n40C, tt_1p50V_n40C, tt_1p55V_85C, tt_1p60V_85C, tt_1p70V_0C, tt_1p80V_125C, tt_1p90V_0C, tt_1p95V_n40C. At each, 2 off-grid (slew, load) points per arc and input edge: OpenSTA on the point's Liberty against one ngspice process per point (`decks/direct_point.sp`, no loop). An arc passes within 5 %.
 
-- Figure `grid-direct-worst-delay-error`: 1.94 % (target <= 5 %)
-- Figure `grid-direct-worst-transition-error`: 1.87 % (target <= 5 %)
+- Gate `grid-direct-worst-delay-error`: 1.94 % (bound <= 5 %)
+  - from tt_1p95V_n40C lpflow_clkinvkapwr_2 `A ^ -> Y` (delay -1.94 %)
+- Gate `grid-direct-worst-transition-error`: 1.87 % (bound <= 5 %)
+  - from tt_0p50V_0C lpflow_clkinvkapwr_2 `A ^ -> Y` (transition +1.87 %)
+
+The gates are this run's per-arc rows below with the Left out items of reports/unmet.md removed (none is a
+cell or arc at this grid, so nothing is removed); the run was made before that list and not repeated after
+it; `make grid-direct` repeats it.
 
 Drawn points without a Liberty:
 

@@ -12,7 +12,6 @@ row of the "Left out" table below, not written into any library or model.
 |---|---|---|---|---|
 | `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
 | `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
-| `kit-extracted-worst-corner-median-delay-error` (reports/kit-agreement.md) | ≤ 10 % per corner | 10.8 % (ss_n40C_1v28; the other 15 kit points 6.7–9.0 %, overall 7.8 %) | `make kit-agreement NETLIST=extracted JOBS=6` (discrete foundry models, the default for extracted netlists) | the coldest, lowest-supply ss point: ours slower on the rising outputs (hvt PMOS pull-ups near their threshold at 1.28 V, −40 °C: inputiso1n_1 SLEEP_B→X +45.6 %, nand2_1 +37–39 %, signed median +7.6 %) while the falling ones are within 3–15 %; with the continuous library the same point was 15.2 %; extresist resistances would slow it further (reports/extraction.md) |
 | `lab-wall-time` (reports/performance.md) | ≤ 120 s | 2107.6 s with 3 jobs (the helper limit on the shared machine; load average 17–24); the last 8-job run gave 816.8 s | `make lab JOBS=3` on a cold cache under `/usr/bin/time` | the CPU sum (1652 s) bounds an idle 8-core run at ≥ 206 s; the deck change saves ≈ 12 % CPU on the heavy cells (A/B at 7×7) and nothing on nand2_1: the steps are set by ngspice's error control at the edges, and ≈ 4× CPU per step is transistor count |
 | `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, 8 jobs, both on a loaded machine; not re-measured with 8 jobs since: the helper limit is 3) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removed the serial tail; the deck change (≈ 12 % of the heavy cells' CPU) is not enough for 2.9× |
 | `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % of 8 cores (8-job run; the 3-job run gives 26.1 % of 3 cores) | CPU / (wall × cores) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
@@ -21,12 +20,11 @@ row of the "Left out" table below, not written into any library or model.
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 1.73 % at 8×5 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; four cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made) |
-| `direct-worst-delay-error` (reports/direct-agreement.md) | ≤ 5 % | 7.00 % (ff_n40C_1v76, nand2_1 `B ^ -> Y`); 5 of 456 arc edges over 5 % (isobufsrc_4 `SLEEP ^ -> X` at ff_n40C_1v76 6.52 %, ff_100C_1v95 5.28 %, cold-near-threshold 5.04 %; nand2_1 `B ^ -> Y` at ff_100C_1v95 5.61 %), one point each; worst transition 4.99 %; and the chain at five of the six ff points (all but ff_100C_1v65) is refused, not compared: clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps) | `make validate-direct` (19 corners, 7 lab cells, 10 points per arc and edge, the chain at 4 points) | every miss is between table points: the four grid points around it agree with direct runs within 0.33 %; the refined kit grids (13×13) and the cold corner's chosen axes are not fine enough for these fast (ff) and slow (0.60 V) falling edges, and a kit corner's slew axis stops at the kit's 10 ps while the ff cells make faster edges (a point below it would be ours, not the kit's) |
-| `kit-worst-cell-median-delay-error` (reports/kit-agreement-family.md) | ≤ 25 % | 34.2 % (lpflow_isobufsrc_16; lpflow_isobufsrckapwr_16 28.0 %, lpflow_clkinvkapwr_16 27.6 %; the other 25 cells with arcs 10.2–23.3 %) at lab-nominal and ss_n40C_1v28 | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (clkinvkapwr x1 14.4 % … x16 27.6 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 % |
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
+| `direct-failed-edges` (reports/direct-agreement.md) | ≤ 0 edges | 20 edges (the chain's input rise at ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, 4 points each, `outside_axes`) | `make validate-direct` | clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps); OpenSTA would extrapolate, so the edge is refused, not compared |
 
 ## Left out
 
@@ -45,3 +43,16 @@ written, passes; where the report can still measure a left-out item it prints a
 | `vt-model lpflow_inputiso1n_1 below-0p5v` | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | ≤ 5 % | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
 | `vt-model lpflow_inputiso0p_1 below-0p5v` | `vt-heldout-lpflow-inputiso0p-1-below-0p5v` | 18.2 % (transition, SLEEP v -> X at 0.375 V, 50 °C, a 6.6 µs ramp into 0.52 fF; delays within 5.6 %) | ≤ 5 % | `make vt-model` | the three-stage `SLEEP` chains fit second worst of the six (stage residual rms 0.667) and stop switching at some hot low-VDD fit entries, so six held-out points take the tables alone; the interpolation design alone is 2.72 % here (and 7.56 % at 0.5–1.0 V): the kept design is one design for every cell |
 | `vt-model lpflow_inputiso0p_1 0p5-1p0v` | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` | 13.6 % (transition, A v -> X at 0.875 V, −20 °C, a 113 ns ramp into 7.5 fF; delays within 0.41 %) | ≤ 5 % | `make vt-model` | not the temperature interpolation (−30 and −10 °C are fit temperatures now: 13.1 → 13.6 %) nor the `SLEEP` chains' stage count; the point is a slow ramp near the top of the index, where the `A` chain (two stages, a NAND with a stacked pull-down drawn as an inverter) misses the transition by 16.6 % before the blend |
+| `liberty ff_n40C_1v76 nand2_1 B Y` | `direct-worst-delay-error` | 7.00 % (`B ^ -> Y`, one point of 10; `B v -> Y` 0.76 %) | ≤ 5 % | `make validate-direct` | between table points: the four grid points around it agree with direct runs within 0.0115 %; the 13×13 refined kit grid is not fine enough for this fast ff edge |
+| `liberty ff_n40C_1v76 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 6.52 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0218 % |
+| `liberty ff_100C_1v95 nand2_1 B Y` | `direct-worst-delay-error` | 5.61 % (`B ^ -> Y`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0998 % |
+| `liberty ff_100C_1v95 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 5.28 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.326 % |
+| `liberty cold-near-threshold lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 5.04 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | between table points (grid points within 0.113 %); the cold corner's chosen axes are not fine enough for this slow 0.60 V edge |
+| `liberty ss_n40C_1v28@extracted` | `kit-extracted-worst-corner-median-delay-error` | 10.8 % (the other 15 corners 6.7–9.0 %) | ≤ 10 % | `make kit-agreement NETLIST=extracted JOBS=6` | the coldest, lowest-supply ss point: ours slower on the rising outputs (hvt PMOS pull-ups near their threshold at 1.28 V, −40 °C: inputiso1n_1 SLEEP_B→X +45.6 %, nand2_1 +37–39 %, signed median +7.6 %) while the falling ones are within 3–15 %; with the continuous library the same point was 15.2 %; extresist resistances would slow it further (reports/extraction.md) |
+| `liberty lab-nominal lpflow_isobufsrc_16` | `kit-worst-cell-median-delay-error` | 34.2 % (lab-nominal and ss_n40C_1v28 together, 388 delay points) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (isobufsrc x1 14.2 % … x16 34.2 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
+| `liberty ss_n40C_1v28 lpflow_isobufsrc_16` | `kit-worst-cell-median-delay-error` | 34.2 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | the row above |
+| `liberty lab-nominal lpflow_isobufsrckapwr_16` | `kit-worst-cell-median-delay-error` | 28.0 % (lab-nominal and ss_n40C_1v28 together, 392 delay points) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
+| `liberty ss_n40C_1v28 lpflow_isobufsrckapwr_16` | `kit-worst-cell-median-delay-error` | 28.0 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
+| `liberty lab-nominal lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (lab-nominal, ss_n40C_1v28 and ff_n40C_1v95 together, 288 delay points) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 (clkinvkapwr x1 14.4 % … x16 27.6 %) |
+| `liberty ss_n40C_1v28 lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
+| `liberty ff_n40C_1v95 lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
