@@ -9,8 +9,9 @@
 #   make ring      the ring oscillator (ngspice vs OpenSTA) at lab-nominal and at the
 #                  stand-in corners RING_STANDINS -> reports/ring-oscillator.md
 #
-# Exit status 3 from sdf-check or ring when a bound is not met (for ring, at a
-# corner that is not a stand-in); the report is written either way.
+# Exit status 3 from sdf-check or ring when a bound is not met (for ring, at
+# any corner that ran, stand-in or not), so make fails; the report is written
+# either way.
 
 SDF_CORNER ?= lab-nominal
 SDF_OUT ?= $(RESULTS)/sdf
@@ -42,7 +43,10 @@ sdf: verilog
 
 # The ring needs only its two cells' Liberty at each corner.  The V/T grid
 # does not exist yet: RING_STANDINS are existing kit corners run in the place
-# of its points, and labelled so in the report.
+# of its points, and labelled so in the report (a label: each is judged like
+# lab-nominal).  A cell left out at a corner (reports/unmet.md, Left out) gets
+# no Liberty file (the liberty command exits 0); the ring command then does not
+# run that corner and names it in the report.
 RING_CELLS = nand2_1 lpflow_clkinvkapwr_2
 RING_STANDINS ?= ss_n40C_1v28 ss_100C_1v40 ff_n40C_1v76
 RING_INVERTERS ?= 4
@@ -54,7 +58,7 @@ ring: build
 	  $(MAKE) --no-print-directory -j $(JOBS) CORNER=$$c \
 	    $(foreach cell,$(RING_CELLS),$(RESULTS)/$$c/sky130_fd_sc_hd__$(cell).lib) || exit 1; \
 	done
-	$(JS) ring --inverters $(RING_INVERTERS) --cache $(CACHE) --work $(RESULTS)/ring \
+	$(JS) ring --inverters $(RING_INVERTERS) --cache $(CACHE) --work $(RESULTS)/ring --left-out $(LEFT_OUT_LIST) \
 	  --corner corners/$(SDF_CORNER).corner $(call RING_LIBS,$(SDF_CORNER)) \
 	  $(foreach s,$(RING_STANDINS),--corner corners/$(s).corner $(call RING_LIBS,$(s)) --stand-in) \
 	  --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." \

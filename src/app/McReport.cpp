@@ -19,6 +19,7 @@ std::string McOptions::command() const {
   c << " --temps ";
   for (size_t i = 0; i < temps.size(); ++i) c << (i ? "," : "") << formatDouble(temps[i]);
   if (!libDir.empty()) c << " --lib " << libDir;
+  if (partPocv && leftOutPath != LeftOutList::defaultPath()) c << " --left-out " << leftOutPath;
   if (!reportPath.empty()) c << " --report " << reportPath;
   std::string s = c.str();
   // joinNumbers separates by spaces; the flag takes commas

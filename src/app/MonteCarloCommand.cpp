@@ -33,18 +33,22 @@ const char* kMonteCarloHelp =
     "usage: joulescale monte-carlo --out DIR [--cache DIR] [--report FILE] [--jobs N]\n"
     "         [--samples N] [--seed S] [--parts vm,spread,pocv] [--vdds LIST] [--temps LIST]\n"
     "         [--spread-cells LIST] [--spread-vdds LIST] [--lib DIR] [--corner FILE]\n"
-    "         [--no-device-study] [--write-sample I]\n"
+    "         [--no-device-study] [--write-sample I] [--left-out FILE]\n"
     "\n"
     "Monte Carlo with the kit's statistical sections (tt_mm: local mismatch, mc: global process).\n"
     "Sample i runs one ngspice deck with `.option seed=S+i` (default S = 1500).\n"
     "vm      sigma(V_M) of the plain inverting stages beside document 1's Eq. 7b -> DIR/mc-vm.csv\n"
     "spread  sigma/mu of cell_rise/cell_fall and leakage, global / mismatch / both -> DIR/mc-spread.csv\n"
     "pocv    ocv_sigma tables for the lab Liberty in --lib DIR (make lab; --corner, default\n"
-    "        corners/lab-nominal.corner), checked by OpenSTA\n"
-    "        with sta_pocv_enabled against a transistor-level chain Monte Carlo -> DIR/pocv/\n"
+    "        corners/lab-nominal.corner), checked by OpenSTA with POCV on against a\n"
+    "        transistor-level chain Monte Carlo (--out DIR/pocv/); published into --lib's\n"
+    "        folder as joulescale_<corner>_pocv.lib only when both edges are within 20 % and\n"
+    "        `pocv <corner>` is not in the Left out table of --left-out FILE (default: the\n"
+    "        source tree's reports/unmet.md); otherwise an older one there is removed\n"
     "--write-sample I  writes sample I's decks (vm, spread) with a .spiceinit under DIR and runs\n"
     "        nothing: `cd DIR/sample-I-vm-<stage> && ngspice -b deck.sp` reproduces that sample alone\n"
-    "LIST is comma-separated (volts, degrees C, or cell names).\n";
+    "LIST is comma-separated (volts, degrees C, or cell names).\n"
+    "Exit 3 when a value failed, or when a POCV chain edge misses 20 % and the library is not left out.\n";
 
 namespace {
 
@@ -89,6 +93,7 @@ int runMonteCarloCommand(int argc, char** argv) {
     } else if (cl.is("--spread-vdds")) o.spreadVdds = numberList(cl.value(), cl, "--spread-vdds");
     else if (cl.is("--lib")) o.libDir = cl.value();
     else if (cl.is("--corner")) o.cornerPath = cl.value();
+    else if (cl.is("--left-out")) o.leftOutPath = cl.value();
     else if (cl.is("--no-device-study")) o.deviceStudy = false;
     else if (cl.is("--write-sample")) o.writeSample = std::atoi(cl.value().c_str());
     else if (cl.is("--help")) {
@@ -109,6 +114,8 @@ int runMonteCarloCommand(int argc, char** argv) {
   if (o.writeSample >= 0) o.partPocv = false;
   if (o.partPocv && o.libDir.empty()) cl.fail(44, "--parts pocv needs --lib DIR (the lab-nominal results of make lab)");
 
+  // A list that cannot be read or parsed stops the command before any sample runs.
+  if (o.partPocv) LeftOutList::read(o.leftOutPath);
   FlowPaths paths = FlowPaths::fromEnvironment(o.cacheDir);
   makeDirs(o.outDir);
   McReport report;

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "corner/LeftOut.h"
 #include "flow/Characteriser.h"
 
 namespace js {
@@ -13,6 +14,7 @@ namespace js {
 struct McOptions {
   std::string outDir, cacheDir = "cache", reportPath, libDir;
   std::string cornerPath = "corners/lab-nominal.corner";   // pocv: the lab corner
+  std::string leftOutPath = LeftOutList::defaultPath();    // pocv: is `pocv CORNER` left out?
   unsigned jobs = 2;
   int samples = 100;
   unsigned seed = 1500;                 // sample i: seed + i
@@ -39,9 +41,36 @@ struct SpreadRow {
 struct McReport {
   std::string vmSection, spreadSection, pocvSection, runtimeSection;
   std::vector<SpreadRow> spread;            // left by the spread part for the POCV part
-  std::vector<std::string> unmet;           // rows for reports/unmet.md
   std::string markdown(const McOptions& o) const;
 };
+
+// One input edge of the POCV chain check: OpenSTA's path sigma against the
+// transistor-level samples'.
+struct PocvEdge {
+  std::string edge;                         // rise | fall
+  double staSigma = 0, spiceSigma = 0;      // s
+  int failedSamples = 0;
+  // |OpenSTA / SPICE - 1|; NaN when a sample failed or a sigma is not a positive number
+  double error() const;
+};
+
+// Whether the POCV library is published, and its gates' lines.  An edge
+// passes when its error() is within `bound`; the library is published into
+// --lib's folder only when both pass and no row of reports/unmet.md's Left
+// out table names it (`leftOut`: the `pocv CORNER` rows).  A left-out
+// library's edges print as Left out lines (the gate of a row always, so the
+// row goes once it passes; another edge when it misses).  Exit 3 (`fail`)
+// when an edge misses and the library is not left out, or when an error
+// could not be computed (a failed sample is never a pass).
+struct PocvVerdict {
+  bool publish = false, fail = false;
+  std::string lines;                        // Gate, Left out or "not computed" line per edge
+  std::string whyNot;                       // why it is not published ("" when it is)
+};
+constexpr double kPocvBound = 0.20;         // sigma of the chain's delay, OpenSTA against the samples (issue 15)
+// FlowError 3625 unless `edges` is one rise and one fall edge.
+PocvVerdict pocvVerdict(const std::vector<PocvEdge>& edges, const std::vector<LeftOutItem>& leftOut,
+                        double bound = kPocvBound);
 
 int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report);
 int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report);

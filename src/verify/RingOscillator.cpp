@@ -1,5 +1,6 @@
 #include "verify/RingOscillator.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -10,6 +11,7 @@
 
 #include "cell/CellModel.h"
 #include "cell/Netlist.h"
+#include "liberty/LibertyLibrary.h"
 #include "sim/WrdataReader.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
@@ -246,6 +248,40 @@ RingSpice RingOscillator::spice(const Corner& corner, double estimate) const {
                       " periods: " + seen + " (" + r.runDir + ")");
 }
 
+void RingOscillator::checkLiberty(const std::vector<std::string>& liberty, const std::string& where) {
+  std::vector<LibertyLibrary> libs;
+  std::string files;
+  for (const auto& l : liberty) {
+    libs.push_back(LibertyLibrary::read(l));
+    files += (files.empty() ? "" : ", ") + l;
+  }
+  for (const std::string name : {kNand, kInverter}) {
+    const LibCell* cell = nullptr;
+    for (const auto& lib : libs)
+      if (!cell) cell = lib.cell(name);
+    if (!cell) throw FlowError(3620, where, "no " + name + " in its --lib files (" + files + ")");
+    bool loopArc = false;
+    for (const LibTiming* t : cell->delayArcs("Y"))
+      loopArc = loopArc || (t->relatedPin == "A" && t->table("cell_rise") && t->table("cell_fall") &&
+                            t->table("rise_transition") && t->table("fall_transition"));
+    if (!loopArc)
+      throw FlowError(3621, where,
+                      name + " has no loop arc A -> Y with rise and fall delay and transition in " + files);
+  }
+}
+
+std::vector<const LeftOutItem*> RingOscillator::leftOut(const LeftOutList& list, const Corner& corner) {
+  std::vector<const LeftOutItem*> out;
+  auto add = [&out](const LeftOutItem* item) {
+    if (item && std::find(out.begin(), out.end(), item) == out.end()) out.push_back(item);
+  };
+  for (const char* cell : {kNand, kInverter}) {
+    add(list.cell(corner, cell));
+    add(list.arc(corner, cell, "A", "Y"));
+  }
+  return out;
+}
+
 RingResult RingOscillator::run(const Corner& corner, const std::vector<std::string>& liberty,
                                const std::string& workDir) const {
   RingResult out;
@@ -258,14 +294,38 @@ RingResult RingOscillator::run(const Corner& corner, const std::vector<std::stri
   return out;
 }
 
-std::string ringReport(const std::vector<RingResult>& results, const std::vector<std::string>& notes,
+std::string ringGateId(const std::string& cornerName) {
+  std::string id = "ring-error-";
+  for (char c : cornerName) {
+    if (std::isalnum(static_cast<unsigned char>(c))) id += char(std::tolower(static_cast<unsigned char>(c)));
+    else if (c == ' ' || c == '_' || c == '-') id += '-';
+  }
+  while (!id.empty() && id.back() == '-') id.pop_back();
+  return id;
+}
+
+std::vector<std::string> ringMisses(const std::vector<RingRow>& rows) {
+  std::vector<std::string> out;
+  for (const auto& row : rows) {
+    const RingResult& r = row.result;
+    // only <= passes: an error that is not a number misses
+    if (!row.ran() || std::fabs(r.error) <= RingOscillator::kBound) continue;
+    char buf[64];
+    std::snprintf(buf, sizeof buf, " %+.2f %%", r.error * 100);
+    out.push_back(r.corner + buf);
+  }
+  return out;
+}
+
+std::string ringReport(const std::vector<RingRow>& rows, const std::vector<std::string>& notes,
                        const std::string& command) {
   std::ostringstream s;
   char buf[512];
+  auto name = [](const RingResult& r) { return r.label.empty() ? r.corner : r.label; };
   s << "# Ring oscillator: transistor-level frequency against OpenSTA on our Liberty\n\n";
   s << "Regenerate: `make ring` (its last step: `" << command << "`)\n\n";
-  if (!results.empty()) {
-    int n = results.front().inverters;
+  if (!rows.empty()) {
+    int n = rows.front().result.inverters;
     s << "Ring: " << n << " `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on B): N + 1 = "
       << n + 1 << " inverting stages.  Document 2, Eq. 6 gives f = 1/(2 N d) with N the stage count, here "
       << n + 1 << ".\n\n";
@@ -274,30 +334,43 @@ std::string ringReport(const std::vector<RingResult>& results, const std::vector
       << RingOscillator::kSkipPeriods << " start-up periods.  d_spice = period / (2 (N+1)).\n";
     s << "- **OpenSTA**: `tcl/ring_loop.tcl` on our Liberty, the ring opened at the NAND's loop pin with its load "
       << "kept; the loop input's transition is iterated until it equals the loop's own output transition.  "
-      << "d = (loop rise + loop fall) / 2 / (N+1), f = 1/(2 (N+1) d).\n\n";
+      << "d = (loop rise + loop fall) / 2 / (N+1), f = 1/(2 (N+1) d).\n";
+    s << "- **Gate**: |error| <= 10 % at every corner that ran, whatever its label; a corner where a ring cell or "
+      << "loop arc is left out (reports/unmet.md, Left out) has no Liberty to time and is not run.\n\n";
   }
   s << "| corner | VDD (V) | T (C) | f ngspice (GHz) | f OpenSTA (GHz) | error | d ngspice (ps) | d OpenSTA (ps) | within 10 % |\n";
   s << "|---|---|---|---|---|---|---|---|---|\n";
-  for (const auto& r : results) {
+  for (const auto& row : rows) {
+    const RingResult& r = row.result;
+    if (!row.ran()) {
+      const std::string& where = row.leftOut.front().where;   // the list's file, not the row's line (it moves)
+      std::snprintf(buf, sizeof buf, "| %s | %.2f | %.0f | - | - | - | - | - | not run (left out, %s) |\n",
+                    name(r).c_str(), r.vdd, r.temp, where.substr(0, where.rfind(':')).c_str());
+      s << buf;
+      continue;
+    }
     std::snprintf(buf, sizeof buf, "| %s | %.2f | %.0f | %.4f | %.4f | %+.2f %% | %.2f | %.2f | %s |\n",
-                  r.corner.c_str(), r.vdd, r.temp, r.spice.frequency * 1e-9, r.sta.frequency * 1e-9, r.error * 100,
-                  r.spice.stageDelay * 1e12, r.sta.stageDelay * 1e12, std::fabs(r.error) <= 0.10 ? "yes" : "**no**");
+                  name(r).c_str(), r.vdd, r.temp, r.spice.frequency * 1e-9, r.sta.frequency * 1e-9, r.error * 100,
+                  r.spice.stageDelay * 1e12, r.sta.stageDelay * 1e12,
+                  std::fabs(r.error) <= RingOscillator::kBound ? "yes" : "**no**");
     s << buf;
   }
-  // Headline figures, one per corner (reports/unmet.md lists those that miss).
+  // One gate per corner that ran; a corner that did not names its gate and what is left out.
   s << "\n";
-  for (const auto& r : results) {
-    std::string id = "ring-error-";
-    for (char c : r.corner) {
-      if (std::isalnum(static_cast<unsigned char>(c))) id += char(std::tolower(static_cast<unsigned char>(c)));
-      else if (c == ' ' || c == '_' || c == '-') id += '-';
+  for (const auto& row : rows) {
+    const RingResult& r = row.result;
+    if (row.ran()) {
+      s << ReportFigure{ringGateId(r.corner), 100 * std::fabs(r.error), "%", "<=", 100 * RingOscillator::kBound, true}
+               .line();
+      continue;
     }
-    while (!id.empty() && id.back() == '-') id.pop_back();
-    s << ReportFigure{id, 100 * std::fabs(r.error), "%", "<=", 10}.line();
+    for (const auto& item : row.leftOut) s << ReportFigure::notCheckedLine(item.text(), ringGateId(r.corner));
   }
   s << "\n## Per-stage delays (ps): output rise / fall\n\n";
-  for (const auto& r : results) {
-    s << "### " << r.corner << "\n\n| stage | cell | ngspice rise | OpenSTA rise | ngspice fall | OpenSTA fall |\n|---|---|---|---|---|---|\n";
+  for (const auto& row : rows) {
+    if (!row.ran()) continue;
+    const RingResult& r = row.result;
+    s << "### " << name(r) << "\n\n| stage | cell | ngspice rise | OpenSTA rise | ngspice fall | OpenSTA fall |\n|---|---|---|---|---|---|\n";
     for (size_t k = 0; k < r.spice.stageRise.size(); ++k) {
       std::snprintf(buf, sizeof buf, "| %zu | %s | %.2f | %.2f | %.2f | %.2f |\n", k, k == 0 ? "nand2_1" : "lpflow_clkinvkapwr_2",
                     r.spice.stageRise[k] * 1e12, k < r.sta.stageRise.size() ? r.sta.stageRise[k] * 1e12 : 0.0,

@@ -11,11 +11,16 @@
 //    transition iterated until it equals the loop's own output transition.
 //    d = loop delay / (N + 1) with loop delay the mean of the rise and fall
 //    passes, f = 1 / (2 (N + 1) d).
+//  - The gate: each corner's |error| <= 10 % (kBound), judged at every corner
+//    that runs, whatever its label.  A corner where a ring cell or loop arc
+//    is left out (reports/unmet.md, Left out) is not run: its Liberty is not
+//    written, and the report names the item instead of a figure.
 #pragma once
 #include <string>
 #include <vector>
 
 #include "corner/Corner.h"
+#include "corner/LeftOut.h"
 
 namespace js {
 
@@ -38,7 +43,8 @@ struct RingSta {
 };
 
 struct RingResult {
-  std::string corner;
+  std::string corner;                  // the corner's name (the gate id comes from it)
+  std::string label;                   // the report's row name; "" = the corner's name
   double vdd = 0, temp = 0;
   int inverters = 0;
   RingSpice spice;
@@ -53,6 +59,7 @@ public:
   static constexpr int kSkipPeriods = 3;      // start-up periods not counted
   static constexpr int kCountPeriods = 8;     // periods averaged
   static constexpr int kStepsPerStage = 40;   // time step = estimated stage delay / 40
+  static constexpr double kBound = 0.10;      // |f_sta - f_spice| / f_spice (requirements, Proof: a whole timed path)
 
   // netlist: the kit's sky130_fd_sc_hd.spice; modelLib: combined/sky130.lib.spice.
   RingOscillator(std::string netlist, std::string modelLib, std::string cacheDir, std::string modelIdentity,
@@ -70,6 +77,15 @@ public:
   RingSpice spice(const Corner& corner, double estimate) const;
   RingResult run(const Corner& corner, const std::vector<std::string>& liberty, const std::string& workDir) const;
 
+  // Before any run: the files hold both ring cells with their loop arc (A -> Y,
+  // rise and fall delay and transition).  LibertyLibrary's errors for a file
+  // that is missing or not Liberty; FlowError 3620 a ring cell in none of
+  // them, 3621 a cell without its loop arc.  `where`: the corner, for the message.
+  static void checkLiberty(const std::vector<std::string>& liberty, const std::string& where);
+  // The Left out rows that keep the ring from running at this corner: a ring
+  // cell (or the whole corner) or one of the loop arcs; empty = it runs.
+  static std::vector<const LeftOutItem*> leftOut(const LeftOutList& list, const Corner& corner);
+
   // FlowError 2066 when a cell has a signal pin the ring does not use.
   std::string deck(const Corner& corner, double tstep, double tstop, double tEnable) const;
   std::string openVerilog(const std::string& top) const;
@@ -86,8 +102,22 @@ private:
   int inverters_;
 };
 
-// reports/ring-oscillator.md from one result per corner.
-std::string ringReport(const std::vector<RingResult>& results, const std::vector<std::string>& notes,
+// One --corner of the ring command: run (leftOut empty) or not.
+struct RingRow {
+  RingResult result;                   // corner, label, vdd, temp always; the rest when it ran
+  std::vector<LeftOutItem> leftOut;    // the Left out rows that kept it from running
+  bool ran() const { return leftOut.empty(); }
+};
+
+// "ring-error-ss-n40c-1v28": from the corner's name alone (never its label).
+std::string ringGateId(const std::string& cornerName);
+// The corners that ran and miss the bound, as "ss_n40C_1v28 +10.80 %"; empty = the gate passes.
+std::vector<std::string> ringMisses(const std::vector<RingRow>& rows);
+
+// reports/ring-oscillator.md: the table and per-stage delays of the corners
+// that ran, one Gate line each, and for a corner that did not run one
+// "not checked, not written" Left out line per item that kept it out.
+std::string ringReport(const std::vector<RingRow>& rows, const std::vector<std::string>& notes,
                        const std::string& command);
 
 }  // namespace js

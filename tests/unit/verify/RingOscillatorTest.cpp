@@ -85,9 +85,10 @@ TEST(RingOscillator, LabNominalFrequencyWithinTenPercent) {
   // document 2, Eq. 6 with N + 1 = 5 stages
   EXPECT_NEAR(r.sta.frequency, 1.0 / (2 * 5 * r.sta.stageDelay), 1e-6 * r.sta.frequency);
   EXPECT_LE(std::fabs(r.error), 0.10) << "ngspice " << r.spice.frequency << " Hz, OpenSTA " << r.sta.frequency << " Hz";
-  std::string report = ringReport({r}, {"a note"}, "make ring");
+  std::string report = ringReport({RingRow{r, {}}}, {"a note"}, "make ring");
   EXPECT_NE(report.find("| lab-nominal | 1.80 | 25 |"), std::string::npos) << report;
   EXPECT_NE(report.find("- a note"), std::string::npos);
+  EXPECT_NE(report.find("- Gate `ring-error-lab-nominal`: "), std::string::npos) << report;
 }
 
 TEST(RingOscillator, CommandNeedsACornerBeforeItsLiberty) {

@@ -68,6 +68,32 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
   the ngspice version. An entry is served only when its manifest matches its
   files; a corrupt or partial entry is removed and re-run.
 
+## Accuracy gates and what is left out
+
+An accuracy figure is a gate: the median delay error against the kit's
+tables per kit corner (25 % plain netlists, 10 % extracted), the worst error
+against direct transistor-level runs at points no fit saw (5 %), whole timed
+paths (the ring, 10 %). Each is a `- Gate` line in its report, computed over
+what is written; a gate that misses fails its command (exit 3) and CI
+(`UnmetList` reads every report). What missed is not written: the "Left out"
+table of `reports/unmet.md` names each cell, arc, corner or V/T-model region
+with the gate it missed and its measured error, and every writer reads it
+(`--left-out FILE`, default the source tree's `reports/unmet.md`):
+`joulescale liberty` writes no file for a left-out cell and no timing group for
+a left-out arc, `merge` passes over the cell, `liberty --model` refuses a
+left-out region (exit 1, JS-3660), and the POCV library is written only when
+its chain check passes and `pocv lab-nominal` is not on the list. The checks
+(`direct`, `grid-direct`, `kit-compare`, `kit-cells`, `vt-model`, `ring`,
+`monte-carlo`) read the same list: they do not sample what is not written (a
+ring whose cells are left out at a corner is not run there), and a gate
+judges the items left out for other gates like the rest. The datasheets draw measured tables only, never the
+V/T model; an inversion row whose Liberty and direct crossings disagree is
+left out of them, and `make datasheets` then exits 3. A left-out item that can still be measured (the kit comparison runs on
+the CSVs, the V/T model's held-out points on its fit) stands in its report as a
+`- Left out` line with its figure, and `UnmetList` fails once that figure
+passes, so the row goes when its gate holds. `make release` is refused while the
+list holds any row.
+
 ## Commands
 
 ```sh

@@ -577,3 +577,35 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3579 | src/fit/VtModel.cpp | incomplete model file (cell, fit points, kit axes and chains are required) |
 | JS-3580 | src/fit/VtModel.cpp | table  …  names a chain or partner that is not there |
 | JS-3581 | src/fit/VtModel.cpp | chain: a stage's node capacitance must be positive |
+| JS-3600 | src/corner/LeftOut.cpp | cannot read the list of what is left out |
+| JS-3601 | src/corner/LeftOut.cpp | a row needs an item, a gate and a measured error |
+| JS-3602 | src/corner/LeftOut.cpp | unknown product ' … ' (liberty, vt-model, pocv) |
+| JS-3603 | src/corner/LeftOut.cpp | `liberty` takes CORNER, CORNER CELL or CORNER CELL RELATED PIN, got ' … ' |
+| JS-3604 | src/corner/LeftOut.cpp | no V/T region ' … ' (below-0p5v, 0p5-1p0v, above-1p0v) |
+| JS-3605 | src/corner/LeftOut.cpp | the Left out table starts with \| item \| gate \| measured \| ... |
+| JS-3606 | src/corner/LeftOut.cpp | empty item |
+| JS-3607 | src/corner/LeftOut.cpp | `vt-model` takes CELL REGION, got ' … ' |
+| JS-3608 | src/corner/LeftOut.cpp | `pocv` takes CORNER, got ' … ' |
+| JS-3610 | src/app/LibertyCommand.cpp | JS-3610 %s %s: left out, not written: %s\n |
+| JS-3611 | src/app/LibertyCommand.cpp | JS-3611 %s: %s\n |
+| JS-3612 | src/liberty/LibertyWriter.cpp | holds arc  … , which is left out at  …  (reports/unmet.md): write it again with joulescale liberty |
+| JS-3613 | src/liberty/LibertyWriter.cpp | every cell is left out at this corner (reports/unmet.md): no library to merge |
+| JS-3614 | src/app/MergeCommand.cpp | JS-3614 %s: note: %s\n |
+| JS-3615 | src/corner/LeftOut.cpp | the item is not in backquotes:  |
+| JS-3616 | src/corner/LeftOut.cpp | the gate is not a backquoted figure id:  |
+| JS-3617 | src/corner/LeftOut.cpp | no measured error |
+| JS-3620 | src/verify/RingOscillator.cpp | no  …  in its --lib files ( … ) |
+| JS-3621 | src/verify/RingOscillator.cpp |  has no loop arc A -> Y with rise and fall delay and transition in  |
+| JS-3622 | src/app/RingCommand.cpp | corner  …  is given twice (one gate per corner) |
+| JS-3623 | src/app/RingCommand.cpp | JS-3623 ring gate missed (bound 10 %%): %s\n |
+| JS-3624 | src/app/RingCommand.cpp | JS-3624 ring: no corner ran (every one has a ring cell or arc left out)\n |
+| JS-3625 | src/app/McPocvPart.cpp | monte-carlo pocv … the chain check needs a rise and a fall edge, got [ … ] |
+| JS-3626 | src/app/McPocvPart.cpp | cannot remove the older POCV library:  |
+| JS-3640 | src/app/DirectCommand.cpp | JS-3640 direct: no arc was checked (every cell left out or not in its library)\n |
+| JS-3641 | src/app/DirectCommand.cpp | JS-3641 gate missed: %s\n |
+| JS-3642 | src/app/GridDirectCommand.cpp | JS-3642 gate missed: %s\n |
+| JS-3643 | src/app/GridDirectCommand.cpp | JS-3643 %s: no arc was checked\n |
+| JS-3645 | src/verify/KitAgreement.cpp | no corner file for a compared point's corner |
+| JS-3646 | src/app/KitCompareCommand.cpp | JS-3646 gate missed: %s\n |
+| JS-3647 | src/app/KitCellsCommand.cpp | JS-3647 %s missed: %s\n |
+| JS-3660 | src/liberty/VtModelLiberty.cpp |  at  …  V … left out, not written:  |

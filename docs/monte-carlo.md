@@ -87,16 +87,25 @@ A chain sample of the POCV check is `decks/direct_chain.sp` with
   (middle of the kit grid); configurations global / both / mismatch at 1.8
   and 0.6 V by `alterparam` + `reset`.
 - **pocv**: `ocv_sigma_*` tables from the mismatch sigma/mu at 1.8 V times
-  the nominal tables (`OcvSigmaWriter`), a separate library
-  `results/lab-nominal/joulescale_lab-nominal_pocv.lib`; OpenSTA
+  the nominal tables (`OcvSigmaWriter`), a separate library; OpenSTA
   (`tcl/pocv_chain.tcl`, one session per `sta_pocv_mode`: OpenSTA 3.1 has no
   `sta_pocv_enabled`, and crashes when the mode changes after a report) against
-  the lab chain simulated per sample.
+  the lab chain simulated per sample.  The chain's sigma error per input edge
+  is an accuracy gate (`pocv-chain-sigma-error-rise`/`-fall`, bound 20 %).
+  OpenSTA reads the tables from `results/monte-carlo/pocv/not-published-pocv-tables.lib`;
+  they are published as `results/lab-nominal/joulescale_lab-nominal_pocv.lib`
+  only when both edges pass and `pocv lab-nominal` is not in the Left out
+  table of `reports/unmet.md` (`--left-out FILE`).  Otherwise an older
+  published file is removed, the tables stay in the work folder, and the
+  report says the library was not written and why; while the library is left
+  out, its figures print as `- Left out `pocv lab-nominal` (...)` lines, so
+  the row goes once they pass.
 
 ## Exit status
 
 `joulescale monte-carlo` writes the report in every case and exits 3 when a
 value failed (a spread point that did not settle, a chain sample that did not
 switch: each is named in the report with cell, arc, VDD, mode and sample, and
-none gets a number) or when the POCV check misses its 20 % (the row is then in
-`reports/unmet.md`).
+none gets a number; such a POCV edge is "not computed", never a pass) or when
+a POCV edge misses its 20 % and the library is not left out (it then needs a
+`pocv lab-nominal` row in the Left out table of `reports/unmet.md`).

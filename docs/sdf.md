@@ -75,6 +75,14 @@ on B): N + 1 inverting stages.
   the loop output, so every net keeps its closed-ring load; the loop input's rise and fall
   transitions are iterated until they equal the loop's own output transitions.  d = (loop delay for
   a rising input + for a falling input) / 2 / (N + 1), f = 1/(2 (N + 1) d) — document 2, Eq. 6.
-* The bound is 10 % (requirements, Proof).  The V/T grid does not exist yet: `make ring` runs
-  lab-nominal and, as labelled stand-ins, the kit corners `RING_STANDINS`; the grid's three points
-  wait for the grid issue.
+* The bound is 10 % (requirements, Proof: a whole timed path), an accuracy gate at every corner that
+  runs: each prints `- Gate `ring-error-<corner>``, its id from the corner's name alone, and the
+  command exits 3 (so `make ring` fails) when any of them misses.  The V/T grid does not exist yet:
+  `make ring` runs lab-nominal and the kit corners `RING_STANDINS` in the place of the grid's three
+  points; `--stand-in` only labels their rows and exempts nothing.
+* A corner where `nand2_1` or `lpflow_clkinvkapwr_2` (or its loop arc A -> Y) is in the Left out
+  table of `reports/unmet.md` (`--left-out FILE`) has no Liberty file to time: the liberty command
+  wrote none, so the ring does not run there and its `--lib` files are not read; the report has a
+  `- Left out `ITEM` (`ring-error-<corner>`): not checked, not written` line per item, and the exit
+  status is decided by the corners that ran (none ran: exit 3).  Every other corner's Liberty is
+  read before the first run (JS-3620 a ring cell in none of the files, JS-3621 no loop arc A -> Y).

@@ -288,8 +288,10 @@ Transitions and means: `results/monte-carlo/mc-spread.csv`; every sample: `resul
 | rise | 426.72 | 432.96 | 445.44 | 6.238 | 443.62 | 8.384 | 7.099 .. 9.568 | 100 / 0 | 0.744 | **no** |
 | fall | 596.19 | 602.89 | 616.28 | 6.696 | 599.85 | 7.710 | 6.543 .. 8.681 | 100 / 0 | 0.868 | yes |
 
-- Figure `pocv-chain-sigma-error-rise`: 25.6 % (target <= 20 %)
-- Figure `pocv-chain-sigma-error-fall`: 13.2 % (target <= 20 %)
+- Left out `pocv lab-nominal` (`pocv-chain-sigma-error-rise`): 25.6 % (bound <= 20 %)
+- Gate `pocv-chain-sigma-error-fall`: 13.2 % (bound <= 20 %)
+
+These figures are from the run recorded above; that run was not repeated after the POCV library became an accuracy gate (issue 44: it is now published only when both edges pass and `pocv lab-nominal` is not left out, so this run's library would stay unpublished in `results/monte-carlo/pocv/not-published-pocv-tables.lib`), and `make monte-carlo` repeats it.
 
 OpenSTA sigma = (arrival at quantile 3 - scalar arrival) / 3; the quantile-1 column shows the same sigma once. Per-sample chain delays: `results/monte-carlo/pocv/chain-samples.csv`.
 

@@ -11,12 +11,10 @@ row of the "Left out" table below, not written into any library or model.
 | figure | target | measured | command | reason |
 |---|---|---|---|---|
 | `outside-transient-share` (reports/performance.md) | ≤ 5 % | 49.6 % | `make bench` | the session loads `combined/sky130.lib.spice` once (3.7 s), as long as all transients of a small cell at 1.80 V on a 7×7 grid |
-| `ring-error-ss-n40c-1v28-stand-in` (reports/ring-oscillator.md) | ≤ 10 % | 10.8 % (OpenSTA 0.7476 GHz, ngspice 0.6748 GHz) | `make ring` | a stand-in kit corner (1.28 V, −40 °C, kit 7×7 grid) until the V/T grid exists; OpenSTA's inverter rise delays are 11–18 % short of ngspice there, cause not yet found (the grid is not it: 7×7 at 1.80 V gives +3.25 %) |
 | `lab-wall-time` (reports/performance.md) | ≤ 120 s | 2107.6 s with 3 jobs (the helper limit on the shared machine; load average 17–24); the last 8-job run gave 816.8 s | `make lab JOBS=3` on a cold cache under `/usr/bin/time` | the CPU sum (1652 s) bounds an idle 8-core run at ≥ 206 s; the deck change saves ≈ 12 % CPU on the heavy cells (A/B at 7×7) and nothing on nand2_1: the steps are set by ngspice's error control at the edges, and ≈ 4× CPU per step is transistor count |
 | `lab-speedup` (reports/performance.md) | ≥ 2.9 x | 1.61 x (1317.3 s → 816.8 s, 8 jobs, both on a loaded machine; not re-measured with 8 jobs since: the helper limit is 3) | `make lab` before (`PARTS_ALL=1` or main) and after, cold caches | as above: splitting sessions removed the serial tail; the deck change (≈ 12 % of the heavy cells' CPU) is not enough for 2.9× |
 | `lab-core-utilisation` (reports/performance.md) | ≥ 80 % | 24.0 % of 8 cores (8-job run; the 3-job run gives 26.1 % of 3 cores) | CPU / (wall × cores) of `make lab` under `/usr/bin/time` | other sessions held ≈ 2/3 of the machine; not measurable on an idle machine today |
 | `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 7.0 x (latch 264.8 ms, nand2_1 37.7 ms per CSV row; before 9.6 x); over the ngspice timing sessions alone 9.1 x (`bench_cells`) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | per value the latch has 1.5× the transients (two values per set-up sequence), 2.07× the time steps per transient (error control at three edges) and 3.9× the CPU per step (16 transistors against 4); the deck's re-runs are gone (1.08 transients per point); ramping the set-up edges faster moved latch delays by 0.58 % and a coarser carried step a 1.3 ps delay by 69 fs (2.5× the old deck's own 28 fs error), so neither is in |
-| `pocv-chain-sigma-error-rise` (reports/monte-carlo.md) | <= 20 % | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 1.73 % at 8×5 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; four cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made) |
@@ -56,3 +54,6 @@ written, passes; where the report can still measure a left-out item it prints a
 | `liberty lab-nominal lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (lab-nominal, ss_n40C_1v28 and ff_n40C_1v95 together, 288 delay points) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 (clkinvkapwr x1 14.4 % … x16 27.6 %) |
 | `liberty ss_n40C_1v28 lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
 | `liberty ff_n40C_1v95 lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
+| `liberty ss_n40C_1v28 nand2_1` | `ring-error-ss-n40c-1v28` | 10.3 % (OpenSTA 0.7443 GHz, ngspice 0.6748 GHz) | ≤ 10 % | `make ring` | NLDM's ramp input: a middle stage of the ring (stage 2) driven by a copy of the ring's own input edge is 9–10 % slower than driven by a ramp of the same 20–80 % slew into the Liberty pin capacitance (rise 165.3 against 148.5 ps, fall 113.1 against 98.3 ps), and all of the rise difference is the edge's slow approach to the rail past 80 % (that tail replaced by the ramp's line: 147.3 ps); a ramp into the pin capacitance matches the table within 0.1 %, and the real next gate is a lighter load than that capacitance up to 50 % (ring with the real next stage and a ramp: 147.0 ps); OpenSTA also propagates a shorter slew into the stage than the ring makes (60.7 against 75.4 ps). Measured with ngspice decks written for this study on the kit netlist and ss models (not in the project, not repeatable by a make target); the capacitance deck's integration over the ramp alone misses 7–19 % of the pin's settled charge, which arrives after the ramp (not yet changed: by the driver's 50 % point the pin has drawn less than the Liberty value) |
+| `liberty ss_n40C_1v28 lpflow_clkinvkapwr_2` | `ring-error-ss-n40c-1v28` | 10.3 % (the row above) | ≤ 10 % | `make ring` | the row above |
+| `pocv lab-nominal` | `pocv-chain-sigma-error-rise` | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | ≤ 20 % | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
