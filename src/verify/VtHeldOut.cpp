@@ -16,6 +16,11 @@
 
 namespace js {
 
+double VtHeldOut::judgedAgainst(double directDelay, double slew) {
+  const double d = std::fabs(directDelay);
+  return std::max(d, std::min(kRampShare * slew, kWiderBoundCap * d));
+}
+
 VtHeldOut::VtHeldOut(FlowPaths paths, unsigned jobs) : paths_(std::move(paths)), jobs_(jobs < 1 ? 1 : jobs) {}
 
 Corner VtHeldOut::pointCorner(const VtCellModel& m, double vdd, double temp) {
@@ -90,13 +95,13 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
     }
     cp.status = "ok";
     cp.small = std::fabs(cp.direct.delay) <= kSmallDelay;
-    double judgedAgainst = std::max(std::fabs(cp.direct.delay), kRampShare * cp.slew);
-    cp.rampJudged = kRampShare * cp.slew > std::fabs(cp.direct.delay);
+    const double against = judgedAgainst(cp.direct.delay, cp.slew);
+    cp.rampJudged = against > std::fabs(cp.direct.delay);
     for (VtDesign design : allDesigns()) {
       VtDesignError e;
       m.predictEdge(*d, cp.vdd, cp.temp, cp.slew, cp.load, design, e.delay, e.transition);
       if (e.delay.ok) {
-        e.delayError = (e.delay.value - cp.direct.delay) / judgedAgainst;
+        e.delayError = (e.delay.value - cp.direct.delay) / against;
         e.strictDelayError = (e.delay.value - cp.direct.delay) / std::fabs(cp.direct.delay);
         e.transitionError = (e.transition.value - cp.direct.transition) / cp.direct.transition;
       }

@@ -18,7 +18,7 @@ namespace js {
 
 struct VtDesignError {
   VtPrediction delay, transition;
-  double delayError = 0;        // (model - direct) / max(|direct|, kRampShare x slew)
+  double delayError = 0;        // (model - direct) / VtHeldOut::judgedAgainst(direct, slew)
   double strictDelayError = 0;  // (model - direct) / |direct|
   double transitionError = 0;   // (model - direct) / direct
 };
@@ -32,7 +32,7 @@ struct VtCheckPoint {
   DirectResult direct;
   std::vector<VtDesignError> designs;   // allDesigns() order
   bool small = false;                   // |direct delay| <= kSmallDelay: reported apart, absolute
-  bool rampJudged = false;              // kRampShare x slew > |direct delay|: judged against that
+  bool rampJudged = false;              // judged against more than |direct delay| (the ramp share, capped)
   std::string status;                   // ok | no_switch (direct did not switch) | direct_failed | no_model_arc
 };
 
@@ -54,8 +54,13 @@ class VtHeldOut {
 public:
   static constexpr double kSmallDelay = 10e-12;   // the 10 ps floor, as reports/direct-agreement.md
   // A delay small against its own input ramp is judged against this share
-  // of the ramp as well (docs/vt-model.md "Small delays": the measured reason).
+  // of the ramp as well (docs/vt-model.md "Small delays": the measured reason),
+  // but never against more than twice itself: a wider bound for a class of
+  // arcs is at most twice the requirement's (10 % of the delay for 5 %).
   static constexpr double kRampShare = 0.1;
+  static constexpr double kWiderBoundCap = 2.0;
+  // What (model - direct) is divided by: max(|direct|, min(kRampShare x slew, kWiderBoundCap x |direct|)).
+  static double judgedAgainst(double directDelay, double slew);
 
   VtHeldOut(FlowPaths paths, unsigned jobs);
   // perArc off-grid points per input edge of every arc at each (vdd, temp).

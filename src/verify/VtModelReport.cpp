@@ -146,7 +146,9 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     << "(log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice "
     << "process, `.temp`, fixed supplies, no loop).\n\n";
   o << "Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, "
-    << formatNumber("%g", VtHeldOut::kRampShare) << " x input slew), with the strict (model - direct) / |direct| beside it. "
+    << formatNumber("%g", VtHeldOut::kRampShare) << " x input slew, but at most "
+    << formatNumber("%g", VtHeldOut::kWiderBoundCap) << " x |direct|: a wider bound for a class is at most twice the "
+    << "requirement's), with the strict (model - direct) / |direct| beside it. "
     << "A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of "
     << "itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), "
     << "3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, "

@@ -16,6 +16,7 @@
 #include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/ReportFigure.h"
+#include "verify/VtHeldOut.h"
 #include "verify/VtModelReport.h"
 
 using namespace js;
@@ -333,4 +334,20 @@ TEST(VtGate, AMissingOrGarbledListStopsTheCommand) {
       EXPECT_EQ(e.code(), code) << e.line();
     }
   }
+}
+
+// The wider bound for delays small against their ramp is capped at twice the
+// requirement's: 5 % of 2 x |delay|, i.e. 10 % of the delay.
+TEST(VtGate, RampShareBoundIsAtMostTwiceTheDelay) {
+  // Large delay against its ramp: judged against itself.
+  EXPECT_DOUBLE_EQ(VtHeldOut::judgedAgainst(50e-12, 100e-12), 50e-12);
+  EXPECT_DOUBLE_EQ(VtHeldOut::judgedAgainst(-50e-12, 100e-12), 50e-12);
+  // Small against the ramp, the ramp share below twice the delay: the ramp share.
+  EXPECT_DOUBLE_EQ(VtHeldOut::judgedAgainst(8e-12, 100e-12), 10e-12);
+  // Tiny against the ramp: never more than twice the delay (sign of the delay ignored).
+  EXPECT_DOUBLE_EQ(VtHeldOut::judgedAgainst(1e-12, 1e-9), 2e-12);
+  EXPECT_DOUBLE_EQ(VtHeldOut::judgedAgainst(-1e-12, 1e-9), 2e-12);
+  // A 10.1 % miss of a tiny delay is past 5 % of the capped denominator; 9.9 % is inside.
+  EXPECT_GT(0.101e-12 / VtHeldOut::judgedAgainst(1e-12, 1e-9), 0.05);
+  EXPECT_LT(0.099e-12 / VtHeldOut::judgedAgainst(1e-12, 1e-9), 0.05);
 }

@@ -257,8 +257,12 @@ A delay at or below 10 ps is listed apart with its absolute error. A delay
 smaller than a tenth of its own input slew is judged against 0.1 × slew: such a
 delay is set by where in the ramp the cell trips, and 5 % of 0.1 × slew is a
 trip-point shift of 0.3 % of VDD (3 mV at 1 V), while the kit's own mismatch
-moves V_M by σ = 19–22 mV (`reports/monte-carlo.md`). The strict relative figure
-is reported beside it for every region.
+moves V_M by σ = 19–22 mV (`reports/monte-carlo.md`). The denominator is capped
+at twice the delay itself (`VtHeldOut::judgedAgainst`): a wider bound for a class
+of arcs is at most twice the requirement's, so such a delay is held to 10 % of
+itself, never less. In the run of `reports/vt-model.md` the kept design's strict
+figure equals the judged one in every region (no point needed the wider bound).
+The strict relative figure is reported beside it for every region.
 
 ## Liberty at any (VDD, T)
 

@@ -6,7 +6,7 @@ Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt
 
 Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, -30, -10, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. Checked here: 18 (VDD, T) points, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
 
-Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point whose direct run does not switch is counted and listed, never given a value.
+Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew, but at most 2 x |direct|: a wider bound for a class is at most twice the requirement's), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point whose direct run does not switch is counted and listed, never given a value.
 
 ## Designs compared on the same held-out points
 
