@@ -1,6 +1,6 @@
 # Ring oscillator: transistor-level frequency against OpenSTA on our Liberty
 
-Regenerate: `make ring` (its last step: `build/joulescale ring --inverters 4 --cache /tmp/work-B/cache --work /tmp/work-B/results/ring --left-out reports/unmet.md --corner corners/lab-nominal.corner --lib /tmp/work-B/results/lab-nominal/sky130_fd_sc_hd__nand2_1.lib --lib /tmp/work-B/results/lab-nominal/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --corner corners/ss_n40C_1v28.corner --lib /tmp/work-B/results/ss_n40C_1v28/sky130_fd_sc_hd__nand2_1.lib --lib /tmp/work-B/results/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ss_100C_1v40.corner --lib /tmp/work-B/results/ss_100C_1v40/sky130_fd_sc_hd__nand2_1.lib --lib /tmp/work-B/results/ss_100C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ff_n40C_1v76.corner --lib /tmp/work-B/results/ff_n40C_1v76/sky130_fd_sc_hd__nand2_1.lib --lib /tmp/work-B/results/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." --report reports/ring-oscillator.md`)
+Regenerate: `make ring` (its last step: `build/joulescale ring --inverters 4 --cache cache --work results/ring --left-out reports/unmet.md --corner corners/lab-nominal.corner --lib results/lab-nominal/sky130_fd_sc_hd__nand2_1.lib --lib results/lab-nominal/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --corner corners/ss_n40C_1v28.corner --lib results/ss_n40C_1v28/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_n40C_1v28/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ss_100C_1v40.corner --lib results/ss_100C_1v40/sky130_fd_sc_hd__nand2_1.lib --lib results/ss_100C_1v40/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --corner corners/ff_n40C_1v76.corner --lib results/ff_n40C_1v76/sky130_fd_sc_hd__nand2_1.lib --lib results/ff_n40C_1v76/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib --stand-in --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." --report reports/ring-oscillator.md`)
 
 Ring: 4 `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on B): N + 1 = 5 inverting stages.  Document 2, Eq. 6 gives f = 1/(2 N d) with N the stage count, here 5.
 
@@ -13,13 +13,13 @@ Ring: 4 `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on 
 | lab-nominal | 1.80 | 25 | 3.0827 | 3.1734 | +2.94 % | 32.44 | 31.51 | yes |
 | ss_n40C_1v28 (stand-in) | 1.28 | -40 | - | - | - | - | - | not run (left out, reports/unmet.md) |
 | ss_100C_1v40 (stand-in) | 1.40 | 100 | 1.4164 | 1.5371 | +8.52 % | 70.60 | 65.06 | yes |
-| ff_n40C_1v76 (stand-in) | 1.76 | -40 | 3.5556 | 3.6444 | +2.50 % | 28.12 | 27.44 | yes |
+| ff_n40C_1v76 (stand-in) | 1.76 | -40 | 3.5556 | 3.6696 | +3.21 % | 28.12 | 27.25 | yes |
 
 - Gate `ring-error-lab-nominal`: 2.94 % (bound <= 10 %)
 - Left out `liberty ss_n40C_1v28 nand2_1` (`ring-error-ss-n40c-1v28`): not checked, not written
 - Left out `liberty ss_n40C_1v28 lpflow_clkinvkapwr_2` (`ring-error-ss-n40c-1v28`): not checked, not written
 - Gate `ring-error-ss-100c-1v40`: 8.52 % (bound <= 10 %)
-- Gate `ring-error-ff-n40c-1v76`: 2.5 % (bound <= 10 %)
+- Gate `ring-error-ff-n40c-1v76`: 3.21 % (bound <= 10 %)
 
 ## Per-stage delays (ps): output rise / fall
 
@@ -52,12 +52,12 @@ Loop input transition (self-consistent, 2 OpenSTA passes): rise 20.85 ps, fall 2
 | stage | cell | ngspice rise | OpenSTA rise | ngspice fall | OpenSTA fall |
 |---|---|---|---|---|---|
 | 0 | nand2_1 | 53.55 | 50.73 | 26.39 | 28.82 |
-| 1 | lpflow_clkinvkapwr_2 | 34.17 | 30.50 | 29.99 | 33.11 |
-| 2 | lpflow_clkinvkapwr_2 | 29.46 | 27.99 | 22.02 | 22.04 |
+| 1 | lpflow_clkinvkapwr_2 | 34.17 | 30.50 | 29.99 | 31.83 |
+| 2 | lpflow_clkinvkapwr_2 | 29.46 | 27.40 | 22.02 | 22.04 |
 | 3 | lpflow_clkinvkapwr_2 | 26.81 | 24.55 | 21.54 | 21.90 |
 | 4 | lpflow_clkinvkapwr_2 | 19.92 | 17.98 | 17.40 | 16.76 |
 
-Loop input transition (self-consistent, 2 OpenSTA passes): rise 11.28 ps, fall 8.72 ps; loop delay rise-in 122.68 ps, fall-in 151.71 ps.
+Loop input transition (self-consistent, 2 OpenSTA passes): rise 11.28 ps, fall 8.72 ps; loop delay rise-in 122.68 ps, fall-in 149.83 ps.
 
 ## Notes
 
