@@ -5,11 +5,14 @@
 
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "app/Command.h"
+#include "corner/Corner.h"
+#include "util/Error.h"
 
 namespace js::test {
 
@@ -71,6 +74,39 @@ inline int callCommand(std::vector<std::string> args) {
   std::vector<char*> argv;
   for (auto& a : args) argv.push_back(a.data());
   return command->run(int(argv.size()), argv.data());
+}
+
+// Runs a command as main() does (a FlowError becomes its exit code), with its stderr in `err`.
+inline int dispatchCaptured(std::vector<std::string> args, std::string& err) {
+  std::vector<char*> argv;
+  for (auto& a : args) argv.push_back(a.data());
+  ::testing::internal::CaptureStderr();
+  int rc = dispatchCommand(int(argv.size()), argv.data());
+  err = ::testing::internal::GetCapturedStderr();
+  return rc;
+}
+
+// reports/unmet.md's "Left out" table with these rows (corner/LeftOut.h reads it).
+inline std::string leftOutTable(const std::string& rows) {
+  return std::string("## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n") + rows;
+}
+
+// A corner that only names itself (what LeftOutList matches on).
+inline Corner namedCorner(const std::string& name, const std::string& netlist = "kit") {
+  Corner c;
+  c.name = name;
+  c.netlist = netlist;
+  return c;
+}
+
+// The FlowError code `f` throws; 0 when it throws none.
+inline int flowErrorCode(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const FlowError& e) {
+    return e.code();
+  }
+  return 0;
 }
 
 }  // namespace js::test

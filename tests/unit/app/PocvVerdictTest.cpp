@@ -25,8 +25,7 @@ PocvEdge edge(const std::string& name, double ratio, int failed = 0) {
 
 std::vector<LeftOutItem> pocvRows(const std::string& gate) {
   LeftOutList list = LeftOutList::parse(
-      "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n"
-      "| `pocv lab-nominal` | `" + gate + "` | 25.6 % | <= 20 % | make monte-carlo | x |\n",
+      test::leftOutTable("| `pocv lab-nominal` | `" + gate + "` | 25.6 % | <= 20 % | make monte-carlo | x |\n"),
       "reports/unmet.md");
   return list.items();
 }

@@ -20,12 +20,7 @@ const char* kList =
     "| `pocv lab-nominal` | `pocv-chain-sigma-error-rise` | 25.6 % | <= 20 % | `make monte-carlo` | r |\n"
     "\n## After\n\n| item | gate | measured |\n|---|---|---|\n| `nonsense here` | `x` | 1 |\n";
 
-Corner corner(const std::string& name, const std::string& netlist = "kit") {
-  Corner c;
-  c.name = name;
-  c.netlist = netlist;
-  return c;
-}
+Corner corner(const std::string& name, const std::string& netlist = "kit") { return test::namedCorner(name, netlist); }
 
 }  // namespace
 
@@ -86,7 +81,7 @@ TEST(LeftOut, VtModelRegionEdges) {
 }
 
 TEST(LeftOut, GarbledRowsAndAMissingListFail) {
-  const std::string head = "## Left out\n\n| item | gate | measured |\n|---|---|---|\n";
+  const std::string head = test::leftOutTable("");
   auto code = [&](const std::string& rows) {
     try {
       LeftOutList::parse(head + rows, "u.md");

@@ -292,7 +292,7 @@ TEST(VtModel, NoLibertyInALeftOutRegion) {
   std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-test";
   makeDirs(dir);
   writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
-  const std::string head = "# x\n\n## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+  const std::string head = "# x\n\n" + test::leftOutTable("");
   auto listWith = [&](const std::string& region) {
     std::string path = dir + "/unmet-" + region + ".md";
     writeFileAtomic(path, head + "| `vt-model lpflow_clkinvkapwr_2 " + region + "` | `vt-heldout-lpflow-clkinvkapwr-2-" +

@@ -16,14 +16,7 @@
 using namespace js;
 
 namespace {
-int codeOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const FlowError& e) {
-    return e.code();
-  }
-  return 0;
-}
+using test::flowErrorCode;
 
 Measurement row(const std::string& table, const std::string& measure, double slew, double load, double value) {
   Measurement r;
@@ -72,12 +65,12 @@ TEST(SlewPart, ParseAndRowsAreStrided) {
 }
 
 TEST(SlewPart, ParseRefusals) {
-  EXPECT_EQ(codeOf([] { SlewPart::parse("3"); }), 2301);
-  EXPECT_EQ(codeOf([] { SlewPart::parse("0/3"); }), 2301);
-  EXPECT_EQ(codeOf([] { SlewPart::parse("1/x"); }), 2301);
-  EXPECT_EQ(codeOf([] { SlewPart::parse("1/3a"); }), 2301);
-  EXPECT_EQ(codeOf([] { SlewPart::parse("4/3"); }), 2302);
-  EXPECT_EQ(codeOf([] { SlewPart{8, 9}.rows(7); }), 2303);
+  EXPECT_EQ(flowErrorCode([] { SlewPart::parse("3"); }), 2301);
+  EXPECT_EQ(flowErrorCode([] { SlewPart::parse("0/3"); }), 2301);
+  EXPECT_EQ(flowErrorCode([] { SlewPart::parse("1/x"); }), 2301);
+  EXPECT_EQ(flowErrorCode([] { SlewPart::parse("1/3a"); }), 2301);
+  EXPECT_EQ(flowErrorCode([] { SlewPart::parse("4/3"); }), 2302);
+  EXPECT_EQ(flowErrorCode([] { SlewPart{8, 9}.rows(7); }), 2303);
 }
 
 TEST(SlewPart, JoinOrdersRowsWhicheverPartTheyCameFrom) {
@@ -110,7 +103,7 @@ TEST(JoinCommand, RefusesWhatIsNotOneCompleteSplit) {
   std::string c = writePart(3, 3, {row("leakage_power", "leakage__s0", 0, 0, 9)}, "model\n");
   std::string out = stem + ".csv";
   std::remove(out.c_str());
-  auto call = [](std::vector<std::string> args) { return codeOf([&] { test::callCommand(args); }); };
+  auto call = [](std::vector<std::string> args) { return flowErrorCode([&] { test::callCommand(args); }); };
   EXPECT_EQ(call({"join", a}), 2304);
   EXPECT_EQ(call({"join", "--out", out}), 2305);
   EXPECT_EQ(call({"join", "--out", out, dir + "/x.csv"}), 2306);

@@ -113,8 +113,7 @@ Reports reportsOf(const std::string& text) {
   return r;
 }
 
-const char* kLeftOutHead =
-    "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+const std::string kLeftOutHead = test::leftOutTable("");
 
 }  // namespace
 

@@ -233,7 +233,7 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
 // What reports/unmet.md leaves out (corner/LeftOut.h) is not written: a
 // left-out arc is not in the cell's Liberty, a left-out cell is not merged.
 LeftOutList leftOutList(const std::string& rows) {
-  return LeftOutList::parse("## Left out\n\n| item | gate | measured |\n|---|---|---|\n" + rows, "list.md");
+  return LeftOutList::parse(test::leftOutTable(rows), "list.md");
 }
 
 TEST_F(LibertyWriterMini, LeftOutArcIsNotWrittenAndNotMerged) {

@@ -73,26 +73,13 @@ DirectArc directArc(const std::string& related, const std::string& pin, bool ris
   return a;
 }
 
-Corner namedCorner(const std::string& name, const std::string& netlist = "kit") {
-  Corner c;
-  c.name = name;
-  c.netlist = netlist;
-  return c;
-}
+using test::namedCorner;
 
-const char* kHead = "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+const std::string kHead = test::leftOutTable("");
 
-LeftOutList list(const std::string& rows) { return LeftOutList::parse(std::string(kHead) + rows, "unmet.md"); }
+LeftOutList list(const std::string& rows) { return LeftOutList::parse(test::leftOutTable(rows), "unmet.md"); }
 
-// Runs a command as main() does (a FlowError becomes its exit code); stderr captured.
-int dispatch(std::vector<std::string> args, std::string& err) {
-  std::vector<char*> argv;
-  for (auto& a : args) argv.push_back(a.data());
-  testing::internal::CaptureStderr();
-  int rc = dispatchCommand(int(argv.size()), argv.data());
-  err = testing::internal::GetCapturedStderr();
-  return rc;
-}
+int dispatch(std::vector<std::string> args, std::string& err) { return test::dispatchCaptured(std::move(args), err); }
 
 }  // namespace
 

@@ -46,16 +46,11 @@ std::vector<KitErrorPoint> join(std::vector<std::vector<KitErrorPoint>> parts) {
   return all;
 }
 
-Corner corner(const std::string& name, const std::string& netlist = "kit") {
-  Corner c;
-  c.name = name;
-  c.netlist = netlist;
-  return c;
-}
+Corner corner(const std::string& name, const std::string& netlist = "kit") { return test::namedCorner(name, netlist); }
 
-const char* kHead = "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+const std::string kHead = test::leftOutTable("");
 
-LeftOutList list(const std::string& rows) { return LeftOutList::parse(std::string(kHead) + rows, "unmet.md"); }
+LeftOutList list(const std::string& rows) { return LeftOutList::parse(test::leftOutTable(rows), "unmet.md"); }
 
 std::string row(const std::string& item, const std::string& gate) {
   return "| `" + item + "` | `" + gate + "` | 25.01 % | <= 25 % | x | y |\n";
@@ -63,14 +58,7 @@ std::string row(const std::string& item, const std::string& gate) {
 
 const std::string kNand = "sky130_fd_sc_hd__nand2_1", kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_16";
 
-int dispatch(std::vector<std::string> args, std::string& err) {
-  std::vector<char*> argv;
-  for (auto& a : args) argv.push_back(a.data());
-  testing::internal::CaptureStderr();
-  int rc = dispatchCommand(int(argv.size()), argv.data());
-  err = testing::internal::GetCapturedStderr();
-  return rc;
-}
+int dispatch(std::vector<std::string> args, std::string& err) { return test::dispatchCaptured(std::move(args), err); }
 
 }  // namespace
 

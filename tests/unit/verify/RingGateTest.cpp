@@ -32,8 +32,7 @@ RingRow ran(const std::string& corner, double error, const std::string& label = 
   return row;
 }
 
-const char* kLeftOutHead =
-    "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n";
+const std::string kLeftOutHead = test::leftOutTable("");
 
 std::string tmpDir(const std::string& name) {
   std::string d = std::string(JS_BINARY_DIR) + "/test-tmp/" + name;
@@ -57,14 +56,7 @@ std::string writeLib(const std::string& dir, const std::string& name, const std:
   return path;
 }
 
-int codeOf(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const FlowError& e) {
-    return e.code();
-  }
-  return 0;
-}
+using test::flowErrorCode;
 
 }  // namespace
 
@@ -174,16 +166,16 @@ TEST(RingGate, LibertyOfACornerThatRunsIsChecked) {
   std::string dir = tmpDir("ring_gate_libs");
   std::string nand = writeLib(dir, "nand.lib", cellLibrary("sky130_fd_sc_hd__nand2_1"));
   std::string inv = writeLib(dir, "inv.lib", cellLibrary("sky130_fd_sc_hd__lpflow_clkinvkapwr_2"));
-  EXPECT_EQ(codeOf([&] { RingOscillator::checkLiberty({nand, inv}, "c"); }), 0);
-  EXPECT_EQ(codeOf([&] { RingOscillator::checkLiberty({inv}, "c"); }), 3620);
+  EXPECT_EQ(flowErrorCode([&] { RingOscillator::checkLiberty({nand, inv}, "c"); }), 0);
+  EXPECT_EQ(flowErrorCode([&] { RingOscillator::checkLiberty({inv}, "c"); }), 3620);
   std::string noLoop = writeLib(dir, "nand_b.lib", cellLibrary("sky130_fd_sc_hd__nand2_1", "B"));
-  EXPECT_EQ(codeOf([&] { RingOscillator::checkLiberty({noLoop, inv}, "c"); }), 3621);
+  EXPECT_EQ(flowErrorCode([&] { RingOscillator::checkLiberty({noLoop, inv}, "c"); }), 3621);
   std::string text = cellLibrary("sky130_fd_sc_hd__nand2_1");
   std::string garbled = writeLib(dir, "garbled.lib", text.substr(0, text.find("cell_fall")));
-  int code = codeOf([&] { RingOscillator::checkLiberty({garbled, inv}, "c"); });
+  int code = flowErrorCode([&] { RingOscillator::checkLiberty({garbled, inv}, "c"); });
   EXPECT_NE(code, 0);
   EXPECT_NE(code, 3620);
-  EXPECT_EQ(codeOf([&] { RingOscillator::checkLiberty({dir + "/missing.lib", inv}, "c"); }), 2000);
+  EXPECT_EQ(flowErrorCode([&] { RingOscillator::checkLiberty({dir + "/missing.lib", inv}, "c"); }), 2000);
 }
 
 // The command: a left-out corner's missing Liberty is not read; a missing one
@@ -210,15 +202,15 @@ TEST(RingGate, CommandReadsOnlyTheLibertyOfCornersThatRun) {
 
   std::remove(report.c_str());
   args.insert(args.end(), {"--corner", corners + "lab-nominal.corner", "--lib", dir + "/none/lab.lib"});
-  EXPECT_EQ(codeOf([&] { test::callCommand(args); }), 2000);
+  EXPECT_EQ(flowErrorCode([&] { test::callCommand(args); }), 2000);
   EXPECT_FALSE(fileExists(report));
 
   std::vector<std::string> noList = {"ring", "--left-out", dir + "/no-such-list.md", "--cache", dir + "/cache",
                                      "--corner", corners + "lab-nominal.corner", "--lib", dir + "/none/lab.lib"};
-  EXPECT_EQ(codeOf([&] { test::callCommand(noList); }), 3600);
+  EXPECT_EQ(flowErrorCode([&] { test::callCommand(noList); }), 3600);
 
   std::vector<std::string> twice = {"ring", "--left-out", list, "--cache", dir + "/cache", "--corner",
                                     corners + "ss_n40C_1v28.corner", "--lib", "x.lib", "--corner",
                                     corners + "ss_n40C_1v28.corner", "--lib", "x.lib"};
-  EXPECT_EQ(codeOf([&] { test::callCommand(twice); }), 3622);
+  EXPECT_EQ(flowErrorCode([&] { test::callCommand(twice); }), 3622);
 }

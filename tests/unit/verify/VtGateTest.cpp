@@ -64,9 +64,7 @@ VtCellRun cellRun(const std::string& cell, double error) {
 }
 
 LeftOutList listOf(const std::string& rows) {
-  return LeftOutList::parse("## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n" +
-                                rows,
-                            "unmet.md");
+  return LeftOutList::parse(test::leftOutTable(rows), "unmet.md");
 }
 
 struct Written {
@@ -323,8 +321,7 @@ TEST(VtGate, AMissingOrGarbledListStopsTheCommand) {
   const std::string dir = std::string(JS_BINARY_DIR) + "/vt-gate-test";
   makeDirs(dir);
   writeFileAtomic(dir + "/garbled-unmet.md",
-                  "## Left out\n\n| item | gate | measured | bound | command | reason |\n|---|---|---|---|---|---|\n"
-                  "| `vt-model lpflow_isobufsrc_4 below-0.5V` | `vt-heldout-lpflow-isobufsrc-4-below-0p5v` | 8.36 % | | | |\n");
+                  test::leftOutTable("| `vt-model lpflow_isobufsrc_4 below-0.5V` | `vt-heldout-lpflow-isobufsrc-4-below-0p5v` | 8.36 % | | | |\n"));
   for (auto [list, code] : {std::pair<std::string, int>{dir + "/no-such-unmet.md", 3600}, {dir + "/garbled-unmet.md", 3604}}) {
     try {
       test::callCommand({"vt-model", "--plan", test::casesDir() + "/vt/ci.plan", "--results", dir + "/none", "--out", dir,
