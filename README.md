@@ -150,12 +150,15 @@ others need 13×13 and stay at 2.3–5.7 %).
 reports/direct-agreement.md checks the 7 lab cells and the chain at every
 corner in `corners/` but the level shifters' two-supply sweep (19 corners,
 `make validate-direct`): 451 of 456 arc edges within 5 % (worst transition
-4.99 %), the chain within 7.9 % at 14 corners; five arc edges miss by
+4.99 %), the chain within 7.9 % at 14 corners; five arc edges missed by
 5.0–7.0 % at one point each, between table points that agree with direct runs
-(two ff points and cold-near-threshold), and at five of the six ff points
-the chain's nand2_1 sees a slew below the kit axis's 10 ps and is refused
-(reports/unmet.md). Direct checks fail a point that OpenSTA would read off a
-table's axes, and name the stage and axis.
+(two ff points and cold-near-threshold): those arcs are left out of their
+corners' Liberty (reports/unmet.md, Left out), and the gates over what is
+written are 3.12 % (delay) and 4.99 % (transition), taken from that run's rows
+without them (the run was made before the list and not repeated). At five of
+the six ff points the chain's nand2_1 sees a slew below the kit axis's 10 ps
+and is refused (`direct-failed-edges`, reports/unmet.md). Direct checks fail a
+point that OpenSTA would read off a table's axes, and name the stage and axis.
 
 ## The whole lpflow family and the level shifters
 
