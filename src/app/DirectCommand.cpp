@@ -166,7 +166,7 @@ int runDirectCommand(int argc, char** argv) {
   size_t failures = 0;
   std::string summary, chainsNotChecked, notChecked, leftOutLines;
   auto noteLeftOut = [&](const Corner& corner, const LeftOutItem& item, const std::string& what) {
-    leftOutLines += DirectSummary::leftOutLine(item, what);
+    leftOutLines += item.reportLine(what);
     std::printf("[%s] left out, not checked: %s\n", corner.name.c_str(), item.describe().c_str());
   };
   for (size_t k = 0; k < a.corners.size(); ++k) {

@@ -96,7 +96,7 @@ int runGridDirect(int argc, char** argv) {
     std::vector<std::string> toCheck;
     for (const auto& cell : cells) {
       if (const LeftOutItem* item = leftOut.cell(p, cell))
-        leftOutLines += DirectSummary::leftOutLine(*item, "not checked at " + p.pvt().tag() + ", " +
+        leftOutLines += item->reportLine("not checked at " + p.pvt().tag() + ", " +
                                                               shortCellName(cell) + " is left out");
       else
         toCheck.push_back(cell);
@@ -113,7 +113,7 @@ int runGridDirect(int argc, char** argv) {
       std::vector<DirectPoint> sample = DirectSummary::withoutLeftOut(
           check.samplePoints(cell, p, points, DirectPointGenerator::kSeed), p, cell, leftOut, arcsOut);
       for (const auto& item : arcsOut)
-        leftOutLines += DirectSummary::leftOutLine(item, "not checked at " + p.pvt().tag() + ", the arc is left out");
+        leftOutLines += item.reportLine("not checked at " + p.pvt().tag() + ", the arc is left out");
       if (sample.empty()) continue;
       CellAgreement c = check.compareCell(lib, cell, p, sample);
       c.corner = p.pvt().tag() + (p.extrapolated() ? " EXTRAPOLATED" : "");

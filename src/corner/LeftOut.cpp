@@ -26,6 +26,10 @@ std::string LeftOutItem::text() const {
 
 std::string LeftOutItem::describe() const { return text() + " (" + gate + " " + measured + ", " + where + ")"; }
 
+std::string LeftOutItem::reportLine(const std::string& what) const {
+  return "- `" + text() + "` (`" + gate + "`, " + measured + " when listed, " + where + "): " + what + "\n";
+}
+
 namespace {
 
 // "| `a b` | `gate` | 7.00 % | ..." -> its cells, trimmed.

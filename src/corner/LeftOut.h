@@ -36,6 +36,9 @@ struct LeftOutItem {
   std::string text() const;
   // "liberty ff_n40C_1v76 nand2_1 B Y (direct-worst-delay-error 7.00 %, reports/unmet.md:40)"
   std::string describe() const;
+  // A report's plain line for the item, never read as a figure:
+  // "- `liberty ff_n40C_1v76 nand2_1 B Y` (`direct-worst-delay-error`, 7.00 % when listed, reports/unmet.md:40): WHAT\n"
+  std::string reportLine(const std::string& what) const;
 };
 
 class LeftOutList {

@@ -142,9 +142,4 @@ const LeftOutItem* DirectSummary::chainLeftOut(const ChainSpec& chain, const Cor
   return nullptr;
 }
 
-std::string DirectSummary::leftOutLine(const LeftOutItem& item, const std::string& what) {
-  return "- `" + item.text() + "` (`" + item.gate + "`, " + item.measured + " when listed, " + item.where +
-         "): " + what + "\n";
-}
-
 }  // namespace js

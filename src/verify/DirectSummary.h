@@ -49,9 +49,6 @@ struct DirectSummary {
   // The row of the list that keeps the chain from being checked at this
   // corner (a stage's cell or its arc is left out), or null.
   static const LeftOutItem* chainLeftOut(const ChainSpec& chain, const Corner& corner, const LeftOutList& list);
-  // A plain line naming a left-out item and its gate, never read as a figure:
-  // "- `liberty ff_n40C_1v76 nand2_1 B Y` (`direct-worst-delay-error`, 7.00 % when listed, reports/unmet.md:40): WHAT\n"
-  static std::string leftOutLine(const LeftOutItem& item, const std::string& what);
 };
 
 }  // namespace js

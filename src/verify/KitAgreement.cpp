@@ -453,12 +453,10 @@ std::string KitAgreement::leftOutLines(const std::vector<KitLeftOut>& leftOut, c
       s += f.leftOutLine(lo.item.text());
       continue;
     }
-    s += "- `" + lo.item.text() + "` (`" + lo.item.gate + "`, " + lo.item.measured + " when listed, " +
-         lo.item.where + "): left out, " +
-         (lo.points.empty() ? std::string("not compared here (no CSV)")
-                            : "median |delay error| here " + pctText(m) + " over " +
-                                  std::to_string(delayPoints(lo.points)) + " delay points") +
-         "\n";
+    s += lo.item.reportLine("left out, " + (lo.points.empty() ? std::string("not compared here (no CSV)")
+                                                              : "median |delay error| here " + pctText(m) + " over " +
+                                                                    std::to_string(delayPoints(lo.points)) +
+                                                                    " delay points"));
   }
   return s;
 }

@@ -217,7 +217,7 @@ TEST(DirectGate, LeftOutArcIsNotJudgedAndTheRestPass) {
   checked.push_back(arc("B ^ -> Y", "B", "Y", -0.07, 0.0038));
   EXPECT_FALSE(DirectSummary::gates({cell("ff_n40C_1v76", "sky130_fd_sc_hd__nand2_1", checked)}, {}).met());
   // The report's line names the item and its gate, and is no figure or Left out line.
-  std::string line = DirectSummary::leftOutLine(out[0], "not checked");
+  std::string line = out[0].reportLine("not checked");
   EXPECT_NE(line.find("`liberty ff_n40C_1v76 nand2_1 B Y`"), std::string::npos) << line;
   EXPECT_NE(line.find("`direct-worst-delay-error`"), std::string::npos) << line;
   EXPECT_TRUE(ReportFigure::parse(line).empty());
