@@ -115,9 +115,7 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   }
   // What leaves this library out (the command read the list once before any sample ran).
   const LeftOutList list = LeftOutList::read(o.leftOutPath);
-  std::vector<LeftOutItem> leftOut;
-  for (const auto& item : list.items())
-    if (item.product == "pocv" && item.corner == LeftOutList::cornerId(corner)) leftOut.push_back(item);
+  const std::vector<LeftOutItem> leftOut = list.pocv(corner);
   size_t tables = 0;
   std::string pocvName = "joulescale_" + cornerName + "_pocv";
   std::string pocv = OcvSigmaWriter::write(text, ratios, pocvName, &tables);

@@ -159,11 +159,12 @@ const LeftOutItem* LeftOutList::vtModel(const std::string& cell, double vdd) con
   return nullptr;
 }
 
-const LeftOutItem* LeftOutList::pocv(const Corner& corner) const {
+std::vector<LeftOutItem> LeftOutList::pocv(const Corner& corner) const {
   const std::string id = cornerId(corner);
+  std::vector<LeftOutItem> rows;
   for (const auto& it : items_)
-    if (it.product == "pocv" && it.corner == id) return &it;
-  return nullptr;
+    if (it.product == "pocv" && it.corner == id) rows.push_back(it);
+  return rows;
 }
 
 }  // namespace js

@@ -62,7 +62,8 @@ public:
   const LeftOutItem* arc(const Corner& corner, const std::string& cell, const std::string& relatedPin,
                          const std::string& pin) const;
   const LeftOutItem* vtModel(const std::string& cell, double vdd) const;
-  const LeftOutItem* pocv(const Corner& corner) const;
+  // Every row that leaves this corner's POCV library out (one per gate it missed).
+  std::vector<LeftOutItem> pocv(const Corner& corner) const;
 
   const std::vector<LeftOutItem>& items() const { return items_; }
   // The rows that missed one of these gates.  A gate judges the items left out

@@ -53,8 +53,9 @@ TEST(LeftOut, CellCornerAndArcMatchOnlyWhatTheyName) {
   EXPECT_EQ(l.arc(corner("ff_n40C_1v76"), "nand2_1", "A", "Y"), nullptr);
   EXPECT_EQ(l.arc(corner("ff_n40C_1v76"), "nand2_1", "Y", "B"), nullptr);
   EXPECT_EQ(l.arc(corner("ff_100C_1v95"), "nand2_1", "B", "Y"), nullptr);
-  EXPECT_NE(l.pocv(corner("lab-nominal")), nullptr);
-  EXPECT_EQ(l.pocv(corner("tt_025C_1v80")), nullptr);
+  ASSERT_EQ(l.pocv(corner("lab-nominal")).size(), 1u);
+  EXPECT_EQ(l.pocv(corner("lab-nominal"))[0].gate, "pocv-chain-sigma-error-rise");
+  EXPECT_TRUE(l.pocv(corner("tt_025C_1v80")).empty());
 }
 
 TEST(LeftOut, ForGatesKeepsOnlyTheirRows) {

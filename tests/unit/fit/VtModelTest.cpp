@@ -289,7 +289,7 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
 // just outside the region the Liberty is written.
 TEST(VtModel, NoLibertyInALeftOutRegion) {
   VtCellModel m = syntheticInverter({0.45, 0.6, 0.8, 1.0, 1.1});   // across both region bounds
-  std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-test";
+  std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-left-out-test";   // its own: the test above writes inv.vtm in parallel
   makeDirs(dir);
   writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
   const std::string head = "# x\n\n" + test::leftOutTable("");
