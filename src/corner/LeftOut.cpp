@@ -153,7 +153,11 @@ const LeftOutItem* LeftOutList::arc(const Corner& corner, const std::string& cel
 }
 
 const LeftOutItem* LeftOutList::vtModel(const std::string& cell, double vdd) const {
-  const std::string full = fullCellName(cell), region = vtRegion(vdd);
+  return vtModelRegion(cell, vtRegion(vdd));
+}
+
+const LeftOutItem* LeftOutList::vtModelRegion(const std::string& cell, const std::string& region) const {
+  const std::string full = fullCellName(cell);
   for (const auto& it : items_)
     if (it.product == "vt-model" && it.cell == full && it.region == region) return &it;
   return nullptr;

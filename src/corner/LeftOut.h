@@ -62,6 +62,7 @@ public:
   const LeftOutItem* arc(const Corner& corner, const std::string& cell, const std::string& relatedPin,
                          const std::string& pin) const;
   const LeftOutItem* vtModel(const std::string& cell, double vdd) const;
+  const LeftOutItem* vtModelRegion(const std::string& cell, const std::string& region) const;
   // Every row that leaves this corner's POCV library out (one per gate it missed).
   std::vector<LeftOutItem> pocv(const Corner& corner) const;
 

@@ -34,13 +34,6 @@ std::string leftOutFigure(const ReportFigure& f, const LeftOutItem& item) {
          "` is left out (`" + item.gate + "`, reports/unmet.md)\n";
 }
 
-// The row of the list that leaves this cell's model out in a region, found
-// without a VDD of it (a region this run has no held-out point in).
-const LeftOutItem* leftOutRegion(const LeftOutList& list, const std::string& cell, const std::string& region) {
-  for (const auto& it : list.items())
-    if (it.product == "vt-model" && it.cell == cell && it.region == region) return &it;
-  return nullptr;
-}
 
 }  // namespace
 
@@ -201,7 +194,6 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
   for (const auto& r : runs) {
     const VtCellModel& m = r.model;
     std::map<std::string, VtWorst> byRegion;
-    std::map<std::string, double> regionVdd;   // a held-out VDD of the region, to look the region up by
     size_t noSwitch = 0, failed = 0;
     std::string failures;
     for (const auto& c : r.checks) {
@@ -211,14 +203,13 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
         failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
       }
       byRegion[c.region].add(c, size_t(kept));
-      regionVdd[c.region] = c.vdd;
     }
     // A direct run that failed is a check that did not run: the command fails.
     if (failed) allPass = false;
     for (const auto& region : vtRegions()) {
       const std::string id = "vt-heldout-" + figureName(m.cell) + "-" + region;
       if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) {
-        if (const LeftOutItem* item = leftOutRegion(leftOut, m.cell, region))
+        if (const LeftOutItem* item = leftOut.vtModelRegion(m.cell, region))
           figures += "- `" + id + "`: not run in this run (no held-out point judged there), `" + item->text() +
                      "` is left out (reports/unmet.md)\n";
         continue;
@@ -227,7 +218,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
       ReportFigure fig{id, 100 * w.worst(), "%", "<=", 100 * kTolerance, true};
       // A switching point the model gives no value for is a miss of its own, counted (not a number in the figure above).
       ReportFigure none{id + "-no-value", double(w.missing), "points", "<=", 0, true};
-      if (const LeftOutItem* item = leftOut.vtModel(m.cell, regionVdd[region])) {
+      if (const LeftOutItem* item = leftOut.vtModelRegion(m.cell, region)) {
         figures += leftOutFigure(fig, *item);
         if (w.missing) figures += leftOutFigure(none, *item);
         continue;

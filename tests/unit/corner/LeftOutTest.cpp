@@ -77,6 +77,8 @@ TEST(LeftOut, VtModelRegionEdges) {
   EXPECT_NE(l.vtModel("lpflow_inputiso0p_1", 1.0), nullptr);
   EXPECT_EQ(l.vtModel("lpflow_inputiso0p_1", 1.001), nullptr);
   EXPECT_EQ(l.vtModel("lpflow_inputiso1n_1", 0.8), nullptr);
+  EXPECT_NE(l.vtModelRegion("lpflow_inputiso0p_1", "0p5-1p0v"), nullptr);
+  EXPECT_EQ(l.vtModelRegion("lpflow_inputiso0p_1", "below-0p5v"), nullptr);
   EXPECT_EQ(vtRegion(0.4999), "below-0p5v");
   EXPECT_EQ(vtRegion(1.0001), "above-1p0v");
 }
