@@ -3,12 +3,14 @@
 #   make vt-data        per cell of VT_CELLS: the probe (one ngspice session per fit
 #                       temperature: where the cell switches, how fast), the plan
 #                       (`joulescale vt-plan`), then one session per switching fit point
-#   make vt-model       the fit, every design against direct runs at the plan's held-out
-#                       points, reports/vt-model.md (exit 3 while a (cell, VDD region)
-#                       that is not left out misses its 5 % gate; reports/unmet.md's
-#                       Left out table names those that are)
-#   make vt-model-lib   a Liberty from the model at VT_LIB_VDD, VT_LIB_TEMP (not a fit
-#                       point), read by OpenSTA, then `joulescale direct` on it; refused
+#   make vt-model       the fit; every design against direct runs at the plan's selection
+#                       points, which choose each cell's design; that design against
+#                       direct runs at the held-out points, which choose nothing;
+#                       reports/vt-model.md (exit 3 while a (cell, VDD region) that is
+#                       not left out misses its 5 % gate; reports/unmet.md's Left out
+#                       table names those that are)
+#   make vt-model-lib   a Liberty from the model at VT_LIB_VDD, VT_LIB_TEMP (by default a
+#                       held-out point), read by OpenSTA, then `joulescale direct` on it; refused
 #                       (JS-3660, exit 1, no file) where the cell's model is left out
 #                       in VT_LIB_VDD's region
 #
@@ -23,8 +25,8 @@ VT_REPORT ?= reports/vt-model.md
 VT_CHECK ?=
 # More `joulescale vt-model` flags (e.g. --no-inversion --points 2 for CI's sample).
 VT_FLAGS ?=
-VT_LIB_VDD ?= 0.875
-VT_LIB_TEMP ?= 50
+VT_LIB_VDD ?= 0.725
+VT_LIB_TEMP ?= 70
 VT_LIB_CELL ?= lpflow_clkinvkapwr_2
 VT_LIB = $(VT_OUT)/lib/sky130_fd_sc_hd__$(VT_LIB_CELL)__vt_$(VT_LIB_VDD)V_$(VT_LIB_TEMP)C.lib
 

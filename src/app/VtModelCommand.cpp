@@ -1,7 +1,8 @@
 // joulescale vt-model: the voltage-temperature model of issue 22 (docs/vt-model.md).
-// Fits each cell's model from its plan's fit points (make vt-data), writes
-// OUT/<cell>.vtm, checks every design against direct runs at the plan's
-// held-out points and writes the report.
+// Fits each cell's model from its plan's fit points (make vt-data), chooses
+// its design on direct runs at the plan's selection points, writes
+// OUT/<cell>.vtm, judges that design against direct runs at the held-out
+// points (which choose nothing) and writes the report.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -44,17 +45,22 @@ const char* kHelp =
     "DIR/<cell>/points/<tag>/<cell>.csv and DIR/<cell>/slew-reference.csv (make vt-data),\n"
     "and the device sweeps (`joulescale device`, cached), and writes OUT/<cell>.vtm.\n"
     "--reuse reads OUT/<cell>.vtm instead of fitting.  Then, unless --fit-only: direct\n"
-    "runs (one ngspice process per point, no loop) at every held-out point of the plan\n"
-    "(or only --check V:T,...), N off-grid (slew, load) points per input edge of every\n"
-    "arc (default 3), each design of the model judged against them; OUT/<cell>.heldout.csv\n"
-    "and the report; then, unless --no-inversion, the inversion voltage of every arc\n"
-    "and table from the kept design against direct bisection (docs/vt-model.md).\n"
+    "runs (one ngspice process per point, no loop) at every selection point of the\n"
+    "plan, N off-grid (slew, load) points per input edge of every arc (default 3);\n"
+    "each design is judged against them and the cell's design is chosen there (the\n"
+    "fewest VDD regions over 5 %, then the smallest worst error) and written into\n"
+    "OUT/<cell>.vtm (OUT/<cell>.selection.csv).  Then the same at every held-out point\n"
+    "(or only --check V:T,...), the test set, which judges the chosen design and\n"
+    "chooses nothing (OUT/<cell>.heldout.csv), and the report; then, unless\n"
+    "--no-inversion, the inversion voltage of every arc and table from the chosen\n"
+    "design against direct bisection (docs/vt-model.md).\n"
     "A (cell, VDD region) that the Left out table of --left-out FILE (default\n"
     "reports/unmet.md) names as `vt-model CELL REGION` is still fitted and checked;\n"
     "its figure is reported as a Left out line and judges nothing, and its inversion\n"
     "rows (a crossing in that region) are not judged.  Exit 3 when a written (cell,\n"
-    "region) misses the 5 % bound or has a point without a value, a judged inversion\n"
-    "row disagrees, or a direct run failed.\n";
+    "region) misses the 5 % bound, has a point without a value or (in a region with\n"
+    "a fit VDD) no judged held-out point, a judged inversion row disagrees, or a\n"
+    "direct run failed.\n";
 
 std::vector<double> numberList(CommandLine& cl, const std::string& v) {
   std::vector<double> out;
@@ -197,6 +203,22 @@ int runVtModel(int argc, char** argv) {
                 run.model.chains.size(), run.model.parameterCount(), run.model.stageFit.rms, modelPath.c_str());
     if (!fitOnly) {
       CellModel cm = CellModelFile::parse(run.model.cellModelText, cell);
+      // The selection points choose the design; the held-out points, run
+      // after the choice, judge it and choose nothing.
+      t0 = std::chrono::steady_clock::now();
+      run.selection = heldOut.check(run.model, cm, plan.selectPoints(), perArc);
+      run.selectSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      writeFileAtomic(out + "/" + cell + ".selection.csv", VtModelReport::heldOutCsv(run.selection));
+      run.model.design = VtModelReport::chooseDesign(run.selection);
+      if (!run.model.design)
+        throw FlowError(3587, cell, "no selection point of " + planPath + " switched: no design can be chosen");
+      run.model.selectVdds = plan.selectVdds;
+      run.model.selectTemps = plan.selectTemps;
+      run.model.heldOutVdds = plan.heldOutVdds;
+      run.model.heldOutTemps = plan.heldOutTemps;
+      writeFileAtomic(modelPath, VtModelFile::toText(run.model));
+      std::printf("[vt-model] %s: design %s (chosen on %zu selection runs)\n", cell.c_str(),
+                  designName(*run.model.design), run.selection.size());
       t0 = std::chrono::steady_clock::now();
       run.checks = heldOut.check(run.model, cm, points, perArc);
       run.checkSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -206,11 +228,10 @@ int runVtModel(int argc, char** argv) {
   }
   if (fitOnly) return 0;
   if (inversion) {
-    VtDesign kept = VtModelReport::best(runs);
     for (auto& run : runs) {
       auto t0 = std::chrono::steady_clock::now();
       CellModel cm = CellModelFile::parse(run.model.cellModelText, run.model.cell);
-      run.inversion = heldOut.inversion(run.model, cm, kept, VtModelReport::kInversionStep);
+      run.inversion = heldOut.inversion(run.model, cm, *run.model.design, VtModelReport::kInversionStep);
       run.inversionSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
     }
   }

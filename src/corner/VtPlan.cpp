@@ -29,25 +29,32 @@ void ascending(const std::vector<double>& v, const std::string& key, const std::
     if (!(v[i] > v[i - 1])) throw FlowError(3551, where, key + " must ascend: " + joinNumbers(v));
 }
 
+bool has(const std::vector<double>& v, double x) {
+  return std::any_of(v.begin(), v.end(), [&](double f) { return std::fabs(f - x) < 1e-9; });
+}
+
 // Strictly between two values of `fit`, never on one.
 void between(const std::vector<double>& held, const std::vector<double>& fit, const std::string& what,
              const std::string& where) {
   for (double h : held) {
-    bool onFit = std::any_of(fit.begin(), fit.end(), [&](double f) { return std::fabs(f - h) < 1e-9; });
+    bool onFit = has(fit, h);
     if (onFit || fit.empty() || h < fit.front() || h > fit.back())
-      throw FlowError(3533, where, "held-out " + what + " " + formatDouble(h) +
-                                       (onFit ? " is a fit value" : " lies outside the fit values"));
+      throw FlowError(3533, where, what + " " + formatDouble(h) + (onFit ? " is a fit value" : " lies outside the fit values"));
   }
+}
+
+std::vector<std::pair<double, double>> product(const std::vector<double>& vdds, const std::vector<double>& temps) {
+  std::vector<std::pair<double, double>> out;
+  for (double v : vdds)
+    for (double t : temps) out.push_back({v, t});
+  return out;
 }
 
 }  // namespace
 
-std::vector<std::pair<double, double>> VtPlan::heldOutPoints() const {
-  std::vector<std::pair<double, double>> out;
-  for (double v : heldOutVdds)
-    for (double t : heldOutTemps) out.push_back({v, t});
-  return out;
-}
+std::vector<std::pair<double, double>> VtPlan::selectPoints() const { return product(selectVdds, selectTemps); }
+
+std::vector<std::pair<double, double>> VtPlan::heldOutPoints() const { return product(heldOutVdds, heldOutTemps); }
 
 Corner VtPlan::probeCorner(size_t kitSlews, size_t kitLoads) const {
   Corner c;
@@ -122,6 +129,8 @@ VtPlan VtPlanReader::parse(const std::string& text, const std::string& path) {
     else if (key == "kit_corner") p.kitCorner = value;
     else if (key == "fit_vdd") p.fitVdds = numbers(value, where);
     else if (key == "fit_temperature") p.fitTemps = numbers(value, where);
+    else if (key == "select_vdd") p.selectVdds = numbers(value, where);
+    else if (key == "select_temperature") p.selectTemps = numbers(value, where);
     else if (key == "held_out_vdd") p.heldOutVdds = numbers(value, where);
     else if (key == "held_out_temperature") p.heldOutTemps = numbers(value, where);
     else if (key == "procedures") {
@@ -144,18 +153,26 @@ VtPlan VtPlanReader::parse(const std::string& text, const std::string& path) {
       throw FlowError(3559, where, "unknown key '" + key + "'");
     }
   }
-  for (const char* k : {"name", "process", "kit_corner", "fit_vdd", "fit_temperature", "held_out_vdd",
-                        "held_out_temperature", "reference_vdd", "reference_temperature"})
+  for (const char* k : {"name", "process", "kit_corner", "fit_vdd", "fit_temperature", "select_vdd",
+                        "select_temperature", "held_out_vdd", "held_out_temperature", "reference_vdd",
+                        "reference_temperature"})
     if (!seen.count(k)) throw FlowError(3560, path, std::string("missing field '") + k + "'");
   ascending(p.fitVdds, "fit_vdd", lineOf["fit_vdd"]);
   ascending(p.fitTemps, "fit_temperature", lineOf["fit_temperature"]);
   for (double v : p.fitVdds)
     if (v <= 0 || v > 2.0) throw FlowError(3561, lineOf["fit_vdd"], "fit_vdd out of 0..2 V: " + formatDouble(v));
-  between(p.heldOutVdds, p.fitVdds, "VDD", lineOf["held_out_vdd"]);
-  between(p.heldOutTemps, p.fitTemps, "temperature", lineOf["held_out_temperature"]);
-  auto has = [](const std::vector<double>& v, double x) {
-    return std::any_of(v.begin(), v.end(), [&](double f) { return std::fabs(f - x) < 1e-9; });
-  };
+  between(p.selectVdds, p.fitVdds, "selection VDD", lineOf["select_vdd"]);
+  between(p.selectTemps, p.fitTemps, "selection temperature", lineOf["select_temperature"]);
+  between(p.heldOutVdds, p.fitVdds, "held-out VDD", lineOf["held_out_vdd"]);
+  between(p.heldOutTemps, p.fitTemps, "held-out temperature", lineOf["held_out_temperature"]);
+  // The test set chooses nothing: not one of its VDDs or temperatures is one the choice looked at.
+  for (double v : p.heldOutVdds)
+    if (has(p.selectVdds, v))
+      throw FlowError(3582, lineOf["held_out_vdd"], "held-out VDD " + formatDouble(v) + " is a selection VDD");
+  for (double t : p.heldOutTemps)
+    if (has(p.selectTemps, t))
+      throw FlowError(3583, lineOf["held_out_temperature"], "held-out temperature " + formatDouble(t) +
+                                                                " is a selection temperature");
   if (!has(p.fitVdds, p.referenceVdd) || !has(p.fitTemps, p.referenceTemp))
     throw FlowError(3562, lineOf["reference_vdd"], "the reference point must be a fit point");
   return p;

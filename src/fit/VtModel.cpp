@@ -45,6 +45,15 @@ const std::vector<VtDesign>& allDesigns() {
   return d;
 }
 
+bool designNamed(const std::string& name, VtDesign& design) {
+  for (VtDesign d : allDesigns())
+    if (name == designName(d)) {
+      design = d;
+      return true;
+    }
+  return false;
+}
+
 double VtCellModel::inverseTemperature(double tempC) { return -1000.0 / (tempC + 273.15); }
 
 std::string VtTable::key() const {
@@ -336,7 +345,9 @@ std::string VtModelFile::toText(const VtCellModel& m) {
   o << "# joulescale V/T model (docs/vt-model.md); written by joulescale vt-model\n";
   o << "cell\t" << m.cell << "\nplan\t" << m.plan << "\nkit_corner\t" << m.kitCorner << "\nprocess\t" << m.process << "\n";
   o << "fit_vdds\t" << nums(m.fitVdds) << "\nfit_temps\t" << nums(m.fitTemps) << "\n";
+  o << "select_vdds\t" << nums(m.selectVdds) << "\nselect_temps\t" << nums(m.selectTemps) << "\n";
   o << "held_out_vdds\t" << nums(m.heldOutVdds) << "\nheld_out_temps\t" << nums(m.heldOutTemps) << "\n";
+  if (m.design) o << "design\t" << designName(*m.design) << "\n";
   o << "kit_slews\t" << nums(m.kitSlews) << "\nkit_loads\t" << nums(m.kitLoads) << "\n";
   const Thresholds& t = m.th;
   o << "thresholds\t" << nums({t.inputRise, t.inputFall, t.outputRise, t.outputFall, t.slewLower, t.slewUpper, t.slewDerate}) << "\n";
@@ -408,7 +419,14 @@ VtCellModel VtModelFile::parse(const std::string& text, const std::string& where
     else if (key == "process") m.process = f[1];
     else if (key == "fit_vdds") m.fitVdds = numbers(f[1], at);
     else if (key == "fit_temps") m.fitTemps = numbers(f[1], at);
-    else if (key == "held_out_vdds") m.heldOutVdds = numbers(f[1], at);
+    else if (key == "select_vdds") m.selectVdds = numbers(f[1], at);
+    else if (key == "select_temps") m.selectTemps = numbers(f[1], at);
+    else if (key == "design") {
+      VtDesign d;
+      if (!designNamed(f[1], d))
+        throw FlowError(3584, at, "no design '" + f[1] + "' (stage, stage+correction, stage+correction+blend, interpolation)");
+      m.design = d;
+    } else if (key == "held_out_vdds") m.heldOutVdds = numbers(f[1], at);
     else if (key == "held_out_temps") m.heldOutTemps = numbers(f[1], at);
     else if (key == "kit_slews") m.kitSlews = numbers(f[1], at);
     else if (key == "kit_loads") m.kitLoads = numbers(f[1], at);

@@ -13,11 +13,14 @@
 // that relative axis (and clamped to it: beyond its ends the residual is
 // held, the simulation carries the ramp).
 //
-// Three designs are kept side by side (the report compares them on one
-// held-out set): the simulation alone, the simulation corrected, and the
-// table interpolation alone (the same splines over the measured values,
-// no physics).
+// Four designs are kept side by side: the simulation alone, the simulation
+// corrected, the correction blended with the tables between slew entries,
+// and the table interpolation alone (the same splines over the measured
+// values, no physics).  `joulescale vt-model` chooses one per cell on the
+// plan's selection points and records it in the model file; the held-out
+// points (the test set) judge that one and choose nothing.
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -33,9 +36,8 @@ enum class VtDesign { Stage, StageCorrected, StageBlended, Interpolated };
 // stage | stage+correction | stage+correction+blend | interpolation
 const char* designName(VtDesign d);
 const std::vector<VtDesign>& allDesigns();
-// The design the Liberty writer and the inversion use unless told otherwise
-// (the report's choice by its rule, reports/vt-model.md).
-constexpr VtDesign kKeptDesign = VtDesign::StageBlended;
+// The design of a name designName() gives; false for any other text.
+bool designNamed(const std::string& name, VtDesign& design);
 
 struct VtTable {
   std::string pin, relatedPin, timingType, timingSense, when, table;
@@ -68,8 +70,11 @@ struct VtPrediction {
 
 struct VtCellModel {
   std::string cell, plan, kitCorner, process = "tt";
-  std::vector<double> fitVdds, fitTemps, heldOutVdds, heldOutTemps;
+  std::vector<double> fitVdds, fitTemps, selectVdds, selectTemps, heldOutVdds, heldOutTemps;
   std::vector<double> kitSlews, kitLoads;   // the kit's index (slew x the scale at each point)
+  // The design chosen on the selection points (VtModelReport::chooseDesign);
+  // none in a model that `joulescale vt-model --fit-only` wrote: it writes no Liberty.
+  std::optional<VtDesign> design;
   Thresholds th;
   SlewReference slewRef;
   DeviceLaw nmos, pmos;                     // fitted to the tables
@@ -89,8 +94,7 @@ struct VtCellModel {
   // The fit point at (vdd, temp) (each within 1e-6 V or degC), or false when it is not one.
   bool fitPointAt(double vdd, double temp, size_t& point) const;
   const VtTable* find(const std::string& relatedPin, const std::string& pin, const std::string& table) const;
-  VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load,
-                       VtDesign design = kKeptDesign) const;
+  VtPrediction predict(const VtTable& t, double vdd, double temp, double slew, double load, VtDesign design) const;
   // Delay and transition of one edge together (many queries at one (VDD, T): VtEdgeModel).
   void predictEdge(const VtTable& delay, double vdd, double temp, double slew, double load, VtDesign design,
                    VtPrediction& d, VtPrediction& tr) const;

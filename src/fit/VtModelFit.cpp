@@ -110,6 +110,8 @@ VtCellModel VtModelFit::fit(const VtFitInput& in, unsigned jobs, const std::func
   m.process = in.plan.process;
   m.fitVdds = in.plan.fitVdds;
   m.fitTemps = in.plan.fitTemps;
+  m.selectVdds = in.plan.selectVdds;
+  m.selectTemps = in.plan.selectTemps;
   m.heldOutVdds = in.plan.heldOutVdds;
   m.heldOutTemps = in.plan.heldOutTemps;
   m.kitSlews = in.kitSlews;

@@ -19,6 +19,10 @@ VtModelLibertyText VtModelLiberty::write(const VtCellModel& m, double vdd, doubl
   if (const LeftOutItem* item = leftOut.vtModel(m.cell, vdd))
     throw FlowError(3660, m.cell + " at " + formatDouble(vdd) + " V",
                     "left out, not written: " + item->describe());
+  if (!m.design)
+    throw FlowError(3585, source, "no design chosen: `joulescale vt-model` chooses it on the plan's selection points "
+                                  "(a --fit-only model has none)");
+  const VtDesign design = *m.design;
   CellModel cell = CellModelFile::parse(m.cellModelText, source);
   Corner corner;
   char name[64];
@@ -66,7 +70,7 @@ VtModelLibertyText VtModelLiberty::write(const VtCellModel& m, double vdd, doubl
     for (double s : grid.slews)
       for (double l : grid.loads) {
         VtPrediction d, tr;
-        edge.predict(s, l, kKeptDesign, d, tr);
+        edge.predict(s, l, design, d, tr);
         for (const VtTable* t : {&delay, &trans}) {
           const VtPrediction& p = t == &delay ? d : tr;
           if (!p.ok || (t == &trans && !(p.value > 0)))

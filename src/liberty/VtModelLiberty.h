@@ -26,8 +26,9 @@ public:
   // interpolation on the 7 x 7 put clkinvkapwr_2's transitions 6 % off direct
   // runs at 0.875 V, 50 C where the model itself was within 3.6 %.
   static constexpr int kRefine = 2;
-  // FlowError 3660 when `leftOut` names the cell's model in vdd's region,
-  // 3521 where the model gives no value at an index point, 3522 where no
+  // The model's own design (chosen on its selection points).  FlowError 3660
+  // when `leftOut` names the cell's model in vdd's region, 3585 when the
+  // model has no design chosen, 3521 where the model gives no value at an index point, 3522 where no
   // measured point reaches a side quantity; `source` names the model file.
   static VtModelLibertyText write(const VtCellModel& m, double vdd, double temp, const std::string& source,
                                   const LeftOutList& leftOut);

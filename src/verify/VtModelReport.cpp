@@ -5,7 +5,9 @@
 #include <map>
 #include <sstream>
 
+#include "cell/CellName.h"
 #include "device/DeviceStudy.h"
+#include "util/Error.h"
 #include "util/FileUtil.h"
 #include "util/ReportFigure.h"
 
@@ -100,44 +102,47 @@ std::string VtModelReport::heldOutCsv(const std::vector<VtCheckPoint>& checks) {
   return s;
 }
 
-VtDesign VtModelReport::best(const std::vector<VtCellRun>& runs) {
-  // Fewest (cell, region) pairs over the bar first (the bar is per region),
-  // then the smallest worst error; a point without a value counts as over.
-  VtDesign bestDesign = VtDesign::StageCorrected;
+std::optional<VtDesign> VtModelReport::chooseDesign(const std::vector<VtCheckPoint>& selection) {
+  std::optional<VtDesign> chosen;
   std::pair<size_t, double> bestScore{~size_t(0), 0};
   for (VtDesign d : allDesigns()) {
     std::pair<size_t, double> score{0, 0};
-    for (const auto& r : runs)
-      for (const auto& region : vtRegions()) {
-        VtWorst w;
-        for (const auto& c : r.checks)
-          if (c.region == region) w.add(c, size_t(d));
-        // A point without a value counts as a miss of its region.
-        if (w.missing || w.worst() > kTolerance) ++score.first;
-        score.second = std::max(score.second, w.worst());
-      }
-    if (score < bestScore) bestScore = score, bestDesign = d;
+    size_t seen = 0;
+    for (const auto& region : vtRegions()) {
+      VtWorst w;
+      for (const auto& c : selection)
+        if (c.region == region) w.add(c, size_t(d));
+      seen += w.judged + w.small + w.missing;
+      if (w.missing || w.worst() > kTolerance) ++score.first;
+      score.second = std::max(score.second, w.worst());
+    }
+    if (!seen) continue;
+    if (score < bestScore) bestScore = score, chosen = d;
   }
-  return bestDesign;
+  return chosen;
 }
 
 std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::string& command, const VtPlan& plan,
                                  const std::string& outDir, const std::vector<std::pair<double, double>>& points,
                                  int perArc, const LeftOutList& leftOut, bool& allPass) {
+  for (const auto& r : runs)
+    if (!r.model.design) throw FlowError(3586, r.model.cell, "no design chosen for the report (its selection points)");
   std::ostringstream o;
-  const VtDesign kept = best(runs);
   o << "# Voltage-temperature model (issue 22)\n\n"
     << "Regenerate with `make vt-model` (runs `" << command << "`). The model and its equations by number: "
-    << "`docs/vt-model.md`. Model files: `" << outDir << "/<cell>.vtm`; every held-out point with every design's "
-    << "values: `" << outDir << "/<cell>.heldout.csv`.\n\n";
-  o << "## The fit and the held-out points (fixed before the fit)\n\n"
+    << "`docs/vt-model.md`. Model files: `" << outDir << "/<cell>.vtm`; every selection point with every design's "
+    << "values: `" << outDir << "/<cell>.selection.csv`; every held-out point: `" << outDir << "/<cell>.heldout.csv`.\n\n";
+  o << "## The fit, the selection points and the held-out points\n\n"
     << "Plan `" << plan.sourcePath << "`: fit VDDs " << joinNums(plan.fitVdds, "%.2f") << " V at "
     << joinNums(plan.fitTemps, "%g") << " C, each where the cell switches (the probe), the kit's 7 x 7 index "
-    << "scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: "
-    << joinNums(plan.heldOutVdds, "%.3f") << " V x " << joinNums(plan.heldOutTemps, "%g") << " C. Checked here: "
-    << points.size() << " (VDD, T) points, " << perArc << " off-grid (slew, load) points per input edge of every arc "
-    << "(log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice "
-    << "process, `.temp`, fixed supplies, no loop).\n\n";
+    << "scaled per point by the cell's own edge there. **Selection points**, never simulated in the fit's sessions, "
+    << "choose each cell's design (below): " << joinNums(plan.selectVdds, "%.3f") << " V x "
+    << joinNums(plan.selectTemps, "%g") << " C. **Held out** (the test set), never simulated in the fit's sessions "
+    << "and choosing nothing (none of their VDDs or temperatures is a selection one): "
+    << joinNums(plan.heldOutVdds, "%.3f") << " V x " << joinNums(plan.heldOutTemps, "%g") << " C; checked here: "
+    << points.size() << " (VDD, T) points. At both, " << perArc << " off-grid (slew, load) points per input edge "
+    << "of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one "
+    << "ngspice process, `.temp`, fixed supplies, no loop).\n\n";
   o << "Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, "
     << formatNumber("%g", VtHeldOut::kRampShare) << " x input slew, but at most "
     << formatNumber("%g", VtHeldOut::kWiderBoundCap) << " x |direct|: a wider bound for a class is at most twice the "
@@ -145,34 +150,56 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     << "A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of "
     << "itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), "
     << "3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, "
-    << "clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point "
+    << "clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A point "
     << "whose direct run does not switch is counted and listed, never given a value.\n\n";
-  o << "## Designs compared on the same held-out points\n\n"
-    << "- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).\n"
+  o << "## Designs compared on the selection points\n\n"
+    << "- **stage**: the simulated chain alone (the device law of \"β-ratio modulation for UDVS\", Eq. 1 "
+       "and Eq. 9; fitted numbers only).\n"
     << "- **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).\n"
     << "- **stage+correction+blend**: the same, except between two slew entries where the residual moves across the "
        "interval as much as the corrected value does (the chain's shape there is not the cell's): there the corrected "
        "table at the query's (VDD, T) is interpolated over the index instead, in proportion (transitions; M3b of "
        "docs/vt-model.md).\n"
     << "- **interpolation**: the same splines over the measured values, no physics (a delay as a share of its "
-       "own transition).\n\nVariants tried before these, with what they measured: `docs/vt-model.md`, \"Tried and dropped\".\n\n";
+       "own transition).\n\nEach cell keeps the design with the fewest VDD regions over 5 % on its own selection "
+       "points, then the smallest worst error (`VtModelReport::chooseDesign`); the choice is written into its model "
+       "file, and the Liberty from the model and the inversion use it. Variants tried before these, with what they "
+       "measured: `docs/vt-model.md`, \"Tried and dropped\".\n\n";
   o << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
        "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
        "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  auto designRow = [&](const std::string& cell, VtDesign d, bool kept, const std::string& region, const VtWorst& w) {
+    o << "| " << cell << " | " << designName(d) << (kept ? " (kept)" : "") << " | " << region << " | " << w.judged
+      << " | " << pct(w.delay) << " | " << pct(w.strictDelay) << " | " << pct(w.transition) << " | "
+      << (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") << " | "
+      << w.rampJudged << " | " << w.uncorrected << " | " << w.interpolated << " | " << w.missing << " |\n";
+  };
   for (const auto& r : runs)
     for (VtDesign d : allDesigns())
       for (const auto& region : vtRegions()) {
         VtWorst w;
-        for (const auto& c : r.checks)
+        for (const auto& c : r.selection)
           if (c.region == region) w.add(c, size_t(d));
         if (!w.judged && !w.small && !w.missing) continue;
-        o << "| " << r.model.cell << " | " << designName(d) << (d == kept ? " (kept)" : "") << " | " << region << " | "
-          << w.judged << " | " << pct(w.delay) << " | " << pct(w.strictDelay) << " | " << pct(w.transition) << " | "
-          << (w.small ? formatNumber("%.2f ps", w.smallAbs * 1e12) + " (" + std::to_string(w.small) + ")" : "-") << " | "
-          << w.rampJudged << " | " << w.uncorrected << " | " << w.interpolated << " | " << w.missing << " |\n";
+        designRow(r.model.cell, d, r.model.design == d, region, w);
       }
-  o << "\nKept: **" << designName(kept) << "** (the fewest cell and region pairs over 5 %, then the smallest worst "
-       "error; one design for every cell).\n\n";
+  o << "\nKept per cell:";
+  for (const auto& r : runs)
+    o << (&r == &runs.front() ? " " : "; ") << shortCellName(r.model.cell) << " **" << designName(r.model.design.value())
+      << "**";
+  o << ".\n\n## The kept design on the held-out points (the gates)\n\n"
+    << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
+       "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
+       "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& r : runs)
+    for (const auto& region : vtRegions()) {
+      VtWorst w;
+      for (const auto& c : r.checks)
+        if (c.region == region) w.add(c, size_t(r.model.design.value()));
+      if (!w.judged && !w.small && !w.missing) continue;
+      designRow(r.model.cell, r.model.design.value(), true, region, w);
+    }
+  o << "\n";
 
   std::string figures, detail;
   allPass = true;
@@ -202,16 +229,24 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
         ++failed;
         failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
       }
-      byRegion[c.region].add(c, size_t(kept));
+      byRegion[c.region].add(c, size_t(m.design.value()));
     }
     // A direct run that failed is a check that did not run: the command fails.
     if (failed) allPass = false;
     for (const auto& region : vtRegions()) {
       const std::string id = "vt-heldout-" + figureName(m.cell) + "-" + region;
-      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].missing)) {
-        if (const LeftOutItem* item = leftOut.vtModelRegion(m.cell, region))
+      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].small && !byRegion[region].missing)) {
+        if (const LeftOutItem* item = leftOut.vtModelRegion(m.cell, region)) {
           figures += "- `" + id + "`: not run in this run (no held-out point judged there), `" + item->text() +
                      "` is left out (reports/unmet.md)\n";
+          continue;
+        }
+        // A region the model is written for (a fit VDD in it) with no judged
+        // held-out point is a gate that did not run: it fails.
+        if (std::any_of(m.fitVdds.begin(), m.fitVdds.end(), [&](double v) { return vtRegion(v) == region; })) {
+          figures += ReportFigure{id + "-judged", 0, "points", ">=", 1, true}.line();
+          allPass = false;
+        }
         continue;
       }
       const VtWorst& w = byRegion[region];
@@ -231,6 +266,8 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
       }
     }
     detail += "## " + m.cell + "\n\n";
+    detail += "Selection: " + std::to_string(r.selection.size()) + " direct runs (" +
+              formatNumber("%.0f s", r.selectSeconds) + "), kept **" + designName(m.design.value()) + "**. ";
     detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
               "); " + std::to_string(noSwitch) + " did not switch (no value, not judged), " + std::to_string(failed) +
               " failed.\n\n";
@@ -299,7 +336,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
   if (!anyInversion)
     detail += "Inversion voltages: not computed in this run (`--no-inversion`).\n\n";
   if (anyInversion) {
-    detail += "## Inversion voltages (" + std::string(designName(kept)) + " against direct bisection)\n\n"
+    detail += "## Inversion voltages (each cell's kept design against direct bisection)\n\n"
               "Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the "
               "same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. "
               "Direct: one-point runs at " + joinNums(VtHeldOut::directScan(), "%.2f") + " V (no crossing below: every "

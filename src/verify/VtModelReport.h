@@ -1,7 +1,10 @@
-// reports/vt-model.md and the held-out CSV of `joulescale vt-model`: every
-// design of the model against the same held-out direct runs, the kept
-// design's figures per cell and VDD region, and how the model was fitted.
+// reports/vt-model.md and the CSVs of `joulescale vt-model`: every design of
+// a cell's model against direct runs at the plan's selection points, which
+// choose the cell's design; that design alone against direct runs at the
+// held-out points (the test set, which chooses nothing), per cell and VDD
+// region; and how the model was fitted.
 #pragma once
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -14,10 +17,11 @@
 namespace js {
 
 struct VtCellRun {
-  VtCellModel model;
-  std::vector<VtCheckPoint> checks;
+  VtCellModel model;                      // model.design: chosen on `selection`
+  std::vector<VtCheckPoint> selection;    // at the plan's selection points: choose the design
+  std::vector<VtCheckPoint> checks;       // at the held-out points: judge it
   std::vector<VtInversionRow> inversion;
-  double fitSeconds = 0, checkSeconds = 0, inversionSeconds = 0;
+  double fitSeconds = 0, selectSeconds = 0, checkSeconds = 0, inversionSeconds = 0;
 };
 
 // The worst errors of one design over a set of held-out points: the largest
@@ -35,9 +39,13 @@ public:
   static constexpr double kTolerance = 0.05;   // the mission's 5 % against direct runs
   static constexpr double kInversionStep = 0.025;   // V: the datasheet sweep's step, the inversion bar
   static std::string heldOutCsv(const std::vector<VtCheckPoint>& checks);
-  // The design with the smallest worst error over every cell and region.
-  static VtDesign best(const std::vector<VtCellRun>& runs);
-  // The report.  Each (cell, region) held-out figure is a gate (bound 5 %,
+  // A cell's design from its selection points: the fewest VDD regions over
+  // 5 % (a point without a value counts as over), then the smallest worst
+  // error; on a tie the earlier of allDesigns().  None when no selection
+  // point switched.
+  static std::optional<VtDesign> chooseDesign(const std::vector<VtCheckPoint>& selection);
+  // The report.  Each (cell, region) held-out figure of the cell's own
+  // design (model.design, required) is a gate (bound 5 %,
   // and no point without a value) unless reports/unmet.md's Left out table
   // names `vt-model CELL REGION`: then it is still measured and printed as a
   // Left out line, and decides nothing.  The inversion rows are a gate per

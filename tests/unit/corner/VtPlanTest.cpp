@@ -3,8 +3,10 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <map>
 
 #include "../TestSupport.h"
+#include "corner/LeftOut.h"
 #include "corner/VtPlan.h"
 #include "fit/SlewReference.h"
 #include "util/Error.h"
@@ -14,16 +16,28 @@ namespace {
 
 const char* kPlan =
     "name = p\nprocess = tt\nkit_corner = tt_025C_1v80\nfit_vdd = 0.5 0.6 1.8\nfit_temperature = -40 25 125\n"
+    "select_vdd = 0.7\nselect_temperature = 100\n"
     "held_out_vdd = 0.55\nheld_out_temperature = 50\nreference_vdd = 1.8\nreference_temperature = 25\n";
 
 TEST(VtPlan, ReadsTheLabPlanAndItsHeldOutPoints) {
   VtPlan p = VtPlanReader::read(test::sourceDir() + "/corners/lab-vt.plan");
-  // The issue's five fit temperatures, and -30 and -10 C about the held-out
-  // -20 C (docs/vt-model.md, "Two more cold fit temperatures").
+  // The issue's five fit temperatures, and -30 and -10 C about the selection
+  // point -20 C (docs/vt-model.md, "Two more cold fit temperatures").
   EXPECT_EQ(p.fitTemps, (std::vector<double>{-40, -30, -10, 0, 25, 85, 125}));
-  EXPECT_EQ(p.heldOutTemps, (std::vector<double>{-20, 50, 100}));
+  EXPECT_EQ(p.selectTemps, (std::vector<double>{-20, 50, 100}));
+  EXPECT_EQ(p.selectPoints().size(), 18u);
+  // The test set (issue 45): two VDDs in each region, four temperatures, none a selection value.
+  EXPECT_EQ(p.heldOutVdds, (std::vector<double>{0.325, 0.475, 0.725, 0.975, 1.275, 1.75}));
+  EXPECT_EQ(p.heldOutTemps, (std::vector<double>{-35, 10, 70, 115}));
   EXPECT_EQ(p.heldOutPoints().size(), p.heldOutVdds.size() * p.heldOutTemps.size());
-  EXPECT_EQ(p.heldOutPoints().size(), 18u);
+  EXPECT_EQ(p.heldOutPoints().size(), 24u);
+  std::map<std::string, int> regions;
+  for (double v : p.heldOutVdds) ++regions[vtRegion(v)];
+  EXPECT_EQ(regions, (std::map<std::string, int>{{"below-0p5v", 2}, {"0p5-1p0v", 2}, {"above-1p0v", 2}}));
+  for (double v : p.heldOutVdds)
+    for (double s : p.selectVdds) EXPECT_NE(v, s);
+  for (double t : p.heldOutTemps)
+    for (double s : p.selectTemps) EXPECT_NE(t, s);
   // Below 1 V the fit VDDs are 0.05 V apart or closer (the issue's bar).
   for (size_t i = 1; i < p.fitVdds.size(); ++i) {
     if (p.fitVdds[i] <= 1.0 + 1e-9) {
@@ -46,6 +60,22 @@ TEST(VtPlan, AHeldOutValueOnOrOutsideTheFitValuesIsRefused) {
     text.replace(text.find(from), from.size(), to);
     EXPECT_THROW(VtPlanReader::parse(text, "bad.plan"), FlowError) << to;
   };
+  auto refusedWith = [](std::string text, const std::string& from, const std::string& to, int code) {
+    text.replace(text.find(from), from.size(), to);
+    try {
+      VtPlanReader::parse(text, "bad.plan");
+      ADD_FAILURE() << to << ": expected JS-" << code;
+    } catch (const FlowError& e) {
+      EXPECT_EQ(e.code(), code) << to << ": " << e.line();
+      EXPECT_NE(e.line().find("bad.plan:"), std::string::npos) << e.line();
+    }
+  };
+  // The test set chooses nothing: a held-out VDD or temperature that is a selection one is refused.
+  refusedWith(kPlan, "held_out_vdd = 0.55", "held_out_vdd = 0.55 0.7", 3582);
+  refusedWith(kPlan, "held_out_temperature = 50", "held_out_temperature = 50 100", 3583);
+  refusedWith(kPlan, "select_vdd = 0.7", "select_vdd = 0.6", 3533);                 // a fit VDD
+  refusedWith(kPlan, "select_temperature = 100", "select_temperature = 130", 3533);   // above every fit temperature
+  refusedWith(kPlan, "select_vdd = 0.7\n", "", 3560);                                 // no selection points
   refused(kPlan, "held_out_vdd = 0.55", "held_out_vdd = 0.6");          // a fit VDD
   refused(kPlan, "held_out_vdd = 0.55", "held_out_vdd = 1.9");          // above every fit VDD
   refused(kPlan, "held_out_temperature = 50", "held_out_temperature = 25");

@@ -33,8 +33,11 @@ VtCellModel syntheticInverter(std::vector<double> fitVdds = {0.8, 0.9, 1.0, 1.1}
   m.kitCorner = "tt_025C_1v80";
   m.fitVdds = fitVdds;
   m.fitTemps = {0, 25, 85};
+  m.selectVdds = {0.95};
+  m.selectTemps = {40};
   m.heldOutVdds = {0.85};
   m.heldOutTemps = {50};
+  m.design = VtDesign::StageBlended;
   // 7 x 7, as the kit's templates (the Liberty writer takes its templates from the kit header).
   m.kitSlews = {1e-11, 2.3e-11, 5e-11, 1.2e-10, 3e-10, 7e-10, 1.5e-9};
   m.kitLoads = {5e-16, 1.2e-15, 3e-15, 7e-15, 1.6e-14, 3.5e-14, 8e-14};
@@ -201,11 +204,36 @@ TEST(VtModel, TheModelFileReadsBackTheSamePredictions) {
   VtCellModel back = VtModelFile::read(path);
   ASSERT_EQ(back.tables.size(), m.tables.size());
   for (size_t t = 0; t < m.tables.size(); ++t) {
-    VtPrediction a = m.predict(m.tables[t], 0.87, 40, 3e-9, 5e-15), b = back.predict(back.tables[t], 0.87, 40, 3e-9, 5e-15);
+    VtPrediction a = m.predict(m.tables[t], 0.87, 40, 3e-9, 5e-15, *m.design),
+                 b = back.predict(back.tables[t], 0.87, 40, 3e-9, 5e-15, *back.design);
     ASSERT_TRUE(a.ok && b.ok);
     EXPECT_NEAR(b.value, a.value, 1e-6 * std::fabs(a.value)) << m.tables[t].key();
   }
   EXPECT_THROW(VtModelFile::parse("cell\tx\nbogus\t1\n", "bad.vtm"), FlowError);
+  // The chosen design and the points that chose it read back; every design's name does.
+  EXPECT_EQ(back.selectVdds, m.selectVdds);
+  EXPECT_EQ(back.selectTemps, m.selectTemps);
+  for (VtDesign d : allDesigns()) {
+    VtCellModel other = m;
+    other.design = d;
+    EXPECT_EQ(VtModelFile::parse(VtModelFile::toText(other), "d.vtm").design, d) << designName(d);
+  }
+  // A model without a chosen design (vt-model --fit-only) reads back without one.
+  VtCellModel none = m;
+  none.design.reset();
+  EXPECT_FALSE(VtModelFile::parse(VtModelFile::toText(none), "none.vtm").design.has_value());
+  // An unknown design is an error with its number and line.
+  std::string text = VtModelFile::toText(m);
+  size_t at = text.find("design\tstage+correction+blend\n");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, std::string("design\tstage+correction+blend").size(), "design\tstage+blend");
+  try {
+    VtModelFile::parse(text, "bad.vtm");
+    ADD_FAILURE() << "expected JS-3584";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 3584);
+    EXPECT_NE(e.line().find("bad.vtm:"), std::string::npos) << e.line();
+  }
 }
 
 TEST(VtModel, TheModelFileKeepsEveryStageOfALongChain) {
@@ -271,7 +299,7 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
     const VtTable* mt = m.find("A", "Y", name);
     for (size_t i : {size_t(0), size_t(4), size_t(6)})
       for (size_t j : {size_t(0), size_t(3), size_t(6)}) {
-        VtPrediction p = m.predict(*mt, 0.85, 50, t->axes[0][i], t->axes[1][j]);
+        VtPrediction p = m.predict(*mt, 0.85, 50, t->axes[0][i], t->axes[1][j], *m.design);
         ASSERT_TRUE(p.ok);
         EXPECT_NEAR(t->value(i, j), p.value, 2e-3 * std::fabs(p.value) + 1e-15) << name << " " << i << "," << j;
       }
@@ -282,6 +310,46 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
   EXPECT_FALSE(m.extrapolated(0.9, 105));
   EXPECT_TRUE(m.extrapolated(0.9, 130));
   EXPECT_TRUE(m.extrapolated(0.5, 25));
+}
+
+// The Liberty is the model's chosen design: another design gives other
+// values, and a model with no design chosen (--fit-only) writes none.
+TEST(VtModel, LibertyIsTheChosenDesign) {
+  VtCellModel m = syntheticInverter();
+  std::string dir = std::string(JS_BINARY_DIR) + "/vt-model-design-test";
+  makeDirs(dir);
+  const VtTable* mt = m.find("A", "Y", "cell_fall");
+  ASSERT_NE(mt, nullptr);
+  for (VtDesign d : {VtDesign::Stage, VtDesign::StageBlended}) {
+    m.design = d;
+    writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
+    std::string out = dir + "/inv_" + std::to_string(int(d)) + ".lib";
+    ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out}), 0);
+    LibertyLibrary lib = LibertyLibrary::read(out);
+    const LibCell* cell = lib.cell(m.cell);
+    ASSERT_NE(cell, nullptr);
+    auto arcs = cell->delayArcs("Y");
+    ASSERT_EQ(arcs.size(), 1u);
+    const LibTable* t = arcs[0]->table("cell_fall");
+    ASSERT_NE(t, nullptr);
+    VtPrediction mine = m.predict(*mt, 0.85, 50, t->axes[0][3], t->axes[1][3], d);
+    VtPrediction other = m.predict(*mt, 0.85, 50, t->axes[0][3], t->axes[1][3],
+                                   d == VtDesign::Stage ? VtDesign::StageBlended : VtDesign::Stage);
+    ASSERT_TRUE(mine.ok && other.ok);
+    // The stage alone misses the synthetic correction (2 % of the transition): the two differ.
+    ASSERT_GT(std::fabs(mine.value - other.value), 0.01 * std::fabs(mine.value));
+    EXPECT_NEAR(t->value(3, 3), mine.value, 2e-3 * std::fabs(mine.value)) << designName(d);
+  }
+  m.design.reset();
+  writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
+  writeFileAtomic(dir + "/none.lib", "library (old) {}\n");
+  try {
+    test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", dir + "/none.lib"});
+    ADD_FAILURE() << "expected JS-3585";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 3585) << e.line();
+  }
+  EXPECT_FALSE(fileExists(dir + "/none.lib"));
 }
 
 // A (cell, VDD region) that reports/unmet.md leaves out gets no Liberty from

@@ -55,12 +55,25 @@ VtCheckPoint point(const std::string& cell, double vdd, double delayError, doubl
   return c;
 }
 
-// A cell with one point per region, each at `error` (transition), 0.5 % delay.
+// A cell with one point per region, each at `error` (transition), 0.5 % delay;
+// its model fitted across the three regions, its design chosen.
 VtCellRun cellRun(const std::string& cell, double error) {
   VtCellRun r;
   r.model.cell = cell;
+  r.model.fitVdds = {0.35, 0.4, 0.9, 1.0, 1.4, 1.5};
+  r.model.design = VtDesign::StageBlended;
   for (double v : kVdds) r.checks.push_back(point(cell, v, 0.005, error));
   return r;
+}
+
+// A point whose designs err by `errors` (transition, allDesigns() order), 0.1 % delay.
+VtCheckPoint pointByDesign(const std::string& cell, double vdd, const std::vector<double>& errors) {
+  VtCheckPoint c = point(cell, vdd, 0.001, 0);
+  for (size_t d = 0; d < errors.size(); ++d) {
+    c.designs[d].transitionError = errors[d];
+    c.designs[d].transition.value = 1e-9 * (1 + errors[d]);
+  }
+  return c;
 }
 
 LeftOutList listOf(const std::string& rows) {
@@ -124,9 +137,9 @@ TEST(VtGate, WorstOfDelayAndTransitionInBothOrders) {
   }
   // And through the report: the region's gate carries 18 % in either order.
   for (auto [delay, transition] : {std::pair<double, double>{0.01, 0.18}, {0.18, 0.01}}) {
-    VtCellRun r;
-    r.model.cell = kInv;
-    r.checks.push_back(point(kInv, 0.875, delay, transition));
+    VtCellRun r = cellRun(kInv, 0.01);
+    r.checks = {point(kInv, 0.875, delay, transition)};
+    r.model.fitVdds = {0.9, 1.0};
     Written w = report({r}, listOf(""));
     const ReportFigure* f = figure(w, "vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v");
     ASSERT_NE(f, nullptr) << w.text;
@@ -138,17 +151,19 @@ TEST(VtGate, WorstOfDelayAndTransitionInBothOrders) {
 
 // Just past the bound fails, just inside passes.
 TEST(VtGate, FivePercentBoundOnEachSide) {
+  // Each term of the verdict: the transition error, then the delay error.
+  for (bool onDelay : {false, true})
   for (auto [error, passes] : {std::pair<double, bool>{0.0501, false}, {0.0499, true}, {-0.0501, false}, {-0.0499, true}}) {
-    VtCellRun r;
-    r.model.cell = kIso;
-    r.checks.push_back(point(kIso, 0.375, 0.001, error));
+    VtCellRun r = cellRun(kIso, 0.01);
+    r.checks = {onDelay ? point(kIso, 0.375, error, 0.001) : point(kIso, 0.375, 0.001, error)};
+    r.model.fitVdds = {0.35, 0.4};
     Written w = report({r}, listOf(""));
     const ReportFigure* f = figure(w, "vt-heldout-lpflow-isobufsrc-4-below-0p5v");
     ASSERT_NE(f, nullptr) << w.text;
     EXPECT_TRUE(f->gate);
     EXPECT_NEAR(f->value, 100 * std::fabs(error), 1e-9);
-    EXPECT_EQ(f->met(), passes) << f->line();
-    EXPECT_EQ(w.allPass, passes) << error;
+    EXPECT_EQ(f->met(), passes) << f->line() << (onDelay ? " (delay)" : " (transition)");
+    EXPECT_EQ(w.allPass, passes) << error << (onDelay ? " (delay)" : " (transition)");
     EXPECT_NE(w.text.find(std::string("- Gate `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: ") +
                           (passes ? "4.99" : "5.01") + " % (bound <= 5 %)"),
               std::string::npos)
@@ -347,4 +362,95 @@ TEST(VtGate, RampShareBoundIsAtMostTwiceTheDelay) {
   // A 10.1 % miss of a tiny delay is past 5 % of the capped denominator; 9.9 % is inside.
   EXPECT_GT(0.101e-12 / VtHeldOut::judgedAgainst(1e-12, 1e-9), 0.05);
   EXPECT_LT(0.099e-12 / VtHeldOut::judgedAgainst(1e-12, 1e-9), 0.05);
+}
+
+// Issue 45: the selection points choose each cell's design; the held-out
+// points judge that design and choose nothing.  Designs in allDesigns()
+// order: stage, stage+correction, stage+correction+blend, interpolation.
+TEST(VtDesignChoice, TheSelectionPointsChooseAndTheHeldOutPointsDoNot) {
+  // On the selection points stage+correction is best (1 %), blend second (2 %);
+  // on the held-out points the order is the other way round.
+  const std::vector<double> select = {0.30, 0.01, 0.02, 0.06}, test = {0.30, 0.045, 0.01, 0.06};
+  for (bool swap : {false, true}) {
+    std::vector<double> sel = select, held = test;
+    if (swap) std::swap(sel[1], sel[2]), std::swap(held[1], held[2]);
+    VtCellRun r = cellRun(kInv, 0);
+    r.selection.clear();
+    r.checks.clear();
+    for (double v : kVdds) {
+      r.selection.push_back(pointByDesign(kInv, v, sel));
+      r.checks.push_back(pointByDesign(kInv, v, held));
+    }
+    const VtDesign expected = swap ? VtDesign::StageBlended : VtDesign::StageCorrected;
+    ASSERT_EQ(VtModelReport::chooseDesign(r.selection), expected) << swap;
+    // Fed the held-out points instead it would choose the other one: the two sets disagree.
+    EXPECT_NE(VtModelReport::chooseDesign(r.checks), expected) << swap;
+    r.model.design = VtModelReport::chooseDesign(r.selection);
+    Written w = report({r}, listOf(""));
+    const ReportFigure* f = figure(w, "vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v");
+    ASSERT_NE(f, nullptr) << w.text;
+    // The gate carries the chosen design's held-out error, not the best one's.
+    EXPECT_NEAR(f->value, 100 * (swap ? held[2] : held[1]), 1e-9) << swap;
+    EXPECT_NE(w.text.find(std::string("lpflow_clkinvkapwr_2 **") + designName(expected) + "**"), std::string::npos)
+        << w.text;
+  }
+}
+
+// The fewest regions over 5 % first, then the smallest worst error; in both
+// orders of the two designs compared.
+TEST(VtDesignChoice, FewestRegionsOverTheBoundThenTheSmallestWorst) {
+  // stage+correction: one region at 30 %, the others 1 %; blend: two regions at 6 %.
+  // One miss beats two, though its worst is larger.
+  for (bool swap : {false, true}) {
+    std::vector<VtCheckPoint> sel;
+    for (size_t k = 0; k < 3; ++k) {
+      std::vector<double> e = {0.5, k == 0 ? 0.30 : 0.01, k < 2 ? 0.06 : 0.01, 0.5};
+      if (swap) std::swap(e[1], e[2]);
+      sel.push_back(pointByDesign(kIso, kVdds[k], e));
+    }
+    EXPECT_EQ(VtModelReport::chooseDesign(sel), swap ? VtDesign::StageBlended : VtDesign::StageCorrected) << swap;
+  }
+  // No region over: the smaller worst wins, in both orders.
+  for (bool swap : {false, true}) {
+    std::vector<VtCheckPoint> sel;
+    for (size_t k = 0; k < 3; ++k) {
+      std::vector<double> e = {0.5, 0.031, 0.029, 0.5};
+      if (swap) std::swap(e[1], e[2]);
+      sel.push_back(pointByDesign(kIso, kVdds[k], e));
+    }
+    EXPECT_EQ(VtModelReport::chooseDesign(sel), swap ? VtDesign::StageCorrected : VtDesign::StageBlended) << swap;
+  }
+  // A point a design gives no value for is a miss of its region.
+  std::vector<VtCheckPoint> sel;
+  for (double v : kVdds) sel.push_back(pointByDesign(kIso, v, {0.5, 0.01, 0.02, 0.5}));
+  sel[1].designs[1].delay.ok = false;
+  EXPECT_EQ(VtModelReport::chooseDesign(sel), VtDesign::StageBlended);
+  // No selection point switched: nothing to choose on.
+  for (auto& c : sel) c.status = "no_switch";
+  EXPECT_FALSE(VtModelReport::chooseDesign(sel).has_value());
+  EXPECT_FALSE(VtModelReport::chooseDesign({}).has_value());
+}
+
+// A region with a fit VDD and no judged held-out point is a gate that did
+// not run: it fails.  A region without a fit VDD is not the model's.
+TEST(VtGate, ARegionOfTheModelWithoutAJudgedPointFails) {
+  VtCellRun r = cellRun(kNand, 0.01);
+  r.checks.erase(r.checks.begin());   // nothing below 0.5 V judged
+  Written w = report({r}, listOf(""));
+  EXPECT_FALSE(w.allPass);
+  EXPECT_EQ(missed(w), std::vector<std::string>{"vt-heldout-nand2-1-below-0p5v-judged"}) << w.text;
+  // Its held-out point there did not switch: still no judged point.
+  VtCheckPoint dead = point(kNand, 0.375, 0, 0);
+  dead.status = "no_switch";
+  r.checks.push_back(dead);
+  EXPECT_EQ(missed(report({r}, listOf(""))), std::vector<std::string>{"vt-heldout-nand2-1-below-0p5v-judged"});
+  // The model fitted from 0.5 V up: the region is not written, nothing to judge.
+  r.model.fitVdds = {0.9, 1.0, 1.4, 1.5};
+  Written above = report({r}, listOf(""));
+  EXPECT_TRUE(above.allPass) << above.text;
+  EXPECT_EQ(figure(above, "vt-heldout-nand2-1-below-0p5v-judged"), nullptr);
+  // A run without a chosen design is not reported.
+  r.model.design.reset();
+  bool pass = true;
+  EXPECT_THROW(VtModelReport::write({r}, "x", VtPlan{}, "out", {}, 1, listOf(""), pass), FlowError);
 }

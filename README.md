@@ -31,7 +31,7 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
                 arcs (SPICE)   leakage,      corner, cached (.csv, .cell)               (from the files,   ngspice runs
                                constraints   by hash                                      no ngspice)
  V/T grid (corners/*.grid), inversion voltages, datasheets: see "The V/T grid" below
- also: the V/T model (make vt-model: simulated stages with document 1's device law + a residual spline, reports/vt-model.md),
+ also: the V/T model (make vt-model: simulated stages with the device law of "β-ratio modulation for UDVS" + a residual spline, reports/vt-model.md),
  Monte Carlo (make monte-carlo), the level shifters on two supplies, extracted netlists
 ```
 
@@ -189,8 +189,8 @@ make inversion GRID=lab-vt                     # reports/inversion.md: inversion
 make grid-direct GRID=lab-vt                   # direct one-point runs at seeded (VDD, T) pairs of the whole grid
 make datasheets GRID=lab-vt                    # results/lab-vt/datasheets/<cell>/: Markdown + PNGs (scripts/plot.py)
 make grid GRID=lab-vt GRID_CELLS=lpflow_clkinvkapwr_2   # any of these for some cells only
-make vt-model                                  # V/T model (docs/vt-model.md): probe, plan, fit points, fit, held-out direct runs -> reports/vt-model.md
-make vt-model-lib VT_LIB_VDD=0.875 VT_LIB_TEMP=50   # a cell's Liberty from its model at any (VDD, T), OpenSTA, joulescale direct
+make vt-model                                  # V/T model (docs/vt-model.md): probe, plan, fit points, fit, design chosen at the selection points, held-out gates -> reports/vt-model.md
+make vt-model-lib VT_LIB_VDD=0.725 VT_LIB_TEMP=70   # a cell's Liberty from its model at any (VDD, T), OpenSTA, joulescale direct
 ```
 
 A grid file (`corners/lab-vt.grid`) holds corner keys shared by all points

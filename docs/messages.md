@@ -531,7 +531,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3530 | src/fit/CubicSpline.cpp | cubic spline … no knots |
 | JS-3531 | src/corner/VtPlan.cpp | cannot read the V/T plan |
 | JS-3532 | src/corner/VtPlan.cpp | ' … ' is not a number |
-| JS-3533 | src/corner/VtPlan.cpp | held-out  …   …  is a fit value …  lies outside the fit values |
+| JS-3533 | src/corner/VtPlan.cpp |   …  is a fit value …  lies outside the fit values |
 | JS-3534 | src/fit/SlewReference.cpp | the probe has no timing row at  |
 | JS-3535 | src/fit/SlewReference.cpp | not a slew-reference CSV (header vdd,temp,switches,edge,slew_scale,why) |
 | JS-3536 | src/fit/SlewReference.cpp | outside the fit points where the cell switches |
@@ -577,6 +577,12 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3579 | src/fit/VtModel.cpp | incomplete model file (cell, fit points, kit axes and chains are required) |
 | JS-3580 | src/fit/VtModel.cpp | table  …  names a chain or partner that is not there |
 | JS-3581 | src/fit/VtModel.cpp | chain: a stage's node capacitance must be positive |
+| JS-3582 | src/corner/VtPlan.cpp | held_out_vdd … held-out VDD  …  is a selection VDD |
+| JS-3583 | src/corner/VtPlan.cpp | held_out_temperature … held-out temperature  …  is a selection temperature |
+| JS-3584 | src/fit/VtModel.cpp | no design ' … ' (stage, stage+correction, stage+correction+blend, interpolation) |
+| JS-3585 | src/liberty/VtModelLiberty.cpp | no design chosen: `joulescale vt-model` chooses it on the plan's selection points  … (a --fit-only model has none) |
+| JS-3586 | src/verify/VtModelReport.cpp | no design chosen for the report (its selection points) |
+| JS-3587 | src/app/VtModelCommand.cpp | no selection point of  …  switched: no design can be chosen |
 | JS-3600 | src/corner/LeftOut.cpp | cannot read the list of what is left out |
 | JS-3601 | src/corner/LeftOut.cpp | a row needs an item, a gate and a measured error |
 | JS-3602 | src/corner/LeftOut.cpp | unknown product ' … ' (liberty, vt-model, pocv) |

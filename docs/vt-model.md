@@ -1,26 +1,35 @@
 # The voltage-temperature model (issue 22)
 
 `make vt-model` characterises each cell of `VT_CELLS` at the fit points of its
-plan, fits the model, and checks every design of it against direct
-transistor-level runs at held-out points the fit never saw. Results:
+plan, fits the model, chooses each cell's design on direct transistor-level
+runs at the plan's selection points, and judges that design against direct
+runs at held-out points that neither the fit nor the choice saw. Results:
 `reports/vt-model.md`. Code: `src/corner/VtPlan`, `src/fit/SlewReference`,
 `src/fit/StageModel`, `src/fit/StageFit`, `src/fit/CubicSpline`,
 `src/fit/VtModel`, `src/fit/VtModelFit`, `src/verify/VtHeldOut`,
 `src/verify/VtModelReport`, `src/app/VtPlanCommand.cpp`,
 `src/app/VtModelCommand.cpp`, `src/app/ModelLibertyPart.cpp`.
 
-The equations cited are document 1's (see `shared/reference/INDEX.md`; they are
-not retyped here). The model's own equations are numbered M1–M3.
+The equations cited are those of "β-ratio modulation for UDVS" (see
+`shared/reference/INDEX.md`; they are not retyped here). The model's own equations are numbered M1–M3.
 
 ## The plan (`corners/lab-vt.plan`)
 
 - **Fit points**: every fit VDD (0.05 V apart from 0.25 to 1.60 V, then 1.70,
   1.80, 1.90, 1.95 V) at every fit temperature (−40, −30, −10, 0, 25, 85,
-  125 °C: the issue's five and two about the held-out −20 °C, below) where the
-  cell switches.
-- **Held out**, fixed before any fit and never simulated in the fit's
-  sessions: every held-out VDD (0.375 … 1.825 V, each between two fit VDDs) at
-  every held-out temperature (−20, 50, 100 °C).
+  125 °C: the issue's five and two about the selection point −20 °C, below)
+  where the cell switches.
+- **Selection points**, never simulated in the fit's sessions: every selection
+  VDD (0.375 … 1.825 V, each between two fit VDDs) at every selection
+  temperature (−20, 50, 100 °C). Direct runs there choose each cell's design
+  (below). Until issue 45 these were called the held-out points and were also
+  the gate; they chose the two cold fit temperatures and, through a prototype,
+  the 0.05 V fit spacing, so they are no test set.
+- **Held out** (the test set), fixed in issue 45 before any run at them, never
+  simulated in the fit's sessions and choosing nothing: every held-out VDD
+  (0.325, 0.475, 0.725, 0.975, 1.275, 1.75 V: two per VDD region) at every
+  held-out temperature (−35, 10, 70, 115 °C). The plan reader refuses a
+  held-out VDD or temperature that is also a selection one (JS-3582, JS-3583).
 - **The probe** (`joulescale vt-plan --probe-corners`, one ngspice session per
   fit temperature, timing only): the kit's middle slew and load at every fit
   point. A fit point *switches* when every timing row of the probe is ok there
@@ -125,12 +134,14 @@ tables are complete. At a query (VDD, T, slew, load):
    temperature that reaches the query, where the coldest do not switch). −1/T
    rather than T: near threshold the residual is nearer linear in it (measured
    on isobufsrc_4 at 0.85 V: slopes per interval 0.70, 0.76, 0.62, 0.24 in
-   1000/K against 0.011, 0.0092, 0.0059, 0.0017 per K), and the held-out worst
-   of clkinvkapwr_2 fell from 3.6 % to 3.3 %;
+   1000/K against 0.011, 0.0092, 0.0059, 0.0017 per K), and the worst of
+   clkinvkapwr_2 at the selection points (then called held out) fell from
+   3.6 % to 3.3 %;
 3. transition = simulated · e^r_tr; delay = simulated + r_d · transition.
 
 The spline passes through every fit point: the fit error is zero there by
-construction, so the held-out points are the only measure of the model.
+construction, so the selection and held-out points are the only measure of the
+model.
 
 ## M3b: the blend between slew entries
 
@@ -173,21 +184,32 @@ The corrected table needs the chain at the index entries of the query's
 (VDD, T): `VtEdgeModel` simulates each once, as first asked, for every query
 at that (VDD, T) (a Liberty, the self-consistent slew's iterations).
 
-## The designs compared
+## The designs compared, and the one each cell keeps
 
-`reports/vt-model.md` judges four designs on the same held-out direct runs and
-keeps the best:
+Four designs are evaluated at every selection and held-out point:
 
 - **stage**: M2 alone;
 - **stage+correction**: M2 plus M3;
-- **stage+correction+blend**: M2, M3 and M3b (`kKeptDesign`: the Liberty and
-  the inversion use it);
+- **stage+correction+blend**: M2, M3 and M3b;
 - **interpolation**: M3's splines over the measured values themselves (ln of
   the transition; a delay as a share of its own transition), no physics.
 
+Each cell keeps the design with the fewest VDD regions over 5 % at its own
+selection points (a point the design gives no value for counts as over), then
+the smallest worst error; on a tie the earlier in the list above
+(`VtModelReport::chooseDesign`). The choice is written into the cell's model
+file (`design`); `joulescale liberty --model` and the inversion use it, and a
+model without one (`--fit-only`) writes no Liberty (JS-3585). The held-out
+points are run after the choice and judge only the kept design: the report
+shows every design at the selection points and the kept one at the held-out
+points, so no held-out figure can move the choice. Until issue 45 one design
+for every cell was chosen on the points that were also the gate.
+
 ## Two more cold fit temperatures
 
-Every miss of the kept design on the five issue temperatures was at −20 °C: at
+These two temperatures were chosen on the points now called selection points
+(−20 °C is a selection temperature), not on the held-out test set. Every miss
+of the kept design on the five issue temperatures was at −20 °C: at
 0.5–1.0 V the residual bends between the −40 and 0 °C fit points, and at
 0.375 V the coldest fit temperature that switches was 0 °C for most cells (at
 −40 °C they stop switching between 0.35 and 0.40 V), so the residual was
@@ -216,15 +238,15 @@ got worse (18.2 %, `SLEEP v -> X` at 0.375 V, 50 °C): its three-stage chains
 stop switching at some hot low-VDD fit entries, and the interpolation design
 alone is 2.72 % there.
 
-## Tried and dropped (measured on the same held-out points)
+## Tried and dropped (measured at the selection points, then called held out)
 
 - **Issue 13's compact model** (one 11-number formula per arc and table over
-  VDD, T, slew and load on separately fitted on-currents): 24–85 % held out
+  VDD, T, slew and load on separately fitted on-currents): 24–85 %
   (the earlier `reports/vt-model.md`).
 - **Fit sessions with the default 1 ms window** (`window_tries` 11): no fit
   point below 0.50 V at −40 °C, so at 0.375 V, −20 °C the residual was carried
   20–45 °C past the coldest fit point: clkinvkapwr_2 −9.97 % (transition) and
-  isobufsrc_4's chains alone at 12 held-out points, −53 %. With 15 windows
+  isobufsrc_4's chains alone at 12 of these points, −53 %. With 15 windows
   (0.27 s) both cells switch at −40 °C from 0.35 and 0.40 V.
 - **The first stage's node capacitance fitted** with its widths: the pair
   wandered off together (0.06 µm, 0.16 fF); stage residual rms 0.26–0.29.
@@ -234,7 +256,7 @@ alone is 2.72 % there.
 - **The residual spline over T** instead of −1/T: clkinvkapwr_2's worst 3.6 %
   instead of 3.3 %.
 - **Other interpolants over −1/T** (isobufsrc_4, stage+correction, the
-  same held-out runs; not-a-knot gave −14.0 % below 0.5 V and −8.86 % at
+  same direct runs; not-a-knot gave −14.0 % below 0.5 V and −8.86 % at
   0.5–1.0 V, worst transition): the broken line −19.6 % and −8.19 % (delays
   +6.05 %, +4.59 %); a local cubic Hermite (each knot's slope from the
   parabola through it and its neighbours) −14.3 % and −8.98 %.
@@ -277,12 +299,15 @@ JS-3660 names the list's row, the command exits 1, and an older `X.lib` and
 model's Liberty at this point). `--left-out FILE` reads another list than
 `reports/unmet.md`.
 
-## Gates and what is left out (issue 44)
+## Gates and what is left out (issues 44 and 45)
 
-The held-out error of each (cell, VDD region) — regions below 0.5 V, 0.5–1.0 V
-(both ends in) and above 1.0 V, `vtRegion()` in `src/corner/LeftOut` — is an
-accuracy gate, `vt-heldout-CELL-REGION` ≤ 5 %, and so is the count of held-out
-points the model gives no value for, `…-no-value` ≤ 0 points. A pair that
+The held-out error of each cell's kept design per VDD region — regions below
+0.5 V, 0.5–1.0 V (both ends in) and above 1.0 V, `vtRegion()` in
+`src/corner/LeftOut` — is an accuracy gate, `vt-heldout-CELL-REGION` ≤ 5 %, and
+so is the count of held-out points the model gives no value for, `…-no-value`
+≤ 0 points. A region that holds a fit VDD and has no judged held-out point
+(none planned there, or none switched) is a gate that did not run,
+`…-judged` ≥ 1 point, and fails. A pair that
 misses is named in `reports/unmet.md`'s Left out table as
 `vt-model CELL REGION` with its measured error. `joulescale vt-model` still
 fits and checks such a pair and prints its figure as a Left out line, which
@@ -293,7 +318,7 @@ written pair misses 5 % or has a point without a value, a judged inversion row
 disagrees (`vt-inversion-rows-disagreeing-CELL` ≤ 0 rows), or a direct run
 failed. The pair stays on the list until a run of `make vt-model` shows it
 within 5 % (the UnmetList test then asks for its row to go). The design is
-still chosen over every pair, left out or not. The lab-cell counts
+chosen at the selection points over every region, left out or not. The lab-cell counts
 (`vt-model-lab-cells`, `vt-inversion-lab-cells`) are coverage figures, not
 gates. The datasheets (`joulescale datasheet`) draw only the grid's measured
 tables and the inversion of `joulescale inversion` (grid Liberty files against
@@ -312,7 +337,7 @@ are recomputed on reading.
 ## Commands
 
     make vt-data                     # probe, plan, one session per switching fit point (VT_CELLS)
-    make vt-model                    # fit, held-out direct check of every design, reports/vt-model.md
+    make vt-model                    # fit, design chosen at the selection points, held-out gates, reports/vt-model.md
     make vt-model-lib                # Liberty at VT_LIB_VDD, VT_LIB_TEMP from the model, OpenSTA, joulescale direct
     joulescale vt-plan --help
     joulescale vt-model --help
