@@ -38,37 +38,13 @@ kit-csvs: build
 $(addprefix kit-csv-,$(KIT_CORNERS)): kit-csv-%:
 	+@$(MAKE) --no-print-directory CORNER=$* $(foreach c,$(CELLS),$(RESULTS)/$*/sky130_fd_sc_hd__$(c).csv)
 
-# The planted fault the balance check must flag: PMOS length doubled in the
-# output stage (the pfets gated by the internal node a_110_47#) of
-# lpflow_clkbufkapwr_8, characterised at tt_025C_1v80 from a copy of the
-# cell's subckt; the kit netlist itself is only read.
-PDK_ROOT ?= /opt/pdk
-KIT_NETLIST = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-FAULT_DIR = $(VALIDATE_OUT)/fault
-FAULT_CELL = lpflow_clkbufkapwr_8
-FAULT_CORNER = tt_025C_1v80
-FAULT_NETLIST = $(FAULT_DIR)/$(FAULT_CELL)_output_pmos_2l.spice
-FAULT_CSV = $(FAULT_DIR)/sky130_fd_sc_hd__$(FAULT_CELL).csv
-
-$(FAULT_NETLIST): $(KIT_NETLIST)
-	@mkdir -p $(@D)
-	awk '/^\.subckt sky130_fd_sc_hd__$(FAULT_CELL) /{on=1} \
-	     on && $$3 == "a_110_47#" && $$6 ~ /pfet/ {n=sub(/ l=150000u/, " l=300000u"); if (!n) exit 1} \
-	     on {print} on && /^\.ends/ {exit}' $< > $@.tmp && mv $@.tmp $@
-
-$(FAULT_CSV): $(FAULT_NETLIST) $(CORNER_DIR)/$(FAULT_CORNER).corner $(JS) | build
-	-$(JS) characterise --cell $(FAULT_CELL) --corner $(CORNER_DIR)/$(FAULT_CORNER).corner \
-	    --netlist $(FAULT_NETLIST) --out $(@D) --cache $(CACHE)
-
 # NETLIST=extracted has its own kit-agreement (mk/extracted.mk).
 ifeq ($(filter extracted extracted-rc,$(NETLIST)),)
-kit-agreement: kit-csvs $(FAULT_CSV) $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
+kit-agreement: kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	@mkdir -p $(VALIDATE_OUT)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) \
 	    --out $(VALIDATE_OUT) --report $(KIT_REPORT) \
-	    --figure $(KIT_FIGURE) --corners "$(KIT_CORNERS)" --cells "$(CELLS)" \
-	    --fault-csv $(FAULT_CSV) --fault-corner $(FAULT_CORNER) \
-	    --fault-label "PMOS length doubled in $(FAULT_CELL)'s output stage" || rc=$$?; \
+	    --figure $(KIT_FIGURE) --corners "$(KIT_CORNERS)" --cells "$(CELLS)" || rc=$$?; \
 	python3 scripts/plot.py kit-errors $(VALIDATE_OUT)/kit-errors.csv $(KIT_FIGURE) || rc=1; \
 	exit $$rc
 endif

@@ -9,6 +9,11 @@ command -v g++ >/dev/null || need_apt+=(g++)
 [ -f /usr/include/eigen3/Eigen/Dense ] || need_apt+=(libeigen3-dev)
 [ -f /usr/include/gtest/gtest.h ] || need_apt+=(libgtest-dev)
 command -v tclsh >/dev/null || need_apt+=(tcl)
+# The planted-fault tests patch and build copies of the tree (tests/unit/faults):
+# patch applies the fault, git lists the tree, ccache reuses the unchanged objects.
+command -v patch >/dev/null || need_apt+=(patch)
+command -v git >/dev/null || need_apt+=(git)
+command -v ccache >/dev/null || need_apt+=(ccache)
 if [ ${#need_apt[@]} -gt 0 ]; then
   SUDO=""; [ "$(id -u)" -ne 0 ] && SUDO=sudo
   log=$(mktemp)

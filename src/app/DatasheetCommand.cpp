@@ -24,6 +24,7 @@
 #include "util/CommandLine.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 
 namespace js {
 
@@ -366,7 +367,7 @@ int runDatasheet(int argc, char** argv) {
     }
   writeFileAtomic(out + "/" + cell + ".md", md);
   if (plots) {
-    std::string script = std::string(JS_SOURCE_DIR) + "/scripts/plot.py";
+    std::string script = sourceTreeDir() + "/scripts/plot.py";
     std::string cmd = "python3 '" + script + "' --datasheet '" + out + "'";
     int rc = std::system(cmd.c_str());
     if (rc != 0) throw FlowError(2445, out, "scripts/plot.py --datasheet failed (exit " + std::to_string(rc) + ")");

@@ -7,7 +7,7 @@
 // cell that reports/unmet.md leaves out is compared and reported apart.  Exit
 // 0 when every point compared and every gate and check passes; 3 when a gate
 // misses, points failed or CSVs are missing (named on stderr and in the
-// report); 5 when only the rise/fall balance check or the planted fault fails.
+// report); 5 when only the rise/fall balance check fails.
 #include "util/CommandLine.h"
 #include "cell/CellName.h"
 #include "app/Command.h"
@@ -39,12 +39,10 @@ const char* kHelp =
     "joulescale kit-compare: our tables against the kit's shipped tables at the kit's PVT points\n"
     "usage: joulescale kit-compare --corners \"C1 C2 ...\" --cells \"CELL ...\"\n"
     "           [--results DIR] [--corner-dir DIR] [--out DIR] [--report FILE.md] [--figure FILE.png]\n"
-    "           [--fault-csv FILE --fault-corner NAME --fault-label TEXT]\n"
     "           [--section extracted --limit FRACTION] [--left-out FILE]\n"
     "Reads DIR/<corner>/sky130_fd_sc_hd__<cell>.csv and the kit Liberty named by\n"
     "corners/<corner>.corner; writes OUT/kit-errors.csv, kit-summary.csv, kit-balance.csv\n"
-    "and the report.  --fault-csv: a CSV from a netlist with a planted fault, which the\n"
-    "rise/fall balance check must flag (exit 5 if it does not).\n"
+    "and the report (exit 5 when only the rise/fall balance check fails).\n"
     "--section extracted: write only that section of the report (extracted netlists, gate\n"
     "--limit per corner and overall); other sections are kept.\n"
     "Gates: median |delay error| per corner and over all corners (plain: 25 %), over the\n"
@@ -57,7 +55,6 @@ struct Args {
   std::vector<std::string> corners, cells;
   std::string results = "results", cornerDir = "corners", out = "results/validate";
   std::string report, figure;
-  std::string faultCsv, faultCorner, faultLabel = "planted fault";
   std::string section;
   std::string leftOut = LeftOutList::defaultPath();
   double limit = KitAgreement::kDelayMedianLimit;
@@ -74,16 +71,12 @@ Args parseArgs(int argc, char** argv) {
     else if (cl.is("--out")) a.out = cl.value();
     else if (cl.is("--report")) a.report = cl.value();
     else if (cl.is("--figure")) a.figure = cl.value();
-    else if (cl.is("--fault-csv")) a.faultCsv = cl.value();
-    else if (cl.is("--fault-corner")) a.faultCorner = cl.value();
-    else if (cl.is("--fault-label")) a.faultLabel = cl.value();
     else if (cl.is("--section")) a.section = cl.value();
     else if (cl.is("--limit")) a.limit = std::atof(cl.value().c_str());
     else if (cl.is("--left-out")) a.leftOut = cl.value();
     else cl.unknown();
   }
   if (a.corners.empty() || a.cells.empty()) cl.fail(1433, "--corners and --cells are required");
-  if (!a.faultCsv.empty() && a.faultCorner.empty()) cl.fail(1434, "--fault-csv needs --fault-corner");
   if (!a.section.empty() && a.section != "extracted") cl.fail(1435, "--section takes extracted");
   if (!(a.limit > 0 && a.limit < 1)) cl.fail(1436, "--limit takes a fraction between 0 and 1");
   return a;
@@ -174,18 +167,10 @@ std::string balanceLine(const BalanceResult& b) {
          (b.pass ? "pass" : "**FAIL**") + " |\n";
 }
 
-struct FaultOutcome {
-  bool run = false;
-  KitComparison comparison;
-  DelayAgreementResult delay;
-  std::vector<BalanceResult> balance;
-  bool caught = false;
-};
-
 std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
                    const std::vector<KitErrorPoint>& points, const std::vector<KitErrorStats>& stats,
                    const DelayAgreementResult& delay, const std::vector<BalanceResult>& balance,
-                   const FaultOutcome& fault, const Gates& gates) {
+                   const Gates& gates) {
   std::ostringstream os;
   size_t failed = 0, missing = 0, unmatched = 0, between = 0;
   for (const auto& c : corners) {
@@ -296,7 +281,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "them alone. The measured fault-free asymmetry is not zero: it depends on the cell and grows\n"
         "away from tt, which is what the bound below has to absorb. The reference is the kit's\n"
         "Liberty, which is not derived from any netlist we characterise, and the bound was fixed\n"
-        "from the fault-free measurements below before the planted fault was run.\n\n";
+        "from the fault-free measurements below before any faulty netlist was run.\n\n";
   os      << "Measured here on the fault-free data over all " << corners.size() << " kit corners and all cells: largest |imbalance| "
      << (wd ? pctAbs(std::fabs(wd->imbalance)) + " (delay, " + wd->corner + " " + shortCellName(wd->cell) + " " + arcName(*wd) + ")"
             : "n/a")
@@ -311,7 +296,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "fault-free |imbalance| at that point over all 7 cells and all their arcs, measured once,\n"
         "plus a margin of " << pctAbs(KitAgreement::kBalanceMargin, 0) << " (room for model, ngspice and deck changes), rounded up\n"
         "to 1 % (`KitAgreement::balanceBound`, table in src/verify/KitAgreement.cpp). It was fixed\n"
-        "from this fault-free data before the planted fault was run. The columns `now` re-measure the\n"
+        "from this fault-free data before any faulty netlist was run. The columns `now` re-measure the\n"
         "fault-free maximum on every regeneration; `now` above `bound` is a check failure.\n\n"
         "| kit point | delay: now | delay: bound | transition: now | transition: bound |\n"
         "|---|---:|---:|---:|---:|\n";
@@ -335,52 +320,6 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
     return std::fabs(x.imbalance) / x.bound > std::fabs(y.imbalance) / y.bound;
   });
   for (size_t i = 0; i < sorted.size() && i < 8; ++i) os << balanceLine(sorted[i]);
-
-  if (fault.run) {
-    os << "\n## Planted fault: " << a.faultLabel << "\n\n"
-       << "Characterised at " << a.faultCorner << " from `" << a.faultCsv << "` and compared with the same kit table.\n\n"
-       << "- Median |delay error| check: " << pctAbs(fault.delay.medianAbs) << " over " << fault.delay.points
-       << " points, " << (fault.delay.pass ? "passes (the median alone does not see the fault)" : "FAILS") << ".\n"
-       << "- Rise/fall balance check: " << (fault.caught ? "**flags the fault**" : "**does NOT flag the fault**")
-       << ".\n\n| corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |\n"
-          "|---|---|---|---|---:|---:|---:|---:|---|\n";
-    for (const auto& b : fault.balance) os << balanceLine(b);
-    // How far the fault moved each table, against the same cell fault-free.
-    auto faultStats = KitAgreement::summarise(fault.comparison.points, true, false);
-    os << "\n| table | fault-free: median abs err | signed mean | with the fault: median abs err | "
-          "signed mean | signed median moved by |\n|---|---:|---:|---:|---:|---:|\n";
-    for (const auto& f : faultStats)
-      for (const auto& g : stats)
-        if (g.corner == a.faultCorner && g.cell == f.cell && g.pin == f.pin && g.relatedPin == f.relatedPin &&
-            g.timingType == f.timingType && g.table == f.table) {
-          char moved[32];
-          std::snprintf(moved, sizeof moved, "%+.1f points", 100.0 * (f.signedMedian - g.signedMedian));
-          os << "| " << f.table << " | " << pctAbs(g.medianAbs) << " | " << pct(g.signedMean) << " | "
-             << pctAbs(f.medianAbs) << " | " << pct(f.signedMean) << " | " << moved << " |\n";
-        }
-    // The plain form: one bound per kind, the largest per-point bound.
-    std::map<std::string, double> globalBound;
-    for (const auto& b : balance) globalBound[b.kind] = std::max(globalBound[b.kind], b.bound);
-    bool globalCatches = false, delayFlags = false;
-    for (const auto& b : fault.balance) {
-      globalCatches = globalCatches || std::fabs(b.imbalance) > globalBound[b.kind];
-      delayFlags = delayFlags || (b.kind == "delay" && !b.pass);
-    }
-    os << "\nThe doubled length also doubles the gate area of those PMOS, which loads the first stage,\n"
-       << (delayFlags ? "so the fall delay slows too; the delay imbalance still exceeds its bound.\n"
-                      : "so the fall delay slows too and the delay imbalance stays inside its bound; the output\n"
-                        "transition isolates the pull-up and carries the detection.\n")
-       << "With one global bound per kind instead (the largest per-point bound: delay "
-       << pctAbs(globalBound["delay"], 0) << ", transition " << pctAbs(globalBound["transition"], 0)
-       << ") the fault would " << (globalCatches ? "also" : "**not**") << " be flagged.\n";
-    os << "\nFault-free, same corner and cell:\n\n| corner | cell | arc | kind | rise signed median | "
-          "fall signed median | imbalance | bound | status |\n|---|---|---|---|---:|---:|---:|---:|---|\n";
-    for (const auto& b : balance)
-      for (const auto& f : fault.balance)
-        if (b.corner == a.faultCorner && b.cell == f.cell && b.kind == f.kind && b.pin == f.pin &&
-            b.relatedPin == f.relatedPin)
-          os << balanceLine(b);
-  }
 
   os << "\n## Failed and unmatched points\n\n";
   size_t listed = 0;
@@ -476,16 +415,6 @@ int runKitCommand(int argc, char** argv) {
   DelayAgreementResult delay = KitAgreement::checkDelayAgreement(gates.split.written, a.limit);
   std::vector<BalanceResult> balance = KitAgreement::checkRiseFallBalance(points);
 
-  FaultOutcome fault;
-  if (!a.faultCsv.empty()) {
-    fault.run = true;
-    KitLibrary kit = kitFor(a, a.faultCorner, kits);
-    KitAgreement::compare(readCsv(a.faultCsv), kit, a.faultCorner, fault.comparison);
-    fault.delay = KitAgreement::checkDelayAgreement(fault.comparison.points);
-    fault.balance = KitAgreement::checkRiseFallBalance(fault.comparison.points);
-    fault.caught = !KitAgreement::allPass(fault.balance);
-  }
-
   makeDirs(a.out);
   writeFileAtomic(a.out + "/kit-errors.csv", KitAgreement::errorsCsv(points));
   writeFileAtomic(a.out + "/kit-summary.csv", KitAgreement::summaryCsv(stats));
@@ -494,7 +423,7 @@ int runKitCommand(int argc, char** argv) {
     std::string old;
     readFile(a.report, old);  // sections other runs wrote (--section) are kept
     writeFileAtomic(a.report,
-                    KitSection::keepSections(old, report(a, corners, points, stats, delay, balance, fault, gates)));
+                    KitSection::keepSections(old, report(a, corners, points, stats, delay, balance, gates)));
   }
 
   size_t bad = 0;
@@ -509,7 +438,6 @@ int runKitCommand(int argc, char** argv) {
   if (notCompared)
     std::fprintf(stderr, "JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n",
                  notCompared, a.report.empty() ? "no report (--report)" : a.report.c_str());
-  for (const auto& f : fault.comparison.failed) std::fprintf(stderr, "JS-1446 fault run: %s\n", f.c_str()), ++bad;
   bool balancePass = KitAgreement::allPass(balance);
   for (const auto& b : balance)
     if (!b.pass)
@@ -520,18 +448,13 @@ int runKitCommand(int argc, char** argv) {
     std::fprintf(stderr, "JS-1444 overall median |delay error| %s exceeds %s\n", pctAbs(delay.medianAbs).c_str(),
                  pctAbs(delay.limit, 0).c_str());
   for (const auto& m : gates.gates[1].misses) std::fprintf(stderr, "JS-3646 gate missed: %s\n", m.c_str());
-  if (fault.run && !fault.caught)
-    std::fprintf(stderr, "JS-1445 %s: the balance check does not flag the planted fault\n", a.faultCsv.c_str());
-  std::printf("kit-compare: %zu points over %zu corners; median |delay error| %s (limit %s) %s; balance %s"
-              "%s -> %s\n",
+  std::printf("kit-compare: %zu points over %zu corners; median |delay error| %s (limit %s) %s; balance %s -> %s\n",
               points.size(), corners.size(), pctAbs(delay.medianAbs).c_str(), pctAbs(delay.limit, 0).c_str(),
-              delay.pass ? "pass" : "FAIL", balancePass ? "pass" : "FAIL",
-              fault.run ? (fault.caught ? "; planted fault flagged" : "; planted fault NOT flagged") : "",
-              a.out.c_str());
+              delay.pass ? "pass" : "FAIL", balancePass ? "pass" : "FAIL", a.out.c_str());
   // A missed gate or a point that could not be compared is 3; the balance
-  // check and the planted fault alone are 5 (the family's make tolerates 5).
+  // check alone is 5 (the family's make tolerates 5).
   if (!gates.met() || bad) return 3;
-  return !balancePass || (fault.run && !fault.caught) ? 5 : 0;
+  return balancePass ? 0 : 5;
 }
 
 namespace {

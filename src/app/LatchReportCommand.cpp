@@ -11,6 +11,7 @@
 #include "table/CellTables.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 #include "util/TemplateText.h"
 
 namespace js {
@@ -101,7 +102,7 @@ int runLatchReportCommand(int argc, char** argv) {
     tables << "\n";
   }
   std::string tmpl;
-  std::string tmplPath = std::string(JS_SOURCE_DIR) + "/reports/templates/latch.md.in";
+  std::string tmplPath = sourceTreeDir() + "/reports/templates/latch.md.in";
   if (!readFile(tmplPath, tmpl)) throw FlowError(501, tmplPath, "cannot read report template");
   writeFileAtomic(out, TemplateText(tmpl, tmplPath).fill({{"TABLES", tables.str()}}));
   std::printf("latch-report: %s\n", out.c_str());

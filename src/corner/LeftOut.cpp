@@ -3,6 +3,7 @@
 #include "cell/CellName.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 
 namespace js {
 
@@ -118,7 +119,7 @@ LeftOutList LeftOutList::read(const std::string& path) {
   return parse(text, reportPath(path));
 }
 
-std::string LeftOutList::defaultPath() { return std::string(JS_SOURCE_DIR) + "/reports/unmet.md"; }
+std::string LeftOutList::defaultPath() { return sourceTreeDir() + "/reports/unmet.md"; }
 
 std::string LeftOutList::cornerId(const Corner& corner) {
   return corner.netlist == "kit" ? corner.name : corner.name + "@" + corner.netlist;

@@ -12,6 +12,7 @@
 
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 #include "util/TemplateText.h"
 
 namespace js {
@@ -61,7 +62,7 @@ std::string LayoutExtractor::magicRc() const { return pdkRoot_ + "/sky130A/libs.
 
 std::string LayoutExtractor::scriptTemplatePath() {
   if (const char* dir = std::getenv("JS_TCL_DIR")) return std::string(dir) + "/extract_cell.tcl";
-  return std::string(JS_SOURCE_DIR) + "/tcl/extract_cell.tcl";
+  return sourceTreeDir() + "/tcl/extract_cell.tcl";
 }
 
 std::string LayoutExtractor::lvsVerdict(const std::string& report) {

@@ -36,7 +36,6 @@ public:
   // Throws FlowError 1001 if the corner is not one PVT point, 1008 if the
   // kit header lacks an attribute we copy.
   LibertyWriter(const KitLibrary& kit, const Corner& corner);
-  virtual ~LibertyWriter() = default;
 
   // Full text of a library holding `cells`.  Throws FlowError 1005 naming
   // cell, arc, table and point when any measured point failed (1230 for a
@@ -66,13 +65,6 @@ public:
   // Remarks for the command's report (grid scale mismatches, axis coverage).
   const std::vector<std::string>& notes() const { return notes_; }
 
-protected:
-  // A timing group and one of its tables.  Virtual so that a test can plant
-  // a writer bug at the place one would be (tests/unit/faults); the command
-  // line cannot reach a subclass.
-  virtual void writeTiming(const CellEntry& cell, const ArcTables& arc);
-  virtual void writeTable(const CellEntry& cell, const ArcTables& arc, const NldmTable& table);
-
 private:
   void writeBanner(const std::string& libraryName);
   void writeHeader();
@@ -84,6 +76,9 @@ private:
   void writeLeakage(const CellEntry& cell);
   void writeLatch(const OutputFunction& function);
   void writePin(const CellEntry& cell, const Pin& pin, const IsolationRoles& roles);
+  // A timing group and one of its tables.
+  void writeTiming(const CellEntry& cell, const ArcTables& arc);
+  void writeTable(const CellEntry& cell, const ArcTables& arc, const NldmTable& table);
   // setup_falling / hold_falling / min_pulse_width groups of an input pin.
   void writeConstraint(const CellEntry& cell, const ConstraintGroup& group);
   void writeConstraintTable(const CellEntry& cell, const ConstraintGroup& group, const ConstraintTable& table);

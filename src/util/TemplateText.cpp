@@ -1,10 +1,10 @@
 #include "util/TemplateText.h"
 
-#include <cstdlib>
 #include <set>
 
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 
 namespace js {
 
@@ -19,8 +19,7 @@ void TemplateText::useTemplateDir(const std::string& dir) { chosenDir() = dir; }
 
 std::string TemplateText::templateDir() {
   if (!chosenDir().empty()) return chosenDir();
-  if (const char* dir = std::getenv("JS_DECK_DIR")) return dir;
-  return std::string(JS_SOURCE_DIR) + "/decks";
+  return sourceTreeDir() + "/decks";
 }
 
 TemplateText TemplateText::load(const std::string& name) {

@@ -8,7 +8,8 @@ namespace js {
 class TemplateText {
 public:
   // Reads decks/<name> from the template directory (useTemplateDir, else
-  // JS_DECK_DIR env, else the source tree's decks/).  Throws FlowError 503 if unreadable.
+  // the decks/ of the source tree the binary was built from).  Throws
+  // FlowError 503 if unreadable.
   static TemplateText load(const std::string& name);
   explicit TemplateText(std::string text, std::string name = "<text>")
       : text_(std::move(text)), name_(std::move(name)) {}

@@ -236,8 +236,14 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
     }
     if (!c.direct.ok()) c.status = "direct_failed";
     else if (!c.staFound) c.status = "sta_no_arc";
-    else if (c.staOutputEdge != c.direct.outputEdge) c.status = "edge_mismatch";
-    else if (!(c.axesNote = axes.outside(cellName, c.point.arc.relatedPin, c.point.arc.pin, c.point.slew,
+    else if (c.staOutputEdge != c.direct.outputEdge) {
+      // A wrong timing_sense: OpenSTA times this input edge with the other
+      // edge's tables.  What it gives is still a value, judged like any other.
+      c.status = "edge_mismatch";
+      c.small = std::fabs(c.direct.delay) <= options_.smallDelay;
+      c.delayError = (c.staDelay - c.direct.delay) / c.direct.delay;
+      c.transitionError = (c.staTransition - c.direct.transition) / c.direct.transition;
+    } else if (!(c.axesNote = axes.outside(cellName, c.point.arc.relatedPin, c.point.arc.pin, c.point.slew,
                                          c.point.load)).empty())
       c.status = "outside_axes";
     else {
@@ -264,8 +270,11 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
     }
     ArcSummary& a = out.arcs[index[label]];
     ++a.points;
-    if (c.status == "edge_mismatch") ++a.mismatched;
-    else if (c.status == "outside_axes") ++a.outsideAxes;
+    if (c.status == "edge_mismatch") {
+      ++a.mismatched;
+      if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;
+      if (!c.small && std::fabs(c.delayError) > std::fabs(a.worstDelayError)) a.worstDelayError = c.delayError;
+    } else if (c.status == "outside_axes") ++a.outsideAxes;
     else if (c.status != "ok") ++a.failed;
     else {
       if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;

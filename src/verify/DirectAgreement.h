@@ -28,7 +28,7 @@ struct DirectComparison {
   double staDelay = 0, staTransition = 0;   // s
   std::vector<StaEdge> staEdges;    // every edge the Liberty offers for this input edge
   DirectResult direct;              // the reference; direct.outputEdge is its output edge
-  double delayError = 0;            // (sta - direct) / direct, valid when status == "ok"
+  double delayError = 0;            // (sta - direct) / direct, valid when status is ok or edge_mismatch
   double transitionError = 0;
   bool small = false;               // |direct delay| <= smallDelay: reported apart, not judged in %
   // Only for an ok point out of tolerance: both sides again at the four
@@ -54,8 +54,10 @@ struct ArcSummary {
   size_t points = 0, judged = 0, small = 0, mismatched = 0;
   size_t failed = 0;                // the direct run failed, or OpenSTA has no such arc
   size_t outsideAxes = 0;           // OpenSTA read the point off a table's axes (extrapolated)
-  double worstDelayError = 0;       // signed, largest |error| over judged points
-  double worstTransitionError = 0;  // over all ok points (transitions are all > 10 ps)
+  // Over the judged points and the edge-mismatched ones (OpenSTA's value for
+  // that input edge, from the other edge's tables).
+  double worstDelayError = 0;       // signed, largest |error|, delays > smallDelay
+  double worstTransitionError = 0;  // transitions are all > 10 ps
   double worstSmallAbsError = 0;    // s, largest |sta - direct| over the small points
   // Over the grid corners of the out-of-tolerance points (DirectComparison::gridChecked).
   size_t outOfTolerance = 0, interpolationOnly = 0;   // ...and of those, corners all within tolerance

@@ -6,13 +6,14 @@
 
 #include "util/Error.h"
 #include "util/FileUtil.h"
+#include "util/SourceTree.h"
 #include "util/TemplateText.h"
 
 namespace js {
 
 std::string StaSession::templateDir() {
   if (const char* dir = std::getenv("JS_TCL_DIR")) return dir;
-  return std::string(JS_SOURCE_DIR) + "/tcl";
+  return sourceTreeDir() + "/tcl";
 }
 
 std::string StaSession::loadTemplate(const std::string& name) {

@@ -1,10 +1,12 @@
-// Planted faults through the product path (issue 11, item 5): each fault is
-// planted where a real bug would be -- a deck template (a copy of decks/
-// given to `characterise --decks`), the netlist (`--netlist`), the Liberty
-// writer (a LibertyWriter subclass) -- and characterise -> Liberty ->
-// validation must fail on the named arc by a value outside its tolerance,
-// at hot-7x7 (the kit's 7x7 grid) and at lab-nominal (13x13), while the
-// clean run on the same path passes.  clkinvkapwr_2 only: the fastest cell.
+// Planted faults through the product path (issue 11, item 5; issue 46): each
+// fault is a patch file in tests/cases/faults/ (a deliberate test bug, as its
+// first lines say), applied to a copy of the source tree (deck templates,
+// Liberty writer; the copy is built) or of the kit's netlist file.  Then
+// characterise -> liberty -> validation must fail on the named arc by a value
+// outside its tolerance, every other arc of the cell must pass and every run
+// must be ok, while the clean run on the same path passes.  A patch that does
+// not apply, a copy that does not build or a tool that is missing fails the
+// test.
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -12,237 +14,165 @@
 #include <map>
 
 #include "PlantedFaultBench.h"
-#include "verify/KitAgreement.h"
 
 using namespace js;
 using namespace js::faults;
 
 namespace {
 
-// ---- writer bugs: subclasses of the product's writer ------------------------
+const std::vector<std::string> kPatches = {"temperature-never-set",
+                                           "transition-thresholds-widened",
+                                           "clkbufkapwr_8-output-pmos-length-doubled",
+                                           "clkinvkapwr_2-one-nmos-length-doubled",
+                                           "writer-rise-fall-swapped",
+                                           "writer-time-unit-off-by-1000",
+                                           "writer-timing-sense-inverted"};
 
-// Every delay table passes through `edit` on its way out: a writer bug in
-// what it writes (the template names, units and values are the product's).
-template <class Edit>
-class TableEditWriter : public LibertyWriter {
-public:
-  using LibertyWriter::LibertyWriter;
-
-protected:
-  void writeTable(const CellEntry& c, const ArcTables& a, const NldmTable& t) override {
-    NldmTable wrong = t;
-    Edit{}(wrong);
-    LibertyWriter::writeTable(c, a, wrong);
+// Largest |fall / rise - 1| of the clean rows at the validation points: a
+// swap of rise and fall is visible only where they differ.
+double largestRiseFallDifference(const Baseline& clean) {
+  std::map<std::pair<double, double>, double> rise, fall;
+  for (const auto& row : clean.run.rows)
+    if (row.table == "cell_rise" || row.table == "cell_fall")
+      (row.table == "cell_rise" ? rise : fall)[{row.inputNetTransition, row.totalOutputNetCapacitance}] = row.value;
+  double largest = 0;
+  for (const auto& p : clean.points) {
+    std::pair<double, double> at{p.slew, p.load};
+    EXPECT_TRUE(rise.count(at) && fall.count(at)) << "no clean row at slew " << p.slew << " load " << p.load;
+    if (rise.count(at) && fall.count(at)) largest = std::max(largest, std::fabs(fall.at(at) / rise.at(at) - 1.0));
   }
-};
-
-// cell_rise written from the fall table and back, likewise the transitions.
-struct SwapEdges {
-  void operator()(NldmTable& t) const {
-    static const std::map<std::string, std::string> other = {{"cell_rise", "cell_fall"},
-                                                             {"cell_fall", "cell_rise"},
-                                                             {"rise_transition", "fall_transition"},
-                                                             {"fall_transition", "rise_transition"}};
-    t.name = other.at(t.name);
-  }
-};
-using SwappedEdgesWriter = TableEditWriter<SwapEdges>;
-
-// The load index converted to fF while the header says pF (x1000).
-struct LoadInFemtofarads {
-  void operator()(NldmTable& t) const {
-    for (double& l : t.index2) l *= 1000.0;
-  }
-};
-using LoadInFemtofaradsWriter = TableEditWriter<LoadInFemtofarads>;
-
-// Delays and transitions written in ps while the header says ns (x1000).
-struct TimeInPicoseconds {
-  void operator()(NldmTable& t) const {
-    for (auto& row : t.values)
-      for (double& v : row) v *= 1000.0;
-  }
-};
-using TimeInPicosecondsWriter = TableEditWriter<TimeInPicoseconds>;
-
-// timing_sense inverted on the way out.
-class InvertedSenseWriter : public LibertyWriter {
-public:
-  using LibertyWriter::LibertyWriter;
-
-protected:
-  void writeTiming(const CellEntry& c, const ArcTables& a) override {
-    ArcTables wrong = a;
-    EXPECT_EQ(a.arc.timingSense, "negative_unate");
-    wrong.arc.timingSense = "positive_unate";
-    LibertyWriter::writeTiming(c, wrong);
-  }
-};
-
-template <class W>
-WriterFactory writerOf() {
-  return [](const KitLibrary& kit, const Corner& c) { return std::make_unique<W>(kit, c); };
-}
-
-std::string writeLib(const std::string& text, const Characterised& c, const std::string& tag) {
-  std::string path = c.dir + "/" + tag + ".lib";
-  writeFileAtomic(path, text);
-  return path;
-}
-
-void writerBugsAt(const std::string& cornerName) {
-  Characterised clean = characterise(kClkinv, cornerName, "clean-" + cornerName);
-  std::string cleanLib = libertyByCommand(kClkinv, cornerName, clean);
-  // The in-process path is the command's: the product writer writes the same text.
-  std::string cleanText;
-  ASSERT_TRUE(readFile(cleanLib, cleanText));
-  EXPECT_EQ(libertyText(cornerName, clean, writerOf<LibertyWriter>()), cleanText);
-
-  std::vector<DirectPoint> points = gridPoints(kClkinv, clean);
-  expectClean(validate(cleanLib, kClkinv, cornerName, points));
-
-  {
-    SCOPED_TRACE("rise and fall tables swapped by the writer");
-    // Visible only where rise and fall differ: at a validation point by more
-    // than the tolerance (our own clean rows say so).
-    std::map<std::pair<double, double>, double> rise, fall;
-    for (const auto& row : csvRows(clean))
-      if (row.table == "cell_rise" || row.table == "cell_fall")
-        (row.table == "cell_rise" ? rise : fall)[{row.inputNetTransition, row.totalOutputNetCapacitance}] = row.value;
-    double largest = 0;
-    for (const auto& p : points) {
-      std::pair<double, double> at{p.slew, p.load};
-      ASSERT_TRUE(rise.count(at) && fall.count(at));
-      largest = std::max(largest, std::fabs(fall.at(at) / rise.at(at) - 1.0));
-    }
-    ASSERT_GT(largest, 0.05);
-    CellAgreement r =
-        validate(writeLib(libertyText(cornerName, clean, writerOf<SwappedEdgesWriter>()), clean, "swapped"),
-                 kClkinv, cornerName, points);
-    expectCaught(r, "A ^ -> Y", By::Delay);
-    expectCaught(r, "A v -> Y", By::Delay);
-  }
-  {
-    SCOPED_TRACE("delays and transitions written in ps under the ns header");
-    CellAgreement r =
-        validate(writeLib(libertyText(cornerName, clean, writerOf<TimeInPicosecondsWriter>()), clean, "time-ps"),
-                 kClkinv, cornerName, points);
-    expectCaught(r, "A ^ -> Y", By::Delay);
-    expectCaught(r, "A v -> Y", By::Delay);
-  }
-  {
-    SCOPED_TRACE("load index written in fF under the pF header");
-    // The load axis moves 1000x up: a validation load below its new first
-    // point is one OpenSTA would extrapolate to, which the axis check refuses
-    // before comparing (issue 11, item 3); a load inside it reads a value far
-    // out of tolerance.  Every point is caught one of the two ways, none by a
-    // simulator failure.
-    CellAgreement r =
-        validate(writeLib(libertyText(cornerName, clean, writerOf<LoadInFemtofaradsWriter>()), clean, "load-fF"),
-                 kClkinv, cornerName, points);
-    for (const char* label : {"A ^ -> Y", "A v -> Y"}) {
-      const ArcSummary* a = r.arc(label);
-      ASSERT_NE(a, nullptr) << label;
-      EXPECT_FALSE(a->pass) << describe(r);
-      EXPECT_EQ(a->failed, 0u) << describe(r);
-      EXPECT_GT(a->points, 0u);
-      for (const auto& p : r.points) {
-        if (p.point.arc.label() != label) continue;
-        bool offAxes = p.status == "outside_axes";
-        bool byValue = p.status == "ok" && std::fabs(p.delayError) > r.tolerance;
-        EXPECT_TRUE(offAxes || byValue) << label << " at slew " << p.point.slew << " load " << p.point.load << ": "
-                                        << p.status << describe(r);
-      }
-    }
-  }
-  {
-    SCOPED_TRACE("timing_sense inverted by the writer");
-    CellAgreement r =
-        validate(writeLib(libertyText(cornerName, clean, writerOf<InvertedSenseWriter>()), clean, "sense"),
-                 kClkinv, cornerName, points);
-    for (const char* label : {"A ^ -> Y", "A v -> Y"}) {
-      const ArcSummary* a = r.arc(label);
-      ASSERT_NE(a, nullptr) << label;
-      EXPECT_FALSE(a->pass) << describe(r);
-      EXPECT_EQ(a->failed, 0u) << describe(r);
-      // every point: OpenSTA's output edge is not the transistors'
-      EXPECT_EQ(a->mismatched, a->points) << describe(r);
-    }
-  }
-}
-
-// ---- deck bug: output transition between the wrong thresholds ---------------
-
-// The transient template measures output transitions between 10 % and 90 %
-// of VDD; the header (and OpenSTA) say 20-80 %.  Delays stay right.
-void transitionThresholdsAt(const std::string& cornerName) {
-  std::string decks = deckCopy("thresholds-" + cornerName, "timing_transient.sp", [](const std::string& t) {
-    std::string out = replaceAll(t, "let vlo = {{SLEW_LOWER}}*vdd_now", "let vlo = ({{SLEW_LOWER}} - 0.1)*vdd_now");
-    return replaceAll(out, "let vhi = {{SLEW_UPPER}}*vdd_now", "let vhi = ({{SLEW_UPPER}} + 0.1)*vdd_now");
-  });
-  Characterised bad = characterise(kClkinv, cornerName, "thresholds-" + cornerName, {"--decks", decks});
-  CellAgreement r = validate(libertyByCommand(kClkinv, cornerName, bad), kClkinv, cornerName, gridPoints(kClkinv, bad));
-  for (const char* label : {"A ^ -> Y", "A v -> Y"}) {
-    expectCaught(r, label, By::Transition);
-    const ArcSummary* a = r.arc(label);
-    ASSERT_NE(a, nullptr);
-    // a 10-90 % edge is longer than the 20-80 % one: the table is too slow
-    EXPECT_GT(a->worstTransitionError, r.tolerance) << describe(r);
-    EXPECT_LE(std::fabs(a->worstDelayError), r.tolerance) << "delays are measured at 50 %" << describe(r);
-  }
-}
-
-// ---- netlist bug: the output PMOS twice as long ------------------------------
-
-// X0-X2: the PMOS from KAPWR to Y.  Y rises (A falls) slower; the Liberty
-// describes a cell the kit does not have.
-std::vector<Measurement> longerPmosAt(const std::string& cornerName) {
-  std::string netlist = netlistWithLongerDevices(kClkinv, {"X0", "X1", "X2"}, "clkinv-long-pmos");
-  Characterised bad = characterise(kClkinv, cornerName, "long-pmos-" + cornerName, {"--netlist", netlist});
-  CellAgreement r = validate(libertyByCommand(kClkinv, cornerName, bad), kClkinv, cornerName, gridPoints(kClkinv, bad));
-  expectCaught(r, "A v -> Y", By::Delay);
-  expectPasses(r, "A ^ -> Y");   // Y falls through the NMOS: untouched
-  return csvRows(bad);
+  return largest;
 }
 
 }  // namespace
 
-TEST(PlantedFault, WriterBugsAtHot7x7) { writerBugsAt("hot-7x7"); }
-TEST(PlantedFault, WriterBugsAtLabNominal) { writerBugsAt("lab-nominal"); }
+// Every fault's patch says what it is before its first diff line.
+TEST(PlantedFaultPatches, EachSaysItIsADeliberateTestBug) {
+  for (const auto& name : kPatches) {
+    std::string preamble = patchPreamble(name);
+    EXPECT_EQ(preamble.rfind("# DELIBERATE TEST BUG", 0), 0u) << name << ":\n" << preamble;
+    EXPECT_NE(preamble.find("What it breaks:"), std::string::npos) << name << ":\n" << preamble;
+  }
+}
 
-TEST(PlantedFault, TransitionBetween10And90PercentAtHot7x7) { transitionThresholdsAt("hot-7x7"); }
-TEST(PlantedFault, TransitionBetween10And90PercentAtLabNominal) { transitionThresholdsAt("lab-nominal"); }
+// ---- deck templates: a copy of the tree, built, runs its own decks ----------
 
-TEST(PlantedFault, LongerPmosAtHot7x7) { longerPmosAt("hot-7x7"); }
-TEST(PlantedFault, LongerPmosAtLabNominal) {
-  std::vector<Measurement> badRows = longerPmosAt("lab-nominal");
-  // and against the kit's tables: the rise/fall balance
-  KitLibrary kit = KitLibrary::read(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80"));
-  EXPECT_TRUE(KitAgreement::allPass(
-      KitAgreement::checkRiseFallBalance(csvRows(characterise(kClkinv, "lab-nominal", "clean-lab-nominal")), kit)));
-  EXPECT_FALSE(KitAgreement::allPass(KitAgreement::checkRiseFallBalance(badRows, kit)));
+// clkinvkapwr_2 at hot-7x7 through the copy patched with `patch`, validated on
+// the clean run's points.
+CellAgreement deckFaultAtHot7x7(const std::string& patch) {
+  Baseline clean = cleanBaseline(kClkinv, "hot-7x7");
+  std::string binary = patchedBinary(patch);
+  EXPECT_FALSE(binary.empty()) << patch;
+  ProductRun bad = runProduct(binary, kClkinv, "hot-7x7", patch);
+  return validate(bad, kClkinv, "hot-7x7", clean.points);
 }
 
 // The loop forgets `set temp`: every point is simulated at ngspice's default
-// 27 C.  Hot only: at lab-nominal (25 C) the fault is 2 C and within any tolerance.
+// 27 C.  At the hot corner at high VDD (1.60 V, 100 C, well above the
+// cell's temperature-inversion voltage) that is far outside the tolerance.
 TEST(PlantedFault, TemperatureNeverSetAtHot7x7) {
-  std::string decks = deckCopy("temp-never-set", "timing.sp", [](const std::string& t) {
-    return replaceAll(t, "    set temp=$temp_v\n", "");
-  });
-  Characterised bad = characterise(kClkinv, "hot-7x7", "temp-never-set", {"--decks", decks});
-  CellAgreement r = validate(libertyByCommand(kClkinv, "hot-7x7", bad), kClkinv, "hot-7x7", gridPoints(kClkinv, bad));
-  expectCaught(r, "A ^ -> Y", By::Delay);
-  expectCaught(r, "A v -> Y", By::Delay);
+  CellAgreement r = deckFaultAtHot7x7("temperature-never-set");
+  expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Delay);
 }
 
-// A deck folder that is not one is refused before anything runs.
-TEST(DecksOption, FolderWithoutSpiceinitIsRefused) {
-  std::string out;
-  std::string dir = workDir() + "/not-decks";
-  makeDirs(dir);
-  std::string cmd = std::string(JS_BINARY_DIR) + "/joulescale characterise --cell " + kClkinv + " --corner '" +
-                    cornerPath("hot-7x7") + "' --out '" + workDir() + "' --decks '" + dir + "'";
-  EXPECT_NE(test::runShell(cmd, out), 0);
-  EXPECT_NE(out.find("JS-53 "), std::string::npos) << out;
-  EXPECT_NE(out.find("not a deck template folder"), std::string::npos) << out;
+// Output transitions measured 10-90 % where the header says 20-80 %; delays
+// (at 50 %) stay right.
+TEST(PlantedFault, TransitionThresholdsWidenedAtHot7x7) {
+  CellAgreement r = deckFaultAtHot7x7("transition-thresholds-widened");
+  expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Transition);
+  for (const auto& a : r.arcs) {
+    // a 10-90 % edge is longer than the 20-80 % one: the table is too slow
+    EXPECT_GT(a.worstTransitionError, r.tolerance) << describe(r);
+    EXPECT_LE(std::fabs(a.worstDelayError), r.tolerance) << "delays are measured at 50 %" << describe(r);
+  }
+}
+
+// ---- the kit's netlist: a patched copy, characterised with --netlist --------
+
+// lpflow_clkbufkapwr_8 (X = A): its output-stage PMOS (X7-X9, X12-X16) drive X
+// high after A rises, so the rise arc A ^ -> X is the one they slow.
+TEST(PlantedFault, ClkbufOutputPmosLengthDoubledAtHot7x7) {
+  Baseline clean = cleanBaseline(kClkbuf, "hot-7x7");
+  std::string netlist = patchedKitNetlist("clkbufkapwr_8-output-pmos-length-doubled", "clkbuf-netlist");
+  ASSERT_FALSE(netlist.empty());
+  ProductRun bad = runProduct(mainBinary(), kClkbuf, "hot-7x7", "clkbuf-output-pmos-long", netlist);
+  CellAgreement r = validate(bad, kClkbuf, "hot-7x7", clean.points);
+  expectCaught(r, "A ^ -> X", By::Delay);
+  expectTableValuesWrong(r, "A ^ -> X");
+  const ArcSummary* rise = r.arc("A ^ -> X");
+  const ArcSummary* fall = r.arc("A v -> X");
+  ASSERT_NE(rise, nullptr);
+  ASSERT_NE(fall, nullptr);
+  EXPECT_GT(rise->worstDelayError, r.tolerance) << "the weaker pull-up makes the kit's cell look slower" << describe(r);
+  // The fall arc cannot stay within the tolerance (README, Planted faults):
+  // twice the length is twice those PMOS's gate area, which the first stage
+  // charges when A falls.  It too moves by value, never by a failed run, and
+  // far less than the rise arc the weaker pull-up drives.
+  EXPECT_EQ(fall->failed, 0u) << describe(r);
+  EXPECT_EQ(fall->outsideAxes, 0u) << describe(r);
+  EXPECT_EQ(fall->mismatched, 0u) << describe(r);
+  EXPECT_GT(rise->worstDelayError, 2 * std::fabs(fall->worstDelayError)) << describe(r);
+}
+
+// One transistor: X3, one of lpflow_clkinvkapwr_2's two pull-down NMOS.  Y
+// falls after A rises; the rise of Y (through the PMOS) is untouched.
+void oneNmosLengthDoubledAt(const std::string& cornerName) {
+  Baseline clean = cleanBaseline(kClkinv, cornerName);
+  std::string netlist = patchedKitNetlist("clkinvkapwr_2-one-nmos-length-doubled", "clkinv-netlist-" + cornerName);
+  ASSERT_FALSE(netlist.empty());
+  ProductRun bad = runProduct(mainBinary(), kClkinv, cornerName, "clkinv-one-nmos-long-" + cornerName, netlist);
+  CellAgreement r = validate(bad, kClkinv, cornerName, clean.points);
+  expectCaughtOnlyOn(r, {"A ^ -> Y"}, By::Delay);
+  const ArcSummary* fall = r.arc("A ^ -> Y");
+  ASSERT_NE(fall, nullptr);
+  EXPECT_GT(fall->worstDelayError, r.tolerance) << "a weaker pull-down makes the kit's cell look slower" << describe(r);
+}
+TEST(PlantedFault, OneNmosLengthDoubledAtHot7x7) { oneNmosLengthDoubledAt("hot-7x7"); }
+TEST(PlantedFault, OneNmosLengthDoubledAtLabNominal) { oneNmosLengthDoubledAt("lab-nominal"); }
+
+// ---- the Liberty writer: a copy of the tree, built; one copy per fault ------
+
+// Both corners from one patched build.  The CSVs are the clean ones (the
+// copy's decks are this tree's, so its characterise finds them in the run
+// cache); only what the copy's writer makes of them differs.
+template <class Check>
+void writerFault(const std::string& patch, Check check) {
+  std::string binary = patchedBinary(patch);
+  ASSERT_FALSE(binary.empty());
+  for (const std::string cornerName : {"hot-7x7", "lab-nominal"}) {
+    SCOPED_TRACE(cornerName);
+    Baseline clean = cleanBaseline(kClkinv, cornerName);
+    ProductRun bad = runProduct(binary, kClkinv, cornerName, patch + "-" + cornerName);
+    check(clean, validate(bad, kClkinv, cornerName, clean.points));
+  }
+}
+
+TEST(PlantedFault, WriterRiseFallSwapped) {
+  writerFault("writer-rise-fall-swapped", [](const Baseline& clean, const CellAgreement& r) {
+    // rise and fall differ at a validation point by more than the tolerance
+    // (our own clean rows say so), else a swap would be invisible
+    ASSERT_GT(largestRiseFallDifference(clean), r.tolerance);
+    expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Delay);
+  });
+}
+
+TEST(PlantedFault, WriterTimeUnitOffBy1000) {
+  writerFault("writer-time-unit-off-by-1000", [](const Baseline&, const CellAgreement& r) {
+    expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Delay);
+    // 1000 times the clean values, which are within the tolerance
+    for (const auto& a : r.arcs)
+      for (double e : {a.worstDelayError, a.worstTransitionError}) {
+        EXPECT_GT(e, 1000 * (1 - r.tolerance) - 1) << describe(r);
+        EXPECT_LT(e, 1000 * (1 + r.tolerance) - 1) << describe(r);
+      }
+  });
+}
+
+// OpenSTA times each input edge with the other output edge's tables.  The
+// value it gives for that input edge is judged against the transistors'.
+TEST(PlantedFault, WriterTimingSenseInverted) {
+  writerFault("writer-timing-sense-inverted", [](const Baseline& clean, const CellAgreement& r) {
+    ASSERT_GT(largestRiseFallDifference(clean), r.tolerance);
+    for (const char* label : {"A ^ -> Y", "A v -> Y"}) expectCaught(r, label, By::Delay);
+  });
 }

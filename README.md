@@ -15,7 +15,9 @@ checked against SPICE, OpenSTA, Yosys and Icarus.
 ## What it needs
 
 - Debian packages (installed by `make setup`, i.e. `scripts/setup.sh`): `cmake`,
-  `g++`, `libeigen3-dev`, `libgtest-dev`, `tcl`; matplotlib from PyPI
+  `g++`, `libeigen3-dev`, `libgtest-dev`, `tcl`, and for the planted-fault tests
+  `patch`, `git` and `ccache` (the build compiles through ccache when it is
+  installed); matplotlib from PyPI
   (`scripts/requirements.txt`) for the one plot script, `scripts/plot.py`,
   which reads only the tool's CSVs.
 - On the machine already (checked by `make setup`): ngspice 45, OpenSTA (`sta`),
@@ -93,6 +95,34 @@ the CSVs, the V/T model's held-out points on its fit) stands in its report as a
 `- Left out` line with its figure, and `UnmetList` fails once that figure
 passes, so the row goes when its gate holds. `make release` is refused while the
 list holds any row.
+
+## Planted faults
+
+CI plants faults and each must fail the validation (OpenSTA on the Liberty
+against direct ngspice runs of the kit's own netlist, 5 % tolerance) on the
+named arc by a value, never by a simulator error, while the clean run on the
+same path passes (`tests/unit/faults`, figures in `reports/planted-faults.md`).
+Each fault is a patch file in `tests/cases/faults/` whose first lines say it is
+a deliberate test bug; the product has no switch, option, environment variable
+or hook for any of them. A deck or writer patch is applied to a copy of the
+source tree, which the test builds (`joulescale` only; through ccache the
+unchanged objects are reused, 9-16 s a copy) and whose binary reads the copy's
+own `decks/`; a netlist patch is applied to a copy of the kit's netlist file,
+given to `characterise --netlist`.
+
+- The temperature loop never applies the temperature (`decks/timing.sp`):
+  caught at the hot corner at high VDD (ss, 1.60 V, 100 C) on both arcs of
+  lpflow_clkinvkapwr_2.
+- The PMOS length doubled in lpflow_clkbufkapwr_8's output stage (X7-X9,
+  X12-X16): X = A and those PMOS pull X up, so the rise arc is `A ^ -> X`,
+  caught at +112 % delay. **The other arc does not keep passing:** `A v -> X`
+  moves +13.8 % (delay) and -7.2 % (transition), because twice the length is
+  twice the gate area that the first stage charges when A falls. No set of
+  validation points or tolerance is chosen to hide that; the test asserts the
+  rise arc is caught and moves more than twice as far as the fall arc.
+- Rise and fall swapped, the time unit off by 1000, the timing sense inverted
+  (Liberty writer), one NMOS of lpflow_clkinvkapwr_2 twice as long (netlist),
+  and the output transition measured 10-90 % (transient deck).
 
 ## Commands
 

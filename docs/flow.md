@@ -62,10 +62,19 @@ the whole session's; leakage only in the part holding the slowest row), and
 jobserver; `make lib` starts the heaviest first.
 
 Study copies: `characterise --netlist FILE` measures another netlist holding
-the subckt, `characterise --decks DIR` reads every deck template from DIR (a
-copy of `decks/` with a template changed) instead of `decks/`.  The run cache
-keys on the deck text, so neither mixes with the kit's runs.  The planted-fault
-tests (`tests/unit/faults`, `reports/planted-faults.md`) use both.
+the subckt (the level shifter of `mk/family.mk`), `characterise --decks DIR`
+reads every deck template from DIR (a copy of `decks/` with a template changed,
+`scripts/deck_accuracy_sample.sh`) instead of `decks/`.  The run cache keys on
+the deck text, so neither mixes with the kit's runs.  Without `--decks` the
+binary reads the `decks/` of the source tree it was built from
+(`util/SourceTree.h`).
+
+Planted faults (`tests/unit/faults`, `reports/planted-faults.md`) are patch
+files in `tests/cases/faults/`, never a switch of the product: a source patch
+(deck template, Liberty writer) is applied to a copy of the source tree, which
+the test builds (`joulescale` only, through ccache) and whose binary reads its
+own decks; a netlist patch is applied to a copy of the kit's netlist file,
+given to `--netlist`.
 
 
 ## Extracted netlists (`netlist = extracted`, `NETLIST=extracted`)

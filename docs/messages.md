@@ -322,7 +322,6 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1402 | src/verify/KitAgreement.cpp | <no kit corner> … no measured rise/fall balance bound for this kit PVT point |
 | JS-1432 | src/app/KitCompareCommand.cpp | cannot read |
 | JS-1433 | src/app/KitCompareCommand.cpp | --corners and --cells are required |
-| JS-1434 | src/app/KitCompareCommand.cpp | --fault-csv needs --fault-corner |
 | JS-1435 | src/app/KitCompareCommand.cpp | --section takes extracted |
 | JS-1436 | src/app/KitCompareCommand.cpp | --limit takes a fraction between 0 and 1 |
 | JS-1440 | src/app/KitCompareCommand.cpp | JS-1440 %s: missing CSV\n |
@@ -330,8 +329,6 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-1442 | src/app/KitCompareCommand.cpp | JS-1442 %zu rows not compared (no kit point or kit value <= 0), listed in %s\n … no report (--report) |
 | JS-1443 | src/app/KitCompareCommand.cpp | JS-1443 %s %s %s->%s: %s imbalance %s exceeds %s\n |
 | JS-1444 | src/app/KitCompareCommand.cpp | JS-1444 overall median \|delay error\| %s exceeds %s\n |
-| JS-1445 | src/app/KitCompareCommand.cpp | JS-1445 %s: the balance check does not flag the planted fault\n |
-| JS-1446 | src/app/KitCompareCommand.cpp | JS-1446 fault run: %s\n |
 | JS-1447 | src/app/KitCompareCommand.cpp | JS-1447 %s: missing CSV\n |
 | JS-1448 | src/app/KitCompareCommand.cpp | JS-1448 %s\n |
 | JS-2000 | src/liberty/LibertyLibrary.cpp | cannot read Liberty file |

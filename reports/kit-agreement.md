@@ -128,7 +128,7 @@ largely together; a fault on one edge only (a weakened pull-up or pull-down) mov
 them alone. The measured fault-free asymmetry is not zero: it depends on the cell and grows
 away from tt, which is what the bound below has to absorb. The reference is the kit's
 Liberty, which is not derived from any netlist we characterise, and the bound was fixed
-from the fault-free measurements below before the planted fault was run.
+from the fault-free measurements below before any faulty netlist was run.
 
 Measured here on the fault-free data over all 16 kit corners and all cells: largest |imbalance| 41.4 % (delay, ss_n40C_1v28 nand2_1 B->Y), 68.0 % (transition, ss_n40C_1v28 lpflow_inputiso0p_1 SLEEP->X).
 
@@ -140,7 +140,7 @@ bound is set **per kit PVT point, common to all cells and arcs**: the largest
 fault-free |imbalance| at that point over all 7 cells and all their arcs, measured once,
 plus a margin of 5 % (room for model, ngspice and deck changes), rounded up
 to 1 % (`KitAgreement::balanceBound`, table in src/verify/KitAgreement.cpp). It was fixed
-from this fault-free data before the planted fault was run. The columns `now` re-measure the
+from this fault-free data before any faulty netlist was run. The columns `now` re-measure the
 fault-free maximum on every regeneration; `now` above `bound` is a check failure.
 
 | kit point | delay: now | delay: bound | transition: now | transition: bound |
@@ -174,37 +174,6 @@ Fault-free imbalances closest to their bound:
 | ss_n40C_1v28 | lpflow_inputiso0p_1 | A->X | transition | +25.4 % | -39.8 % | +65.2 % | 73 % | pass |
 | ss_n40C_1v44 | lpflow_inputiso0p_1 | SLEEP->X | transition | +6.5 % | -37.1 % | +43.6 % | 49 % | pass |
 | ff_n40C_1v56 | lpflow_inputiso0p_1 | A->X | transition | +29.6 % | -12.2 % | +41.8 % | 47 % | pass |
-
-## Planted fault: PMOS length doubled in lpflow_clkbufkapwr_8's output stage
-
-Characterised at tt_025C_1v80 from `results/validate/fault/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.csv` and compared with the same kit table.
-
-- Median |delay error| check: 9.2 % over 98 points, passes (the median alone does not see the fault).
-- Rise/fall balance check: **flags the fault**.
-
-| corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
-|---|---|---|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | +17.7 % | +6.3 % | +11.3 % | 24 % | pass |
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | +29.4 % | -19.3 % | +48.6 % | 33 % | **FAIL** |
-
-| table | fault-free: median abs err | signed mean | with the fault: median abs err | signed mean | signed median moved by |
-|---|---:|---:|---:|---:|---:|
-| cell_rise | 18.2 % | -19.4 % | 17.7 % | +25.5 % | +35.9 points |
-| rise_transition | 19.9 % | -23.0 % | 29.4 % | +22.1 % | +49.2 points |
-| cell_fall | 10.5 % | -11.3 % | 6.3 % | +4.9 % | +16.8 points |
-| fall_transition | 17.9 % | -19.4 % | 19.3 % | -19.9 % | -1.3 points |
-
-The doubled length also doubles the gate area of those PMOS, which loads the first stage,
-so the fall delay slows too and the delay imbalance stays inside its bound; the output
-transition isolates the pull-up and carries the detection.
-With one global bound per kind instead (the largest per-point bound: delay 47 %, transition 73 %) the fault would **not** be flagged.
-
-Fault-free, same corner and cell:
-
-| corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |
-|---|---|---|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | delay | -18.2 % | -10.5 % | -7.8 % | 24 % | pass |
-| tt_025C_1v80 | lpflow_clkbufkapwr_8 | A->X | transition | -19.9 % | -17.9 % | -2.0 % | 33 % | pass |
 
 ## Failed and unmatched points
 

@@ -161,7 +161,8 @@ The requirement: every table value within 0.5 % of what the deck before gives
 on the same points.  Where 0.5 % of a value is smaller than that deck's own
 numerical error, the comparison takes that measured error as a floor.  The
 error was measured with the deck before and a copy of it with both steps 10×
-finer (`JS_DECK_DIR` = a copy of decks/ with `win/400` → `win/4000` and the
+finer (`JS_DECK_DIR`, an environment variable of the builds then, since removed:
+`characterise --decks DIR` does the same = a copy of decks/ with `win/400` → `win/4000` and the
 edge check 1/20 → 1/200; `joulescale characterise --corner
 corners/tt_025C_1v80.corner`, whole 7×7 grid for the latch, `--part 7/7`
 for isobufsrc_4, `--part 1/7` for nand2_1):
@@ -239,7 +240,8 @@ JS=<wrapper running /usr/bin/time -a -o LOG -f "%e %U %S $*" build/joulescale "$
 under `/usr/bin/time`; `build/bench_cells --cache <that cache>`; the A/B
 and accuracy runs: `JS_DECK_DIR=<copy of decks/ before> <joulescale built at
 08b1deb> characterise --cell C --corner corners/tt_025C_1v80.corner --out D
---cache <new folder>` beside the same call of this build.
+--cache <new folder>` beside the same call of this build (which reads no
+`JS_DECK_DIR`: give it `--decks DIR`).
 Skipping grid points by interpolation error (issue item 3) is not done.
 
 ## Monte Carlo (issue 15)

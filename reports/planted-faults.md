@@ -1,118 +1,131 @@
-# Planted faults through the product path (issue 11, item 5)
+# Planted faults through the product path (issue 11, item 5; issue 46)
 
-Each fault is planted where a real bug would be. The run then goes through
-characterise → Liberty → validation, and the validation must fail on the
-named arc by a value outside its 5 % tolerance. The clean run takes the same
-path and must pass. Tests: `tests/unit/faults/PlantedFaultTest.cpp` (the path
-is in `PlantedFaultBench.h`). The cell is lpflow_clkinvkapwr_2, the fastest
-lab cell. Corners:
+Each fault is a patch file in `tests/cases/faults/`. Its first lines say that it
+is a deliberate test bug and what it breaks. The test applies it to a copy:
 
-- `hot-7x7`: ss, 1.60 V, 100 °C, on the kit's own 7×7 grid (`tests/cases/faults/hot-7x7.corner`).
-- `lab-nominal`: 13×13 (`corners/lab-nominal.corner`).
+- Deck templates and the Liberty writer: a copy of the source tree (the files
+  git lists: tracked and not ignored), patched with `patch -p1 --fuzz=0` and
+  built (`joulescale` only). The copy's binary reads the `decks/` of the tree it
+  was built from (`util/SourceTree.h`), so it runs the patched decks with no
+  switch. Writer faults characterise with the copy's binary too (its decks
+  are this tree's, so the runs come from the run cache).
+- Netlist: a copy of the kit's `sky130_fd_sc_hd.spice`, patched, given to
+  `joulescale characterise --netlist FILE` (a study option of the product, also
+  used for the level shifter in `mk/family.mk`).
 
-**How each stage is planted**
+The product has no option, environment variable or virtual hook for a fault:
+`characterise --decks` stays only as the deck-accuracy study's option
+(`scripts/deck_accuracy_sample.sh`), `kit-compare --fault-*` and `JS_DECK_DIR`
+are gone, and `LibertyWriter` has no virtual method.
 
-- Deck templates: a copy of `decks/` with one template edited, given to
-  `joulescale characterise --decks DIR`.
-- Netlist: a copy of the cell with transistors changed, given to `--netlist FILE`.
-- Writer: a subclass of `LibertyWriter` that overrides the timing-group or
-  table method (virtual, protected: no command-line switch reaches it). The
-  subclass is run in process through `CellEntryBuilder`, the code the
-  `liberty` command itself uses. A test checks that the base writer on this
-  path writes exactly the command's text.
-
-**How the validation works**
-
-DirectAgreement runs OpenSTA on the Liberty and compares it with one-point
-ngspice runs of the kit netlist. Those runs always use the source tree's
-`decks/`, so the reference never shares the fault.
+The run is characterise → liberty (that binary) → validation. The validation
+is DirectAgreement in the test process: OpenSTA on that Liberty against
+one-point ngspice runs of the kit's own netlist with this tree's `decks/`, so
+the reference never shares the fault. The named arc must fail by a value
+outside the 5 % tolerance, with every CSV row `ok`, no failed direct run and no
+point off the table's axes. Every other arc must pass (one exception below).
+The clean run on the same path (this build's binary, the kit's netlist) must
+pass first. A patch that does not apply, a copy that does not build or a
+missing tool fails the test.
 
 The validation points are on the run's own index grid: per input edge, the
 two fastest slews at the heaviest load and the second-slowest slew at the
 middle load. On the grid, OpenSTA reads table values, so the interpolation
-error of a 7×7 grid (items 1–2 of the issue) can neither hide a fault nor fail
-the clean baseline. The tests also assert that every fault in a table value
-is not "interpolation only".
+error of a 7×7 grid can neither hide a fault nor fail the clean baseline. The
+tests also assert that a fault in the table values is not "interpolation
+only".
+
+Corners: `hot-7x7` is ss, 1.60 V, 100 °C on the kit's own 7×7 grid
+(`tests/cases/faults/hot-7x7.corner`); `lab-nominal` is 13×13
+(`corners/lab-nominal.corner`).
 
 ## Figures (worst signed error over the points of each arc, OpenSTA vs direct)
 
-| fault | planted in | corner | `A ^ -> Y` (Y falls) | `A v -> Y` (Y rises) |
-|---|---|---|---|---|
-| none (clean baseline) | — | hot-7x7 | delay −0.04 %, transition +0.02 % | delay −0.21 %, transition +0.02 % |
-| none (clean baseline) | — | lab-nominal | delay −0.05 %, transition +0.01 % | delay −0.06 %, transition +0.02 % |
-| rise/fall tables swapped | writer (`writeTable`) | hot-7x7 | delay −20.6 % | delay +25.8 % |
-| rise/fall tables swapped | writer | lab-nominal | delay +59.6 % | delay −37.3 % |
-| delays and transitions in ps under the ns header (×1000) | writer (`writeTable`) | hot-7x7 | delay +99 900 % | delay +99 900 % |
-| time unit ×1000 | writer | lab-nominal | delay +99 900 % | delay +99 900 % |
-| load index in fF under the pF header (×1000) | writer (`writeTable`) | hot-7x7 | delay −99.3 % (2 points), 1 point off the table's axes | the same |
-| load index ×1000 | writer | lab-nominal | 3 of 3 points off the table's axes | 3 of 3 off the axes |
-| timing_sense inverted | writer (`writeTiming`) | hot-7x7 | 3 of 3 points edge-mismatched | 3 of 3 edge-mismatched |
-| timing_sense inverted | writer | lab-nominal | 3 of 3 edge-mismatched | 3 of 3 edge-mismatched |
-| output transition measured 10–90 % (the header says 20–80 %) | `decks/timing_transient.sp` | hot-7x7 | transition +46.2 % (delay −0.04 %) | transition +49.9 % (delay −0.07 %) |
-| output transition measured 10–90 % | deck | lab-nominal | transition +44.2 % (delay −0.07 %) | transition +47.5 % (delay −0.08 %) |
-| output PMOS X0–X2 twice as long | netlist | hot-7x7 | delay +0.28 % (clean, as asserted) | delay +115 % |
-| output PMOS twice as long | netlist | lab-nominal | delay −0.68 % (clean, as asserted) | delay +98.1 % |
-| `set temp` left out of the loop (27 °C simulated) | `decks/timing.sp` | hot-7x7 | delay −8.45 % | delay +33.9 % |
+| fault (patch) | planted in | cell | corner | caught on | other arc |
+|---|---|---|---|---|---|
+| none (clean baseline) | — | clkinvkapwr_2 | hot-7x7 | `A ^ -> Y` delay −0.04 %, `A v -> Y` delay −0.10 % | — |
+| none (clean baseline) | — | clkinvkapwr_2 | lab-nominal | `A ^ -> Y` −0.05 %, `A v -> Y` −0.06 % | — |
+| none (clean baseline) | — | clkbufkapwr_8 | hot-7x7 | `A ^ -> X` −0.05 %, `A v -> X` −0.03 % | — |
+| `set temp` left out of the loop (`temperature-never-set`) | `decks/timing.sp` | clkinvkapwr_2 | hot-7x7 | `A ^ -> Y` delay −8.45 %, `A v -> Y` delay +33.9 % | (both arcs named) |
+| output PMOS X7–X9, X12–X16 twice as long (`clkbufkapwr_8-output-pmos-length-doubled`) | kit netlist | clkbufkapwr_8 | hot-7x7 | `A ^ -> X` delay +112 %, transition +101 % | `A v -> X` delay +13.8 %, transition −7.2 %: **fails too** (below) |
+| rise and fall tables swapped (`writer-rise-fall-swapped`) | `LibertyWriter::writeTable` | clkinvkapwr_2 | hot-7x7 | `A ^ -> Y` −20.5 %, `A v -> Y` +25.8 % | (both arcs named) |
+| the same | | | lab-nominal | `A ^ -> Y` +59.6 %, `A v -> Y` −37.3 % | |
+| time values 1000× (`writer-time-unit-off-by-1000`) | `LibertyWriter::writeTable` | clkinvkapwr_2 | hot-7x7, lab-nominal | both arcs +99 900 % (delay and transition) | (both arcs named) |
+| timing_sense inverted (`writer-timing-sense-inverted`) | `LibertyWriter::writeTiming` | clkinvkapwr_2 | hot-7x7 | `A ^ -> Y` −20.5 %, `A v -> Y` +25.8 % | (both arcs named) |
+| the same | | | lab-nominal | `A ^ -> Y` +59.6 %, `A v -> Y` −37.3 % | |
+| one NMOS (X3 of two) twice as long (`clkinvkapwr_2-one-nmos-length-doubled`) | kit netlist | clkinvkapwr_2 | hot-7x7 | `A ^ -> Y` delay +11.9 %, transition +13.5 % | `A v -> Y` +0.74 %: passes |
+| the same | | | lab-nominal | `A ^ -> Y` +12.6 %, transition +13.9 % | `A v -> Y` +0.92 %: passes |
+| output transition 10–90 % where the header says 20–80 % (`transition-thresholds-widened`) | `decks/timing_transient.sp` | clkinvkapwr_2 | hot-7x7 | transition +46.0 % and +49.7 %, delays −0.04 % and −0.09 % | (both arcs named) |
 
-The load unit fault moves the whole load axis 1000× up, past every load the
-cell was measured at: a validation load below the new first point is one that
-OpenSTA would extrapolate to, which the axis check refuses before any value is
-compared (issue 11, item 3), and the test asserts each point is caught that
-way or by a value, never by a failed run (`outsideAxes`, counted apart from
-`failed` since both merged).  The time unit fault is the one caught by value
-at every point.
+- Figure `planted-fault-clkbufkapwr-8-other-arcs-failing`: 1 arcs (target <= 0 arcs)
 
-At lab-nominal the rise and fall delays of clkinvkapwr_2 are balanced within
-5 % at fast input slews. The swap is visible only at the slow-slew point (the
-test checks this from its own clean rows before it asserts the catch). The
-temperature fault runs at hot-7x7 only: at lab-nominal it is 27 °C against
-25 °C, inside any tolerance. At lab-nominal the netlist fault is also caught by
-the kit's rise/fall balance check (KitAgreement).
+(The issue asks that every arc but the named one keep passing under each
+fault; under the clkbufkapwr_8 fault the fall arc does not, for the reason
+given below. Made by `ctest -R PlantedFault.ClkbufOutputPmosLengthDoubledAtHot7x7`.)
+
+**Wrong timing sense, judged by a value.** With the sense inverted, OpenSTA
+times each input edge of the inverter with the other output edge's tables.
+DirectAgreement now judges what OpenSTA gives for that input edge against
+the transistors' delay for the same input edge (an `edge_mismatch` point
+carries its value error, counted in the arc's worst errors); the figures are
+those of the swap, as they must be. The test asserts the value, not the
+mismatch count.
+
+**lpflow_clkbufkapwr_8: the rise arc, and why the fall arc fails too.** X = A;
+the output PMOS (gate `a_110_47#`, between KAPWR and X) pull X up after A
+rises, so the rise arc is `A ^ -> X` (issue 46 names it `A v -> X`, the arc in
+which X falls). Twice the length is also twice the gate area of those 8 PMOS,
+which the first stage (X1, X3) charges when A falls: the fall arc slows by
+13.8 %, outside the tolerance. No choice of validation points or tolerance is
+made to hide it. The test asserts that the rise arc is caught by value, that
+the fall arc moves by value only (no failed run, no point off the axes), and
+that the rise arc moves more than twice as far.
+
+The unit fault is on the time values. The former load-index fault (fF under
+the pF header) is not kept: it moved the load axis past every validation load,
+so most points were refused as off the axes rather than caught by value.
 
 Command (prints the figures above):
-`cd build && ctest -R Planted -V | grep -A2 'validation of'`
+`cd build && ctest -R PlantedFault -V | grep -A3 'validation of'`
 
-## Wall time of the planted-fault tests, cold cache
+## Cost
 
-The machine (8 cores) was shared with about six other sessions: the load
-average was 17–28 during every measurement. User CPU is the steadier figure.
+Measured on the shared machine (8 cores, load average about 10 from other
+sessions' ngspice), pinned to 2 cores (`taskset -c 6,7`, `nice -n 19`). The
+build compiled through ccache, so its objects were in the cache, as in CI
+after `make build`; the run cache was cold:
+`JS_TEST_CACHE=<empty> ctest -R 'PlantedFault|DecksOption' -j 2 --timeout 3000`.
+Two runs: **215 s** wall (344 s user CPU, 38 s system) and **271 s** wall
+(330 s user, 37 s system; the clkbufkapwr_8 test came last and ran alone).
+The planted-fault tests before issue 46 took 500 s the same way.
 
-| tests | command | wall | user CPU |
-|---|---|---|---|
-| before (6 tests, 13×13, 4 cells) | `JS_TEST_CACHE=<empty> taskset -c 0,1 ctest -R Planted --timeout 3000` | 3237 s | 1609 s |
-| after (7 tests, clkinvkapwr_2, hot-7x7 and lab-nominal) | the same | 324 s | 302 s |
-| before, not pinned | `JS_TEST_CACHE=<empty> ctest -R Planted --timeout 3000` | 3842 s (the whole suite and the "after" runs were going at the same time) | 2321 s |
-| after, not pinned | `JS_TEST_CACHE=<empty> ctest -R Planted --timeout 3000` | 675 s (the "before" run was going at the same time) | 321 s |
-| after, as CI runs them (2 jobs) | `JS_TEST_CACHE=<empty> taskset -c 2,3 ctest -R 'PlantedFault\|DecksOption' -j2` | 500 s | 338 s |
+Building a patched copy (configure + `joulescale -j 2`), from the tests' own
+line: 9–16 s each over the two runs. ccache found 125 of the 127 objects (it
+compiles the patched file and `SourceTree.cpp`), both with this worktree's
+layout (build folder outside the tree) and with CI's (`build/` inside a
+tree; checked on a scratch copy of the tree: 15 s, 125 of 127 hits). Without
+ccache a copy compiles all 127 objects: `make joulescale -j2` took 296 s
+(553 s user CPU).
 
-Per test, pinned to 2 cores, serial, cold:
-
-| test | s |
+| test (second run: cold run cache, 2 jobs) | s |
 |---|---|
-| WriterBugsAtHot7x7 | 92 |
-| WriterBugsAtLabNominal | 98 |
-| TransitionBetween10And90PercentAtHot7x7 | 17 |
-| TransitionBetween10And90PercentAtLabNominal | 27 |
-| LongerPmosAtHot7x7 | 30 |
-| LongerPmosAtLabNominal | 36 |
-| TemperatureNeverSetAtHot7x7 | 24 |
+| TemperatureNeverSetAtHot7x7 | 55 |
+| TransitionThresholdsWidenedAtHot7x7 | 28 |
+| ClkbufOutputPmosLengthDoubledAtHot7x7 | 151 |
+| OneNmosLengthDoubledAtHot7x7 | 21 |
+| OneNmosLengthDoubledAtLabNominal | 85 |
+| WriterRiseFallSwapped | 18 |
+| WriterTimeUnitOffBy1000 | 16 |
+| WriterTimingSenseInverted | 17 |
 
-The order matters. The first test at each corner pays for the function deck,
-the clean characterisation and the direct runs; the others find them in the
-run cache.
-
-Where the cost goes: 7 session decks (4 at hot-7x7, about 14 s of CPU each;
-3 at lab-nominal, about 27 s each), 2 function decks (about 9 s each), and 12
-direct points. Each direct point is one ngspice process at about 4.5 s,
-mostly the model-library load. That is about 210 s of ngspice CPU in all.
-
-A point exactly on the index grid is now its own grid check in
-DirectAgreement. Before this change, each out-of-tolerance point cost three
-more direct runs at its neighbours: 32 direct runs in place of 12.
+The first test at each corner pays for the clean characterisation and the
+direct runs; the others find them in the run cache. The clkbufkapwr_8 test
+characterises a larger cell twice (clean and faulty) and pays its own direct
+runs.
 
 ## The rest of the suite
 
-One whole-suite run was made in this worktree:
+Before issue 46, one whole-suite run was made in an earlier worktree:
 `cd build && time ctest -j3 --timeout 3000`. It used the worktree's test
 cache, which was partly warm, on the shared machine (load average about 20).
 All 242 tests passed, in 2264 s of wall time. The slowest tests:

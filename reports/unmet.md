@@ -23,6 +23,7 @@ row of the "Left out" table below, not written into any library or model.
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
 | `direct-failed-edges` (reports/direct-agreement.md) | ≤ 0 edges | 20 edges (the chain's input rise at ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, 4 points each, `outside_axes`) | `make validate-direct` | clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps); OpenSTA would extrapolate, so the edge is refused, not compared |
+| `planted-fault-clkbufkapwr-8-other-arcs-failing` (reports/planted-faults.md) | ≤ 0 arcs | 1 arc (`A v -> X` of lpflow_clkbufkapwr_8 at hot-7x7: delay +13.8 %, transition −7.2 %; the caught rise arc `A ^ -> X` +112 %) | `ctest -R PlantedFault.ClkbufOutputPmosLengthDoubledAtHot7x7` | the fault (output PMOS X7-X9, X12-X16 twice as long) doubles those PMOS's gate area, which the first stage charges when A falls, so the fall arc slows as well; the test asserts the rise arc is caught by value and moves more than twice as far; no validation point or tolerance is chosen to hide the fall arc |
 
 ## Left out
 
