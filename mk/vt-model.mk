@@ -27,7 +27,7 @@ VT_CHECK ?=
 VT_FLAGS ?=
 VT_LIB_VDD ?= 0.725
 VT_LIB_TEMP ?= 70
-VT_LIB_CELL ?= lpflow_clkinvkapwr_2
+VT_LIB_CELL ?= lpflow_isobufsrc_4
 VT_LIB = $(VT_OUT)/lib/sky130_fd_sc_hd__$(VT_LIB_CELL)__vt_$(VT_LIB_VDD)V_$(VT_LIB_TEMP)C.lib
 
 # The build first (empty: the binary is there already, as in the CI test that

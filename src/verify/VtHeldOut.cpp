@@ -82,7 +82,12 @@ std::vector<VtCheckPoint> VtHeldOut::check(const VtCellModel& m, const CellModel
   for (size_t i = 0; i < out.size(); ++i) {
     VtCheckPoint& cp = out[i];
     if (!cp.direct.ok()) {
-      cp.status = cp.direct.status == "no_switch" ? "no_switch" : "direct_failed";
+      // The cell's output not reaching a rail (near threshold, cold: leakage
+      // holds it short) is what the fit's sessions call no_switch: the cell
+      // does not work there, and the point gets no value.  Anything else is a
+      // run that failed.
+      const bool dead = cp.direct.status == "no_switch" || cp.direct.status == "not_settled";
+      cp.status = dead ? cp.direct.status : "direct_failed";
       continue;
     }
     bool rises = cp.direct.outputEdge > 0;

@@ -33,7 +33,9 @@ struct VtCheckPoint {
   std::vector<VtDesignError> designs;   // allDesigns() order
   bool small = false;                   // |direct delay| <= kSmallDelay: reported apart, absolute
   bool rampJudged = false;              // judged against more than |direct delay| (the ramp share, capped)
-  std::string status;                   // ok | no_switch (direct did not switch) | direct_failed | no_model_arc
+  // ok | no_switch (direct did not switch) | not_settled (its output stays short
+  // of a rail) | direct_failed | no_model_arc
+  std::string status;
 };
 
 // One inversion row: an arc's table at one reference slew and temperature

@@ -222,10 +222,14 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     const VtCellModel& m = r.model;
     std::map<std::string, VtWorst> byRegion;
     size_t noSwitch = 0, failed = 0;
-    std::string failures;
+    std::string failures, notSettled;
     for (const auto& c : r.checks) {
-      if (c.status == "no_switch") ++noSwitch;
-      if (c.status != "ok" && c.status != "no_switch") {
+      const bool dead = c.status == "no_switch" || c.status == "not_settled";
+      if (dead) {
+        ++noSwitch;
+        notSettled += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
+      }
+      if (c.status != "ok" && !dead) {
         ++failed;
         failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
       }
@@ -269,8 +273,9 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     detail += "Selection: " + std::to_string(r.selection.size()) + " direct runs (" +
               formatNumber("%.0f s", r.selectSeconds) + "), kept **" + designName(m.design.value()) + "**. ";
     detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
-              "); " + std::to_string(noSwitch) + " did not switch (no value, not judged), " + std::to_string(failed) +
-              " failed.\n\n";
+              "); " + std::to_string(noSwitch) + " did not switch or did not settle to a rail (the cell does not work "
+              "there: no value, not judged), " + std::to_string(failed) + " failed.\n\n";
+    if (!notSettled.empty()) detail += "Not judged:\n\n" + notSettled + "\n";
     for (const auto& region : vtRegions())
       if (byRegion.count(region) && byRegion[region].judged)
         detail += "- " + region + ": worst delay " + pct(byRegion[region].delay) + " at " +

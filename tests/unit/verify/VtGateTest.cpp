@@ -252,7 +252,8 @@ TEST(VtGate, APointWithoutAValueFailsUnlessThePairIsLeftOut) {
 }
 
 // A direct run that failed is a check that did not run: the command fails
-// even when every figure is inside.
+// even when every figure is inside.  A point where the cell does not switch or
+// its output does not settle to a rail gets no value and is listed.
 TEST(VtGate, AFailedDirectRunFails) {
   VtCellRun r = cellRun(kInv, 0.01);
   VtCheckPoint failed = point(kInv, 0.875, 0, 0);
@@ -261,6 +262,18 @@ TEST(VtGate, AFailedDirectRunFails) {
   Written w = report({r}, listOf(""));
   EXPECT_TRUE(missed(w).empty());
   EXPECT_FALSE(w.allPass);
+  for (const char* status : {"no_switch", "not_settled"}) {
+    VtCellRun dead = cellRun(kInv, 0.01);
+    VtCheckPoint p = point(kInv, 0.875, 0.5, 0.5);   // its errors are never read
+    p.status = status;
+    p.direct.detail = "output at 0.303 V before the edge";
+    dead.checks.push_back(p);
+    Written d = report({dead}, listOf(""));
+    EXPECT_TRUE(d.allPass) << status << "\n" << d.text;
+    EXPECT_NEAR(figure(d, "vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v")->value, 1.0, 1e-9) << status;
+    EXPECT_NE(d.text.find(std::string(": ") + status + " (output at 0.303 V before the edge)"), std::string::npos)
+        << d.text;
+  }
 }
 
 // The lab-cell counts are coverage figures, not gates.

@@ -205,6 +205,33 @@ shows every design at the selection points and the kept one at the held-out
 points, so no held-out figure can move the choice. Until issue 45 one design
 for every cell was chosen on the points that were also the gate.
 
+## What the test set showed (issue 45)
+
+The run of `reports/vt-model.md` (`make vt-model VT_CELLS="<the six cells>"
+VT_FLAGS=--reuse`, on fit data made again for it by `make vt-data`): each
+cell's worst error of its kept design per region, at its selection points →
+at the held-out test points (bold: over 5 %, left out in `reports/unmet.md`):
+
+| cell | kept design | below 0.5 V | 0.5–1.0 V | above 1.0 V |
+|---|---|---|---|---|
+| clkinvkapwr_2 | stage+correction | 0.47 → **11.70 %** | 1.37 → **5.25 %** | 3.56 → 0.64 % |
+| isobufsrc_4 | stage+correction+blend | 8.36 → 3.14 % | 3.66 → 3.52 % | 1.91 → 1.98 % |
+| nand2_1 | stage+correction+blend | 1.21 → **66.94 %** | 1.60 → 3.20 % | 1.23 → 2.89 % |
+| inputiso1n_1 | stage+correction+blend | 7.34 → **47.52 %** | 0.66 → 4.18 % | 1.63 → 1.71 % |
+| inputiso0p_1 | interpolation | 3.48 → 4.75 % | 7.56 → **6.85 %** | 4.93 → 1.55 % |
+| clkbufkapwr_8 | stage+correction | 3.02 → 3.60 % | 4.06 → **10.64 %** | 1.05 → 1.92 % |
+
+The points that chose the design and the two cold fit temperatures did not
+measure the model where it misses: most of the new misses are at −35 °C, the
+coldest test temperature, between the −40 and −30 °C fit points and below the
+VDD where the coldest fit temperatures stop switching (0.325 V, −35 °C for
+clkinvkapwr_2 and nand2_1), and one is hot near threshold (inputiso1n_1's
+`SLEEP_B ^ -> X` at 0.475 V, 115 °C: +47.5 % with the kept design, 0.75 % with
+the interpolation design). At 0.325 V, −35 °C three cells' outputs do not
+reach a rail (`not_settled`: the output holds short of it, as in the fit
+sessions' `no_switch`): such a point gets no value and is listed in the
+report, not judged.
+
 ## Two more cold fit temperatures
 
 These two temperatures were chosen on the points now called selection points
@@ -215,7 +242,8 @@ of the kept design on the five issue temperatures was at −20 °C: at
 −40 °C they stop switching between 0.35 and 0.40 V), so the residual was
 carried 20 °C past it. Measured first on isobufsrc_4 (13.9 → 6.30 % below
 0.5 V), the plan now fits at −40, −30, −10, 0, 25, 85, 125 °C (+38 % fit
-points). The run of `reports/vt-model.md` (six cells; with the netlist's stage
+points). The run of `reports/vt-model.md` before issue 45 (six cells, one design
+for all, at the points now called selection points; with the netlist's stage
 counts, the stage fit's coarser samples and the blend's fallback to the tables,
 all above) against the five-temperature run:
 

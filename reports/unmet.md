@@ -38,10 +38,12 @@ written, passes; where the report can still measure a left-out item it prints a
 
 | item | gate | measured | bound | command | reason |
 |---|---|---|---|---|---|
-| `vt-model lpflow_isobufsrc_4 below-0p5v` | `vt-heldout-lpflow-isobufsrc-4-below-0p5v` | 8.36 % (transition, A v -> X at 0.375 V, −20 °C, an 8.0 ms ramp into 1.1 fF; delays within 1.5 %) | ≤ 5 % | `make vt-model` | the coldest fit temperatures do not switch there (−40 and −30 °C from 0.40 V), so −20 °C at 0.375 V is reached from −10 °C and from 0.40 V; with every second index entry and a 1e-6 convergence gain in the stage fit it was 7.09 % (13.9 % with the five issue temperatures) |
-| `vt-model lpflow_inputiso1n_1 below-0p5v` | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` | 7.34 % (transition, A v -> X at 0.375 V, −20 °C, a 7.4 ms ramp into 11 fF; delays within 1.7 %) | ≤ 5 % | `make vt-model` | not reached from far: every fit temperature switches from 0.35 V or lower; the point is the slowest ramp of the index at the coldest held-out temperature, in the `A` chain (a NOR with a stacked pull-up drawn as an inverter; the cell's stage residual rms 0.903, the worst of the six); 23.9 % with the five issue temperatures and one-stage `SLEEP_B` chains |
-| `vt-model lpflow_inputiso0p_1 below-0p5v` | `vt-heldout-lpflow-inputiso0p-1-below-0p5v` | 18.2 % (transition, SLEEP v -> X at 0.375 V, 50 °C, a 6.6 µs ramp into 0.52 fF; delays within 5.6 %) | ≤ 5 % | `make vt-model` | the three-stage `SLEEP` chains fit second worst of the six (stage residual rms 0.667) and stop switching at some hot low-VDD fit entries, so six held-out points take the tables alone; the interpolation design alone is 2.72 % here (and 7.56 % at 0.5–1.0 V): the kept design is one design for every cell |
-| `vt-model lpflow_inputiso0p_1 0p5-1p0v` | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` | 13.6 % (transition, A v -> X at 0.875 V, −20 °C, a 113 ns ramp into 7.5 fF; delays within 0.41 %) | ≤ 5 % | `make vt-model` | not the temperature interpolation (−30 and −10 °C are fit temperatures now: 13.1 → 13.6 %) nor the `SLEEP` chains' stage count; the point is a slow ramp near the top of the index, where the `A` chain (two stages, a NAND with a stacked pull-down drawn as an inverter) misses the transition by 16.6 % before the blend |
+| `vt-model lpflow_clkinvkapwr_2 below-0p5v` | `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v` | 11.7 % (transition, A v -> Y at 0.325 V, −35 °C, a 283 ms ramp into 27 fF; delays within 4.3 %) | ≤ 5 % | `make vt-model` | 0.325 V, −35 °C: clkinvkapwr_2 switches at −40 °C only from 0.35 V, so the residual is carried from 0.35 V and from −30 °C; every design misses there alike (interpolation −12.5 %); the selection points gave 0.47 % for this region |
+| `vt-model lpflow_clkinvkapwr_2 0p5-1p0v` | `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v` | 5.25 % (transition, A v -> Y at 0.975 V, −35 °C, a 22 ns ramp into 2.8 fF; delays within 0.7 %) | ≤ 5 % | `make vt-model` | a slow ramp into a light load at the coldest held-out temperature, between the −40 and −30 °C fit points; stage+correction is −5.20 % there and interpolation −4.23 %; the selection points gave 1.37 % for this region |
+| `vt-model nand2_1 below-0p5v` | `vt-heldout-nand2-1-below-0p5v` | 66.9 % (transition and delay, A v -> Y at 0.325 V, −35 °C, 7.6–8.7 ms ramps into 7–53 fF; the other held-out points below 0.5 V within 1.9 %) | ≤ 5 % | `make vt-model` | 0.325 V, −35 °C lies below the lowest switching fit VDD at −40 °C (0.40 V) and between fit VDDs at −30 °C (0.35 V switches, 0.30 V does not): the residual is carried there from the nearest fit points that switch; the selection points (0.375 V at −20, 50, 100 °C) never probe that corner |
+| `vt-model lpflow_inputiso1n_1 below-0p5v` | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` | 47.5 % (delay, SLEEP_B ^ -> X at 0.475 V, 115 °C, a 152 ns ramp into 80 fF; transition within 5.4 %) | ≤ 5 % | `make vt-model` | hot and near threshold, the residual spline of the kept design (stage+correction+blend) moves the three-stage `SLEEP_B` chain's delay (itself +25.3 % there) to +47.5 %, while the interpolation design is within 0.75 % at the same points; the selection points (0.375 V) gave 7.34 % (transition) for this region |
+| `vt-model lpflow_inputiso0p_1 0p5-1p0v` | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` | 6.85 % (transition, A v -> X at 0.725 V, −35 °C, a 2.9 µs ramp into 16 fF; delays within 2.7 %; the design kept on the selection points is interpolation) | ≤ 5 % | `make vt-model` | the coldest held-out temperature, −35 °C, lies between the −40 and −30 °C fit points, the kept design (interpolation, chosen per cell since issue 45) carries the measured tables over (ln VDD, −1/T); on the selection points (0.875 V, −20 °C) this region was 7.56 % with the same design |
+| `vt-model lpflow_clkbufkapwr_8 0p5-1p0v` | `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v` | 10.6 % (transition, A v -> X at 0.975 V, −35 °C, a 67 ns ramp into 4.8 fF; delays within 0.75 %) | ≤ 5 % | `make vt-model` | the kept design (stage+correction, chosen on the selection points, where this region was 4.10 %) corrects a chain that is −22 % off there by a residual that moves fast between the −40 and −30 °C fit points; at the same point stage+correction+blend is +7.2 % and interpolation +2.5 % |
 | `liberty ff_n40C_1v76 nand2_1 B Y` | `direct-worst-delay-error` | 7.00 % (`B ^ -> Y`, one point of 10; `B v -> Y` 0.76 %) | ≤ 5 % | `make validate-direct` | between table points: the four grid points around it agree with direct runs within 0.0115 %; the 13×13 refined kit grid is not fine enough for this fast ff edge |
 | `liberty ff_n40C_1v76 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 6.52 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0218 % |
 | `liberty ff_100C_1v95 nand2_1 B Y` | `direct-worst-delay-error` | 5.61 % (`B ^ -> Y`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0998 % |

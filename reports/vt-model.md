@@ -1,39 +1,39 @@
 # Voltage-temperature model (issue 22)
 
-Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --cache cache --jobs 8 --report reports/vt-model.md --reuse`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every held-out point with every design's values: `results/vt-model/<cell>.heldout.csv`.
+Regenerate with `make vt-model` (runs `joulescale vt-model --plan corners/lab-vt.plan --results results/vt --out results/vt-model --cells lpflow_clkinvkapwr_2,lpflow_isobufsrc_4,nand2_1,lpflow_inputiso1n_1,lpflow_inputiso0p_1,lpflow_clkbufkapwr_8 --cache cache --jobs 8 --report reports/vt-model.md --reuse`). The model and its equations by number: `docs/vt-model.md`. Model files: `results/vt-model/<cell>.vtm`; every selection point with every design's values: `results/vt-model/<cell>.selection.csv`; every held-out point: `results/vt-model/<cell>.heldout.csv`.
 
-## The fit and the held-out points (fixed before the fit)
+## The fit, the selection points and the held-out points
 
-Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, -30, -10, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Held out**, never simulated in the fit's sessions: 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. Checked here: 18 (VDD, T) points, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
+Plan `corners/lab-vt.plan`: fit VDDs 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40, 1.45, 1.50, 1.55, 1.60, 1.70, 1.80, 1.90, 1.95 V at -40, -30, -10, 0, 25, 85, 125 C, each where the cell switches (the probe), the kit's 7 x 7 index scaled per point by the cell's own edge there. **Selection points**, never simulated in the fit's sessions, choose each cell's design (below): 0.375, 0.625, 0.875, 1.125, 1.475, 1.825 V x -20, 50, 100 C. **Held out** (the test set), never simulated in the fit's sessions and choosing nothing (none of their VDDs or temperatures is a selection one): 0.325, 0.475, 0.725, 0.975, 1.275, 1.750 V x -35, 10, 70, 115 C; checked here: 24 (VDD, T) points. At both, 3 off-grid (slew, load) points per input edge of every arc (log-uniform on the scaled axes, fixed seed), each a direct run (`decks/direct_point.sp`: one ngspice process, `.temp`, fixed supplies, no loop).
 
-Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew, but at most 2 x |direct|: a wider bound for a class is at most twice the requirement's), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A held-out point whose direct run does not switch is counted and listed, never given a value.
+Errors: transition (model - direct) / direct; delay (model - direct) / max(|direct|, 0.1 x input slew, but at most 2 x |direct|: a wider bound for a class is at most twice the requirement's), with the strict (model - direct) / |direct| beside it. A delay below a tenth of its own input ramp is set by where in the ramp the cell trips: judged to 5 % of itself it would need the trip point V_M within 0.3 % of VDD (5 % x 0.1 x slew = dV_M / VDD x slew / 0.6), 3 mV at 1 V, while the kit's own mismatch moves V_M by sigma = 19-22 mV (`reports/monte-carlo.md`, clkinvkapwr_2 at 25 C). A delay at or below 10 ps is listed apart with its absolute error. A point whose direct run does not switch is counted and listed, never given a value.
 
-## Designs compared on the same held-out points
+## Designs compared on the selection points
 
-- **stage**: the simulated chain alone (document 1's device law, fitted numbers only).
+- **stage**: the simulated chain alone (the device law of "β-ratio modulation for UDVS", Eq. 1 and Eq. 9; fitted numbers only).
 - **stage+correction**: the chain plus the residual spline per arc, table and index entry over (ln VDD, -1/T).
 - **stage+correction+blend**: the same, except between two slew entries where the residual moves across the interval as much as the corrected value does (the chain's shape there is not the cell's): there the corrected table at the query's (VDD, T) is interpolated over the index instead, in proportion (transitions; M3b of docs/vt-model.md).
 - **interpolation**: the same splines over the measured values, no physics (a delay as a share of its own transition).
 
-Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried and dropped".
+Each cell keeps the design with the fewest VDD regions over 5 % on its own selection points, then the smallest worst error (`VtModelReport::chooseDesign`); the choice is written into its model file, and the Liberty from the model and the inversion use it. Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried and dropped".
 
 | cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | no value |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | below-0p5v | 18 | -13.02 % | -13.02 % | -8.80 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | 0p5-1p0v | 36 | -41.64 % | -41.64 % | -46.69 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage | above-1p0v | 54 | +21.91 % | +21.91 % | +32.08 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | below-0p5v | 18 | -0.28 % | -0.28 % | -0.47 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.37 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction | above-1p0v | 54 | +0.53 % | +0.53 % | +3.56 % | - | 2 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | below-0p5v | 18 | -0.28 % | -0.28 % | +1.06 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.94 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend (kept) | above-1p0v | 54 | +0.53 % | +0.53 % | +3.66 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | below-0p5v | 18 | -0.28 % | -0.28 % | -0.47 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.37 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | above-1p0v | 54 | +0.53 % | +0.53 % | +3.56 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend | below-0p5v | 18 | -0.28 % | -0.28 % | +1.06 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend | 0p5-1p0v | 36 | -0.30 % | -0.30 % | +1.94 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction+blend | above-1p0v | 54 | +0.53 % | +0.53 % | +3.66 % | - | 2 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | below-0p5v | 18 | +4.13 % | +4.13 % | -5.27 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | 0p5-1p0v | 36 | -7.99 % | -7.99 % | +2.97 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | interpolation | above-1p0v | 54 | -5.33 % | -5.33 % | +3.96 % | - | 2 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | below-0p5v | 36 | -47.56 % | -47.56 % | -59.70 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | 0p5-1p0v | 72 | -42.15 % | -42.15 % | +68.92 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -36.54 % | -74.07 % | +66.30 % | - | 2 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage | above-1p0v | 108 | -37.04 % | -74.07 % | +66.30 % | - | 2 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | below-0p5v | 36 | -1.51 % | -1.51 % | -9.44 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | 0p5-1p0v | 72 | -0.83 % | -0.83 % | -6.39 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction | above-1p0v | 108 | -1.05 % | -1.05 % | +2.08 % | - | 2 | 0 | 0 | 0 |
@@ -73,50 +73,71 @@ Variants tried before these, with what they measured: `docs/vt-model.md`, "Tried
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | below-0p5v | 33 | +7.28 % | +7.28 % | +272.72 % | - | 0 | 3 | 0 | 3 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | 0p5-1p0v | 72 | -0.41 % | -0.41 % | +16.57 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction | above-1p0v | 108 | +0.23 % | +0.23 % | +1.29 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | below-0p5v | 36 | -5.58 % | -5.58 % | -18.18 % | - | 0 | 0 | 6 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | 0p5-1p0v | 72 | -0.41 % | -0.41 % | +13.56 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend (kept) | above-1p0v | 108 | +0.23 % | +0.23 % | +1.98 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | below-0p5v | 36 | -3.48 % | -3.48 % | -2.72 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | 0p5-1p0v | 72 | -2.93 % | -2.93 % | +7.56 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation | above-1p0v | 108 | -2.49 % | -2.49 % | +4.93 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend | below-0p5v | 36 | -5.58 % | -5.58 % | -18.18 % | - | 0 | 0 | 6 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend | 0p5-1p0v | 72 | -0.41 % | -0.41 % | +13.56 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | stage+correction+blend | above-1p0v | 108 | +0.23 % | +0.23 % | +1.98 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | below-0p5v | 36 | -3.48 % | -3.48 % | -2.72 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | 0p5-1p0v | 72 | -2.93 % | -2.93 % | +7.56 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | above-1p0v | 108 | -2.49 % | -2.49 % | +4.93 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | below-0p5v | 18 | -28.71 % | -28.71 % | -44.33 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | 0p5-1p0v | 36 | +46.12 % | +46.12 % | -53.40 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage | above-1p0v | 54 | -24.27 % | -24.27 % | +45.59 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | below-0p5v | 18 | +1.21 % | +1.21 % | -3.02 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.06 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction | above-1p0v | 54 | -0.23 % | -0.23 % | +1.05 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | below-0p5v | 18 | +1.21 % | +1.21 % | -3.13 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.10 % | - | 0 | 0 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend (kept) | above-1p0v | 54 | -0.23 % | -0.23 % | +1.12 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | below-0p5v | 18 | +1.21 % | +1.21 % | -3.02 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.06 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | above-1p0v | 54 | -0.23 % | -0.23 % | +1.05 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend | below-0p5v | 18 | +1.21 % | +1.21 % | -3.13 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend | 0p5-1p0v | 36 | +1.17 % | +1.17 % | +4.10 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction+blend | above-1p0v | 54 | -0.23 % | -0.23 % | +1.12 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | below-0p5v | 18 | +2.87 % | +2.87 % | +7.43 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | 0p5-1p0v | 36 | +3.02 % | +3.02 % | +4.21 % | - | 0 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | interpolation | above-1p0v | 54 | +1.72 % | +1.72 % | +2.23 % | - | 0 | 0 | 0 | 0 |
 
-Kept: **stage+correction+blend** (the fewest cell and region pairs over 5 %, then the smallest worst error; one design for every cell).
+Kept per cell: lpflow_clkinvkapwr_2 **stage+correction**; lpflow_isobufsrc_4 **stage+correction+blend**; nand2_1 **stage+correction+blend**; lpflow_inputiso1n_1 **stage+correction+blend**; lpflow_inputiso0p_1 **interpolation**; lpflow_clkbufkapwr_8 **stage+correction**.
+
+## The kept design on the held-out points (the gates)
+
+| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | no value |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | below-0p5v | 48 | +4.28 % | +4.28 % | -11.70 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | 0p5-1p0v | 48 | -0.70 % | -0.70 % | -5.25 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | stage+correction (kept) | above-1p0v | 48 | -0.41 % | -0.41 % | -0.64 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | below-0p5v | 84 | +1.99 % | +1.99 % | -3.14 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | 0p5-1p0v | 96 | +1.41 % | +1.41 % | +3.52 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | stage+correction+blend (kept) | above-1p0v | 96 | +0.73 % | +0.73 % | -1.98 % | - | 1 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | below-0p5v | 90 | +66.57 % | +66.57 % | +66.94 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | 0p5-1p0v | 96 | -0.84 % | -0.84 % | -3.20 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | stage+correction+blend (kept) | above-1p0v | 96 | +0.75 % | +0.75 % | -2.89 % | - | 1 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | below-0p5v | 84 | +47.52 % | +47.52 % | -5.37 % | - | 0 | 0 | 18 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | 0p5-1p0v | 96 | +0.70 % | +0.70 % | +4.18 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | stage+correction+blend (kept) | above-1p0v | 96 | -0.30 % | -0.30 % | -1.71 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | below-0p5v | 84 | -1.90 % | -1.90 % | -4.75 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | 0p5-1p0v | 96 | -2.67 % | -2.67 % | +6.85 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | interpolation (kept) | above-1p0v | 96 | -0.97 % | -0.97 % | +1.55 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | below-0p5v | 42 | +1.31 % | +1.31 % | -3.60 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | 0p5-1p0v | 48 | -0.75 % | -0.75 % | +10.64 % | - | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | stage+correction (kept) | above-1p0v | 48 | +0.25 % | +0.25 % | +1.92 % | - | 0 | 0 | 0 | 0 |
 
 ## Figures (kept design)
 
-These figures are this run's (the command above); the run was not repeated after the held-out figures became gates (issue 44), so the lines below are its values in the new form: a Gate line for each written (cell, region), a Left out line for each pair that reports/unmet.md leaves out. `make vt-model VT_CELLS="lpflow_clkinvkapwr_2 lpflow_isobufsrc_4 nand2_1 lpflow_inputiso1n_1 lpflow_inputiso0p_1 lpflow_clkbufkapwr_8"` repeats it.
-
 - Figure `vt-model-lab-cells`: 6 cells (target >= 7 cells)
-- Gate `vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`: 1.06 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`: 1.94 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 3.66 % (bound <= 5 %)
-- Left out `vt-model lpflow_isobufsrc_4 below-0p5v` (`vt-heldout-lpflow-isobufsrc-4-below-0p5v`): 8.36 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 3.66 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 1.91 % (bound <= 5 %)
-- Gate `vt-heldout-nand2-1-below-0p5v`: 1.21 % (bound <= 5 %)
-- Gate `vt-heldout-nand2-1-0p5-1p0v`: 1.6 % (bound <= 5 %)
-- Gate `vt-heldout-nand2-1-above-1p0v`: 1.23 % (bound <= 5 %)
-- Left out `vt-model lpflow_inputiso1n_1 below-0p5v` (`vt-heldout-lpflow-inputiso1n-1-below-0p5v`): 7.34 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 0.661 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.63 % (bound <= 5 %)
-- Left out `vt-model lpflow_inputiso0p_1 below-0p5v` (`vt-heldout-lpflow-inputiso0p-1-below-0p5v`): 18.2 % (bound <= 5 %)
-- Left out `vt-model lpflow_inputiso0p_1 0p5-1p0v` (`vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`): 13.6 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 1.98 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 3.13 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`: 4.1 % (bound <= 5 %)
-- Gate `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.12 % (bound <= 5 %)
+- Left out `vt-model lpflow_clkinvkapwr_2 below-0p5v` (`vt-heldout-lpflow-clkinvkapwr-2-below-0p5v`): 11.7 % (bound <= 5 %)
+- Left out `vt-model lpflow_clkinvkapwr_2 0p5-1p0v` (`vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v`): 5.25 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkinvkapwr-2-above-1p0v`: 0.645 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-isobufsrc-4-below-0p5v`: 3.14 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-isobufsrc-4-0p5-1p0v`: 3.52 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-isobufsrc-4-above-1p0v`: 1.98 % (bound <= 5 %)
+- Left out `vt-model nand2_1 below-0p5v` (`vt-heldout-nand2-1-below-0p5v`): 66.9 % (bound <= 5 %)
+- Gate `vt-heldout-nand2-1-0p5-1p0v`: 3.2 % (bound <= 5 %)
+- Gate `vt-heldout-nand2-1-above-1p0v`: 2.89 % (bound <= 5 %)
+- Left out `vt-model lpflow_inputiso1n_1 below-0p5v` (`vt-heldout-lpflow-inputiso1n-1-below-0p5v`): 47.5 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso1n-1-0p5-1p0v`: 4.18 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso1n-1-above-1p0v`: 1.71 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso0p-1-below-0p5v`: 4.75 % (bound <= 5 %)
+- Left out `vt-model lpflow_inputiso0p_1 0p5-1p0v` (`vt-heldout-lpflow-inputiso0p-1-0p5-1p0v`): 6.85 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-inputiso0p-1-above-1p0v`: 1.55 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkbufkapwr-8-below-0p5v`: 3.6 % (bound <= 5 %)
+- Left out `vt-model lpflow_clkbufkapwr_8 0p5-1p0v` (`vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v`): 10.6 % (bound <= 5 %)
+- Gate `vt-heldout-lpflow-clkbufkapwr-8-above-1p0v`: 1.92 % (bound <= 5 %)
 - Figure `vt-inversion-lab-cells`: 6 cells (target >= 7 cells)
 - Gate `vt-inversion-rows-disagreeing-lpflow-clkinvkapwr-2`: 0 rows (bound <= 0 rows)
 - Gate `vt-inversion-rows-disagreeing-lpflow-isobufsrc-4`: 0 rows (bound <= 0 rows)
@@ -129,11 +150,11 @@ Lab cells without a model in this run: lpflow_inputisolatch_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Held out: 108 direct runs (2 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 108 direct runs (3 s), kept **stage+correction**. Held out: 144 direct runs (4 s); 0 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -0.28 % at A v -> Y at 0.375 V 100 C, slew 8.201e-08 s, load 1.459e-13 F; worst transition +1.06 % at A v -> Y at 0.375 V 50 C, slew 8.444e-07 s, load 3.363e-15 F
-- 0p5-1p0v: worst delay -0.30 % at A v -> Y at 0.875 V 100 C, slew 8.62e-11 s, load 1.171e-15 F; worst transition +1.94 % at A ^ -> Y at 0.625 V -20 C, slew 9.608e-07 s, load 1.964e-13 F
-- above-1p0v: worst delay +0.53 % at A ^ -> Y at 1.825 V 50 C, slew 1.416e-11 s, load 5.457e-15 F; worst transition +3.66 % at A v -> Y at 1.825 V 100 C, slew 2.031e-11 s, load 5.426e-16 F
+- below-0p5v: worst delay +4.28 % at A v -> Y at 0.325 V -35 C, slew 0.04107 s, load 1.695e-13 F; worst transition -11.70 % at A v -> Y at 0.325 V -35 C, slew 0.2831 s, load 2.732e-14 F
+- 0p5-1p0v: worst delay -0.70 % at A v -> Y at 0.725 V 70 C, slew 1.553e-09 s, load 2.259e-13 F; worst transition -5.25 % at A v -> Y at 0.975 V -35 C, slew 2.172e-08 s, load 2.802e-15 F
+- above-1p0v: worst delay -0.41 % at A ^ -> Y at 1.750 V 10 C, slew 2.021e-11 s, load 1.568e-15 F; worst transition -0.64 % at A v -> Y at 1.275 V 70 C, slew 1.934e-09 s, load 2.833e-13 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
@@ -151,15 +172,30 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | A->Y rise | 1 | 0.865 | 3.75 | 0.76 | 0.533 | 14.8 | - |
 | A->Y fall | 1 | 0.898 | 3.36 | 0.416 | 0.832 | 0.8 | - |
 
-Stage fit: 4212 residuals (delay / transition, the sampled index entries), rms 0.183, worst 3.000, 5 iterations; 26 fitted numbers. Tables complete at 884 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
+Stage fit: 4212 residuals (delay / transition, the sampled index entries), rms 0.183, worst 3.000, 5 iterations; 26 fitted numbers. Tables complete at 884 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
-Held out: 216 direct runs (4 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 216 direct runs (8 s), kept **stage+correction+blend**. Held out: 288 direct runs (12 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -1.51 % at A v -> X at 0.375 V 50 C, slew 1.132e-05 s, load 2.255e-13 F; worst transition -8.36 % at A v -> X at 0.375 V -20 C, slew 0.008038 s, load 1.131e-15 F
-- 0p5-1p0v: worst delay -0.83 % at SLEEP v -> X at 0.625 V 50 C, slew 5.675e-09 s, load 3.156e-15 F; worst transition -3.66 % at A v -> X at 0.875 V 100 C, slew 8.974e-09 s, load 1.051e-15 F
-- above-1p0v: worst delay -1.05 % at SLEEP v -> X at 1.825 V -20 C, slew 1.008e-10 s, load 1.488e-15 F; worst transition -1.91 % at SLEEP ^ -> X at 1.475 V 50 C, slew 1.633e-11 s, load 1.746e-15 F
+Not judged:
+
+- A ^ -> X at 0.325 V -35 C, slew 0.01211 s, load 5.447e-15 F: not_settled (output at 0.07145662 V at the end of a 661.2585604 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.1238 s, load 8.187e-14 F: not_settled (output at 0.07145825 V at the end of a 6759.268702 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.09321 s, load 1.446e-13 F: not_settled (output at 0.07145128 V at the end of a 5090.57623 s window)
+- A v -> X at 0.325 V -35 C, slew 0.4131 s, load 1.252e-13 F: not_settled (output at 0.07144682 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.03027 s, load 2.481e-15 F: not_settled (output at 0.07144682 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.3499 s, load 5.368e-16 F: not_settled (output at 0.07144682 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.005093 s, load 7.119e-16 F: not_settled (output at 0.07144682 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.01462 s, load 7.142e-15 F: not_settled (output at 0.07144682 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.004464 s, load 6.886e-14 F: not_settled (output at 0.07144682 V before the edge)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.01333 s, load 1.442e-13 F: not_settled (output at 0.07145053 V at the end of a 728.0755508 s window)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.004552 s, load 1.958e-13 F: not_settled (output at 0.07145134 V at the end of a 248.6203966 s window)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.191 s, load 2.491e-14 F: not_settled (output at 0.07144958 V at the end of a 10430.77848 s window)
+
+- below-0p5v: worst delay +1.99 % at A v -> X at 0.325 V 70 C, slew 6.217e-06 s, load 5.194e-14 F; worst transition -3.14 % at A v -> X at 0.325 V 10 C, slew 0.001776 s, load 1.018e-14 F
+- 0p5-1p0v: worst delay +1.41 % at A ^ -> X at 0.725 V -35 C, slew 2.56e-08 s, load 7.355e-15 F; worst transition +3.52 % at A v -> X at 0.725 V 70 C, slew 5.866e-08 s, load 1.996e-14 F
+- above-1p0v: worst delay +0.73 % at SLEEP v -> X at 1.750 V 10 C, slew 3.645e-11 s, load 6.685e-16 F; worst transition -1.98 % at SLEEP v -> X at 1.275 V -35 C, slew 2.767e-09 s, load 9.45e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -179,15 +215,24 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP->X rise | 1 | 0.13 | 8.4 | 0.001 | 3.92 | 17.1 | - |
 | SLEEP->X fall | 1 | 2.19 | 22.2 | 3.08 | 2.16 | 166.8 | - |
 
-Stage fit: 8136 residuals (delay / transition, the sampled index entries), rms 0.291, worst 1.769, 8 iterations; 42 fitted numbers. Tables complete at 1728 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
+Stage fit: 8136 residuals (delay / transition, the sampled index entries), rms 0.291, worst 1.769, 8 iterations; 42 fitted numbers. Tables complete at 1728 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 3 s.
 
 ## sky130_fd_sc_hd__nand2_1
 
-Held out: 216 direct runs (3 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 216 direct runs (5 s), kept **stage+correction+blend**. Held out: 288 direct runs (7 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -0.54 % at A v -> Y at 0.375 V -20 C, slew 0.0003629 s, load 8.158e-14 F; worst transition +1.21 % at B v -> Y at 0.375 V 50 C, slew 8.659e-05 s, load 6.873e-14 F
-- 0p5-1p0v: worst delay -0.50 % at A v -> Y at 0.875 V -20 C, slew 3.472e-08 s, load 5.939e-15 F; worst transition -1.60 % at A v -> Y at 0.625 V 100 C, slew 2.055e-08 s, load 9.691e-16 F
-- above-1p0v: worst delay +0.97 % at B ^ -> Y at 1.825 V 50 C, slew 3.629e-10 s, load 2.108e-14 F; worst transition +1.23 % at A v -> Y at 1.125 V 50 C, slew 5.161e-11 s, load 6.64e-16 F
+Not judged:
+
+- B ^ -> Y at 0.325 V -35 C, slew 0.003799 s, load 3.185e-14 F: not_settled (output at 0.1977237 V before the edge)
+- B ^ -> Y at 0.325 V -35 C, slew 0.01244 s, load 1.015e-15 F: not_settled (output at 0.1977237 V before the edge)
+- B ^ -> Y at 0.325 V -35 C, slew 0.1858 s, load 6.131e-15 F: not_settled (output at 0.1977237 V before the edge)
+- B v -> Y at 0.325 V -35 C, slew 0.003089 s, load 2.286e-15 F: not_settled (output at 0.1977205 V at the end of a 168.6889447 s window)
+- B v -> Y at 0.325 V -35 C, slew 0.00203 s, load 3.839e-15 F: not_settled (output at 0.1977284 V at the end of a 110.8511364 s window)
+- B v -> Y at 0.325 V -35 C, slew 0.08127 s, load 1.562e-14 F: not_settled (output at 0.1977277 V at the end of a 4438.153543 s window)
+
+- below-0p5v: worst delay +66.57 % at A v -> Y at 0.325 V -35 C, slew 0.007637 s, load 7.123e-15 F; worst transition +66.94 % at A v -> Y at 0.325 V -35 C, slew 0.008703 s, load 5.289e-14 F
+- 0p5-1p0v: worst delay -0.84 % at B v -> Y at 0.975 V -35 C, slew 2.636e-08 s, load 1.107e-15 F; worst transition -3.20 % at B v -> Y at 0.975 V -35 C, slew 2.636e-08 s, load 1.107e-15 F
+- above-1p0v: worst delay +0.75 % at A ^ -> Y at 1.750 V -35 C, slew 7.011e-10 s, load 1.232e-13 F; worst transition -2.89 % at A ^ -> Y at 1.275 V 10 C, slew 2.657e-11 s, load 5.174e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -207,15 +252,30 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | B->Y rise | 1 | 0.605 | 0.911 | 0.825 | 0.452 | -7.8 | - |
 | B->Y fall | 1 | 0.328 | 0.382 | 0.001 | 0.733 | 5.6 | - |
 
-Stage fit: 8208 residuals (delay / transition, the sampled index entries), rms 0.221, worst 1.144, 1 iterations; 36 fitted numbers. Tables complete at 1736 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 0 s.
+Stage fit: 8208 residuals (delay / transition, the sampled index entries), rms 0.221, worst 1.144, 1 iterations; 36 fitted numbers. Tables complete at 1736 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1n_1
 
-Held out: 216 direct runs (13 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 216 direct runs (27 s), kept **stage+correction+blend**. Held out: 288 direct runs (37 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -1.63 % at SLEEP_B ^ -> X at 0.375 V -20 C, slew 0.01312 s, load 1.67e-14 F; worst transition +7.34 % at A v -> X at 0.375 V -20 C, slew 0.007437 s, load 1.098e-14 F
-- 0p5-1p0v: worst delay +0.66 % at A v -> X at 0.875 V -20 C, slew 1.268e-09 s, load 1.203e-13 F; worst transition +0.63 % at SLEEP_B ^ -> X at 0.625 V 50 C, slew 3.392e-08 s, load 1.042e-14 F
-- above-1p0v: worst delay -0.33 % at SLEEP_B v -> X at 1.125 V -20 C, slew 6.586e-11 s, load 1.095e-13 F; worst transition +1.63 % at A v -> X at 1.125 V 100 C, slew 1.504e-09 s, load 1.56e-15 F
+Not judged:
+
+- A ^ -> X at 0.325 V -35 C, slew 0.06134 s, load 3.217e-14 F: not_settled (output at 0.3041097 V at the end of a 3350.180423 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.2109 s, load 7.143e-16 F: not_settled (output at 0.3041094 V at the end of a 11515.46052 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.04374 s, load 7.757e-14 F: not_settled (output at 0.3041078 V at the end of a 2389.058909 s window)
+- A v -> X at 0.325 V -35 C, slew 0.4282 s, load 1.955e-14 F: not_settled (output at 0.3041103 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.02704 s, load 5.635e-16 F: not_settled (output at 0.3041103 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.1803 s, load 3.221e-14 F: not_settled (output at 0.3041103 V before the edge)
+- SLEEP_B ^ -> X at 0.325 V -35 C, slew 0.03947 s, load 1.1e-15 F: not_settled (output at 0.3043681 V before the edge)
+- SLEEP_B ^ -> X at 0.325 V -35 C, slew 0.0281 s, load 8.096e-14 F: not_settled (output at 0.3043681 V before the edge)
+- SLEEP_B ^ -> X at 0.325 V -35 C, slew 0.02509 s, load 5.148e-15 F: not_settled (output at 0.3043681 V before the edge)
+- SLEEP_B v -> X at 0.325 V -35 C, slew 0.06803 s, load 7.324e-14 F: not_settled (output at 0.3043659 V at the end of a 3715.072216 s window)
+- SLEEP_B v -> X at 0.325 V -35 C, slew 0.03733 s, load 1.732e-15 F: not_settled (output at 0.3043665 V at the end of a 2038.852756 s window)
+- SLEEP_B v -> X at 0.325 V -35 C, slew 0.5025 s, load 1.803e-15 F: not_settled (output at 0.3043653 V at the end of a 27441.00493 s window)
+
+- below-0p5v: worst delay +47.52 % at SLEEP_B ^ -> X at 0.475 V 115 C, slew 1.516e-07 s, load 7.992e-14 F; worst transition -5.37 % at A v -> X at 0.475 V -35 C, slew 0.00368 s, load 2.233e-15 F
+- 0p5-1p0v: worst delay +0.70 % at SLEEP_B ^ -> X at 0.725 V 70 C, slew 1.074e-09 s, load 2.103e-14 F; worst transition +4.18 % at A v -> X at 0.725 V 10 C, slew 5.516e-07 s, load 1.579e-15 F
+- above-1p0v: worst delay -0.30 % at A v -> X at 1.750 V 10 C, slew 9.937e-10 s, load 5.95e-16 F; worst transition -1.71 % at A v -> X at 1.275 V 115 C, slew 7.361e-10 s, load 7.992e-16 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -235,15 +295,30 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP_B->X rise | 3 | 1e+03 | 0.854 | 0.539 | 0.0001 | 3.0 | 0.499 / 137 / 11.0 / 2.48; 0.221 / 0.352 / -20.0 / 1.26 |
 | SLEEP_B->X fall | 3 | 0.805 | 0.001 | 1.59 | 0.0001 | -8.3 | 1e+03 / 0.151 / -47.2 / 2.48; 0.615 / 0.685 / 15.7 / 1.26 |
 
-Stage fit: 8352 residuals (delay / transition, the sampled index entries), rms 0.903, worst 4.243, 6 iterations; 54 fitted numbers. Tables complete at 1752 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 8 s.
+Stage fit: 8352 residuals (delay / transition, the sampled index entries), rms 0.903, worst 4.243, 6 iterations; 54 fitted numbers. Tables complete at 1752 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 16 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0p_1
 
-Held out: 216 direct runs (15 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 216 direct runs (24 s), kept **interpolation**. Held out: 288 direct runs (36 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay -5.58 % at SLEEP ^ -> X at 0.375 V 50 C, slew 2.568e-05 s, load 1.525e-13 F; worst transition -18.18 % at SLEEP v -> X at 0.375 V 50 C, slew 6.612e-06 s, load 5.178e-16 F
-- 0p5-1p0v: worst delay -0.41 % at SLEEP ^ -> X at 0.875 V 50 C, slew 4.833e-10 s, load 5.015e-14 F; worst transition +13.56 % at A v -> X at 0.875 V -20 C, slew 1.132e-07 s, load 7.535e-15 F
-- above-1p0v: worst delay +0.23 % at SLEEP v -> X at 1.825 V 50 C, slew 1.31e-11 s, load 8.65e-16 F; worst transition +1.98 % at A v -> X at 1.125 V 50 C, slew 1.317e-09 s, load 9.035e-16 F
+Not judged:
+
+- A ^ -> X at 0.325 V -35 C, slew 0.0106 s, load 1.263e-14 F: not_settled (output at 0.3031772 V at the end of a 578.904538 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.02683 s, load 5.721e-16 F: not_settled (output at 0.3031745 V at the end of a 1465.155682 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.00808 s, load 3.291e-14 F: not_settled (output at 0.3031735 V at the end of a 441.27094 s window)
+- A v -> X at 0.325 V -35 C, slew 0.01416 s, load 1.158e-13 F: not_settled (output at 0.303175 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.006049 s, load 1.366e-13 F: not_settled (output at 0.303175 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.03467 s, load 2.467e-15 F: not_settled (output at 0.303175 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.4147 s, load 8.995e-14 F: not_settled (output at 0.303175 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.008877 s, load 1.545e-13 F: not_settled (output at 0.303175 V before the edge)
+- SLEEP ^ -> X at 0.325 V -35 C, slew 0.1009 s, load 2.279e-14 F: not_settled (output at 0.303175 V before the edge)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.005793 s, load 1.009e-13 F: not_settled (output at 0.3031757 V at the end of a 316.365391 s window)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.01798 s, load 8.524e-14 F: not_settled (output at 0.3031737 V at the end of a 981.7237518 s window)
+- SLEEP v -> X at 0.325 V -35 C, slew 0.1401 s, load 1.21e-15 F: not_settled (output at 0.3031757 V at the end of a 7650.210489 s window)
+
+- below-0p5v: worst delay -1.90 % at A v -> X at 0.475 V -35 C, slew 0.002836 s, load 4.15e-14 F; worst transition -4.75 % at A v -> X at 0.475 V 10 C, slew 4.547e-05 s, load 5.623e-15 F
+- 0p5-1p0v: worst delay -2.67 % at A v -> X at 0.725 V -35 C, slew 2.876e-06 s, load 1.626e-14 F; worst transition +6.85 % at A v -> X at 0.725 V -35 C, slew 2.876e-06 s, load 1.626e-14 F
+- above-1p0v: worst delay -0.97 % at A v -> X at 1.275 V 70 C, slew 7.04e-10 s, load 5.861e-16 F; worst transition +1.55 % at A v -> X at 1.750 V 115 C, slew 2.076e-10 s, load 3.087e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.151 n, 0.267 p), then fitted to the cell's tables:
 
@@ -263,15 +338,24 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP->X rise | 3 | 1e+03 | 2.33 | 0.491 | 0.0001 | 43.6 | 0.325 / 0.0529 / 24.5 / 2.48; 0.812 / 1.31 / 28.6 / 1.26 |
 | SLEEP->X fall | 3 | 1.21 | 0.001 | 0.941 | 0.0001 | 11.2 | 1e+03 / 0.993 / -2.8 / 2.48; 0.381 / 0.304 / 3.0 / 1.26 |
 
-Stage fit: 8280 residuals (delay / transition, the sampled index entries), rms 0.667, worst 4.503, 6 iterations; 54 fitted numbers. Tables complete at 1744 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 7 s.
+Stage fit: 8280 residuals (delay / transition, the sampled index entries), rms 0.667, worst 4.503, 6 iterations; 54 fitted numbers. Tables complete at 1744 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 17 s.
 
 ## sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
-Held out: 108 direct runs (4 s); 0 did not switch (no value, not judged), 0 failed.
+Selection: 108 direct runs (6 s), kept **stage+correction**. Held out: 144 direct runs (8 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
 
-- below-0p5v: worst delay +1.21 % at A v -> X at 0.375 V -20 C, slew 0.001195 s, load 6.022e-13 F; worst transition -3.13 % at A ^ -> X at 0.375 V 100 C, slew 9.424e-06 s, load 2.694e-14 F
-- 0p5-1p0v: worst delay +1.17 % at A v -> X at 0.875 V 50 C, slew 2.069e-10 s, load 3.794e-14 F; worst transition +4.10 % at A v -> X at 0.875 V -20 C, slew 1.515e-07 s, load 3.955e-13 F
-- above-1p0v: worst delay -0.23 % at A ^ -> X at 1.125 V 50 C, slew 1.569e-10 s, load 5.143e-13 F; worst transition +1.12 % at A ^ -> X at 1.825 V 50 C, slew 9.123e-11 s, load 5.367e-16 F
+Not judged:
+
+- A ^ -> X at 0.325 V -35 C, slew 0.01122 s, load 3.301e-13 F: not_settled (output at 0.3046236 V at the end of a 612.8343092 s window)
+- A ^ -> X at 0.325 V -35 C, slew 0.8205 s, load 8.224e-15 F: not_settled (output at 0.3046241 V at the end of a 44812.21347 s window)
+- A ^ -> X at 0.325 V -35 C, slew 1.269 s, load 8.178e-15 F: not_settled (output at 0.3046257 V at the end of a 69280.56866 s window)
+- A v -> X at 0.325 V -35 C, slew 1.046 s, load 3.388e-15 F: not_settled (output at 0.3046262 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.1597 s, load 5.619e-13 F: not_settled (output at 0.3046262 V before the edge)
+- A v -> X at 0.325 V -35 C, slew 0.1294 s, load 8.444e-16 F: not_settled (output at 0.3046262 V before the edge)
+
+- below-0p5v: worst delay +1.31 % at A v -> X at 0.325 V 70 C, slew 3.2e-06 s, load 3.239e-14 F; worst transition -3.60 % at A ^ -> X at 0.325 V 115 C, slew 1.573e-05 s, load 3.58e-14 F
+- 0p5-1p0v: worst delay -0.75 % at A v -> X at 0.725 V 115 C, slew 2.586e-09 s, load 1.142e-13 F; worst transition +10.64 % at A v -> X at 0.975 V -35 C, slew 6.731e-08 s, load 4.814e-15 F
+- above-1p0v: worst delay +0.25 % at A ^ -> X at 1.750 V -35 C, slew 5.252e-10 s, load 3.974e-13 F; worst transition +1.92 % at A v -> X at 1.275 V -35 C, slew 1.283e-09 s, load 1.62e-15 F
 
 Device laws (M1 of docs/vt-model.md): from the device sweeps (ln I rms 0.156 n, 0.267 p), then fitted to the cell's tables:
 
@@ -289,9 +373,9 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | A->X rise | 2 | 6.5 | 39.7 | 3.5 | 0.0001 | -95.8 | 2.55 / 31.3 / 167.1 / 17 |
 | A->X fall | 2 | 8.25 | 1e+03 | 6.65 | 0.0001 | 178.6 | 0.446 / 12.3 / -113.9 / 17 |
 
-Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0.402, worst 2.812, 13 iterations; 32 fitted numbers. Tables complete at 876 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0.402, worst 2.812, 13 iterations; 32 fitted numbers. Tables complete at 876 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 3 s.
 
-## Inversion voltages (stage+correction+blend against direct bisection)
+## Inversion voltages (each cell's kept design against direct bisection)
 
 Per arc edge, table, reference slew and temperature pair: the VDDs where the two temperatures give the same value. Model: a 5 mV scan over the VDDs where both temperatures switch, each sign change bisected. Direct: one-point runs at 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.95 V (no crossing below: every lab cell is orders of magnitude faster hot than cold there), each sign change bisected with new runs until the bracket is below a quarter of 25 mV, then linear. Reference: the kit's middle (slew, load), and a self-consistent slew (the model's own output transition of that edge at the middle load and that (VDD, T), the same slew for both methods). A row passes when both find the same number of crossings, each within one 25 mV step. A row with a crossing (the model's or the direct one) in a VDD region where the cell's model is left out (reports/unmet.md) gives no model voltage and is not judged; the direct crossings are shown.
 
@@ -300,21 +384,21 @@ Per arc edge, table, reference slew and temperature pair: the VDDs where the two
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/25 C | 1.208 | 1.210 | 0.10 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | 25/125 C | 1.286 | 1.284 | 0.08 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | kit-middle | -40/125 C | 1.249 | 1.251 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.142 | 1.144 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.154 | 1.153 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.149 | 1.149 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.167 | 1.167 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.199 | 1.200 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.183 | 1.183 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.142 | 1.144 | 0.06 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.154 | 1.153 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.149 | 1.149 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/25 C | 1.145 | 1.144 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | 25/125 C | 1.153 | 1.153 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | kit-middle | -40/125 C | 1.149 | 1.149 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/25 C | 1.169 | 1.169 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | 25/125 C | 1.198 | 1.199 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | cell_fall | self-consistent | -40/125 C | 1.184 | 1.185 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/25 C | 1.145 | 1.144 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | 25/125 C | 1.153 | 1.153 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | fall_transition | self-consistent | -40/125 C | 1.149 | 1.149 | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/25 C | 1.875 | 1.875 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | 25/125 C | 1.686 | 1.688 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/125 C | 1.774 | 1.775 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/25 C | 1.873 | 1.875 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | 25/125 C | 1.690 | 1.688 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | rise_transition | kit-middle | -40/125 C | 1.777 | 1.775 | 0.09 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | cell_rise | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
@@ -480,24 +564,24 @@ Per arc edge, table, reference slew and temperature pair: the VDDs where the two
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.40-1.95 V) | none in range (0.40-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.320 | 1.321 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.250 | 1.250 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.286 | 1.286 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.695 | 1.695 | 0.02 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | 25/125 C | 1.714 | 1.713 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.705 | 1.705 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.321 | 1.321 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.250 | 1.250 | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.320 | 1.321 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.249 | 1.250 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.285 | 1.286 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/25 C | 1.697 | 1.695 | 0.07 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | 25/125 C | 1.715 | 1.713 | 0.09 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | cell_fall | self-consistent | -40/125 C | 1.707 | 1.705 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.321 | 1.321 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.250 | 1.250 | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/25 C | 1.730 | 1.730 | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.736 | 1.735 | 0.00 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | 25/125 C | 1.736 | 1.735 | 0.01 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | kit-middle | -40/125 C | 1.733 | 1.733 | 0.01 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/25 C | 1.320 | 1.320 | 0.01 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | 25/125 C | 1.251 | 1.251 | 0.01 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | kit-middle | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.618 | 1.619 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 1.614 | 1.615 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.616 | 1.617 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/25 C | 1.619 | 1.619 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | 25/125 C | 1.615 | 1.615 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | cell_fall | self-consistent | -40/125 C | 1.616 | 1.617 | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/25 C | 1.320 | 1.320 | 0.00 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | 25/125 C | 1.251 | 1.251 | 0.00 | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | fall_transition | self-consistent | -40/125 C | 1.286 | 1.286 | 0.00 | pass |
@@ -516,25 +600,25 @@ Per arc edge, table, reference slew and temperature pair: the VDDs where the two
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/25 C | 1.804 | 1.805 | 0.05 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | 25/125 C | 1.779 | 1.780 | 0.06 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | kit-middle | -40/125 C | 1.789 | 1.790 | 0.05 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/25 C | 1.922 | 1.930 | 0.32 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | 25/125 C | 1.724 | 1.723 | 0.05 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/125 C | 1.812 | 1.812 | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/25 C | 1.920 | 1.930 | 0.39 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | 25/125 C | 1.725 | 1.723 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | kit-middle | -40/125 C | 1.812 | 1.812 | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/25 C | 1.727 | 1.728 | 0.04 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | 25/125 C | 1.664 | 1.664 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | 25/125 C | 1.664 | 1.665 | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | cell_rise | self-consistent | -40/125 C | 1.692 | 1.693 | 0.03 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | 25/125 C | 1.734 | 1.735 | 0.07 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/125 C | 1.828 | 1.830 | 0.08 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | 25/125 C | 1.734 | 1.735 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | rise_transition | self-consistent | -40/125 C | 1.828 | 1.830 | 0.09 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | kit-middle | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.535 | 1.535 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.410 | 1.407 | 0.10 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.471 | 1.469 | 0.06 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/25 C | 1.536 | 1.535 | 0.05 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | 25/125 C | 1.405 | 1.407 | 0.10 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | kit-middle | -40/125 C | 1.468 | 1.469 | 0.07 | pass |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/25 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | 25/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | cell_fall | self-consistent | -40/125 C | none in range (0.35-1.95 V) | none in range (0.35-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.536 | 1.535 | 0.00 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.408 | 1.408 | 0.03 | pass |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.470 | 1.470 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/25 C | 1.535 | 1.535 | 0.02 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | 25/125 C | 1.409 | 1.408 | 0.04 | pass |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | fall_transition | self-consistent | -40/125 C | 1.471 | 1.470 | 0.02 | pass |
 
