@@ -1,7 +1,7 @@
 // The voltage-temperature model of a cell (issue 22, docs/vt-model.md).
 //
-// Per arc and output edge a chain of stages is simulated with document 1's
-// device law (fit/StageModel.h), the input being the real ramp; the device
+// Per arc and output edge a chain of stages is simulated with the device law
+// of "β-ratio modulation for UDVS" (fit/StageModel.h), the input being the real ramp; the device
 // laws and each chain's widths and capacitances are fitted to the cell's
 // own tables at the fit points of its plan (corners/lab-vt.plan).  What the
 // simulation leaves is corrected per arc, table and index entry by the

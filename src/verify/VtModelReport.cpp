@@ -222,16 +222,20 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     const VtCellModel& m = r.model;
     std::map<std::string, VtWorst> byRegion;
     size_t noSwitch = 0, failed = 0;
-    std::string failures, notSettled;
+    std::string failures, notJudged;
+    auto isDead = [](const VtCheckPoint& c) { return c.status == "no_switch" || c.status == "not_settled"; };
+    // A selection run that failed leaves the choice made on less than the plan: a failure like a held-out one.
+    for (const auto* set : {&r.selection, &r.checks})
+      for (const auto& c : *set)
+        if (c.status != "ok" && !isDead(c)) {
+          ++failed;
+          failures += "- " + std::string(set == &r.selection ? "selection, " : "held out, ") + where(c) + ": " +
+                      c.status + " (" + c.direct.detail + ")\n";
+        }
     for (const auto& c : r.checks) {
-      const bool dead = c.status == "no_switch" || c.status == "not_settled";
-      if (dead) {
+      if (isDead(c)) {
         ++noSwitch;
-        notSettled += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
-      }
-      if (c.status != "ok" && !dead) {
-        ++failed;
-        failures += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
+        notJudged += "- " + where(c) + ": " + c.status + " (" + c.direct.detail + ")\n";
       }
       byRegion[c.region].add(c, size_t(m.design.value()));
     }
@@ -274,8 +278,8 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
               formatNumber("%.0f s", r.selectSeconds) + "), kept **" + designName(m.design.value()) + "**. ";
     detail += "Held out: " + std::to_string(r.checks.size()) + " direct runs (" + formatNumber("%.0f s", r.checkSeconds) +
               "); " + std::to_string(noSwitch) + " did not switch or did not settle to a rail (the cell does not work "
-              "there: no value, not judged), " + std::to_string(failed) + " failed.\n\n";
-    if (!notSettled.empty()) detail += "Not judged:\n\n" + notSettled + "\n";
+              "there: no value, not judged), " + std::to_string(failed) + " failed (selection and held out).\n\n";
+    if (!notJudged.empty()) detail += "Not judged:\n\n" + notJudged + "\n";
     for (const auto& region : vtRegions())
       if (byRegion.count(region) && byRegion[region].judged)
         detail += "- " + region + ": worst delay " + pct(byRegion[region].delay) + " at " +

@@ -92,6 +92,15 @@ VtCellModel syntheticInverter(std::vector<double> fitVdds = {0.8, 0.9, 1.0, 1.1}
   return m;
 }
 
+// The synthetic model is not the project's: its Liberty is judged against an
+// empty Left out list, not reports/unmet.md (which leaves regions of the real
+// clkinvkapwr_2 model out).
+std::string emptyLeftOut(const std::string& dir) {
+  std::string path = dir + "/no-left-out.md";
+  writeFileAtomic(path, "# x\n\n" + test::leftOutTable(""));
+  return path;
+}
+
 TEST(VtModel, TheResidualSplineReturnsKnownCorrectionsBetweenFitPoints) {
   VtCellModel m = syntheticInverter();
   StageSimulator sim(m.nmos, m.pmos, m.th);
@@ -283,7 +292,9 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
   makeDirs(dir);
   writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
   std::string out = dir + "/inv_0p85_50.lib";
-  ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out}), 0);
+  ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out,
+                               "--left-out", emptyLeftOut(dir)}),
+            0);
   Corner c = CornerReader::read(dir + "/inv_0p85_50.corner");
   EXPECT_DOUBLE_EQ(c.vdds.at(0), 0.85);
   EXPECT_DOUBLE_EQ(c.temps.at(0), 50.0);
@@ -306,7 +317,8 @@ TEST(VtModel, LibertyAtAnyPointCarriesTheModelsValues) {
   }
   // Beyond -40..125 C: written, and said so.
   ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.9", "--temp", "105", "--out",
-                               dir + "/inv_hot.lib"}), 0);
+                               dir + "/inv_hot.lib", "--left-out", emptyLeftOut(dir)}),
+            0);
   EXPECT_FALSE(m.extrapolated(0.9, 105));
   EXPECT_TRUE(m.extrapolated(0.9, 130));
   EXPECT_TRUE(m.extrapolated(0.5, 25));
@@ -324,7 +336,9 @@ TEST(VtModel, LibertyIsTheChosenDesign) {
     m.design = d;
     writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
     std::string out = dir + "/inv_" + std::to_string(int(d)) + ".lib";
-    ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out}), 0);
+    ASSERT_EQ(test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", out,
+                                 "--left-out", emptyLeftOut(dir)}),
+              0);
     LibertyLibrary lib = LibertyLibrary::read(out);
     const LibCell* cell = lib.cell(m.cell);
     ASSERT_NE(cell, nullptr);
@@ -344,7 +358,8 @@ TEST(VtModel, LibertyIsTheChosenDesign) {
   writeFileAtomic(dir + "/inv.vtm", VtModelFile::toText(m));
   writeFileAtomic(dir + "/none.lib", "library (old) {}\n");
   try {
-    test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", dir + "/none.lib"});
+    test::callCommand({"liberty", "--model", dir + "/inv.vtm", "--vdd", "0.85", "--temp", "50", "--out", dir + "/none.lib",
+                       "--left-out", emptyLeftOut(dir)});
     ADD_FAILURE() << "expected JS-3585";
   } catch (const FlowError& e) {
     EXPECT_EQ(e.code(), 3585) << e.line();

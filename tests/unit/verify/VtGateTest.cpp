@@ -262,6 +262,13 @@ TEST(VtGate, AFailedDirectRunFails) {
   Written w = report({r}, listOf(""));
   EXPECT_TRUE(missed(w).empty());
   EXPECT_FALSE(w.allPass);
+  // A failed run at a selection point fails the same way.
+  VtCellRun sel = cellRun(kInv, 0.01);
+  sel.selection = {failed};
+  Written s = report({sel}, listOf(""));
+  EXPECT_TRUE(missed(s).empty());
+  EXPECT_FALSE(s.allPass);
+  EXPECT_NE(s.text.find("- selection, A ^ -> Y at 0.875 V"), std::string::npos) << s.text;
   for (const char* status : {"no_switch", "not_settled"}) {
     VtCellRun dead = cellRun(kInv, 0.01);
     VtCheckPoint p = point(kInv, 0.875, 0.5, 0.5);   // its errors are never read

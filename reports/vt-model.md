@@ -150,7 +150,7 @@ Lab cells without a model in this run: lpflow_inputisolatch_1.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 
-Selection: 108 direct runs (3 s), kept **stage+correction**. Held out: 144 direct runs (4 s); 0 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 108 direct runs (3 s), kept **stage+correction**. Held out: 144 direct runs (4 s); 0 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 - below-0p5v: worst delay +4.28 % at A v -> Y at 0.325 V -35 C, slew 0.04107 s, load 1.695e-13 F; worst transition -11.70 % at A v -> Y at 0.325 V -35 C, slew 0.2831 s, load 2.732e-14 F
 - 0p5-1p0v: worst delay -0.70 % at A v -> Y at 0.725 V 70 C, slew 1.553e-09 s, load 2.259e-13 F; worst transition -5.25 % at A v -> Y at 0.975 V -35 C, slew 2.172e-08 s, load 2.802e-15 F
@@ -176,7 +176,7 @@ Stage fit: 4212 residuals (delay / transition, the sampled index entries), rms 0
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_4
 
-Selection: 216 direct runs (8 s), kept **stage+correction+blend**. Held out: 288 direct runs (12 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 216 direct runs (9 s), kept **stage+correction+blend**. Held out: 288 direct runs (11 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 Not judged:
 
@@ -215,11 +215,11 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP->X rise | 1 | 0.13 | 8.4 | 0.001 | 3.92 | 17.1 | - |
 | SLEEP->X fall | 1 | 2.19 | 22.2 | 3.08 | 2.16 | 166.8 | - |
 
-Stage fit: 8136 residuals (delay / transition, the sampled index entries), rms 0.291, worst 1.769, 8 iterations; 42 fitted numbers. Tables complete at 1728 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 3 s.
+Stage fit: 8136 residuals (delay / transition, the sampled index entries), rms 0.291, worst 1.769, 8 iterations; 42 fitted numbers. Tables complete at 1728 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 4 s.
 
 ## sky130_fd_sc_hd__nand2_1
 
-Selection: 216 direct runs (5 s), kept **stage+correction+blend**. Held out: 288 direct runs (7 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 216 direct runs (6 s), kept **stage+correction+blend**. Held out: 288 direct runs (8 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 Not judged:
 
@@ -252,11 +252,11 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | B->Y rise | 1 | 0.605 | 0.911 | 0.825 | 0.452 | -7.8 | - |
 | B->Y fall | 1 | 0.328 | 0.382 | 0.001 | 0.733 | 5.6 | - |
 
-Stage fit: 8208 residuals (delay / transition, the sampled index entries), rms 0.221, worst 1.144, 1 iterations; 36 fitted numbers. Tables complete at 1736 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 1 s.
+Stage fit: 8208 residuals (delay / transition, the sampled index entries), rms 0.221, worst 1.144, 1 iterations; 36 fitted numbers. Tables complete at 1736 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 2 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1n_1
 
-Selection: 216 direct runs (27 s), kept **stage+correction+blend**. Held out: 288 direct runs (37 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 216 direct runs (29 s), kept **stage+correction+blend**. Held out: 288 direct runs (45 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 Not judged:
 
@@ -295,11 +295,11 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP_B->X rise | 3 | 1e+03 | 0.854 | 0.539 | 0.0001 | 3.0 | 0.499 / 137 / 11.0 / 2.48; 0.221 / 0.352 / -20.0 / 1.26 |
 | SLEEP_B->X fall | 3 | 0.805 | 0.001 | 1.59 | 0.0001 | -8.3 | 1e+03 / 0.151 / -47.2 / 2.48; 0.615 / 0.685 / 15.7 / 1.26 |
 
-Stage fit: 8352 residuals (delay / transition, the sampled index entries), rms 0.903, worst 4.243, 6 iterations; 54 fitted numbers. Tables complete at 1752 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 16 s.
+Stage fit: 8352 residuals (delay / transition, the sampled index entries), rms 0.903, worst 4.243, 6 iterations; 54 fitted numbers. Tables complete at 1752 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 25 s.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0p_1
 
-Selection: 216 direct runs (24 s), kept **interpolation**. Held out: 288 direct runs (36 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 216 direct runs (38 s), kept **interpolation**. Held out: 288 direct runs (38 s); 12 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 Not judged:
 
@@ -338,11 +338,11 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | SLEEP->X rise | 3 | 1e+03 | 2.33 | 0.491 | 0.0001 | 43.6 | 0.325 / 0.0529 / 24.5 / 2.48; 0.812 / 1.31 / 28.6 / 1.26 |
 | SLEEP->X fall | 3 | 1.21 | 0.001 | 0.941 | 0.0001 | 11.2 | 1e+03 / 0.993 / -2.8 / 2.48; 0.381 / 0.304 / 3.0 / 1.26 |
 
-Stage fit: 8280 residuals (delay / transition, the sampled index entries), rms 0.667, worst 4.503, 6 iterations; 54 fitted numbers. Tables complete at 1744 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 17 s.
+Stage fit: 8280 residuals (delay / transition, the sampled index entries), rms 0.667, worst 4.503, 6 iterations; 54 fitted numbers. Tables complete at 1744 of 1792 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 28 s.
 
 ## sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 
-Selection: 108 direct runs (6 s), kept **stage+correction**. Held out: 144 direct runs (8 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed.
+Selection: 108 direct runs (8 s), kept **stage+correction**. Held out: 144 direct runs (10 s); 6 did not switch or did not settle to a rail (the cell does not work there: no value, not judged), 0 failed (selection and held out).
 
 Not judged:
 
@@ -373,7 +373,7 @@ Chains (one per arc and output edge; stages from the netlist's channel-connected
 | A->X rise | 2 | 6.5 | 39.7 | 3.5 | 0.0001 | -95.8 | 2.55 / 31.3 / 167.1 / 17 |
 | A->X fall | 2 | 8.25 | 1e+03 | 6.65 | 0.0001 | 178.6 | 0.446 / 12.3 / -113.9 / 17 |
 
-Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0.402, worst 2.812, 13 iterations; 32 fitted numbers. Tables complete at 876 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 3 s.
+Stage fit: 4176 residuals (delay / transition, the sampled index entries), rms 0.402, worst 2.812, 13 iterations; 32 fitted numbers. Tables complete at 876 of 896 (table, fit point) pairs; 0 entries did not switch (listed in the model file, never given a value). Fit 5 s.
 
 ## Inversion voltages (each cell's kept design against direct bisection)
 
