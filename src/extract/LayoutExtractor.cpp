@@ -61,7 +61,6 @@ std::string LayoutExtractor::lvsSetup() const { return pdkRoot_ + "/sky130A/libs
 std::string LayoutExtractor::magicRc() const { return pdkRoot_ + "/sky130A/libs.tech/magic/sky130A.magicrc"; }
 
 std::string LayoutExtractor::scriptTemplatePath() {
-  if (const char* dir = std::getenv("JS_TCL_DIR")) return std::string(dir) + "/extract_cell.tcl";
   return sourceTreeDir() + "/tcl/extract_cell.tcl";
 }
 

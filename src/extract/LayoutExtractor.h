@@ -31,10 +31,8 @@ public:
 
   std::string magPath(const std::string& cell) const;   // libs.ref/.../mag/<cell>.mag
   std::string kitNetlist() const;                       // the kit's plain SPICE
-  // The netlist LVS compares with and the pin order is taken from: the kit's
-  // unless set (a test plants a fault in a copy of the kit's subckt).
-  void setReference(const std::string& netlistPath) { reference_ = netlistPath; }
-  std::string reference() const { return reference_.empty() ? kitNetlist() : reference_; }
+  // The netlist LVS compares with and the pin order is taken from: the kit's.
+  std::string reference() const { return kitNetlist(); }
   std::string lvsSetup() const;                         // libs.tech/netgen/sky130A_setup.tcl
   std::string magicRc() const;                          // libs.tech/magic/sky130A.magicrc
 
@@ -56,13 +54,11 @@ public:
   static std::string canonicalElements(const std::string& subcktText);
   static std::string netOfSubnode(const std::string& node);
 
-  // The Tcl script for Magic, from tcl/extract_cell.tcl (JS_TCL_DIR or the
-  // source tree's tcl/).
+  // The Tcl script for Magic: the source tree's tcl/extract_cell.tcl.
   static std::string scriptTemplatePath();
 
 private:
   std::string pdkRoot_;
-  std::string reference_;
 };
 
 }  // namespace js

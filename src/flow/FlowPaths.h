@@ -8,7 +8,7 @@ namespace js {
 struct FlowPaths {
   std::string pdkRoot;     // $PDK_ROOT or /opt/pdk
   std::string cacheDir;    // run cache
-  std::string netlistFile; // "" = the kit's; else another netlist (a study copy, a planted fault)
+  std::string netlistFile; // "" = the kit's; else another netlist (characterise --netlist)
   std::string netlist() const;    // sky130_fd_sc_hd.spice
   std::string modelLib() const;   // combined/sky130.lib.spice
   std::string modelDir() const;   // combined/

@@ -1,7 +1,6 @@
 // One cell's CellEntry for LibertyWriter from its measurement rows at one
 // PVT point: the tables, the kit's area and the kit's grid of its first arc
-// (for the grid comment).  The liberty command and the planted-fault tests
-// build what they write the same way.
+// (for the grid comment).
 #pragma once
 #include <string>
 #include <vector>

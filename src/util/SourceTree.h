@@ -7,7 +7,7 @@ namespace js {
 
 // The path is compiled into SourceTree.cpp alone: the other objects do not
 // depend on where the tree lies, so a compiler cache reuses them for a copy
-// of the tree built elsewhere (the planted-fault tests build such copies).
+// of the tree built elsewhere.
 const std::string& sourceTreeDir();
 
 }  // namespace js

@@ -12,7 +12,6 @@
 namespace js {
 
 std::string StaSession::templateDir() {
-  if (const char* dir = std::getenv("JS_TCL_DIR")) return dir;
   return sourceTreeDir() + "/tcl";
 }
 

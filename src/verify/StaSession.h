@@ -10,7 +10,7 @@ namespace js {
 
 class StaSession {
 public:
-  // tcl/<name> from JS_TCL_DIR or the source tree's tcl/.  FlowError 1310 if unreadable.
+  // tcl/<name> from the source tree's tcl/.  FlowError 1310 if unreadable.
   static std::string loadTemplate(const std::string& name);
   static std::string templateDir();
 

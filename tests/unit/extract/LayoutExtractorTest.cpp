@@ -93,16 +93,34 @@ TEST(LayoutExtractor, IsobufsrcExtractsAndMatchesKit) { expectExtracted(kIsobuf,
 
 // A reference whose pull-down drain is moved to VPWR: LVS must refuse the
 // extracted netlist, naming our error number, and write no netlist.
+// The fault is planted in a copy of the kit: a PDK root whose every folder
+// is the real one (links) but for the cell library's spice/, which holds a
+// copy of the kit netlist with one device's drain moved from VGND to VPWR.
 TEST(LayoutExtractor, LvsMismatchIsAnError) {
-  LayoutExtractor lx(test::pdkRoot());
-  Subckt kit = NetlistReader::readCell(lx.kitNetlist(), kInv);
-  std::string text = kit.text;
-  size_t at = text.find("VGND A Y VNB");
-  ASSERT_NE(at, std::string::npos);
-  text.replace(at, 4, "VPWR");
+  namespace fs = std::filesystem;
+  const fs::path real = fs::path(test::pdkRoot()) / "sky130A";
   std::string dir = runDir("mismatch");
-  writeFileAtomic(dir + "/reference.spice", text);
-  lx.setReference(dir + "/reference.spice");
+  const fs::path root = fs::path(dir) / "pdk", copy = root / "sky130A";
+  fs::remove_all(root);
+  fs::create_directories(copy / "libs.ref" / "sky130_fd_sc_hd" / "spice");
+  fs::create_directory_symlink(real / "libs.tech", copy / "libs.tech");
+  for (const auto& e : fs::directory_iterator(real / "libs.ref"))
+    if (e.path().filename() != "sky130_fd_sc_hd") fs::create_directory_symlink(e.path(), copy / "libs.ref" / e.path().filename());
+  for (const auto& e : fs::directory_iterator(real / "libs.ref" / "sky130_fd_sc_hd"))
+    if (e.path().filename() != "spice")
+      fs::create_directory_symlink(e.path(), copy / "libs.ref" / "sky130_fd_sc_hd" / e.path().filename());
+  LayoutExtractor kitLx(test::pdkRoot());
+  std::string text;
+  ASSERT_TRUE(readFile(kitLx.kitNetlist(), text));
+  const size_t cellAt = text.find(".subckt " + kInv + " ");
+  ASSERT_NE(cellAt, std::string::npos);
+  size_t at = text.find("VGND A Y VNB", cellAt);
+  ASSERT_NE(at, std::string::npos);
+  ASSERT_LT(at, text.find(".ends", cellAt));
+  text.replace(at, 4, "VPWR");
+  LayoutExtractor lx(root.string());
+  writeFileAtomic(lx.kitNetlist(), text);
+  ASSERT_NE(lx.kitNetlist(), kitLx.kitNetlist());
   try {
     lx.extract(kInv, dir + "/run");
     FAIL() << "LVS mismatch not reported";
