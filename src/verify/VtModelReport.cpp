@@ -30,6 +30,19 @@ std::string where(const VtCheckPoint& c) {
 
 // A figure of a left-out (cell, region): the Left out line when it is the gate
 // the item's row names, else a plain line (measured, judges nothing).
+// The worst errors of `design` over the points of one region.
+VtWorst worstIn(const std::vector<VtCheckPoint>& points, const std::string& region, VtDesign design) {
+  VtWorst w;
+  for (const auto& c : points)
+    if (c.region == region) w.add(c, size_t(design));
+  return w;
+}
+
+const char* kDesignTableHead =
+    "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
+    "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
+    "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
 std::string leftOutFigure(const ReportFigure& f, const LeftOutItem& item) {
   if (f.id == item.gate) return f.leftOutLine(item.text());
   return "- `" + f.id + "`: " + formatNumber("%.3g", f.value) + " " + f.unit + ", not judged: `" + item.text() +
@@ -109,10 +122,8 @@ std::optional<VtDesign> VtModelReport::chooseDesign(const std::vector<VtCheckPoi
     std::pair<size_t, double> score{0, 0};
     size_t seen = 0;
     for (const auto& region : vtRegions()) {
-      VtWorst w;
-      for (const auto& c : selection)
-        if (c.region == region) w.add(c, size_t(d));
-      seen += w.judged + w.small + w.missing;
+      const VtWorst w = worstIn(selection, region, d);
+      seen += w.points();
       if (w.missing || w.worst() > kTolerance) ++score.first;
       score.second = std::max(score.second, w.worst());
     }
@@ -165,9 +176,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
        "points, then the smallest worst error (`VtModelReport::chooseDesign`); the choice is written into its model "
        "file, and the Liberty from the model and the inversion use it. Variants tried before these, with what they "
        "measured: `docs/vt-model.md`, \"Tried and dropped\".\n\n";
-  o << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
-       "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
-       "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  o << kDesignTableHead;
   auto designRow = [&](const std::string& cell, VtDesign d, bool kept, const std::string& region, const VtWorst& w) {
     o << "| " << cell << " | " << designName(d) << (kept ? " (kept)" : "") << " | " << region << " | " << w.judged
       << " | " << pct(w.delay) << " | " << pct(w.strictDelay) << " | " << pct(w.transition) << " | "
@@ -177,26 +186,19 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
   for (const auto& r : runs)
     for (VtDesign d : allDesigns())
       for (const auto& region : vtRegions()) {
-        VtWorst w;
-        for (const auto& c : r.selection)
-          if (c.region == region) w.add(c, size_t(d));
-        if (!w.judged && !w.small && !w.missing) continue;
+        const VtWorst w = worstIn(r.selection, region, d);
+        if (!w.points()) continue;
         designRow(r.model.cell, d, r.model.design == d, region, w);
       }
   o << "\nKept per cell:";
   for (const auto& r : runs)
     o << (&r == &runs.front() ? " " : "; ") << shortCellName(r.model.cell) << " **" << designName(r.model.design.value())
       << "**";
-  o << ".\n\n## The kept design on the held-out points (the gates)\n\n"
-    << "| cell | design | region | judged | worst delay | strict delay | worst transition | small (<= 10 ps) worst abs | "
-       "judged against the ramp | stage alone (no fit point reaches) | tables alone (the chain does not switch) | "
-       "no value |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  o << ".\n\n## The kept design on the held-out points (the gates)\n\n" << kDesignTableHead;
   for (const auto& r : runs)
     for (const auto& region : vtRegions()) {
-      VtWorst w;
-      for (const auto& c : r.checks)
-        if (c.region == region) w.add(c, size_t(r.model.design.value()));
-      if (!w.judged && !w.small && !w.missing) continue;
+      const VtWorst w = worstIn(r.checks, region, r.model.design.value());
+      if (!w.points()) continue;
       designRow(r.model.cell, r.model.design.value(), true, region, w);
     }
   o << "\n";
@@ -243,7 +245,7 @@ std::string VtModelReport::write(const std::vector<VtCellRun>& runs, const std::
     if (failed) allPass = false;
     for (const auto& region : vtRegions()) {
       const std::string id = "vt-heldout-" + figureName(m.cell) + "-" + region;
-      if (!byRegion.count(region) || (!byRegion[region].judged && !byRegion[region].small && !byRegion[region].missing)) {
+      if (!byRegion.count(region) || !byRegion[region].points()) {
         if (const LeftOutItem* item = leftOut.vtModelRegion(m.cell, region)) {
           figures += "- `" + id + "`: not run in this run (no held-out point judged there), `" + item->text() +
                      "` is left out (reports/unmet.md)\n";

@@ -31,6 +31,7 @@ struct VtWorst {
   double delay = 0, strictDelay = 0, transition = 0, smallAbs = 0;
   std::string delayAt, transitionAt;
   double worst() const { return std::max(std::fabs(delay), std::fabs(transition)); }
+  size_t points() const { return judged + small + missing; }   // switching points of the set (judged or not)
   void add(const VtCheckPoint& c, size_t design);
 };
 
