@@ -1,22 +1,26 @@
 # OpenSTA on our Liberty against direct transistor-level runs (issue 5, part 2).
 #
 #   make direct CORNER=name    Liberty of the corner (make lib), then
-#                              `joulescale direct` at DIRECT_POINTS off-grid points
-#                              per arc and input edge and DIRECT_CHAIN_POINTS chain
-#                              points -> $(RESULTS)/name/direct-agreement.md
+#                              `joulescale direct` at DIRECT_POINTS drawn off-grid
+#                              points per arc and input edge, the four fixed ones at
+#                              the middle of the table's corner cells, and
+#                              DIRECT_CHAIN_POINTS chain points
+#                              -> $(RESULTS)/name/direct-agreement.md
 #   make validate-direct       the same at every corner in corners/ (issue 11;
 #                              DIRECT_CORNERS=... for a subset), one row per
 #                              corner x arc -> reports/direct-agreement.md
 #
-# Exit status 3 when a gate misses (worst delay or transition error of an arc
-# past 5 %, of the chain past 10 %), a point failed or a chain edge could not
-# be compared; the report is written either way.  A cell or arc that
+# Exit status 3 when a gate misses (a point's delay or transition past
+# max(5 %, 2 ps) of the direct run, the chain past 10 %), a point failed, a
+# chain edge could not be compared or a corner had no judged point; the
+# report is written either way.  A cell or arc that
 # reports/unmet.md's Left out table ($(LEFT_OUT_LIST), the list the Liberty
 # was written from, mk/liberty.mk) leaves out of the Liberty is not checked
 # (the report names it).  One ngspice process per direct point, DIRECT_JOBS
 # at a time.
 
-DIRECT_POINTS ?= 10
+# 6 drawn and 4 fixed: 10 per arc and input edge.
+DIRECT_POINTS ?= 6
 DIRECT_CHAIN_POINTS ?= 4
 DIRECT_JOBS ?= 4
 # Every corner in corners/ but ls-two-supplies: that one sweeps VPWR and the

@@ -50,9 +50,10 @@ const char* kHelp =
     "                         [--cells a,b,...] [--points N] [--chain-points N|0] [--seed N]\n"
     "                         [--netlist FILE] [--cache DIR] [--jobs N] [--report FILE.md]\n"
     "                         [--points-report FILE.md] [--left-out FILE]\n"
-    "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Exit 3 when a gate misses (worst\n"
-    "delay or transition error of an arc past 5 %, of the chain past 10 %), a point failed, a\n"
-    "chain edge could not be compared or nothing was checked.  --points-report: every point's\n"
+    "--lib DIR means DIR/joulescale_<corner>.lib (make lib).  Besides the N drawn points, four\n"
+    "fixed ones per arc and edge at the middle of the table's corner cells.  Exit 3 when a gate\n"
+    "misses (a point's delay or transition past max(5 %, 2 ps), the chain past 10 %), a point\n"
+    "failed, a chain edge could not be compared, a corner had no judged point or nothing was checked.  --points-report: every point's\n"
     "table goes there (a run of many corners has thousands), the report keeps the summaries.\n"
     "--left-out: the list of what is left out of the Liberty (default: reports/unmet.md of the\n"
     "source tree); a cell or arc on it is not checked, the report names it.  A list that cannot\n"
@@ -116,6 +117,14 @@ std::string libraryPath(const std::string& lib, const Corner& corner) {
   return lib + "/" + LibertyWriter::libraryName(corner) + ".lib";
 }
 
+// "+1.2 % (>= 40 ps), -3.62 ps (< 40 ps)": the worst on each term that has points.
+std::string worstText(size_t nRelative, double relative, size_t nAbsolute, double absolute) {
+  std::string s;
+  if (nRelative) s = formatNumber("%+.2f %% (>= 40 ps)", 100 * relative);
+  if (nAbsolute) s += (s.empty() ? "" : ", ") + formatNumber("%+.2f ps (< 40 ps)", 1e12 * absolute);
+  return s.empty() ? "-" : s;
+}
+
 // Every failing arc and chain edge in one list, with what the grid corners say.
 std::string failingList(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains) {
   std::string s;
@@ -123,16 +132,18 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
   for (const auto& c : cells)
     for (const auto& a : c.arcs) {
       if (a.pass) continue;
-      s += "- " + c.corner + " " + c.cell + " `" + a.arc + "`: worst delay " + pct(a.worstDelayError) +
-           ", worst transition " + pct(a.worstTransitionError);
+      s += "- " + c.corner + " " + c.cell + " `" + a.arc + "`: " + std::to_string(a.pastBound) + " of " +
+           std::to_string(a.judged) + " judged point(s) past the bound; worst delay " + worstText(a.delayRelative,
+           a.worstDelayError, a.delayAbsolute, a.worstDelayAbsError) + ", worst transition " +
+           worstText(a.transitionRelative, a.worstTransitionError, a.transitionAbsolute, a.worstTransitionAbsError);
       if (a.failed || a.mismatched)
         s += ", " + std::to_string(a.failed) + " failed and " + std::to_string(a.mismatched) + " edge-mismatched points";
       if (a.outsideAxes) s += ", " + std::to_string(a.outsideAxes) + " point(s) off the table's axes";
       if (a.outOfTolerance)
-        s += "; " + std::to_string(a.outOfTolerance) + " point(s) out of tolerance, " +
+        s += "; " + std::to_string(a.outOfTolerance) + " point(s) past the bound, " +
              std::to_string(a.interpolationOnly) +
-             " with all four surrounding grid points within tolerance (interpolation between table points), "
-             "worst error at those grid points " + pct(a.worstGridError);
+             " with all four surrounding grid points within it (interpolation between table points), "
+             "worst relative error at those grid points " + pct(a.worstGridError);
       s += "\n";
     }
   for (const auto& c : chains)
@@ -200,6 +211,7 @@ int runDirectCommand(int argc, char** argv) {
       notChecked += "- " + corner.name + ": " + cellsMissing + " (not in " + shownLiberty + ")\n";
       std::printf("[%s] not checked (not in the library): %s\n", corner.name.c_str(), cellsMissing.c_str());
     }
+    size_t judgedHere = 0;
     for (const auto& cell : toCheck) {
       if (!parsed.cell(cell)) continue;
       std::vector<LeftOutItem> arcsOut;
@@ -210,9 +222,11 @@ int runDirectCommand(int argc, char** argv) {
       if (points.empty()) continue;
       CellAgreement c = check.compareCell(lib, cell, corner, points);
       for (const auto& arc : c.arcs) {
-        std::printf("[%s] %s %-28s worst delay %+7.2f %% (%zu judged, %zu small), worst transition %+7.2f %%%s%s\n",
-                    corner.name.c_str(), cell.c_str(), arc.arc.c_str(), arc.worstDelayError * 100, arc.judged,
-                    arc.small, arc.worstTransitionError * 100, arc.pass ? "" : "  FAIL",
+        std::printf("[%s] %s %-28s %zu judged, %zu past the bound; worst delay %+.2f %% (>= 40 ps) %+.2f ps "
+                    "(< 40 ps), transition %+.2f %% %+.2f ps%s%s\n",
+                    corner.name.c_str(), cell.c_str(), arc.arc.c_str(), arc.judged, arc.pastBound,
+                    arc.worstDelayError * 100, arc.worstDelayAbsError * 1e12, arc.worstTransitionError * 100,
+                    arc.worstTransitionAbsError * 1e12, arc.pass ? "" : "  FAIL",
                     arc.failed || arc.mismatched   ? "  (failed or mismatched points)"
                     : arc.outsideAxes              ? "  (points off the table's axes)"
                                                    : "");
@@ -223,9 +237,17 @@ int runDirectCommand(int argc, char** argv) {
           std::fprintf(stderr, "JS-1320 %s: %s %s at slew=%g load=%g: %s%s\n", corner.name.c_str(), cell.c_str(),
                        p.point.arc.label().c_str(), p.point.slew, p.point.load, p.status.c_str(),
                        p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
+      for (const auto& arc : c.arcs) judgedHere += arc.judged;
       c.liberty = shownLiberty;
       c.corner += corner.rangeNote();   // "VDD outside the kit's 1.28..1.95 V" said in the report
       cells.push_back(c);
+    }
+    // Cells to check and not one judged point (none in the library, every
+    // point failed): the corner is not checked, which is no pass.
+    if (!toCheck.empty() && judgedHere == 0) {
+      ++failures;
+      notChecked += "- " + corner.name + ": no judged point at this corner\n";
+      std::fprintf(stderr, "JS-3644 %s: no judged point at this corner\n", corner.name.c_str());
     }
     // A library without every chain cell (a subset of CELLS) gets no chain
     // check; the report lists the corner as not checked, never as passed.
@@ -255,7 +277,7 @@ int runDirectCommand(int argc, char** argv) {
     }
   }
 
-  const DirectGates gates = DirectSummary::gates(cells, chains, "direct", true, opt.tolerance, opt.chainTolerance);
+  const DirectGates gates = DirectSummary::gates(cells, chains, "direct", true, opt.bound, opt.chainTolerance);
   for (const auto& m : gates.misses) std::fprintf(stderr, "JS-3641 gate missed: %s\n", m.c_str());
   // A run that judged nothing has not checked the Liberty: it fails.
   const bool nothingChecked = gates.arcs == 0;
@@ -267,13 +289,15 @@ int runDirectCommand(int argc, char** argv) {
     md += "Written by `joulescale direct` (`make direct`); do not edit by hand.\n\n";
     md += "OpenSTA computes each delay and output transition from our Liberty (`report_dcalc` on a one-cell "
           "netlist with `set_input_transition` and `set_load`); the reference is one ngspice process per point "
-          "(`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid, "
-          "log-uniform inside the kit's range, from `std::mt19937` seeded with " +
-          std::to_string(a.seed) + " plus 7919 per arc; " + std::to_string(a.points) +
-          " per arc and input edge. An arc passes when no point failed, OpenSTA and the direct run switch the output "
-          "the same way, and the worst |error| of delay (over points whose direct delay exceeds 10 ps) and of "
-          "output transition is within 5 %. Points with a direct delay of 10 ps or less are counted and shown apart "
-          "(their absolute error in ps). The chain (" + ChainSpec::labChain().name +
+          "(`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid: " +
+          std::to_string(a.points) + " per arc and input edge drawn log-uniform inside the table's range from "
+          "`std::mt19937` seeded with " + std::to_string(a.seed) + " plus 7919 per arc, and a fixed four at the middle "
+          "of each corner cell of the table (first or last interval of each axis; the last interval is where a "
+          "delay that changes sign bends most). Every point whose two sides switch is judged, delay and output "
+          "transition each against max(5 %, 2 ps) of the direct value (the requirement's bound): relative from "
+          "40 ps up, absolute below, negative and near-zero delays included. An arc passes when it has a judged "
+          "point, no point failed, OpenSTA and the direct run switch the output the same way, and no point is "
+          "past its bound; a corner with no judged point fails. The chain (" + ChainSpec::labChain().name +
           ", side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay "
           "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n"
           "The gates are the worst |error| over the arcs and chain edges checked. A cell or arc that "
@@ -287,8 +311,8 @@ int runDirectCommand(int argc, char** argv) {
           (leftOutLines.empty() ? "" : "Left out (reports/unmet.md), not checked:\n\n" + leftOutLines + "\n") +
           failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +
-          (notChecked.empty() ? "" : "Cells not checked (not in the corner's library):\n\n" + notChecked + "\n") +
-          "## Points at or below 10 ps (not judged in %)\n\n" + DirectSummary::smallPoints(cells) +
+          (notChecked.empty() ? "" : "Not checked (a cell not in the corner's library, a corner with no judged point):\n\n" + notChecked + "\n") +
+          "## Points past the bound\n\n" + DirectSummary::pointsPastBound(cells) +
           "## Chains\n\n" +
           (chainsNotChecked.empty() ? "" : "Not checked (a subset of the cells):\n\n" + chainsNotChecked + "\n") +
           DirectSummary::chainRows(chains);

@@ -36,7 +36,8 @@ const char* kHelp =
     "every temperature is represented (as many pairs as the grid has VDDs, or\n"
     "temperatures if more), and at each compares OpenSTA on DIR/<tag>.lib with\n"
     "direct one-point ngspice runs at N off-grid (slew, load) points per arc and\n"
-    "input edge.  Exit 3 when a gate misses (an arc beyond 5 %), a point failed, a\n"
+    "input edge and four fixed ones in the table's corner cells.  Exit 3 when a gate\n"
+    "misses (a point past max(5 %, 2 ps)), a point failed, a\n"
     "drawn point has no Liberty or nothing was checked.  --left-out: the list of what\n"
     "is left out of the Liberty (default: reports/unmet.md of the source tree); a cell\n"
     "or arc on it is not checked, the report names it.\n";
@@ -118,15 +119,16 @@ int runGridDirect(int argc, char** argv) {
       CellAgreement c = check.compareCell(lib, cell, p, sample);
       c.corner = p.pvt().tag() + (p.extrapolated() ? " EXTRAPOLATED" : "");
       for (const auto& a : c.arcs) {
-        std::printf("[%s] %s %-12s worst delay %+7.2f %%, worst transition %+7.2f %%%s\n", c.corner.c_str(),
-                    cell.c_str(), a.arc.c_str(), a.worstDelayError * 100, a.worstTransitionError * 100,
-                    a.pass ? "" : "  FAIL");
+        std::printf("[%s] %s %-12s %zu judged, %zu past the bound; worst delay %+.2f %% %+.2f ps, transition "
+                    "%+.2f %% %+.2f ps%s\n", c.corner.c_str(), cell.c_str(), a.arc.c_str(), a.judged, a.pastBound,
+                    a.worstDelayError * 100, a.worstDelayAbsError * 1e12, a.worstTransitionError * 100,
+                    a.worstTransitionAbsError * 1e12, a.pass ? "" : "  FAIL");
         if (!a.pass) ++failures;
       }
       results.push_back(c);
     }
   }
-  const DirectGates gates = DirectSummary::gates(results, {}, "grid-direct", false, opt.tolerance);
+  const DirectGates gates = DirectSummary::gates(results, {}, "grid-direct", false, opt.bound);
   for (const auto& m : gates.misses) std::fprintf(stderr, "JS-3642 gate missed: %s\n", m.c_str());
   const bool nothingChecked = gates.arcs == 0;
   if (nothingChecked) std::fprintf(stderr, "JS-3643 %s: no arc was checked\n", gridPath.c_str());
@@ -138,8 +140,10 @@ int runGridDirect(int argc, char** argv) {
     md += "(VDD, T) pairs drawn from the whole grid with seed " + std::to_string(seed) +
           " (both lists shuffled, paired in turn: every VDD and every temperature appears): " + pairs +
           ". At each, " + std::to_string(points) +
-          " off-grid (slew, load) points per arc and input edge: OpenSTA on the point's Liberty against one "
-          "ngspice process per point (`decks/direct_point.sp`, no loop). An arc passes within 5 %. The gates "
+          " off-grid (slew, load) points per arc and input edge drawn, and four fixed ones at the middle of the "
+          "table's corner cells: OpenSTA on the point's Liberty against one ngspice process per point "
+          "(`decks/direct_point.sp`, no loop). Every point is judged, delay and transition each against "
+          "max(5 %, 2 ps) of the direct value; an arc passes when none is past it. The gates "
           "are the worst |error| over the arcs checked; a cell or arc that reports/unmet.md leaves out is not "
           "sampled and is named below.\n\n";
     md += gates.markdown() + "\n";

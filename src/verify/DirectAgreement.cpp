@@ -27,6 +27,11 @@ std::string ps(double s) { return formatNumber("%.2f", s * 1e12); }
 std::string ff(double f) { return formatNumber("%.2f", f * 1e15); }
 std::string pct(double e) { return formatNumber("%+.2f %%", e * 100); }
 std::string edgeName(int e) { return e > 0 ? "rise" : e < 0 ? "fall" : "-"; }
+// errorText, marked when past the bound.
+std::string judgedError(double sta, double direct, const ErrorBound& b) {
+  std::string e = DirectAgreement::errorText(sta, direct, b);
+  return b.within(sta, direct) ? e : e + " (past)";
+}
 
 std::string kitNetlist(const FlowPaths& p) { return p.netlist(); }
 
@@ -97,7 +102,10 @@ std::vector<DirectPoint> DirectAgreement::samplePoints(const std::string& cellNa
   CharGrid g;
   Thresholds th;
   grid(cell, corner, g, th);
-  return DirectPointGenerator::generate(DirectPointGenerator::arcsOf(cell), g, perArc, seed, cellName);
+  const std::vector<DirectArc> arcs = DirectPointGenerator::arcsOf(cell);
+  std::vector<DirectPoint> points = DirectPointGenerator::generate(arcs, g, perArc, seed, cellName);
+  for (auto& p : DirectPointGenerator::tableCorners(arcs, g)) points.push_back(std::move(p));
+  return points;
 }
 
 std::vector<DirectResult> DirectAgreement::runPoints(const CellModel& cell, const std::vector<DirectPoint>& points,
@@ -145,25 +153,24 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
   };
   std::vector<size_t> owners;
   std::vector<DirectPoint> corners;
+  const ErrorBound& b = out.bound;
   for (size_t i = 0; i < out.points.size(); ++i) {
-    const DirectComparison& c = out.points[i];
-    if (c.status != "ok") continue;
-    bool delayOut = !c.small && std::fabs(c.delayError) > out.tolerance;
-    if (!delayOut && std::fabs(c.transitionError) <= out.tolerance) continue;
+    DirectComparison& c = out.points[i];
+    if (c.status != "ok" || c.withinBound()) continue;
     // A point on the grid: OpenSTA read table values there, so the point is
     // its own grid check (its bracket would be itself and three neighbours).
     if (onAxis(g.slews, c.point.slew) && onAxis(g.loads, c.point.load)) {
-      DirectComparison& own = out.points[i];
-      own.gridChecked = true;
-      own.gridDelayError = c.small ? 0 : c.delayError;
-      own.gridTransitionError = c.transitionError;
+      c.gridChecked = true;
+      c.gridWithin = false;
+      c.gridDelayError = b.relativeGoverns(c.direct.delay) ? c.delayError : 0;
+      c.gridTransitionError = b.relativeGoverns(c.direct.transition) ? c.transitionError : 0;
       continue;
     }
     size_t is = bracket(g.slews, c.point.slew), il = bracket(g.loads, c.point.load);
     for (size_t ds : {0, 1})
       for (size_t dl : {0, 1}) {
         owners.push_back(i);
-        corners.push_back({c.point.arc, g.slews[is + ds], g.loads[il + dl]});
+        corners.push_back({c.point.arc, g.slews[is + ds], g.loads[il + dl], "grid corner"});
       }
   }
   if (corners.empty()) return;
@@ -183,13 +190,65 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
       ++c.gridUncompared;   // then the interpolation explanation does not hold
       continue;
     }
-    if (std::fabs(direct[k].delay) > options_.smallDelay) {
+    c.gridWithin = c.gridWithin && b.within(e->delay, direct[k].delay) && b.within(e->slew, direct[k].transition);
+    if (b.relativeGoverns(direct[k].delay)) {
       double d = (e->delay - direct[k].delay) / direct[k].delay;
       if (std::fabs(d) > std::fabs(c.gridDelayError)) c.gridDelayError = d;
     }
-    double t = (e->slew - direct[k].transition) / direct[k].transition;
-    if (std::fabs(t) > std::fabs(c.gridTransitionError)) c.gridTransitionError = t;
+    if (b.relativeGoverns(direct[k].transition)) {
+      double t = (e->slew - direct[k].transition) / direct[k].transition;
+      if (std::fabs(t) > std::fabs(c.gridTransitionError)) c.gridTransitionError = t;
+    }
   }
+}
+
+void ArcSummary::add(const DirectComparison& c, const ErrorBound& bound) {
+  ++points;
+  if (c.status == "edge_mismatch") ++mismatched;
+  else if (c.status == "outside_axes") ++outsideAxes;
+  else if (c.status != "ok") ++failed;
+  if (c.judged()) {
+    ++judged;
+    pastBound += !c.withinBound();
+    // One term of the bound per value: relative from 40 ps up, absolute below.
+    auto worst = [&](double sta, double direct, size_t& nRel, double& rel, size_t& nAbs, double& abs) {
+      if (bound.relativeGoverns(direct)) {
+        ++nRel;
+        double e = (sta - direct) / direct;
+        if (std::fabs(e) > std::fabs(rel)) rel = e;
+      } else {
+        ++nAbs;
+        if (std::fabs(sta - direct) > std::fabs(abs)) abs = sta - direct;
+      }
+    };
+    worst(c.staDelay, c.direct.delay, delayRelative, worstDelayError, delayAbsolute, worstDelayAbsError);
+    worst(c.staTransition, c.direct.transition, transitionRelative, worstTransitionError, transitionAbsolute,
+          worstTransitionAbsError);
+  }
+  if (c.status == "ok" && c.gridChecked) {
+    ++outOfTolerance;
+    double g = std::fabs(c.gridDelayError) > std::fabs(c.gridTransitionError) ? c.gridDelayError : c.gridTransitionError;
+    if (std::fabs(g) > std::fabs(worstGridError)) worstGridError = g;
+    if (c.gridWithin && c.gridUncompared == 0) ++interpolationOnly;
+  }
+  pass = failed == 0 && outsideAxes == 0 && mismatched == 0 && judged > 0 && pastBound == 0;
+}
+
+std::vector<ArcSummary> CellAgreement::summarise(const std::vector<DirectComparison>& points, const ErrorBound& bound) {
+  std::vector<ArcSummary> arcs;
+  std::map<std::string, size_t> index;
+  for (const auto& c : points) {
+    std::string label = c.point.arc.label();
+    if (!index.count(label)) {
+      index[label] = arcs.size();
+      arcs.push_back(ArcSummary{});
+      arcs.back().arc = label;
+      arcs.back().relatedPin = c.point.arc.relatedPin;
+      arcs.back().pin = c.point.arc.pin;
+    }
+    arcs[index[label]].add(c, bound);
+  }
+  return arcs;
 }
 
 CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std::string& cellName,
@@ -203,7 +262,7 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
   out.cell = cellName;
   out.liberty = liberty;
   out.corner = corner.name;
-  out.tolerance = options_.tolerance;
+  out.bound = options_.bound;
 
   AxisCoverage axes(liberty);   // a point off the table's axes fails, never passes on extrapolation
   // OpenSTA: one session for every point.
@@ -240,64 +299,23 @@ CellAgreement DirectAgreement::compareCell(const std::string& liberty, const std
       // A wrong timing_sense: OpenSTA times this input edge with the other
       // edge's tables.  What it gives is still a value, judged like any other.
       c.status = "edge_mismatch";
-      c.small = std::fabs(c.direct.delay) <= options_.smallDelay;
-      c.delayError = (c.staDelay - c.direct.delay) / c.direct.delay;
-      c.transitionError = (c.staTransition - c.direct.transition) / c.direct.transition;
     } else if (!(c.axesNote = axes.outside(cellName, c.point.arc.relatedPin, c.point.arc.pin, c.point.slew,
                                          c.point.load)).empty())
       c.status = "outside_axes";
-    else {
+    else
       c.status = "ok";
-      c.small = std::fabs(c.direct.delay) <= options_.smallDelay;
+    if (c.judged()) {
       c.delayError = (c.staDelay - c.direct.delay) / c.direct.delay;
       c.transitionError = (c.staTransition - c.direct.transition) / c.direct.transition;
+      c.delayWithin = out.bound.within(c.staDelay, c.direct.delay);
+      c.transitionWithin = out.bound.within(c.staTransition, c.direct.transition);
     }
     out.points.push_back(c);
   }
 
   checkGridCorners(out, liberty, cell, corner, g, th);
 
-  // Summary per arc label, in first-seen order.
-  std::map<std::string, size_t> index;
-  for (const auto& c : out.points) {
-    std::string label = c.point.arc.label();
-    if (!index.count(label)) {
-      index[label] = out.arcs.size();
-      out.arcs.push_back(ArcSummary{});
-      out.arcs.back().arc = label;
-      out.arcs.back().relatedPin = c.point.arc.relatedPin;
-      out.arcs.back().pin = c.point.arc.pin;
-    }
-    ArcSummary& a = out.arcs[index[label]];
-    ++a.points;
-    if (c.status == "edge_mismatch") {
-      ++a.mismatched;
-      if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;
-      if (!c.small && std::fabs(c.delayError) > std::fabs(a.worstDelayError)) a.worstDelayError = c.delayError;
-    } else if (c.status == "outside_axes") ++a.outsideAxes;
-    else if (c.status != "ok") ++a.failed;
-    else {
-      if (std::fabs(c.transitionError) > std::fabs(a.worstTransitionError)) a.worstTransitionError = c.transitionError;
-      if (c.small) {
-        ++a.small;
-        a.worstSmallAbsError = std::max(a.worstSmallAbsError, std::fabs(c.staDelay - c.direct.delay));
-      } else {
-        ++a.judged;
-        if (std::fabs(c.delayError) > std::fabs(a.worstDelayError)) a.worstDelayError = c.delayError;
-      }
-      if (c.gridChecked) {
-        ++a.outOfTolerance;
-        double g = std::fabs(c.gridDelayError) > std::fabs(c.gridTransitionError) ? c.gridDelayError
-                                                                                 : c.gridTransitionError;
-        if (std::fabs(g) > std::fabs(a.worstGridError)) a.worstGridError = g;
-        if (std::fabs(g) <= out.tolerance && c.gridUncompared == 0) ++a.interpolationOnly;
-      }
-    }
-  }
-  for (auto& a : out.arcs)
-    a.pass = a.failed == 0 && a.outsideAxes == 0 && a.mismatched == 0 && a.judged > 0 &&
-             std::fabs(a.worstDelayError) <= out.tolerance &&
-             std::fabs(a.worstTransitionError) <= out.tolerance;
+  out.arcs = CellAgreement::summarise(out.points, out.bound);
   return out;
 }
 
@@ -356,39 +374,61 @@ ChainAgreement DirectAgreement::compareChain(const std::string& liberty, const C
   return out;
 }
 
+std::string DirectAgreement::errorText(double sta, double direct, const ErrorBound& b) {
+  return b.relativeGoverns(direct) ? pct((sta - direct) / direct) : formatNumber("%+.2f ps", (sta - direct) * 1e12);
+}
+
+std::string DirectAgreement::worstColumns(const ErrorBound& b) {
+  const std::string at = formatNumber("%g ps", 1e12 * b.crossover()), rel = formatNumber("%g %%", 100 * b.relative),
+                    abs = formatNumber("%g ps", 1e12 * b.absolute);
+  std::string s;
+  for (const char* what : {"delay", "transition"})
+    s += std::string(s.empty() ? "" : " | ") + "worst " + what + " error (>= " + at + ", " + rel + ") | worst " + what +
+         " error (< " + at + ", " + abs + ")";
+  return s;
+}
+
+std::string DirectAgreement::arcWorsts(const ArcSummary& a) {
+  auto rel = [](size_t n, double e) { return n ? pct(e) : std::string("-"); };
+  auto abs = [](size_t n, double e) { return n ? formatNumber("%+.2f ps", e * 1e12) : std::string("-"); };
+  return rel(a.delayRelative, a.worstDelayError) + " | " + abs(a.delayAbsolute, a.worstDelayAbsError) + " | " +
+         rel(a.transitionRelative, a.worstTransitionError) + " | " + abs(a.transitionAbsolute, a.worstTransitionAbsError);
+}
+
 std::string DirectAgreement::markdownCells(const std::vector<CellAgreement>& cells) {
   std::string s;
   for (const auto& c : cells) {
     s += "### " + c.cell + " at " + c.corner + (c.pass() ? " — pass" : " — FAIL") + "\n\n";
     s += "Liberty: `" + reportPath(c.liberty) + "`\n\n";
-    s += "| arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | "
-         "worst small abs error (ps) | failed or off the axes | edge mismatch | out of tolerance (of which interpolation only) | "
+    s += "| arc | points | judged | " + worstColumns(c.bound) +
+         " | past the bound | failed or off the axes | edge mismatch | out of bound (of which interpolation only) | "
          "worst error at their grid corners | result |\n";
-    s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n";
+    s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n";
     for (const auto& a : c.arcs)
-      s += "| " + a.arc + " | " + std::to_string(a.points) + " | " + std::to_string(a.judged) + " | " +
-           (a.judged ? pct(a.worstDelayError) : "-") + " | " + pct(a.worstTransitionError) + " | " +
-           std::to_string(a.small) + " | " + (a.small ? ps(a.worstSmallAbsError) : "-") + " | " +
-           std::to_string(a.failed + a.outsideAxes) + " | " + std::to_string(a.mismatched) + " | " +
+      s += "| " + a.arc + " | " + std::to_string(a.points) + " | " + std::to_string(a.judged) + " | " + arcWorsts(a) +
+           " | " + std::to_string(a.pastBound) + " | " + std::to_string(a.failed + a.outsideAxes) + " | " +
+           std::to_string(a.mismatched) + " | " +
            (a.outOfTolerance ? std::to_string(a.outOfTolerance) + " (" + std::to_string(a.interpolationOnly) + ")"
                              : std::string("0")) +
            " | " + (a.outOfTolerance ? pct(a.worstGridError) : "-") + " | " + (a.pass ? "pass" : "FAIL") + " |\n";
     s += "\n<details><summary>points</summary>\n\n";
-    s += "| arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | "
+    s += "| arc | where | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | OpenSTA transition (ps) | "
          "direct transition (ps) | error | edges (sta/direct) | grid corners (delay / transition) | status |\n";
-    s += "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|\n";
+    s += "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|---|\n";
     for (const auto& p : c.points) {
-      bool ok = p.status == "ok";
-      s += "| " + p.point.arc.label() + " | " + ps(p.point.slew) + " | " + ff(p.point.load) + " | " +
-           (p.staFound ? ps(p.staDelay) : "-") + " | " + (p.direct.ok() ? ps(p.direct.delay) : "-") + " | " +
-           (ok ? pct(p.delayError) + (p.small ? " (small)" : "") : "-") + " | " +
+      bool judged = p.judged();
+      s += "| " + p.point.arc.label() + " | " + (p.point.place.empty() ? "drawn" : p.point.place) + " | " +
+           ps(p.point.slew) + " | " + ff(p.point.load) + " | " + (p.staFound ? ps(p.staDelay) : "-") + " | " +
+           (p.direct.ok() ? ps(p.direct.delay) : "-") + " | " +
+           (judged ? judgedError(p.staDelay, p.direct.delay, c.bound) : "-") + " | " +
            (p.staFound ? ps(p.staTransition) : "-") + " | " + (p.direct.ok() ? ps(p.direct.transition) : "-") +
-           " | " + (ok ? pct(p.transitionError) : "-") + " | " + edgeName(p.staOutputEdge) + "/" +
-           edgeName(p.direct.outputEdge) + " | " +
+           " | " + (judged ? judgedError(p.staTransition, p.direct.transition, c.bound) : "-") + " | " +
+           edgeName(p.staOutputEdge) + "/" + edgeName(p.direct.outputEdge) + " | " +
            (p.gridChecked ? pct(p.gridDelayError) + " / " + pct(p.gridTransitionError) +
-                                 (p.gridUncompared ? " (" + std::to_string(p.gridUncompared) + " not comparable)" : "")
-                           : "") + " | " + p.status +
-           (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") +
+                                (p.gridWithin ? " (within)" : " (past)") +
+                                (p.gridUncompared ? " (" + std::to_string(p.gridUncompared) + " not comparable)" : "")
+                          : "") +
+           " | " + p.status + (p.direct.ok() ? "" : " (" + p.direct.status + ": " + p.direct.detail + ")") +
            (p.axesNote.empty() ? "" : " (" + p.axesNote + ")") + " |\n";
     }
     s += "\n</details>\n\n";

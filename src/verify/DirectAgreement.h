@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "flow/Characteriser.h"
+#include "util/ErrorBound.h"
 #include "verify/DirectDeck.h"
 #include "verify/DirectPoints.h"
 #include "verify/StaDelay.h"
@@ -28,17 +29,22 @@ struct DirectComparison {
   double staDelay = 0, staTransition = 0;   // s
   std::vector<StaEdge> staEdges;    // every edge the Liberty offers for this input edge
   DirectResult direct;              // the reference; direct.outputEdge is its output edge
-  double delayError = 0;            // (sta - direct) / direct, valid when status is ok or edge_mismatch
+  // Valid when status is ok or edge_mismatch: every such point is judged,
+  // delay and transition each against max(5 %, 2 ps) of the direct value.
+  double delayError = 0;            // (sta - direct) / direct
   double transitionError = 0;
-  bool small = false;               // |direct delay| <= smallDelay: reported apart, not judged in %
-  // Only for an ok point out of tolerance: both sides again at the four
+  bool delayWithin = false, transitionWithin = false;
+  bool judged() const { return status == "ok" || status == "edge_mismatch"; }
+  bool withinBound() const { return delayWithin && transitionWithin; }
+  // Only for an ok point past its bound: both sides again at the four
   // index-grid points around it (OpenSTA there reads table values).  Worst
-  // signed error over those corners (delay: corners with direct delay >
-  // smallDelay).  Corners within tolerance while the point is not means the
-  // error comes from interpolating between them, not from the table values.
-  // A point on the grid is its own check (no further runs).
+  // signed relative error over those corners, and whether every corner is
+  // within the bound.  Corners within while the point is not means the error
+  // comes from interpolating between them, not from the table values.  A
+  // point on the grid is its own check (no further runs).
   bool gridChecked = false;
   double gridDelayError = 0, gridTransitionError = 0;
+  bool gridWithin = true;
   int gridUncompared = 0;           // corners where a side failed or the edges differ
   // ok | edge_mismatch (output edges differ: a wrong timing_sense) |
   // direct_failed (the direct run's own status in direct.status) | sta_no_arc |
@@ -51,26 +57,36 @@ struct DirectComparison {
 struct ArcSummary {
   std::string arc;                  // DirectArc::label()
   std::string relatedPin, pin;      // the Liberty arc (both edges share it)
-  size_t points = 0, judged = 0, small = 0, mismatched = 0;
+  size_t points = 0, mismatched = 0;
   size_t failed = 0;                // the direct run failed, or OpenSTA has no such arc
   size_t outsideAxes = 0;           // OpenSTA read the point off a table's axes (extrapolated)
-  // Over the judged points and the edge-mismatched ones (OpenSTA's value for
-  // that input edge, from the other edge's tables).
-  double worstDelayError = 0;       // signed, largest |error|, delays > smallDelay
-  double worstTransitionError = 0;  // transitions are all > 10 ps
-  double worstSmallAbsError = 0;    // s, largest |sta - direct| over the small points
-  // Over the grid corners of the out-of-tolerance points (DirectComparison::gridChecked).
-  size_t outOfTolerance = 0, interpolationOnly = 0;   // ...and of those, corners all within tolerance
-  double worstGridError = 0;        // signed, delay or transition
-  bool pass = false;                // no failed, off-axes or mismatched point, both worsts within tolerance
+  // Judged: the ok points and the edge-mismatched ones (OpenSTA's value for
+  // that input edge, from the other edge's tables), every one against
+  // max(5 %, 2 ps).  Where 5 % governs (direct value >= 40 ps) the worst is
+  // relative, below it absolute: the two terms of the bound.
+  size_t judged = 0, pastBound = 0;
+  size_t delayRelative = 0, delayAbsolute = 0;            // judged points on each term of the delay bound
+  size_t transitionRelative = 0, transitionAbsolute = 0;
+  double worstDelayError = 0;       // signed, largest |relative error| where 5 % governs
+  double worstDelayAbsError = 0;    // s, signed, largest |sta - direct| where 2 ps governs
+  double worstTransitionError = 0, worstTransitionAbsError = 0;
+  // Over the grid corners of the ok points past their bound (DirectComparison::gridChecked).
+  size_t outOfTolerance = 0, interpolationOnly = 0;   // ...and of those, corners all within the bound
+  double worstGridError = 0;        // signed relative, delay or transition
+  bool pass = false;                // judged > 0; no failed, off-axes or mismatched point; none past its bound
+  // Adds one point (any status) and sets pass.
+  void add(const DirectComparison& c, const ErrorBound& bound);
 };
 
 struct CellAgreement {
   std::string cell, liberty, corner;
   std::vector<DirectComparison> points;
   std::vector<ArcSummary> arcs;
-  double tolerance = 0.05;
+  ErrorBound bound;
   bool pass() const;
+  // One summary per arc label, in first-seen order, of points whose
+  // status and values are set (compareCell; tests).
+  static std::vector<ArcSummary> summarise(const std::vector<DirectComparison>& points, const ErrorBound& bound);
   const ArcSummary* arc(const std::string& label) const;
 };
 
@@ -100,9 +116,8 @@ public:
     std::string netlist;        // SPICE netlist of the direct runs; "" = the kit's sky130_fd_sc_hd.spice
     std::string workDir;        // sta sessions; "" = <cacheDir>/direct-sta
     unsigned jobs = 2;          // parallel ngspice processes (one per direct point)
-    double tolerance = 0.05;    // per arc, over points with direct delay > smallDelay
+    ErrorBound bound;           // every point, delay and transition
     double chainTolerance = 0.10;
-    double smallDelay = 10e-12;
   };
   // Fixed seed of the chain points (the cell points use DirectPointGenerator::kSeed).
   static constexpr std::uint32_t kChainSeed = 20250506u;
@@ -114,7 +129,8 @@ public:
   CellModel cellModel(const std::string& cell);
   // The cell's kit index grid at the corner (slew_scale/load_scale applied) and thresholds.
   void grid(const CellModel& cell, const Corner& corner, CharGrid& grid, Thresholds& th);
-  // perArc off-grid points for every arc and input edge of the cell.
+  // perArc off-grid points drawn for every arc and input edge of the cell,
+  // then the fixed table-corner points (DirectPointGenerator::tableCorners).
   std::vector<DirectPoint> samplePoints(const std::string& cell, const Corner& corner, int perArc,
                                         std::uint32_t seed = DirectPointGenerator::kSeed);
   // Both sides at every point; summary per arc.
@@ -128,6 +144,12 @@ public:
 
   const Options& options() const { return options_; }
 
+  // The four worst-error columns of an arc row: delay where 5 % governs,
+  // where 2 ps governs, then transition the same ("-" where no point fell).
+  static std::string worstColumns(const ErrorBound& bound);
+  static std::string arcWorsts(const ArcSummary& a);
+  // A judged value's error on the term of the bound that governs it: "+1.20 %" or "-3.62 ps".
+  static std::string errorText(double sta, double direct, const ErrorBound& bound);
   // Markdown sections for reports/direct-agreement.md.
   static std::string markdownCells(const std::vector<CellAgreement>& cells);
   static std::string markdownChains(const std::vector<ChainAgreement>& chains);

@@ -64,6 +64,13 @@ std::vector<DirectArc> DirectPointGenerator::arcsOf(const CellModel& cell) {
   return out;
 }
 
+namespace {
+void requireIntervals(const CharGrid& grid) {
+  if (grid.slews.size() < 2 || grid.loads.size() < 2)
+    throw FlowError(1309, "direct points", "grid needs at least two values per axis");
+}
+}  // namespace
+
 bool DirectPointGenerator::nearGrid(double v, const std::vector<double>& axis) {
   for (double g : axis)
     if (std::fabs(v - g) <= kMinGridDistance * g) return true;
@@ -78,8 +85,7 @@ std::uint32_t DirectPointGenerator::fnv1a(const std::string& text) {
 
 std::vector<DirectPoint> DirectPointGenerator::generate(const std::vector<DirectArc>& arcs, const CharGrid& grid,
                                                         int perArc, std::uint32_t seed, const std::string& salt) {
-  if (grid.slews.size() < 2 || grid.loads.size() < 2)
-    throw FlowError(1309, "direct points", "grid needs at least two values per axis");
+  requireIntervals(grid);
   std::vector<DirectPoint> out;
   for (size_t a = 0; a < arcs.size(); ++a) {
     std::mt19937 rng(seed + (salt.empty() ? 0u : fnv1a(salt)) + 7919u * std::uint32_t(a));
@@ -101,6 +107,22 @@ std::vector<DirectPoint> DirectPointGenerator::generate(const std::vector<Direct
       out.push_back(p);
     }
   }
+  return out;
+}
+
+std::vector<DirectPoint> DirectPointGenerator::tableCorners(const std::vector<DirectArc>& arcs, const CharGrid& grid) {
+  requireIntervals(grid);
+  auto middle = [](const std::vector<double>& axis, bool last) {
+    size_t i = last ? axis.size() - 2 : 0;
+    return 0.5 * (axis[i] + axis[i + 1]);
+  };
+  std::vector<DirectPoint> out;
+  for (const auto& arc : arcs)
+    for (bool lastSlew : {false, true})
+      for (bool lastLoad : {false, true})
+        out.push_back({arc, middle(grid.slews, lastSlew), middle(grid.loads, lastLoad),
+                       std::string(lastSlew ? "last" : "first") + " slew, " + (lastLoad ? "last" : "first") +
+                           " load interval"});
   return out;
 }
 

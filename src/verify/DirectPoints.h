@@ -31,6 +31,7 @@ struct DirectPoint {
   DirectArc arc;
   double slew = 0;   // input_net_transition, s
   double load = 0;   // total_output_net_capacitance, F
+  std::string place; // "" for a drawn point; a fixed one says where ("last slew, first load interval")
 };
 
 class DirectPointGenerator {
@@ -52,6 +53,11 @@ public:
   // none within kMinGridDistance of a grid value.  Deterministic for a seed.
   static std::vector<DirectPoint> generate(const std::vector<DirectArc>& arcs, const CharGrid& grid, int perArc,
                                            std::uint32_t seed = kSeed, const std::string& salt = "");
+  // The fixed list: for every arc, one point in each corner cell of the
+  // table (first or last interval of each axis), at the middle of both
+  // intervals, where bilinear interpolation of a curved table is furthest
+  // from its grid points.  Together they lie in the last interval of each axis.
+  static std::vector<DirectPoint> tableCorners(const std::vector<DirectArc>& arcs, const CharGrid& grid);
   static std::uint32_t fnv1a(const std::string& text);
   // True if v lies within kMinGridDistance (relative) of a value of axis.
   static bool nearGrid(double v, const std::vector<double>& axis);

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <limits>
+#include <map>
 
 #include "cell/CellName.h"
 #include "util/FileUtil.h"
@@ -10,31 +11,33 @@
 namespace js {
 
 std::string DirectSummary::arcRows(const std::vector<CellAgreement>& cells) {
-  std::string s =
-      "| corner | cell | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) "
-      "| failed or off the axes | edge mismatch | result |\n|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|\n";
+  std::string s = "| corner | cell | arc | points | judged | " + DirectAgreement::worstColumns(cells.empty() ? ErrorBound{} : cells.front().bound) +
+                  " | past the bound | failed or off the axes | edge mismatch | result |\n"
+                  "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n";
   for (const auto& c : cells)
     for (const auto& a : c.arcs)
       s += "| " + c.corner + " | " + c.cell + " | " + a.arc + " | " + std::to_string(a.points) + " | " +
-           std::to_string(a.judged) + " | " + (a.judged ? formatNumber("%+.2f %%", 100 * a.worstDelayError) : "-") + " | " +
-           formatNumber("%+.2f %%", 100 * a.worstTransitionError) + " | " + std::to_string(a.small) + " | " +
-           std::to_string(a.failed + a.outsideAxes) + " | " + std::to_string(a.mismatched) + " | " + (a.pass ? "pass" : "FAIL") +
-           " |\n";
+           std::to_string(a.judged) + " | " + DirectAgreement::arcWorsts(a) + " | " + std::to_string(a.pastBound) +
+           " | " + std::to_string(a.failed + a.outsideAxes) + " | " + std::to_string(a.mismatched) + " | " +
+           (a.pass ? "pass" : "FAIL") + " |\n";
   return s + "\n";
 }
 
-std::string DirectSummary::smallPoints(const std::vector<CellAgreement>& cells) {
+std::string DirectSummary::pointsPastBound(const std::vector<CellAgreement>& cells) {
   std::string rows;
   for (const auto& c : cells)
     for (const auto& p : c.points)
-      if (p.status == "ok" && p.small)
+      if (p.judged() && !p.withinBound())
         rows += "| " + c.corner + " | " + c.cell + " | " + p.point.arc.label() + " | " +
+                (p.point.place.empty() ? "drawn" : p.point.place) + " | " +
                 formatNumber("%.4g", p.point.slew * 1e12) + " | " + formatNumber("%.4g", p.point.load * 1e15) + " | " +
                 formatNumber("%.3f", p.staDelay * 1e12) + " | " + formatNumber("%.3f", p.direct.delay * 1e12) + " | " +
-                formatNumber("%.3f", std::fabs(p.staDelay - p.direct.delay) * 1e12) + " |\n";
-  if (rows.empty()) return "No point has a direct delay of 10 ps or less.\n\n";
-  return "| corner | cell | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | absolute error (ps) "
-         "|\n|---|---|---|---:|---:|---:|---:|---:|\n" +
+                DirectAgreement::errorText(p.staDelay, p.direct.delay, c.bound) + " | " + formatNumber("%.3f", p.staTransition * 1e12) +
+                " | " + formatNumber("%.3f", p.direct.transition * 1e12) + " | " +
+                DirectAgreement::errorText(p.staTransition, p.direct.transition, c.bound) + " |\n";
+  if (rows.empty()) return "No judged point is past its bound.\n\n";
+  return "| corner | cell | arc | where | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | error | "
+         "OpenSTA transition (ps) | direct transition (ps) | error |\n|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|\n" +
          rows + "\n";
 }
 
@@ -60,32 +63,55 @@ std::string DirectGates::markdown() const {
 }
 
 DirectGates DirectSummary::gates(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains,
-                                 const std::string& prefix, bool withChain, double tolerance,
+                                 const std::string& prefix, bool withChain, const ErrorBound& bound,
                                  double chainTolerance) {
   DirectGates g;
   auto pct = [](double e) { return formatNumber("%+.2f %%", 100 * e); };
-  double delay = 0, transition = 0, chain = 0;
-  size_t delayJudged = 0, transitionJudged = 0;
-  std::string delayRow, transitionRow, chainRow;
-  for (const auto& c : cells)
+  auto ps = [](double e) { return formatNumber("%+.2f ps", 1e12 * e); };
+  const std::string relBound = formatNumber("%g %%", 100 * bound.relative),
+                    absBound = formatNumber("%g ps", 1e12 * bound.absolute);
+  // One term of the bound for one quantity: the worst over the arcs that
+  // have a point on it, its row, and a miss per arc past it.
+  struct Term {
+    std::string id, what;
+    bool relative;
+    double worst = 0;
+    size_t judged = 0;
+    std::string row;
+  };
+  Term terms[4] = {{prefix + "-worst-delay-error", "delay", true, 0, 0, ""},
+                   {prefix + "-worst-delay-abs-error", "delay", false, 0, 0, ""},
+                   {prefix + "-worst-transition-error", "transition", true, 0, 0, ""},
+                   {prefix + "-worst-transition-abs-error", "transition", false, 0, 0, ""}};
+  size_t judged = 0;
+  double chain = 0;
+  std::string chainRow;
+  std::map<std::string, size_t> judgedAtCorner;   // every corner named, judged points or none
+  for (const auto& c : cells) {
+    judgedAtCorner[c.corner] += 0;
     for (const auto& a : c.arcs) {
       ++g.arcs;
-      delayJudged += a.judged > 0;
-      transitionJudged += a.points > a.failed + a.outsideAxes + a.mismatched;
+      judged += a.judged;
+      judgedAtCorner[c.corner] += a.judged;
       const std::string row = c.corner + " " + shortCellName(c.cell) + " `" + a.arc + "`";
-      // Strictly larger: of equal values the first row is named.
-      if (a.judged && std::fabs(a.worstDelayError) > delay)
-        delay = std::fabs(a.worstDelayError), delayRow = row + " (delay " + pct(a.worstDelayError) + ")";
-      if (std::fabs(a.worstTransitionError) > transition)
-        transition = std::fabs(a.worstTransitionError),
-        transitionRow = row + " (transition " + pct(a.worstTransitionError) + ")";
-      if (a.judged && std::fabs(a.worstDelayError) > tolerance)
-        g.misses.push_back(row + ": worst delay " + pct(a.worstDelayError) + " past " +
-                           formatNumber("%g %%", 100 * tolerance));
-      if (std::fabs(a.worstTransitionError) > tolerance)
-        g.misses.push_back(row + ": worst transition " + pct(a.worstTransitionError) + " past " +
-                           formatNumber("%g %%", 100 * tolerance));
+      const size_t n[4] = {a.delayRelative, a.delayAbsolute, a.transitionRelative, a.transitionAbsolute};
+      const double v[4] = {a.worstDelayError, a.worstDelayAbsError, a.worstTransitionError, a.worstTransitionAbsError};
+      for (int k = 0; k < 4; ++k) {
+        Term& t = terms[k];
+        if (!n[k]) continue;
+        t.judged += n[k];
+        const std::string shown = t.relative ? pct(v[k]) : ps(v[k]);
+        // Strictly larger: of equal values the first row is named.
+        if (std::fabs(v[k]) > t.worst) t.worst = std::fabs(v[k]), t.row = row + " (" + t.what + " " + shown + ")";
+        if (std::fabs(v[k]) > (t.relative ? bound.relative : bound.absolute))
+          g.misses.push_back(row + ": worst " + t.what + " " + shown + " past " + (t.relative ? relBound : absBound) +
+                             (t.relative ? " (direct value at or above " : " (direct value below ") +
+                             formatNumber("%g ps", 1e12 * bound.crossover()) + ")");
+      }
     }
+  }
+  for (const auto& [corner, n] : judgedAtCorner)
+    if (!n) g.misses.push_back(corner + ": no judged point (every point failed or was off the axes)");
   for (const auto& c : chains)
     for (const auto& e : c.edges) {
       if (e.status != "ok") continue;   // not compared: a failure of its own (the chain's FAIL), not a value
@@ -98,20 +124,26 @@ DirectGates DirectSummary::gates(const std::vector<CellAgreement>& cells, const 
     }
   // Nothing judged is no pass: NaN prints a gate line that no check reads as met.
   const double nothing = std::numeric_limits<double>::quiet_NaN();
-  if (!delayJudged) delay = nothing, g.misses.push_back(prefix + "-worst-delay-error: no arc has a judged delay point");
-  if (!transitionJudged)
-    transition = nothing, g.misses.push_back(prefix + "-worst-transition-error: no arc has a compared point");
-  g.figures.push_back(ReportFigure{prefix + "-worst-delay-error", 100 * delay, "%", "<=", 100 * tolerance, true});
-  g.worstRows.push_back(delayRow);
-  g.figures.push_back(
-      ReportFigure{prefix + "-worst-transition-error", 100 * transition, "%", "<=", 100 * tolerance, true});
-  g.worstRows.push_back(transitionRow);
+  if (!judged) g.misses.push_back(prefix + ": no arc has a judged point");
+  for (auto& t : terms) {
+    if (!t.judged && judged) {
+      // Every point was judged on the other term of the bound: nothing to gate here, said plainly.
+      g.notRun += "- `" + t.id + "`: no judged " + t.what + " " +
+                  (t.relative ? "at or above " : "below ") + formatNumber("%g ps", 1e12 * bound.crossover()) +
+                  " (every " + t.what + " was judged on the other term of the bound)\n";
+      continue;
+    }
+    const double value = !judged ? nothing : t.relative ? 100 * t.worst : 1e12 * t.worst;
+    g.figures.push_back(ReportFigure{t.id, value, t.relative ? "%" : "ps", "<=",
+                                     t.relative ? 100 * bound.relative : 1e12 * bound.absolute, true});
+    g.worstRows.push_back(t.row);
+  }
   if (withChain && g.chainEdges) {
     g.figures.push_back(ReportFigure{prefix + "-worst-chain-error", 100 * chain, "%", "<=", 100 * chainTolerance, true});
     g.worstRows.push_back(chainRow);
   } else if (withChain) {
-    g.notRun = "- `" + prefix + "-worst-chain-error`: no chain edge compared (" +
-               (chains.empty() ? "no chain run" : "every chain edge failed: listed under Failing") + ")\n";
+    g.notRun += "- `" + prefix + "-worst-chain-error`: no chain edge compared (" +
+                (chains.empty() ? "no chain run" : "every chain edge failed: listed under Failing") + ")\n";
   }
   return g;
 }

@@ -1,6 +1,6 @@
 // reports/direct-agreement.md over every corner (issue 11): one row per
-// corner x cell x arc, the points whose direct delay is 10 ps or less
-// listed apart with their absolute error, and one row per chain point.
+// corner x cell x arc, every judged point past its bound listed with its
+// values, and one row per chain point.
 // And the accuracy gates (issue 44) over what was checked: what
 // reports/unmet.md leaves out of the Liberty is never sampled or judged.
 #pragma once
@@ -14,14 +14,17 @@
 
 namespace js {
 
-// The worst |error| of delay and transition over the checked arcs, and of
-// the chain over its compared edges, each a Gate line.  A gate with nothing
-// judged misses (its value NaN, a line no check reads as met).
+// Every judged point is held to max(5 %, 2 ps).  The gates are the worst
+// |error| on each term of that bound, for delay and for transition (relative
+// where the direct value is 40 ps or more, in ps below), and the chain's over
+// its compared edges, each a Gate line.  Nothing judged at all misses (the
+// values NaN, lines no check reads as met); so does a corner with no judged
+// point.  A term no point fell on is a plain line.
 struct DirectGates {
   std::vector<ReportFigure> figures;   // in report order
   std::vector<std::string> worstRows;  // per figure: the row that gives it ("" when none was judged)
   std::vector<std::string> misses;     // one line per arc or chain edge past its bound, naming it
-  std::string notRun;                  // a plain line for a gate with nothing to judge (no chain compared)
+  std::string notRun;                  // plain lines for a gate with nothing to judge (no chain compared)
   size_t arcs = 0, chainEdges = 0;     // arc edges and compared chain edges the gates are over
   bool met() const { return misses.empty(); }
   // Each Gate line, then the row that gives its value; a gate with nothing
@@ -31,13 +34,14 @@ struct DirectGates {
 
 struct DirectSummary {
   static std::string arcRows(const std::vector<CellAgreement>& cells);
-  static std::string smallPoints(const std::vector<CellAgreement>& cells);
+  static std::string pointsPastBound(const std::vector<CellAgreement>& cells);
   static std::string chainRows(const std::vector<ChainAgreement>& chains);
 
-  // Gate ids are PREFIX-worst-delay-error, -transition-error and (withChain)
-  // -chain-error: "direct" for `joulescale direct`, "grid-direct" for the V/T grid.
+  // Gate ids are PREFIX-worst-delay-error, -delay-abs-error,
+  // -transition-error, -transition-abs-error and (withChain) -chain-error:
+  // "direct" for `joulescale direct`, "grid-direct" for the V/T grid.
   static DirectGates gates(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains,
-                           const std::string& prefix = "direct", bool withChain = true, double tolerance = 0.05,
+                           const std::string& prefix = "direct", bool withChain = true, const ErrorBound& bound = {},
                            double chainTolerance = 0.10);
 
   // `points` without those of arcs the list leaves out of `cell` at `corner`

@@ -156,7 +156,7 @@ std::vector<InversionRow> InversionSearch::searchCell(const std::string& cellNam
       }
       ++runs;
       work.push_back([&, a, v, t]() {
-        DirectResult r = deck.runPoint(cell, DirectPoint{arcs[a], slew, load}, pointCorner(grid_, v, t), th);
+        DirectResult r = deck.runPoint(cell, DirectPoint{arcs[a], slew, load, {}}, pointCorner(grid_, v, t), th);
         std::lock_guard<std::mutex> lock(mu);
         direct[key(a, v, t)] = r;
       });

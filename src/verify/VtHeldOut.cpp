@@ -158,7 +158,7 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
   {
     std::vector<std::function<void()>> work;
     for (size_t a = 0; a < arcs.size(); ++a)
-      work.push_back([&, a]() { edge[a] = deck.runPoint(cell, DirectPoint{arcs[a], midSlew, load}, pointCorner(m, 1.8, 25), th); });
+      work.push_back([&, a]() { edge[a] = deck.runPoint(cell, DirectPoint{arcs[a], midSlew, load, {}}, pointCorner(m, 1.8, 25), th); });
     runParallel(work, jobs_);
   }
   struct Key {
@@ -189,7 +189,7 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
       work.push_back([&, a, ref, v, t, s]() {
         DirectResult r;
         if (std::isnan(s)) r.status = "no_model_slew";
-        else r = deck.runPoint(cell, DirectPoint{arcs[a], s, load}, pointCorner(m, v, t), th);
+        else r = deck.runPoint(cell, DirectPoint{arcs[a], s, load, {}}, pointCorner(m, v, t), th);
         std::lock_guard<std::mutex> lock(mu);
         direct[key(a, ref, v, t)] = r;
       });

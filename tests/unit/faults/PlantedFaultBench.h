@@ -223,8 +223,8 @@ inline std::vector<DirectPoint> gridPoints(const std::string& cell, const Produc
   }
   DirectAgreement da(paths());
   for (const auto& arc : DirectPointGenerator::arcsOf(da.cellModel(cell))) {
-    for (size_t i : {size_t(0), size_t(1)}) points.push_back({arc, s[i], l.back()});
-    points.push_back({arc, s[s.size() - 2], l[l.size() / 2]});
+    for (size_t i : {size_t(0), size_t(1)}) points.push_back({arc, s[i], l.back(), "grid"});
+    points.push_back({arc, s[s.size() - 2], l[l.size() / 2], "grid"});
   }
   return points;
 }
@@ -232,8 +232,10 @@ inline std::vector<DirectPoint> gridPoints(const std::string& cell, const Produc
 inline std::string describe(const CellAgreement& r) {
   std::string s;
   for (const auto& a : r.arcs)
-    s += "\n  " + r.corner + " " + a.arc + ": delay " + formatDouble(a.worstDelayError * 100, 3) + " %, transition " +
-         formatDouble(a.worstTransitionError * 100, 3) + " %, " + std::to_string(a.failed) + " failed, " +
+    s += "\n  " + r.corner + " " + a.arc + ": delay " + formatDouble(a.worstDelayError * 100, 3) + " % " +
+         formatDouble(a.worstDelayAbsError * 1e12, 3) + " ps, transition " + formatDouble(a.worstTransitionError * 100, 3) +
+         " % " + formatDouble(a.worstTransitionAbsError * 1e12, 3) + " ps, " + std::to_string(a.pastBound) + " of " +
+         std::to_string(a.judged) + " past the bound, " + std::to_string(a.failed) + " failed, " +
          std::to_string(a.outsideAxes) + " off the axes, " + std::to_string(a.mismatched) + " edge-mismatched, " +
          (a.pass ? "pass" : "FAIL");
   return s;
@@ -272,15 +274,21 @@ inline Baseline cleanBaseline(const std::string& cell, const std::string& corner
 // by a simulator failure or a point off the table's axes.
 enum class By { Delay, Transition };
 
+// The arc's worst delay (or transition) is past max(5 %, 2 ps) on either term.
+inline bool pastBoundOn(const ArcSummary& a, By what, const ErrorBound& b) {
+  return what == By::Delay ? std::fabs(a.worstDelayError) > b.relative || std::fabs(a.worstDelayAbsError) > b.absolute
+                           : std::fabs(a.worstTransitionError) > b.relative ||
+                                 std::fabs(a.worstTransitionAbsError) > b.absolute;
+}
+
 inline void expectCaught(const CellAgreement& r, const std::string& arcLabel, By what) {
   const ArcSummary* a = r.arc(arcLabel);
   ASSERT_NE(a, nullptr) << arcLabel << describe(r);
   EXPECT_FALSE(a->pass) << arcLabel << describe(r);
   EXPECT_EQ(a->failed, 0u) << "caught by a simulator failure, not by a value" << describe(r);
   EXPECT_EQ(a->outsideAxes, 0u) << "caught off the table's axes, not by a value" << describe(r);
-  double error = what == By::Delay ? a->worstDelayError : a->worstTransitionError;
-  EXPECT_GT(std::fabs(error), r.tolerance) << arcLabel << " not out of tolerance by its "
-                                           << (what == By::Delay ? "delay" : "transition") << describe(r);
+  EXPECT_TRUE(pastBoundOn(*a, what, r.bound)) << arcLabel << " not past the bound by its "
+                                              << (what == By::Delay ? "delay" : "transition") << describe(r);
 }
 
 // On the grid: the table values are wrong, not the interpolation between them.

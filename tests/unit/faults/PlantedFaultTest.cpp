@@ -82,8 +82,8 @@ TEST(PlantedFault, TransitionThresholdsWidenedAtHot7x7) {
   expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Transition);
   for (const auto& a : r.arcs) {
     // a 10-90 % edge is longer than the 20-80 % one: the table is too slow
-    EXPECT_GT(a.worstTransitionError, r.tolerance) << describe(r);
-    EXPECT_LE(std::fabs(a.worstDelayError), r.tolerance) << "delays are measured at 50 %" << describe(r);
+    EXPECT_GT(a.worstTransitionError, r.bound.relative) << describe(r);
+    EXPECT_FALSE(pastBoundOn(a, By::Delay, r.bound)) << "delays are measured at 50 %" << describe(r);
   }
 }
 
@@ -103,7 +103,7 @@ TEST(PlantedFault, ClkbufOutputPmosLengthDoubledAtHot7x7) {
   const ArcSummary* fall = r.arc("A v -> X");
   ASSERT_NE(rise, nullptr);
   ASSERT_NE(fall, nullptr);
-  EXPECT_GT(rise->worstDelayError, r.tolerance) << "the weaker pull-up makes the kit's cell look slower" << describe(r);
+  EXPECT_GT(rise->worstDelayError, r.bound.relative) << "the weaker pull-up makes the kit's cell look slower" << describe(r);
   // The fall arc cannot stay within the tolerance (README, Planted faults):
   // twice the length is twice those PMOS's gate area, which the first stage
   // charges when A falls.  It too moves by value, never by a failed run, and
@@ -125,7 +125,7 @@ void oneNmosLengthDoubledAt(const std::string& cornerName) {
   expectCaughtOnlyOn(r, {"A ^ -> Y"}, By::Delay);
   const ArcSummary* fall = r.arc("A ^ -> Y");
   ASSERT_NE(fall, nullptr);
-  EXPECT_GT(fall->worstDelayError, r.tolerance) << "a weaker pull-down makes the kit's cell look slower" << describe(r);
+  EXPECT_GT(fall->worstDelayError, r.bound.relative) << "a weaker pull-down makes the kit's cell look slower" << describe(r);
 }
 TEST(PlantedFault, OneNmosLengthDoubledAtHot7x7) { oneNmosLengthDoubledAt("hot-7x7"); }
 TEST(PlantedFault, OneNmosLengthDoubledAtLabNominal) { oneNmosLengthDoubledAt("lab-nominal"); }
@@ -151,7 +151,7 @@ TEST(PlantedFault, WriterRiseFallSwapped) {
   writerFault("writer-rise-fall-swapped", [](const Baseline& clean, const CellAgreement& r) {
     // rise and fall differ at a validation point by more than the tolerance
     // (our own clean rows say so), else a swap would be invisible
-    ASSERT_GT(largestRiseFallDifference(clean), r.tolerance);
+    ASSERT_GT(largestRiseFallDifference(clean), r.bound.relative);
     expectCaughtOnlyOn(r, {"A ^ -> Y", "A v -> Y"}, By::Delay);
   });
 }
@@ -162,8 +162,8 @@ TEST(PlantedFault, WriterTimeUnitOffBy1000) {
     // 1000 times the clean values, which are within the tolerance
     for (const auto& a : r.arcs)
       for (double e : {a.worstDelayError, a.worstTransitionError}) {
-        EXPECT_GT(e, 1000 * (1 - r.tolerance) - 1) << describe(r);
-        EXPECT_LT(e, 1000 * (1 + r.tolerance) - 1) << describe(r);
+        EXPECT_GT(e, 1000 * (1 - r.bound.relative) - 1) << describe(r);
+        EXPECT_LT(e, 1000 * (1 + r.bound.relative) - 1) << describe(r);
       }
   });
 }
@@ -172,7 +172,7 @@ TEST(PlantedFault, WriterTimeUnitOffBy1000) {
 // value it gives for that input edge is judged against the transistors'.
 TEST(PlantedFault, WriterTimingSenseInverted) {
   writerFault("writer-timing-sense-inverted", [](const Baseline& clean, const CellAgreement& r) {
-    ASSERT_GT(largestRiseFallDifference(clean), r.tolerance);
+    ASSERT_GT(largestRiseFallDifference(clean), r.bound.relative);
     for (const char* label : {"A ^ -> Y", "A v -> Y"}) expectCaught(r, label, By::Delay);
   });
 }

@@ -1,15 +1,16 @@
 // OpenSTA on our Liberty against direct transistor-level runs, CI size:
 // the six chain cells characterised at lab-nominal (run cache under the build
 // dir, or JS_TEST_CACHE), their Liberty written and merged, then
-//  - clkinvkapwr_2 and nand2_1 at 4 off-grid points per arc and input edge:
-//    every point simulated, same output edge on both sides, worst delay and
-//    transition error within 5 %;
+//  - clkinvkapwr_2 and nand2_1 at 4 drawn off-grid points per arc and input
+//    edge and the 4 fixed ones in the table's corner cells: every point
+//    simulated, same output edge on both sides, every delay and transition
+//    within max(5 %, 2 ps) of the direct run;
 //  - the six-cell chain at one off-grid point: path delay within 10 %;
 //  - a point where bilinear interpolation of the kit's 7x7 grid is off by
-//    more than 5 % (clkinvkapwr_2 characterised at tt_025C_1v80, the same PVT
-//    on the kit grid): reported out of tolerance, with its grid corners in
-//    agreement; on lab-nominal's 13x13 grid (slew_refine, load_refine) the
-//    same point is within 5 %.
+//    more than max(5 %, 2 ps) (clkinvkapwr_2 characterised at tt_025C_1v80,
+//    the same PVT on the kit grid): reported past the bound, with its grid
+//    corners in agreement; on lab-nominal's 13x13 grid (slew_refine,
+//    load_refine) the same point is within it.
 // One TEST does the ngspice work (2 ngspice processes at a time), so
 // parallel ctest runs simulate each deck once.
 #include <gtest/gtest.h>
@@ -55,11 +56,19 @@ void expectArcsPass(const CellAgreement& r) {
                               << p.direct.status << " " << p.direct.detail;
     EXPECT_EQ(p.staOutputEdge, p.direct.outputEdge) << p.point.arc.label();
   }
+  for (const auto& p : r.points)
+    EXPECT_TRUE(p.withinBound()) << p.point.arc.label() << " (" << (p.point.place.empty() ? "drawn" : p.point.place)
+                                 << ") slew " << p.point.slew << " load " << p.point.load << ": delay "
+                                 << p.staDelay << " vs " << p.direct.delay << ", transition " << p.staTransition
+                                 << " vs " << p.direct.transition;
   for (const auto& a : r.arcs) {
-    EXPECT_EQ(a.points, 4u) << a.arc;
-    EXPECT_GT(a.judged, 0u) << a.arc;
+    EXPECT_EQ(a.points, 8u) << a.arc;
+    EXPECT_EQ(a.judged, 8u) << a.arc;
+    EXPECT_EQ(a.pastBound, 0u) << a.arc;
     EXPECT_LE(std::fabs(a.worstDelayError), 0.05) << a.arc;
+    EXPECT_LE(std::fabs(a.worstDelayAbsError), 2e-12) << a.arc;
     EXPECT_LE(std::fabs(a.worstTransitionError), 0.05) << a.arc;
+    EXPECT_LE(std::fabs(a.worstTransitionAbsError), 2e-12) << a.arc;
     EXPECT_TRUE(a.pass) << a.arc;
   }
   EXPECT_TRUE(r.pass());
@@ -82,7 +91,7 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
 
   for (const char* cell : {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__nand2_1"}) {
     auto points = check.samplePoints(cell, corner, 4);
-    ASSERT_EQ(points.size(), std::string(cell).find("nand2") != std::string::npos ? 16u : 8u);
+    ASSERT_EQ(points.size(), std::string(cell).find("nand2") != std::string::npos ? 32u : 16u);
     expectArcsPass(check.compareCell(lib, cell, corner, points));
   }
 
@@ -104,12 +113,12 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   // Slow input (1.056 ns), light load (0.69 fF), clkinvkapwr_2 output fall:
   // on the kit's 7x7 grid cell_fall drops from 24.7 ps to -10.2 ps between
   // the 0.65 and 1.5 ns rows, and the bilinear interpolation misses the
-  // direct 15.0 ps by -15 % (measured) while the table agrees at the grid
-  // points around it (within 0.25 %, measured).  It must show up as out of
-  // tolerance, with the grid corners telling why, never be filtered out.
-  // lab-nominal's 13x13 grid has a row at 0.9877 ns: there it is within 5 %.
+  // direct 15.0 ps by -15 % (measured), past 2 ps, while the table agrees at
+  // the grid points around it (within 0.25 %, measured).  It must show up as
+  // past the bound, with the grid corners telling why, never be filtered out.
+  // lab-nominal's 13x13 grid has a row at 0.9877 ns: there it is within the bound.
   CellModel inv = check.cellModel("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
-  DirectPoint hard{DirectPointGenerator::arcsOf(inv)[0], 1.0559e-9, 0.69e-15};
+  DirectPoint hard{DirectPointGenerator::arcsOf(inv)[0], 1.0559e-9, 0.69e-15, "the interpolation case"};
   ASSERT_EQ(hard.arc.label(), "A ^ -> Y");
   const std::string kitGridCorner = test::casesDir() + "/corners/tt_025C_1v80-7x7.corner";
   std::string kitGridLib = writeLiberty(dir + "/kit-grid", kitGridCorner, {inv.name});
@@ -117,11 +126,14 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   ASSERT_EQ(h.points.size(), 1u);
   const DirectComparison& p = h.points[0];
   ASSERT_EQ(p.status, "ok");
-  EXPECT_FALSE(p.small);
+  EXPECT_FALSE(p.delayWithin);
   EXPECT_NEAR(p.direct.delay, 15.0e-12, 0.5e-12);
   EXPECT_LT(p.delayError, -0.10);
+  EXPECT_LT(p.staDelay - p.direct.delay, -2e-12);
   EXPECT_FALSE(h.pass());
   EXPECT_TRUE(p.gridChecked);
+  EXPECT_TRUE(p.gridWithin);
+  EXPECT_EQ(p.gridUncompared, 0);
   EXPECT_LE(std::fabs(p.gridDelayError), 0.01);
   ASSERT_EQ(h.arcs.size(), 1u);
   EXPECT_EQ(h.arcs[0].outOfTolerance, 1u);
@@ -132,7 +144,8 @@ TEST(DirectAgreement, LabNominalCellsAndChainAgreeWithDirectRuns) {
   const DirectComparison& q = refined.points[0];
   ASSERT_EQ(q.status, "ok");
   EXPECT_NEAR(q.direct.delay, 15.0e-12, 0.5e-12);   // the same direct run
-  EXPECT_LE(std::fabs(q.delayError), 0.05);
+  EXPECT_TRUE(q.delayWithin);
+  EXPECT_TRUE(q.transitionWithin);
   EXPECT_TRUE(refined.pass());
 }
 

@@ -1,6 +1,7 @@
 // The direct agreement's accuracy gates (issue 44) on hand-made arc rows, no
 // ngspice: the worst |delay| and |transition| error over the arcs checked
-// (bound 5 %) and over the chain's compared edges (10 %); an arc or cell that
+// (bound max(5 %, 2 ps), issue 47) and over the chain's compared edges
+// (10 %); each point judged on hand-made values; an arc or cell that
 // reports/unmet.md leaves out is never sampled; a list that cannot be read
 // or parsed stops the command before anything runs.
 #include <gtest/gtest.h>
@@ -12,6 +13,7 @@
 #include "app/Command.h"
 #include "corner/LeftOut.h"
 #include "util/FileUtil.h"
+#include "util/ErrorBound.h"
 #include "util/ReportFigure.h"
 #include "verify/DirectSummary.h"
 
@@ -25,10 +27,11 @@ ArcSummary arc(const std::string& label, const std::string& related, const std::
   a.arc = label;
   a.relatedPin = related;
   a.pin = pin;
-  a.points = a.judged = 10;
+  a.points = a.judged = a.delayRelative = a.transitionRelative = 10;   // every point at 40 ps or more
   a.worstDelayError = delay;
   a.worstTransitionError = transition;
-  a.pass = std::fabs(delay) <= 0.05 && std::fabs(transition) <= 0.05;
+  a.pastBound = std::fabs(delay) > 0.05 || std::fabs(transition) > 0.05;
+  a.pass = !a.pastBound;
   return a;
 }
 
@@ -178,7 +181,7 @@ TEST(DirectGate, ChainJustPastAndJustInsideBothOrders) {
   EXPECT_FALSE(none.met());
   EXPECT_TRUE(ReportFigure::parse(none.markdown()).empty()) << none.markdown();
   ArcSummary failedOnly = arc("A ^ -> Y", "A", "Y", 0, 0);
-  failedOnly.judged = 0;
+  failedOnly.judged = failedOnly.delayRelative = failedOnly.transitionRelative = 0;
   failedOnly.failed = failedOnly.points;
   EXPECT_FALSE(DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", {failedOnly})}, {}).met());
   // grid-direct: its own ids, no chain gate.
@@ -195,7 +198,7 @@ TEST(DirectGate, LeftOutArcIsNotJudgedAndTheRestPass) {
   std::vector<DirectPoint> points;
   for (const char* pin : {"A", "B"})
     for (bool rises : {true, false})
-      for (double slew : {20e-12, 80e-12}) points.push_back({directArc(pin, "Y", rises), slew, 3e-15});
+      for (double slew : {20e-12, 80e-12}) points.push_back({directArc(pin, "Y", rises), slew, 3e-15, ""});
   std::vector<LeftOutItem> out;
   std::vector<DirectPoint> kept =
       DirectSummary::withoutLeftOut(points, namedCorner("ff_n40C_1v76"), "sky130_fd_sc_hd__nand2_1", l, out);
@@ -263,4 +266,218 @@ TEST(DirectGate, MissingOrGarbledListIsTheCommandsError) {
       EXPECT_EQ(dispatch(args, err), 1) << command << " " << path;
       EXPECT_NE(err.find(code), std::string::npos) << command << " " << path << ": " << err;
     }
+}
+
+// ---- every point judged against max(5 %, 2 ps) (issue 47) -------------------
+
+namespace {
+
+// One compared point as compareCell leaves it: both sides' values, its
+// status, and the verdict of the bound on each.
+DirectComparison judgedPoint(const std::string& pin, bool rises, double staDelay, double directDelay,
+                             double staTransition, double directTransition, const std::string& status = "ok") {
+  DirectComparison c;
+  c.point = {directArc(pin, "Y", rises), 1e-9, 1e-15, ""};
+  c.status = status;
+  c.staFound = true;
+  c.staDelay = staDelay;
+  c.staTransition = staTransition;
+  c.direct.status = "ok";
+  c.direct.delay = directDelay;
+  c.direct.transition = directTransition;
+  const ErrorBound b;
+  c.delayError = (staDelay - directDelay) / directDelay;
+  c.transitionError = (staTransition - directTransition) / directTransition;
+  c.delayWithin = b.within(staDelay, directDelay);
+  c.transitionWithin = b.within(staTransition, directTransition);
+  return c;
+}
+
+constexpr double ps = 1e-12;
+
+}  // namespace
+
+TEST(DirectJudge, TheBoundIsFivePercentOrTwoPicosecondsWhicheverIsLarger) {
+  const ErrorBound b;
+  EXPECT_DOUBLE_EQ(b.crossover(), 40 * ps);
+  EXPECT_DOUBLE_EQ(b.at(100 * ps), 5 * ps);
+  EXPECT_DOUBLE_EQ(b.at(10 * ps), 2 * ps);
+  EXPECT_DOUBLE_EQ(b.at(-37.56 * ps), 2 * ps);   // a negative delay: its size decides
+  EXPECT_DOUBLE_EQ(b.at(-200 * ps), 10 * ps);
+  EXPECT_TRUE(b.relativeGoverns(40 * ps));
+  EXPECT_FALSE(b.relativeGoverns(39.9 * ps));
+}
+
+// The issue's cases just past and just inside, on delay and on transition,
+// above 40 ps (5 %) and below (2 ps), each sign; negative and near-zero
+// delays are judged as any other.
+TEST(DirectJudge, JustPastFailsJustInsidePassesOnEachTermQuantityAndSign) {
+  struct Case {
+    double direct, error;   // s
+    bool within;
+    const char* what;
+  };
+  const Case cases[] = {
+      {100 * ps, 5.1 * ps, false, "5.1 % above 40 ps"},   {100 * ps, 4.9 * ps, true, "4.9 % above 40 ps"},
+      {20 * ps, 2.1 * ps, false, "2.1 ps below 40 ps"},   {20 * ps, 1.9 * ps, true, "1.9 ps below 40 ps"},
+      {41 * ps, 2.1 * ps, false, "5.12 % at 41 ps"},      {39 * ps, 2.1 * ps, false, "2.1 ps at 39 ps"},
+      {-37.56 * ps, 2.1 * ps, false, "negative delay"},   {-37.56 * ps, 1.9 * ps, true, "negative delay inside"},
+      {0.3 * ps, 2.1 * ps, false, "near-zero delay"},     {0.3 * ps, 1.9 * ps, true, "near-zero delay inside"},
+      {18.96 * ps, -3.41 * ps, false, "the issue's nand2_1 point (15.55 vs 18.96 ps)"}};
+  for (const Case& k : cases)
+    for (double sign : {1.0, -1.0})
+      for (bool onDelay : {true, false}) {
+        if (!onDelay && k.direct <= 0) continue;   // a transition is positive
+        SCOPED_TRACE(std::string(k.what) + (onDelay ? ", delay" : ", transition") + (sign > 0 ? ", +" : ", -"));
+        const double sta = k.direct + sign * k.error;
+        DirectComparison c = onDelay ? judgedPoint("A", true, sta, k.direct, 100 * ps, 100 * ps)
+                                     : judgedPoint("A", true, 100 * ps, 100 * ps, sta, k.direct);
+        EXPECT_EQ(c.withinBound(), k.within);
+        std::vector<ArcSummary> arcs = CellAgreement::summarise({c}, ErrorBound{});
+        ASSERT_EQ(arcs.size(), 1u);
+        EXPECT_EQ(arcs[0].pass, k.within);
+        EXPECT_EQ(arcs[0].judged, 1u);
+        EXPECT_EQ(arcs[0].pastBound, k.within ? 0u : 1u);
+        // The gate over it: its term's figure misses exactly when the point does.
+        DirectGates g = DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", arcs)}, {});
+        EXPECT_EQ(g.met(), k.within) << g.markdown();
+        const bool relative = std::fabs(k.direct) >= 40 * ps;
+        const std::string id = std::string("direct-worst-") + (onDelay ? "delay" : "transition") +
+                               (relative ? "-error" : "-abs-error");
+        const ReportFigure& f = figure(g, id);
+        EXPECT_NEAR(f.value, relative ? 100 * std::fabs(k.error / k.direct) : std::fabs(k.error) / ps, 1e-6);
+        EXPECT_EQ(f.met(), k.within);
+        EXPECT_EQ(f.unit, relative ? "%" : "ps");
+      }
+}
+
+// One point of one arc past its bound while every other point and arc is
+// inside: only that arc fails, and the gate names it alone.  For each term:
+// 5 % above 40 ps and 2 ps below, delay and transition.
+TEST(DirectJudge, OnePointOfOneArcPastItsBoundAmongPassingOnes) {
+  struct Bad {
+    double sta, direct;
+    bool onDelay;
+    const char* id;
+  };
+  for (const Bad& bad : {Bad{105.1 * ps, 100 * ps, true, "direct-worst-delay-error"},
+                         Bad{22.1 * ps, 20 * ps, true, "direct-worst-delay-abs-error"},
+                         Bad{94.9 * ps, 100 * ps, false, "direct-worst-transition-error"},
+                         Bad{17.9 * ps, 20 * ps, false, "direct-worst-transition-abs-error"}}) {
+    SCOPED_TRACE(bad.id);
+    std::vector<DirectComparison> pts;
+    for (const char* pin : {"A", "B"})
+      for (bool rises : {true, false}) {
+        // inside on every term: 4.9 % at 100 ps, 1.9 ps at 20 ps and at -10 ps
+        pts.push_back(judgedPoint(pin, rises, 104.9 * ps, 100 * ps, 95.1 * ps, 100 * ps));
+        pts.push_back(judgedPoint(pin, rises, 21.9 * ps, 20 * ps, 18.1 * ps, 20 * ps));
+        pts.push_back(judgedPoint(pin, rises, -8.1 * ps, -10 * ps, 30 * ps, 30 * ps));
+      }
+    // the one past its bound: B v -> Y's middle point
+    pts[10] = bad.onDelay ? judgedPoint("B", false, bad.sta, bad.direct, 50 * ps, 50 * ps)
+                          : judgedPoint("B", false, 50 * ps, 50 * ps, bad.sta, bad.direct);
+    std::vector<ArcSummary> arcs = CellAgreement::summarise(pts, ErrorBound{});
+    ASSERT_EQ(arcs.size(), 4u);
+    for (const auto& a : arcs) {
+      EXPECT_EQ(a.judged, 3u) << a.arc;
+      EXPECT_EQ(a.pass, a.arc != "B v -> Y") << a.arc;
+      EXPECT_EQ(a.pastBound, a.arc == "B v -> Y" ? 1u : 0u) << a.arc;
+    }
+    DirectGates g = DirectSummary::gates({cell("ss_100C_1v60", "sky130_fd_sc_hd__nand2_1", arcs)}, {});
+    ASSERT_EQ(g.misses.size(), 1u) << g.markdown();
+    EXPECT_NE(g.misses[0].find("nand2_1 `B v -> Y`"), std::string::npos) << g.misses[0];
+    for (const auto& f : g.figures) EXPECT_EQ(f.met(), f.id != bad.id) << f.id;
+  }
+}
+
+// The worst of a term is the largest |error| of its points, in either order
+// of the points: a larger and a smaller error, each sign (min for max fails).
+TEST(DirectJudge, WorstOfUnequalPointsInBothOrders) {
+  const DirectComparison smallRel = judgedPoint("A", true, 101 * ps, 100 * ps, 198 * ps, 200 * ps);
+  const DirectComparison largeRel = judgedPoint("A", true, 96.5 * ps, 100 * ps, 203 * ps, 200 * ps);
+  const DirectComparison smallAbs = judgedPoint("A", true, 10.5 * ps, 10 * ps, 30.2 * ps, 30 * ps);
+  const DirectComparison largeAbs = judgedPoint("A", true, 8.6 * ps, 10 * ps, 31.3 * ps, 30 * ps);
+  for (bool swap : {false, true}) {
+    std::vector<DirectComparison> pts = swap ? std::vector<DirectComparison>{largeAbs, largeRel, smallAbs, smallRel}
+                                             : std::vector<DirectComparison>{smallRel, smallAbs, largeRel, largeAbs};
+    std::vector<ArcSummary> arcs = CellAgreement::summarise(pts, ErrorBound{});
+    ASSERT_EQ(arcs.size(), 1u);
+    const ArcSummary& a = arcs[0];
+    EXPECT_NEAR(a.worstDelayError, -0.035, 1e-12) << swap;
+    EXPECT_NEAR(a.worstDelayAbsError, -1.4 * ps, 1e-18) << swap;
+    EXPECT_NEAR(a.worstTransitionError, 0.015, 1e-12) << swap;
+    EXPECT_NEAR(a.worstTransitionAbsError, 1.3 * ps, 1e-18) << swap;
+    EXPECT_EQ(a.delayRelative, 2u);
+    EXPECT_EQ(a.delayAbsolute, 2u);
+    EXPECT_TRUE(a.pass);
+  }
+}
+
+// An arc with no judged point fails (every point failed, or off the axes);
+// a corner with no judged point is a gate miss of its own, even when
+// another corner's points pass.
+TEST(DirectJudge, AnArcOrCornerWithNoJudgedPointFails) {
+  DirectComparison failed = judgedPoint("A", true, 0, 0, 0, 0, "direct_failed");
+  DirectComparison offAxes = judgedPoint("A", false, 50 * ps, 50 * ps, 50 * ps, 50 * ps, "outside_axes");
+  std::vector<ArcSummary> arcs = CellAgreement::summarise({failed, offAxes}, ErrorBound{});
+  ASSERT_EQ(arcs.size(), 2u);
+  for (const auto& a : arcs) {
+    EXPECT_EQ(a.judged, 0u) << a.arc;
+    EXPECT_FALSE(a.pass) << a.arc;
+  }
+  std::vector<ArcSummary> good = CellAgreement::summarise({judgedPoint("A", true, 50 * ps, 50 * ps, 50 * ps, 50 * ps)},
+                                                          ErrorBound{});
+  ASSERT_TRUE(good[0].pass);
+  for (bool swap : {false, true}) {
+    CellAgreement ok = cell("tt_025C_1v80", "sky130_fd_sc_hd__nand2_1", good);
+    CellAgreement none = cell("ss_n40C_1v28", "sky130_fd_sc_hd__nand2_1", arcs);
+    DirectGates g = DirectSummary::gates(swap ? std::vector<CellAgreement>{none, ok} : std::vector<CellAgreement>{ok, none}, {});
+    EXPECT_FALSE(g.met());
+    bool named = false;
+    for (const auto& m : g.misses) named = named || m.find("ss_n40C_1v28: no judged point") != std::string::npos;
+    EXPECT_TRUE(named) << g.markdown();
+    for (const auto& m : g.misses) EXPECT_EQ(m.find("tt_025C_1v80"), std::string::npos) << m;
+  }
+  // An edge-mismatched point is judged on its value, and fails its arc by its status.
+  DirectComparison mismatched = judgedPoint("B", true, 50 * ps, 50 * ps, 50 * ps, 50 * ps, "edge_mismatch");
+  std::vector<ArcSummary> m = CellAgreement::summarise({mismatched}, ErrorBound{});
+  EXPECT_EQ(m[0].judged, 1u);
+  EXPECT_EQ(m[0].mismatched, 1u);
+  EXPECT_FALSE(m[0].pass);
+}
+
+// A term no point fell on is a plain line, not a figure and not a pass of 0.
+TEST(DirectJudge, ATermWithoutPointsIsAPlainLine) {
+  std::vector<ArcSummary> arcs = CellAgreement::summarise({judgedPoint("A", true, 101 * ps, 100 * ps, 99 * ps, 100 * ps)},
+                                                          ErrorBound{});
+  DirectGates g = DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", arcs)}, {}, "direct", false);
+  EXPECT_TRUE(g.met());
+  ASSERT_EQ(g.figures.size(), 2u);
+  EXPECT_EQ(g.figures[0].id, "direct-worst-delay-error");
+  EXPECT_EQ(g.figures[1].id, "direct-worst-transition-error");
+  EXPECT_NE(g.markdown().find("- `direct-worst-delay-abs-error`: no judged delay below 40 ps"), std::string::npos)
+      << g.markdown();
+  EXPECT_EQ(ReportFigure::parse(g.markdown()).size(), 2u);
+}
+
+// `direct` at a corner where nothing can be judged (the library holds none of
+// the cells asked for; no chain): the corner is named and the command fails
+// (exit 3), never passes on an empty check.
+TEST(DirectGate, ACornerWithNoJudgedPointFailsTheCommand) {
+  ASSERT_TRUE(fileExists(test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice"))
+      << "needs the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
+  const std::string dir = std::string(JS_BINARY_DIR) + "/test-work/direct-gate-no-point";
+  makeDirs(dir);
+  const std::string report = dir + "/report.md";
+  std::string err;
+  int rc = dispatch({"direct", "--corner", test::sourceDir() + "/corners/lab-nominal.corner", "--lib",
+                     test::sourceDir() + "/samples/sky130_fd_sc_hd__lpflow_inputisolatch_1.lib", "--cells", "nand2_1",
+                     "--chain-points", "0", "--cache", dir + "/cache", "--report", report},
+                    err);
+  EXPECT_EQ(rc, 3) << err;
+  EXPECT_NE(err.find("JS-3644 lab-nominal: no judged point at this corner"), std::string::npos) << err;
+  std::string md;
+  ASSERT_TRUE(readFile(report, md));
+  EXPECT_NE(md.find("- lab-nominal: no judged point at this corner"), std::string::npos) << md;
+  EXPECT_EQ(md.find("**all arcs and chains pass**"), std::string::npos) << md;
 }

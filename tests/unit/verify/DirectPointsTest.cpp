@@ -137,7 +137,7 @@ TEST(DirectDeck, OnePointDeckHasTempFixedSuppliesAndNoLoop) {
   CellModel cell = makeCellModel(kit);
   cell.functions = nandModel().functions;
   cell.arcs = nandModel().arcs;
-  DirectPoint p{DirectPointGenerator::arcsOf(cell)[0], 0.1e-9, 5e-15};
+  DirectPoint p{DirectPointGenerator::arcsOf(cell)[0], 0.1e-9, 5e-15, ""};
   Thresholds th;
   DirectDeck deck(copy, test::pdkRoot() + "/sky130A/libs.tech/combined/sky130.lib.spice", "/nowhere", "id");
   std::string d = deck.pointDeck(cell, p, hot, th, 2e-9);
@@ -227,4 +227,48 @@ TEST(StaDelay, ChainVerilogTiesSideInputs) {
   std::set<std::string> cells;
   for (const auto& st : chain.stages) cells.insert(st.cell);
   EXPECT_GE(cells.size(), 5u);
+}
+
+// The fixed list (issue 47): four points per arc edge, one at the middle of
+// each corner cell of the table, so the last interval of each axis (where a
+// delay that changes sign bends most) is always sampled, off the grid in both axes.
+TEST(DirectPoints, TableCornersAreTheMiddlesOfTheFourCornerCells) {
+  auto arcs = DirectPointGenerator::arcsOf(nandModel());
+  auto pts = DirectPointGenerator::tableCorners(arcs, grid());
+  ASSERT_EQ(pts.size(), 4 * arcs.size());
+  const double s0 = 0.5 * (kSlews[0] + kSlews[1]), sN = 0.5 * (kSlews[5] + kSlews[6]);
+  const double l0 = 0.5 * (kLoads[0] + kLoads[1]), lN = 0.5 * (kLoads[5] + kLoads[6]);
+  for (size_t a = 0; a < arcs.size(); ++a) {
+    const DirectPoint* p = &pts[4 * a];
+    for (int k = 0; k < 4; ++k) EXPECT_EQ(p[k].arc.label(), arcs[a].label());
+    const double want[4][2] = {{s0, l0}, {s0, lN}, {sN, l0}, {sN, lN}};
+    for (int k = 0; k < 4; ++k) {
+      EXPECT_DOUBLE_EQ(p[k].slew, want[k][0]) << k;
+      EXPECT_DOUBLE_EQ(p[k].load, want[k][1]) << k;
+    }
+    EXPECT_EQ(p[2].place, "last slew, first load interval");
+    EXPECT_EQ(p[1].place, "first slew, last load interval");
+    for (int k = 0; k < 4; ++k) {
+      EXPECT_FALSE(DirectPointGenerator::nearGrid(p[k].slew, kSlews)) << k;
+      EXPECT_FALSE(DirectPointGenerator::nearGrid(p[k].load, kLoads)) << k;
+    }
+  }
+  // The last interval of each axis: strictly inside it.
+  EXPECT_GT(sN, kSlews[5]);
+  EXPECT_LT(sN, kSlews[6]);
+  EXPECT_GT(lN, kLoads[5]);
+  EXPECT_LT(lN, kLoads[6]);
+  // A grid of unequal intervals (the issue's hot-sign-off slew axis ends 2.979, 5 ns): the middle, not a grid value.
+  CharGrid g{{1e-11, 2.979e-9, 5e-9}, {5e-16, 8.57e-16, 1e-13}};
+  auto q = DirectPointGenerator::tableCorners({arcs[0]}, g);
+  ASSERT_EQ(q.size(), 4u);
+  EXPECT_DOUBLE_EQ(q[3].slew, 3.9895e-9);
+  EXPECT_DOUBLE_EQ(q[2].load, 6.785e-16);
+  // A one-value axis has no interval: refused, as the drawn points refuse it.
+  try {
+    DirectPointGenerator::tableCorners({arcs[0]}, CharGrid{{1e-11}, kLoads});
+    ADD_FAILURE() << "no error";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1309);
+  }
 }

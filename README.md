@@ -74,7 +74,8 @@ kit netlist ─► cell model ─► procedures ─► ngspice ─► CSV + cell
 
 An accuracy figure is a gate: the median delay error against the kit's
 tables per kit corner (25 % plain netlists, 10 % extracted), the worst error
-against direct transistor-level runs at points no fit saw (5 %), whole timed
+against direct transistor-level runs at points off the index grid (max(5 %, 2 ps)
+at every point, negative and near-zero delays included), whole timed
 paths (the ring, 10 %). Each is a `- Gate` line in its report, computed over
 what is written; a gate that misses fails its command (exit 3) and CI
 (`UnmetList` reads every report). What missed is not written: the "Left out"
@@ -96,10 +97,16 @@ the CSVs, the V/T model's held-out points on its fit) stands in its report as a
 passes, so the row goes when its gate holds. `make release` is refused while the
 list holds any row.
 
+What does not hold yet: the V/T model's held-out gate (`make vt-model`,
+docs/vt-model.md "Small delays") does not judge a held-out delay of 10 ps or
+less against 2 ps; it lists it apart with its absolute error, so a small delay
+there can be off by more than 2 ps without a gate missing. The direct checks
+of the written libraries (`direct`, `grid-direct`) judge every point.
+
 ## Planted faults
 
 CI plants faults and each must fail the validation (OpenSTA on the Liberty
-against direct ngspice runs of the kit's own netlist, 5 % tolerance) on the
+against direct ngspice runs of the kit's own netlist, max(5 %, 2 ps)) on the
 named arc by a value, never by a simulator error, while the clean run on the
 same path passes (`tests/unit/faults`, figures in `reports/planted-faults.md`).
 Each fault is a patch file in `tests/cases/faults/` whose first lines say it is
@@ -179,16 +186,30 @@ reaches 2 % with 11×8 and clkbufkapwr_8 at cold-near-threshold with 8×5; the
 others need 13×13 and stay at 2.3–5.7 %).
 reports/direct-agreement.md checks the 7 lab cells and the chain at every
 corner in `corners/` but the level shifters' two-supply sweep (19 corners,
-`make validate-direct`): 451 of 456 arc edges within 5 % (worst transition
-4.99 %), the chain within 7.9 % at 14 corners; five arc edges missed by
-5.0–7.0 % at one point each, between table points that agree with direct runs
-(two ff points and cold-near-threshold): those arcs are left out of their
-corners' Liberty (reports/unmet.md, Left out), and the gates over what is
-written are 3.12 % (delay) and 4.99 % (transition), taken from that run's rows
-without them (the run was made before the list and not repeated). At five of
-the six ff points the chain's nand2_1 sees a slew below the kit axis's 10 ps
-and is refused (`direct-failed-edges`, reports/unmet.md). Direct checks fail a
-point that OpenSTA would read off a table's axes, and name the stage and axis.
+`make validate-direct`). Per arc and input edge it runs 6 drawn off-grid
+points and a fixed 4 at the middle of the table's corner cells (so the last
+interval of each axis is always sampled), and judges every point, delay and
+transition, against max(5 %, 2 ps) of the direct run (docs/liberty.md,
+Checks). Measured by that command: 444 of 444 arc edges checked pass (worst
+delay −4.63 % above 40 ps and −1.38 ps below, worst transition 4.99 % and
+0.62 ps), the chain within 7.85 % at 12 corners. Where a corner-cell point
+missed, the table was refined or the arc left out: at hot-sign-off
+nand2_1's own axes were chosen (`make choose-grid CORNER=hot-sign-off
+CHOOSE_CELLS=nand2_1`; on the kit's refined 13×13 its `A ^ -> Y` read
+27.82 ps where the transistors give 31.44 ps, the delay changing sign inside
+the last slew interval); at cold-near-threshold inputisolatch_1's axes were
+chosen and clkbufkapwr_8's chosen again with a 1 % target (`joulescale
+choose-grid ... --target 0.01`: at 2 % its `A v -> X` transition missed by
+5.02 %); three arcs at two kit corners, where the grid keeps the kit's points,
+are left out of their corner's Liberty (reports/unmet.md, Left out: nand2_1
+A→Y and isobufsrc_4 SLEEP→X at ss_100C_1v60, isobufsrc_4 A→X at ss_n40C_1v28),
+so the chain is not checked at those two corners. The five arcs left out
+before under the 5 %-only rule (nand2_1 B→Y and isobufsrc_4 SLEEP→X at ff
+points, isobufsrc_4 SLEEP→X at cold-near-threshold) pass and are written
+again. At five of the six ff points the chain's nand2_1 sees a slew below the
+kit axis's 10 ps and is refused (`direct-failed-edges`, reports/unmet.md).
+Direct checks fail a point that OpenSTA would read off a table's axes, and
+name the stage and axis.
 
 ## The whole lpflow family and the level shifters
 
@@ -236,7 +257,13 @@ temperature pair (−40/25, 25/125, −40/125), the VDD where both temperatures 
 the same value at the middle of the kit's index grid: from the grid's Liberty
 files (OpenSTA, linear between grid VDDs, bisection) and from direct one-point
 runs (bisection until the bracket is below a quarter of the grid step); "none
-in range" when the grid brackets no crossing. `joulescale datasheet --cell C`
+in range" when the grid brackets no crossing. `reports/grid-direct.md` and
+`reports/vt-model-liberty.md` were written before the direct checks judged
+every point against max(5 %, 2 ps) and sampled the table's corner cells
+(issue 47); `make grid-direct GRID=lab-vt` and `make vt-model-lib` have not
+been run again since (their grid and model data are not on this machine), so
+their figures are on the old rule: delays of 10 ps or less not judged, no
+fixed point in the last interval of each axis. `joulescale datasheet --cell C`
 writes a cell's datasheet from the grid's CSVs and the inversion CSV; a sample
 is in `samples/datasheet/`.
 

@@ -252,6 +252,12 @@ says.  How the axes are chosen:
    each cell's Liberty comment states the same, and the writer adds a
    `del_1_<n>_<m>` template per chosen size.
 
+`--target F` chooses against a tighter target for one cell: at
+cold-near-threshold clkbufkapwr_8 met 2 % at its held-back points with 8x5,
+yet its `A v -> X` output transition missed the direct check by 5.02 % at the
+middle of the last slew and load interval; chosen again with `--target 0.01`
+(10x9, its axes file says so) it passes (reports/direct-agreement.md).
+
 `--all-candidates` keeps a corner's 13-point grid as it is and only measures
 its held-back error (lab-nominal: its 13x13 grid is the one the other tests
 and the 0.5 % requirement were measured on).  Measured for
@@ -283,6 +289,22 @@ reports/performance.md.
   equality with the kit at every corner file, attributes per cell, OpenSTA,
   Yosys, failed point and bad corner file).
 
+* Against direct runs: `joulescale direct` (`make direct`, `make validate`)
+  compares OpenSTA on the written Liberty with one ngspice run of the kit's
+  netlist per point.  Per arc and input edge the points are `--points N`
+  drawn off the grid (log-uniform, fixed seed) and a fixed four: the middle
+  of each corner cell of the table (first or last interval of each axis, the
+  linear middle of both), so the last interval of each axis, where a delay
+  that changes sign within one interval bends most, is always sampled.
+  Every point whose two sides switch is judged, delay and output transition
+  each against max(5 %, 2 ps) of the direct value, the requirements' bound
+  (src/util/ErrorBound.h): relative from 40 ps up, in ps below, so a
+  negative or near-zero delay is judged like any other.  An arc with no
+  judged point fails, and so does a corner.  The report's gates are the
+  worst error on each term, for delay and for transition.  Where a table's
+  interpolation misses, the cell's axes are chosen for the corner
+  (`make choose-grid`, below) or the arc is left out of the Liberty and
+  listed in reports/unmet.md.
 * Off the axes: `joulescale direct` (`make direct`, `make validate`) checks
   every (slew, load) it asks OpenSTA for, and every stage of the chain path as
   OpenSTA computed it (input slew from the previous stage, load from the next

@@ -608,6 +608,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3641 | src/app/DirectCommand.cpp | JS-3641 gate missed: %s\n |
 | JS-3642 | src/app/GridDirectCommand.cpp | JS-3642 gate missed: %s\n |
 | JS-3643 | src/app/GridDirectCommand.cpp | JS-3643 %s: no arc was checked\n |
+| JS-3644 | src/app/DirectCommand.cpp | JS-3644 %s: no judged point at this corner\n |
 | JS-3645 | src/verify/KitAgreement.cpp | no corner file for a compared point's corner |
 | JS-3646 | src/app/KitCompareCommand.cpp | JS-3646 gate missed: %s\n |
 | JS-3647 | src/app/KitCellsCommand.cpp | JS-3647 %s missed: %s\n |

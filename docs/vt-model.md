@@ -303,7 +303,11 @@ alone is 2.72 % there.
 
 ## Small delays
 
-A delay at or below 10 ps is listed apart with its absolute error. A delay
+A delay at or below 10 ps is listed apart with its absolute error, and no
+bound applies to it: unlike the direct checks of the written libraries, which
+judge every point against max(5 %, 2 ps) (docs/liberty.md, Checks), the
+held-out gate does not yet hold such a delay to 2 ps (README, "What does not
+hold yet"). A delay
 smaller than a tenth of its own input slew is judged against 0.1 × slew: such a
 delay is set by where in the ramp the cell trips, and 5 % of 0.1 × slew is a
 trip-point shift of 0.3 % of VDD (3 mV at 1 V), while the kit's own mismatch

@@ -2,46 +2,33 @@
 
 Written by `joulescale direct` (`make direct`); do not edit by hand.
 
-OpenSTA computes each delay and output transition from our Liberty (`report_dcalc` on a one-cell netlist with `set_input_transition` and `set_load`); the reference is one ngspice process per point (`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid, log-uniform inside the kit's range, from `std::mt19937` seeded with 20250505 plus 7919 per arc; 10 per arc and input edge. An arc passes when no point failed, OpenSTA and the direct run switch the output the same way, and the worst |error| of delay (over points whose direct delay exceeds 10 ps) and of output transition is within 5 %. Points with a direct delay of 10 ps or less are counted and shown apart (their absolute error in ps). The chain (inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1, side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay (`report_checks`, net loads from our Liberty pin capacitances): within 10 %.
+OpenSTA computes each delay and output transition from our Liberty (`report_dcalc` on a one-cell netlist with `set_input_transition` and `set_load`); the reference is one ngspice process per point (`decks/direct_point.sp`: `.temp`, fixed supplies, fixed load, no loop). Points are off the index grid: 6 per arc and input edge drawn log-uniform inside the table's range from `std::mt19937` seeded with 20250505 plus 7919 per arc, and a fixed four at the middle of each corner cell of the table (first or last interval of each axis; the last interval is where a delay that changes sign bends most). Every point whose two sides switch is judged, delay and output transition each against max(5 %, 2 ps) of the direct value (the requirement's bound): relative from 40 ps up, absolute below, negative and near-zero delays included. An arc passes when it has a judged point, no point failed, OpenSTA and the direct run switch the output the same way, and no point is past its bound; a corner with no judged point fails. The chain (inputiso0p_1 > inputiso1n_1 > isobufsrc_4 > clkbufkapwr_8 > clkinvkapwr_2 > nand2_1, side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay (`report_checks`, net loads from our Liberty pin capacitances): within 10 %.
 
-Result of this run: **25 arc or chain edges fail**; without the five left-out arc edges below, **20**: the
-chain's input rise at five ff corners, not compared (`outside_axes`, listed under Failing).
+The gates are the worst |error| over the arcs and chain edges checked. A cell or arc that reports/unmet.md leaves out (its "Left out" table, `--left-out`) is not in the Liberty: it is not sampled, judged or counted, and is named below.
 
-The gates are this run's per-arc and chain rows below ("Every corner and arc", "Chains") with the Left out
-items of reports/unmet.md removed (the five arcs listed after the gates, both edges of each); the run was
-made before that list and not repeated after it; `make validate-direct` repeats it (and then leaves those
-arcs unsampled).
+Result: **20 arc or chain edges fail**
 
-- Gate `direct-worst-delay-error`: 3.12 % (bound <= 5 %)
-  - from cold-near-threshold, VDD outside the kit's 1.28..1.95 V lpflow_isobufsrc_4 `A ^ -> X` (delay +3.12 %)
+- Gate `direct-worst-delay-error`: 4.63 % (bound <= 5 %)
+  - from ss_100C_1v40 nand2_1 `A ^ -> Y` (delay -4.63 %)
+- Gate `direct-worst-delay-abs-error`: 1.38 ps (bound <= 2 ps)
+  - from ff_n40C_1v65 nand2_1 `A ^ -> Y` (delay -1.38 ps)
 - Gate `direct-worst-transition-error`: 4.99 % (bound <= 5 %)
   - from ss_n40C_1v40 lpflow_clkbufkapwr_8 `A v -> X` (transition +4.99 %)
-- Gate `direct-worst-chain-error`: 7.87 % (bound <= 10 %)
-  - from cold-near-threshold, VDD outside the kit's 1.28..1.95 V chain at slew 1.064e-06 s, load 0.555 fF, input rise (-7.87 %)
+- Gate `direct-worst-transition-abs-error`: 0.621 ps (bound <= 2 ps)
+  - from ff_n40C_1v56 lpflow_isobufsrc_4 `A v -> X` (transition +0.62 ps)
+- Gate `direct-worst-chain-error`: 7.85 % (bound <= 10 %)
+  - from cold-near-threshold, VDD outside the kit's 1.28..1.95 V chain at slew 1.064e-06 s, load 0.555 fF, input rise (-7.85 %)
 - Figure `direct-failed-edges`: 20 edges (target <= 0 edges)
 
-Left out (reports/unmet.md), not checked; this run, made before the list, measured them (worst delay
-error over the arc's two edges, the rising input's row in the table below):
+Left out (reports/unmet.md), not checked:
 
-- `liberty ff_n40C_1v76 nand2_1 B Y` (`direct-worst-delay-error`): -7.00 % (`B ^ -> Y`; `B v -> Y` -0.76 %)
-- `liberty ff_n40C_1v76 lpflow_isobufsrc_4 SLEEP X` (`direct-worst-delay-error`): -6.52 % (`SLEEP ^ -> X`; `SLEEP v -> X` -0.77 %)
-- `liberty ff_100C_1v95 nand2_1 B Y` (`direct-worst-delay-error`): +5.61 % (`B ^ -> Y`; `B v -> Y` -0.57 %)
-- `liberty ff_100C_1v95 lpflow_isobufsrc_4 SLEEP X` (`direct-worst-delay-error`): -5.28 % (`SLEEP ^ -> X`; `SLEEP v -> X` -0.57 %)
-- `liberty cold-near-threshold lpflow_isobufsrc_4 SLEEP X` (`direct-worst-delay-error`): -5.04 % (`SLEEP ^ -> X`; `SLEEP v -> X` -0.54 %)
-
-The ring's two cells at ss_n40C_1v28 are left out too (`liberty ss_n40C_1v28 nand2_1`,
-`liberty ss_n40C_1v28 lpflow_clkinvkapwr_2`, gate `ring-error-ss-n40c-1v28`, reports/ring-oscillator.md):
-none of this run's rows there, nor the chain there, gives a gate's value above, so the gates stand as
-written; `make validate-direct` leaves those cells and that chain unsampled.
-
-Each of the five is one point between table points: the four grid points around it agree with direct runs
-within 0.33 % (their lines, from this run):
-
-- cold-near-threshold, VDD outside the kit's 1.28..1.95 V sky130_fd_sc_hd__lpflow_isobufsrc_4 `SLEEP ^ -> X`: worst delay -5.04 %, worst transition 2.44 %; 1 point(s) out of tolerance, 1 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points -0.113 %
-- ff_100C_1v95 sky130_fd_sc_hd__lpflow_isobufsrc_4 `SLEEP ^ -> X`: worst delay -5.28 %, worst transition 0.947 %; 1 point(s) out of tolerance, 1 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points 0.326 %
-- ff_100C_1v95 sky130_fd_sc_hd__nand2_1 `B ^ -> Y`: worst delay 5.61 %, worst transition 0.515 %; 1 point(s) out of tolerance, 1 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points 0.0998 %
-- ff_n40C_1v76 sky130_fd_sc_hd__lpflow_isobufsrc_4 `SLEEP ^ -> X`: worst delay -6.52 %, worst transition -1 %; 1 point(s) out of tolerance, 1 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points -0.0218 %
-- ff_n40C_1v76 sky130_fd_sc_hd__nand2_1 `B ^ -> Y`: worst delay -7 %, worst transition 0.379 %; 1 point(s) out of tolerance, 1 with all four surrounding grid points within tolerance (interpolation between table points), worst error at those grid points 0.0115 %
+- `liberty ss_100C_1v60 nand2_1 A Y` (`direct-worst-delay-abs-error`, −3.62 ps (`A ^ -> Y` at 3.99 ns, 0.678 fF, the middle of the last slew and first load interval: OpenSTA 27.82 ps, direct 31.44 ps; `A v -> Y` within +0.02 ps and −1.05 %) when listed, reports/unmet.md:47): the chain at ss_100C_1v60 is not checked (`direct-worst-chain-error`): a stage is left out
+- `liberty ss_100C_1v60 lpflow_isobufsrc_4 SLEEP X` (`direct-worst-delay-error`, −5.45 % (`SLEEP ^ -> X` at 3.99 ns, 0.697 fF, the middle of the last slew and first load interval: OpenSTA 69.93 ps, direct 73.96 ps) when listed, reports/unmet.md:48): not checked at ss_100C_1v60, the arc is left out
+- `liberty ss_100C_1v60 nand2_1 A Y` (`direct-worst-delay-abs-error`, −3.62 ps (`A ^ -> Y` at 3.99 ns, 0.678 fF, the middle of the last slew and first load interval: OpenSTA 27.82 ps, direct 31.44 ps; `A v -> Y` within +0.02 ps and −1.05 %) when listed, reports/unmet.md:47): not checked at ss_100C_1v60, the arc is left out
+- `liberty ss_n40C_1v28 lpflow_clkinvkapwr_2` (`ring-error-ss-n40c-1v28`, 10.3 % (the row above) when listed, reports/unmet.md:59): not checked at ss_n40C_1v28, lpflow_clkinvkapwr_2 is left out
+- `liberty ss_n40C_1v28 nand2_1` (`ring-error-ss-n40c-1v28`, 10.3 % (OpenSTA 0.7443 GHz, ngspice 0.6748 GHz) when listed, reports/unmet.md:58): not checked at ss_n40C_1v28, nand2_1 is left out
+- `liberty ss_n40C_1v28 lpflow_isobufsrc_4 A X` (`direct-worst-transition-error`, +6.02 % (`A v -> X` at 3.99 ns, 0.639 fF, the middle of the last slew and first load interval: OpenSTA 108.1 ps, direct 102.0 ps; delay −0.21 %) when listed, reports/unmet.md:49): the chain at ss_n40C_1v28 is not checked (`direct-worst-chain-error`): a stage is left out
+- `liberty ss_n40C_1v28 lpflow_isobufsrc_4 A X` (`direct-worst-transition-error`, +6.02 % (`A v -> X` at 3.99 ns, 0.639 fF, the middle of the last slew and first load interval: OpenSTA 108.1 ps, direct 102.0 ps; delay −0.21 %) when listed, reports/unmet.md:49): not checked at ss_n40C_1v28, the arc is left out
 
 Failing:
 
@@ -66,484 +53,467 @@ Failing:
 - ff_n40C_1v95 chain, input rise: outside_axes (u6: slew 7.636e-12 s below the axis start 1e-11 s of sky130_fd_sc_hd__nand2_1 A->Y cell_fall)
 - ff_n40C_1v95 chain, input rise: outside_axes (u6: slew 7.636e-12 s below the axis start 1e-11 s of sky130_fd_sc_hd__nand2_1 A->Y cell_fall)
 
-
 ## Every corner and arc
 
-| corner | cell | arc | points | judged (> 10 ps) | worst delay error | worst transition error | small (<= 10 ps) | failed or off the axes | edge mismatch | result |
-|---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.52 % | +0.13 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.18 % | +0.29 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.60 % | +0.30 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | +1.77 % | +0.13 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.02 % | +0.34 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.23 % | +0.22 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.95 % | +0.19 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | +1.75 % | +0.06 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | +3.12 % | +0.14 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | +2.48 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -5.04 % | +2.44 % | 0 | 0 | 0 | FAIL |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.54 % | +0.90 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.12 % | +0.39 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.66 % | -1.49 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.23 % | +1.18 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.01 % | +4.18 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.57 % | +0.41 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.18 % | +2.65 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | +1.14 % | +0.06 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.68 % | +0.66 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.49 % | +1.76 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.62 % | +4.90 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.69 % | +1.64 % | 0 | 0 | 0 | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.78 % | +3.57 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.53 % | -0.30 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.51 % | +0.19 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.78 % | -0.12 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.22 % | +0.11 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.70 % | +0.39 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.31 % | +0.31 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.31 % | -0.26 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.27 % | -0.13 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.68 % | -0.49 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.52 % | -0.48 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.48 % | -0.72 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.84 % | +0.71 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.80 % | +0.83 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.59 % | -0.57 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.35 % | +1.08 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.26 % | -0.99 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.48 % | -0.58 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | -0.58 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.18 % | +0.17 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.32 % | +0.24 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.14 % | -0.62 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.23 % | +1.02 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.26 % | +0.67 % | 0 | 0 | 0 | pass |
-| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.77 % | -0.85 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.64 % | -0.48 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.38 % | +0.27 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -2.38 % | -0.16 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.23 % | +0.11 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.46 % | +0.24 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.26 % | -0.53 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.34 % | -0.25 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.16 % | -0.32 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.76 % | -0.24 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.38 % | -0.54 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 9 | -5.28 % | +0.95 % | 1 | 0 | 0 | FAIL |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.57 % | -1.41 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.87 % | +0.72 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.50 % | -0.52 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.40 % | -1.25 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.07 % | -0.90 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.69 % | -0.31 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.34 % | -0.42 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.18 % | +0.18 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.35 % | +0.26 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.82 % | +0.66 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.21 % | +0.89 % | 0 | 0 | 0 | pass |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 9 | +5.61 % | +0.51 % | 1 | 0 | 0 | FAIL |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.57 % | -0.50 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.41 % | +0.18 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.38 % | +0.61 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.67 % | +0.14 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.36 % | +0.05 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.50 % | +0.36 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.16 % | -0.22 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.23 % | -0.22 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.25 % | +0.06 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.59 % | +0.29 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.41 % | +2.53 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.28 % | -0.94 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.57 % | +0.66 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.59 % | +0.55 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.48 % | -0.29 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.44 % | +0.96 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.85 % | +1.05 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.40 % | -0.13 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.38 % | -0.32 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.17 % | +0.09 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.29 % | +0.16 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.27 % | -0.61 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.58 % | +1.15 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.29 % | +0.58 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.66 % | -0.61 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.48 % | +0.13 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | -0.15 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.81 % | +0.14 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.34 % | +0.05 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.60 % | +0.40 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.17 % | -0.22 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.26 % | -0.22 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.26 % | +0.06 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.71 % | +0.13 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.44 % | +0.47 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.03 % | -0.97 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.67 % | +0.70 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.68 % | +0.63 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.53 % | -0.35 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | +1.11 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.94 % | +0.96 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.49 % | -0.29 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | -0.35 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.18 % | +0.10 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.32 % | +0.17 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.74 % | +0.68 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.67 % | +1.19 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.11 % | +0.48 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.72 % | -0.69 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.58 % | +0.20 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | +0.16 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.05 % | +0.13 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.27 % | +0.06 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.74 % | +0.42 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.23 % | +0.27 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.29 % | -0.22 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.27 % | +0.08 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.87 % | +0.18 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.45 % | +0.85 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -6.52 % | -1.00 % | 0 | 0 | 0 | FAIL |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.77 % | +1.05 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.80 % | +0.71 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.57 % | -0.42 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.97 % | +1.24 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.03 % | +0.96 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.62 % | -0.43 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.48 % | -0.39 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.19 % | +0.10 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.35 % | +0.19 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.81 % | +0.78 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.74 % | +1.20 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -7.00 % | +0.38 % | 0 | 0 | 0 | FAIL |
-| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.76 % | -0.84 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.73 % | +0.24 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | -0.23 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -2.79 % | +0.13 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.19 % | +0.11 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.21 % | +0.40 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.35 % | -0.26 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.33 % | -0.27 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.24 % | -0.17 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.06 % | -0.41 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.44 % | -0.47 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.87 % | -1.10 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.78 % | -0.56 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.98 % | +0.80 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.52 % | -0.73 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -2.26 % | +1.27 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.12 % | -0.91 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.90 % | -0.61 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.42 % | -0.72 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.19 % | +0.10 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.40 % | +0.23 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 9 | -1.65 % | +0.88 % | 1 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.01 % | +0.95 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | +2.50 % | +0.72 % | 0 | 0 | 0 | pass |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.61 % | -0.91 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.65 % | +0.82 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -1.02 % | -0.70 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.74 % | -0.69 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.32 % | -0.32 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.19 % | +0.72 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.27 % | +0.28 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | -0.30 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.49 % | +0.10 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.89 % | +0.25 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | +0.38 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.67 % | +1.24 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.75 % | +0.91 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.05 % | +0.97 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.83 % | +0.77 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.93 % | +2.19 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.45 % | +1.54 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.66 % | -0.99 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.80 % | -0.49 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.32 % | -0.32 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.44 % | +0.25 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.05 % | -0.91 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.49 % | +1.06 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.72 % | -0.88 % | 0 | 0 | 0 | pass |
-| hot-sign-off | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -1.03 % | -1.05 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.51 % | +0.15 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | +0.16 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.83 % | +0.13 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.28 % | +0.08 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.71 % | +0.37 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.19 % | -0.22 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.28 % | -0.20 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.29 % | -0.11 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.79 % | -0.16 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | +0.80 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.37 % | -0.87 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.76 % | +1.08 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.78 % | +0.70 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.54 % | +0.45 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -1.10 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.05 % | +0.97 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.52 % | -0.46 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.44 % | -0.43 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.21 % | +0.16 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.34 % | +0.21 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.69 % | -0.64 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.93 % | +1.11 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.81 % | +0.65 % | 0 | 0 | 0 | pass |
-| lab-nominal | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.75 % | -0.92 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.45 % | +0.23 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.77 % | +1.42 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.74 % | -0.25 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.78 % | +0.17 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.28 % | +0.96 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.27 % | +0.35 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.97 % | -0.31 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.67 % | +0.08 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.98 % | +0.23 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.96 % | +1.06 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.34 % | -1.13 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.89 % | +1.14 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.07 % | +1.04 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.97 % | +1.04 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -2.00 % | +2.18 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.64 % | +1.88 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.72 % | -1.08 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.31 % | -0.26 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.35 % | -0.42 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.48 % | +0.29 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.17 % | -0.93 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.14 % | +1.23 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.48 % | +1.10 % | 0 | 0 | 0 | pass |
-| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -1.47 % | -1.21 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.72 % | -0.31 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.74 % | -0.51 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.46 % | +0.20 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.53 % | +0.11 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.19 % | +0.72 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.27 % | +0.28 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | -0.30 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.49 % | +0.10 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.24 % | -0.40 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.77 % | -0.88 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.56 % | -0.98 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.84 % | +0.91 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.05 % | +0.97 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.83 % | +0.77 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.93 % | +2.19 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.45 % | +1.54 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.66 % | -0.99 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.80 % | -0.49 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.32 % | -0.32 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.44 % | +0.25 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.05 % | -0.91 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.49 % | +1.06 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.72 % | -0.88 % | 0 | 0 | 0 | pass |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -1.03 % | -1.05 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.29 % | +0.22 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.19 % | -0.14 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.41 % | +0.18 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.42 % | +0.03 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.34 % | +0.09 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.09 % | -0.15 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.17 % | +0.18 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | +0.01 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.44 % | +0.02 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.13 % | +4.71 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -0.82 % | +1.57 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.35 % | +0.14 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.43 % | +0.17 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.18 % | +1.84 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -0.82 % | +1.17 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.43 % | +1.45 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.24 % | -0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.36 % | -0.42 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | +0.15 % | -0.25 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.29 % | +0.25 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -0.72 % | -0.58 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.38 % | +1.71 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.61 % | +0.93 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v28 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.38 % | -0.23 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.43 % | +0.20 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.22 % | +0.22 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.39 % | -0.18 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.35 % | -0.07 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.53 % | +0.34 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.22 % | -0.14 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.49 % | +0.22 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.32 % | +0.02 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.51 % | +0.14 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.43 % | +3.36 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.24 % | +1.90 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.31 % | +0.70 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.57 % | +0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.45 % | +0.89 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.20 % | +1.91 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.60 % | +1.78 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.33 % | -0.38 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.28 % | -0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | +0.26 % | -0.34 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.37 % | +0.31 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.11 % | -0.79 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.52 % | +1.12 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.05 % | +1.01 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.59 % | +1.37 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.49 % | +0.27 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.40 % | -0.37 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.44 % | -0.13 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.37 % | -0.08 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.59 % | +0.54 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.39 % | -0.16 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.55 % | +0.22 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | +0.03 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.56 % | +0.29 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.45 % | +2.55 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.32 % | -0.80 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.29 % | +0.81 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.62 % | +0.40 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.48 % | +4.99 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.32 % | +2.07 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.64 % | +1.99 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.37 % | -0.39 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.31 % | -0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.23 % | -0.35 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.34 % | +0.31 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.27 % | -0.85 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.55 % | +1.59 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.24 % | +0.91 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.64 % | -0.76 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.37 % | +0.10 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.34 % | -0.16 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.57 % | +0.17 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.36 % | +0.02 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.45 % | +0.24 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.14 % | +0.85 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.29 % | -0.18 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.29 % | +0.03 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.60 % | +0.29 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.39 % | +2.57 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.15 % | +1.61 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.24 % | +0.61 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.54 % | +0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.41 % | +0.56 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.13 % | +1.73 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.55 % | +1.61 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.29 % | -0.24 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.34 % | +0.64 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.19 % | -0.27 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.29 % | +0.21 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.00 % | -0.72 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.46 % | +1.32 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.94 % | +0.80 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.51 % | -0.10 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.54 % | +0.20 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.46 % | +0.69 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.85 % | +0.13 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.38 % | +0.04 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.63 % | +0.58 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.21 % | -0.21 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.42 % | -0.23 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | +0.04 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.85 % | +0.58 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.51 % | -0.41 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.74 % | -0.66 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.39 % | +1.11 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.69 % | +0.55 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.52 % | +0.74 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.50 % | +1.95 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.83 % | +1.37 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.43 % | -0.50 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | -0.53 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.23 % | -0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.36 % | +0.25 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.61 % | -0.83 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.56 % | +1.71 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.70 % | +0.63 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.61 % | -0.83 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.33 % | +0.09 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.20 % | +0.28 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.51 % | +0.12 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.28 % | +0.06 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.43 % | +0.21 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.13 % | -0.16 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.20 % | -0.23 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.21 % | +0.04 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.55 % | +0.20 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | +1.90 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.18 % | -0.87 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.43 % | +0.34 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.54 % | +0.40 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.39 % | +2.80 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.20 % | +1.38 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.70 % | +0.89 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.30 % | -0.13 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.29 % | -0.34 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.17 % | +0.12 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.26 % | +0.18 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.13 % | -0.58 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.44 % | +0.98 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.17 % | +0.44 % | 0 | 0 | 0 | pass |
-| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.52 % | -0.60 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.51 % | +0.15 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | +0.16 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.83 % | +0.13 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.28 % | +0.08 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.71 % | +0.37 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.19 % | -0.22 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.28 % | -0.20 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.29 % | -0.11 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.79 % | -0.16 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | +0.80 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.37 % | -0.87 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.76 % | +1.08 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.78 % | +0.70 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.54 % | +0.45 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -1.10 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.05 % | +0.97 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.52 % | -0.46 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.44 % | -0.43 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.21 % | +0.16 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.34 % | +0.21 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.69 % | -0.64 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.93 % | +1.11 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.81 % | +0.65 % | 0 | 0 | 0 | pass |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.75 % | -0.92 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.52 % | -0.26 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.48 % | +0.17 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.79 % | +0.12 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.22 % | +0.11 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.75 % | +0.32 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.25 % | -0.29 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.30 % | -0.26 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.29 % | -0.16 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.71 % | -0.43 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.50 % | -0.53 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.74 % | -0.76 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.74 % | -0.62 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.80 % | -0.75 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.54 % | -0.50 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.34 % | -1.03 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.19 % | -0.87 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.46 % | -0.57 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.39 % | -0.60 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.22 % | +0.18 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.34 % | +0.22 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.17 % | -0.68 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.20 % | +0.98 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.74 % | +0.64 % | 0 | 0 | 0 | pass |
-| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.71 % | -0.90 % | 0 | 0 | 0 | pass |
+| corner | cell | arc | points | judged | worst delay error (>= 40 ps, 5 %) | worst delay error (< 40 ps, 2 ps) | worst transition error (>= 40 ps, 5 %) | worst transition error (< 40 ps, 2 ps) | past the bound | failed or off the axes | edge mismatch | result |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.30 % | - | +1.47 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.96 % | - | +0.93 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.42 % | - | +1.52 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.96 % | - | +0.38 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.35 % | - | +1.31 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.91 % | - | +0.98 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -1.27 % | - | +0.93 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | +1.75 % | - | +0.38 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | +3.12 % | - | +0.68 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | - | +4.94 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.49 % | - | +3.43 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.54 % | - | +0.17 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.74 % | - | +0.53 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.40 % | - | +4.43 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -2.48 % | - | +1.18 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.33 % | - | +2.36 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.82 % | - | -0.14 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -1.02 % | - | -1.95 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | +1.18 % | - | +0.25 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -1.04 % | - | -1.96 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.47 % | - | +0.91 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.91 % | - | +4.90 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.11 % | - | +1.64 % | - | 0 | 0 | 0 | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.83 % | - | +3.57 % | - | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.99 % | - | -0.62 % | +0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.51 % | - | -0.55 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.92 % | - | +0.06 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.27 % | - | +0.02 % | +0.03 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.34 % | - | -0.58 % | +0.02 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.31 % | - | -0.33 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.54 % | - | -0.24 % | -0.10 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.28 % | - | +0.05 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.69 % | - | -0.49 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.52 % | - | -0.49 % | +0.15 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.62 % | -0.70 ps | -1.03 % | +0.11 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.84 % | - | -0.70 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.80 % | - | -0.78 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.55 % | - | -0.57 % | -0.12 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.35 % | -0.26 ps | +1.21 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.26 % | -0.21 ps | +1.21 % | +0.29 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.76 % | - | -0.58 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | - | -0.58 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.63 % | - | +0.17 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.36 % | - | +0.24 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.14 % | -0.60 ps | +0.97 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.85 % | +0.02 ps | +1.02 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.51 % | -0.04 ps | +0.64 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v65 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.77 % | +0.01 ps | -0.85 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.64 % | -0.87 ps | +0.02 % | -0.19 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.38 % | - | +0.19 % | -0.12 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.64 % | -0.70 ps | +0.08 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.23 % | - | +0.02 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.46 % | -0.86 ps | +0.24 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.26 % | - | -0.53 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.34 % | -0.53 ps | -0.24 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.23 % | - | +0.06 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.98 % | - | -0.24 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.38 % | - | +0.51 % | -0.15 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.84 % | -0.65 ps | -1.01 % | +0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.57 % | +0.00 ps | +0.56 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.87 % | - | +0.52 % | -0.17 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.40 % | - | -0.42 % | -0.12 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.40 % | -0.42 ps | +1.15 % | -0.24 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.07 % | -0.17 ps | +1.09 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.15 % | - | -0.31 % | -0.10 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.34 % | - | -0.42 % | +0.11 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.99 % | - | +0.18 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.49 % | - | +0.26 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.20 % | -0.36 ps | +0.96 % | +0.10 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.67 % | +0.03 ps | +0.89 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.83 % | -0.44 ps | +0.66 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.57 % | +0.02 ps | +0.75 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.85 % | - | +0.18 % | -0.11 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.49 % | - | +0.61 % | -0.15 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.70 % | - | +0.02 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.44 % | - | +0.04 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.91 % | - | +0.36 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.42 % | - | -0.22 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.53 % | - | -0.22 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.45 % | - | +0.02 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.71 % | - | +0.29 % | +0.05 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.44 % | - | +0.47 % | +0.62 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.80 % | -0.19 ps | -0.99 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.57 % | - | +0.44 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.71 % | - | +0.55 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.44 % | - | -0.34 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -3.03 % | -0.16 ps | +1.29 % | +0.12 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.85 % | +0.01 ps | +1.05 % | -0.18 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.72 % | - | -0.30 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.38 % | - | -0.32 % | - | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.65 % | - | +0.09 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.42 % | - | +0.16 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.73 % | +0.00 ps | +1.13 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.58 % | +0.02 ps | +1.09 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.65 % | -0.02 ps | +0.82 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v56 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.66 % | +0.00 ps | -0.61 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.06 % | - | +0.13 % | -0.16 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.51 % | - | +0.13 % | -0.19 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.89 % | - | +0.03 % | +0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.43 % | - | +0.01 % | +0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.16 % | - | +0.40 % | -0.16 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.47 % | - | -0.15 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | - | -0.22 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.44 % | - | +0.03 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.86 % | - | -0.18 % | +0.05 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | - | +0.54 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.03 % | -1.27 ps | -1.03 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.67 % | - | +0.53 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.85 % | - | +0.63 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.47 % | - | -0.38 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -1.11 ps | +1.30 % | +0.13 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.94 % | +0.01 ps | +0.72 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.85 % | - | -0.43 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | - | -0.35 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.77 % | - | +0.10 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.49 % | - | +0.17 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.17 % | -1.38 ps | +1.14 % | +0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.67 % | +0.02 ps | +0.76 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -3.14 % | -0.02 ps | +0.85 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v65 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.72 % | +0.01 ps | -0.69 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.39 % | - | +0.01 % | -0.21 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.49 % | - | +0.15 % | -0.28 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.28 % | - | +0.04 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.34 % | - | +0.01 % | +0.02 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.67 % | -0.02 ps | +0.42 % | -0.19 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.41 % | - | +0.27 % | -0.19 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.76 % | - | -0.22 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | - | +0.03 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.07 % | - | -0.29 % | +0.04 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | - | +0.58 % | +0.19 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.71 % | -0.98 ps | -1.08 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.77 % | - | +0.57 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.01 % | - | +0.66 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.47 % | - | -0.44 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.97 % | -0.62 ps | +1.31 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.03 % | +0.01 ps | +0.86 % | +0.12 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.03 % | - | -0.58 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.48 % | - | -0.39 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.90 % | - | +0.10 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.55 % | - | +0.19 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.37 % | -0.93 ps | +1.15 % | +0.13 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.69 % | +0.02 ps | +0.86 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.91 % | -1.14 ps | +0.89 % | -0.10 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.76 % | +0.01 ps | -0.84 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.72 % | -1.05 ps | +0.01 % | -0.23 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | - | +0.19 % | -0.18 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.25 % | -0.80 ps | +0.05 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.21 % | - | +0.01 % | +0.04 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.21 % | -1.10 ps | +0.40 % | -0.20 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.35 % | - | +0.26 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.33 % | -0.63 ps | -0.19 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.24 % | - | +0.02 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.52 % | - | -0.41 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.44 % | - | +0.57 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.02 % | -0.52 ps | -1.21 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.78 % | +0.02 ps | +0.58 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.27 % | - | +0.50 % | -0.25 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.47 % | - | -0.73 % | -0.17 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -2.26 % | -0.48 ps | +1.33 % | -0.23 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.12 % | -0.21 ps | +0.95 % | -0.13 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.40 % | - | -0.61 % | -0.22 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.42 % | - | -0.72 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -1.45 % | - | +0.10 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.71 % | - | +0.23 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.65 % | -0.34 ps | +1.14 % | +0.10 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.73 % | +0.02 ps | +0.86 % | -0.31 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.17 % | -0.27 ps | +0.90 % | -0.10 ps | 0 | 0 | 0 | pass |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.61 % | +0.01 ps | -0.91 % | +0.01 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.79 % | - | -1.32 % | -0.12 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -1.02 % | - | -0.89 % | -0.18 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.61 % | - | +0.35 % | -0.26 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.27 % | - | +0.29 % | -0.19 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.82 % | - | -1.03 % | +0.01 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.71 % | - | -0.87 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -1.20 % | - | -0.25 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.66 % | - | +0.02 % | -0.21 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.89 % | - | -0.36 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.35 % | - | +0.38 % | -0.03 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.67 % | +0.12 ps | -0.98 % | +0.41 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.73 % | - | +0.68 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.12 % | - | -0.77 % | -0.01 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.89 % | - | -0.81 % | -0.21 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.93 % | +0.13 ps | +1.97 % | +0.12 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.45 % | +0.05 ps | +1.80 % | -0.20 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.16 % | - | -1.01 % | -0.07 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.80 % | - | -0.54 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -1.08 % | - | +0.23 % | -0.17 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.85 % | - | +0.25 % | - | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.22 % | -0.90 ps | +2.75 % | -0.01 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -1.47 % | +0.20 ps | +3.18 % | +0.00 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.75 % | -0.06 ps | +1.99 % | +0.01 ps | 0 | 0 | 0 | pass |
+| hot-sign-off | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.50 % | - | +3.14 % | +0.01 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.17 % | - | +0.01 % | -0.24 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.48 % | - | +0.15 % | -0.30 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.94 % | - | +0.03 % | -0.02 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.34 % | - | +0.02 % | -0.02 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.33 % | - | +0.37 % | -0.22 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.37 % | - | -0.46 % | -0.06 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | - | -0.20 % | -0.07 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | - | +0.06 % | -0.02 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.91 % | - | -0.33 % | +0.03 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | - | -0.54 % | +0.17 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.64 % | -0.96 ps | -1.02 % | +0.09 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.76 % | - | -0.72 % | -0.00 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.82 % | - | -0.47 % | -0.16 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.50 % | - | -0.33 % | -0.20 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -0.62 ps | +1.25 % | +0.18 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.05 % | +0.01 ps | +1.12 % | -0.10 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.87 % | - | -0.61 % | -0.05 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.44 % | - | -0.43 % | -0.06 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.67 % | - | +0.16 % | -0.05 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.47 % | - | +0.21 % | -0.06 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.26 % | -0.90 ps | +1.06 % | -0.00 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.70 % | +0.02 ps | +0.90 % | -0.32 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.84 % | -0.89 ps | +0.73 % | -0.11 ps | 0 | 0 | 0 | pass |
+| lab-nominal | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.75 % | -0.00 ps | -0.92 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.73 % | - | -0.87 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.98 % | - | -0.78 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.84 % | - | -0.25 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.96 % | - | -0.33 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.80 % | - | +0.96 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -1.01 % | - | -0.50 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -1.43 % | - | +0.45 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.97 % | - | -0.43 % | +0.02 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.65 % | - | -0.71 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -1.02 % | - | +1.06 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -3.29 % | +0.02 ps | -1.40 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.89 % | - | -1.42 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.31 % | - | +0.97 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -1.14 % | - | -0.69 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -2.00 % | +0.05 ps | +2.18 % | +0.55 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.59 % | +0.01 ps | +1.88 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.32 % | - | -1.08 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -1.03 % | - | -0.32 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -1.35 % | - | -0.72 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -1.08 % | - | +0.29 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -4.63 % | +0.01 ps | +1.75 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.99 % | - | +1.23 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.94 % | - | +1.10 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v40 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -1.47 % | - | -1.21 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.65 % | - | -1.02 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.78 % | - | -0.98 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -1.69 % | - | -0.10 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.65 % | - | +0.02 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.82 % | - | -1.03 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.71 % | - | -0.87 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -1.20 % | - | -0.25 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.66 % | - | +0.02 % | -0.21 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.43 % | - | -0.74 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.77 % | - | -0.88 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -1.12 % | - | -0.77 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.89 % | - | -0.81 % | -0.21 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.93 % | +0.05 ps | +1.97 % | +0.12 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.45 % | +0.01 ps | +1.80 % | -0.20 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -1.16 % | - | -1.01 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.80 % | - | -0.54 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -1.08 % | - | +0.23 % | -0.17 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.85 % | - | +0.25 % | - | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -4.04 % | -0.02 ps | -1.04 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.66 % | - | +1.19 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.45 % | - | +0.19 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.33 % | - | +1.93 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.40 % | - | -0.09 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.42 % | - | +0.03 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.47 % | - | +0.54 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.23 % | - | +0.20 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.40 % | - | +0.20 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | - | +0.04 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -0.92 % | +0.00 ps | -0.80 % | -0.13 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.42 % | - | +0.39 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.47 % | - | +0.32 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.31 % | - | +3.30 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.41 % | - | -0.28 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.36 % | - | -0.42 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.36 % | - | +0.11 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v28 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.29 % | - | +0.26 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.74 % | - | +0.57 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.45 % | - | -0.47 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.68 % | - | +0.29 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.43 % | - | -0.09 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.78 % | - | +0.34 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.36 % | - | -0.14 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | - | -0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.43 % | - | +0.02 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.82 % | - | +1.06 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.45 % | - | +0.86 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.37 % | +0.01 ps | -1.15 % | -0.18 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.45 % | - | +0.70 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.70 % | - | +0.28 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.45 % | - | -0.28 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.20 % | -0.12 ps | +2.07 % | +0.41 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.61 % | - | +1.78 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.66 % | - | +0.43 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.33 % | - | -0.37 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.66 % | - | -0.19 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.51 % | - | +0.31 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.54 % | +0.00 ps | +1.93 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.55 % | - | -0.26 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.26 % | -0.00 ps | +1.36 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v35 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.59 % | - | +1.37 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.83 % | - | +0.27 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.47 % | - | -0.48 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.78 % | - | -0.10 % | +0.27 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.46 % | - | -0.08 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.87 % | - | +0.54 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.40 % | - | +0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.70 % | - | -0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.46 % | - | -0.04 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.94 % | - | +0.45 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.48 % | - | +2.55 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.56 % | +0.01 ps | -1.18 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.48 % | - | +0.81 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.77 % | - | +0.40 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.47 % | - | +4.99 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.32 % | -0.11 ps | +2.07 % | +0.42 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.65 % | -0.09 ps | +1.99 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.74 % | - | -0.38 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.36 % | - | -0.28 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.77 % | - | -0.19 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.58 % | - | +0.31 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.89 % | +0.00 ps | +1.94 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.59 % | - | +1.14 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.48 % | -0.00 ps | +1.36 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v40 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.64 % | - | -0.76 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.64 % | - | +0.34 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.41 % | - | -0.47 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.57 % | - | -0.09 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.38 % | - | -0.09 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.68 % | - | +0.24 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.31 % | - | -0.15 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.50 % | - | +0.17 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.39 % | - | +0.03 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.70 % | - | +0.70 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.41 % | - | +0.57 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.29 % | +0.01 ps | -1.07 % | -0.13 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.39 % | - | +0.61 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.62 % | - | +0.28 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.41 % | - | -0.38 % | +0.09 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.13 % | -0.09 ps | +1.73 % | +0.29 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.51 % | -0.07 ps | +1.61 % | +0.35 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.58 % | - | -0.24 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.34 % | - | -0.50 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.52 % | - | -0.17 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.41 % | - | +0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.43 % | +0.00 ps | +1.61 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.47 % | - | +0.87 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.13 % | -0.01 ps | +1.13 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v44 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.42 % | - | -0.25 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.93 % | - | -0.43 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.49 % | - | +0.69 % | -0.07 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.89 % | - | -0.08 % | +0.09 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.46 % | - | -0.03 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.98 % | - | +0.58 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.44 % | - | -0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.75 % | - | -0.21 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.47 % | - | +0.01 % | -0.06 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -1.04 % | - | +0.58 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.51 % | - | +0.62 % | +0.08 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -2.48 % | +0.02 ps | -1.25 % | +0.03 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.48 % | - | +1.11 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.82 % | - | +0.55 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.52 % | - | -0.42 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.83 % | -0.07 ps | +1.95 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.83 % | -0.02 ps | +1.37 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.81 % | - | -0.50 % | -0.05 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.43 % | - | -0.53 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.82 % | - | +0.13 % | -0.12 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.60 % | - | +0.25 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -3.54 % | +0.00 ps | +1.62 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.58 % | +0.02 ps | +1.54 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -2.18 % | -0.02 ps | +1.16 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v60 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.50 % | - | +0.70 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -0.64 % | - | +0.09 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.39 % | - | +0.28 % | -0.13 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.52 % | - | +0.04 % | -0.02 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.35 % | - | +0.02 % | -0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -0.69 % | - | +0.21 % | -0.08 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.28 % | - | -0.16 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.40 % | - | -0.16 % | -0.03 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.36 % | - | +0.02 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.67 % | - | +0.20 % | +0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.38 % | - | +0.33 % | +0.43 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.61 % | -0.21 ps | -0.94 % | +0.11 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.43 % | - | +0.47 % | +0.01 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.59 % | - | +0.32 % | -0.14 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.38 % | - | -0.14 % | +0.52 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.33 % | -0.17 ps | +1.21 % | +0.38 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -0.70 % | +0.00 ps | +0.82 % | -0.17 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.55 % | - | -0.11 % | +0.04 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.29 % | - | -0.34 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.42 % | - | +0.12 % | -0.04 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.33 % | - | +0.18 % | - | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -2.30 % | +0.00 ps | +1.11 % | -0.00 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.44 % | +0.02 ps | +0.70 % | +0.37 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -1.49 % | -0.02 ps | +0.83 % | -0.09 ps | 0 | 0 | 0 | pass |
+| ss_n40C_1v76 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.52 % | - | -0.60 % | +0.01 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.17 % | - | +0.01 % | -0.24 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.48 % | - | +0.15 % | -0.30 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.94 % | - | +0.03 % | -0.02 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.34 % | - | +0.02 % | -0.02 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.33 % | - | +0.37 % | -0.22 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.37 % | - | -0.46 % | -0.06 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.62 % | - | -0.20 % | -0.07 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.35 % | - | +0.06 % | -0.02 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.91 % | - | -0.33 % | +0.03 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.47 % | - | -0.54 % | +0.17 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.64 % | -0.96 ps | -1.02 % | +0.09 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.76 % | - | -0.72 % | -0.00 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.82 % | - | -0.47 % | -0.16 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.50 % | - | -0.33 % | -0.20 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.67 % | -0.62 ps | +1.25 % | +0.18 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.05 % | +0.01 ps | +1.12 % | -0.10 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.87 % | - | -0.61 % | -0.05 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.44 % | - | -0.43 % | -0.06 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.67 % | - | +0.16 % | -0.05 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.47 % | - | +0.21 % | -0.06 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.26 % | -0.90 ps | +1.06 % | -0.00 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.70 % | +0.02 ps | +0.90 % | -0.32 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.84 % | -0.89 ps | +0.73 % | -0.11 ps | 0 | 0 | 0 | pass |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.75 % | -0.00 ps | -0.92 % | +0.01 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A ^ -> X | 10 | 10 | -1.06 % | - | +0.01 % | -0.25 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A v -> X | 10 | 10 | -0.48 % | - | +0.16 % | -0.26 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP ^ -> X | 10 | 10 | -0.91 % | - | +0.04 % | -0.03 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP v -> X | 10 | 10 | -0.27 % | - | +0.03 % | -0.03 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A ^ -> X | 10 | 10 | -1.34 % | - | +0.32 % | -0.24 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A v -> X | 10 | 10 | -0.29 % | - | -0.41 % | -0.07 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B ^ -> X | 10 | 10 | -0.58 % | - | -0.22 % | -0.10 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B v -> X | 10 | 10 | -0.29 % | - | +0.07 % | -0.03 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A ^ -> X | 10 | 10 | -0.75 % | - | -0.43 % | +0.00 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A v -> X | 10 | 10 | -0.50 % | - | -0.54 % | -0.10 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 10 | 10 | -1.65 % | -0.75 ps | -1.04 % | +0.13 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP v -> X | 10 | 10 | -0.74 % | - | +0.64 % | -0.00 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A ^ -> X | 10 | 10 | -0.80 % | - | +0.43 % | -0.29 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | A v -> X | 10 | 10 | -0.54 % | - | -0.50 % | -0.20 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A ^ -> Y | 10 | 10 | -1.34 % | -0.41 ps | +1.20 % | +0.21 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A v -> Y | 10 | 10 | -1.19 % | -0.21 ps | +1.25 % | +0.24 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D ^ -> Q | 10 | 10 | -0.75 % | - | -0.57 % | -0.07 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D v -> Q | 10 | 10 | -0.39 % | - | -0.60 % | -0.05 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=1) | 10 | 10 | -0.59 % | - | +0.18 % | -0.06 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B ^ -> Q (D=0) | 10 | 10 | -0.41 % | - | +0.22 % | -0.05 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 10 | 10 | -1.16 % | -0.69 ps | +0.97 % | -0.00 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | A v -> Y | 10 | 10 | -0.79 % | +0.02 ps | +0.98 % | +0.00 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 10 | 10 | -0.73 % | -0.63 ps | +0.61 % | -0.09 ps | 0 | 0 | 0 | pass |
+| tt_100C_1v80 | sky130_fd_sc_hd__nand2_1 | B v -> Y | 10 | 10 | -0.71 % | +0.01 ps | -0.90 % | +0.01 ps | 0 | 0 | 0 | pass |
 
-## Points at or below 10 ps (not judged in %)
+## Points past the bound
 
-| corner | cell | arc | slew (ps) | load (fF) | OpenSTA delay (ps) | direct delay (ps) | absolute error (ps) |
-|---|---|---|---:|---:|---:|---:|---:|
-| ff_100C_1v95 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP ^ -> X | 558.2 | 1.555 | 4.928 | 5.292 | 0.364 |
-| ff_100C_1v95 | sky130_fd_sc_hd__nand2_1 | B ^ -> Y | 1355 | 2.441 | 6.519 | 7.171 | 0.652 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_1 | A ^ -> Y | 566.2 | 1.127 | -2.170 | -1.637 | 0.533 |
+No judged point is past its bound.
 
 ## Chains
 
 | corner | input slew | output load (fF) | input rise: error | input fall: error | result |
 |---|---:|---:|---:|---:|---|
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 6.353e-05 s | 1.41 | -4.44 % | -1.33 % | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 0.0001397 s | 6.34 | -3.03 % | -1.14 % | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 1.478e-05 s | 0.583 | -6.60 % | -1.54 % | pass |
-| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 1.064e-06 s | 0.555 | -7.87 % | -1.79 % | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 6.353e-05 s | 1.41 | -4.43 % | -1.26 % | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 0.0001397 s | 6.34 | -3.03 % | -1.10 % | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 1.478e-05 s | 0.583 | -6.59 % | -1.44 % | pass |
+| cold-near-threshold, VDD outside the kit's 1.28..1.95 V | 1.064e-06 s | 0.555 | -7.85 % | -1.68 % | pass |
 | ff_100C_1v65 | 7.087e-10 s | 1.63 | -3.19 % | -0.18 % | pass |
 | ff_100C_1v65 | 1.064e-09 s | 8.98 | -2.82 % | -0.20 % | pass |
 | ff_100C_1v65 | 3.34e-10 s | 0.596 | -3.47 % | -0.19 % | pass |
@@ -568,10 +538,10 @@ Failing:
 | ff_n40C_1v95 | 1.064e-09 s | 9.58 | outside_axes | +0.02 % | FAIL |
 | ff_n40C_1v95 | 3.34e-10 s | 0.598 | outside_axes | +0.19 % | FAIL |
 | ff_n40C_1v95 | 8.595e-11 s | 0.565 | outside_axes | +0.35 % | FAIL |
-| hot-sign-off | 1.973e-09 s | 1.8 | -3.35 % | -0.49 % | pass |
-| hot-sign-off | 3.266e-09 s | 11.4 | -2.56 % | -0.24 % | pass |
-| hot-sign-off | 7.761e-10 s | 0.604 | -3.99 % | -0.62 % | pass |
-| hot-sign-off | 1.441e-10 s | 0.569 | -4.75 % | -0.53 % | pass |
+| hot-sign-off | 1.973e-09 s | 1.8 | -3.31 % | -0.48 % | pass |
+| hot-sign-off | 3.266e-09 s | 11.4 | -2.54 % | -0.23 % | pass |
+| hot-sign-off | 7.761e-10 s | 0.604 | -3.93 % | -0.59 % | pass |
+| hot-sign-off | 1.441e-10 s | 0.569 | -4.68 % | -0.49 % | pass |
 | lab-nominal | 7.087e-10 s | 1.58 | -3.48 % | -0.15 % | pass |
 | lab-nominal | 1.064e-09 s | 8.34 | -3.08 % | -0.17 % | pass |
 | lab-nominal | 3.34e-10 s | 0.593 | -3.84 % | -0.18 % | pass |
@@ -580,14 +550,6 @@ Failing:
 | ss_100C_1v40 | 6.23e-09 s | 13.6 | -2.26 % | -0.50 % | pass |
 | ss_100C_1v40 | 1.261e-09 s | 0.611 | -3.97 % | -0.85 % | pass |
 | ss_100C_1v40 | 1.941e-10 s | 0.573 | -5.15 % | -0.84 % | pass |
-| ss_100C_1v60 | 1.973e-09 s | 1.8 | -3.25 % | -0.45 % | pass |
-| ss_100C_1v60 | 3.266e-09 s | 11.4 | -2.70 % | -0.37 % | pass |
-| ss_100C_1v60 | 7.761e-10 s | 0.604 | -3.95 % | -0.60 % | pass |
-| ss_100C_1v60 | 1.441e-10 s | 0.569 | -4.69 % | -0.56 % | pass |
-| ss_n40C_1v28 | 1.973e-09 s | 1.41 | -3.07 % | -0.92 % | pass |
-| ss_n40C_1v28 | 3.266e-09 s | 6.34 | -2.56 % | -0.85 % | pass |
-| ss_n40C_1v28 | 7.761e-10 s | 0.583 | -3.88 % | -1.10 % | pass |
-| ss_n40C_1v28 | 1.441e-10 s | 0.555 | -4.55 % | -1.25 % | pass |
 | ss_n40C_1v35 | 3.557e-09 s | 1.73 | -2.23 % | -0.69 % | pass |
 | ss_n40C_1v35 | 6.23e-09 s | 10.4 | -1.68 % | -0.57 % | pass |
 | ss_n40C_1v35 | 1.261e-09 s | 0.601 | -3.23 % | -0.77 % | pass |

@@ -22,7 +22,9 @@ The run is characterise → liberty (that binary) → validation. The validation
 is DirectAgreement in the test process: OpenSTA on that Liberty against
 one-point ngspice runs of the kit's own netlist with this tree's `decks/`, so
 the reference never shares the fault. The named arc must fail by a value
-outside the 5 % tolerance, with every CSV row `ok`, no failed direct run and no
+past max(5 %, 2 ps) of the direct run (the bound of every direct check since
+issue 47; the figures below were measured when the bound was 5 % alone, and
+`.ci/run` runs the same tests under the new bound), with every CSV row `ok`, no failed direct run and no
 point off the table's axes. Every other arc must pass (one exception below).
 The clean run on the same path (this build's binary, the kit's netlist) must
 pass first. A patch that does not apply, a copy that does not build or a

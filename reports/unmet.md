@@ -17,7 +17,7 @@ row of the "Left out" table below, not written into any library or model.
 | `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 7.0 x (latch 264.8 ms, nand2_1 37.7 ms per CSV row; before 9.6 x); over the ngspice timing sessions alone 9.1 x (`bench_cells`) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | per value the latch has 1.5× the transients (two values per set-up sequence), 2.07× the time steps per transient (error control at three edges) and 3.9× the CPU per step (16 transistors against 4); the deck's re-runs are gone (1.08 transients per point); ramping the set-up edges faster moved latch delays by 0.58 % and a coarser carried step a 1.3 ps delay by 69 fs (2.5× the old deck's own 28 fs error), so neither is in |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
-| `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.43 % for clkinvkapwr_2 and isobufsrc_4; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 1.73 % at 8×5 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; four cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made); a design target, not an accuracy gate: the held-back points choose the grid (it grows until they are within 2 %), and the tables written are judged by the direct gates (reports/direct-agreement.md) |
+| `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.49 % for clkinvkapwr_2, isobufsrc_4 and nand2_1; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 0.87 % at 10×9 (cold, target 1 %), inputisolatch_1 1.96 % at 11×10 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; three cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made); a design target, not an accuracy gate: the held-back points choose the grid (it grows until they are within 2 %), and the tables written are judged by the direct gates (reports/direct-agreement.md) |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
 | `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 %; not an accuracy gate: the requirements bound the kit timing tables only, and the power written is judged by the direct playback (`power-playback-worst-error`, a Gate, 0.74 %) |
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
@@ -44,11 +44,9 @@ written, passes; where the report can still measure a left-out item it prints a
 | `vt-model lpflow_inputiso1n_1 below-0p5v` | `vt-heldout-lpflow-inputiso1n-1-below-0p5v` | 47.5 % (delay, SLEEP_B ^ -> X at 0.475 V, 115 °C, a 152 ns ramp into 80 fF; transition within 5.4 %) | ≤ 5 % | `make vt-model` | hot and near threshold, the residual spline of the kept design (stage+correction+blend) moves the three-stage `SLEEP_B` chain's delay (itself +25.3 % there) to +47.5 %, while the interpolation design is within 0.75 % at the same points; the selection points (0.375 V) gave 7.34 % (transition) for this region |
 | `vt-model lpflow_inputiso0p_1 0p5-1p0v` | `vt-heldout-lpflow-inputiso0p-1-0p5-1p0v` | 6.85 % (transition, A v -> X at 0.725 V, −35 °C, a 2.9 µs ramp into 16 fF; delays within 2.7 %; the design kept on the selection points is interpolation) | ≤ 5 % | `make vt-model` | the coldest held-out temperature, −35 °C, lies between the −40 and −30 °C fit points, the kept design (interpolation, chosen per cell since issue 45) carries the measured tables over (ln VDD, −1/T); on the selection points (0.875 V, −20 °C) this region was 7.56 % with the same design |
 | `vt-model lpflow_clkbufkapwr_8 0p5-1p0v` | `vt-heldout-lpflow-clkbufkapwr-8-0p5-1p0v` | 10.6 % (transition, A v -> X at 0.975 V, −35 °C, a 67 ns ramp into 4.8 fF; delays within 0.75 %) | ≤ 5 % | `make vt-model` | the kept design (stage+correction, chosen on the selection points, where this region was 4.10 %) corrects a chain that is −22 % off there by a residual that moves fast between the −40 and −30 °C fit points; at the same point stage+correction+blend is +7.2 % and interpolation +2.5 % |
-| `liberty ff_n40C_1v76 nand2_1 B Y` | `direct-worst-delay-error` | 7.00 % (`B ^ -> Y`, one point of 10; `B v -> Y` 0.76 %) | ≤ 5 % | `make validate-direct` | between table points: the four grid points around it agree with direct runs within 0.0115 %; the 13×13 refined kit grid is not fine enough for this fast ff edge |
-| `liberty ff_n40C_1v76 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 6.52 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0218 % |
-| `liberty ff_100C_1v95 nand2_1 B Y` | `direct-worst-delay-error` | 5.61 % (`B ^ -> Y`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.0998 % |
-| `liberty ff_100C_1v95 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 5.28 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | the same: grid points within 0.326 % |
-| `liberty cold-near-threshold lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | 5.04 % (`SLEEP ^ -> X`, one point) | ≤ 5 % | `make validate-direct` | between table points (grid points within 0.113 %); the cold corner's chosen axes are not fine enough for this slow 0.60 V edge |
+| `liberty ss_100C_1v60 nand2_1 A Y` | `direct-worst-delay-abs-error` | −3.62 ps (`A ^ -> Y` at 3.99 ns, 0.678 fF, the middle of the last slew and first load interval: OpenSTA 27.82 ps, direct 31.44 ps; `A v -> Y` within +0.02 ps and −1.05 %) | ≤ 2 ps (below 40 ps) | `make validate-direct` | the delay changes sign inside the last slew interval (2.979–5 ns) of the kit's refined 13×13 grid, and bilinear interpolation misses between table points that agree with direct runs within 0.021 %; hot-sign-off, the same PVT, passes on nand2_1's chosen axes (`make choose-grid CORNER=hot-sign-off`, a point at 3.859 ns); the kit corners keep the kit's points refined ×2 |
+| `liberty ss_100C_1v60 lpflow_isobufsrc_4 SLEEP X` | `direct-worst-delay-error` | −5.45 % (`SLEEP ^ -> X` at 3.99 ns, 0.697 fF, the middle of the last slew and first load interval: OpenSTA 69.93 ps, direct 73.96 ps) | ≤ 5 % | `make validate-direct` | the same interval, grid points around it within 0.044 %; at hot-sign-off (the same PVT) the cell's chosen axes pass |
+| `liberty ss_n40C_1v28 lpflow_isobufsrc_4 A X` | `direct-worst-transition-error` | +6.02 % (`A v -> X` at 3.99 ns, 0.639 fF, the middle of the last slew and first load interval: OpenSTA 108.1 ps, direct 102.0 ps; delay −0.21 %) | ≤ 5 % | `make validate-direct` | between table points that agree with direct runs within 0.0037 %: the output transition bends inside the last slew interval of the refined kit grid |
 | `liberty ss_n40C_1v28@extracted` | `kit-extracted-worst-corner-median-delay-error` | 10.8 % (the other 15 corners 6.7–9.0 %) | ≤ 10 % | `make kit-agreement NETLIST=extracted JOBS=6` | the coldest, lowest-supply ss point: ours slower on the rising outputs (hvt PMOS pull-ups near their threshold at 1.28 V, −40 °C: inputiso1n_1 SLEEP_B→X +45.6 %, nand2_1 +37–39 %, signed median +7.6 %) while the falling ones are within 3–15 %; with the continuous library the same point was 15.2 %; extresist resistances would slow it further (reports/extraction.md) |
 | `liberty lab-nominal lpflow_isobufsrc_16` | `kit-worst-cell-median-delay-error` | 34.2 % (lab-nominal and ss_n40C_1v28 together, 388 delay points) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | the x16 cells, ours faster at every point; the error grows with the number of output fingers (isobufsrc x1 14.2 % … x16 34.2 %), as the layout wiring capacitance the plain netlists lack would make it; not yet measured with `NETLIST=extracted` |
 | `liberty ss_n40C_1v28 lpflow_isobufsrc_16` | `kit-worst-cell-median-delay-error` | 34.2 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | the row above |
