@@ -192,27 +192,37 @@ def datasheet(out_dir):
             series.append(key)
     temps = sorted({float(r["temp"]) for r in delay})
     colours = dict(zip(temps, plt.cm.coolwarm([i / max(1, len(temps) - 1) for i in range(len(temps))])))
-    fig, axes = plt.subplots(1, len(series), figsize=(4.6 * len(series), 3.6), squeeze=False)
+    fig, axes = plt.subplots(1, len(series), figsize=(4.6 * len(series), 4.4), squeeze=False)
     markers = ["arc,table,temp_cold,temp_hot,vdd"]
+    styles = ["--", "-.", ":", (0, (5, 1, 1, 1, 1, 1))]
     for ax, (arc, table) in zip(axes[0], series):
         for t in temps:
-            pts = sorted(((float(r["vdd"]), val(r)) for r in delay
+            pts = sorted(((float(r["vdd"]), val(r), r["input_net_transition"]) for r in delay
                           if r["arc"] == arc and r["table"] == table and float(r["temp"]) == t
                           and val(r) is not None), key=lambda p: p[0])
             ext = " (extrapolated)" if t < -40 or t > 125 else ""
-            ax.plot([p[0] for p in pts], [p[1] * 1e12 for p in pts], "o-", ms=2.5, lw=1,
-                    color=colours[t], label="%g C%s" % (t, ext))
+            # One segment per reference point (a band): values at different
+            # input slews are not joined by a line.
+            segments = []
+            for p in pts:
+                if not segments or segments[-1][-1][2] != p[2]:
+                    segments.append([])
+                segments[-1].append(p)
+            for k, seg in enumerate(segments):
+                ax.plot([p[0] for p in seg], [p[1] * 1e12 for p in seg], "o-", ms=2.5, lw=1,
+                        color=colours[t], label="%g C%s" % (t, ext) if k == 0 else None)
         ax.set_yscale("log")
         arc_label = arc.replace(" -> ", " ^ -> ") if table == "cell_fall" else arc.replace(" -> ", " v -> ")
         mine = [r for r in inversion if r["table"] == table and r["method"] == "liberty"
                 and r["arc"].split(" ")[0] == arc.split(" ")[0]]
         none = []
-        for r in mine:
+        for k, r in enumerate(mine):
             pair = "%s/%s C" % (r["temp_cold"], r["temp_hot"])
             if r["status"] == "crossing":
-                line = ax.axvline(float(r["vdd"]), color="k", lw=0.8, ls="--")
-                ax.annotate("%s\n%.3f V" % (pair, float(r["vdd"])), (float(r["vdd"]), 0.98),
-                            xycoords=("data", "axes fraction"), fontsize=6, va="top", ha="right", rotation=90)
+                # Crossings lie close together: each pair its own line style,
+                # its voltage in the legend, never a label on the line.
+                line = ax.axvline(float(r["vdd"]), color="k", lw=0.9, ls=styles[k % len(styles)],
+                                  label="inversion %s: %.3f V" % (pair, float(r["vdd"])))
                 markers.append("%s,%s,%s,%s,%.6f" % (r["arc"], table, r["temp_cold"], r["temp_hot"],
                                                      line.get_xdata()[0]))
             else:
@@ -226,9 +236,9 @@ def datasheet(out_dir):
         ax.set_xlabel("VDD (V)")
         ax.set_ylabel("delay (ps)")
         ax.grid(True, which="both", alpha=0.25)
-        ax.legend(fontsize=6, loc="upper right")
+        ax.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
     fig.tight_layout()
-    save(fig, path("delay_vs_vdd.png"), 70)
+    save(fig, path("delay_vs_vdd.png"), 90)
     tmp = path("inversion_markers.csv.tmp")
     with open(tmp, "w") as f:
         f.write("\n".join(markers) + "\n")

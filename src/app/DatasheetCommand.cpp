@@ -37,9 +37,11 @@ const char* kHelp =
     "Writes OUT/<cell>.md and its plot data (OUT/*.csv) from the grid's CSVs\n"
     "(DIR/<band>/<cell>.csv and .cell, `make grid`) and the inversion CSV\n"
     "(INVERSION/<cell>.inversion.csv, `joulescale inversion`), then runs\n"
-    "scripts/plot.py --datasheet OUT for the PNGs.  Values are at the reference\n"
-    "point (the middle of the kit's index grid), bilinear in the measured table;\n"
-    "a point outside the table or not measured is shown as such, never filled.\n"
+    "scripts/plot.py --datasheet OUT for the PNGs.  Each VDD's values are at a\n"
+    "reference point inside its own table: the middle of the kit's index grid where\n"
+    "the table holds it, else the middle of the band's own axes (the bands of a grid\n"
+    "scale their axes); the CSVs and the Markdown name it.  A point that did not\n"
+    "switch, failed or was not measured is named with its reason, never filled.\n"
     "An inversion row whose Liberty and direct crossings disagree (more than one\n"
     "grid step, `joulescale inversion` fails it) is left out of the plot and\n"
     "named as left out in the key numbers.\n"
@@ -104,6 +106,13 @@ Value bilinear(const std::vector<const Measurement*>& rows, double slew, double 
   return out;
 }
 
+// An input slew in the unit that suits it: "122.5 ps", "100 ns", "27.2 us".
+std::string slewText(double s) {
+  if (s >= 1e-6) return formatDouble(s * 1e6, 4) + " us";
+  if (s >= 1e-9) return formatDouble(s * 1e9, 4) + " ns";
+  return formatDouble(s * 1e12, 4) + " ps";
+}
+
 std::string tempText(double t) { return formatDouble(t, 6) + " C" + ((t < -40 || t > 125) ? " (EXTRAPOLATED)" : ""); }
 
 int runDatasheet(int argc, char** argv) {
@@ -137,11 +146,47 @@ int runDatasheet(int argc, char** argv) {
     rows.insert(rows.end(), part.begin(), part.end());
     if (b == 0) model = CellModelFile::read(CellModelFile::pathBeside(csv));
   }
+  // Each VDD's reference point, inside that VDD's own table (every table of
+  // one VDD shares its band's axes): the middle of the kit's index grid where
+  // the table holds it (the point `joulescale inversion` uses), else the
+  // middle of the table's own axes (a band that scales its slews away from it).
   FlowPaths paths = FlowPaths::fromEnvironment("cache");
   KitLibrary kit = KitLibrary::read(paths.kitLiberty(grid.bands.front().kitCorner));
   CharGrid kitGrid = kit.cellGrid(model);
   if (kitGrid.slews.empty() || kitGrid.loads.empty()) throw FlowError(2442, cell, "no kit index grid for the reference point");
-  double slew = kitGrid.slews[kitGrid.slews.size() / 2], load = kitGrid.loads[kitGrid.loads.size() / 2];
+  const double kitSlew = kitGrid.slews[kitGrid.slews.size() / 2], kitLoad = kitGrid.loads[kitGrid.loads.size() / 2];
+  struct Reference {
+    double slew = kNaN, load = kNaN;
+    bool kitMiddle = false;
+  };
+  std::map<long, Reference> reference;
+  {
+    std::map<long, std::pair<std::vector<double>, std::vector<double>>> axes;
+    for (const auto& r : rows)
+      if (r.unit == "s") {
+        auto& a = axes[std::lround(r.vdd * 1e6)];
+        a.first.push_back(r.inputNetTransition);
+        a.second.push_back(r.totalOutputNetCapacitance);
+      }
+    auto unique = [](std::vector<double> v) {
+      std::sort(v.begin(), v.end());
+      v.erase(std::unique(v.begin(), v.end(), same), v.end());
+      return v;
+    };
+    auto holds = [](const std::vector<double>& axis, double x) {
+      return x >= axis.front() * (1 - 1e-9) && x <= axis.back() * (1 + 1e-9);
+    };
+    for (auto& kv : axes) {
+      const std::vector<double> sl = unique(kv.second.first), ld = unique(kv.second.second);
+      reference[kv.first] = holds(sl, kitSlew) && holds(ld, kitLoad)
+                                ? Reference{kitSlew, kitLoad, true}
+                                : Reference{sl[sl.size() / 2], ld[ld.size() / 2], false};
+    }
+  }
+  auto referenceAt = [&](double v) {
+    auto it = reference.find(std::lround(v * 1e6));
+    return it == reference.end() ? Reference{} : it->second;
+  };
 
   // Group rows: (measure, vdd, temp) -> rows.
   std::map<std::tuple<std::string, long, long>, std::vector<const Measurement*>> byPoint;
@@ -170,20 +215,36 @@ int runDatasheet(int argc, char** argv) {
                       (r->timingType != "combinational" ? " (" + r->timingType + ")" : "");
     timing.push_back({arc, r->table, m});
   }
-  std::string delayCsv = "arc,table,temp,vdd,value,status,extrapolated\n";
+  std::string delayCsv =
+      "arc,table,temp,vdd,input_net_transition,total_output_net_capacitance,value,status,extrapolated\n";
   std::map<std::tuple<std::string, long, long>, Value> refValue;
-  size_t noSwitch = 0, outside = 0;
+  // Each (VDD, temperature) without a value, the series it lacks, by status.
+  std::map<std::pair<long, long>, std::map<std::string, std::vector<std::string>>> missing;
   for (const auto& s : timing)
     for (double t : temps)
       for (double v : vdds) {
         const auto* pts = lookup(s.measure, v, t);
-        Value val = pts ? bilinear(*pts, slew, load) : Value{kNaN, "not_measured"};
-        if (val.status == "no_switch") ++noSwitch;
-        if (val.status == "outside_table") ++outside;
+        const Reference ref = referenceAt(v);
+        Value val = pts ? bilinear(*pts, ref.slew, ref.load) : Value{kNaN, "not_measured"};
+        if (val.status != "ok")
+          missing[{std::lround(v * 1e6), std::lround(t * 1e3)}][val.status].push_back(s.table + " `" + s.arc + "`");
         refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}] = val;
-        delayCsv += s.arc + "," + s.table + "," + num(t, 6) + "," + num(v, 6) + "," + num(val.v) + "," + val.status +
-                    "," + ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+        delayCsv += s.arc + "," + s.table + "," + num(t, 6) + "," + num(v, 6) + "," + num(ref.slew) + "," +
+                    num(ref.load) + "," + num(val.v) + "," + val.status + "," + ((t < -40 || t > 125) ? "yes" : "no") +
+                    "\n";
       }
+  // The lowest VDD with a value at every temperature and series, and with any value.
+  double lowestAll = kNaN, lowestAny = kNaN;
+  for (double v : vdds) {
+    size_t have = 0, want = 0;
+    for (const auto& s : timing)
+      for (double t : temps) {
+        ++want;
+        have += refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}].status == "ok";
+      }
+    if (have && std::isnan(lowestAny)) lowestAny = v;
+    if (want && have == want && std::isnan(lowestAll)) lowestAll = v;
+  }
   // Non-switching points of the whole table (not only the reference point).
   size_t tableNoSwitch = 0, tablePoints = 0;
   for (const auto& r : rows)
@@ -234,7 +295,8 @@ int runDatasheet(int argc, char** argv) {
     for (double t : temps)
       for (double v : vdds) {
         const auto* pts = lookup(m, v, t);
-        Value val = pts ? bilinear(*pts, slew, pts->front()->totalOutputNetCapacitance) : Value{kNaN, "not_measured"};
+        Value val = pts ? bilinear(*pts, referenceAt(v).slew, pts->front()->totalOutputNetCapacitance)
+                        : Value{kNaN, "not_measured"};
         capCsv += any->pin + "," + any->table + "," + num(t, 6) + "," + num(v, 6) + "," + num(val.v) + "," +
                   val.status + "\n";
       }
@@ -298,17 +360,64 @@ int runDatasheet(int argc, char** argv) {
   for (const auto& a : model.arcs)
     md += "| " + a.relatedPin + " | " + a.pin + " | " + a.timingType + " | " + a.timingSense + " | " +
           (a.when.empty() ? "-" : "`" + a.when + "`") + " |\n";
-  md += "\n## Delay against VDD\n\nAt the reference point: input_net_transition " + fix("%.1f ps", slew * 1e12) +
-        ", total_output_net_capacitance " + fix("%.2f fF", load * 1e15) +
-        " (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion "
-        "voltages from the Liberty files (`reports/inversion.md`); \"none in range\" is written where an arc has none. " +
+  // The reference point of each run of VDDs that share it (a band).
+  std::string refTable =
+      "| VDD (V) | input_net_transition | total_output_net_capacitance | point |\n|---|---:|---:|---|\n";
+  for (size_t i = 0; i < vdds.size();) {
+    const Reference ref = referenceAt(vdds[i]);
+    size_t j = i;
+    while (j + 1 < vdds.size() && same(referenceAt(vdds[j + 1]).slew, ref.slew) &&
+           same(referenceAt(vdds[j + 1]).load, ref.load))
+      ++j;
+    refTable += "| " + fix("%.2f", vdds[i]) + (j > i ? "-" + fix("%.2f", vdds[j]) : std::string()) + " | " +
+                (std::isnan(ref.slew) ? std::string("no timing rows") : slewText(ref.slew)) +
+                " | " + (std::isnan(ref.load) ? std::string("-") : formatDouble(ref.load * 1e15, 4) + " fF") + " | " +
+                (std::isnan(ref.slew) ? std::string("-")
+                 : ref.kitMiddle      ? std::string("the middle of the kit's index grid (as `joulescale inversion`)")
+                                      : std::string("the middle of this band's own axes (the kit's middle lies outside "
+                                                    "its table), read at the table's entry")) +
+                " |\n";
+    i = j + 1;
+  }
+  // Every (VDD, temperature) without a value, and why.
+  auto why = [](const std::string& status) -> std::string {
+    if (status == "no_switch") return "the output did not switch (it did not reach a rail); no value";
+    if (status == "meas_failed") return "the measurement failed at this point (its CSV row); no value";
+    if (status == "not_measured") return "no CSV row for this point";
+    if (status == "outside_table") return "the reference point lies outside this table";
+    return "status " + status;
+  };
+  std::string missingTable;
+  for (const auto& kv : missing)
+    for (const auto& st : kv.second) {
+      std::string series;
+      for (const auto& x : st.second) series += (series.empty() ? "" : ", ") + x;
+      missingTable += "| " + fix("%.2f", kv.first.first * 1e-6) + " | " + tempText(kv.first.second * 1e-3) + " | " +
+                      series + " | `" + st.first + "` | " + why(st.first) + " |\n";
+    }
+  md += "\n## Delay against VDD\n\nFrom " +
+        (std::isnan(lowestAny) ? std::string("no VDD (no value at any grid point)")
+                               : "the lowest VDD with a value, " + fix("%.2f V", lowestAny) +
+                                     (same(lowestAny, lowestAll) || std::isnan(lowestAll)
+                                          ? std::string()
+                                          : " (every temperature and table from " + fix("%.2f V", lowestAll) + ")")) +
+        ", to the top of the grid, " + fix("%.2f V", vdds.back()) +
+        ". Each VDD's value is read at a reference point inside that VDD's own table, bilinear as Liberty readers "
+        "do: the middle of the kit's index grid where the table holds it, else the middle of the band's own axes "
+        "(the bands scale the input slew with the supply, so one point cannot lie inside every table). A line "
+        "joins only the VDDs of one reference point:\n\n" + refTable +
+        "\nVertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`), one line style per "
+        "temperature pair, named in the legend; \"none in range\" is written where an arc has none. " +
         (disagreeing.empty() ? std::string()
                              : std::to_string(disagreeing.size()) + " inversion rows are left out, neither drawn nor "
                                "listed as a voltage: their Liberty and direct crossings are more than one grid step "
                                "apart (the inversion gate; Key numbers names them). ") +
-        std::to_string(noSwitch) + " reference values did not switch (`no_switch`) and " + std::to_string(outside) +
-        " lie outside their band's table; neither is plotted or filled. Over the whole tables " +
-        std::to_string(tableNoSwitch) + " of " + std::to_string(tablePoints) + " timing points are `no_switch`.\n\n";
+        "Over the whole tables " + std::to_string(tableNoSwitch) + " of " + std::to_string(tablePoints) +
+        " timing points are `no_switch`.\n\n" +
+        (missingTable.empty() ? std::string("Every VDD and temperature has a value at its reference point.\n\n")
+                              : "Points without a value at the reference point (not plotted, never filled):\n\n"
+                                "| VDD (V) | temperature | tables | status | why |\n|---|---|---|---|---|\n" +
+                                    missingTable + "\n");
   md += "![delay against VDD](delay_vs_vdd.png)\n\n";
   md += "## Delay against temperature\n\n![delay against temperature](delay_vs_temp.png)\n\n";
   md += "## Leakage against temperature\n\n![leakage against temperature](leakage_vs_temp.png)\n\n";

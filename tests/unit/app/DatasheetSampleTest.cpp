@@ -7,6 +7,7 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <functional>
 #include <map>
 
 #include "TestSupport.h"
@@ -59,42 +60,56 @@ TEST(DatasheetSample, MarkersSitAtTheReportVoltages) {
 
 namespace {
 
-// A grid's CSVs for clkinvkapwr_2 (written here, not simulated): one timing
-// table per grid point around the kit's middle point, and the cell model beside.
-void writeGridResults(const VtGrid& grid, const std::string& dir, const std::string& cell) {
+// One timing row of clkinvkapwr_2's arc A -> Y.
+Measurement timingRow(const std::string& cell, const std::string& table, const std::string& process, double vdd,
+                      double temp, double slew, double load, double value, const std::string& status = "ok") {
+  Measurement r;
+  r.cell = cell;
+  r.pin = "Y";
+  r.relatedPin = "A";
+  r.timingType = "combinational";
+  r.timingSense = "negative_unate";
+  r.table = table;
+  r.vdd = vdd;
+  r.temp = temp;
+  r.process = process;
+  r.inputNetTransition = slew;
+  r.totalOutputNetCapacitance = load;
+  r.value = status == "ok" ? value : 0;
+  r.unit = "s";
+  r.status = status;
+  r.measure = table + "__A__Y";
+  return r;
+}
+
+// A grid's CSVs for clkinvkapwr_2 (written here, not simulated): each band's
+// rows from rowsOf(band), and the cell model beside them.
+void writeBands(const VtGrid& grid, const std::string& dir, const std::string& cell,
+                const std::function<std::vector<Measurement>(size_t)>& rowsOf) {
   CellModel model = makeCellModel(NetlistReader::readCell(
       test::pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell));
   model.functions = {{"Y", "!A", {1, 0}, {}}};
   model.arcs = {{"Y", "A", "combinational", "negative_unate", "", {}}};
   for (size_t b = 0; b < grid.bands.size(); ++b) {
+    std::string csv = dir + "/" + grid.bandNames[b] + "/" + cell + ".csv";
+    makeParentDirs(csv);
+    writeFileAtomic(csv, MeasurementSet::toCsv(rowsOf(b)));
+    writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(model));
+  }
+}
+
+// One cell_fall table per grid point around the kit's middle point.
+void writeGridResults(const VtGrid& grid, const std::string& dir, const std::string& cell) {
+  writeBands(grid, dir, cell, [&](size_t b) {
     std::vector<Measurement> rows;
     for (double v : grid.bands[b].vdds)
       for (double t : grid.bands[b].temps)
         for (double slew : {1e-12, 1e-8})
-          for (double load : {1e-16, 1e-12}) {
-            Measurement r;
-            r.cell = cell;
-            r.pin = "Y";
-            r.relatedPin = "A";
-            r.timingType = "combinational";
-            r.timingSense = "negative_unate";
-            r.table = "cell_fall";
-            r.vdd = v;
-            r.temp = t;
-            r.process = grid.bands[b].process;
-            r.inputNetTransition = slew;
-            r.totalOutputNetCapacitance = load;
-            r.value = 1e-10 * (1 + v) * (1 + 1e-3 * t);
-            r.unit = "s";
-            r.status = "ok";
-            r.measure = "cell_fall__A__Y";
-            rows.push_back(r);
-          }
-    std::string csv = dir + "/" + grid.bandNames[b] + "/" + cell + ".csv";
-    makeParentDirs(csv);
-    writeFileAtomic(csv, MeasurementSet::toCsv(rows));
-    writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(model));
-  }
+          for (double load : {1e-16, 1e-12})
+            rows.push_back(timingRow(cell, "cell_fall", grid.bands[b].process, v, t, slew, load,
+                                     1e-10 * (1 + v) * (1 + 1e-3 * t)));
+    return rows;
+  });
 }
 
 // `joulescale inversion`'s CSV: the fall row passes; the rise row's `pass` column as given.
@@ -144,4 +159,85 @@ TEST(DatasheetSample, AnInversionRowThatDisagreesIsLeftOut) {
     EXPECT_EQ(md.find("1.338 V"), std::string::npos) << planted;
     EXPECT_EQ(plotted.find("cell_rise"), std::string::npos) << planted << plotted;
   }
+}
+
+namespace {
+
+// The two-band grid's CSVs: each band's tables on its own axes (the low
+// band's slews 1000x the high band's), a value that tells the slew and load
+// it was read at, and at 0.30 V, -40 C no switching.
+void writeBandResults(const VtGrid& grid, const std::string& dir, const std::string& cell) {
+  writeBands(grid, dir, cell, [&](size_t b) {
+    const double scale = grid.bandNames[b] == "low" ? 1000 : 1;
+    std::vector<Measurement> rows;
+    for (double v : grid.bands[b].vdds)
+      for (double t : grid.bands[b].temps)
+        for (const char* table : {"cell_fall", "cell_rise"})
+          for (double slew : {1e-11, 1e-10, 1e-9})
+            for (double load : {1e-15, 1e-14, 1e-13})
+              // 1 ps per ps of input slew and 1 ps per fF of load, over a VDD term
+              rows.push_back(timingRow(cell, table, grid.bands[b].process, v, t, slew * scale, load,
+                                       (0.001 * slew * scale + 1e3 * load) / v,
+                                       v == 0.30 && t == -40 ? "no_switch" : "ok"));
+    return rows;
+  });
+}
+
+}  // namespace
+
+// Issue 48: delay against VDD from the lowest VDD that switches to the top of
+// the grid, each VDD at a reference point inside its own table (the kit's
+// middle point where the table holds it, else the middle of its band's axes),
+// named; a point that did not switch is named with why and never filled.  The
+// kit's middle point (122.5 ps) lies outside the low band's table
+// (10 ns .. 1 us): under that one reference the low band had no value.
+TEST(DatasheetReference, EachVddAtAPointInsideItsOwnTable) {
+  const std::string cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+  const std::string gridPath = test::casesDir() + "/grid/datasheet-bands.grid";
+  const std::string dir = std::string(JS_BINARY_DIR) + "/datasheet-bands";
+  VtGrid grid = VtGridReader::read(gridPath);
+  writeBandResults(grid, dir + "/results", cell);
+  const std::string inv = dir + "/inversion", out = dir + "/sheet";
+  makeDirs(inv);
+  writeFileAtomic(inv + "/" + cell + ".inversion.csv", inversionCsv(cell, "pass"));
+  ASSERT_EQ(test::callCommand({"datasheet", "--cell", cell, "--grid", gridPath, "--results", dir + "/results",
+                               "--inversion", inv, "--out", out, "--no-plots", "--corners",
+                               test::sourceDir() + "/corners/lab-nominal.corner"}),
+            0);
+  std::string md, csv;
+  ASSERT_TRUE(readFile(out + "/" + cell + ".md", md));
+  ASSERT_TRUE(readFile(out + "/delay_vs_vdd.csv", csv));
+  auto lines = split(csv, '\n');
+  ASSERT_EQ(lines[0], "arc,table,temp,vdd,input_net_transition,total_output_net_capacitance,value,status,extrapolated");
+  size_t rows = 0;
+  for (size_t i = 1; i < lines.size(); ++i) {
+    auto f = split(lines[i], ',');
+    if (f.size() < 9) continue;
+    ++rows;
+    const double t = std::atof(f[2].c_str()), v = std::atof(f[3].c_str());
+    const double slew = std::atof(f[4].c_str()), load = std::atof(f[5].c_str());
+    SCOPED_TRACE(lines[i]);
+    EXPECT_NE(f[7], "outside_table");
+    // the low band's own middle; the high band holds the kit's middle point (122.5 ps, 14.06 fF)
+    EXPECT_NEAR(slew, v < 1 ? 1e-7 : 122.474e-12, 1e-15);
+    EXPECT_NEAR(load, v < 1 ? 1e-14 : 14.0627e-15, 1e-19);
+    if (v == 0.30 && t == -40) {
+      EXPECT_EQ(f[7], "no_switch");
+      EXPECT_EQ(f[6], "") << "a point that did not switch is never filled";
+    } else {
+      ASSERT_EQ(f[7], "ok");
+      EXPECT_NEAR(std::atof(f[6].c_str()), (0.001 * slew + 1e3 * load) / v, 1e-6 * std::atof(f[6].c_str()));
+    }
+  }
+  EXPECT_EQ(rows, 2u * 2u * 4u);   // two tables, two temperatures, four VDDs
+  EXPECT_NE(md.find("From the lowest VDD with a value, 0.30 V (every temperature and table from 0.35 V), to the top "
+                    "of the grid, 1.80 V."),
+            std::string::npos)
+      << md;
+  EXPECT_NE(md.find("| 0.30-0.35 | 100 ns | 10 fF | the middle of this band's own axes"), std::string::npos) << md;
+  EXPECT_NE(md.find("| 1.20-1.80 | 122.5 ps | 14.06 fF | the middle of the kit's index grid"), std::string::npos) << md;
+  EXPECT_NE(md.find("| 0.30 | -40 C | cell_fall `A -> Y`, cell_rise `A -> Y` | `no_switch` | the output did not switch"),
+            std::string::npos)
+      << md;
+  EXPECT_EQ(md.find("outside_table"), std::string::npos) << md;
 }

@@ -264,8 +264,18 @@ every point against max(5 %, 2 ps) and sampled the table's corner cells
 been run again since (their grid and model data are not on this machine), so
 their figures are on the old rule: delays of 10 ps or less not judged, no
 fixed point in the last interval of each axis. `joulescale datasheet --cell C`
-writes a cell's datasheet from the grid's CSVs and the inversion CSV; a sample
-is in `samples/datasheet/`.
+writes a cell's datasheet from the grid's CSVs and the inversion CSV. Its delay
+against VDD runs from the lowest VDD with a value to the top of the grid: each
+VDD is read at a reference point inside its own table (the middle of the kit's
+index grid where the table holds it, as `joulescale inversion` uses; else the
+middle of the band's own axes, whose slews scale with the supply), and the
+datasheet names that point per band; a point without a value (`no_switch`, a
+failed measurement) is listed with its reason and never filled. A sample is in
+`samples/datasheet/`: lpflow_clkinvkapwr_2's only. What does not hold: the
+other six lab cells have no datasheet in the repository; `make datasheets
+GRID=lab-vt` over the seven cells needs the whole grid (`make grid`, ≈310 min
+projected on 8 cores, `lab-grid-wall-time` in reports/unmet.md), which was not
+run on this machine.
 
 Reports (each says the command that regenerates it): `reports/inversion.md`, `reports/performance.md`,
 `reports/kit-agreement.md`, `reports/direct-agreement.md`, `reports/latch.md`,
