@@ -29,9 +29,10 @@ std::string CellModelFile::pathBeside(const std::string& csvPath) {
   return base + ".cell";
 }
 
-std::string CellModelFile::toText(const CellModel& cell) {
+std::string CellModelFile::toText(const CellModel& cell, const std::string& extrapolated) {
   std::string t = std::string(kHeader) + ": what the CSV beside it was measured from (decks/function.sp)\n";
   t += "cell\t" + cell.name + "\n";
+  if (!extrapolated.empty()) t += "extrapolated\t" + extrapolated + "\n";
   t += "source\t" + cell.netlist.sourcePath + ":" + std::to_string(cell.netlist.sourceLine) + "\n";
   for (const auto& p : cell.pins) {
     t += "pin\t" + p.name + "\t" + roleName(p.role);
@@ -80,6 +81,7 @@ CellModel CellModelFile::parse(const std::string& text, const std::string& where
     else if (f[0] == "function") need(4), functions.push_back(f);
     else if (f[0] == "latch") need(6), latches.push_back(f);
     else if (f[0] == "arc") need(7), arcs.push_back(f);
+    else if (f[0] == "extrapolated") need(2);   // the CSV's rows say the same, each by its temperature
     else throw FlowError(123, where + ":" + std::to_string(lineNo), "unknown record '" + f[0] + "'");
   }
   if (name.empty()) throw FlowError(124, where, "no cell record");

@@ -13,7 +13,10 @@ class CellModelFile {
 public:
   // <dir>/<cell>.cell beside <dir>/<cell>.csv
   static std::string pathBeside(const std::string& csvPath);
-  static std::string toText(const CellModel& cell);
+  // extrapolated: when the CSV beside holds points outside the models'
+  // temperatures, what they are ("130 C outside -40..125 C"), written as an
+  // `extrapolated` record; "" writes none.
+  static std::string toText(const CellModel& cell, const std::string& extrapolated = "");
   // FlowError naming file:line on a malformed line, or when the pins and
   // roles recorded disagree with the subckt recorded.
   static CellModel parse(const std::string& text, const std::string& where);

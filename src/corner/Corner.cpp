@@ -17,7 +17,7 @@ bool Corner::runs(const std::string& procedure) const {
 
 bool Corner::extrapolated() const {
   for (double t : temps)
-    if (t < -40.0 || t > 125.0) return true;
+    if (extrapolatedTemperature(t)) return true;
   return false;
 }
 

@@ -63,7 +63,9 @@ struct Corner {
   std::string description;
   std::string sourcePath;
 
-  // The kit's models are qualified for -40..125 degC.
+  // The kit's models are qualified for -40..125 degC (both ends inside).
+  static constexpr double kModelTempMin = -40.0, kModelTempMax = 125.0;
+  static bool extrapolatedTemperature(double celsius) { return celsius < kModelTempMin || celsius > kModelTempMax; }
   bool extrapolated() const;
   // The kit characterised sky130_fd_sc_hd from 1.28 V to 1.95 V (its 16
   // Liberty files; KitLibraryTest checks the numbers against them).  A corner

@@ -29,7 +29,7 @@ std::string CharacterisationResult::write(const std::string& dir, const SlewPart
   makeDirs(dir);
   std::string csv = dir + "/" + cell.name + (part.whole() ? "" : "." + part.tag()) + ".csv";
   // The sidecar first: a CSV is only ever seen beside the model it was measured from.
-  writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(cell));
+  writeFileAtomic(CellModelFile::pathBeside(csv), CellModelFile::toText(cell, MeasurementSet::extrapolatedNote(rows)));
   writeFileAtomic(csv, MeasurementSet::toCsv(rows));
   return csv;
 }

@@ -2,7 +2,9 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <set>
 
+#include "corner/Corner.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -19,11 +21,22 @@ std::string MeasurementSet::statusName(int code) {
 }
 
 
+bool Measurement::extrapolated() const { return Corner::extrapolatedTemperature(temp); }
+
+std::string MeasurementSet::extrapolatedNote(const std::vector<Measurement>& rows) {
+  std::set<double> outside;
+  for (const auto& r : rows)
+    if (r.extrapolated()) outside.insert(r.temp);
+  std::string temps;
+  for (double t : outside) temps += (temps.empty() ? "" : " ") + formatDouble(t, 6);
+  return temps.empty() ? "" : temps + " C outside -40..125 C: EXTRAPOLATED";
+}
+
 const std::vector<std::string>& MeasurementSet::csvColumns() {
   static const std::vector<std::string> cols = {
       "cell", "pin", "related_pin", "timing_type", "timing_sense", "when", "table", "vdd", "temp",
       "process", "input_net_transition", "total_output_net_capacitance", "value", "unit", "status",
-      "measure", "rails"};
+      "measure", "rails", "extrapolated"};
   return cols;
 }
 
@@ -38,7 +51,7 @@ std::string MeasurementSet::toCsv(const std::vector<Measurement>& rows) {
            r.process + "," + formatDouble(r.inputNetTransition, 8) + "," +
            formatDouble(r.totalOutputNetCapacitance, 8) + "," +
            (r.status == "ok" ? formatDouble(r.value, 9) : std::string()) + "," + r.unit + "," + r.status +
-           "," + r.measure + "," + r.rails + "\n";
+           "," + r.measure + "," + r.rails + "," + (r.extrapolated() ? "yes" : "no") + "\n";
   }
   return out;
 }
@@ -58,10 +71,13 @@ std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const 
     if (line.empty()) continue;
     auto f = split(line, ',');
     std::string where = nameForErrors + ":" + std::to_string(lineNo);
-    // A CSV written before the rails column has 16 fields and no rails.
+    // A CSV written before the extrapolated column has 17 fields, before the
+    // rails column 16: their rows say nothing the temperature does not.
     if (lineNo == 1) {
-      std::vector<std::string> legacy(csvColumns().begin(), csvColumns().end() - 1);
-      if (f != csvColumns() && f != legacy) throw FlowError(810, where, "not a joulescale measurement CSV header");
+      std::vector<std::string> noFlag(csvColumns().begin(), csvColumns().end() - 1);
+      std::vector<std::string> noRails(csvColumns().begin(), csvColumns().end() - 2);
+      if (f != csvColumns() && f != noFlag && f != noRails)
+        throw FlowError(810, where, "not a joulescale measurement CSV header");
       columns = f.size();
       continue;
     }
@@ -80,6 +96,10 @@ std::vector<Measurement> MeasurementSet::fromCsv(const std::string& text, const 
     r.unit = f[13];
     r.measure = f[15];
     if (f.size() > 16) r.rails = f[16];
+    // The flag is the temperature's: a row that says otherwise is not ours.
+    if (f.size() > 17 && f[17] != (r.extrapolated() ? "yes" : "no"))
+      throw FlowError(815, where, "extrapolated is '" + f[17] + "' at " + formatDouble(r.temp, 6) + " C, which lies " +
+                                      (r.extrapolated() ? "outside" : "inside") + " -40..125 C");
     rows.push_back(r);
   }
   return rows;

@@ -19,6 +19,8 @@ struct Measurement {
   // Rails with voltages of their own (supply.X of the corner), "LOWLVPWR=1.2";
   // empty when every supply follows vdd.
   std::string rails;
+  // Outside the models' -40..125 C: the CSV's `extrapolated` column, derived from temp.
+  bool extrapolated() const;
 };
 
 class MeasurementSet {
@@ -26,7 +28,10 @@ public:
   static const std::vector<std::string>& csvColumns();
   static std::string toCsv(const std::vector<Measurement>& rows);
   static std::vector<Measurement> fromCsv(const std::string& text, const std::string& nameForErrors);
-  static std::string statusName(int code);   // 0 ok, 1 no_switch, 2 meas_failed, -1 not_run
+  static std::string statusName(int code);
+  // "130 C outside -40..125 C: EXTRAPOLATED" for rows outside the models'
+  // temperatures (each such temperature once), "" when none is.
+  static std::string extrapolatedNote(const std::vector<Measurement>& rows);   // 0 ok, 1 no_switch, 2 meas_failed, -1 not_run
 };
 
 }  // namespace js

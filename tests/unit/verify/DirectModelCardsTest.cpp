@@ -68,7 +68,7 @@ TEST(DirectModelCardsRun, TheSameEdgeAsTheWholeSection) {
   std::vector<DirectArc> arcs = DirectPointGenerator::arcsOf(inv);
   ASSERT_EQ(arcs.size(), 2u);   // A rise, A fall
   for (const DirectArc& arc : arcs) {
-    DirectPoint p{arc, 2e-9, 5e-15};
+    DirectPoint p{arc, 2e-9, 5e-15, ""};
     ASSERT_EQ(deck.pointDeck(inv, p, c, th, 1e-8).find(".lib "), std::string::npos);
     ASSERT_NE(whole.pointDeck(inv, p, c, th, 1e-8).find(".lib "), std::string::npos);
     DirectResult a = deck.runPoint(inv, p, c, th), b = whole.runPoint(inv, p, c, th);

@@ -166,7 +166,11 @@ build/joulescale liberty --help      # any command's own help
 
 Named corners live in `corners/` (`lab-nominal`, `cold-near-threshold`,
 `hot-sign-off` and the kit's 16 PVT points such as `tt_025C_1v80`); a corner
-outside −40…125 °C is marked EXTRAPOLATED in every output that uses it.
+outside −40…125 °C is marked EXTRAPOLATED in every output that uses it: each
+CSV row (`extrapolated` column), the `.cell` file beside the CSV, the Liberty
+and the command's stderr; `.ci/run` runs `../shared/cases/c-extrapolated`
+(`ExtrapolatedCase.*`: 125 and −40 °C flag nothing, 125.5, −41 and 130 °C flag
+all four outputs).
 `lab-nominal` and the 16 kit points split each interval of the kit's 7×7 index
 grid in two (`slew_refine = 2`, `load_refine = 2`, 13×13 tables; the kit's
 points are kept, so the kit comparison stays point for point): on 7×7,
@@ -285,12 +289,16 @@ Reports (each says the command that regenerates it): `reports/inversion.md`, `re
 
 CSV columns: `cell, pin, related_pin, timing_type, timing_sense, when, table,
 vdd, temp, process, input_net_transition, total_output_net_capacitance, value,
-unit, status, measure, rails` (`rails`: the voltages of rails of their own,
-`supply.X = ...` in the corner, e.g. `LOWLVPWR=1.2`; a rail with several
-voltages is swept inside the vdd loop). Beside each CSV, `NAME.cell` records
+unit, status, measure, rails, extrapolated` (`rails`: the voltages of rails of
+their own, `supply.X = ...` in the corner, e.g. `LOWLVPWR=1.2`; a rail with
+several voltages is swept inside the vdd loop; `extrapolated`: `yes` on a row
+whose temperature lies outside −40…125 °C, `no` on every other, −40 and 125 °C
+included; a reader refuses a flag that contradicts its row's temperature,
+JS-815). Beside each CSV, `NAME.cell` records
 the cell model it was measured from (pins, pg roles and rails, functions,
-arcs, `when` states and the subckt); `joulescale liberty` reads both and runs
-no simulation. A corner with several (VDD, T) points gives one Liberty per
+arcs, `when` states and the subckt) and, when the CSV holds a point outside
+−40…125 °C, an `extrapolated` record naming those temperatures;
+`joulescale liberty` reads both and runs no simulation. A corner with several (VDD, T) points gives one Liberty per
 point (`FILE__tt_0p60V_n40C.lib`). SI units (s, F, W, J). `table` is `cell_rise`,
 `cell_fall`, `rise_transition`, `fall_transition`, `rise_capacitance`,
 `fall_capacitance` (charge drawn from the input source over its ramp, divided

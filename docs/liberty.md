@@ -145,7 +145,8 @@ kit points (named like the kit, `tt_025C_1v80`), `lab-nominal` (tt, 1.80 V,
 25 C), `hot-sign-off` (ss, 1.60 V, 100 C, the kit's `ss_100C_1v60`) and
 `cold-near-threshold` (tt, 0.60 V, -40 C).  A corner outside -40..125 C is
 marked EXTRAPOLATED in the file's banner, in the library's `comment` and in
-the command's report line.
+the command's report line; the CSV it is written from says so on every row
+(`extrapolated` column) and in the `.cell` file beside it.
 
 ## Index grids, and how they are scaled far from the kit
 

@@ -189,6 +189,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-812 | src/sim/WrdataReader.cpp | expected  …  numbers, found  |
 | JS-813 | src/sim/WrdataReader.cpp | not a number:  |
 | JS-814 | src/sim/WrdataReader.cpp | empty result file |
+| JS-815 | src/measure/Measurement.cpp | extrapolated is ' … ' at  …  C, which lies  … outside … inside …  -40..125 C |
 | JS-901 | src/flow/FlowPaths.cpp | PDK_ROOT= … no sky130A process kit there (set PDK_ROOT) |
 | JS-902 | src/liberty/KitLibrary.cpp | header has no  |
 | JS-903 | src/liberty/KitLibrary.cpp | kit has no cell  |
