@@ -6,10 +6,8 @@ For each arc and table, at the reference point (the middle of the kit's index gr
 
 Result: **every row agrees**
 
-- Gate `inversion-worst-difference`: 0.0518 grid steps (bound <= 1 grid steps)
+- Gate `inversion-worst-difference`: 0.052 grid steps (bound <= 1 grid steps)
 - Gate `inversion-rows-disagreeing`: 0 rows (bound <= 0 rows)
-
-These two figures are this run's; the run was not repeated after they became gates (issue 44), only their lines were put in the gate form, values unchanged. `make inversion GRID=lab-vt` repeats it.
 
 The VDD range searched per row is the grid VDDs whose band's table holds the reference point (a band whose slew_scale puts its slew axis above the reference slew is left out, not extrapolated).
 
@@ -17,13 +15,13 @@ The VDD range searched per row is the grid VDDs whose band's table holds the ref
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | cell_fall | -40/25 C | 122.5 | 14.06 | 1.212 V | 1.210 V | 0.04 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | cell_fall | 25/125 C | 122.5 | 14.06 | 1.285 V | 1.284 V | 0.01 | pass |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | cell_fall | -40/125 C | 122.5 | 14.06 | 1.250 V | 1.251 V | 0.01 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | cell_fall | -40/125 C | 122.5 | 14.06 | 1.250 V | 1.251 V | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | fall_transition | -40/25 C | 122.5 | 14.06 | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | fall_transition | 25/125 C | 122.5 | 14.06 | 1.154 V | 1.154 V | 0.01 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A ^ -> Y` | fall_transition | -40/125 C | 122.5 | 14.06 | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | cell_rise | -40/25 C | 122.5 | 14.06 | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | cell_rise | 25/125 C | 122.5 | 14.06 | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | cell_rise | -40/125 C | 122.5 | 14.06 | none in range (1.15-1.95 V) | none in range (1.15-1.95 V) | - | pass (none in range) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | rise_transition | -40/25 C | 122.5 | 14.06 | 1.878 V | 1.875 V | 0.03 | pass |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | rise_transition | -40/25 C | 122.5 | 14.06 | 1.879 V | 1.875 V | 0.04 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | rise_transition | 25/125 C | 122.5 | 14.06 | 1.690 V | 1.688 V | 0.02 | pass |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | `A v -> Y` | rise_transition | -40/125 C | 122.5 | 14.06 | 1.780 V | 1.775 V | 0.05 | pass |

@@ -24,7 +24,25 @@ Datasheet written by `joulescale datasheet --cell lpflow_clkinvkapwr_2 --grid co
 
 ## Delay against VDD
 
-At the reference point: input_net_transition 122.5 ps, total_output_net_capacitance 14.06 fF (the middle of the kit's index grid), bilinear in each grid point's table. Vertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`); "none in range" is written where an arc has none. 0 reference values did not switch (`no_switch`) and 240 lie outside their band's table; neither is plotted or filled. Over the whole tables 676 of 87880 timing points are `no_switch`.
+From the lowest VDD with a value, 0.30 V (every temperature and table from 0.35 V), to the top of the grid, 1.95 V. Each VDD's value is read at a reference point inside that VDD's own table, bilinear as Liberty readers do: the middle of the kit's index grid where the table holds it, else the middle of the band's own axes (the bands scale the input slew with the supply, so one point cannot lie inside every table). A line joins only the VDDs of one reference point:
+
+| VDD (V) | input_net_transition | total_output_net_capacitance | point |
+|---|---:|---:|---|
+| 0.30-0.40 | 12.25 us | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 0.45-0.50 | 2.449 us | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 0.60-0.70 | 244.9 ns | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 0.80-0.90 | 6.124 ns | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 1.00 | 7.348 ns | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 1.05-1.10 | 3.307 ns | 14.06 fF | the middle of this band's own axes (the kit's middle lies outside its table), read at the table's entry |
+| 1.15-1.95 | 122.5 ps | 14.06 fF | the middle of the kit's index grid (as `joulescale inversion`) |
+
+Vertical lines: the inversion voltages from the Liberty files (`reports/inversion.md`), one line style per temperature pair, named in the legend; "none in range" is written where an arc has none. Over the whole tables 676 of 87880 timing points are `no_switch`.
+
+Points without a value at the reference point (not plotted, never filled):
+
+| VDD (V) | temperature | tables | status | why |
+|---|---|---|---|---|
+| 0.30 | -40 C | cell_fall `A -> Y`, cell_rise `A -> Y`, fall_transition `A -> Y`, rise_transition `A -> Y` | `no_switch` | the output did not switch (it did not reach a rail); no value |
 
 ![delay against VDD](delay_vs_vdd.png)
 
@@ -46,8 +64,8 @@ Delay and transition at the reference point at the lab corners (grid points with
 
 | corner | point | cell_fall `A -> Y` (ps) | cell_rise `A -> Y` (ps) | fall_transition `A -> Y` (ps) | rise_transition `A -> Y` (ps) |
 |---|---|---|---|---|---|
-| lab-nominal | tt_1p80V_25C | 90.32 | 98.83 | 62.18 | 62.35 |
-| cold-near-threshold | tt_0p60V_n40C | outside_table | outside_table | outside_table | outside_table |
+| lab-nominal | tt_1p80V_25C | 90.33 | 98.83 | 62.17 | 62.31 |
+| cold-near-threshold | tt_0p60V_n40C | 387318.30 | 8927960.00 | 313159.50 | 13391850.00 |
 | hot-sign-off | not on this grid (ss, VDD 1.6 V, 100 C) | - | - | - | - |
 
 Inversion voltages (`joulescale inversion`, both methods):
@@ -64,7 +82,7 @@ Inversion voltages (`joulescale inversion`, both methods):
 | `A v -> Y` cell_rise | -40/25 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
 | `A v -> Y` cell_rise | 25/125 C | none in range (up to 1.95 V) | none in range (up to 1.95 V) |
 | `A v -> Y` rise_transition | -40/125 C | 1.780 V | 1.775 V |
-| `A v -> Y` rise_transition | -40/25 C | 1.878 V | 1.875 V |
+| `A v -> Y` rise_transition | -40/25 C | 1.879 V | 1.875 V |
 | `A v -> Y` rise_transition | 25/125 C | 1.690 V | 1.688 V |
 
 Leakage per state (W):
