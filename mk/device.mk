@@ -1,5 +1,5 @@
 # Issue 6: device parameters from sweeps, and the trip voltage V_M beside
-# document 1's Eq. 4, 9 and 10.  Included by the Makefile.
+# β-ratio modulation for UDVS, Eq. 4, 9 and 10.  Included by the Makefile.
 #
 #   make device   results/device/*.csv and reports/device-parameters.md
 #   make trip     results/trip/*.csv, reports/trip-voltage.md and the V_M plot

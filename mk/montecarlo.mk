@@ -1,6 +1,6 @@
 # Issue 15: Monte Carlo with the kit's statistical models.  Included by the Makefile.
 #
-#   make monte-carlo   sigma(V_M) against document 1's Eq. 7b, the spread table
+#   make monte-carlo   sigma(V_M) against β-ratio modulation for UDVS, Eq. 7b, the spread table
 #                      (global / mismatch / both), and the POCV Liberty of the
 #                      lab corner checked by OpenSTA against a transistor-level
 #                      chain Monte Carlo -> $(MC_OUT)/*.csv, reports/monte-carlo.md

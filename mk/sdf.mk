@@ -41,13 +41,17 @@ sdf: verilog
 	  --sdf $(SDF_OUT)/gated_clock.sdf --sdf-delays $(SDF_OUT)/gated_clock.delays.sdf \
 	  --clock clk --to 'q_out[0]' --work $(SDF_OUT)/check --report $(SDF_REPORT)
 
-# The ring needs only its two cells' Liberty at each corner.  The V/T grid
-# does not exist yet: RING_STANDINS are existing kit corners run in the place
-# of its points, and labelled so in the report (a label: each is judged like
-# lab-nominal).  A cell left out at a corner (reports/unmet.md, Left out) gets
-# no Liberty file (the liberty command exits 0); the ring command then does not
-# run that corner and names it in the report.
+# The ring needs only its two cells' Liberty at each corner: lab-nominal, the
+# three V/T grid points RING_GRID_POINTS of corners/$(RING_GRID).grid (each
+# point's merged Liberty of the two cells, `make lib GRID=... POINT=...`), and
+# RING_STANDINS, kit corners that stood in for those points before the grid
+# existed, kept for their own rows (ss_n40C_1v28 holds a Left out row).  A
+# cell left out at a corner (reports/unmet.md, Left out) gets no Liberty file
+# (the liberty command exits 0); the ring command then does not run that
+# corner and names it in the report.
 RING_CELLS = nand2_1 lpflow_clkinvkapwr_2
+RING_GRID ?= lab-vt
+RING_GRID_POINTS ?= tt_1p20V_25C tt_0p90V_125C tt_1p80V_n40C
 RING_STANDINS ?= ss_n40C_1v28 ss_100C_1v40 ff_n40C_1v76
 RING_INVERTERS ?= 4
 RING_REPORT ?= reports/ring-oscillator.md
@@ -58,9 +62,18 @@ ring: build
 	  $(MAKE) --no-print-directory -j $(JOBS) CORNER=$$c \
 	    $(foreach cell,$(RING_CELLS),$(RESULTS)/$$c/sky130_fd_sc_hd__$(cell).lib) || exit 1; \
 	done
+	@# A point whose ring cells reports/unmet.md leaves out has no merged Liberty
+	@# (merge refuses, JS-3613): the ring command then names it as left out and
+	@# does not run it; at any other point a missing file is the ring's own error.
+	@for p in $(RING_GRID_POINTS); do \
+	  $(MAKE) --no-print-directory lib GRID=$(RING_GRID) POINT=$$p GRID_CELLS="$(RING_CELLS)" || \
+	    echo "ring: no merged Liberty of the ring cells at $$p (the ring command decides)"; \
+	done
 	$(JS) ring --inverters $(RING_INVERTERS) --cache $(CACHE) --work $(RESULTS)/ring --left-out $(LEFT_OUT_LIST) \
 	  --corner corners/$(SDF_CORNER).corner $(call RING_LIBS,$(SDF_CORNER)) \
+	  $(foreach p,$(RING_GRID_POINTS),--corner $(RESULTS)/$(RING_GRID)/points/$(p).corner \
+	    --lib $(RESULTS)/$(RING_GRID)/lib/$(p).lib --label "$(RING_GRID) $(p)") \
 	  $(foreach s,$(RING_STANDINS),--corner corners/$(s).corner $(call RING_LIBS,$(s)) --stand-in) \
-	  --note "The V/T grid does not exist yet: its three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) wait for the grid issue." \
-	  --note "Rows marked stand-in are existing kit corners (their own process section, VDD and temperature) run in their place; lab-nominal is the required point." \
+	  --note "The V/T grid's three points (1.2 V/25 C, 0.9 V/125 C, 1.8 V/-40 C) are points of corners/$(RING_GRID).grid, each with its merged Liberty of the two ring cells (make lib GRID=$(RING_GRID) POINT=...)." \
+	  --note "Rows marked stand-in are kit corners (their own process section, VDD and temperature) that stood in for the grid points before the grid existed; they are judged like any other row." \
 	  --report $(RING_REPORT)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot measured V_M against VDD with document 1's model curves.
+"""Plot measured V_M against VDD with the model curves of β-ratio modulation for UDVS.
 
 Reads only the tool's CSV (DIR/trip-voltage.csv, written by `joulescale trip`)
 and writes DIR/vm_vs_vdd.png: one panel per temperature, measured V_M where

@@ -67,8 +67,8 @@ std::string report(const DeviceStudyResult& r, const std::string& command) {
     << "- **V_T**: maximum-transconductance linear extrapolation at |V_ds| = " << formatDouble(r.grid.vdsStart)
     << " V: V_gs(gm max) - I_d/gm - V_ds/2.\n"
     << "- **I_off**: channel current at V_gs = 0, |V_ds| = 1.8 V (per VDD in the CSV).\n"
-    << "- **I_o** (Eq. 1): channel current per unit width at V_gs = V_T, |V_ds| = 1.8 V (document 1's "
-       "definition: V_gs = V_T, V_bs = 0, V_ds = V_dd).\n"
+    << "- **I_o** (Eq. 1): channel current per unit width at V_gs = V_T, |V_ds| = 1.8 V (as β-ratio modulation for UDVS, Eq. 1, "
+       "defines it: V_gs = V_T, V_bs = 0, V_ds = V_dd).\n"
     << "- **kappa, n** (Eq. 8/9, lambda ignored): I_d = kappa W (V_gs - V_T,ap)^n fitted at |V_ds| = 1.8 V "
        "over V_gs from V_T + " << formatDouble(DeviceStudy::kFitAboveVt) << " V to 1.8 V, least squares on "
        "ln I_d with Eigen; V_T,ap is fitted too (scan, then golden section). `rms` is the rms of ln(I_fit/I).\n\n"
@@ -136,7 +136,7 @@ const char* kDeviceHelp =
     "usage: joulescale device --out DIR [--cache DIR] [--report FILE] [--jobs N]\n"
     "\n"
     "Device sweeps of the lab cells' transistor sizes at each temperature, and the\n"
-    "extracted S, eta, V_T, I_off, n and kappa (document 1's Eq. 1, 8, 9):\n"
+    "extracted S, eta, V_T, I_off, n and kappa (β-ratio modulation for UDVS, Eq. 1, 8, 9):\n"
     "DIR/device-parameters.csv, DIR/device-vdd.csv and the report.\n";
 
 int runDeviceCommand(int argc, char** argv) {
@@ -169,7 +169,7 @@ int runDeviceCommand(int argc, char** argv) {
 
 namespace {
 const CommandRegistration registration{
-    {"device", "device sweeps and extracted S, eta, V_T, I_off, n, kappa (doc. 1 Eq. 1, 8, 9)", kDeviceHelp, runDeviceCommand}};
+    {"device", "device sweeps and extracted S, eta, V_T, I_off, n, kappa (β-ratio modulation for UDVS, Eq. 1, 8, 9)", kDeviceHelp, runDeviceCommand}};
 }  // namespace
 
 }  // namespace js

@@ -106,14 +106,20 @@ int runLiberty(int argc, char** argv) {
     if (model.name != cell)
       throw FlowError(1012, CellModelFile::pathBeside(a.csv), "cell model of " + model.name + ", asked for " + cell);
     LeftOutList leftOut = LeftOutList::read(a.leftOut);
-    if (const LeftOutItem* item = leftOut.cell(corner, cell)) {
-      // Not written: no file of this cell at this corner may be left to look current.
-      std::remove(a.out.c_str());
-      for (const Corner& p : corner.points()) std::remove(pointPath(a.out, p).c_str());
-      std::fprintf(stderr, "JS-3610 %s %s: left out, not written: %s\n", corner.name.c_str(), cell.c_str(),
+    // Not written: no file of this cell where it is left out may be left to
+    // look current.  A point of a grid is a corner of its own name
+    // (lab-vt__tt_0p90V_125C): the list may leave the cell out there alone.
+    auto leftOutAt = [&](const Corner& c, const std::vector<std::string>& paths) {
+      const LeftOutItem* item = leftOut.cell(c, cell);
+      if (!item) return false;
+      for (const auto& path : paths) std::remove(path.c_str());
+      std::fprintf(stderr, "JS-3610 %s %s: left out, not written: %s\n", c.name.c_str(), cell.c_str(),
                    item->describe().c_str());
-      return 0;
-    }
+      return true;
+    };
+    std::vector<std::string> every = {a.out};
+    for (const Corner& p : corner.points()) every.push_back(pointPath(a.out, p));
+    if (leftOutAt(corner, every)) return 0;
     std::string csvText;
     if (!readFile(a.csv, csvText)) throw FlowError(1013, a.csv, "cannot read measurement CSV");
     std::vector<Measurement> rows = MeasurementSet::fromCsv(csvText, a.csv);
@@ -134,10 +140,12 @@ int runLiberty(int argc, char** argv) {
       rows = PvtTables::rowsAt(rows, corner.pvt());
     }
     if (points.size() == 1) {
+      if (leftOutAt(corner, {a.out})) return 0;
       written.push_back(a.out);
       writeOne(a, corner, kit, model, rows, constraintRows, a.out, leftOut);
     } else {
       for (const Corner& p : points) {
+        if (leftOutAt(p, {pointPath(a.out, p)})) continue;
         written.push_back(pointPath(a.out, p));
         std::vector<ConstraintRow> pointConstraints;
         for (const auto& r : constraintRows)

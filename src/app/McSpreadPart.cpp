@@ -1,7 +1,7 @@
 // monte-carlo, part spread: sigma/mu of delay, transition and leakage of every
 // arc edge and leakage state of the lab cells, under global process variation
 // (the kit's MC_PR_SWITCH), local mismatch (MC_MM_SWITCH), and both, at each spread VDD and
-// 25 C -- a table in the style of document 2's Table 2.  One deck per sample
+// 25 C -- a table in the style of Table 2 of delay and power variations in 90nm CMOS.  One deck per sample
 // (McSpreadDeck); the kit switches change inside it by alterparam + reset.
 #include <algorithm>
 #include <chrono>
@@ -162,8 +162,8 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
     csv << "," << (std::isfinite(g) && std::isfinite(mm) && mm > 0 ? formatDouble(g / mm, 6) : "") << "\n";
   }
 
-  md << "## 2. Spread table in the style of document 2's Table 2\n\n"
-     << "Document 2 compares within-chip and chip-to-chip standard deviations of ring-oscillator frequency and "
+  md << "## 2. Spread table in the style of Table 2 of delay and power variations in 90nm CMOS\n\n"
+     << "Delay and power variations in 90nm CMOS compares within-chip and chip-to-chip standard deviations of ring-oscillator frequency and "
         "power (its Table 2, line 220 of its file, each normalised to the within-chip sigma of the frequency). "
         "Its values are measured silicon and are not repeated here; below is the same structure filled with our "
         "simulated sigma/mu: **mismatch** (`MC_MM_SWITCH=1`, local, the within-chip analogue), **global** "
@@ -191,7 +191,7 @@ int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report) 
         "resistors written with the same `sw_polycd` got different values). Our `global` column is therefore "
         "the kit's process switch as ngspice evaluates it, not a pure die-to-die shift. `GAUSS(0, rel, 1)` terms in the "
         "same file add nothing (relative variation of a zero nominal).\n"
-     << "- Why global is the smaller spread here, unlike document 2's silicon (chip-to-chip several times "
+     << "- Why global is the smaller spread here, unlike the silicon of delay and power variations in 90nm CMOS (chip-to-chip several times "
         "within-chip): the kit's process draws for nfet_01v8 and pfet_01v8_hvt act on geometry and junctions "
         "(`sw_polycd`, `sw_activecd`, `sw_nw_rs_mult`, ...); the per-device threshold terms "
         "`sw_vth0_..._mc` are fixed at 0 in `models_global.spice` (their `vary` lines are comments), while "

@@ -1,7 +1,7 @@
 // monte-carlo, part vm: sigma(V_M) of every plain inverting stage of the lab
 // cells, per VDD and temperature, over the samples of the tt_mm section;
 // sigma(V_T,n), sigma(V_T,p) of the same fingers from the same decks, and
-// document 1's Eq. 7b with eta from the device study.
+// β-ratio modulation for UDVS, Eq. 7b, with eta from the device study.
 #include <cctype>
 #include <chrono>
 #include <cmath>
@@ -103,7 +103,7 @@ int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   size_t flagged = 0, vtFailed = 0;
   double ngspiceSeconds = 0;
   size_t hits = 0;
-  md << "## 1. sigma(V_M) against document 1's Eq. 7b\n\n"
+  md << "## 1. sigma(V_M) against β-ratio modulation for UDVS, Eq. 7b\n\n"
      << "Stages: the plain inverting stages of the trip-voltage study (`reports/trip-voltage.md`): ";
   for (size_t k = 0; k < runs.size(); ++k) md << (k ? ", " : "") << runs[k].stage.label();
   md << ". Section `tt_mm` (MC_MM_SWITCH=1, MC_PR_SWITCH=0), " << o.samples << " samples, seeds " << o.seed
@@ -116,7 +116,7 @@ int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
      << "(gain >= 1, full swing; the rest are counted as failed and never get a V_M). 95 % interval: "
      << "percentile bootstrap, " << SampleStats::kBootstrapResamples << " resamples, fixed seed "
      << SampleStats::kBootstrapSeed << ".\n"
-     << "- Eq. 7b (document 1, line 97 of its file): sigma(V_M) = (K/S) sqrt(sigma(V_T,n)^2 + sigma(V_T,p)^2) "
+     << "- Eq. 7b (β-ratio modulation for UDVS, section 4): sigma(V_M) = (K/S) sqrt(sigma(V_T,n)^2 + sigma(V_T,p)^2) "
      << "with K = S/(2(1+eta)), so K/S = 1/(2(1+eta)) and S cancels. sigma(V_T,n), sigma(V_T,p): of the "
      << "finger groups over the same samples at that temperature; eta: the mean of the NMOS and PMOS DIBL "
      << "factors at |V_ds| = VDD from the device study (tt, `reports/device-parameters.md`).\n"

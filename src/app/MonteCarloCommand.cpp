@@ -1,7 +1,7 @@
 // joulescale monte-carlo: the kit's statistical models, one deck per sample
 // (issue 15).  Parts, each optional:
 //   vm      sigma(V_M) of every plain inverting stage per VDD and temperature,
-//           bootstrap interval, document 1's Eq. 7b beside it (McVtcDeck)
+//           bootstrap interval, β-ratio modulation for UDVS, Eq. 7b, beside it (McVtcDeck)
 //   spread  sigma/mu of delay and leakage under global, mismatch and both
 //           (McSpreadDeck, the kit switches changed by alterparam + reset)
 //   pocv    ocv_sigma_* tables beside the lab Liberty, read by OpenSTA with
@@ -37,7 +37,7 @@ const char* kMonteCarloHelp =
     "\n"
     "Monte Carlo with the kit's statistical sections (tt_mm: local mismatch, mc: global process).\n"
     "Sample i runs one ngspice deck with `.option seed=S+i` (default S = 1500).\n"
-    "vm      sigma(V_M) of the plain inverting stages beside document 1's Eq. 7b -> DIR/mc-vm.csv\n"
+    "vm      sigma(V_M) of the plain inverting stages beside β-ratio modulation for UDVS, Eq. 7b -> DIR/mc-vm.csv\n"
     "spread  sigma/mu of cell_rise/cell_fall and leakage, global / mismatch / both -> DIR/mc-spread.csv\n"
     "pocv    ocv_sigma tables for the lab Liberty in --lib DIR (make lab; --corner, default\n"
     "        corners/lab-nominal.corner), checked by OpenSTA with POCV on against a\n"

@@ -22,7 +22,7 @@ const char* kRingHelp =
     "                       [--cache DIR] [--work DIR] [--report FILE.md] [--note TEXT]... [--left-out FILE]\n"
     "A ring of N lpflow_clkinvkapwr_2 (N even, >= 4, default 4) closed through nand2_1:\n"
     "its frequency from one transistor-level ngspice run against OpenSTA's loop delay on\n"
-    "the Liberty file(s) given after each corner (f = 1/(2(N+1)d), document 2 Eq. 6).  --label\n"
+    "the Liberty file(s) given after each corner (f = 1/(2(N+1)d), delay and power variations in 90nm CMOS, Eq. 6).  --label\n"
     "names the corner's row; --stand-in adds \"(stand-in)\" to it (a label only: the row is\n"
     "judged like any other); --note adds a line to the report.  A corner where a ring cell or\n"
     "its loop arc A -> Y is in the Left out table of --left-out FILE (default: the source\n"

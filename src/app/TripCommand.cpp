@@ -1,6 +1,6 @@
 // joulescale trip --out DIR [--cache DIR] [--report FILE] [--jobs N]
 // DC voltage-transfer sweeps of every inverting stage the lab cells expose
-// at a pin, V_M beside document 1's Eq. 4 (and Eq. 3), Eq. 9 and Eq. 10 for
+// at a pin, V_M beside β-ratio modulation for UDVS, Eq. 4 (and Eq. 3), Eq. 9 and Eq. 10, for
 // the plain inverter, and the paper's worked examples.  Writes
 // DIR/vtc.csv (every stage), DIR/trip-voltage.csv (models beside V_M) and
 // the markdown report.
@@ -126,7 +126,7 @@ const char* kTripHelp =
     "usage: joulescale trip --out DIR [--cache DIR] [--report FILE] [--jobs N]\n"
     "\n"
     "V_M of every plain inverting stage of the lab cells from DC transfer sweeps,\n"
-    "beside document 1's Eq. 4, 9 and 10 with the device parameters.\n";
+    "beside β-ratio modulation for UDVS, Eq. 4, 9 and 10, with the device parameters.\n";
 
 int runTripCommand(int argc, char** argv) {
   StudyArgs args = StudyArgs::parse(argc, argv, "trip");
@@ -182,7 +182,7 @@ int runTripCommand(int argc, char** argv) {
   std::ostringstream md;
   std::string command = "joulescale trip --out " + outDir + " --cache " + cacheDir +
                         (reportPath.empty() ? "" : " --report " + reportPath);
-  md << "# Trip voltage V_M beside document 1's Eq. 4, Eq. 9 and Eq. 10 (issue 6)\n\n"
+  md << "# Trip voltage V_M beside β-ratio modulation for UDVS, Eq. 4, Eq. 9 and Eq. 10 (issue 6)\n\n"
      << "Regenerate with `make trip` (runs `" << command << "`, then `python3 scripts/plot.py "
      << outDir << "` for the plot " << outDir << "/vm_vs_vdd.png).\n"
      << "Every number comes from this project's ngspice runs (tt models); the device parameters are "
@@ -325,11 +325,11 @@ int runTripCommand(int argc, char** argv) {
     }
   }
 
-  // Document 1's worked examples, recomputed.
+  // The worked examples of β-ratio modulation for UDVS, recomputed.
   double chi11 = TripModel::chiEq11(0.085, 8.97);
   double chi5 = TripModel::chiEq5(0.082, 0.127, 4.3, 4.0);
   double chi4 = std::fabs(TripModel::vmEq4(0.2, 0.082, 0.127, 4.3, 4.0) - 0.1);
-  md << "\n## Document 1's worked examples\n\n"
+  md << "\n## The worked examples of β-ratio modulation for UDVS\n\n"
      << "- Eq. 11 with S = 85 mV/decade and I_off,p/I_off,n = 8.97: chi = " << fixed(chi11 * 1e3, 2)
      << " mV (the paper: 40.5 mV). Unit test `TripModel.Eq11PaperExample`.\n"
      << "- The subthreshold example (S = 82 mV/decade, alpha = 4.3, beta_sub = 4, eta = 127 mV/V as the paper assumes "
@@ -360,7 +360,7 @@ int runTripCommand(int argc, char** argv) {
 
 namespace {
 const CommandRegistration registration{
-    {"trip", "V_M from DC transfer sweeps beside doc. 1 Eq. 4, 9, 10", kTripHelp, runTripCommand}};
+    {"trip", "V_M from DC transfer sweeps beside β-ratio modulation for UDVS, Eq. 4, 9, 10", kTripHelp, runTripCommand}};
 }  // namespace
 
 }  // namespace js

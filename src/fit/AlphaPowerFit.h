@@ -1,4 +1,4 @@
-// The velocity-saturated drain current of document 1's Eq. 8/9:
+// The velocity-saturated drain current of β-ratio modulation for UDVS, Eq. 8/9:
 //   I_d = kappa * W * (V_gs - V_T)^n     (|V_ds| large, lambda ignored)
 // fitted in the log domain with Eigen least squares.  V_T is found by a
 // scan and golden-section search around the smallest log residual.

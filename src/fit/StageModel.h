@@ -2,7 +2,7 @@
 // output stage, and for a non-inverting arc the stage before it, simulated
 // as C dVo/dt = I_p(Vin(t), Vo) - I_n(Vin(t), Vo) with the real input ramp.
 //
-// DeviceLaw is document 1's device current: Eq. 1's subthreshold exponential
+// DeviceLaw is the device current of β-ratio modulation for UDVS: Eq. 1's subthreshold exponential
 // (slope S, DIBL eta) below threshold and Eq. 9's velocity-saturated power
 // law above it, bridged by a softplus (the equations are cited, not
 // retyped, in docs/vt-model.md as M1):

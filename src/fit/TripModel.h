@@ -1,4 +1,4 @@
-// Document 1's trip-voltage models of a static CMOS inverter (Eq. 3, 4, 5,
+// The trip-voltage models of β-ratio modulation for UDVS of a static CMOS inverter (Eq. 3, 4, 5,
 // 9, 10, 11).  Units: volts, and S in volts per decade; logs are base 10.
 // V_T,p is the magnitude of the PMOS threshold, as the paper writes Eq. 9/10.
 #pragma once

@@ -327,7 +327,7 @@ std::string ringReport(const std::vector<RingRow>& rows, const std::vector<std::
   if (!rows.empty()) {
     int n = rows.front().result.inverters;
     s << "Ring: " << n << " `lpflow_clkinvkapwr_2` closed through a `nand2_1` (loop on A, enable on B): N + 1 = "
-      << n + 1 << " inverting stages.  Document 2, Eq. 6 gives f = 1/(2 N d) with N the stage count, here "
+      << n + 1 << " inverting stages.  Delay and power variations in 90nm CMOS, Eq. 6, gives f = 1/(2 N d) with N the stage count, here "
       << n + 1 << ".\n\n";
     s << "- **ngspice**: the whole ring at transistor level from the kit netlist (`decks/ring.sp`), no wire; "
       << "the period is the mean over " << RingOscillator::kCountPeriods << " periods at n0 after "

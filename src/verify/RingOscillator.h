@@ -1,4 +1,4 @@
-// The ring-oscillator proof (requirements, "Proof"; document 2, Eq. 6,
+// The ring-oscillator proof (requirements, "Proof"; delay and power variations in 90nm CMOS, Eq. 6,
 // f = 1/(2 N d)): a ring of N inverters (lpflow_clkinvkapwr_2, N even) closed
 // through a nand2_1 whose other input is the enable, so N + 1 inverting
 // stages.

@@ -74,7 +74,7 @@ TEST(DeckWriter, InverterKindPerEdgeFromItsDcState) {
 }
 
 TEST(DeckWriter, LatchKindsPreconditionTheState) {
-  // A latch made by hand: D, SLEEP_B, Q; transparent when SLEEP_B = 1.
+  // A hand-written latch model: D, SLEEP_B, Q; transparent when SLEEP_B = 1.
   CellModel cell;
   cell.name = "latch";
   cell.inputs = {"D", "SLEEP_B"};

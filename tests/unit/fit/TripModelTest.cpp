@@ -1,4 +1,4 @@
-// Document 1's trip-voltage equations: the paper's Eq. 11 example and the
+// The trip-voltage equations of β-ratio modulation for UDVS: the paper's Eq. 11 example and the
 // identities between Eq. 3, 4, 9 and 10.
 #include <gtest/gtest.h>
 
@@ -9,7 +9,7 @@
 using js::TripModel;
 
 TEST(TripModel, Eq11PaperExample) {
-  // S = 85 mV/decade, I_off,p / I_off,n = 8.97 -> chi = 40.5 mV (document 1, after Eq. 11).
+  // S = 85 mV/decade, I_off,p / I_off,n = 8.97 -> chi = 40.5 mV (β-ratio modulation for UDVS, after Eq. 11).
   EXPECT_NEAR(TripModel::chiEq11(0.085, 8.97) * 1e3, 40.5, 0.1);
 }
 

@@ -1,5 +1,5 @@
 // The latch's constraint groups in Liberty (issue 4):
-//  - by hand: constraints CSV -> ConstraintGroup tables -> Liberty text, with
+//  - from hand-written rows: constraints CSV -> ConstraintGroup tables -> Liberty text, with
 //    the kit's names and templates; failed or missing points refused by name;
 //  - end to end at lab-nominal: `joulescale liberty --constraints` on the
 //    isolation latch, groups as the kit has them, values equal to our CSV,

@@ -83,7 +83,7 @@ TEST(LibertyLibrary, InterpolatesAndExtrapolatesAsOpenSta) {
   v = t->lookup({{kInputNetTransition, 0.2e-9}, {kTotalOutputNetCapacitance, 0.0001e-12}}, &off);
   EXPECT_NEAR(v, plane(0.05, 0.2, 0.0001) * 1e-9, 1e-18);
   EXPECT_TRUE(off);
-  // a non-planar table: bilinear weights by hand
+  // a non-planar table: the bilinear weights written out
   LibTable b;
   b.variables = {kInputNetTransition, kTotalOutputNetCapacitance};
   b.axes = {{1, 3}, {10, 20}};

@@ -21,7 +21,7 @@ namespace {
 const std::vector<double> kSlews = {0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9};
 const std::vector<double> kLoads = {0.0005e-12, 0.00132e-12, 0.00349e-12, 0.0092e-12, 0.0243e-12, 0.0642e-12, 0.169e-12};
 
-// nand2-like model, by hand: Y = !(A&B), arcs from A (B=1) and B (A=1).
+// nand2-like model, hand-written: Y = !(A&B), arcs from A (B=1) and B (A=1).
 CellModel nandModel() {
   CellModel m;
   m.name = "sky130_fd_sc_hd__nand2_1";

@@ -72,6 +72,35 @@ TEST(GridInversion, ClkinvFallCrossesRiseNoneInRange) {
               0);
   }
 
+  // A grid point is a corner of its own name: a list that leaves the cell
+  // out at one point writes no file there (a stale one is taken away), and
+  // the same band's other points are written (issue 51's ring at a grid point).
+  {
+    const Corner p = g.points().front();
+    const std::string tag = p.pvt().tag(), b = g.bandNameOf(p.vdds[0]);
+    const std::string list = dir + "/left-out.md", out = dir + "/left-out-" + tag + ".lib";
+    writeFileAtomic(list, test::leftOutTable("| `liberty " + p.name + " " + kCell +
+                                             "` | `ring-error-x` | 11.0 % | <= 10 % | `make ring` | planted |\n"));
+    writeFileAtomic(out, "stale");
+    std::string err;
+    EXPECT_EQ(test::dispatchCaptured({"liberty", "--cell", kCell, "--corner", dir + "/corners/" + b + ".corner",
+                                      "--point", tag, "--csv", dir + "/" + b + "/" + full + ".csv", "--left-out", list,
+                                      "--out", out},
+                                     err),
+              0);
+    EXPECT_FALSE(fileExists(out)) << "left out at " << p.name << ", yet written";
+    EXPECT_NE(err.find("JS-3610 " + p.name), std::string::npos) << err;
+    const Corner q = g.points().back();
+    ASSERT_NE(q.name, p.name);
+    const std::string other = dir + "/left-out-" + q.pvt().tag() + ".lib";
+    EXPECT_EQ(test::callCommand({"liberty", "--cell", kCell, "--corner",
+                                 dir + "/corners/" + g.bandNameOf(q.vdds[0]) + ".corner", "--point", q.pvt().tag(),
+                                 "--csv", dir + "/" + g.bandNameOf(q.vdds[0]) + "/" + full + ".csv", "--left-out", list,
+                                 "--out", other}),
+              0);
+    EXPECT_TRUE(fileExists(other));
+  }
+
   test::callCommand({"inversion", "--grid", grid, "--libs", dir + "/lib", "--cells", kCell, "--cache",
                      test::testCache(), "--jobs", "2", "--out", dir + "/inversion", "--report",
                      dir + "/inversion.md"});

@@ -25,7 +25,7 @@ namespace {
 
 const std::string kLatch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 
-// A latch cell model by hand: only what the deck writer reads.
+// A hand-written latch cell model: only what the deck writer reads.
 CellModel handLatch() {
   CellModel m;
   m.name = "sky130_fd_sc_hd__mini_latch";

@@ -1,7 +1,7 @@
 // The ring-oscillator proof (src/verify/RingOscillator): 4 lpflow_clkinvkapwr_2
 // closed through nand2_1, one transistor-level ngspice run against OpenSTA's
 // loop delay on our lab-nominal Liberty (product path, shared test cache):
-// f = 1/(2 (N+1) d) (document 2, Eq. 6) within 10 % (requirements, Proof).
+// f = 1/(2 (N+1) d) (delay and power variations in 90nm CMOS, Eq. 6) within 10 % (requirements, Proof).
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -82,7 +82,7 @@ TEST(RingOscillator, LabNominalFrequencyWithinTenPercent) {
   for (size_t k = 0; k < 5; ++k) spiceSum += r.spice.stageRise[k] + r.spice.stageFall[k], staSum += r.sta.stageRise[k] + r.sta.stageFall[k];
   EXPECT_NEAR(spiceSum, r.spice.period, 0.01 * r.spice.period);
   EXPECT_NEAR(staSum, r.sta.loopRise + r.sta.loopFall, 1e-15);
-  // document 2, Eq. 6 with N + 1 = 5 stages
+  // delay and power variations in 90nm CMOS, Eq. 6, with N + 1 = 5 stages
   EXPECT_NEAR(r.sta.frequency, 1.0 / (2 * 5 * r.sta.stageDelay), 1e-6 * r.sta.frequency);
   EXPECT_LE(std::fabs(r.error), 0.10) << "ngspice " << r.spice.frequency << " Hz, OpenSTA " << r.sta.frequency << " Hz";
   std::string report = ringReport({RingRow{r, {}}}, {"a note"}, "make ring");

@@ -137,7 +137,7 @@ given to `characterise --netlist`.
 make lab                             # lab-nominal: CSVs, Liberty per cell, merged library, OpenSTA + Yosys read-back
 make csv CORNER=hot-sign-off         # the CSVs of any corner in corners/ (one ngspice per cell, make -j)
 make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets setup/hold/min_pulse_width)
-make device trip                     # device parameters and V_M beside document 1's Eq. 4/9/10
+make device trip                     # device parameters and V_M beside β-ratio modulation for UDVS, Eq. 4/9/10
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs at every corner
 make choose-grid CORNER=hot-sign-off # index points per cell chosen from measured interpolation error (corners/NAME.axes)
 make grid-report                     # reports/grid-choice.md: the grid chosen per cell and corner, worst held-back error
@@ -325,7 +325,7 @@ Netgen LVS · `src/measure` measured records and
 their CSVs · `src/deck` one file per measurement procedure (timing,
 capacitance, leakage, constraints) and the session deck that runs them ·
 `src/table` NLDM tables, per-arc records over PVT · `src/fit` Eigen fits of
-document 1 · `src/liberty` Liberty reader/writer · `src/verilog`, `src/sdf`
+β-ratio modulation for UDVS · `src/liberty` Liberty reader/writer · `src/verilog`, `src/sdf`
 Verilog models, SDF (docs/sdf.md) · `src/flow` characterisation flow, kit paths
 · `src/device` device and VTC sweeps · `src/verify` kit, direct, ring and SDF
 agreement · `src/app` one file per command, help beside the code · `tcl/`

@@ -42,8 +42,10 @@ ngspice seeds its random generator from `rndseed` (1 when nothing sets it).
 every agauss of the deck draws from seed N. `set rndseed=N` inside `.control`
 comes too late: it changes the variable, not the draws already made, and a
 following `reset` continues the old sequence (`setseed N` + `reset` does
-re-draw as seed N). Checked by hand: seed 7 twice gave the same V_T to all
-digits, seed 8 others.
+re-draw as seed N). `McVtcDeck.ReproducibleIndependentAndMismatchOn`
+(tests/unit/device/McVtcDeckTest.cpp, in CI) runs seed 1500 twice in separate
+run caches and requires every output file to be the same, and seed 1501 to
+draw other thresholds.
 
 So sample i of a study is one deck with `.option seed=<seed>+i` ahead of its
 `.lib` line (default seed 1500). The run cache keys on the deck text, which
@@ -80,7 +82,7 @@ A chain sample of the POCV check is `decks/direct_chain.sp` with
   temperature (as `decks/vtc.sp`) and Id-Vgs at |V_ds| = 50 mV of the stage's
   NMOS and PMOS fingers in parallel, one finger of each, and a twin NMOS
   finger (the mismatch-on check). sigma(V_M) with a percentile-bootstrap 95 %
-  interval (2000 resamples, fixed seed); Eq. 7b of document 1 with sigma(V_T)
+  interval (2000 resamples, fixed seed); β-ratio modulation for UDVS, Eq. 7b, with sigma(V_T)
   of the finger groups and eta from the device study.
 - **spread**: `decks/mc_spread.sp` per sample: every arc edge and leakage
   state of the lab cells on its own instance, at each cell's reference point

@@ -74,12 +74,16 @@ on B): N + 1 inverting stages.
 * **OpenSTA**: `tcl/ring_loop.tcl`, the ring opened at the NAND's A pin with a second NAND A pin on
   the loop output, so every net keeps its closed-ring load; the loop input's rise and fall
   transitions are iterated until they equal the loop's own output transitions.  d = (loop delay for
-  a rising input + for a falling input) / 2 / (N + 1), f = 1/(2 (N + 1) d) — document 2, Eq. 6.
+  a rising input + for a falling input) / 2 / (N + 1), f = 1/(2 (N + 1) d) — delay and power variations in 90nm CMOS, Eq. 6.
 * The bound is 10 % (requirements, Proof: a whole timed path), an accuracy gate at every corner that
   runs: each prints `- Gate `ring-error-<corner>``, its id from the corner's name alone, and the
-  command exits 3 (so `make ring` fails) when any of them misses.  The V/T grid does not exist yet:
-  `make ring` runs lab-nominal and the kit corners `RING_STANDINS` in the place of the grid's three
-  points; `--stand-in` only labels their rows and exempts nothing.
+  command exits 3 (so `make ring` fails) when any of them misses.  `make ring` runs lab-nominal,
+  the V/T grid's three points `RING_GRID_POINTS` of `corners/lab-vt.grid` (1.2 V/25 C, 0.9 V/125 C,
+  1.8 V/-40 C; each point's merged Liberty of the two ring cells, `make lib GRID=lab-vt
+  POINT=...`) and the kit corners `RING_STANDINS` that stood in for those points before the grid
+  existed; `--stand-in` only labels their rows and exempts nothing.  Measured (`make ring`):
+  1.2 V/25 C +8.69 %, 1.8 V/-40 C +3.61 %; 0.9 V/125 C missed at +11.0 % and its two cells are
+  left out of that point's Liberty (reports/unmet.md).
 * A corner where `nand2_1` or `lpflow_clkinvkapwr_2` (or its loop arc A -> Y) is in the Left out
   table of `reports/unmet.md` (`--left-out FILE`) has no Liberty file to time: the liberty command
   wrote none, so the ring does not run there and its `--lib` files are not read; the report has a

@@ -12,7 +12,7 @@ Every number below comes from this project's ngspice runs of the kit models (`co
 - **eta** (DIBL): shift in V_gs of the subthreshold characteristic between |V_ds| = 0.05 V and 1.8 V (or VDD) at one current, divided by the V_ds difference. Both currents are first divided by (1 - exp(-V_ds/(kT/q))), the diffusion factor that Eq. 1 leaves out (at 50 mV it would otherwise add ~6 mV of apparent shift). The current level is the low-V_ds curve's steepest point, raised to half a decade above the high-V_ds curve's I_off when needed.
 - **V_T**: maximum-transconductance linear extrapolation at |V_ds| = 0.05 V: V_gs(gm max) - I_d/gm - V_ds/2.
 - **I_off**: channel current at V_gs = 0, |V_ds| = 1.8 V (per VDD in the CSV).
-- **I_o** (Eq. 1): channel current per unit width at V_gs = V_T, |V_ds| = 1.8 V (document 1's definition: V_gs = V_T, V_bs = 0, V_ds = V_dd).
+- **I_o** (Eq. 1): channel current per unit width at V_gs = V_T, |V_ds| = 1.8 V (as β-ratio modulation for UDVS, Eq. 1, defines it: V_gs = V_T, V_bs = 0, V_ds = V_dd).
 - **kappa, n** (Eq. 8/9, lambda ignored): I_d = kappa W (V_gs - V_T,ap)^n fitted at |V_ds| = 1.8 V over V_gs from V_T + 0.1 V to 1.8 V, least squares on ln I_d with Eigen; V_T,ap is fitted too (scan, then golden section). `rms` is the rms of ln(I_fit/I).
 
 ## Sizes swept

@@ -3,12 +3,12 @@
 Regenerate with `make monte-carlo` (runs `joulescale monte-carlo --out results/monte-carlo --cache cache --jobs 4 --samples 100 --seed 1500 --parts vm,spread,pocv --temps 25,-40,125 --lib results/lab-nominal --report reports/monte-carlo.md`).
 Every number comes from this project's ngspice runs of `combined/sky130.lib.spice`. One deck per sample: sample i carries `.option seed=1500+i` ahead of the `.lib` line, so it draws the same agauss values on every machine and run, and the run cache keys on it (the seed is in the deck text). How to rerun one sample alone: docs/monte-carlo.md.
 
-## 1. sigma(V_M) against document 1's Eq. 7b
+## 1. sigma(V_M) against β-ratio modulation for UDVS, Eq. 7b
 
 Stages: the plain inverting stages of the trip-voltage study (`reports/trip-voltage.md`): lpflow_clkinvkapwr_2 A->Y. Section `tt_mm` (MC_MM_SWITCH=1, MC_PR_SWITCH=0), 100 samples, seeds 1500 .. 1599. Each sample deck (`decks/mc_vtc.sp`) sweeps the VTC (DC, VDD/1000 steps, `meas ... when v(out)=v(in)`) at every VDD and temperature, and the Id-Vgs at |V_ds| = 0.05 V of the stage's NMOS and PMOS fingers, wired in parallel as in the cell and each group with its own mismatch draws; V_T by max-gm extrapolation (as the device study).
 
 - sigma: sample standard deviation (n - 1) over the samples where the stage is a working inverter (gain >= 1, full swing; the rest are counted as failed and never get a V_M). 95 % interval: percentile bootstrap, 2000 resamples, fixed seed 15.
-- Eq. 7b (document 1, line 97 of its file): sigma(V_M) = (K/S) sqrt(sigma(V_T,n)^2 + sigma(V_T,p)^2) with K = S/(2(1+eta)), so K/S = 1/(2(1+eta)) and S cancels. sigma(V_T,n), sigma(V_T,p): of the finger groups over the same samples at that temperature; eta: the mean of the NMOS and PMOS DIBL factors at |V_ds| = VDD from the device study (tt, `reports/device-parameters.md`).
+- Eq. 7b (β-ratio modulation for UDVS, section 4): sigma(V_M) = (K/S) sqrt(sigma(V_T,n)^2 + sigma(V_T,p)^2) with K = S/(2(1+eta)), so K/S = 1/(2(1+eta)) and S cancels. sigma(V_T,n), sigma(V_T,p): of the finger groups over the same samples at that temperature; eta: the mean of the NMOS and PMOS DIBL factors at |V_ds| = VDD from the device study (tt, `reports/device-parameters.md`).
 - Region: subthreshold when VDD < min(mean V_T,n, mean V_T,p), superthreshold when VDD > their sum, near-threshold between (the trip study's rule). Eq. 7b is derived for the subthreshold region; above it the ratio is only reported.
 
 ### lpflow_clkinvkapwr_2 A->Y
@@ -97,14 +97,14 @@ Per-sample values: `results/monte-carlo/mc-vm-samples.csv` (V_M), `results/monte
 
 550 (sample, VDD, temperature) points are not working inverters (the ok / failed column; the status of each is in mc-vm-samples.csv, and none has a V_M) and 0 V_T extractions failed.
 
-## 2. Spread table in the style of document 2's Table 2
+## 2. Spread table in the style of Table 2 of delay and power variations in 90nm CMOS
 
-Document 2 compares within-chip and chip-to-chip standard deviations of ring-oscillator frequency and power (its Table 2, line 220 of its file, each normalised to the within-chip sigma of the frequency). Its values are measured silicon and are not repeated here; below is the same structure filled with our simulated sigma/mu: **mismatch** (`MC_MM_SWITCH=1`, local, the within-chip analogue), **global** (`MC_PR_SWITCH=1`, the kit's process Monte Carlo, the chip-to-chip analogue) and **both**, and the ratio global/mismatch as the paper's two rows give it. Reported, not passed or failed.
+Delay and power variations in 90nm CMOS compares within-chip and chip-to-chip standard deviations of ring-oscillator frequency and power (its Table 2, line 220 of its file, each normalised to the within-chip sigma of the frequency). Its values are measured silicon and are not repeated here; below is the same structure filled with our simulated sigma/mu: **mismatch** (`MC_MM_SWITCH=1`, local, the within-chip analogue), **global** (`MC_PR_SWITCH=1`, the kit's process Monte Carlo, the chip-to-chip analogue) and **both**, and the ratio global/mismatch as the paper's two rows give it. Reported, not passed or failed.
 
 - One deck per sample (`decks/mc_spread.sp`, 100 samples, seeds 1500 .. 1599): section `tt_mm` loaded once (not `mc`: it lacks the latch's legacy `sky130_fd_pr__special_nfet_01v8`; for the other devices MC_PR_SWITCH drives the same `parameters_fet_tt.spice` draws, and the latch's special NMOS gets mismatch but no global variation); the switches and VDD change by `alterparam` + `reset` (the seed option is re-read at the reset, so the three modes of one sample share their underlying draws); `set temp` and `option gmin` are set again after every reset. Configurations per deck: mismatch 1.8 V, mismatch 0.6 V, both 0.6 V, both 1.8 V, global 1.8 V, global 0.6 V. 25 C.
 - Every arc edge (related pin rising and falling; the latch enable opening with D = 1 and 0) and every leakage state (`when` as in our Liberty) sits on its own instance, so each has its own mismatch draws. Delay at the cell's reference point: the middle of the kit's 7x7 index grid (slew and load per cell below). Leakage: power drawn from every power pin (VPWR, KAPWR, VPB), averaged over the last 20 % of the last phase.
 - Caveat found while building this: ngspice evaluates the kit's process parameters of the form `.param sw_polycd = {...} + process_mc_factor*MC_PR_SWITCH*AGAUSS(...)` afresh at every use, so under MC_PR_SWITCH=1 two identical instances in one sample still differ (a resistor test showed it: two resistors written with the same `sw_polycd` got different values). Our `global` column is therefore the kit's process switch as ngspice evaluates it, not a pure die-to-die shift. `GAUSS(0, rel, 1)` terms in the same file add nothing (relative variation of a zero nominal).
-- Why global is the smaller spread here, unlike document 2's silicon (chip-to-chip several times within-chip): the kit's process draws for nfet_01v8 and pfet_01v8_hvt act on geometry and junctions (`sw_polycd`, `sw_activecd`, `sw_nw_rs_mult`, ...); the per-device threshold terms `sw_vth0_..._mc` are fixed at 0 in `models_global.spice` (their `vary` lines are comments), while mismatch draws V_T of every transistor.
+- Why global is the smaller spread here, unlike the silicon of delay and power variations in 90nm CMOS (chip-to-chip several times within-chip): the kit's process draws for nfet_01v8 and pfet_01v8_hvt act on geometry and junctions (`sw_polycd`, `sw_activecd`, `sw_nw_rs_mult`, ...); the per-device threshold terms `sw_vth0_..._mc` are fixed at 0 in `models_global.spice` (their `vary` lines are comments), while mismatch draws V_T of every transistor.
 
 | cell | reference slew (ps) | reference load (fF) |
 |---|---|---|

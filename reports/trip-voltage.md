@@ -1,4 +1,4 @@
-# Trip voltage V_M beside document 1's Eq. 4, Eq. 9 and Eq. 10 (issue 6)
+# Trip voltage V_M beside β-ratio modulation for UDVS, Eq. 4, Eq. 9 and Eq. 10 (issue 6)
 
 Regenerate with `make trip` (runs `joulescale trip --out results/trip --cache cache --report reports/trip-voltage.md`, then `python3 scripts/plot.py results/trip` for the plot results/trip/vm_vs_vdd.png).
 Every number comes from this project's ngspice runs (tt models); the device parameters are those of `reports/device-parameters.md` (same decks, same run cache).
@@ -262,7 +262,7 @@ A point that is not a working inverter shows its status instead of a V_M; gain a
 | 1.7 | 723.8 | 744.2 | 756.4 | 784.2 | 801.9 |
 | 1.8 | 769.3 | 787.6 | 798.6 | 824.5 | 841.6 |
 
-## Document 1's worked examples
+## The worked examples of β-ratio modulation for UDVS
 
 - Eq. 11 with S = 85 mV/decade and I_off,p/I_off,n = 8.97: chi = 40.49 mV (the paper: 40.5 mV). Unit test `TripModel.Eq11PaperExample`.
 - The subthreshold example (S = 82 mV/decade, alpha = 4.3, beta_sub = 4, eta = 127 mV/V as the paper assumes for Fig. 3) does not give the paper's 26 mV: Eq. 5 as printed (log(alpha/beta)) gives 1.14 mV, and |V_M - V_dd/2| from Eq. 4/6 (log(alpha beta)) gives 44.95 mV. Reported only; nothing tests for 26 mV.

@@ -19,7 +19,7 @@ row of the "Left out" table below, not written into any library or model.
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
 | `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.49 % for clkinvkapwr_2, isobufsrc_4 and nand2_1; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 0.87 % at 10×9 (cold, target 1 %), inputisolatch_1 1.96 % at 11×10 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; three cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made); a design target, not an accuracy gate: the held-back points choose the grid (it grows until they are within 2 %), and the tables written are judged by the direct gates (reports/direct-agreement.md) |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
-| `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; a hand check of the supply charges (VPWR+VPB 0.85 fC on A rising) confirms ours, so the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 %; not an accuracy gate: the requirements bound the kit timing tables only, and the power written is judged by the direct playback (`power-playback-worst-error`, a Gate, 0.74 %) |
+| `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; no project command measures an input edge's supply charge on its own: a one-off ngspice run outside the project's commands (its deck was not kept, so nothing here repeats it) gave VPWR+VPB 0.85 fC on A rising, in line with ours, which suggests the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 %; not an accuracy gate: the requirements bound the kit timing tables only, and the power written is judged by the direct playback (`power-playback-worst-error`, a Gate, 0.74 %) |
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
 | `direct-failed-edges` (reports/direct-agreement.md) | ≤ 0 edges | 20 edges (the chain's input rise at ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, 4 points each, `outside_axes`) | `make validate-direct` | clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps); OpenSTA would extrapolate, so the edge is refused, not compared |
@@ -57,4 +57,6 @@ written, passes; where the report can still measure a left-out item it prints a
 | `liberty ff_n40C_1v95 lpflow_clkinvkapwr_16` | `kit-worst-cell-median-delay-error` | 27.6 % (the row above) | ≤ 25 % | `make kit-agreement-family CELLS=lpflow JOBS=3` | as isobufsrc_16 |
 | `liberty ss_n40C_1v28 nand2_1` | `ring-error-ss-n40c-1v28` | 10.3 % (OpenSTA 0.7443 GHz, ngspice 0.6748 GHz) | ≤ 10 % | `make ring` | NLDM's ramp input: a middle stage of the ring (stage 2) driven by a copy of the ring's own input edge is 9–10 % slower than driven by a ramp of the same 20–80 % slew into the Liberty pin capacitance (rise 165.3 against 148.5 ps, fall 113.1 against 98.3 ps), and all of the rise difference is the edge's slow approach to the rail past 80 % (that tail replaced by the ramp's line: 147.3 ps); a ramp into the pin capacitance matches the table within 0.1 %, and the real next gate is a lighter load than that capacitance up to 50 % (ring with the real next stage and a ramp: 147.0 ps); OpenSTA also propagates a shorter slew into the stage than the ring makes (60.7 against 75.4 ps). Measured with ngspice decks written for this study on the kit netlist and ss models (not in the project, not repeatable by a make target); the capacitance deck's integration over the ramp alone misses 7–19 % of the pin's settled charge, which arrives after the ramp (not yet changed: by the driver's 50 % point the pin has drawn less than the Liberty value) |
 | `liberty ss_n40C_1v28 lpflow_clkinvkapwr_2` | `ring-error-ss-n40c-1v28` | 10.3 % (the row above) | ≤ 10 % | `make ring` | the row above |
+| `liberty lab-vt__tt_0p90V_125C nand2_1` | `ring-error-lab-vt--tt-0p90v-125c` | 11.0 % (OpenSTA 0.4801 GHz, ngspice 0.4326 GHz; the stage delay 231.16 ps at the transistor level against 208.28 ps from the Liberty) | ≤ 10 % | `make ring` | the V/T grid point 0.9 V, 125 °C, first run by `make ring` for issue 51; OpenSTA faster than the ring, as at ss_n40C_1v28 (the rows above give the measured cause there: NLDM's ramp input against the ring's own edge); not yet studied at this point |
+| `liberty lab-vt__tt_0p90V_125C lpflow_clkinvkapwr_2` | `ring-error-lab-vt--tt-0p90v-125c` | 11.0 % (the row above) | ≤ 10 % | `make ring` | the row above |
 | `pocv lab-nominal` | `pocv-chain-sigma-error-rise` | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | ≤ 20 % | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
