@@ -383,16 +383,19 @@ TEST(LibertyCheck, LabNominalEndToEnd) {
     std::string csv;
     ASSERT_TRUE(readFile(w.dir + "/" + cell + ".csv", csv));
     std::vector<std::string> lines = split(csv, '\n');
+    bool planted = false;
     for (auto& l : lines) {
       auto f = split(l, ',');
-      if (f.size() == 17 && f[6] == "cell_fall" && f[2] == "B") {
+      if (f.size() == MeasurementSet::csvColumns().size() && f[6] == "cell_fall" && f[2] == "B") {
         f[12] = "";
         f[14] = "no_switch";
         l.clear();
         for (size_t i = 0; i < f.size(); ++i) l += (i ? "," : "") + f[i];
+        planted = true;
         break;
       }
     }
+    ASSERT_TRUE(planted) << "no B cell_fall row of the CSV's width to plant the failed point in";
     std::string bad;
     for (size_t i = 0; i < lines.size(); ++i) bad += lines[i] + (i + 1 < lines.size() ? "\n" : "");
     std::string badCsv = w.dir + "/failed.csv", badLib = w.dir + "/failed.lib";
