@@ -175,29 +175,19 @@ void requireOk(const std::vector<Measurement>& rows, const std::string& what) {
 void measureSpan(const FlowPaths& paths, const Args& a, const Corner& corner, IndexAxes& axes) {
   Characteriser flow(paths);
   std::vector<CharGrid> kit;
-  double lo = 0, hi = 0;
   for (const auto& c : a.spanCells) {
     KitLibrary k = KitLibrary::read(paths.kitLiberty(corner.kitCorner));
-    CharGrid g = corner.scaleGrid(k.cellGrid(flow.cellModel(c)));
-    kit.push_back(g);
-    lo = lo == 0 ? g.slews.front() : std::min(lo, g.slews.front());
-    hi = std::max(hi, g.slews.back());
+    kit.push_back(corner.scaleGrid(k.cellGrid(flow.cellModel(c))));
   }
+  auto [lo, hi] = GridChoice::kitSlewSpan(kit);
   std::string history;
   for (int it = 1; it <= 4; ++it) {
     std::vector<CharGrid> probe;
     for (const auto& g : kit) probe.push_back(CharGrid{{lo, hi}, {g.loads.front(), g.loads.back()}});
     std::printf("span probe %d: input slews %g .. %g s\n", it, lo, hi);
     auto rows = runSessions(paths, a.spanCells, corner, probe, 1, a.jobs);
-    double tmin = 0, tmax = 0;
-    for (const auto& cellRows : rows) {
-      requireOk(cellRows, corner.name + " span probe");
-      for (const auto& r : cellRows)
-        if (r.table == "rise_transition" || r.table == "fall_transition") {
-          tmin = tmin == 0 ? r.value : std::min(tmin, r.value);
-          tmax = std::max(tmax, r.value);
-        }
-    }
+    for (const auto& cellRows : rows) requireOk(cellRows, corner.name + " span probe");
+    const auto [tmin, tmax] = GridChoice::transitionSpan(rows);
     history += (history.empty() ? "" : "; ") + std::string("inputs ") + formatDouble(lo, 3) + ".." +
                formatDouble(hi, 3) + " s -> outputs " + formatDouble(tmin, 3) + ".." + formatDouble(tmax, 3) + " s";
     bool settled = std::fabs(tmin - lo) <= 0.1 * lo && std::fabs(tmax - hi) <= 0.1 * hi;

@@ -256,9 +256,7 @@ int runDatasheet(int argc, char** argv) {
   // A few VDDs for delay against temperature: the grid's nearest to 0.6, 1.2, 1.8 V.
   std::vector<double> fewV;
   for (double want : {0.6, 1.2, 1.8}) {
-    double best = vdds.front();
-    for (double v : vdds)
-      if (std::fabs(v - want) < std::fabs(best - want)) best = v;
+    const double best = grid.nearestVdd(want);
     if (std::find(fewV.begin(), fewV.end(), best) == fewV.end()) fewV.push_back(best);
   }
   std::string tempCsv = "arc,table,vdd,temp,value,status,extrapolated\n";

@@ -128,15 +128,12 @@ int runJunctionCommand(int argc, char** argv) {
         "working inverters.\n\n"
      << "| T (C) | VDD (V) | V_M kit netlist (mV) | V_M extracted (mV) | extracted - kit (mV) | gain kit / extracted |\n"
      << "|---|---|---|---|---|---|\n";
-  double maxColdLow = 0, maxWarm = 0;
   for (size_t i = 0; i < vp.points.size(); ++i) {
     const VtcPoint& a = vp.points[i];
     const VtcPoint& b = ve.points[i];
     bool both = a.ok() && b.ok();
     double d = both ? (b.vm - a.vm) * 1e3 : 0;
     if (std::fabs(d) < 0.05) d = 0;   // no "-0.0"
-    if (both && a.temp < 0 && a.vdd <= 0.6) maxColdLow = std::max(maxColdLow, std::fabs(d));
-    if (both && a.temp > 0) maxWarm = std::max(maxWarm, std::fabs(d));
     csv << formatDouble(a.temp) << "," << formatDouble(a.vdd) << "," << a.status << ","
         << (a.ok() ? formatDouble(a.vm, 8) : "") << "," << formatDouble(a.gain, 6) << "," << b.status << ","
         << (b.ok() ? formatDouble(b.vm, 8) : "") << "," << formatDouble(b.gain, 6) << ","
@@ -147,6 +144,7 @@ int runJunctionCommand(int argc, char** argv) {
        << (both ? formatNumber("%+.1f", d) : "-") << " | " << formatNumber("%.2f", a.gain) << " / " << formatNumber("%.2f", b.gain)
        << " |\n";
   }
+  const auto [maxColdLow, maxWarm] = JunctionDeck::largestVmShifts(vp.points, ve.points);
   md << "\nLargest |extracted - kit| V_M: " << formatNumber("%.1f", maxColdLow) << " mV at -40 C and VDD <= 0.6 V, "
      << formatNumber("%.1f", maxWarm) << " mV at 25 C (all VDD).\n";
 
@@ -181,12 +179,7 @@ int runJunctionCommand(int argc, char** argv) {
   }
   dmd << "\nDrain I_off extracted / kit netlist, over these devices:";
   for (size_t i = 0; i < kTemps.size(); ++i) {
-    double lo = 1e300, hi = 0;
-    for (const auto& dev : currents)
-      if (dev[i].drainPlain > 0) {
-        lo = std::min(lo, dev[i].drainExtracted / dev[i].drainPlain);
-        hi = std::max(hi, dev[i].drainExtracted / dev[i].drainPlain);
-      }
+    const auto [lo, hi] = JunctionDeck::drainRatioRange(currents, i);
     dmd << (i ? ";" : "") << " " << formatNumber("%.3g", lo) << " .. " << formatNumber("%.3g", hi) << " at " << formatDouble(kTemps[i])
         << " C";
   }

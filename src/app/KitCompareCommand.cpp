@@ -153,14 +153,6 @@ std::string cornerGateCell(const std::string& corner, const Gates& g, double lim
   return judged;
 }
 
-// Largest |imbalance| of one kind.
-const BalanceResult* worstBalance(const std::vector<BalanceResult>& all, const std::string& kind) {
-  const BalanceResult* w = nullptr;
-  for (const auto& b : all)
-    if (b.kind == kind && (!w || std::fabs(b.imbalance) > std::fabs(w->imbalance))) w = &b;
-  return w;
-}
-
 std::string balanceLine(const BalanceResult& b) {
   return "| " + b.corner + " | " + shortCellName(b.cell) + " | " + arcName(b) + " | " + b.kind + " | " +
          pct(b.riseSignedMedian) + " | " + pct(b.fallSignedMedian) + " | " + pct(b.imbalance) + " | " + pctAbs(b.bound, 0) + " | " +
@@ -213,13 +205,8 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "  out for another gate (the ring, the direct checks) is counted like the rest.\n";
   for (const auto& g : gates.gates) os << g.markdown();
   os << KitAgreement::leftOutLines(gates.split.leftOut, gates.gates);
-  const KitErrorStats* worstMedian = nullptr;
-  const KitErrorStats* worstMax = nullptr;
-  for (const auto& s : stats) {
-    if (s.corner != "all") continue;
-    if (!worstMedian || s.medianAbs > worstMedian->medianAbs) worstMedian = &s;
-    if (!worstMax || s.maxAbs > worstMax->maxAbs) worstMax = &s;
-  }
+  const KitErrorStats* worstMedian = KitAgreement::largestMedianOverCorners(stats);
+  const KitErrorStats* worstMax = KitAgreement::largestMaxOverCorners(stats);
   if (worstMedian)
     os << "- Worst cell x arc x table by median |error| (all corners): " << shortCellName(worstMedian->cell) << " "
        << arcName(*worstMedian) << " " << worstMedian->table << ", median " << pctAbs(worstMedian->medianAbs)
@@ -228,8 +215,8 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
     os << "- Largest single |error|: " << shortCellName(worstMax->cell) << " " << arcName(*worstMax) << " "
        << worstMax->table << ", " << pctAbs(worstMax->maxAbs) << " (see the per-point CSV).\n";
   bool balancePass = KitAgreement::allPass(balance);
-  const BalanceResult* wd = worstBalance(balance, "delay");
-  const BalanceResult* wt = worstBalance(balance, "transition");
+  const BalanceResult* wd = KitAgreement::largestImbalance(balance, "delay");
+  const BalanceResult* wt = KitAgreement::largestImbalance(balance, "transition");
   os << "- Rise/fall balance check (bound per kit PVT point, below): "
      << (balancePass ? "pass" : "**FAIL**") << " on " << balance.size() << " corner x arc x kind; largest |imbalance| "
      << (wd ? pctAbs(std::fabs(wd->imbalance)) : "n/a") << " (delay), "
@@ -300,13 +287,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
         "fault-free maximum on every regeneration; `now` above `bound` is a check failure.\n\n"
         "| kit point | delay: now | delay: bound | transition: now | transition: bound |\n"
         "|---|---:|---:|---:|---:|\n";
-  std::map<std::string, std::pair<double, double>> nowMax;
-  for (const auto& b : balance) {
-    auto& m = nowMax[b.kitCorner];
-    (b.kind == "delay" ? m.first : m.second) =
-        std::max(b.kind == "delay" ? m.first : m.second, std::fabs(b.imbalance));
-  }
-  for (const auto& n : nowMax) {
+  for (const auto& n : KitAgreement::largestImbalanceByKitPoint(balance)) {
     BalanceBound bb;
     bool known = KitAgreement::balanceBound(n.first, bb);
     os << "| " << n.first << " | " << pctAbs(n.second.first) << " | " << (known ? pctAbs(bb.delay, 0) : "none")
@@ -315,10 +296,7 @@ std::string report(const Args& a, const std::vector<CornerOutcome>& corners,
   os << "\nFault-free imbalances closest to their bound:\n\n"
         "| corner | cell | arc | kind | rise signed median | fall signed median | imbalance | bound | status |\n"
         "|---|---|---|---|---:|---:|---:|---:|---|\n";
-  std::vector<BalanceResult> sorted = balance;
-  std::sort(sorted.begin(), sorted.end(), [](const BalanceResult& x, const BalanceResult& y) {
-    return std::fabs(x.imbalance) / x.bound > std::fabs(y.imbalance) / y.bound;
-  });
+  const std::vector<BalanceResult> sorted = KitAgreement::closestToBound(balance);
   for (size_t i = 0; i < sorted.size() && i < 8; ++i) os << balanceLine(sorted[i]);
 
   os << "\n## Failed and unmatched points\n\n";

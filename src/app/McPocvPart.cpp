@@ -94,6 +94,19 @@ PocvVerdict pocvVerdict(const std::vector<PocvEdge>& edges, const std::vector<Le
   return v;
 }
 
+std::map<OcvKey, double> mismatchSigmaOverMu(const std::vector<SpreadRow>& spread, double vdd) {
+  std::map<OcvKey, double> ratios;
+  for (const auto& r : spread) {
+    if (std::fabs(r.vdd - vdd) > 1e-9 || r.what == "leakage_power") continue;
+    auto it = r.values.find("mismatch");
+    if (it == r.values.end() || it->second.size() < 2) continue;
+    double rel = SampleStats::sigma(it->second) / std::fabs(SampleStats::mean(it->second));
+    double& slot = ratios[{r.cell, r.pin, r.relatedPin, r.what}];
+    slot = std::max(slot, rel);   // two edges onto one table: the larger
+  }
+  return ratios;
+}
+
 int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   const std::string cornerName = "lab-nominal";
   std::string nominal = o.libDir + "/joulescale_" + cornerName + ".lib";
@@ -104,15 +117,7 @@ int runPocvPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
   double vdd = corner.vdds.at(0), temp = corner.temps.at(0);
 
   // sigma/mu under mismatch at the lab corner's VDD.
-  std::map<OcvKey, double> ratios;
-  for (const auto& r : report.spread) {
-    if (std::fabs(r.vdd - vdd) > 1e-9 || r.what == "leakage_power") continue;
-    auto it = r.values.find("mismatch");
-    if (it == r.values.end() || it->second.size() < 2) continue;
-    double rel = SampleStats::sigma(it->second) / std::fabs(SampleStats::mean(it->second));
-    double& slot = ratios[{r.cell, r.pin, r.relatedPin, r.what}];
-    slot = std::max(slot, rel);   // two edges onto one table: the larger
-  }
+  const std::map<OcvKey, double> ratios = mismatchSigmaOverMu(report.spread, vdd);
   // What leaves this library out (the command read the list once before any sample ran).
   const LeftOutList list = LeftOutList::read(o.leftOutPath);
   const std::vector<LeftOutItem> leftOut = list.pocv(corner);

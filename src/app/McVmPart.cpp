@@ -14,6 +14,7 @@
 #include "device/McVtcDeck.h"
 #include "util/ParallelJobs.h"
 #include "fit/SampleStats.h"
+#include "fit/TripModel.h"
 #include "sim/NgspiceRunner.h"
 #include "sim/RunCache.h"
 #include "util/Error.h"
@@ -192,7 +193,7 @@ int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report) {
         Interval ci = SampleStats::bootstrapSigma(vm);
         auto [sn, sp] = sigmaVt[temp];
         auto [mn, mp] = meanVt[temp];
-        std::string region = vdd < std::min(mn, mp) ? "subthreshold" : (vdd > mn + mp ? "superthreshold" : "near-threshold");
+        std::string region = TripModel::region(vdd, mn, mp);
         std::optional<double> eta, eq7b;
         if (dev) {
           try {

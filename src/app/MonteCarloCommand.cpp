@@ -73,6 +73,8 @@ std::vector<double> numberList(const std::string& s, CommandLine& cl, const std:
 
 }  // namespace
 
+int worstExitCode(int sofar, int part) { return std::max(sofar, part); }
+
 int runMonteCarloCommand(int argc, char** argv) {
   McOptions o;
   CommandLine cl(argc, argv);
@@ -120,9 +122,9 @@ int runMonteCarloCommand(int argc, char** argv) {
   makeDirs(o.outDir);
   McReport report;
   int rc = 0;
-  if (o.partVm) rc = std::max(rc, runVmPart(paths, o, report));
-  if (o.partSpread || o.partPocv) rc = std::max(rc, runSpreadPart(paths, o, report));
-  if (o.partPocv) rc = std::max(rc, runPocvPart(paths, o, report));
+  if (o.partVm) rc = worstExitCode(rc, runVmPart(paths, o, report));
+  if (o.partSpread || o.partPocv) rc = worstExitCode(rc, runSpreadPart(paths, o, report));
+  if (o.partPocv) rc = worstExitCode(rc, runPocvPart(paths, o, report));
   if (!o.reportPath.empty() && o.writeSample < 0) writeFileAtomic(o.reportPath, report.markdown(o));
   return rc;
 }

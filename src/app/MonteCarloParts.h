@@ -8,6 +8,7 @@
 
 #include "corner/LeftOut.h"
 #include "flow/Characteriser.h"
+#include "liberty/OcvSigmaWriter.h"
 
 namespace js {
 
@@ -71,6 +72,15 @@ constexpr double kPocvBound = 0.20;         // sigma of the chain's delay, OpenS
 // FlowError 3625 unless `edges` is one rise and one fall edge.
 PocvVerdict pocvVerdict(const std::vector<PocvEdge>& edges, const std::vector<LeftOutItem>& leftOut,
                         double bound = kPocvBound);
+
+// sigma/mu of each arc's table under mismatch at `vdd`, from the spread
+// part's rows with two or more samples (leakage not): the POCV tables' ratios.
+// Two edges onto one table (the rise and fall input of a non-unate arc): the larger.
+std::map<OcvKey, double> mismatchSigmaOverMu(const std::vector<SpreadRow>& spread, double vdd);
+
+// The command's exit code over the parts run: the worst (largest) part's, so
+// 0 only when every part returned 0 (a part that missed returns 3).
+int worstExitCode(int sofar, int part);
 
 int runVmPart(const FlowPaths& paths, const McOptions& o, McReport& report);
 int runSpreadPart(const FlowPaths& paths, const McOptions& o, McReport& report);

@@ -83,7 +83,7 @@ ModelRow models(const DeviceStudyResult& dev, const InvertingStage& st, double t
     m.beta = st.wp / st.wn;
     if (n0.vt && p0.vt) {
       double vn = *n0.vt, vp = *p0.vt;
-      m.region = vdd < std::min(vn, vp) ? "subthreshold" : (vdd > vn + vp ? "superthreshold" : "near-threshold");
+      m.region = TripModel::region(vdd, vn, vp);
     }
     if (n.s && p.s && n.eta && p.eta && n.ioff && p.ioff) {
       m.s = 0.5 * (*n.s + *p.s);

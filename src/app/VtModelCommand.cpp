@@ -76,9 +76,7 @@ std::vector<double> numberList(CommandLine& cl, const std::string& v) {
 // Channel currents of the widest device of `model` in the cell, per metre of width.
 std::vector<DeviceSample> sweepSamples(const DeviceStudyResult& r, const Subckt& sub, const std::string& model,
                                        const std::vector<double>& temps) {
-  const Transistor* widest = nullptr;
-  for (const auto& t : sub.transistors)
-    if (t.model == model && (!widest || t.w > widest->w)) widest = &t;
+  const Transistor* widest = sub.widest(model);
   if (!widest) throw FlowError(3543, sub.name, "no " + model + " in the cell to take the device law from");
   std::vector<DeviceSample> out;
   for (double temp : temps) {

@@ -226,6 +226,13 @@ Subckt parseImpl(const std::string& text, const std::string& cellName, const std
 
 bool Transistor::isPmos() const { return containsNoCase(model, "pfet"); }
 
+const Transistor* Subckt::widest(const std::string& model) const {
+  const Transistor* w = nullptr;
+  for (const auto& t : transistors)
+    if (t.model == model && (!w || t.w > w->w)) w = &t;
+  return w;
+}
+
 bool NetlistReader::parseNumber(const std::string& token, double& value) {
   const char* b = token.data();
   const char* e = b + token.size();

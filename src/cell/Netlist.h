@@ -21,6 +21,8 @@ struct Subckt {
   std::string text;                  // the .subckt ... .ends text, verbatim
   std::string sourcePath;            // file it came from
   int sourceLine = 0;                // line of the .subckt card
+  // The widest transistor of `model` (of equal widths, the first); nullptr when none.
+  const Transistor* widest(const std::string& model) const;
 };
 
 class NetlistReader {

@@ -74,6 +74,14 @@ double VtGrid::stepAt(double vdd) const {
   return step;
 }
 
+double VtGrid::nearestVdd(double want) const {
+  const std::vector<double> v = vdds();
+  double best = v.front();
+  for (double x : v)
+    if (std::fabs(x - want) < std::fabs(best - want)) best = x;
+  return best;
+}
+
 bool VtGrid::extrapolated() const {
   for (const auto& b : bands)
     if (b.extrapolated()) return true;

@@ -30,6 +30,8 @@ struct VtGrid {
   Corner point(const std::string& tag) const;
   // The grid step around vdd: the smaller distance to a neighbouring grid VDD.
   double stepAt(double vdd) const;
+  // The grid VDD nearest to `want` (of two equally near, the lower).
+  double nearestVdd(double want) const;
   bool extrapolated() const;
 };
 

@@ -1,5 +1,6 @@
 #include "device/JunctionDeck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <map>
@@ -115,6 +116,31 @@ std::vector<std::vector<JunctionCurrents>> JunctionDeck::read(const WrdataTable&
       out[k].push_back({temps[i], col("id_", k), col("is_", k), col("id_", k + devices), col("is_", k + devices)});
     }
   return out;
+}
+
+std::pair<double, double> JunctionDeck::largestVmShifts(const std::vector<VtcPoint>& kit,
+                                                        const std::vector<VtcPoint>& extracted) {
+  double maxColdLow = 0, maxWarm = 0;
+  for (size_t i = 0; i < kit.size() && i < extracted.size(); ++i) {
+    const VtcPoint& a = kit[i];
+    const VtcPoint& b = extracted[i];
+    if (!a.ok() || !b.ok()) continue;
+    const double d = (b.vm - a.vm) * 1e3;
+    if (a.temp < 0 && a.vdd <= 0.6) maxColdLow = std::max(maxColdLow, std::fabs(d));
+    if (a.temp > 0) maxWarm = std::max(maxWarm, std::fabs(d));
+  }
+  return {maxColdLow, maxWarm};
+}
+
+std::pair<double, double> JunctionDeck::drainRatioRange(const std::vector<std::vector<JunctionCurrents>>& currents,
+                                                        size_t t) {
+  double lo = 1e300, hi = 0;
+  for (const auto& dev : currents)
+    if (dev[t].drainPlain > 0) {
+      lo = std::min(lo, dev[t].drainExtracted / dev[t].drainPlain);
+      hi = std::max(hi, dev[t].drainExtracted / dev[t].drainPlain);
+    }
+  return {lo, hi};
 }
 
 }  // namespace js

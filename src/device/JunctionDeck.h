@@ -5,9 +5,11 @@
 // current both ways at every temperature.
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cell/Netlist.h"
+#include "device/VtcSweep.h"
 #include "sim/WrdataReader.h"
 
 namespace js {
@@ -41,6 +43,15 @@ public:
   static std::vector<std::vector<JunctionCurrents>> read(const WrdataTable& table, size_t devices,
                                                          const std::vector<double>& temps,
                                                          const std::string& nameForErrors);
+  // The junction report's largest |extracted - kit| V_M, mV, over the points
+  // (same order in both) where both are working inverters: first at -40 C
+  // and VDD <= 0.6 V, second above 0 C.
+  static std::pair<double, double> largestVmShifts(const std::vector<VtcPoint>& kit,
+                                                   const std::vector<VtcPoint>& extracted);
+  // Lowest and highest drain I_off extracted / kit netlist over the devices
+  // at temperature index t (a device without a kit current is skipped).
+  static std::pair<double, double> drainRatioRange(const std::vector<std::vector<JunctionCurrents>>& currents,
+                                                   size_t t);
 };
 
 }  // namespace js

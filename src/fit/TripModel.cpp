@@ -1,5 +1,6 @@
 #include "fit/TripModel.h"
 
+#include <algorithm>
 #include <cmath>
 
 namespace js {
@@ -28,5 +29,9 @@ double TripModel::vmEq9(double vdd, double vtn, double vtp, double kappa, double
 double TripModel::vmEq10(double vdd, double vtn, double vtp) { return 0.5 * ((vtn - vtp) + vdd); }
 
 double TripModel::chiEq11(double s, double alpha) { return 0.5 * s * std::log10(alpha); }
+
+const char* TripModel::region(double vdd, double vtn, double vtp) {
+  return vdd < std::min(vtn, vtp) ? "subthreshold" : (vdd > vtn + vtp ? "superthreshold" : "near-threshold");
+}
 
 }  // namespace js

@@ -22,6 +22,9 @@ public:
   static double vmEq10(double vdd, double vtn, double vtp);
   // Eq. 11: chi_super = (S / 2) log(alpha).
   static double chiEq11(double s, double alpha);
+  // Where a model is meant to hold: subthreshold below the lower of the two
+  // thresholds, superthreshold above their sum, near-threshold between.
+  static const char* region(double vdd, double vtn, double vtp);
 };
 
 }  // namespace js

@@ -90,11 +90,34 @@ GridChoiceResult GridChoice::choose(const CellTables& dense, const std::vector<s
                                 " F: measurement " + t.status[i][j] + "; no grid is chosen from a failed point");
   GridChoiceResult up = addPoints(dense, slewCandidates, loadCandidates, forcedSlews, forcedLoads, o);
   GridChoiceResult down = dropPoints(dense, slewCandidates, loadCandidates, forcedSlews, forcedLoads, o);
-  // Both searches are greedy; the better of the two: within the target with
-  // fewer table points, else the lower worst error.
-  if (up.metTarget != down.metTarget) return up.metTarget ? up : down;
-  if (up.metTarget) return pointsOf(up) <= pointsOf(down) ? up : down;
-  return worstOf(up) <= worstOf(down) ? up : down;
+  // Both searches are greedy; the better of the two.
+  return better(up, down);
+}
+
+std::pair<double, double> GridChoice::kitSlewSpan(const std::vector<CharGrid>& kitGrids) {
+  double lo = 0, hi = 0;
+  for (const auto& g : kitGrids) {
+    lo = lo == 0 ? g.slews.front() : std::min(lo, g.slews.front());
+    hi = std::max(hi, g.slews.back());
+  }
+  return {lo, hi};
+}
+
+std::pair<double, double> GridChoice::transitionSpan(const std::vector<std::vector<Measurement>>& probeRows) {
+  double tmin = 0, tmax = 0;
+  for (const auto& cellRows : probeRows)
+    for (const auto& r : cellRows)
+      if (r.table == "rise_transition" || r.table == "fall_transition") {
+        tmin = tmin == 0 ? r.value : std::min(tmin, r.value);
+        tmax = std::max(tmax, r.value);
+      }
+  return {tmin, tmax};
+}
+
+const GridChoiceResult& GridChoice::better(const GridChoiceResult& a, const GridChoiceResult& b) {
+  if (a.metTarget != b.metTarget) return a.metTarget ? a : b;
+  if (a.metTarget) return pointsOf(a) <= pointsOf(b) ? a : b;
+  return worstOf(a) <= worstOf(b) ? a : b;
 }
 
 GridChoiceResult GridChoice::dropPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
@@ -106,9 +129,7 @@ GridChoiceResult GridChoice::dropPoints(const CellTables& dense, const std::vect
   // error least; forced while an axis holds more than maxPoints, then only
   // while the worst stays within the target.  (Adding points one at a time
   // stalls on a minimax: one point rarely lowers the worst.)
-  auto worst = [](const GridChoiceResult& r) {
-    return std::max(std::fabs(r.worstDelayError), std::fabs(r.worstTransitionError));
-  };
+  auto worst = worstOf;
   auto merged = [](std::vector<size_t> a, const std::vector<size_t>& b) {
     a.insert(a.end(), b.begin(), b.end());
     std::sort(a.begin(), a.end());

@@ -8,8 +8,10 @@
 // error is within the target or the axes are full.
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
+#include "corner/CharGrid.h"
 #include "table/CellTables.h"
 
 namespace js {
@@ -43,8 +45,19 @@ public:
   static GridChoiceResult choose(const CellTables& dense, const std::vector<size_t>& slewCandidates,
                                  const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
                                  const std::vector<size_t>& forcedLoads, const Options& options);
-
-private:
+  // The slew span a corner far from the kit builds its axes over
+  // (choose-grid): from the span cells' kit grids, the smallest first slew ..
+  // the largest last slew; from a probe's rows, the fastest .. the slowest
+  // rise or fall output transition (0 .. 0 when there is none).
+  static std::pair<double, double> kitSlewSpan(const std::vector<CharGrid>& kitGrids);
+  static std::pair<double, double> transitionSpan(const std::vector<std::vector<Measurement>>& probeRows);
+  // Of two results, the one choose() keeps: within the target with fewer
+  // table points, else the lower worst held-back error (ties: the first).
+  static const GridChoiceResult& better(const GridChoiceResult& a, const GridChoiceResult& b);
+  // The two greedy searches choose() compares.  addPoints: from the forced
+  // points, the candidate that lowers the summed excess most, one at a time.
+  // dropPoints: from every candidate, the point whose absence raises the
+  // worst held-back error least, one at a time.
   static GridChoiceResult addPoints(const CellTables& dense, const std::vector<size_t>& slewCandidates,
                                     const std::vector<size_t>& loadCandidates, const std::vector<size_t>& forcedSlews,
                                     const std::vector<size_t>& forcedLoads, const Options& options);

@@ -190,15 +190,20 @@ void DirectAgreement::checkGridCorners(CellAgreement& out, const std::string& li
       ++c.gridUncompared;   // then the interpolation explanation does not hold
       continue;
     }
-    c.gridWithin = c.gridWithin && b.within(e->delay, direct[k].delay) && b.within(e->slew, direct[k].transition);
-    if (b.relativeGoverns(direct[k].delay)) {
-      double d = (e->delay - direct[k].delay) / direct[k].delay;
-      if (std::fabs(d) > std::fabs(c.gridDelayError)) c.gridDelayError = d;
-    }
-    if (b.relativeGoverns(direct[k].transition)) {
-      double t = (e->slew - direct[k].transition) / direct[k].transition;
-      if (std::fabs(t) > std::fabs(c.gridTransitionError)) c.gridTransitionError = t;
-    }
+    c.addGridCorner(e->delay, direct[k].delay, e->slew, direct[k].transition, b);
+  }
+}
+
+void DirectComparison::addGridCorner(double staDelay, double directDelay, double staTransition,
+                                     double directTransition, const ErrorBound& b) {
+  gridWithin = gridWithin && b.within(staDelay, directDelay) && b.within(staTransition, directTransition);
+  if (b.relativeGoverns(directDelay)) {
+    double d = (staDelay - directDelay) / directDelay;
+    if (std::fabs(d) > std::fabs(gridDelayError)) gridDelayError = d;
+  }
+  if (b.relativeGoverns(directTransition)) {
+    double t = (staTransition - directTransition) / directTransition;
+    if (std::fabs(t) > std::fabs(gridTransitionError)) gridTransitionError = t;
   }
 }
 

@@ -46,6 +46,9 @@ struct DirectComparison {
   double gridDelayError = 0, gridTransitionError = 0;
   bool gridWithin = true;
   int gridUncompared = 0;           // corners where a side failed or the edges differ
+  // Folds one grid corner's OpenSTA and direct values into the above.
+  void addGridCorner(double staDelay, double directDelay, double staTransition, double directTransition,
+                     const ErrorBound& bound);
   // ok | edge_mismatch (output edges differ: a wrong timing_sense) |
   // direct_failed (the direct run's own status in direct.status) | sta_no_arc |
   // outside_axes (OpenSTA read a table off its axes: axesNote says where)

@@ -321,6 +321,45 @@ bool KitAgreement::allPass(const std::vector<BalanceResult>& results) {
   return true;
 }
 
+const BalanceResult* KitAgreement::largestImbalance(const std::vector<BalanceResult>& results, const std::string& kind) {
+  const BalanceResult* w = nullptr;
+  for (const auto& b : results)
+    if (b.kind == kind && (!w || std::fabs(b.imbalance) > std::fabs(w->imbalance))) w = &b;
+  return w;
+}
+
+std::map<std::string, std::pair<double, double>> KitAgreement::largestImbalanceByKitPoint(
+    const std::vector<BalanceResult>& results) {
+  std::map<std::string, std::pair<double, double>> nowMax;
+  for (const auto& b : results) {
+    auto& m = nowMax[b.kitCorner];
+    (b.kind == "delay" ? m.first : m.second) =
+        std::max(b.kind == "delay" ? m.first : m.second, std::fabs(b.imbalance));
+  }
+  return nowMax;
+}
+
+std::vector<BalanceResult> KitAgreement::closestToBound(std::vector<BalanceResult> results) {
+  std::sort(results.begin(), results.end(), [](const BalanceResult& x, const BalanceResult& y) {
+    return std::fabs(x.imbalance) / x.bound > std::fabs(y.imbalance) / y.bound;
+  });
+  return results;
+}
+
+const KitErrorStats* KitAgreement::largestMedianOverCorners(const std::vector<KitErrorStats>& stats) {
+  const KitErrorStats* worst = nullptr;
+  for (const auto& s : stats)
+    if (s.corner == "all" && (!worst || s.medianAbs > worst->medianAbs)) worst = &s;
+  return worst;
+}
+
+const KitErrorStats* KitAgreement::largestMaxOverCorners(const std::vector<KitErrorStats>& stats) {
+  const KitErrorStats* worst = nullptr;
+  for (const auto& s : stats)
+    if (s.corner == "all" && (!worst || s.maxAbs > worst->maxAbs)) worst = &s;
+  return worst;
+}
+
 std::string KitAgreement::errorsCsv(const std::vector<KitErrorPoint>& points) {
   std::ostringstream os;
   os << "corner,kit_corner,cell,pin,related_pin,timing_type,table,input_net_transition,"

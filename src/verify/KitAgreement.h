@@ -4,6 +4,7 @@
 // error report.  Error = (ours - kit) / kit, per point.
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <map>
@@ -139,6 +140,18 @@ public:
   static std::vector<BalanceResult> checkRiseFallBalance(const std::vector<Measurement>& rows,
                                                          const KitLibrary& kit);
   static bool allPass(const std::vector<BalanceResult>& results);
+  // kit-compare's report figures.  The result of largest |imbalance| of one
+  // kind (nullptr when none); the largest |imbalance| per kit PVT point
+  // (first: delay, second: transition); every result by |imbalance| / bound,
+  // largest first.
+  static const BalanceResult* largestImbalance(const std::vector<BalanceResult>& results, const std::string& kind);
+  static std::map<std::string, std::pair<double, double>> largestImbalanceByKitPoint(
+      const std::vector<BalanceResult>& results);
+  static std::vector<BalanceResult> closestToBound(std::vector<BalanceResult> results);
+  // Of the rows over all corners (corner "all"): the one of largest median
+  // |error|, and the one of largest single |error| (nullptr when none).
+  static const KitErrorStats* largestMedianOverCorners(const std::vector<KitErrorStats>& stats);
+  static const KitErrorStats* largestMaxOverCorners(const std::vector<KitErrorStats>& stats);
 
   static double median(std::vector<double> v);   // NaN when empty
   // Median |error| over the cell_rise and cell_fall points; NaN when none.

@@ -21,6 +21,12 @@ double VtHeldOut::judgedAgainst(double directDelay, double slew) {
   return std::max(d, std::min(kRampShare * slew, kWiderBoundCap * d));
 }
 
+double VtHeldOut::lowestScannedVdd(const SlewReference& ref, const std::vector<double>& temps) {
+  double vddMin = 0;
+  for (double t : temps) vddMin = std::max(vddMin, ref.lowestSwitching(t));
+  return vddMin;
+}
+
 VtHeldOut::VtHeldOut(FlowPaths paths, unsigned jobs) : paths_(std::move(paths)), jobs_(jobs < 1 ? 1 : jobs) {}
 
 Corner VtHeldOut::pointCorner(const VtCellModel& m, double vdd, double temp) {
@@ -149,8 +155,7 @@ std::vector<VtInversionRow> VtHeldOut::inversion(const VtCellModel& m, const Cel
   const double midSlew = m.kitSlews[m.kitSlews.size() / 2], load = m.kitLoads[m.kitLoads.size() / 2];
   const std::vector<std::pair<double, double>> pairs = {{-40, 25}, {25, 125}, {-40, 125}};
   const std::vector<double> temps = {-40, 25, 125};
-  double vddMin = 0;
-  for (double t : temps) vddMin = std::max(vddMin, m.slewRef.lowestSwitching(t));
+  const double vddMin = lowestScannedVdd(m.slewRef, temps);
   const double vddMax = m.fitVdds.back();
 
   // Which output edge each input edge makes: one direct run at the reference point.

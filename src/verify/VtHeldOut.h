@@ -78,6 +78,9 @@ public:
   std::vector<VtInversionRow> inversion(const VtCellModel& m, const CellModel& cell, VtDesign design,
                                         double step) const;
   static const std::vector<double>& directScan();
+  // Where the inversion scans start: the highest of the temperatures' lowest
+  // switching VDDs, so every temperature compared switches from there up.
+  static double lowestScannedVdd(const SlewReference& ref, const std::vector<double>& temps);
   // The fixed point s = transition(VDD, T, s, load) of an edge on the model.
   static double selfConsistentSlew(const VtCellModel& m, const VtEdgeModel& edge, double vdd, double temp, double load,
                                    VtDesign design);

@@ -2,15 +2,19 @@
 // or OpenSTA: OpenSTA's chain sigma within 20 % of the transistor-level one on
 // both edges, or the library is not published; a library left out in
 // reports/unmet.md is never published and its figures are Left out lines; a
-// failed sample or a missing edge is never a pass.
+// failed sample or a missing edge is never a pass.  Also the sigma/mu the
+// POCV tables carry and the monte-carlo exit code over its parts (issue 50).
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <string>
+#include <vector>
 
 #include "TestSupport.h"
 #include "app/Command.h"
 #include "app/MonteCarloParts.h"
 #include "corner/LeftOut.h"
+#include "fit/SampleStats.h"
 #include "util/Error.h"
 #include "util/ReportFigure.h"
 
@@ -145,4 +149,47 @@ TEST(PocvVerdict, UnreadableLeftOutListStopsTheCommand) {
   } catch (const FlowError& e) {
     EXPECT_EQ(e.code(), 3600) << e.line();
   }
+}
+
+// Issue 50: a POCV table that two input edges land on (the rise and fall
+// input of one non-unate arc) takes the larger sigma/mu, whichever edge's
+// row comes first; a row at another VDD, a leakage row and a row of one
+// sample are not ratios.
+TEST(PocvRatios, TwoEdgesOntoOneTableTakeTheLargerInBothOrders) {
+  auto row = [](const std::string& what, double vdd, std::vector<double> mismatch) {
+    SpreadRow r;
+    r.cell = "sky130_fd_sc_hd__xor2_1";
+    r.pin = "X";
+    r.relatedPin = "A";
+    r.what = what;
+    r.vdd = vdd;
+    r.values["mismatch"] = std::move(mismatch);
+    r.values["global"] = {50, 150};   // another mode: never read
+    return r;
+  };
+  const SpreadRow narrow = row("cell_rise", 1.8, {99, 101}), wide = row("cell_rise", 1.8, {82, 118});
+  const double narrowRatio = SampleStats::sigma({99, 101}) / 100, wideRatio = SampleStats::sigma({82, 118}) / 100;
+  ASSERT_LT(narrowRatio, 0.02);
+  ASSERT_GT(wideRatio, 0.2);
+  const OcvKey key{"sky130_fd_sc_hd__xor2_1", "X", "A", "cell_rise"};
+  for (bool wideFirst : {false, true}) {
+    std::vector<SpreadRow> spread = wideFirst ? std::vector<SpreadRow>{wide, narrow} : std::vector<SpreadRow>{narrow, wide};
+    spread.push_back(row("cell_fall", 0.6, {10, 90}));        // another VDD
+    spread.push_back(row("leakage_power", 1.8, {10, 90}));    // leakage: no POCV table
+    spread.push_back(row("rise_transition", 1.8, {100}));     // one sample: no sigma
+    auto ratios = mismatchSigmaOverMu(spread, 1.8);
+    ASSERT_EQ(ratios.size(), 1u) << wideFirst;
+    EXPECT_DOUBLE_EQ(ratios.at(key), wideRatio) << wideFirst;
+  }
+}
+
+// Issue 50: the command's exit code is the worst of its parts', whichever
+// part missed: 3 from any part is 3, 0 only when every part returned 0.
+TEST(MonteCarloExit, WorstPartCodeInBothOrders) {
+  for (bool missFirst : {false, true}) {
+    int rc = 0;
+    for (int part : missFirst ? std::vector<int>{3, 0, 0} : std::vector<int>{0, 0, 3}) rc = worstExitCode(rc, part);
+    EXPECT_EQ(rc, 3) << missFirst;
+  }
+  EXPECT_EQ(worstExitCode(worstExitCode(0, 0), 0), 0);
 }

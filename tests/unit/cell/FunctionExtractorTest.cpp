@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cctype>
 #include <functional>
 #include <string>
 #include <vector>
@@ -240,6 +241,70 @@ TEST(FunctionExtractorTest, MismatchedTablesThrow) {
   EXPECT_THROW(FunctionExtractor::classify(c, t), FlowError);
   SettledOutputs m = combinational(c.inputs, "Z", [](Vec) { return 0; });
   EXPECT_THROW(FunctionExtractor::classify(c, m), FlowError);
+}
+
+
+// Whether a Liberty function string of "(A&!B) | (C)" terms is 1 at input vector v.
+bool evaluates(const std::string& f, const std::vector<std::string>& inputs, Vec v) {
+  size_t at = 0;
+  while ((at = f.find('(', at)) != std::string::npos) {
+    const size_t end = f.find(')', at);
+    bool term = true;
+    size_t k = at + 1;
+    while (k < end) {
+      size_t amp = std::min(f.find('&', k), end);
+      std::string lit = f.substr(k, amp - k);
+      const bool negated = lit[0] == '!';
+      if (negated) lit = lit.substr(1);
+      const size_t i = size_t(std::find(inputs.begin(), inputs.end(), lit) - inputs.begin());
+      term = term && i < inputs.size() && b(v, i) != negated;
+      k = amp + 1;
+    }
+    if (term) return true;
+    at = end;
+  }
+  return false;
+}
+
+size_t literals(const std::string& f) {
+  size_t n = 0;
+  for (size_t i = 0; i < f.size(); ++i) n += std::isupper(static_cast<unsigned char>(f[i])) != 0;
+  return n;
+}
+
+// Issue 50: after the essential primes, the cover of fewest terms with the
+// fewest literals.  On-set {0, 2..9} of A..D: minterm 0 is left, and both
+// !A&!D (2 literals) and !A&!B&!C (3) cover it alone; the 2-literal one is
+// written, with the inputs in either order.
+TEST(FunctionExtractorTest, FewestLiteralsAmongCoversOfFewestTerms) {
+  std::vector<int> t(16);
+  for (Vec v = 0; v < 16; ++v) t[v] = v == 0 || (v >= 2 && v <= 9);
+  const std::vector<std::string> abcd = {"A", "B", "C", "D"}, dcba = {"D", "C", "B", "A"};
+  std::vector<int> mirrored(16);
+  for (Vec v = 0; v < 16; ++v) mirrored[(b(v, 0) << 3) | (b(v, 1) << 2) | (b(v, 2) << 1) | b(v, 3)] = t[v];
+  const std::string f = FunctionExtractor::functionString(abcd, t);
+  const std::string g = FunctionExtractor::functionString(dcba, mirrored);
+  EXPECT_EQ(f, "(!A&!D) | (B&!D) | (C&!D) | (!B&!C&D)");
+  EXPECT_EQ(g, "(!D&C) | (!D&B) | (D&!C&!B) | (!D&!A)");
+  EXPECT_EQ(literals(f), 9u);
+  EXPECT_EQ(literals(g), 9u);
+  for (Vec v = 0; v < 16; ++v) {
+    EXPECT_EQ(evaluates(f, abcd, v), bool(t[v])) << f << " at " << v;
+    EXPECT_EQ(evaluates(g, dcba, (b(v, 3) | (b(v, 2) << 1) | (b(v, 1) << 2) | (b(v, 0) << 3))), bool(t[v])) << g;
+  }
+}
+
+// Issue 50: more than 20 primes left after the essential ones: the greedy
+// cover takes, each step, the prime that covers the most minterms still
+// uncovered (the first of equals).  "Not all six inputs equal" has 30
+// two-literal primes and no essential one; A against each other input covers it.
+TEST(FunctionExtractorTest, GreedyCoverTakesThePrimeCoveringTheMost) {
+  const std::vector<std::string> in = {"A", "B", "C", "D", "E", "F"};
+  std::vector<int> t(64);
+  for (Vec v = 0; v < 64; ++v) t[v] = v != 0 && v != 63;
+  const std::string f = FunctionExtractor::functionString(in, t);
+  EXPECT_EQ(f, "(A&!B) | (!A&B) | (A&!C) | (!A&C) | (A&!D) | (!A&D) | (A&!E) | (!A&E) | (A&!F) | (!A&F)");
+  for (Vec v = 0; v < 64; ++v) EXPECT_EQ(evaluates(f, in, v), bool(t[v])) << v;
 }
 
 }  // namespace

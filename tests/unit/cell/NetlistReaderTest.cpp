@@ -157,6 +157,25 @@ TEST(NetlistReaderTest, ExplicitAndDeclaredScale) {
   EXPECT_NEAR(declared.transistors[0].w, 0.42e-6, 1e-15);
 }
 
+// Issue 50: the widest transistor of a model (the V/T model takes its device
+// law from it), whichever card comes first: 0.65 um over 0.42 um for the
+// nfet; a wider pfet is another model.
+TEST(NetlistReaderTest, WidestTransistorOfAModelInBothOrders) {
+  const std::string narrow = "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15u\n",
+                    wide = "X1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u\n",
+                    pfet = "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u\n";
+  for (bool wideFirst : {false, true}) {
+    Subckt s = NetlistReader::parseSubckt(".subckt s A B Y\n" + pfet + (wideFirst ? wide + narrow : narrow + wide) + ".ends\n",
+                                          "s", "mem", 1.0);
+    const Transistor* n = s.widest("sky130_fd_pr__nfet_01v8");
+    ASSERT_NE(n, nullptr);
+    EXPECT_EQ(n->name, "X1") << wideFirst;
+    EXPECT_NEAR(n->w, 0.65e-6, 1e-15) << wideFirst;
+    EXPECT_EQ(s.widest("sky130_fd_pr__pfet_01v8_hvt")->name, "X2");
+    EXPECT_EQ(s.widest("sky130_fd_pr__pfet_01v8"), nullptr);
+  }
+}
+
 TEST(NetlistReaderTest, NumberSuffixes) {
   double v = 0;
   ASSERT_TRUE(NetlistReader::parseNumber("420000u", v));

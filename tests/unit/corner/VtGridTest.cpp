@@ -79,3 +79,25 @@ TEST(VtGrid, LabGridHoldsTheIssueVoltages) {
   EXPECT_EQ(g.temps(), (std::vector<double>{-40, 0, 25, 85, 125}));
   for (double v = 1.0; v < 1.6; v += 0.05) EXPECT_NEAR(g.stepAt(v + 0.01), 0.05, 1e-9);
 }
+
+// Issue 50: the datasheet's few VDDs (delay against temperature) are the grid
+// VDDs nearest to 0.6, 1.2 and 1.8 V, whether the nearer neighbour lies below
+// (0.55 V, 0.05 away, against 0.70 V) or above (0.65 V against 0.50 V).
+TEST(VtGrid, NearestVddBelowOrAbove) {
+  auto grid = [](const std::string& low, const std::string& high) {
+    return VtGridReader::parse("name = n\nprocess = tt\ntemperature = 25\nkit_corner = tt_025C_1v80\n[band lo]\nvdd = " +
+                                   low + "\n[band hi]\nvdd = " + high + "\n",
+                               "n.grid");
+  };
+  VtGrid below = grid("0.55 0.70", "1.15 1.30 1.75");
+  EXPECT_DOUBLE_EQ(below.nearestVdd(0.6), 0.55);
+  EXPECT_DOUBLE_EQ(below.nearestVdd(1.2), 1.15);
+  EXPECT_DOUBLE_EQ(below.nearestVdd(1.8), 1.75);
+  VtGrid above = grid("0.50 0.65", "1.10 1.25 1.80");
+  EXPECT_DOUBLE_EQ(above.nearestVdd(0.6), 0.65);
+  EXPECT_DOUBLE_EQ(above.nearestVdd(1.2), 1.25);
+  EXPECT_DOUBLE_EQ(above.nearestVdd(1.8), 1.80);
+  // Outside the grid: its end.
+  EXPECT_DOUBLE_EQ(above.nearestVdd(0.2), 0.50);
+  EXPECT_DOUBLE_EQ(above.nearestVdd(2.0), 1.80);
+}

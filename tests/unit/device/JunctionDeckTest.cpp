@@ -6,9 +6,13 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "TestSupport.h"
 #include "device/JunctionDeck.h"
+#include "device/VtcSweep.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
@@ -105,4 +109,54 @@ TEST(JunctionCommand, ClkinvkapwrColdLowVdd) {
   std::string x0 = rowOf(dev, "X0,sky130_fd_pr__nfet_01v8,0.42,0.15,0.0588,0.7,0.1113,1.37,-40,");
   ASSERT_FALSE(x0.empty()) << dev;
   EXPECT_LT(field(x0, 12), 0.1 * field(x0, 10)) << x0;   // drain current: extracted < kit netlist / 10
+}
+
+// Issue 50: the junction report's largest |extracted - kit| V_M per group,
+// whichever point comes first: at -40 C and VDD <= 0.6 V 18 mV over 1 mV
+// (a cold point at 0.8 V and a point that is no inverter are not in it),
+// above 0 C 3 mV over 0.5 mV.
+TEST(JunctionDeck, LargestVmShiftsInBothOrders) {
+  auto pt = [](double temp, double vdd, double vm, const std::string& status = "ok") {
+    VtcPoint p;
+    p.temp = temp;
+    p.vdd = vdd;
+    p.vm = vm;
+    p.status = status;
+    return p;
+  };
+  for (bool largeFirst : {false, true}) {
+    // (kit, extracted) pairs; V_M in V.
+    std::vector<std::pair<VtcPoint, VtcPoint>> pairs = {
+        {pt(-40, 0.4, 0.200), pt(-40, 0.4, 0.201)},              // +1 mV
+        {pt(-40, 0.5, 0.250), pt(-40, 0.5, 0.232)},              // -18 mV
+        {pt(-40, 0.8, 0.400), pt(-40, 0.8, 0.430)},              // 30 mV, above 0.6 V
+        {pt(-40, 0.3, 0.150), pt(-40, 0.3, 0.0, "no_crossing")}, // not an inverter
+        {pt(25, 0.6, 0.300), pt(25, 0.6, 0.2995)},               // -0.5 mV
+        {pt(25, 1.8, 0.900), pt(25, 1.8, 0.903)}};               // +3 mV
+    if (largeFirst) std::swap(pairs[0], pairs[1]), std::swap(pairs[4], pairs[5]);
+    std::vector<VtcPoint> kit, extracted;
+    for (const auto& [k, e] : pairs) kit.push_back(k), extracted.push_back(e);
+    const auto [coldLow, warm] = JunctionDeck::largestVmShifts(kit, extracted);
+    EXPECT_NEAR(coldLow, 18.0, 1e-9) << largeFirst;
+    EXPECT_NEAR(warm, 3.0, 1e-9) << largeFirst;
+  }
+}
+
+// Issue 50: the drain I_off ratio range over the devices, in either order:
+// lowest 1.01, highest 18; a device without a kit current is not in it.
+TEST(JunctionDeck, DrainRatioRangeInBothOrders) {
+  auto at = [](double plain, double extracted) {
+    JunctionCurrents c;
+    c.temp = -40;
+    c.drainPlain = plain;
+    c.drainExtracted = extracted;
+    return std::vector<JunctionCurrents>{c};
+  };
+  for (bool largeFirst : {false, true}) {
+    std::vector<std::vector<JunctionCurrents>> currents = {at(1e-12, 1.01e-12), at(2e-12, 36e-12), at(0, 5e-12)};
+    if (largeFirst) std::swap(currents[0], currents[1]);
+    const auto [lo, hi] = JunctionDeck::drainRatioRange(currents, 0);
+    EXPECT_NEAR(lo, 1.01, 1e-12) << largeFirst;
+    EXPECT_NEAR(hi, 18.0, 1e-12) << largeFirst;
+  }
 }

@@ -49,3 +49,16 @@ TEST(TripModel, Eq9AndEq10) {
   EXPECT_GT(vm, TripModel::vmEq10(1.8, 0.5, 0.6));
   EXPECT_NEAR(0.25 * 8.0 * std::pow(1.8 - vm - 0.6, 1.3), std::pow(vm - 0.5, 1.3), 1e-12);
 }
+
+// Issue 50: the region is subthreshold below the lower threshold, whichever
+// device has it (0.45 V and 0.60 V in both orders): 0.40 V below both, 0.50 V
+// above the lower one only, 1.10 V above their sum.
+TEST(TripModel, RegionStandsOnTheLowerThresholdInBothOrders) {
+  for (bool nmosLower : {false, true}) {
+    const double vtn = nmosLower ? 0.45 : 0.60, vtp = nmosLower ? 0.60 : 0.45;
+    EXPECT_STREQ(TripModel::region(0.40, vtn, vtp), "subthreshold") << nmosLower;
+    EXPECT_STREQ(TripModel::region(0.50, vtn, vtp), "near-threshold") << nmosLower;
+    EXPECT_STREQ(TripModel::region(1.00, vtn, vtp), "near-threshold") << nmosLower;
+    EXPECT_STREQ(TripModel::region(1.10, vtn, vtp), "superthreshold") << nmosLower;
+  }
+}

@@ -9,6 +9,7 @@
 #include "fit/CubicSpline.h"
 #include "fit/StageFit.h"
 #include "fit/StageModel.h"
+#include "fit/VtModelFit.h"
 #include "util/Error.h"
 
 namespace js {
@@ -133,6 +134,51 @@ TEST(StageFit, DeviceLawRecoveredFromItsOwnCurrents) {
   EXPECT_LT(s.rms, 1e-6);
   std::vector<double> got = start.get(), want = known.get();
   for (int k = 0; k < DeviceLaw::kParameters; ++k) expectWithin(got[size_t(k)], want[size_t(k)], 0.01, DeviceLaw::name(k));
+}
+
+// Issue 50: a fit's reported worst residual is the largest |residual| over
+// the samples, whichever sample holds it: two samples off the law by 1 % and
+// 18 % (in ln I), in both orders; the worst sits at the 18 % sample and is
+// above the rms.
+TEST(StageFit, WorstResidualIsTheLargestInBothOrders) {
+  const DeviceLaw known = knownNmos();
+  std::vector<DeviceSample> clean;
+  for (double t : {-40.0, 25.0, 125.0})
+    for (double vds : {0.1, 0.8, 1.8})
+      for (double vgs = 0; vgs <= 1.8 + 1e-9; vgs += 0.1) clean.push_back({vgs, vds, t, known.current(vgs, vds, t)});
+  const size_t first = 20, second = 90;
+  for (bool largeFirst : {false, true}) {
+    std::vector<DeviceSample> samples = clean;
+    samples[first].current *= std::exp(largeFirst ? -0.18 : -0.01);
+    samples[second].current *= std::exp(largeFirst ? -0.01 : -0.18);
+    DeviceLaw law = known;
+    FitSummary s = DeviceLawFit::fit(law, samples);
+    double largest = 0;
+    size_t at = 0;
+    for (size_t i = 0; i < samples.size(); ++i) {
+      const double r = std::fabs(std::log(law.current(samples[i].vgs, samples[i].vds, samples[i].temp) / samples[i].current));
+      if (r > largest) largest = r, at = i;
+    }
+    EXPECT_DOUBLE_EQ(s.worst, largest) << largeFirst;
+    EXPECT_EQ(at, largeFirst ? first : second) << largeFirst;
+    EXPECT_GT(s.worst, 0.1) << largeFirst;
+    EXPECT_GT(s.worst, s.rms) << largeFirst;
+  }
+}
+
+// Issue 50: a device law's starting beta comes from the strongest on-current
+// at 1.8 V / 1.8 V and 25 C, whichever sample holds it (2 mA over 1 mA, both
+// orders; a larger current at 125 C is not at 25 C).
+TEST(StageFit, StartBetaFromTheStrongestOnCurrentInBothOrders) {
+  const DeviceLaw unit = VtModelFit::startLaw(false, {});
+  ASSERT_DOUBLE_EQ(unit.lnBeta, 0.0);
+  for (bool strongFirst : {false, true}) {
+    const DeviceSample weak{1.8, 1.8, 25, 1e-3}, strong{1.8, 1.8, 25, 2e-3}, hot{1.8, 1.8, 125, 5e-3};
+    DeviceLaw d = VtModelFit::startLaw(false, strongFirst ? std::vector<DeviceSample>{strong, weak, hot}
+                                                          : std::vector<DeviceSample>{hot, weak, strong});
+    EXPECT_NEAR(d.lnBeta, std::log(2e-3 / unit.current(1.8, 1.8, 25.0)), 1e-12) << strongFirst;
+    EXPECT_NEAR(d.current(1.8, 1.8, 25.0), 2e-3, 2e-3 * 1e-12) << strongFirst;
+  }
 }
 
 TEST(StageFit, ChainRecoveredFromItsOwnTables) {

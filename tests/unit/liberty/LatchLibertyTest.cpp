@@ -339,5 +339,32 @@ TEST(LatchLiberty, LabNominalWithOpenSta) {
   EXPECT_NEAR(std::stod(m[5]), ours.at("min_pulse_width rise_constraint 17"), tol) << out;
 }
 
+// Issue 50: the min_pulse_width written is the larger of the measured width
+// and one full ramp of the enable, whichever of the two that is: at a 0.1 ns
+// enable slew (ramp 0.167 ns) the measured 0.5 ns, at 1.5 ns (ramp 2.5 ns)
+// the ramp over a measured 0.8 ns; a point that did not settle has no value.
+TEST(LatchTables, MinPulseWidthIsAtLeastOneFullRamp) {
+  Corner corner;
+  corner.name = "c";
+  corner.process = "tt";
+  corner.vdds = {1.8};
+  corner.temps = {25};
+  ConstraintGrid grid{{0.1e-9, 1.5e-9, 0.5e-9}, {0.1e-9}};
+  const Thresholds th;
+  ConstraintDeckText deck;   // no setup or hold table: the pulse width alone
+  WrdataTable results = WrdataTable::parse("i x\n0 0\n1 0\n2 0\n", "results");
+  WrdataTable widths = WrdataTable::parse(
+      "i status__min_pulse_width min_pulse_width\n0 0 0.5e-9\n1 0 0.8e-9\n2 1 0.9e-9\n", "widths");
+  std::vector<ConstraintRow> rows = ConstraintProcedure::read(handLatch(), corner, grid, th, deck, results, widths);
+  ASSERT_EQ(rows.size(), 3u);
+  EXPECT_EQ(rows[0].timingType, "min_pulse_width");
+  EXPECT_NEAR(th.fullRamp(0.1e-9), 0.1667e-9, 1e-13);
+  EXPECT_DOUBLE_EQ(rows[0].value, 0.5e-9);               // measured above the ramp
+  EXPECT_DOUBLE_EQ(rows[1].value, th.fullRamp(1.5e-9));  // the ramp above the measured
+  EXPECT_NEAR(rows[1].value, 2.5e-9, 1e-21);
+  EXPECT_EQ(rows[2].status, "no_settle");
+  EXPECT_DOUBLE_EQ(rows[2].value, 0.0);
+}
+
 }  // namespace
 }  // namespace js

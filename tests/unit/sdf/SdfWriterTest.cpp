@@ -116,6 +116,20 @@ TEST(SdfCheck, ComparisonFindsTheWorstValue) {
   EXPECT_EQ(c.over.size(), 1u);
 }
 
+// Issue 50: the largest |value| of the INTERCONNECT entries, whichever entry
+// and end of the triple hold it (0.018 ns against 0.002 ns, both orders).
+TEST(SdfReaderInterconnect, LargestValueInBothOrders) {
+  for (bool largeFirst : {false, true}) {
+    const std::string small = "(INTERCONNECT u1/Y u2/A (0.001::0.002) (0.001::0.002))",
+                      large = "(INTERCONNECT u1/Y u3/A (-0.018::0.004) (0.003::0.005))";
+    SdfFile f = SdfReader::parse("(DELAYFILE (CELL (CELLTYPE \"top\") (INSTANCE) (DELAY (ABSOLUTE " +
+                                     (largeFirst ? large + " " + small : small + " " + large) + "))))",
+                                 "wires.sdf");
+    EXPECT_EQ(f.interconnects, 2u);
+    EXPECT_DOUBLE_EQ(f.maxInterconnect, 0.018) << largeFirst;
+  }
+}
+
 TEST(SdfCheck, GatedClockAgainstOpenStaAndIcarus) {
   for (const char* tool : {"yosys", "sta", "iverilog", "vvp"}) ASSERT_TRUE(onPath(tool)) << tool << " is not on PATH";
   const std::string lib = test::labLibrary("js_sdf_lab", "lab-nominal");

@@ -3,6 +3,9 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <string>
+#include <tuple>
+#include <vector>
 
 #include "table/GridChoice.h"
 
@@ -124,5 +127,151 @@ TEST(GridChoice, AFailedDensePointIsRefused) {
     FAIL() << "no error";
   } catch (const std::exception& e) {
     EXPECT_NE(std::string(e.what()).find("no_switch"), std::string::npos);
+  }
+}
+
+// ---- issue 50: each worst and least decision on unequal inputs, both orders ----
+
+namespace {
+
+// A dense cell over slews 1..n x 1e-11 s and loads {1, 2} fF whose delay
+// tables take delay[i] and transition tables transition[i] at slew index i
+// (the same at both loads).
+CellTables slewCell(const std::vector<double>& delay, const std::vector<double>& transition) {
+  CellTables t;
+  t.cell = "synthetic";
+  t.slews = axis(1e-11, 1e-11, delay.size());
+  t.loads = {1e-15, 2e-15};
+  ArcTables a;
+  a.arc.pin = "Y";
+  a.arc.relatedPin = "A";
+  for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+    const std::vector<double>& v = std::string(name).find("transition") != std::string::npos ? transition : delay;
+    NldmTable n;
+    n.name = name;
+    n.index1 = t.slews;
+    n.index2 = t.loads;
+    for (double x : v) {
+      n.values.push_back({x, x});
+      n.status.push_back({"ok", "ok"});
+    }
+    a.tables.push_back(n);
+  }
+  t.arcs.push_back(a);
+  return t;
+}
+
+// Three slews, the middle held back: its value makes the interpolation from
+// its neighbours (100 ps) err by `error`.
+std::vector<double> middleErring(double error) { return {100e-12, 100e-12 / (1 + error), 100e-12}; }
+
+GridChoiceResult result(double delayError, double transitionError, size_t slews, bool met) {
+  GridChoiceResult r;
+  r.worstDelayError = delayError;
+  r.worstTransitionError = transitionError;
+  r.slews.assign(slews, 1e-11);
+  r.loads.assign(2, 1e-15);
+  r.metTarget = met;
+  return r;
+}
+
+}  // namespace
+
+// The target is met only when the larger of the worst delay and the worst
+// transition error is within it: 1 % and 18 % in either quantity miss 5 %,
+// 1 % and 4 % meet it.
+TEST(GridChoice, TargetStandsOnTheLargerOfDelayAndTransitionInBothOrders) {
+  GridChoice::Options o;
+  o.target = 0.05;
+  for (auto [delay, transition, met] : {std::tuple<double, double, bool>{0.01, 0.18, false},
+                                        {0.18, 0.01, false},
+                                        {0.01, 0.04, true},
+                                        {0.04, 0.01, true}}) {
+    GridChoiceResult r = GridChoice::evaluate(slewCell(middleErring(delay), middleErring(transition)), {0, 2}, {0, 1}, o);
+    EXPECT_NEAR(r.worstDelayError, delay, 1e-9) << delay << " / " << transition;
+    EXPECT_NEAR(r.worstTransitionError, transition, 1e-9) << delay << " / " << transition;
+    EXPECT_EQ(r.metTarget, met) << delay << " / " << transition;
+  }
+}
+
+// choose() keeps, of its two searches' results: the one within the target;
+// of two within, the one with fewer table points; of two without, the one
+// whose larger worst error is lower (18 % against 4 % though the 18 % result
+// has a 1 % term).  Each in both orders.
+TEST(GridChoice, BetterOfTwoResultsInBothOrders) {
+  for (bool swap : {false, true}) {
+    const GridChoiceResult a = result(swap ? 0.01 : 0.18, swap ? 0.18 : 0.01, 3, false), b = result(0.04, 0.04, 3, false);
+    EXPECT_EQ(&GridChoice::better(a, b), &b) << swap;
+    EXPECT_EQ(&GridChoice::better(b, a), &b) << swap;
+    EXPECT_FALSE(GridChoice::better(a, b).metTarget);
+  }
+  const GridChoiceResult three = result(0.01, 0.01, 3, true), two = result(0.03, 0.03, 2, true);
+  EXPECT_EQ(&GridChoice::better(three, two), &two);
+  EXPECT_EQ(&GridChoice::better(two, three), &two);
+  const GridChoiceResult met = result(0.03, 0.03, 3, true), missed = result(0.06, 0.0, 2, false);
+  EXPECT_EQ(&GridChoice::better(met, missed), &met);
+  EXPECT_EQ(&GridChoice::better(missed, met), &met);
+}
+
+// Four slews, the inner two candidates, at most three points: dropping one
+// inner point leaves 1 % at it, dropping the other 18 % (the end value beside
+// it is off the flat middle).  Backward elimination drops the 1 % one and
+// meets a 5 % target; forward selection adds the point that leaves the least
+// excess, the same grid.  Both orders of the two points.
+TEST(GridChoice, SearchesKeepTheLeastWorstInBothOrders) {
+  GridChoice::Options o;
+  o.target = 0.05;
+  o.maxPoints = 3;
+  for (bool swap : {false, true}) {
+    // Dropping index 1 interpolates it from 0 and 2: (v0 + 100) / 2 against 100.
+    const double nearEnd = 102e-12, farEnd = 136e-12;
+    std::vector<double> v = {swap ? farEnd : nearEnd, 100e-12, 100e-12, swap ? nearEnd : farEnd};
+    CellTables t = slewCell(v, v);
+    const std::vector<size_t> kept = swap ? std::vector<size_t>{0, 1, 3} : std::vector<size_t>{0, 2, 3};
+    GridChoiceResult down = GridChoice::dropPoints(t, {1, 2}, {}, {0, 3}, {0, 1}, o);
+    EXPECT_EQ(down.slewIndex, kept) << swap;
+    EXPECT_NEAR(down.worstDelayError, 0.01, 1e-9) << swap;
+    EXPECT_NEAR(down.worstTransitionError, 0.01, 1e-9) << swap;
+    EXPECT_TRUE(down.metTarget) << swap;
+    GridChoiceResult up = GridChoice::addPoints(t, {1, 2}, {}, {0, 3}, {0, 1}, o);
+    EXPECT_EQ(up.slewIndex, kept) << swap;
+    EXPECT_NEAR(up.worstDelayError, 0.01, 1e-9) << swap;
+    EXPECT_DOUBLE_EQ(up.excess, 0.0) << swap;
+    EXPECT_TRUE(up.metTarget) << swap;
+    // The other inner point alone leaves 18 % there: past the target.
+    GridChoiceResult other = GridChoice::evaluate(t, swap ? std::vector<size_t>{0, 2, 3} : std::vector<size_t>{0, 1, 3}, {0, 1}, o);
+    EXPECT_NEAR(other.worstDelayError, 0.18, 1e-9) << swap;
+    EXPECT_FALSE(other.metTarget) << swap;
+    EXPECT_EQ(GridChoice::choose(t, {1, 2}, {}, {0, 3}, {0, 1}, o).slewIndex, kept) << swap;
+  }
+}
+
+// The span a far corner's slew axis is built over: from the kit grids, the
+// smallest first slew and the largest last slew, whichever grid holds each;
+// from the probe, the fastest and the slowest output transition of either
+// edge (a delay row is not a transition), whichever cell gave each.
+TEST(GridChoice, SlewSpanEndsInBothOrders) {
+  const CharGrid fast{{2e-11, 1e-10, 1e-9}, {1e-15, 1e-14}}, slow{{5e-11, 5e-10, 3e-9}, {1e-15, 1e-14}};
+  for (bool swap : {false, true}) {
+    const auto [lo, hi] = GridChoice::kitSlewSpan(swap ? std::vector<CharGrid>{slow, fast} : std::vector<CharGrid>{fast, slow});
+    EXPECT_DOUBLE_EQ(lo, 2e-11) << swap;
+    EXPECT_DOUBLE_EQ(hi, 3e-9) << swap;
+  }
+  auto row = [](const std::string& table, double value) {
+    Measurement m;
+    m.table = table;
+    m.value = value;
+    m.status = "ok";
+    return m;
+  };
+  const std::vector<Measurement> inv = {row("rise_transition", 80e-12), row("fall_transition", 30e-12),
+                                        row("cell_rise", 500e-12)},
+                                 nand = {row("cell_fall", 1e-12), row("fall_transition", 12e-12),
+                                         row("rise_transition", 40e-12)};
+  for (bool swap : {false, true}) {
+    const auto [tmin, tmax] = GridChoice::transitionSpan(swap ? std::vector<std::vector<Measurement>>{nand, inv}
+                                                               : std::vector<std::vector<Measurement>>{inv, nand});
+    EXPECT_DOUBLE_EQ(tmin, 12e-12) << swap;
+    EXPECT_DOUBLE_EQ(tmax, 80e-12) << swap;
   }
 }

@@ -52,8 +52,8 @@ const std::string kHand = std::string("by ") + "hand";
 
 }  // namespace
 
-// "by hand" only in "do not edit by hand" (an instruction, not a claim);
-// "hand check", "checked manually" and the like nowhere.
+// The phrase of kHand only in "do not edit ..." (an instruction, not a
+// claim); a check or measurement said to be done by a person nowhere.
 TEST(Wording, NoFileSaysAPersonDidWhatAProgramRan) {
   const std::regex claim("(" + kHand + "|hand[- ]check|(checked|verified|measured|confirmed) manually)",
                          std::regex::icase);
@@ -74,8 +74,8 @@ TEST(Wording, ThePatternsCatchTheirPhrases) {
                          std::regex::icase);
   const std::regex instruction("edit(ed)? " + kHand, std::regex::icase);
   const std::regex number(std::string("\\b(doc") + "ument|doc\\.)s? ?[0-9]", std::regex::icase);
-  for (const std::string& line : {std::string("Checked ") + kHand + ": seed 7 twice", std::string("a hand check of"),
-                                  std::string("a hand-check of"), std::string("measured manually")}) {
+  for (const std::string& line : {std::string("Checked ") + kHand + ": seed 7 twice", std::string("a hand") + " check of",
+                                  std::string("a hand") + "-check of", std::string("measured ") + "manually"}) {
     EXPECT_TRUE(std::regex_search(line, claim)) << line;
     EXPECT_FALSE(std::regex_search(line, instruction)) << line;
   }

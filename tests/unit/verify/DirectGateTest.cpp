@@ -481,3 +481,78 @@ TEST(DirectGate, ACornerWithNoJudgedPointFailsTheCommand) {
   EXPECT_NE(md.find("- lab-nominal: no judged point at this corner"), std::string::npos) << md;
   EXPECT_EQ(md.find("**all arcs and chains pass**"), std::string::npos) << md;
 }
+
+// Issue 50: the grid-corner check of a point past its bound keeps, per
+// quantity, the corner error of largest magnitude (its sign kept) whichever
+// corner comes first, and is within only when every corner is; the arc keeps
+// the larger of a point's delay and transition corner error, and the largest
+// over its points, whichever comes first.
+TEST(DirectJudge, GridCornerWorstsInBothOrders) {
+  const ErrorBound b;
+  struct Corner4 {
+    double staDelay, directDelay, staTransition, directTransition;
+  };
+  // 1 % and 18 % on the delay, -18 % and 1 % on the transition; 100 ps and 200 ps direct (5 % governs).
+  const Corner4 small{101 * ps, 100 * ps, 202 * ps, 200 * ps}, large{118 * ps, 100 * ps, 164 * ps, 200 * ps};
+  for (bool largeFirst : {false, true}) {
+    DirectComparison c = judgedPoint("A", true, 110 * ps, 100 * ps, 200 * ps, 200 * ps);
+    c.gridChecked = true;
+    for (const Corner4& k : largeFirst ? std::vector<Corner4>{large, small} : std::vector<Corner4>{small, large})
+      c.addGridCorner(k.staDelay, k.directDelay, k.staTransition, k.directTransition, b);
+    EXPECT_NEAR(c.gridDelayError, 0.18, 1e-12) << largeFirst;
+    EXPECT_NEAR(c.gridTransitionError, -0.18, 1e-12) << largeFirst;
+    EXPECT_FALSE(c.gridWithin) << largeFirst;
+  }
+  // 1 % and 4 %: within 5 % at every corner, the worst 4 %.
+  const Corner4 inside{104 * ps, 100 * ps, 199 * ps, 200 * ps};
+  for (bool insideFirst : {false, true}) {
+    DirectComparison c = judgedPoint("A", true, 110 * ps, 100 * ps, 200 * ps, 200 * ps);
+    c.gridChecked = true;
+    for (const Corner4& k : insideFirst ? std::vector<Corner4>{inside, small} : std::vector<Corner4>{small, inside})
+      c.addGridCorner(k.staDelay, k.directDelay, k.staTransition, k.directTransition, b);
+    EXPECT_NEAR(c.gridDelayError, 0.04, 1e-12) << insideFirst;
+    EXPECT_NEAR(c.gridTransitionError, 0.01, 1e-12) << insideFirst;
+    EXPECT_TRUE(c.gridWithin) << insideFirst;
+  }
+
+  // The arc: one point with 1 % delay and -18 % transition at its corners, one with 3 % and 2 %.
+  auto checked = [&](double delayError, double transitionError, bool within) {
+    DirectComparison c = judgedPoint("A", true, 110 * ps, 100 * ps, 200 * ps, 200 * ps);
+    c.gridChecked = true;
+    c.gridDelayError = delayError;
+    c.gridTransitionError = transitionError;
+    c.gridWithin = within;
+    return c;
+  };
+  for (bool swapTerms : {false, true})
+    for (bool largeFirst : {false, true}) {
+      const DirectComparison bad = swapTerms ? checked(-0.18, 0.01, false) : checked(0.01, -0.18, false);
+      const DirectComparison fine = checked(0.03, 0.02, true);
+      std::vector<ArcSummary> arcs =
+          CellAgreement::summarise(largeFirst ? std::vector<DirectComparison>{bad, fine} : std::vector<DirectComparison>{fine, bad}, b);
+      ASSERT_EQ(arcs.size(), 1u);
+      EXPECT_NEAR(arcs[0].worstGridError, -0.18, 1e-12) << swapTerms << largeFirst;
+      EXPECT_EQ(arcs[0].outOfTolerance, 2u);
+      EXPECT_EQ(arcs[0].interpolationOnly, 1u);
+      EXPECT_FALSE(arcs[0].pass);   // both points are 10 % off: past the bound
+      CellAgreement cellRow = cell("tt_025C_1v80", "sky130_fd_sc_hd__inv_1", arcs);
+      const std::string md = DirectAgreement::markdownCells({cellRow});
+      EXPECT_NE(md.find("| 2 (1) | -18.00 % | FAIL |"), std::string::npos) << md;
+    }
+}
+
+// The chain's worst error: the compared edge of largest magnitude, its sign kept, in either order.
+TEST(DirectGate, ChainWorstErrorInBothOrders) {
+  for (bool largeFirst : {false, true}) {
+    ChainAgreement c = largeFirst ? chain("tt_025C_1v80", {{"ok", -0.18}, {"ok", 0.01}})
+                                  : chain("tt_025C_1v80", {{"ok", 0.01}, {"ok", -0.18}});
+    EXPECT_DOUBLE_EQ(c.worstError(), -0.18) << largeFirst;
+    EXPECT_FALSE(c.pass());
+    ChainAgreement within = largeFirst ? chain("tt_025C_1v80", {{"ok", -0.04}, {"ok", 0.01}})
+                                       : chain("tt_025C_1v80", {{"ok", 0.01}, {"ok", -0.04}});
+    EXPECT_DOUBLE_EQ(within.worstError(), -0.04) << largeFirst;
+    EXPECT_TRUE(within.pass());
+  }
+  // An edge that was not compared is no value.
+  EXPECT_DOUBLE_EQ(chain("tt_025C_1v80", {{"ok", 0.01}, {"direct_failed", 0.5}}).worstError(), 0.01);
+}

@@ -474,3 +474,71 @@ TEST(VtGate, ARegionOfTheModelWithoutAJudgedPointFails) {
   bool pass = true;
   EXPECT_THROW(VtModelReport::write({r}, "x", VtPlan{}, "out", {}, 1, listOf(""), pass), FlowError);
 }
+
+// Issue 50: the strict delay error and the small delays' absolute error are
+// the largest magnitudes over the region's points, whichever point comes
+// first, the strict error's sign kept; the held-out table reports them.
+TEST(VtGate, StrictAndSmallDelayWorstsInBothOrders) {
+  VtCheckPoint strictSmall = point(kInv, 0.875, 0.01, 0.0), strictLarge = point(kInv, 0.625, 0.01, 0.0);
+  for (auto& d : strictSmall.designs) d.strictDelayError = 0.01;
+  for (auto& d : strictLarge.designs) d.strictDelayError = -0.18;
+  // Small delays (5 ps direct): the model 0.1 ps and 3 ps off.
+  VtCheckPoint tinyNear = point(kInv, 0.875, 0, 0), tinyFar = point(kInv, 0.625, 0, 0);
+  for (VtCheckPoint* c : {&tinyNear, &tinyFar}) {
+    c->small = true;
+    c->direct.delay = 5e-12;
+    for (auto& d : c->designs) d.delay.value = 5e-12 + (c == &tinyNear ? 0.1e-12 : 3e-12);
+  }
+  for (bool largeFirst : {false, true}) {
+    VtWorst w;
+    for (const VtCheckPoint* c : largeFirst ? std::vector<const VtCheckPoint*>{&strictLarge, &tinyFar, &strictSmall, &tinyNear}
+                                            : std::vector<const VtCheckPoint*>{&strictSmall, &tinyNear, &strictLarge, &tinyFar})
+      w.add(*c, 0);
+    EXPECT_DOUBLE_EQ(w.strictDelay, -0.18) << largeFirst;
+    EXPECT_NEAR(w.smallAbs, 3e-12, 1e-24) << largeFirst;
+    EXPECT_EQ(w.small, 2u);
+    EXPECT_EQ(w.judged, 2u);
+    EXPECT_DOUBLE_EQ(w.delay, 0.01);
+    // The held-out table's row: worst delay, strict delay, worst transition, small worst abs.
+    VtCellRun r = cellRun(kInv, 0.01);
+    r.model.fitVdds = {0.6, 1.0};
+    r.checks = largeFirst ? std::vector<VtCheckPoint>{strictLarge, tinyFar, strictSmall, tinyNear}
+                          : std::vector<VtCheckPoint>{strictSmall, tinyNear, strictLarge, tinyFar};
+    Written written = report({r}, listOf(""));
+    EXPECT_NE(written.text.find("| +1.00 % | -18.00 % | +0.00 % | 3.00 ps (2) |"), std::string::npos)
+        << largeFirst << "\n" << written.text;
+    // Neither is a gate: the region's gate stands on the worst delay (1 %) and transition (0 %).
+    const ReportFigure* f = figure(written, "vt-heldout-lpflow-clkinvkapwr-2-0p5-1p0v");
+    ASSERT_NE(f, nullptr) << written.text;
+    EXPECT_DOUBLE_EQ(f->value, 1.0);
+    EXPECT_TRUE(f->met());
+  }
+}
+
+// The inversion scans start where every temperature compared switches: the
+// highest of the temperatures' lowest switching VDDs, whichever temperature
+// that is and in whatever order the temperatures come.
+TEST(VtGate, InversionScanStartsWhereEveryTemperatureSwitches) {
+  // lowest[t]: the fit VDD from which temperature t switches.
+  auto reference = [](double coldFrom, double hotFrom) {
+    std::string csv = "vdd,temp,switches,edge,slew_scale,why\n";
+    for (double v : {0.3, 0.4, 0.5, 0.6})
+      for (double t : {-40.0, 25.0, 125.0}) {
+        const double from = t < 0 ? coldFrom : t > 100 ? hotFrom : 0.4;
+        csv += formatDouble(v) + "," + formatDouble(t) + (v >= from - 1e-9 ? ",1,1e-10,1," : ",0,,,no_switch") + "\n";
+      }
+    return SlewReference::fromCsv(csv, "synthetic");
+  };
+  for (bool coldLatest : {false, true}) {
+    SlewReference ref = coldLatest ? reference(0.5, 0.3) : reference(0.3, 0.5);
+    EXPECT_DOUBLE_EQ(ref.lowestSwitching(coldLatest ? -40 : 125), 0.5);
+    EXPECT_DOUBLE_EQ(ref.lowestSwitching(coldLatest ? 125 : -40), 0.3);
+    for (const std::vector<double>& temps : {std::vector<double>{-40, 25, 125}, std::vector<double>{125, 25, -40}}) {
+      const double from = VtHeldOut::lowestScannedVdd(ref, temps);
+      EXPECT_DOUBLE_EQ(from, 0.5) << coldLatest;
+      // Every temperature switches there; one does not a fit step below.
+      for (double t : temps) EXPECT_TRUE(ref.covers(from, t)) << t;
+      EXPECT_FALSE(ref.covers(0.4, coldLatest ? -40 : 125));
+    }
+  }
+}
