@@ -113,7 +113,7 @@ std::string slewText(double s) {
   return formatDouble(s * 1e12, 4) + " ps";
 }
 
-std::string tempText(double t) { return formatDouble(t, 6) + " C" + ((t < -40 || t > 125) ? " (EXTRAPOLATED)" : ""); }
+std::string tempText(double t) { return formatDouble(t, 6) + " C" + (Corner::extrapolatedTemperature(t) ? " (EXTRAPOLATED)" : ""); }
 
 int runDatasheet(int argc, char** argv) {
   std::string cellArg, gridPath, results, inversionDir, out, cornersArg;
@@ -230,7 +230,7 @@ int runDatasheet(int argc, char** argv) {
           missing[{std::lround(v * 1e6), std::lround(t * 1e3)}][val.status].push_back(s.table + " `" + s.arc + "`");
         refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}] = val;
         delayCsv += s.arc + "," + s.table + "," + num(t, 6) + "," + num(v, 6) + "," + num(ref.slew) + "," +
-                    num(ref.load) + "," + num(val.v) + "," + val.status + "," + ((t < -40 || t > 125) ? "yes" : "no") +
+                    num(ref.load) + "," + num(val.v) + "," + val.status + "," + (Corner::extrapolatedTemperature(t) ? "yes" : "no") +
                     "\n";
       }
   // The lowest VDD with a value at every temperature and series, and with any value.
@@ -265,7 +265,7 @@ int runDatasheet(int argc, char** argv) {
       for (double t : temps) {
         const Value& val = refValue[{s.measure, std::lround(v * 1e6), std::lround(t * 1e3)}];
         tempCsv += s.arc + "," + s.table + "," + num(v, 6) + "," + num(t, 6) + "," + num(val.v) + "," + val.status +
-                   "," + ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+                   "," + (Corner::extrapolatedTemperature(t) ? "yes" : "no") + "\n";
       }
 
   // Leakage per state against temperature (at each of the few VDDs); input capacitance against VDD.
@@ -283,7 +283,7 @@ int runDatasheet(int argc, char** argv) {
         auto it = kv.second.find({std::lround(v * 1e6), std::lround(t * 1e3)});
         Value val = it == kv.second.end() ? Value{kNaN, "not_measured"} : it->second;
         leakCsv += "\"" + kv.first + "\"," + num(v, 6) + "," + num(t, 6) + "," + num(val.v) + "," + val.status + "," +
-                   ((t < -40 || t > 125) ? "yes" : "no") + "\n";
+                   (Corner::extrapolatedTemperature(t) ? "yes" : "no") + "\n";
       }
   for (const auto& m : measures) {
     const auto* any = byPoint.begin()->second.front();

@@ -129,7 +129,6 @@ GridChoiceResult GridChoice::dropPoints(const CellTables& dense, const std::vect
   // error least; forced while an axis holds more than maxPoints, then only
   // while the worst stays within the target.  (Adding points one at a time
   // stalls on a minimax: one point rarely lowers the worst.)
-  auto worst = worstOf;
   auto merged = [](std::vector<size_t> a, const std::vector<size_t>& b) {
     a.insert(a.end(), b.begin(), b.end());
     std::sort(a.begin(), a.end());
@@ -155,7 +154,7 @@ GridChoiceResult GridChoice::dropPoints(const CellTables& dense, const std::vect
         std::vector<size_t> trial = have;
         trial.erase(trial.begin() + long(k));
         GridChoiceResult r = axis == 0 ? evaluate(dense, trial, l, o) : evaluate(dense, s, trial, o);
-        if (!found || worst(r) < worst(next) || (worst(r) == worst(next) && r.excess < next.excess))
+        if (!found || worstOf(r) < worstOf(next) || (worstOf(r) == worstOf(next) && r.excess < next.excess))
           next = r, found = true;
       }
     }
@@ -174,7 +173,6 @@ GridChoiceResult GridChoice::addPoints(const CellTables& dense, const std::vecto
                                        const Options& o) {
   // Forward: from the forced points, add the candidate that lowers the summed
   // excess over the target most, until within the target or the axes are full.
-  auto worst = worstOf;
   std::vector<size_t> s = forcedSlews, l = forcedLoads;
   std::sort(s.begin(), s.end());
   std::sort(l.begin(), l.end());
@@ -190,7 +188,7 @@ GridChoiceResult GridChoice::addPoints(const CellTables& dense, const std::vecto
         std::vector<size_t> trial = have;
         trial.insert(std::upper_bound(trial.begin(), trial.end(), c), c);
         GridChoiceResult r = axis == 0 ? evaluate(dense, trial, l, o) : evaluate(dense, s, trial, o);
-        if (!found || r.excess < next.excess || (r.excess == next.excess && worst(r) < worst(next)))
+        if (!found || r.excess < next.excess || (r.excess == next.excess && worstOf(r) < worstOf(next)))
           next = r, found = true;
       }
     }

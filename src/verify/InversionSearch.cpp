@@ -250,7 +250,7 @@ std::vector<InversionRow> InversionSearch::searchCell(const std::string& cellNam
         row.load = load;
         row.vddMin = vdds.front();
         row.vddMax = vdds.back();
-        row.extrapolated = p.cold < -40 || p.hot > 125;
+        row.extrapolated = Corner::extrapolatedTemperature(p.cold) || Corner::extrapolatedTemperature(p.hot);
         std::vector<double> fLib, fDir;
         for (double v : vdds) {
           std::string gapC, gapH;
