@@ -45,11 +45,17 @@ CORNER_DIR = corners
 endif
 CORNER_FILE = $(CORNER_DIR)/$(CORNER).corner
 
-.PHONY: all setup build lab csv test bench clean
+.PHONY: all setup build lab csv test bench clean plot-tool
 all: lab
 
 setup:
 	bash scripts/setup.sh
+
+# Can python3 draw the plots?  A prerequisite of the runs whose reports or
+# datasheets link scripts/plot.py's PNGs: without matplotlib they fail before
+# writing anything, naming it (scripts/plot.py --check, exit 4).
+plot-tool:
+	@python3 scripts/plot.py --check
 
 # Configure every time (a no-op when configured): a configure that failed
 # (e.g. before `make setup` installed GoogleTest) leaves a CMakeCache.txt

@@ -16,6 +16,6 @@ DEVICE_JOBS ?= $(shell n=$(JOBS); [ $$n -gt 4 ] && n=4; echo $$n)
 device: build
 	$(JS) device --out $(DEVICE_OUT) --cache $(CACHE) --report reports/device-parameters.md --jobs $(DEVICE_JOBS)
 
-trip: build
+trip: build plot-tool
 	$(JS) trip --out $(TRIP_OUT) --cache $(CACHE) --report reports/trip-voltage.md --jobs $(DEVICE_JOBS)
 	python3 scripts/plot.py $(TRIP_OUT)

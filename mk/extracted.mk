@@ -32,7 +32,7 @@ extract: build
 	    --resistance $(if $(filter extracted-rc,$(NETLIST)),on,off) || exit 1; done
 
 # extracted-rc: the comparison's CSVs and summary line only (no report section).
-kit-agreement: kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
+kit-agreement: $(if $(filter extracted,$(NETLIST)),plot-tool) kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	@mkdir -p $(VALIDATE_OUT)
 ifeq ($(NETLIST),extracted)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) \

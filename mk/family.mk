@@ -80,7 +80,7 @@ FAMILY_FIGURE ?= reports/kit-errors-family.png
 .PHONY: kit-agreement-family
 # kit-csvs' own failures are not fatal here: a CSV with failed rows or a
 # missing one fails kit-compare below, which names them.
-kit-agreement-family: $(FAMILY_KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
+kit-agreement-family: plot-tool $(FAMILY_KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	-@$(MAKE) --no-print-directory kit-csvs KIT_CORNERS="$(FAMILY_KIT_CORNERS)"
 	@mkdir -p $(FAMILY_OUT)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) --out $(FAMILY_OUT) \

@@ -86,7 +86,7 @@ grid-direct: grid
 # The datasheets also when a row of the inversion check disagrees (exit 3):
 # they show what was measured and leave that row's inversion voltage out
 # (reports/inversion.md says which rows); make then exits 3, as the gate missed.
-datasheets: grid
+datasheets: plot-tool grid
 	rc=0; $(INVERSION_RUN) || rc=$$?; [ $$rc -eq 0 ] || [ $$rc -eq 3 ] || exit $$rc; \
 	$(foreach c,$(GRID_CELLS),$(JS) datasheet --cell $(c) --grid $(GRID_FILE) --results $(GRID_DIR) \
 	  --inversion $(GRID_DIR)/inversion --out $(GRID_DIR)/datasheets/$(c) && ) true || exit 1; \

@@ -40,7 +40,7 @@ $(addprefix kit-csv-,$(KIT_CORNERS)): kit-csv-%:
 
 # NETLIST=extracted has its own kit-agreement (mk/extracted.mk).
 ifeq ($(filter extracted extracted-rc,$(NETLIST)),)
-kit-agreement: kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
+kit-agreement: plot-tool kit-csvs $(KIT_CORNERS:%=$(CORNER_DIR)/%.corner)
 	@mkdir -p $(VALIDATE_OUT)
 	@rc=0; $(JS) kit-compare --results $(RESULTS) --corner-dir $(CORNER_DIR) --left-out $(LEFT_OUT_LIST) \
 	    --out $(VALIDATE_OUT) --report $(KIT_REPORT) \

@@ -8,23 +8,34 @@ the gate is a working inverter, Eq. 4 (subthreshold) and Eq. 9
 
 usage: python3 scripts/plot.py results/trip
        python3 scripts/plot.py kit-errors CSV PNG
+       python3 scripts/plot.py kit-errors-pair PLAIN_CSV EXTRACTED_CSV PNG
        python3 scripts/plot.py --datasheet DIR   (joulescale datasheet's CSVs -> PNGs)
+       python3 scripts/plot.py --check           (can this python3 draw? before a run whose report links plots)
+
+Exit status: 0 the plots are written (--check: matplotlib can be imported);
+1 an input cannot be read, or the trip or kit-error plot's CSV has no rows;
+2 usage; 4 matplotlib cannot be imported by this python3, no plot written
+(`make setup` installs it).
 """
 import csv
 import os
 import sys
 
+# Exit status when matplotlib cannot be imported (joulescale datasheet names it, JS-2447).
+NO_MATPLOTLIB = 4
+
 
 def load_pyplot():
-    """matplotlib.pyplot on the Agg backend, or None (message on stderr)."""
+    """matplotlib.pyplot on the Agg backend.  Without it no plot can be drawn:
+    one line naming matplotlib and this interpreter, exit NO_MATPLOTLIB."""
     try:
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
-    except ImportError:
-        sys.stderr.write("plot.py: matplotlib is not installed "
-                         "(python3 -m pip install -r scripts/requirements.txt); plot skipped\n")
-        return None
+    except ImportError as e:
+        sys.stderr.write("plot.py: matplotlib cannot be imported by %s (%s); no plot written "
+                         "(`make setup` installs it)\n" % (sys.executable, e))
+        sys.exit(NO_MATPLOTLIB)
     return plt
 
 
@@ -51,8 +62,6 @@ def main():
     out_dir = sys.argv[1]
     path = os.path.join(out_dir, "trip-voltage.csv")
     plt = load_pyplot()
-    if plt is None:
-        return 0
     rows = read_rows(path)
     if not rows:
         return 1
@@ -100,8 +109,6 @@ def kit_errors(csv_path, png_path):
     (written by `joulescale kit-compare`): delay and transition tables in two
     panels; errors beyond +-100 % are counted in the edge bins."""
     plt = load_pyplot()
-    if plt is None:
-        return 0
     rows = read_rows(csv_path)
     if not rows:
         return 1
@@ -132,8 +139,6 @@ def kit_errors_pair(plain_csv, extracted_csv, png_path):
     """Delay and transition panels as in kit_errors, each with the plain and
     the extracted netlists' per-point errors as two outlined histograms."""
     plt = load_pyplot()
-    if plt is None:
-        return 0
     runs = []
     for label, path, color in (("plain", plain_csv, "tab:gray"), ("extracted", extracted_csv, "tab:blue")):
         if not os.path.exists(path):
@@ -163,6 +168,7 @@ def kit_errors_pair(plain_csv, extracted_csv, png_path):
     axes[0].set_ylabel("points")
     fig.tight_layout()
     save(fig, png_path, 80)
+    return 0
 
 
 # --- datasheet: the plots of `joulescale datasheet` (issue 12) ---
@@ -174,8 +180,6 @@ def datasheet(out_dir):
     drawn are listed in inversion_markers.csv (read back from the axes) so a
     test can hold them against reports/inversion.md."""
     plt = load_pyplot()
-    if plt is None:
-        return 0
 
     def path(name):
         return os.path.join(out_dir, name)
@@ -307,4 +311,8 @@ if __name__ == "__main__":
     # `plot.py --datasheet DIR`: the datasheet's PNGs from its CSVs.
     if len(sys.argv) == 3 and sys.argv[1] == "--datasheet":
         sys.exit(datasheet(sys.argv[2]))
+    # `plot.py --check`: exits as a plot would when matplotlib is missing, draws nothing.
+    if len(sys.argv) == 2 and sys.argv[1] == "--check":
+        load_pyplot()
+        sys.exit(0)
     sys.exit(main())

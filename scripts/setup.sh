@@ -3,6 +3,7 @@
 # tools (ngspice 45, OpenSTA, Yosys, Icarus) and sky130A are expected on the
 # machine already (see README); this checks for them and says what is missing.
 set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
 need_apt=()
 command -v cmake >/dev/null || need_apt+=(cmake)
 command -v g++ >/dev/null || need_apt+=(g++)
@@ -14,6 +15,20 @@ command -v tclsh >/dev/null || need_apt+=(tcl)
 command -v patch >/dev/null || need_apt+=(patch)
 command -v git >/dev/null || need_apt+=(git)
 command -v ccache >/dev/null || need_apt+=(ccache)
+# The plot script needs matplotlib in the python3 on PATH, the one make and
+# `joulescale datasheet` run.  A python3 that reads Debian's packages (Debian's
+# own, PEP 668: pip may not install into it) gets python3-matplotlib by apt;
+# another (a virtual environment, pyenv) gets scripts/requirements.txt by pip.
+plot_route=""
+if ! command -v python3 >/dev/null; then
+  need_apt+=(python3 python3-matplotlib); plot_route=apt
+elif ! python3 "$here/plot.py" --check >/dev/null 2>&1; then
+  if python3 -c 'import sys; sys.exit("/usr/lib/python3/dist-packages" not in sys.path)'; then
+    need_apt+=(python3-matplotlib); plot_route=apt
+  else
+    plot_route=pip
+  fi
+fi
 if [ ${#need_apt[@]} -gt 0 ]; then
   SUDO=""; [ "$(id -u)" -ne 0 ] && SUDO=sudo
   log=$(mktemp)
@@ -26,13 +41,21 @@ if [ ${#need_apt[@]} -gt 0 ]; then
   rm -f "$log"
   echo "setup: installed ${need_apt[*]} (apt)"
 fi
-if ! python3 -c 'import matplotlib' 2>/dev/null; then
-  if python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore \
-       -r scripts/requirements.txt >/dev/null 2>&1; then
-    echo "setup: installed matplotlib (pip)"
-  else
-    echo "setup: matplotlib not installed; plots will be skipped" >&2
+if [ "$plot_route" = pip ]; then
+  log=$(mktemp)
+  if ! python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore \
+       -r "$here/requirements.txt" >"$log" 2>&1; then
+    cat "$log" >&2; rm -f "$log"
+    echo "setup: pip could not install matplotlib (scripts/requirements.txt) into $(command -v python3)" >&2
+    exit 1
   fi
+  rm -f "$log"
+  echo "setup: installed matplotlib (pip, scripts/requirements.txt)"
+fi
+# Whichever route installed it, the plot script must now draw: a plot is never skipped.
+if [ -n "$plot_route" ] && ! python3 "$here/plot.py" --check; then
+  echo "setup: matplotlib still cannot be imported by $(command -v python3) after installing it ($plot_route)" >&2
+  exit 1
 fi
 missing=0
 for tool in ngspice sta yosys iverilog vvp magic netgen tclsh; do

@@ -5,6 +5,8 @@
 // from the CSVs the tool wrote (the grid's measurement CSVs and the inversion
 // CSV); this command writes the plot data as CSVs beside the Markdown and
 // scripts/plot.py draws them (it reads nothing else).
+#include <sys/wait.h>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -37,7 +39,12 @@ const char* kHelp =
     "Writes OUT/<cell>.md and its plot data (OUT/*.csv) from the grid's CSVs\n"
     "(DIR/<band>/<cell>.csv and .cell, `make grid`) and the inversion CSV\n"
     "(INVERSION/<cell>.inversion.csv, `joulescale inversion`), then runs\n"
-    "scripts/plot.py --datasheet OUT for the PNGs.  Each VDD's values are at a\n"
+    "scripts/plot.py --datasheet OUT for the PNGs.  The Markdown, which links the\n"
+    "PNGs, is written only after they are drawn; a previous run's Markdown and\n"
+    "PNGs are removed first.  PNGs that cannot be drawn fail the command (exit 1)\n"
+    "and leave no Markdown: JS-2447 when python3 cannot import matplotlib (`make\n"
+    "setup` installs it), JS-2446 when there is no python3, JS-2445 otherwise.\n"
+    "--no-plots: no PNGs, and the Markdown links none.  Each VDD's values are at a\n"
     "reference point inside its own table: the middle of the kit's index grid where\n"
     "the table holds it, else the middle of the band's own axes (the bands of a grid\n"
     "scale their axes); the CSVs and the Markdown name it.  A point that did not\n"
@@ -49,6 +56,12 @@ const char* kHelp =
     "cold-near-threshold, hot-sign-off from corners/).\n";
 
 const double kNaN = std::nan("");
+
+// What scripts/plot.py --datasheet writes beside the Markdown.
+const char* const kPlots[] = {"delay_vs_vdd.png", "delay_vs_temp.png", "leakage_vs_temp.png",
+                              "capacitance_vs_vdd.png", "inversion_markers.csv"};
+// scripts/plot.py's exit status when matplotlib cannot be imported.
+const int kPlotNoMatplotlib = 4;
 
 std::string num(double v, int d = 7) { return std::isnan(v) ? std::string() : formatDouble(v, d); }
 std::string fix(const char* f, double v) {
@@ -331,6 +344,14 @@ int runDatasheet(int argc, char** argv) {
   for (const auto& key : disagreeing)
     invTable += "| " + key + " | left out: Liberty and direct runs disagree (" + reportPath(invPath) + ") | left out |\n";
 
+  // A previous run's Markdown and plots go before the new plot data is
+  // written: a run that fails from here on leaves neither looking current.
+  const std::string mdPath = out + "/" + cell + ".md";
+  auto removePlots = [&] {
+    for (const char* name : kPlots) std::remove((out + "/" + name).c_str());
+  };
+  std::remove(mdPath.c_str());
+  removePlots();
   writeFileAtomic(out + "/delay_vs_vdd.csv", delayCsv);
   writeFileAtomic(out + "/delay_vs_temp.csv", tempCsv);
   writeFileAtomic(out + "/leakage_vs_temp.csv", leakCsv);
@@ -341,8 +362,10 @@ int runDatasheet(int argc, char** argv) {
   std::string shortName = shortCellName(cell);
   std::string md = "# " + cell + "\n\n";
   md += "Datasheet written by `joulescale datasheet --cell " + shortName + " --grid " + gridPath +
-        "` (`make datasheets`); plots by `python3 scripts/plot.py --datasheet <this folder>` from the CSVs beside "
-        "this file. Grid `" + grid.name + "`: process " + grid.bands.front().process + ", VDD " +
+        "` (`make datasheets`); " +
+        (plots ? std::string("plots by `python3 scripts/plot.py --datasheet <this folder>` from the CSVs beside this file")
+               : std::string("no plots (`--no-plots`): their data are the CSVs beside this file")) +
+        ". Grid `" + grid.name + "`: process " + grid.bands.front().process + ", VDD " +
         fix("%.2f", vdds.front()) + "-" + fix("%.2f", vdds.back()) + " V (" + std::to_string(vdds.size()) +
         " values), temperatures " + joinNumbers(temps) + " C" +
         (grid.extrapolated() ? " -- points outside -40..125 C are EXTRAPOLATED" : "") + ".\n\n";
@@ -416,10 +439,14 @@ int runDatasheet(int argc, char** argv) {
                               : "Points without a value at the reference point (not plotted, never filled):\n\n"
                                 "| VDD (V) | temperature | tables | status | why |\n|---|---|---|---|---|\n" +
                                     missingTable + "\n");
-  md += "![delay against VDD](delay_vs_vdd.png)\n\n";
-  md += "## Delay against temperature\n\n![delay against temperature](delay_vs_temp.png)\n\n";
-  md += "## Leakage against temperature\n\n![leakage against temperature](leakage_vs_temp.png)\n\n";
-  md += "## Input capacitance against VDD\n\n![input capacitance against VDD](capacitance_vs_vdd.png)\n\n";
+  // A link only to a plot this run draws.
+  auto plot = [&](const std::string& title, const std::string& name) {
+    return plots ? "![" + title + "](" + name + ".png)\n\n" : "Not drawn (`--no-plots`); data: `" + name + ".csv`.\n\n";
+  };
+  md += plot("delay against VDD", "delay_vs_vdd");
+  md += "## Delay against temperature\n\n" + plot("delay against temperature", "delay_vs_temp");
+  md += "## Leakage against temperature\n\n" + plot("leakage against temperature", "leakage_vs_temp");
+  md += "## Input capacitance against VDD\n\n" + plot("input capacitance against VDD", "capacitance_vs_vdd");
 
   md += "## Key numbers\n\n";
   std::vector<std::string> cornerNames = {"lab-nominal", "cold-near-threshold", "hot-sign-off"};
@@ -472,13 +499,22 @@ int runDatasheet(int argc, char** argv) {
       }
       md += "\n";
     }
-  writeFileAtomic(out + "/" + cell + ".md", md);
+  // The plots first, then the Markdown that links them: a datasheet whose
+  // plots cannot be drawn is not written.
   if (plots) {
-    std::string script = sourceTreeDir() + "/scripts/plot.py";
-    std::string cmd = "python3 '" + script + "' --datasheet '" + out + "'";
+    std::string cmd = "python3 " + shellQuote(sourceTreeDir() + "/scripts/plot.py") + " --datasheet " + shellQuote(out);
     int rc = std::system(cmd.c_str());
-    if (rc != 0) throw FlowError(2445, out, "scripts/plot.py --datasheet failed (exit " + std::to_string(rc) + ")");
+    if (rc != 0) removePlots();
+    if (rc == -1 || (WIFEXITED(rc) && WEXITSTATUS(rc) == 127))
+      throw FlowError(2446, out, "cannot run python3 (is it on PATH?): no Markdown written");
+    if (WIFEXITED(rc) && WEXITSTATUS(rc) == kPlotNoMatplotlib)
+      throw FlowError(2447, out, "matplotlib cannot be imported by python3 (`make setup` installs it): no Markdown written");
+    if (rc != 0) {
+      std::string how = WIFEXITED(rc) ? "exit " + std::to_string(WEXITSTATUS(rc)) : "killed by a signal";
+      throw FlowError(2445, out, "scripts/plot.py --datasheet failed (" + how + "): no Markdown written");
+    }
   }
+  writeFileAtomic(mdPath, md);
   std::printf("[%s] %s: datasheet -> %s/%s.md\n", grid.name.c_str(), cell.c_str(), out.c_str(), cell.c_str());
   return 0;
 }

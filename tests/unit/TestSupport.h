@@ -13,6 +13,7 @@
 #include "app/Command.h"
 #include "corner/Corner.h"
 #include "util/Error.h"
+#include "util/FileUtil.h"
 
 namespace js::test {
 
@@ -38,6 +39,15 @@ inline int runShell(const std::string& cmd, std::string& output) {
   while ((n = std::fread(buf, 1, sizeof buf, p)) > 0) output.append(buf, n);
   int st = ::pclose(p);
   return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+// A shell prefix under which python3 cannot import matplotlib: `dir` gets a
+// package of that name that raises ImportError, first on PYTHONPATH.  It
+// reaches only the command the test runs behind it (no switch in the product).
+inline std::string withoutMatplotlib(const std::string& dir) {
+  makeDirs(dir + "/matplotlib");
+  writeFileAtomic(dir + "/matplotlib/__init__.py", "raise ImportError('matplotlib hidden by the test')\n");
+  return "PYTHONPATH=" + shellQuote(dir) + "${PYTHONPATH:+:$PYTHONPATH} ";
 }
 
 // Compares `text` with the golden file tests/cases/<rel>.  The text produced

@@ -241,3 +241,52 @@ TEST(DatasheetReference, EachVddAtAPointInsideItsOwnTable) {
       << md;
   EXPECT_EQ(md.find("outside_table"), std::string::npos) << md;
 }
+
+// Issue 59: a datasheet whose plots cannot be drawn is not written.  With
+// matplotlib the command draws the four PNGs and writes the Markdown that
+// links them; the same command where python3 cannot import matplotlib fails
+// naming it (JS-2447, exit 1) and leaves neither the Markdown nor the PNGs of
+// the run before; the plot data (CSVs) is there for a later run.
+TEST(DatasheetPlots, WithoutMatplotlibNoDatasheetIsLeft) {
+  const std::string cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+  const std::string gridPath = test::casesDir() + "/grid/clkinv-inversion.grid";
+  const std::string dir = std::string(JS_BINARY_DIR) + "/datasheet-no-matplotlib";
+  const std::string inv = dir + "/inversion", out = dir + "/sheet", md = out + "/" + cell + ".md";
+  std::string text;
+  test::runShell("rm -rf " + shellQuote(dir), text);
+  writeGridResults(VtGridReader::read(gridPath), dir + "/results", cell);
+  makeDirs(inv);
+  writeFileAtomic(inv + "/" + cell + ".inversion.csv", inversionCsv(cell, "pass"));
+  const std::string cmd = shellQuote(std::string(JS_BINARY_DIR) + "/joulescale") + " datasheet --cell " + cell +
+                          " --grid " + shellQuote(gridPath) + " --results " + shellQuote(dir + "/results") +
+                          " --inversion " + shellQuote(inv) + " --out " + shellQuote(out) + " --corners " +
+                          shellQuote(test::sourceDir() + "/corners/lab-nominal.corner");
+  const char* pngs[] = {"delay_vs_vdd.png", "delay_vs_temp.png", "leakage_vs_temp.png", "capacitance_vs_vdd.png"};
+
+  ASSERT_EQ(test::runShell(cmd, text), 0) << text;
+  for (const char* png : pngs) EXPECT_TRUE(fileExists(out + "/" + png)) << png;
+  EXPECT_TRUE(fileExists(out + "/inversion_markers.csv"));
+  std::string sheet;
+  ASSERT_TRUE(readFile(md, sheet));
+  for (const char* png : pngs) EXPECT_NE(sheet.find(std::string("](") + png + ")"), std::string::npos) << png;
+
+  const std::string hide = test::withoutMatplotlib(dir + "/python");
+  EXPECT_EQ(test::runShell(hide + cmd, text), 1) << text;
+  EXPECT_NE(text.find("JS-2447 " + out + ": matplotlib cannot be imported by python3"), std::string::npos) << text;
+  EXPECT_NE(text.find("plot.py: matplotlib cannot be imported by "), std::string::npos) << text;
+  EXPECT_EQ(text.find("datasheet ->"), std::string::npos) << text;
+  EXPECT_FALSE(fileExists(md)) << "a Markdown linking plots that were not drawn";
+  for (const char* png : pngs) EXPECT_FALSE(fileExists(out + "/" + png)) << png << " of the run before";
+  EXPECT_FALSE(fileExists(out + "/inversion_markers.csv"));
+  EXPECT_TRUE(fileExists(out + "/delay_vs_vdd.csv"));
+  // No python3 at all (a PATH without it): named too, and no Markdown.
+  EXPECT_EQ(test::runShell("PATH=" + shellQuote(dir + "/no-tools") + " " + cmd, text), 1) << text;
+  EXPECT_NE(text.find("JS-2446 " + out + ": cannot run python3"), std::string::npos) << text;
+  EXPECT_FALSE(fileExists(md));
+
+  // --no-plots: a Markdown, linking no PNG.
+  ASSERT_EQ(test::runShell(hide + cmd + " --no-plots", text), 0) << text;
+  ASSERT_TRUE(readFile(md, sheet));
+  EXPECT_EQ(sheet.find(".png"), std::string::npos) << sheet;
+  EXPECT_NE(sheet.find("Not drawn (`--no-plots`); data: `delay_vs_temp.csv`."), std::string::npos) << sheet;
+}

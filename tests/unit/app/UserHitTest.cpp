@@ -3,9 +3,11 @@
 #include <gtest/gtest.h>
 
 #include <chrono>
+#include <cstdio>
 #include <fstream>
 #include <regex>
 #include <string>
+#include <vector>
 
 #include "TestSupport.h"
 #include "cell/CellModelFile.h"
@@ -153,6 +155,46 @@ TEST(UserHit, SetupSaysWhichNgspiceItFound) {
   ASSERT_EQ(test::runShell("cd " + src() + " && bash scripts/setup.sh", out), 0) << out;
   EXPECT_EQ(count(out, "\n"), 1u) << out;
   EXPECT_EQ(out.rfind("setup: tools and sky130A present (ngspice-45", 0), 0u) << out;
+}
+
+// Issue 59: where python3 cannot import matplotlib and the installer does not
+// change that (stand-ins for apt-get, sudo and pip that install nothing),
+// setup fails naming matplotlib; it never goes on with the plots "skipped".
+// Debian's python3 (PEP 668: pip may not install into it) is sent to apt's
+// python3-matplotlib; the python3 first on PATH otherwise gets whichever
+// route reaches it.
+TEST(UserHit, SetupFailsNamingMatplotlibWhenThePlotsCannotBeDrawn) {
+  std::string dir = work("setup-no-matplotlib"), out;
+  const std::string hide = test::withoutMatplotlib(dir + "/python");
+  makeDirs(dir + "/python/pip");
+  makeDirs(dir + "/bin");
+  writeFileAtomic(dir + "/python/pip/__init__.py", "");
+  writeFileAtomic(dir + "/python/pip/__main__.py", "import sys\nsys.exit(0)   # installs nothing\n");
+  writeFileAtomic(dir + "/bin/apt-get", "#!/bin/sh\necho \"apt-get $*\" >>" + shellQuote(dir + "/apt-calls") + "\n");
+  writeFileAtomic(dir + "/bin/sudo", "#!/bin/sh\nexec \"$@\"\n");
+  ASSERT_EQ(test::runShell("chmod +x " + shellQuote(dir + "/bin/apt-get") + " " + shellQuote(dir + "/bin/sudo"), out), 0);
+  std::vector<std::string> pathHeads = {""};
+  if (fileExists("/usr/lib/python3/dist-packages") && fileExists("/usr/bin/python3")) pathHeads.push_back("/usr/bin:");
+  for (const auto& head : pathHeads) {
+    SCOPED_TRACE("PATH starts " + dir + "/bin:" + head);
+    std::remove((dir + "/apt-calls").c_str());
+    int rc = test::runShell("cd " + src() + " && " + hide + "PATH=" + dir + "/bin:" + head + "$PATH bash scripts/setup.sh",
+                            out);
+    EXPECT_EQ(rc, 1) << out;
+    EXPECT_NE(out.find("plot.py: matplotlib cannot be imported by "), std::string::npos) << out;
+    EXPECT_NE(out.find("setup: matplotlib still cannot be imported by "), std::string::npos) << out;
+    EXPECT_EQ(out.find("skipped"), std::string::npos) << out;
+    EXPECT_EQ(out.find("setup: tools and sky130A present"), std::string::npos) << out;
+    std::string calls;
+    readFile(dir + "/apt-calls", calls);
+    if (head == "/usr/bin:" || out.find("(apt)") != std::string::npos) {
+      EXPECT_NE(out.find("setup: installed python3-matplotlib (apt)"), std::string::npos) << out;
+      EXPECT_NE(calls.find("install -y -qq python3-matplotlib"), std::string::npos) << calls;
+    } else {
+      EXPECT_NE(out.find("setup: installed matplotlib (pip, scripts/requirements.txt)"), std::string::npos) << out;
+      EXPECT_EQ(calls, "");
+    }
+  }
 }
 
 TEST(UserHit, ReportsNamePathsInsideTheRepository) {

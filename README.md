@@ -17,9 +17,17 @@ checked against SPICE, OpenSTA, Yosys and Icarus.
 - Debian packages (installed by `make setup`, i.e. `scripts/setup.sh`): `cmake`,
   `g++`, `libeigen3-dev`, `libgtest-dev`, `tcl`, and for the planted-fault tests
   `patch`, `git` and `ccache` (the build compiles through ccache when it is
-  installed); matplotlib from PyPI
-  (`scripts/requirements.txt`) for the one plot script, `scripts/plot.py`,
-  which reads only the tool's CSVs.
+  installed); and matplotlib for the one plot script, `scripts/plot.py`, which
+  reads only the tool's CSVs. It must import in the `python3` on PATH, which the
+  Makefile and `joulescale datasheet` run: a `python3` that reads Debian's packages
+  (Debian's own, where pip may not install, PEP 668) gets `python3-matplotlib`
+  by apt; another (a virtual environment, pyenv) gets `scripts/requirements.txt`
+  by pip. `make setup` fails naming matplotlib when it still cannot be imported.
+  A plot that cannot be drawn is a failure: `scripts/plot.py` exits 4 with one
+  line naming matplotlib (`make plot-tool` runs that check before the runs whose
+  reports or datasheets link the plots: `make trip`, `make kit-agreement`,
+  `make kit-agreement-family`, `make datasheets`), and `joulescale datasheet`
+  exits 1 with JS-2447 and writes no Markdown.
 - On the machine already (checked by `make setup`): ngspice 45, OpenSTA (`sta`),
   Yosys, Icarus Verilog (`iverilog`, `vvp`), Magic and Netgen, and the sky130A kit under `$PDK_ROOT` (default
   `/opt/pdk`). Kit files are read where they lie; none is copied here.
@@ -268,7 +276,10 @@ every point against max(5 %, 2 ps) and sampled the table's corner cells
 been run again since (their grid and model data are not on this machine), so
 their figures are on the old rule: delays of 10 ps or less not judged, no
 fixed point in the last interval of each axis. `joulescale datasheet --cell C`
-writes a cell's datasheet from the grid's CSVs and the inversion CSV. Its delay
+writes a cell's datasheet from the grid's CSVs and the inversion CSV; its
+Markdown is written after `scripts/plot.py` has drawn the PNGs it links, and
+when they cannot be drawn the command exits 1 (JS-2445 to JS-2447) and leaves no
+Markdown and no PNG of an earlier run. Its delay
 against VDD runs from the lowest VDD with a value to the top of the grid: each
 VDD is read at a reference point inside its own table (the middle of the kit's
 index grid where the table holds it, as `joulescale inversion` uses; else the

@@ -127,4 +127,5 @@ corner, keep the whole section. `joulescale grid-direct` runs `DirectAgreement`
 at seeded (VDD, T) pairs of the whole grid, one split point at a time.
 `joulescale datasheet` turns the grid's CSVs into plot CSVs and Markdown;
 `scripts/plot.py --datasheet DIR` draws them and lists the inversion markers it
-drew (`inversion_markers.csv`).
+drew (`inversion_markers.csv`); the Markdown, which links the PNGs, is written
+only after they are drawn.

@@ -461,7 +461,9 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-2442 | src/app/DatasheetCommand.cpp | no kit index grid for the reference point |
 | JS-2443 | src/app/DatasheetCommand.cpp | no inversion CSV (make inversion) |
 | JS-2444 | src/app/DatasheetCommand.cpp | not an inversion CSV (expected the header of `joulescale inversion`) |
-| JS-2445 | src/app/DatasheetCommand.cpp | scripts/plot.py --datasheet failed (exit  … ) |
+| JS-2445 | src/app/DatasheetCommand.cpp | scripts/plot.py --datasheet failed ( … ): no Markdown written |
+| JS-2446 | src/app/DatasheetCommand.cpp | cannot run python3 (is it on PATH?): no Markdown written |
+| JS-2447 | src/app/DatasheetCommand.cpp | matplotlib cannot be imported by python3 (`make setup` installs it): no Markdown written |
 | JS-2450 | src/app/GridDirectCommand.cpp | --grid, --libs and --cells are required |
 | JS-2451 | src/app/GridDirectCommand.cpp | --points takes 1..1000 and --jobs 1..64 |
 | JS-2452 | src/app/GridDirectCommand.cpp | JS-2452 %s: drawn point %s has no Liberty\n |
