@@ -239,7 +239,7 @@ int runDirectCommand(int argc, char** argv) {
                        p.direct.ok() ? "" : (" (" + p.direct.status + ": " + p.direct.detail + ")").c_str());
       for (const auto& arc : c.arcs) judgedHere += arc.judged;
       c.liberty = shownLiberty;
-      c.corner += corner.rangeNote();   // "VDD outside the kit's 1.28..1.95 V" said in the report
+      c.corner += corner.rangeNote();   // "VDD 0.6 V outside the kit's 1.28..1.95 V" said in the report
       cells.push_back(c);
     }
     // Cells to check and not one judged point (none in the library, every

@@ -24,7 +24,8 @@ const char* kHelp =
     "is stated in the library's comment.  A cell that the \"Left out\" table of\n"
     "--left-out (default: the source tree's reports/unmet.md) names at this corner\n"
     "is not merged, and its missing file is no error; an input that still holds a\n"
-    "left-out arc is refused (JS-3612).\n";
+    "left-out arc is refused (JS-3612).  The last line counts the cells merged and\n"
+    "names those left out.\n";
 
 int runMerge(int argc, char** argv) {
   std::string cornerPath, out, leftOutPath = LeftOutList::defaultPath();
@@ -43,7 +44,8 @@ int runMerge(int argc, char** argv) {
     Corner corner = CornerReader::read(cornerPath);
     KitLibrary kit = KitLibrary::forCorner(corner);
     LibertyWriter writer(kit, corner);
-    std::string text = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs, LeftOutList::read(leftOutPath));
+    MergedLibrary merged = writer.mergeLibraries(LibertyWriter::libraryName(corner), inputs, LeftOutList::read(leftOutPath));
+    const std::string& text = merged.text;
     for (const auto& n : writer.notes()) std::fprintf(stderr, "JS-3614 %s: note: %s\n", corner.name.c_str(), n.c_str());
     // Say which cells a previous library of this name had and this one lacks:
     // a merged library never loses cells silently.
@@ -63,8 +65,12 @@ int runMerge(int argc, char** argv) {
     }
     makeParentDirs(out);
     writeFileAtomic(out, text);
-    std::printf("[%s] merged %zu Liberty files%s -> %s\n", corner.name.c_str(), inputs.size(),
-                corner.rangeNote().c_str(), out.c_str());
+    // What was merged, not what was asked for; the cells left out by name.
+    std::string leftOut;
+    for (const auto& cell : merged.leftOut) leftOut += (leftOut.empty() ? "" : ", ") + cell;
+    if (!leftOut.empty()) leftOut = " (left out " + std::to_string(merged.leftOut.size()) + ": " + leftOut + ")";
+    std::printf("[%s%s] merged %zu %s%s -> %s\n", corner.name.c_str(), corner.rangeNote().c_str(),
+                merged.cells.size(), merged.cells.size() == 1 ? "cell" : "cells", leftOut.c_str(), out.c_str());
   } catch (const FlowError&) {
     std::remove(out.c_str());
     throw;

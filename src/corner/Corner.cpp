@@ -21,20 +21,32 @@ bool Corner::extrapolated() const {
   return false;
 }
 
-bool Corner::outsideKitVoltages() const {
-  auto outside = [](double v) { return v < kKitVddMin - 1e-9 || v > kKitVddMax + 1e-9; };
-  for (double v : vdds)
-    if (outside(v)) return true;
-  for (const auto& kv : supplies)
-    for (double v : kv.second)
-      if (outside(v)) return true;
-  return false;
+std::vector<std::string> Corner::outsideKitSupplies() const {
+  std::vector<std::string> out;
+  auto add = [&](const std::string& supply, const std::vector<double>& volts) {
+    std::vector<double> outside;
+    for (double v : volts)
+      if (outsideKitVoltage(v)) outside.push_back(v);
+    if (!outside.empty()) out.push_back(supply + " " + joinNumbers(outside) + " V");
+  };
+  add("VDD", vdds);
+  for (const auto& kv : supplies) add(kv.first, kv.second);
+  return out;
+}
+
+std::string Corner::outsideKitNote() const {
+  std::vector<std::string> named = outsideKitSupplies();
+  if (named.empty()) return "";
+  std::string s;
+  for (size_t i = 0; i < named.size(); ++i)
+    s += (i == 0 ? "" : i + 1 == named.size() ? " and " : ", ") + named[i];
+  return s + " outside the kit's " + formatDouble(kKitVddMin, 6) + ".." + formatDouble(kKitVddMax, 6) + " V";
 }
 
 std::string Corner::rangeNote() const {
   std::string s;
   if (extrapolated()) s += ", EXTRAPOLATED beyond -40..125 C";
-  if (outsideKitVoltages()) s += ", VDD outside the kit's 1.28..1.95 V";
+  if (outsideKitVoltages()) s += ", " + outsideKitNote();
   return s;
 }
 

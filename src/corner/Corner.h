@@ -68,11 +68,20 @@ struct Corner {
   static bool extrapolatedTemperature(double celsius) { return celsius < kModelTempMin || celsius > kModelTempMax; }
   bool extrapolated() const;
   // The kit characterised sky130_fd_sc_hd from 1.28 V to 1.95 V (its 16
-  // Liberty files; KitLibraryTest checks the numbers against them).  A corner
-  // with a supply outside that is beyond any kit table: said in every output.
+  // Liberty files, every supply of their voltage_map at the file's VDD;
+  // CornerTest checks the numbers against them).  A corner with a supply
+  // outside that is beyond any kit table: said in every output.
   static constexpr double kKitVddMin = 1.28, kKitVddMax = 1.95;
-  bool outsideKitVoltages() const;
-  // ", EXTRAPOLATED beyond -40..125 C", ", VDD outside the kit's 1.28..1.95 V", or both; "" for neither.
+  static bool outsideKitVoltage(double volts) { return volts < kKitVddMin - 1e-9 || volts > kKitVddMax + 1e-9; }
+  // Each supply with a voltage outside the kit's range, named with those
+  // voltages only: "VDD 0.6 V" (the primary rail, `vdd`), "LOWLVPWR 1.2 0.95 V"
+  // (a rail of its own); none when every voltage is inside.
+  std::vector<std::string> outsideKitSupplies() const;
+  bool outsideKitVoltages() const { return !outsideKitSupplies().empty(); }
+  // "LOWLVPWR 0.95 V outside the kit's 1.28..1.95 V",
+  // "VDD 0.6 V and KAPWR 1 V outside ..."; "" when every voltage is inside.
+  std::string outsideKitNote() const;
+  // ", EXTRAPOLATED beyond -40..125 C", ", " + outsideKitNote(), or both; "" for neither.
   std::string rangeNote() const;
   // A pg pin's voltage: its own rail's first voltage, else `vdd`.
   double supplyVoltage(const std::string& pgPin, double vdd) const;

@@ -100,9 +100,11 @@ bool sameAxis(const std::vector<double>& a, const std::vector<double>& b) {
 
 LibertyWriter::LibertyWriter(const KitLibrary& kit, const Corner& corner)
     : kit_(kit), corner_(corner), power_(kit, corner) {
-  if (corner.vdds.size() != 1 || corner.temps.size() != 1)
+  // A swept rail too: the library's voltage_map, comment and range note
+  // must hold the voltages of its one point, not the corner's others.
+  if (corner.vdds.size() != 1 || corner.temps.size() != 1 || !corner.sweptRails().empty())
     throw FlowError(1001, corner.sourcePath,
-                    "corner " + corner.name + " sweeps several vdd or temperature values; a Liberty "
+                    "corner " + corner.name + " sweeps several vdd, temperature or supply.X values; a Liberty "
                     "library is one PVT point");
   vdd_ = corner.vdds.front();
   temp_ = corner.temps.front();
@@ -193,8 +195,8 @@ void LibertyWriter::writeBanner(const std::string& name) {
     line(" * EXTRAPOLATED: " + formatDouble(temp_, 6) +
          " C lies outside the -40..125 C range the device models are qualified for.");
   if (corner_.outsideKitVoltages())
-    line(" * OUTSIDE THE KIT'S RANGE: a supply of " + corner_.summary() +
-         " lies outside the 1.28..1.95 V\n * the kit characterised; no kit table exists to compare with here.");
+    line(" * OUTSIDE THE KIT'S RANGE: " + corner_.outsideKitNote() +
+         ";\n * no kit table exists to compare with here.");
   line(" */");
 }
 
@@ -223,7 +225,7 @@ void LibertyWriter::writeHeader() {
   std::string comment = "joulescale-datasheets, corner " + corner_.name + ": " + what +
                         "; header from the kit's " + corner_.kitCorner;
   if (corner_.extrapolated()) comment += "; EXTRAPOLATED beyond the -40..125 C model range";
-  if (corner_.outsideKitVoltages()) comment += "; VDD outside the kit's characterised 1.28..1.95 V";
+  if (corner_.outsideKitVoltages()) comment += "; " + corner_.outsideKitNote();
   line("comment : " + quoted(stringSafe(comment)) + ";");
   if (const LibertyAttribute* t = lib.attribute("technology")) writeKitAttribute(*t);
   for (const char* name : kUnitAttrs) writeKitAttribute(requireKitAttribute(name));
@@ -702,8 +704,9 @@ std::string leftOutArcIn(const LibertyGroup& cell, const Corner& corner, const L
 
 }  // namespace
 
-std::string LibertyWriter::mergeLibraries(const std::string& name, const std::vector<std::string>& paths,
-                                          const LeftOutList& leftOut) {
+MergedLibrary LibertyWriter::mergeLibraries(const std::string& name, const std::vector<std::string>& paths,
+                                            const LeftOutList& leftOut) {
+  MergedLibrary merged;
   // The header every input must carry, written for this corner and kit.
   out_.clear();
   indent_ = 1;
@@ -716,6 +719,7 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
     if (!readFile(path, text)) {
       if (const LeftOutItem* item = leftOut.cell(corner_, cellOfPath(path))) {
         notes_.push_back(cellOfPath(path) + " left out, not merged: " + item->describe());
+        merged.leftOut.push_back(cellOfPath(path));
         continue;
       }
       throw FlowError(1009, path, "cannot read Liberty file");
@@ -745,10 +749,13 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
       size_t q1 = text.find('"', pos), q2 = text.find('"', q1 + 1);
       std::string cell = text.substr(q1 + 1, q2 - q1 - 1);
       if (!cellNames.insert(cell).second) throw FlowError(1025, path, "cell " + cell + " given twice");
-      if (const LeftOutItem* item = leftOut.cell(corner_, cell))
+      if (const LeftOutItem* item = leftOut.cell(corner_, cell)) {
         notes_.push_back(cell + " left out, not merged: " + item->describe());
-      else
+        merged.leftOut.push_back(cell);
+      } else {
         cellsText += text.substr(pos, end + 5 - pos);
+        merged.cells.push_back(cell);
+      }
       pos = end + 5;
     }
     if (text.substr(pos) != "}\n") throw FlowError(1026, path, "unexpected text after the cell groups");
@@ -761,7 +768,9 @@ std::string LibertyWriter::mergeLibraries(const std::string& name, const std::ve
   open("library (" + quoted(name) + ")");
   out_ += header + cellsText;
   close();
-  return out_;
+  merged.text = out_;
+  std::sort(merged.leftOut.begin(), merged.leftOut.end());
+  return merged;
 }
 
 }  // namespace js

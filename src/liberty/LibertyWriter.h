@@ -24,6 +24,13 @@ struct CellEntry {
   IndexGrid kitGrid;   // the kit's grid of the cell (for the grid comment); may be empty
 };
 
+// A merged library and what went into it: the merge line counts these.
+struct MergedLibrary {
+  std::string text;
+  std::vector<std::string> cells;     // merged, in the order of the inputs
+  std::vector<std::string> leftOut;   // left out at the corner (reports/unmet.md), in name order
+};
+
 // Which pins play which isolation role, and why (see isolationRoles()).
 struct IsolationRoles {
   bool isolationCell = false;
@@ -33,8 +40,9 @@ struct IsolationRoles {
 
 class LibertyWriter {
 public:
-  // Throws FlowError 1001 if the corner is not one PVT point, 1008 if the
-  // kit header lacks an attribute we copy.
+  // Throws FlowError 1001 if the corner is not one PVT point (one vdd, one
+  // temperature, one value per supply.X rail), 1008 if the kit header lacks
+  // an attribute we copy.
   LibertyWriter(const KitLibrary& kit, const Corner& corner);
 
   // Full text of a library holding `cells`.  Throws FlowError 1005 naming
@@ -48,8 +56,8 @@ public:
   // (its file may be missing: `joulescale liberty` writes none); a file that
   // still holds a left-out arc is FlowError 3612.  At least one cell must stay
   // (FlowError 3613).
-  std::string mergeLibraries(const std::string& libraryName, const std::vector<std::string>& paths,
-                             const LeftOutList& leftOut);
+  MergedLibrary mergeLibraries(const std::string& libraryName, const std::vector<std::string>& paths,
+                               const LeftOutList& leftOut);
   // Takes the arcs left out at this corner from the cell; returns a line for each.
   std::vector<std::string> leaveOutArcs(CellEntry& cell, const LeftOutList& leftOut) const;
 

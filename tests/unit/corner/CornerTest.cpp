@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 
 #include "TestSupport.h"
@@ -140,6 +141,82 @@ TEST(Corner, KitVoltageRangeIsTheKitsOwnAndOutsideIsSaid) {
   EXPECT_DOUBLE_EQ(hi, Corner::kKitVddMax);
   Corner cold = CornerReader::read(test::sourceDir() + "/corners/cold-near-threshold.corner");
   EXPECT_TRUE(cold.outsideKitVoltages());
-  EXPECT_EQ(cold.rangeNote(), ", VDD outside the kit's 1.28..1.95 V");
+  EXPECT_EQ(cold.rangeNote(), ", VDD 0.6 V outside the kit's 1.28..1.95 V");
   EXPECT_FALSE(CornerReader::read(test::sourceDir() + "/corners/ss_n40C_1v28.corner").outsideKitVoltages());
+}
+
+// Issue 60: the note names the supply outside the kit's range and its
+// voltage, never "VDD" for another rail, and a point (one library) whose own
+// voltages are inside carries none, whatever the corner's other rail values.
+namespace {
+Corner railCorner(const std::string& vdd, const std::string& rails, const std::string& temperature = "25") {
+  return CornerReader::parse("name = r\nprocess = tt\nvdd = " + vdd + "\ntemperature = " + temperature +
+                                 "\nkit_corner = tt_025C_1v80\n" + rails,
+                             "r.corner");
+}
+const Corner* pointWith(const std::vector<Corner>& points, const std::string& rail, double volts) {
+  for (const Corner& p : points)
+    if (std::fabs(p.supplies.at(rail).at(0) - volts) < 1e-9) return &p;
+  ADD_FAILURE() << "no point " << rail << " = " << volts;
+  return nullptr;
+}
+}  // namespace
+
+TEST(Corner, OutsideNoteNamesTheSupplyAndItsVoltage) {
+  // The issue's corner: VDD 1.80 inside, both input-rail values below 1.28 V.
+  Corner c = railCorner("1.80", "supply.LOWLVPWR = 1.20 0.95\n");
+  EXPECT_EQ(c.outsideKitSupplies(), (std::vector<std::string>{"LOWLVPWR 1.2 0.95 V"}));
+  EXPECT_EQ(c.rangeNote(), ", LOWLVPWR 1.2 0.95 V outside the kit's 1.28..1.95 V");
+  EXPECT_EQ(c.rangeNote().find("VDD"), std::string::npos);
+  // Each point names its own rail value only.
+  std::vector<Corner> points = c.points();
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_EQ(pointWith(points, "LOWLVPWR", 1.20)->outsideKitNote(), "LOWLVPWR 1.2 V outside the kit's 1.28..1.95 V");
+  EXPECT_EQ(pointWith(points, "LOWLVPWR", 0.95)->outsideKitNote(), "LOWLVPWR 0.95 V outside the kit's 1.28..1.95 V");
+
+  // A rail with one value inside and one outside: the corner names only the
+  // one outside; the point at the inside value carries no note at all.
+  Corner mixed = railCorner("1.80", "supply.LOWLVPWR = 1.65 0.95\n");
+  EXPECT_EQ(mixed.rangeNote(), ", LOWLVPWR 0.95 V outside the kit's 1.28..1.95 V");
+  points = mixed.points();
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_FALSE(pointWith(points, "LOWLVPWR", 1.65)->outsideKitVoltages());
+  EXPECT_EQ(pointWith(points, "LOWLVPWR", 1.65)->rangeNote(), "");
+  EXPECT_EQ(pointWith(points, "LOWLVPWR", 0.95)->rangeNote(), ", LOWLVPWR 0.95 V outside the kit's 1.28..1.95 V");
+
+  // VDD itself outside (rail inside), at each end of the range.
+  EXPECT_EQ(railCorner("0.60", "supply.LOWLVPWR = 1.65\n").rangeNote(), ", VDD 0.6 V outside the kit's 1.28..1.95 V");
+  EXPECT_EQ(railCorner("2.00", "").rangeNote(), ", VDD 2 V outside the kit's 1.28..1.95 V");
+  // Two supplies outside, both named; with an extrapolated temperature too.
+  EXPECT_EQ(railCorner("0.60", "supply.KAPWR = 1.0\nsupply.LOWLVPWR = 1.65 0.90\n", "150").rangeNote(),
+            ", EXTRAPOLATED beyond -40..125 C, VDD 0.6 V, KAPWR 1 V and LOWLVPWR 0.9 V outside the kit's 1.28..1.95 V");
+  EXPECT_EQ(railCorner("0.60", "supply.LOWLVPWR = 0.90\n").outsideKitNote(),
+            "VDD 0.6 V and LOWLVPWR 0.9 V outside the kit's 1.28..1.95 V");
+  // The range's own ends are inside; just past them is outside.
+  EXPECT_EQ(railCorner("1.28 1.95", "supply.KAPWR = 1.28 1.95\n").rangeNote(), "");
+  EXPECT_EQ(railCorner("1.27 1.96", "supply.KAPWR = 1.28\n").outsideKitSupplies(),
+            (std::vector<std::string>{"VDD 1.27 1.96 V"}));
+  EXPECT_EQ(railCorner("1.80", "supply.KAPWR = 1.27 1.96\n").outsideKitSupplies(),
+            (std::vector<std::string>{"KAPWR 1.27 1.96 V"}));
+}
+
+// corners/ls-two-supplies.corner: VPWR 1.60..1.95 V (inside), LOWLVPWR down
+// to 0.90 V.  The run names LOWLVPWR's values below 1.28 V; of its points,
+// those with LOWLVPWR 1.65 or 1.44 V are all inside and carry no note.
+TEST(Corner, LevelShifterCornerNamesItsInputRail) {
+  Corner c = CornerReader::read(test::sourceDir() + "/corners/ls-two-supplies.corner");
+  EXPECT_EQ(c.rangeNote(), ", LOWLVPWR 1.2 1.08 0.9 V outside the kit's 1.28..1.95 V");
+  size_t inside = 0, outside = 0;
+  for (const Corner& p : c.points()) {
+    double rail = p.supplies.at("LOWLVPWR").at(0);
+    if (rail >= 1.28) {
+      ++inside;
+      EXPECT_EQ(p.rangeNote(), "") << p.name;
+    } else {
+      ++outside;
+      EXPECT_EQ(p.rangeNote(), ", LOWLVPWR " + formatDouble(rail, 6) + " V outside the kit's 1.28..1.95 V") << p.name;
+    }
+  }
+  EXPECT_EQ(inside, 2u * 3 * 2);    // 2 rail values x 3 VPWR x 2 temperatures
+  EXPECT_EQ(outside, 3u * 3 * 2);
 }

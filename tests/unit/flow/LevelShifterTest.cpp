@@ -101,6 +101,13 @@ TEST(LevelShifter, TwoSuppliesSwitchesAt0p90AndNoSwitchAt0p70) {
         "related_power_pin : \"LOWLVPWR\";", "related_power_pin : \"VPWR\";", "voltage_map (\"LOWLVPWR\", 0.9);",
         "voltage_map (\"VPWR\", 1.8);", "power_down_function : \"(!LOWLVPWR+!VPWR+VGND)\";"})
     EXPECT_NE(lib.find(want), std::string::npos) << want;
+  // The kit characterised 1.28..1.95 V: the run's note names the input rail's
+  // two values, this library's its own 0.9 V, never VPWR (1.80 V, inside).
+  EXPECT_EQ(corner.rangeNote(), ", LOWLVPWR 0.9 0.7 V outside the kit's 1.28..1.95 V");
+  EXPECT_NE(lib.find("; LOWLVPWR 0.9 V outside the kit's 1.28..1.95 V\";"), std::string::npos);
+  EXPECT_NE(lib.find(" * OUTSIDE THE KIT'S RANGE: LOWLVPWR 0.9 V outside the kit's 1.28..1.95 V;"), std::string::npos);
+  EXPECT_EQ(lib.find("VDD outside"), std::string::npos);
+  EXPECT_EQ(lib.find("0.7 V outside"), std::string::npos);
   // The tap cell has no VNB: no pg_pin names it, and LOWLVPWR names no bias pin.
   EXPECT_EQ(lib.find("\"VNB\";"), std::string::npos);
   size_t low = lib.find("pg_pin (\"LOWLVPWR\")");

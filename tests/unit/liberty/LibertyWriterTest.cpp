@@ -3,6 +3,7 @@
 // `make golden` copies build/golden-actual over the golden files after review.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 
 #include "corner/Corner.h"
@@ -206,7 +207,7 @@ TEST_F(LibertyWriterMini, MergeChecksHeadersAndDuplicates) {
   makeDirs(dir);
   std::string one = dir + "/one.lib";
   writeFileAtomic(one, w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))}));
-  std::string merged = w.mergeLibraries(LibertyWriter::libraryName(c), {one}, LeftOutList{});
+  std::string merged = w.mergeLibraries(LibertyWriter::libraryName(c), {one}, LeftOutList{}).text;
   auto lib = LibertyParser::parseText(merged, "merged");
   EXPECT_EQ(lib->names.front(), "joulescale_mini");
   EXPECT_EQ(lib->children("cell").size(), 1u);
@@ -281,7 +282,8 @@ TEST_F(LibertyWriterMini, LeftOutCellIsNotMergedAndItsMissingFileIsNoError) {
   std::remove(gone.c_str());
   // mini_buf left out: its missing file is passed over, mini_inv merged.
   LeftOutList buf = leftOutList("| `liberty mini mini_buf` | `g` | 7 % |\n");
-  auto lib = LibertyParser::parseText(w.mergeLibraries("m", {kept, gone}, buf), "m");
+  MergedLibrary m = w.mergeLibraries("m", {kept, gone}, buf);
+  auto lib = LibertyParser::parseText(m.text, "m");
   EXPECT_EQ(lib->children("cell").size(), 1u);
   // Not left out: a missing file is an error, as before.
   try {
@@ -299,6 +301,114 @@ TEST_F(LibertyWriterMini, LeftOutCellIsNotMergedAndItsMissingFileIsNoError) {
       EXPECT_EQ(err.code(), 3613) << row;
     }
   }
+}
+
+// Issue 60: the merge counts the cells it merged, not the files it was
+// given, and names the cells left out (a missing file and a stale one), in
+// name order whichever order the inputs come in.
+TEST_F(LibertyWriterMini, MergeCountsMergedCellsAndNamesLeftOutInBothOrders) {
+  Corner c = corner("mini.corner");
+  std::string dir = ::testing::TempDir() + "js_liberty_merge_count";
+  makeDirs(dir);
+  LibertyWriter w(*kit_, c);
+  const std::string one = w.writeLibrary("one", {entry(*kit_, c, rows("mini_inv.csv"))});
+  // The same cell under other names: each file holds one cell, as make writes them.
+  auto fileOf = [&](const std::string& cell) {
+    std::string text = one, from = "cell (\"sky130_fd_sc_hd__mini_inv\")";
+    text.replace(text.find(from), from.size(), "cell (\"sky130_fd_sc_hd__" + cell + "\")");
+    std::string path = dir + "/sky130_fd_sc_hd__" + cell + ".lib";
+    writeFileAtomic(path, text);
+    return path;
+  };
+  const std::string inv = fileOf("mini_inv"), invB = fileOf("mini_inv_b"), stale = fileOf("mini_inv_c");
+  const std::string gone = dir + "/sky130_fd_sc_hd__mini_buf.lib";
+  std::remove(gone.c_str());
+  LeftOutList list = leftOutList("| `liberty mini mini_inv_c` | `g` | 7 % |\n| `liberty mini mini_buf` | `g` | 7 % |\n");
+  const std::vector<std::string> leftOut = {"sky130_fd_sc_hd__mini_buf", "sky130_fd_sc_hd__mini_inv_c"};
+  for (bool reversed : {false, true}) {
+    SCOPED_TRACE(reversed ? "reversed" : "forward");
+    std::vector<std::string> inputs = {inv, stale, gone, invB};
+    if (reversed) std::reverse(inputs.begin(), inputs.end());
+    MergedLibrary m = w.mergeLibraries("m", inputs, list);
+    EXPECT_EQ(m.cells.size(), 2u);   // of 4 files asked for
+    EXPECT_EQ(m.cells, reversed ? (std::vector<std::string>{"sky130_fd_sc_hd__mini_inv_b", "sky130_fd_sc_hd__mini_inv"})
+                                : (std::vector<std::string>{"sky130_fd_sc_hd__mini_inv", "sky130_fd_sc_hd__mini_inv_b"}));
+    EXPECT_EQ(m.leftOut, leftOut);
+    auto lib = LibertyParser::parseText(m.text, "m");
+    EXPECT_EQ(lib->children("cell").size(), 2u);
+    EXPECT_EQ(lib->child("cell", "sky130_fd_sc_hd__mini_inv_c"), nullptr);
+  }
+  // Nothing left out: every cell counted, none named.
+  MergedLibrary all = w.mergeLibraries("m", {inv, invB, stale}, LeftOutList{});
+  EXPECT_EQ(all.cells.size(), 3u);
+  EXPECT_TRUE(all.leftOut.empty());
+}
+
+// Issue 60: a library's note on the kit's voltage range names the supply
+// outside it and that library's voltage; a library whose own voltages are
+// all inside has none, whatever other values the corner's rail sweeps.
+TEST_F(LibertyWriterMini, OutsideKitNoteNamesTheLibrarysOwnSupply) {
+  const std::string base = readCase("mini.corner");
+  auto writeAt = [&](const Corner& p) {
+    // The hand-made rows at this point's VDD (the writer states the point, not the rows).
+    auto r = rows("mini_inv.csv");
+    for (auto& row : r) row.vdd = p.vdds.front();
+    LibertyWriter w(*kit_, p);
+    return w.writeLibrary(LibertyWriter::libraryName(p, "sky130_fd_sc_hd__mini_inv"), {entry(*kit_, p, r)});
+  };
+  auto commentOf = [](const std::string& text) { return LibertyParser::parseText(text, "x")->value("comment"); };
+
+  // The issue's corner: VDD 1.80 inside, LOWLVPWR 1.20 and 0.95 below 1.28 V.
+  Corner issue = CornerReader::parse(base + "supply.LOWLVPWR = 1.20 0.95\n", "issue.corner");
+  try {
+    LibertyWriter w(*kit_, issue);   // one library holds one rail value
+    FAIL() << "a corner sweeping LOWLVPWR was taken as one library";
+  } catch (const FlowError& e) {
+    EXPECT_EQ(e.code(), 1001);
+    EXPECT_NE(std::string(e.what()).find("supply.X"), std::string::npos) << e.line();
+  }
+  for (const Corner& p : issue.points()) {
+    double rail = p.supplies.at("LOWLVPWR").front();
+    std::string note = "LOWLVPWR " + formatDouble(rail, 6) + " V outside the kit's 1.28..1.95 V";
+    SCOPED_TRACE(note);
+    std::string text = writeAt(p), comment = commentOf(text);
+    EXPECT_NE(comment.find("; " + note), std::string::npos) << comment;
+    EXPECT_NE(text.find(" * OUTSIDE THE KIT'S RANGE: " + note + ";"), std::string::npos);
+    EXPECT_EQ(text.find("VDD outside"), std::string::npos);
+    EXPECT_EQ(text.find("VDD 1.8 V outside"), std::string::npos);
+    // The other point's rail value is not this library's.
+    EXPECT_EQ(comment.find(rail > 1 ? "0.95" : "1.2 V"), std::string::npos) << comment;
+  }
+
+  // One rail value inside (1.65 V), one outside: no note on the inside library.
+  Corner mixed = CornerReader::parse(base + "supply.LOWLVPWR = 1.65 0.95\n", "mixed.corner");
+  for (const Corner& p : mixed.points()) {
+    double rail = p.supplies.at("LOWLVPWR").front();
+    std::string text = writeAt(p), comment = commentOf(text);
+    if (rail > 1.28) {
+      EXPECT_EQ(comment.find("outside"), std::string::npos) << comment;
+      EXPECT_EQ(text.find("OUTSIDE THE KIT'S RANGE"), std::string::npos);
+    } else {
+      EXPECT_NE(comment.find("; LOWLVPWR 0.95 V outside the kit's 1.28..1.95 V"), std::string::npos) << comment;
+    }
+  }
+
+  // VDD itself outside: named as VDD with its voltage, the rail inside unnamed.
+  Corner low = CornerReader::parse(
+      "name = low\nprocess = tt\nvdd = 0.60\ntemperature = 25\nkit_corner = tt_025C_1v80\nsupply.LOWLVPWR = 1.65\n",
+      "low.corner");
+  std::string text = writeAt(low), comment = commentOf(text);
+  EXPECT_NE(comment.find("; VDD 0.6 V outside the kit's 1.28..1.95 V"), std::string::npos) << comment;
+  EXPECT_EQ(comment.find("LOWLVPWR 1.65 V outside"), std::string::npos) << comment;
+  EXPECT_NE(text.find(" * OUTSIDE THE KIT'S RANGE: VDD 0.6 V outside the kit's 1.28..1.95 V;"), std::string::npos);
+  // Both outside: both named.
+  Corner both = CornerReader::parse(
+      "name = both\nprocess = tt\nvdd = 0.60\ntemperature = 25\nkit_corner = tt_025C_1v80\nsupply.LOWLVPWR = 0.90\n",
+      "both.corner");
+  EXPECT_NE(commentOf(writeAt(both)).find("; VDD 0.6 V and LOWLVPWR 0.9 V outside the kit's 1.28..1.95 V"),
+            std::string::npos);
+  // The kit's own point: no note.
+  EXPECT_EQ(commentOf(writeAt(corner("mini.corner"))).find("outside"), std::string::npos);
 }
 
 TEST(LibertyWriterRoles, IsolationFromNameAndTruthTable) {

@@ -91,7 +91,8 @@ table of `reports/unmet.md` names each cell, arc, corner or V/T-model region
 with the gate it missed and its measured error, and every writer reads it
 (`--left-out FILE`, default the source tree's `reports/unmet.md`):
 `joulescale liberty` writes no file for a left-out cell and no timing group for
-a left-out arc, `merge` passes over the cell, `liberty --model` refuses a
+a left-out arc, `merge` passes over the cell (its last line counts the cells
+merged and names those left out), `liberty --model` refuses a
 left-out region (exit 1, JS-3660), and the POCV library is written only when
 its chain check passes and `pocv lab-nominal` is not on the list. The checks
 (`direct`, `grid-direct`, `kit-compare`, `kit-cells`, `vt-model`, `ring`,

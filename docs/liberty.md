@@ -2,7 +2,9 @@
 
 `joulescale liberty` writes one cell's Liberty at one named corner from that
 cell's measurement CSV; `joulescale merge` joins the per-cell files of a corner
-into one library.  `make lib CORNER=name` does both for every cell in `CELLS`:
+into one library (its last line counts the cells merged and names the cells
+reports/unmet.md left out).  `make lib CORNER=name` does both for every cell
+in `CELLS`:
 
     results/<corner>/sky130_fd_sc_hd__<cell>.lib    one per cell
     results/<corner>/joulescale_<corner>.lib        merged
@@ -313,9 +315,17 @@ reports/performance.md.
   transition tables of that arc (src/verify/AxisCoverage).  A point outside
   fails as `outside_axes`, with the axis and value named: OpenSTA would
   otherwise extrapolate without a word.
-* A corner whose supply lies outside the kit's 1.28..1.95 V says so in the
-  Liberty banner and `comment`, in `characterise`'s summary line and in
-  reports/direct-agreement.md (`Corner::rangeNote`).
+* A supply outside the kit's 1.28..1.95 V (the kit's 16 files put every
+  supply of their `voltage_map` at the file's VDD) is named with its voltage:
+  "VDD 0.6 V outside the kit's 1.28..1.95 V", "LOWLVPWR 0.95 V outside ...".
+  The summary lines of `characterise`, `constraints` and `merge` and the
+  corner column of reports/direct-agreement.md and reports/grid-choice.md
+  name every value of the corner that lies outside (`Corner::rangeNote`).  A
+  library's banner and `comment` name that library's own voltages only: a
+  library is one point (VDD and one value per rail; `joulescale liberty`
+  writes one per swept rail value, and the writer refuses a corner that
+  sweeps a rail, JS-1001), so the library of a rail value inside the range
+  carries no note, whatever other values the corner sweeps.
 
 `samples/` holds the lab-nominal Liberty of `nand2_1` and
 `lpflow_inputisolatch_1` as examples; everything else is generated.
