@@ -40,8 +40,15 @@ direct: lib
 	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
 	  --cache $(CACHE) --left-out $(LEFT_OUT_LIST) --report $(RESULTS)/$(CORNER)/direct-agreement.md
 
+# A corner or cell that the list leaves out whole gets no Liberty (mk/liberty.mk),
+# so it is not characterised for this check either; `joulescale direct` names it.
 validate-direct: build
-	@for c in $(DIRECT_CORNERS); do $(MAKE) --no-print-directory lib CORNER=$$c || exit 1; done
+	@for c in $(DIRECT_CORNERS); do \
+	  if grep -q "^| \`liberty $$c\` |" $(LEFT_OUT_LIST); then \
+	    echo "validate-direct: $$c is left out whole ($(LEFT_OUT_LIST)): no library made"; continue; fi; \
+	  cells=""; for x in $(CELLS); do grep -q "^| \`liberty $$c $$x\` |" $(LEFT_OUT_LIST) || cells="$$cells $$x"; done; \
+	  [ -n "$$cells" ] || { echo "validate-direct: every cell at $$c is left out: no library made"; continue; }; \
+	  $(MAKE) --no-print-directory lib CORNER=$$c CELLS="$$cells" || exit 1; done
 	$(JS) direct $(foreach c,$(DIRECT_CORNERS),--corner corners/$(c).corner --lib $(RESULTS)/$(c)) \
 	  --points $(DIRECT_POINTS) --chain-points $(DIRECT_CHAIN_POINTS) --jobs $(DIRECT_JOBS) \
 	  --cache $(CACHE) --left-out $(LEFT_OUT_LIST) --report $(DIRECT_REPORT) --points-report $(DIRECT_POINTS_REPORT)

@@ -5,8 +5,13 @@
 #                          rise_power/fall_power point with the kit's tables:
 #                          $(VALIDATE_OUT)/power-errors.csv and the
 #                          "internal-power" section of reports/kit-agreement.md
-#   make power-playback    one transition of lpflow_clkinvkapwr_2 at an off-grid
-#                          point against our lab-nominal Liberty (needs `make lib`)
+#   make power-playback    every internal power and leakage value of PLAYBACK_CELLS
+#                          (default the lab cells) in our lab-nominal Liberty against
+#                          a transistor-level run of its own: each combinational
+#                          output edge at an off-grid point, each input pin's
+#                          internal_power group (its `when` state) at three slews,
+#                          each leakage_power state; writes PLAYBACK_REPORT
+#                          (reports/power-playback.md, its three gates)
 
 .PHONY: power-agreement power-playback
 
@@ -15,9 +20,13 @@ power-agreement: build
 	$(JS) power-kit --corners "$(KIT_CORNERS)" --cells "$(CELLS)" --results $(RESULTS) \
 	    --out $(VALIDATE_OUT) --report $(KIT_REPORT)
 
-PLAYBACK_CELL ?= lpflow_clkinvkapwr_2
+# The output edges at 0.2 ns / 20 fF lie between grid points on both axes of
+# the kit's 7x7 and of lab-nominal's 13x13; the input pins at the slew axis's
+# ends and 0.2 ns between its points.
+PLAYBACK_CELLS ?= $(CELLS)
+PLAYBACK_REPORT ?= reports/power-playback.md
 power-playback: build
-	$(MAKE) --no-print-directory CORNER=lab-nominal CELLS=$(PLAYBACK_CELL) lib
-	$(JS) power-playback --cell $(PLAYBACK_CELL) --corner corners/lab-nominal.corner \
-	    --lib $(RESULTS)/lab-nominal/sky130_fd_sc_hd__$(PLAYBACK_CELL).lib --slew 0.2e-9 --load 0.02e-12 \
-	    --cache $(CACHE)
+	$(MAKE) --no-print-directory CORNER=lab-nominal CELLS="$(PLAYBACK_CELLS)" lib
+	$(JS) power-playback $(foreach c,$(PLAYBACK_CELLS),--cell $(c)) --corner corners/lab-nominal.corner \
+	    --lib $(RESULTS)/lab-nominal/joulescale_lab-nominal.lib --slew 0.2e-9 --load 0.02e-12 \
+	    --input-slew 0.01e-9 --input-slew 0.2e-9 --input-slew 1.5e-9 --cache $(CACHE) --report $(PLAYBACK_REPORT)

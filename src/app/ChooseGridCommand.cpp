@@ -32,10 +32,12 @@ const char* kHelp =
     "                              [--all-candidates]\n"
     "\n"
     "Per cell: measures the cell on a dense grid and keeps few of its points (at most 13 per\n"
-    "axis; the kit's points at a kit corner, the axis ends always), adding one point at a\n"
+    "axis; the kit's points at a kit corner, the axis ends always; never two neighbouring\n"
+    "dense points, so every interval holds a held-back point), adding one point at a\n"
     "time, until OpenSTA's bilinear interpolation between them stays within --target\n"
     "(default 0.02, a fraction of the value) at every held-back dense point: delays above\n"
-    "10 ps, transitions everywhere.  Dense grid: at a kit corner the kit's 7 points with\n"
+    "10 ps, transitions everywhere.  Per arc it records the accuracy gate at every\n"
+    "held-back point, max(5 %, 2 ps) (grid-report judges it).  Dense grid: at a kit corner the kit's 7 points with\n"
     "three between each pair (25); at a corner far from every kit point (supply outside\n"
     "1.28..1.95 V or a scaled grid) 25 geometric slews over the span the --span-cells\n"
     "(default: the 7 lab cells) produce at the corner -- 0.9 x the fastest to the slowest\n"
@@ -293,11 +295,18 @@ int runChooseGrid(int argc, char** argv) {
     out.worstDelayAt = r.worstDelayAt;
     out.worstTransitionAt = r.worstTransitionAt;
     out.target = a.target;
+    out.heldBack = r.arcs;
+    out.unjudgedSlewIntervals = r.unjudgedSlewIntervals;
+    out.unjudgedLoadIntervals = r.unjudgedLoadIntervals;
     std::printf("[%s] %s: %zux%zu of %zux%zu candidates (dense %zux%zu); held-back worst delay %+.2f %%, "
                 "transition %+.2f %%%s\n",
                 corner.name.c_str(), a.cells[c].c_str(), r.slews.size(), r.loads.size(), sc.size(), lc.size(),
                 t.slews.size(), t.loads.size(), 100 * r.worstDelayError, 100 * r.worstTransitionError,
-                r.metTarget ? "" : "  ABOVE TARGET with 13 points per axis");
+                r.metTarget ? "" : "  above the design target with 13 points per axis");
+    for (const auto& arc : r.arcs)
+      if (!arc.within(opt.bound))
+        std::printf("[%s] %s %s: held back past max(5 %%, 2 ps) (the gate; grid-report names it)\n",
+                    corner.name.c_str(), a.cells[c].c_str(), arc.label().c_str());
   }
   double chooseSeconds = seconds(t2);
   writeFileAtomic(a.out, axes.toText());

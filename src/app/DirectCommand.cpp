@@ -154,13 +154,6 @@ std::string failingList(const std::vector<CellAgreement>& cells, const std::vect
   return s.empty() ? "" : "Failing:\n\n" + s + "\n";
 }
 
-// Arc and chain edges that fail for any reason (a gate miss, a failed or
-// off-axes point, an edge mismatch, a chain not compared): a figure of its own,
-// so a check that could not run stands on reports/unmet.md and is never a pass.
-std::string failedEdgesFigure(size_t failures) {
-  return ReportFigure{"direct-failed-edges", double(failures), "edges", "<=", 0}.line();
-}
-
 }  // namespace
 
 int runDirectCommand(int argc, char** argv) {
@@ -300,14 +293,17 @@ int runDirectCommand(int argc, char** argv) {
           "past its bound; a corner with no judged point fails. The chain (" + ChainSpec::labChain().name +
           ", side inputs tied non-controlling) is simulated whole and compared with OpenSTA's path delay "
           "(`report_checks`, net loads from our Liberty pin capacitances): within 10 %.\n\n"
-          "The gates are the worst |error| over the arcs and chain edges checked. A cell or arc that "
+          "The gates are the worst |error| over the arcs and chain edges checked, and `direct-failed-edges`: "
+          "the arc edges not judged in full and the chain edges not compared (a point OpenSTA would read off "
+          "a table's axes, a failed or edge-mismatched run, a corner with no judged point), so a timed path "
+          "that cannot be judged fails a gate (issue 57). A cell or arc that "
           "reports/unmet.md leaves out (its \"Left out\" table, `--left-out`) is not in the Liberty: it is not "
           "sampled, judged or counted, and is named below.\n\n";
     md += std::string("Result: ") +
           (nothingChecked  ? "**no arc was checked**"
            : failures == 0 ? "**all arcs and chains pass**"
                            : "**" + std::to_string(failures) + " arc or chain edges fail**") +
-          "\n\n" + gates.markdown() + failedEdgesFigure(failures) + "\n" +
+          "\n\n" + gates.markdown() + "\n" +
           (leftOutLines.empty() ? "" : "Left out (reports/unmet.md), not checked:\n\n" + leftOutLines + "\n") +
           failingList(cells, chains) +
           "## Every corner and arc\n\n" + DirectSummary::arcRows(cells) +

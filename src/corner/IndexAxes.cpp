@@ -47,6 +47,30 @@ std::vector<double> geometric(double lo, double hi, size_t n) {
 
 }  // namespace
 
+const char* HeldBackArc::termName(int term) {
+  static const char* const names[kTerms] = {"delay_relative", "delay_absolute", "transition_relative",
+                                            "transition_absolute"};
+  return names[term];
+}
+
+size_t HeldBackArc::points() const {
+  size_t n = 0;
+  for (const auto& t : terms) n += t.points;
+  return n;
+}
+
+bool HeldBackArc::within(const ErrorBound& bound) const {
+  for (int k = 0; k < kTerms; ++k)
+    if (terms[k].points && std::fabs(terms[k].worst) > (relativeTerm(k) ? bound.relative : bound.absolute))
+      return false;
+  return points() > 0;
+}
+
+bool CellAxes::judged() const {
+  return denseSlews > 0 && denseLoads > 0 && !heldBack.empty() && unjudgedSlewIntervals == 0 &&
+         unjudgedLoadIntervals == 0;
+}
+
 const CellAxes* IndexAxes::cell(const std::string& name) const {
   auto it = cells.find(name);
   return it == cells.end() ? nullptr : &it->second;
@@ -102,6 +126,24 @@ IndexAxes IndexAxes::parse(const std::string& text, const std::string& path) {
       std::string at = restAfter(line, 2);
       if (key == "worst_delay_error") current->worstDelayError = v, current->worstDelayAt = at;
       else current->worstTransitionError = v, current->worstTransitionAt = at;
+    } else if (key == "unjudged_intervals") {
+      need(3);
+      current->unjudgedSlewIntervals = size_t(parseNumber(w[1], where));
+      current->unjudgedLoadIntervals = size_t(parseNumber(w[2], where));
+    } else if (key == "heldback") {
+      // heldback RELATED PIN TERM WORST POINTS at WHERE...
+      need(6);
+      int term = -1;
+      for (int k = 0; k < HeldBackArc::kTerms; ++k)
+        if (w[3] == HeldBackArc::termName(k)) term = k;
+      if (term < 0) throw FlowError(3009, where, "unknown held-back term '" + w[3] + "'");
+      if (current->heldBack.empty() || current->heldBack.back().relatedPin != w[1] ||
+          current->heldBack.back().pin != w[2])
+        current->heldBack.push_back(HeldBackArc{w[1], w[2], {}});
+      HeldBackTerm& t = current->heldBack.back().terms[term];
+      t.worst = parseNumber(w[4], where);
+      t.points = size_t(parseNumber(w[5], where));
+      t.at = w.size() > 6 && w[6] == "at" ? restAfter(line, 7) : "";
     } else if (key == "target") {
       need(2);
       current->target = parseNumber(w[1], where);
@@ -119,7 +161,8 @@ std::string IndexAxes::toText() const {
   std::string s =
       "# Index points chosen from measured interpolation error; written by `joulescale choose-grid`\n"
       "# (make choose-grid CORNER=...).  Per cell: the chosen axes (s, F), the measured grid the choice\n"
-      "# was made on, and the worst bilinear interpolation error at the held-back points.\n";
+      "# was made on, and the worst bilinear interpolation error at the held-back points: the\n"
+      "# design target's (worst_*) and, per arc and term of the bound max(5 %, 2 ps), the gate's (heldback).\n";
   if (spanSlewMax > 0)
     s += "span_slew " + formatDouble(spanSlewMin, 6) + " " + formatDouble(spanSlewMax, 6) + " " + spanText + "\n";
   for (const auto& kv : cells) {
@@ -132,6 +175,14 @@ std::string IndexAxes::toText() const {
     s += "target " + formatDouble(c.target, 6) + "\n";
     s += "worst_delay_error " + formatDouble(c.worstDelayError, 4) + " " + c.worstDelayAt + "\n";
     s += "worst_transition_error " + formatDouble(c.worstTransitionError, 4) + " " + c.worstTransitionAt + "\n";
+    if (c.denseSlews == 0) continue;
+    s += "unjudged_intervals " + std::to_string(c.unjudgedSlewIntervals) + " " +
+         std::to_string(c.unjudgedLoadIntervals) + "\n";
+    for (const auto& a : c.heldBack)
+      for (int k = 0; k < HeldBackArc::kTerms; ++k)
+        s += "heldback " + a.relatedPin + " " + a.pin + " " + HeldBackArc::termName(k) + " " +
+             formatDouble(a.terms[k].worst, 4) + " " + std::to_string(a.terms[k].points) +
+             (a.terms[k].points ? " at " + a.terms[k].at : "") + "\n";
   }
   return s;
 }
@@ -140,10 +191,31 @@ bool IndexAxes::farFromKit(const Corner& corner) {
   return corner.outsideKitVoltages() || corner.slewScale != 1.0 || corner.loadScale != 1.0;
 }
 
+namespace {
+
+// Each value replaced by the dense grid's value it was written from (within
+// 1e-6 of it): the file keeps 6 digits, and a kit point must stay the very
+// number the kit's table has (the kit comparison matches points exactly).
+void snapTo(std::vector<double>& axis, const std::vector<double>& dense) {
+  for (double& v : axis)
+    for (double d : dense)
+      if (std::fabs(v - d) <= 1e-6 * std::fabs(d)) v = d;
+}
+
+}  // namespace
+
 CharGrid IndexAxes::gridFor(const Corner& corner, const std::string& cell, const CharGrid& kitGrid) {
   if (!corner.axesFile.empty()) {
     IndexAxes a = read(corner.axesFile);
-    if (const CellAxes* c = a.cell(cell)) return CharGrid{c->slews, c->loads};
+    if (const CellAxes* c = a.cell(cell)) {
+      CharGrid g{c->slews, c->loads};
+      if (!farFromKit(corner) || a.spanSlewMax > a.spanSlewMin) {
+        const CharGrid d = dense(candidates(corner, kitGrid, a.spanSlewMin, a.spanSlewMax));
+        snapTo(g.slews, d.slews);
+        snapTo(g.loads, d.loads);
+      }
+      return g;
+    }
   }
   return corner.scaleGrid(kitGrid);
 }

@@ -10,10 +10,33 @@
 #include <vector>
 
 #include "corner/CharGrid.h"
+#include "util/ErrorBound.h"
 
 namespace js {
 
 struct Corner;
+
+// The worst held-back error of one arc (both edges, every table) on one term
+// of the requirements' bound (ErrorBound): relative where the measured value
+// is at or above the crossover (40 ps), absolute below.
+struct HeldBackTerm {
+  double worst = 0;     // signed, interpolated - measured: a fraction (relative) or s (absolute)
+  size_t points = 0;    // held-back points judged on this term
+  std::string at;       // "cell_fall at slew 1.067e-05 s load 5e-16 F"
+};
+
+struct HeldBackArc {
+  enum Term { DelayRelative, DelayAbsolute, TransitionRelative, TransitionAbsolute, kTerms };
+  std::string relatedPin, pin;
+  HeldBackTerm terms[kTerms];
+  // delay_relative, delay_absolute, transition_relative, transition_absolute
+  static const char* termName(int term);
+  static bool relativeTerm(int term) { return term == DelayRelative || term == TransitionRelative; }
+  size_t points() const;
+  // Every judged point within the bound, and at least one judged.
+  bool within(const ErrorBound& bound) const;
+  std::string label() const { return relatedPin + "->" + pin; }
+};
 
 struct CellAxes {
   std::vector<double> slews, loads;            // chosen, SI
@@ -23,6 +46,13 @@ struct CellAxes {
   double worstTransitionError = 0;             // signed, over every held-back point
   std::string worstDelayAt, worstTransitionAt; // "cell_rise A->X at slew .. load .."
   double target = 0.02;
+  // The accuracy gate over the held-back points (issue 56): per arc, and the
+  // intervals of the chosen axes with no held-back dense point inside (an
+  // interval between two neighbouring dense points is not judged).
+  std::vector<HeldBackArc> heldBack;
+  size_t unjudgedSlewIntervals = 0, unjudgedLoadIntervals = 0;
+  // Measured on a dense grid, with a record per arc and no unjudged interval.
+  bool judged() const;
 };
 
 struct IndexAxes {

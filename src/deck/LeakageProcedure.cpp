@@ -13,7 +13,12 @@
 namespace js {
 namespace {
 const double kLeakWinFactor = 40.0;
-const double kLeakWinMin = 5e-9;
+// A closed latch's inner nodes settle in 100 us .. 1 ms after its data moves
+// (inputisolatch_1 !D&!SLEEP_B&Q at 1.80 V, 25 C: 322 pW measured after the
+// 5 ns window this used to be, 7.70 pW after 100 us, 7.39 pW after 1 ms, 7.38
+// pW after 10 ms; issue 58's playback).  A static circuit takes few steps over
+// a long hold: the latch's one-point session ran 7.3 s with 1 ms, 9.4 s with 100 us.
+const double kLeakWinMin = 1e-3;
 const double kLeakRamp = 100e-12;
 
 

@@ -4,6 +4,7 @@
 
 #include "corner/IndexAxes.h"
 #include "liberty/LibertyWriter.h"
+#include "util/ErrorBound.h"
 #include "util/FileUtil.h"
 
 namespace js {
@@ -47,9 +48,10 @@ void LibertyWriter::addChosenTemplates() {
 
 void LibertyWriter::writeChosenGridBanner() {
   if (corner_.axesFile.empty()) return;
-  line(" * Index points are chosen per cell from measured interpolation error (" +
-       safe(fileName(corner_.axesFile)) + ",\n * joulescale choose-grid): each cell's comment gives its grid and the worst\n"
-       " * held-back bilinear error; del_1_<n>_<m> templates are ours, named like the kit's.");
+  line(" * Index points per cell from an axes file (" + safe(fileName(corner_.axesFile)) +
+       ", joulescale choose-grid): chosen from\n * measured interpolation error, or the kit's points with one between each pair kept\n"
+       " * as they are; each cell's comment says which and gives the held-back bilinear error;\n"
+       " * del_1_<n>_<m> templates are ours, named like the kit's.");
 }
 
 bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
@@ -61,8 +63,20 @@ bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
   const bool far = IndexAxes::farFromKit(corner_);
   std::string unit = kit_.headerValue("time_unit");
   if (!unit.empty() && unit[0] == '1') unit.erase(0, 1);
-  line("/* Index points chosen from measured interpolation error (" + safe(fileName(corner_.axesFile)) + "):");
-  if (a->denseSlews)
+  // At a kit corner the 13-point grid (the kit's points, one between each
+  // pair) may be the axes as they are: `choose-grid --all-candidates`, or a
+  // choice that ended there.
+  // (A cell with no arc has no kit grid to compare with.)
+  const CharGrid start =
+      far || c.model.arcs.empty() ? CharGrid{} : IndexAxes::candidates(corner_, kit_.cellGrid(c.model), 0, 0);
+  const bool kept = !start.slews.empty() && sameAxis(a->slews, start.slews) && sameAxis(a->loads, start.loads);
+  if (kept) {
+    line("/* Index points (" + safe(fileName(corner_.axesFile)) + "): the kit " + corner_.kitCorner +
+         " grid's points with one between each pair, kept as they are;");
+  } else {
+    line("/* Index points chosen from measured interpolation error (" + safe(fileName(corner_.axesFile)) + "):");
+  }
+  if (a->denseSlews && !kept)
     line("   index_1 (input_net_transition) " + std::to_string(a->slews.size()) + " of " +
          std::to_string(a->candidateSlews) + " candidates, index_2 (total_output_net_capacitance) " +
          std::to_string(a->loads.size()) + " of " + std::to_string(a->candidateLoads) + ";");
@@ -71,7 +85,7 @@ bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
          time(axes.spanSlewMax) + " " + unit + ",");
     line("   0.9 x the fastest .. the slowest output transition (both edges) the lab cells produce here;");
     line("   the load axis is the kit " + corner_.kitCorner + " load axis (the cell's fan-out range);");
-  } else {
+  } else if (!kept) {
     line("   the kit " + corner_.kitCorner + " grid's points are kept;");
   }
   if (a->denseSlews == 0) {
@@ -81,7 +95,19 @@ bool LibertyWriter::writeChosenGridComment(const CellEntry& c) {
     line("   measured on a " + std::to_string(a->denseSlews) + "x" + std::to_string(a->denseLoads) +
          " grid, bilinear interpolation (as OpenSTA) at the held-back points is within " +
          pct(a->worstDelayError) + " (delay > 10 ps)");
-    line("   and " + pct(a->worstTransitionError) + " (transition); target " + pct(a->target) + ".");
+    line("   and " + pct(a->worstTransitionError) + " (transition)" + (kept ? "." : "; target " + pct(a->target) + "."));
+    // The gate between index points (verify/HeldBackGate): per arc, every held-back point.
+    std::string past;
+    for (const auto& arc : a->heldBack)
+      if (!arc.within(ErrorBound{})) past += (past.empty() ? "" : ", ") + arc.label();
+    if (!a->judged()) {
+      line("   Not judged between its index points (no held-back record per arc, or an interval with no");
+      line("   held-back point): the gate max(5 %, 2 ps) has not run on this grid.");
+    } else if (past.empty()) {
+      line("   Against max(5 %, 2 ps), 2 ps governing below 40 ps: every arc within at every held-back point (the gate).");
+    } else {
+      line("   Past max(5 %, 2 ps) at a held-back point: " + past + " (reports/unmet.md leaves such an arc out).");
+    }
   }
   if (!sameAxis(a->slews, t.slews) || !sameAxis(a->loads, t.loads)) {
     line("   The CSV was NOT measured on these axes (stale CSV): its grid is " + std::to_string(t.slews.size()) + "x" +

@@ -23,6 +23,14 @@ std::string ReportFigure::line() const {
          op + " " + t + " " + unit + ")\n";
 }
 
+std::string ReportFigure::linesWithSources(const std::vector<ReportFigure>& figures,
+                                           const std::vector<std::string>& rows) {
+  std::string s;
+  for (size_t i = 0; i < figures.size(); ++i)
+    s += figures[i].line() + (i < rows.size() && !rows[i].empty() ? "  - from " + rows[i] + "\n" : "");
+  return s;
+}
+
 std::string ReportFigure::leftOutLine(const std::string& item) const {
   std::string l = line();
   size_t colon = l.find("`: ");

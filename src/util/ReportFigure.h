@@ -31,6 +31,8 @@ struct ReportFigure {
   struct LeftOut;
   // Every line of either kind in a Markdown text.
   static std::vector<LeftOut> parseLeftOut(const std::string& markdown);
+  // Each figure's line, then "  - from ROW" where its row is not empty (rows[i] gives figures[i]).
+  static std::string linesWithSources(const std::vector<ReportFigure>& figures, const std::vector<std::string>& rows);
   // Every figure line in a Markdown text (lines that do not parse are not figures).
   static std::vector<ReportFigure> parse(const std::string& markdown);
 };

@@ -56,10 +56,7 @@ std::string DirectSummary::chainRows(const std::vector<ChainAgreement>& chains) 
 }
 
 std::string DirectGates::markdown() const {
-  std::string s;
-  for (size_t i = 0; i < figures.size(); ++i)
-    s += figures[i].line() + (worstRows[i].empty() ? "" : "  - from " + worstRows[i] + "\n");
-  return s + notRun;
+  return ReportFigure::linesWithSources(figures, worstRows) + notRun;
 }
 
 DirectGates DirectSummary::gates(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains,
@@ -111,10 +108,25 @@ DirectGates DirectSummary::gates(const std::vector<CellAgreement>& cells, const 
     }
   }
   for (const auto& [corner, n] : judgedAtCorner)
-    if (!n) g.misses.push_back(corner + ": no judged point (every point failed or was off the axes)");
+    if (!n) ++g.failedEdges, g.misses.push_back(corner + ": no judged point (every point failed or was off the axes)");
+  for (const auto& c : cells)
+    for (const auto& a : c.arcs) {
+      if (!(a.failed || a.outsideAxes || a.mismatched || !a.judged)) continue;   // values: the terms above
+      ++g.failedEdges;
+      g.misses.push_back(c.corner + " " + shortCellName(c.cell) + " `" + a.arc + "`: not judged in full (" +
+                           std::to_string(a.failed) + " failed, " + std::to_string(a.outsideAxes) +
+                           " off the table's axes, " + std::to_string(a.mismatched) + " edge-mismatched points)");
+    }
   for (const auto& c : chains)
     for (const auto& e : c.edges) {
-      if (e.status != "ok") continue;   // not compared: a failure of its own (the chain's FAIL), not a value
+      if (e.status != "ok") {
+        ++g.failedEdges;
+        // Not compared: a path that cannot be judged fails the gate.
+        g.misses.push_back(c.corner + " chain at slew " + formatNumber("%.4g s", c.slew) + ", load " +
+                           formatNumber("%.3g fF", c.load * 1e15) + ", input " + (e.inputRises ? "rise" : "fall") +
+                           ": not judged (" + e.status + (e.axesNote.empty() ? "" : ": " + e.axesNote) + ")");
+        continue;
+      }
       ++g.chainEdges;
       const std::string row = c.corner + " chain at slew " + formatNumber("%.4g s", c.slew) + ", load " +
                               formatNumber("%.3g fF", c.load * 1e15) + ", input " + (e.inputRises ? "rise" : "fall");
@@ -138,6 +150,9 @@ DirectGates DirectSummary::gates(const std::vector<CellAgreement>& cells, const 
                                      t.relative ? 100 * bound.relative : 1e12 * bound.absolute, true});
     g.worstRows.push_back(t.row);
   }
+  g.figures.push_back(
+      ReportFigure{prefix + "-failed-edges", judged ? double(g.failedEdges) : nothing, "edges", "<=", 0, true});
+  g.worstRows.push_back("");
   if (withChain && g.chainEdges) {
     g.figures.push_back(ReportFigure{prefix + "-worst-chain-error", 100 * chain, "%", "<=", 100 * chainTolerance, true});
     g.worstRows.push_back(chainRow);

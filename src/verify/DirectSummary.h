@@ -19,13 +19,18 @@ namespace js {
 // where the direct value is 40 ps or more, in ps below), and the chain's over
 // its compared edges, each a Gate line.  Nothing judged at all misses (the
 // values NaN, lines no check reads as met); so does a corner with no judged
-// point.  A term no point fell on is a plain line.
+// point.  A term no point fell on is a plain line.  And PREFIX-failed-edges
+// (issue 57): every arc edge not judged in full (a failed, off-axes or
+// edge-mismatched point, or none judged), every chain edge not compared
+// (refused off the axes, failed, mismatched) and every corner with no judged
+// point; a path that cannot be judged fails this gate, never a figure.
 struct DirectGates {
   std::vector<ReportFigure> figures;   // in report order
   std::vector<std::string> worstRows;  // per figure: the row that gives it ("" when none was judged)
   std::vector<std::string> misses;     // one line per arc or chain edge past its bound, naming it
   std::string notRun;                  // plain lines for a gate with nothing to judge (no chain compared)
   size_t arcs = 0, chainEdges = 0;     // arc edges and compared chain edges the gates are over
+  size_t failedEdges = 0;              // edges not judged in full: the failed-edges gate's value
   bool met() const { return misses.empty(); }
   // Each Gate line, then the row that gives its value; a gate with nothing
   // to judge is a plain line, never a 0 % that passes.
@@ -38,7 +43,7 @@ struct DirectSummary {
   static std::string chainRows(const std::vector<ChainAgreement>& chains);
 
   // Gate ids are PREFIX-worst-delay-error, -delay-abs-error,
-  // -transition-error, -transition-abs-error and (withChain) -chain-error:
+  // -transition-error, -transition-abs-error, -failed-edges and (withChain) -chain-error:
   // "direct" for `joulescale direct`, "grid-direct" for the V/T grid.
   static DirectGates gates(const std::vector<CellAgreement>& cells, const std::vector<ChainAgreement>& chains,
                            const std::string& prefix = "direct", bool withChain = true, const ErrorBound& bound = {},

@@ -662,7 +662,7 @@ foreach vdd_v 1.8 0.9
     let q = iv*1 + it
     set q_s = "$&q"
     set vdd_s = "$&vdd_now"
-    let win = 40*max_delay + 5e-09
+    let win = 40*max_delay + 0.001
     let dec = 10^(floor(log10(win)) - 1)
     let win = ceil(win/dec)*dec
     let tdv = win/10
@@ -715,7 +715,7 @@ foreach vdd_v 1.8 0.9
     let q = iv*1 + it
     set q_s = "$&q"
     set vdd_s = "$&vdd_now"
-    let win = 40*max_delay + 5e-09
+    let win = 40*max_delay + 0.001
     let dec = 10^(floor(log10(win)) - 1)
     let win = ceil(win/dec)*dec
     let tdv = win/10

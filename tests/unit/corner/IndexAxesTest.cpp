@@ -7,6 +7,7 @@
 #include "TestSupport.h"
 #include "corner/Corner.h"
 #include "corner/IndexAxes.h"
+#include "liberty/KitLibrary.h"
 #include "util/Error.h"
 
 using namespace js;
@@ -91,4 +92,30 @@ TEST(IndexAxes, CandidatesKeepKitPointsNearTheKitAndSpanTheMeasuredRangeFarFromI
   EXPECT_DOUBLE_EQ(f.slews.front(), 7.9e-8);
   EXPECT_DOUBLE_EQ(f.slews.back(), 2.5e-4);
   EXPECT_EQ(f.loads.size(), 3u);
+}
+
+// A kit corner whose axes file keeps its 13-point grid (`choose-grid
+// --all-candidates`, lab-nominal) gives the flow the very numbers it gave
+// without the file: the kit's own points bit for bit (the kit comparison and
+// the tests look points up exactly), the midpoints as Corner::refineAxis
+// computes them, though the file holds 6 digits.
+TEST(IndexAxes, AKeptGridIsTheCornersOwnNumbersBitForBit) {
+  Corner withAxes = CornerReader::read(test::sourceDir() + "/corners/lab-nominal.corner");
+  ASSERT_FALSE(withAxes.axesFile.empty());
+  Corner without = withAxes;
+  without.axesFile.clear();
+  KitLibrary kit = KitLibrary::read(kitLibertyPath(test::pdkRoot(), "tt_025C_1v80"));
+  IndexAxes axes = IndexAxes::read(withAxes.axesFile);
+  ASSERT_FALSE(axes.cells.empty());
+  for (const auto& [name, record] : axes.cells) {
+    const std::vector<KitArc> arcs = kit.arcs(name);
+    ASSERT_FALSE(arcs.empty()) << name;
+    const IndexGrid g = kit.delayGrid(name, arcs.front().pin, arcs.front().relatedPin);
+    const CharGrid kitGrid{g.inputNetTransition, g.totalOutputNetCapacitance};
+    const CharGrid a = IndexAxes::gridFor(withAxes, name, kitGrid), b = IndexAxes::gridFor(without, name, kitGrid);
+    EXPECT_EQ(a.slews, b.slews) << name;   // exact, not near
+    EXPECT_EQ(a.loads, b.loads) << name;
+    // The file's own numbers differ in their last bits for some points.
+    EXPECT_EQ(record.slews.size(), a.slews.size());
+  }
 }

@@ -1,10 +1,12 @@
-// Planted faults through the product path (issue 11, item 5; issue 46): each
+// Planted faults through the product path (issue 11, item 5; issues 46, 58): each
 // fault is a patch file in tests/cases/faults/ (a deliberate test bug, as its
 // first lines say), applied to a copy of the source tree (deck templates,
-// Liberty writer; the copy is built) or of the kit's netlist file.  Then
-// characterise -> liberty -> validation must fail on the named arc by a value
-// outside its tolerance, every other arc of the cell must pass and every run
-// must be ok, while the clean run on the same path passes.  A patch that does
+// Liberty writer, the power read back; the copy is built) or of the kit's
+// netlist file.  Then characterise -> liberty -> validation (delays and
+// transitions against direct runs; internal power and leakage against runs of
+// their own, verify/PowerPlayback) must fail on the named arc or power group by
+// a value outside its tolerance, every other one of the cell must pass and every
+// run must be ok, while the clean run on the same path passes.  A patch that does
 // not apply, a copy that does not build or a tool that is missing fails the
 // test.
 #include <gtest/gtest.h>
@@ -14,6 +16,12 @@
 #include <map>
 
 #include "PlantedFaultBench.h"
+#include "cell/CellModelFile.h"
+#include "liberty/KitLibrary.h"
+#include "sim/RunCache.h"
+#include "util/ReportFigure.h"
+#include "verify/PowerPlayback.h"
+#include "verify/PowerPlaybackReport.h"
 
 using namespace js;
 using namespace js::faults;
@@ -26,7 +34,9 @@ const std::vector<std::string> kPatches = {"temperature-never-set",
                                            "clkinvkapwr_2-one-nmos-length-doubled",
                                            "writer-rise-fall-swapped",
                                            "writer-time-unit-off-by-1000",
-                                           "writer-timing-sense-inverted"};
+                                           "writer-timing-sense-inverted",
+                                           "input-power-doubled",
+                                           "leakage-states-shifted"};
 
 // Largest |fall / rise - 1| of the clean rows at the validation points: a
 // swap of rise and fall is visible only where they differ.
@@ -175,4 +185,95 @@ TEST(PlantedFault, WriterTimingSenseInverted) {
     ASSERT_GT(largestRiseFallDifference(clean), r.bound.relative);
     for (const char* label : {"A ^ -> Y", "A v -> Y"}) expectCaught(r, label, By::Delay);
   });
+}
+
+// ---- the power read back: a copy of the tree, built; its decks are this tree's ----
+
+// Every power value of a product run's Liberty at lab-nominal against runs of
+// their own (verify/PowerPlayback, this tree's): each combinational output
+// edge at 0.2 ns / 20 fF, each input-pin group at the first, an off-grid and
+// the last slew, each leakage state.  The runs depend on the cell and the
+// state only, so the clean and the faulty Liberty share them (run cache).
+PowerPlaybackRun playBack(const std::string& cellName, const ProductRun& run) {
+  const Corner c = corner("lab-nominal");
+  PowerPlayback playback(paths().netlist(), paths().modelLib(), test::testCache(),
+                         RunCache::modelIdentity(paths().modelDir()));
+  const Thresholds th = KitLibrary::forCorner(c).thresholds();
+  const CellModel cell = CellModelFile::read(CellModelFile::pathBeside(run.csv));
+  PowerPlaybackRun out;
+  for (const DirectArc& arc : DirectPointGenerator::arcsOf(cell))
+    if (arc.timingType == "combinational") out.outputEdges.push_back(playback.run(cell, arc, 0.2e-9, 20e-15, c, th, run.lib));
+  for (const auto& pin : cell.inputs)
+    for (const auto& when : PowerPlayback::inputGroups(run.lib, cellName, pin))
+      for (double slew : {0.01e-9, 0.2e-9, 1.5e-9})
+        for (const auto& r : playback.runInput(cell, pin, when, slew, c, th, run.lib)) out.inputEdges.push_back(r);
+  for (const auto& when : PowerPlayback::leakageStates(run.lib, cellName))
+    out.leakage.push_back(playback.runLeakage(cell, when, c, run.lib));
+  std::printf("power playback of %s:\n%s", run.lib.c_str(), PowerPlaybackReport::gateLines(out, PowerPlayback::kBound).c_str());
+  return out;
+}
+
+template <class Row>
+void expectWithinBound(const std::vector<Row>& rows, const std::string& what) {
+  for (const auto& r : rows) {
+    EXPECT_TRUE(r.ok()) << what << " " << r.cell << ": " << r.status << " " << r.detail;
+    EXPECT_LE(std::fabs(r.error), PowerPlayback::kBound) << what << " " << r.cell << " " << r.error;
+  }
+}
+
+// The clean product on the same path: every value within the bound.
+PowerPlaybackRun cleanPowerBaseline(const std::string& cell) {
+  std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+  PowerPlaybackRun clean = playBack(cell, runProduct(mainBinary(), cell, "lab-nominal", "clean-" + cell + "-" + test));
+  EXPECT_FALSE(clean.outputEdges.empty());
+  EXPECT_FALSE(clean.leakage.empty());
+  expectWithinBound(clean.outputEdges, "clean output edge");
+  expectWithinBound(clean.inputEdges, "clean input pin");
+  expectWithinBound(clean.leakage, "clean leakage");
+  return clean;
+}
+
+// Issue 58: every input-pin energy doubled.  nand2_1's four groups (A when
+// !B, B when !A, rise and fall) at three slews are each caught by their value,
+// |error| 100 %; its output edges and leakage pass.
+TEST(PlantedFault, InputPowerDoubledAtLabNominal) {
+  const std::string nand = "sky130_fd_sc_hd__nand2_1";
+  PowerPlaybackRun clean = cleanPowerBaseline(nand);
+  ASSERT_EQ(clean.inputEdges.size(), 2u * 2 * 3);
+  std::string binary = patchedBinary("input-power-doubled");
+  ASSERT_FALSE(binary.empty());
+  PowerPlaybackRun bad = playBack(nand, runProduct(binary, nand, "lab-nominal", "input-power-doubled"));
+  ASSERT_EQ(bad.inputEdges.size(), clean.inputEdges.size());
+  for (const auto& r : bad.inputEdges) {
+    ASSERT_TRUE(r.ok()) << r.arc << ": caught by a failed run, not by a value: " << r.status << " " << r.detail;
+    // twice the direct value, whatever its sign: |error| 100 %
+    EXPECT_GT(r.libertyEnergy / r.directEnergy, 1.9) << r.arc << " " << r.table << " slew " << r.slew;
+    EXPECT_LT(r.libertyEnergy / r.directEnergy, 2.1) << r.arc << " " << r.table << " slew " << r.slew;
+    EXPECT_GT(std::fabs(r.error), PowerPlayback::kBound);
+  }
+  expectWithinBound(bad.outputEdges, "output edge (untouched by the fault)");
+  expectWithinBound(bad.leakage, "leakage (untouched by the fault)");
+  EXPECT_EQ(PowerPlaybackReport::exitCode(bad, PowerPlayback::kBound), 5);
+  EXPECT_EQ(PowerPlaybackReport::exitCode(clean, PowerPlayback::kBound), 0);
+}
+
+// Issue 58: each leakage state written under the next state's `when`.
+// clkinvkapwr_2's `!A` then holds A's 8.18 pW and `A` the 0.151 pW of `!A`:
+// both caught by their value; the output edges pass.
+TEST(PlantedFault, LeakageStatesShiftedAtLabNominal) {
+  PowerPlaybackRun clean = cleanPowerBaseline(kClkinv);
+  ASSERT_EQ(clean.leakage.size(), 2u);
+  std::string binary = patchedBinary("leakage-states-shifted");
+  ASSERT_FALSE(binary.empty());
+  PowerPlaybackRun bad = playBack(kClkinv, runProduct(binary, kClkinv, "lab-nominal", "leakage-states-shifted"));
+  ASSERT_EQ(bad.leakage.size(), 2u);
+  for (const auto& r : bad.leakage) {
+    ASSERT_TRUE(r.ok()) << r.when << ": caught by a failed run, not by a value: " << r.status << " " << r.detail;
+    EXPECT_GT(std::fabs(r.error), 0.5) << r.when << ": direct " << r.directPower << " W, Liberty " << r.libertyPower;
+  }
+  expectWithinBound(bad.outputEdges, "output edge (untouched by the fault)");
+  bool missed = false;
+  for (const auto& g : ReportFigure::parse(PowerPlaybackReport::gateLines(bad, PowerPlayback::kBound)))
+    missed = missed || (g.id == PowerPlaybackReport::kLeakageGate && !g.met());
+  EXPECT_TRUE(missed) << PowerPlaybackReport::gateLines(bad, PowerPlayback::kBound);
 }

@@ -60,14 +60,18 @@ TEST(ChosenGridLiberty, TheCommentStatesTheChosenGridAndItsHeldBackError) {
   LibertyWriter w(kit, c);
   std::string text = w.writeLibrary("x", {miniEntry(kit, c)});
   LibertyParser::parseText(text, "chosen");   // it is Liberty
-  EXPECT_NE(text.find("Index points are chosen per cell from measured interpolation error (mini.axes"),
-            std::string::npos);
+  EXPECT_NE(text.find("Index points per cell from an axes file (mini.axes, joulescale choose-grid)"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("Index points chosen from measured interpolation error (mini.axes)"), std::string::npos);
   EXPECT_NE(text.find("index_1 (input_net_transition) 2 of 13 candidates, index_2 (total_output_net_capacitance) 3 of 13"),
             std::string::npos)
       << text;
   EXPECT_NE(text.find("held-back points is within 1.23 % (delay > 10 ps)"), std::string::npos) << text;
   EXPECT_NE(text.find("0.45 % (transition); target 2 %"), std::string::npos) << text;
   EXPECT_NE(text.find("lu_table_template (\"del_1_2_3\")"), std::string::npos);
+  // The file has no held-back record per arc: the comment says the gate has not run on it.
+  EXPECT_NE(text.find("Not judged between its index points"), std::string::npos) << text;
   EXPECT_TRUE(w.notes().empty());
 }
 

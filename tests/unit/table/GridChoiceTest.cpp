@@ -213,37 +213,69 @@ TEST(GridChoice, BetterOfTwoResultsInBothOrders) {
   EXPECT_EQ(&GridChoice::better(missed, met), &met);
 }
 
-// Four slews, the inner two candidates, at most three points: dropping one
-// inner point leaves 1 % at it, dropping the other 18 % (the end value beside
-// it is off the flat middle).  Backward elimination drops the 1 % one and
-// meets a 5 % target; forward selection adds the point that leaves the least
-// excess, the same grid.  Both orders of the two points.
+// Seven slews, candidates 2 and 4, at most three points: the table bends at
+// one of them (104 ps beside it on the steep side).  Keeping the bend leaves
+// 0.96 % at its held-back neighbour; keeping the other candidate leaves 5 % at
+// the bend.  Backward elimination drops the other one and meets a 3 %
+// target; forward selection adds the bend, the same grid.  Both orders (the
+// bend at 2 or, mirrored, at 4).
 TEST(GridChoice, SearchesKeepTheLeastWorstInBothOrders) {
   GridChoice::Options o;
-  o.target = 0.05;
+  o.target = 0.03;
   o.maxPoints = 3;
   for (bool swap : {false, true}) {
-    // Dropping index 1 interpolates it from 0 and 2: (v0 + 100) / 2 against 100.
-    const double nearEnd = 102e-12, farEnd = 136e-12;
-    std::vector<double> v = {swap ? farEnd : nearEnd, 100e-12, 100e-12, swap ? nearEnd : farEnd};
+    std::vector<double> v = {110e-12, 104e-12, 100e-12, 100e-12, 100e-12, 100e-12, 100e-12};
+    if (swap) v = std::vector<double>(v.rbegin(), v.rend());
     CellTables t = slewCell(v, v);
-    const std::vector<size_t> kept = swap ? std::vector<size_t>{0, 1, 3} : std::vector<size_t>{0, 2, 3};
-    GridChoiceResult down = GridChoice::dropPoints(t, {1, 2}, {}, {0, 3}, {0, 1}, o);
+    const std::vector<size_t> kept = swap ? std::vector<size_t>{0, 4, 6} : std::vector<size_t>{0, 2, 6};
+    const std::vector<size_t> other = swap ? std::vector<size_t>{0, 2, 6} : std::vector<size_t>{0, 4, 6};
+    const double keptError = 105.0 / 104.0 - 1;   // the bend's neighbour, halfway to the end
+    GridChoiceResult down = GridChoice::dropPoints(t, {2, 4}, {}, {0, 6}, {0, 1}, o);
     EXPECT_EQ(down.slewIndex, kept) << swap;
-    EXPECT_NEAR(down.worstDelayError, 0.01, 1e-9) << swap;
-    EXPECT_NEAR(down.worstTransitionError, 0.01, 1e-9) << swap;
+    EXPECT_NEAR(down.worstDelayError, keptError, 1e-9) << swap;
+    EXPECT_NEAR(down.worstTransitionError, keptError, 1e-9) << swap;
     EXPECT_TRUE(down.metTarget) << swap;
-    GridChoiceResult up = GridChoice::addPoints(t, {1, 2}, {}, {0, 3}, {0, 1}, o);
+    GridChoiceResult up = GridChoice::addPoints(t, {2, 4}, {}, {0, 6}, {0, 1}, o);
     EXPECT_EQ(up.slewIndex, kept) << swap;
-    EXPECT_NEAR(up.worstDelayError, 0.01, 1e-9) << swap;
+    EXPECT_NEAR(up.worstDelayError, keptError, 1e-9) << swap;
     EXPECT_DOUBLE_EQ(up.excess, 0.0) << swap;
     EXPECT_TRUE(up.metTarget) << swap;
-    // The other inner point alone leaves 18 % there: past the target.
-    GridChoiceResult other = GridChoice::evaluate(t, swap ? std::vector<size_t>{0, 2, 3} : std::vector<size_t>{0, 1, 3}, {0, 1}, o);
-    EXPECT_NEAR(other.worstDelayError, 0.18, 1e-9) << swap;
-    EXPECT_FALSE(other.metTarget) << swap;
-    EXPECT_EQ(GridChoice::choose(t, {1, 2}, {}, {0, 3}, {0, 1}, o).slewIndex, kept) << swap;
+    // The other candidate alone leaves 5 % at the bend: past the target.
+    GridChoiceResult wrong = GridChoice::evaluate(t, other, {0, 1}, o);
+    EXPECT_NEAR(wrong.worstDelayError, 0.05, 1e-9) << swap;
+    EXPECT_FALSE(wrong.metTarget) << swap;
+    EXPECT_EQ(GridChoice::choose(t, {2, 4}, {}, {0, 6}, {0, 1}, o).slewIndex, kept) << swap;
   }
+}
+
+// Issue 56: the search never takes two neighbouring dense points, so every
+// interval of the chosen axis holds a held-back point.  With every dense
+// point a candidate and room for all of them, backward elimination keeps
+// every other point and forward selection stops where each point left has a
+// chosen neighbour (greedy: 0, 3, 5, 8 here); neither takes a neighbour.  A
+// grid of neighbours given to evaluate() says how many of its intervals hold
+// no held-back point, and is not within the gate.
+TEST(GridChoice, NeverTwoNeighbouringDensePoints) {
+  GridChoice::Options o;
+  o.target = 1e-6;   // unreachable: the search takes all it may
+  o.maxPoints = 13;
+  std::vector<double> v;
+  for (int i = 0; i < 9; ++i) v.push_back(100e-12 * (1 + 0.3 * i * i));   // curved everywhere
+  CellTables t = slewCell(v, v);
+  const std::vector<size_t> every = {0, 1, 2, 3, 4, 5, 6, 7, 8};
+  GridChoiceResult up = GridChoice::addPoints(t, every, {}, {0, 8}, {0, 1}, o);
+  GridChoiceResult down = GridChoice::dropPoints(t, every, {}, {0, 8}, {0, 1}, o);
+  EXPECT_EQ(up.slewIndex, (std::vector<size_t>{0, 3, 5, 8}));
+  EXPECT_EQ(down.slewIndex, (std::vector<size_t>{0, 2, 4, 6, 8}));
+  for (const GridChoiceResult& r : {up, down, GridChoice::choose(t, every, {}, {0, 8}, {0, 1}, o)}) {
+    EXPECT_EQ(r.unjudgedSlewIntervals, 0u);
+    for (size_t k = 1; k < r.slewIndex.size(); ++k) EXPECT_GE(r.slewIndex[k], r.slewIndex[k - 1] + 2);
+  }
+  GridChoiceResult neighbours = GridChoice::evaluate(t, {0, 1, 2, 4, 8}, {0, 1}, o);
+  EXPECT_EQ(neighbours.unjudgedSlewIntervals, 2u);   // 0-1 and 1-2
+  EXPECT_FALSE(neighbours.withinBound);
+  // Only the two loads of the dense grid, both chosen: one load interval, no point inside.
+  EXPECT_EQ(neighbours.unjudgedLoadIntervals, 1u);
 }
 
 // The span a far corner's slew axis is built over: from the kit grids, the
@@ -273,5 +305,80 @@ TEST(GridChoice, SlewSpanEndsInBothOrders) {
                                                                : std::vector<std::vector<Measurement>>{inv, nand});
     EXPECT_DOUBLE_EQ(tmin, 12e-12) << swap;
     EXPECT_DOUBLE_EQ(tmax, 80e-12) << swap;
+  }
+}
+
+// Issue 56: the gate per arc, max(5 %, 2 ps) at every held-back point, on
+// the term that governs at the measured value: relative at or above 40 ps,
+// absolute below, delays of every size included.  Just past each side of
+// each term (delay and transition alike) the arc is not within; just inside,
+// it is.  The design target still skips delays at or below 10 ps.
+TEST(GridChoice, GateJudgesEveryHeldBackPointOnItsTermJustPastEachSide) {
+  GridChoice::Options o;
+  const double big = 100e-12, small = 20e-12;
+  struct Case {
+    double neighbours, measured;   // the held-back middle's value against its neighbours' (interpolated)
+    int term;
+    double worst;
+    bool within;
+  };
+  for (bool transition : {false, true}) {
+    const int rel = transition ? HeldBackArc::TransitionRelative : HeldBackArc::DelayRelative;
+    const int abs = transition ? HeldBackArc::TransitionAbsolute : HeldBackArc::DelayAbsolute;
+    for (const Case& c : {Case{big, big / 1.0501, rel, 0.0501, false}, Case{big, big / 1.0499, rel, 0.0499, true},
+                          Case{big, big / 0.9499, rel, -0.0501, false}, Case{small, small - 2.01e-12, abs, 2.01e-12, false},
+                          Case{small, small - 1.99e-12, abs, 1.99e-12, true},
+                          Case{small, small + 2.01e-12, abs, -2.01e-12, false}}) {
+      const std::vector<double> flat = {c.neighbours, c.neighbours, c.neighbours};
+      const std::vector<double> bent = {c.neighbours, c.measured, c.neighbours};
+      GridChoiceResult r =
+          GridChoice::evaluate(transition ? slewCell(flat, bent) : slewCell(bent, flat), {0, 2}, {0, 1}, o);
+      ASSERT_EQ(r.arcs.size(), 1u);
+      const HeldBackArc& a = r.arcs[0];
+      SCOPED_TRACE(std::string(HeldBackArc::termName(c.term)) + " " + std::to_string(c.worst));
+      EXPECT_EQ(a.terms[c.term].points, 4u);   // both edges' tables of that quantity, at both loads
+      EXPECT_NEAR(a.terms[c.term].worst, c.worst, std::fabs(c.worst) * 1e-6);
+      EXPECT_NE(a.terms[c.term].at.find("at slew 2e-11 s"), std::string::npos) << a.terms[c.term].at;
+      EXPECT_EQ(a.within(o.bound), c.within);
+      EXPECT_EQ(a.points(), 8u);
+      if (!transition) EXPECT_EQ(r.worstDelayError == 0, c.neighbours <= o.smallDelay);
+    }
+  }
+}
+
+// One arc past the bound among arcs within it: that arc alone is not within,
+// and the result is not within the gate, in both orders of the arcs.
+TEST(GridChoice, GateNamesTheOneArcPastTheBoundInBothOrders) {
+  GridChoice::Options o;
+  CellTables good = slewCell({100e-12, 100e-12 / 1.01, 100e-12}, {50e-12, 50e-12, 50e-12});
+  CellTables bad = slewCell({100e-12, 100e-12 / 1.07, 100e-12}, {50e-12, 50e-12, 50e-12});
+  for (bool swap : {false, true}) {
+    CellTables t = good;
+    t.loads = {1e-15, 2e-15, 3e-15};   // three loads, the middle held back: every interval judged
+    for (auto& a : t.arcs)
+      for (auto& n : a.tables) {
+        n.index2 = t.loads;
+        for (size_t i = 0; i < n.values.size(); ++i) n.values[i].push_back(n.values[i][1]), n.status[i].push_back("ok");
+      }
+    ArcTables other = t.arcs[0];
+    other.arc.relatedPin = "B";
+    for (size_t k = 0; k < other.tables.size(); ++k)
+      if (other.tables[k].name == "cell_rise")
+        for (size_t i = 0; i < 3; ++i) other.tables[k].values[i] = {bad.arcs[0].tables[k].values[i][0],
+                                                                     bad.arcs[0].tables[k].values[i][0],
+                                                                     bad.arcs[0].tables[k].values[i][0]};
+    if (swap) t.arcs.insert(t.arcs.begin(), other);
+    else t.arcs.push_back(other);
+    GridChoiceResult r = GridChoice::evaluate(t, {0, 2}, {0, 2}, o);
+    ASSERT_EQ(r.arcs.size(), 2u);
+    EXPECT_EQ(r.unjudgedSlewIntervals + r.unjudgedLoadIntervals, 0u);
+    for (const auto& a : r.arcs) {
+      EXPECT_EQ(a.within(o.bound), a.relatedPin == "A") << a.label() << " " << swap;
+      EXPECT_NEAR(a.terms[HeldBackArc::DelayRelative].worst, a.relatedPin == "A" ? 0.01 : 0.07, 1e-9) << swap;
+    }
+    EXPECT_FALSE(r.withinBound) << swap;
+    // Without the bad arc the same grid is within the gate.
+    t.arcs.erase(t.arcs.begin() + (swap ? 0 : 1));
+    EXPECT_TRUE(GridChoice::evaluate(t, {0, 2}, {0, 2}, o).withinBound) << swap;
   }
 }

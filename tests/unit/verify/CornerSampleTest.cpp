@@ -25,6 +25,7 @@
 #include "TestSupport.h"
 #include "corner/IndexAxes.h"
 #include "corner/LeftOut.h"
+#include "liberty/LibertyLibrary.h"
 #include "util/FileUtil.h"
 #include "verify/DirectAgreement.h"
 #include "verify/DirectSummary.h"
@@ -113,8 +114,11 @@ TEST(CornerSample, ColdNearThresholdAgreesWithDirectRuns) { expectCornerAgrees("
 // Issue 47's point: nand2_1 A ^ -> Y at hot-sign-off, input slew 4.139 ns
 // (in the last slew interval) and load 0.628 fF, where the delay changes
 // sign within one table interval.  On the kit's refined 13x13 OpenSTA read
-// 15.55 ps against 18.96 ps at the transistor level (the issue's runs);
-// hot-sign-off's axes for nand2_1 (choose-grid) bring it within the bound.
+// 15.55 ps against 18.96 ps at the transistor level (the issue's runs).
+// Issue 56: the gate between index points judges that interval at its
+// held-back middle (3.859 ns); where it misses, reports/unmet.md leaves the
+// arc out at hot-sign-off and the Liberty holds no timing group for it;
+// otherwise OpenSTA at the issue's point is within the bound.
 TEST(CornerSample, HotSignOffNand2SignChangeInTheLastSlewInterval) {
   ASSERT_TRUE(haveTools()) << "needs ngspice, sta and the sky130A kit (PDK_ROOT=" << test::pdkRoot() << ")";
   const std::string dir = sampleDir("hot-sign-off");
@@ -127,6 +131,15 @@ TEST(CornerSample, HotSignOffNand2SignChangeInTheLastSlewInterval) {
   CellModel nand = check.cellModel("sky130_fd_sc_hd__nand2_1");
   DirectPoint p{DirectPointGenerator::arcsOf(nand)[0], 4.139e-9, 0.628e-15, "issue 47"};
   ASSERT_EQ(p.arc.label(), "A ^ -> Y");
+  const LeftOutList leftOut = LeftOutList::readDefault();
+  if (const LeftOutItem* item = leftOut.arc(corner, nand.name, "A", "Y")) {
+    EXPECT_NE(item->gate.rfind("heldback-", 0), std::string::npos) << item->describe();
+    LibertyLibrary written = LibertyLibrary::read(lib);
+    ASSERT_NE(written.cell(nand.name), nullptr);
+    for (const auto& t : written.cell(nand.name)->timings)
+      EXPECT_FALSE(t.pin == "Y" && t.relatedPin == "A") << "a left-out arc is written";
+    return;
+  }
   CellAgreement r = check.compareCell(lib, nand.name, corner, {p});
   ASSERT_EQ(r.points.size(), 1u);
   const DirectComparison& c = r.points[0];

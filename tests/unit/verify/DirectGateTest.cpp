@@ -104,9 +104,11 @@ TEST(DirectGate, OneArcJustPastItsBoundAmongPassingOnesIsNamed) {
   EXPECT_TRUE(figure(g, "direct-worst-transition-error").met());
   EXPECT_EQ(g.arcs, 6u);
   // The report's lines parse as gates; the one that misses fails UnmetList.
-  // No chain was run: its gate is a plain line, not a 0 % that passes.
+  // No chain was run: its gate is a plain line, not a 0 % that passes; the
+  // failed-edges gate reads 0 (every arc edge judged in full).
   auto parsed = ReportFigure::parse(g.markdown());
-  ASSERT_EQ(parsed.size(), 2u);
+  ASSERT_EQ(parsed.size(), 3u);
+  EXPECT_EQ(figure(g, "direct-failed-edges").value, 0);
   EXPECT_NE(g.markdown().find("- `direct-worst-chain-error`: no chain edge compared (no chain run)"), std::string::npos)
       << g.markdown();
   EXPECT_TRUE(DirectSummary::gates(cells, {chain("c", {{"outside_axes", 0}, {"direct_failed", 0}})})
@@ -140,7 +142,7 @@ TEST(DirectGate, WorstOfUnequalArcsInBothOrders) {
   for (bool swap : {false, true}) {
     std::vector<ArcSummary> arcs = swap ? std::vector<ArcSummary>{large, small} : std::vector<ArcSummary>{small, large};
     DirectGates g = DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", arcs)}, {});
-    ASSERT_EQ(g.worstRows.size(), 2u);
+    ASSERT_EQ(g.worstRows.size(), 3u);
     EXPECT_NEAR(figure(g, "direct-worst-delay-error").value, 4.7, 1e-9) << swap;
     EXPECT_NEAR(figure(g, "direct-worst-transition-error").value, 3.2, 1e-9) << swap;
     EXPECT_NE(g.worstRows[0].find("`B ^ -> Y`"), std::string::npos) << g.worstRows[0];
@@ -168,14 +170,50 @@ TEST(DirectGate, ChainJustPastAndJustInsideBothOrders) {
   }
   for (bool swap : {false, true}) {
     ChainAgreement x = chain("ff_n40C_1v76", {{"ok", 0.05}, {"ok", 0.01}});
-    ChainAgreement y = chain("tt_025C_1v80", {{"ok", -0.0787}, {"outside_axes", 0.50}});
+    ChainAgreement y = chain("tt_025C_1v80", {{"ok", -0.0787}, {"ok", 0.02}});
     DirectGates g =
         DirectSummary::gates(cells, swap ? std::vector<ChainAgreement>{y, x} : std::vector<ChainAgreement>{x, y});
     EXPECT_NEAR(figure(g, "direct-worst-chain-error").value, 7.87, 1e-9);
-    EXPECT_NE(g.worstRows[2].find("tt_025C_1v80"), std::string::npos) << g.worstRows[2];
-    EXPECT_EQ(g.chainEdges, 3u);
+    EXPECT_NE(g.worstRows[g.figures.size() - 1].find("tt_025C_1v80"), std::string::npos);
+    EXPECT_EQ(g.chainEdges, 4u);
+    EXPECT_EQ(figure(g, "direct-failed-edges").value, 0);
     EXPECT_TRUE(g.met());
   }
+  // Issue 57: one corner's chain refused (OpenSTA would read a table off its
+  // axes) while the other corners' chains pass: a path that cannot be judged
+  // fails the gate, in both orders; its compared edge still counts.
+  for (bool swap : {false, true}) {
+    ChainAgreement x = chain("ff_n40C_1v76", {{"ok", 0.05}, {"ok", 0.01}});
+    ChainAgreement z = chain("ss_n40C_1v28", {{"ok", 0.03}, {"ok", -0.02}});
+    ChainAgreement y = chain("ff_n40C_1v95", {{"outside_axes", 0}, {"ok", 0.02}});
+    DirectGates g = DirectSummary::gates(cells, swap ? std::vector<ChainAgreement>{y, x, z}
+                                                     : std::vector<ChainAgreement>{x, z, y});
+    EXPECT_FALSE(g.met()) << swap;
+    const ReportFigure& failed = figure(g, "direct-failed-edges");
+    EXPECT_TRUE(failed.gate);
+    EXPECT_EQ(failed.value, 1);
+    EXPECT_FALSE(failed.met());
+    ASSERT_EQ(g.misses.size(), 1u);
+    EXPECT_NE(g.misses[0].find("ff_n40C_1v95 chain"), std::string::npos) << g.misses[0];
+    EXPECT_NE(g.misses[0].find("outside_axes"), std::string::npos) << g.misses[0];
+    EXPECT_EQ(g.chainEdges, 5u);
+    EXPECT_TRUE(figure(g, "direct-worst-chain-error").met());
+    // The report's lines carry it: the failed-edges gate reads back as missed.
+    bool seen = false;
+    for (const auto& f : ReportFigure::parse(g.markdown()))
+      if (f.id == "direct-failed-edges") {
+        seen = true;
+        EXPECT_FALSE(f.met());
+      }
+    EXPECT_TRUE(seen);
+  }
+  // An arc with a point off the table's axes fails it too, whatever its values.
+  ArcSummary off = arc("A ^ -> Y", "A", "Y", 0.01, 0.01);
+  off.outsideAxes = 1;
+  off.pass = false;
+  DirectGates offAxes = DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", {off})}, {});
+  EXPECT_FALSE(offAxes.met());
+  EXPECT_EQ(figure(offAxes, "direct-failed-edges").value, 1);
   // Nothing judged: the gates miss, and their lines do not read as met.
   DirectGates none = DirectSummary::gates({}, {});
   EXPECT_FALSE(none.met());
@@ -186,9 +224,10 @@ TEST(DirectGate, ChainJustPastAndJustInsideBothOrders) {
   EXPECT_FALSE(DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", {failedOnly})}, {}).met());
   // grid-direct: its own ids, no chain gate.
   DirectGates grid = DirectSummary::gates(cells, {}, "grid-direct", false);
-  ASSERT_EQ(grid.figures.size(), 2u);
+  ASSERT_EQ(grid.figures.size(), 3u);
   EXPECT_EQ(grid.figures[0].id, "grid-direct-worst-delay-error");
   EXPECT_EQ(grid.figures[1].id, "grid-direct-worst-transition-error");
+  EXPECT_EQ(grid.figures[2].id, "grid-direct-failed-edges");
 }
 
 // An arc on the list is not sampled at that corner (both edges, once named);
@@ -452,12 +491,13 @@ TEST(DirectJudge, ATermWithoutPointsIsAPlainLine) {
                                                           ErrorBound{});
   DirectGates g = DirectSummary::gates({cell("c", "sky130_fd_sc_hd__nand2_1", arcs)}, {}, "direct", false);
   EXPECT_TRUE(g.met());
-  ASSERT_EQ(g.figures.size(), 2u);
+  ASSERT_EQ(g.figures.size(), 3u);
   EXPECT_EQ(g.figures[0].id, "direct-worst-delay-error");
   EXPECT_EQ(g.figures[1].id, "direct-worst-transition-error");
+  EXPECT_EQ(g.figures[2].id, "direct-failed-edges");
   EXPECT_NE(g.markdown().find("- `direct-worst-delay-abs-error`: no judged delay below 40 ps"), std::string::npos)
       << g.markdown();
-  EXPECT_EQ(ReportFigure::parse(g.markdown()).size(), 2u);
+  EXPECT_EQ(ReportFigure::parse(g.markdown()).size(), 3u);
 }
 
 // `direct` at a corner where nothing can be judged (the library holds none of

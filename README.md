@@ -111,6 +111,19 @@ docs/vt-model.md "Small delays") does not judge a held-out delay of 10 ps or
 less against 2 ps; it lists it apart with its absolute error, so a small delay
 there can be off by more than 2 ps without a gate missing. The direct checks
 of the written libraries (`direct`, `grid-direct`) judge every point.
+The gate between index points (`make grid-report`, reports/grid-choice.md)
+judges a written table at the held-back points of a dense grid only: the
+middle of every interval of each axis and of every table cell, not every
+point between them. It covers the 7 lab cells at the corners in `corners/`;
+a corner whose dense grid was not measured is left out whole
+(reports/unmet.md), and the V/T grid's point libraries (`make grid`) and
+other cells written with `CELLS=...` are not judged between their index
+points at all. A table that misses there is not refined past 13 points per
+axis: its arc is left out, which at cold-near-threshold is most arcs. The
+whole-path check (the lab chain, `make validate-direct`) runs at 5 of the 8
+corners that write libraries: at hot-sign-off, ss_100C_1v60 and
+cold-near-threshold one of its stages' arcs is left out, and no other path
+is timed there.
 
 ## Planted faults
 
@@ -149,7 +162,7 @@ make lib CORNER=tt_100C_1v80         # ...and its Liberty (the latch also gets s
 make device trip                     # device parameters and V_M beside β-ratio modulation for UDVS, Eq. 4/9/10
 make validate                        # kit agreement at the 16 kit corners + direct one-point runs at every corner
 make choose-grid CORNER=hot-sign-off # index points per cell chosen from measured interpolation error (corners/NAME.axes)
-make grid-report                     # reports/grid-choice.md: the grid chosen per cell and corner, worst held-back error
+make grid-report                     # reports/grid-choice.md: the gate between index points over every corner, the grids
 make bench                           # reports/performance.md figures
 make sdf ring                        # Verilog models, SDF of the gated-clock design, ring oscillator (docs/sdf.md)
 make test-fast                       # the unit tests that start no simulator (seconds)
@@ -158,6 +171,7 @@ make messages                        # docs/messages.md, every numbered message,
 make release                         # a dated tag; refused while reports/unmet.md lists a figure
 make kit-agreement NETLIST=extracted # the same on layout-extracted, LVS-checked netlists (reports/extraction.md)
 make power-agreement                 # internal energy against the kit's internal_power tables (docs/liberty.md, Internal power)
+make power-playback                  # reports/power-playback.md: every internal_power and leakage_power group of the lab cells against runs of its own
 make monte-carlo                     # kit mismatch/global samples: sigma(V_M) vs Eq. 7b, spread table, POCV Liberty (docs/monte-carlo.md)
 
 build/joulescale characterise --cell lpflow_clkinvkapwr_2 --corner corners/lab-nominal.corner --out results/lab-nominal
@@ -188,39 +202,53 @@ light load (docs/liberty.md).
 
 A corner can instead name an axes file (`axes = hot-sign-off.axes`): each cell
 listed there is measured on index points chosen from measured interpolation
-error. `joulescale choose-grid` measures the cell on a dense grid (25×25), and
-keeps at most 13 points per axis (the kit's at a kit corner) so that OpenSTA's
-bilinear interpolation at every held-back point stays within 2 %; far from
-every kit point the slew axis first spans what the lab cells produce there
-(at cold-near-threshold 16 ns … 272 µs, both edges, from a probe run).
-Measured so far for three cells at hot-sign-off and three at
-cold-near-threshold (reports/grid-choice.md: inputiso0p_1 at hot-sign-off
-reaches 2 % with 11×8 and clkbufkapwr_8 at cold-near-threshold with 8×5; the
-others need 13×13 and stay at 2.3–5.7 %).
+error. `joulescale choose-grid` measures the cell on a dense grid (25×25: the
+13-point grid with one point between each pair), and keeps at most 13 points
+per axis (the kit's at a kit corner), never two neighbouring dense points, so
+that every interval of a written axis holds a dense point the table does not
+(a held-back point); far from every kit point the slew axis first spans what
+the lab cells produce there (at cold-near-threshold 16 ns … 272 µs, both
+edges, from a probe run). `--all-candidates` keeps a kit corner's 13×13 as it
+is and only measures it (`make choose-grid CORNER=lab-nominal
+CHOOSE_ARGS=--all-candidates`; the decks, and so the tables, are unchanged).
+The gate between index points (`make grid-report`, reports/grid-choice.md):
+at every held-back point of every arc, OpenSTA's bilinear interpolation
+between the written points is within max(5 %, 2 ps) of the measured value,
+for the 7 lab cells at every corner in `corners/`; a cell without a dense
+grid at a corner is not judged and fails the gate unless reports/unmet.md
+leaves it out. Measured by `make choose-grid` at lab-nominal, tt_025C_1v80,
+ff_100C_1v65, ff_n40C_1v95, ss_100C_1v60, hot-sign-off and
+cold-near-threshold (reports/grid-choice.md): every arc within the bound but
+the ones left out and listed (hot-sign-off and ss_100C_1v60 nand2_1 `A->Y`
+−3.57 ps and isobufsrc_4 `SLEEP->X` −5.30 % in the last slew interval;
+ff_n40C_1v95 nand2_1 `A->Y`/`B->Y` −2.08/−2.12 ps and isobufsrc_4 `SLEEP->X`
+−5.84 %; at cold-near-threshold nine arcs of the 7 cells, 5.07–14.45 % on
+the output transition); the other kit corners are left out whole until their
+dense grids are measured. `../shared/cases/c-cold-interp` runs in CI
+(`ColdInterpCase.*`): each of its points is within the bound on the written
+Liberty or its arc is left out by this gate.
 reports/direct-agreement.md checks the 7 lab cells and the chain at every
 corner in `corners/` but the level shifters' two-supply sweep (19 corners,
-`make validate-direct`). Per arc and input edge it runs 6 drawn off-grid
-points and a fixed 4 at the middle of the table's corner cells (so the last
-interval of each axis is always sampled), and judges every point, delay and
-transition, against max(5 %, 2 ps) of the direct run (docs/liberty.md,
-Checks). Measured by that command: 444 of 444 arc edges checked pass (worst
-delay −4.63 % above 40 ps and −1.38 ps below, worst transition 4.99 % and
-0.62 ps), the chain within 7.85 % at 12 corners. Where a corner-cell point
-missed, the table was refined or the arc left out: at hot-sign-off
-nand2_1's own axes were chosen (`make choose-grid CORNER=hot-sign-off
-CHOOSE_CELLS=nand2_1`; on the kit's refined 13×13 its `A ^ -> Y` read
-27.82 ps where the transistors give 31.44 ps, the delay changing sign inside
-the last slew interval); at cold-near-threshold inputisolatch_1's axes were
-chosen and clkbufkapwr_8's chosen again with a 1 % target (`joulescale
-choose-grid ... --target 0.01`: at 2 % its `A v -> X` transition missed by
-5.02 %); three arcs at two kit corners, where the grid keeps the kit's points,
-are left out of their corner's Liberty (reports/unmet.md, Left out: nand2_1
-A→Y and isobufsrc_4 SLEEP→X at ss_100C_1v60, isobufsrc_4 A→X at ss_n40C_1v28),
-so the chain is not checked at those two corners. The five arcs left out
-before under the 5 %-only rule (nand2_1 B→Y and isobufsrc_4 SLEEP→X at ff
-points, isobufsrc_4 SLEEP→X at cold-near-threshold) pass and are written
-again. At five of the six ff points the chain's nand2_1 sees a slew below the
-kit axis's 10 ps and is refused (`direct-failed-edges`, reports/unmet.md).
+`make validate-direct`; a corner or cell the list leaves out whole gets no
+library and is named, not checked). Per arc and input edge it runs 6 drawn
+off-grid points and a fixed 4 at the middle of the table's corner cells, and
+judges every point, delay and transition, against max(5 %, 2 ps) of the
+direct run (docs/liberty.md, Checks); `direct-failed-edges` is a gate too:
+an arc edge not judged in full or a chain edge not compared (a point OpenSTA
+would read off a table's axes, a failed or mismatched run) fails it, so a
+timed path that cannot be judged is never passed over. Measured by that
+command in this session: 166 of 166 arc edges at the 8 corners that write a
+library pass (worst delay −4.04 % above 40 ps and −0.96 ps below, worst
+transition 1.97 % and 0.52 ps), no failed edge, and the chain within 4.26 %
+at the 5 corners where every stage's arc is written (lab-nominal,
+tt_025C_1v80, tt_100C_1v80, ff_100C_1v65, ss_n40C_1v76). The chain is not run
+where one of its stages' arcs is left out (hot-sign-off and ss_100C_1v60:
+nand2_1 `A->Y`; cold-near-threshold): that path is not written there. At
+five ff points the cells produce edges faster than the kit's first slew
+index, 10 ps (clkinvkapwr_2 gives nand2_1 7.20 ps at ff_n40C_1v95,
+`../shared/cases/c-ff-chain-slew`, run in CI by `ChainSlewCase.*`): the
+chain would be read off the tables' axes, so those corners are left out
+whole (reports/unmet.md, `direct-failed-edges`); their axes are not extended.
 Direct checks fail a point that OpenSTA would read off a table's axes, and
 name the stage and axis.
 

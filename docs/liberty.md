@@ -241,36 +241,51 @@ says.  How the axes are chosen:
    points between each pair.
 2. The cell is measured on the dense grid (one session, or `--parts N`).
 3. A subset is chosen: at most 13 points per axis, the kit's points kept at a
-   kit corner, the axis ends always.  Every dense point left out is
-   interpolated bilinearly from the subset, as OpenSTA does (linear in each
-   axis between the two index points around it), and compared with its
-   measured value: delays above 10 ps in %, transitions everywhere.  Two greedy
-   searches -- adding the point that lowers the summed excess over the target
-   most, and dropping the point whose absence raises the worst error least --
-   and the better result is kept: within the target (2 %, 40 % of the 5 %
-   bar) with fewer table points, else the lower worst error.
-4. The axes file records the chosen axes, the dense grid, and the worst
-   held-back delay and transition error with where they occur;
-   `make grid-report` writes reports/grid-choice.md from every corner's file;
-   each cell's Liberty comment states the same, and the writer adds a
-   `del_1_<n>_<m>` template per chosen size.
+   kit corner, the axis ends always, and never two neighbouring dense points,
+   so that every interval of a chosen axis (and every cell of the table)
+   holds at least one dense point that is not a table point.  Every dense
+   point left out ("held back") is interpolated bilinearly from the subset,
+   as OpenSTA does (linear in each axis between the two index points around
+   it), and compared with its measured value.  Two greedy searches -- adding
+   the point that lowers the summed excess over the design target most, and
+   dropping the point whose absence raises the worst error least -- and the
+   better result is kept, then moved one point at a time while a move lowers
+   it: within the gate's bound first, then the least excess over the bound,
+   then the lowest worst error against the design target (2 % of the value,
+   delays above 10 ps).
+4. The gate between index points (issue 56): every held-back point, delay
+   and transition of every arc, against max(5 %, 2 ps) of its measured value
+   (relative from 40 ps up, absolute below; `verify/HeldBackGate`).  The
+   axes file records, per arc and term of that bound, the worst error, the
+   number of points and where (`heldback` lines), and how many intervals
+   hold no held-back point (`unjudged_intervals`); it also keeps the design
+   target's worsts.  `make grid-report` writes reports/grid-choice.md from
+   every corner file and its axes file: the five gates
+   (`heldback-worst-delay-error`, `-delay-abs-error`, `-transition-error`,
+   `-transition-abs-error`, `heldback-unjudged-cells`) over the 7 lab cells at
+   every corner.  A cell with no dense grid at a corner is not judged, which
+   fails `heldback-unjudged-cells` unless reports/unmet.md leaves the cell (or
+   the corner) out; an arc past the bound is left out and listed there with
+   its error.  Each cell's Liberty comment states its grid, and the writer
+   adds a `del_1_<n>_<m>` template per chosen size.
 
-`--target F` chooses against a tighter target for one cell: at
-cold-near-threshold clkbufkapwr_8 met 2 % at its held-back points with 8x5,
-yet its `A v -> X` output transition missed the direct check by 5.02 % at the
-middle of the last slew and load interval; chosen again with `--target 0.01`
-(10x9, its axes file says so) it passes (reports/direct-agreement.md).
+What the gate does not see: the error between two held-back points, and
+between a held-back point and the table points around it, is not measured;
+the held-back points are the middles of the 13-point grid's intervals (the
+dense grid is the 13-point grid with one point between each pair).  A table
+whose held-back error misses is not refined further: that needs a denser
+measured grid, which `choose-grid` does not build; the arc is left out.
 
-`--all-candidates` keeps a corner's 13-point grid as it is and only measures
-its held-back error (lab-nominal: its 13x13 grid is the one the other tests
-and the 0.5 % requirement were measured on).  Measured for
-`lpflow_clkinvkapwr_2` at lab-nominal (`joulescale choose-grid --corner
-corners/lab-nominal.corner --cells lpflow_clkinvkapwr_2 --all-candidates --out
-/tmp/lab.axes`, not written to the corner file): the kit-plus-midpoints 13x13
-grid leaves -4.02 % (delay) and +2.09 % (transition) at held-back points of
-the 25x25 grid; the chosen 13x13 at hot-sign-off leaves -2.30 % and -2.58 %.  `--no-dense` records the
-13-point starting grid without measuring a dense grid (its error is then known
-only from the direct runs; the Liberty comment and the report say so).
+`--target F` chooses against a tighter design target for one cell.
+
+`--all-candidates` keeps a corner's 13-point grid as it is (at a kit corner:
+the kit's points with one between each pair, the grid `slew_refine = 2`,
+`load_refine = 2` gives) and only measures its held-back points: `make
+choose-grid CORNER=lab-nominal CHOOSE_ARGS=--all-candidates` writes
+corners/lab-nominal.axes, which the corner file names; the decks, and so the
+tables, are the ones the corner gave before.  `--no-dense` records the
+13-point starting grid without measuring a dense grid: such a cell is not
+judged (the Liberty comment and the report say so).
 
 The one-off cost (probe + dense grid) and the per-run cost are in
 reports/performance.md.
@@ -314,7 +329,10 @@ reports/performance.md.
   stage's pin capacitance), against the index axes of the delay and
   transition tables of that arc (src/verify/AxisCoverage).  A point outside
   fails as `outside_axes`, with the axis and value named: OpenSTA would
-  otherwise extrapolate without a word.
+  otherwise extrapolate without a word.  Such a point or chain edge counts in
+  the gate `direct-failed-edges` (issue 57): a path that cannot be judged
+  fails the check; the corner is then left out (reports/unmet.md) until its
+  axes cover what its cells produce.
 * A supply outside the kit's 1.28..1.95 V (the kit's 16 files put every
   supply of their `voltage_map` at the file's VDD) is named with its voltage:
   "VDD 0.6 V outside the kit's 1.28..1.95 V", "LOWLVPWR 0.95 V outside ...".
@@ -390,10 +408,34 @@ of their own per slew (`decks/power_input.sp`, file `power.txt`), with the
 output checked to stay at its level in every phase (else `no_switch`, never
 a number).
 
-**Checks.** `joulescale power-playback` (a test in `make test` for
-`lpflow_clkinvkapwr_2`): one transition at an off-grid point simulated on its
-own (`decks/power_direct.sp`), supply energy against the Liberty table
-interpolated there plus `C V^2 / 2`, within 5 %.  `joulescale power-kit`
+**Checks.** `joulescale power-playback` (`make power-playback`, which
+writes `reports/power-playback.md`) sets each value of the written Liberty
+beside a transistor-level run of its own of the kit netlist, with fixed cards
+and no loop, sharing no deck, measure or reading code with
+`src/deck/PowerProcedure` and `src/deck/LeakageProcedure`: each output edge at
+an off-grid point (`decks/power_direct.sp`: supply energy against the table
+interpolated there plus `C V^2 / 2`); each input pin's group, the state its
+`when` names set from the `when` itself (a latch state by opening the latch
+with the data that gives it, then closing it) and the pin pulsed once
+(`decks/power_direct_input.sp`: each edge's energy against
+`rise_power`/`fall_power`; an output that moves fails the run); each
+`leakage_power` state held 1 ms (`decks/leakage_direct.sp`, the transient's
+current tolerance far below the pA currents, the last two fifths agreeing
+within 1 %).  Each within 5 %, the requirements' bound against direct runs;
+an input pin's edge below 0.4 fJ within 0.02 fJ instead (its own direct
+value moved by 0.010 fJ when its window was doubled at the smallest group,
+inputiso1n_1 SLEEP_B rising with A = 1, 0.092 fJ; `PowerPlayback::kInputFloor`,
+the report's `input-power-playback-worst-abs-error`).  The playback found the
+closed latch's leakage written 10-40x too high: the leakage hold was 5 ns
+after the data moved, and its inner nodes settle in 100 us .. 1 ms; the hold
+is now at least 1 ms (`LeakageProcedure`).
+`make test` runs them on lpflow_clkinvkapwr_2's output edges, every input
+group of nand2_1 and inputisolatch_1 and every leakage state of
+clkinvkapwr_2 and nand2_1 (`PowerPlayback.*`, the case
+`../shared/cases/c-power-states` in `PowerStatesCase`), and plants a doubled
+input-pin energy and leakage written under the next state's `when`
+(`PlantedFault.InputPowerDoubledAtLabNominal`,
+`PlantedFault.LeakageStatesShiftedAtLabNominal`).  `joulescale power-kit`
 (`make power-agreement`): median |error| against the kit's tables at its 16
 points, in `reports/kit-agreement.md`.  OpenSTA `report_power` on the lab
 chain (`tcl/chain_power.tcl`) gives a non-zero internal power with no warning.

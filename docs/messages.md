@@ -59,6 +59,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-78 | src/app/PowerPlaybackCommand.cpp | --cell, --corner and --lib are required |
 | JS-79 | src/app/PowerPlaybackCommand.cpp | --slew and --load take positive values in s and F |
 | JS-80 | src/app/PowerPlaybackCommand.cpp | --limit takes a positive fraction |
+| JS-81 | src/app/PowerPlaybackCommand.cpp | --input-slew takes positive values in s |
 | JS-84 | src/app/VtModelCommand.cpp | --check  … : …  is not a held-out point of  …  (held-out VDD x held-out temperature) |
 | JS-85 | src/app/VtModelCommand.cpp | ' … ' is not a number in ' … ' |
 | JS-86 | src/app/VtModelCommand.cpp | --jobs needs 1..64 |
@@ -478,6 +479,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3006 | src/corner/IndexAxes.cpp | unknown key ' … ' |
 | JS-3007 | src/corner/IndexAxes.cpp |  has no slews or loads line |
 | JS-3008 | src/corner/IndexAxes.cpp | a corner far from the kit needs a measured slew span first |
+| JS-3009 | src/corner/IndexAxes.cpp | unknown held-back term ' … ' |
 | JS-3010 | src/table/GridChoice.cpp |   … -> …   … point slew  …  s, load  …  F: measurement  |
 | JS-3011 | src/app/ChooseGridCommand.cpp | choose-grid takes a corner of one (VDD, T) point |
 | JS-3012 | src/app/ChooseGridCommand.cpp | point  …  is not on the dense axis |
@@ -517,7 +519,7 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3412 | src/verify/PowerPlayback.cpp | no cell  |
 | JS-3413 | src/verify/PowerPlayback.cpp |  has no pin  |
 | JS-3414 | src/verify/PowerPlayback.cpp |   …   … : no power_lut_template |
-| JS-3415 | src/verify/PowerPlayback.cpp |  pin  … : no internal_power  …  related to  |
+| JS-3415 | src/verify/PowerPlayback.cpp |  pin  … : no internal_power  …  of the input …  related to  …  when \" … \" |
 | JS-3416 | src/verify/PowerPlayback.cpp | cannot read voltage_unit \" … \" |
 | JS-3417 | src/verify/PowerPlayback.cpp | power playback takes one-edge (combinational) arcs, not  |
 | JS-3418 | src/verify/PowerPlayback.cpp | cannot read Liberty file |
@@ -525,6 +527,14 @@ text shows the message's literal parts, `…` where a value is inserted.
 | JS-3420 | src/app/PowerKitCommand.cpp | JS-3420 %s: no CSV (characterise the cell at this corner first)\n |
 | JS-3421 | src/verify/PowerPlayback.cpp |   … : no index_ |
 | JS-3422 | src/verify/PowerPlayback.cpp |   … : no values |
+| JS-3423 | src/verify/PowerPlayback.cpp | when \" … \": ' … ' is not a pin of the cell or its negation (only a conjunction A&!B is read) |
+| JS-3424 | src/verify/PowerPlayback.cpp | : no leakage_power when \" … \" |
+| JS-3425 | src/verify/PowerPlayback.cpp | cannot read leakage_power_unit \" … \" |
+| JS-3426 | src/verify/PowerPlayback.cpp | when \" … \" names  …  twice |
+| JS-3427 | src/verify/PowerPlayback.cpp | names output  … , which holds no state to set up |
+| JS-3428 | src/verify/PowerPlayback.cpp | names the measured pin  |
+| JS-3429 | src/verify/PowerPlayback.cpp | does not name input  … : the state is not set |
+| JS-3430 | src/verify/PowerPlayback.cpp |  leakage_power when \" … \": value \" … \" is not a number |
 | JS-3500 | src/corner/Corner.cpp |  takes ascending kit index positions from 0:  |
 | JS-3521 | src/liberty/VtModelLiberty.cpp |   … : the model gives no value at slew  …  s, load  …  F |
 | JS-3522 | src/liberty/VtModelLiberty.cpp |   …   … : no measured point reaches  …  V,  …  C |

@@ -1,4 +1,4 @@
-# Planted faults through the product path (issue 11, item 5; issue 46)
+# Planted faults through the product path (issue 11, item 5; issues 46, 58)
 
 Each fault is a patch file in `tests/cases/faults/`. Its first lines say that it
 is a deliberate test bug and what it breaks. The test applies it to a copy:
@@ -89,6 +89,31 @@ so most points were refused as off the axes rather than caught by value.
 
 Command (prints the figures above):
 `cd build && ctest -R PlantedFault -V | grep -A3 'validation of'`
+
+## Power read back (issue 58)
+
+Two faults in the reading of the characterisation's power results, each a
+source patch built into a copy as above; the copy characterises with this
+tree's decks (from the run cache) and writes the Liberty. The validation is
+`verify/PowerPlayback` in the test process: every power value of that
+Liberty at lab-nominal against a transistor-level run of its own (output
+edges at 0.2 ns / 20 fF, input-pin groups at 0.01, 0.2 and 1.5 ns, every
+leakage state; docs/liberty.md, "Checks"), bound 5 %. The runs depend on the
+cell and the state only, so the clean and the faulty Liberty share them.
+
+| fault (patch) | planted in | cell | caught on | untouched, passing |
+|---|---|---|---|---|
+| none (clean baseline) | — | nand2_1 | input pins 0.756 %, output edges 0.558 %, leakage 0.124 % | — |
+| none (clean baseline) | — | clkinvkapwr_2 | output edges 0.0327 %, leakage 0.0361 % | — |
+| every input-pin energy doubled (`input-power-doubled`) | `PowerProcedure::read` | nand2_1 | all 12 input-pin values (A in `!B`, B in `!A`, rise and fall, three slews): Liberty/direct 1.993–2.015, |error| 99.3–101.5 % | output edges 0.558 %, leakage 0.124 % |
+| each leakage under the next state's `when` (`leakage-states-shifted`) | `LeakageProcedure::read` | clkinvkapwr_2 | `!A` +5 306 % (holds A's 8.18 pW), `A` −98.2 % | output edges 0.0327 % |
+
+Made by `ctest -R 'PlantedFault.(InputPowerDoubled|LeakageStatesShifted)' -V`
+(the gate lines it prints per Liberty). Cost, measured on the shared machine
+pinned to 2 cores (`taskset -c 6,7`) with the lab-nominal characterisations
+in the run cache and none of the playback runs: the two tests and the four
+other new power tests together 104 s wall (143 s user CPU); each copy built
+in 4 s (ccache).
 
 ## Cost
 

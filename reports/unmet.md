@@ -17,12 +17,10 @@ row of the "Left out" table below, not written into any library or model.
 | `slowest-cell-cpu-per-value-ratio` (reports/performance.md) | ≤ 3 x | 7.0 x (latch 264.8 ms, nand2_1 37.7 ms per CSV row; before 9.6 x); over the ngspice timing sessions alone 9.1 x (`bench_cells`) | `make lab` with the `JS=` timing wrapper; `build/bench_cells` | per value the latch has 1.5× the transients (two values per set-up sequence), 2.07× the time steps per transient (error control at three edges) and 3.9× the CPU per step (16 transistors against 4); the deck's re-runs are gone (1.08 transients per point); ramping the set-up edges faster moved latch delays by 0.58 % and a coarser carried step a 1.3 ps delay by 69 fs (2.5× the old deck's own 28 fs error), so neither is in |
 | `lab-grid-wall-time` (reports/performance.md) | ≤ 15 min | ≈ 310 min (projection: 7 cells × 130 points × 13×13 on 8 cores, from measured per-point session costs; the full run does not fit here) | `make grid GRID=lab-vt` | the session deck costs 54 s per (VDD, T) point for the smallest cell at 13×13; the issue-18 deck change (≈ 12 % of the heavy cells' CPU at 1.80 V) is not re-measured at the grid's voltages |
 | `ci-2-core-minutes` (reports/performance.md) | ≤ 20 min (issue 18; the project limit is 60) | 49.0 min (2938 s, 291 tests, the other six cores busy; 40.0 min before isobufsrc_4 joined the cold-near-threshold sample) | `taskset -c 0,1 bash .ci/run` on a fresh clone | about 10 min is the build on 2 cores; the cold-near-threshold sample alone takes 20 min (isobufsrc_4's 13×13 session at 0.60 V runs as one session on one core); the rest is the lab-nominal 13×13 sessions the Liberty, latch, SDF, ring and direct tests share (≈ 1250 s of ngspice CPU) and the hot-sign-off sample |
-| `grid-choice-worst-heldback-error` (reports/grid-choice.md) | ≤ 2 % | 5.68 % (cold-near-threshold isobufsrc_4 rise_transition SLEEP->X, 13×13; clkinvkapwr_2 there 5.39 %; hot-sign-off 2.58–3.49 % for clkinvkapwr_2, isobufsrc_4 and nand2_1; inputiso0p_1 1.92 % at 11×8 (hot), clkbufkapwr_8 0.87 % at 10×9 (cold, target 1 %), inputisolatch_1 1.96 % at 11×10 (cold)) | `make choose-grid CORNER=hot-sign-off` (and `CORNER=cold-near-threshold`), `make grid-report` | 13 points per axis do not bring the worst held-back point of a 25×25 grid within 2 %: the output transition at the lightest load bends sharply where it leaves its floor (clkinvkapwr_2 at hot-sign-off: flat 8.85 ps up to a 22 ps input, then rising), and at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) with 13 points; three cells at cold-near-threshold keep the 13-point starting grid, unmeasured (their dense runs not yet made); a design target, not an accuracy gate: the held-back points choose the grid (it grows until they are within 2 %), and the tables written are judged by the direct gates (reports/direct-agreement.md) |
 | `kit-cell-corner-coverage` (reports/kit-agreement-family.md) | ≥ 100 % | 12.9 % (58 of 448 cell × corner pairs: all 28 cells with arcs at lab-nominal and ss_n40C_1v28, 2 at ff_n40C_1v95) | same | the family's 13×13 lab run (x16 cells ≈ 50 min each under load) and the 7×7 kit corners did not fit into one afternoon at JOBS=3 on a shared machine |
-| `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; no project command measures an input edge's supply charge on its own: a one-off ngspice run outside the project's commands (its deck was not kept, so nothing here repeats it) gave VPWR+VPB 0.85 fC on A rising, in line with ours, which suggests the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %) and the direct playback is within 0.74 %; not an accuracy gate: the requirements bound the kit timing tables only, and the power written is judged by the direct playback (`power-playback-worst-error`, a Gate, 0.74 %) |
+| `kit-median-internal-power-error-input-pins` (reports/kit-agreement.md) | <= 25 % (no bound from the mission; the plain-netlist delay bound) | 38.6 % (16 kit points, 7 lab cells; output pins 10.5 %, all 13.5 %) | `make power-agreement JOBS=3` | the input-pin groups (edges that move no output) come out 1.8-2.4x smaller than the kit's with the same sign, e.g. inputiso0p_1 A -1.39 fJ vs -2.73 fJ at tt; `make power-playback` (reports/power-playback.md) measures each input edge's supply energy in a run of its own of the kit netlist: inputiso0p_1 A rising while SLEEP is 1, -1.387 fJ direct and -1.387 fJ ours at lab-nominal (0.01 ns), so ours is what the netlist draws from its supplies and the kit counts something else on input edges (not found yet); the output-pin tables agree (10.5 %); not an accuracy gate: the requirements bound the kit timing tables only, and the power written is judged by the direct playback (reports/power-playback.md, its Gates) |
 | `vt-model-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (not modelled: inputisolatch_1) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch's data did not finish: with the retry step fixed (`decks/timing_transient.sp`, DeckWindowRetry) 161 of its 218 fit points ran; at 0.25 V, 0 °C and 0.35 V, −30 °C `SLEEP_B ^ -> Q` settles at the coarse step of a grown window and not at the fine step the edge check then asks for (1.1 ms over a 9 920 s window: 9e6 steps), so each retry alternates and grows 4×; ngspice reached 12.2 GB (killed by the kernel's OOM killer, exit 137) and 16.5 GB. The deck now has a budget of steps per transient (`transient_steps`, 1e6, a count; such a point is `step_budget`, reported, never a value), built after this run: the latch's 57 remaining fit points and its fit are not yet run with it |
 | `vt-inversion-lab-cells` (reports/vt-model.md) | ≥ 7 cells | 6 cells (every row of the six within one 25 mV step; the latch has no model, row above) | `make vt-model VT_CELLS="<the 7 lab cells>"` | the latch (row above) |
-| `direct-failed-edges` (reports/direct-agreement.md) | ≤ 0 edges | 20 edges (the chain's input rise at ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, 4 points each, `outside_axes`) | `make validate-direct` | clkinvkapwr_2 drives nand2_1 with a 7.6–9.8 ps slew, below the kit axis's first point (10 ps); OpenSTA would extrapolate, so the edge is refused, not compared |
 | `planted-fault-clkbufkapwr-8-other-arcs-failing` (reports/planted-faults.md) | ≤ 0 arcs | 1 arc (`A v -> X` of lpflow_clkbufkapwr_8 at hot-7x7: delay +13.8 %, transition −7.2 %; the caught rise arc `A ^ -> X` +112 %) | `ctest -R PlantedFault.ClkbufOutputPmosLengthDoubledAtHot7x7` | the fault (output PMOS X7-X9, X12-X16 twice as long) doubles those PMOS's gate area, which the first stage charges when A falls, so the fall arc slows as well; the test asserts the rise arc is caught by value and moves more than twice as far; no validation point or tolerance is chosen to hide the fall arc |
 
 ## Left out
@@ -60,3 +58,35 @@ written, passes; where the report can still measure a left-out item it prints a
 | `liberty lab-vt__tt_0p90V_125C nand2_1` | `ring-error-lab-vt--tt-0p90v-125c` | 11.0 % (OpenSTA 0.4801 GHz, ngspice 0.4326 GHz; the stage delay 231.16 ps at the transistor level against 208.28 ps from the Liberty) | ≤ 10 % | `make ring` | the V/T grid point 0.9 V, 125 °C, first run by `make ring` for issue 51; OpenSTA faster than the ring, as at ss_n40C_1v28 (the rows above give the measured cause there: NLDM's ramp input against the ring's own edge); not yet studied at this point |
 | `liberty lab-vt__tt_0p90V_125C lpflow_clkinvkapwr_2` | `ring-error-lab-vt--tt-0p90v-125c` | 11.0 % (the row above) | ≤ 10 % | `make ring` | the row above |
 | `pocv lab-nominal` | `pocv-chain-sigma-error-rise` | 25.6 % (OpenSTA POCV sigma 6.24 ps, transistor-level chain Monte Carlo 8.38 ps, 95 % interval 7.10 .. 9.57 ps) | ≤ 20 % | `make monte-carlo` | the ocv_sigma tables scale each arc's nominal table by one sigma/mu measured at the cell's reference point (middle of the kit grid); in the chain each stage sees its neighbour's pin capacitance and slew, far from that point, and OpenSTA adds the stages' sigmas as independent. Which of the two makes the shortfall is not yet measured (the falling edge is within 20 %: 13.2 %) |
+| `liberty hot-sign-off nand2_1 A Y` | `heldback-worst-delay-abs-error` | −3.57 ps (cell_fall at 3.859 ns, 0.654 fF: the middle of the last slew interval 2.979–5 ns; −5.54 % at 0.857 fF) | ≤ 2 ps (below 40 ps) | `make choose-grid CORNER=hot-sign-off`, `make grid-report` | the delay changes sign inside the last slew interval (issue 47); the choice before issue 56 put 3.859 ns next to 5 ns, an interval with no held-back point, and the 4.139 ns direct point passed; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty hot-sign-off lpflow_isobufsrc_4 SLEEP X` | `heldback-worst-delay-error` | −5.30 % (cell_fall at 3.859 ns, 0.5 fF) | ≤ 5 % | `make choose-grid CORNER=hot-sign-off`, `make grid-report` | the same last slew interval; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_isobufsrc_4 A X` | `heldback-worst-transition-error` | +14.45 % (fall_transition at 181.3 µs, 0.97 fF; the case c-cold-interp reads +5.03 … +5.10 % at its three points) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_isobufsrc_4 SLEEP X` | `heldback-worst-transition-error` | +7.03 % (fall_transition at 0.628 µs, 21.4 fF; the case c-cold-interp reads −5.24 % cell_fall and +5.69 % rise_transition) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_clkinvkapwr_2 A Y` | `heldback-worst-transition-error` | +5.72 % (fall_transition at 0.628 µs, 1.40 fF; the case c-cold-interp reads +5.36 % at 940.9 ns, 3.94 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_inputiso0p_1 A X` | `heldback-worst-transition-error` | +5.19 % (fall_transition at 35.9 µs, 0.5 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_inputiso1n_1 A X` | `heldback-worst-transition-error` | +6.59 % (fall_transition at 121 µs, 52.6 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_clkbufkapwr_8 A X` | `heldback-worst-transition-error` | +14.20 % (fall_transition at 181.3 µs, 26.4 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold lpflow_inputisolatch_1 D Q` | `heldback-worst-transition-error` | +8.39 % (fall_transition at 181.3 µs, 31.3 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold nand2_1 A Y` | `heldback-worst-transition-error` | +5.07 % (rise_transition at 35.9 µs, 0.5 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty cold-near-threshold nand2_1 B Y` | `heldback-worst-transition-error` | +6.01 % (fall_transition at 0.628 µs, 0.5 fF) | ≤ 5 % | `make choose-grid CORNER=cold-near-threshold`, `make grid-report` | at 0.60 V the slew axis spans 16 ns … 272 µs (1.7e4×) and the output transition bends where it follows a slow input; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty ff_n40C_1v95 nand2_1 A Y` | `heldback-worst-delay-abs-error` | −2.08 ps (cell_fall at 1.217 ns, 4.91 fF: the last slew interval 0.988–1.5 ns; the case c-cold-interp reads −2.11 ps there) | ≤ 2 ps (below 40 ps) | `make choose-grid CORNER=ff_n40C_1v95 CHOOSE_ARGS=--all-candidates`, `make grid-report` | the delay crosses zero inside the last slew interval of the kit's refined 13×13; the direct check's points (drawn and the four corner cells) never landed there; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty ff_n40C_1v95 nand2_1 B Y` | `heldback-worst-delay-abs-error` | −2.12 ps (cell_fall at 1.217 ns, 4.91 fF; the case c-cold-interp reads −2.13 ps) | ≤ 2 ps (below 40 ps) | `make choose-grid CORNER=ff_n40C_1v95 CHOOSE_ARGS=--all-candidates`, `make grid-report` | as A Y |
+| `liberty ff_n40C_1v95 lpflow_isobufsrc_4 SLEEP X` | `heldback-worst-delay-error` | −5.84 % (cell_fall at 1.217 ns, 30.0 fF: the last slew interval 0.988–1.5 ns) | ≤ 5 % | `make choose-grid CORNER=ff_n40C_1v95 CHOOSE_ARGS=--all-candidates`, `make grid-report` | the last slew interval of the kit's refined 13×13; 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty ss_100C_1v60 nand2_1 A Y` | `heldback-worst-delay-abs-error` | −3.57 ps (cell_fall at 3.859 ns, 0.654 fF; −5.54 % at 0.857 fF) | ≤ 2 ps (below 40 ps) | `make choose-grid CORNER=ss_100C_1v60 CHOOSE_ARGS=--all-candidates`, `make grid-report` | the held-back middle of the interval where the direct check's corner-cell point missed (the row above, issue 47); 13 points per axis leave it past the bound at a held-back point; no table is refined past 13 points (that needs a denser measured grid, which `choose-grid` does not build) |
+| `liberty ss_100C_1v60 lpflow_isobufsrc_4 SLEEP X` | `heldback-worst-delay-error` | −5.30 % (cell_fall at 3.859 ns, 0.5 fF) | ≤ 5 % | `make choose-grid CORNER=ss_100C_1v60 CHOOSE_ARGS=--all-candidates`, `make grid-report` | as nand2_1 A Y |
+| `liberty ff_100C_1v95` | `direct-failed-edges` | 4 chain edges not judged (input rise: `outside_axes`, clkinvkapwr_2 gives nand2_1 a slew below the tables' first index, 10 ps; at ff_n40C_1v95 7.20 ps, the case c-ff-chain-slew) | ≤ 0 edges | `make validate-direct` | the kit's slew axis starts at 10 ps and the corner keeps it (refined ×2): the cells at this corner produce faster edges than their own tables start at, so a timed path through them is read off the axes and the whole-path gate cannot run; the axes are not extended (not built), so the corner's cells are not written |
+| `liberty ff_n40C_1v56` | `direct-failed-edges` | 4 chain edges not judged (input rise: `outside_axes`, clkinvkapwr_2 gives nand2_1 a slew below the tables' first index, 10 ps; at ff_n40C_1v95 7.20 ps, the case c-ff-chain-slew) | ≤ 0 edges | `make validate-direct` | the kit's slew axis starts at 10 ps and the corner keeps it (refined ×2): the cells at this corner produce faster edges than their own tables start at, so a timed path through them is read off the axes and the whole-path gate cannot run; the axes are not extended (not built), so the corner's cells are not written |
+| `liberty ff_n40C_1v65` | `direct-failed-edges` | 4 chain edges not judged (input rise: `outside_axes`, clkinvkapwr_2 gives nand2_1 a slew below the tables' first index, 10 ps; at ff_n40C_1v95 7.20 ps, the case c-ff-chain-slew) | ≤ 0 edges | `make validate-direct` | the kit's slew axis starts at 10 ps and the corner keeps it (refined ×2): the cells at this corner produce faster edges than their own tables start at, so a timed path through them is read off the axes and the whole-path gate cannot run; the axes are not extended (not built), so the corner's cells are not written |
+| `liberty ff_n40C_1v76` | `direct-failed-edges` | 4 chain edges not judged (input rise: `outside_axes`, clkinvkapwr_2 gives nand2_1 a slew below the tables' first index, 10 ps; at ff_n40C_1v95 7.20 ps, the case c-ff-chain-slew) | ≤ 0 edges | `make validate-direct` | the kit's slew axis starts at 10 ps and the corner keeps it (refined ×2): the cells at this corner produce faster edges than their own tables start at, so a timed path through them is read off the axes and the whole-path gate cannot run; the axes are not extended (not built), so the corner's cells are not written |
+| `liberty ff_n40C_1v95` | `direct-failed-edges` | 4 chain edges not judged (input rise: `outside_axes`, clkinvkapwr_2 gives nand2_1 a slew below the tables' first index, 10 ps; at ff_n40C_1v95 7.20 ps, the case c-ff-chain-slew) | ≤ 0 edges | `make validate-direct` | the kit's slew axis starts at 10 ps and the corner keeps it (refined ×2): the cells at this corner produce faster edges than their own tables start at, so a timed path through them is read off the axes and the whole-path gate cannot run; the axes are not extended (not built), so the corner's cells are not written |
+| `liberty ff_100C_1v95` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ff_100C_1v95 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ff_n40C_1v56` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ff_n40C_1v56 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ff_n40C_1v65` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ff_n40C_1v65 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ff_n40C_1v76` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ff_n40C_1v76 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_100C_1v40` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_100C_1v40 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_n40C_1v28` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_n40C_1v28 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_n40C_1v35` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_n40C_1v35 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_n40C_1v40` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_n40C_1v40 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_n40C_1v44` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_n40C_1v44 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ss_n40C_1v60` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | no dense grid measured at this corner yet: `make choose-grid CORNER=ss_n40C_1v60 CHOOSE_ARGS=--all-candidates` (25×25 around the 13×13, ≈ 1 CPU-hour for the 7 cells at lab-nominal, more at ss) was not run in this session |
+| `liberty ls-two-supplies` | `heldback-unjudged-cells` | 7 cells not judged between index points | ≤ 0 cells | `make grid-report` | the corner sweeps VPWR and the level shifters' input rail on the kit's 7×7 grid (30 points); no dense grid is measured for a sweep |
