@@ -53,10 +53,6 @@ const char* kHelp =
     "  --parts N   split each dense session by slew rows into N sessions (default 1)\n"
     "  --jobs N    ngspice sessions at a time (default 2)\n";
 
-const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
-                                 "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
-                                 "nand2_1"};
-
 struct Args {
   std::string corner, out, cache = "cache", denseDir;
   std::vector<std::string> cells, spanCells;
@@ -110,7 +106,7 @@ Args parseArgs(int argc, char** argv) {
   }
   if (a.corner.empty() || a.out.empty() || a.cells.empty()) cl.fail(48, "--corner, --cells and --out are required");
   if (a.spanCells.empty())
-    for (const char* c : kLabCells) a.spanCells.push_back(fullCellName(c));
+    a.spanCells = labCellNames();
   return a;
 }
 

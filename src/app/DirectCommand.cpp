@@ -59,10 +59,6 @@ const char* kHelp =
     "source tree); a cell or arc on it is not checked, the report names it.  A list that cannot\n"
     "be read or parsed is an error (JS-3600..3605).\n";
 
-const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
-                                 "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
-                                 "nand2_1"};
-
 struct Args {
   std::string pointsReport;   // per-point tables, when not in the report itself
   std::vector<std::string> corners, libs, cells;
@@ -108,7 +104,7 @@ Args parseArgs(int argc, char** argv) {
   }
   if (a.corners.empty() || a.corners.size() != a.libs.size()) cl.fail(1302, "one --lib per --corner is required");
   if (a.cells.empty())
-    for (const char* c : kLabCells) a.cells.push_back(fullCellName(c));
+    a.cells = labCellNames();
   return a;
 }
 

@@ -33,10 +33,6 @@ const char* kHelp =
     "reports/unmet.md) leaves it out.  Exit 0 with the report written, whatever the gate says\n"
     "(the report's Gate lines carry the verdict; UnmetList judges them).\n";
 
-const char* const kLabCells[] = {"lpflow_inputiso0p_1",  "lpflow_inputiso1n_1",  "lpflow_isobufsrc_4",
-                                 "lpflow_clkbufkapwr_8", "lpflow_clkinvkapwr_2", "lpflow_inputisolatch_1",
-                                 "nand2_1"};
-
 std::string pct(double e) {
   char b[32];
   std::snprintf(b, sizeof b, "%+.2f %%", e * 100);
@@ -82,7 +78,7 @@ int runGridReport(int argc, char** argv) {
   }
   if (report.empty() || corners.empty()) cl.fail(49, "--report and at least one corner file are required");
   if (cells.empty())
-    for (const char* c : kLabCells) cells.push_back(fullCellName(c));
+    cells = labCellNames();
   const LeftOutList leftOut = LeftOutList::read(leftOutPath);
   std::string rows, without;
   // Keep every corner's axes alive while the entries point into them.

@@ -4,6 +4,7 @@
 #include <mutex>
 #include <sstream>
 
+#include "cell/CellName.h"
 #include "util/ParallelJobs.h"
 #include "sim/NgspiceRunner.h"
 #include "sim/RunCache.h"
@@ -41,14 +42,7 @@ std::string joinFailures(const std::vector<std::string>& f) {
 
 }  // namespace
 
-const std::vector<std::string>& DeviceStudy::labCells() {
-  static const std::vector<std::string> cells = {
-      "sky130_fd_sc_hd__lpflow_inputiso0p_1",  "sky130_fd_sc_hd__lpflow_inputiso1n_1",
-      "sky130_fd_sc_hd__lpflow_isobufsrc_4",   "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-      "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1",
-      "sky130_fd_sc_hd__nand2_1"};
-  return cells;
-}
+const std::vector<std::string>& DeviceStudy::labCells() { return labCellNames(); }
 
 std::vector<double> DeviceStudy::defaultVdds() {
   std::vector<double> v = {0.1, 0.15};

@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "TestSupport.h"
+#include "cell/CellName.h"
 #include "flow/Characteriser.h"
 #include "app/Command.h"
 #include "corner/Corner.h"
@@ -24,14 +25,7 @@
 
 namespace js::test {
 
-inline const std::vector<std::string>& labCells() {
-  static const std::vector<std::string> cells = {
-      "sky130_fd_sc_hd__lpflow_inputiso0p_1",  "sky130_fd_sc_hd__lpflow_inputiso1n_1",
-      "sky130_fd_sc_hd__lpflow_isobufsrc_4",   "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-      "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputisolatch_1",
-      "sky130_fd_sc_hd__nand2_1"};
-  return cells;
-}
+inline const std::vector<std::string>& labCells() { return labCellNames(); }
 
 class CacheLock {
 public:
