@@ -52,7 +52,7 @@ if [ "$plot_route" = pip ]; then
   rm -f "$log"
   echo "setup: installed matplotlib (pip, scripts/requirements.txt)"
 fi
-# Whichever route installed it, the plot script must now draw: a plot is never skipped.
+# Whichever route installed it, the plot script must now draw: a plot that cannot be drawn is an error.
 if [ -n "$plot_route" ] && ! python3 "$here/plot.py" --check; then
   echo "setup: matplotlib still cannot be imported by $(command -v python3) after installing it ($plot_route)" >&2
   exit 1
