@@ -11,11 +11,30 @@
 #include <vector>
 
 #include "app/Command.h"
+#include "cell/CellModel.h"
 #include "corner/Corner.h"
 #include "util/Error.h"
 #include "util/FileUtil.h"
 
 namespace js::test {
+
+// The hand-made inverter of the Liberty writer's cases (tests/cases/liberty/writer):
+// pins, function and its one arc A -> Y.
+inline CellModel miniInverter() {
+  CellModel m;
+  m.name = "sky130_fd_sc_hd__mini_inv";
+  m.pins = {{"A", PinRole::Input},  {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
+            {"VPB", PinRole::NWell}, {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
+  m.inputs = {"A"};
+  m.outputs = {"Y"};
+  OutputFunction f;
+  f.pin = "Y";
+  f.function = "(!A)";
+  f.truth = {1, 0};
+  m.functions = {f};
+  m.arcs = {TimingArc{"Y", "A", "combinational", "negative_unate", "", {}}};
+  return m;
+}
 
 inline std::string sourceDir() { return JS_SOURCE_DIR; }
 inline std::string casesDir() { return sourceDir() + "/tests/cases"; }

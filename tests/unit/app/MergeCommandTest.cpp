@@ -22,19 +22,10 @@ using namespace js;
 
 namespace {
 
-// The hand-made inverter of the rows (its pins and function; no arcs).
-CellModel inverter() {
-  CellModel m;
-  m.name = "sky130_fd_sc_hd__mini_inv";
-  m.pins = {{"A", PinRole::Input},  {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
-            {"VPB", PinRole::NWell}, {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
-  m.inputs = {"A"};
-  m.outputs = {"Y"};
-  OutputFunction f;
-  f.pin = "Y";
-  f.function = "(!A)";
-  f.truth = {1, 0};
-  m.functions = {f};
+// The hand-made inverter without its arc: these files carry no timing.
+CellModel inverterWithoutArcs() {
+  CellModel m = test::miniInverter();
+  m.arcs.clear();
   return m;
 }
 
@@ -51,7 +42,7 @@ std::string writeCellFile(const KitLibrary& kit, const Corner& corner, const std
     rows.push_back(r);
   }
   CellEntry e;
-  e.model = inverter();
+  e.model = inverterWithoutArcs();
   e.tables = TableAssembler::assemble(rows, e.model, corner.vdds.front(), corner.temps.front(), corner.process,
                                       "mini_inv.csv");
   e.model.name = "sky130_fd_sc_hd__" + cell;

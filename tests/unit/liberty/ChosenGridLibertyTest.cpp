@@ -18,32 +18,11 @@ namespace {
 
 std::string writerCase(const std::string& name) { return test::casesDir() + "/liberty/writer/" + name; }
 
-CellModel miniInverter() {
-  CellModel m;
-  m.name = "sky130_fd_sc_hd__mini_inv";
-  m.pins = {{"A", PinRole::Input},  {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
-            {"VPB", PinRole::NWell}, {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
-  m.inputs = {"A"};
-  m.outputs = {"Y"};
-  OutputFunction f;
-  f.pin = "Y";
-  f.function = "(!A)";
-  f.truth = {1, 0};
-  m.functions = {f};
-  TimingArc a;
-  a.pin = "Y";
-  a.relatedPin = "A";
-  a.timingType = "combinational";
-  a.timingSense = "negative_unate";
-  m.arcs = {a};
-  return m;
-}
-
 CellEntry miniEntry(const KitLibrary& kit, const Corner& c) {
   std::string csv;
   EXPECT_TRUE(readFile(writerCase("mini_inv.csv"), csv));
   CellEntry e;
-  e.model = miniInverter();
+  e.model = test::miniInverter();
   e.tables = TableAssembler::assemble(MeasurementSet::fromCsv(csv, "mini_inv.csv"), e.model, c.vdds.front(),
                                       c.temps.front(), c.process, "mini_inv.csv");
   e.area = kit.area(e.model.name);

@@ -27,23 +27,6 @@ std::string readCase(const std::string& rel) {
   return text;
 }
 
-CellModel miniInverter() {
-  CellModel m;
-  m.name = "sky130_fd_sc_hd__mini_inv";
-  m.pins = {{"A", PinRole::Input},  {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
-            {"VPB", PinRole::NWell}, {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
-  m.inputs = {"A"};
-  m.outputs = {"Y"};
-  OutputFunction f;
-  f.pin = "Y";
-  f.function = "(!A)";
-  f.truth = {1, 0};
-  m.functions = {f};
-  TimingArc a{"Y", "A", "combinational", "negative_unate", "", {}};
-  m.arcs = {a};
-  return m;
-}
-
 // The writer case's rows plus power rows: output energy 1e-14 + slew*1e-4 +
 // load*1 J (rise) and its negative half (fall); input rows at two slews.
 std::vector<Measurement> rowsWithPower() {
@@ -91,7 +74,7 @@ protected:
   }
   CellEntry entry(const std::vector<Measurement>& rows) {
     CellEntry e;
-    e.model = miniInverter();
+    e.model = test::miniInverter();
     e.tables = TableAssembler::assemble(rows, e.model, 1.8, 25, "tt", "mini_inv.csv");
     e.area = kit_->area(e.model.name);
     return e;

@@ -29,35 +29,13 @@ std::string readCase(const std::string& name) {
   return text;
 }
 
-// The hand-made inverter the golden table belongs to.
-CellModel miniInverter() {
-  CellModel m;
-  m.name = "sky130_fd_sc_hd__mini_inv";
-  m.pins = {{"A", PinRole::Input},      {"VGND", PinRole::PrimaryGround}, {"VNB", PinRole::PWell},
-            {"VPB", PinRole::NWell},     {"VPWR", PinRole::PrimaryPower},  {"Y", PinRole::Output}};
-  m.inputs = {"A"};
-  m.outputs = {"Y"};
-  OutputFunction f;
-  f.pin = "Y";
-  f.function = "(!A)";
-  f.truth = {1, 0};
-  m.functions = {f};
-  TimingArc a;
-  a.pin = "Y";
-  a.relatedPin = "A";
-  a.timingType = "combinational";
-  a.timingSense = "negative_unate";
-  m.arcs = {a};
-  return m;
-}
-
 Corner corner(const std::string& name) { return CornerReader::parse(readCase(name), name); }
 
 std::vector<Measurement> rows(const std::string& csv) { return MeasurementSet::fromCsv(readCase(csv), csv); }
 
 CellEntry entry(const KitLibrary& kit, const Corner& c, const std::vector<Measurement>& r) {
   CellEntry e;
-  e.model = miniInverter();
+  e.model = test::miniInverter();
   e.tables = TableAssembler::assemble(r, e.model, c.vdds.front(), c.temps.front(), c.process, "mini_inv.csv");
   e.area = kit.area(e.model.name);
   e.kitGrid = kit.delayGrid(e.model.name, "Y", "A");
