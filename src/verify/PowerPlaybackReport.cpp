@@ -1,7 +1,6 @@
 #include "verify/PowerPlaybackReport.h"
 
 #include <cmath>
-#include <cstdio>
 
 #include "cell/CellName.h"
 #include "util/FileUtil.h"
@@ -9,18 +8,6 @@
 
 namespace js {
 namespace {
-
-std::string fixed(double v, int digits) {
-  char b[64];
-  std::snprintf(b, sizeof b, "%.*f", digits, v);
-  return b;
-}
-
-std::string signedPercent(double e) {
-  char b[64];
-  std::snprintf(b, sizeof b, "%+.2f %%", 100 * e);
-  return b;
-}
 
 // The gate of one kind: worst |error| over its rows, or why it is not judged.
 template <class Row>
@@ -41,14 +28,14 @@ std::string gateLine(const char* id, const std::vector<Row>& rows, double bound)
 template <class Row>
 std::string errorCell(const Row& r, double bound) {
   if (!r.ok()) return "**" + r.status + "** (" + r.detail + ")";
-  return signedPercent(r.error) + (std::fabs(r.error) > bound ? " **past the bound**" : "");
+  return formatNumber("%+.2f %%", 100 * r.error) + (std::fabs(r.error) > bound ? " **past the bound**" : "");
 }
 
 // An input pin's edge: 5 % from 0.4 fJ up, 0.02 fJ below (PowerPlayback::kInputFloor).
 std::string inputErrorCell(const PowerPlaybackResult& r, double bound) {
   if (!r.ok()) return "**" + r.status + "** (" + r.detail + ")";
   const bool relative = bound * std::fabs(r.directEnergy) >= PowerPlayback::kInputFloor;
-  return (relative ? signedPercent(r.error) : formatNumber("%+.4f fJ", 1e15 * (r.libertyEnergy - r.directEnergy))) +
+  return (relative ? formatNumber("%+.2f %%", 100 * r.error) : formatNumber("%+.4f fJ", 1e15 * (r.libertyEnergy - r.directEnergy))) +
          (PowerPlayback::inputWithin(r, bound) ? "" : " **past the bound**");
 }
 
@@ -140,7 +127,7 @@ std::string PowerPlaybackReport::markdown(const PowerPlaybackRun& run, double bo
         "each, fixed cards, no loop; `src/verify/PowerPlayback`), which shares no deck, measure or reading code "
         "with the characterisation (`src/deck/PowerProcedure`, `src/deck/LeakageProcedure`). The value is read "
         "from the written Liberty as a tool reads it (units from its header, tables interpolated as OpenSTA "
-        "does). Error = (Liberty - direct) / |direct|; bound " + fixed(100 * bound, 0) +
+        "does). Error = (Liberty - direct) / |direct|; bound " + formatNumber("%.0f", 100 * bound) +
         " %, the requirements' bound against direct transistor-level runs; an input pin's edge below " +
         formatNumber("%g fJ", 1e15 * PowerPlayback::kInputFloor / bound) + " is held to " +
         formatNumber("%g fJ", 1e15 * PowerPlayback::kInputFloor) +
